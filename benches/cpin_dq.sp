@@ -1,0 +1,46 @@
+cpin_dq -- DQ pin capacitance, all legs off (hi-Z), pad and ESD included
+* pod_driver with every PUEN and PDEN at 0 (D at 0, codes at the typical 7 / 7), behind pad_esd.
+* An AC voltage at PAD on a DC level of 0.2, 0.5 and 0.8 VDDQ; C = -Im(I)/(2 pi f) at 600 MHz
+* (the Nyquist frequency of 1.2 Gb/s) and at 100 MHz.
+.include $ROOT/circuits/pod_leg_pd.sp
+.include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_predrv.sp
+.include $ROOT/circuits/pod_driver.sp
+.include $ROOT/circuits/pad_esd.sp
+.csparam vq=vddq
+VDD VDD 0 {vdd}
+VDDQ VDDQ 0 {vddq}
+VD D 0 0
+VOFF OFF 0 0
+VC7 C7 0 {vdd}
+XDRV D OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF C7 C7 C7 OFF C7 C7 C7 OFF
++ DQ VDD VDDQ 0 pod_driver
+XPAD PAD DQ VDDQ 0 pad_esd
+VP PAD 0 DC 0.6 AC 1
+.control
+let fr = vector(3)
+let fr[0] = 0.2
+let fr[1] = 0.5
+let fr[2] = 0.8
+let cpv = vector(3)
+let j = 0
+while j < 3
+  let vv = fr[j]*vq
+  alter VP dc = vv
+  ac lin 6 100e6 600e6
+  let cc = -imag(i(VP))/(2*pi*frequency)*1e12
+  let c100 = cc[0]
+  let c600 = cc[5]
+  let fj = fr[j]
+  echo "cpin at $&fj VDDQ: 100 MHz $&c100 pF, 600 MHz $&c600 pF"
+  let cpv[j] = real(c600)
+  destroy all
+  let j = j + 1
+end
+let cpin_0p2_pf = cpv[0]
+let cpin_0p5_pf = cpv[1]
+let cpin_0p8_pf = cpv[2]
+let cpin_max_pf = vecmax(cpv)
+print cpin_0p2_pf cpin_0p5_pf cpin_0p8_pf cpin_max_pf
+.endc
+.end

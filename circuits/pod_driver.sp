@@ -1,0 +1,135 @@
+* pod_driver -- POD output driver of one DQ: pre-driver and seven pull-up + seven pull-down legs (ospod)
+*
+* A level above the leaf cells (not a leaf): one pod_predrv (XPRE), seven pod_leg_pu (XLU0..6)
+* and seven pod_leg_pd (XLD0..6), all legs on DQ. This file holds only this subcircuit; the
+* deck includes pod_leg_pd.sp, pod_leg_pu.sp, pod_predrv.sp (and pad_esd.sp for the pin).
+*
+* Modes (codes PUCAL/PDCAL shared by all legs of a side):
+*   drive   D toggles; PUEN = PDEN = 1 on six legs (40 ohm) or seven legs (34.3 ohm)
+*   ODT     D held at 1, PUEN on 2, 4 or 6 legs (120, 60, 40 ohm to VDDQ), all PDEN at 0
+*   hi-Z    all PUEN and PDEN at 0
+*
+* Ports, in order:
+*   D                 in     serial data (CMOS on VDD); about 3.6 fF at tt
+*   PUEN0..PUEN6      in     pull-up leg enables (static CMOS on VDD)
+*   PDEN0..PDEN6      in     pull-down leg enables
+*   PUCAL0..PUCAL3    in     pull-up calibration code, bit 0 least significant, 1 = cal FET used
+*   PDCAL0..PDCAL3    in     pull-down calibration code
+*   DQ                inout  to pad_esd CORE
+*   VDD VDDQ VSS      supply pre-driver on VDD, legs on VDDQ, shared ground
+*
+* Estimated wire loads: Cw_PU<k>G .. Cw_PD<k>C3, 5 fF on each of the 70 pre-driver-to-leg gate
+* nets (about 25 um each); Cw_DQ 40 fF, the DQ strap joining 14 legs to the pad (about 200 um of
+* wide metal).
+*
+* Simulated (schematic; typical codes PUCAL = PDCAL = 7; at slow 11 / 12 and fast 4 / 5, the codes
+* that benches/ron_leg.sp finds closest to 240 ohm at those corners):
+*   DC at 0.5 VDDQ (benches/driver_odt.sp), tt / slow / fast:
+*     ODT 2 legs 119.6 / 121.2 / 121.3 ohm, 4 legs 59.8 / 60.6 / 60.6 ohm, 6 legs 39.9 / 40.4 / 40.4 ohm;
+*     drive high 7 legs 34.2 / 34.6 / 34.6 ohm; drive low 6 legs 41.2 / 39.7 / 40.6 ohm,
+*     7 legs 35.3 / 34.0 / 34.8 ohm; hi-Z leakage at DQ 4.6 / 12.9 / 14.6 nA.
+*   Slew, seven legs into 25 ohm to VDDQ/2 through pad_esd, 0.4 to 0.6 VDDQ at PAD
+*     (benches/slew_7leg.sp): rise / fall 6.0 / 8.2 V/ns tt, 4.7 / 7.5 V/ns slow, 8.8 / 11.2 V/ns fast.
+*   1.2 Gb/s, six legs, pad_esd, 40 ohm ideal line, 60 ohm to VDDQ (benches/driver_6leg.sp), tt:
+*     VOH 1.200 V, VOL 0.472 V at the far end; D to PAD delay (0.7 VDDQ) 358 ps fall, 321 ps rise;
+*     power VDD 0.95 mW, VDDQ 0.85 mW, far termination 6.95 mW; 7.3 pJ/bit in all.
+*     slow: VOL 0.441 V, delay 461 / 429 ps, 6.7 pJ/bit; fast: VOL 0.493 V, 268 / 246 ps, 8.0 pJ/bit.
+*   Pin capacitance, all legs off, with pad_esd (benches/cpin_dq.sp, 600 MHz):
+*     0.71 / 0.71 / 0.72 pF at 0.2 / 0.5 / 0.8 VDDQ tt; largest 0.73 pF slow, 0.72 pF fast.
+*
+.subckt pod_driver D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3 DQ VDD VDDQ VSS
+XPRE D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3
++ PU0G PU0C0 PU0C1 PU0C2 PU0C3 PU1G PU1C0 PU1C1 PU1C2 PU1C3
++ PU2G PU2C0 PU2C1 PU2C2 PU2C3 PU3G PU3C0 PU3C1 PU3C2 PU3C3
++ PU4G PU4C0 PU4C1 PU4C2 PU4C3 PU5G PU5C0 PU5C1 PU5C2 PU5C3
++ PU6G PU6C0 PU6C1 PU6C2 PU6C3 PD0G PD0C0 PD0C1 PD0C2 PD0C3
++ PD1G PD1C0 PD1C1 PD1C2 PD1C3 PD2G PD2C0 PD2C1 PD2C2 PD2C3
++ PD3G PD3C0 PD3C1 PD3C2 PD3C3 PD4G PD4C0 PD4C1 PD4C2 PD4C3
++ PD5G PD5C0 PD5C1 PD5C2 PD5C3 PD6G PD6C0 PD6C1 PD6C2 PD6C3
++ VDD VSS pod_predrv
+XLU0 DQ PU0G PU0C0 PU0C1 PU0C2 PU0C3 VDDQ VSS pod_leg_pu
+XLU1 DQ PU1G PU1C0 PU1C1 PU1C2 PU1C3 VDDQ VSS pod_leg_pu
+XLU2 DQ PU2G PU2C0 PU2C1 PU2C2 PU2C3 VDDQ VSS pod_leg_pu
+XLU3 DQ PU3G PU3C0 PU3C1 PU3C2 PU3C3 VDDQ VSS pod_leg_pu
+XLU4 DQ PU4G PU4C0 PU4C1 PU4C2 PU4C3 VDDQ VSS pod_leg_pu
+XLU5 DQ PU5G PU5C0 PU5C1 PU5C2 PU5C3 VDDQ VSS pod_leg_pu
+XLU6 DQ PU6G PU6C0 PU6C1 PU6C2 PU6C3 VDDQ VSS pod_leg_pu
+XLD0 DQ PD0G PD0C0 PD0C1 PD0C2 PD0C3 VSS pod_leg_pd
+XLD1 DQ PD1G PD1C0 PD1C1 PD1C2 PD1C3 VSS pod_leg_pd
+XLD2 DQ PD2G PD2C0 PD2C1 PD2C2 PD2C3 VSS pod_leg_pd
+XLD3 DQ PD3G PD3C0 PD3C1 PD3C2 PD3C3 VSS pod_leg_pd
+XLD4 DQ PD4G PD4C0 PD4C1 PD4C2 PD4C3 VSS pod_leg_pd
+XLD5 DQ PD5G PD5C0 PD5C1 PD5C2 PD5C3 VSS pod_leg_pd
+XLD6 DQ PD6G PD6C0 PD6C1 PD6C2 PD6C3 VSS pod_leg_pd
+Cw_PU0G PU0G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU0C0 PU0C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU0C1 PU0C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU0C2 PU0C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU0C3 PU0C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU1G PU1G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU1C0 PU1C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU1C1 PU1C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU1C2 PU1C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU1C3 PU1C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU2G PU2G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU2C0 PU2C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU2C1 PU2C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU2C2 PU2C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU2C3 PU2C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU3G PU3G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU3C0 PU3C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU3C1 PU3C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU3C2 PU3C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU3C3 PU3C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU4G PU4G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU4C0 PU4C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU4C1 PU4C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU4C2 PU4C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU4C3 PU4C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU5G PU5G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU5C0 PU5C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU5C1 PU5C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU5C2 PU5C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU5C3 PU5C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU6G PU6G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU6C0 PU6C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU6C1 PU6C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU6C2 PU6C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PU6C3 PU6C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD0G PD0G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD0C0 PD0C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD0C1 PD0C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD0C2 PD0C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD0C3 PD0C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD1G PD1G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD1C0 PD1C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD1C1 PD1C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD1C2 PD1C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD1C3 PD1C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD2G PD2G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD2C0 PD2C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD2C1 PD2C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD2C2 PD2C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD2C3 PD2C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD3G PD3G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD3C0 PD3C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD3C1 PD3C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD3C2 PD3C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD3C3 PD3C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD4G PD4G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD4C0 PD4C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD4C1 PD4C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD4C2 PD4C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD4C3 PD4C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD5G PD5G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD5C0 PD5C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD5C1 PD5C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD5C2 PD5C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD5C3 PD5C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD6G PD6G VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD6C0 PD6C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD6C1 PD6C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD6C2 PD6C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_PD6C3 PD6C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
+Cw_DQ DQ VSS 40f  ; DQ strap joining 14 legs to the pad, about 200 um of wide metal
+.ends pod_driver

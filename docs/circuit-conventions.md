@@ -3,7 +3,8 @@
 How every subcircuit and bench of ospod is written, so that the blocks join into one lane.
 
 ## Files
-- `circuits/NAME.sp`: one IP block, one `.subckt NAME ... .ends NAME`, nothing else but comments.
+- `circuits/NAME.sp`: one IP block, its `.subckt NAME ... .ends NAME` (with any small subcircuits of its own
+  that only it uses, such as the pre-driver's per-leg gates), nothing else but comments.
   A block file never `.include`s another block: the lane deck and the benches include what they use.
   Leaf blocks are the cells that sign-off lists; `pod_driver.sp` is a level above its legs and pre-driver.
 - `bench/NAME.sp`: bench models that are not IP (channel, DRAM end, clocks, bias).
@@ -44,7 +45,7 @@ Parameters given by every corner: `vdd` and `vddq`.
 | clkdiv2 | CK CKB Q QB VDD VSS |
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS |
 | pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS |
-| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ |
+| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, then the leg gates, VDD VSS |
 | pod_driver | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS |
 | pad_esd | PAD CORE VDDQ VSS |
