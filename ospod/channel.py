@@ -31,17 +31,28 @@ group delay at 600 MHz (about 366 ps) is below the phase delay (about 395 ps).
 
 SPICE model (bench/channel.sp, written by `python -m ospod.channel write`): each line is cut into
 segments (3 for the package, 12 for the board). A segment's loss is one lumped RLGC cell that
-carries half of the segment's delay; lossless ngspice T lines (rel=10) carry the other half, half a
-segment's worth at each end of a line and a whole one between cells, so that each cell sits at its
-segment's middle. In a cell the series impedance is Rdc, a plain inductor and parallel R-L branches
+carries half of the segment's delay; the other half is lossless and lumped too, as two LC pi
+sections (C/2, L, C/2 of the line's Z0) of a quarter of the segment's delay each, one on each side
+of the cell, so that each cell sits at its segment's middle. The model has no T line at all. The
+previous build had 17 lossless T lines of 5 to 14 ps between the cells; with the lane's largest step
+of 10 ps, ngspice cut its steps to about 1.5 ps around them (14731 timepoints in a 20 ns PRBS
+transient of the channel into the DRAM end, against 2061 with a resistor in its place) and its
+result rang numerically by volts; the pi sections take 2117 timepoints and do not ring (design note
+"Channel: short T lines limit the time step"). A pi section of 7 ps cuts off at 1/(pi*7 ps), about
+45 GHz, and a cell of 10 to 14 ps at 23 GHz or more, far above the 5 GHz of the fits. Merging the
+lossless delay into one long T line per line, or one in all behind the cells, does not fit: a cell's
+skin resistance is 0.91 of its reactance at 600 MHz, twice the line's ratio, so cascaded cells are a
+line of another impedance, and with one T line a line, placed three ways, the models were 0.26 to
+0.33 dB off the equations at up to 2 GHz and 1.6 to 2.2 dB at up to 5 GHz (the pi sections: 0.021
+and 0.035 dB). In a cell the series impedance is Rdc, a plain inductor and parallel R-L branches
 fitted to the skin impedance Rs'*sqrt(f)*(1+j); the shunt admittance is a plain capacitor and series
 R-C branches fitted to G'(f). The fits are least squares over 1 MHz to 5 GHz on relative error, from
-log-spaced poles, with a fixed count of evaluations. The branches hold inductance and capacitance
-of their own; the plain inductor and capacitor are what is left of the segment's share at 600 MHz,
-and a cell with too little delay for that is refused. Most of a cell's inductance is the skin's
-internal inductance, which is why a cell needs half of its segment's delay and not a small part.
-(One ladder ahead of one T line, as first built, was up to 0.5 dB off the equations at 1.2 GHz:
-the design note "Channel: lumped loss ahead of one T line" gives the cause.)
+log-spaced poles, with a fixed count of evaluations. The branches hold inductance and capacitance of
+their own; the plain inductor and capacitor are what is left of the segment's share at 600 MHz, and
+a cell with too little delay for that is refused. Most of a cell's inductance is the skin's internal
+inductance, which is why a cell needs half of its segment's delay and not a small part. (One ladder
+ahead of one T line, as first built, was up to 0.5 dB off the equations at 1.2 GHz: the design note
+"Channel: lumped loss ahead of one T line" gives the cause.)
 
 Ports of the subcircuit: NEAR (controller pad side), FAR (DRAM pin side), VSS (reference).
 """
@@ -86,8 +97,8 @@ class Line:
     width: float       # m, copper width (sets Rdc')
     thickness: float   # m, copper thickness
     tand: float        # loss tangent
-    segments: int      # segments of the SPICE model, each a lumped RLGC cell between lossless T lines
-    ladder_share: float  # part of a segment's delay carried by its cell (the T line has the rest)
+    segments: int      # segments of the SPICE model, each a lumped RLGC cell between two lossless LC pi sections
+    ladder_share: float  # part of a segment's delay carried by its cell (the pi sections have the rest)
 
     @property
     def delay(self):
@@ -160,6 +171,13 @@ def abcd_lossless(z0, delay, f):
     theta = 2 * np.pi * f * delay
     c, s = np.cos(theta) + 0j, np.sin(theta) + 0j
     return np.array([[c, 1j * z0 * s], [1j * s / z0, c]])
+
+
+def abcd_pi(z0, delay, f):
+    """An LC pi section of a lossless line: C/2, series L, C/2, with L = z0*delay and C = delay/z0."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    c_half, l = delay / z0 / 2, z0 * delay
+    return chain(abcd_shunt(1j * w * c_half), abcd_series(1j * w * l + 0j), abcd_shunt(1j * w * c_half))
 
 
 def chain(*blocks):
@@ -274,10 +292,10 @@ class Cell:
 
 @dataclasses.dataclass
 class Section:
-    """A line of the SPICE model: T line of t_line/2, then segments x (cell, T line of t_line), the last t_line/2."""
+    """A line of the SPICE model: segments x (pi section of lc_delay/2, cell, pi section of lc_delay/2)."""
     line: Line
     cell: Cell
-    t_line: float      # s, lossless delay of one segment
+    lc_delay: float    # s, lossless delay of one segment, carried by its two LC pi sections
 
 
 def sections(k=None):
@@ -321,7 +339,7 @@ def s21_network(f, secs=None):
     parts = [pad]
     for sec in secs:
         z, y = cell_zy(sec.cell, f)
-        half = abcd_lossless(sec.line.z0, sec.t_line / 2, f)
+        half = abcd_pi(sec.line.z0, sec.lc_delay / 2, f)
         for n in range(sec.line.segments):
             parts += [half, abcd_series(z), abcd_shunt(y), half]
     parts.append(pad)
@@ -362,8 +380,11 @@ def netlist(secs=None):
         f"* Line delay {line_delay()*1e12:.1f} ps at 600 MHz, DC resistance {dc_resistance():.4f} ohm.",
         "* Each line is cut into segments; a segment's loss is one lumped cell (series Rdc + L + R||L skin",
         "* branches; shunt C + series R-C dielectric branches; branches fitted by least squares over",
-        f"* {F_FIT[0]/1e6:g} MHz to {F_FIT[1]/1e9:g} GHz) carrying {PACKAGE.ladder_share:.0%} of the segment's delay, and lossless",
-        "* T lines (rel=10) carry the rest: half a segment's worth at each end of a line, a whole one between cells.",
+        f"* {F_FIT[0]/1e6:g} MHz to {F_FIT[1]/1e9:g} GHz) carrying {PACKAGE.ladder_share:.0%} of the segment's delay; two lossless",
+        "* LC pi sections (C/2, L, C/2 of the line's Z0), one on each side of the cell, carry a quarter each.",
+        "* There is no T line: ngspice bounds its time step by the shortest T line delay, and the 5 to 14 ps",
+        "* T lines of the previous build made its transients slow, and unstable at a 10 ps largest step",
+        "* (docs/design-notes/channel-short-t-lines.md).",
         "* Ports: NEAR (controller pad side), FAR (DRAM pin side), VSS (reference).",
         ".subckt channel NEAR FAR VSS",
         "* pad and ESD capacitance of the controller end",
@@ -372,25 +393,29 @@ def netlist(secs=None):
     node = "NEAR"
     for si, s in enumerate(secs):
         c, tag, n_seg, z0 = s.cell, s.line.name[0], s.line.segments, s.line.z0
-        lines.append(f"* {s.line.name}: {n_seg} cells of {s.line.segment_delay*s.line.ladder_share*1e12:.3g} ps, "
-                     f"T lines of {s.t_line*1e12:.4g} ps between them and {s.t_line/2*1e12:.4g} ps at the ends")
+        td = s.lc_delay / 2
+        c_half, l_pi = td / z0 / 2, z0 * td
+        lines.append(f"* {s.line.name}: {n_seg} segments, each a pi section of {td*1e12:.4g} ps, a cell of "
+                     f"{s.line.segment_delay*s.line.ladder_share*1e12:.4g} ps, a pi section of {td*1e12:.4g} ps")
         for n in range(1, n_seg + 1):
             p = f"{tag}{n}"
-            td = s.t_line / 2 if n == 1 else s.t_line
-            lines.append(f"T{tag}{n - 1} {node} VSS {p}a VSS Z0={z0:g} TD={_num(td)} rel=10")
+            last = si == len(secs) - 1 and n == n_seg
+            out = "FAR" if last else (f"{tag}{n}o" if n < n_seg else f"{tag}end")
+            lines += [f"C{p}i1 {node} VSS {_num(c_half)}", f"L{p}i {node} {p}a {_num(l_pi)}",
+                      f"C{p}i2 {p}a VSS {_num(c_half)}"]
             lines.append(f"R{p}dc {p}a {p}b {_num(c.rdc)}")
             lines.append(f"L{p} {p}b {p}s0 {_num(c.l)}")
             for b, (r, l) in enumerate(zip(c.skin_r, c.skin_l)):
                 lines.append(f"R{p}s{b} {p}s{b} {p}s{b+1} {_num(r)}")
                 lines.append(f"L{p}s{b} {p}s{b} {p}s{b+1} {_num(l)}")
-            node = f"{p}s{len(c.skin_r)}"
-            lines.append(f"C{p} {node} VSS {_num(c.c)}")
+            cell_out = f"{p}s{len(c.skin_r)}"
+            lines.append(f"C{p} {cell_out} VSS {_num(c.c)}")
             for b, (r, cap) in enumerate(zip(c.diel_r, c.diel_c)):
-                lines.append(f"R{p}d{b} {node} {p}d{b} {_num(r)}")
+                lines.append(f"R{p}d{b} {cell_out} {p}d{b} {_num(r)}")
                 lines.append(f"C{p}d{b} {p}d{b} VSS {_num(cap)}")
-        out = "FAR" if si == len(secs) - 1 else f"{tag}end"
-        lines.append(f"T{tag}{n_seg} {node} VSS {out} VSS Z0={z0:g} TD={_num(s.t_line / 2)} rel=10")
-        node = out
+            lines += [f"C{p}o1 {cell_out} VSS {_num(c_half)}", f"L{p}o {cell_out} {out} {_num(l_pi)}",
+                      f"C{p}o2 {out} VSS {_num(c_half)}"]
+            node = out
     lines += ["* pad and ESD capacitance of the DRAM end", f"Cpad_far FAR VSS {_num(C_PAD)}", ".ends channel", ""]
     return "\n".join(lines)
 

@@ -54,6 +54,21 @@ def test_fits_follow_their_targets():
         assert cell.c > 0
 
 
+def test_no_short_t_line():
+    """ngspice bounds its time step by the shortest T line delay: the deck has none under 100 ps."""
+    for row in ch.netlist().splitlines():
+        if row[:1].upper() == "T":
+            td = float(row.split("TD=")[1].split()[0])
+            assert td >= 100e-12, row
+
+
+def test_network_follows_the_equations():
+    f = np.arange(5e6, 5e9 + 1, 5e6)
+    d = ch.db(ch.s21_network(f)) - ch.db(ch.s21_equations(f))
+    assert np.max(np.abs(d[f <= 2e9])) < 0.03
+    assert np.max(np.abs(d)) < 0.1
+
+
 def test_ngspice_loss_at_600mhz(ac):
     f, h = ac
     i = int(np.argmin(np.abs(f - 600e6)))
@@ -84,18 +99,18 @@ def wrong_copies(f, h):
     """Deliberately wrong copies of ngspice's S21 (test bugs, made here on copies)."""
     w = 2 * np.pi * f
     s21 = 2 * h
-    t_lines = sum(s.t_line * s.line.segments for s in ch.sections())
+    lossless = sum(s.lc_delay * s.line.segments for s in ch.sections())
     return {
         "twice the loss in dB": s21 * np.abs(s21) / 2,
         "half the loss in dB": s21 / np.sqrt(np.abs(s21)) / 2,
         "delay doubled": h * np.exp(-1j * w * ch.line_delay()),
-        "T lines lost": h * np.exp(1j * w * t_lines),
-        "T-line delay of the wrong sign": h * np.exp(2j * w * t_lines),
+        "LC sections' delay lost": h * np.exp(1j * w * lossless),
+        "LC sections' delay of the wrong sign": h * np.exp(2j * w * lossless),
     }
 
 
 @pytest.mark.parametrize("name", ["twice the loss in dB", "half the loss in dB", "delay doubled",
-                                  "T lines lost", "T-line delay of the wrong sign"])
+                                  "LC sections' delay lost", "LC sections' delay of the wrong sign"])
 def test_wrong_s21_does_not_agree(tran, ac, name):
     t, v = tran
     f, h = ac

@@ -20,6 +20,9 @@ from the distributed line's at second order, which is large here.
 Fix: each line is cut into segments (package 3, board 12), each with one lossy cell at its middle
 between lossless T lines. The model is now within 0.015 dB of the equations to 2 GHz and within
 0.07 dB to 5 GHz (the top of the branch fits).
+(Later the lossless T lines between the cells, 5 to 14 ps long, were replaced by lumped LC pi
+sections, because they bounded ngspice's time step; the model is then within 0.021 dB to 2 GHz and
+0.035 dB to 5 GHz. See the design note "Channel: short T lines limit the time step".)
 
 ## 2. The package line was 73 ohm at 600 MHz
 
