@@ -50,7 +50,7 @@ Parameters given by every corner: `vdd` and `vddq`.
 | pod_driver | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS |
 | pad_esd | PAD CORE VDDQ VSS |
 | dqs_rx | DQS_T DQS_C IBIAS DQSR VDD VSS |
-| dqs_dly | IN DLY0 DLY1 DLY2 DLY3 DLY4 OUT OUTB VDD VSS (IBIAS may be added before VDD) |
+| dqs_dly | IN DLY0 DLY1 DLY2 DLY3 DLY4 OUT OUTB IBIAS VDD VSS |
 | vref_dac | CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF VDDQ VSS |
 | slicer | INP INN CLK Q QB VDD VSS |
 | des2 | D CLK Q0 Q1 VDD VSS |
