@@ -1,5 +1,9 @@
 * dqs_dly: strobe delay line, 5-bit code, switched cap_cmim loads on current-starved stages
 *
+* Hand-written: a subcircuit for one stage (dqs_dly_stage, four instances), one for a switched load
+*   cell (dqs_dly_load, instanced with m = 2^b for bit b), and the top dqs_dly.  It replaces a flat
+*   netlist written by a throw-away script, with the same devices, sizes, junction areas and wire loads.
+*
 * Ports (in order):
 *   IN     input  CMOS strobe from dqs_rx (DQSR)
 *   DLY0..DLY4 input static CMOS code, DLY0 least significant; 0 = shortest delay
@@ -9,15 +13,16 @@
 *   VDD VSS supplies (core)
 *
 * Topology: IN -> inverter -> four identical stages -> A5 -> inverter -> splitter -> OUT/OUTB.
-*   Stage k: a current-starved inverter (rail switch XMNWk/XMPWk driven by the stage input Ak,
-*   in series with a current source XMNSk/XMPSk mirrored from IBIAS) charges or discharges the node
-*   Xk at a constant current I; the switched loads hang on Xk; an inverter Xk -> Yk detects the
-*   crossing, and an inverter Yk -> A(k+1) gives the next stage a sharp edge.  Bypass devices
-*   XMNBk/XMPBk (gate Yk) short the current source once Yk has switched, so Xk settles to the rail
-*   before the next edge.  Every stage inverts, so Xk rises on one edge and Xk+1 falls on it.
-*   Switched loads: unit cells of cap_cmim 1.4 x 1.4 um (about 3 fF) to VSS through a transmission
-*   gate (NMOS and PMOS 0.8/0.13 um, gates E<b> and DN<b>); bit b uses 2^b cells (m=2^b) on each node
-*   of a pair: bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4.  Binary code, no decoder.
+*   Stage k (dqs_dly_stage, A = Ak, Z = A(k+1)): a current-starved inverter (rail switch XMNW/XMPW
+*   driven by the stage input A, in series with a current source XMNS/XMPS mirrored from IBIAS)
+*   charges or discharges the node X at a constant current I; the switched loads hang on X (a port
+*   of the stage, so that the top can hang a different set of bits on each stage); an inverter
+*   X -> Y detects the crossing, and an inverter Y -> Z gives the next stage a sharp edge.  Bypass
+*   devices XMNB/XMPB (gate Y) short the current source once Y has switched, so X settles to the
+*   rail before the next edge.  Every stage inverts, so Xk rises on one edge and Xk+1 falls on it.
+*   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.4 x 1.4 um (about 3 fF) to VSS through a
+*   transmission gate (NMOS and PMOS 0.8/0.13 um, gates E<b> and DN<b>); bit b uses 2^b cells (m=2^b)
+*   on each node of a pair: bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4.  Binary code, no decoder.
 *
 * Why the step tracks across corners: a unit cell adds dC on a rising node (time dC*Vth/I) and on
 *   the falling node of the same pair (time dC*(VDD-Vth)/I); the pair adds dC*VDD/I whatever the
@@ -51,7 +56,10 @@
 *   Unit cap 1.4 um sets the step: 1.5 um gave 24 ps at tt.
 *
 * Wire loads: Cw_ capacitors, estimates at about 0.2 fF/um (Xk 25 um to the cap array, 1.5 um strap
-*   per unit cell, code lines 20 um, bias lines 50 um).
+*   per unit cell, code lines 20 um, bias lines 50 um).  Each sits in the subcircuit that draws its
+*   net: NS, PS, X, Y in dqs_dly_stage (X: the stage's own 25 um run to its cap array); the strap C
+*   in dqs_dly_load (0.3 fF a cell, multiplied by the instance's m like the cell's devices); the
+*   stage-to-stage lines A1-A5, the code, bias and splitter nets in dqs_dly.
 *
 * Simulated (schematic, benches/dqsdly_tt.sp, all 32 codes, IN 50 % -> OUT 50 %, both edges,
 *   600 MHz, 60 fF on OUT and OUTB):
@@ -62,6 +70,10 @@
 *   Rise/fall delay difference: 1.5 ps tt, 21 ps slow (top codes, node not fully settled), 2.3 ps fast.
 *   Margins are thin: range at fast is 629 ps against 625; step at slow 24.9 against 26.
 *   Not simulated: mismatch, supply noise, extracted layout.
+*   The hand-written hierarchy, flattened, has the same 102 MOSFETs (206 counting m), 12 cap_cmim and
+*   49 wire loads (124.1 fF) on the same nets as the generated flat file it replaced; benches/dqsdly_tt.sp
+*   at tt gave the same rise and fall delay for all 32 codes to the printed 0.01 ps, and the same figures.
+*
 .subckt dqs_dly IN DLY0 DLY1 DLY2 DLY3 DLY4 OUT OUTB IBIAS VDD VSS
 * ---- bias: 50 uA in; each diode has a replica of the stage's rail switch in series (XMR0-2) ----
 XMB0 IBIAS IBIAS NR VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
@@ -70,85 +82,28 @@ XMB1 PB IBIAS NR1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.
 XMR1 NR1 VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPB PB PB PR VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XMR2 PR VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bias decoupling, 60 x 60 um each
 XCBN IBIAS VSS cap_cmim w=60u l=60u
 XCBP VDD PB cap_cmim w=60u l=60u
-* ---- input buffer ----
+* ---- input inverter IN -> A1 ----
 XMI0N A1 IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI0P A1 IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- current-starved stage 1: A1 -> X1 (switched loads: bits [0, 1, 2, 3]), detector X1 -> Y1 ----
-XMNW1 NS1 A1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMNS1 X1 IBIAS NS1 VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
-XMNB1 X1 Y1 NS1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPW1 PS1 A1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPS1 X1 PB PS1 VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
-XMPB1 X1 Y1 PS1 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC1_0 C1_0 VSS cap_cmim w=1.4u l=1.4u m=1
-XMS1_0N X1 E0 C1_0 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-XMS1_0P X1 DN0 C1_0 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-XC1_1 C1_1 VSS cap_cmim w=1.4u l=1.4u m=2
-XMS1_1N X1 E1 C1_1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=2
-XMS1_1P X1 DN1 C1_1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=2
-XC1_2 C1_2 VSS cap_cmim w=1.4u l=1.4u m=4
-XMS1_2N X1 E2 C1_2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=4
-XMS1_2P X1 DN2 C1_2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=4
-XC1_3 C1_3 VSS cap_cmim w=1.4u l=1.4u m=8
-XMS1_3N X1 E3 C1_3 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=8
-XMS1_3P X1 DN3 C1_3 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=8
-XMD1N Y1 X1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD1P Y1 X1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZ1N A2 Y1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ1P A2 Y1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- current-starved stage 2: A2 -> X2 (switched loads: bits [0, 1, 2, 3]), detector X2 -> Y2 ----
-XMNW2 NS2 A2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMNS2 X2 IBIAS NS2 VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
-XMNB2 X2 Y2 NS2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPW2 PS2 A2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPS2 X2 PB PS2 VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
-XMPB2 X2 Y2 PS2 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC2_0 C2_0 VSS cap_cmim w=1.4u l=1.4u m=1
-XMS2_0N X2 E0 C2_0 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-XMS2_0P X2 DN0 C2_0 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-XC2_1 C2_1 VSS cap_cmim w=1.4u l=1.4u m=2
-XMS2_1N X2 E1 C2_1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=2
-XMS2_1P X2 DN1 C2_1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=2
-XC2_2 C2_2 VSS cap_cmim w=1.4u l=1.4u m=4
-XMS2_2N X2 E2 C2_2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=4
-XMS2_2P X2 DN2 C2_2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=4
-XC2_3 C2_3 VSS cap_cmim w=1.4u l=1.4u m=8
-XMS2_3N X2 E3 C2_3 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=8
-XMS2_3P X2 DN3 C2_3 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=8
-XMD2N Y2 X2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD2P Y2 X2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZ2N A3 Y2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ2P A3 Y2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- current-starved stage 3: A3 -> X3 (switched loads: bits [4]), detector X3 -> Y3 ----
-XMNW3 NS3 A3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMNS3 X3 IBIAS NS3 VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
-XMNB3 X3 Y3 NS3 VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPW3 PS3 A3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPS3 X3 PB PS3 VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
-XMPB3 X3 Y3 PS3 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC3_4 C3_4 VSS cap_cmim w=1.4u l=1.4u m=16
-XMS3_4N X3 E4 C3_4 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=16
-XMS3_4P X3 DN4 C3_4 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=16
-XMD3N Y3 X3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD3P Y3 X3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZ3N A4 Y3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ3P A4 Y3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- current-starved stage 4: A4 -> X4 (switched loads: bits [4]), detector X4 -> Y4 ----
-XMNW4 NS4 A4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMNS4 X4 IBIAS NS4 VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
-XMNB4 X4 Y4 NS4 VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPW4 PS4 A4 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPS4 X4 PB PS4 VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
-XMPB4 X4 Y4 PS4 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC4_4 C4_4 VSS cap_cmim w=1.4u l=1.4u m=16
-XMS4_4N X4 E4 C4_4 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=16
-XMS4_4P X4 DN4 C4_4 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=16
-XMD4N Y4 X4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD4P Y4 X4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZ4N A5 Y4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ4P A5 Y4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- four stages; bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4, 2^b unit cells a bit ----
+*      A   Z   X
+XS1    A1  A2  X1 IBIAS PB VDD VSS dqs_dly_stage
+XL1_0  X1 E0 DN0 VDD VSS dqs_dly_load m=1
+XL1_1  X1 E1 DN1 VDD VSS dqs_dly_load m=2
+XL1_2  X1 E2 DN2 VDD VSS dqs_dly_load m=4
+XL1_3  X1 E3 DN3 VDD VSS dqs_dly_load m=8
+XS2    A2  A3  X2 IBIAS PB VDD VSS dqs_dly_stage
+XL2_0  X2 E0 DN0 VDD VSS dqs_dly_load m=1
+XL2_1  X2 E1 DN1 VDD VSS dqs_dly_load m=2
+XL2_2  X2 E2 DN2 VDD VSS dqs_dly_load m=4
+XL2_3  X2 E3 DN3 VDD VSS dqs_dly_load m=8
+XS3    A3  A4  X3 IBIAS PB VDD VSS dqs_dly_stage
+XL3_4  X3 E4 DN4 VDD VSS dqs_dly_load m=16
+XS4    A4  A5  X4 IBIAS PB VDD VSS dqs_dly_stage
+XL4_4  X4 E4 DN4 VDD VSS dqs_dly_load m=16
 * ---- A5 -> A6: same gate load on Z4 as the other stages' switches; splitter A6 -> NO (inverter), A6 -> PO (pass gate) ----
 XMFN A6 A5 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMFP A6 A5 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -156,6 +111,7 @@ XMNON NO A6 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 XMNOP NO A6 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMTN A6 VDD PO VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMTP A6 VSS PO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* weak cross-coupled pair NO/PO
 XMK1N PO NO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMK1P PO NO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMK2N NO PO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -165,7 +121,7 @@ XMON OUT NO VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd
 XMOP OUT NO VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMOBN OUTB PO VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMOBP OUTB PO VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* ---- code buffers: DLYb -> DNb (drives the pass-gate PMOS) -> Eb (drives the pass-gate NMOS) ----
+* ---- code buffers: DLYb -> DNb (drives the pass-gate PMOS) -> Eb (drives the pass-gate NMOS), 0.3/0.6 um x 2^b ----
 XMQ0AN DN0 DLY0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMQ0AP DN0 DLY0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMQ0BN E0 DN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -186,37 +142,15 @@ XMQ4AN DN4 DLY4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps
 XMQ4AP DN4 DLY4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
 XMQ4BN E4 DN4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 XMQ4BP E4 DN4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
-* ---- estimated wire loads (about 0.2 fF/um of minimum-width metal) ----
-Cw_C1_0 C1_0 VSS 0.3f  $ 1 unit cell(s), 1.5 um strap each
-Cw_C1_1 C1_1 VSS 0.6f  $ 2 unit cell(s), 1.5 um strap each
-Cw_C1_2 C1_2 VSS 1.2f  $ 4 unit cell(s), 1.5 um strap each
-Cw_C1_3 C1_3 VSS 2.4f  $ 8 unit cell(s), 1.5 um strap each
-Cw_NS1 NS1 VSS 0.6f  $ 3 um
-Cw_PS1 PS1 VSS 0.6f  $ 3 um
-Cw_X1 X1 VSS 5f  $ 25 um to the cap array
-Cw_Y1 Y1 VSS 1.5f  $ 8 um
-Cw_A2 A2 VSS 1.5f  $ 8 um
-Cw_C2_0 C2_0 VSS 0.3f  $ 1 unit cell(s), 1.5 um strap each
-Cw_C2_1 C2_1 VSS 0.6f  $ 2 unit cell(s), 1.5 um strap each
-Cw_C2_2 C2_2 VSS 1.2f  $ 4 unit cell(s), 1.5 um strap each
-Cw_C2_3 C2_3 VSS 2.4f  $ 8 unit cell(s), 1.5 um strap each
-Cw_NS2 NS2 VSS 0.6f  $ 3 um
-Cw_PS2 PS2 VSS 0.6f  $ 3 um
-Cw_X2 X2 VSS 5f  $ 25 um to the cap array
-Cw_Y2 Y2 VSS 1.5f  $ 8 um
-Cw_A3 A3 VSS 1.5f  $ 8 um
-Cw_C3_4 C3_4 VSS 4.8f  $ 16 unit cell(s), 1.5 um strap each
-Cw_NS3 NS3 VSS 0.6f  $ 3 um
-Cw_PS3 PS3 VSS 0.6f  $ 3 um
-Cw_X3 X3 VSS 5f  $ 25 um to the cap array
-Cw_Y3 Y3 VSS 1.5f  $ 8 um
-Cw_A4 A4 VSS 1.5f  $ 8 um
-Cw_C4_4 C4_4 VSS 4.8f  $ 16 unit cell(s), 1.5 um strap each
-Cw_NS4 NS4 VSS 0.6f  $ 3 um
-Cw_PS4 PS4 VSS 0.6f  $ 3 um
-Cw_X4 X4 VSS 5f  $ 25 um to the cap array
-Cw_Y4 Y4 VSS 1.5f  $ 8 um
-Cw_A5 A5 VSS 1.5f  $ 8 um
+* ---- estimated wire loads of the top's nets (about 0.2 fF/um of minimum-width metal) ----
+Cw_A1 A1 VSS 1.5f  $ 8 um, input inverter to stage 1
+Cw_A2 A2 VSS 1.5f  $ 8 um, stage 1 to stage 2
+Cw_A3 A3 VSS 1.5f  $ 8 um, stage 2 to stage 3
+Cw_A4 A4 VSS 1.5f  $ 8 um, stage 3 to stage 4
+Cw_A5 A5 VSS 1.5f  $ 8 um, stage 4 to XMF
+Cw_A6 A6 VSS 2f  $ 10 um
+Cw_NO NO VSS 2f  $ 10 um
+Cw_PO PO VSS 2f  $ 10 um
 Cw_DN0 DN0 VSS 4f  $ 20 um along the switches
 Cw_E0 E0 VSS 4f  $ 20 um along the switches
 Cw_DN1 DN1 VSS 4f  $ 20 um along the switches
@@ -232,8 +166,61 @@ Cw_NR1 NR1 VSS 0.4f  $ 2 um
 Cw_PR PR VSS 0.4f  $ 2 um
 Cw_IBIAS IBIAS VSS 10f  $ 50 um bias line
 Cw_PB PB VSS 10f  $ 50 um bias line
-Cw_A1 A1 VSS 1.5f  $ 8 um
-Cw_A6 A6 VSS 2f  $ 10 um
-Cw_NO NO VSS 2f  $ 10 um
-Cw_PO PO VSS 2f  $ 10 um
 .ends dqs_dly
+
+* dqs_dly_stage -- one current-starved stage (part of dqs_dly, four instances)
+*
+* Topology: rail switches XMNW/XMPW (gate A) in series with the current sources XMNS (gate IBIAS)
+*   and XMPS (gate PB) charge or discharge X; bypass XMNB/XMPB (gate Y) short the sources once the
+*   detector has switched; detector inverter X -> Y, edge inverter Y -> Z.  Z is the inverse of A.
+* Ports:
+*   A      in   stage input (A1 from the input inverter, else the previous stage's Z)
+*   Z      out  stage output, to the next stage's A (or XMF after stage 4)
+*   X      i/o  the switched-load node; the top hangs this stage's dqs_dly_load cells on it
+*   IBIAS  in   NMOS mirror gate (dqs_dly's diode XMB0)
+*   PB     in   PMOS mirror gate (dqs_dly's diode XMPB)
+*   VDD VSS supply
+* Sizes (see dqs_dly's header): XMNW 4 um, XMPW 8 um (2 fingers); XMNS 5.4 um, XMPS 22.5 um,
+*   18 fingers each (ratio 9 to the diodes), L 0.13 um; XMNB 3 um, XMPB 6 um; detector and
+*   edge inverter 1/2 um.
+.subckt dqs_dly_stage A Z X IBIAS PB VDD VSS
+* current-starved inverter with its bypass devices
+XMNW NS A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMNS X IBIAS NS VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
+XMNB X Y NS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPW PS A VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMPS X PB PS VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
+XMPB X Y PS VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* detector X -> Y
+XMDN Y X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDP Y X VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* edge inverter Y -> Z
+XMZN Z Y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZP Z Y VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* estimated wire loads
+Cw_NS NS VSS 0.6f  $ 3 um
+Cw_PS PS VSS 0.6f  $ 3 um
+Cw_X X VSS 5f  $ 25 um to the cap array
+Cw_Y Y VSS 1.5f  $ 8 um
+.ends dqs_dly_stage
+
+* dqs_dly_load -- one switched load unit cell (part of dqs_dly; instanced with m = 2^b for bit b)
+*
+* Topology: cap_cmim unit from C to VSS, joined to the stage node X by a transmission gate
+*   (NMOS gate E, PMOS gate EN); E high connects the cell.  The cap's other plate is on VSS and the
+*   gate sits between X and the cap, so an off cell's plate floats inside the rails (a switch at the
+*   bottom plate let the off cap load the node: docs/design-notes/dqs-dly-cap-bottom-plate.md).
+* Ports:
+*   X      i/o  the stage's switched-load node
+*   E      in   enable, true (the bit's Eb line)
+*   EN     in   enable, complement (the bit's DNb line)
+*   VDD VSS supply
+* Sizes (see dqs_dly's header): cap_cmim 1.4 x 1.4 um (about 3 fF, sets the 22 ps step);
+*   pass gate 0.8/0.13 um each side, one cell per unit so the binary ratio holds.
+.subckt dqs_dly_load X E EN VDD VSS
+XC C VSS cap_cmim w=1.4u l=1.4u
+XMSN X E C VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMSP X EN C VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* estimated wire load (multiplied with the cell by the instance's m)
+Cw_C C VSS 0.3f  $ 1.5 um strap
+.ends dqs_dly_load
