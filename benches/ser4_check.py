@@ -4,7 +4,6 @@ Usage (from /work/main):
     .venv/bin/python benches/ser4_check.py pwl                 print the PWL sources of benches/ser4_tt.sp
     .venv/bin/python benches/ser4_check.py check WAVE [--vdd V] check a wrdata file of that bench
                                                                (vdd defaults to CK's high level)
-    .venv/bin/python benches/ser4_check.py selftest            run the checks on synthetic waveforms
     .venv/bin/python benches/ser4_check.py windowpwl           print the PWL sources of benches/ser4_window_tt.sp
     .venv/bin/python benches/ser4_check.py window WAVE         errors against the data change time (that bench)
 
@@ -14,6 +13,8 @@ The check takes CK's crossings of vdd/2 (both edges) as the UI boundaries, finds
 from Q's crossings, samples Q in the middle of each delayed UI, finds the lag against the sent bits
 and prints the errors and the number of bits compared. It exits non-zero when a bit is wrong, when
 fewer than MIN_BITS bits were compared, or when the file is missing or garbled.
+Reading, crossings, interpolation, the lag search and the supply integral are ospod.measure's;
+the tests of what is particular to this bench are in tests/test_bench_checks.py.
 """
 
 import pathlib
@@ -22,6 +23,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from ospod import measure  # noqa: E402
 from ospod.prbs import prbs7  # noqa: E402
 
 SEED = 0x7F          # PRBS7 seed of the bench
@@ -96,41 +98,27 @@ def window(path, vdd):
     return 0
 
 
-def crossings(t, v, level):
-    """Linearly interpolated times where v crosses level; +1 rising, -1 falling."""
-    above = v > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    if len(idx) == 0:
-        return np.array([]), np.array([], dtype=int)
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    tc = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return tc, np.where(above[idx + 1], 1, -1)
-
-
 def edge_delays(tck, tq):
-    """For each crossing in tq, the time since the latest CK crossing before it."""
+    """For each crossing in tq after the first CK crossing, the time since the latest CK crossing before it."""
     pos = np.searchsorted(tck, tq) - 1
     ok = pos >= 0
-    return tq[ok] - tck[pos[ok]], ok
+    return tq[ok] - tck[pos[ok]]
 
 
-def sample(t, v, boundaries, level):
-    """Bits of v at the middle of each interval between consecutive boundaries."""
+def sample_bits(t, v, boundaries, level):
+    """Bits of v at the middle of each interval between consecutive boundaries inside the waveform."""
     mids = 0.5 * (boundaries[1:] + boundaries[:-1])
     mids = mids[(mids > t[0]) & (mids < t[-1])]
-    return (np.interp(mids, t, v) > level).astype(np.int8), mids
+    return (measure.sample(t, v, mids) > level).astype(np.int8), mids
 
 
 def find_lag(got, want):
-    """Lag (got index = want index + lag) with the fewest mismatches over the whole of want."""
-    best = None
-    for lag in range(0, len(got) - len(want) + 1):
-        errors = int(np.count_nonzero(got[lag:lag + len(want)] != want))
-        if best is None or errors < best[1]:
-            best = (lag, errors)
-    if best is None:
-        raise ValueError(f"only {len(got)} UIs sampled, fewer than the {len(want)} bits to compare")
-    return best
+    """Lag (got index = want index + lag) with the fewest mismatches over the whole of want: (lag, errors)."""
+    if len(got) < len(want):
+        raise measure.MeasureError(f"only {len(got)} UIs sampled, fewer than the {len(want)} bits to compare")
+    # every lag in 0..len(got) - len(want) overlaps all of want, so the lowest rate is the fewest errors
+    best = measure.align(want, got, max_lag=len(got) - len(want), min_bits=len(want))
+    return best.lag, best.errors
 
 
 def widths(tq, ui):
@@ -144,21 +132,21 @@ def widths(tq, ui):
 
 def analyse(t, ck, q, qb, vdd, want, t_start=None):
     level = vdd / 2
-    tck, _ = crossings(t, ck, level)
+    tck = measure.crossings(t, ck, level, "both")
     if len(tck) < 8:
         raise ValueError("CK has too few crossings: the waveform is not the bench's")
-    tq, sq = crossings(t, q, level)
-    tqb, _ = crossings(t, qb, level)
+    rise = measure.crossings(t, q, level, "rise")
+    fall = measure.crossings(t, q, level, "fall")
+    tqb = measure.crossings(t, qb, level, "both")
     if t_start is not None:
-        keep = tq > t_start
-        tq, sq = tq[keep], sq[keep]
-        tqb = tqb[tqb > t_start]
+        rise, fall, tqb = rise[rise > t_start], fall[fall > t_start], tqb[tqb > t_start]
+    tq = np.sort(np.concatenate([rise, fall]))
     if len(tq) < 16:
         raise ValueError("Q has too few crossings: it is not switching")
-    delays, ok = edge_delays(tck, tq)
-    delay = float(np.median(delays))
-    got, mids = sample(t, q, tck + delay, level)
-    gotb, _ = sample(t, qb, tck + delay, level)
+    delay_rise, delay_fall = edge_delays(tck, rise), edge_delays(tck, fall)
+    delay = float(np.median(np.concatenate([delay_rise, delay_fall])))
+    got, mids = sample_bits(t, q, tck + delay, level)
+    gotb, _ = sample_bits(t, qb, tck + delay, level)
     lag, errors = find_lag(got, want)
     errors_b = int(np.count_nonzero(gotb[lag:lag + len(want)] != 1 - want))
     gaps, n, err = widths(tq, UI)
@@ -166,25 +154,18 @@ def analyse(t, ck, q, qb, vdd, want, t_start=None):
     pair = np.searchsorted(tq, tqb).clip(1, len(tq) - 1)
     near = np.where(np.abs(tq[pair] - tqb) < np.abs(tq[pair - 1] - tqb), tq[pair], tq[pair - 1])
     skew = tqb - near
-    return dict(delay=delay, delay_rise=delays[sq[ok] > 0], delay_fall=delays[sq[ok] < 0],
+    return dict(delay=delay, delay_rise=delay_rise, delay_fall=delay_fall,
                 lag=lag, t_first=float(mids[lag]), errors=errors, errors_qb=errors_b, compared=len(want),
                 ui1=gaps[n == 1], width_err=err, skew=skew)
 
 
+SUPPLIES = (("i(vdds)", "ser4"), ("i(vddd)", "clkdiv2"), ("i(vddf)", "flops"))
+
+
 def load(path, need=("v(ck)", "v(q)", "v(qb)")):
-    with open(path) as stream:
-        head = stream.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise ValueError(f"{path}: too few rows")
-    cols = {name.lower(): data[:, k] for k, name in enumerate(head)}
-    for name in need:
-        if name not in cols:
-            raise ValueError(f"{path}: no column {name} (has {', '.join(head)})")
-    t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return t, cols
+    """time and {name: column} of a wrdata file (ospod.measure.read_wrdata, which fails on a bad file)."""
+    wave = measure.read_wrdata(path, list(need))
+    return wave["time"], wave
 
 
 def report(r, name="Q"):
@@ -203,7 +184,7 @@ def report(r, name="Q"):
 
 
 def check(path, vdd=None):
-    t, cols = load(path)
+    t, cols = load(path, ("v(ck)", "v(q)", "v(qb)") + tuple(name for name, _ in SUPPLIES))
     if vdd is None:   # the bench's CK swings rail to rail
         vdd = float(np.max(cols["v(ck)"]))
     want = sent_bits()[4 * GUARD:]
@@ -213,67 +194,13 @@ def check(path, vdd=None):
     # supply currents over whole CKD periods inside the compared window
     t0 = r["t_first"]
     t1 = t0 + 2 * TCK * ((t[-1] - t0 - UI) // (2 * TCK))
-    sel = (t >= t0) & (t <= t1)
-    for name, label in (("i(vdds)", "ser4"), ("i(vddd)", "clkdiv2"), ("i(vddf)", "flops")):
-        if name in cols:
-            avg = -np.trapezoid(cols[name][sel], t[sel]) / (t[sel][-1] - t[sel][0])
-            print(f"idd_{label}_uA = {avg * 1e6:.1f}  (average from VDD, {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns)")
+    for name, label in SUPPLIES:
+        # i(V) is negative when the source delivers: -i(V) is the current drawn from VDD
+        avg = measure.supply_energy(t, vdd, -cols[name], t0, t1) / (vdd * (t1 - t0))
+        print(f"idd_{label}_uA = {avg * 1e6:.1f}  (average from VDD, {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns)")
     bad = r["errors"] or r["errors_qb"] or r["compared"] < MIN_BITS
     print("RESULT:", "FAIL" if bad else "PASS")
     return 1 if bad else 0
-
-
-def synthetic(bits, delay, dcd, vdd=1.2, dt=2e-12, edge=50e-12):
-    """CK and a Q that sends bits from CK edge 4 on with delay; rising Q edges late by dcd."""
-    n_edges = len(bits) + 12
-    tck = 0.52e-9 + UI * np.arange(n_edges)
-    t = np.arange(0, tck[-1] + UI, dt)
-    ck = np.zeros_like(t)
-    for k, tc in enumerate(tck):
-        ck = np.where(t >= tc, vdd if k % 2 == 0 else 0.0, ck)
-    level = np.zeros_like(t)
-    prev = 0
-    for k, b in enumerate(bits):
-        tb = tck[4 + k] + delay + (dcd if (b and not prev) else 0.0)
-        level = np.where(t >= tb, b * vdd, level)
-        prev = b
-    kernel = np.ones(int(edge / dt)) / int(edge / dt)
-    q = np.convolve(level, kernel, mode="same")
-    return t, ck, q, vdd - q
-
-
-def selftest():
-    rng = np.random.default_rng(1)
-    bits = rng.integers(0, 2, 200).astype(np.int8)
-    want = bits[10:170]
-    # 1: known delay, no distortion: lag 4 + 10, no errors, delay and widths as built
-    t, ck, q, qb = synthetic(bits, 150e-12, 0.0)
-    r = analyse(t, ck, q, qb, 1.2, want)
-    assert r["lag"] == 14 and r["errors"] == 0 and r["errors_qb"] == 0, r
-    assert abs(r["delay"] - 150e-12) < 5e-12, r["delay"]
-    assert np.ptp(r["width_err"]) < 6e-12, np.ptp(r["width_err"])
-    # 2: rising edges 20 ps late: single-UI ones 20 ps short, zeros 20 ps long -> pk-pk 40 ps
-    t, ck, q, qb = synthetic(bits, 150e-12, 20e-12)
-    r = analyse(t, ck, q, qb, 1.2, want)
-    assert r["errors"] == 0
-    assert 34e-12 < np.ptp(r["width_err"]) < 46e-12, np.ptp(r["width_err"])
-    assert abs(r["ui1"].min() - (UI - 20e-12)) < 4e-12 and abs(r["ui1"].max() - (UI + 20e-12)) < 4e-12
-    rise, fall = np.median(r["delay_rise"]), np.median(r["delay_fall"])
-    assert abs(rise - 170e-12) < 5e-12 and abs(fall - 150e-12) < 5e-12, (rise, fall)
-    # 3: one flipped bit is found as one error, in either direction
-    flipped = bits.copy(); flipped[60] ^= 1
-    t, ck, q, qb = synthetic(flipped, 150e-12, 0.0)
-    assert analyse(t, ck, q, qb, 1.2, want)["errors"] == 1
-    # 4: a stuck output and a too-short record must fail
-    for bad in (lambda: analyse(t, ck, np.zeros_like(q), qb, 1.2, want),
-                lambda: find_lag(np.zeros(50, np.int8), want)):
-        try:
-            bad()
-        except ValueError:
-            continue
-        raise AssertionError("a stuck or short record was accepted")
-    print("selftest: PASS")
-    return 0
 
 
 def main(argv):
@@ -286,8 +213,6 @@ def main(argv):
     if len(argv) >= 2 and argv[0] == "window":
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
         return window(argv[1], vdd)
-    if len(argv) >= 1 and argv[0] == "selftest":
-        return selftest()
     if len(argv) >= 2 and argv[0] == "check":
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else None
         try:
