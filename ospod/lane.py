@@ -35,7 +35,6 @@ from . import measure, prbs, spice
 ROOT = spice.ROOT
 UI = 1 / 1.2e9                 # 833.3 ps
 TCK = 2 * UI                   # the 600 MHz clock's period
-EDGE = 40e-12                  # bench clock edges (0-100 %, linear)
 T0 = 1.0e-9                    # first CK0 rising edge
 LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd",
           "dqs_rx", "dqs_dly", "vref_dac", "slicer", "des2"]
@@ -48,12 +47,12 @@ SEEDS = {"dq0": 0x7F, "dq1": 0x35}
 class Codes:
     """The fixed codes of this issue (the logic that finds them comes later). How each was chosen is in the README."""
 
-    pdcal: int = 8          # pull-down calibration code, 0..15
-    pucal: int = 8          # pull-up calibration code, 0..15
+    pdcal: int = 7          # pull-down calibration code, 0..15
+    pucal: int = 7          # pull-up calibration code, 0..15
     write_legs: int = 6     # six legs: 40 ohm
     odt_legs: int = 4       # four pull-up legs: 60 ohm ODT on read
-    dly: int = 8            # strobe delay code, 0..31
-    vref: int = 32          # Vref DAC code, 0..63
+    dly: int = 17           # strobe delay code, 0..31
+    vref: int = 33          # Vref DAC code, 0..63
 
 
 CODES = Codes()
@@ -104,22 +103,32 @@ def nrz(bits, t_first, period, high, edge=50e-12, low=0.0):
     return times, levels
 
 
-def clock(name, node, vdd, phase):
-    """A bench 600 MHz clock, 50 % duty, EDGE edges; phase in degrees after CK0."""
-    delay = T0 + phase / 360 * TCK - EDGE / 2
-    return f"{name} {node} 0 PULSE(0 {vdd:g} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {TCK / 2 - EDGE:.6e} {TCK:.6e})"
+def clock(name, node, vdd, phase, supply):
+    """A bench 600 MHz clock, phase in degrees after CK0: a sine (no breakpoints, so ngspice keeps long steps)
+    squared by two kit inverters, the last buffers of the SoC's clock tree, on the strobe and clock slice's
+    supply. Its upward crossing of VDD/2 is at T0 + phase/360 * TCK before the buffers' delay."""
+    crossing = T0 + phase / 360 * TCK
+    theta = (-360.0 * crossing / TCK) % 360.0
+    return [f"V{name} {node}_sin 0 SIN({vdd / 2:g} {vdd / 2:g} {1 / TCK:.6e} 0 0 {theta:.4f})",
+            f"X{name}_a {node}_b {node}_sin {supply} 0 sg13g2_inv_2",
+            f"X{name}_b {node} {node}_b {supply} 0 sg13g2_inv_4",
+            f"Cw_{node} {node} 0 10f"]
 
 
-def includes(folder):
-    """The model header and the leaf cells: sign-off's files under signoff, else the project's own."""
+WRITE_LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
+
+
+def includes(folder, leaves):
+    """The model header and the leaf cells: sign-off's files under signoff, else the project's own
+    (the leaves that this direction uses, and the kit's standard cells)."""
     header = os.environ.get("SIGNOFF_HEADER")
     cells = os.environ.get("SIGNOFF_NETLIST")
     if not header:
         header = folder / "header.spice"
         header.write_text(spice.header(spice.corner_name()))
     if not cells:
-        cells = folder / "cells.spice"
-        cells.write_text("".join(f".include {ROOT}/circuits/{leaf}.sp\n" for leaf in LEAVES) + f".include {spice.STDCELL}\n")
+        cells = folder / f"cells_{len(leaves)}.spice"
+        cells.write_text("".join(f".include {ROOT}/circuits/{leaf}.sp\n" for leaf in leaves) + f".include {spice.STDCELL}\n")
     lines = [f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT}/{path}" for path in LEVELS_ABOVE + BENCH_MODELS]
     return lines
@@ -144,26 +153,28 @@ def transient(plan):
 def write_deck(folder, plan, codes):
     """The write direction: returns (deck text, {dq: bits launched})."""
     corner, vdd, vddq = corner_table()
-    lines = [f"* ospod lane, write, corner {corner}", *includes(folder)]
+    lines = [f"* ospod lane, write, corner {corner}", *includes(folder, WRITE_LEAVES)]
     sent = {}
     # Supplies: one pair for each DQ slice, one for the strobe and clock slice, one termination supply a pin.
     for slice_ in ("dq0", "dq1", "dqs"):
         lines += [f"Vdd_{slice_} vdd_{slice_} 0 {vdd:g}", f"Vddq_{slice_} vddq_{slice_} 0 {vddq:g}"]
     for pin in ("dq0", "dq1", "dqs_t", "dqs_c"):
         lines.append(f"Vtt_{pin} vtt_{pin} 0 {vddq:g}")
-    lines += [clock("Vck0", "ck0", vdd, 0), clock("Vck90", "ck90", vdd, 90),
-              clock("Vck180", "ck180", vdd, 180), clock("Vck270", "ck270", vdd, 270)]
+    for phase in (0, 90, 180, 270):
+        lines += clock(f"ck{phase}", f"ck{phase}", vdd, phase, "vdd_dqs")
     # The strobe slice: a divider on CK90, a ser4 fed 1010 by kit tie cells, a driver pair.
     lines += ["Xdiv_dqs ck90 ck270 ckd90 ckd90b vdd_dqs 0 clkdiv2",
               "Xhi_dqs one vdd_dqs 0 sg13g2_tiehi", "Xlo_dqs zero vdd_dqs 0 sg13g2_tielo",
               "Xser_dqs one zero one zero ck90 ck270 ckd90 ckd90b dqs_d dqs_db vdd_dqs 0 ser4",
+              "Cw_dqs_d dqs_d 0 20f", "Cw_dqs_db dqs_db 0 20f",   # estimated: serialiser to the two pre-drivers
               driver("drv_dqs_t", "dqs_d", "dqs_t_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
               driver("drv_dqs_c", "dqs_db", "dqs_c_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
     for pin in ("dqs_t", "dqs_c"):
         lines += [f"Xpad_{pin} {pin}_pad {pin}_core vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
                   f"Xdram_{pin} {pin}_dram vtt_{pin} 0 dram_term"]
     # The DQ slices: the divider on CK0, the nibble register, ser4, the driver, the pad, channel and DRAM.
-    lines.append("Xdiv_dq ck0 ck180 ckd ckdb vdd_dqs 0 clkdiv2")
+    lines += ["Xdiv_dq ck0 ck180 ckd ckdb vdd_dqs 0 clkdiv2",
+              "Cw_ckd ckd 0 8f", "Cw_ckdb ckdb 0 8f"]   # estimated: the 300 MHz clock to two serialisers and eight flops
     nibbles = plan.bits // 4
     for dq, seed in SEEDS.items():
         bits = prbs.prbs7(nibbles * 4, seed)
@@ -175,6 +186,7 @@ def write_deck(folder, plan, codes):
             lines.append(pwl(f"Vnib_{dq}_{lane_bit}", f"nib_{dq}_{lane_bit}", times, levels))
             lines.append(f"Xreg_{dq}_{lane_bit} d_{dq}_{lane_bit} ckd nib_{dq}_{lane_bit} vdd_{dq} vdd_{dq} 0 sg13g2_dfrbpq_1")
         lines += [f"Xser_{dq} d_{dq}_0 d_{dq}_1 d_{dq}_2 d_{dq}_3 ck0 ck180 ckd ckdb {dq}_d {dq}_db vdd_{dq} 0 ser4",
+                  f"Cw_{dq}_d {dq}_d 0 20f",   # estimated: about 100 um from the serialiser to the pre-driver
                   driver(f"drv_{dq}", f"{dq}_d", f"{dq}_core", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs, codes.write_legs, codes),
                   f"Xpad_{dq} {dq}_pad {dq}_core vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
                   f"Xdram_{dq} {dq}_dram vtt_{dq} 0 dram_term"]
@@ -190,9 +202,9 @@ def write_deck(folder, plan, codes):
 def read_deck(folder, plan, codes):
     """The read direction: returns (deck text, {dq: bits launched by the DRAM})."""
     corner, vdd, vddq = corner_table()
-    lines = [f"* ospod lane, read, corner {corner}", *includes(folder)]
+    lines = [f"* ospod lane, read, corner {corner}", *includes(folder, LEAVES)]
     lines += [f"Vdd_rx vdd_rx 0 {vdd:g}", f"Vddq_rx vddq_rx 0 {vddq:g}",
-              "Ibias vdd_rx ibias 50u"]
+              "Ibias_rx vdd_rx ibias_rx 50u", "Ibias_dly vdd_rx ibias_dly 50u"]   # the bench's bias currents
     sent = {}
     # The DRAM drives: bit k of each DQ from T0 + k*UI, the strobe edge-aligned with the data (rising at even bits).
     strobe = np.arange(plan.bits) % 2 == 0
@@ -205,9 +217,11 @@ def read_deck(folder, plan, codes):
                   driver(f"odt_{pin}", "vdd_rx", f"{pin}_core", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes)]
     dly = " ".join("vdd_rx" if b else "0" for b in bits_of(codes.dly, 5))
     vref = " ".join("vdd_rx" if b else "0" for b in bits_of(codes.vref, 6))
-    lines += ["Xdqsrx dqs_t_core dqs_c_core ibias dqsr vdd_rx 0 dqs_rx",
-              f"Xdqsdly dqsr {dly} dqsd dqsdb vdd_rx 0 dqs_dly",
+    lines += ["Xdqsrx dqs_t_core dqs_c_core ibias_rx dqsr vdd_rx 0 dqs_rx",
+              f"Xdqsdly dqsr {dly} dqsd dqsdb ibias_dly vdd_rx 0 dqs_dly",
               f"Xvref {vref} vref vddq_rx 0 vref_dac",
+              "Cw_dqsr dqsr 0 5f", "Cw_vref vref 0 20f",            # estimated wire loads: receiver to delay line,
+              "Cw_dqsd dqsd 0 20f", "Cw_dqsdb dqsdb 0 20f",          # Vref and strobe to four slicers across two bits
               "Xdiv_r dqsdb dqsd clk300r clk300rb vdd_rx 0 clkdiv2",
               "Xdiv_f dqsd dqsdb clk300f clk300fb vdd_rx 0 clkdiv2"]
     probes = ["v(dq0_core)", "v(dq1_core)", "v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
@@ -295,6 +309,17 @@ def volts(kind):
     return vdd if kind == "vdd" else vddq
 
 
+def strobe_offset(t, strobe, level, centre, start):
+    """Mean time (s) from the eye centre to the delayed strobe's edges (both), folded into [-UI/2, UI/2):
+    positive when the slicers sample after the centre. centre is an absolute eye-centre time."""
+    edges = measure.crossings(t, strobe, level, "both")
+    edges = edges[edges > start]
+    if len(edges) < 8:
+        raise measure.MeasureError(f"strobe offset: only {len(edges)} strobe edges after {start:.3e} s")
+    folded = (edges - centre + UI / 2) % UI - UI / 2
+    return float(np.mean(folded))
+
+
 def judge_read(wave, sent, plan):
     """Bits after the des2 outputs, in capture order; and the eye at the slicer input."""
     t = wave["time"]
@@ -322,6 +347,7 @@ def judge_read(wave, sent, plan):
         heights.append(eye.height_v)
         widths.append(eye.width_ui)
         figures[f"read_{dq}_eye_centre_ps"] = eye.centre_s * 1e12
+        figures[f"read_{dq}_strobe_offset_ps"] = strobe_offset(t, wave["v(dqsd)"], level, T0 + eye.centre_s, start) * 1e12
     figures |= {"read_errors": errors, "read_bits": bits, "read_eye_height_mv": min(heights) * 1e3,
                 "read_eye_width_ui": min(widths), "read_vref_mv": vref * 1e3}
     return figures

@@ -79,6 +79,8 @@ def read_wave(flip=None, swap_groups=False):
     # clk300r edges at the delayed strobe's falling edges (odd UI), clk300f at its rising edges (even UI).
     rise_edges = strobe_rise + UI + 2 * UI * np.arange(PLAN.bits)
     fall_edges = strobe_rise + 2 * UI + 2 * UI * np.arange(PLAN.bits)
+    # The delayed strobe: rising at strobe_rise, toggling every UI (its edges at the bits' centres).
+    wave["v(dqsd)"] = nrz_wave(t, 1 - np.arange(PLAN.bits + 2) % 2, strobe_rise - UI, UI, 0, 1.2, edge=40e-12)
     for name, edges in (("r", rise_edges), ("f", fall_edges)):
         # Low before edges[0], then toggling at each edge: level k holds from edges[0] + (k - 1) * 2 UI.
         times, levels = lane.nrz(np.arange(len(edges) + 1) % 2, edges[0] - 2 * UI, 2 * UI, 1.2, edge=40e-12)
@@ -112,6 +114,7 @@ def test_read_reassembly_clean(monkeypatch):
     assert found["read_bits"] >= 2 * prbs.PERIOD
     assert found["read_eye_height_mv"] == pytest.approx(720, rel=0.01)
     assert found["read_eye_width_ui"] > 0.9
+    assert found["read_dq0_strobe_offset_ps"] == pytest.approx(0, abs=2)   # the strobe is at the eye centre
 
 
 def test_read_reassembly_counts_one_flipped_bit(monkeypatch):
@@ -171,3 +174,15 @@ def test_write_energy_counts_each_supply_once_with_its_sign(monkeypatch):
     wave["i(vtt_dq0)"] = -wave["i(vtt_dq0)"]     # a termination current with the wrong sign is refused
     with pytest.raises(measure.MeasureError):
         lane.write_energy(wave, PLAN)
+
+
+def test_strobe_offset_sign_and_size():
+    t = grid()
+    centre = lane.T0 + 2.5 * UI
+    for shift in (+40e-12, -65e-12):
+        # A strobe whose edges (both) lie `shift` after each eye centre.
+        strobe = nrz_wave(t, np.arange(PLAN.bits) % 2, centre + shift - 0.0 * UI, UI, 0, 1.2, edge=40e-12)
+        found = lane.strobe_offset(t, strobe, 0.6, centre, lane.T0 + 10 * UI)
+        assert found == pytest.approx(shift, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        lane.strobe_offset(t, np.zeros_like(t), 0.6, centre, lane.T0)
