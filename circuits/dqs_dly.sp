@@ -1,7 +1,7 @@
 * dqs_dly: strobe delay line, 5-bit code, switched cap_cmim loads on current-starved stages
 *
 * Hand-written: a subcircuit for one stage (dqs_dly_stage, four instances), one for a switched load
-*   cell (dqs_dly_load, instanced with m = 2^b for bit b), and the top dqs_dly.  It replaces a flat
+*   cell (dqs_dly_load, with n = 2^b unit cells for bit b), and the top dqs_dly.  It replaces a flat
 *   netlist written by a throw-away script, with the same devices, sizes, junction areas and wire loads.
 *
 * Ports (in order):
@@ -21,7 +21,7 @@
 *   devices XMNB/XMPB (gate Y) short the current source once Y has switched, so X settles to the
 *   rail before the next edge.  Every stage inverts, so Xk rises on one edge and Xk+1 falls on it.
 *   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.4 x 1.4 um (about 3 fF) to VSS through a
-*   transmission gate (NMOS and PMOS 0.8/0.13 um, gates E<b> and DN<b>); bit b uses 2^b cells (m=2^b)
+*   transmission gate (NMOS and PMOS 0.8/0.13 um, gates E<b> and DN<b>); bit b uses 2^b cells (n=2^b)
 *   on each node of a pair: bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4.  Binary code, no decoder.
 *
 * Why the step tracks across corners: a unit cell adds dC on a rising node (time dC*Vth/I) and on
@@ -58,7 +58,7 @@
 * Wire loads: Cw_ capacitors, estimates at about 0.2 fF/um (Xk 25 um to the cap array, 1.5 um strap
 *   per unit cell, code lines 20 um, bias lines 50 um).  Each sits in the subcircuit that draws its
 *   net: NS, PS, X, Y in dqs_dly_stage (X: the stage's own 25 um run to its cap array); the strap C
-*   in dqs_dly_load (0.3 fF a cell, multiplied by the instance's m like the cell's devices); the
+*   in dqs_dly_load (0.3 fF a unit cell, times n like the cell's devices); the
 *   stage-to-stage lines A1-A5, the code, bias and splitter nets in dqs_dly.
 *
 * Simulated (schematic, benches/dqsdly_tt.sp, all 32 codes, IN 50 % -> OUT 50 %, both edges,
@@ -91,19 +91,19 @@ XMI0P A1 IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * ---- four stages; bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4, 2^b unit cells a bit ----
 *      A   Z   X
 XS1    A1  A2  X1 IBIAS PB VDD VSS dqs_dly_stage
-XL1_0  X1 E0 DN0 VDD VSS dqs_dly_load m=1
-XL1_1  X1 E1 DN1 VDD VSS dqs_dly_load m=2
-XL1_2  X1 E2 DN2 VDD VSS dqs_dly_load m=4
-XL1_3  X1 E3 DN3 VDD VSS dqs_dly_load m=8
+XL1_0  X1 E0 DN0 VDD VSS dqs_dly_load n=1
+XL1_1  X1 E1 DN1 VDD VSS dqs_dly_load n=2
+XL1_2  X1 E2 DN2 VDD VSS dqs_dly_load n=4
+XL1_3  X1 E3 DN3 VDD VSS dqs_dly_load n=8
 XS2    A2  A3  X2 IBIAS PB VDD VSS dqs_dly_stage
-XL2_0  X2 E0 DN0 VDD VSS dqs_dly_load m=1
-XL2_1  X2 E1 DN1 VDD VSS dqs_dly_load m=2
-XL2_2  X2 E2 DN2 VDD VSS dqs_dly_load m=4
-XL2_3  X2 E3 DN3 VDD VSS dqs_dly_load m=8
+XL2_0  X2 E0 DN0 VDD VSS dqs_dly_load n=1
+XL2_1  X2 E1 DN1 VDD VSS dqs_dly_load n=2
+XL2_2  X2 E2 DN2 VDD VSS dqs_dly_load n=4
+XL2_3  X2 E3 DN3 VDD VSS dqs_dly_load n=8
 XS3    A3  A4  X3 IBIAS PB VDD VSS dqs_dly_stage
-XL3_4  X3 E4 DN4 VDD VSS dqs_dly_load m=16
+XL3_4  X3 E4 DN4 VDD VSS dqs_dly_load n=16
 XS4    A4  A5  X4 IBIAS PB VDD VSS dqs_dly_stage
-XL4_4  X4 E4 DN4 VDD VSS dqs_dly_load m=16
+XL4_4  X4 E4 DN4 VDD VSS dqs_dly_load n=16
 * ---- A5 -> A6: same gate load on Z4 as the other stages' switches; splitter A6 -> NO (inverter), A6 -> PO (pass gate) ----
 XMFN A6 A5 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMFP A6 A5 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -204,7 +204,10 @@ Cw_X X VSS 5f  $ 25 um to the cap array
 Cw_Y Y VSS 1.5f  $ 8 um
 .ends dqs_dly_stage
 
-* dqs_dly_load -- one switched load unit cell (part of dqs_dly; instanced with m = 2^b for bit b)
+* dqs_dly_load -- n switched load unit cells in parallel (part of dqs_dly; n = 2^b for bit b). The count is a
+*   parameter that multiplies each device (m = n), not an m on the instance: ngspice drops an instance's m in
+*   the kit's subcircuits below it when the cell is defined before its use, as the sign-off netlist orders it
+*   (design note dqs-dly-instance-m).
 *
 * Topology: cap_cmim unit from C to VSS, joined to the stage node X by a transmission gate
 *   (NMOS gate E, PMOS gate EN); E high connects the cell.  The cap's other plate is on VSS and the
@@ -217,10 +220,10 @@ Cw_Y Y VSS 1.5f  $ 8 um
 *   VDD VSS supply
 * Sizes (see dqs_dly's header): cap_cmim 1.4 x 1.4 um (about 3 fF, sets the 22 ps step);
 *   pass gate 0.8/0.13 um each side, one cell per unit so the binary ratio holds.
-.subckt dqs_dly_load X E EN VDD VSS
-XC C VSS cap_cmim w=1.4u l=1.4u
-XMSN X E C VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMSP X EN C VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* estimated wire load (multiplied with the cell by the instance's m)
-Cw_C C VSS 0.3f  $ 1.5 um strap
+.subckt dqs_dly_load X E EN VDD VSS n=1
+XC C VSS cap_cmim w=1.4u l=1.4u m={n}
+XMSN X E C VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m={n}
+XMSP X EN C VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m={n}
+* estimated wire load: a 1.5 um strap a unit cell
+Cw_C C VSS {0.3e-15*n}
 .ends dqs_dly_load

@@ -27,7 +27,7 @@ channel, pad capacitances included, has |S21| = -3.0 dB at 600 MHz in a 40 ohm r
 out at 0.457: a skin resistance of 46 % of the reactance at 600 MHz, about 22 times what smooth
 copper of the board's width would give. The loss is set by the specification for a short channel,
 so the impedance moves with frequency (|Zc| of the board 57, 42, 35 ohm at 0.1, 0.6, 3 GHz) and the
-group delay at 600 MHz (about 366 ps) is below the phase delay (about 395 ps).
+group delay at 600 MHz (about 366 ps) is below the phase delay (about 410 ps).
 
 SPICE model (bench/channel.sp, written by `python -m ospod.channel write`): each line is cut into
 segments (3 for the package, 12 for the board). A segment's loss is one lumped RLGC cell that
@@ -165,12 +165,6 @@ def abcd_line(z_per_m, y_per_m, length):
     zc = np.sqrt(z_per_m / y_per_m)
     ch, sh = np.cosh(gamma_l), np.sinh(gamma_l)
     return np.array([[ch, zc * sh], [sh / zc, ch]])
-
-
-def abcd_lossless(z0, delay, f):
-    theta = 2 * np.pi * f * delay
-    c, s = np.cos(theta) + 0j, np.sin(theta) + 0j
-    return np.array([[c, 1j * z0 * s], [1j * s / z0, c]])
 
 
 def abcd_pi(z0, delay, f):
