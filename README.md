@@ -9,8 +9,9 @@ with the DC current that the far-end POD termination burns on every zero. ngspic
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
 **State (this issue):** the whole lane, every data-path block as first-cut transistors, carries PRBS7 through
-the channel at the typical corner, write and read. ZQ calibration, training, the logic, the model and layout
-are not built yet; what is open is listed below and in `signoff/pending`.
+pads and channel, write and read, error-free at the typical corner and, with the typical codes, at the slow
+and fast corners too (a short run: 338 to 354 bits a direction). ZQ calibration, training, the logic, the
+model and layout are not built yet; what is open is listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -27,7 +28,56 @@ are not built yet; what is open is listed below and in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Run named **CI f30a8f2**: `.ci/run` on a clean clone of commit f30a8f2 with an empty HOME, 2026-12-18 23:58 UTC,
+whose `signoff run signoff/ospod.toml` ended **SIGNOFF FAIL** only because a pending row had come to cover
+nothing (the read errors at fast; the row is now removed, and nothing in the circuits changed since). With
+that row removed, what fails is on the pending list, so the verdict is SIGNOFF OPEN: **not signed off**.
+Every lane figure is from transistor schematics (no layout exists yet), simulated in ngspice at the locked
+corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC, bcs
+passives). Bits are compared after 24 settling UI; a short run proves no low error rate.
+
+| row | limit | figure | corner | source | run | status |
+|---|---|---|---|---|---|---|
+| prbs_tt_write_errors | 0 | 0 errors in 348 bits (DQ0 + DQ1) | tt | schematic, lane | CI f30a8f2 | met |
+| prbs_tt_read_errors | 0 | 0 errors in 340 bits | tt | schematic, lane | CI f30a8f2 | met |
+| prbs_write_errors | 0 | 0 at tt, slow, fast (348, 354, 352 bits) | all | schematic, lane | CI f30a8f2 | met |
+| prbs_read_errors | 0 | 0 at tt, slow, fast (340, 338, 338 bits) | all | schematic, lane | CI f30a8f2 | met, but with the typical delay code the strobe sits 403 ps (slow) and 325 ps (fast) from the eye centre, close to the data edges: no margin until training |
+| prbs_write_bits | >= 254 | 348 (least of 348 / 354 / 352) | all | schematic, lane | CI f30a8f2 | met |
+| prbs_read_bits | >= 254 | 338 (least of 340 / 338 / 338) | all | schematic, lane | CI f30a8f2 | met |
+| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 212.6 / 246.9 / 313.1 ohm at code 7 | tt | schematic, `benches/ron_leg.sp` by hand | block bench | pending: the row is after ZQ and extracted; no layout, no ZQ yet |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.6 / 239.1 / 220.6 ohm at code 7 | tt | schematic, `benches/ron_leg.sp` by hand | block bench | pending: as above |
+| ron_mismatch | +/-10 % | -3.2 % | tt | schematic, block bench | block bench | pending: as above |
+| slew_rise / slew_fall | >= 2.5 V/ns | 6.0 / 8.2 V/ns (tt), 4.7 / 7.5 V/ns (slow) | tt, slow | schematic, `benches/slew_7leg.sp` by hand | block bench | pending: the row is extracted; no layout yet |
+| dqs_delay_step | <= 26 ps | 23.1 / 24.9 / 21.7 ps | tt / slow / fast | schematic, `benches/dqsdly_tt.sp` by hand | block bench | pending: no dqsdly bench in the sign-off configuration yet |
+| dqs_delay_range | >= 625 ps | 695 / 730 / 629 ps | tt / slow / fast | schematic, block bench | block bench | pending: as above |
+| dqs_delay_monotonic | 0 | 0 | tt / slow / fast | schematic, block bench | block bench | pending: as above |
+| read_eye_height | >= 250 mV | 512.7 mV (worst, fast); 552.7 tt, 592.6 slow | all | schematic, lane | CI f30a8f2 | met, with Vref fixed at code 33 (no Vref training yet; the height is the inner eye, which does not depend on Vref) |
+| read_eye_width | >= 0.55 UI | 0.909 UI (worst, fast); 0.952 tt, 0.948 slow | all | schematic, lane | CI f30a8f2 | met, at the fixed Vref |
+| write_energy | <= 21 pJ/bit | 9.08 pJ/bit: 7.05 the DQ slice with its far termination, 2.03 an eighth of the strobe and clock slice | tt | schematic, lane | CI f30a8f2 | met |
+| idle_exit | <= 32 word clocks | none | | | | pending: the model and the idle logic are not built |
+| model_eye_height_agreement | <= 20 % | none | | | | pending: the peak-distortion model is not built |
+| model_eye_width_agreement | <= 20 % | none | | | | pending: as above |
+| slicer_offset | +/-30 mV (mean -/+ 3 sigma, 16 samples) | -15.8 / +16.1 mV | tt | schematic, `benches/slicer_mc.sp` by hand, 16 fixed-seed samples | block bench | pending: no slicer bench in the sign-off configuration yet |
+| logic_bench_failures, logic_bench_checks | 0, >= 1 | none | | | | pending: the logic is not written |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | | | pending: the logic and its flow are not built |
+| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.72 pF (driver hi-Z, pad and ESD) | tt | schematic, `benches/cpin_dq.sp` by hand | block bench | not measured by sign-off (no cpin bench yet); the row is extracted |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | none | | | | not measured: the model is not built |
+
+Also printed by the lane (for the record, not rows): write eye at the DRAM pin 545 / 426 / 630 mV and
+0.91 / 0.76 / 0.96 UI at tt / slow / fast; write energy 6.96 pJ/bit at slow and 10.88 pJ/bit at fast;
+the delayed strobe 7.8 ps before the eye centre at tt. Block-bench figures were run by hand on 2026-12-18
+on the schematics as committed, except the strobe delay line's, which was run before its load cell took a
+count parameter; codes 15, 16 and 17 run again after that change give the same delays (design note
+"dqs_dly: binary load weights lost under the sign-off netlist").
+
+Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
+its equations and ngspice's .ac; `make channel`), `docs/plots/eye_write_tt.png` and
+`docs/plots/eye_read_tt.png` (the lane at tt, run CI f30a8f2; `make plots RUN=...`).
+
+![channel loss](docs/plots/channel_loss.png)
+![write eye](docs/plots/eye_write_tt.png)
+![read eye](docs/plots/eye_read_tt.png)
+
 
 ## Tools the project needs
 
@@ -42,7 +92,7 @@ RESULTS_TABLE
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: the lane at the typical corner, write and read, printing errors and bit counts (about 10 CPU minutes, two ngspice runs side by side); `make lane CORNER=slow` for another corner |
+| `make lane` | the main job: the lane at the typical corner, write and read, printing errors and bit counts (two ngspice runs side by side, about 26 minutes each on this machine); `make lane CORNER=slow` for another corner |
 | `make test` | the project's own tests (measurements, channel model against an FFT of its S21, lane helpers, PRBS) |
 | `make signoff` | `signoff run signoff/ospod.toml`, every check at every corner |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
@@ -87,7 +137,7 @@ The codes that the logic will find (next issue) are fixed inputs here, tied in t
 | PDCAL, PUCAL | 7, 7 | `benches/ron_leg.sp` at tt: the codes whose leg is closest to 240 ohm at 0.5 VDDQ (246.9 and 239.1 ohm); the slow and fast corners want 12/11 and 5/4, so the lane at those corners runs off-calibration until ZQ exists |
 | write legs | 6 pull-up and 6 pull-down (40 ohm) | the specification's 40 ohm drive, matched to the 40 ohm trace |
 | read ODT | 4 pull-up legs (60 ohm) | 0.72 V of swing against the DRAM's 40 ohm, against 0.6 V with 40 ohm ODT |
-| DLY | 17 | the lane's read at tt with code 18 put the delayed strobe 15 ps after the eye centre at the slicer input; the step is about 23 ps, so 17 is the nearest code (about 8 ps before the centre) |
+| DLY | 17 | a lane read at tt with code 18 put the delayed strobe 15 ps after the eye centre at the slicer input; the step is about 23 ps, so 17 is the nearest code; run CI f30a8f2 measured it 7.8 ps before the centre |
 | VREF | 33 | `benches/vref_tt.sp` at tt: 0.840 V = 0.70 VDDQ, the middle of the 40 ohm against 60 ohm swing |
 | DRAM VrefDQ (bench) | 0.7 VDDQ | the same middle, for the DRAM's write receiver |
 
