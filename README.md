@@ -23,15 +23,16 @@ model and layout are not built yet; what is open is listed below and in `signoff
  read   DRAM (40 ohm, edge-aligned DQS) -> channel -> [pad_esd] -> [pod_driver as 60 ohm ODT: 4 pull-up legs]
         -> [slicer x2: rise / fall of the delayed strobe, against vref_dac] -> [des2 x2] -> 4 x 300 Mb/s
  strobe DQS_T/DQS_C -> [dqs_rx] -> [dqs_dly, code DLY] -> OUT / OUTB -> slicer clocks, [clkdiv2] x2 -> des2 clocks
- bench  quadrature 600 MHz clocks, 50 uA bias, PWL stimulus, channel, DRAM end (not IP)
+ bench  quadrature 600 MHz clocks, two 50 uA bias currents, PWL stimulus, channel, DRAM end (not IP)
 ```
 
 ## Results
 
-Run named **CI f30a8f2**: `.ci/run` on a clean clone of commit f30a8f2 with an empty HOME, 2026-12-18 23:58 UTC,
-whose `signoff run signoff/ospod.toml` ended **SIGNOFF FAIL** only because a pending row had come to cover
-nothing (the read errors at fast; the row is now removed, and nothing in the circuits changed since). With
-that row removed, what fails is on the pending list, so the verdict is SIGNOFF OPEN: **not signed off**.
+Run named **CI f30a8f2**: `.ci/run` on a clean clone of commit f30a8f2 with an empty HOME, 2026-12-18 23:58 UTC.
+Its sign-off ended SIGNOFF FAIL only because a pending row (read errors) had come to cover nothing; with
+that row removed, `.ci/run` on a clean clone of commit ba78aac (2026-12-19 00:33 UTC) printed the same lane
+figures at every corner and ended **SIGNOFF OPEN** (everything that fails is on the pending list), exit 0:
+**not signed off**; only SIGNOFF PASS is. The whole `.ci/run` took about 33 minutes on 8 cores.
 Every lane figure is from transistor schematics (no layout exists yet), simulated in ngspice at the locked
 corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC, bcs
 passives). Bits are compared after 24 settling UI; a short run proves no low error rate.
