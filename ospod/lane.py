@@ -86,6 +86,11 @@ def bits_of(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
+def ties(code, width, high):
+    """A static code's pins, bit 0 first, each tied to the node high (1) or to ground (0), as a register's outputs."""
+    return [high if bit else "0" for bit in bits_of(code, width)]
+
+
 def pwl(name, node, times, levels):
     """A PWL source from (time, level) corners, written a pair a line."""
     pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, levels))
@@ -136,12 +141,9 @@ def includes(folder, leaves):
 
 def driver(name, d, core, vdd_node, vddq_node, pu_legs, pd_legs, codes):
     """A pod_driver instance with its static enables and codes tied to the slice's supply or ground."""
-    def tie(bit):
-        return vdd_node if bit else "0"
     pins = [d]
-    pins += [tie(k < pu_legs) for k in range(7)]
-    pins += [tie(k < pd_legs) for k in range(7)]
-    pins += [tie(b) for b in bits_of(codes.pucal, 4)] + [tie(b) for b in bits_of(codes.pdcal, 4)]
+    pins += [vdd_node if k < legs else "0" for legs in (pu_legs, pd_legs) for k in range(7)]
+    pins += ties(codes.pucal, 4, vdd_node) + ties(codes.pdcal, 4, vdd_node)
     return f"X{name} {' '.join(pins)} {core} {vdd_node} {vddq_node} 0 pod_driver"
 
 
@@ -215,8 +217,8 @@ def read_deck(folder, plan, codes):
         lines += [pwl(f"Vsrc_{pin}", f"src_{pin}", times, levels), f"Xdram_{pin} {pin}_dram src_{pin} 0 dram_drive",
                   f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_core vddq_rx 0 pad_esd",
                   driver(f"odt_{pin}", "vdd_rx", f"{pin}_core", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes)]
-    dly = " ".join("vdd_rx" if b else "0" for b in bits_of(codes.dly, 5))
-    vref = " ".join("vdd_rx" if b else "0" for b in bits_of(codes.vref, 6))
+    dly = " ".join(ties(codes.dly, 5, "vdd_rx"))
+    vref = " ".join(ties(codes.vref, 6, "vdd_rx"))
     lines += ["Xdqsrx dqs_t_core dqs_c_core ibias_rx dqsr vdd_rx 0 dqs_rx",
               f"Xdqsdly dqsr {dly} dqsd dqsdb ibias_dly vdd_rx 0 dqs_dly",
               f"Xvref {vref} vref vddq_rx 0 vref_dac",
