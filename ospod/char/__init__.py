@@ -1,0 +1,97 @@
+"""Block characterisation: the short transistor benches whose figures the model is built from.
+
+Each module here measures one block at the corner in force (SIGNOFF_CORNER, default tt) and returns a
+dict of plain numbers (SI units) for the model. Every run goes through `run_deck`, so that under
+`signoff` the block is simulated from sign-off's own $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and by hand
+from the corner's header and the project's circuits/ (the same files the lane uses).
+
+    from ospod import char
+    log = char.run_deck(folder, "legs_pd", body_text, cells=["pod_leg_pd"])
+
+A deck body is ngspice text without a title line and without model or cell includes; a deck file of
+benches/ that sign-off also runs as a bench is read with `deck_body`, which drops its includes of
+circuits/ leaf cells (sign-off drops them too) and keeps those of levels above (pod_driver.sp).
+Any ngspice error raises spice.SimulationError (ospod.spice.run).
+"""
+
+import os
+import pathlib
+import re
+
+from .. import spice
+
+ROOT = spice.ROOT
+LEVELS_ABOVE = {"pod_driver"}   # circuits/ files that are not leaf cells: a deck includes them itself
+
+
+def header_text(mismatch_seed=None):
+    """The corner's model header: sign-off's file under signoff, else built from the locked corners.
+    With mismatch_seed, the low-voltage MOS section is swapped for its _mismatch section and the seed fixed."""
+    text = spice.header(spice.corner_name())
+    if mismatch_seed is None:
+        return text
+    text, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b(?!_mismatch)", rf"\1_mismatch\n.options seed={int(mismatch_seed)}", text)
+    if count != 1:
+        raise spice.SimulationError(f"{count} low-voltage MOS sections in the corner header; one is needed to swap for mismatch")
+    return text
+
+
+def netlist_path(folder, cells):
+    """sign-off's netlist of the configuration's cells under signoff; by hand, a file including circuits/CELL.sp
+    for each cell asked (and the kit's standard cells)."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return pathlib.Path(given)
+    folder = pathlib.Path(folder)
+    path = folder / "cells.spice"
+    lines = [f".include {ROOT}/circuits/{cell}.sp" for cell in cells if not cell.startswith("sg13g2_")]
+    lines.append(f".include {spice.STDCELL}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck_body(path):
+    """A benches/ deck file as a body: title line dropped, $ROOT filled in, includes of leaf cells dropped."""
+    text = pathlib.Path(path).read_text().replace("$ROOT", str(ROOT))
+    _, _, rest = text.partition("\n")
+    keep = []
+    for line in rest.splitlines():
+        match = re.match(r"\s*\.include\s+\S*/circuits/(\w+)\.sp\s*$", line, re.I)
+        if match and match[1] not in LEVELS_ABOVE:
+            continue
+        keep.append(line)
+    return "\n".join(keep) + "\n"
+
+
+def run_deck(folder, name, body, cells, mismatch_seed=None, timeout=1800):
+    """Write folder/NAME.sp (title, header, cells, body) and run it in folder; return ngspice's log."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"{name}.header.spice"
+    header.write_text(header_text(mismatch_seed))
+    netlist = netlist_path(folder, cells)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* ospod characterisation: {name}, corner {spice.corner_name()}\n"
+                    f".include {header}\n.include {netlist}\n{body}")
+    return spice.run(deck, folder, timeout=timeout)
+
+
+def ports(cell):
+    """The port names of circuits/CELL.sp's `.subckt CELL` line (continuation lines joined)."""
+    text = (ROOT / "circuits" / f"{cell}.sp").read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?mi)^\.subckt\s+{cell}\s+(.*)$", joined)
+    if not match:
+        raise spice.SimulationError(f"circuits/{cell}.sp has no .subckt {cell} line")
+    return [name for name in match[1].split() if "=" not in name]
+
+
+def code_width(cell, prefix):
+    """How many code pins PREFIX0, PREFIX1, ... the cell has (dqs_dly's DLY pins, for one)."""
+    names = set(ports(cell))
+    width = 0
+    while f"{prefix}{width}" in names:
+        width += 1
+    if width == 0:
+        raise spice.SimulationError(f"{cell} has no {prefix}0 pin")
+    return width

@@ -1,0 +1,77 @@
+# How the blocks, the model, the logic and the lane connect
+
+This page fixes the joints between the parts of ospod, so that each part can be built and tested on
+its own. Units are SI everywhere in the code (s, V, A, ohm); figures printed for sign-off carry their
+unit in the name (`_ps`, `_mv`, `_ohm`).
+
+## Ports that change in this issue (the blocks page and the README's block table follow)
+
+| block | ports | change |
+|---|---|---|
+| dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | EN (high = receiver on) is the strobe gate the logic opens for a read; off, DQSR holds low |
+| dqs_dly | IN DLY0 .. DLY(n-1) OUT OUTB IBIAS VDD VSS | the code width n is read from the `.subckt` line (`ospod.char.code_width`), never assumed |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | new: PHASE 0 = pull-down against the bench 240 ohm on ZQ, 1 = pull-up against the replica pull-down |
+
+The ZQ comparator's sense, for both phases: **CMP = 1 means the replica under calibration is above its
+target resistance, so its code must go up** (more calibration FETs on). CMP is valid after the CLK
+rising edge that the logic gives it (a StrongARM decision), and the logic waits for the replica node to
+settle after each code change before it clocks the comparator.
+
+## Characterisation (ospod/char/)
+
+`ospod.char.run_deck(folder, name, body, cells)` runs one deck under the corner's header and netlist
+(sign-off's own under signoff). Each block module returns a dict of plain numbers:
+
+| module | function | returns |
+|---|---|---|
+| ospod.char.legs | `measure(folder)` | `{"vq_frac": [0.2, 0.5, 0.8], "pd_ohm": [[16] x 3], "pu_ohm": [[16] x 3]}`: one leg's resistance at VDQ = frac x VDDQ for codes 0..15 |
+| ospod.char.legs | `zq(folder)` | `{"rzq_ohm": 240.0, "pd_ohm": [16], "pu_ohm": [16], "cmp_offset_v": float, "settle_s": float}`: the replica in zq_replica, at its balance point |
+| ospod.char.rx | `vref(folder)` | `{"v": [64]}`: VREF at each code |
+| ospod.char.rx | `slicer_offset(folder, seeds)` | `{"offsets_v": [...], "mean_v": float, "sigma_v": float}`: untrimmed, a short fixed-seed mismatch run |
+| ospod.char.dly | `measure(folder)` | `{"codes": n, "rise_s": [n], "fall_s": [n]}`: dqs_dly alone, IN 50 % to OUT 50 %, both edges |
+| ospod.char.pulse | `read(folder, codes)`, `write(folder, codes)` | single-bit pulse responses and the strobe path's insertion delay (see ospod.model) |
+
+## The model (ospod/model.py)
+
+`ospod.model.build(folder)` runs the characterisation above at the corner in force and returns a
+`Model`; `Model.save(path)` / `Model.load(path)` write and read it as JSON (`model.json`):
+
+```
+{"generator": ..., "corner": "tt", "vdd": 1.2, "vddq": 1.2, "temp": 27, "ui_s": 8.3333e-10,
+ "legs": {...ospod.char.legs.measure...}, "zq": {...ospod.char.legs.zq...},
+ "vref": {"v": [...]}, "slicer": {...}, "dly": {...},
+ "read": {...pulse response at the slicer input, strobe insertion...}, "write": {...}}
+```
+
+The logic bench closes its loops through two methods, and nothing else of the model:
+
+- `Model.zq_cmp(phase, pdcal, pucal) -> int`: the comparator's answer (sense as above), from the
+  replica RON at 0.5 VDDQ and the comparator offset.
+- `Model.slicer_bits(bits, vref_code, dly_code) -> array of 0/1`: what the two slicers of one DQ decide
+  for the bit stream `bits` (bit n launched by the DRAM at n UI, the strobe edge-aligned with it),
+  sampled on the model's read waveform at the delayed strobe (insertion + dly(code), rise edges for even
+  bits, fall edges for odd) against vref(code) plus the slicer offset. Returned in bit order.
+
+## The logic's runner (ospod/rtl.py)
+
+`ospod.rtl.find_codes(model_json, folder) -> dict` runs ospod_byte on Icarus under cocotb with the
+model in the loop, and returns `{"pdcal", "pucal", "vref", "dly", "zq_fail", "train_fail", ...}` as the
+RTL found them. `python -m ospod.rtl bench` is the self-checking logic bench (sign-off bench `logic`).
+
+## The lane (ospod/lane.py)
+
+`ospod.lane.Codes(pdcal, pucal, write_legs=6, odt_legs=4, dly, vref)` are the lane's static codes;
+`ospod.lane.run(folder, codes, plan) -> {figure: value}` runs write and read on transistors and
+returns the lane figures. The read eye is measured at the slicer input against the trained Vref:
+`v(dq_core) - v(vref)` at each sampling instant of the delayed strobe; its height is the inner eye
+over those instants, its width the span around them over which every bit stays on its side of Vref.
+The model's peak-distortion eye (`Model.pda_eye`) uses the same definition, so the agreement rows
+compare like with like.
+
+## The corner benches (ospod/corner.py)
+
+One script: `python -m ospod.corner model` characterises every block at the corner, builds the model,
+runs the RTL on it and prints `model.*` (the codes found, the peak-distortion eye and its budget, the
+margin estimate); `python -m ospod.corner lane` does the same and goes on to the transistor lane with
+those codes, printing `lane.*` with `pda_height_error_pct` and `pda_width_error_pct`. Benches share no
+results and nothing is cached.
