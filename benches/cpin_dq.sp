@@ -1,7 +1,8 @@
 cpin_dq -- DQ pin capacitance, all legs off (hi-Z), pad and ESD included
 * pod_driver with every PUEN and PDEN at 0 (D at 0, codes at the typical 7 / 7), behind pad_esd.
 * An AC voltage at PAD on a DC level of 0.2, 0.5 and 0.8 VDDQ; C = -Im(I)/(2 pi f) at 600 MHz
-* (the Nyquist frequency of 1.2 Gb/s) and at 100 MHz.
+* (the Nyquist frequency of 1.2 Gb/s) and at 100 MHz. Sign-off figure cpin.dq_pf: the largest of the
+* three at 600 MHz (schematic legs and pre-driver, the kit's ESD diodes, the pad's estimated 80 fF).
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
 .include $ROOT/circuits/pod_predrv.sp
@@ -40,7 +41,7 @@ end
 let cpin_0p2_pf = cpv[0]
 let cpin_0p5_pf = cpv[1]
 let cpin_0p8_pf = cpv[2]
-let cpin_max_pf = vecmax(cpv)
-print cpin_0p2_pf cpin_0p5_pf cpin_0p8_pf cpin_max_pf
+let dq_pf = vecmax(cpv)
+print cpin_0p2_pf cpin_0p5_pf cpin_0p8_pf dq_pf
 .endc
 .end

@@ -1,6 +1,7 @@
 driver_6leg -- pod_driver at 40 ohm (six legs) into a 40 ohm line and 60 ohm to VDDQ, 1.2 Gb/s
 * D: a fixed 24-bit pattern (12 ones, 13 edges) at 1.2 Gb/s from an ideal source with 50 ps
-* edges. PUEN0..5 = PDEN0..5 = 1, PUEN6 = PDEN6 = 0; PUCAL = PDCAL = the typical codes (7, 7).
+* edges. PUEN0..5 = PDEN0..5 = 1, PUEN6 = PDEN6 = 0; PUCAL / PDCAL = the codes the ZQ search ends at on
+* the replica at each corner (tt 6 / 5, slow 12 / 12, fast 1 / 1; ospod.char.legs), chosen by vdd.
 * Load: pad_esd, an ideal lossless 40 ohm line (300 ps), 60 ohm to VDDQ at the far end (its own
 * source VTERM, so that the far-termination power is reported apart). No DRAM pin capacitance.
 * Prints levels at the pad and the far end, D-to-PAD delay at mid-swing, average supply currents
@@ -10,8 +11,7 @@ driver_6leg -- pod_driver at 40 ohm (six legs) into a 40 ohm line and 60 ohm to 
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .include $ROOT/circuits/pad_esd.sp
-.param pucode={vdd < 1.17 ? 11 : (vdd > 1.23 ? 4 : 7)}
-.param pdcode={vdd < 1.17 ? 12 : (vdd > 1.23 ? 5 : 7)}
+.param pucode={vdd<1.17?12:(vdd>1.23?1:6)} pdcode={vdd<1.17?12:(vdd>1.23?1:5)}
 .param ui=833.333p
 VDD VDD 0 {vdd}
 VDDQ VDDQ 0 {vddq}

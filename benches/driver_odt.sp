@@ -1,13 +1,13 @@
 driver_odt -- DC resistance of pod_driver at 0.5 VDDQ: ODT (2/4/6 pull-up legs), 6/7-leg drive, hi-Z
-* Typical codes 7 / 7 (slow 11 / 12, fast 4 / 5, chosen by vdd as in the other driver benches).
+* Codes PUCAL / PDCAL: those the ZQ search ends at on the replica (tt 6 / 5, slow 12 / 12, fast 1 / 1,
+* ospod.char.legs), chosen by vdd as in the other driver benches.
 * ODT: D = 1, PUEN0..n-1 = 1, all PDEN = 0. Drive: 6 or 7 legs of one side. Hi-Z: all enables 0.
 * Each case is a separate pod_driver with its own DQ source at 0.5 VDDQ; R = V/I seen at DQ.
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
-.param pucode={vdd < 1.17 ? 11 : (vdd > 1.23 ? 4 : 7)}
-.param pdcode={vdd < 1.17 ? 12 : (vdd > 1.23 ? 5 : 7)}
+.param pucode={vdd<1.17?12:(vdd>1.23?1:6)} pdcode={vdd<1.17?12:(vdd>1.23?1:5)}
 .csparam vq=vddq
 VDD VDD 0 {vdd}
 VDDQ VDDQ 0 {vddq}

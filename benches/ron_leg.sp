@@ -1,8 +1,11 @@
-ron_leg -- RON of one pod_leg_pd and one pod_leg_pu, every code 0..15, DQ at 0.2/0.5/0.8 VDDQ
+ron_leg -- RON of one pod_leg_pd and one pod_leg_pu, every code 0..15, DQ at 0.2/0.5/0.8 VDDQ (by hand; sign-off: ospod.ron)
 * G on (pull-down G at VDD, pull-up G at 0); the same code is applied to both legs by the control
 * loop. Prints every RON, then for each leg the code closest to 240 ohm at 0.5 VDDQ (the fixed code
 * at this corner), its RON at 0.2/0.5/0.8 VDDQ, the mismatch (RON_pu - RON_pd)/240 at 0.5 VDDQ,
-* and the rppd current with the whole VDDQ across the leg (fixed codes; code 15 for information).
+* and the rppd current with the whole VDDQ across the leg (the chosen codes, and code 15: the largest current,
+* which sizes the resistor's width against the kit's ratings, SG13G2 Process Specification sections 2.8
+* and 2.15: rppd 1.2 mA per um of width, contacts 0.3 mA each, Metal1 1 mA per um).
+* The pull-up's off gates are at VDDQ (pod_predrv drives them from VDDQ).
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
 .csparam vq=vddq
@@ -16,10 +19,10 @@ VC0 C0 0 0
 VC1 C1 0 0
 VC2 C2 0 0
 VC3 C3 0 0
-VB0 B0 0 {vdd}
-VB1 B1 0 {vdd}
-VB2 B2 0 {vdd}
-VB3 B3 0 {vdd}
+VB0 B0 0 {vddq}
+VB1 B1 0 {vddq}
+VB2 B2 0 {vddq}
+VB3 B3 0 {vddq}
 VDD DQD 0 0.6
 VDU DQU 0 0.6
 .control
@@ -39,10 +42,10 @@ while code < 16
   alter VC1 dc = b1*vg
   alter VC2 dc = b2*vg
   alter VC3 dc = b3*vg
-  alter VB0 dc = (1-b0)*vg
-  alter VB1 dc = (1-b1)*vg
-  alter VB2 dc = (1-b2)*vg
-  alter VB3 dc = (1-b3)*vg
+  alter VB0 dc = (1-b0)*vq
+  alter VB1 dc = (1-b1)*vq
+  alter VB2 dc = (1-b2)*vq
+  alter VB3 dc = (1-b3)*vq
   let j = 0
   while j < 3
     let f = fr[j]
@@ -92,8 +95,7 @@ let pu_code0_0p5 = rpu[1]
 let pu_code15_0p5 = rpu[46]
 print pd_code pu_code ron_pd_0p2 ron_pd_0p5 ron_pd_0p8 ron_pu_0p2 ron_pu_0p5 ron_pu_0p8 mismatch_pct
 print pd_code0_0p5 pd_code15_0p5 pu_code0_0p5 pu_code15_0p5
-* rppd current with the whole VDDQ across the leg, at the fixed codes (the design case of the
-* 0.3 mA/um bound) and at code 15 (not a calibrated state, for information)
+* rppd current with the whole VDDQ across the leg, at the chosen codes and at code 15 (the largest)
 let b0 = bpd - 2*floor(bpd/2)
 let b1 = floor(bpd/2) - 2*floor(bpd/4)
 let b2 = floor(bpd/4) - 2*floor(bpd/8)
@@ -106,16 +108,16 @@ let b0 = bpu - 2*floor(bpu/2)
 let b1 = floor(bpu/2) - 2*floor(bpu/4)
 let b2 = floor(bpu/4) - 2*floor(bpu/8)
 let b3 = floor(bpu/8)
-alter VB0 dc = (1-b0)*vg
-alter VB1 dc = (1-b1)*vg
-alter VB2 dc = (1-b2)*vg
-alter VB3 dc = (1-b3)*vg
+alter VB0 dc = (1-b0)*vq
+alter VB1 dc = (1-b1)*vq
+alter VB2 dc = (1-b2)*vq
+alter VB3 dc = (1-b3)*vq
 alter VDD dc = vq
 alter VDU dc = 0
 op
 let ipd_cal_ma = -i(VDD)*1000
 let ipu_cal_ma = i(VDU)*1000
-let j_cal_ma_per_um = max(ipd_cal_ma, ipu_cal_ma)/18
+let j_cal_ma_per_um = max(ipd_cal_ma, ipu_cal_ma)/9.2
 print ipd_cal_ma ipu_cal_ma j_cal_ma_per_um
 alter VC0 dc = vg
 alter VC1 dc = vg
@@ -128,7 +130,8 @@ alter VB3 dc = 0
 op
 let ipd_code15_ma = -i(VDD)*1000
 let ipu_code15_ma = i(VDU)*1000
-let j_code15_ma_per_um = max(ipd_code15_ma, ipu_code15_ma)/18
-print ipd_code15_ma ipu_code15_ma j_code15_ma_per_um
+let j_code15_ma_per_um = max(ipd_code15_ma, ipu_code15_ma)/9.2
+let contacts_needed = ceil(max(ipd_code15_ma, ipu_code15_ma)/0.3)
+print ipd_code15_ma ipu_code15_ma j_code15_ma_per_um contacts_needed
 .endc
 .end

@@ -1,16 +1,23 @@
 """Checks of the read samplers and reference on their benches (schematic).
 
     python benches/rx_check.py slicer [--corner tt] [--out build/run/rx/slicer_tt]
-    python benches/rx_check.py offset [--seed 1]   (16 slicers with the kit's mismatch)
     python benches/rx_check.py des2   [...]
-    python benches/rx_check.py vref   [--no-kick]   (vref_tt.sp, then vref_kick_tt.sp)
+    python benches/rx_check.py vref   [--no-kick] [--supplies VDD,VDDQ]   (vref_tt.sp, then vref_kick_tt.sp)
+    python benches/rx_check.py split  [--out build/rx/vref_split]   (vref_tt.sp at split and matched supplies)
 
 Each runs its deck (benches/slicer_tt.sp, des2_tt.sp, vref_tt.sp) through ospod.spice at the
 corner, reads the waveform file that the deck writes, prints the figures and 'PASS' or 'FAIL',
 and exits 1 on a failure or a missing file. A design check while the blocks are drawn up, not a
 sign-off measurement. Crossings and interpolation are ospod.measure's, the runs and the log's values
 ospod.spice's; what is particular to these benches (bit checks of the slicers and des2, the VREF
-staircase, settling, the offset search) is tested in tests/test_bench_checks.py.
+staircase, settling) is tested in tests/test_bench_checks.py.
+
+The slicer's offset from mismatch (the specification's row slicer_offset) is not judged here: sign-off's
+bench `slicer` (benches/slicer_offset.sp, 16 fixed-seed samples) measures it, and the model's short run is
+ospod.char.rx.slicer_offset. `split` runs the Vref DAC at VDD 1.14 / VDDQ 1.26 and VDD 1.26 / VDDQ 1.14
+against matched supplies (1.14, 1.2, 1.26) at the corner's process and temperature, and prints VREF's
+error at every code, the settling after the bench's code steps and the supply currents of each case;
+`make vref-split` runs it and keeps its output.
 """
 
 import argparse
@@ -28,15 +35,16 @@ UI = 833.333e-12      # 1.2 Gb/s
 T0 = 2e-9             # first bit of the benches' PWL streams
 
 
-def deck_text(deck, corner, seed=None):
-    """benches/DECK with the corner's header after its title. With a seed, the header's low-voltage MOS
-    section is swapped for its _mismatch section and the seed is fixed (.options seed, after that line)."""
+def deck_text(deck, corner, supplies=None):
+    """benches/DECK with the corner's header after its title. With supplies = (vdd, vddq), the header's
+    '.param vdd' and '.param vddq' lines give those values instead of the corner's (a split-supply run at
+    the corner's process, passives and temperature)."""
     text = spice.with_header((ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT)), corner)
-    if seed is not None:
-        text, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b", rf"\1_mismatch\n.options seed={int(seed)}", text)
-        if count != 1:
-            raise spice.SimulationError(f"{count} low-voltage MOS sections in {deck} with its header; "
-                                        "one is needed to swap for mismatch")
+    if supplies is not None:
+        for name, value in zip(("vdd", "vddq"), supplies):
+            text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={float(value)!r}", text, count=1)
+            if count != 1:
+                raise spice.SimulationError(f"no '.param {name}=' line in the header of {deck} to set the supply")
     return text
 
 
@@ -46,12 +54,12 @@ def log_values(log):
     return spice.values(re.sub(r"(?m)[ \t]+(?:targ|from|at)=.*$", "", log))
 
 
-def run(deck, corner, out, seed=None):
+def run(deck, corner, out, supplies=None):
     """Run benches/DECK (see deck_text) in out through ospod.spice; return the log's values and the log."""
     out = pathlib.Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     full = out / deck
-    full.write_text(deck_text(deck, corner, seed))
+    full.write_text(deck_text(deck, corner, supplies))
     log = spice.run(full, out)
     return log_values(log), log
 
@@ -122,7 +130,7 @@ def check_slicer(args):
     t, w = load(pathlib.Path(args.out) / "slicer_prbs.txt", ["dq", "clkr", "clkf", "qr", "qf"])
     bits = prbs.prbs7(64)
     ok = True
-    for name in ("1u", "10u", "1m", "3m", "10m", "30m", "100m", "300m"):
+    for name in ("1m", "3m", "10m", "30m", "100m", "300m"):      # 1u and 10u are driven, not measured
         r, f = vals.get(f"tcq_r_{name}"), vals.get(f"tcq_f_{name}")
         print(f"VOD {name:>5}: tcq rise {r * 1e12 if r else float('nan'):6.1f} ps, fall {f * 1e12 if f else float('nan'):6.1f} ps")
     for key in ("cclk_each", "ivdd_each", "qh1_min", "qh2_max"):
@@ -143,31 +151,6 @@ def check_slicer(args):
     ok &= total >= 60 and errors == 0
     ok &= all(vals.get(f"tcq_{e}_10m", 1) < UI for e in "rf")
     return ok
-
-
-def check_offset(args):
-    """16 slicers with the kit's mismatch, seed fixed: offset = INP - INN where Q turns to 1 for good."""
-    run("slicer_mc.sp", args.corner, args.out, seed=args.seed)
-    vdd = spice.corners()[args.corner]["vdd"]
-    names = ["inp", "clk"] + [f"q{k}" for k in range(16)]
-    t, w = load(pathlib.Path(args.out) / "slicer_mc.txt", names)
-    edges = measure.crossings(t, w["clk"], vdd / 2, "rise")
-    edges = edges[edges + 1.2 * UI < t[-1]]
-    vin = measure.sample(t, w["inp"], edges) - 0.84
-    offsets = []
-    for k in range(16):
-        q = measure.sample(t, w[f"q{k}"], edges + 1.2 * UI) > vdd / 2
-        if q[0] or not q[-1]:
-            print(f"slicer {k}: no transition inside the +/-40 mV ramp")
-            return False
-        last_low = np.nonzero(~q)[0][-1]
-        offsets.append(0.5 * (vin[last_low] + vin[last_low + 1]))
-    offsets = np.array(offsets) * 1e3
-    mean, sigma = offsets.mean(), offsets.std(ddof=1)
-    print("offsets (mV): " + " ".join(f"{o:+.1f}" for o in offsets))
-    print(f"mean {mean:+.2f} mV, sigma {sigma:.2f} mV, mean - 3 sigma {mean - 3 * sigma:+.1f} mV, "
-          f"mean + 3 sigma {mean + 3 * sigma:+.1f} mV (16 samples, seed {args.seed}, {args.corner})")
-    return -30 <= mean - 3 * sigma and mean + 3 * sigma <= 30
 
 
 def check_des2(args):
@@ -204,7 +187,8 @@ def settle(t, v, t_step, t_end, tol):
 
 
 def read_codes(path):
-    """codes, VREF (V) and VDDQ current (A) of the lines 'code N vref V iddq I' that vref_tt.sp echoes.
+    """codes, VREF (V), VDDQ current (A) and code-source current (A, what the VDD-level code drivers give)
+    of the lines 'code N vref V iddq I idd J' that vref_tt.sp echoes.
     Raises MeasureError for a missing file, no such lines or a garbled one."""
     path = pathlib.Path(path)
     try:
@@ -213,18 +197,18 @@ def read_codes(path):
         raise measure.MeasureError(f"no {path} ({error.strerror or error})") from None
     rows = []
     for words in lines:
-        if len(words) != 6 or words[2] != "vref" or words[4] != "iddq":
-            raise measure.MeasureError(f"{path}: not 'code N vref V iddq I': {' '.join(words)}")
+        if len(words) != 8 or words[2] != "vref" or words[4] != "iddq" or words[6] != "idd":
+            raise measure.MeasureError(f"{path}: not 'code N vref V iddq I idd J': {' '.join(words)}")
         try:
-            rows.append((int(words[1]), float(words[3]), float(words[5])))
+            rows.append((int(words[1]), float(words[3]), float(words[5]), float(words[7])))
         except ValueError:
             raise measure.MeasureError(f"{path}: not numbers: {' '.join(words)}") from None
     if not rows:
         raise measure.MeasureError(f"{path}: no code lines")
-    codes, vref, iddq = (np.array(column) for column in zip(*rows))
-    if not (np.all(np.isfinite(vref)) and np.all(np.isfinite(iddq))):
+    codes, vref, iddq, idd = (np.array(column) for column in zip(*rows))
+    if not all(np.all(np.isfinite(x)) for x in (vref, iddq, idd)):
         raise measure.MeasureError(f"{path}: a NaN or infinity")
-    return codes, vref, iddq
+    return codes, vref, iddq, idd
 
 
 def staircase(vref, vddq, first=72, steps_per_vddq=150):
@@ -241,38 +225,58 @@ def staircase(vref, vddq, first=72, steps_per_vddq=150):
                 worst_error=float(error.max()), worst_code=int(np.argmax(error)), lsb=vddq / steps_per_vddq)
 
 
+STEPS = ((20e-9, 320e-9, "33 -> 34 (one step up)", 34), (320e-9, 820e-9, "34 -> 0 (down 34 steps)", 0),
+         (820e-9, 1.42e-6, "0 -> 63 (full range up)", 63))   # vref_tt.sp's code steps: start, end, what, code
+
+
+def vref_case(corner, out, supplies=None):
+    """vref_tt.sp at the corner (supplies = (vdd, vddq) to split them): every code's VREF and its error from
+    (72 + code)/150 VDDQ, the currents, and the settling after each code step of STEPS.
+    Returns a dict; raises MeasureError for missing or garbled files or codes other than 0..63."""
+    c = spice.corners()[corner]
+    vdd, vddq = supplies or (c["vdd"], c.get("params", {}).get("vddq", c["vdd"]))
+    run("vref_tt.sp", corner, out, supplies=(vdd, vddq) if supplies else None)
+    codes, vref, iddq, idd = read_codes(pathlib.Path(out) / "vref_codes.txt")
+    if len(codes) != 64 or not np.array_equal(codes, np.arange(64)):
+        raise measure.MeasureError(f"{len(codes)} codes in {pathlib.Path(out) / 'vref_codes.txt'}, not 0..63")
+    t, w = load(pathlib.Path(out) / "vref_step.txt", ["vref"])
+    settling = []
+    for t0, t1, about, code in STEPS:
+        settling.append(dict(about=about, code=code, final=float(measure.sample(t, w["vref"], t1)),
+                             dc=float(vref[code]), half_lsb_s=settle(t, w["vref"], t0, t1, 4e-3),
+                             mv1_s=settle(t, w["vref"], t0, t1, 1e-3),
+                             end_error=float(measure.sample(t, w["vref"], t1 - 1e-9) - vref[code])))
+    return dict(vdd=vdd, vddq=vddq, vref=vref, error=vref - (72 + codes) / 150 * vddq, iddq=iddq, idd=idd,
+                stairs=staircase(vref, vddq), settling=settling)
+
+
 def check_vref(args):
     """Every code's VREF against (72 + code)/150 VDDQ, monotonic; settling after the code steps;
     kickback of four slicers at 600 MHz (benches/vref_kick_tt.sp, run unless --no-kick)."""
-    corner = spice.corners()[args.corner]
-    vddq = corner.get("params", {}).get("vddq", corner["vdd"])
-    run("vref_tt.sp", args.corner, args.out)
-    codes, vref, iddq = read_codes(pathlib.Path(args.out) / "vref_codes.txt")
-    if len(codes) != 64 or not np.array_equal(codes, np.arange(64)):
-        print(f"FAIL: {len(codes)} codes in {pathlib.Path(args.out) / 'vref_codes.txt'}, not 0..63")
-        return False
-    stairs = staircase(vref, vddq)
+    supplies = tuple(float(x) for x in args.supplies.split(",")) if args.supplies else None
+    if supplies is not None and len(supplies) != 2:
+        raise measure.MeasureError(f"--supplies wants VDD,VDDQ, got {args.supplies!r}")
+    r = vref_case(args.corner, args.out, supplies)
+    vref, vddq, stairs = r["vref"], r["vddq"], r["stairs"]
+    print(f"supplies: VDD {r['vdd']:.3f} V, VDDQ {vddq:.3f} V")
     print(f"VREF code 0 {vref[0]:.4f} V ({vref[0] / vddq:.4f} VDDQ), code 63 {vref[-1]:.4f} V ({vref[-1] / vddq:.4f} VDDQ)")
     print(f"code 33: {vref[33]:.4f} V = {vref[33] / vddq:.4f} VDDQ; nearest code to 0.70 VDDQ: {int(np.argmin(abs(vref - 0.7 * vddq)))}")
     print(f"step {stairs['step_min'] * 1e3:.2f} .. {stairs['step_max'] * 1e3:.2f} mV (ideal {stairs['lsb'] * 1e3:.2f}), "
           f"largest error from (72 + code)/150 VDDQ {stairs['worst_error'] * 1e3:.2f} mV")
-    print(f"static VDDQ current {iddq.min() * 1e6:.1f} .. {iddq.max() * 1e6:.1f} uA ({iddq.mean() * vddq * 1e6:.0f} uW)")
+    print(f"static VDDQ current {r['iddq'].min() * 1e6:.1f} .. {r['iddq'].max() * 1e6:.1f} uA ({r['iddq'].mean() * vddq * 1e6:.0f} uW); "
+          f"from the code drivers (VDD) {r['idd'].min() * 1e9:.2f} .. {r['idd'].max() * 1e9:.2f} nA")
     ok = stairs["non_monotonic"] == 0 and vref[0] <= 0.5 * vddq and vref[-1] >= 0.9 * vddq
     ok &= stairs["worst_error"] < stairs["lsb"] / 2
-    t, w = load(pathlib.Path(args.out) / "vref_step.txt", ["vref"])
-    for t0, t1, about in ((20e-9, 320e-9, "33 -> 34 (one step up)"), (320e-9, 820e-9, "34 -> 0 (down 34 steps)"),
-                          (820e-9, 1.42e-6, "0 -> 63 (full range up)")):
-        final = measure.sample(t, w["vref"], t1)
-        print(f"settling {about}: to {final:.4f} V, within 4 mV (half a step) after "
-              f"{settle(t, w['vref'], t0, t1, 4e-3) * 1e9:.1f} ns, within 1 mV after {settle(t, w['vref'], t0, t1, 1e-3) * 1e9:.1f} ns")
-    ok &= abs(measure.sample(t, w["vref"], 319e-9) - vref[34]) < 1e-3
-    ok &= abs(measure.sample(t, w["vref"], 1.419e-6) - vref[63]) < 1e-3
+    for step in r["settling"]:
+        print(f"settling {step['about']}: to {step['final']:.4f} V, within 4 mV (half a step) after "
+              f"{step['half_lsb_s'] * 1e9:.1f} ns, within 1 mV after {step['mv1_s'] * 1e9:.1f} ns")
+    ok &= all(abs(step["end_error"]) < 1e-3 for step in r["settling"][::2])
     if args.no_kick:
         print("kickback bench not run (--no-kick)")
         return ok
     kick_out = pathlib.Path(args.out).parent / (pathlib.Path(args.out).name + "_kick")
-    run("vref_kick_tt.sp", args.corner, kick_out)
-    vdd = corner["vdd"]
+    run("vref_kick_tt.sp", args.corner, kick_out, supplies=supplies)
+    vdd = r["vdd"]
     t, w = load(kick_out / "vref_kick.txt", ["vrefa", "vrefb", "clkr", "clkf", "qa0r", "qa0f", "qa1r", "qa1f"])
     for node, about in (("vrefa", "lane case, two slicers on each strobe phase"), ("vrefb", "all four on one phase")):
         v = w[node] - vref[33]
@@ -292,12 +296,45 @@ def check_vref(args):
     return ok and total >= 120 and errors == 0
 
 
+SPLITS = ((1.14, 1.26, "split: VDD low, VDDQ high"), (1.26, 1.14, "split: VDD high, VDDQ low"),
+          (1.14, 1.14, "matched low"), (1.2, 1.2, "matched nominal"), (1.26, 1.26, "matched high"))
+
+
+def check_split(args):
+    """vref_tt.sp at each case of SPLITS (the corner's process and temperature): VREF's error from
+    (72 + code)/150 VDDQ at every code, settling and currents, side by side. The split cases pass when
+    they keep the matched cases' limits of check_vref: monotonic, every code within half a step, each
+    step's end within 1 mV of its DC value."""
+    results = []
+    for vdd, vddq, about in SPLITS:
+        out = pathlib.Path(args.out) / f"vdd{vdd:.2f}_vddq{vddq:.2f}"
+        results.append((about, vref_case(args.corner, out, (vdd, vddq))))
+    print(f"Vref DAC at split and matched supplies, corner {args.corner} (its process, passives and temperature), "
+          "schematic, benches/vref_tt.sp")
+    print("case                         VDD    VDDQ   worst |err| mV (code)  steps mV        IDDQ uA  code drivers nA  "
+          "settle 33->34 / 34->0 / 0->63 to 1 mV, ns")
+    ok = True
+    for about, r in results:
+        s = r["stairs"]
+        times = " / ".join(f"{step['mv1_s'] * 1e9:.0f}" for step in r["settling"])
+        print(f"{about:28s} {r['vdd']:.2f}  {r['vddq']:.2f}   {s['worst_error'] * 1e3:6.3f} ({s['worst_code']:2d})          "
+              f"{s['step_min'] * 1e3:.2f}..{s['step_max'] * 1e3:.2f}    {r['iddq'].mean() * 1e6:6.1f}   "
+              f"{r['idd'].min() * 1e9:7.3f}..{r['idd'].max() * 1e9:.3f}   {times}")
+        ok &= s["non_monotonic"] == 0 and s["worst_error"] < s["lsb"] / 2
+        ok &= all(abs(step["end_error"]) < 1e-3 for step in r["settling"][::2])
+    print("VREF error from (72 + code)/150 VDDQ at every code, mV:")
+    print("code " + " ".join(f"{about.split(': ')[-1][:16]:>16s}" for about, _ in results))
+    for code in range(64):
+        print(f"{code:4d} " + " ".join(f"{r['error'][code] * 1e3:16.3f}" for _, r in results))
+    return ok
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("block", choices=["slicer", "offset", "des2", "vref"])
+    parser.add_argument("block", choices=["slicer", "des2", "vref", "split"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
-    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of the offset run")
+    parser.add_argument("--supplies", help="vref: VDD,VDDQ in volts instead of the corner's (a split-supply run)")
     parser.add_argument("--no-kick", action="store_true", help="vref: skip the kickback bench")
     args = parser.parse_args(argv)
     args.out = args.out or str(ROOT / "build" / "run" / "rx" / f"{args.block}_{args.corner}")

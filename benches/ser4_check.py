@@ -82,11 +82,15 @@ def window_pwl():
 
 
 def window(path, vdd):
-    """Characterisation, not a pass/fail check: errors for each data change time."""
+    """Characterisation, not a pass/fail check of the bench's errors: errors for each data change time.
+    Errors at an offset are a result; an instance that cannot be analysed (no switching, too few
+    crossings) is not, so any such instance makes the command fail (returns 1) after every instance
+    is printed, and so does a file with no instance analysed."""
     need = ["v(ck)"] + [f"v({n}{k})" for k in range(len(WINDOW_OFFSETS_PS)) for n in ("q", "qb")]
     t, cols = load(path, need)
     want = sent_bits()[4:4 * WINDOW_NIBBLES]
     print(f"offset_ps  errors  compared  (D change after CKD rise; PRBS7 nibbles 1..{WINDOW_NIBBLES - 1})")
+    failed = 0
     for k, off in enumerate(WINDOW_OFFSETS_PS):
         q, qb = cols[f"v(q{k})"], cols[f"v(qb{k})"]
         try:
@@ -94,7 +98,12 @@ def window(path, vdd):
             errors, n = r["errors"], r["compared"]
         except ValueError as error:
             errors, n = f"fail ({error})", 0
+            failed += 1
         print(f"{off:9d}  {errors}  {n}")
+    if failed:
+        print(f"RESULT: FAIL ({failed} of {len(WINDOW_OFFSETS_PS)} instances could not be analysed)")
+        return 1
+    print("RESULT: PASS (every instance analysed)")
     return 0
 
 
@@ -212,7 +221,11 @@ def main(argv):
         return 0
     if len(argv) >= 2 and argv[0] == "window":
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
-        return window(argv[1], vdd)
+        try:
+            return window(argv[1], vdd)
+        except (OSError, ValueError) as error:
+            print(f"RESULT: FAIL ({error})")
+            return 1
     if len(argv) >= 2 and argv[0] == "check":
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else None
         try:

@@ -1,14 +1,16 @@
-slew_7leg -- pod_driver, seven legs at the typical codes, into 25 ohm to VDDQ/2 through the pad
+slew_7leg -- pod_driver, seven legs at the calibrated codes, into 25 ohm to VDDQ/2 through the pad
 * D: one rising and one falling data edge (ideal source, 50 ps 0-100 % edges, like a CMOS
-* serialiser output). All PUEN and PDEN high; PUCAL = PDCAL = 7 (the typical codes found by
-* benches/ron_leg.sp at tt). Slew measured at PAD between 0.4 and 0.6 VDDQ, in V/ns.
+* serialiser output). All PUEN and PDEN high. The codes are on the one '.param pucode= pdcode=' line:
+* the sign-off bench `slew` (ospod/ron.py) sets it to the codes that the logic finds on the model; run
+* by hand, the line holds the codes the ZQ search ends at on the replica at each corner (tt 6 / 5,
+* slow 12 / 12, fast 1 / 1 for pull-up / pull-down, from `python -m ospod.char.legs`), chosen by vdd.
+* Slew measured at PAD between 0.4 and 0.6 VDDQ, in V/ns.
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .include $ROOT/circuits/pad_esd.sp
-.param pucode={vdd < 1.17 ? 11 : (vdd > 1.23 ? 4 : 7)}
-.param pdcode={vdd < 1.17 ? 12 : (vdd > 1.23 ? 5 : 7)}
+.param pucode={vdd<1.17?12:(vdd>1.23?1:6)} pdcode={vdd<1.17?12:(vdd>1.23?1:5)}
 VDD VDD 0 {vdd}
 VDDQ VDDQ 0 {vddq}
 VTT VTT 0 {vddq/2}

@@ -84,38 +84,42 @@ CLRB qbr 0 5f
 CLF qf 0 5f
 CLFB qbf 0 5f
 
-.tran 2p 58n
-* tcq, rising Q (positive sample at the third clock edge, 4.33 ns) and falling Q (fourth, 6.0 ns)
-.meas tran tcq_r_1u   TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q1) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_1u   TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q1) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_10u  TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q2) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_10u  TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q2) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_1m   TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q3) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_1m   TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q3) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_3m   TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q4) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_3m   TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q4) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_10m  TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q5) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_10m  TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q5) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_30m  TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q6) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_30m  TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q6) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_100m TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q7) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_100m TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q7) VAL={vdd/2} TD=5.9n FALL=1
-.meas tran tcq_r_300m TRIG v(clk) VAL={vdd/2} RISE=3 TARG v(q8) VAL={vdd/2} TD=4.3n RISE=1
-.meas tran tcq_f_300m TRIG v(clk) VAL={vdd/2} RISE=4 TARG v(q8) VAL={vdd/2} TD=5.9n FALL=1
+* the transient is given once, in .control (a .tran line as well would run it twice in batch mode)
+* tcq, rising Q (positive sample at the third clock edge, 4.33 ns) and falling Q (fourth, 6.0 ns), from 1 mV up.
+* 1 uV and 10 uV are driven but not measured: below about 1 mV the resolution is the noiseless simulator's, and
+* a measure of an edge that does not come fails the run (10 uV did not resolve at the slow corner).
 * clock load: charge drawn from the 600 MHz source by ten slicers (sweep and hold) on one rising edge (4.333 ns),
 * and the charge given back on the next falling edge (5.167 ns); C = charge / (10 vdd)
-.meas tran qclk_rise INTEG i(vclk) FROM=4.30n TO=4.60n
-.meas tran qclk_fall INTEG i(vclk) FROM=5.13n TO=5.43n
-.meas tran cclk_each PARAM='-qclk_rise/(10*vdd)'
 * supply: average VDD current of all twelve slicers over six clock periods, and per slicer
-.meas tran ivdd_avg AVG i(vdd) FROM=1n TO=11n
-.meas tran ivdd_each PARAM='-ivdd_avg/12'
 * hold: Q of the constant-input slicers after their first decision
-.meas tran qh1_min MIN v(qh1) FROM=2n TO=58n
-.meas tran qh2_max MAX v(qh2) FROM=2n TO=58n
 
+.csparam vddc={vdd}
+.csparam vth={vdd/2}
 .control
-run
+tran 2p 58n
+* the measures are made here, after the one transient (as netlist .meas lines, batch mode measured them
+* again at the end on the linearized plot, and failed)
+meas tran tcq_r_1m   TRIG v(clk) VAL=$&vth RISE=3 TARG v(q3) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_1m   TRIG v(clk) VAL=$&vth RISE=4 TARG v(q3) VAL=$&vth TD=5.9n FALL=1
+meas tran tcq_r_3m   TRIG v(clk) VAL=$&vth RISE=3 TARG v(q4) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_3m   TRIG v(clk) VAL=$&vth RISE=4 TARG v(q4) VAL=$&vth TD=5.9n FALL=1
+meas tran tcq_r_10m  TRIG v(clk) VAL=$&vth RISE=3 TARG v(q5) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_10m  TRIG v(clk) VAL=$&vth RISE=4 TARG v(q5) VAL=$&vth TD=5.9n FALL=1
+meas tran tcq_r_30m  TRIG v(clk) VAL=$&vth RISE=3 TARG v(q6) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_30m  TRIG v(clk) VAL=$&vth RISE=4 TARG v(q6) VAL=$&vth TD=5.9n FALL=1
+meas tran tcq_r_100m TRIG v(clk) VAL=$&vth RISE=3 TARG v(q7) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_100m TRIG v(clk) VAL=$&vth RISE=4 TARG v(q7) VAL=$&vth TD=5.9n FALL=1
+meas tran tcq_r_300m TRIG v(clk) VAL=$&vth RISE=3 TARG v(q8) VAL=$&vth TD=4.3n RISE=1
+meas tran tcq_f_300m TRIG v(clk) VAL=$&vth RISE=4 TARG v(q8) VAL=$&vth TD=5.9n FALL=1
+meas tran qclk_rise INTEG i(vclk) FROM=4.30n TO=4.60n
+meas tran qclk_fall INTEG i(vclk) FROM=5.13n TO=5.43n
+let cclk_each = -qclk_rise/(10*vddc)
+print cclk_each
+meas tran ivdd_avg AVG i(vdd) FROM=1n TO=11n
+let ivdd_each = -ivdd_avg/12
+print ivdd_each
+meas tran qh1_min MIN v(qh1) FROM=2n TO=58n
+meas tran qh2_max MAX v(qh2) FROM=2n TO=58n
 linearize v(dq) v(clkr) v(clkf) v(qr) v(qf) v(qbr) v(qbf)
 wrdata slicer_prbs.txt v(dq) v(clkr) v(clkf) v(qr) v(qf)
 .endc

@@ -77,9 +77,9 @@ CQ6 qb0f 0 5f
 CQ7 qb1r 0 5f
 CQ8 qb1f 0 5f
 
-.tran 2p 56n
+* the transient is given once, in .control (a .tran line as well would run it twice in batch mode)
 .control
-run
+tran 2p 56n
 linearize v(vrefa) v(vrefb) v(clkr) v(clkf) v(qa0r) v(qa0f) v(qa1r) v(qa1f)
 wrdata vref_kick.txt v(vrefa) v(vrefb) v(clkr) v(clkf) v(qa0r) v(qa0f) v(qa1r) v(qa1f)
 .endc

@@ -1,6 +1,7 @@
 vref_tt: vref_dac, VREF of every code, static current, and settling after code steps
 * XD1: the code from DC sources, stepped through 0..63 by .op in the control loop; the log gets
-*   a line 'code K vref V' for each code, and the VDDQ current at code 33.
+*   a line 'code K vref V iddq I idd J' for each code: VREF, the current from VDDQ, and the current
+*   that the code sources at VDD give (the VDD-domain drivers' share: the high bits' currents).
 * XD2: the code from PWL sources, a transient of code steps: 33 -> 34 at 20 ns (one step up),
 *   34 -> 0 at 320 ns, 0 -> 63 at 820 ns (full range up), end at 1.42 us. VREF loaded by 4 x 45 fF
 *   (the gates of four slicers' INN devices, by estimate) and 20 fF of route.
@@ -54,7 +55,8 @@ dowhile code < 64
   op
   let vv = v(vref1)
   let ii = -i(vddq)
-  echo code $&code vref $&vv iddq $&ii >> vref_codes.txt
+  let jj = -(b0*i(vk0) + b1*i(vk1) + b2*i(vk2) + b3*i(vk3) + b4*i(vk4) + b5*i(vk5))
+  echo code $&code vref $&vv iddq $&ii idd $&jj >> vref_codes.txt
   destroy all
   let code = code + 1
 end

@@ -1,116 +1,162 @@
-* dqs_dly: strobe delay line, 5-bit code, switched cap_cmim loads on current-starved stages
-*
-* Hand-written: a subcircuit for one stage (dqs_dly_stage, four instances), one for a switched load
-*   cell (dqs_dly_load, with n = 2^b unit cells for bit b), and the top dqs_dly.  It replaces a flat
-*   netlist written by a throw-away script, with the same devices, sizes, junction areas and wire loads.
+* dqs_dly: strobe delay line, 6-bit code, switched cap_cmim loads on current-starved stages
 *
 * Ports (in order):
-*   IN     input  CMOS strobe from dqs_rx (DQSR)
-*   DLY0..DLY4 input static CMOS code, DLY0 least significant; 0 = shortest delay
-*   OUT    output IN delayed, same polarity (drives two slicer clocks and a clkdiv2; 60 fF assumed)
-*   OUTB   output complement of OUT, matched delay (same load assumed)
-*   IBIAS  input  bias current, 50 uA sunk into the pin (bench: ideal source from VDD) into a diode NMOS
-*   VDD VSS supplies (core)
+*   IN          input  CMOS strobe from dqs_rx (DQSR)
+*   DLY0..DLY5  input  static CMOS code, DLY0 least significant; 0 = shortest delay
+*   OUT         output IN delayed, same polarity
+*   OUTB        output complement of OUT, matched delay
+*   IBIAS       input  bias current, 50 uA sunk into the pin (bench: ideal source from VDD) into the diode XMB0
+*   VDD VSS     supplies (core)
+*   Load assumed on OUT and on OUTB: 60 fF. In the lane (2 DQ) each drives two slicer clocks (12.2 fF each),
+*   two clkdiv2 clock inputs (4.9 fF each) and about 20 fF of route: 54 fF. The byte's eight DQ put eight
+*   slicer clocks (98 fF) and a longer route on each; a clock buffer after OUT/OUTB is assumed there (not
+*   part of this block, which is sized and simulated for 60 fF).
 *
-* Topology: IN -> inverter -> four identical stages -> A5 -> inverter -> splitter -> OUT/OUTB.
-*   Stage k (dqs_dly_stage, A = Ak, Z = A(k+1)): a current-starved inverter (rail switch XMNW/XMPW
-*   driven by the stage input A, in series with a current source XMNS/XMPS mirrored from IBIAS)
-*   charges or discharges the node X at a constant current I; the switched loads hang on X (a port
-*   of the stage, so that the top can hang a different set of bits on each stage); an inverter
-*   X -> Y detects the crossing, and an inverter Y -> Z gives the next stage a sharp edge.  Bypass
-*   devices XMNB/XMPB (gate Y) short the current source once Y has switched, so X settles to the
-*   rail before the next edge.  Every stage inverts, so Xk rises on one edge and Xk+1 falls on it.
-*   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.4 x 1.4 um (about 3 fF) to VSS through a
-*   transmission gate (NMOS and PMOS 0.8/0.13 um, gates E<b> and DN<b>); bit b uses 2^b cells (n=2^b)
-*   on each node of a pair: bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4.  Binary code, no decoder.
+* Topology: IN -> inverter -> six identical inverting stages (dqs_dly_stage) -> inverter XMF -> splitter
+*   -> OUT/OUTB. Stage k (A = Ak, Z = A(k+1)): the stage input A drives a switch next to the ramp node X
+*   (XMNW / XMPW); behind each switch a current source at its rail (XMNS / XMPS, gates on the shared bias
+*   lines IBIAS and PB) charges or discharges X at a current I that depends on V(X) only; the switched loads
+*   hang on X; the detector inverter X -> Y and the edge inverter Y -> Z give the next stage a sharp edge;
+*   the bypass XMNB / XMPB (gate Y) shorts the source once Y has switched, so X reaches the rail before its
+*   next ramp. Every stage inverts, so on each strobe edge one node of a pair rises and the other falls.
+*   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.14 x 1.14 um (the kit's smallest, 2.1 fF with
+*   its strap) to VSS through a transmission gate (NMOS 0.3/0.13, PMOS 0.4/0.13 um); n cells in one
+*   instance as a count parameter. A code unit is one cell on each node of a pair.
 *
-* Why the step tracks across corners: a unit cell adds dC on a rising node (time dC*Vth/I) and on
-*   the falling node of the same pair (time dC*(VDD-Vth)/I); the pair adds dC*VDD/I whatever the
-*   detector threshold Vth, and the same sum on both edges (duty cycle kept).  I comes from the
-*   bench's fixed 50 uA, so the step goes as C*VDD: +10 % C with -5 % VDD at slow, -10 % C with
-*   +5 % VDD at fast.  The rest (detector, pass-gate channel charge) adds about 10 % more spread:
-*   simulated step ratio slow/fast about 1.2, within the 26/20.2 that the limits allow.
+* Code: bits 0-2 binary (1, 2, 4 units) on pair 1; bits 3-5 decoded to a thermometer T1..T7
+*   (dqs_dly_therm), 8 units a segment: T1, T2 on pair 1 (X1/X2), T3-T5 on pair 2 (X3/X4), T6, T7 on
+*   pair 3 (X5/X6). Delay = d0 + (b + 8 t) units, b = code mod 8, t = code div 8.
+*   Monotonic by construction: a step either adds one binary unit inside a segment (1 -> 2 -> 3 units, or
+*   bits 0-1 (3 units) handed over to bit 2 (4 units): the 3 units must weigh 33 % too much to turn it) or
+*   hands the binary group (7 units) over to one more 8-unit segment (14 % too much); a five-bit binary line
+*   hands 15 units over to 16 at its middle code (6.7 %). The segments never turn off as the code rises.
+*
+* Why the step tracks across corners: a cell on the rising node of a pair adds dC Vth / I, the same cell on
+*   the falling node dC (VDD - Vth) / I; the pair adds dC VDD / I whatever the detector threshold Vth, on
+*   both edges. I comes from the bench's fixed 50 uA, so the step goes as C VDD (cap_cmim -10 % / +10 % at
+*   the best / worst corner, VDD +/-5 %). Simulated mean step: 16.8 ps slow, 14.5 tt, 13.9 fast (ratio 1.21,
+*   against 26 / 9.9 = 2.6 that the limits allow for 63 steps).
+*
+* Design targets (reasoned):
+*   Step <= 26 ps and range >= 625 ps at every corner with margin: the range is 63 steps, so a step of
+*     14-17 ps gives 876-1040 ps (40-66 % over 625) while the largest single step at slow, 22.6 ps, keeps
+*     3.4 ps under 26.
+*   Range >= 1 UI (833 ps) at every corner: then, whatever the insertion delay, the sweep over all codes holds
+*     either a whole passing window or a whole failing region (the data edge between two eyes), so training
+*     can place the sample on an eye centre by its word alignment (the window's centre, or the failing
+*     region's centre plus half a UI). Not met: range >= 1 UI + window (about 1.9 UI), which would need 25 ps
+*     steps at fast with 63 codes, so a passing window can be cut by an end of the range (see the strobe path
+*     below and the design note dqs-insertion-delay).
+*   Per node, ramp + detection + settling must fit in half a strobe period (833 ps) at slow for the top code:
+*     six stages, at most 24 units a node (design note dqs-dly-node-settling).
 *
 * Sizes and reasons:
-*   Current sources XMNS/XMPS: ratio 9 to the diodes (18 fingers against 2), L = 0.13 um so that
-*     the gate area is small: their source node swings about 0.35 V every edge and couples into the
-*     bias line through Cgs; with L = 0.5 um the kick moved the current by several %.  I is nominally
-*     9 x 50 uA = 0.45 mA per side (not measured during the ramp); the ramp's current depends on Vx only, so the delay stays linear in C.
-*   Rail switches XMNW 4 um, XMPW 8 um: their drop subtracts from the source's Vgs; the diode legs
-*     carry a replica (XMR0/XMR1 0.5 um, XMR2 1 um, about 1/9 of the stage switch, first cut).
-*   Bias decoupling XCBN/XCBP 60 x 60 um (about 5.4 pF each): with 30 x 30 um the kicks from the
-*     other stages shifted the 15 -> 16 step to 28 ps at fast; 60 x 60 um brought it to 22 ps.
-*     (Large; the MIM can sit over the stages.)
-*   Bypass XMNB 3 um, XMPB 6 um: strong enough that a node at 15-16 units settles within the half
-*     period at slow (weaker ones, 1.2/2.4 um, compressed the top steps at slow).
-*   Detector 1/2 um, edge inverter Z 1/2 um, input inverter 1/2 um: small input load on Xk; every
-*     detector drives the same load (Z), every Z drives the same load (a stage switch, or XMF of
-*     the same size after stage 4), so rise and fall and the four stages match.
-*   Pass gates 0.8 um per unit cell, as unit cells with m: a fingered gate per bit gave bit 0 more
-*     junction per unit than bit 4 (steps alternated 16-33 ps); unit cells keep the binary ratio.
-*   Code buffers DLYb -> DNb -> Eb: scaled with the bit (0.3/0.6 um times 2^b) so that the
-*     pass-gate gates are held against the channel charge of a swinging node (a fixed small buffer
-*     made the big bits count short: 7 -> 8 step 16 ps).
-*   Splitter: A6 -> inverter -> NO and A6 -> pass gate -> PO (1.5/3 um), weak cross-coupled pair
-*     0.3/0.6 um; drivers 3/6 um into 60 fF.
-*   Unit cap 1.4 um sets the step: 1.5 um gave 24 ps at tt.
+*   Unit cap 1.14 x 1.14 um (the kit's smallest MIM, rule MIM.a/MIM.f) and transmission gates 0.3/0.4 um:
+*     a unit cap lags its node through the gate by C_u R_TG; the smallest cap keeps that lag (and its
+*     load-dependent weight) small (design note dqs-dly-nonlinear-loads).
+*   Mirror: NMOS diode XMB0 1.67/1.0 um (1.67 um^2); NMOS sources XMNS 11.6/1.0 um, 4 fingers (11.6 um^2,
+*     ratio 6.9, about 350 uA); XMB1 2.66/1.0 um feeds the PMOS diode XMPB 4.1/0.5 um (2.05 um^2) with
+*     80 uA; PMOS sources XMPS 16.4/0.5 um, 4 fingers (8.2 um^2, ratio 4, about 300 uA). Kit mismatch
+*     (3.9 mV um NMOS, 2.2 mV um PMOS, sigma(Vth) = A / sqrt(W L)): 1.1 mV on an NMOS source and 0.8 mV on
+*     a PMOS source, about 0.6 % and 0.4 % of current each (against 5.7 % for the five-bit line's 0.6/0.13 um
+*     mirror); the diodes (3.0 mV on XMB0, 2.4 mV on XMB1, 1.5 mV on XMPB) move every stage together, a
+*     gain error of about 1.5 % (1 sigma) on the step and range. L = 1.0 um NMOS and 0.5 um PMOS for area at a current
+*     density that keeps each source's drain junction, which loads its node through the switch, small.
+*     No rail-switch replica in the diode legs: the switch is no longer in the source's source (a replica
+*     there set the ratio by its own drop and moved the PMOS current by 15 % across corners).
+*   Switches XMNW 4/0.13 um (2 fingers), XMPW 12/0.13 um (4 fingers): the whole ramp current passes with
+*     X at the far rail; a 6 um PMOS switch was in saturation and set the current (design note
+*     dqs-dly-switch-limit).
+*   Bypass XMNB 2 um, XMPB 8 um (gate Y): pull X to the rail through the switch once detected; the PMOS
+*     side is the weak one at slow.
+*   Detector 2/4 um, edge inverter 1/2 um: the detector's load (edge inverter and bypass gates, about
+*     13 um of gate) is kept small so that its lag on a slow ramp is short; the edge inverter drives the next
+*     stage's two switches (16 um of gate); XMF 4/12 um after stage 6 gives stage 6 the same load.
+*   Bias decoupling XCBN/XCBP 40 x 40 um (about 2.4 pF each); with the switch next to X, only the sources'
+*     gate-drain overlap couples the edges into the bias lines (design note dqs-dly-source-cgs).
+*   Code buffers 0.5/1 um (binary), decoder gates 0.6/1.2 um and stacks doubled or tripled: static lines,
+*     each holding at most 32 transmission-gate gates.
+*   Splitter A8 -> inverter -> NO and A8 -> pass gate -> PO (1.5/3 um), weak cross-coupled pair 0.3/0.6 um;
+*     drivers 3/6 um into 60 fF.
+*   Device count: 181 MOSFETs (40 of them transmission gates with a count parameter, 48 in the decoder),
+*     22 cap_cmim, 47 wire loads. The five-bit line had 102 MOSFETs.
 *
-* Wire loads: Cw_ capacitors, estimates at about 0.2 fF/um (Xk 25 um to the cap array, 1.5 um strap
-*   per unit cell, code lines 20 um, bias lines 50 um).  Each sits in the subcircuit that draws its
-*   net: NS, PS, X, Y in dqs_dly_stage (X: the stage's own 25 um run to its cap array); the strap C
-*   in dqs_dly_load (0.3 fF a unit cell, times n like the cell's devices); the
-*   stage-to-stage lines A1-A5, the code, bias and splitter nets in dqs_dly.
+* Wire loads: Cw_ capacitors at about 0.2 fF/um of minimum-width metal (X 25 um to its cap array, Y 5 um,
+*   stage-to-stage 8 um, bias lines 50 um, binary code lines 15 um, thermometer lines 30 um over two stages,
+*   1.5 um strap a unit cell (0.3 fF, with the cell's count)). Each sits in the subcircuit that draws its net.
 *
-* Simulated (schematic, benches/dqsdly_tt.sp, all 32 codes, IN 50 % -> OUT 50 %, both edges,
-*   600 MHz, 60 fF on OUT and OUTB):
-*   tt  : step max 23.1 ps, min 21.2, range 695 ps, monotonic, delay code 0 = 1504 ps
-*   slow: step max 24.9 ps, min 18.2, range 730 ps, monotonic, delay code 0 = 1861 ps
-*   fast: step max 21.7 ps, min 19.5, range 629 ps, monotonic, delay code 0 = 1261 ps
-*   OUT/OUTB skew: 10.3 ps tt, 14.5 ps slow, 7.2 ps fast (over the 10 ps aim at tt and slow).
-*   Rise/fall delay difference: 1.5 ps tt, 21 ps slow (top codes, node not fully settled), 2.3 ps fast.
-*   Margins are thin: range at fast is 629 ps against 625; step at slow 24.9 against 26.
-*   Not simulated: mismatch, supply noise, extracted layout.
-*   The hand-written hierarchy, flattened, has the same 102 MOSFETs (206 counting m), 12 cap_cmim and
-*   49 wire loads (124.1 fF) on the same nets as the generated flat file it replaced; benches/dqsdly_tt.sp
-*   at tt gave the same rise and fall delay for all 32 codes to the printed 0.01 ps, and the same figures.
+* Simulated (schematic, benches/dqsdly.sp, the sign-off bench: all 64 codes, IN 50 % -> OUT 50 %, both
+*   edges, 600 MHz, 50 ps input edges, 60 fF on OUT and OUTB):
+*   tt  : step max 16.2 ps, min 8.9 ps, range 914 ps, monotonic; code 0 1503 / 1515 ps (rise / fall),
+*         code 63 2419 / 2428 ps; rise-fall difference at most 13.7 ps; OUT/OUTB skew at most 10.1 ps
+*   slow: step max 22.6 ps, min 12.2 ps, range 1040 ps, monotonic; code 0 1999 / 2013 ps, code 63
+*         3060 / 3053 ps; rise-fall at most 14.2 ps; skew at most 14.2 ps
+*   fast: step max 14.8 ps, min 8.0 ps, range 876 ps, monotonic; code 0 1207 / 1216 ps, code 63
+*         2083 / 2092 ps; rise-fall at most 10.9 ps; skew at most 7.1 ps
+*   The largest steps are 31 -> 32 and 55 -> 56 (a segment added to a pair that holds 8 units), the smallest
+*   23 -> 24 and 47 -> 48 (the first segment on an empty pair): design note dqs-dly-nonlinear-loads.
+*   Strobe path (dqs_rx, benches/dqsrx_tt.sp, mean of its edges, plus code 0; an eye centre lies 417 + k x 833 ps
+*   after the strobe's crossing at the pad; wires between the blocks not included):
+*   tt  : dqs_rx 186 ps + code 0 1509 ps = 1695 ps, to 2610 ps at code 63; k = 2 (2083 ps) at code 26.9
+*   slow: dqs_rx 244 ps + 2006 ps = 2250 ps, to 3300 ps; k = 2 167 ps before code 0, k = 3 (2916 ps) at
+*         code 40.0
+*   fast: dqs_rx 152 ps + 1212 ps = 1363 ps, to 2239 ps; k = 1 113 ps before code 0, k = 2 at code 52.0
+*   So k differs by corner (2, 3, 2) and the logic must choose it by word alignment. A 0.9 UI passing window
+*   about that centre lies inside the range at tt (13 ps to spare) and slow (9 ps), not at fast, where its
+*   late 219 ps fall past code 63; there the failing region about 1667 ps (code 22) is whole.
+*   Mismatch (make dqsdly-mc: this bench at tt with the kit's MOS mismatch section, seeds 1-8; record in
+*   build/dly/mc.txt and the design note dqs-dly-mismatch): step max 15.5-19.2 ps (worst 19.2), step min
+*   7.0-8.7 ps, range 901-945 ps, monotonic in all 8; rise-fall difference up to 29.6 ps (seed 2).
+*   Not simulated: supply noise, the lane's own wire loads between blocks, extracted layout.
 *
-.subckt dqs_dly IN DLY0 DLY1 DLY2 DLY3 DLY4 OUT OUTB IBIAS VDD VSS
-* ---- bias: 50 uA in; each diode has a replica of the stage's rail switch in series (XMR0-2) ----
-XMB0 IBIAS IBIAS NR VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMR0 NR VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMB1 PB IBIAS NR1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMR1 NR1 VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB PB PB PR VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XMR2 PR VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias decoupling, 60 x 60 um each
-XCBN IBIAS VSS cap_cmim w=60u l=60u
-XCBP VDD PB cap_cmim w=60u l=60u
+.subckt dqs_dly IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS
+* ---- bias: 50 uA into the NMOS diode XMB0; XMB1 (1.6x) feeds the PMOS diode XMPB with 80 uA ----
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1.67u l=1u ng=1 as=0.5678p ad=0.5678p ps=4.02u pd=4.02u
+XMB1 PB IBIAS VSS VSS sg13_lv_nmos w=2.66u l=1u ng=1 as=0.9044p ad=0.9044p ps=6u pd=6u
+XMPB PB PB VDD VDD sg13_lv_pmos w=4.1u l=0.5u ng=1 as=1.394p ad=1.394p ps=8.88u pd=8.88u
+* bias decoupling, 40 x 40 um each (about 2.4 pF)
+XCBN IBIAS VSS cap_cmim w=40u l=40u
+XCBP VDD PB cap_cmim w=40u l=40u
 * ---- input inverter IN -> A1 ----
-XMI0N A1 IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI0P A1 IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- four stages; bits 0-3 on the pair X1/X2, bit 4 on the pair X3/X4, 2^b unit cells a bit ----
-*      A   Z   X
-XS1    A1  A2  X1 IBIAS PB VDD VSS dqs_dly_stage
-XL1_0  X1 E0 DN0 VDD VSS dqs_dly_load n=1
-XL1_1  X1 E1 DN1 VDD VSS dqs_dly_load n=2
-XL1_2  X1 E2 DN2 VDD VSS dqs_dly_load n=4
-XL1_3  X1 E3 DN3 VDD VSS dqs_dly_load n=8
-XS2    A2  A3  X2 IBIAS PB VDD VSS dqs_dly_stage
-XL2_0  X2 E0 DN0 VDD VSS dqs_dly_load n=1
-XL2_1  X2 E1 DN1 VDD VSS dqs_dly_load n=2
-XL2_2  X2 E2 DN2 VDD VSS dqs_dly_load n=4
-XL2_3  X2 E3 DN3 VDD VSS dqs_dly_load n=8
-XS3    A3  A4  X3 IBIAS PB VDD VSS dqs_dly_stage
-XL3_4  X3 E4 DN4 VDD VSS dqs_dly_load n=16
-XS4    A4  A5  X4 IBIAS PB VDD VSS dqs_dly_stage
-XL4_4  X4 E4 DN4 VDD VSS dqs_dly_load n=16
-* ---- A5 -> A6: same gate load on Z4 as the other stages' switches; splitter A6 -> NO (inverter), A6 -> PO (pass gate) ----
-XMFN A6 A5 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMFP A6 A5 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNON NO A6 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNOP NO A6 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMTN A6 VDD PO VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMTP A6 VSS PO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMI0N A1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI0P A1 IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- six inverting stages, three pairs: (X1, X2), (X3, X4), (X5, X6) ----
+*    A   Z   X
+XS1 A1 A2 X1 IBIAS PB VDD VSS dqs_dly_stage
+XS2 A2 A3 X2 IBIAS PB VDD VSS dqs_dly_stage
+XS3 A3 A4 X3 IBIAS PB VDD VSS dqs_dly_stage
+XS4 A4 A5 X4 IBIAS PB VDD VSS dqs_dly_stage
+XS5 A5 A6 X5 IBIAS PB VDD VSS dqs_dly_stage
+XS6 A6 A7 X6 IBIAS PB VDD VSS dqs_dly_stage
+* ---- loads: bits 0-2 binary (1, 2, 4 unit cells) on pair 1 ----
+XL1_b0 X1 E0 DN0 VDD VSS dqs_dly_load n=1
+XL1_b1 X1 E1 DN1 VDD VSS dqs_dly_load n=2
+XL1_b2 X1 E2 DN2 VDD VSS dqs_dly_load n=4
+XL2_b0 X2 E0 DN0 VDD VSS dqs_dly_load n=1
+XL2_b1 X2 E1 DN1 VDD VSS dqs_dly_load n=2
+XL2_b2 X2 E2 DN2 VDD VSS dqs_dly_load n=4
+* ---- thermometer segments T1-T7, 8 unit cells on each node of a pair: T1, T2 pair 1; T3-T5 pair 2; T6, T7 pair 3 ----
+XL1_t1 X1 T1 T1B VDD VSS dqs_dly_load n=8
+XL2_t1 X2 T1 T1B VDD VSS dqs_dly_load n=8
+XL1_t2 X1 T2 T2B VDD VSS dqs_dly_load n=8
+XL2_t2 X2 T2 T2B VDD VSS dqs_dly_load n=8
+XL3_t3 X3 T3 T3B VDD VSS dqs_dly_load n=8
+XL4_t3 X4 T3 T3B VDD VSS dqs_dly_load n=8
+XL3_t4 X3 T4 T4B VDD VSS dqs_dly_load n=8
+XL4_t4 X4 T4 T4B VDD VSS dqs_dly_load n=8
+XL3_t5 X3 T5 T5B VDD VSS dqs_dly_load n=8
+XL4_t5 X4 T5 T5B VDD VSS dqs_dly_load n=8
+XL5_t6 X5 T6 T6B VDD VSS dqs_dly_load n=8
+XL6_t6 X6 T6 T6B VDD VSS dqs_dly_load n=8
+XL5_t7 X5 T7 T7B VDD VSS dqs_dly_load n=8
+XL6_t7 X6 T7 T7B VDD VSS dqs_dly_load n=8
+* ---- A7 -> A8: the same gate load on stage 6's Z as a stage's switches; splitter A8 -> NO (inverter), A8 -> PO (pass gate) ----
+XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMNON NO A8 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNOP NO A8 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTN A8 VDD PO VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMTP A8 VSS PO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * weak cross-coupled pair NO/PO
 XMK1N PO NO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMK1P PO NO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -121,109 +167,180 @@ XMON OUT NO VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd
 XMOP OUT NO VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMOBN OUTB PO VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMOBP OUTB PO VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* ---- code buffers: DLYb -> DNb (drives the pass-gate PMOS) -> Eb (drives the pass-gate NMOS), 0.3/0.6 um x 2^b ----
-XMQ0AN DN0 DLY0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMQ0AP DN0 DLY0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMQ0BN E0 DN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMQ0BP E0 DN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMQ1AN DN1 DLY1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMQ1AP DN1 DLY1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
-XMQ1BN E1 DN1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMQ1BP E1 DN1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
-XMQ2AN DN2 DLY2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMQ2AP DN2 DLY2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
-XMQ2BN E2 DN2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMQ2BP E2 DN2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
-XMQ3AN DN3 DLY3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMQ3AP DN3 DLY3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
-XMQ3BN E3 DN3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMQ3BP E3 DN3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
-XMQ4AN DN4 DLY4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XMQ4AP DN4 DLY4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
-XMQ4BN E4 DN4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XMQ4BP E4 DN4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
+* ---- binary code buffers: DLYb -> DNb (drives the pass-gate PMOS) -> Eb (drives the pass-gate NMOS) ----
+XMQ0AN DN0 DLY0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ0AP DN0 DLY0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ0BN E0 DN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ0BP E0 DN0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ1AN DN1 DLY1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ1AP DN1 DLY1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ1BN E1 DN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ1BP E1 DN1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ2AN DN2 DLY2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ2AP DN2 DLY2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ2BN E2 DN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQ2BP E2 DN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- thermometer decoder of bits 3-5 (dqs_dly_therm) ----
+XTD DLY3 DLY4 DLY5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS dqs_dly_therm
 * ---- estimated wire loads of the top's nets (about 0.2 fF/um of minimum-width metal) ----
 Cw_A1 A1 VSS 1.5f  $ 8 um, input inverter to stage 1
-Cw_A2 A2 VSS 1.5f  $ 8 um, stage 1 to stage 2
-Cw_A3 A3 VSS 1.5f  $ 8 um, stage 2 to stage 3
-Cw_A4 A4 VSS 1.5f  $ 8 um, stage 3 to stage 4
-Cw_A5 A5 VSS 1.5f  $ 8 um, stage 4 to XMF
-Cw_A6 A6 VSS 2f  $ 10 um
+Cw_A2 A2 VSS 1.5f  $ 8 um, stage to stage
+Cw_A3 A3 VSS 1.5f  $ 8 um, stage to stage
+Cw_A4 A4 VSS 1.5f  $ 8 um, stage to stage
+Cw_A5 A5 VSS 1.5f  $ 8 um, stage to stage
+Cw_A6 A6 VSS 1.5f  $ 8 um, stage to stage
+Cw_A7 A7 VSS 1.5f  $ 8 um, stage 6 to XMF
+Cw_A8 A8 VSS 2f  $ 10 um, XMF to the splitter
 Cw_NO NO VSS 2f  $ 10 um
 Cw_PO PO VSS 2f  $ 10 um
-Cw_DN0 DN0 VSS 4f  $ 20 um along the switches
-Cw_E0 E0 VSS 4f  $ 20 um along the switches
-Cw_DN1 DN1 VSS 4f  $ 20 um along the switches
-Cw_E1 E1 VSS 4f  $ 20 um along the switches
-Cw_DN2 DN2 VSS 4f  $ 20 um along the switches
-Cw_E2 E2 VSS 4f  $ 20 um along the switches
-Cw_DN3 DN3 VSS 4f  $ 20 um along the switches
-Cw_E3 E3 VSS 4f  $ 20 um along the switches
-Cw_DN4 DN4 VSS 4f  $ 20 um along the switches
-Cw_E4 E4 VSS 4f  $ 20 um along the switches
-Cw_NR NR VSS 0.4f  $ 2 um
-Cw_NR1 NR1 VSS 0.4f  $ 2 um
-Cw_PR PR VSS 0.4f  $ 2 um
-Cw_IBIAS IBIAS VSS 10f  $ 50 um bias line
-Cw_PB PB VSS 10f  $ 50 um bias line
+Cw_DN0 DN0 VSS 3f  $ 15 um along the binary bit's switches
+Cw_E0 E0 VSS 3f  $ 15 um along the binary bit's switches
+Cw_DN1 DN1 VSS 3f  $ 15 um along the binary bit's switches
+Cw_E1 E1 VSS 3f  $ 15 um along the binary bit's switches
+Cw_DN2 DN2 VSS 3f  $ 15 um along the binary bit's switches
+Cw_E2 E2 VSS 3f  $ 15 um along the binary bit's switches
+Cw_T1 T1 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T1B T1B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T2 T2 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T2B T2B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T3 T3 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T3B T3B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T4 T4 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T4B T4B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T5 T5 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T5B T5B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T6 T6 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T6B T6B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T7 T7 VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_T7B T7B VSS 6f  $ 30 um along the segment's switches on two stages
+Cw_IBIAS IBIAS VSS 10f  $ 50 um bias line along the six stages
+Cw_PB PB VSS 10f  $ 50 um bias line along the six stages
 .ends dqs_dly
 
-* dqs_dly_stage -- one current-starved stage (part of dqs_dly, four instances)
+* dqs_dly_stage -- one current-starved stage (part of dqs_dly, six instances)
 *
-* Topology: rail switches XMNW/XMPW (gate A) in series with the current sources XMNS (gate IBIAS)
-*   and XMPS (gate PB) charge or discharge X; bypass XMNB/XMPB (gate Y) short the sources once the
-*   detector has switched; detector inverter X -> Y, edge inverter Y -> Z.  Z is the inverse of A.
+* Topology: switch XMNW (gate A) from X to NS, NMOS current source XMNS from NS to VSS (gate NB); switch
+*   XMPW (gate A) from X to PS, PMOS source XMPS from PS to VDD (gate PB); bypass XMNB / XMPB (gate Y) short
+*   each source once the detector has switched; detector inverter X -> Y, edge inverter Y -> Z. Z is the
+*   inverse of A. With its switch off a source pulls its own drain node to its rail, which is where X starts
+*   the next ramp on that side; the charge the node shares with X is the same at every code.
 * Ports:
 *   A      in   stage input (A1 from the input inverter, else the previous stage's Z)
-*   Z      out  stage output, to the next stage's A (or XMF after stage 4)
+*   Z      out  stage output, to the next stage's A (or XMF after stage 6)
 *   X      i/o  the switched-load node; the top hangs this stage's dqs_dly_load cells on it
-*   IBIAS  in   NMOS mirror gate (dqs_dly's diode XMB0)
+*   NB     in   NMOS mirror gate (dqs_dly's IBIAS, diode XMB0)
 *   PB     in   PMOS mirror gate (dqs_dly's diode XMPB)
 *   VDD VSS supply
-* Sizes (see dqs_dly's header): XMNW 4 um, XMPW 8 um (2 fingers); XMNS 5.4 um, XMPS 22.5 um,
-*   18 fingers each (ratio 9 to the diodes), L 0.13 um; XMNB 3 um, XMPB 6 um; detector and
-*   edge inverter 1/2 um.
-.subckt dqs_dly_stage A Z X IBIAS PB VDD VSS
-* current-starved inverter with its bypass devices
-XMNW NS A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMNS X IBIAS NS VSS sg13_lv_nmos w=5.4u l=0.13u ng=18 as=1.116p ad=1.026p ps=13.44u pd=12.24u
-XMNB X Y NS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPW PS A VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPS X PB PS VDD sg13_lv_pmos w=22.5u l=0.13u ng=18 as=4.65p ad=4.275p ps=32.44u pd=29.34u
-XMPB X Y PS VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* detector X -> Y
-XMDN Y X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDP Y X VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* edge inverter Y -> Z
+* Sizes (see dqs_dly's header): XMNS 11.6/1.0 um, XMPS 16.4/0.5 um (4 fingers each); XMNW 4 um (2 fingers),
+*   XMPW 12 um (4 fingers); XMNB 2 um, XMPB 8 um; detector 2/4 um; edge inverter 1/2 um.
+.subckt dqs_dly_stage A Z X NB PB VDD VSS
+XMNS NS NB VSS VSS sg13_lv_nmos w=11.6u l=1u ng=4 as=3.074p ad=2.204p ps=19.52u pd=13.12u
+XMNW X A NS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMNB NS Y VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS PS PB VDD VDD sg13_lv_pmos w=16.4u l=0.5u ng=4 as=4.346p ad=3.116p ps=26.72u pd=17.92u
+XMPW X A PS VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XMPB PS Y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMDN Y X VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDP Y X VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMZN Z Y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZP Z Y VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimated wire loads
 Cw_NS NS VSS 0.6f  $ 3 um
 Cw_PS PS VSS 0.6f  $ 3 um
-Cw_X X VSS 5f  $ 25 um to the cap array
-Cw_Y Y VSS 1.5f  $ 8 um
+Cw_X X VSS 5f  $ 25 um to the stage's cap array
+Cw_Y Y VSS 1f  $ 5 um
 .ends dqs_dly_stage
 
-* dqs_dly_load -- n switched load unit cells in parallel (part of dqs_dly; n = 2^b for bit b). The count is a
-*   parameter that multiplies each device (m = n), not an m on the instance: ngspice drops an instance's m in
-*   the kit's subcircuits below it when the cell is defined before its use, as the sign-off netlist orders it
+* dqs_dly_load -- n switched load unit cells in parallel (part of dqs_dly). The count is a parameter that
+*   multiplies each device (m = n), not an m on the instance: ngspice drops an instance's m in the kit's
+*   subcircuits below it when the cell is defined before its use, as the sign-off netlist orders it
 *   (design note dqs-dly-instance-m).
 *
 * Topology: cap_cmim unit from C to VSS, joined to the stage node X by a transmission gate
-*   (NMOS gate E, PMOS gate EN); E high connects the cell.  The cap's other plate is on VSS and the
-*   gate sits between X and the cap, so an off cell's plate floats inside the rails (a switch at the
-*   bottom plate let the off cap load the node: docs/design-notes/dqs-dly-cap-bottom-plate.md).
+*   (NMOS gate E, PMOS gate EN); E high connects the cell.  The gate sits between X and the cap, so an off
+*   cell's plate floats inside the rails (design note dqs-dly-cap-bottom-plate).
 * Ports:
 *   X      i/o  the stage's switched-load node
-*   E      in   enable, true (the bit's Eb line)
-*   EN     in   enable, complement (the bit's DNb line)
+*   E      in   enable, true (a binary bit's Eb or a segment's Tj line)
+*   EN     in   enable, complement (DNb or TjB)
 *   VDD VSS supply
-* Sizes (see dqs_dly's header): cap_cmim 1.4 x 1.4 um (about 3 fF, sets the 22 ps step);
-*   pass gate 0.8/0.13 um each side, one cell per unit so the binary ratio holds.
+* Sizes (see dqs_dly's header): cap_cmim 1.14 x 1.14 um (about 2.1 fF with its strap); transmission gate
+*   NMOS 0.3/0.13 um, PMOS 0.4/0.13 um, one a unit cell so that every bit and segment has the same
+*   junction per unit.
 .subckt dqs_dly_load X E EN VDD VSS n=1
-XC C VSS cap_cmim w=1.4u l=1.4u m={n}
-XMSN X E C VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m={n}
-XMSP X EN C VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m={n}
-* estimated wire load: a 1.5 um strap a unit cell
+XC C VSS cap_cmim w=1.14u l=1.14u m={n}
+XMSN X E C VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m={n}
+XMSP X EN C VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u m={n}
 Cw_C C VSS {0.3e-15*n}
 .ends dqs_dly_load
+
+* dqs_dly_therm -- thermometer decoder of dqs_dly's bits 3-5 (part of dqs_dly)
+*
+* Function: with c = 4 B5 + 2 B4 + B3, Tj = 1 for j <= c (j = 1..7), TjB = not Tj. Static CMOS:
+*   T1B = NOR3(B5, B4, B3), T2B = NOR2(B5, B4), T3B = AOI21(B4 B3, B5), T4B = not B5,
+*   T5B = OAI21(B4 + B3, B5), T6B = NAND2(B5, B4), T7B = NAND3(B5, B4, B3); Tj = not TjB.
+* Ports: B3 B4 B5 in (dqs_dly's DLY3-DLY5), T1..T7 out (segment NMOS gates), T1B..T7B out (PMOS gates),
+*   VDD VSS.
+* Sizes: NMOS 0.6 um, PMOS 1.2 um, doubled in a stack of two and tripled in a stack of three (the NOR
+*   stacks' PMOS 2.4 um); output inverters 0.6/1.2 um. Each line holds 32 gate fingers (0.3 or 0.4 um)
+*   and its wire; the lines are static.
+* Estimated wire loads: the stack nodes, 2 um each (0.4 fF).
+.subckt dqs_dly_therm B3 B4 B5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS
+XM1P1 P11 B5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM1P2 P12 B4 P11 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM1P3 T1B B3 P12 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM1N1 T1B B5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM1N2 T1B B4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM1N3 T1B B3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM2P1 P21 B5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM2P2 T2B B4 P21 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM2N1 T2B B5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM2N2 T2B B4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM3P1 P31 B5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM3P2 T3B B4 P31 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM3P3 T3B B3 P31 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM3N1 T3B B5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM3N2 T3B B4 N31 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM3N3 N31 B3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM4P T4B B5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM4N T4B B5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM5P1 T5B B5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM5P2 T5B B4 P51 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM5P3 P51 B3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM5N1 T5B B5 N51 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM5N2 N51 B4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM5N3 N51 B3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM6P1 T6B B5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM6P2 T6B B4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM6N1 T6B B5 N61 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM6N2 N61 B4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7P1 T7B B5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7P2 T7B B4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7P3 T7B B3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7N1 T7B B5 N71 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XM7N2 N71 B4 N72 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XM7N3 N72 B3 VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMI1N T1 T1B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI1P T1 T1B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI2N T2 T2B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI2P T2 T2B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI3N T3 T3B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI3P T3 T3B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI4N T4 T4B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI4P T4 T4B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI5N T5 T5B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI5P T5 T5B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI6N T6 T6B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI6P T6 T6B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMI7N T7 T7B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI7P T7 T7B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Cw_P11 P11 VSS 0.4f  $ 2 um inside the gate
+Cw_P12 P12 VSS 0.4f  $ 2 um inside the gate
+Cw_P21 P21 VSS 0.4f  $ 2 um inside the gate
+Cw_P31 P31 VSS 0.4f  $ 2 um inside the gate
+Cw_N31 N31 VSS 0.4f  $ 2 um inside the gate
+Cw_P51 P51 VSS 0.4f  $ 2 um inside the gate
+Cw_N51 N51 VSS 0.4f  $ 2 um inside the gate
+Cw_N61 N61 VSS 0.4f  $ 2 um inside the gate
+Cw_N71 N71 VSS 0.4f  $ 2 um inside the gate
+Cw_N72 N72 VSS 0.4f  $ 2 um inside the gate
+.ends dqs_dly_therm

@@ -16,26 +16,34 @@
 *   PUCAL0..PUCAL3    in     pull-up calibration code, bit 0 least significant, 1 = cal FET used
 *   PDCAL0..PDCAL3    in     pull-down calibration code
 *   DQ                inout  to pad_esd CORE
-*   VDD VDDQ VSS      supply pre-driver on VDD, legs on VDDQ, shared ground
+*   VDD VDDQ VSS      supply pre-driver on VDD (its pull-up gate drivers on VDDQ), legs on VDDQ, shared ground
 *
 * Estimated wire loads: Cw_PU<k>G .. Cw_PD<k>C3, 5 fF on each of the 70 pre-driver-to-leg gate
 * nets (about 25 um each); Cw_DQ 40 fF, the DQ strap joining 14 legs to the pad (about 200 um of
 * wide metal).
 *
-* Simulated (schematic; typical codes PUCAL = PDCAL = 7; at slow 11 / 12 and fast 4 / 5, the codes
-* that benches/ron_leg.sp finds closest to 240 ohm at those corners):
+* Simulated (schematic; run 2026-12-19 by hand at the three locked corners; codes PUCAL / PDCAL = those
+* the logic's ZQ search ends at on zq_replica at each corner: tt 6 / 5, slow 12 / 12, fast 1 / 1):
 *   DC at 0.5 VDDQ (benches/driver_odt.sp), tt / slow / fast:
-*     ODT 2 legs 119.6 / 121.2 / 121.3 ohm, 4 legs 59.8 / 60.6 / 60.6 ohm, 6 legs 39.9 / 40.4 / 40.4 ohm;
-*     drive high 7 legs 34.2 / 34.6 / 34.6 ohm; drive low 6 legs 41.2 / 39.7 / 40.6 ohm,
-*     7 legs 35.3 / 34.0 / 34.8 ohm; hi-Z leakage at DQ 4.6 / 12.9 / 14.6 nA.
-*   Slew, seven legs into 25 ohm to VDDQ/2 through pad_esd, 0.4 to 0.6 VDDQ at PAD
-*     (benches/slew_7leg.sp): rise / fall 6.0 / 8.2 V/ns tt, 4.7 / 7.5 V/ns slow, 8.8 / 11.2 V/ns fast.
-*   1.2 Gb/s, six legs, pad_esd, 40 ohm ideal line, 60 ohm to VDDQ (benches/driver_6leg.sp), tt:
-*     VOH 1.200 V, VOL 0.472 V at the far end; D to PAD delay (0.7 VDDQ) 358 ps fall, 321 ps rise;
-*     power VDD 0.95 mW, VDDQ 0.85 mW, far termination 6.95 mW; 7.3 pJ/bit in all.
-*     slow: VOL 0.441 V, delay 461 / 429 ps, 6.7 pJ/bit; fast: VOL 0.493 V, 268 / 246 ps, 8.0 pJ/bit.
-*   Pin capacitance, all legs off, with pad_esd (benches/cpin_dq.sp, 600 MHz):
-*     0.71 / 0.71 / 0.72 pF at 0.2 / 0.5 / 0.8 VDDQ tt; largest 0.73 pF slow, 0.72 pF fast.
+*     ODT 2 legs 117.3 / 118.2 / 125.1 ohm, 4 legs 58.7 / 59.1 / 62.6 ohm, 6 legs 39.1 / 39.4 / 41.7 ohm;
+*     drive high 7 legs 33.5 / 33.8 / 35.7 ohm; drive low 6 legs 39.6 / 39.5 / 41.3 ohm,
+*     7 legs 34.0 / 33.9 / 35.4 ohm; hi-Z leakage at DQ 4.5 / 12.0 / 14.5 nA.
+*   Slew, seven legs into 25 ohm to VDDQ/2 through pad_esd, 0.4 to 0.6 VDDQ at PAD (benches/slew_7leg.sp,
+*     sign-off bench slew): rise / fall 6.85 / 11.55 V/ns tt, 5.12 / 8.32 V/ns slow, 8.68 / 15.08 V/ns fast;
+*     D to pad 311 / 303 ps tt, 422 / 412 ps slow, 235 / 226 ps fast (first cut at its codes: 6.0 / 8.2 and
+*     4.7 / 7.5 V/ns at tt and slow, 326 / 321 ps at tt).
+*   1.2 Gb/s, six legs, pad_esd, 40 ohm ideal line, 60 ohm to VDDQ (benches/driver_6leg.sp):
+*     tt: VOH 1.200 V, VOL 0.462 V at the far end; D to PAD delay (0.7 VDDQ) 328 ps fall, 306 ps rise;
+*     power VDD 0.64 mW, VDDQ 1.05 mW (the pull-up gate drivers are now on VDDQ), far termination 7.12 mW;
+*     7.35 pJ/bit in all; D input 3.6 fF. slow: VOL 0.440 V, 441 / 413 ps, 6.68 pJ/bit; fast: VOL 0.498 V,
+*     246 / 232 ps, 7.91 pJ/bit.
+*   Pin capacitance, all legs off, with pad_esd (benches/cpin_dq.sp, 600 MHz, largest of 0.2 / 0.5 / 0.8
+*     VDDQ): 0.537 pF tt, 0.544 pF slow, 0.533 pF fast (first cut, 18 um resistors: 0.72-0.73 pF).
+*   Split supplies (make driver-split, design note driver-split-supplies): at VDD 1.14 / VDDQ 1.26 and
+*     VDD 1.26 / VDDQ 1.14 the off pull-up leakage stays within 11 % of the matched value (the first cut
+*     leaked 15-25 times more), seven-leg RON 33.5-35.8 ohm, delay 236-423 ps, slew at least 5.6 / 7.5 V/ns.
+*   Transistors: 494 (pre-driver 424, fourteen legs 70), against 654 in the first cut (design note
+*     driver-predriver-static-gating).
 *
 .subckt pod_driver D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3 DQ VDD VDDQ VSS
 XPRE D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3
@@ -46,7 +54,7 @@ XPRE D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 P
 + PD1G PD1C0 PD1C1 PD1C2 PD1C3 PD2G PD2C0 PD2C1 PD2C2 PD2C3
 + PD3G PD3C0 PD3C1 PD3C2 PD3C3 PD4G PD4C0 PD4C1 PD4C2 PD4C3
 + PD5G PD5C0 PD5C1 PD5C2 PD5C3 PD6G PD6C0 PD6C1 PD6C2 PD6C3
-+ VDD VSS pod_predrv
++ VDD VDDQ VSS pod_predrv
 XLU0 DQ PU0G PU0C0 PU0C1 PU0C2 PU0C3 VDDQ VSS pod_leg_pu
 XLU1 DQ PU1G PU1C0 PU1C1 PU1C2 PU1C3 VDDQ VSS pod_leg_pu
 XLU2 DQ PU2G PU2C0 PU2C1 PU2C2 PU2C3 VDDQ VSS pod_leg_pu

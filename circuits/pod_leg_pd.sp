@@ -12,45 +12,58 @@
 *   VSS   supply ground; NMOS bodies and the resistor's substrate terminal
 *
 * Sizes and reasons:
-*   XR1  rppd w=18u l=8.3u: 0.46 square, about 124 ohm at typical (heads included), so that the
-*        resistor carries about half of the 240 ohm. That keeps the leg linear (0.2/0.5/0.8 VDDQ
-*        ratios 0.89/1.03/1.30 at typical) while leaving the FET share large enough to be calibrated
-*        over the resistor's own +/-10 % spread. Width: the design bound of 0.3 mA per um of rppd
-*        width (the project's bound; no figure for rppd current density was found in the kit's text
-*        files on this machine) at about 5.4 mA, above the largest leg current found (see below).
-*   XMM  main NMOS w=1.8u (2 fingers of 0.9u) l=0.13u: small, so that code 0 lies far above 240 ohm
-*        at the fast corner and the typical code falls near the middle of 0..15.
-*   XMC0..3 w=1u/2u/4u/8u (1/2/4/8 fingers of 1.0u) l=0.13u: unit finger 1.0u for ratio matching;
-*        the unit sets the step (7-9 % of 240 ohm at typical, up to 12 % at the fast corner) and all four on
-*        reach about 214 ohm at the slow corner, leaving room for the extracted wire resistance.
-*   Minimum length everywhere: smallest gate and drain capacitance for a given conductance.
+*   XR1  rppd w=9.2u l=4.11u: 0.45 square, about 124 ohm at typical (heads included), so that the
+*        resistor carries about half of the 240 ohm: the leg stays linear (0.2/0.5/0.8 VDDQ ratios
+*        about 0.87/1.00/1.25) and the FET share is large enough to be calibrated over the
+*        resistor's own +/-10 % spread. Width from the kit's current ratings (SG13G2 Process
+*        Specification, sections 2.8 and 2.15) at the largest current a leg can carry, the whole
+*        VDDQ across it at the fast corner with every calibration FET on (code 15): 7.1 mA here,
+*        7.8 mA in the pull-up leg, which has the same resistor. Rppd 1.2 mA per um of width: 6.5 um;
+*        contacts 0.3 mA each: 26 contacts in the head's row at a 0.34 um pitch (Cnt.a 0.16 + Cnt.b
+*        0.18), about 9 um; Metal1 1 mA per um on the head: 7.8 um. 9.2 um holds all three (27
+*        contacts, 8.1 mA). The length follows the width, to keep about 124 ohm. The former 18 um
+*        was sized from the project's own 0.3 mA/um bound (design note driver-rppd-density).
+*   XMM  main NMOS w=5.8u (4 fingers of 1.45u) l=0.13u, and
+*   XMC0..3 w=0.68u/1.36u/2.72u/5.44u (1/2/4/8 fingers of 0.68u) l=0.13u: sized together so that the
+*        code the logic's one-sided search finds lies inside 1..14 at every corner with the finest
+*        step the 16 codes allow. The search keeps a bit while the replica is above its target, so it
+*        ends at the last code above the target and the error is up to one step: the step at the
+*        target resistance is Rfet^2 x (unit conductance), and the code span between the fast and the
+*        slow corner (FET conductance about 1.8x apart, resistor +/-10 %) fixes the unit. The main FET
+*        carries most of the conductance (fast corner crossing near code 1.5), the units spread the
+*        rest over about 10.5 codes to the slow corner's crossing near code 12: step about 6 ohm
+*        slow, 10 ohm tt, 15 ohm fast (it was 29 ohm at fast, with the crossing at code 5). The
+*        ZQ comparator's reference sits a fraction of a step below VDDQ/2 (zq_replica) so the
+*        found code lands near 240 ohm. Unit finger 0.68u for ratio matching. Minimum length
+*        everywhere: smallest gate and drain capacitance for a given conductance. The FET width
+*        in all, 16.0 um, is about that of the first cut (16.8 um).
 *
 * Estimated wire loads:
-*   Cw_X: 6 fF, the strap from the resistor head to the five drains (about 20 um of 1.5 um-wide metal).
+*   Cw_X: 5 fF, the strap from the resistor head to the five drains (about 20 um of 1.5 um-wide metal).
 *
-* Simulated (schematic; benches/ron_leg.sp, gate and codes at VDD, DQ forced):
-*   tt (27 degC, 1.2 V): RON at 0.5 VDDQ from code 0 to 15: 990 648 488 397 338 298 269 247 230
-*     217 207 198 191 185 180 176 ohm. Typical fixed code PDCAL = 7: 212.6 / 246.9 / 313.1 ohm at
-*     0.2 / 0.5 / 0.8 VDDQ (0.89 / 1.03 / 1.30 of 240; limits 0.6-1.1, 0.9-1.1, 0.9-1.4).
-*   slow (ss, 1.14 V, 95 degC, rppd wcs): code 0 1422 ohm, code 15 214 ohm; closest code 12:
-*     210.9 / 238.3 / 297.0 ohm (0.88 / 0.99 / 1.24).
-*   fast (ff, 1.26 V, 0 degC, rppd bcs): code 0 759 ohm, code 15 154 ohm; closest code 5:
-*     211.5 / 243.9 / 302.5 ohm (0.88 / 1.02 / 1.26).
-*   So the codes used run from 5 (fast) through 7 (tt) to 12 (slow), with three codes spare at the
-*   slow end for the extracted wire resistance. Steps at 0.5 VDDQ to the codes below / above the used
-*   one: 22 / 17 ohm tt, 12 / 9 ohm slow, 29 / 21 ohm fast (12 % / 9 % of 240 ohm: the coarsest).
-*   rppd current with the whole VDDQ across the leg at the fixed code: 3.3 mA tt, 3.3 mA slow,
-*   3.6 mA fast, i.e. at most 0.20 mA/um, inside the 0.3 mA/um bound. At code 15 (not a calibrated
-*   state) it reaches 5.6 mA tt and 7.3 mA fast (0.31 and 0.40 mA/um): over the bound; see the
-*   design note driver-rppd-density.
+* Simulated (schematic; ospod.char.legs.measure, gate and codes at VDD, DQ forced; run 2026-12-19 by hand
+* at the three locked corners, `python -m ospod.ron ron --corner C` with the codes from the logic's search):
+*   RON at 0.5 VDDQ, codes 0..15:
+*     tt   327 301 281 264 250 238 228 219 212 206 200 195 191 187 183 180 ohm
+*     slow 448 409 378 352 331 312 297 283 271 261 252 244 237 231 225 220 ohm
+*     fast 267 248 232 220 210 201 193 187 182 177 173 169 166 163 160 158 ohm
+*   The code the ZQ search ends at on zq_replica (target about 234 ohm, zq_replica's header), and this
+*   leg there at 0.2 / 0.5 / 0.8 VDDQ (limits 144-264 / 216-264 / 216-336 ohm):
+*     tt   code 5:  207.3 / 237.9 / 298.4 ohm (0.86 / 0.99 / 1.24 of 240); steps 11.8 below, 10.0 above
+*     slow code 12: 209.8 / 237.1 / 295.5 ohm (0.87 / 0.99 / 1.23); steps 7.0 / 6.3
+*     fast code 1:  214.5 / 247.8 / 308.3 ohm (0.89 / 1.03 / 1.28); steps 19.1 / 15.3
+*   Room left for extracted wire resistance: at slow code 15 is 220 ohm, 14 ohm under the target; at
+*   fast code 0 is 267 ohm (the search never ends at 0 or 15 at these corners).
+*   Current with the whole VDDQ across the leg (benches/ron_leg.sp): code 15 5.4 mA tt, 3.7 mA slow,
+*   7.0 mA fast (0.76 mA/um of rppd width; 24 contacts' worth at 0.3 mA).
 *
 .subckt pod_leg_pd DQ G CAL0 CAL1 CAL2 CAL3 VSS
-XR1 DQ X VSS rppd w=18u l=8.3u b=0
-XMM X G VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u
-XMC0 X CAL0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC1 X CAL1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMC2 X CAL2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMC3 X CAL3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XR1 DQ X VSS rppd w=9.2u l=4.11u b=0
+XMM X G VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=4 as=1.537p ad=1.102p ps=10.82u pd=7.32u
+XMC0 X CAL0 VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.36u l=0.13u ng=2 as=0.4624p ad=0.2584p ps=4.08u pd=2.12u
+XMC2 X CAL2 VSS VSS sg13_lv_nmos w=2.72u l=0.13u ng=4 as=0.7208p ad=0.5168p ps=6.2u pd=4.24u
+XMC3 X CAL3 VSS VSS sg13_lv_nmos w=5.44u l=0.13u ng=8 as=1.2376p ad=1.0336p ps=10.44u pd=8.48u
 * estimated wire load (see header)
-Cw_X X VSS 6f
+Cw_X X VSS 5f
 .ends pod_leg_pd

@@ -40,7 +40,7 @@
 *   inverters); IA, IB 0.6 fF (3 um); LQ, LQB 1 fF; Q, QB 1 fF inside the cell (the route to des2
 *   is the user's load).
 *
-* Simulated (schematic, tt unless said; benches/slicer_tt.sp, slicer_cin.sp, slicer_mc.sp)
+* Simulated (schematic, tt unless said; benches/slicer_tt.sp, slicer_cin.sp, slicer_offset.sp)
 *   tcq (CLK rising 50 % to Q 50 %, 5 fF load), Q rising / Q falling:
 *     10 mV overdrive 317 / 392 ps; 100 mV 255 / 330 ps; 1 mV 391 / 466 ps; 10 uV 558 / 632 ps.
 *     Every overdrive from 10 uV up resolved within the 833 ps half period; 1 uV did not toggle
@@ -52,13 +52,24 @@
 *   CLK load: 12.2 fF per slicer (charge drawn on a rising edge / VDD).
 *   INP (and INN) small-signal capacitance: 9.9 fF in precharge, 40 fF in evaluation.
 *   Supply: 82 uA average from VDD at 600 MHz (about 0.16 pJ per decision).
-*   Offset, 16 slicers with mos_tt_mismatch, seed 1: mean +0.15 mV, sigma 5.3 mV,
-*     mean -/+ 3 sigma -15.8 / +16.1 mV (the specification's limit is +/-30 mV).
+*   Offset from the kit's mismatch, untrimmed (sign-off's bench `slicer`, benches/slicer_offset.sp: one
+*     slicer a run, INN at 0.7 VDDQ, a binary search of INP to 0.05 mV; `signoff sim` with 16 samples,
+*     sign-off's mismatch sections and seeds 1..16, tt, 2026-12-19): offsets -14.2 .. +10.9 mV, mean
+*     +0.62 mV, sigma 8.22 mV, mean -/+ 3 sigma -24.0 / +25.3 mV (the specification's limit is
+*     +/-30 mV: met, with 4.7 mV to spare). 5 to 8 CPU seconds a sample on this shared machine.
+*     The model's short run (ospod.char.rx.slicer_offset, four slicers in one deck a seed, the
+*     header's mos_*_mismatch section), seeds 1 and 2: mean +0.51 / +0.44 / +0.71 mV, sigma 4.13 /
+*     4.14 / 4.22 mV at tt / slow / fast (each corner's own VDD and 0.7 VDDQ); seeds 1..4 at tt: mean
+*     -0.11 mV, sigma 5.74 mV. About 25 CPU seconds a seed (docs/design-notes/slicer-offset-bench.md
+*     on why the short run's sigma is below the 16 samples').
+*     An earlier ramp bench (16 slicers in one deck, mos_tt_mismatch, seed 1, 0.4 mV a decision)
+*     had given sigma 5.3 mV, mean -/+ 3 sigma -15.8 / +16.1 mV; it was replaced by the bench above.
 *   Slow and fast corners, one quick look with the same bench (stimulus not rescaled to VDDQ):
 *     slow: tcq at 10 mV 456 / 560 ps, at 100 mV 362 / 463 ps, 1 mV resolved, 10 uV not; CLK load
 *     11.6 fF; 74 uA; PRBS7 64 of 64 right; hold steady.
 *     fast: tcq at 10 mV 234 / 288 ps, at 100 mV 191 / 246 ps, 10 uV resolved; CLK load 12.8 fF;
-*     92 uA; PRBS7 64 of 64 right; hold steady. Offset was run at tt only.
+*     92 uA; PRBS7 64 of 64 right; hold steady. The sign-off offset row is at tt only (its 16 samples
+*     are at the typical corner); the model's short run at slow and fast: see the design note above.
 *
 .subckt slicer INP INN CLK Q QB VDD VSS
 * StrongARM

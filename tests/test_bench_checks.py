@@ -184,20 +184,49 @@ def test_ser4_check_garbled_file_fails(tmp_path, bench_wave, capsys, garble):
     assert "RESULT: FAIL" in capsys.readouterr().out
 
 
-def test_ser4_window_marks_a_garbled_instance(tmp_path, capsys):
-    """window goes on past an instance it cannot analyse and says so; a file without CK fails outright."""
-    path = tmp_path / "ser4_window.txt"
-    t = np.linspace(0, 10e-9, 200)
-    columns = {"v(ck)": np.zeros_like(t)}
-    columns.update({f"v({n}{k})": np.zeros_like(t) for k in range(len(ser4.WINDOW_OFFSETS_PS)) for n in ("q", "qb")})
+def _window_file(path, garbled=()):
+    """A window-bench file: every instance carries the bench's bits 150 ps after CK, except those garbled (stuck low)."""
+    bits = ser4.sent_bits()[:4 * ser4.WINDOW_NIBBLES]
+    t, ck, q, qb = synthetic(bits, 150e-12, 0.0, dt=5e-12)
+    columns = {"v(ck)": ck}
+    for k in range(len(ser4.WINDOW_OFFSETS_PS)):
+        stuck = k in garbled
+        columns[f"v(q{k})"] = np.zeros_like(t) if stuck else q
+        columns[f"v(qb{k})"] = np.zeros_like(t) if stuck else qb
     _write_wave(path, t, columns)
+    return t, columns
+
+
+def test_ser4_window_every_instance_analysed_passes(tmp_path, capsys):
+    path = tmp_path / "ser4_window.txt"
+    _window_file(path)
     assert ser4.window(path, VDD) == 0
     out = capsys.readouterr().out
-    assert out.count("fail (CK has too few crossings") == len(ser4.WINDOW_OFFSETS_PS)
+    assert "fail" not in out and out.count(" 0  92") == len(ser4.WINDOW_OFFSETS_PS), out   # 0 errors in 92 bits each
+
+
+@pytest.mark.parametrize("garbled", [(0,), (len(ser4.WINDOW_OFFSETS_PS) - 1,), tuple(range(len(ser4.WINDOW_OFFSETS_PS)))])
+def test_ser4_window_fails_on_an_instance_it_cannot_analyse(tmp_path, capsys, garbled):
+    """window goes on past an instance it cannot analyse and says so, then fails: one instance first or
+    last, or all of them (which once returned 0)."""
+    path = tmp_path / "ser4_window.txt"
+    _window_file(path, garbled)
+    assert ser4.window(path, VDD) == 1
+    out = capsys.readouterr().out
+    assert out.count("fail (Q has too few crossings") == len(garbled), out
+    assert f"RESULT: FAIL ({len(garbled)} of {len(ser4.WINDOW_OFFSETS_PS)}" in out
+    assert ser4.main(["window", str(path)]) == 1
+
+
+def test_ser4_window_file_without_ck_fails(tmp_path, capsys):
+    path = tmp_path / "ser4_window.txt"
+    t, columns = _window_file(path)
     del columns["v(ck)"]
     _write_wave(path, t, columns)
     with pytest.raises(MeasureError, match="no vector"):
         ser4.window(path, VDD)
+    assert ser4.main(["window", str(path)]) == 1
+    assert ser4.main(["window", str(tmp_path / "absent.txt")]) == 1
 
 
 def test_ser4_pwl_changes_on_ck_falling_crossings():
@@ -316,12 +345,16 @@ def test_staircase_garbled_fails(vref):
 
 def test_read_codes(tmp_path):
     path = tmp_path / "vref_codes.txt"
-    path.write_text("code 0 vref 5.76e-01 iddq 8.06e-05\nsomething else\ncode 1 vref 5.84e-01 iddq 8.07e-05\n")
-    codes, vref, iddq = rx.read_codes(path)
+    path.write_text("code 0 vref 5.76e-01 iddq 8.06e-05 idd 1e-10\nsomething else\n"
+                    "code 1 vref 5.84e-01 iddq 8.07e-05 idd -2e-9\n")
+    codes, vref, iddq, idd = rx.read_codes(path)
     assert list(codes) == [0, 1] and list(vref) == [0.576, 0.584] and list(iddq) == [8.06e-05, 8.07e-05]
+    assert list(idd) == [1e-10, -2e-9]
 
 
-@pytest.mark.parametrize("text", [None, "", "code 0 vref abc iddq 1e-5\n", "code 0 vref 0.5\n", "code 0 vref nan iddq 1e-5\n"])
+@pytest.mark.parametrize("text", [None, "", "code 0 vref abc iddq 1e-5 idd 0\n", "code 0 vref 0.5\n",
+                                  "code 0 vref 0.5 iddq 1e-5\n", "code 0 vref nan iddq 1e-5 idd 0\n",
+                                  "code 0 vref 0.5 iddq 1e-5 idd inf\n", "code 0 vref 0.5 iddq 1e-5 ivdd 0\n"])
 def test_read_codes_garbled_fails(tmp_path, text):
     path = tmp_path / "vref_codes.txt"
     if text is not None:
@@ -494,7 +527,6 @@ def test_log_values_reads_meas_lines():
         "qclk_rise           =   -1.45808e-13 from=  4.30000e-09 to=  4.60000e-09",
         "qh1_min             =  1.196842e+00 at=  4.866866e-08",
         "cclk_each           =  1.21507e-14",
-        "cclk_each           =   failed",
         "tcq_f_10u           =  6.0e-10 targ=  1e-09 trig=  4e-10",
         "tcq_f_10u           =  6.3e-10 targ=  1e-09 trig=  4e-10",
     ])
@@ -502,17 +534,31 @@ def test_log_values_reads_meas_lines():
                                   "cclk_each": 1.21507e-14, "tcq_f_10u": 6.3e-10}
 
 
-def test_deck_text_mismatch_swap():
-    plain = rx.deck_text("slicer_mc.sp", "tt")
-    seeded = rx.deck_text("slicer_mc.sp", "tt", seed=5)
-    assert "mos_tt_mismatch" not in plain and ".options seed" not in plain
-    assert seeded.count("cornerMOSlv.lib mos_tt_mismatch\n.options seed=5\n") == 1
-    assert seeded.replace("_mismatch\n.options seed=5", "") == plain
+def test_log_values_failed_measure_fails():
+    """A measure that failed after an earlier value of the same name fails; it never keeps the old value."""
+    log = "cclk_each           =  1.21507e-14\ncclk_each           =   failed\n"
+    with pytest.raises(rx.spice.SimulationError, match="cclk_each"):
+        rx.log_values(log)
 
 
-@pytest.mark.parametrize("block", ["slicer", "des2", "vref"])
+def test_deck_text_supplies_override():
+    """A split-supply run changes the header's two supply lines and nothing else."""
+    plain = rx.deck_text("vref_tt.sp", "tt")
+    split = rx.deck_text("vref_tt.sp", "tt", supplies=(1.14, 1.26))
+    assert ".param vdd=1.2\n" in plain and ".param vddq=1.2\n" in plain
+    assert ".param vdd=1.14\n" in split and ".param vddq=1.26\n" in split
+    assert split.replace(".param vdd=1.14\n", ".param vdd=1.2\n").replace(".param vddq=1.26\n", ".param vddq=1.2\n") == plain
+
+
+def test_deck_text_supplies_without_the_lines_fails(monkeypatch):
+    monkeypatch.setattr(rx.spice, "header", lambda corner="tt": ".temp 27\n")
+    with pytest.raises(rx.spice.SimulationError):
+        rx.deck_text("vref_tt.sp", "tt", supplies=(1.14, 1.26))
+
+
+@pytest.mark.parametrize("block", ["slicer", "des2", "vref", "split"])
 def test_rx_check_without_its_files_fails(tmp_path, monkeypatch, capsys, block):
     """ngspice stubbed out (a log with no values, no files written): the check must fail, not pass on nothing."""
-    monkeypatch.setattr(rx, "run", lambda deck, corner, out, seed=None: ({}, ""))
+    monkeypatch.setattr(rx, "run", lambda deck, corner, out, supplies=None: ({}, ""))
     assert rx.main([block, "--out", str(tmp_path / block)]) == 1
     assert capsys.readouterr().out.strip().splitlines()[-1].startswith("FAIL")

@@ -1,0 +1,139 @@
+dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both edges
+* Sign-off bench `dqsdly` (signoff supplies models, .temp, .param vdd and vddq, and the cells); by hand:
+*   .venv/bin/python -m ospod.spice benches/dqsdly.sp --corner tt|slow|fast --out build/run/strobe/dqsdly-CORNER
+* ospod.char.dly runs this same deck (ospod.char.deck_body) and reads the per-code lines below.
+* Bench elements (not IP): a 600 MHz rail-to-rail square wave on IN with 50 ps edges (ideal source, standing
+* in for dqs_rx's output), IBIAS = 50 uA ideal from VDD, ideal static code sources, 60 fF on OUT and on OUTB
+* (in the lane each drives two slicer clocks, 12.2 fF each, two clkdiv2 clock inputs, 4.9 fF each, and
+* 20 fF of route: 54 fF).
+* The code is a parameter: the control loop sets it, resets and reruns the transient for each of the 64
+* codes, and measures the second rising and falling edge of IN (the first starts from the DC operating point
+* with no history; on an earlier sizing at slow the second edge's delay was within 3 ps of the third's).
+* IN's second falling edge is at 2.8 ns; each run stops at 3.6 ns plus the previous code's longer delay
+* (7.2 ns for code 0 or after a failed code), so a code more than 0.8 ns later than the one before fails its
+* measurement instead of passing.
+* Prints, for each code, a line "dqsdly code C rise_ps R fall_ps F skew_ps S" (no '=', not a figure), and
+* the figures (sign-off names them dqsdly.NAME): step_max_ps (largest step of either edge), step_min_ps, range_ps (last code less
+* first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
+* rise_fall_diff_max_ps, skew_max_ps (OUT against OUTB), delay0_rise_ps, delay63_rise_ps.
+* A failed measurement sets that code's delays to -1e6, so that range, steps and monotonicity fail.
+* Integration: trapezoidal, reltol 1e-4, 10 ps largest step (gear gave the same delays within 2 ps, 1.5x slower).
+* About 4.5 CPU minutes per corner (64 transients of 5-7 ns; 184 MOSFETs).
+.include $ROOT/circuits/dqs_dly.sp
+.param code=0
+.param b0={floor(code/1)-2*floor(code/2)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b5={floor(code/32)-2*floor(code/64)}
+.param tper=1.6667n trf=50p
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+Vin IN VSS pulse(0 {vdd} 0.3n {trf} {trf} {tper/2-trf} {tper})
+Vd0 DLY0 VSS {vdd*b0}
+Vd1 DLY1 VSS {vdd*b1}
+Vd2 DLY2 VSS {vdd*b2}
+Vd3 DLY3 VSS {vdd*b3}
+Vd4 DLY4 VSS {vdd*b4}
+Vd5 DLY5 VSS {vdd*b5}
+Ibias VDD IBIAS 50u
+XDUT IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS dqs_dly
+Cl_out OUT VSS 60f
+Cl_outb OUTB VSS 60f
+.options method=trap reltol=1e-4
+.control
+let ncodes = 64
+let rise = vector(64)
+let fall = vector(64)
+let skew = vector(64)
+let code = 0
+let tstop = 7.2e-9
+while code < ncodes
+  alterparam code = $&code
+  reset
+  tran 10p $&tstop
+  let vh = v(vdd)[0]/2
+  let tin = -1
+  let tinf = -1
+  let tor = -1
+  let tof = -1
+  let tbf = -1
+  let tbr = -1
+  meas tran tin when v(in)=$&vh rise=2
+  meas tran tinf when v(in)=$&vh fall=2
+  meas tran tor when v(out)=$&vh rise=2
+  meas tran tof when v(out)=$&vh fall=2
+  meas tran tbf when v(outb)=$&vh fall=2
+  meas tran tbr when v(outb)=$&vh rise=2
+  let rise[code] = (tor - tin)*1e12
+  let fall[code] = (tof - tinf)*1e12
+  let skew[code] = max(abs(tbf - tor), abs(tbr - tof))*1e12
+  if tin < 0 or tor < 0 or tof < 0 or tinf < 0 or tbf < 0 or tbr < 0
+    let rise[code] = -1e6
+    let fall[code] = -1e6
+  end
+  let r = rise[code]
+  let f = fall[code]
+  let s = skew[code]
+  echo "dqsdly code $&code rise_ps $&r fall_ps $&f skew_ps $&s"
+  let tstop = 7.2e-9
+  if r > 0 and f > 0
+    let tstop = 3.2e-9 + max(r, f)*1e-12 + 0.4e-9
+  end
+  let code = code + 1
+end
+* figures: worst of the two edges
+let smax = 0
+let smin = 1e6
+let nonmono = 0
+let k = 1
+while k < ncodes
+  let km = k - 1
+  let sr = rise[k] - rise[km]
+  let sf = fall[k] - fall[km]
+  if sr > smax
+    let smax = sr
+  end
+  if sf > smax
+    let smax = sf
+  end
+  if sr < smin
+    let smin = sr
+  end
+  if sf < smin
+    let smin = sf
+  end
+  if sr <= 0 or sf <= 0
+    let nonmono = nonmono + 1
+  end
+  let k = k + 1
+end
+let last = ncodes - 1
+let rr = rise[last] - rise[0]
+let rf = fall[last] - fall[0]
+let range = min(rr, rf)
+let dutyerr = 0
+let skewmax = 0
+let k = 0
+while k < ncodes
+  if abs(rise[k] - fall[k]) > dutyerr
+    let dutyerr = abs(rise[k] - fall[k])
+  end
+  if skew[k] > skewmax
+    let skewmax = skew[k]
+  end
+  let k = k + 1
+end
+echo "step_max_ps = $&smax"
+echo "step_min_ps = $&smin"
+echo "range_ps = $&range"
+echo "nonmonotonic_steps = $&nonmono"
+echo "rise_fall_diff_max_ps = $&dutyerr"
+echo "skew_max_ps = $&skewmax"
+let d0 = rise[0]
+let dl = rise[last]
+echo "delay0_rise_ps = $&d0"
+echo "delay63_rise_ps = $&dl"
+.endc
+.end

@@ -26,8 +26,9 @@ and meaning. English only.
   Write the numbers out (no expressions).
 - Bodies: NMOS body to VSS, PMOS body to its source supply.
 - Resistors: `XRn a b VSS rppd w=.. l=.. b=0` (third node is the substrate). ~260 ohm/sq at typical.
-  Keep leg current within the kit's rated current density (0.3 mA/um of width for rppd is used here
-  as the design bound; say so where it binds).
+  Size a resistor's width from the kit's ratings at the largest current it can carry (fast corner, whole
+  VDDQ across, every calibration FET on): rppd 1.2 mA per um of width, contacts 0.3 mA each, Metal1
+  1 mA per um (SG13G2 Process Specification, sections 2.8 and 2.15); say which of them binds.
 - Capacitors: `XCn plus minus cap_cmim w=.. l=..` (about 1.5 fF/um^2).
 - Estimated wire loads: ideal `Cw_NET NET VSS VALUE` capacitors, one per internal net of any length,
   each with a comment giving the estimate (about 0.2 fF/um of minimum-width metal).
@@ -46,11 +47,12 @@ Parameters given by every corner: `vdd` and `vddq`.
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS |
 | pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS |
 | pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS |
-| pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, then the leg gates, VDD VSS |
+| pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, then the leg gates, VDD VDDQ VSS |
 | pod_driver | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS |
 | pad_esd | PAD CORE VDDQ VSS |
-| dqs_rx | DQS_T DQS_C IBIAS DQSR VDD VSS |
-| dqs_dly | IN DLY0 DLY1 DLY2 DLY3 DLY4 OUT OUTB IBIAS VDD VSS |
+| dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS |
+| dqs_dly | IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS |
 | vref_dac | CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF VDDQ VSS |
 | slicer | INP INN CLK Q QB VDD VSS |
 | des2 | D CLK Q0 Q1 VDD VSS |
