@@ -1,0 +1,191 @@
+// ospod_byte: the top of the byte's logic, eight DQ and the strobe.
+//
+// Function
+//   Write: per DQ, the user's 16-bit word (or, with CTRL.TX_PRBS, the PRBS7 generator's word, the same
+//   on every DQ) goes through ospod_tx_gearbox to a nibble for ser4 (nibble bit 0 = D0, first on the
+//   wire). The driver drives only in mission with CTRL.WRITE set: there its legs are LEGS.WR (reset:
+//   six legs = 40 ohm, both sides). Otherwise the DQ is a read termination: the nibbles are held at
+//   1111 and the pull-up legs are LEGS.ODT (reset: four legs = 60 ohm), the pull-downs off.
+//   The strobe's nibble is the constant 1010 in time order (dqs_nib = 4'b0101, D0 = 1).
+//   Read: per DQ, the two des2s' bits go through ospod_rx_gearbox (order and framing found by the logic)
+//   to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
+//   in mission, as an error monitor (ERR registers).
+//   Calibration and training: ospod_zq_cal drives the replica (zq_pdcal, zq_pucal, zq_phase, zq_clk,
+//   zq_cmp); ospod_train steps vref_code and dly_code; ospod_ctrl runs the sequence and opens the strobe
+//   gate (dqs_en) for read training and reads; ospod_regs holds the settings, flags and overrides, and
+//   every code to the analog passes its override mux.
+//
+// Ports (analog side)
+//   tx_nib[4i+3:4i]    DQ i's nibble to ser4 (clk300)        dqs_nib[3:0]   strobe nibble (constant)
+//   dqs_drive          the strobe's driver is on (a mission write; otherwise the DRAM drives the strobe)
+//   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1, fall Q0, fall Q1 (bit 0 .. 3)
+//   pdcal, pucal       driver codes; zq_pdcal, zq_pucal the replica's codes
+//   zq_phase, zq_clk, zq_cmp   replica phase (0 pull-down, 1 pull-up), comparator clock, its output
+//   vref_code[5:0], dly_code[DLY_BITS-1:0], dqs_en (dqs_rx EN), pu_en[6:0], pd_en[6:0] (leg enables)
+// Ports (user side)
+//   tx_word[16i+15:16i], rx_word[16i+15:16i], rx_valid[i]   words of DQ i at 75 MHz, bit 0 first
+//   reg_addr, reg_wdata, reg_we, reg_rdata                    the register bus (clk75)
+//
+// Clocks: clk75 (word clock) and clk300 (nibble clock, 4x, one source, rising edges aligned). Only the
+//   gearboxes use clk300; each clk75 <-> clk300 path is a single-period path at 3.33 ns (see the
+//   gearboxes), timed as it stands. zq_cmp is asynchronous and synchronised in ospod_zq_cal.
+// Reset: rst_n is asynchronous, active low; it is released through a two-flop synchroniser on clk75
+//   (its release is then a clk75 edge, which is also a clk300 edge: recovery is timed in both domains).
+// Parameter: DLY_BITS, the strobe delay line's code width: it must equal the count of DLY pins on the
+//   `.subckt dqs_dly` line of its circuit (the logic bench passes that count; the default is today's 6).
+// Design choices: one PRBS7 checker per DQ serves training and the mission's error monitor; words leave
+//   each DQ with their own valid flag (framing is per DQ; the byte does no deskew across DQ, which the
+//   model's identical DQ do not need).
+`default_nettype none
+
+module ospod_byte #(
+    parameter int DLY_BITS = 6
+) (
+    input  logic                 clk75,
+    input  logic                 clk300,
+    input  logic                 rst_n,
+    // user side
+    input  logic [127:0]         tx_word,
+    output logic [127:0]         rx_word,
+    output logic [7:0]           rx_valid,
+    input  logic [5:0]           reg_addr,
+    input  logic [15:0]          reg_wdata,
+    input  logic                 reg_we,
+    output logic [15:0]          reg_rdata,
+    // analog side
+    output logic [31:0]          tx_nib,
+    output logic [3:0]           dqs_nib,
+    output logic                 dqs_drive,
+    input  logic [31:0]          rx_bits,
+    output logic [3:0]           pdcal,
+    output logic [3:0]           pucal,
+    output logic [3:0]           zq_pdcal,
+    output logic [3:0]           zq_pucal,
+    output logic                 zq_phase,
+    output logic                 zq_clk,
+    input  logic                 zq_cmp,
+    output logic [5:0]           vref_code,
+    output logic [DLY_BITS-1:0]  dly_code,
+    output logic                 dqs_en,
+    output logic [6:0]           pu_en,
+    output logic [6:0]           pd_en
+);
+
+    localparam int NDQ = 8;
+
+    // ---------------- reset release, synchronised to clk75
+    logic rst_m, rst_s;
+    always_ff @(posedge clk75 or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_m <= 1'b0;
+            rst_s <= 1'b0;
+        end else begin
+            rst_m <= 1'b1;
+            rst_s <= rst_m;
+        end
+    end
+
+    // ---------------- registers
+    logic        start, zq_short, auto_start, tx_prbs, wr_mode, rd_en;
+    logic [6:0]  wr_legs, odt_legs;
+    logic [15:0] zq_tmo, train_tmo, train_bits;
+    logic [7:0]  zq_settle, train_settle;
+    logic [5:0]  vref_init;
+    logic [DLY_BITS-1:0] dly_init;
+    logic [3:0]  pd_found, pu_found;
+    logic [5:0]  vref_found;
+    logic [DLY_BITS-1:0] dly_found;
+    logic [15:0] status;
+    logic [DLY_BITS-1:0] win_dly_lo, win_dly_hi, d1;
+    logic [5:0]  win_vref_lo, win_vref_hi;
+    logic [4*NDQ-1:0] sel, frame_off;
+    logic [NDQ-1:0] lock, framed, chk_err;
+    logic [16*NDQ-1:0] errs;
+
+    ospod_regs #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_regs (
+        .clk(clk75), .rst_n(rst_s), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+        .start(start), .zq_short(zq_short), .auto_start(auto_start), .tx_prbs(tx_prbs),
+        .wr_mode(wr_mode), .rd_en(rd_en), .wr_legs(wr_legs), .odt_legs(odt_legs),
+        .zq_tmo(zq_tmo), .zq_settle(zq_settle), .train_tmo(train_tmo), .train_bits(train_bits),
+        .vref_init(vref_init), .dly_init(dly_init), .train_settle(train_settle),
+        .pd_found(pd_found), .pu_found(pu_found), .vref_found(vref_found), .dly_found(dly_found),
+        .pd_out(pdcal), .pu_out(pucal), .vref_out(vref_code), .dly_out(dly_code),
+        .status(status), .win_dly_lo(win_dly_lo), .win_dly_hi(win_dly_hi),
+        .win_vref_lo(win_vref_lo), .win_vref_hi(win_vref_hi), .d1(d1),
+        .align(sel), .frame_off(frame_off), .lock(lock), .framed(framed), .errs(errs));
+
+    // ---------------- sequence
+    logic sub_clr, zq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
+    logic [2:0] cstate;
+    logic zq_done, zq_fail, zq_timeout, zq_pd_fail, zq_pu_fail;
+    logic tr_done, tr_fail, tr_timeout, clipped_dly, clipped_vref, tr_chk_clear;
+    wire  framed_all = &framed;
+
+    ospod_ctrl u_ctrl (
+        .clk(clk75), .rst_n(rst_s), .start(start), .auto_start(auto_start), .rd_en(rd_en),
+        .wr_mode(wr_mode), .zq_done(zq_done), .zq_fail(zq_fail), .tr_done(tr_done), .tr_fail(tr_fail),
+        .framed_all(framed_all), .sub_clr(sub_clr), .zq_start(zq_start), .tr_start(tr_start),
+        .dqs_en(dqs_en), .frame_hunt(frame_hunt), .mis_clear(mis_clear), .mission(mission),
+        .frame_fail(frame_fail), .state(cstate));
+
+    ospod_zq_cal u_zq (
+        .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(zq_start), .short(zq_short), .cmp(zq_cmp),
+        .settle(zq_settle), .tmo_limit(zq_tmo), .phase(zq_phase), .cmp_clk(zq_clk),
+        .rep_pd(zq_pdcal), .rep_pu(zq_pucal), .pdcal(pd_found), .pucal(pu_found),
+        .busy(), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
+        .pd_fail(zq_pd_fail), .pu_fail(zq_pu_fail));
+
+    ospod_train #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_train (
+        .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(tr_start), .bits_per_point(train_bits),
+        .vref_init(vref_init), .dly_init(dly_init), .settle(train_settle), .tmo_limit(train_tmo),
+        .chk_lock(lock), .chk_err(chk_err), .chk_clear(tr_chk_clear), .sel(sel),
+        .vref_code(vref_found), .dly_code(dly_found), .busy(), .done(tr_done), .fail(tr_fail),
+        .timeout(tr_timeout), .clipped_dly(clipped_dly), .clipped_vref(clipped_vref), .d1(d1),
+        .dly_lo(win_dly_lo), .dly_hi(win_dly_hi), .vref_lo(win_vref_lo), .vref_hi(win_vref_hi));
+
+    assign status = {cstate, frame_fail, mission, framed_all, clipped_vref, clipped_dly,
+                     tr_timeout, tr_fail, tr_done, zq_pu_fail, zq_pd_fail, zq_timeout, zq_fail, zq_done};
+
+    // ---------------- write path
+    wire drive = mission && wr_mode;
+    logic [15:0] prbs_word;
+    logic        unused_lock;
+    logic [15:0] unused_err;
+
+    ospod_prbs7 #(.W(16)) u_txprbs (
+        .clk(clk75), .rst_n(rst_s), .gen_load(!tx_prbs), .gen_en(1'b1), .gen_word(prbs_word),
+        .chk_clear(1'b1), .chk_en(1'b0), .chk_word(16'h0000), .lock(unused_lock), .err_count(unused_err));
+
+    assign pu_en   = drive ? wr_legs : odt_legs;
+    assign pd_en   = drive ? wr_legs : 7'd0;
+    assign dqs_nib = 4'b0101;
+    assign dqs_drive = drive;
+
+    // ---------------- per DQ
+    wire chk_clear = tr_chk_clear || mis_clear;
+
+    for (genvar i = 0; i < NDQ; i++) begin : g_dq
+        logic [15:0] src;
+        logic        unused_gen;
+        logic [15:0] unused_gword;
+        assign src = !drive ? 16'hFFFF : (tx_prbs ? prbs_word : tx_word[16*i +: 16]);
+
+        ospod_tx_gearbox u_tx (
+            .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(src), .nib(tx_nib[4*i +: 4]));
+
+        ospod_rx_gearbox u_rx (
+            .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .rx(rx_bits[4*i +: 4]), .sel(sel[4*i +: 4]),
+            .frame_hunt(frame_hunt), .word(rx_word[16*i +: 16]), .word_valid(rx_valid[i]),
+            .framed(framed[i]), .frame_off(frame_off[4*i +: 4]));
+
+        ospod_prbs7 #(.W(16)) u_chk (
+            .clk(clk75), .rst_n(rst_s), .gen_load(1'b1), .gen_en(1'b0), .gen_word(unused_gword),
+            .chk_clear(chk_clear), .chk_en(1'b1), .chk_word(rx_word[16*i +: 16]),
+            .lock(lock[i]), .err_count(errs[16*i +: 16]));
+
+        assign chk_err[i] = (errs[16*i +: 16] != 16'd0);
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,168 @@
+// ospod_regs: the register block of the byte: codes readable and overridable, status and failure flags,
+// time-out limits, ZQ settle cycles, training bits per point, leg enables; reserved addresses for the
+// idle request and the ZQ interval of a later issue. The map is the register page (docs/registers.md).
+//
+// Function
+//   A simple bus on clk75: a write takes wdata into the register at addr on a clock edge with we = 1;
+//   rdata is the register at addr, combinational. Read-only and reserved addresses ignore writes;
+//   reserved addresses read 0. CTRL's START and ZQ_SHORT bits are write-one pulses (one cycle, read 0).
+//   Overrides: each code that goes to the analog (PDCAL, PUCAL, VREF, DLY) is the value found by the
+//   logic, or, with its override enable set, the override value; the found value stays readable.
+//
+// Ports
+//   clk, rst_n              clk75 and the asynchronous active-low reset
+//   addr[5:0], wdata[15:0], we, rdata[15:0]   the bus
+//   start, zq_short         one-cycle command pulses (CTRL bits 0 and 2)
+//   auto_start, tx_prbs, wr_mode, rd_en       CTRL bits 1, 3, 4, 5
+//   wr_legs[6:0], odt_legs[6:0]               leg enables (LEGS)
+//   zq_tmo, zq_settle, train_tmo, train_bits, vref_init, dly_init, train_settle   limits and settings
+//   pd_found .. dly_found   codes found by ZQ and training; pd_out .. dly_out the codes to the analog
+//   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, align, frame_off, lock, framed, errs   read-only
+//
+// Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
+//   register page's defaults.
+// Design choices: the override multiplexers sit here, next to their enables, so that every code that
+//   reaches an analog port has passed one; reads are combinational (no read latency on the bus).
+`default_nettype none
+
+module ospod_regs #(
+    parameter int NDQ      = 8,
+    parameter int DLY_BITS = 6
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic [5:0]           addr,
+    input  logic [15:0]          wdata,
+    input  logic                 we,
+    output logic [15:0]          rdata,
+    output logic                 start,
+    output logic                 zq_short,
+    output logic                 auto_start,
+    output logic                 tx_prbs,
+    output logic                 wr_mode,
+    output logic                 rd_en,
+    output logic [6:0]           wr_legs,
+    output logic [6:0]           odt_legs,
+    output logic [15:0]          zq_tmo,
+    output logic [7:0]           zq_settle,
+    output logic [15:0]          train_tmo,
+    output logic [15:0]          train_bits,
+    output logic [5:0]           vref_init,
+    output logic [DLY_BITS-1:0]  dly_init,
+    output logic [7:0]           train_settle,
+    input  logic [3:0]           pd_found,
+    input  logic [3:0]           pu_found,
+    input  logic [5:0]           vref_found,
+    input  logic [DLY_BITS-1:0]  dly_found,
+    output logic [3:0]           pd_out,
+    output logic [3:0]           pu_out,
+    output logic [5:0]           vref_out,
+    output logic [DLY_BITS-1:0]  dly_out,
+    input  logic [15:0]          status,
+    input  logic [DLY_BITS-1:0]  win_dly_lo,
+    input  logic [DLY_BITS-1:0]  win_dly_hi,
+    input  logic [5:0]           win_vref_lo,
+    input  logic [5:0]           win_vref_hi,
+    input  logic [DLY_BITS-1:0]  d1,
+    input  logic [4*NDQ-1:0]     align,
+    input  logic [4*NDQ-1:0]     frame_off,
+    input  logic [NDQ-1:0]       lock,
+    input  logic [NDQ-1:0]       framed,
+    input  logic [16*NDQ-1:0]    errs
+);
+
+    localparam logic [15:0] ID = 16'h0D05;
+
+    // addresses (docs/registers.md)
+    localparam logic [5:0] A_ID = 6'h00, A_CTRL = 6'h01, A_STATUS = 6'h02, A_ZQ_CODES = 6'h03,
+        A_TRAIN_CODES = 6'h04, A_IN_FORCE = 6'h05, A_WIN_DLY = 6'h06, A_WIN_VREF = 6'h07, A_D1 = 6'h08,
+        A_OVR_ZQ = 6'h09, A_OVR_VREF = 6'h0A, A_OVR_DLY = 6'h0B, A_LEGS = 6'h0C, A_ZQ_TMO = 6'h0D,
+        A_ZQ_SETTLE = 6'h0E, A_TRAIN_TMO = 6'h0F, A_TRAIN_BITS = 6'h10, A_VREF_INIT = 6'h11,
+        A_DLY_INIT = 6'h12, A_TRAIN_SETTLE = 6'h13, A_ALIGN_LO = 6'h14, A_ALIGN_HI = 6'h15,
+        A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_ERR0 = 6'h20;
+
+    logic [3:0]          ovr_pd_v, ovr_pu_v;
+    logic                ovr_pd_en, ovr_pu_en, ovr_vref_en, ovr_dly_en;
+    logic [5:0]          ovr_vref_v;
+    logic [DLY_BITS-1:0] ovr_dly_v;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start <= 1'b0; zq_short <= 1'b0;
+            auto_start <= 1'b1; tx_prbs <= 1'b0; wr_mode <= 1'b0; rd_en <= 1'b1;
+            wr_legs <= 7'h3F; odt_legs <= 7'h0F;
+            zq_tmo <= 16'd4096; zq_settle <= 8'd16; train_tmo <= 16'd1024; train_bits <= 16'd512;
+            vref_init <= 6'd33; dly_init <= DLY_BITS'(1 << (DLY_BITS - 1)); train_settle <= 8'd16;
+            ovr_pd_v <= 4'd7; ovr_pu_v <= 4'd7; ovr_pd_en <= 1'b0; ovr_pu_en <= 1'b0;
+            ovr_vref_v <= 6'd33; ovr_vref_en <= 1'b0; ovr_dly_v <= '0; ovr_dly_en <= 1'b0;
+        end else begin
+            start <= 1'b0;
+            zq_short <= 1'b0;
+            if (we) begin
+                case (addr)
+                    A_CTRL: begin
+                        start <= wdata[0]; auto_start <= wdata[1]; zq_short <= wdata[2];
+                        tx_prbs <= wdata[3]; wr_mode <= wdata[4]; rd_en <= wdata[5];
+                    end
+                    A_OVR_ZQ: begin
+                        ovr_pd_v <= wdata[3:0]; ovr_pd_en <= wdata[4];
+                        ovr_pu_v <= wdata[11:8]; ovr_pu_en <= wdata[12];
+                    end
+                    A_OVR_VREF:     begin ovr_vref_v <= wdata[5:0]; ovr_vref_en <= wdata[15]; end
+                    A_OVR_DLY:      begin ovr_dly_v <= wdata[DLY_BITS-1:0]; ovr_dly_en <= wdata[15]; end
+                    A_LEGS:         begin wr_legs <= wdata[6:0]; odt_legs <= wdata[14:8]; end
+                    A_ZQ_TMO:       zq_tmo <= wdata;
+                    A_ZQ_SETTLE:    zq_settle <= wdata[7:0];
+                    A_TRAIN_TMO:    train_tmo <= wdata;
+                    A_TRAIN_BITS:   train_bits <= wdata;
+                    A_VREF_INIT:    vref_init <= wdata[5:0];
+                    A_DLY_INIT:     dly_init <= wdata[DLY_BITS-1:0];
+                    A_TRAIN_SETTLE: train_settle <= wdata[7:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign pd_out   = ovr_pd_en   ? ovr_pd_v   : pd_found;
+    assign pu_out   = ovr_pu_en   ? ovr_pu_v   : pu_found;
+    assign vref_out = ovr_vref_en ? ovr_vref_v : vref_found;
+    assign dly_out  = ovr_dly_en  ? ovr_dly_v  : dly_found;
+
+    always_comb begin
+        rdata = 16'h0000;
+        case (addr)
+            A_ID:           rdata = ID;
+            A_CTRL:         rdata = {10'd0, rd_en, wr_mode, tx_prbs, 1'b0, auto_start, 1'b0};
+            A_STATUS:       rdata = status;
+            A_ZQ_CODES:     rdata = {pu_out, pd_out, pu_found, pd_found};
+            A_TRAIN_CODES:  rdata = {8'(dly_found), 2'd0, vref_found};
+            A_IN_FORCE:     rdata = {8'(dly_out), 2'd0, vref_out};
+            A_WIN_DLY:      rdata = {8'(win_dly_hi), 8'(win_dly_lo)};
+            A_WIN_VREF:     rdata = {2'd0, win_vref_hi, 2'd0, win_vref_lo};
+            A_D1:           rdata = 16'(d1);
+            A_OVR_ZQ:       rdata = {3'd0, ovr_pu_en, ovr_pu_v, 3'd0, ovr_pd_en, ovr_pd_v};
+            A_OVR_VREF:     rdata = {ovr_vref_en, 9'd0, ovr_vref_v};
+            A_OVR_DLY:      rdata = {ovr_dly_en, 7'd0, 8'(ovr_dly_v)};
+            A_LEGS:         rdata = {1'b0, odt_legs, 1'b0, wr_legs};
+            A_ZQ_TMO:       rdata = zq_tmo;
+            A_ZQ_SETTLE:    rdata = {8'd0, zq_settle};
+            A_TRAIN_TMO:    rdata = train_tmo;
+            A_TRAIN_BITS:   rdata = train_bits;
+            A_VREF_INIT:    rdata = {10'd0, vref_init};
+            A_DLY_INIT:     rdata = 16'(dly_init);
+            A_TRAIN_SETTLE: rdata = {8'd0, train_settle};
+            A_ALIGN_LO:     rdata = align[15:0];
+            A_ALIGN_HI:     rdata = align[31:16];
+            A_FRAME_LO:     rdata = frame_off[15:0];
+            A_FRAME_HI:     rdata = frame_off[31:16];
+            A_LOCK:         rdata = {framed, lock};
+            default: begin
+                if (addr[5:3] == A_ERR0[5:3]) rdata = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
+            end
+        endcase
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,132 @@
+// tb_byte: the logic bench's HDL top (bench code, not IP; simulation only, under cocotb on Icarus).
+//
+// It makes the two clocks, instantiates ospod_byte, and plays back what the analog does, from tables
+// that the Python bench (tests/logic/test_byte.py) computes with the model and writes here:
+//   ZQ comparator: cmp_table[{phase, pdcal, pucal}] is Model.zq_cmp for the replica's codes. The
+//     comparator answers at the rising edge of zq_clk for the codes that have been held for at least
+//     zq_settle_cycles clk75 cycles (the model's settle time): clocked too early, it answers for the
+//     codes before the change.
+//   Read data: the DRAM starts a burst when the strobe gate (dqs_en) opens: the line idles high (the
+//     bench's PRE bits of ones), then PRBS7 from the seed. start_bits are the slicer decisions of the
+//     preamble and the first PRBS7 period, per_bits one period of the steady stream, both from
+//     Model.slicer_bits at the Vref and delay codes on the byte's ports (rewritten by the bench whenever
+//     those codes change). The decisions are routed to the des2 outputs as the analog would: bit j of the
+//     burst is line bit j + shift (shift: which slicer gets bit 0, and the DRAM's latency in bits); the
+//     rise slicer has the even line bits R[k] = E[2k], the fall slicer the odd ones F[k] = E[2k + 1];
+//     at clk300 cycle m (counted from the gate opening, less lat cycles) the rise des2 holds
+//     R[2m + or_], R[2m + or_ + 1] (in Q0, Q1, or swapped when qr = 1) and the fall des2 F[2m + of_],
+//     F[2m + of_ + 1] (swapped when qf = 1). The same on all eight DQ (one strobe, one pair of dividers).
+//     With the gate closed the slicers are not clocked and the des2 outputs hold.
+//   The first 64 valid words of each DQ after rx_valid rises are recorded in rec (DQ i, word w at
+//   bits (64 i + w) * 16), for the bench's check of the mission stream.
+`timescale 1ps/1ps
+`default_nettype none
+
+module tb_byte #(
+    parameter int DLY_BITS = 6,
+    parameter int PRE = 64
+) ();
+    localparam int SL = PRE + 127;
+
+    logic clk75 = 1'b0, clk300 = 1'b0, rst_n = 1'b0;
+    always #1667 clk300 = ~clk300;      // 3.334 ns
+    always #6668 clk75 = ~clk75;        // 13.336 ns, four clk300 periods, rising edges together
+
+    logic [127:0] tx_word = '0;
+    wire  [127:0] rx_word;
+    wire  [7:0]   rx_valid;
+    logic [5:0]   reg_addr = '0;
+    logic [15:0]  reg_wdata = '0;
+    logic         reg_we = 1'b0;
+    wire  [15:0]  reg_rdata;
+    wire  [31:0]  tx_nib;
+    wire  [3:0]   dqs_nib;
+    wire          dqs_drive;
+    logic [31:0]  rx_bits = '1;
+    wire  [3:0]   pdcal, pucal, zq_pdcal, zq_pucal;
+    wire          zq_phase, zq_clk;
+    logic         zq_cmp = 1'b0;
+    wire  [5:0]   vref_code;
+    wire  [DLY_BITS-1:0] dly_code;
+    wire          dqs_en;
+    wire  [6:0]   pu_en, pd_en;
+
+    ospod_byte #(.DLY_BITS(DLY_BITS)) dut (
+        .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
+        .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+        .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
+        .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
+        .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_cmp(zq_cmp),
+        .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .pu_en(pu_en), .pd_en(pd_en));
+
+    // ---------------- ZQ comparator
+    logic [511:0] cmp_table = '0;
+    integer       zq_settle_cycles = 1;
+    logic [8:0]   cur_idx, last_idx = '0, settled_idx = '0;
+    integer       since = 0;
+    integer       cmp_clocks = 0;
+    integer       min_since = 1000000;          // fewest cycles a code was held before a comparator clock
+    always @(posedge clk75) begin
+        cur_idx = {zq_phase, zq_pdcal, zq_pucal};
+        if (cur_idx != last_idx) since = 1;     // the codes changed at the last edge: held one cycle now
+        else if (since < 1000000) since = since + 1;
+        last_idx = cur_idx;
+        if (since >= zq_settle_cycles) settled_idx = cur_idx;
+    end
+    always @(posedge zq_clk) begin
+        zq_cmp <= cmp_table[settled_idx];
+        cmp_clocks = cmp_clocks + 1;
+        if (since < min_since) min_since = since;
+    end
+
+    // ---------------- read data
+    logic [SL-1:0] start_bits = '1;
+    logic [126:0]  per_bits = '1;
+    integer or_ = 0, of_ = 0, qr = 0, qf = 0, shift = 0, lat = 0;
+    integer m = 0;
+    logic   gate_d = 1'b0;
+
+    function automatic logic dec(input integer j);      // the decision for burst bit j
+        if (j < 0) return 1'b1;
+        if (j < SL) return start_bits[j];
+        return per_bits[(j - SL) % 127];
+    endfunction
+    function automatic logic line(input integer j);     // line bit j
+        return dec(j - shift);
+    endfunction
+
+    always @(posedge clk300) begin
+        logic a, b, c, d;
+        gate_d <= dqs_en;
+        if (dqs_en) begin
+            integer mm;
+            mm = (dqs_en && !gate_d) ? -lat : m;
+            a = line(2 * (2 * mm + or_));          // R[2m + or_]
+            b = line(2 * (2 * mm + or_ + 1));      // R[2m + or_ + 1]
+            c = line(2 * (2 * mm + of_) + 1);      // F[2m + of_]
+            d = line(2 * (2 * mm + of_ + 1) + 1);  // F[2m + of_ + 1]
+            rx_bits <= {8{(qf != 0) ? c : d, (qf != 0) ? d : c, (qr != 0) ? a : b, (qr != 0) ? b : a}};
+            m <= mm + 1;
+        end
+    end
+
+    // ---------------- record of the first valid words
+    logic [64*16*8-1:0] rec = '0;
+    integer rec_n [8];
+    initial for (int i = 0; i < 8; i++) rec_n[i] = 0;
+    integer rec_arm = 0;                      // set by the bench: record from the next rising rx_valid
+    always @(posedge clk75) begin
+        for (int i = 0; i < 8; i++) begin
+            if (rec_arm != 0 && rx_valid[i] && rec_n[i] < 64) begin
+                rec[(64 * i + rec_n[i]) * 16 +: 16] <= rx_word[16 * i +: 16];
+                rec_n[i] = rec_n[i] + 1;
+            end
+        end
+    end
+    integer rec_count = 0;                    // words recorded over all DQ
+    always @(posedge clk75) rec_count = rec_n[0] + rec_n[1] + rec_n[2] + rec_n[3] + rec_n[4] + rec_n[5] + rec_n[6] + rec_n[7];
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,482 @@
+"""The logic bench's cocotb test: ospod_byte in tb_byte, its analog ports answered by the model.
+
+Run by ospod.rtl (never by cocotb's Makefiles): the cases come from the JSON file $OSPOD_LOGIC_CASES,
+the results go to $OSPOD_LOGIC_RESULTS. Every case starts from a reset. A check records its name, whether
+it held and what was seen; a wait that runs out counts as a failed check, never as a pass.
+
+Kinds of case
+  full           reset -> ZQ -> training -> framing -> mission: the ZQ codes equal the model's crossing codes,
+                 the trained delay and Vref lie within one code of the centres of the model's windows (and the
+                 windows and clipped flags equal the model's), the alignment select undoes the case's
+                 order, and the mission stream is PRBS7 from the burst's first word, on every DQ
+  open_zq        the ZQ resistor open: ZQ fails (pull-down side), flagged; the codes are not loaded
+  short_zq       ZQ shorted to VDDQ: the same, the search saturating at 15
+  weak_pu        the replica pull-up three times too weak: the pull-up side fails, flagged, and neither code is
+                 loaded (the driver's two codes are loaded together or not at all)
+  closed_eye     the read pulse scaled down until no point passes: training fails, flagged, codes back to init
+  zq_timeout     ZQ_TMO small: ZQ times out, flagged, codes not loaded
+  train_timeout  TRAIN_TMO small: training times out, flagged
+  regs           reset values, write and read back, read-only registers, overrides reaching the analog ports,
+                 leg enables, the write path's bit order (user words and PRBS7), a short ZQ calibration
+  find, zq       no checks: the codes found (ospod.rtl.find_codes / find_zq)
+"""
+
+import json
+import math
+import os
+import pathlib
+import traceback
+
+import cocotb
+from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from ospod import prbs
+from ospod import rtl as ref
+from ospod.model import Model
+
+T75_PS = 13336
+A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 0x04, "IN_FORCE": 0x05,
+     "WIN_DLY": 0x06, "WIN_VREF": 0x07, "D1": 0x08, "OVR_ZQ": 0x09, "OVR_VREF": 0x0A, "OVR_DLY": 0x0B,
+     "LEGS": 0x0C, "ZQ_TMO": 0x0D, "ZQ_SETTLE": 0x0E, "TRAIN_TMO": 0x0F, "TRAIN_BITS": 0x10,
+     "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
+     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "ERR0": 0x20, "IDLE_REQ": 0x28, "ZQ_INTERVAL": 0x29}
+S_MISSION, S_FAIL = 4, 7
+CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
+
+
+def status_bits(s):
+    return {"zq_done": s & 1, "zq_fail": (s >> 1) & 1, "zq_timeout": (s >> 2) & 1, "pd_fail": (s >> 3) & 1,
+            "pu_fail": (s >> 4) & 1, "train_done": (s >> 5) & 1, "train_fail": (s >> 6) & 1,
+            "train_timeout": (s >> 7) & 1, "clipped_dly": (s >> 8) & 1, "clipped_vref": (s >> 9) & 1,
+            "framed": (s >> 10) & 1, "mission": (s >> 11) & 1, "frame_fail": (s >> 12) & 1, "state": s >> 13}
+
+
+class Bench:
+    def __init__(self, dut, dly_bits):
+        self.dut = dut
+        self.dly_bits = dly_bits
+        self.checks = []
+        self.case = "?"
+        self.model = None
+        self.cache = {}
+        self.points = []
+        self.cfg = None
+
+    # ------------------------------------------------ records
+    def check(self, name, ok, detail):
+        self.checks.append({"case": self.case, "name": name, "ok": bool(ok), "detail": str(detail)})
+        self.dut._log.info("%s %s: %s: %s", "ok  " if ok else "FAIL", self.case, name, detail)
+
+    # ------------------------------------------------ the analog, through the model
+    def set_model(self, model, cfg):
+        self.model = model
+        self.cfg = cfg
+        self.cache = {}
+        self.points = []
+        dut = self.dut
+        dut.cmp_table.value = ref.cmp_table(model)
+        dut.cmp_clocks.value = 0
+        dut.min_since.value = 1000000
+        dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
+        for key in ("or_", "of_", "qr", "qf", "shift", "lat"):
+            getattr(dut, key).value = cfg[key]
+        self.load_point()
+
+    def decisions(self, vref, dly):
+        key = (vref, dly)
+        if key not in self.cache:
+            burst = [1] * ref.PRE + list(prbs.prbs7(2 * prbs.PERIOD))
+            start = self.model.slicer_bits(burst, vref, dly)[: ref.PRE + prbs.PERIOD]
+            period = self.model.slicer_bits(ref.PERIOD, vref, dly)
+            self.cache[key] = (sum(int(b) << j for j, b in enumerate(start)),
+                               sum(int(b) << j for j, b in enumerate(period)))
+        return self.cache[key]
+
+    def load_point(self):
+        if not hasattr(self.model, "slicer_bits"):           # a ZQ-only model (find_zq): no read data
+            return
+        v, d = self.dut.vref_code.value, self.dut.dly_code.value
+        if not (v.is_resolvable and d.is_resolvable):      # before the first reset
+            return
+        vref, dly = int(v), int(d)
+        start, period = self.decisions(vref, dly)
+        self.dut.start_bits.value = start
+        self.dut.per_bits.value = period
+        self.points.append((vref, dly))
+
+    async def analog(self):
+        while True:
+            await First(Edge(self.dut.vref_code), Edge(self.dut.dly_code))
+            if self.model is not None:
+                self.load_point()
+
+    # ------------------------------------------------ bus and time
+    async def cycles(self, n):
+        await Timer(int(n) * T75_PS, unit="ps")
+
+    async def write(self, name, value):
+        dut = self.dut
+        await FallingEdge(dut.clk75)
+        dut.reg_addr.value = A[name] if isinstance(name, str) else name
+        dut.reg_wdata.value = value & 0xFFFF
+        dut.reg_we.value = 1
+        await RisingEdge(dut.clk75)
+        await FallingEdge(dut.clk75)
+        dut.reg_we.value = 0
+
+    async def read(self, name):
+        dut = self.dut
+        await FallingEdge(dut.clk75)
+        dut.reg_addr.value = A[name] if isinstance(name, str) else name
+        await Timer(100, unit="ps")
+        return int(dut.reg_rdata.value)
+
+    async def status(self):
+        return status_bits(await self.read("STATUS"))
+
+    async def wait_state(self, states, max_cycles, step=128):
+        """Poll STATUS until the sequence's state is one of `states`; returns the status or None."""
+        waited = 0
+        while waited <= max_cycles:
+            s = await self.status()
+            if s["state"] in states:
+                return s
+            await self.cycles(step)
+            waited += step
+        return None
+
+    async def reset(self, model, cfg):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rec_arm.value = 0
+        dut.reg_we.value = 0
+        dut.tx_word.value = 0
+        await self.cycles(2)
+        self.set_model(model, cfg)
+        await self.cycles(2)
+        dut.rst_n.value = 1
+        await self.cycles(1)
+
+    # ------------------------------------------------ what the RTL shows
+    async def codes(self):
+        s = await self.status()
+        zq = await self.read("ZQ_CODES")
+        tr = await self.read("TRAIN_CODES")
+        wd = await self.read("WIN_DLY")
+        wv = await self.read("WIN_VREF")
+        d1 = await self.read("D1")
+        align = await self.read("ALIGN_LO") | (await self.read("ALIGN_HI")) << 16
+        return {"pdcal": zq & 15, "pucal": (zq >> 4) & 15, "pdcal_in_force": (zq >> 8) & 15,
+                "pucal_in_force": zq >> 12, "vref": tr & 63, "dly": tr >> 8,
+                "zq_fail": bool(s["zq_fail"]), "zq_timeout": bool(s["zq_timeout"]),
+                "pd_fail": bool(s["pd_fail"]), "pu_fail": bool(s["pu_fail"]),
+                "train_fail": bool(s["train_fail"]), "train_timeout": bool(s["train_timeout"]),
+                "train_done": bool(s["train_done"]),
+                "clipped": bool(s["clipped_dly"] or s["clipped_vref"]),
+                "clipped_dly": bool(s["clipped_dly"]), "clipped_vref": bool(s["clipped_vref"]),
+                "d1": d1, "dly_window": [wd & 255, wd >> 8], "vref_window": [wv & 63, (wv >> 8) & 63],
+                "state": s["state"], "mission": bool(s["mission"]),
+                "sel": [(align >> (4 * i)) & 15 for i in range(8)]}
+
+    # ------------------------------------------------ the cases
+    async def case_find(self, spec):
+        s = await self.wait_state({S_MISSION, S_FAIL}, 2_000_000, step=256)
+        codes = await self.codes()
+        codes["finished"] = s is not None
+        return codes
+
+    async def case_zq(self, spec):
+        waited = 0
+        while waited < 200_000:
+            s = await self.status()
+            if s["zq_done"]:
+                break
+            await self.cycles(32)
+            waited += 32
+        codes = await self.codes()
+        keys = ("pdcal", "pucal", "zq_fail", "zq_timeout", "pd_fail", "pu_fail")
+        out = {k: codes[k] for k in keys}
+        out["finished"] = bool(s["zq_done"])
+        return out
+
+    async def check_zq(self, codes, exp):
+        self.check("zq_pdcal", codes["pdcal"] == exp["pdcal"],
+                   f"RTL {codes['pdcal']}, the model's crossing code {exp['pdcal']} (highest code whose replica is above its target)")
+        self.check("zq_pucal", codes["pucal"] == exp["pucal"],
+                   f"RTL {codes['pucal']}, the model's crossing code {exp['pucal']} against pull-down code {exp['pdcal']}")
+        self.check("zq_no_fail", not codes["zq_fail"] and not codes["zq_timeout"],
+                   f"zq_fail {codes['zq_fail']}, timeout {codes['zq_timeout']}")
+        self.check("zq_codes_in_force", codes["pdcal_in_force"] == exp["pdcal"] and codes["pucal_in_force"] == exp["pucal"],
+                   f"pdcal/pucal ports {int(self.dut.pdcal.value)}/{int(self.dut.pucal.value)}, registers "
+                   f"{codes['pdcal_in_force']}/{codes['pucal_in_force']}")
+        self.check("zq_cmp_clocks", int(self.dut.cmp_clocks.value) == 8,
+                   f"{int(self.dut.cmp_clocks.value)} comparator clocks for two four-try searches")
+        settle = await self.read("ZQ_SETTLE")
+        held = int(self.dut.min_since.value)
+        self.check("zq_settle_wait", held >= settle and held * ref.CLK75_S >= self.model.zq_settle_s,
+                   f"each replica code held at least {held} cycles before the comparator's clock (ZQ_SETTLE {settle}, "
+                   f"the model's settle time {self.model.zq_settle_s * 1e9:.1f} ns = "
+                   f"{self.model.zq_settle_s / ref.CLK75_S:.2f} cycles)")
+
+    async def case_full(self, spec):
+        model = self.model
+        try:
+            exp = ref.expected_zq(model)
+        except ValueError as error:          # no defined crossing code: the ZQ checks cannot run, so they fail
+            exp = {"pdcal": None, "pucal": None, "pd_fail": True, "pu_fail": True}
+            self.check("model_zq_table", False, f"the model's comparator table has no single crossing: {error}")
+        if exp["pd_fail"] or exp["pu_fail"]:
+            self.check("model_zq_inside", False, f"the model's crossing codes saturate or are undefined: {exp}")
+        self.dut.rec_arm.value = 1
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
+        self.check("sequence_ends_in_mission", s is not None and s["state"] == S_MISSION,
+                   f"state {None if s is None else s['state']} (4 = mission)")
+        codes = await self.codes()
+        await self.check_zq(codes, exp)
+        # the training's references, at the codes the RTL held fixed in each sweep
+        ndly = 1 << self.dly_bits
+        vref_init = await self.read("VREF_INIT")
+        w1 = ref.window([ref.point_passes(model, vref_init, d) for d in range(ndly)])
+        self.check("train_d1", w1 is not None and abs(codes["d1"] - w1[2]) <= 1,
+                   f"RTL {codes['d1']}, centre of the model's delay window at Vref {vref_init}: {w1}")
+        wv = ref.window([ref.point_passes(model, v, codes["d1"]) for v in range(ref.VREF_CODES)])
+        self.check("train_vref", wv is not None and abs(codes["vref"] - wv[2]) <= 1,
+                   f"RTL {codes['vref']}, centre of the model's Vref window at delay {codes['d1']}: {wv}")
+        wd = ref.window([ref.point_passes(model, codes["vref"], d) for d in range(ndly)])
+        self.check("train_dly", wd is not None and abs(codes["dly"] - wd[2]) <= 1,
+                   f"RTL {codes['dly']}, centre of the model's delay window at Vref {codes['vref']}: {wd}")
+        if wv is not None and wd is not None:
+            self.check("train_windows_equal_model",
+                       codes["vref_window"] == [wv[0], wv[0] + wv[1] - 1] and codes["dly_window"] == [wd[0], wd[0] + wd[1] - 1],
+                       f"RTL Vref {codes['vref_window']} delay {codes['dly_window']}; model Vref "
+                       f"{[wv[0], wv[0] + wv[1] - 1]} delay {[wd[0], wd[0] + wd[1] - 1]}")
+            self.check("train_clipped_flags", codes["clipped_vref"] == wv[3] and codes["clipped_dly"] == wd[3],
+                       f"RTL clipped Vref {codes['clipped_vref']} delay {codes['clipped_dly']}; model {wv[3]} {wd[3]}")
+        self.check("train_no_fail", not codes["train_fail"] and codes["train_done"],
+                   f"train_done {codes['train_done']}, fail {codes['train_fail']}")
+        self.check("codes_reach_ports",
+                   int(self.dut.vref_code.value) == codes["vref"] and int(self.dut.dly_code.value) == codes["dly"],
+                   f"ports vref {int(self.dut.vref_code.value)} dly {int(self.dut.dly_code.value)}")
+        good = ref.expected_sel(self.cfg)
+        self.check("alignment_select", all(sel == good for sel in codes["sel"]),
+                   f"RTL {codes['sel']}, the case's order {self.cfg} is undone by {good}")
+        # mission: every DQ's valid words from the first are the DRAM's PRBS7 words from the burst's first
+        waited = 0
+        while int(self.dut.rec_count.value) < 8 * 64 and waited < 400:
+            await self.cycles(16)
+            waited += 16
+        rec = int(self.dut.rec.value)
+        bits = prbs.prbs7(16 * 64)
+        want = [sum(int(b) << k for k, b in enumerate(bits[16 * w: 16 * w + 16])) for w in range(64)]
+        bad = []
+        for i in range(8):
+            got = [(rec >> ((64 * i + w) * 16)) & 0xFFFF for w in range(64)]
+            if got != want:
+                first = next((w for w in range(64) if got[w] != want[w]), None)
+                bad.append(f"DQ{i} word {first}: {got[first]:04x} for {want[first]:04x}")
+        self.check("mission_prbs7_words", int(self.dut.rec_count.value) >= 8 * 64 and not bad,
+                   f"{int(self.dut.rec_count.value)} words recorded (64 a DQ, 1024 bits a DQ); "
+                   + ("all equal to PRBS7 from the burst's first word" if not bad else "; ".join(bad[:3])))
+        await self.cycles(64)
+        errs = [await self.read(A["ERR0"] + i) for i in range(8)]
+        lock = await self.read("LOCK")
+        self.check("mission_checker", errs == [0] * 8 and (lock & 0xFF) == 0xFF and (lock >> 8) == 0xFF,
+                   f"error counts {errs}, lock {lock & 0xFF:02x}, framed {lock >> 8:02x}")
+        return codes
+
+    async def case_zq_fail(self, spec):
+        model = self.model
+        exp_side = "pu_fail" if spec["kind"] == "weak_pu" else "pd_fail"
+        other = "pd_fail" if exp_side == "pu_fail" else "pu_fail"
+        s = await self.wait_state({S_MISSION, S_FAIL}, 100_000, step=64)
+        codes = await self.codes()
+        self.check("zq_fail_flagged", codes["zq_fail"] and codes[exp_side] and not codes[other] and not codes["zq_timeout"],
+                   f"zq_fail {codes['zq_fail']}, pd_fail {codes['pd_fail']}, pu_fail {codes['pu_fail']}, "
+                   f"timeout {codes['zq_timeout']} ({exp_side} expected)")
+        self.check("zq_codes_not_loaded", codes["pdcal"] == 7 and codes["pucal"] == 7
+                   and int(self.dut.pdcal.value) == 7 and int(self.dut.pucal.value) == 7,
+                   f"found {codes['pdcal']}/{codes['pucal']}, ports {int(self.dut.pdcal.value)}/{int(self.dut.pucal.value)} (reset 7/7)")
+        self.check("zq_fail_stops_sequence", s is not None and s["state"] == S_FAIL and not codes["train_done"],
+                   f"state {None if s is None else s['state']} (7 = fail), train_done {codes['train_done']}")
+        return codes
+
+    async def case_closed_eye(self, spec):
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_000_000, step=256)
+        codes = await self.codes()
+        self.check("closed_eye_train_fail", s is not None and s["state"] == S_FAIL and codes["train_fail"]
+                   and not codes["train_timeout"] and not codes["zq_fail"],
+                   f"state {None if s is None else s['state']}, train_fail {codes['train_fail']}, "
+                   f"timeout {codes['train_timeout']}, read pulse x {spec.get('scale')}")
+        init_v, init_d = await self.read("VREF_INIT"), await self.read("DLY_INIT")
+        self.check("closed_eye_codes_back_to_init", codes["vref"] == init_v and codes["dly"] == init_d,
+                   f"vref {codes['vref']} dly {codes['dly']}, init {init_v} {init_d}")
+        return codes
+
+    async def case_zq_timeout(self, spec):
+        await self.write("ZQ_TMO", spec["limit"])
+        await self.write("CTRL", CTRL_DEFAULT | 1)
+        s = await self.wait_state({S_MISSION, S_FAIL}, 20_000, step=32)
+        codes = await self.codes()
+        self.check("zq_timeout_fires", codes["zq_timeout"] and codes["zq_fail"] and s is not None and s["state"] == S_FAIL,
+                   f"limit {spec['limit']} cycles: timeout {codes['zq_timeout']}, fail {codes['zq_fail']}, "
+                   f"state {None if s is None else s['state']}")
+        self.check("zq_timeout_codes_not_loaded", codes["pdcal"] == 7 and codes["pucal"] == 7,
+                   f"found {codes['pdcal']}/{codes['pucal']} (reset 7/7)")
+        return codes
+
+    async def case_train_timeout(self, spec):
+        await self.write("TRAIN_TMO", spec["limit"])
+        await self.write("CTRL", CTRL_DEFAULT | 1)
+        s = await self.wait_state({S_MISSION, S_FAIL}, 200_000, step=64)
+        codes = await self.codes()
+        self.check("train_timeout_fires", codes["train_timeout"] and codes["train_fail"] and s is not None
+                   and s["state"] == S_FAIL and not codes["zq_fail"],
+                   f"limit {spec['limit']} x 256 cycles: timeout {codes['train_timeout']}, fail {codes['train_fail']}, "
+                   f"state {None if s is None else s['state']}")
+        return codes
+
+    async def case_regs(self, spec):
+        dut = self.dut
+        # reset values (docs/registers.md)
+        defaults = {"ID": 0x0D05, "CTRL": CTRL_DEFAULT, "LEGS": 0x0F3F, "ZQ_TMO": 4096, "ZQ_SETTLE": 16,
+                    "TRAIN_TMO": 1024, "TRAIN_BITS": 512, "VREF_INIT": 33, "DLY_INIT": 1 << (self.dly_bits - 1),
+                    "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "IDLE_REQ": 0, "ZQ_INTERVAL": 0}
+        got = {k: await self.read(k) for k in defaults}
+        self.check("reg_reset_values", got == defaults,
+                   "all as the register page" if got == defaults else f"read {got}")
+        # let the sequence finish, then write and read back every setting (restored afterwards)
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
+        self.check("regs_sequence_done", s is not None and s["state"] == S_MISSION, f"state {None if s is None else s['state']}")
+        found = await self.codes()
+        rw = {"ZQ_TMO": 0xA5C3, "ZQ_SETTLE": 0x5A, "TRAIN_TMO": 0x3C96, "TRAIN_BITS": 0x1234, "VREF_INIT": 0x2A,
+              "DLY_INIT": (1 << self.dly_bits) - 3, "TRAIN_SETTLE": 0x77, "LEGS": 0x2A55}
+        bad = []
+        for name, value in rw.items():
+            await self.write(name, value)
+            back = await self.read(name)
+            if back != value:
+                bad.append(f"{name} wrote {value:#x} read {back:#x}")
+            await self.write(name, defaults[name])
+        self.check("reg_write_read", not bad, "eight settings written and read back" if not bad else "; ".join(bad))
+        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "IDLE_REQ")}
+        for k in before:
+            await self.write(k, 0xFFFF ^ before[k])
+        after = {k: await self.read(k) for k in before}
+        self.check("reg_read_only", after == before, f"before {before}, after writing their complement {after}")
+        # overrides reach the analog ports; off, the found codes come back
+        opd, opu = (found["pdcal"] + 5) % 16, (found["pucal"] + 3) % 16
+        ov, od = (found["vref"] + 17) % 64, (found["dly"] + 9) % (1 << self.dly_bits)
+        await self.write("OVR_ZQ", (1 << 12) | (opu << 8) | (1 << 4) | opd)
+        await self.write("OVR_VREF", 0x8000 | ov)
+        await self.write("OVR_DLY", 0x8000 | od)
+        await self.cycles(2)
+        ports = (int(dut.pdcal.value), int(dut.pucal.value), int(dut.vref_code.value), int(dut.dly_code.value))
+        zq = await self.read("ZQ_CODES")
+        self.check("override_reaches_ports", ports == (opd, opu, ov, od) and (zq & 0xFF) == (found["pucal"] << 4 | found["pdcal"]),
+                   f"ports {ports} for overrides {(opd, opu, ov, od)}; found codes still read {zq & 15}/{(zq >> 4) & 15}")
+        await self.write("OVR_ZQ", (opu << 8) | opd)
+        await self.write("OVR_VREF", ov)
+        await self.write("OVR_DLY", od)
+        await self.cycles(2)
+        ports = (int(dut.pdcal.value), int(dut.pucal.value), int(dut.vref_code.value), int(dut.dly_code.value))
+        self.check("override_off_restores", ports == (found["pdcal"], found["pucal"], found["vref"], found["dly"]),
+                   f"ports {ports}, found {(found['pdcal'], found['pucal'], found['vref'], found['dly'])}")
+        # leg enables: read termination now (4 pull-up legs), then write mode (6 legs each side)
+        legs_rd = (int(dut.pu_en.value), int(dut.pd_en.value), int(dut.tx_nib.value), int(dut.dqs_en.value),
+                   int(dut.dqs_drive.value))
+        self.check("legs_read_odt", legs_rd == (0x0F, 0, 0xFFFFFFFF, 1, 0),
+                   f"pu_en {legs_rd[0]:#x} pd_en {legs_rd[1]:#x} tx_nib {legs_rd[2]:#x} gate {legs_rd[3]} "
+                   f"strobe driver {legs_rd[4]}")
+        # the write path: user words, then PRBS7, bit 0 first, nibble bit 0 first
+        words = [(0x1234 * (i + 1) + 0x0F0F) & 0xFFFF for i in range(8)]
+        dut.tx_word.value = sum(w << (16 * i) for i, w in enumerate(words))
+        await self.write("CTRL", CTRL_DEFAULT | 0x10)
+        await self.cycles(8)
+        legs_wr = (int(dut.pu_en.value), int(dut.pd_en.value), int(dut.dqs_en.value), int(dut.dqs_nib.value),
+                   int(dut.dqs_drive.value))
+        self.check("legs_write", legs_wr == (0x3F, 0x3F, 0, 0b0101, 1),
+                   f"pu_en {legs_wr[0]:#x} pd_en {legs_wr[1]:#x} gate {legs_wr[2]} dqs_nib {legs_wr[3]:#06b} "
+                   f"strobe driver {legs_wr[4]}")
+        nibs = await self.nibbles(16)
+        ok = True
+        for i in range(8):
+            stream = [(n >> (4 * i + b)) & 1 for n in nibs for b in range(4)]
+            want = [(words[i] >> k) & 1 for k in range(16)] * 4
+            ok &= any(stream[o:o + 48] == want[:48] for o in range(16))
+        self.check("tx_user_words", ok, "each DQ's nibbles carry its word, bit 0 first (16 nibbles looked at)")
+        await self.write("CTRL", CTRL_DEFAULT | 0x10 | 0x08)
+        await self.cycles(4)
+        nibs = await self.nibbles(64)
+        period = list(ref.PERIOD) * 3
+        ok = True
+        for i in range(8):
+            stream = [(n >> (4 * i + b)) & 1 for n in nibs for b in range(4)]
+            ok &= any(stream[:200] == period[o:o + 200] for o in range(127))
+        self.check("tx_prbs7", ok, "each DQ's nibble stream is PRBS7 (x^7 + x^6 + 1) in order, 256 bits looked at")
+        await self.write("CTRL", CTRL_DEFAULT)
+        # a short ZQ calibration on the same model keeps the codes (the long search's end point)
+        clocks = int(dut.cmp_clocks.value)
+        await self.write("CTRL", CTRL_DEFAULT | 0x04)
+        await self.cycles(400)
+        zq = await self.read("ZQ_CODES")
+        s = await self.status()
+        n = int(dut.cmp_clocks.value) - clocks
+        self.check("zq_short_keeps_codes", (zq & 0xFF) == (found["pucal"] << 4 | found["pdcal"]) and s["zq_done"]
+                   and not s["zq_fail"] and n == 4,
+                   f"codes {zq & 15}/{(zq >> 4) & 15} for {found['pdcal']}/{found['pucal']}, {n} comparator clocks (2 a side)")
+        # drift: the replica's resistance tables moved up by one code (R'(c) = R(c - 1)); a short calibration
+        # must step each code by one, to where a long search on the drifted replica would end
+        data = json.loads(json.dumps(self.model.data))
+        for key in ("pd_ohm", "pu_ohm"):
+            table = data["zq"][key]
+            data["zq"][key] = [table[0] * 1.1] + table[:-1]
+        drifted = Model(data)
+        exp = ref.expected_zq(drifted)
+        dut.cmp_table.value = ref.cmp_table(drifted)
+        await self.write("CTRL", CTRL_DEFAULT | 0x04)
+        await self.cycles(400)
+        zq = await self.read("ZQ_CODES")
+        s = await self.status()
+        got = (zq & 15, (zq >> 4) & 15)
+        self.check("zq_short_tracks_drift", got == (exp["pdcal"], exp["pucal"]) and s["zq_done"] and not s["zq_fail"]
+                   and abs(got[0] - found["pdcal"]) <= 1 and abs(got[1] - found["pucal"]) <= 1,
+                   f"codes {got[0]}/{got[1]} from {found['pdcal']}/{found['pucal']}; a long search on the drifted "
+                   f"replica gives {exp['pdcal']}/{exp['pucal']}")
+        dut.cmp_table.value = ref.cmp_table(self.model)
+        return found
+
+    async def nibbles(self, count):
+        out = []
+        for _ in range(count):
+            await RisingEdge(self.dut.clk300)
+            await Timer(10, unit="ps")
+            out.append(int(self.dut.tx_nib.value))
+        return out
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    spec = json.loads(pathlib.Path(os.environ["OSPOD_LOGIC_CASES"]).read_text())
+    out_path = pathlib.Path(os.environ["OSPOD_LOGIC_RESULTS"])
+    bench = Bench(dut, int(spec["dly_bits"]))
+    cocotb.start_soon(bench.analog())
+    results = {"complete": False, "cases": [], "checks": bench.checks}
+    run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
+           "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
+           "train_timeout": bench.case_train_timeout, "regs": bench.case_regs}
+    try:
+        for case in spec["cases"]:
+            bench.case = case["name"]
+            model = ref.ZqPart.load(case["model"]) if case["kind"] == "zq" else Model.load(case["model"])
+            cfg = ref.case_config(case["name"])
+            await bench.reset(model, cfg)
+            codes = await run[case["kind"]](case)
+            results["cases"].append({"name": case["name"], "kind": case["kind"], "config": cfg, "codes": codes,
+                                     "points": len(set(bench.points)), "sim_time_ns": get_sim_time("ns")})
+            out_path.write_text(json.dumps(results, indent=1))
+        results["complete"] = True
+    except Exception as error:                 # a crash of the bench: the runner reports it, no figure
+        results["error"] = f"{type(error).__name__}: {error}\n{traceback.format_exc()}"
+    out_path.write_text(json.dumps(results, indent=1))
+    assert results["complete"], results.get("error")
