@@ -61,6 +61,7 @@ import argparse
 import dataclasses
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -378,7 +379,7 @@ def netlist(secs=None):
         "* LC pi sections (C/2, L, C/2 of the line's Z0), one on each side of the cell, carry a quarter each.",
         "* There is no T line: ngspice bounds its time step by the shortest T line delay, and the 5 to 14 ps",
         "* T lines of the previous build made its transients slow, and unstable at a 10 ps largest step",
-        "* (docs/design-notes/channel-short-t-lines.md).",
+        "* (design note \"Channel: short T lines limit the time step\").",
         "* Ports: NEAR (controller pad side), FAR (DRAM pin side), VSS (reference).",
         ".subckt channel NEAR FAR VSS",
         "* pad and ESD capacitance of the controller end",
@@ -412,6 +413,23 @@ def netlist(secs=None):
             node = out
     lines += ["* pad and ESD capacitance of the DRAM end", f"Cpad_far FAR VSS {_num(C_PAD)}", ".ends channel", ""]
     return "\n".join(lines)
+
+
+def t_lines(text):
+    """[(name, delay in s)] of the T lines (lossless transmission lines) of a netlist text, continuation lines
+    joined. A T line whose delay is not given as TD=<number> raises ChannelError (it cannot be judged)."""
+    found = []
+    for row in re.sub(r"\n\+", " ", text).splitlines():
+        if row[:1].upper() != "T":
+            continue
+        match = re.search(r"\bTD\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", row, re.I)
+        scale = {"": 1.0, "s": 1.0, "ms": 1e-3, "us": 1e-6, "u": 1e-6, "ns": 1e-9, "n": 1e-9, "ps": 1e-12, "p": 1e-12,
+                 "fs": 1e-15, "f": 1e-15}
+        unit = match[2].lower() if match else None
+        if not match or unit not in scale:
+            raise ChannelError(f"T line without a readable TD=: {row}")
+        found.append((row.split()[0], float(match[1]) * scale[unit]))
+    return found
 
 
 def write(path=DECK):

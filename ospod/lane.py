@@ -1,21 +1,55 @@
 """The lane bench: DQS and DQ0, DQ1 as transistors through pads and channel to the DRAM bench model.
 
-    python -m ospod.lane [--corner tt] [--out DIR] [--only write|read]
+    python -m ospod.lane --corner tt --pdcal 7 --pucal 7 --dly 17 --vref 33 [--out DIR] [--only write|read]
 
-Two ngspice runs, one a direction, run side by side:
+The codes are given explicitly (a design tool); the corner benches (ospod/corner.py) call `run` with the
+codes that the logic found on the model. Two ngspice runs, one a direction, run side by side:
 - write: seeded PRBS7 nibbles enter the kit flip-flops (the gearbox's output register) clocked on the
   divided 300 MHz clock, then ser4 (4:2 on 300 MHz, 2:1 on 600 MHz), pod_driver (six legs, 40 ohm),
   pad_esd and the channel to the DRAM end (60 ohm to VDDQ, 1.4 pF). DQS comes from a ser4 fed 1010 on
   the 90-degree clock, into a pod_driver pair. The DRAM's write receiver (a bench model, here in Python)
-  samples each DQ pin at every crossing of DQS_T - DQS_C against the bench VrefDQ.
+  samples each DQ pin at every crossing of DQS_T - DQS_C against the bench VrefDQ (0.7 VDDQ).
 - read: the DRAM bench drives PRBS7 on DQ0, DQ1 and the edge-aligned strobe through 40 ohm, the channel
   and pad_esd into the controller's pull-up legs as 60 ohm ODT. DQS_T/DQS_C go through dqs_rx and
   dqs_dly; two StrongARM slicers per DQ (rise and fall of the delayed strobe) against vref_dac; each
   slicer into a des2 clocked by a clkdiv2 on the opposite strobe phase.
+  The ODT legs are the fourteen pod_leg_pu / pod_leg_pd of each pin; their pre-driver is static in ODT
+  (D held high, the enables and codes fixed), so its outputs are given by kit tie cells: each leg gate
+  that is on has a sg13g2_tielo of its own, the gates that are off share one tie cell a side (the pull-up
+  side's on VDDQ, as pod_predrv's pull-up gate drivers are). This keeps
+  the read deck to the transistors that move (design note "Lane: the static ODT pre-driver as tie cells",
+  which compares the slicer-input waveform with the full pod_driver deck).
 The received bits are compared with those sent after the lane has settled.
 
+The read eye, as the slicers see it (the definition that the model's peak-distortion eye shares, so
+that the agreement rows compare like with like):
+- The sampling instants are the rising crossings of VDD/2 of each slicer's clock: DQSD for the rise
+  slicer, DQSDB for the fall slicer, from the eye window's start to the end of the run.
+- The eye window starts when the settle time has passed and VREF has recovered from the slicers'
+  kickback: from the last time VREF was more than VREF_SETTLE_V from its mean over the second half of
+  the run. The trained Vref (read_vref_mv) is the mean of v(vref) over the whole window.
+- Each instant samples the bit that its slicer decided: the received stream's alignment with the launched
+  one (the lag that ospod.measure.align finds) tells which bits the rise slicer's des2 delivered, even or
+  odd (the strobe path spans a few UI, so the rise slicer may take the odd bits), and the fall slicer the
+  others; each instant is given the bit of its slicer's parity whose eye centre (found from the data's own
+  eye at Vref, ospod.measure.eye) is nearest. A strobe thus reads its offset right up to one UI either
+  way, not folded at half a UI.
+- x_j(tau) = v(dq_core) - v(vref) at instant j shifted by tau; s_j = +1 for a '1' bit, -1 for a '0'.
+- Height (read_eye_height_mv): the inner eye at the instants, min over '1' bits of x_j(0) minus max over
+  '0' bits of x_j(0) (<= 0 when closed); the worst of DQ0 and DQ1.
+- Width (read_eye_width_ui): the span of tau, around tau = 0, over which every bit stays on its side of
+  Vref, min_j s_j x_j(tau) > 0, its ends interpolated; the worst of DQ0 and DQ1. If the strobe sits
+  outside the opening, the opening nearest tau = 0 is taken and the distances below come out negative.
+- Strobe distances, per DQ: read_dqN_strobe_after_early_edge_ps = -tau_left (from the early data edge to
+  the strobe), read_dqN_strobe_before_late_edge_ps = tau_right (from the strobe to the late edge), and
+  read_dqN_strobe_offset_ps = -(tau_left + tau_right) / 2 (from the eye centre to the strobe, positive
+  when the slicers sample after the centre). The same per slicer phase: read_dqN_rise_offset_ps and
+  read_dqN_fall_offset_ps.
+
 Printed figures (name = number; sign-off reads them as lane.NAME): write_errors, read_errors, write_bits,
-read_bits, read_eye_height_mv, read_eye_width_ui, write_energy_pj_per_bit, and more for the record.
+read_bits, read_eye_height_mv, read_eye_width_ui, write_energy_pj_per_bit, the strobe distances, and for
+the record the write eye at the DRAM pin, the lags, each direction's CPU seconds (and per bit launched a
+pin), its peak resident memory and its transistor count.
 Under `signoff` the command reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; run
 by hand it builds the same netlist from circuits/ and the corner's header from the locked limits file.
 Any failed simulation or unreadable waveform exits non-zero.
@@ -24,13 +58,16 @@ Any failed simulation or unreadable waveform exits non-zero.
 import argparse
 import concurrent.futures
 import dataclasses
+import json
+import numbers
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
 
-from . import measure, prbs, spice
+from . import char, measure, prbs, spice
 
 ROOT = spice.ROOT
 UI = 1 / 1.2e9                 # 833.3 ps
@@ -38,38 +75,97 @@ TCK = 2 * UI                   # the 600 MHz clock's period
 T0 = 1.0e-9                    # first CK0 rising edge
 LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd",
           "dqs_rx", "dqs_dly", "vref_dac", "slicer", "des2"]
+WRITE_LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
+READ_LEAVES = ["clkdiv2", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_rx", "dqs_dly", "vref_dac",
+               "slicer", "des2"]
 LEVELS_ABOVE = ["circuits/pod_driver.sp"]
 BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp"]
 SEEDS = {"dq0": 0x7F, "dq1": 0x35}
+VREF_DQ_FRACTION = 0.7         # the DRAM's VrefDQ: the middle of the 40 ohm against 60 ohm swing
+VREF_SETTLE_V = 5e-3           # VREF has recovered from kickback once within 5 mV of its late mean
+LEGS = 7                       # pull-up and pull-down legs a pin
+CAL_BITS = 4
 
 
-@dataclasses.dataclass(frozen=True)
+def _code(value, name, low, high):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be an integer, got {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside {low}..{high}")
+    return int(value)
+
+
+@dataclasses.dataclass(frozen=True, kw_only=True)
 class Codes:
-    """The fixed codes of this issue (the logic that finds them comes later). How each was chosen is in the README."""
+    """The lane's static codes. The trained codes have no default: the corner benches pass the ones the
+    logic found on the model, and a designer passes them on the command line.
 
-    pdcal: int = 7          # pull-down calibration code, 0..15
-    pucal: int = 7          # pull-up calibration code, 0..15
-    write_legs: int = 6     # six legs: 40 ohm
-    odt_legs: int = 4       # four pull-up legs: 60 ohm ODT on read
-    dly: int = 17           # strobe delay code, 0..31
-    vref: int = 33          # Vref DAC code, 0..63
+    pdcal, pucal: pull-down and pull-up calibration codes, 0..15 (bit 0 the smallest cal FET).
+    write_legs: legs a side that drive on write, 6 (40 ohm) or 7 (34.3 ohm).
+    odt_legs: pull-up legs on as ODT on read, 2, 4 or 6 (120, 60, 40 ohm).
+    dly: strobe delay code, 0 .. 2**n - 1 for dqs_dly's n DLY pins (checked when a deck is built).
+    vref: Vref DAC code, 0..63.
+    """
 
+    pdcal: int
+    pucal: int
+    write_legs: int = 6
+    odt_legs: int = 4
+    dly: int
+    vref: int
 
-CODES = Codes()
+    def __post_init__(self):
+        _code(self.pdcal, "pdcal", 0, 15)
+        _code(self.pucal, "pucal", 0, 15)
+        _code(self.dly, "dly", 0, 2 ** 16)
+        _code(self.vref, "vref", 0, 63)
+        if _code(self.write_legs, "write_legs", 1, LEGS) not in (6, 7):
+            raise ValueError(f"write_legs must be 6 or 7, got {self.write_legs}")
+        if _code(self.odt_legs, "odt_legs", 1, LEGS) not in (2, 4, 6):
+            raise ValueError(f"odt_legs must be 2, 4 or 6, got {self.odt_legs}")
 
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """How long each direction runs and which bits count."""
+    """How long each direction runs and which bits count.
 
-    bits: int = 192          # bits launched on each DQ
-    settle_bits: int = 24    # bits from the start that are not compared (the lane settles)
-    max_lag: int = 48        # the latency searched, in bits: under a PRBS7 period, so the alignment is unique
-    energy_periods: int = 1  # whole PRBS7 periods in the energy window
+    bits: bits launched on each DQ (a multiple of four: the write path takes nibbles).
+    settle_bits: bits from the start that are not compared (the lane settles).
+    max_lag: the latency searched, in bits: under a PRBS7 period, so the alignment is unique; bits - max_lag
+        must leave a PRBS7 period (127 bits) to compare at every lag.
+    energy_periods: whole PRBS7 periods in the write energy window.
+    max_step: ngspice's largest time step (s); design note "Lane: the time step" gives the check.
+    odt: "ties" (the static pre-driver's outputs from kit tie cells) or "predrv" (the whole pod_driver,
+        kept for the comparison in the design note on the ODT tie cells).
+    """
+
+    bits: int = 168
+    settle_bits: int = 24
+    max_lag: int = 40
+    energy_periods: int = 1
+    max_step: float = 10e-12
+    odt: str = "ties"
+
+    def __post_init__(self):
+        _code(self.bits, "bits", 8, 10 ** 6)
+        if self.bits % 4:
+            raise ValueError(f"bits must be a multiple of 4, got {self.bits}")
+        _code(self.settle_bits, "settle_bits", 0, self.bits)
+        _code(self.max_lag, "max_lag", 0, prbs.PERIOD - 1)
+        _code(self.energy_periods, "energy_periods", 1, 100)
+        if not (isinstance(self.max_step, numbers.Real) and 1e-12 <= self.max_step <= 50e-12):
+            raise ValueError(f"max_step must be 1 to 50 ps, got {self.max_step!r}")
+        if self.odt not in ("ties", "predrv"):
+            raise ValueError(f"odt must be 'ties' or 'predrv', got {self.odt!r}")
 
     @property
     def stop(self):
         return T0 + (self.bits + 12) * UI
+
+    def energy_window(self):
+        """The write energy window (s): whole PRBS7 periods from 8 bits after the settle time."""
+        t0 = T0 + (self.settle_bits + 8) * UI
+        return t0, t0 + self.energy_periods * prbs.PERIOD * UI
 
 
 def corner_table():
@@ -89,6 +185,19 @@ def bits_of(code, width):
 def ties(code, width, high):
     """A static code's pins, bit 0 first, each tied to the node high (1) or to ground (0), as a register's outputs."""
     return [high if bit else "0" for bit in bits_of(code, width)]
+
+
+def instance(name, cell, pins):
+    """An instance line of circuits/CELL.sp's subcircuit, its pins given by port name (case-blind) and put in
+    the order of the .subckt line, so the lane follows a block's ports. A port not given, or a name that is
+    not a port, raises ValueError."""
+    ports = char.ports(cell)
+    given = {key.upper(): value for key, value in pins.items()}
+    missing = [port for port in ports if port.upper() not in given]
+    unknown = sorted(set(given) - {port.upper() for port in ports})
+    if missing or unknown:
+        raise ValueError(f"{cell}: ports not connected {missing}, not ports of it {unknown}")
+    return f"X{name} {' '.join(given[port.upper()] for port in ports)} {cell}"
 
 
 def pwl(name, node, times, levels):
@@ -120,9 +229,6 @@ def clock(name, node, vdd, phase, supply):
             f"Cw_{node} {node} 0 10f"]
 
 
-WRITE_LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
-
-
 def includes(folder, leaves):
     """The model header and the leaf cells: sign-off's files under signoff, else the project's own
     (the leaves that this direction uses, and the kit's standard cells)."""
@@ -132,7 +238,7 @@ def includes(folder, leaves):
         header = folder / "header.spice"
         header.write_text(spice.header(spice.corner_name()))
     if not cells:
-        cells = folder / f"cells_{len(leaves)}.spice"
+        cells = folder / f"cells_{'_'.join(sorted(leaves))[:40]}_{len(leaves)}.spice"
         cells.write_text("".join(f".include {ROOT}/circuits/{leaf}.sp\n" for leaf in leaves) + f".include {spice.STDCELL}\n")
     lines = [f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT}/{path}" for path in LEVELS_ABOVE + BENCH_MODELS]
@@ -141,19 +247,68 @@ def includes(folder, leaves):
 
 def driver(name, d, core, vdd_node, vddq_node, pu_legs, pd_legs, codes):
     """A pod_driver instance with its static enables and codes tied to the slice's supply or ground."""
-    pins = [d]
-    pins += [vdd_node if k < legs else "0" for legs in (pu_legs, pd_legs) for k in range(7)]
-    pins += ties(codes.pucal, 4, vdd_node) + ties(codes.pdcal, 4, vdd_node)
-    return f"X{name} {' '.join(pins)} {core} {vdd_node} {vddq_node} 0 pod_driver"
+    pins = {"D": d, "DQ": core, "VDD": vdd_node, "VDDQ": vddq_node, "VSS": "0"}
+    for k in range(LEGS):
+        pins[f"PUEN{k}"] = vdd_node if k < pu_legs else "0"
+        pins[f"PDEN{k}"] = vdd_node if k < pd_legs else "0"
+    for i, (pu, pd) in enumerate(zip(ties(codes.pucal, CAL_BITS, vdd_node), ties(codes.pdcal, CAL_BITS, vdd_node))):
+        pins[f"PUCAL{i}"], pins[f"PDCAL{i}"] = pu, pd
+    return instance(name, "pod_driver", pins)
+
+
+def odt_legs(name, core, vdd_node, vddq_node, codes):
+    """The ODT of one read pin: the fourteen legs of its pod_driver with the static pre-driver outputs that ODT
+    gives (D = 1, PUEN on odt_legs legs, PDEN off), from kit tie cells on the slice's supply.
+
+    In ODT the pre-driver holds pull-up leg k's gate G low when k < odt_legs, and its cal gate i low when also
+    PUCAL bit i is 1; every other pull-up gate at VDDQ (pod_predrv's pull-up gate drivers are on VDDQ); every
+    pull-down gate at 0 (its pull-down gate drivers are on VDD). Each gate that is on has a sg13g2_tielo of its
+    own on VDDQ (as the pre-driver gives each its own output); the off gates share one tiehi on VDDQ (pull-up
+    side) and one tielo on VDD (pull-down side), with the nets' wire loads summed there. The wire loads are
+    pod_driver's: 5 fF on each gate net, 40 fF on the DQ strap."""
+    lines, off_pu, off_pd = [], 0, 0
+    cal = bits_of(codes.pucal, CAL_BITS)
+    for k in range(LEGS):
+        gates = []
+        for g, on in (("G", k < codes.odt_legs), *((f"C{i}", k < codes.odt_legs and cal[i]) for i in range(CAL_BITS))):
+            if on:
+                net = f"{name}_pu{k}{g.lower()}"
+                lines += [f"X{name}_lo_pu{k}{g.lower()} {net} {vddq_node} 0 sg13g2_tielo", f"Cw_{net} {net} 0 5f"]
+            else:
+                net, off_pu = f"{name}_puoff", off_pu + 1
+            gates.append(net)
+        lines.append(instance(f"{name}_lu{k}", "pod_leg_pu", {"DQ": core, "G": gates[0], "CAL0": gates[1], "CAL1": gates[2],
+                                                              "CAL2": gates[3], "CAL3": gates[4], "VDDQ": vddq_node, "VSS": "0"}))
+        lines.append(instance(f"{name}_ld{k}", "pod_leg_pd", {"DQ": core, "G": f"{name}_pdoff", "CAL0": f"{name}_pdoff",
+                                                              "CAL1": f"{name}_pdoff", "CAL2": f"{name}_pdoff",
+                                                              "CAL3": f"{name}_pdoff", "VSS": "0"}))
+        off_pd += 1 + CAL_BITS
+    if off_pu:
+        lines += [f"X{name}_hi_puoff {name}_puoff {vddq_node} 0 sg13g2_tiehi", f"Cw_{name}_puoff {name}_puoff 0 {5 * off_pu}f"]
+    lines += [f"X{name}_lo_pdoff {name}_pdoff {vdd_node} 0 sg13g2_tielo", f"Cw_{name}_pdoff {name}_pdoff 0 {5 * off_pd}f",
+              f"Cw_{name}_dq {core} 0 40f"]
+    return lines
 
 
 def transient(plan):
     return [".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6",
-            f".tran 5p {plan.stop:.6e} 0 10p"]
+            ".options klu",
+            f".tran 5p {plan.stop:.6e} 0 {plan.max_step:.3e}"]
+
+
+def control(folder, name, probes):
+    """Save only the probes that the measurements read (ngspice keeps every node otherwise: gigabytes)."""
+    return [".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {folder / (name + '.txt')} {' '.join(probes)}", ".endc", ".end"]
+
+
+WRITE_PROBES = ["v(dq0_dram)", "v(dq1_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"]
+WRITE_PROBES += [f"i(vdd_{s})" for s in ("dq0", "dq1", "dqs")] + [f"i(vddq_{s})" for s in ("dq0", "dq1", "dqs")]
+WRITE_PROBES += [f"i(vtt_{p})" for p in ("dq0", "dq1", "dqs_t", "dqs_c")]
 
 
 def write_deck(folder, plan, codes):
-    """The write direction: returns (deck text, {dq: bits launched})."""
+    """The write direction: returns (deck text, {dq: bits launched}, probes)."""
     corner, vdd, vddq = corner_table()
     lines = [f"* ospod lane, write, corner {corner}", *includes(folder, WRITE_LEAVES)]
     sent = {}
@@ -165,9 +320,16 @@ def write_deck(folder, plan, codes):
     for phase in (0, 90, 180, 270):
         lines += clock(f"ck{phase}", f"ck{phase}", vdd, phase, "vdd_dqs")
     # The strobe slice: a divider on CK90, a ser4 fed 1010 by kit tie cells, a driver pair.
-    lines += ["Xdiv_dqs ck90 ck270 ckd90 ckd90b vdd_dqs 0 clkdiv2",
+    ser = lambda name, d, ck, ckb, ckd, ckdb, q, qb, supply: instance(  # noqa: E731
+        name, "ser4", {"D0": d[0], "D1": d[1], "D2": d[2], "D3": d[3], "CK": ck, "CKB": ckb, "CKD": ckd, "CKDB": ckdb,
+                       "Q": q, "QB": qb, "VDD": supply, "VSS": "0"})
+    div = lambda name, ck, ckb, q, qb, supply: instance(  # noqa: E731
+        name, "clkdiv2", {"CK": ck, "CKB": ckb, "Q": q, "QB": qb, "VDD": supply, "VSS": "0"})
+    lines += [div("div_dqs", "ck90", "ck270", "ckd90", "ckd90b", "vdd_dqs"),
+              "Cw_ckd90 ckd90 0 4f", "Cw_ckd90b ckd90b 0 4f",      # estimated: the divider to the strobe's ser4
               "Xhi_dqs one vdd_dqs 0 sg13g2_tiehi", "Xlo_dqs zero vdd_dqs 0 sg13g2_tielo",
-              "Xser_dqs one zero one zero ck90 ck270 ckd90 ckd90b dqs_d dqs_db vdd_dqs 0 ser4",
+              "Cw_one one 0 2f", "Cw_zero zero 0 2f",
+              ser("ser_dqs", ("one", "zero", "one", "zero"), "ck90", "ck270", "ckd90", "ckd90b", "dqs_d", "dqs_db", "vdd_dqs"),
               "Cw_dqs_d dqs_d 0 20f", "Cw_dqs_db dqs_db 0 20f",   # estimated: serialiser to the two pre-drivers
               driver("drv_dqs_t", "dqs_d", "dqs_t_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
               driver("drv_dqs_c", "dqs_db", "dqs_c_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
@@ -175,7 +337,7 @@ def write_deck(folder, plan, codes):
         lines += [f"Xpad_{pin} {pin}_pad {pin}_core vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
                   f"Xdram_{pin} {pin}_dram vtt_{pin} 0 dram_term"]
     # The DQ slices: the divider on CK0, the nibble register, ser4, the driver, the pad, channel and DRAM.
-    lines += ["Xdiv_dq ck0 ck180 ckd ckdb vdd_dqs 0 clkdiv2",
+    lines += [div("div_dq", "ck0", "ck180", "ckd", "ckdb", "vdd_dqs"),
               "Cw_ckd ckd 0 8f", "Cw_ckdb ckdb 0 8f"]   # estimated: the 300 MHz clock to two serialisers and eight flops
     nibbles = plan.bits // 4
     for dq, seed in SEEDS.items():
@@ -187,24 +349,33 @@ def write_deck(folder, plan, codes):
             times, levels = nrz(groups[:, lane_bit], T0 + TCK / 2, 2 * TCK, vdd)
             lines.append(pwl(f"Vnib_{dq}_{lane_bit}", f"nib_{dq}_{lane_bit}", times, levels))
             lines.append(f"Xreg_{dq}_{lane_bit} d_{dq}_{lane_bit} ckd nib_{dq}_{lane_bit} vdd_{dq} vdd_{dq} 0 sg13g2_dfrbpq_1")
-        lines += [f"Xser_{dq} d_{dq}_0 d_{dq}_1 d_{dq}_2 d_{dq}_3 ck0 ck180 ckd ckdb {dq}_d {dq}_db vdd_{dq} 0 ser4",
+            lines.append(f"Cw_d_{dq}_{lane_bit} d_{dq}_{lane_bit} 0 5f")   # estimated: flip-flop to ser4, about 25 um
+        lines += [ser(f"ser_{dq}", [f"d_{dq}_{k}" for k in range(4)], "ck0", "ck180", "ckd", "ckdb", f"{dq}_d", f"{dq}_db",
+                      f"vdd_{dq}"),
                   f"Cw_{dq}_d {dq}_d 0 20f",   # estimated: about 100 um from the serialiser to the pre-driver
+                  f"Cw_{dq}_db {dq}_db 0 2f",  # the unused complement: its stub
                   driver(f"drv_{dq}", f"{dq}_d", f"{dq}_core", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs, codes.write_legs, codes),
                   f"Xpad_{dq} {dq}_pad {dq}_core vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
                   f"Xdram_{dq} {dq}_dram vtt_{dq} 0 dram_term"]
-    probes = ["v(dq0_dram)", "v(dq1_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)", "v(dq0_core)", "v(ck0)", "v(ckd)"]
-    probes += [f"i(vdd_{s})" for s in ("dq0", "dq1", "dqs")] + [f"i(vddq_{s})" for s in ("dq0", "dq1", "dqs")]
-    probes += [f"i(vtt_{p})" for p in ("dq0", "dq1", "dqs_t", "dqs_c")]
+    probes = list(WRITE_PROBES)
     lines += transient(plan)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {folder / 'write.txt'} {' '.join(probes)}", ".endc", ".end"]
+    lines += control(folder, "write", probes)
     return "\n".join(lines) + "\n", sent, probes
 
 
+def read_probes():
+    probes = ["v(dq0_core)", "v(dq1_core)", "v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
+    for dq in SEEDS:
+        for phase in ("r", "f"):
+            probes += [f"v(q0_{dq}_{phase})", f"v(q1_{dq}_{phase})"]
+    return probes
+
+
 def read_deck(folder, plan, codes):
-    """The read direction: returns (deck text, {dq: bits launched by the DRAM})."""
+    """The read direction: returns (deck text, {dq: bits launched by the DRAM}, probes)."""
     corner, vdd, vddq = corner_table()
-    lines = [f"* ospod lane, read, corner {corner}", *includes(folder, LEAVES)]
+    leaves = READ_LEAVES if plan.odt == "predrv" else [leaf for leaf in READ_LEAVES if leaf != "pod_predrv"]
+    lines = [f"* ospod lane, read, corner {corner}, ODT {plan.odt}", *includes(folder, leaves)]
     lines += [f"Vdd_rx vdd_rx 0 {vdd:g}", f"Vddq_rx vddq_rx 0 {vddq:g}",
               "Ibias_rx vdd_rx ibias_rx 50u", "Ibias_dly vdd_rx ibias_dly 50u"]   # the bench's bias currents
     sent = {}
@@ -215,40 +386,128 @@ def read_deck(folder, plan, codes):
             bits = sent[pin] = prbs.prbs7(plan.bits, SEEDS[pin])
         times, levels = nrz(bits, T0, UI, vddq, edge=100e-12)
         lines += [pwl(f"Vsrc_{pin}", f"src_{pin}", times, levels), f"Xdram_{pin} {pin}_dram src_{pin} 0 dram_drive",
-                  f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_core vddq_rx 0 pad_esd",
-                  driver(f"odt_{pin}", "vdd_rx", f"{pin}_core", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes)]
-    dly = " ".join(ties(codes.dly, 5, "vdd_rx"))
-    vref = " ".join(ties(codes.vref, 6, "vdd_rx"))
-    lines += ["Xdqsrx dqs_t_core dqs_c_core ibias_rx dqsr vdd_rx 0 dqs_rx",
-              f"Xdqsdly dqsr {dly} dqsd dqsdb ibias_dly vdd_rx 0 dqs_dly",
-              f"Xvref {vref} vref vddq_rx 0 vref_dac",
+                  f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_core vddq_rx 0 pad_esd"]
+        if plan.odt == "predrv":
+            lines.append(driver(f"odt_{pin}", "vdd_rx", f"{pin}_core", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes))
+        else:
+            lines += odt_legs(f"odt_{pin}", f"{pin}_core", "vdd_rx", "vddq_rx", codes)
+    width = char.code_width("dqs_dly", "DLY")
+    if codes.dly >= 2 ** width:
+        raise ValueError(f"dly = {codes.dly} does not fit dqs_dly's {width} DLY pins")
+    rx_pins = {"DQS_T": "dqs_t_core", "DQS_C": "dqs_c_core", "IBIAS": "ibias_rx", "DQSR": "dqsr", "VDD": "vdd_rx", "VSS": "0"}
+    if "EN" in [port.upper() for port in char.ports("dqs_rx")]:
+        rx_pins["EN"] = "vdd_rx"                  # the strobe gate open for the whole read
+    dly_pins = {"IN": "dqsr", "OUT": "dqsd", "OUTB": "dqsdb", "IBIAS": "ibias_dly", "VDD": "vdd_rx", "VSS": "0"}
+    dly_pins |= {f"DLY{i}": tie for i, tie in enumerate(ties(codes.dly, width, "vdd_rx"))}
+    vref_pins = {"VREF": "vref", "VDDQ": "vddq_rx", "VSS": "0"}
+    vref_pins |= {f"CODE{i}": tie for i, tie in enumerate(ties(codes.vref, 6, "vdd_rx"))}
+    div = lambda name, ck, ckb, q, qb: instance(name, "clkdiv2", {"CK": ck, "CKB": ckb, "Q": q, "QB": qb,  # noqa: E731
+                                                                  "VDD": "vdd_rx", "VSS": "0"})
+    lines += [instance("dqsrx", "dqs_rx", rx_pins), instance("dqsdly", "dqs_dly", dly_pins),
+              instance("vref", "vref_dac", vref_pins),
               "Cw_dqsr dqsr 0 5f", "Cw_vref vref 0 20f",            # estimated wire loads: receiver to delay line,
               "Cw_dqsd dqsd 0 20f", "Cw_dqsdb dqsdb 0 20f",          # Vref and strobe to four slicers across two bits
-              "Xdiv_r dqsdb dqsd clk300r clk300rb vdd_rx 0 clkdiv2",
-              "Xdiv_f dqsd dqsdb clk300f clk300fb vdd_rx 0 clkdiv2"]
-    probes = ["v(dq0_core)", "v(dq1_core)", "v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
+              div("div_r", "dqsdb", "dqsd", "clk300r", "clk300rb"),
+              div("div_f", "dqsd", "dqsdb", "clk300f", "clk300fb"),
+              # estimated: each 300 MHz clock runs about 50 um past the two des2 of its phase; the complements are stubs
+              "Cw_clk300r clk300r 0 10f", "Cw_clk300f clk300f 0 10f", "Cw_clk300rb clk300rb 0 2f", "Cw_clk300fb clk300fb 0 2f"]
+    probes = read_probes()
     for dq in SEEDS:
         for phase, clk in (("r", "dqsd"), ("f", "dqsdb")):
-            lines += [f"Xsl_{dq}_{phase} {dq}_core vref {clk} s_{dq}_{phase} sb_{dq}_{phase} vdd_rx 0 slicer",
-                      f"Xdes_{dq}_{phase} s_{dq}_{phase} clk300{phase} q0_{dq}_{phase} q1_{dq}_{phase} vdd_rx 0 des2"]
-            probes += [f"v(q0_{dq}_{phase})", f"v(q1_{dq}_{phase})"]
+            s, sb, q0, q1 = (f"{n}_{dq}_{phase}" for n in ("s", "sb", "q0", "q1"))
+            lines += [instance(f"sl_{dq}_{phase}", "slicer", {"INP": f"{dq}_core", "INN": "vref", "CLK": clk, "Q": s,
+                                                              "QB": sb, "VDD": "vdd_rx", "VSS": "0"}),
+                      instance(f"des_{dq}_{phase}", "des2", {"D": s, "CLK": f"clk300{phase}", "Q0": q0, "Q1": q1,
+                                                             "VDD": "vdd_rx", "VSS": "0"}),
+                      # estimated: slicer Q to its des2 (about 20 um), QB a stub, the des2 outputs to the receive
+                      # gearbox's flip-flops (about 25 um and the flop's input)
+                      f"Cw_{s} {s} 0 4f", f"Cw_{sb} {sb} 0 1f", f"Cw_{q0} {q0} 0 8f", f"Cw_{q1} {q1} 0 8f"]
     lines += transient(plan)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {folder / 'read.txt'} {' '.join(probes)}", ".endc", ".end"]
+    lines += control(folder, "read", probes)
     return "\n".join(lines) + "\n", sent, probes
 
 
+# ---------------------------------------------------------------- transistor count
+
+
+def _subckts(text):
+    """{name: [(instance cell name)]} of the .subckt blocks of a netlist text (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            cell = [w for w in words[1:] if "=" not in w][-1].lower()
+            found[current].append(cell)
+    return found
+
+
+def transistors(deck_text, files):
+    """The count of MOSFETs (sg13_lv/hv nmos/pmos instances) that a deck holds, its subcircuits expanded from
+    the files given (the circuits, the kit's standard cells)."""
+    cells = {}
+    for path in files:
+        cells |= _subckts(pathlib.Path(path).read_text())
+    memo = {}
+
+    def count(cell):
+        if re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", cell):
+            return 1
+        if cell not in cells:
+            return 0
+        if cell not in memo:
+            memo[cell] = sum(count(child) for child in cells[cell])
+        return memo[cell]
+
+    top = [[w for w in line.split()[1:] if "=" not in w][-1].lower()
+           for line in re.sub(r"\n\+", " ", deck_text).splitlines() if line[:1] in "Xx"]
+    return sum(count(cell) for cell in top)
+
+
+def count_files():
+    return [ROOT / "circuits" / f"{leaf}.sp" for leaf in LEAVES] + [ROOT / p for p in LEVELS_ABOVE] + [spice.STDCELL]
+
+
+# ---------------------------------------------------------------- running
+
+
 def simulate(folder, name, deck):
+    """Run one direction's deck; returns (wrdata path, {cpu_s, max_rss_mb})."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    spice.run(path, folder, timeout=3 * 3600)
-    return folder / f"{name}.txt"
+    _, usage = spice.run_with_usage(path, folder, timeout=3 * 3600)
+    return folder / f"{name}.txt", usage
 
 
 def compare(launched, got, plan):
     """Errors of the received stream against the launched one. got[j] is compared with launched[j + lag] for the
     lag in 0..plan.max_lag that fits best (measure.align with the roles so set), over the bits both hold."""
     return measure.align(got, launched, max_lag=plan.max_lag)
+
+
+def _need(wave, names, what):
+    """The vectors a judge reads, each present and finite (else MeasureError)."""
+    if not isinstance(wave, dict) or "time" not in wave:
+        raise measure.MeasureError(f"{what}: no waveform with a time axis")
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"{what}: missing vectors {', '.join(missing)}")
+    for name in ["time", *names]:
+        measure._waveform(wave["time"], wave[name], f"{what}: {name}")
+
+
+def _sent(sent, what):
+    if not isinstance(sent, dict) or set(sent) != set(SEEDS):
+        raise measure.MeasureError(f"{what}: the bits sent must be given for {', '.join(SEEDS)}")
+    return {dq: measure._bits(bits, f"{what}: {dq} sent") for dq, bits in sent.items()}
 
 
 def write_samples(wave, plan):
@@ -260,15 +519,23 @@ def write_samples(wave, plan):
 
 def judge_write(wave, sent, plan, vddq):
     """The DRAM's write receiver: sample each DQ pin at every DQS_T - DQS_C crossing, against VrefDQ = 0.7 VDDQ
-    (the middle of the 40 ohm against 60 ohm swing). Also the write eye at the DRAM pin, for the record."""
+    (the middle of the 40 ohm against 60 ohm swing). Errors and bits are summed over DQ0 and DQ1. Also the
+    write eye at the DRAM pin (ospod.measure.eye against VrefDQ), the worst of the two pins, for the record."""
+    names = [f"v({dq}_dram)" for dq in SEEDS] + ["v(dqs_t_dram)", "v(dqs_c_dram)"]
+    _need(wave, names, "judge_write")
+    sent = _sent(sent, "judge_write")
+    vddq = measure._number(vddq, "vddq", positive=True)
     t = wave["time"]
     edges = write_samples(wave, plan)
-    vref_dq = 0.7 * vddq
-    figures, errors, bits, heights, widths = {}, 0, 0, [], []
+    if len(edges) < prbs.PERIOD:
+        raise measure.MeasureError(f"judge_write: only {len(edges)} DQS crossings after the settle time")
+    vref_dq = VREF_DQ_FRACTION * vddq
+    figures, errors, bits, heights, widths = {"write_vrefdq_mv": vref_dq * 1e3}, 0, 0, [], []
     for dq, launched in sent.items():
         got = (measure.sample(t, wave[f"v({dq}_dram)"], edges) > vref_dq).astype(int)
         found = compare(launched, got, plan)
         figures[f"write_{dq}_lag"] = found.lag
+        figures[f"write_{dq}_errors"] = found.errors
         errors, bits = errors + found.errors, bits + found.bits
         # Bit found.lag was sampled at edges[0]: its launch lies some UI earlier; let the eye search find it.
         eye = measure.eye(t, wave[f"v({dq}_dram)"], launched, UI, write_launch(edges, found.lag), vref_dq,
@@ -285,51 +552,107 @@ def write_launch(edges, lag):
     return edges[0] - (lag + 2) * UI
 
 
-def write_energy(wave, plan):
-    """Energy per DQ pin: each DQ slice with its far termination, plus an eighth of the strobe and clock slice
-    (DQS serves the byte's eight DQ). Window: whole PRBS7 periods after the settle time. ngspice's i(V) is
-    negative where a supply delivers power, so each supply's delivered current is -i(V)."""
+def write_energy(wave, plan, vdd, vddq):
+    """Energy per DQ pin: each DQ slice (VDD, VDDQ) with its far termination (VTT at VDDQ), plus an eighth of the
+    strobe and clock slice (DQS serves the byte's eight DQ); the worst (largest) of DQ0 and DQ1. Window:
+    plan.energy_window(), whole PRBS7 periods after the settle time. ngspice's i(V) is negative where a supply
+    delivers power, so each supply's delivered current is -i(V). vdd, vddq in V."""
+    names = [f"i({s})" for s in [*(f"vdd_{dq}" for dq in SEEDS), *(f"vddq_{dq}" for dq in SEEDS), *(f"vtt_{dq}" for dq in SEEDS),
+                                 "vdd_dqs", "vddq_dqs", "vtt_dqs_t", "vtt_dqs_c"]]
+    _need(wave, names, "write_energy")
+    volts = {"vdd": measure._number(vdd, "vdd", positive=True), "vddq": measure._number(vddq, "vddq", positive=True)}
     t = wave["time"]
-    t0 = T0 + (plan.settle_bits + 8) * UI
-    t1 = t0 + plan.energy_periods * prbs.PERIOD * UI
+    t0, t1 = plan.energy_window()
+    if t1 > plan.stop:
+        raise measure.MeasureError(f"write_energy: {plan.bits} bits leave no room for {plan.energy_periods} PRBS7 "
+                                   "period(s) of energy window")
     bits = plan.energy_periods * prbs.PERIOD
 
     def energy(source, kind):
-        return measure.supply_energy(t, np.full_like(t, volts(kind)), -wave[f"i({source})"], t0, t1)
+        return measure.supply_energy(t, volts[kind], -wave[f"i({source})"], t0, t1)
 
-    per_pin = [measure.energy_per_bit({f"vdd_{dq}": energy(f"vdd_{dq}", "vdd"), f"vddq_{dq}": energy(f"vddq_{dq}", "vddq"),
-                                       f"vtt_{dq}": energy(f"vtt_{dq}", "vddq")}, bits) for dq in SEEDS]
+    per_pin = {dq: measure.energy_per_bit({f"vdd_{dq}": energy(f"vdd_{dq}", "vdd"), f"vddq_{dq}": energy(f"vddq_{dq}", "vddq"),
+                                           f"vtt_{dq}": energy(f"vtt_{dq}", "vddq")}, bits) for dq in SEEDS}
     shared = {"vdd_dqs": energy("vdd_dqs", "vdd"), "vddq_dqs": energy("vddq_dqs", "vddq"),
               "vtt_dqs_t": energy("vtt_dqs_t", "vddq"), "vtt_dqs_c": energy("vtt_dqs_c", "vddq")}
     strobe = measure.energy_per_bit(shared, bits) / 8
-    return {"write_energy_pj_per_bit": (max(per_pin) + strobe) * 1e12,
-            "write_energy_dq_pj_per_bit": max(per_pin) * 1e12, "write_energy_strobe_share_pj_per_bit": strobe * 1e12}
+    worst = max(per_pin.values())
+    figures = {"write_energy_pj_per_bit": (worst + strobe) * 1e12,
+               "write_energy_dq_pj_per_bit": worst * 1e12, "write_energy_strobe_share_pj_per_bit": strobe * 1e12}
+    figures |= {f"write_energy_{dq}_pj_per_bit": value * 1e12 for dq, value in per_pin.items()}
+    return figures
 
 
-def volts(kind):
-    _, vdd, vddq = corner_table()
-    return vdd if kind == "vdd" else vddq
+def vref_window(t, vref, start):
+    """(start of the eye window, trained Vref): the window opens at `start` or, if later, after the last time
+    VREF was more than VREF_SETTLE_V from its mean over the second half of [start, end]; Vref is the mean of
+    VREF over the window (time-weighted). Raises MeasureError if VREF has not recovered by half way."""
+    t, vref = measure._waveform(t, vref, "vref_window")
+    start = measure._number(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise measure.MeasureError(f"vref_window: start {start!r} s is outside the waveform")
+    half = 0.5 * (start + t[-1])
+    late = t >= half
+    final = np.trapezoid(vref[late], t[late]) / (t[late][-1] - t[late][0])
+    away = np.nonzero((t >= start) & (np.abs(vref - final) > VREF_SETTLE_V))[0]
+    opened = start if len(away) == 0 else max(start, float(t[min(away[-1] + 1, len(t) - 1)]))
+    if opened > half:
+        raise measure.MeasureError(f"vref_window: VREF is still more than {VREF_SETTLE_V * 1e3:g} mV from its late mean "
+                                   f"{final * 1e3:.1f} mV at {opened * 1e9:.2f} ns, past half of the run")
+    inside = t >= opened
+    mean = np.trapezoid(vref[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return opened, float(mean)
 
 
-def strobe_offset(t, strobe, level, centre, start):
-    """Mean time (s) from the eye centre to the delayed strobe's edges (both), folded into [-UI/2, UI/2):
-    positive when the slicers sample after the centre. centre is an absolute eye-centre time."""
-    edges = measure.crossings(t, strobe, level, "both")
-    edges = edges[edges > start]
-    if len(edges) < 8:
-        raise measure.MeasureError(f"strobe offset: only {len(edges)} strobe edges after {start:.3e} s")
-    folded = (edges - centre + UI / 2) % UI - UI / 2
-    return float(np.mean(folded))
+def read_instants(t, dqsd, dqsdb, level, opened, centre_s, margin, rise_parity=0):
+    """The slicers' sampling instants and the bit each samples (see the module's definition): the rising
+    crossings of `level` of DQSD (rise slicer, bits of parity rise_parity) and DQSDB (fall slicer, the other
+    parity) from `opened` to `margin` before the end, each given the bit of its parity whose eye centre
+    (T0 + n*UI + centre_s) is nearest. Returns (instants, bit indices, phase array of 'r'/'f')."""
+    if rise_parity not in (0, 1):
+        raise measure.MeasureError(f"read_instants: rise_parity must be 0 or 1, got {rise_parity!r}")
+    out = []
+    for phase, wave, parity in (("r", dqsd, rise_parity), ("f", dqsdb, 1 - rise_parity)):
+        when = measure.crossings(t, wave, level, "rise")
+        when = when[(when >= opened) & (when <= t[-1] - margin)]
+        position = (when - T0 - centre_s) / UI
+        n = parity + 2 * np.round((position - parity) / 2)
+        out += [(w, int(k), phase) for w, k in zip(when, n)]
+    if not out:
+        raise measure.MeasureError("read_instants: no rising crossing of DQSD or DQSDB in the eye window")
+    out.sort()
+    return (np.array([w for w, _, _ in out]), np.array([k for _, k, _ in out]), np.array([p for _, _, p in out]))
 
 
-def judge_read(wave, sent, plan):
-    """Bits after the des2 outputs, in capture order; and the eye at the slicer input."""
+def slicer_parity(phases, lag):
+    """The parity (0 even, 1 odd) of the launched bits that the rise slicer delivered: captured bit j (from the
+    slicer phases[j], 'r' or 'f', in capture order) is launched bit j + lag. Raises MeasureError unless every
+    rise-slicer bit has one parity and every fall-slicer bit the other."""
+    parities = {"r": set(), "f": set()}
+    for j, phase in enumerate(phases):
+        if phase not in parities:
+            raise measure.MeasureError(f"slicer_parity: phase {phase!r} is neither 'r' nor 'f'")
+        parities[phase].add((j + lag) % 2)
+    if len(parities["r"]) != 1 or len(parities["f"]) != 1 or parities["r"] == parities["f"]:
+        raise measure.MeasureError(f"slicer_parity: the slicers' bits do not alternate (rise {sorted(parities['r'])}, "
+                                   f"fall {sorted(parities['f'])}): the captures are not in strobe order")
+    return parities["r"].pop()
+
+
+def judge_read(wave, sent, plan, vdd):
+    """Bits after the des2 outputs, in capture order (each output read in the middle of its hold, half a
+    300 MHz period after its own clock edge); and the eye at the slicer input as the slicers see it (the
+    module's definition). vdd in V: the CMOS threshold is VDD/2."""
+    names = ["v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
+    names += [f"v({q}_{dq}_{p})" for dq in SEEDS for p in ("r", "f") for q in ("q0", "q1")] + [f"v({dq}_core)" for dq in SEEDS]
+    _need(wave, names, "judge_read")
+    sent = _sent(sent, "judge_read")
+    level = measure._number(vdd, "vdd", positive=True) / 2
     t = wave["time"]
     start = T0 + plan.settle_bits * UI
     figures, errors, bits = {}, 0, 0
     half = TCK  # half the 300 MHz period: the middle of a des2 output's hold time
-    vref = measure.sample(t, wave["v(vref)"], np.array([start, t[-1] - half])).mean()
-    level = volts("vdd") / 2
+    opened, vref = vref_window(t, wave["v(vref)"], start)
     heights, widths = [], []
     for dq, launched in sent.items():
         captured = []
@@ -339,19 +662,72 @@ def judge_read(wave, sent, plan):
                 when = measure.crossings(t, clk, level, edge)
                 when = when[(when > start) & (when + half < t[-1])]
                 values = measure.sample(t, wave[f"v({q}_{dq}_{phase})"], when + half) > level
-                captured += list(zip(when, values.astype(int)))
+                captured += [(w, int(v), phase) for w, v in zip(when, values)]
         captured.sort()
-        got = np.array([value for _, value in captured], dtype=int)
+        got = np.array([value for _, value, _ in captured], dtype=int)
         found = compare(launched, got, plan)
+        rise_parity = slicer_parity([phase for _, _, phase in captured], found.lag)
         figures[f"read_{dq}_lag"] = found.lag
+        figures[f"read_{dq}_errors"] = found.errors
         errors, bits = errors + found.errors, bits + found.bits
-        eye = measure.eye(t, wave[f"v({dq}_core)"], launched, UI, T0, vref, settle_bits=plan.settle_bits)
+        # The data's own eye at Vref gives each bit's eye centre, which assigns each instant its bit.
+        data_eye = measure.eye(t, wave[f"v({dq}_core)"], launched, UI, T0, vref, settle_bits=plan.settle_bits)
+        instants, index, phases = read_instants(t, wave["v(dqsd)"], wave["v(dqsdb)"], level, opened, data_eye.centre_s,
+                                                2 * UI, rise_parity)   # slicer_eye looks 1.5 UI either side of each instant
+        keep = (index >= 0) & (index < len(launched))
+        x = wave[f"v({dq}_core)"] - wave["v(vref)"]
+        eye = measure.slicer_eye(t, x, instants[keep], launched[index[keep]], UI)
         heights.append(eye.height_v)
         widths.append(eye.width_ui)
-        figures[f"read_{dq}_eye_centre_ps"] = eye.centre_s * 1e12
-        figures[f"read_{dq}_strobe_offset_ps"] = strobe_offset(t, wave["v(dqsd)"], level, T0 + eye.centre_s, start) * 1e12
+        figures[f"read_{dq}_eye_height_mv"] = eye.height_v * 1e3
+        figures[f"read_{dq}_eye_width_ui"] = eye.width_ui
+        figures[f"read_{dq}_strobe_after_early_edge_ps"] = eye.early_s * 1e12
+        figures[f"read_{dq}_strobe_before_late_edge_ps"] = eye.late_s * 1e12
+        figures[f"read_{dq}_strobe_offset_ps"] = eye.offset_s * 1e12
+        for phase in ("r", "f"):
+            mine = keep & (phases == phase)
+            part = measure.slicer_eye(t, x, instants[mine], launched[index[mine]], UI)
+            figures[f"read_{dq}_{'rise' if phase == 'r' else 'fall'}_offset_ps"] = part.offset_s * 1e12
+        figures[f"read_{dq}_eye_bits"] = eye.bits
     figures |= {"read_errors": errors, "read_bits": bits, "read_eye_height_mv": min(heights) * 1e3,
-                "read_eye_width_ui": min(widths), "read_vref_mv": vref * 1e3}
+                "read_eye_width_ui": min(widths), "read_vref_mv": vref * 1e3, "read_eye_window_start_ns": opened * 1e9}
+    return figures
+
+
+def run(folder, codes, plan=None, directions=("write", "read")):
+    """Run the lane's directions (write and read side by side, one ngspice each) at the corner in force and
+    return {figure: value}: the judges' figures, and each direction's CPU seconds, CPU seconds per bit launched
+    a pin, peak resident memory (MB) and transistor count."""
+    if not isinstance(codes, Codes):
+        raise TypeError(f"codes must be an ospod.lane.Codes, got {codes!r}")
+    plan = Plan() if plan is None else plan
+    if not isinstance(plan, Plan):
+        raise TypeError(f"plan must be an ospod.lane.Plan, got {plan!r}")
+    if not directions or set(directions) - {"write", "read"}:
+        raise ValueError(f"directions must be write and/or read, got {directions!r}")
+    _, vdd, vddq = corner_table()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    builders = {"write": write_deck, "read": read_deck}
+    decks = {name: builders[name](folder, plan, codes) for name in directions}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(simulate, folder, name, deck) for name, (deck, _, _) in decks.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+    figures = {}
+    for name, (path, usage) in results.items():
+        deck, sent, probes = decks[name]
+        wave = measure.read_wrdata(path, probes)
+        if name == "write":
+            figures |= judge_write(wave, sent, plan, vddq)
+            figures |= write_energy(wave, plan, vdd, vddq)
+        else:
+            figures |= judge_read(wave, sent, plan, vdd)
+        figures |= {f"{name}_cpu_s": usage["cpu_s"], f"{name}_cpu_s_per_bit": usage["cpu_s"] / plan.bits,
+                    f"{name}_peak_rss_mb": usage["max_rss_mb"], f"{name}_transistors": transistors(deck, count_files())}
+    # The run's record, beside its waveforms (for ospod.plots): what was run, with which codes and plan.
+    record = {"corner": spice.corner_name(), "vdd": vdd, "vddq": vddq, "codes": dataclasses.asdict(codes),
+              "plan": dataclasses.asdict(plan), "directions": list(directions), "figures": figures}
+    (folder / "lane.json").write_text(json.dumps(record, indent=1) + "\n")
     return figures
 
 
@@ -360,32 +736,26 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
     parser.add_argument("--only", choices=("write", "read"))
+    for name in ("pdcal", "pucal", "dly", "vref"):
+        parser.add_argument(f"--{name}", type=int, required=True)
+    parser.add_argument("--write-legs", type=int, default=6)
+    parser.add_argument("--odt-legs", type=int, default=4)
     parser.add_argument("--bits", type=int, default=Plan.bits)
+    parser.add_argument("--max-step-ps", type=float, default=Plan.max_step * 1e12)
+    parser.add_argument("--odt", choices=("ties", "predrv"), default=Plan.odt,
+                        help="the ODT legs' static gates from tie cells (default) or the whole pod_driver (comparison)")
     args = parser.parse_args(argv)
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
-    corner, _, vddq = corner_table()
-    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    plan = Plan(bits=args.bits)
+    corner, _, _ = corner_table()
+    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / corner)
+    codes = Codes(pdcal=args.pdcal, pucal=args.pucal, write_legs=args.write_legs, odt_legs=args.odt_legs,
+                  dly=args.dly, vref=args.vref)
+    plan = Plan(bits=args.bits, max_step=args.max_step_ps * 1e-12, odt=args.odt)
     if plan.bits - plan.settle_bits - 16 < prbs.PERIOD:
         parser.error(f"--bits {plan.bits} leaves less than a PRBS7 period after settling")
-    decks = {}
-    if args.only != "read":
-        decks["write"] = write_deck(folder, plan, CODES)
-    if args.only != "write":
-        decks["read"] = read_deck(folder, plan, CODES)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(simulate, folder, name, deck) for name, (deck, _, _) in decks.items()}
-        files = {name: job.result() for name, job in jobs.items()}
-    figures = {}
-    if "write" in files:
-        wave = measure.read_wrdata(files["write"], decks["write"][2])
-        figures |= judge_write(wave, decks["write"][1], plan, vddq)
-        figures |= write_energy(wave, plan)
-    if "read" in files:
-        wave = measure.read_wrdata(files["read"], decks["read"][2])
-        figures |= judge_read(wave, decks["read"][1], plan)
+    directions = (args.only,) if args.only else ("write", "read")
+    figures = run(folder, codes, plan, directions)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -87,6 +87,9 @@ def read_wrdata(path, names):
 
     The file is a header line of vector names, the first of which is `time`,
     then one row per time point: the time (s) and one column per vector.
+    Lines starting with '#' before the header are skipped (a generated test
+    file says there that it is generated; ngspice writes none); a '#' line
+    after the header is a garbled row like any other.
     `names` is a list of vector names as the header spells them (for example
     'v(a)', 'i(vx)', or a bare node name 'b'; matched without regard to case,
     as ngspice is case-blind); a single string is taken as one name.
@@ -110,6 +113,8 @@ def read_wrdata(path, names):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    while lines and lines[0][1][0].startswith("#"):
+        lines.pop(0)
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header_line, header = lines[0]
@@ -468,3 +473,97 @@ def energy_per_bit(energies, bits):
             raise MeasureError(f"energy_per_bit: {name} delivers {value!r} J, negative beyond 1 % of the total "
                                f"{total!r} J (pass -i(V) as the delivered current)")
     return total / bits
+
+
+# ---------------------------------------------------------------- the eye at the slicers' sampling instants
+
+
+@dataclass(frozen=True)
+class SlicerEye:
+    """The eye as the slicers see it at their sampling instants (volts, seconds, UI).
+
+    height_v: min over '1' bits of x at their instants minus max over '0' bits (<= 0 when closed).
+    width_ui: the opening at the threshold around the instants (tau_right - tau_left), in UI.
+    early_s: -tau_left, the time from the early data edge to the instants (< 0: the instants sit before
+        the opening).
+    late_s: tau_right, the time from the instants to the late data edge (< 0: after the opening).
+    offset_s: -(tau_left + tau_right) / 2, the instants' place after the opening's centre.
+    inner_high_v, inner_low_v: the two terms of height_v.
+    bits: instants used.
+    """
+
+    height_v: float
+    width_ui: float
+    early_s: float
+    late_s: float
+    offset_s: float
+    inner_high_v: float
+    inner_low_v: float
+    bits: int
+
+
+def slicer_eye(t, x, instants, bits, ui, span_ui=1.5, steps=256):
+    """The eye of a slicer's input x (its differential input, for the lane v(dq_core) - v(vref)) at the
+    instants where it samples, each instant j given the bit it is meant to decide, bits[j].
+
+    Definition: x_j(tau) = x(instants[j] + tau), linearly interpolated; s_j = +1 for a '1', -1 for a '0';
+    m(tau) = min_j s_j x_j(tau), on a grid of tau from -span_ui to +span_ui UI in steps of ui/steps.
+    - height_v = min over '1' bits of x_j(0) - max over '0' bits of x_j(0).
+    - The opening is the run of grid points with m > 0 that holds tau = 0, or when m(0) <= 0 (the instants
+      outside the eye) the run nearest tau = 0 (the earlier one on a tie). Its ends tau_left < tau_right
+      are where m crosses zero, interpolated linearly between grid points; width_ui = (tau_right -
+      tau_left) / ui, early_s = -tau_left, late_s = tau_right, offset_s = -(tau_left + tau_right) / 2.
+      If m > 0 nowhere on the grid, width_ui = 0 and early_s, late_s, offset_s are NaN.
+    Returns SlicerEye. Raises MeasureError for: a bad waveform; instants and bits of different lengths,
+    fewer than 16 instants, a non-finite instant, instants not increasing; an instant whose span
+    (+/- span_ui UI) leaves the waveform; bits not 0/1 or all one value; a non-positive ui; span_ui not in
+    (0, 4]; steps not an integer >= 16; an opening that reaches the end of the span (nothing bounds it).
+    """
+    t, x = _waveform(t, x, "slicer_eye")
+    ui = _number(ui, "ui", positive=True)
+    span_ui = _number(span_ui, "span_ui", positive=True)
+    if span_ui > 4:
+        raise MeasureError(f"slicer_eye: span_ui must be at most 4, got {span_ui}")
+    steps = _count(steps, "steps", 16)
+    try:
+        instants = np.asarray(instants, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("slicer_eye: instants are not numbers") from None
+    bits = _bits(bits, "slicer_eye")
+    if instants.ndim != 1 or len(instants) != len(bits):
+        raise MeasureError(f"slicer_eye: {instants.shape} instants for {len(bits)} bits")
+    if len(instants) < 16:
+        raise MeasureError(f"slicer_eye: {len(instants)} instants; at least 16 are needed")
+    if not np.all(np.isfinite(instants)) or not np.all(np.diff(instants) > 0):
+        raise MeasureError("slicer_eye: instants must be finite and increasing")
+    if bits.min() == bits.max():
+        raise MeasureError(f"slicer_eye: every bit is {int(bits[0])}; an eye needs both values")
+    span = span_ui * ui
+    if instants[0] - span < t[0] or instants[-1] + span > t[-1]:
+        raise MeasureError(f"slicer_eye: instants +/- {span_ui} UI reach outside the waveform [{t[0]!r}, {t[-1]!r}] s")
+    half = int(round(span_ui * steps))
+    tau = np.arange(-half, half + 1) * (ui / steps)
+    samples = np.interp(instants[:, None] + tau[None, :], t, x)
+    sign = 2.0 * bits - 1.0
+    at = np.interp(instants, t, x)
+    high, low = float(at[bits == 1].min()), float(at[bits == 0].max())
+    margin = (sign[:, None] * samples).min(axis=0)
+    open_ = margin > 0
+    nan = float("nan")
+    if not open_.any():
+        return SlicerEye(high - low, 0.0, nan, nan, nan, high, low, int(len(bits)))
+    centre = half
+    if open_[centre]:
+        pick = centre
+    else:
+        where = np.nonzero(open_)[0]
+        pick = int(where[np.argmin(np.abs(where - centre))])
+    left, right = _runs_end(margin, pick, -1), _runs_end(margin, pick, +1)
+    if left == 0 or right == len(tau) - 1:
+        raise MeasureError(f"slicer_eye: the opening reaches the end of the +/- {span_ui} UI span")
+    step = ui / steps
+    tau_left = tau[left - 1] + step * (-margin[left - 1]) / (margin[left] - margin[left - 1])
+    tau_right = tau[right] + step * margin[right] / (margin[right] - margin[right + 1])
+    return SlicerEye(height_v=high - low, width_ui=float((tau_right - tau_left) / ui), early_s=float(-tau_left),
+                     late_s=float(tau_right), offset_s=float(-(tau_left + tau_right) / 2), inner_high_v=high,
+                     inner_low_v=low, bits=int(len(bits)))

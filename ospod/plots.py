@@ -3,12 +3,13 @@
     python -m ospod.plots --run FOLDER [--name "what made the run"] [--out docs/plots]
 
 FOLDER is a lane run folder (the sign-off run's build/signoff/ospod/spec/lane/tt, or build/lane/tt), holding
-write.txt and read.txt as the lane wrote them. Each plot overlays two-UI slices of the node's waveform,
+write.txt, read.txt and lane.json (the run's corner, codes and plan) as ospod.lane.run wrote them. Each plot overlays two-UI slices of the node's waveform,
 centred on the eye that ospod.measure.eye finds, from the settle time on. Source: the schematic (transistor
 lane), as the run's netlists were; the run is named in the title.
 """
 
 import argparse
+import json
 import pathlib
 
 import matplotlib
@@ -55,29 +56,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--run", required=True)
     parser.add_argument("--name", default="", help="the run that made the waveforms, for the titles")
-    parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(lane.ROOT / "docs" / "plots"))
     args = parser.parse_args(argv)
     run, out = pathlib.Path(args.run), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    plan = lane.Plan()
-    vddq = lane.spice.corners()[args.corner].get("params", {}).get("vddq", 1.2)
+    record = json.loads((run / "lane.json").read_text())      # written by ospod.lane.run beside the waveforms
+    plan = lane.Plan(**record["plan"])
+    corner, vddq = record["corner"], record["vddq"]
     made = args.name or str(run)
-    nibbles = plan.bits // 4
-    sent = prbs.prbs7(nibbles * 4, lane.SEEDS["dq0"])
+    sent = prbs.prbs7(plan.bits, lane.SEEDS["dq0"])
     wave = measure.read_wrdata(run / "write.txt", ["v(dq0_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"])
     edges = lane.write_samples(wave, plan)
-    got = (measure.sample(wave["time"], wave["v(dq0_dram)"], edges) > 0.7 * vddq).astype(int)
+    vref_dq = lane.VREF_DQ_FRACTION * vddq
+    got = (measure.sample(wave["time"], wave["v(dq0_dram)"], edges) > vref_dq).astype(int)
     lag = lane.compare(sent, got, plan).lag
-    eye_plot(wave["time"], wave["v(dq0_dram)"], sent, lane.write_launch(edges, lag), 0.7 * vddq,
-             f"Write eye, DQ0 at the DRAM pin (transistor lane, schematic, {args.corner})\n{made}",
-             out / f"eye_write_{args.corner}.png", plan.settle_bits)
+    eye_plot(wave["time"], wave["v(dq0_dram)"], sent, lane.write_launch(edges, lag), vref_dq,
+             f"Write eye, DQ0 at the DRAM pin (transistor lane, schematic, {corner})\n{made}",
+             out / f"eye_write_{corner}.png", plan.settle_bits)
     wave = measure.read_wrdata(run / "read.txt", ["v(dq0_core)", "v(vref)"])
-    sent = prbs.prbs7(plan.bits, lane.SEEDS["dq0"])
-    eye_plot(wave["time"], wave["v(dq0_core)"], sent, lane.T0, float(np.mean(wave["v(vref)"][len(wave["time"]) // 2:])),
-             f"Read eye, DQ0 at the slicer input (transistor lane, schematic, {args.corner})\n{made}",
-             out / f"eye_read_{args.corner}.png", plan.settle_bits)
-    print(f"wrote {out}/eye_write_{args.corner}.png and eye_read_{args.corner}.png")
+    _, vref = lane.vref_window(wave["time"], wave["v(vref)"], lane.T0 + plan.settle_bits * lane.UI)
+    eye_plot(wave["time"], wave["v(dq0_core)"], sent, lane.T0, vref,
+             f"Read eye, DQ0 at the slicer input (transistor lane, schematic, {corner})\n{made}",
+             out / f"eye_read_{corner}.png", plan.settle_bits)
+    print(f"wrote {out}/eye_write_{corner}.png and eye_read_{corner}.png")
     return 0
 
 

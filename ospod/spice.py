@@ -17,6 +17,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -85,24 +86,43 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line) and "measure" not in line.lower()]
 
 
-def run(deck, folder, timeout=3600):
-    """Run a whole deck file in batch mode in folder. Returns the log; raises SimulationError on any error."""
+def run_with_usage(deck, folder, timeout=3600):
+    """Run a whole deck file in batch mode in folder. Returns (log, {"cpu_s", "max_rss_mb"}): the run's user and
+    system CPU seconds and its peak resident memory, from the kernel's record of the ngspice process
+    (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed)."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     spiceinit(folder)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log = folder / (deck.stem + ".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out after {timeout} s on {deck}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=stream,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed") from None
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SimulationError(f"ngspice timed out after {timeout} s on {deck}")
+            time.sleep(0.2)
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    text = log.read_text(errors="replace")
     found = errors(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(found[:3]) or 'see ' + str(log)}")
-    return text
+    if code != 0 or found:
+        raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(found[:3]) or 'see ' + str(log)}")
+    return text, {"cpu_s": usage.ru_utime + usage.ru_stime, "max_rss_mb": usage.ru_maxrss / 1024}
+
+
+def run(deck, folder, timeout=3600):
+    """Run a whole deck file in batch mode in folder. Returns the log; raises SimulationError on any error."""
+    return run_with_usage(deck, folder, timeout)[0]
 
 
 def with_header(deck_text, corner="tt"):
@@ -111,10 +131,22 @@ def with_header(deck_text, corner="tt"):
     return f"{title}\n{header(corner)}{rest}"
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error:\s*measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+)\s.*\bfailed!?|"
+                            r"([A-Za-z_][\w.]*)\s*=\s*failed)\s*.*$")
+
+
 def values(text):
-    """{name: last value} of the lines 'name = number' in a log."""
+    """{name: value} of the lines 'name = number' in a log (names lower-cased; a name printed twice keeps its
+    last value). Any failed measure raises SimulationError, whether or not the name also has a value: ngspice
+    prints 'Error: measure NAME ...' and 'meas ... NAME ... failed!' and keeps the name's earlier value (a
+    measure repeated in a .control loop), or 'NAME = failed'. A failed measure fails; it never leaves an
+    earlier value standing."""
+    failed = [next(name for name in match.groups() if name) for match in FAILED_MEASURE.finditer(text)]
+    if failed:
+        raise SimulationError(f"failed measure(s): {', '.join(dict.fromkeys(name.lower() for name in failed))}")
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text):
+    for match in re.finditer(rf"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", text):
         found[match[1].lower()] = float(match[2])
     return found
 

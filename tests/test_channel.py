@@ -10,9 +10,13 @@ from ospod import channel as ch
 from ospod import spice
 
 TOL_LOSS_DB = 0.15        # |S21| at 600 MHz from ngspice: 3.0 +/- 0.15 dB
-TOL_PEAK = 0.03           # IFFT against transient: peak within 3 %
-TOL_PEAK_TIME = 20e-12    # peak time within 20 ps
-TOL_RMS = 0.02            # RMS difference over 10 UI under 2 % of the peak
+# IFFT of ngspice's S21 against ngspice's transient of the same deck. Measured at tt (ngspice-45, 1 ps grid):
+# peak 0.0096 %, peak time 0 ps, RMS 0.0069 % of the peak. The tolerances sit some 30-50 times above that and
+# below what a 2 % amplitude error (peak 2.0 %, RMS 0.57 %) or a 15 ps shift (peak time 15 ps, RMS 1.45 %)
+# gives, so that both fail (test_wrong_s21_does_not_agree).
+TOL_PEAK = 0.005          # peak within 0.5 %
+TOL_PEAK_TIME = 5e-12     # peak time within 5 ps
+TOL_RMS = 0.002           # RMS difference over 10 UI under 0.2 % of the peak
 
 
 @pytest.fixture(scope="module")
@@ -55,11 +59,16 @@ def test_fits_follow_their_targets():
 
 
 def test_no_short_t_line():
-    """ngspice bounds its time step by the shortest T line delay: the deck has none under 100 ps."""
-    for row in ch.netlist().splitlines():
-        if row[:1].upper() == "T":
-            td = float(row.split("TD=")[1].split()[0])
-            assert td >= 100e-12, row
+    """ngspice bounds its time step by the shortest T line delay: the channel has no T line at all (its
+    lossless delay is in LC pi sections), and the finder that says so does find a short one."""
+    deck = ch.netlist()
+    assert ch.t_lines(deck) == []
+    assert sum(row[:1] in "LC" for row in deck.splitlines()) > 100      # the pi sections and cells are there
+    planted = deck.replace(".ends channel", "Tshort NEAR VSS FAR VSS Z0=40 TD=10p\nTlong NEAR VSS FAR VSS Z0=40\n+ TD=0.2n\n"
+                                            ".ends channel")
+    assert ch.t_lines(planted) == [("Tshort", pytest.approx(10e-12)), ("Tlong", pytest.approx(200e-12))]
+    with pytest.raises(ch.ChannelError):
+        ch.t_lines("T1 a 0 b 0 Z0=40 NL=0.5 F=1g\n")
 
 
 def test_network_follows_the_equations():
@@ -106,11 +115,16 @@ def wrong_copies(f, h):
         "delay doubled": h * np.exp(-1j * w * ch.line_delay()),
         "LC sections' delay lost": h * np.exp(1j * w * lossless),
         "LC sections' delay of the wrong sign": h * np.exp(2j * w * lossless),
+        "2 % more amplitude": h * 1.02,
+        "2 % less amplitude": h * 0.98,
+        "15 ps later": h * np.exp(-1j * w * 15e-12),
+        "15 ps earlier": h * np.exp(1j * w * 15e-12),
     }
 
 
 @pytest.mark.parametrize("name", ["twice the loss in dB", "half the loss in dB", "delay doubled",
-                                  "LC sections' delay lost", "LC sections' delay of the wrong sign"])
+                                  "LC sections' delay lost", "LC sections' delay of the wrong sign",
+                                  "2 % more amplitude", "2 % less amplitude", "15 ps later", "15 ps earlier"])
 def test_wrong_s21_does_not_agree(tran, ac, name):
     t, v = tran
     f, h = ac

@@ -1,14 +1,20 @@
-"""The lane bench's own measurements on synthetic waveforms with known answers (no ngspice needed):
-the DRAM write receiver, the read path's des2 reassembly, bit alignment and the energy window."""
+"""The lane bench's own measurements on synthetic waveforms with known answers (no ngspice needed): the DRAM
+write receiver, the read path's des2 reassembly, the eye at the slicers' sampling instants, the energy
+window, the codes, the deck's port wiring, and ospod.spice.values. Each worst-of-two is given unequal values
+in both orders; each judge gets missing and garbled inputs, which must raise."""
+
+import json
+import math
 
 import numpy as np
 import pytest
 
-from ospod import lane, measure, prbs
+from ospod import lane, measure, prbs, spice
 
 UI, TCK = lane.UI, lane.TCK
 PLAN = lane.Plan()
 STEP = 5e-12
+CODES = lane.Codes(pdcal=7, pucal=7, dly=17, vref=33)
 
 
 def grid():
@@ -20,8 +26,16 @@ def nrz_wave(t, bits, t_first, period, low, high, edge=60e-12):
     return low + (high - low) * np.interp(t, times, levels)
 
 
-def write_wave(delay_ui, strobe_shift_ui=0.5, invert=None, flip=None):
-    """DRAM-pin waveforms: each DQ launched delay_ui after T0, DQS edges strobe_shift_ui into each bit."""
+def exact(value):
+    return pytest.approx(value, rel=1e-6, abs=0)
+
+
+# ---------------------------------------------------------------- write
+
+
+def write_wave(delay_ui=7.3, strobe_shift_ui=0.5, invert=None, flip=None, levels=None, edges=None):
+    """DRAM-pin waveforms: each DQ launched delay_ui after T0, DQS edges strobe_shift_ui into each bit.
+    flip = (dq, bit index) flips one bit on that pin; levels/edges = {dq: (low, high)} / {dq: edge s}."""
     t = grid()
     wave = {"time": t}
     sent = {}
@@ -31,9 +45,10 @@ def write_wave(delay_ui, strobe_shift_ui=0.5, invert=None, flip=None):
         shown = bits.copy()
         if invert == dq:
             shown = 1 - shown
-        if flip is not None and dq == "dq0":
-            shown[flip] ^= 1
-        wave[f"v({dq}_dram)"] = nrz_wave(t, shown, lane.T0 + delay_ui * UI, UI, 0.48, 1.2)
+        if flip is not None and dq == flip[0]:
+            shown[flip[1]] ^= 1
+        low, high = (levels or {}).get(dq, (0.48, 1.2))
+        wave[f"v({dq}_dram)"] = nrz_wave(t, shown, lane.T0 + delay_ui * UI, UI, low, high, edge=(edges or {}).get(dq, 60e-12))
     strobe = (np.arange(PLAN.bits + 4) % 2).astype(int)
     start = lane.T0 + (delay_ui + strobe_shift_ui) * UI
     wave["v(dqs_t_dram)"] = nrz_wave(t, strobe, start, UI, 0.48, 1.2)
@@ -42,35 +57,96 @@ def write_wave(delay_ui, strobe_shift_ui=0.5, invert=None, flip=None):
 
 
 def test_write_receiver_clean():
-    wave, sent = write_wave(7.3)
+    wave, sent = write_wave()
     found = lane.judge_write(wave, sent, PLAN, 1.2)
     assert found["write_errors"] == 0
-    assert found["write_bits"] >= 2 * prbs.PERIOD
-    # The first sample after settling falls in bit 24 - 7 (launched 7.3 UI late), so the lag is 17 or 18.
-    assert found["write_dq0_lag"] in (17, 18)
-    assert found["write_eye_height_mv"] == pytest.approx(720, rel=0.01)
+    assert found["write_vrefdq_mv"] == exact(840)
+    # DQS crossings at T0 + (7.8 + m) UI; the first after the settle time (T0 + 24 UI) is m = 17, in bit 17.
+    assert found["write_dq0_lag"] == 17 and found["write_dq1_lag"] == 17
+    # Compared: bits 17 to 167, the last launched (the samples run on to the end of the run): 151 a pin.
+    assert found["write_bits"] == 2 * 151
+    assert found["write_eye_height_mv"] == pytest.approx(720, abs=2)
+    # 60 ps linear edges centred on the boundaries cross 0.84 V (their middle) on the boundary: a whole UI.
+    assert found["write_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
 
 
-def test_write_receiver_counts_one_flipped_bit():
-    wave, sent = write_wave(7.3, flip=100)
-    assert lane.judge_write(wave, sent, PLAN, 1.2)["write_errors"] == 1
+@pytest.mark.parametrize("dq", ["dq0", "dq1"])
+def test_write_receiver_counts_one_flipped_bit_on_either_pin(dq):
+    wave, sent = write_wave(flip=(dq, 100))
+    found = lane.judge_write(wave, sent, PLAN, 1.2)
+    assert found["write_errors"] == 1 and found[f"write_{dq}_errors"] == 1
+
+
+def test_write_receiver_sums_both_pins():
+    wave, sent = write_wave(flip=("dq0", 100))
+    wave["v(dq1_dram)"] = write_wave(flip=("dq1", 90))[0]["v(dq1_dram)"]
+    assert lane.judge_write(wave, sent, PLAN, 1.2)["write_errors"] == 2
 
 
 def test_write_receiver_inverted_stream_fails_half():
-    wave, sent = write_wave(7.3, invert="dq1")
+    wave, sent = write_wave(invert="dq1")
     found = lane.judge_write(wave, sent, PLAN, 1.2)
     assert found["write_errors"] > 0.3 * found["write_bits"] / 2   # about half of the inverted pin's bits
 
 
 def test_write_receiver_strobe_on_the_data_edge_gives_errors():
     # A strobe that lands on the data transitions (no 90-degree shift) must not pass.
-    wave, sent = write_wave(7.3, strobe_shift_ui=0.0)
+    wave, sent = write_wave(strobe_shift_ui=0.0)
+    assert lane.judge_write(wave, sent, PLAN, 1.2)["write_errors"] > 0
+
+
+def test_write_receiver_vrefdq_is_0p7_vddq():
+    """Lows at 0.76 V: above 0.6 VDDQ (0.72 V), below 0.7 VDDQ (0.84 V). Only the right VrefDQ reads them."""
+    wave, sent = write_wave(levels={"dq0": (0.76, 1.2), "dq1": (0.76, 1.2)})
+    assert lane.judge_write(wave, sent, PLAN, 1.2)["write_errors"] == 0
+    wave, sent = write_wave(levels={"dq0": (0.50, 0.80), "dq1": (0.50, 0.80)})   # highs under 0.84 V: read as zeros
+    assert lane.judge_write(wave, sent, PLAN, 1.2)["write_errors"] > 100
+
+
+@pytest.mark.parametrize("weak", ["dq0", "dq1"])
+def test_write_eye_is_the_worse_pin_in_either_order(weak):
+    """The weak pin: 0.60-1.2 V with 200 ps edges, VrefDQ 0.84 V at 40 % of its swing: height 600 mV, width
+    UI - |2 * 0.4 - 1| * 200 ps = 0.952 UI; the other 720 mV and 1 UI."""
+    wave, sent = write_wave(levels={weak: (0.60, 1.2)}, edges={weak: 200e-12})
     found = lane.judge_write(wave, sent, PLAN, 1.2)
-    assert found["write_errors"] > 0
+    assert found["write_errors"] == 0
+    assert found["write_eye_height_mv"] == pytest.approx(600, abs=2)
+    assert found["write_eye_width_ui"] == pytest.approx(1 - 0.2 * 200e-12 / UI, abs=0.005)
 
 
-def read_wave(flip=None, swap_groups=False):
-    """des2 outputs as the read path makes them: rise-slicer bits (even UI) on the rise group, odd on the fall group."""
+@pytest.mark.parametrize("garble", ["no dq1", "no dqs_c", "nan", "short time", "sent missing", "sent garbled",
+                                    "stuck strobe", "vddq"])
+def test_write_receiver_refuses_missing_or_garbled_input(garble):
+    wave, sent = write_wave()
+    vddq = 1.2
+    if garble == "no dq1":
+        del wave["v(dq1_dram)"]
+    elif garble == "no dqs_c":
+        del wave["v(dqs_c_dram)"]
+    elif garble == "nan":
+        wave["v(dq0_dram)"][5000] = np.nan
+    elif garble == "short time":
+        wave["time"] = wave["time"][:-1]
+    elif garble == "sent missing":
+        del sent["dq1"]
+    elif garble == "sent garbled":
+        sent["dq0"] = np.where(sent["dq0"] == 1, 2, 0)
+    elif garble == "stuck strobe":
+        wave["v(dqs_t_dram)"] = np.full_like(wave["time"], 1.2)
+    elif garble == "vddq":
+        vddq = float("nan")
+    with pytest.raises(measure.MeasureError):
+        lane.judge_write(wave, sent, PLAN, vddq)
+
+
+# ---------------------------------------------------------------- read
+
+
+def read_wave(flip=None, swap_groups=False, swap_outputs=False, levels=None, edges=None, rise_late=0.0, fall_late=0.0):
+    """des2 outputs as the read path makes them: rise-slicer bits (even UI) on the rise group, odd on the fall group;
+    the data at the slicer input launched at T0 with no delay; the delayed strobe rising at the centres of the
+    even bits (DQSD) and the odd bits (DQSDB), each late by rise_late / fall_late.
+    A capture at T0 + (1.5 + n) UI holds bit n (each output changes 0.3 UI after its clock edge)."""
     t = grid()
     wave = {"time": t, "v(vref)": np.full_like(t, 0.84)}
     sent = {}
@@ -79,54 +155,159 @@ def read_wave(flip=None, swap_groups=False):
     # clk300r edges at the delayed strobe's falling edges (odd UI), clk300f at its rising edges (even UI).
     rise_edges = strobe_rise + UI + 2 * UI * np.arange(PLAN.bits)
     fall_edges = strobe_rise + 2 * UI + 2 * UI * np.arange(PLAN.bits)
-    # The delayed strobe: rising at strobe_rise, toggling every UI (its edges at the bits' centres).
-    wave["v(dqsd)"] = nrz_wave(t, 1 - np.arange(PLAN.bits + 2) % 2, strobe_rise - UI, UI, 0, 1.2, edge=40e-12)
-    for name, edges in (("r", rise_edges), ("f", fall_edges)):
+    toggles = np.arange(PLAN.bits + 2) % 2      # low, then rising at t_first + 1 UI, falling a UI later, ...
+    wave["v(dqsd)"] = nrz_wave(t, toggles, strobe_rise + rise_late - UI, UI, 0, 1.2, edge=40e-12)
+    wave["v(dqsdb)"] = nrz_wave(t, toggles, strobe_rise + fall_late, UI, 0, 1.2, edge=40e-12)
+    for name, clk_edges in (("r", rise_edges), ("f", fall_edges)):
         # Low before edges[0], then toggling at each edge: level k holds from edges[0] + (k - 1) * 2 UI.
-        times, levels = lane.nrz(np.arange(len(edges) + 1) % 2, edges[0] - 2 * UI, 2 * UI, 1.2, edge=40e-12)
-        wave[f"v(clk300{name})"] = np.interp(t, times, levels)
+        times, lv = lane.nrz(np.arange(len(clk_edges) + 1) % 2, clk_edges[0] - 2 * UI, 2 * UI, 1.2, edge=40e-12)
+        wave[f"v(clk300{name})"] = np.interp(t, times, lv)
     for dq, seed in lane.SEEDS.items():
         bits = prbs.prbs7(PLAN.bits, seed)
         sent[dq] = bits
         shown = bits.copy()
-        if flip is not None and dq == "dq1":
-            shown[flip] ^= 1
-        wave[f"v({dq}_core)"] = nrz_wave(t, bits, lane.T0, UI, 0.48, 1.2)
+        if flip is not None and dq == flip[0]:
+            shown[flip[1]] ^= 1
+        low, high = (levels or {}).get(dq, (0.48, 1.2))
+        wave[f"v({dq}_core)"] = nrz_wave(t, bits, lane.T0, UI, low, high, edge=(edges or {}).get(dq, 60e-12))
         # Rise slicer: bits 0, 2, 4, ...; its des2 takes them alternately on clk300r rising (q0) and falling (q1).
-        for group, first, edges in (("r", 0, rise_edges), ("f", 1, fall_edges)):
+        for group, first, clk_edges in (("r", 0, rise_edges), ("f", 1, fall_edges)):
             mine = shown[first::2]
             q0, q1 = mine[0::2], mine[1::2]
-            q0_edges, q1_edges = edges[0::2], edges[1::2]
-            wave[f"v(q0_{dq}_{group})"] = nrz_wave(t, q0, q0_edges[0] + latency, 4 * UI, 0, 1.2)
-            wave[f"v(q1_{dq}_{group})"] = nrz_wave(t, q1, q1_edges[0] + latency, 4 * UI, 0, 1.2)
-    if swap_groups:
-        for dq in lane.SEEDS:
+            wave[f"v(q0_{dq}_{group})"] = nrz_wave(t, q0, clk_edges[0] + latency, 4 * UI, 0, 1.2)
+            wave[f"v(q1_{dq}_{group})"] = nrz_wave(t, q1, clk_edges[1] + latency, 4 * UI, 0, 1.2)
+    for dq in lane.SEEDS:
+        if swap_groups:
             for q in ("q0", "q1"):
                 wave[f"v({q}_{dq}_r)"], wave[f"v({q}_{dq}_f)"] = wave[f"v({q}_{dq}_f)"], wave[f"v({q}_{dq}_r)"]
+        if swap_outputs:
+            for g in ("r", "f"):
+                wave[f"v(q0_{dq}_{g})"], wave[f"v(q1_{dq}_{g})"] = wave[f"v(q1_{dq}_{g})"], wave[f"v(q0_{dq}_{g})"]
     return wave, sent
 
 
-def test_read_reassembly_clean(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_read_reassembly_clean():
     wave, sent = read_wave()
-    found = lane.judge_read(wave, sent, PLAN)
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
     assert found["read_errors"] == 0
-    assert found["read_bits"] >= 2 * prbs.PERIOD
-    assert found["read_eye_height_mv"] == pytest.approx(720, rel=0.01)
-    assert found["read_eye_width_ui"] > 0.9
-    assert found["read_dq0_strobe_offset_ps"] == pytest.approx(0, abs=2)   # the strobe is at the eye centre
+    # The first capture after the settle time (T0 + 24 UI) is at T0 + 24.5 UI and holds bit 23; a capture
+    # read at its clock edge instead of mid-hold would hold bit 19 (lag 19), a swapped des2 pair another.
+    assert found["read_dq0_lag"] == 23 and found["read_dq1_lag"] == 23
+    # Compared: bits 23 to 167, the last launched: 145 a pin.
+    assert found["read_bits"] == 2 * 145
+    assert found["read_vref_mv"] == exact(840)
+    assert found["read_eye_height_mv"] == pytest.approx(720, abs=2)
+    assert found["read_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
+    for dq in lane.SEEDS:
+        assert found[f"read_{dq}_strobe_offset_ps"] == pytest.approx(0, abs=1)   # the strobe is at the eye centre
+        assert found[f"read_{dq}_strobe_after_early_edge_ps"] == pytest.approx(UI / 2 * 1e12, abs=1)
+        assert found[f"read_{dq}_strobe_before_late_edge_ps"] == pytest.approx(UI / 2 * 1e12, abs=1)
 
 
-def test_read_reassembly_counts_one_flipped_bit(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    wave, sent = read_wave(flip=101)
-    assert lane.judge_read(wave, sent, PLAN)["read_errors"] == 1
+@pytest.mark.parametrize("dq", ["dq0", "dq1"])
+def test_read_reassembly_counts_one_flipped_bit_on_either_pin(dq):
+    wave, sent = read_wave(flip=(dq, 101))
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_errors"] == 1 and found[f"read_{dq}_errors"] == 1
 
 
-def test_read_reassembly_swapped_slicer_groups_fail(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_read_reassembly_swapped_slicer_groups_fail():
     wave, sent = read_wave(swap_groups=True)
-    assert lane.judge_read(wave, sent, PLAN)["read_errors"] > 10
+    assert lane.judge_read(wave, sent, PLAN, 1.2)["read_errors"] > 10
+
+
+def test_read_reassembly_swapped_des2_outputs_fail():
+    wave, sent = read_wave(swap_outputs=True)
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_errors"] > 10 or found["read_dq0_lag"] != 23
+
+
+@pytest.mark.parametrize("weak", ["dq0", "dq1"])
+def test_read_eye_is_the_worse_pin_in_either_order(weak):
+    """The weak pin: 0.60-1.2 V with 200 ps edges against Vref 0.84 V (40 % of its swing): height 600 mV,
+    width UI - 0.2 * 200 ps = 0.952 UI; the other 720 mV and 1 UI."""
+    wave, sent = read_wave(levels={weak: (0.60, 1.2)}, edges={weak: 200e-12})
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_eye_height_mv"] == pytest.approx(600, abs=2)
+    assert found["read_eye_width_ui"] == pytest.approx(1 - 0.2 * 200e-12 / UI, abs=0.005)
+    other = "dq1" if weak == "dq0" else "dq0"
+    assert found[f"read_{other}_eye_height_mv"] == pytest.approx(720, abs=2)
+
+
+def test_read_strobe_offset_at_the_fold():
+    """The strobe 408 ps late with 12 ps of duty distortion: rise edges 396 ps after the even bits' centres,
+    fall edges 420 ps after the odd bits' centres (beyond UI/2). Each edge is held to its own bit's eye: 396,
+    420 and 408 ps, not the -8 ps that a fold at +/- UI/2 gave."""
+    wave, sent = read_wave(rise_late=396e-12, fall_late=420e-12)
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_dq0_rise_offset_ps"] == pytest.approx(396, abs=1)
+    assert found["read_dq0_fall_offset_ps"] == pytest.approx(420, abs=1)
+    assert found["read_dq0_strobe_offset_ps"] == pytest.approx(408, abs=1)
+    assert found["read_dq0_strobe_before_late_edge_ps"] == pytest.approx(UI / 2 * 1e12 - 420, abs=1)
+    assert found["read_eye_width_ui"] == pytest.approx(1 - 24e-12 / UI, abs=0.005)
+
+
+@pytest.mark.parametrize("late", [-300e-12, 150e-12])
+def test_read_strobe_offset_sign_and_size(late):
+    wave, sent = read_wave(rise_late=late, fall_late=late)
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_dq1_strobe_offset_ps"] == pytest.approx(late * 1e12, abs=1)
+    assert found["read_dq1_strobe_after_early_edge_ps"] == pytest.approx((UI / 2 + late) * 1e12, abs=1)
+
+
+def test_read_vref_window_waits_for_kickback():
+    """VREF 20 mV low at the settle time, recovering with 10 ns: the window opens where it is back within 5 mV
+    (10 ns * ln 4 later), and the trained Vref is the mean over the whole window, not two samples."""
+    t = grid()
+    start = lane.T0 + PLAN.settle_bits * UI
+    dip = np.where(t >= start, -20e-3 * np.exp(-(t - start) / 10e-9), -20e-3)
+    ripple = 2e-3 * np.sin(2 * np.pi * t / (7 * UI))
+    opened, vref = lane.vref_window(t, 0.84 + dip + ripple, start)
+    # 20 mV * e^-x plus up to 2 mV of ripple reaches 5 mV at x = ln(20 / 3) at the latest, 19 ns after the settle time.
+    assert opened == pytest.approx(start + 10e-9 * math.log(20 / 3), abs=0.6e-9)
+    inside = t >= opened
+    assert vref == pytest.approx(np.mean((0.84 + dip + ripple)[inside]), abs=0.2e-3)
+    assert vref == pytest.approx(0.84, abs=1.5e-3)
+    with pytest.raises(measure.MeasureError, match="still more than"):
+        lane.vref_window(t, np.where(t < 110e-9, 0.81, 0.84), start)        # 30 mV low until 110 ns of 151
+
+
+def test_read_vref_is_the_window_mean_after_kickback():
+    """The judge's trained Vref with VREF 20 mV low at the settle time (recovering with 10 ns): the window mean
+    after recovery (840 mV within 1 mV), where a mean of the settle-time and last samples would read 830 mV."""
+    wave, sent = read_wave()
+    t = wave["time"]
+    start = lane.T0 + PLAN.settle_bits * UI
+    wave["v(vref)"] = 0.84 - 20e-3 * np.exp(-np.clip(t - start, 0, None) / 10e-9)
+    found = lane.judge_read(wave, sent, PLAN, 1.2)
+    assert found["read_vref_mv"] == pytest.approx(840, abs=1.0)
+    assert found["read_eye_window_start_ns"] == pytest.approx((start + 10e-9 * math.log(4)) * 1e9, abs=0.5)
+    assert found["read_errors"] == 0
+
+
+@pytest.mark.parametrize("garble", ["no q1", "no dqsdb", "no vref", "nan", "sent missing", "stuck clk300r", "vdd"])
+def test_read_judge_refuses_missing_or_garbled_input(garble):
+    wave, sent = read_wave()
+    vdd = 1.2
+    if garble == "no q1":
+        del wave["v(q1_dq0_f)"]
+    elif garble == "no dqsdb":
+        del wave["v(dqsdb)"]
+    elif garble == "no vref":
+        del wave["v(vref)"]
+    elif garble == "nan":
+        wave["v(dq1_core)"][7000] = np.nan
+    elif garble == "sent missing":
+        sent = {"dq0": sent["dq0"]}
+    elif garble == "stuck clk300r":
+        wave["v(clk300r)"] = np.zeros_like(wave["time"])
+    elif garble == "vdd":
+        vdd = 0.0
+    with pytest.raises(measure.MeasureError):
+        lane.judge_read(wave, sent, PLAN, vdd)
+
+
+# ---------------------------------------------------------------- alignment helpers
 
 
 def test_compare_finds_the_lag_and_counts():
@@ -154,35 +335,222 @@ def test_nrz_corners_and_codes():
         lane.bits_of(16, 4)
 
 
-def test_write_energy_counts_each_supply_once_with_its_sign(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+# ---------------------------------------------------------------- write energy
+
+
+def energy_wave(dq_ma=(10.0, 10.0), ramp_ma_per_ns=0.0):
+    """Supply currents (ngspice's sign, negative when delivering): DQ pin n draws dq_ma[n] mA from VDDQ (plus a
+    ramp), 2 mA from VDD and 6 mA from the far termination; the strobe slice 4 mA from VDD and VDDQ each."""
     t = grid()
     wave = {"time": t}
-    # DQ slices: 10 mA from VDDQ and 2 mA from VDD and 6 mA from the far termination; strobe slice: 8 mA in all.
-    for dq in lane.SEEDS:
+    for (dq, ma) in zip(lane.SEEDS, dq_ma):
         wave[f"i(vdd_{dq})"] = np.full_like(t, -2e-3)
-        wave[f"i(vddq_{dq})"] = np.full_like(t, -10e-3)
+        wave[f"i(vddq_{dq})"] = -(ma * 1e-3 + ramp_ma_per_ns * 1e-3 * t / 1e-9)
         wave[f"i(vtt_{dq})"] = np.full_like(t, -6e-3)
     wave["i(vdd_dqs)"] = np.full_like(t, -4e-3)
     wave["i(vddq_dqs)"] = np.full_like(t, -4e-3)
     wave["i(vtt_dqs_t)"] = np.zeros_like(t)
     wave["i(vtt_dqs_c)"] = np.zeros_like(t)
-    found = lane.write_energy(wave, PLAN)
-    # 18 mA at 1.2 V for one UI per bit: 18e-3 * 1.2 * UI; the strobe slice 8 mA * 1.2 V * UI / 8.
-    assert found["write_energy_dq_pj_per_bit"] == pytest.approx(18e-3 * 1.2 * UI * 1e12, rel=1e-6, abs=0)
-    assert found["write_energy_strobe_share_pj_per_bit"] == pytest.approx(8e-3 * 1.2 * UI / 8 * 1e12, rel=1e-6, abs=0)
+    return wave
+
+
+def test_write_energy_counts_each_supply_once_with_its_voltage_and_sign():
+    """VDD 1.14 V and VDDQ 1.26 V, so that a swap of the two shows: per bit (one UI) 2 mA * VDD + (10 + 6) mA * VDDQ."""
+    found = lane.write_energy(energy_wave(), PLAN, 1.14, 1.26)
+    assert found["write_energy_dq_pj_per_bit"] == exact((2e-3 * 1.14 + 16e-3 * 1.26) * UI * 1e12)
+    assert found["write_energy_strobe_share_pj_per_bit"] == exact((4e-3 * 1.14 + 4e-3 * 1.26) * UI / 8 * 1e12)
+    swapped = lane.write_energy(energy_wave(), PLAN, 1.26, 1.14)
+    assert swapped["write_energy_dq_pj_per_bit"] != pytest.approx(found["write_energy_dq_pj_per_bit"], rel=1e-3)
+    wave = energy_wave()
     wave["i(vtt_dq0)"] = -wave["i(vtt_dq0)"]     # a termination current with the wrong sign is refused
     with pytest.raises(measure.MeasureError):
-        lane.write_energy(wave, PLAN)
+        lane.write_energy(wave, PLAN, 1.2, 1.2)
 
 
-def test_strobe_offset_sign_and_size():
-    t = grid()
-    centre = lane.T0 + 2.5 * UI
-    for shift in (+40e-12, -65e-12):
-        # A strobe whose edges (both) lie `shift` after each eye centre.
-        strobe = nrz_wave(t, np.arange(PLAN.bits) % 2, centre + shift - 0.0 * UI, UI, 0, 1.2, edge=40e-12)
-        found = lane.strobe_offset(t, strobe, 0.6, centre, lane.T0 + 10 * UI)
-        assert found == pytest.approx(shift, abs=1e-12)
+@pytest.mark.parametrize("dq_ma", [(10.0, 12.0), (12.0, 10.0)])
+def test_write_energy_is_the_worse_pin_in_either_order(dq_ma):
+    found = lane.write_energy(energy_wave(dq_ma), PLAN, 1.2, 1.2)
+    assert found["write_energy_dq_pj_per_bit"] == exact((2e-3 + 18e-3) * 1.2 * UI * 1e12)
+    assert found["write_energy_pj_per_bit"] == exact(((2e-3 + 18e-3) * 1.2 + 8e-3 * 1.2 / 8) * UI * 1e12)
+
+
+def test_write_energy_window_is_whole_periods_after_settling():
+    """A ramp of VDDQ current (0.1 mA a ns) and a 1 A spike before the window: the energy is the integral over
+    [T0 + (settle + 8) UI, + 127 UI] exactly, so a window moved or lengthened gives another number."""
+    t0 = lane.T0 + (PLAN.settle_bits + 8) * UI
+    t1 = t0 + prbs.PERIOD * UI
+    assert PLAN.energy_window() == (exact(t0), exact(t1))
+    wave = energy_wave(ramp_ma_per_ns=0.1)
+    spike = (wave["time"] > 5e-9) & (wave["time"] < 6e-9)
+    for dq in lane.SEEDS:
+        wave[f"i(vddq_{dq})"] = np.where(spike, -1.0, wave[f"i(vddq_{dq})"])
+    found = lane.write_energy(wave, PLAN, 1.2, 1.2)
+    ramp = 0.1e-3 / 1e-9 * (t1 ** 2 - t0 ** 2) / 2                    # integral of the ramp's current (C)
+    expected = (16e-3 * (t1 - t0) + ramp) * 1.2 / prbs.PERIOD + 2e-3 * 1.2 * UI    # VDDQ and VTT, then VDD
+    assert found["write_energy_dq_pj_per_bit"] == pytest.approx(expected * 1e12, rel=1e-5)
+    with pytest.raises(measure.MeasureError, match="no room"):
+        lane.write_energy(wave, lane.Plan(bits=136), 1.2, 1.2)
+
+
+def test_write_energy_refuses_missing_input():
+    wave = energy_wave()
+    del wave["i(vtt_dqs_c)"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        lane.write_energy(wave, PLAN, 1.2, 1.2)
+
+
+# ---------------------------------------------------------------- run(), on synthetic files
+
+
+def _save(path, wave, probes):
+    np.savetxt(path, np.column_stack([wave["time"]] + [wave[p] for p in probes]), fmt="%.12e",
+               header=" ".join(["time"] + probes), comments="")
+
+
+def test_run_joins_both_directions_with_the_corner_supplies(tmp_path, monkeypatch):
+    """run() with ngspice replaced by files of known waveforms: the figures of both judges, the energy with the
+    corner's VDD and VDDQ (1.14 and 1.26 V: a swap shows), the CPU and memory figures of each direction."""
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_VDDQ", "1.26")
+    write, sent_w = write_wave()
+    write |= energy_wave()
+    read, sent_r = read_wave()
+
+    def fake(folder, name, deck):
+        wave, probes = (write, lane.WRITE_PROBES) if name == "write" else (read, lane.read_probes())
+        _save(folder / f"{name}.txt", wave, probes)
+        return folder / f"{name}.txt", {"cpu_s": 336.0 if name == "write" else 168.0, "max_rss_mb": 99.0}
+
+    monkeypatch.setattr(lane, "simulate", fake)
+    found = lane.run(tmp_path, CODES, PLAN)
+    assert found["write_errors"] == 0 and found["read_errors"] == 0
+    assert found["write_dq0_lag"] == 17 and found["read_dq1_lag"] == 23
+    assert found["write_vrefdq_mv"] == exact(0.7 * 1260)
+    assert found["write_energy_dq_pj_per_bit"] == pytest.approx((2e-3 * 1.14 + 16e-3 * 1.26) * UI * 1e12, rel=1e-6)
+    assert found["write_cpu_s_per_bit"] == exact(2.0) and found["read_cpu_s_per_bit"] == exact(1.0)
+    assert found["read_peak_rss_mb"] == 99.0
+    assert found["read_transistors"] < found["write_transistors"]
+    json.dumps(found)
+
+
+def test_run_refuses_what_it_cannot_use(tmp_path):
+    with pytest.raises(TypeError):
+        lane.run(tmp_path, {"pdcal": 7}, PLAN)
+    with pytest.raises(TypeError):
+        lane.run(tmp_path, CODES, {"bits": 168})
+    with pytest.raises(ValueError):
+        lane.run(tmp_path, CODES, PLAN, directions=("sideways",))
+
+
+# ---------------------------------------------------------------- codes, plan, deck wiring
+
+
+def test_codes_have_no_default_for_the_trained_ones():
+    with pytest.raises(TypeError):
+        lane.Codes()
+    with pytest.raises(TypeError):
+        lane.Codes(pdcal=7, pucal=7, vref=33)
+    assert (CODES.write_legs, CODES.odt_legs) == (6, 4)
+
+
+@pytest.mark.parametrize("change", [dict(pdcal=16), dict(pucal=-1), dict(vref=64), dict(dly=-1), dict(write_legs=5),
+                                    dict(odt_legs=3), dict(pdcal=7.0), dict(vref=True)])
+def test_codes_out_of_range_refused(change):
+    with pytest.raises(ValueError):
+        lane.Codes(**(dict(pdcal=7, pucal=7, dly=17, vref=33) | change))
+
+
+def test_plan_refuses_what_it_cannot_run():
+    assert PLAN.bits - PLAN.settle_bits - 16 >= prbs.PERIOD       # at least 127 bits compared a pin
+    for change in (dict(bits=170), dict(max_step=100e-12), dict(odt="none"), dict(max_lag=127)):
+        with pytest.raises(ValueError):
+            lane.Plan(**change)
+
+
+def test_instance_follows_the_ports(monkeypatch):
+    monkeypatch.setattr(lane.char, "ports", lambda cell: ["DQS_T", "DQS_C", "IBIAS", "EN", "DQSR", "VDD", "VSS"])
+    line = lane.instance("rx", "dqs_rx", {"dqsr": "o", "DQS_T": "t", "DQS_C": "c", "IBIAS": "b", "EN": "e",
+                                          "VDD": "v", "VSS": "0"})
+    assert line == "Xrx t c b e o v 0 dqs_rx"
+    with pytest.raises(ValueError, match="not connected"):
+        lane.instance("rx", "dqs_rx", {"DQS_T": "t"})
+    with pytest.raises(ValueError, match="not ports"):
+        lane.instance("rx", "dqs_rx", {"DQS_T": "t", "DQS_C": "c", "IBIAS": "b", "EN": "e", "DQSR": "o", "VDD": "v",
+                                       "VSS": "0", "EXTRA": "x"})
+
+
+def test_read_deck_ties_the_codes_and_the_odt(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    deck, sent, probes = lane.read_deck(tmp_path, PLAN, CODES)
+    width = lane.char.code_width("dqs_dly", "DLY")
+    line = next(row for row in deck.splitlines() if row.startswith("Xdqsdly "))
+    assert line.split()[2:2 + width] == lane.ties(17, width, "vdd_rx")
+    assert ".save " in deck and ".options klu" in deck
+    # ODT with four legs and PUCAL 7: 4 x (G + 3 cal gates) own tielo, the rest shared, a pin.
+    assert sum(row.startswith("Xodt_dq0_lo_pu") for row in deck.splitlines()) == 16
+    assert "pod_predrv" not in deck and "pod_driver" not in deck.split(".include")[-1].split("\n", 1)[1]
+    full, _, _ = lane.read_deck(tmp_path, lane.Plan(odt="predrv"), CODES)
+    count = lane.transistors(full, lane.count_files()) - lane.transistors(deck, lane.count_files())
+    predrv = lane.transistors("Xp " + " ".join(lane.char.ports("pod_predrv")) + " pod_predrv\n", lane.count_files())
+    assert predrv > 300
+    assert count == 4 * (predrv - 18 * 4)        # four pre-drivers out, 18 tie cells of 4 transistors a pin in
+    assert sum(row.startswith("Xodt_dq1_lo_pu") and row.split()[2] == "vddq_rx" for row in deck.splitlines()) == 16
+
+
+def test_transistor_count(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt inv A Y VDD VSS\nXn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXp Y A VDD VDD sg13_lv_pmos w=2u\n"
+                     "+ l=0.13u\n.ends\n.subckt buf A Y VDD VSS\nX1 A m VDD VSS inv\nX2 m Y VDD VSS inv\nCw m VSS 1f\n.ends\n")
+    assert lane.transistors("* deck\nXb a y v 0 buf\nXi a z v 0 inv\nR1 a 0 1k\n", [cells]) == 6
+
+
+# ---------------------------------------------------------------- ospod.spice.values
+
+
+def test_values_reads_numbers_and_keeps_the_last():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nx = 1.0\n  y=  -2.5e-3\nx = 3\n"
+    assert spice.values(log) == {"x": 3.0, "y": -2.5e-3}
+
+
+@pytest.mark.parametrize("failure", [
+    "Error: measure  x  when(WHEN) : out of interval\n meas tran x when v(a)=5 rise=1 failed!\n",   # ngspice-45's words
+    " .meas tran x when v(a)=5 rise=1 failed!\n",
+    "x = failed\n",
+])
+@pytest.mark.parametrize("order", ["before", "after"])
+def test_values_fails_on_a_failed_measure_in_either_order(failure, order):
+    """A failed measure keeps the name's earlier value in ngspice; here it must raise, before or after a good value."""
+    log = ("x = 1.5e-09\n" + failure) if order == "after" else (failure + "x = 1.5e-09\n")
+    with pytest.raises(spice.SimulationError, match="failed measure"):
+        spice.values(log)
+
+
+def test_slicer_parity_from_the_alignment():
+    """Captures in strobe order r, f, r, f, ...: with lag 0 the rise slicer gave the even bits, with lag 1 (or
+    with the fall slicer first) the odd ones."""
+    assert lane.slicer_parity(["r", "f"] * 20, 0) == 0
+    assert lane.slicer_parity(["r", "f"] * 20, 1) == 1
+    assert lane.slicer_parity(["f", "r"] * 20, 0) == 1
+    assert lane.slicer_parity(["f", "r"] * 20, 3) == 0
+
+
+@pytest.mark.parametrize("phases", [["r", "r", "f", "f"] * 10, ["r", "f", "x", "f"] * 10, ["r"] * 40])
+def test_slicer_parity_refuses_captures_out_of_strobe_order(phases):
     with pytest.raises(measure.MeasureError):
-        lane.strobe_offset(t, np.zeros_like(t), 0.6, centre, lane.T0)
+        lane.slicer_parity(phases, 0)
+
+
+def test_read_instants_follow_the_rise_slicers_parity():
+    """The same strobe: with rise_parity 1 the rise slicer's instants are given odd bits, the fall slicer's even."""
+    t = grid()
+    toggles = np.arange(PLAN.bits + 2) % 2
+    dqsd = nrz_wave(t, toggles, lane.T0 + 0.5 * UI - UI, UI, 0, 1.2, edge=40e-12)
+    dqsdb = nrz_wave(t, toggles, lane.T0 + 0.5 * UI, UI, 0, 1.2, edge=40e-12)
+    start = lane.T0 + 24 * UI
+    for parity in (0, 1):
+        _, index, phases = lane.read_instants(t, dqsd, dqsdb, 0.6, start, 0.5 * UI, 2 * UI, parity)
+        assert set(index[phases == "r"] % 2) == {parity}
+        assert set(index[phases == "f"] % 2) == {1 - parity}
+    with pytest.raises(measure.MeasureError):
+        lane.read_instants(t, dqsd, dqsdb, 0.6, start, 0.5 * UI, 2 * UI, 2)

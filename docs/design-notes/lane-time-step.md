@@ -15,3 +15,20 @@ last buffers of the SoC's clock tree, on the strobe and clock slice's supply, so
 that slice's share. The channel's short T lines became lumped LC sections (design note "Channel: short T
 lines"). The write run at the typical corner then took 26 minutes, with the step held at its 10 ps limit,
 the limit at which the lumped channel was checked clean (the T-line channel as first built rang at it).
+
+## A 20 ps largest step, checked and not taken (this issue)
+
+**Tried.** The read deck (ODT legs with tie cells, 1240 transistors, typical corner, codes pdcal 7, pucal 7,
+dly 17, vref 33, 64 bits launched a pin) at a largest step of 20 ps against the same deck at 10 ps.
+
+**Seen.** 4,456 time points instead of 6,994 and 206 instead of 248 CPU seconds (17 % less; the machine was
+shared with other runs). But the delayed strobe moved: its rising edges at DQSD came 10.3 ps later on
+average (13.2 ps at most), about half a delay-line step, and the slicer-input waveforms differed by up to
+9.9 mV (1.9 mV RMS). The slicer-input eye at the strobe moved with it (strobe offset -5.3 ps at 20 ps
+against -14.0 ps at 10 ps; height 479.6 against 474.9 mV).
+
+**Cause.** The delay line's stages are slow current-limited ramps, and with the longer step ngspice's
+truncation error control lets their integration error through into the switching time.
+
+**Kept.** The largest step stays at 10 ps (ospod.lane.Plan.max_step). A strobe that moves by half a delay step
+with the step size would make the lane's strobe distances a property of the solver.
