@@ -1,5 +1,5 @@
 # ospod: the data-byte slice of a DDR4-style POD interface on IHP SG13G2.
-# `make lane` runs the typical-corner lane (errors and bit counts); `make test` runs the project's own tests.
+# `make lane` runs the typical corner's model, logic and lane (errors and bit counts); `make test` runs the project's own tests.
 SHELL := bash
 PY    := .venv/bin/python
 CORNER ?= tt
@@ -8,23 +8,28 @@ CORNER ?= tt
 
 all: test lane
 
-# Python packages the project imports (numpy, scipy, matplotlib) and its test runner, in a project venv.
+# Python packages the project imports (numpy, scipy, matplotlib, and cocotb for the logic bench) and its test
+# runner, in a project venv.
 .venv/.done:
 	python3 -m venv .venv
-	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 	touch $@
 
 setup: .venv/.done
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "Icarus Verilog (iverilog) is not installed"; exit 1; }
+	@$(PY) -c "import cocotb" || { echo "cocotb is missing from .venv: remove .venv and run make setup"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "the IHP SG13G2 kit is not under PDK_ROOT"; exit 1; }
 
-# The main job: the lane at one corner (default typical), write and read, printing errors and bit counts.
+# The main job: at one corner (default typical), the blocks measured, the model built, the logic run on it to find
+# the ZQ codes, Vref and strobe delay, and the transistor lane (write and read) on those codes, printing errors,
+# bit counts, the read eye and the model's agreement (the sign-off bench `lane`, run by hand).
 lane: setup
-	$(PY) -m ospod.lane --corner $(CORNER)
+	$(PY) -m ospod.corner lane --corner $(CORNER) --out build/corner/lane/$(CORNER)
 
-# The lane at every corner of the locked limits file, one after another (a longer sweep; results in build/lane/).
+# The same at every corner of the locked limits file, one after another (a longer sweep; results in build/).
 lane-all: setup
-	for c in tt slow fast; do $(PY) -m ospod.lane --corner $$c | tee build/lane-$$c.txt || exit 1; done
+	mkdir -p build; set -o pipefail; for c in tt slow fast; do $(PY) -m ospod.corner lane --corner $$c --out build/corner/lane/$$c | tee build/lane-$$c.txt || exit 1; done
 
 test: setup
 	$(PY) -m pytest -q tests
@@ -44,3 +49,52 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# The model's corner cases: the model stage of the corner bench at each corner, its model written to
+# tests/cases/model_{tt,slow,fast}.json (generated; each says so in its first line), and the model's plots
+# of the typical corner (docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png). Run once the blocks are final.
+.PHONY: model-cases
+model-cases: setup
+	for c in tt slow fast; do $(PY) -m ospod.corner case --corner $$c --out build/model-cases/$$c || exit 1; done
+	$(PY) -m ospod.corner plots --run build/model-cases/tt --name tt
+
+# The logic's self-checking bench around the model (sign-off bench `logic`): ospod_byte on Icarus under cocotb,
+# on every tests/cases/model_*.json and the cases derived from them; prints failures and checks.
+.PHONY: logic
+logic: setup
+	$(PY) -m ospod.rtl bench --folder build/rtl/bench
+
+# The driver legs and ZQ replica (ospod.char.legs, ospod.ron): the replica's own bench at every corner (the
+# comparator's decision against the replica's crossing of its target; results in build/zq-CORNER.txt), the
+# ron and slew sign-off benches at every corner (the code from the logic on the model), and the driver at
+# split supplies, VDD 1.14 / VDDQ 1.26 and VDD 1.26 / VDDQ 1.14 against the matched pairs (a longer sweep,
+# about 12 CPU minutes; its table goes to build/driver_split/results.md and the design note
+# driver-split-supplies records it).
+.PHONY: zq ron-all driver-split
+zq: setup
+	for c in tt slow fast; do $(PY) -m ospod.char.legs --corner $$c --out build/zq/$$c | tee build/zq-$$c.txt || exit 1; done
+ron-all: setup
+	for c in tt slow fast; do for b in ron slew; do $(PY) -m ospod.ron $$b --corner $$c | tee build/$$b-$$c.txt || exit 1; done; done
+driver-split: setup
+	$(PY) benches/driver_split.py --jobs 2
+
+# The lane with codes given by hand (a design tool; the corner benches take the logic's codes):
+#   make lane-codes CORNER=tt PDCAL=7 PUCAL=7 DLY=17 VREF=33
+lane-codes: setup
+	$(PY) -m ospod.lane --corner $(CORNER) --pdcal $(PDCAL) --pucal $(PUCAL) --dly $(DLY) --vref $(VREF) --out build/lane/$(CORNER)
+
+# The Vref DAC at split supplies, VDD 1.14 / VDDQ 1.26 and VDD 1.26 / VDDQ 1.14, against the matched pairs
+# 1.14, 1.2 and 1.26 at the typical corner's process and temperature (benches/vref_tt.sp five times, a longer
+# sweep: about 12 CPU minutes): VREF's error at every code, settling after the code steps, the VDDQ current and
+# the code drivers' current. Output in build/rx/vref_split.txt; the design note vref-split-supply records it.
+.PHONY: vref-split
+vref-split: setup
+	mkdir -p build/rx; set -o pipefail; $(PY) benches/rx_check.py split --out build/rx/vref_split | tee build/rx/vref_split.txt
+
+# dqs_dly mismatch run (a longer sweep, about 40 CPU minutes): the sign-off bench benches/dqsdly.sp at tt with the
+# kit's MOS mismatch section and fixed seeds 1..8, two runs side by side; prints the worst step, step min, range
+# and non-monotonic steps of each sample, and PASS or FAIL against the specification's limits (exit 1 on FAIL).
+# Output in build/dly/mc.txt; dqs_dly's header and the design note dqs-dly-mismatch record the result.
+.PHONY: dqsdly-mc
+dqsdly-mc: setup
+	mkdir -p build/dly; set -o pipefail; $(PY) -m ospod.char.dly mc --seeds 1-8 --jobs 2 --out build/dly/mc | tee build/dly/mc.txt

@@ -9,11 +9,14 @@ unit in the name (`_ps`, `_mv`, `_ohm`).
 | block | ports | change |
 |---|---|---|
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | EN (high = receiver on) is the strobe gate the logic opens for a read; off, DQSR holds low |
-| dqs_dly | IN DLY0 .. DLY(n-1) OUT OUTB IBIAS VDD VSS | the code width n is read from the `.subckt` line (`ospod.char.code_width`), never assumed |
-| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | new: PHASE 0 = pull-down against the bench 240 ohm on ZQ, 1 = pull-up against the replica pull-down |
+| dqs_dly | IN DLY0 .. DLY5 OUT OUTB IBIAS VDD VSS | six code bits (64 codes, three binary and three thermometer-coded); the width n is read from the `.subckt` line (`ospod.char.code_width`), never assumed |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | new: PHASE 0 = pull-down against the bench 240 ohm on ZQ, 1 = pull-up against the replica pull-down (two pull-down replicas, design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin") |
+| pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, the 70 leg gates, VDD VDDQ VSS | VDDQ added: the 35 pull-up gate drivers sit on VDDQ (split supplies) |
 
 The ZQ comparator's sense, for both phases: **CMP = 1 means the replica under calibration is above its
-target resistance, so its code must go up** (more calibration FETs on). CMP is valid after the CLK
+target resistance, so its code must go up** (more calibration FETs on). In numbers, with the
+comparator's input offset `cmp_offset_v`: in PHASE 0 CMP = 1 when V(ZQ node) - VDDQ/2 > offset; in PHASE 1
+(its inputs swapped inside the block) CMP = 1 when VDDQ/2 - V(middle node) > offset. CMP is valid after the CLK
 rising edge that the logic gives it (a StrongARM decision), and the logic waits for the replica node to
 settle after each code change before it clocks the comparator.
 
@@ -50,7 +53,12 @@ The logic bench closes its loops through two methods, and nothing else of the mo
 - `Model.slicer_bits(bits, vref_code, dly_code) -> array of 0/1`: what the two slicers of one DQ decide
   for the bit stream `bits` (bit n launched by the DRAM at n UI, the strobe edge-aligned with it),
   sampled on the model's read waveform at the delayed strobe (insertion + dly(code), rise edges for even
-  bits, fall edges for odd) against vref(code) plus the slicer offset. Returned in bit order.
+  bits, fall edges for odd) against vref(code) plus the slicer offset. Element n is the decision made at
+  the strobe edge launched with bit n, which (the strobe path spans a few UI) holds a later bit, as the
+  hardware does; the logic's alignment finds which.
+
+The `read` and `write` parts of the JSON (pulse responses, their time grids, the zero and one levels, the
+strobe's insertion on both edges) are described in ospod/model.py's docstring.
 
 ## The logic's runner (ospod/rtl.py)
 
@@ -60,12 +68,16 @@ RTL found them. `python -m ospod.rtl bench` is the self-checking logic bench (si
 
 ## The lane (ospod/lane.py)
 
-`ospod.lane.Codes(pdcal, pucal, write_legs=6, odt_legs=4, dly, vref)` are the lane's static codes;
+`ospod.lane.Codes(pdcal, pucal, dly, vref, write_legs=6, odt_legs=4)` are the lane's static codes (the
+trained ones have no default: they come from the logic);
 `ospod.lane.run(folder, codes, plan) -> {figure: value}` runs write and read on transistors and
 returns the lane figures. The read eye is measured at the slicer input against the trained Vref:
-`v(dq_core) - v(vref)` at each sampling instant of the delayed strobe; its height is the inner eye
-over those instants, its width the span around them over which every bit stays on its side of Vref.
-The model's peak-distortion eye (`Model.pda_eye`) uses the same definition, so the agreement rows
+`v(dq_core) - v(vref)` at each sampling instant of the delayed strobe, each instant given the bit its
+slicer decided (the rise slicer takes the even or the odd bits, as the received stream's alignment shows;
+the fall slicer the others); its height is the inner eye over those instants, its width the span around
+them over which every bit stays on its side of Vref.
+The model's peak-distortion eye (`Model.pda_eye`) uses the same definition (both slicers' instants moved
+by the whole number of UI that puts the rise slicer's instant in the bit it lies in), so the agreement rows
 compare like with like.
 
 ## The corner benches (ospod/corner.py)
