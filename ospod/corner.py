@@ -255,9 +255,14 @@ def stage(which, folder):
         result["pda_width_error_pct"] = abs(eye.width_ui - width) / width * 100
     else:
         closed.append(f"width {width:.3f} UI, so no width agreement")
-    _figure_lines(result)
     if closed:
-        raise CornerError(f"the lane's read eye is closed at the logic's codes ({'; '.join(closed)})")
+        # The simulations ran, so their figures stand: the eye's distances that a closed eye leaves undefined
+        # (not numbers) are left out, and the missing ratio leaves its row unmeasured, which fails it.
+        undefined = [name for name, value in result.items() if not np.isfinite(value)]
+        print(f"# the lane's read eye is closed at the logic's codes ({'; '.join(closed)}); left out as undefined: "
+              f"{', '.join(undefined) or 'nothing'}", file=sys.stderr, flush=True)
+        result = {name: value for name, value in result.items() if name not in undefined}
+    _figure_lines(result)
     return 0
 
 

@@ -567,7 +567,7 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
     assert (ran["codes"].pdcal, ran["codes"].pucal, ran["codes"].vref, ran["codes"].dly) == (pd, pu, 33, 29)
 
 
-def test_corner_lane_stage_with_a_closed_lane_eye_prints_then_fails(monkeypatch, tmp_path, capsys):
+def test_corner_lane_stage_with_a_closed_lane_eye_prints_and_leaves_the_ratio_out(monkeypatch, tmp_path, capsys):
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     stand_ins(monkeypatch, [answer(pd, pu)], {})
     run = lambda folder, codes, plan=None: {"read_errors": 0, "read_eye_height_mv": -100.0, "read_eye_width_ui": 0.0,  # noqa: E731
@@ -575,9 +575,22 @@ def test_corner_lane_stage_with_a_closed_lane_eye_prints_then_fails(monkeypatch,
     fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
+    assert corner.stage("lane", tmp_path) == 0                # the simulations ran: the lane's figures stand
+    captured = capsys.readouterr()
+    printed = spice.values(captured.out)
+    assert printed["read_errors"] == 0 and "pda_width_error_pct" not in printed   # its row is then unmeasured
+    assert printed["pda_height_error_pct"] > 100             # the model's open eye against a closed one
+    assert "read_dq0_strobe_offset_ps" not in printed        # not a number: left out, and said so
+    assert "closed" in captured.err and "read_dq0_strobe_offset_ps" in captured.err
+
+
+def test_corner_lane_stage_fails_on_a_figure_that_is_not_a_number_with_the_eye_open(monkeypatch, tmp_path):
+    pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
+    stand_ins(monkeypatch, [answer(pd, pu)], {})
+    run = lambda folder, codes, plan=None: {"read_errors": 0, "read_eye_height_mv": 400.0, "read_eye_width_ui": 0.9,  # noqa: E731
+                                            "write_energy_pj_per_bit": float("nan")}
+    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
+    original = corner._part
+    monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
     with pytest.raises(corner.CornerError):
         corner.stage("lane", tmp_path)
-    printed = spice.values(capsys.readouterr().out)
-    assert printed["read_errors"] == 0 and "pda_width_error_pct" not in printed
-    assert printed["pda_height_error_pct"] > 100             # the model's open eye against a closed one
-    assert "read_dq0_strobe_offset_ps" not in printed        # not a number: left out, and the stage fails
