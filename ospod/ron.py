@@ -132,9 +132,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of the locked limits (by hand; under signoff the corner is sign-off's)")
     args = parser.parse_args(argv)
     if args.corner:
-        if os.environ.get("SIGNOFF_HEADER"):
-            parser.error("--corner is for runs by hand; under signoff the header is sign-off's")
-        os.environ["SIGNOFF_CORNER"] = args.corner
+        spice.use_corner(parser, args.corner)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR")
                           or ROOT / "build" / "ron" / f"{args.bench}-{spice.corner_name()}").resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -72,6 +72,14 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def use_corner(parser, corner):
+    """A command's --corner, for runs by hand: it sets SIGNOFF_CORNER; under signoff (which gives the header)
+    the corner is sign-off's, and a --corner is an error of the command line (parser.error exits)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        parser.error("--corner is for runs by hand; under signoff the header is sign-off's")
+    os.environ["SIGNOFF_CORNER"] = corner
+
+
 def spiceinit(folder):
     """Write the start-up file that loads the kit's compiled models, one thread a run."""
     folder = pathlib.Path(folder)

@@ -34,7 +34,6 @@ simulation, missing value or non-physical result raises (spice.SimulationError o
 
 import argparse
 import math
-import os
 import pathlib
 import sys
 
@@ -399,9 +398,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of the locked limits (by hand; under signoff the corner is sign-off's)")
     args = parser.parse_args(argv)
     if args.corner:
-        if os.environ.get("SIGNOFF_HEADER"):
-            parser.error("--corner is for runs by hand; under signoff the header is sign-off's")
-        os.environ["SIGNOFF_CORNER"] = args.corner
+        spice.use_corner(parser, args.corner)
     folder = pathlib.Path(args.out or spice.ROOT / "build" / "zq" / spice.corner_name())
     z = zq(folder)
     for code in range(CODES):
