@@ -40,7 +40,7 @@ channel: setup
 	$(PY) -m ospod.channel plot
 
 # Plots of the lane's eyes from a lane run folder (default: the typical corner of the last sign-off run).
-RUN ?= build/signoff/ospod/spec/lane/tt
+RUN ?= build/signoff/ospod/spec/lane/tt/lane
 plots: setup
 	$(PY) -m ospod.plots --run $(RUN)
 

@@ -3,102 +3,169 @@
 ospod is the data-byte slice of a DDR4-style DRAM interface for an SoC on IHP SG13G2: eight DQ pins and a
 differential strobe at 1.2 Gb/s per pin in pseudo-open-drain (POD) signalling, VDD = VDDQ = 1.2 V +/-5 %,
 0 to 95 degC, with an idle state that keeps every trained code. Its circuits are hand-written SPICE on the
-kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors; its logic will be SystemVerilog on
+kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors; its logic is SystemVerilog for
 sg13g2_stdcell; its model and scripts are Python with numpy and scipy. The point is energy per bit, counted
 with the DC current that the far-end POD termination burns on every zero. ngspice carries the strobe and two
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
-**State (this issue):** the whole lane, every data-path block as first-cut transistors, carries PRBS7 through
-pads and channel, write and read, error-free at the typical corner and, with the typical codes, at the slow
-and fast corners too (a short run: 338 to 354 bits a direction). ZQ calibration, training, the logic, the
-model and layout are not built yet; what is open is listed below and in `signoff/pending`.
+**State (this issue):** the lane trains itself. At each corner one script measures every block on
+transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes, Vref and
+strobe delay, and runs the transistor lane on the codes the RTL found. ZQ calibration (replica legs and a
+clocked comparator), the logic, the model and its agreement with the transistors, and every row that needs
+no layout are built. Not built yet: the leg array's layout (the next issue), the logic's OpenROAD flow,
+idle with code retention and periodic ZQ (the issue after); all are listed below and in `signoff/pending`.
 
 ## Block diagram
 
 ```
- write  nibbles -> [kit flip-flops on CKD] -> [ser4: 4:2 on CKD 300 MHz (clkdiv2), 2:1 on CK 600 MHz]
-        -> [pod_driver: pod_predrv + 7 pod_leg_pu + 7 pod_leg_pd, 6 legs = 40 ohm] -> [pad_esd]
-        -> channel (40 ohm, 3 dB at 600 MHz) -> DRAM end (60 ohm to VDDQ, 1.4 pF; write receiver on DQS)
+ write  16-bit words (75 MHz) -> [ospod_tx_gearbox] -> nibbles (300 MHz) -> [kit flip-flops on CKD]
+        -> [ser4: 4:2 on CKD 300 MHz (clkdiv2), 2:1 on CK 600 MHz] -> [pod_driver: pod_predrv + 7 pod_leg_pu
+        + 7 pod_leg_pd, 6 legs = 40 ohm] -> [pad_esd] -> channel (40 ohm, 3 dB at 600 MHz)
+        -> DRAM end (60 ohm to VDDQ, 1.4 pF; write receiver on DQS)
  DQS    1010 (kit tie cells) -> [ser4 on CK90/CK270 (own clkdiv2)] -> Q/QB -> [pod_driver] x2 -> DQS_T/DQS_C
- read   DRAM (40 ohm, edge-aligned DQS) -> channel -> [pad_esd] -> [pod_driver as 60 ohm ODT: 4 pull-up legs]
+ read   DRAM (40 ohm, edge-aligned DQS) -> channel -> [pad_esd] -> pull-up legs as 60 ohm ODT (4 legs)
         -> [slicer x2: rise / fall of the delayed strobe, against vref_dac] -> [des2 x2] -> 4 x 300 Mb/s
- strobe DQS_T/DQS_C -> [dqs_rx] -> [dqs_dly, code DLY] -> OUT / OUTB -> slicer clocks, [clkdiv2] x2 -> des2 clocks
- bench  quadrature 600 MHz clocks, two 50 uA bias currents, PWL stimulus, channel, DRAM end (not IP)
+        -> [ospod_rx_gearbox: alignment found by training] -> 16-bit words (75 MHz)
+ strobe DQS_T/DQS_C -> [dqs_rx, EN = strobe gate] -> [dqs_dly, 6-bit code] -> OUT / OUTB -> slicer clocks,
+        [clkdiv2] x2 -> des2 clocks
+ ZQ     [zq_replica: replica pull-down and pull-up legs, rppd reference, StrongARM comparator] + bench 240 ohm
+        on ZQ -> [ospod_zq_cal] -> PDCAL / PUCAL
+ logic  [ospod_byte: ospod_ctrl (reset -> ZQ -> training -> framing -> mission), ospod_regs, ospod_train,
+        ospod_prbs7 checkers, the gearboxes]
+ bench  quadrature 600 MHz clocks (sines squared by kit inverters), two 50 uA bias currents, the DRAM end
+        and channel models, the bench 240 ohm (not IP)
 ```
+
+## How the lane trains itself (one script, `ospod/corner.py`)
+
+1. **Blocks at the corner** (`ospod/char/`, each a short transistor bench through sign-off's own header
+   and netlist): one leg's RON against code at 0.2, 0.5 and 0.8 VDDQ, both sides; the ZQ replica and its
+   comparator; the Vref DAC's 64 levels; the strobe delay line's 64 codes, both edges; the untrimmed
+   slicer offset from a short fixed-seed mismatch run (16 slicers); the read path's single-bit pulse at
+   the slicer input with the strobe's insertion delay, and the write path's pulse at the DRAM pin.
+2. **The model** (`ospod/model.py`): those figures as a JSON file; the ZQ comparator's answer and the
+   slicers' decisions for the logic; the peak-distortion eye, its budget (untrimmed slicer offset, a Vref
+   step, a delay step, 30 ps pk-pk jitter) and a dual-Dirac bathtub.
+3. **The logic on the model** (`ospod/rtl.py`): `ospod_byte` on Icarus under cocotb, the comparator and
+   slicers answered by the model, from reset through ZQ (four tries a side, pull-down then pull-up),
+   read training (delay sweep, Vref sweep, delay sweep again, centre of the passing window) and framing.
+4. **The transistor lane** (`ospod/lane.py`) on the codes the logic found: write and read, PRBS7, two DQ
+   and the strobe through pads and channel; the read eye at the slicers' instants against the trained Vref;
+   the model's eye on the same definition gives the agreement rows.
+
+Sign-off bench `model` runs steps 1-3 and prints `model.*`; bench `lane` runs 1-4 again (benches share no
+results) and prints `lane.*`. The joints are written down in `docs/interfaces.md`.
 
 ## Results
 
-Run named **CI f30a8f2**: `.ci/run` on a clean clone of commit f30a8f2 with an empty HOME, 2026-12-18 23:58 UTC.
-Its sign-off ended SIGNOFF FAIL only because a pending row (read errors) had come to cover nothing; with
-that row removed, `.ci/run` on a clean clone of commit ba78aac (2026-12-19 00:33 UTC) printed the same lane
-figures at every corner and ended **SIGNOFF OPEN** (everything that fails is on the pending list), exit 0:
-**not signed off**; only SIGNOFF PASS is. The whole `.ci/run` took about 33 minutes on 8 cores.
-Every lane figure is from transistor schematics (no layout exists yet), simulated in ngspice at the locked
-corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC, bcs
-passives). Bits are compared after 24 settling UI; a short run proves no low error rate.
+Run named **CI fce14bd**: `.ci/run` on a clean clone of commit fce14bd with `../shared` beside it and an
+empty HOME, 2026-12-19 05:32-06:21 UTC on this 8-core machine. Tests: 444 passed. Sign-off ended
+**SIGNOFF OPEN** (everything that fails is on the pending list), exit 0: **not signed off**; only SIGNOFF PASS
+is. spec: 26 of 30 items passed (the four failing are idle_exit and the three flow rows, all pending);
+faults: 4 of 4 caught; lock passed. The whole `.ci/run` took 48.6 minutes and about 230 CPU-minutes
+(the machine's busy time over the run), with at most 2.6 GB of memory in use on the machine; each lane
+ngspice peaked at 221 MB (write) and 127 MB (read). Both miss the issue's aim (45 minutes, 150
+CPU-minutes): see "What it costs" below.
 
-| row | limit | figure | corner | source | run | status |
+Every figure is from transistor schematics (no layout exists yet) or from the model, as the source column
+says, simulated in ngspice at the locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs
+passives), fast (ff, 1.26 V, 0 degC, bcs passives). The lane launches 168 PRBS7 bits a pin and compares the
+bits after 24 settling UI; a short run proves no low error rate. The model's figures are estimates: its
+bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3 ps rms
+(assumed, not sized from .noise).
+
+| row | limit | figure (tt / slow / fast unless said) | source | status |
+|---|---|---|---|---|
+| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | schematic, lane | met |
+| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | schematic, lane | met |
+| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | schematic, lane | met, on the codes the logic found |
+| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | schematic, lane | met, on the codes the logic found |
+| prbs_write_bits | >= 254 | 300 (least of 300 / 306 / 304) | schematic, lane | met |
+| prbs_read_bits | >= 254 | 292 (least of the three) | schematic, lane | met |
+| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 207.3 / 237.9 / 298.4 (tt), 209.8 / 237.1 / 295.5 (slow), 214.5 / 247.8 / 308.3 (fast) | schematic, bench `ron` at the logic's code | met on the schematic; the row is extracted (pending, extracted-rows) |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 266.4 / 234.7 / 217.2 (tt), 265.0 / 236.4 / 220.9 (slow), 292.6 / 250.2 / 226.0 (fast) | schematic, bench `ron` | met on the schematic; extracted row pending |
+| ron_mismatch | +/-10 % | -1.33 / -0.29 / +1.02 % | schematic, bench `ron` | met on the schematic; extracted row pending |
+| slew_rise / slew_fall | >= 2.5 V/ns | 6.85 / 11.55 (tt), 5.12 / 8.32 (slow), 8.68 / 15.08 (fast) | schematic, bench `slew` at the logic's code | met on the schematic; extracted row pending |
+| dqs_delay_step | <= 26 ps | 16.2 / 22.6 / 14.8 ps | schematic, bench `dqsdly` | met |
+| dqs_delay_range | >= 625 ps | 913.7 / 1039.6 / 875.7 ps | schematic, bench `dqsdly` | met |
+| dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met (thermometer upper bits: monotonic by construction) |
+| read_eye_height | >= 250 mV | 487.2 / 456.1 / 475.9 mV | schematic, lane, at the trained Vref | met |
+| read_eye_width | >= 0.55 UI | 0.948 / 0.932 / 0.944 UI | schematic, lane, at the trained Vref | met |
+| write_energy | <= 21 pJ/bit | 9.15 pJ/bit at tt: 7.11 the DQ slice with its far termination, 2.04 an eighth of the strobe and clock slice (8.33 slow, 9.82 fast, for the record) | schematic, lane | met |
+| idle_exit | <= 32 word clocks | none | | pending: idle and its exit are not built (a later issue) |
+| model_eye_height_agreement | <= 20 % | 3.3 / 3.0 / 5.5 % (model 471.0 / 442.3 / 449.5 mV against 487.2 / 456.1 / 475.9) | model against schematic lane | met |
+| model_eye_width_agreement | <= 20 % | 2.3 / 1.4 / 1.9 % (model 0.927 / 0.919 / 0.926 UI) | model against schematic lane | met |
+| slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
+| logic_bench_failures | 0 | 0 | logic bench on the model (39 cases) | met |
+| logic_bench_checks | >= 1 | 168 | logic bench | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | pending: the logic's OpenROAD flow is not built (a later issue) |
+| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.537 / 0.544 / 0.533 pF (driver hi-Z, pad and ESD) | schematic, bench `cpin` | met on the schematic; the row is extracted |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.797 / 0.787 / 0.798 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
+
+Codes the logic found on the model, per corner (run named above; the same in `model` and `lane`):
+
+| corner | PDCAL | PUCAL | VREF | DLY | strobe from the eye centre on the lane, DQ0 / DQ1 | the logic's flags |
 |---|---|---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 348 bits (DQ0 + DQ1) | tt | schematic, lane | CI f30a8f2 | met |
-| prbs_tt_read_errors | 0 | 0 errors in 340 bits | tt | schematic, lane | CI f30a8f2 | met |
-| prbs_write_errors | 0 | 0 at tt, slow, fast (348, 354, 352 bits) | all | schematic, lane | CI f30a8f2 | met |
-| prbs_read_errors | 0 | 0 at tt, slow, fast (340, 338, 338 bits) | all | schematic, lane | CI f30a8f2 | met, but with the typical delay code the strobe sits 403 ps (slow) and 325 ps (fast) from the eye centre, close to the data edges: no margin until training |
-| prbs_write_bits | >= 254 | 348 (least of 348 / 354 / 352) | all | schematic, lane | CI f30a8f2 | met |
-| prbs_read_bits | >= 254 | 338 (least of 340 / 338 / 338) | all | schematic, lane | CI f30a8f2 | met |
-| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 212.6 / 246.9 / 313.1 ohm at code 7 | tt | schematic, `benches/ron_leg.sp` by hand | block bench | pending: the row is after ZQ and extracted; no layout, no ZQ yet |
-| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.6 / 239.1 / 220.6 ohm at code 7 | tt | schematic, `benches/ron_leg.sp` by hand | block bench | pending: as above |
-| ron_mismatch | +/-10 % | -3.2 % | tt | schematic, block bench | block bench | pending: as above |
-| slew_rise / slew_fall | >= 2.5 V/ns | 6.0 / 8.2 V/ns (tt), 4.7 / 7.5 V/ns (slow) | tt, slow | schematic, `benches/slew_7leg.sp` by hand | block bench | pending: the row is extracted; no layout yet |
-| dqs_delay_step | <= 26 ps | 23.1 / 24.9 / 21.7 ps | tt / slow / fast | schematic, `benches/dqsdly_tt.sp` by hand | block bench | pending: no dqsdly bench in the sign-off configuration yet |
-| dqs_delay_range | >= 625 ps | 695 / 730 / 629 ps | tt / slow / fast | schematic, block bench | block bench | pending: as above |
-| dqs_delay_monotonic | 0 | 0 | tt / slow / fast | schematic, block bench | block bench | pending: as above |
-| read_eye_height | >= 250 mV | 512.7 mV (worst, fast); 552.7 tt, 592.6 slow | all | schematic, lane | CI f30a8f2 | met, with Vref fixed at code 33 (no Vref training yet; the height is the inner eye, which does not depend on Vref) |
-| read_eye_width | >= 0.55 UI | 0.909 UI (worst, fast); 0.952 tt, 0.948 slow | all | schematic, lane | CI f30a8f2 | met, at the fixed Vref |
-| write_energy | <= 21 pJ/bit | 9.08 pJ/bit: 7.05 the DQ slice with its far termination, 2.03 an eighth of the strobe and clock slice | tt | schematic, lane | CI f30a8f2 | met |
-| idle_exit | <= 32 word clocks | none | | | | pending: the model and the idle logic are not built |
-| model_eye_height_agreement | <= 20 % | none | | | | pending: the peak-distortion model is not built |
-| model_eye_width_agreement | <= 20 % | none | | | | pending: as above |
-| slicer_offset | +/-30 mV (mean -/+ 3 sigma, 16 samples) | -15.8 / +16.1 mV | tt | schematic, `benches/slicer_mc.sp` by hand, 16 fixed-seed samples | block bench | pending: no slicer bench in the sign-off configuration yet |
-| logic_bench_failures, logic_bench_checks | 0, >= 1 | none | | | | pending: the logic is not written |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | | | pending: the logic and its flow are not built |
-| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.72 pF (driver hi-Z, pad and ESD) | tt | schematic, `benches/cpin_dq.sp` by hand | block bench | not measured by sign-off (no cpin bench yet); the row is extracted |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | none | | | | not measured: the model is not built |
+| tt | 5 | 6 | 33 (0.840 V) | 26 | +5.8 / +6.2 ps | delay window clipped at code 0 (its centre lies at the eye centre) |
+| slow | 12 | 12 | 33 (0.798 V) | 38 | -4.4 / -2.3 ps | Vref window clipped |
+| fast | 1 | 1 | 32 (0.873 V) | 43 | -99.0 / -98.8 ps | delay window clipped at code 63: the strobe sits 99 ps early (pending, strobe-centring) |
 
-Also printed by the lane (for the record, not rows): write eye at the DRAM pin 545 / 426 / 630 mV and
-0.91 / 0.76 / 0.96 UI at tt / slow / fast; write energy 6.96 pJ/bit at slow and 10.88 pJ/bit at fast;
-the delayed strobe 7.8 ps before the eye centre at tt. Block-bench figures were run by hand on 2026-12-18
-on the schematics as committed, except the strobe delay line's, which was run before its load cell took a
-count parameter; codes 15, 16 and 17 run again after that change give the same delays (design note
-"dqs_dly: binary load weights lost under the sign-off netlist").
+PDCAL and PUCAL come from ospod_zq_cal's four tries a side on the model of zq_replica (the replica's
+target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within half a step of 240 ohm:
+design note "zq: the comparator's reference a fraction of a step below VDDQ/2"). At fast the codes are 1 / 1,
+one step from the end that the search must flag as a failure; the range left there for the extracted wire
+resistance of the next issue is small (it is 14-16 ohm at slow's code 15). Write legs (6, 40 ohm) and read
+ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
+
+What it costs (run CI fce14bd): each corner's lane write deck (2544 transistors: four drivers and the
+serialisers) takes 1548-1820 CPU seconds (9.2-10.8 s a bit launched a pin), the read deck (1230-1294
+transistors, ODT legs from tie cells) 784-810 CPU seconds (4.7-4.8 s a bit); the model stage, which both
+`model` and `lane` run, 600-657 CPU seconds a corner (the delay line's 64 codes and the read pulse bench are
+most of it). A 2-core machine would need about 115 minutes for the whole `.ci/run`, near CI's 120-minute
+limit: cutting the write deck without weakening the design, and the model stage's delay-line bench, are
+the next levers (pending, ci-budget).
+
+The plots' eyes are the data's own eye at its best phase (ospod.measure.eye: 548 mV, 0.95 UI for DQ0 at
+tt), not the row's eye at the slicers' instants (487 mV, 0.948 UI); the bathtub and training map are from
+`make model-cases` (the model stage by hand at tt on 2026-12-19, the same codes as run CI fce14bd).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
-its equations and ngspice's .ac; `make channel`), `docs/plots/eye_write_tt.png` and
-`docs/plots/eye_read_tt.png` (the lane at tt, run CI f30a8f2; `make plots RUN=...`).
+its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_tt.png` and
+`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI fce14bd; `make plots RUN=...`); `docs/plots/bathtub_tt.png`
+and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its pass map;
+`make model-cases`).
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
 ![read eye](docs/plots/eye_read_tt.png)
-
+![training pass map](docs/plots/train_map_tt.png)
+![bathtub](docs/plots/bathtub_tt.png)
 
 ## Tools the project needs
 
 - `signoff` (on this machine's PATH) is the project's sign-off: `signoff run signoff/ospod.toml`. Its last
   line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list (`signoff/pending`); that is this project's state until every row is met.
-- ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv.
-  `make setup` makes `.venv` with numpy, scipy, matplotlib and pytest from the package registry. All
-  packages that the specification names are served; none was replaced.
+- ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13
+  (`iverilog`), Python 3.11 with venv. `make setup` makes `.venv` with numpy, scipy, matplotlib, cocotb and
+  pytest from the package registry. All packages that the specification names are served; none was replaced.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make lane` | the main job: the lane at the typical corner, write and read, printing errors and bit counts (two ngspice runs side by side, about 26 minutes each on this machine); `make lane CORNER=slow` for another corner |
-| `make test` | the project's own tests (measurements, channel model against an FFT of its S21, lane helpers, PRBS) |
+| `make test` | the project's own tests (the README's test command): measurements, channel model, model, characterisation parsers, logic runner, lane helpers, PRBS |
+| `make lane` | the main job at the typical corner: blocks, model, logic, then the transistor lane on the logic's codes (about 40 minutes on one corner); `make lane CORNER=slow` for another corner |
 | `make signoff` | `signoff run signoff/ospod.toml`, every check at every corner |
+| `make logic` | the logic's self-checking bench around the model (prints failures and checks) |
+| `make model-cases` | the model stage at each corner, written to `tests/cases/model_{tt,slow,fast}.json` (the logic bench's inputs; generated) and the model's plots |
+| `make lane-codes CORNER=tt PDCAL=5 PUCAL=6 DLY=26 VREF=33` | the transistor lane with codes given by hand (a design tool) |
+| `make zq`, `make ron-all` | the ZQ replica's own bench; the ron and slew benches at every corner |
+| `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver-split-supplies" and "vref-split-supply" |
+| `make dqsdly-mc` | the strobe delay line with the kit's mismatch, eight fixed seeds (about 36 CPU minutes); recorded in dqs_dly's header and its design note |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
-| `make lane-all` | the lane at every corner, one after another (a longer sweep) |
+| `make lane-all` | the main job at every corner, one after another (a longer sweep) |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test` and
 `signoff run` on each configuration in `signoff/`.
@@ -106,55 +173,81 @@ its equations and ngspice's .ac; `make channel`), `docs/plots/eye_write_tt.png` 
 ## Blocks and ports
 
 All are SPICE subcircuits in `circuits/`, one block a file, with their topology, sizes and reasons in the
-file's header; the conventions are in `docs/circuit-conventions.md`. Figures in this table are from each
-block's own bench in `benches/` on the schematic, run by hand (not by sign-off) on 2026-12-18.
+file's header; the conventions are in `docs/circuit-conventions.md`. Figures are from each block's own bench
+on the schematic, run by hand on 2026-12-19 (the benches named in each header), unless the column says
+sign-off.
 
-| block | ports | function | first-cut figures (schematic, block bench) |
+| block | ports | function | figures (schematic, block bench) |
 |---|---|---|---|
 | clkdiv2 | CK CKB Q QB VDD VSS | 600 to 300 MHz, TG master-slave toggle with keepers | CK to Q 149-163 ps at tt; starts dividing at the first edge at tt, slow, fast |
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS | 4:1 latch-mux tree: 4:2 on CKD, 2:1 on both CK edges | CK to Q 154 ps, UI width error 2.5 ps pk-pk at tt; 0 errors in 156 bits at tt, slow, fast |
-| pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 18 u, l 8.3 u) in series with a 1.8 u NMOS and 1/2/4/8 u calibration NMOS | code 7 at tt: 212.6 / 246.9 / 313.1 ohm at 0.2 / 0.5 / 0.8 VDDQ |
-| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with 4.5 u and 2.5/5/10/20 u PMOS (gates low = on); VSS is the resistor's substrate | code 7 at tt: 272.6 / 239.1 / 220.6 ohm; mismatch to pull-down -3.2 % at 0.5 VDDQ |
-| pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VSS | data tree and per-leg NAND2 / NOR2 gating with the static enables and codes | D input 3.6 fF; D to pad 326 / 321 ps at tt |
-| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv, seven pull-up and seven pull-down legs | seven legs into 25 ohm: 6.0 / 8.2 V/ns at tt, 4.7 / 7.5 V/ns at slow; ODT 119.6 / 59.8 / 39.9 ohm |
-| pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.72 pF at tt |
-| dqs_rx | DQS_T DQS_C IBIAS DQSR VDD VSS | NMOS pair, 200 uA tail from IBIAS, two inverters | 184 / 181 ps, duty-cycle distortion 2.2 ps at tt (ideal POD-level input) |
-| dqs_dly | IN DLY0..DLY4 OUT OUTB IBIAS VDD VSS | four current-starved stages with switched cap_cmim loads, bias from IBIAS | step at most 23.1 / 24.9 / 21.7 ps, range 695 / 730 / 629 ps at tt / slow / fast, monotonic |
-| vref_dac | CODE0..CODE5 VREF VDDQ VSS | 150-unit rppd ladder, 64:1 transmission-gate tree, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V; 81 uA |
-| slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | tcq 317 / 392 ps at 10 mV; untrimmed offset mean -/+ 3 sigma -15.8 / +16.1 mV (16 fixed-seed samples, tt) |
+| pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 9.2 u, l 4.11 u) in series with a 5.8 u main NMOS and 1/2/4/8 units of 0.68 u calibration NMOS | at the code the logic found (5 / 12 / 1 at tt / slow / fast): 207.3-214.5 / 237.1-247.8 / 295.5-308.3 ohm at 0.2 / 0.5 / 0.8 VDDQ |
+| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 12 u main PMOS and 1.76 u calibration units (gates low = on); VSS is the resistor's substrate | at the code found (6 / 12 / 1): 265.0-292.6 / 234.7-250.2 / 217.2-226.0 ohm; mismatch to pull-down -1.33 / -0.29 / +1.02 % |
+| pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
+| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv, seven pull-up and seven pull-down legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
+| pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
+| dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
+| dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long | step at most 16.2 / 22.6 / 14.8 ps, range 914 / 1040 / 876 ps (more than 1 UI) at tt / slow / fast, monotonic; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
+| vref_dac | CODE0..CODE5 VREF VDDQ VSS | 150-unit rppd ladder, 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 80.6 uA; error at either split supply within 0.01 mV of matched supplies |
+| slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |
 | des2 | D CLK Q0 Q1 VDD VSS | two TG master-slave flip-flops, Q0 on CLK rising, Q1 on falling | CLK to Q 168 / 199 ps at tt |
 
-The data path has no block that the blocks page lists and the lane leaves out, except zq_replica (ZQ calibration,
-next issue). The strobe delay line takes a bias pin (IBIAS), which the blocks page did not list: its step is
-set by C x VDD / I with a bench current, so that it holds at every corner.
+Ports against the blocks page: dqs_dly has IBIAS (its step is C x VDD / I from a bench current, so it holds
+over corners) and six code bits; pod_leg_pu has VSS (its resistor's substrate); pod_predrv has VDDQ (its
+pull-up gate drivers sit on VDDQ, so that VDD and VDDQ can move apart); zq_replica has two replica
+pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin").
 
+## Logic
 
-## Fixed codes (this issue)
+The byte's logic is synthesisable SystemVerilog in `rtl/`, one module a file (`default_nettype none`,
+asynchronous active-low resets, no latches), on the blocks page's names. Clocks: clk75 (word clock) and
+clk300 (4x, one source, rising edges aligned); only the gearboxes use clk300, and every clk75 <-> clk300
+path is a plain one-clk300-period path (3.33 ns). The register map is in `docs/registers.md`.
 
-The codes that the logic will find (next issue) are fixed inputs here, tied in the lane deck (`ospod/lane.py`, `Codes`):
+| module | function |
+|---|---|
+| ospod_tx_gearbox | 16-bit word at 75 MHz to four nibbles at 300 MHz for ser4; word bit 0 first, nibble bit 0 = D0 |
+| ospod_rx_gearbox | the two des2s' four bits a 300 MHz cycle to 16-bit words; an alignment select of 16 orders (each des2's Q0/Q1 order, and four pairings of the two des2s) found by training; the word start found from the start of a read burst |
+| ospod_prbs7 | PRBS7 (x^7 + x^6 + 1, as ospod.prbs) word generator, and a self-synchronising checker with a lock flag and a saturating error count; a stream of zeros never locks |
+| ospod_zq_cal | binary search over 16 codes in four tries a side, pull-down then pull-up against it; settle wait, synchronised comparator, time-out; a saturated search (0 or 15: open or shorted ZQ) fails and loads no code; short calibration (each code by at most one) |
+| ospod_train | delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; centre of the longest passing run, preferring one that touches neither end (else CLIPPED); fail when nothing passes; time-out |
+| ospod_regs | register block: codes readable and overridable (the override reaches the analog port), status and failure flags, time-out limits, settle cycles, bits per point, leg enables; reserved addresses for idle and the ZQ interval |
+| ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; idle and periodic-ZQ states reserved |
+| ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports |
 
-| code | value | how it was chosen |
-|---|---|---|
-| PDCAL, PUCAL | 7, 7 | `benches/ron_leg.sp` at tt: the codes whose leg is closest to 240 ohm at 0.5 VDDQ (246.9 and 239.1 ohm); the slow and fast corners want 12/11 and 5/4, so the lane at those corners runs off-calibration until ZQ exists |
-| write legs | 6 pull-up and 6 pull-down (40 ohm) | the specification's 40 ohm drive, matched to the 40 ohm trace |
-| read ODT | 4 pull-up legs (60 ohm) | 0.72 V of swing against the DRAM's 40 ohm, against 0.6 V with 40 ohm ODT |
-| DLY | 17 | a lane read at tt with code 18 put the delayed strobe 15 ps after the eye centre at the slicer input; the step is about 23 ps, so 17 is the nearest code; run CI f30a8f2 measured it 7.8 ps before the centre |
-| VREF | 33 | `benches/vref_tt.sp` at tt: 0.840 V = 0.70 VDDQ, the middle of the 40 ohm against 60 ohm swing |
-| DRAM VrefDQ (bench) | 0.7 VDDQ | the same middle, for the DRAM's write receiver |
+The logic bench (`make logic`, `python -m ospod.rtl bench`, sign-off bench `logic`) runs on Icarus Verilog
+13 under cocotb 2.1 (cocotb's Python runner, no cocotb Makefile). It first checks ospod_train alone on pass
+tables of known shape, then closes the loops of ospod_byte around the model: the ZQ comparator answers from
+`Model.zq_cmp`, the slicers' decisions come from `Model.slicer_bits` at the Vref and delay codes on the
+ports, routed to the des2 outputs in an order the bench picks from a fixed seed per case. Cases: every
+`tests/cases/model_*.json`, and from each an open ZQ resistor, ZQ shorted to VDDQ, a closed eye (read pulse
+scaled down until no point passes), a ZQ time-out and a training time-out; on the first model also the
+registers, the write path, short ZQ calibration (and its tracking of a one-code drift) and a Vref DAC so
+narrow that every code passes. It prints `failures` and `checks`.
+`ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
+on a model (used by the corner, ron and slew benches).
 
+Mapped by Yosys (read_slang, synth) to the typical sg13g2 library: about 8,500 cells, 1,603 flip-flops,
+about 0.15 mm2 (a synthesis run by hand at DLY_BITS = 5; the flow at the slow and fast corners is a later
+issue). Not built: idle and its exit, the periodic short ZQ's trigger (the short step itself is built), a
+read FIFO or deskew across DQ (each DQ has its own valid).
 
 ## What is bench, not IP
 
-Quadrature 600 MHz clocks (ideal PULSE sources, 40 ps edges), the 50 uA bias current, the PWL stimulus
-(nibbles into the kit flip-flops on the transmit side; the DRAM's data and strobe on the receive side),
-the supplies, the channel (`bench/channel.sp`, generated by `ospod/channel.py`), the DRAM end
-(`bench/dram.sp`: 40 ohm drive, 60 ohm termination to its own VDDQ source, 1.4 pF) and the DRAM's write
-receiver (in `ospod/lane.py`: it samples each DQ pin at every crossing of DQS_T - DQS_C against a bench
-VrefDQ of 0.7 VDDQ, the middle of the 40 ohm against 60 ohm swing). The static codes and enables are tied
-to the slice's supply or ground in the lane deck, as a register's outputs would be. Every IP block between
-them is transistors: no behavioural or ideal element stands in or between them, apart from the estimated
-wire-load capacitors (and the pad's estimated capacitance and wire resistance, since the kit's bond pad
-model is empty).
+Quadrature 600 MHz clocks (sines squared by two kit inverters, the clock tree's last buffers), the two
+50 uA bias currents, the PWL stimulus (nibbles into the kit flip-flops on the transmit side, standing for the
+gearbox's output register; the DRAM's data and strobe on the receive side), the supplies, the channel
+(`bench/channel.sp`, generated by `ospod/channel.py`), the DRAM end (`bench/dram.sp`: 40 ohm drive, 60 ohm
+termination to its own VDDQ source, 1.4 pF), the DRAM's write receiver (in `ospod/lane.py`: it samples each
+DQ pin at every crossing of DQS_T - DQS_C against a bench VrefDQ of 0.7 VDDQ) and the board's 240 ohm on
+ZQ. The static codes and enables are tied to the slice's supply or ground in the lane deck, as the
+register block's outputs would be; in the read deck the ODT legs' static gates come from kit tie cells
+instead of their pre-drivers (the slicer input moves by at most 0.67 mV, design note "lane-odt-tie-cells").
+Every IP block between them is transistors: no behavioural or ideal element stands in or between them,
+apart from the estimated wire-load capacitors (and the pad's estimated capacitance and wire resistance,
+since the kit's bond pad model is empty). In the logic bench the analog side is the model, not transistors;
+the transistor lane runs on the codes that bench's logic found.
 
 The channel's 200 fF at each end are its own pad and ESD capacitance (package side); the controller's
 `pad_esd` (kit ESD diodes and an estimated 80 fF bond pad) and the driver's drains are on top of them,

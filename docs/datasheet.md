@@ -1,4 +1,4 @@
-# ospod datasheet (first cut)
+# ospod datasheet (second cut)
 
 The data-byte slice of a DDR4-style POD interface on IHP SG13G2. This page states what the IP is and what
 has been simulated of it; every figure names its source (schematic or model) and the run that made it.
@@ -11,21 +11,36 @@ claimed: the channel and the DRAM end are the project's own bench models.
   divided clock; nibbles of four bits at 300 MHz in, 4 x 300 Mb/s out of the receive deserialisers.
 - Supplies: VDD (core) and VDDQ (POD), both 1.2 V +/-5 %; 0 to 95 degC.
 - Bias: two 50 uA currents into IBIAS pins (strobe receiver and strobe delay line).
+- ZQ: one pin to a board resistor of 240 ohm to VDDQ (the replica legs and comparator in zq_replica).
+- Logic side: 16-bit words per DQ at 75 MHz each way, a 300 MHz nibble clock, and a 16-bit register bus
+  (the register map: docs/registers.md).
 
 ## Modes of the driver (pod_driver)
-| mode | pull-up legs | pull-down legs | resistance (schematic, tt, 0.5 VDDQ) |
+| mode | pull-up legs | pull-down legs | resistance (schematic, 0.5 VDDQ, calibrated codes) |
 |---|---|---|---|
-| drive, 34.3 ohm | 7 | 7 | pull-up 34.2 ohm, pull-down 35.3 ohm |
-| drive, 40 ohm (used on write) | 6 | 6 | pull-down 41.2 ohm |
-| ODT 120 / 60 / 40 ohm (60 ohm used on read) | 2 / 4 / 6, data held high | 0 | 119.6 / 59.8 / 39.9 ohm |
-| hi-Z | 0 | 0 | 4.6 nA leakage |
+| drive, 34.3 ohm | 7 | 7 | 33.5-35.7 ohm at tt, slow, fast |
+| drive, 40 ohm (used on write) | 6 | 6 | one leg 237.1-247.8 ohm pull-down, 234.7-250.2 ohm pull-up, so about 40 ohm |
+| ODT 120 / 60 / 40 ohm (60 ohm used on read) | 2 / 4 / 6, data held high | 0 | 60 ohm: 58.7 / 59.1 / 62.6 ohm at tt / slow / fast; 120 ohm reads 125 ohm at fast |
+| hi-Z | 0 | 0 | pin capacitance 0.53-0.54 pF with pad and ESD |
 
-Source: `benches/driver_odt.sp` on the schematic at tt, run by hand on 2026-12-18.
+Source: the driver's block benches (benches/driver_odt.sp, benches/cpin_dq.sp) and the sign-off benches
+ron and cpin, on the schematic, 2026-12-19.
 
-## Codes
-Calibration PUCAL, PDCAL (4 bits each, binary-weighted FETs in each leg); strobe delay DLY (5 bits, about
-23 ps a step at tt); Vref (6 bits, 8 mV a step from 0.48 VDDQ). In this first cut they are fixed inputs
-(README, "Fixed codes"); ZQ calibration and training are the next issue.
+## Codes and how they are found
+| code | width | found by |
+|---|---|---|
+| PDCAL, PUCAL | 4 bits each (binary-weighted calibration FETs in each leg) | ospod_zq_cal: four tries a side against zq_replica, pull-down against the board's 240 ohm first, then pull-up against the pull-down replica; an open or shorted ZQ ends in a flagged failure |
+| DLY | 6 bits (64 codes, 8.9-22.6 ps a step, range 876-1040 ps over the corners) | ospod_train: delay sweep, Vref sweep, delay sweep again, with the PRBS7 checkers on all eight DQ; the centre of the longest passing run |
+| VREF | 6 bits (8 mV a step from 0.48 VDDQ) | ospod_train (as above) |
+| leg enables | 7 + 7 | registers: 6 legs drive on write (40 ohm), 4 pull-up legs terminate on read (60 ohm) |
+
+Every code can be read and overridden through the register block. At each corner the lane runs on the
+codes that the logic found on the model built from that corner's block simulations (README, "Codes").
+
+## Not built yet
+The leg array's layout (every figure here is from the schematic; the specification's ron, mismatch, slew and
+pin-capacitance rows are extracted rows), the logic's OpenROAD flow, idle with code retention and its exit,
+the periodic short ZQ's trigger, half-speed mode, data-bus inversion and write leveling.
 
 ## Figures
 The README's results table holds every row of the specification with its figure, corner, source and run,
