@@ -12,8 +12,11 @@ DQ bits as transistors through pads, channel and the DRAM bench model; the logic
 transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes, Vref and
 strobe delay, and runs the transistor lane on the codes the RTL found. ZQ calibration (replica legs and a
 clocked comparator), the logic, the model and its agreement with the transistors, and every row that needs
-no layout are built. Not built yet: the leg array's layout (the next issue), the logic's OpenROAD flow,
-idle with code retention and periodic ZQ (the issue after); all are listed below and in `signoff/pending`.
+no layout are built. Two parts of this issue are not met: at the fast corner the trained strobe sits
+99 ps early of the eye centre (the delay range is shorter than a UI plus the read window there), and the
+whole CI takes 48.6 minutes and about 230 CPU-minutes against the aim of 45 and 150. Not built yet: the leg
+array's layout (the next issue), the logic's OpenROAD flow, idle with code retention and periodic ZQ (the
+issue after); all are listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -66,6 +69,11 @@ faults: 4 of 4 caught; lock passed. The whole `.ci/run` took 48.6 minutes and ab
 (the machine's busy time over the run), with at most 2.6 GB of memory in use on the machine; each lane
 ngspice peaked at 221 MB (write) and 127 MB (read). Both miss the issue's aim (45 minutes, 150
 CPU-minutes): see "What it costs" below.
+The same `.ci/run` on a clean clone of commit ed40aad (two code changes after fce14bd: a closed lane eye
+leaves its undefined figures out instead of voiding the lane's figures, and one helper for --corner), 06:26
+to 07:13 UTC: 445 tests passed, SIGNOFF OPEN, exit 0, spec 26 of 30 with the same four pending rows, faults
+4 of 4, the lane's figures equal to fce14bd's at every corner; 46.8 minutes, about 212 CPU-minutes, at most
+2.6 GB in use. The commits after ed40aad change only the README and the datasheet.
 
 Every figure is from transistor schematics (no layout exists yet) or from the model, as the source column
 says, simulated in ngspice at the locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs
@@ -112,9 +120,9 @@ Codes the logic found on the model, per corner (run named above; the same in `mo
 
 PDCAL and PUCAL come from ospod_zq_cal's four tries a side on the model of zq_replica (the replica's
 target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within half a step of 240 ohm:
-design note "zq: the comparator's reference a fraction of a step below VDDQ/2"). At fast the codes are 1 / 1,
-one step from the end that the search must flag as a failure; the range left there for the extracted wire
-resistance of the next issue is small (it is 14-16 ohm at slow's code 15). Write legs (6, 40 ohm) and read
+design note "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase"). At fast the codes are 1 / 1,
+one step above code 0, which the search flags as a failure (an open ZQ ends there too); the extracted wire
+resistance of the next issue will push every code up, where slow's code 15 leaves 14-16 ohm below target. Write legs (6, 40 ohm) and read
 ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
 
 What it costs (run CI fce14bd): each corner's lane write deck (2544 transistors: four drivers and the
@@ -161,7 +169,7 @@ and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its
 | `make model-cases` | the model stage at each corner, written to `tests/cases/model_{tt,slow,fast}.json` (the logic bench's inputs; generated) and the model's plots |
 | `make lane-codes CORNER=tt PDCAL=5 PUCAL=6 DLY=26 VREF=33` | the transistor lane with codes given by hand (a design tool) |
 | `make zq`, `make ron-all` | the ZQ replica's own bench; the ron and slew benches at every corner |
-| `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver-split-supplies" and "vref-split-supply" |
+| `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver: split supplies, an off pull-up leg's gate below its source" and "vref_dac: code gates driven from VDD had 6 mV of headroom at split supplies" |
 | `make dqsdly-mc` | the strobe delay line with the kit's mismatch, eight fixed seeds (about 36 CPU minutes); recorded in dqs_dly's header and its design note |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
@@ -243,7 +251,7 @@ termination to its own VDDQ source, 1.4 pF), the DRAM's write receiver (in `ospo
 DQ pin at every crossing of DQS_T - DQS_C against a bench VrefDQ of 0.7 VDDQ) and the board's 240 ohm on
 ZQ. The static codes and enables are tied to the slice's supply or ground in the lane deck, as the
 register block's outputs would be; in the read deck the ODT legs' static gates come from kit tie cells
-instead of their pre-drivers (the slicer input moves by at most 0.67 mV, design note "lane-odt-tie-cells").
+instead of their pre-drivers (the slicer input moves by at most 0.67 mV, design note "Lane: the static ODT pre-driver as tie cells").
 Every IP block between them is transistors: no behavioural or ideal element stands in or between them,
 apart from the estimated wire-load capacitors (and the pad's estimated capacitance and wire resistance,
 since the kit's bond pad model is empty). In the logic bench the analog side is the model, not transistors;

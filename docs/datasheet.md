@@ -37,6 +37,21 @@ ron and cpin, on the schematic, 2026-12-19.
 Every code can be read and overridden through the register block. At each corner the lane runs on the
 codes that the logic found on the model built from that corner's block simulations (README, "Codes").
 
+## Energy, eyes and margins (run CI fce14bd, schematic unless said)
+| figure | tt | slow | fast |
+|---|---|---|---|
+| write energy per DQ pin, far termination and an eighth of the strobe slice included (pJ/bit) | 9.15 | 8.33 | 9.82 |
+| of which the DQ slice with its far termination (pJ/bit) | 7.11 | 6.46 | 7.64 |
+| write eye at the DRAM pin (mV, UI) | 558, 0.93 | 531, 0.93 | 576, 0.92 |
+| read eye at the slicers, trained Vref (mV, UI) | 487, 0.948 | 456, 0.932 | 476, 0.944 |
+| peak-distortion read eye (model; mV, UI) | 471, 0.927 | 442, 0.919 | 450, 0.926 |
+| read eye after the budget (model; mV, UI) | 422, 0.848 | 394, 0.837 | 395, 0.849 |
+| timing margin at 1e-12 (model estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed; UI) | 0.797 | 0.787 | 0.798 |
+| strobe from the read eye centre (lane; ps) | +6 | -4 | -99 |
+
+PRBS7 was error-free on every corner in 300-306 write and 292 read bits (both DQ): a short run, which
+proves no low error rate. Idle power is not given: idle is not built.
+
 ## Not built yet
 The leg array's layout (every figure here is from the schematic; the specification's ron, mismatch, slew and
 pin-capacitance rows are extracted rows), the logic's OpenROAD flow, idle with code retention and its exit,
