@@ -98,3 +98,13 @@ vref-split: setup
 .PHONY: dqsdly-mc
 dqsdly-mc: setup
 	mkdir -p build/dly; set -o pipefail; $(PY) -m ospod.char.dly mc --seeds 1-8 --jobs 2 --out build/dly/mc | tee build/dly/mc.txt
+
+# Training's phase detector on transistors (ospod.char.dlycal; a longer run, about 4 + 9 CPU minutes at tt, one
+# after the other): the delay line's bench (benches/dqsdly.sp) and benches/dlycal_pd.sp (dqs_dly's OUT on four kit
+# flip-flops clocked by the quarter phases, all 64 codes) at CORNER, with the strobe's phase PHASE_PS (ps after ck0),
+# and the model's prediction from those delays; prints each code's bits, the changes and H of both (exit 1 when
+# they differ by more than a code). Output in build/dlycal/CORNER.txt; the design note train-dlycal records it.
+PHASE_PS ?= 0
+.PHONY: dlycal
+dlycal: setup
+	mkdir -p build/dlycal; set -o pipefail; $(PY) -m ospod.char.dlycal --corner $(CORNER) --phase-ps $(PHASE_PS) --out build/dlycal/$(CORNER) | tee build/dlycal/$(CORNER).txt

@@ -17,8 +17,11 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
 * rise_fall_diff_max_ps, skew_max_ps (OUT against OUTB), delay0_rise_ps, delay63_rise_ps.
 * A failed measurement sets that code's delays to -1e6, so that range, steps and monotonicity fail.
-* Integration: trapezoidal, reltol 1e-4, 10 ps largest step (gear gave the same delays within 2 ps, 1.5x slower).
-* About 4.5 CPU minutes per corner (64 transients of 5-7 ns; 184 MOSFETs).
+* Integration: trapezoidal, reltol 1e-3, 10 ps largest step. Against reltol 1e-4 at tt (the earlier setting) every
+* code's delay moved by -0.18 to +0.38 ps and the range by 0.0 ps, for 25 % less CPU; a 20 ps largest step moved
+* the delays by 2.1 to 4.5 ps and 30 ps by up to 11.8 ps, so the step stays at 10 ps; gear gave delays 0.8 to
+* 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
+* About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 184 MOSFETs).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
 .param b0={floor(code/1)-2*floor(code/2)}
@@ -41,7 +44,7 @@ Ibias VDD IBIAS 50u
 XDUT IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS dqs_dly
 Cl_out OUT VSS 60f
 Cl_outb OUTB VSS 60f
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-3
 .control
 let ncodes = 64
 let rise = vector(64)

@@ -8,8 +8,9 @@
 *   IBIAS       input  bias current, 50 uA sunk into the pin (bench: ideal source from VDD) into the diode XMB0
 *   VDD VSS     supplies (core)
 *   Load assumed on OUT and on OUTB: 60 fF. In the lane (2 DQ) each drives two slicer clocks (12.2 fF each),
-*   two clkdiv2 clock inputs (4.9 fF each) and about 20 fF of route: 54 fF. The byte's eight DQ put eight
-*   slicer clocks (98 fF) and a longer route on each; a clock buffer after OUT/OUTB is assumed there (not
+*   two clkdiv2 clock inputs (4.9 fF each) and about 20 fF of route: 54 fF; OUT also drives the D pins of the
+*   four phase-detector flip-flops of training's delay-line calibration (1.4 fF each): 60 fF. The byte's eight
+*   DQ put eight slicer clocks (98 fF) and a longer route on each; a clock buffer after OUT/OUTB is assumed there (not
 *   part of this block, which is sized and simulated for 60 fF).
 *
 * Topology: IN -> inverter -> six identical inverting stages (dqs_dly_stage) -> inverter XMF -> splitter
@@ -103,7 +104,13 @@
 *   fast: dqs_rx 152 ps + 1212 ps = 1363 ps, to 2239 ps; k = 1 113 ps before code 0, k = 2 at code 52.0
 *   So k differs by corner (2, 3, 2) and the logic must choose it by word alignment. A 0.9 UI passing window
 *   about that centre lies inside the range at tt (13 ps to spare) and slow (9 ps), not at fast, where its
-*   late 219 ps fall past code 63; there the failing region about 1667 ps (code 22) is whole.
+*   late 219 ps fall past code 63; there the failing region about 1667 ps (code 22) is whole. Training
+*   (rtl/ospod_train.sv) therefore first measures half a UI in codes against the 600 MHz quarter phases (four
+*   kit flip-flops sample OUT on ck0/90/180/270: at least two same-direction crossings lie in any 834 ps) and
+*   centres on a whole failing region plus or minus it when no passing window lies inside the range (design
+*   note "Training: half a UI in delay codes from the quarter clock phases"). The four flip-flops' D pins
+*   (1.4 fF each, the kit's Liberty) are part of the 60 fF on OUT: in the lane 20 fF of route, two slicer
+*   clocks, two clkdiv2 inputs and the four D pins come to about 60 fF.
 *   Mismatch (make dqsdly-mc: this bench at tt with the kit's MOS mismatch section, seeds 1-8; record in
 *   build/dly/mc.txt and the design note dqs-dly-mismatch): step max 15.5-19.2 ps (worst 19.2), step min
 *   7.0-8.7 ps, range 901-945 ps, monotonic in all 8; rise-fall difference up to 29.6 ps (seed 2).

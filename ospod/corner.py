@@ -23,7 +23,11 @@ The model stage, in order (each bench in its own run folder under DIR):
  4. the figures: the codes, the logic's failure flags, the peak-distortion eye at the trained codes
     (Model.pda_eye), its budget (Model.budget) and the timing margin at 1e-12 (Model.margin_ui_1e12, an
     estimate, with DJ = 30 ps pk-pk and an assumed RJ sigma, printed as rj_sigma_ps).
-The lane stage then runs ospod.lane.run with those codes and prints its figures, with
+The lane bench starts with the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and the
+logic's ZQ calibration on them (ospod.ron.logic_codes): the write direction needs no other code, so its
+transistor deck starts on those codes at once, beside the model stage (steps 1 to 4, run again: benches share
+no results). The model stage's logic must find the same ZQ codes (else an error); the read direction then
+runs on its Vref and delay codes. The lane stage prints both directions' figures, with
 pda_height_error_pct and pda_width_error_pct = |model - transistors| / transistors x 100 on the same eye
 definition (the model's Model.pda_eye against the lane's read_eye_height_mv and read_eye_width_ui).
 
@@ -124,8 +128,10 @@ def model_data(blocks, read, write, folder):
 
 
 def lane_codes(pdcal, pucal, vref, dly):
+    """The lane's codes; vref and dly None for a write-only run (ospod.lane.Codes)."""
     lane = _part("lane")
-    return lane.Codes(pdcal=int(pdcal), pucal=int(pucal), dly=int(dly), vref=int(vref))
+    return lane.Codes(pdcal=int(pdcal), pucal=int(pucal), dly=None if dly is None else int(dly),
+                      vref=None if vref is None else int(vref))
 
 
 def middle_vref(vref_v, vddq):
@@ -186,6 +192,11 @@ def model_figures(model, found):
                "dly_code": _int(found["dly"]), "zq_fail": int(bool(found["zq_fail"])), "train_fail": int(bool(found["train_fail"]))}
     if "clipped" in found:      # for the record: the training's passing window reached the end of a code range
         figures["train_clipped"] = int(bool(found["clipped"]))
+    # for the record: the delay line's calibration (half a UI in codes, measured against the quarter clock
+    # phases) and whether the trained delay is a whole failing region's centre plus or minus it
+    for name, key in (("dlycal_h_codes", "h_codes"), ("dlycal_fail", "dlycal_fail"), ("train_centred_fail", "centred_fail")):
+        if key in found:
+            figures[name] = int(found[key])
     if figures["zq_fail"] or figures["train_fail"]:
         return figures, None
     vref_code, dly_code = figures["vref_code"], figures["dly_code"]
@@ -220,25 +231,50 @@ def _figure_lines(figures):
         raise CornerError(f"figures that are not numbers: {', '.join(f'{n} = {figures[n]!r}' for n in bad)}")
 
 
+def zq_first(folder, log):
+    """The lane bench's first step: the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and
+    the logic's ZQ calibration on them (ospod.ron.logic_codes, ospod_zq_cal on Icarus). The write direction
+    needs no other code, so it starts on these while the model stage runs. Returns (pdcal, pucal)."""
+    ron = _part("ron")
+    started = time.time()
+    model_json, _, _ = ron.zq_model(folder)
+    found = ron.logic_codes(model_json, folder / "rtl")
+    if found["zq_fail"]:
+        raise CornerError(f"the logic flagged its ZQ calibration as failed on the replica (codes kept "
+                          f"{found['pdcal']}, {found['pucal']}): the lane has no calibrated codes to run with")
+    log(f"ZQ replica and the logic's calibration: pdcal {found['pdcal']}, pucal {found['pucal']} "
+        f"({time.time() - started:.0f} s); the write direction starts on them")
+    return found["pdcal"], found["pucal"]
+
+
 def stage(which, folder):
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)   # noqa: E731
-    model, found, seconds = build(folder / "model", log)
-    figures, eye = model_figures(model, found)
-    if which == "case":
-        write_case(folder / "model" / "model.json", found)
-    if which in ("model", "case"):
+    if which != "lane":
+        model, found, seconds = build(folder / "model", log)
+        figures, _ = model_figures(model, found)
+        if which == "case":
+            write_case(folder / "model" / "model.json", found)
         _figure_lines(figures | {"stage_wall_s": seconds, "stage_cpu_s": cpu_seconds()})
         if figures["zq_fail"] or figures["train_fail"]:
             raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "
                               f"train_fail {figures['train_fail']}): no eye to measure at its codes")
         return 0
-    if eye is None:
-        raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "
-                          f"train_fail {figures['train_fail']}): the lane has no trained codes to run with")
     lane = _part("lane")
-    codes = lane_codes(found["pdcal"], found["pucal"], found["vref"], found["dly"])
-    log(f"lane with {codes}")
-    result = lane.run(folder / "lane", codes)
+    pdcal, pucal = zq_first(folder / "zq", log)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        write = pool.submit(lane.run, folder / "lane", lane_codes(pdcal, pucal, None, None), None, ("write",))
+        model, found, _ = build(folder / "model", log)
+        figures, eye = model_figures(model, found)
+        if eye is None:
+            raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "
+                              f"train_fail {figures['train_fail']}): the lane has no trained codes to run with")
+        if (figures["pdcal"], figures["pucal"]) != (pdcal, pucal):
+            raise CornerError(f"the logic found pdcal {figures['pdcal']}, pucal {figures['pucal']} on the model but "
+                              f"{pdcal}, {pucal} on the replica's own run: the write direction ran on other codes")
+        codes = lane_codes(pdcal, pucal, found["vref"], found["dly"])
+        log(f"lane with {codes}")
+        result = lane.run(folder / "lane", codes, None, ("read",))
+        result |= write.result()
     for key in ("read_eye_height_mv", "read_eye_width_ui"):
         if key not in result:
             raise CornerError(f"the lane printed no {key}")

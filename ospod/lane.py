@@ -105,20 +105,24 @@ class Codes:
     odt_legs: pull-up legs on as ODT on read, 2, 4 or 6 (120, 60, 40 ohm).
     dly: strobe delay code, 0 .. 2**n - 1 for dqs_dly's n DLY pins (checked when a deck is built).
     vref: Vref DAC code, 0..63.
+    dly and vref are read-side codes: None (given explicitly) says they are not known yet, which only a
+    write-only run accepts (the corner bench starts the write direction on the ZQ codes alone).
     """
 
     pdcal: int
     pucal: int
     write_legs: int = 6
     odt_legs: int = 4
-    dly: int
-    vref: int
+    dly: int | None
+    vref: int | None
 
     def __post_init__(self):
         _code(self.pdcal, "pdcal", 0, 15)
         _code(self.pucal, "pucal", 0, 15)
-        _code(self.dly, "dly", 0, 2 ** 16)
-        _code(self.vref, "vref", 0, 63)
+        if self.dly is not None:
+            _code(self.dly, "dly", 0, 2 ** 16)
+        if self.vref is not None:
+            _code(self.vref, "vref", 0, 63)
         if _code(self.write_legs, "write_legs", 1, LEGS) not in (6, 7):
             raise ValueError(f"write_legs must be 6 or 7, got {self.write_legs}")
         if _code(self.odt_legs, "odt_legs", 1, LEGS) not in (2, 4, 6):
@@ -134,7 +138,8 @@ class Plan:
     max_lag: the latency searched, in bits: under a PRBS7 period, so the alignment is unique; bits - max_lag
         must leave a PRBS7 period (127 bits) to compare at every lag.
     energy_periods: whole PRBS7 periods in the write energy window.
-    max_step: ngspice's largest time step (s); design note "Lane: the time step" gives the check.
+    max_step: ngspice's largest time step (s), trapezoidal integration; design note "Lane: ngspice held to a
+        4-6 ps step" gives the checks (the read deck holds the delay line, whose ramps set the strobe's timing).
     odt: "ties" (the static pre-driver's outputs from kit tie cells) or "predrv" (the whole pod_driver,
         kept for the comparison in the design note on the ODT tie cells).
     """
@@ -143,7 +148,7 @@ class Plan:
     settle_bits: int = 24
     max_lag: int = 40
     energy_periods: int = 1
-    max_step: float = 10e-12
+    max_step: float = 20e-12
     odt: str = "ties"
 
     def __post_init__(self):
@@ -291,7 +296,11 @@ def odt_legs(name, core, vdd_node, vddq_node, codes):
 
 
 def transient(plan):
-    return [".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6",
+    """The lane's integration, both directions: the trapezoidal rule with at most plan.max_step (20 ps). Against
+    gear at 10 ps (as before) it held the write deck's DRAM pins within 4.5 mV and its energy within 0.01 %, the
+    read deck's delayed strobe within 0.3 ps on average (1.9 ps at most) and its slicer input within 2.1 mV, for
+    30-35 % less CPU (design note "Lane: ngspice held to a 4-6 ps step")."""
+    return [".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
             ".options klu",
             f".tran 5p {plan.stop:.6e} 0 {plan.max_step:.3e}"]
 
@@ -392,6 +401,8 @@ def read_deck(folder, plan, codes):
         else:
             lines += odt_legs(f"odt_{pin}", f"{pin}_core", "vdd_rx", "vddq_rx", codes)
     width = char.code_width("dqs_dly", "DLY")
+    if codes.dly is None or codes.vref is None:
+        raise ValueError(f"the read deck needs the strobe delay and Vref codes, got dly {codes.dly}, vref {codes.vref}")
     if codes.dly >= 2 ** width:
         raise ValueError(f"dly = {codes.dly} does not fit dqs_dly's {width} DLY pins")
     rx_pins = {"DQS_T": "dqs_t_core", "DQS_C": "dqs_c_core", "IBIAS": "ibias_rx", "DQSR": "dqsr", "VDD": "vdd_rx", "VSS": "0"}
@@ -407,6 +418,12 @@ def read_deck(folder, plan, codes):
               instance("vref", "vref_dac", vref_pins),
               "Cw_dqsr dqsr 0 5f", "Cw_vref vref 0 20f",            # estimated wire loads: receiver to delay line,
               "Cw_dqsd dqsd 0 20f", "Cw_dqsdb dqsdb 0 20f",          # Vref and strobe to four slicers across two bits
+              # the delay-line calibration's phase detector (rtl/ospod_train.sv; design note "Training: the delay
+              # line's half UI measured against the quarter clock phases"): four kit flip-flops sample OUT on
+              # ck0/90/180/270. The read deck has no 600 MHz clock and runs no calibration, so their clocks are held
+              # low; their D pins load DQSD as in the byte, and each Q its synchroniser's input (about 5 fF).
+              *(f"Xpd{k} pd{k}_q 0 dqsd vdd_rx vdd_rx 0 sg13g2_dfrbpq_1" for k in range(4)),
+              *(f"Cw_pd{k}_q pd{k}_q 0 5f" for k in range(4)),
               div("div_r", "dqsdb", "dqsd", "clk300r", "clk300rb"),
               div("div_f", "dqsd", "dqsdb", "clk300f", "clk300fb"),
               # estimated: each 300 MHz clock runs about 50 um past the two des2 of its phase; the complements are stubs
@@ -727,8 +744,15 @@ def run(folder, codes, plan=None, directions=("write", "read")):
     # The run's record, beside its waveforms (for ospod.plots): what was run, with which codes and plan.
     record = {"corner": spice.corner_name(), "vdd": vdd, "vddq": vddq, "codes": dataclasses.asdict(codes),
               "plan": dataclasses.asdict(plan), "directions": list(directions), "figures": figures}
-    (folder / "lane.json").write_text(json.dumps(record, indent=1) + "\n")
+    (folder / record_name(directions)).write_text(json.dumps(record, indent=1) + "\n")
     return figures
+
+
+def record_name(directions):
+    """The run's record beside its waveforms: lane.json for both directions, lane_write.json or lane_read.json
+    for one (the corner bench runs the two in one folder, one after the other has started)."""
+    return "lane.json" if len(directions) == 2 else f"lane_{directions[0]}.json"
+
 
 
 def main(argv=None):

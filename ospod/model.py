@@ -16,6 +16,7 @@ What the model computes, each with its equation where it is made:
 
     zq_cmp        the ZQ comparator's decision for a pair of codes (the logic's calibration loop)
     slicer_bits   the two slicers' decisions on a periodic bit stream (the logic's training loop)
+    dlycal_bits   the phase detector's bits at a delay code (the logic's delay-line calibration)
     pda_eye       peak-distortion eye at the slicer input, on the lane's eye definition
     budget        the eye less the untrimmed slicer offset, a Vref step, 30 ps pk-pk jitter, a delay step
     bathtub       dual-Dirac bathtub and the timing margin at 1e-12 (an estimate, with an assumed RJ sigma)
@@ -63,6 +64,13 @@ VQ_FRAC = (0.2, 0.5, 0.8)      # the VDQ points of the leg tables, fractions of 
 DJ_PP_S = 30e-12               # the specification's assumed jitter, peak to peak (s)
 RJ_SIGMA_S = 3e-12             # random jitter sigma (s): assumed, not sized from a .noise run
 BER_TARGET = 1e-12             # the bathtub's level; Q^-1(1e-12) = 7.034, so TJ(1e-12) = DJ + 2 x 7.034 x sigma_RJ
+PD_QUARTERS = 4                # the phase detector's flip-flops: OUT sampled on ck0, ck90, ck180 and ck270
+# The strobe's phase that the corner bench assumes for the phase detector (s, from a rising edge of ck0 to the
+# DRAM's launch of a rising strobe edge; see Model.dlycal_bits). An assumption, stated: the lane's read deck has
+# no ck0 tied to the DRAM's strobe, so the corner bench has no phase to measure; the logic bench also runs
+# other phases. Over 16 phases the calibration's H2 / 2 moves by at most a code in the corner models (design
+# note "Training: half a UI in delay codes from the quarter clock phases").
+DLYCAL_PHASE_S = 0.0
 
 
 class ModelError(ValueError):
@@ -374,6 +382,41 @@ class Model:
         odd = self.waveform_samples(bits, odd_s) > threshold
         parity = np.arange(len(bits)) % 2
         return np.where(parity == 0, even, odd).astype(np.int8)
+
+    # -------------------------------------------------------- the delay line's calibration
+
+    def dlycal_bits(self, dly_code, phase_s):
+        """The phase detector's bits at a delay code: a tuple (pd0, pd90, pd180, pd270) of 0/1, the delayed
+        strobe OUT (DQSD) as kit flip-flops sample it on the rising edges of the 600 MHz quarter phases ck0,
+        ck90, ck180 and ck270 while the DRAM's strobe toggles (read training).
+
+        The strobe toggles at the clock's own frequency, T = 2 UI (s), at a fixed phase: phase_s (s) is the
+        time from a rising edge of ck0 to the DRAM's launch of a rising strobe edge. OUT's edges, after
+        that edge's launch, are the model's sampling instants at the code (sample_times):
+
+            t_r = phase_s + t_s,even(c)                  (s)  OUT rises (the rise slicer's clock)
+            t_f = phase_s + UI + t_s,odd(c)              (s)  OUT falls (taken as the fall slicer's clock)
+            pd_k = 1 if (k T/4 - t_r) mod T < (t_f - t_r) mod T,   k = 0, 1, 2, 3
+                   (OUT is high at the rising edge of the quarter phase k x 90 degrees)
+
+        t_f is the fall slicer's clock (OUTB rising), which stands for OUT's falling edge: the splitter's
+        skew between the two (at most 7-14 ps in dqs_dly's own bench) is not in the model. So the duty error of
+        the strobe at the slicer clocks, t_f - t_r - UI (about -24 to -29 ps in the corner models), reaches
+        the bits, as it would reach flip-flops on OUT. The four flip-flops are one cell type: their sampling
+        offset (setup time) is the same for all four, but differs between OUT's rising and falling edges (the
+        transistor bench benches/dlycal_pd.sp: by up to 37 ps); the model folds none of it in (phase_s is the
+        strobe's phase alone), so its change codes sit a few codes off the flip-flops', while H, from
+        same-direction distances only, is free of it. As the code rises, pd_k changes
+        where an edge of OUT crosses k T/4; a 1 -> 0 change is OUT's rising edge, 0 -> 1 its falling edge.
+        """
+        c = _code(dly_code, self.dly_codes, "dly_code")
+        phase = _num(phase_s, "phase_s")
+        period = 2 * self.ui_s
+        even, odd = self.sample_times(c)
+        t_r = phase + even
+        t_f = phase + self.ui_s + odd
+        high = (t_f - t_r) % period
+        return tuple(int((k * period / PD_QUARTERS - t_r) % period < high) for k in range(PD_QUARTERS))
 
     # -------------------------------------------------------- peak distortion
 

@@ -3,7 +3,8 @@
     python -m ospod.plots --run FOLDER [--name "what made the run"] [--out docs/plots]
 
 FOLDER is a lane run folder (the sign-off run's build/signoff/ospod/spec/lane/tt, or build/lane/tt), holding
-write.txt, read.txt and lane.json (the run's corner, codes and plan) as ospod.lane.run wrote them. Each plot overlays two-UI slices of the node's waveform,
+write.txt, read.txt and the run's record (lane.json, or lane_write.json and lane_read.json where the corner bench
+ran the two directions apart: the corner, codes and plan) as ospod.lane.run wrote them. Each plot overlays two-UI slices of the node's waveform,
 centred on the eye that ospod.measure.eye finds, from the settle time on. Source: the schematic (transistor
 lane), as the run's netlists were; the run is named in the title.
 """
@@ -60,7 +61,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run, out = pathlib.Path(args.run), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    record = json.loads((run / "lane.json").read_text())      # written by ospod.lane.run beside the waveforms
+    names = [lane.record_name(d) for d in (("write", "read"), ("write",))]
+    found = [run / name for name in names if (run / name).exists()]
+    if not found:
+        raise SystemExit(f"plots: {run} holds no {' or '.join(names)} (the record ospod.lane.run writes)")
+    record = json.loads(found[0].read_text())      # written by ospod.lane.run beside the waveforms
     plan = lane.Plan(**record["plan"])
     corner, vddq = record["corner"], record["vddq"]
     made = args.name or str(run)

@@ -1,7 +1,8 @@
 """The logic's runner and its self-checking bench: ospod_byte on Icarus Verilog under cocotb, with the model
 in the loop (docs/interfaces.md, "The logic's runner").
 
-    find_codes(model_json, folder) -> dict   reset, ZQ, training and framing on one model; the codes found
+    find_codes(model_json, folder, phase_s=None) -> dict   reset, ZQ, training (with the delay-line
+                                             calibration) and framing on one model; the codes found
     find_zq(model_json, folder) -> dict      ZQ calibration only
     python -m ospod.rtl bench                the sign-off bench `logic`: prints failures = N and checks = M
 
@@ -9,14 +10,20 @@ The bench has two parts. First ospod_train alone (tests/logic/test_train.py, HDL
 on pass tables of known shape, one for each part of the window rule. Then ospod_byte (tests/logic/test_byte.py,
 HDL top tests/logic/tb_byte.sv), whose analog ports the bench answers through the model only: the ZQ
 comparator from Model.zq_cmp, the slicers' decisions from Model.slicer_bits at the Vref and delay codes on
-the ports. Its cases are every tests/cases/model_*.json, and from each of them the derived
+the ports, the phase detector's four bits from Model.dlycal_bits at the delay code on the port and the
+case's strobe phase (ospod.model.DLYCAL_PHASE_S unless the case gives another). Its cases are every
+tests/cases/model_*.json, and from each of them the derived
 cases: an open ZQ resistor, ZQ shorted to VDDQ, a pull-up replica too weak to reach its target, a closed eye (the read pulse scaled down until no point
-passes), a ZQ time-out and a training time-out (small limits written in the registers); and, on the first
+passes), a ZQ time-out and a training time-out (small limits written in the registers); on the first
 model, the registers (read, write, override reaching the ports), the write path, a short ZQ calibration, and
-a narrow Vref DAC (every Vref code passes: the window spans the whole range of codes).
+a narrow Vref DAC (every Vref code passes: the window spans the whole range of codes); and on the fast
+corner's model (the first model if none is fast) three more strobe phases, T/8, T/4 and 3T/8 (T = 2 UI), and
+a phase detector that never changes (stuck: the calibration fails, training still ends).
 
 This module also holds the bench's own reference computations (what the four-try search must give, whether
-a point passes, the window centre), which tests/test_rtl.py tests on small known inputs.
+a point passes, the window centre, the delay-line calibration's H and the centring rule, the line's own
+half UI where the calibration measured it, and the code nearest the model's eye centre), which
+tests/test_rtl.py and tests/test_model.py test on small known inputs.
 A check that cannot run fails; a bench that cannot run at all (no simulator, a compile error, a crash)
 raises RtlError, and the command then exits 1 and prints no figure.
 """
@@ -160,6 +167,188 @@ def window(passes):
     pool, clipped = (inner, False) if inner else (runs, True)
     best = max(pool, key=lambda r: (r[1], -r[0]))
     return best[0], best[1], best[0] + (best[1] - 1) // 2, clipped
+
+
+# ---------------------------------------------------------------- delay-line calibration and centring
+
+PD_QUARTERS = 4          # the phase detector's bits: OUT on ck0, ck90, ck180, ck270 (ospod.model.PD_QUARTERS)
+PD_SAMPLES = 3           # samples a code, majority taken (ospod_train's PD_SAMPLES)
+
+
+def dlycal_rows(model, phase_s):
+    """The phase detector's bits at every delay code (a list of tuples, rows[c][k] = pd_k), from
+    Model.dlycal_bits at the strobe phase phase_s (s)."""
+    return [model.dlycal_bits(c, phase_s) for c in range(model.dly_codes)]
+
+
+def dlycal(rows):
+    """What ospod_train's calibration must find on the phase detector's bits at every code (rows[c][k], k the
+    quarter phase: pd0, pd90, pd180, pd270). Its rule, in one pass up the codes:
+
+    a change is a bit k that differs from its value at the code below; its direction is its new value
+    (0: OUT's rising edge crossed the quarter k x T/4, 1: its falling edge). A change of the same bit and
+    direction as the last change of that direction, fewer than N/8 codes after it, is a bounce (the first is
+    kept). Otherwise, when the last change of that direction was at the quarter before (k - 1 mod 4), the
+    distance between the two is a quarter period T/4 = half a UI in codes, whatever the strobe's phase and
+    duty; it is kept if it lies within N/8 .. N/2 codes (a line whose range is 1 to 3.9 UI). Every kept
+    distance counts: with S their sum and n their count,
+
+        H4 = floor((8 S + n) / (2 n)) = round(4 S / n)       (quarter codes: four times half a UI)
+        H2 = (H4 + 1) // 2,  H = (H4 + 2) // 4               (H4 rounded to half and whole codes)
+
+    No distance: fail. Returns {"h4", "h2", "h_codes", "gaps", "spans", "changes", "fail"} (h4, h2 and h_codes
+    0 on a failure; gaps the kept distances in code order, spans their (first code, second code, direction);
+    changes counts the changes that were not bounces, saturating at 15). Raises ValueError for rows that are
+    not N rows of four bits 0/1 (N a power of 2, at least 16)."""
+    n = len(rows)
+    if n < 16 or n & (n - 1):
+        raise ValueError(f"the calibration needs 2^k >= 16 rows, got {n}")
+    table = []
+    for c, row in enumerate(rows):
+        row = tuple(int(b) for b in row)
+        if len(row) != PD_QUARTERS or any(b not in (0, 1) for b in row):
+            raise ValueError(f"row {c}: four bits 0/1 are needed, got {rows[c]!r}")
+        table.append(row)
+    gap_min, gap_max = n // 8, n // 2
+    last = {0: None, 1: None}          # direction -> (code, quarter) of its last change
+    spans, changes = [], 0
+    for c in range(1, n):
+        for k in range(PD_QUARTERS):
+            if table[c][k] == table[c - 1][k]:
+                continue
+            d = table[c][k]
+            prev = last[d]
+            if prev is not None and prev[1] == k and c - prev[0] < gap_min:
+                continue                                   # a bounce: the first change is kept
+            if prev is not None and k == (prev[1] + 1) % PD_QUARTERS and gap_min <= c - prev[0] <= gap_max:
+                spans.append((prev[0], c, d))
+            last[d] = (c, k)
+            changes = min(changes + 1, 15)
+    gaps = [b - a for a, b, _ in spans]
+    if not gaps:
+        return {"h4": 0, "h2": 0, "h_codes": 0, "gaps": [], "spans": [], "changes": changes, "fail": True}
+    h4 = (8 * sum(gaps) + len(gaps)) // (2 * len(gaps))
+    return {"h4": h4, "h2": (h4 + 1) // 2, "h_codes": (h4 + 2) // 4, "gaps": gaps, "spans": spans,
+            "changes": changes, "fail": False}
+
+
+def round_quarters(y):
+    """The nearest whole number to y / 4 (y an integer), a tie (y / 4 a half) to the even one: ospod_train's rq."""
+    q, r = divmod(int(y), 4)
+    return q + (1 if r == 3 or (r == 2 and q % 2) else 0)
+
+
+def failing_runs(passes):
+    """The runs of failing codes as (start, end) pairs, lowest first."""
+    runs, start = [], None
+    for code, ok in enumerate([bool(p) for p in passes] + [True]):
+        if not ok and start is None:
+            start = code
+        elif ok and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    return runs
+
+
+def centre(passes, h4):
+    """The training's centring rule at the end of a delay sweep (pass flags by code; h4 = four times half a UI
+    in codes from the calibration, or None when it failed). Returns (code, lo, hi, mode), or None when
+    nothing passes:
+
+    mode "window": a passing run touches neither end: the window rule's centre (window(); lo..hi that run);
+    mode "failing": else, a failing run touches neither end (lo..hi; there is at most one, since two would
+        enclose a passing run that touches neither end) and the calibration did not fail. Its codes fail and
+        lo - 1, hi + 1 pass, so its centre is (lo + hi) / 2; the eye centres lie half a UI either side,
+        (lo + hi) / 2 + H or - H, i.e. y / 4 with y = 2 (lo + hi) + H4 or 2 (lo + hi) - H4, each rounded once
+        to the nearest code, a tie to the even code (round_quarters). The one whose code lies in the range is
+        taken; if both do, the one nearer the middle of the range (+ on a tie);
+    mode "clipped": else the window rule's centre of the longest run (it touches an end)."""
+    w = window(passes)
+    if w is None:
+        return None
+    start, length, mid, clipped = w
+    if not clipped:
+        return mid, start, start + length - 1, "window"
+    last = len(passes) - 1
+    inner = [r for r in failing_runs(passes) if r[0] != 0 and r[1] != last]
+    if h4 is not None and inner:
+        lo, hi = max(inner, key=lambda r: (r[1] - r[0], -r[0]))
+        fits = [c for c in (round_quarters(2 * (lo + hi) + h4), round_quarters(2 * (lo + hi) - h4))
+                if 0 <= c <= last]
+        if fits:
+            code = min(fits, key=lambda x: abs(2 * x - last))     # + H first: min keeps the first on a tie
+            return code, lo, hi, "failing"
+    return mid, start, start + length - 1, "clipped"
+
+
+def training(passes, ndly, vref_init, h4):
+    """The training's sequence on a pass function passes(vref_code, dly_code) -> bool: the delay sweep at
+    vref_init, the Vref sweep at its centre, the delay sweep again at the trained Vref, each delay sweep centred
+    by centre() with h4 (None: the calibration failed). Returns {"d1", "vref", "dly", "vref_window",
+    "dly_window", "clipped_vref", "mode"} or None if a sweep has no passing point. On a model:
+    passes = lambda v, d: point_passes(model, v, d)."""
+    first = centre([passes(vref_init, d) for d in range(ndly)], h4)
+    if first is None:
+        return None
+    wv = window([passes(v, first[0]) for v in range(VREF_CODES)])
+    if wv is None:
+        return None
+    last = centre([passes(wv[2], d) for d in range(ndly)], h4)
+    if last is None:
+        return None
+    return {"d1": first[0], "vref": wv[2], "dly": last[0], "vref_window": [wv[0], wv[0] + wv[1] - 1],
+            "dly_window": [last[1], last[2]], "clipped_vref": wv[3], "mode": last[3]}
+
+
+def half_ui_codes(model):
+    """Half a UI in delay codes from the model's mean step: (UI / 2) / ((rise_s[N-1] - rise_s[0]) / (N - 1))."""
+    step = (model.dly_rise_s[-1] - model.dly_rise_s[0]) / (model.dly_codes - 1)
+    return model.ui_s / 2 / step
+
+
+def half_ui_spans(model, spans):
+    """The line's own half UI in codes where a calibration measured it: for each kept distance (dlycal()'s
+    spans: first code a, second code b, direction 0 for OUT's rising edge, 1 for its falling edge) half a UI
+    over the line's mean step between its two crossings' estimates a - 1/2 and b - 1/2 (each crossing lies
+    within (c - 1, c] of its change's code c), the model's dly rise_s or fall_s taken linear between codes:
+
+        h = (UI / 2) (b - a) / (t(b - 1/2) - t(a - 1/2))      (codes)
+
+    and the mean of these over the spans. Raises ValueError for no span or one outside the line."""
+    if not spans:
+        raise ValueError("no kept distance: nothing to compare")
+    out = []
+    for a, b, d in spans:
+        table = np.asarray(model.dly_rise_s if d == 0 else model.dly_fall_s, dtype=float)
+        if not 1 <= a < b <= len(table) - 1:
+            raise ValueError(f"span {a} .. {b} is not inside the line's codes 1 .. {len(table) - 1}")
+        codes = np.arange(len(table), dtype=float)
+        dt = float(np.interp(b - 0.5, codes, table) - np.interp(a - 0.5, codes, table))
+        if dt <= 0:
+            raise ValueError(f"the line's delay does not rise over {a} .. {b}")
+        out.append(model.ui_s / 2 * (b - a) / dt)
+    return float(np.mean(out))
+
+
+def best_code(model, vref_code, dly_code):
+    """The code nearest the centre of the eye that the delay code's instants sit in (Model.pda_eye at
+    vref_code): from dly_code, step towards the centre while |left_s - right_s| falls (within an eye, left_s -
+    right_s grows with the code). Returns (best, {code: (left_s - right_s) / 2}) for the codes looked at: the
+    strobe's offset from the eye centre, + late (s)."""
+    last = model.dly_codes - 1
+    seen = {}
+
+    def off(code):
+        if code not in seen:
+            eye = model.pda_eye(vref_code, code)
+            seen[code] = (eye.left_s - eye.right_s) / 2
+        return seen[code]
+    best = dly_code
+    while True:
+        nxt = best - 1 if off(best) > 0 else best + 1
+        if not 0 <= nxt <= last or abs(off(nxt)) >= abs(off(best)):
+            return best, seen
+        best = nxt
 
 
 def case_config(name):
@@ -337,12 +526,22 @@ class ZqPart:
             raise ModelError(f"{path}: {error}") from None
 
 
-def find_codes(model_json, folder):
+def find_codes(model_json, folder, phase_s=None):
     """Run ospod_byte from reset through ZQ, training and framing on a model; return what its registers show:
     {"pdcal", "pucal", "vref", "dly", "zq_fail", "train_fail", "clipped", "clipped_dly", "clipped_vref",
-     "zq_timeout", "train_timeout", "d1", "dly_window", "vref_window", "state", "mission"}."""
+     "zq_timeout", "train_timeout", "d1", "dly_window", "vref_window", "state", "mission",
+     "h_codes", "h2_codes", "h4", "dlycal_done", "dlycal_fail", "centred_fail", "pd_changes", "centring"}.
+    The phase detector's bits come from Model.dlycal_bits at the strobe phase phase_s (s; default
+    ospod.model.DLYCAL_PHASE_S, the assumption the corner bench makes). h_codes is the calibration's half UI in
+    delay codes (0 when dlycal_fail), h2_codes twice it, both rounded from h4, four times it (read inside
+    ospod_train, which has no register for it), the value the centring uses; centring says how the trained delay was chosen: "window" (the centre of
+    a passing run inside the range), "failing_region" (a whole failing run's centre + or - H: centred_fail),
+    "clipped" (the centre of a run that touches an end: clipped_dly) or "none" (training failed)."""
+    from .model import DLYCAL_PHASE_S
     path = _model_data(model_json)
-    results = run_cases([{"name": f"find:{path.name}", "kind": "find", "model": str(path.resolve())}], folder)
+    phase = DLYCAL_PHASE_S if phase_s is None else float(phase_s)
+    results = run_cases([{"name": f"find:{path.name}", "kind": "find", "model": str(path.resolve()),
+                          "phase_s": phase}], folder)
     codes = results["cases"][0]["codes"]
     if not codes.pop("finished"):
         raise RtlError(f"the logic did not reach mission or a flagged failure on {path} within the bench's wait")
@@ -379,6 +578,7 @@ def bench_cases(folder, case_dir=None):
     derived_dir.mkdir(parents=True, exist_ok=True)
     codes_dly = 1 << dly_bits()
     cases = []
+    phase_model = None
     for index, path in enumerate(models):
         try:
             data = json.loads(path.read_text())
@@ -407,6 +607,8 @@ def bench_cases(folder, case_dir=None):
         out = derived_dir / f"{stem}_closed_eye.json"
         out.write_text(json.dumps(closed))
         cases.append({"name": f"{stem}:closed_eye", "kind": "closed_eye", "model": str(out.resolve()), "scale": scale})
+        if model.corner == "fast" and phase_model is None:
+            phase_model = path
         cases.append({"name": f"{stem}:zq_timeout", "kind": "zq_timeout", "model": str(path.resolve()), "limit": 40})
         cases.append({"name": f"{stem}:train_timeout", "kind": "train_timeout", "model": str(path.resolve()), "limit": 2})
         if index == 0:
@@ -420,6 +622,18 @@ def bench_cases(folder, case_dir=None):
             out = derived_dir / f"{stem}_narrow_vref.json"
             out.write_text(json.dumps(narrow))
             cases.append({"name": f"{stem}:narrow_vref", "kind": "full", "model": str(out.resolve())})
+    # the strobe's phase against ck0 is unknown in the hardware: three more phases over the first quarter period
+    # (the calibration's bits repeat their pattern, rotated, every quarter), and a phase detector stuck
+    # (shorter points, for the bench's time: the model answers at once, and 256 bits hold two PRBS7 periods)
+    path = phase_model or models[0]
+    stem = path.stem
+    ui = Model(json.loads(path.read_text())).ui_s
+    quick = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}
+    for name, eighths in (("phase_T8", 1), ("phase_T4", 2), ("phase_3T8", 3)):
+        cases.append({"name": f"{stem}:{name}", "kind": "full", "model": str(path.resolve()),
+                      "phase_s": eighths * 2 * ui / 8, "settings": quick})
+    cases.append({"name": f"{stem}:stuck_pd", "kind": "full", "model": str(path.resolve()), "pd": "stuck",
+                  "settings": quick})
     return cases
 
 
@@ -448,9 +662,12 @@ def main(argv=None):
     f = sub.add_parser("find", help="find_codes on one model")
     f.add_argument("model")
     f.add_argument("--folder", default=str(ROOT / "build" / "rtl" / "find"))
+    f.add_argument("--phase-ps", type=float, default=None,
+                   help="the strobe's phase for the phase detector (ps; default ospod.model.DLYCAL_PHASE_S)")
     args = parser.parse_args(argv)
     if args.command == "find":
-        print(json.dumps(find_codes(args.model, args.folder), indent=1))
+        phase = None if args.phase_ps is None else args.phase_ps * 1e-12
+        print(json.dumps(find_codes(args.model, args.folder, phase), indent=1))
         return 0
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / "bench")
     started = time.monotonic()

@@ -11,7 +11,8 @@
 //   to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
 //   in mission, as an error monitor (ERR registers).
 //   Calibration and training: ospod_zq_cal drives the replica (zq_pdcal, zq_pucal, zq_phase, zq_clk,
-//   zq_cmp); ospod_train steps vref_code and dly_code; ospod_ctrl runs the sequence and opens the strobe
+//   zq_cmp); ospod_train calibrates the delay line against the quarter clock phases (pd) and steps
+//   vref_code and dly_code; ospod_ctrl runs the sequence and opens the strobe
 //   gate (dqs_en) for read training and reads; ospod_regs holds the settings, flags and overrides, and
 //   every code to the analog passes its override mux.
 //
@@ -22,13 +23,18 @@
 //   pdcal, pucal       driver codes; zq_pdcal, zq_pucal the replica's codes
 //   zq_phase, zq_clk, zq_cmp   replica phase (0 pull-down, 1 pull-up), comparator clock, its output
 //   vref_code[5:0], dly_code[DLY_BITS-1:0], dqs_en (dqs_rx EN), pu_en[6:0], pd_en[6:0] (leg enables)
+//   pd[3:0]            the phase detector: the delayed strobe OUT (DQSD) sampled by four kit flip-flops
+//                      (sg13g2_dfrbpq_1) on the rising edges of ck0, ck90, ck180, ck270 (bit k on k x 90
+//                      degrees); each bit enters through a two-flop synchroniser on clk75 (it changes only
+//                      after a delay code change, and training waits before it samples)
 // Ports (user side)
 //   tx_word[16i+15:16i], rx_word[16i+15:16i], rx_valid[i]   words of DQ i at 75 MHz, bit 0 first
 //   reg_addr, reg_wdata, reg_we, reg_rdata                    the register bus (clk75)
 //
 // Clocks: clk75 (word clock) and clk300 (nibble clock, 4x, one source, rising edges aligned). Only the
 //   gearboxes use clk300; each clk75 <-> clk300 path is a single-period path at 3.33 ns (see the
-//   gearboxes), timed as it stands. zq_cmp is asynchronous and synchronised in ospod_zq_cal.
+//   gearboxes), timed as it stands. zq_cmp is asynchronous and synchronised in ospod_zq_cal; pd is
+//   asynchronous (the 600 MHz flops) and synchronised here.
 // Reset: rst_n is asynchronous, active low; it is released through a two-flop synchroniser on clk75
 //   (its release is then a clk75 edge, which is also a clk300 edge: recovery is timed in both domains).
 // Parameter: DLY_BITS, the strobe delay line's code width: it must equal the count of DLY pins on the
@@ -68,7 +74,8 @@ module ospod_byte #(
     output logic [DLY_BITS-1:0]  dly_code,
     output logic                 dqs_en,
     output logic [6:0]           pu_en,
-    output logic [6:0]           pd_en
+    output logic [6:0]           pd_en,
+    input  logic [3:0]           pd
 );
 
     localparam int NDQ = 8;
@@ -101,6 +108,23 @@ module ospod_byte #(
     logic [4*NDQ-1:0] sel, frame_off;
     logic [NDQ-1:0] lock, framed, chk_err;
     logic [16*NDQ-1:0] errs;
+    logic [DLY_BITS-1:0] h_codes;
+    logic [DLY_BITS:0]   h2_codes;
+    logic        dlycal_done, dlycal_fail, centred_fail;
+    logic [3:0]  pd_changes;
+    logic [15:0] dlycal_status;
+
+    // ---------------- the phase detector's bits, two-flop synchronisers on clk75
+    logic [3:0] pd_m, pd_s;
+    always_ff @(posedge clk75 or negedge rst_s) begin
+        if (!rst_s) begin
+            pd_m <= '0;
+            pd_s <= '0;
+        end else begin
+            pd_m <= pd;
+            pd_s <= pd_m;
+        end
+    end
 
     ospod_regs #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_regs (
         .clk(clk75), .rst_n(rst_s), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -111,7 +135,8 @@ module ospod_byte #(
         .pd_found(pd_found), .pu_found(pu_found), .vref_found(vref_found), .dly_found(dly_found),
         .pd_out(pdcal), .pu_out(pucal), .vref_out(vref_code), .dly_out(dly_code),
         .status(status), .win_dly_lo(win_dly_lo), .win_dly_hi(win_dly_hi),
-        .win_vref_lo(win_vref_lo), .win_vref_hi(win_vref_hi), .d1(d1),
+        .win_vref_lo(win_vref_lo), .win_vref_hi(win_vref_hi), .d1(d1), .dlycal(dlycal_status),
+        .dlycal_h2(8'(h2_codes)),
         .align(sel), .frame_off(frame_off), .lock(lock), .framed(framed), .errs(errs));
 
     // ---------------- sequence
@@ -138,10 +163,14 @@ module ospod_byte #(
     ospod_train #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_train (
         .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(tr_start), .bits_per_point(train_bits),
         .vref_init(vref_init), .dly_init(dly_init), .settle(train_settle), .tmo_limit(train_tmo),
-        .chk_lock(lock), .chk_err(chk_err), .chk_clear(tr_chk_clear), .sel(sel),
+        .chk_lock(lock), .chk_err(chk_err), .pd(pd_s), .chk_clear(tr_chk_clear), .sel(sel),
         .vref_code(vref_found), .dly_code(dly_found), .busy(), .done(tr_done), .fail(tr_fail),
         .timeout(tr_timeout), .clipped_dly(clipped_dly), .clipped_vref(clipped_vref), .d1(d1),
-        .dly_lo(win_dly_lo), .dly_hi(win_dly_hi), .vref_lo(win_vref_lo), .vref_hi(win_vref_hi));
+        .dly_lo(win_dly_lo), .dly_hi(win_dly_hi), .vref_lo(win_vref_lo), .vref_hi(win_vref_hi),
+        .h_codes(h_codes), .h2_codes(h2_codes), .dlycal_done(dlycal_done), .dlycal_fail(dlycal_fail),
+        .pd_changes(pd_changes), .centred_fail(centred_fail));
+
+    assign dlycal_status = {pd_changes, 1'b0, centred_fail, dlycal_fail, dlycal_done, 8'(h_codes)};
 
     assign status = {cstate, frame_fail, mission, framed_all, clipped_vref, clipped_dly,
                      tr_timeout, tr_fail, tr_done, zq_pu_fail, zq_pd_fail, zq_timeout, zq_fail, zq_done};

@@ -1,4 +1,5 @@
 // ospod_regs: the register block of the byte: codes readable and overridable, status and failure flags,
+// the delay-line calibration's half a UI in codes (H) and its flags,
 // time-out limits, ZQ settle cycles, training bits per point, leg enables; reserved addresses for the
 // idle request and the ZQ interval of a later issue. The map is the register page (docs/registers.md).
 //
@@ -17,7 +18,9 @@
 //   wr_legs[6:0], odt_legs[6:0]               leg enables (LEGS)
 //   zq_tmo, zq_settle, train_tmo, train_bits, vref_init, dly_init, train_settle   limits and settings
 //   pd_found .. dly_found   codes found by ZQ and training; pd_out .. dly_out the codes to the analog
-//   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, align, frame_off, lock, framed, errs   read-only
+//   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, dlycal[15:0], dlycal_h2, align, frame_off, lock, framed,
+//                           errs: read-only (dlycal: the delay-line calibration's H and flags, register
+//                           DLYCAL; dlycal_h2: its H2, twice H before rounding, register DLYCAL_H2)
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
 //   register page's defaults.
@@ -64,6 +67,8 @@ module ospod_regs #(
     input  logic [5:0]           win_vref_lo,
     input  logic [5:0]           win_vref_hi,
     input  logic [DLY_BITS-1:0]  d1,
+    input  logic [15:0]          dlycal,
+    input  logic [7:0]           dlycal_h2,
     input  logic [4*NDQ-1:0]     align,
     input  logic [4*NDQ-1:0]     frame_off,
     input  logic [NDQ-1:0]       lock,
@@ -79,7 +84,8 @@ module ospod_regs #(
         A_OVR_ZQ = 6'h09, A_OVR_VREF = 6'h0A, A_OVR_DLY = 6'h0B, A_LEGS = 6'h0C, A_ZQ_TMO = 6'h0D,
         A_ZQ_SETTLE = 6'h0E, A_TRAIN_TMO = 6'h0F, A_TRAIN_BITS = 6'h10, A_VREF_INIT = 6'h11,
         A_DLY_INIT = 6'h12, A_TRAIN_SETTLE = 6'h13, A_ALIGN_LO = 6'h14, A_ALIGN_HI = 6'h15,
-        A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_ERR0 = 6'h20;
+        A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_DLYCAL = 6'h19, A_DLYCAL_H2 = 6'h1A,
+        A_ERR0 = 6'h20;
 
     logic [3:0]          ovr_pd_v, ovr_pu_v;
     logic                ovr_pd_en, ovr_pu_en, ovr_vref_en, ovr_dly_en;
@@ -157,6 +163,8 @@ module ospod_regs #(
             A_FRAME_LO:     rdata = frame_off[15:0];
             A_FRAME_HI:     rdata = frame_off[31:16];
             A_LOCK:         rdata = {framed, lock};
+            A_DLYCAL:       rdata = dlycal;
+            A_DLYCAL_H2:    rdata = {8'd0, dlycal_h2};
             default: begin
                 if (addr[5:3] == A_ERR0[5:3]) rdata = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
             end

@@ -454,6 +454,32 @@ def test_codes_have_no_default_for_the_trained_ones():
     assert (CODES.write_legs, CODES.odt_legs) == (6, 4)
 
 
+def test_write_only_codes_run_the_write_direction_alone(tmp_path, monkeypatch):
+    """Codes with dly and vref None (the corner bench's write run on the ZQ codes alone): the write direction
+    runs and records itself as lane_write.json; the read deck refuses such codes."""
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    write, _ = write_wave()
+    write |= energy_wave()
+    calls = []
+
+    def fake(folder, name, deck):
+        calls.append(name)
+        _save(folder / f"{name}.txt", write, lane.WRITE_PROBES)
+        return folder / f"{name}.txt", {"cpu_s": 336.0, "max_rss_mb": 99.0}
+
+    monkeypatch.setattr(lane, "simulate", fake)
+    codes = lane.Codes(pdcal=7, pucal=7, dly=None, vref=None)
+    found = lane.run(tmp_path, codes, PLAN, ("write",))
+    assert calls == ["write"] and found["write_errors"] == 0 and not any(k.startswith("read_") for k in found)
+    record = json.loads((tmp_path / "lane_write.json").read_text())
+    assert record["directions"] == ["write"] and record["codes"]["dly"] is None
+    assert not (tmp_path / "lane.json").exists()
+    for dly, vref in ((None, 33), (17, None), (None, None)):
+        with pytest.raises(ValueError, match="needs the strobe delay and Vref"):
+            lane.read_deck(tmp_path, PLAN, lane.Codes(pdcal=7, pucal=7, dly=dly, vref=vref))
+    assert lane.record_name(("write", "read")) == "lane.json" and lane.record_name(("read",)) == "lane_read.json"
+
+
 @pytest.mark.parametrize("change", [dict(pdcal=16), dict(pucal=-1), dict(vref=64), dict(dly=-1), dict(write_legs=5),
                                     dict(odt_legs=3), dict(pdcal=7.0), dict(vref=True)])
 def test_codes_out_of_range_refused(change):

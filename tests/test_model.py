@@ -7,6 +7,7 @@ the comments (V, UI, s)."""
 import copy
 import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -304,6 +305,76 @@ def test_slicer_bits_refuse_bad_input():
         m.slicer_bits([0, 1, 1], 10, 0)
 
 
+# ---------------------------------------------------------------- the phase detector (delay-line calibration)
+
+
+def pd_model(strobe_rise=0.6037e-9, strobe_fall=None, codes=64, step=20e-12):
+    """A model with a 1 ns UI (T = 2 ns, quarters at 0, 0.5, 1.0, 1.5 ns) and a linear line of `codes` steps."""
+    data = base(rect, strobe_rise=strobe_rise, strobe_fall=strobe_fall)
+    data["dly"] = {"codes": codes, "rise_s": [1e-9 + step * c for c in range(codes)],
+                   "fall_s": [1e-9 + step * c for c in range(codes)]}
+    return Model(data)
+
+
+def test_dlycal_bits_at_known_instants():
+    # OUT rises at phase + 0.6 ns + 20 ps x code and falls one UI later; T = 2 ns, quarter k samples at k x 0.5 ns.
+    m = pd_model(strobe_rise=0.6e-9)
+    assert m.dlycal_bits(0, 0.0) == (0, 0, 1, 1)          # high over 0.6 .. 1.6 ns: the samples at 1.0 and 1.5
+    assert m.dlycal_bits(5, 0.0) == (0, 0, 1, 1)          # 0.7 .. 1.7 ns
+    assert m.dlycal_bits(21, 0.0) == (1, 0, 0, 1)         # 1.02 .. 2.02 ns: past 1.0, and over 2.0 = 0 (mod T)
+    assert m.dlycal_bits(0, 0.5e-9) == (1, 0, 0, 1)       # 1.1 .. 2.1 ns
+    assert m.dlycal_bits(0, -0.5e-9) == (0, 1, 1, 0)      # 0.1 .. 1.1 ns
+
+
+def test_dlycal_bits_take_the_falling_edge_from_the_fall_instant():
+    # the fall slicer's instant 0.15 ns early: OUT high over 0.6 .. 1.45 ns, so the sample at 1.5 ns reads 0
+    assert pd_model(strobe_rise=0.6e-9, strobe_fall=0.45e-9).dlycal_bits(0, 0.0) == (0, 0, 1, 0)
+    assert pd_model(strobe_rise=0.6e-9, strobe_fall=0.55e-9).dlycal_bits(0, 0.0) == (0, 0, 1, 1)
+
+
+def changes(rows):
+    return [(c, k, rows[c][k]) for c in range(1, len(rows)) for k in range(4) if rows[c][k] != rows[c - 1][k]]
+
+
+def test_linear_line_gives_a_quarter_period_in_steps_at_every_phase():
+    from ospod import rtl
+    m = pd_model()
+    for i in range(16):
+        cal = rtl.dlycal(rtl.dlycal_rows(m, i * 2e-9 / 16))
+        # T/4 = 0.5 ns over 20 ps steps: 25 codes (a period of UI instead of 2 UI would give 12 or 13)
+        assert cal["h2"] == 50 and cal["h_codes"] == 25 and not cal["fail"], (i, cal)
+        assert rtl.half_ui_codes(m) == pytest.approx(25.0)
+
+
+def test_duty_error_moves_the_changes_but_not_h():
+    from ospod import rtl
+    even = rtl.dlycal_rows(pd_model(), 0.0)
+    early_fall = rtl.dlycal_rows(pd_model(strobe_fall=0.6037e-9 - 57e-12), 0.0)
+    assert changes(even) != changes(early_fall)
+    assert rtl.dlycal(early_fall)["h2"] == rtl.dlycal(even)["h2"] == 50
+
+
+def test_phase_shift_moves_the_changes_by_its_steps_and_not_h():
+    from ospod import rtl
+    m = pd_model()
+    a = changes(rtl.dlycal_rows(m, 0.0))
+    b = changes(rtl.dlycal_rows(m, 100e-12))     # the strobe 100 ps later: every crossing 5 codes earlier
+    assert [(c - 5, k, v) for c, k, v in a if c - 5 >= 1] == [x for x in b if x[0] <= a[-1][0] - 5]
+    assert rtl.dlycal(rtl.dlycal_rows(m, 100e-12))["h2"] == 50
+
+
+def test_dlycal_bits_refuse_bad_input():
+    m = pd_model()
+    with pytest.raises(ModelError):
+        m.dlycal_bits(64, 0.0)
+    with pytest.raises(ModelError):
+        m.dlycal_bits(1.5, 0.0)
+    with pytest.raises(ModelError):
+        m.dlycal_bits(3, "0")
+    with pytest.raises(ModelError):
+        m.dlycal_bits(3, float("nan"))
+
+
 # ---------------------------------------------------------------- files
 
 
@@ -456,7 +527,7 @@ import types  # noqa: E402
 from ospod import corner, spice  # noqa: E402
 
 
-def stand_ins(monkeypatch, rtl_answers, calls):
+def stand_ins(monkeypatch, rtl_answers, calls, zq_answer=None):
     """Stand-in parts (tests only): the block benches and pulses return the synthetic case's sections,
     the logic returns the answers given in turn. calls collects what was asked."""
     case = om.synthetic_case()
@@ -471,7 +542,12 @@ def stand_ins(monkeypatch, rtl_answers, calls):
     pulse_part = types.SimpleNamespace(read=read, write=lambda folder, codes: case["write"])
     answers = iter(rtl_answers)
     rtl = types.SimpleNamespace(find_codes=lambda path, folder: next(answers))
-    parts = {"char.legs": legs, "char.rx": rx, "char.dly": dly, "char.pulse": pulse_part, "rtl": rtl, "lane": lane}
+    # the lane bench's first step: the replica's run and the logic's ZQ on it (ospod.ron), by default the first answer's
+    first = zq_answer or {key: rtl_answers[0][key] for key in ("pdcal", "pucal", "zq_fail")}
+    ron = types.SimpleNamespace(zq_model=lambda folder: (pathlib.Path(folder) / "model_zq.json", case["zq"], case["legs"]),
+                                logic_codes=lambda path, folder: calls.setdefault("zq_first", dict(first)))
+    parts = {"char.legs": legs, "char.rx": rx, "char.dly": dly, "char.pulse": pulse_part, "rtl": rtl, "lane": lane,
+             "ron": ron}
     monkeypatch.setattr(corner, "_part", lambda name: parts[name])
 
 
@@ -552,8 +628,10 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
     eye = m.pda_eye(33, 29)
     ran = {}
 
-    def run(folder, codes, plan=None):
-        ran["codes"] = codes
+    def run(folder, codes, plan=None, directions=("write", "read")):
+        ran[directions] = codes
+        if directions == ("write",):
+            return {"write_errors": 0}
         return {"read_errors": 0, "read_eye_height_mv": eye.height_v * 1e3 * 1.1, "read_eye_width_ui": eye.width_ui * 0.8}
 
     fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
@@ -564,14 +642,29 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
     printed = spice.values(capsys.readouterr().out)
     assert printed["pda_height_error_pct"] == pytest.approx(100 * (1 - 1 / 1.1), rel=1e-4)
     assert printed["pda_width_error_pct"] == pytest.approx(25.0, rel=1e-4)
-    assert (ran["codes"].pdcal, ran["codes"].pucal, ran["codes"].vref, ran["codes"].dly) == (pd, pu, 33, 29)
+    read, write = ran[("read",)], ran[("write",)]
+    assert (read.pdcal, read.pucal, read.vref, read.dly) == (pd, pu, 33, 29)
+    assert (write.pdcal, write.pucal, write.vref, write.dly) == (pd, pu, None, None)   # write on the ZQ codes alone
+    assert printed["write_errors"] == 0
+
+
+def test_corner_lane_stage_refuses_a_model_whose_zq_differs_from_the_replica_run(monkeypatch, tmp_path):
+    # the write direction ran on the replica run's codes; a model stage whose logic found others is an error
+    pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
+    stand_ins(monkeypatch, [answer(pd, pu)], {}, zq_answer={"pdcal": pd + 1, "pucal": pu, "zq_fail": 0})
+    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI,
+                                      run=lambda folder, codes, plan=None, directions=(): {"write_errors": 0})
+    original = corner._part
+    monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
+    with pytest.raises(corner.CornerError, match="other codes"):
+        corner.stage("lane", tmp_path)
 
 
 def test_corner_lane_stage_with_a_closed_lane_eye_prints_and_leaves_the_ratio_out(monkeypatch, tmp_path, capsys):
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     stand_ins(monkeypatch, [answer(pd, pu)], {})
-    run = lambda folder, codes, plan=None: {"read_errors": 0, "read_eye_height_mv": -100.0, "read_eye_width_ui": 0.0,  # noqa: E731
-                                            "read_dq0_strobe_offset_ps": float("nan")}
+    run = lambda folder, codes, plan=None, directions=(): {"read_errors": 0, "read_eye_height_mv": -100.0,  # noqa: E731
+                                                           "read_eye_width_ui": 0.0, "read_dq0_strobe_offset_ps": float("nan")}
     fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
@@ -587,8 +680,8 @@ def test_corner_lane_stage_with_a_closed_lane_eye_prints_and_leaves_the_ratio_ou
 def test_corner_lane_stage_fails_on_a_figure_that_is_not_a_number_with_the_eye_open(monkeypatch, tmp_path):
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     stand_ins(monkeypatch, [answer(pd, pu)], {})
-    run = lambda folder, codes, plan=None: {"read_errors": 0, "read_eye_height_mv": 400.0, "read_eye_width_ui": 0.9,  # noqa: E731
-                                            "write_energy_pj_per_bit": float("nan")}
+    run = lambda folder, codes, plan=None, directions=(): {"read_errors": 0, "read_eye_height_mv": 400.0,  # noqa: E731
+                                                           "read_eye_width_ui": 0.9, "write_energy_pj_per_bit": float("nan")}
     fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))

@@ -2,7 +2,9 @@
 
 The bench itself (python -m ospod.rtl bench) simulates the RTL; these tests check, on small known inputs,
 what it compares the RTL with: the code the four-try ZQ search must give, whether a point passes, the window
-rule, the alignment select of a case, and that a missing or garbled input is an error, never a pass.
+rule, the delay-line calibration's H4 and the centring rule, the line's own half UI where the calibration
+measured it, the code nearest the eye centre, the alignment select of a case, and that a missing or garbled
+input is an error, never a pass.
 """
 
 import itertools
@@ -140,6 +142,240 @@ def test_window_none_when_nothing_passes():
     assert rtl.window([False] * 32) is None
     with pytest.raises(ValueError):
         rtl.window([True])
+
+
+# ---------------------------------------------------------------- the delay-line calibration
+
+
+def rows_from(changes, start=(1, 1, 0, 0), n=64):
+    """Phase-detector rows from a start value and (code, bit) toggles."""
+    rows, bits = [], list(start)
+    for c in range(n):
+        for code, k in changes:
+            if code == c:
+                bits[k] ^= 1
+        rows.append(tuple(bits))
+    return rows
+
+
+def test_dlycal_takes_same_direction_changes_of_adjacent_quarters():
+    # pd0 -> 0 at 5, pd3 -> 1 at 25, pd1 -> 0 at 27 (after pd0 -> 0: 22), pd0 -> 1 at 44 (after pd3 -> 1: 19)
+    cal = rtl.dlycal(rows_from([(5, 0), (25, 3), (27, 1), (44, 0)]))
+    assert cal == {"h4": 82, "h2": 41, "h_codes": 21, "gaps": [22, 19], "spans": [(5, 27, 0), (25, 44, 1)],
+                   "changes": 4, "fail": False}
+    # the same distances the other way round (19 first): the same H4
+    cal = rtl.dlycal(rows_from([(5, 0), (24, 1), (27, 3), (49, 0)]))
+    assert cal["gaps"] == [19, 22] and cal["h4"] == 82 and cal["h2"] == 41 and cal["h_codes"] == 21
+
+
+def test_dlycal_every_distance_counts_in_a_mean_rounded_to_a_quarter_code():
+    cal = rtl.dlycal(rows_from([(5, 0), (27, 1)]))                     # one distance: H4 = 4 x 22
+    assert (cal["h4"], cal["h2"], cal["h_codes"]) == (88, 44, 22)
+    cal = rtl.dlycal(rows_from([(5, 0), (27, 1), (50, 2), (10, 3), (33, 0)], start=(1, 1, 1, 0)))
+    # in code order: pd0 -> 0 at 5, pd3 -> 1 at 10, pd1 -> 0 at 27 (22 after pd0), pd0 -> 1 at 33 (23 after pd3),
+    # pd2 -> 0 at 50 (23 after pd1): 4 x 68 / 3 = 90.67 -> 91, H2 45.5 -> 46, H 22.75 -> 23
+    assert cal["gaps"] == [22, 23, 23] and (cal["h4"], cal["h2"], cal["h_codes"]) == (91, 46, 23)
+    # four distances 20, 24, 24, 24: 92 (the first two alone would give 88)
+    cal = rtl.dlycal(rows_from([(5, 0), (7, 2), (25, 1), (31, 3), (49, 2), (55, 0)]))
+    assert cal["gaps"] == [20, 24, 24, 24] and (cal["h4"], cal["h2"], cal["h_codes"]) == (92, 46, 23)
+    # 22 and 23 (n = 2): 90 exactly; 22, 22, 23 (n = 3): 89.33 -> 89, H2 44.5 -> 45, H 22.25 -> 22
+    assert rtl.dlycal(rows_from([(5, 0), (10, 3), (27, 1), (33, 0)], start=(1, 1, 1, 0)))["h4"] == 90
+    cal = rtl.dlycal(rows_from([(5, 0), (10, 3), (27, 1), (32, 0), (50, 2)], start=(1, 1, 1, 0)))
+    assert cal["gaps"] == [22, 22, 23] and (cal["h4"], cal["h2"], cal["h_codes"]) == (89, 45, 22)
+
+
+def test_dlycal_a_sum_of_one_direction_is_its_last_change_less_its_first():
+    """The distances of one direction follow one another: their sum is a span, whatever the changes between."""
+    a = rtl.dlycal(rows_from([(5, 0), (25, 1), (49, 2)], start=(1, 1, 1, 0)))       # 20 + 24
+    b = rtl.dlycal(rows_from([(5, 0), (29, 1), (49, 2)], start=(1, 1, 1, 0)))       # 24 + 20
+    assert a["gaps"] == [20, 24] and b["gaps"] == [24, 20] and a["h4"] == b["h4"] == 88
+
+
+def test_dlycal_refuses_opposite_directions_non_adjacent_quarters_and_out_of_range_distances():
+    assert rtl.dlycal(rows_from([(5, 0), (27, 3)], start=(1, 1, 0, 1)))["fail"]   # pd0 -> 0, pd3 -> 0: not k + 1
+    assert rtl.dlycal(rows_from([(5, 0), (27, 1)], start=(1, 0, 0, 0)))["fail"]   # pd0 -> 0, pd1 -> 1: opposite
+    assert rtl.dlycal(rows_from([(5, 0), (12, 1)]))["fail"]        # 7 codes: under N/8 = 8
+    assert not rtl.dlycal(rows_from([(5, 0), (13, 1)]))["fail"]    # 8 codes: kept
+    assert rtl.dlycal(rows_from([(5, 0), (38, 1)]))["fail"]        # 33 codes: over N/2 = 32
+    assert rtl.dlycal(rows_from([(5, 0), (37, 1)]))["h2"] == 64    # 32 codes: kept
+    assert rtl.dlycal(rows_from([(5, 0), (37, 1)]))["h4"] == 128   # the largest H4: 4 N/2
+    assert rtl.dlycal(rows_from([(60, 3), (2, 0)], start=(1, 0, 0, 1)))["fail"]   # pd0 after pd3 but below it
+
+
+def test_dlycal_wraps_the_quarters_and_keeps_the_first_of_a_bounce():
+    assert rtl.dlycal(rows_from([(3, 3), (25, 0)], start=(1, 1, 0, 1)))["h2"] == 44    # pd3 -> 0 then pd0 -> 0
+    # pd0 bounces at 5, 6, 7 (-> 0, -> 1, -> 0); pd1 -> 0 at 27: 22 from the first change
+    cal = rtl.dlycal(rows_from([(5, 0), (6, 0), (7, 0), (27, 1)]))
+    assert cal["h2"] == 44 and cal["changes"] == 3                # the bounce back to 0 at 7 is not a change
+
+
+def test_dlycal_fails_on_a_stuck_detector_and_refuses_garbled_rows():
+    assert rtl.dlycal([(0, 1, 1, 0)] * 64) == {"h4": 0, "h2": 0, "h_codes": 0, "gaps": [], "spans": [],
+                                              "changes": 0, "fail": True}
+    with pytest.raises(ValueError):
+        rtl.dlycal([(0, 1, 1)] * 64)
+    with pytest.raises(ValueError):
+        rtl.dlycal([(0, 1, 2, 0)] * 64)
+    with pytest.raises(ValueError):
+        rtl.dlycal([(0, 1, 1, 0)] * 48)
+    with pytest.raises(ValueError):
+        rtl.dlycal([(0, 1, 1, 0)] * 8)
+
+
+# ---------------------------------------------------------------- the centring rule
+
+
+def fl(text):
+    return [c == "x" for c in text]
+
+
+def test_round_quarters_takes_the_nearest_and_a_tie_to_the_even_code():
+    # y / 4 for y = 0 .. 15: 0, .25, .5, .75, 1, 1.25, 1.5, 1.75, 2, 2.25, 2.5, 2.75, 3, 3.25, 3.5, 3.75
+    assert [rtl.round_quarters(y) for y in range(16)] == [0, 0, 0, 1, 1, 1, 2, 2, 2, 2, 2, 3, 3, 3, 4, 4]
+    assert [rtl.round_quarters(y) for y in (-1, -2, -3, -6, -10)] == [0, 0, -1, -2, -2]
+
+
+def test_centre_of_an_inner_window_as_before():
+    passes = fl("...." + "x" * 20 + "." * 40)
+    assert rtl.centre(passes, 100) == (13, 4, 23, "window")
+
+
+def test_centre_by_a_failing_run_plus_or_minus_h():
+    ok = [True] * 64
+    low = ok.copy()
+    low[8:13] = [False] * 5                                            # failing 8..12
+    assert rtl.centre(low, 88) == (32, 8, 12, "failing")              # (40 + 88) / 4; - H < 0
+    high = ok.copy()
+    high[50:55] = [False] * 5                                          # 50..54
+    assert rtl.centre(high, 88) == (30, 50, 54, "failing")            # + H = 74 > 63; (208 - 88) / 4
+    a = ok.copy()
+    a[28:32] = [False] * 4                                             # 28..31: + H 51.5 -> 52 (41 off the middle),
+    assert rtl.centre(a, 88) == (52, 28, 31, "failing")               # - H 7.5 -> 8 (47)
+    b = ok.copy()
+    b[32:36] = [False] * 4                                             # 32..35: + H 55.5 -> 56 (49), - H 11.5 -> 12 (39)
+    assert rtl.centre(b, 88) == (12, 32, 35, "failing")
+    tie = ok.copy()
+    tie[30:34] = [False] * 4                                           # 30..33, H4 82: + H 52 and - H 11, both 41 off
+    assert rtl.centre(tie, 82) == (52, 30, 33, "failing")
+
+
+def test_centre_of_a_failing_run_is_half_way_between_its_ends():
+    """lo .. hi fail and lo - 1, hi + 1 pass: the run's edges are within half a code of lo - 1/2 and hi + 1/2,
+    its centre (lo + hi) / 2; one code more at either end moves the centre by half a code."""
+    ok = [True] * 64
+    for lo, hi, code in ((8, 12, 32), (8, 13, 32), (9, 13, 33), (9, 14, 34), (7, 12, 32)):
+        run = ok.copy()
+        run[lo:hi + 1] = [False] * (hi + 1 - lo)
+        assert rtl.centre(run, 88)[0] == code, (lo, hi)                # (lo + hi) / 2 + 22, a tie to the even code
+
+
+def test_centre_rounds_once_from_quarter_codes():
+    ok = [True] * 64
+    run = ok.copy()
+    run[8:13] = [False] * 5                                            # (lo + hi) / 2 = 10
+    assert [rtl.centre(run, h4)[0] for h4 in (88, 89, 90, 91, 92)] == [32, 32, 32, 33, 33]
+    # 10 + 22.25 -> 32, 10 + 22.5 -> 32 (a tie: even), 10 + 22.75 -> 33
+    assert rtl.centre(run, 82) == (30, 8, 12, "failing")              # 10 + 20.5 = 30.5: the even code 30
+    run = ok.copy()
+    run[9:13] = [False] * 4                                            # 9..12: 10.5 + 22 = 32.5: 32
+    assert rtl.centre(run, 88)[0] == 32
+    run = ok.copy()
+    run[10:14] = [False] * 4                                           # 10..13: 11.5 + 22 = 33.5: 34
+    assert rtl.centre(run, 88)[0] == 34
+
+
+def test_centre_at_the_range_ends():
+    ok = [True] * 64
+    run = ok.copy()
+    run[31:34] = [False] * 3                                           # 31..33, H4 128 (the largest): + H 64 is
+    assert rtl.centre(run, 128) == (0, 31, 33, "failing")             # past 63, - H (128 - 128) / 4 = 0
+    run = ok.copy()
+    run[31:33] = [False] * 2                                           # 31..32: + H 63.5 -> 64 (even) is past 63,
+    assert rtl.centre(run, 128) == (0, 31, 32, "failing")             # - H -0.5 -> 0 (even) is in the range
+    run = ok.copy()
+    run[30:33] = [False] * 3                                           # 30..32, H4 127: - H -0.75 -> -1 is out,
+    assert rtl.centre(run, 127) == (63, 30, 32, "failing")            # + H 62.75 -> 63 in
+
+
+def test_two_failing_runs_hold_an_inner_window_between_them():
+    ok = [True] * 64
+    ok[5:8] = [False] * 3
+    ok[20:26] = [False] * 6
+    assert rtl.centre(ok, 88) == (13, 8, 19, "window")
+
+
+def test_centre_clipped_without_h_or_a_whole_failing_run():
+    passes = fl("x" * 10 + "...." + "x" * 50)
+    assert rtl.centre(passes, None) == (38, 14, 63, "clipped")        # the calibration failed
+    assert rtl.centre(passes, 88)[3] == "failing"
+    edge = fl("x" * 56 + "." * 8)                                      # the failing run touches code 63
+    assert rtl.centre(edge, 88) == (27, 0, 55, "clipped")
+    assert rtl.centre([True] * 64, 88) == (31, 0, 63, "clipped")
+    assert rtl.centre([False] * 64, 88) is None
+
+
+def test_training_on_a_pass_function():
+    def passes(v, d):
+        return 20 <= v <= 45 and not 8 <= d <= 12
+    got = rtl.training(passes, 64, 33, 88)
+    assert got == {"d1": 32, "vref": 32, "dly": 32, "vref_window": [20, 45], "dly_window": [8, 12],
+                   "clipped_vref": False, "mode": "failing"}
+    assert rtl.training(lambda v, d: False, 64, 33, 88) is None
+
+
+# ---------------------------------------------------------------- the line's half UI and the eye's centre
+
+
+class LineModel:
+    """A delay line's rise and fall tables (s) and a UI, as Model has them, and a made-up eye: the strobe's
+    offset from the eye centre (left_s - right_s) / 2 grows by step_s a code from 0 at centre (a code)."""
+
+    def __init__(self, rise, fall, ui=1e-9, centre=None, step_s=15e-12, width_s=800e-12):
+        self.dly_rise_s, self.dly_fall_s, self.ui_s = rise, fall, ui
+        self.dly_codes = len(rise)
+        self.centre, self.step_s, self.width_s = centre, step_s, width_s
+
+    def pda_eye(self, vref_code, dly_code):
+        import types
+        if not 0 <= dly_code < self.dly_codes:
+            raise ValueError("code outside the line")
+        off = (dly_code - self.centre) * self.step_s
+        return types.SimpleNamespace(left_s=self.width_s / 2 + off, right_s=self.width_s / 2 - off)
+
+
+def test_half_ui_spans_on_lines_of_known_steps():
+    rise = [1e-9 + 20e-12 * c for c in range(64)]                     # 20 ps: half a UI (500 ps) is 25 codes
+    fall = [1e-9 + 10e-12 * c for c in range(64)]                     # 10 ps: 50 codes
+    m = LineModel(rise, fall)
+    assert rtl.half_ui_spans(m, [(5, 30, 0)]) == pytest.approx(25.0)
+    assert rtl.half_ui_spans(m, [(5, 30, 1)]) == pytest.approx(50.0)            # the falling edge's table
+    assert rtl.half_ui_spans(m, [(5, 30, 0), (6, 31, 1)]) == pytest.approx(37.5)
+    # a line whose step doubles at code 32: 10 ps below, 20 ps above; over 10.5 .. 50.5: 215 + 370 = 585 ps
+    bent = [1e-9 + (10e-12 * c if c <= 32 else 320e-12 + 20e-12 * (c - 32)) for c in range(64)]
+    assert rtl.half_ui_spans(LineModel(bent, bent), [(11, 51, 0)]) == pytest.approx(500e-12 * 40 / 585e-12)
+
+
+def test_half_ui_spans_refuses_no_span_and_spans_off_the_line():
+    rise = [1e-9 + 20e-12 * c for c in range(64)]
+    m = LineModel(rise, rise)
+    with pytest.raises(ValueError):
+        rtl.half_ui_spans(m, [])
+    with pytest.raises(ValueError):
+        rtl.half_ui_spans(m, [(0, 25, 0)])
+    with pytest.raises(ValueError):
+        rtl.half_ui_spans(m, [(40, 64, 0)])
+    with pytest.raises(ValueError):
+        rtl.half_ui_spans(LineModel([1e-9] * 64, [1e-9] * 64), [(5, 30, 0)])     # no delay over the span
+
+
+def test_best_code_walks_to_the_eye_centre_from_either_side():
+    m = LineModel([0.0] * 64, [0.0] * 64, centre=26.3)
+    for start in (20, 26, 27, 35):
+        best, offs = rtl.best_code(m, 33, start)
+        assert best == 26 and offs[26] == pytest.approx(-0.3 * 15e-12), start
+    assert rtl.best_code(LineModel([0.0] * 64, [0.0] * 64, centre=26.7), 33, 20)[0] == 27
+    assert rtl.best_code(LineModel([0.0] * 64, [0.0] * 64, centre=70.0), 33, 50)[0] == 63    # past the range
+    assert rtl.best_code(LineModel([0.0] * 64, [0.0] * 64, centre=-5.0), 33, 10)[0] == 0
 
 
 # ---------------------------------------------------------------- the alignment select

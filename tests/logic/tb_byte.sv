@@ -17,6 +17,10 @@
 //     R[2m + or_], R[2m + or_ + 1] (in Q0, Q1, or swapped when qr = 1) and the fall des2 F[2m + of_],
 //     F[2m + of_ + 1] (swapped when qf = 1). The same on all eight DQ (one strobe, one pair of dividers).
 //     With the gate closed the slicers are not clocked and the des2 outputs hold.
+//   Phase detector: pd_tab holds the four flip-flops' bits at every delay code (bits 4c+3 .. 4c: pd0, pd90,
+//     pd180, pd270 at code c), from Model.dlycal_bits at the case's strobe phase; the byte's pd follows the
+//     delay code on its port at once (the flip-flops on the 600 MHz phases would, within a few ns of the line
+//     settling), and ospod_byte synchronises it.
 //   The first 64 valid words of each DQ after rx_valid rises are recorded in rec (DQ i, word w at
 //   bits (64 i + w) * 16), for the bench's check of the mission stream.
 `timescale 1ps/1ps
@@ -50,6 +54,8 @@ module tb_byte #(
     wire  [DLY_BITS-1:0] dly_code;
     wire          dqs_en;
     wire  [6:0]   pu_en, pd_en;
+    logic [4*(1 << DLY_BITS)-1:0] pd_tab = '0;
+    wire  [3:0]   pd = pd_tab[4 * dly_code +: 4];
 
     ospod_byte #(.DLY_BITS(DLY_BITS)) dut (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
@@ -58,7 +64,7 @@ module tb_byte #(
         .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
         .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_cmp(zq_cmp),
-        .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .pu_en(pu_en), .pd_en(pd_en));
+        .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));
 
     // ---------------- ZQ comparator
     logic [511:0] cmp_table = '0;

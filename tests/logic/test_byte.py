@@ -5,10 +5,23 @@ the results go to $OSPOD_LOGIC_RESULTS. Every case starts from a reset. A check 
 it held and what was seen; a wait that runs out counts as a failed check, never as a pass.
 
 Kinds of case
-  full           reset -> ZQ -> training -> framing -> mission: the ZQ codes equal the model's crossing codes,
-                 the trained delay and Vref lie within one code of the centres of the model's windows (and the
-                 windows and clipped flags equal the model's), the alignment select undoes the case's
-                 order, and the mission stream is PRBS7 from the burst's first word, on every DQ
+  full           reset -> ZQ -> training -> framing -> mission: the ZQ codes equal the model's crossing codes;
+                 the delay-line calibration's H, H2 and H4 (H4 read inside ospod_train: no register holds it)
+                 equal the reference rule's (ospod.rtl.dlycal on the phase detector's bits from
+                 Model.dlycal_bits at the case's strobe phase, phase_s, default ospod.model.DLYCAL_PHASE_S), and
+                 H4 / 4 lies within one code of the line's own half UI where the kept distances were measured
+                 (ospod.rtl.half_ui_spans); the trained delay and Vref lie within one code of the reference
+                 centres (ospod.rtl.centre: window, failing run + / - H, or clipped), their runs and flags equal
+                 the reference's, the trained delay's sampling instants sit within one mean step of the
+                 model's eye centre (Model.pda_eye: distances to the two edges equal within two steps), and the
+                 trained delay is within one code of the code nearest that eye's centre (ospod.rtl.best_code);
+                 the alignment select undoes the case's order, and the mission stream is PRBS7 from the
+                 burst's first word, on every DQ. With pd = "stuck" the phase detector's bits never change (they hold
+                 the code-0 value): dlycal_fail is flagged, H reads 0, and training still ends, on the
+                 window rule alone (the reference with no H), in mission. A case's "settings" are written to
+                 the registers right after reset, while ZQ runs (the phase and stuck cases: TRAIN_SETTLE 4 and
+                 TRAIN_BITS 256, for the bench's time; the model answers at once, and 256 bits hold two periods
+                 of PRBS7)
   open_zq        the ZQ resistor open: ZQ fails (pull-down side), flagged; the codes are not loaded
   short_zq       ZQ shorted to VDDQ: the same, the search saturating at 15
   weak_pu        the replica pull-up three times too weak: the pull-up side fails, flagged, and neither code is
@@ -33,6 +46,7 @@ from cocotb.utils import get_sim_time
 
 from ospod import prbs
 from ospod import rtl as ref
+from ospod import model as om
 from ospod.model import Model
 
 T75_PS = 13336
@@ -40,7 +54,8 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "WIN_DLY": 0x06, "WIN_VREF": 0x07, "D1": 0x08, "OVR_ZQ": 0x09, "OVR_VREF": 0x0A, "OVR_DLY": 0x0B,
      "LEGS": 0x0C, "ZQ_TMO": 0x0D, "ZQ_SETTLE": 0x0E, "TRAIN_TMO": 0x0F, "TRAIN_BITS": 0x10,
      "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
-     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "ERR0": 0x20, "IDLE_REQ": 0x28, "ZQ_INTERVAL": 0x29}
+     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ERR0": 0x20, "IDLE_REQ": 0x28,
+     "ZQ_INTERVAL": 0x29}
 S_MISSION, S_FAIL = 4, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 
@@ -50,6 +65,12 @@ def status_bits(s):
             "pu_fail": (s >> 4) & 1, "train_done": (s >> 5) & 1, "train_fail": (s >> 6) & 1,
             "train_timeout": (s >> 7) & 1, "clipped_dly": (s >> 8) & 1, "clipped_vref": (s >> 9) & 1,
             "framed": (s >> 10) & 1, "mission": (s >> 11) & 1, "frame_fail": (s >> 12) & 1, "state": s >> 13}
+
+
+def dlycal_bits(r):
+    """The DLYCAL register's fields (docs/registers.md)."""
+    return {"h_codes": r & 0xFF, "dlycal_done": bool((r >> 8) & 1), "dlycal_fail": bool((r >> 9) & 1),
+            "centred_fail": bool((r >> 10) & 1), "pd_changes": r >> 12}
 
 
 class Bench:
@@ -62,6 +83,8 @@ class Bench:
         self.cache = {}
         self.points = []
         self.cfg = None
+        self.spec = {}
+        self.pd_rows = None
 
     # ------------------------------------------------ records
     def check(self, name, ok, detail):
@@ -81,6 +104,16 @@ class Bench:
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
         for key in ("or_", "of_", "qr", "qf", "shift", "lat"):
             getattr(dut, key).value = cfg[key]
+        # the phase detector: the model's bits at every delay code at the case's strobe phase (or stuck)
+        self.pd_rows = None
+        if hasattr(model, "dlycal_bits"):
+            rows = ref.dlycal_rows(model, self.spec.get("phase_s", om.DLYCAL_PHASE_S))
+            if self.spec.get("pd") == "stuck":
+                rows = [rows[0]] * len(rows)
+            self.pd_rows = rows
+            dut.pd_tab.value = sum(b << (4 * c + k) for c, row in enumerate(rows) for k, b in enumerate(row))
+        else:
+            dut.pd_tab.value = 0
         self.load_point()
 
     def decisions(self, vref, dly):
@@ -166,7 +199,12 @@ class Bench:
         wd = await self.read("WIN_DLY")
         wv = await self.read("WIN_VREF")
         d1 = await self.read("D1")
+        cal = dlycal_bits(await self.read("DLYCAL"))
+        cal["h2_codes"] = await self.read("DLYCAL_H2")
+        cal["h4"] = int(self.dut.dut.u_train.h4.value)      # ospod_train's H4 (no register: read inside)
         align = await self.read("ALIGN_LO") | (await self.read("ALIGN_HI")) << 16
+        centring = ("failing_region" if cal["centred_fail"] else "clipped" if s["clipped_dly"] else "window") \
+            if s["train_done"] and not s["train_fail"] else "none"
         return {"pdcal": zq & 15, "pucal": (zq >> 4) & 15, "pdcal_in_force": (zq >> 8) & 15,
                 "pucal_in_force": zq >> 12, "vref": tr & 63, "dly": tr >> 8,
                 "zq_fail": bool(s["zq_fail"]), "zq_timeout": bool(s["zq_timeout"]),
@@ -177,7 +215,7 @@ class Bench:
                 "clipped_dly": bool(s["clipped_dly"]), "clipped_vref": bool(s["clipped_vref"]),
                 "d1": d1, "dly_window": [wd & 255, wd >> 8], "vref_window": [wv & 63, (wv >> 8) & 63],
                 "state": s["state"], "mission": bool(s["mission"]),
-                "sel": [(align >> (4 * i)) & 15 for i in range(8)]}
+                "sel": [(align >> (4 * i)) & 15 for i in range(8)]} | cal | {"centring": centring}
 
     # ------------------------------------------------ the cases
     async def case_find(self, spec):
@@ -228,31 +266,84 @@ class Bench:
             self.check("model_zq_table", False, f"the model's comparator table has no single crossing: {error}")
         if exp["pd_fail"] or exp["pu_fail"]:
             self.check("model_zq_inside", False, f"the model's crossing codes saturate or are undefined: {exp}")
+        for name, value in self.spec.get("settings", {}).items():     # written during ZQ, before training
+            await self.write(name, value)
         self.dut.rec_arm.value = 1
         s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
         self.check("sequence_ends_in_mission", s is not None and s["state"] == S_MISSION,
                    f"state {None if s is None else s['state']} (4 = mission)")
         codes = await self.codes()
         await self.check_zq(codes, exp)
+        # the delay-line calibration: the reference rule on the bits the bench gave, and the model's half UI
+        rows = self.pd_rows
+        cal = ref.dlycal(rows)
+        stuck = self.spec.get("pd") == "stuck"
+        if stuck:
+            self.check("dlycal_fail_flagged", codes["dlycal_fail"] and codes["dlycal_done"] and codes["h_codes"] == 0
+                       and cal["fail"], f"a phase detector that never changes: dlycal_fail {codes['dlycal_fail']}, "
+                       f"H {codes['h_codes']}, the rule's {cal}")
+        else:
+            half = ref.half_ui_codes(model)
+            self.check("dlycal_h", codes["h_codes"] == cal["h_codes"] and codes["h2_codes"] == cal["h2"]
+                       and codes["h4"] == cal["h4"] and not codes["dlycal_fail"] and codes["pd_changes"] == cal["changes"],
+                       f"RTL H {codes['h_codes']}, H2 {codes['h2_codes']}, H4 {codes['h4']} ({codes['pd_changes']} "
+                       f"changes, fail {codes['dlycal_fail']}), the rule on the model's bits at phase "
+                       f"{self.spec.get('phase_s', om.DLYCAL_PHASE_S) * 1e12:.0f} ps: {cal}")
+            try:
+                local = ref.half_ui_spans(model, cal["spans"])
+                ok, seen = abs(codes["h4"] / 4 - local) <= 1, f"{local:.2f}"
+            except ValueError as error:          # no span to compare with: a failed check
+                ok, seen = False, f"not computed ({error})"
+            self.check("dlycal_h_vs_model", ok,
+                       f"RTL H4 / 4 = {codes['h4'] / 4} (H {codes['h_codes']}), the line's half UI over its steps "
+                       f"where the {len(cal['gaps'])} distances were measured {seen} codes (within 1; over the "
+                       f"mean step of the whole line {half:.2f})")
+        h4 = None if cal["fail"] else cal["h4"]
         # the training's references, at the codes the RTL held fixed in each sweep
         ndly = 1 << self.dly_bits
         vref_init = await self.read("VREF_INIT")
-        w1 = ref.window([ref.point_passes(model, vref_init, d) for d in range(ndly)])
-        self.check("train_d1", w1 is not None and abs(codes["d1"] - w1[2]) <= 1,
-                   f"RTL {codes['d1']}, centre of the model's delay window at Vref {vref_init}: {w1}")
+        w1 = ref.centre([ref.point_passes(model, vref_init, d) for d in range(ndly)], h4)
+        self.check("train_d1", w1 is not None and abs(codes["d1"] - w1[0]) <= 1,
+                   f"RTL {codes['d1']}, the centring rule at Vref {vref_init} (code, lo, hi, mode): {w1}")
         wv = ref.window([ref.point_passes(model, v, codes["d1"]) for v in range(ref.VREF_CODES)])
         self.check("train_vref", wv is not None and abs(codes["vref"] - wv[2]) <= 1,
                    f"RTL {codes['vref']}, centre of the model's Vref window at delay {codes['d1']}: {wv}")
-        wd = ref.window([ref.point_passes(model, codes["vref"], d) for d in range(ndly)])
-        self.check("train_dly", wd is not None and abs(codes["dly"] - wd[2]) <= 1,
-                   f"RTL {codes['dly']}, centre of the model's delay window at Vref {codes['vref']}: {wd}")
+        wd = ref.centre([ref.point_passes(model, codes["vref"], d) for d in range(ndly)], h4)
+        self.check("train_dly", wd is not None and abs(codes["dly"] - wd[0]) <= 1,
+                   f"RTL {codes['dly']} ({codes['centring']}), the centring rule at Vref {codes['vref']} "
+                   f"(code, lo, hi, mode): {wd}")
         if wv is not None and wd is not None:
             self.check("train_windows_equal_model",
-                       codes["vref_window"] == [wv[0], wv[0] + wv[1] - 1] and codes["dly_window"] == [wd[0], wd[0] + wd[1] - 1],
+                       codes["vref_window"] == [wv[0], wv[0] + wv[1] - 1] and codes["dly_window"] == [wd[1], wd[2]],
                        f"RTL Vref {codes['vref_window']} delay {codes['dly_window']}; model Vref "
-                       f"{[wv[0], wv[0] + wv[1] - 1]} delay {[wd[0], wd[0] + wd[1] - 1]}")
-            self.check("train_clipped_flags", codes["clipped_vref"] == wv[3] and codes["clipped_dly"] == wd[3],
-                       f"RTL clipped Vref {codes['clipped_vref']} delay {codes['clipped_dly']}; model {wv[3]} {wd[3]}")
+                       f"{[wv[0], wv[0] + wv[1] - 1]} delay {[wd[1], wd[2]]} ({wd[3]})")
+            self.check("train_mode_flags", codes["clipped_vref"] == wv[3] and codes["clipped_dly"] == (wd[3] == "clipped")
+                       and codes["centred_fail"] == (wd[3] == "failing"),
+                       f"RTL clipped Vref {codes['clipped_vref']} delay {codes['clipped_dly']} centred by the failing "
+                       f"run {codes['centred_fail']}; the rule: Vref clipped {wv[3]}, delay {wd[3]}")
+        if not stuck:
+            step = (model.dly_rise_s[-1] - model.dly_rise_s[0]) / (model.dly_codes - 1)
+            try:
+                eye = model.pda_eye(codes["vref"], codes["dly"])
+                ok = eye.left_s > 0 and eye.right_s > 0 and abs(eye.right_s - eye.left_s) <= 2 * step
+                seen = (f"strobe {eye.left_s * 1e12:.1f} ps after the early edge, {eye.right_s * 1e12:.1f} ps before "
+                        f"the late edge, offset {(eye.right_s - eye.left_s) / 2 * 1e12:+.1f} ps")
+            except Exception as error:          # an eye the model cannot measure is a failed check
+                ok, seen = False, f"the model's eye: {error}"
+            self.check("train_dly_eye_centre", ok,
+                       f"{seen} at Vref {codes['vref']}, delay {codes['dly']} (Model.pda_eye); within one mean step "
+                       f"({step * 1e12:.1f} ps) of the centre")
+            try:
+                best, offs = ref.best_code(model, codes["vref"], codes["dly"])
+                there = (model.dly_rise_s[min(best + 1, ndly - 1)] - model.dly_rise_s[max(best - 1, 0)]) \
+                    / (min(best + 1, ndly - 1) - max(best - 1, 0))
+                ok = abs(codes["dly"] - best) <= 1
+                seen = (f"delay {codes['dly']} {offs[codes['dly']] * 1e12:+.1f} ps from the eye centre (+ late), the "
+                        f"code nearest it {best} ({offs[best] * 1e12:+.1f} ps; the step there, the mean of its two sides, "
+                        f"{there * 1e12:.1f} ps)")
+            except Exception as error:          # an eye the model cannot measure is a failed check
+                ok, seen = False, f"the model's eye: {error}"
+            self.check("train_dly_best_code", ok, f"{seen} at Vref {codes['vref']} (Model.pda_eye); within one code")
         self.check("train_no_fail", not codes["train_fail"] and codes["train_done"],
                    f"train_done {codes['train_done']}, fail {codes['train_fail']}")
         self.check("codes_reach_ports",
@@ -341,7 +432,8 @@ class Bench:
         # reset values (docs/registers.md)
         defaults = {"ID": 0x0D05, "CTRL": CTRL_DEFAULT, "LEGS": 0x0F3F, "ZQ_TMO": 4096, "ZQ_SETTLE": 16,
                     "TRAIN_TMO": 1024, "TRAIN_BITS": 512, "VREF_INIT": 33, "DLY_INIT": 1 << (self.dly_bits - 1),
-                    "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "IDLE_REQ": 0, "ZQ_INTERVAL": 0}
+                    "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "DLYCAL": 0, "DLYCAL_H2": 0, "IDLE_REQ": 0,
+                    "ZQ_INTERVAL": 0}
         got = {k: await self.read(k) for k in defaults}
         self.check("reg_reset_values", got == defaults,
                    "all as the register page" if got == defaults else f"read {got}")
@@ -359,7 +451,7 @@ class Bench:
                 bad.append(f"{name} wrote {value:#x} read {back:#x}")
             await self.write(name, defaults[name])
         self.check("reg_write_read", not bad, "eight settings written and read back" if not bad else "; ".join(bad))
-        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "IDLE_REQ")}
+        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2", "IDLE_REQ")}
         for k in before:
             await self.write(k, 0xFFFF ^ before[k])
         after = {k: await self.read(k) for k in before}
@@ -470,6 +562,7 @@ async def logic_bench(dut):
             bench.case = case["name"]
             model = ref.ZqPart.load(case["model"]) if case["kind"] == "zq" else Model.load(case["model"])
             cfg = ref.case_config(case["name"])
+            bench.spec = case
             await bench.reset(model, cfg)
             codes = await run[case["kind"]](case)
             results["cases"].append({"name": case["name"], "kind": case["kind"], "config": cfg, "codes": codes,

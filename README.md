@@ -49,9 +49,13 @@ issue after); all are listed below and in `signoff/pending`.
 2. **The model** (`ospod/model.py`): those figures as a JSON file; the ZQ comparator's answer and the
    slicers' decisions for the logic; the peak-distortion eye, its budget (untrimmed slicer offset, a Vref
    step, a delay step, 30 ps pk-pk jitter) and a dual-Dirac bathtub.
-3. **The logic on the model** (`ospod/rtl.py`): `ospod_byte` on Icarus under cocotb, the comparator and
-   slicers answered by the model, from reset through ZQ (four tries a side, pull-down then pull-up),
-   read training (delay sweep, Vref sweep, delay sweep again, centre of the passing window) and framing.
+3. **The logic on the model** (`ospod/rtl.py`): `ospod_byte` on Icarus under cocotb, the comparator,
+   slicers and phase detector answered by the model, from reset through ZQ (four tries a side, pull-down
+   then pull-up), read training and framing. Training first measures half a UI in delay codes against the
+   600 MHz quarter phases (four kit flip-flops sample the delayed strobe on ck0, ck90, ck180, ck270), then
+   sweeps delay, Vref and delay again: the centre of a passing window inside the range, or else a whole
+   failing region's centre plus or minus half a UI (the range exceeds a UI, so one of the two is always
+   there).
 4. **The transistor lane** (`ospod/lane.py`) on the codes the logic found: write and read, PRBS7, two DQ
    and the strobe through pads and channel; the read eye at the slicers' instants against the trained Vref;
    the model's eye on the same definition gives the agreement rows.
@@ -219,7 +223,7 @@ path is a plain one-clk300-period path (3.33 ns). The register map is in `docs/r
 | ospod_rx_gearbox | the two des2s' four bits a 300 MHz cycle to 16-bit words; an alignment select of 16 orders (each des2's Q0/Q1 order, and four pairings of the two des2s) found by training; the word start found from the start of a read burst |
 | ospod_prbs7 | PRBS7 (x^7 + x^6 + 1, as ospod.prbs) word generator, and a self-synchronising checker with a lock flag and a saturating error count; a stream of zeros never locks |
 | ospod_zq_cal | binary search over 16 codes in four tries a side, pull-down then pull-up against it; settle wait, synchronised comparator, time-out; a saturated search (0 or 15: open or shorted ZQ) fails and loads no code; short calibration (each code by at most one) |
-| ospod_train | delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; centre of the longest passing run, preferring one that touches neither end (else CLIPPED); fail when nothing passes; time-out |
+| ospod_train | delay-line calibration against the quarter clock phases (four kit flip-flops on the delayed strobe; H = half a UI in codes, from every same-direction change of adjacent quarters, kept in quarter codes), then delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; the centre of a passing run inside the range, else a whole failing run's centre +/- H (CENTRED_FAIL), else the clipped run's centre (CLIPPED); DLYCAL_FAIL falls back to the window rule; fail when nothing passes; time-out |
 | ospod_regs | register block: codes readable and overridable (the override reaches the analog port), status and failure flags, time-out limits, settle cycles, bits per point, leg enables; reserved addresses for idle and the ZQ interval |
 | ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; idle and periodic-ZQ states reserved |
 | ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports |
@@ -228,17 +232,23 @@ The logic bench (`make logic`, `python -m ospod.rtl bench`, sign-off bench `logi
 13 under cocotb 2.1 (cocotb's Python runner, no cocotb Makefile). It first checks ospod_train alone on pass
 tables of known shape, then closes the loops of ospod_byte around the model: the ZQ comparator answers from
 `Model.zq_cmp`, the slicers' decisions come from `Model.slicer_bits` at the Vref and delay codes on the
-ports, routed to the des2 outputs in an order the bench picks from a fixed seed per case. Cases: every
+ports, routed to the des2 outputs in an order the bench picks from a fixed seed per case, and the phase
+detector's four bits from `Model.dlycal_bits` at the delay code on the port. Cases: every
 `tests/cases/model_*.json`, and from each an open ZQ resistor, ZQ shorted to VDDQ, a closed eye (read pulse
 scaled down until no point passes), a ZQ time-out and a training time-out; on the first model also the
 registers, the write path, short ZQ calibration (and its tracking of a one-code drift) and a Vref DAC so
-narrow that every code passes. It prints `failures` and `checks`.
+narrow that every code passes; at the fast corner's model the strobe at three more phases against ck0
+(T/8, T/4, 3T/8) and a stuck phase detector. Its checks include H against the delay line's own half UI where
+it was measured, and the trained delay within one code of the model's eye centre. It prints `failures` and
+`checks`.
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 
 Mapped by Yosys (read_slang, synth) to the typical sg13g2 library: about 8,500 cells, 1,603 flip-flops,
-about 0.15 mm2 (a synthesis run by hand at DLY_BITS = 5; the flow at the slow and fast corners is a later
-issue). Not built: idle and its exit, the periodic short ZQ's trigger (the short step itself is built), a
+about 0.15 mm2 (a synthesis run by hand at DLY_BITS = 5, before the delay-line calibration; the flow at the
+slow and fast corners is a later issue). With the calibration, Yosys's generic synthesis (read_slang,
+synth -flatten, check -assert; not mapped to the library) gives 9,694 cells and 1,722 flip-flops at
+DLY_BITS = 6, with no warning and no latch. Not built: idle and its exit, the periodic short ZQ's trigger (the short step itself is built), a
 read FIFO or deskew across DQ (each DQ has its own valid).
 
 ## What is bench, not IP

@@ -13,6 +13,16 @@ unit in the name (`_ps`, `_mv`, `_ohm`).
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | new: PHASE 0 = pull-down against the bench 240 ohm on ZQ, 1 = pull-up against the replica pull-down (two pull-down replicas, design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin") |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, the 70 leg gates, VDD VDDQ VSS | VDDQ added: the 35 pull-up gate drivers sit on VDDQ (split supplies) |
 
+The phase detector of the delay-line calibration (logic, ospod_byte's input `pd[3:0]`): four kit
+flip-flops (sg13g2_dfrbpq_1) take the delay line's OUT (DQSD) on the rising edges of the 600 MHz quarter
+phases, bit k on ck(k x 90): pd[0] on ck0, pd[1] on ck90, pd[2] on ck180, pd[3] on ck270, each with its own
+two-flop synchroniser on clk75 inside ospod_byte. The four flip-flops and their clocks are in the
+transistor bench benches/dlycal_pd.sp (`make dlycal`, ospod.char.dlycal: H on transistors against the model,
+not a sign-off bench); the lane's read deck holds their D pins as load (clocks held); the logic bench answers
+`pd` from the model (below). Four phases, not two:
+with ck0 and ck90 alone the quarter-period distance is free of the strobe's duty error only at some
+phases (design note "Training: half a UI in delay codes from the quarter clock phases").
+
 The ZQ comparator's sense, for both phases: **CMP = 1 means the replica under calibration is above its
 target resistance, so its code must go up** (more calibration FETs on). In numbers, with the
 comparator's input offset `cmp_offset_v`: in PHASE 0 CMP = 1 when V(ZQ node) - VDDQ/2 > offset; in PHASE 1
@@ -46,7 +56,7 @@ settle after each code change before it clocks the comparator.
  "read": {...pulse response at the slicer input, strobe insertion...}, "write": {...}}
 ```
 
-The logic bench closes its loops through two methods, and nothing else of the model:
+The logic bench closes its loops through three methods, and nothing else of the model:
 
 - `Model.zq_cmp(phase, pdcal, pucal) -> int`: the comparator's answer (sense as above), from the
   replica RON at 0.5 VDDQ and the comparator offset.
@@ -56,6 +66,13 @@ The logic bench closes its loops through two methods, and nothing else of the mo
   bits, fall edges for odd) against vref(code) plus the slicer offset. Element n is the decision made at
   the strobe edge launched with bit n, which (the strobe path spans a few UI) holds a later bit, as the
   hardware does; the logic's alignment finds which.
+- `Model.dlycal_bits(dly_code, phase_s) -> (pd0, pd90, pd180, pd270)`: the phase detector's bits at a delay
+  code while the DRAM's strobe toggles at 600 MHz, phase_s (s) being the time from a rising edge of ck0 to
+  the DRAM's launch of a rising strobe edge: OUT rises at phase_s + the even slicer's instant and falls at
+  phase_s + UI + the odd slicer's instant (`sample_times`), and bit k is OUT at k x T/4 (T = 2 UI).
+  `ospod.model.DLYCAL_PHASE_S` (0 s) is the phase the corner bench assumes: the lane's read deck has no ck0
+  tied to the DRAM's strobe (a stated assumption; over 16 phases the calibration's H2 / 2 moves by at most
+  a code in the corner models, see the design note named above).
 
 The `read` and `write` parts of the JSON (pulse responses, their time grids, the zero and one levels, the
 strobe's insertion on both edges) are described in ospod/model.py's docstring.
@@ -64,7 +81,15 @@ strobe's insertion on both edges) are described in ospod/model.py's docstring.
 
 `ospod.rtl.find_codes(model_json, folder) -> dict` runs ospod_byte on Icarus under cocotb with the
 model in the loop, and returns `{"pdcal", "pucal", "vref", "dly", "zq_fail", "train_fail", ...}` as the
-RTL found them. `python -m ospod.rtl bench` is the self-checking logic bench (sign-off bench `logic`).
+RTL found them. The phase detector's bits come from `Model.dlycal_bits` at `phase_s` (an optional third
+argument, default `ospod.model.DLYCAL_PHASE_S`). Fields of the delay-line calibration and the centring:
+`h_codes` (H, half a UI in delay codes, rounded down from H4 / 4; 0 when the calibration failed), `h2_codes`
+(H4 / 2 rounded down), `h4` (H in quarter codes, round(4 S / n) over the n kept distances of sum S: what the
+centring uses; read from inside ospod_train, no register holds it), `dlycal_done`, `dlycal_fail`, `pd_changes`, `centred_fail` (the trained delay is a whole failing
+run's centre plus or minus H) and `centring` (a string: `"window"`, `"failing_region"`, `"clipped"`, or
+`"none"` when training failed); `clipped_dly` is set only in the `"clipped"` case, and `dly_window` is the run
+the centre was taken from (the failing run for `"failing_region"`). `python -m ospod.rtl bench` is the
+self-checking logic bench (sign-off bench `logic`).
 
 ## The lane (ospod/lane.py)
 

@@ -30,7 +30,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x03 | ZQ_CODES | RO | 3:0 PD found, 7:4 PU found, 11:8 PD to the analog, 15:12 PU to the analog | 7, 7, 7, 7 | calibrated codes (loaded only when both sides succeed) and the codes in force |
 | 0x04 | TRAIN_CODES | RO | 5:0 VREF found, 15:8 DLY found | 33, 2^(DLY_BITS-1) | trained codes (back to VREF_INIT / DLY_INIT when training fails) |
 | 0x05 | IN_FORCE | RO | 5:0 VREF, 15:8 DLY | | the codes on the analog ports (after override) |
-| 0x06 | WIN_DLY | RO | 7:0 low, 15:8 high | 0 | the last delay sweep's chosen window (codes) |
+| 0x06 | WIN_DLY | RO | 7:0 low, 15:8 high | 0 | the run the last delay sweep's centre was taken from (codes): its passing window, or, with DLYCAL.CENTRED_FAIL, its whole failing run (the data's crossing between two eyes) |
 | 0x07 | WIN_VREF | RO | 5:0 low, 13:8 high | 0 | the Vref sweep's chosen window |
 | 0x08 | D1 | RO | 7:0 | 0 | the first delay sweep's centre (the delay of the Vref sweep) |
 | 0x09 | OVR_ZQ | RW | 3:0 PD value, 4 PD enable, 11:8 PU value, 12 PU enable | 7, 0, 7, 0 | driver code overrides |
@@ -43,17 +43,26 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x10 | TRAIN_BITS | RW | 15:0 | 512 | bits per DQ that a training point must pass error-free (taken in 16-bit words, at least one) |
 | 0x11 | VREF_INIT | RW | 5:0 | 33 | Vref code of the first delay sweep and after a failed training (33 = 0.84 V = 0.70 VDDQ at tt) |
 | 0x12 | DLY_INIT | RW | 7:0 | 2^(DLY_BITS-1) | delay code before training and after a failed one |
-| 0x13 | TRAIN_SETTLE | RW | 7:0 | 16 | cycles from a code change to the checkers' start |
+| 0x13 | TRAIN_SETTLE | RW | 7:0 | 16 | cycles from a code change to the checkers' start, and in the delay-line calibration to its first sample of the phase detector (at least 4 there: the synchronisers' two cycles and margin) |
 | 0x14 | ALIGN_LO | RO | 4 bits a DQ, DQ0 in 3:0 .. DQ3 | 0 | alignment select found per DQ (ospod_rx_gearbox: bit 0 rise order, 1 fall order, 3:2 pairing) |
 | 0x15 | ALIGN_HI | RO | DQ4 .. DQ7 | 0 | |
 | 0x16 | FRAME_LO | RO | 4 bits a DQ, DQ0 .. DQ3 | 0 | word-start bit offset found per DQ |
 | 0x17 | FRAME_HI | RO | DQ4 .. DQ7 | 0 | |
 | 0x18 | LOCK | RO | 7:0 checker lock per DQ, 15:8 framed per DQ | 0 | |
+| 0x19 | DLYCAL | RO | 7:0 H | 0 | the delay-line calibration's half UI in delay codes, H4 / 4 rounded to the nearest code, (H4 + 2) / 4 rounded down, where H4 = round(4 S / n) is four times the mean of the n quarter-period distances found (S their sum) (0 when DLYCAL_FAIL) |
+| | | | 8 DLYCAL_DONE | 0 | the calibration (before the sweeps of a training) has ended |
+| | | | 9 DLYCAL_FAIL | 0 | it found no quarter-period distance (a phase detector that does not change, or no pair of changes that fits): training centres by the window rule alone |
+| | | | 10 CENTRED_FAIL | 0 | the last delay sweep had no passing run inside its range and was centred by its whole failing run: its centre plus or minus H (WIN_DLY holds that run) |
+| | | | 15:12 PD_CHANGES | 0 | changes of the phase detector's bits seen over the calibration, bounces left out (saturating at 15) |
+| 0x1A | DLYCAL_H2 | RO | 7:0 | 0 | H2, twice the half UI in codes: H4 / 2 rounded to the nearest code, (H4 + 1) / 2 rounded down. The centring adds H4 / 4 to the failing run's centre (or takes it off) and rounds once, a tie to the even code; H4 itself is in no register (ospod_train's h4) |
 | 0x20 .. 0x27 | ERR0 .. ERR7 | RO | 15:0 | 0 | PRBS7 checker error count of DQ0 .. DQ7 (saturating; cleared at each training point and once in mission) |
 | 0x28 | IDLE_REQ | reserved | | 0 | the idle request of a later issue |
 | 0x29 | ZQ_INTERVAL | reserved | | 0 | the periodic ZQ interval of a later issue |
-| 0x19 .. 0x1F, 0x2A .. 0x3F | | reserved | | 0 | |
+| 0x1B .. 0x1F, 0x2A .. 0x3F | | reserved | | 0 | |
 
-The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value, writes
-and reads back the settings, writes the read-only registers' complements and reads them unchanged, and
-checks that each override reaches its analog port and that clearing it brings the found code back.
+The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value (and
+DLYCAL's and DLYCAL_H2's, 0 before a training), writes and reads back the settings, writes the read-only
+registers' complements (DLYCAL and DLYCAL_H2 among them) and reads them unchanged, and checks that each
+override reaches its analog port and that clearing it brings the found code back. The training's
+calibration and centring rules are those of ospod_train's header (rtl/ospod_train.sv) and of the design note
+"Training: half a UI in delay codes from the quarter clock phases".

@@ -30,3 +30,11 @@ characterised step, `ospod.char.dly`); a training that only takes the window's c
 110 ps early at fast. Ways to cut the spread that were not tried: a detector that does not lag on slow
 ramps (a clocked or regenerative one), or fewer stages with a node reset that does not wait for the next
 strobe edge.
+
+**Closed in the logic.** Training now measures half a UI in delay codes (H) against
+the 600 MHz quarter phases before its sweeps: four kit flip-flops sample the delayed strobe on ck0, ck90,
+ck180 and ck270, and since the range exceeds T/2 = 833 ps at every corner, two same-direction crossings of
+adjacent quarters always lie inside it. When no passing window lies inside the range, training takes the
+whole failing region's centre plus or minus H (design note "Training: half a UI in delay codes from the
+quarter clock phases"). On the model, codes tt 27, slow 38, fast 52 (fast was 43, 116 ps early on the model).
+The insertion delay and its spread are unchanged: they no longer decide where training can sample.

@@ -32,3 +32,37 @@ truncation error control lets their integration error through into the switching
 
 **Kept.** The largest step stays at 10 ps (ospod.lane.Plan.max_step). A strobe that moves by half a delay step
 with the step size would make the lane's strobe distances a property of the solver.
+
+## Both decks on the trapezoidal rule at 20 ps (taken)
+
+**Tried (typical corner, the read and write decks of run CI ed40aad's lane at its codes pdcal 5, pucal 6, dly 26,
+vref 33, 168 bits a pin; one setting changed a run, up to eight runs at once on the 8-core machine, as in CI):**
+
+| read deck | time points | CPU s | errors | height | width | strobe offset DQ0 | DQSD rising edges against gear 10 ps | slicer input against gear 10 ps |
+|---|---|---|---|---|---|---|---|---|
+| gear 2, 10 ps (as before) | 16,583 | 705 | 0 / 292 | 487.2 mV | 0.9485 UI | +5.8 ps | - | - |
+| trap, 10 ps | 16,150 | 738 | 0 / 292 | 485.9 mV | 0.9449 UI | +3.1 ps | -3.05 ps mean, 3.90 at most | 6.1 mV at most, 1.1 RMS |
+| gear 2, 15 ps | 12,214 | 612 | 0 / 292 | 488.7 mV | 0.9513 UI | +8.8 ps | +3.84 ps mean, 5.86 at most | 6.7 mV at most, 1.2 RMS |
+| trap, 20 ps | 9,226 | 482 | 0 / 292 | 487.2 mV | 0.9489 UI | +7.1 ps | +0.27 ps mean, 1.85 at most | 2.1 mV at most, 0.3 RMS |
+
+| write deck | time points | CPU s | errors | eye height | width | energy | DRAM pin DQ0 against gear 10 ps | DQS_T |
+|---|---|---|---|---|---|---|---|---|
+| gear 2, 10 ps (as before) | 17,434 | 1,422 | 0 / 300 | 558.1 mV | 0.9326 UI | 9.149 pJ/bit | - | - |
+| gear 2, 15 ps | 14,511 | 1,444 | 0 / 300 | 556.1 mV | 0.9358 UI | 9.148 pJ/bit | 13.8 mV at most, 2.0 RMS | 16.5 mV, 3.4 RMS |
+| gear 2, 20 ps | 13,707 | 1,436 | 0 / 300 | 555.2 mV | 0.9358 UI | 9.145 pJ/bit | 21.9 mV, 2.8 RMS | 33.5 mV, 5.0 RMS |
+| trap, 10 ps | 15,688 | 1,317 | 0 / 300 | 560.2 mV | 0.9301 UI | 9.149 pJ/bit | 13.7 mV, 2.2 RMS | 14.6 mV, 3.3 RMS |
+| trap, 20 ps | 9,294 | 1,000 | 0 / 300 | 557.7 mV | 0.9312 UI | 9.150 pJ/bit | 4.5 mV, 0.4 RMS | 3.7 mV, 0.6 RMS |
+
+**Seen.** With gear, a longer step gave fewer points but no less CPU (more Newton iterations a point). The
+trapezoidal rule at 20 ps needs about half the points at a similar cost a point. The differences at 10 ps
+between the two rules (a few ps of edge timing, 14 mV where an edge passes) are as large as those of any
+setting against another, so none of these runs is converged to better than a few ps; every figure that a row
+reads moved by at most 2 mV, 0.004 UI and 0.01 % of energy. The delay line's own bench (trapezoidal,
+reltol 1e-3) put its delays 2.1 to 4.5 ps later at 20 ps than at 10 ps at tt and 1.6 to 6.6 ps at fast, and gear
+at 10 ps 0.8 to 2.9 ps later than the trapezoidal rule at 10 ps: the read deck at trap 20 ps and at gear 10 ps carry
+about the same error on the strobe, a quarter of a delay step or less.
+
+**Taken.** Both lane decks, and the model's pulse benches (the same decks), on the trapezoidal rule at a 20 ps
+largest step (ospod.lane.Plan.max_step, ospod.lane.transient): the write deck 30 % less CPU, the read deck 35 %.
+The delay line's own bench stays at 10 ps (design note "dqs_dly bench: its tolerance and time step, and what
+they cost").
