@@ -12,11 +12,14 @@ DQ bits as transistors through pads, channel and the DRAM bench model; the logic
 transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes, Vref and
 strobe delay, and runs the transistor lane on the codes the RTL found. ZQ calibration (replica legs and a
 clocked comparator), the logic, the model and its agreement with the transistors, and every row that needs
-no layout are built. Two parts of this issue are not met: at the fast corner the trained strobe sits
-99 ps early of the eye centre (the delay range is shorter than a UI plus the read window there), and the
-whole CI takes 48.6 minutes and about 230 CPU-minutes against the aim of 45 and 150. Not built yet: the leg
-array's layout (the next issue), the logic's OpenROAD flow, idle with code retention and periodic ZQ (the
-issue after); all are listed below and in `signoff/pending`.
+no layout are built. Training now measures half a UI in delay codes against the quarter clock phases and
+centres by design on the model at every corner; on the transistor lane the strobe sits +8.3 ps (tt) and
+-2.4 ps (slow) from the eye centre, within a delay step, but +31.7 ps (about two steps) at fast, because the
+strobe path's delay grows by about 38 ps in its first 40 ns of toggling, which the short block benches that
+build the model do not reach. The whole CI takes 34.0 minutes (aim 45) and about 182 CPU-minutes (aim 150).
+These two parts of this issue are not met. Not built yet: the leg array's layout (the next issue), the
+logic's OpenROAD flow, idle with code retention and periodic ZQ (the issue after); all are listed below and
+in `signoff/pending`.
 
 ## Block diagram
 
@@ -61,28 +64,28 @@ issue after); all are listed below and in `signoff/pending`.
    the model's eye on the same definition gives the agreement rows.
 
 Sign-off bench `model` runs steps 1-3 and prints `model.*`; bench `lane` runs 1-4 again (benches share no
-results) and prints `lane.*`. The joints are written down in `docs/interfaces.md`.
+results) and prints `lane.*`: it first measures the ZQ replica and runs the logic's ZQ calibration on it, starts
+the write direction on those codes at once, and runs the read direction once the model stage's logic (which
+must find the same ZQ codes) has trained Vref and delay. The joints are written down in `docs/interfaces.md`.
 
 ## Results
 
-Run named **CI fce14bd**: `.ci/run` on a clean clone of commit fce14bd with `../shared` beside it and an
-empty HOME, 2026-12-19 05:32-06:21 UTC on this 8-core machine. Tests: 444 passed. Sign-off ended
+Run named **CI 3eac7b6**: `.ci/run` on a clean clone of commit 3eac7b6 with `../shared` beside it and an
+empty HOME, 2026-12-19 10:18-10:52 UTC on this 8-core machine. Tests: 519 passed. Sign-off ended
 **SIGNOFF OPEN** (everything that fails is on the pending list), exit 0: **not signed off**; only SIGNOFF PASS
-is. spec: 26 of 30 items passed (the four failing are idle_exit and the three flow rows, all pending);
-faults: 4 of 4 caught; lock passed. The whole `.ci/run` took 48.6 minutes and about 230 CPU-minutes
-(the machine's busy time over the run), with at most 2.6 GB of memory in use on the machine; each lane
-ngspice peaked at 221 MB (write) and 127 MB (read). Both miss the issue's aim (45 minutes, 150
-CPU-minutes): see "What it costs" below.
-The same `.ci/run` on a clean clone of commit ed40aad (two code changes after fce14bd: a closed lane eye
-leaves its undefined figures out instead of voiding the lane's figures, and one helper for --corner), 06:26
-to 07:13 UTC: 445 tests passed, SIGNOFF OPEN, exit 0, spec 26 of 30 with the same four pending rows, faults
-4 of 4, the lane's figures equal to fce14bd's at every corner; 46.8 minutes, about 212 CPU-minutes, at most
-2.6 GB in use. The commits after ed40aad change only the README and the datasheet.
+is. spec: 26 of 30 items passed (the four failing are idle_exit and the three flow rows, all pending); faults:
+4 of 4 caught; lock passed. The whole `.ci/run` took 34.0 minutes (spec 24.7, faults 8.2) and about 182
+CPU-minutes (the machine's busy time over the run), with at most 3.3 GB of memory in use on the machine (2.9 GB
+over its idle use); each lane ngspice peaked at 219 MB (write) and 135 MB (read). The time meets the issue's
+aim of 45 minutes; the CPU-minutes miss its 150 (see "What it costs" below). The earlier runs of this issue
+(CI fce14bd, CI ed40aad: 48.6 and 46.8 minutes, about 230 and 212 CPU-minutes) are superseded; the commits
+after 3eac7b6 change only the README, the datasheet and the plots.
 
 Every figure is from transistor schematics (no layout exists yet) or from the model, as the source column
 says, simulated in ngspice at the locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs
-passives), fast (ff, 1.26 V, 0 degC, bcs passives). The lane launches 168 PRBS7 bits a pin and compares the
-bits after 24 settling UI; a short run proves no low error rate. The model's figures are estimates: its
+passives), fast (ff, 1.26 V, 0 degC, bcs passives); the lane and the model's pulse benches on the trapezoidal
+rule at a 20 ps largest step (design note "Lane: ngspice held to a 4-6 ps step"). The lane launches 168 PRBS7
+bits a pin and compares the bits after 24 settling UI; a short run proves no low error rate. The model's figures are estimates: its
 bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3 ps rms
 (assumed, not sized from .noise).
 
@@ -98,29 +101,35 @@ bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a rando
 | ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 266.4 / 234.7 / 217.2 (tt), 265.0 / 236.4 / 220.9 (slow), 292.6 / 250.2 / 226.0 (fast) | schematic, bench `ron` | met on the schematic; extracted row pending |
 | ron_mismatch | +/-10 % | -1.33 / -0.29 / +1.02 % | schematic, bench `ron` | met on the schematic; extracted row pending |
 | slew_rise / slew_fall | >= 2.5 V/ns | 6.85 / 11.55 (tt), 5.12 / 8.32 (slow), 8.68 / 15.08 (fast) | schematic, bench `slew` at the logic's code | met on the schematic; extracted row pending |
-| dqs_delay_step | <= 26 ps | 16.2 / 22.6 / 14.8 ps | schematic, bench `dqsdly` | met |
-| dqs_delay_range | >= 625 ps | 913.7 / 1039.6 / 875.7 ps | schematic, bench `dqsdly` | met |
+| dqs_delay_step | <= 26 ps | 16.1 / 22.5 / 14.7 ps | schematic, bench `dqsdly` | met |
+| dqs_delay_range | >= 625 ps | 913.5 / 1039.5 / 875.7 ps | schematic, bench `dqsdly` | met |
 | dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met (thermometer upper bits: monotonic by construction) |
-| read_eye_height | >= 250 mV | 487.2 / 456.1 / 475.9 mV | schematic, lane, at the trained Vref | met |
-| read_eye_width | >= 0.55 UI | 0.948 / 0.932 / 0.944 UI | schematic, lane, at the trained Vref | met |
+| read_eye_height | >= 250 mV | 487.5 / 455.9 / 540.1 mV | schematic, lane, at the trained Vref | met |
+| read_eye_width | >= 0.55 UI | 0.946 / 0.927 / 0.941 UI | schematic, lane, at the trained Vref | met |
 | write_energy | <= 21 pJ/bit | 9.15 pJ/bit at tt: 7.11 the DQ slice with its far termination, 2.04 an eighth of the strobe and clock slice (8.33 slow, 9.82 fast, for the record) | schematic, lane | met |
 | idle_exit | <= 32 word clocks | none | | pending: idle and its exit are not built (a later issue) |
-| model_eye_height_agreement | <= 20 % | 3.3 / 3.0 / 5.5 % (model 471.0 / 442.3 / 449.5 mV against 487.2 / 456.1 / 475.9) | model against schematic lane | met |
-| model_eye_width_agreement | <= 20 % | 2.3 / 1.4 / 1.9 % (model 0.927 / 0.919 / 0.926 UI) | model against schematic lane | met |
+| model_eye_height_agreement | <= 20 % | 3.4 / 2.9 / 3.8 % (model 471.0 / 442.5 / 519.6 mV against 487.5 / 455.9 / 540.1) | model against schematic lane | met |
+| model_eye_width_agreement | <= 20 % | 2.6 / 1.3 / 2.0 % (model 0.922 / 0.915 / 0.923 UI) | model against schematic lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 | logic bench on the model (39 cases) | met |
-| logic_bench_checks | >= 1 | 168 | logic bench | met |
+| logic_bench_failures | 0 | 0 | logic bench on the model (56 cases) | met |
+| logic_bench_checks | >= 1 | 314 | logic bench | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | pending: the logic's OpenROAD flow is not built (a later issue) |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.537 / 0.544 / 0.533 pF (driver hi-Z, pad and ESD) | schematic, bench `cpin` | met on the schematic; the row is extracted |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.797 / 0.787 / 0.798 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.792 / 0.782 / 0.794 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
 
 Codes the logic found on the model, per corner (run named above; the same in `model` and `lane`):
 
-| corner | PDCAL | PUCAL | VREF | DLY | strobe from the eye centre on the lane, DQ0 / DQ1 | the logic's flags |
-|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 33 (0.840 V) | 26 | +5.8 / +6.2 ps | delay window clipped at code 0 (its centre lies at the eye centre) |
-| slow | 12 | 12 | 33 (0.798 V) | 38 | -4.4 / -2.3 ps | Vref window clipped |
-| fast | 1 | 1 | 32 (0.873 V) | 43 | -99.0 / -98.8 ps | delay window clipped at code 63: the strobe sits 99 ps early (pending, strobe-centring) |
+| corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: model / lane DQ0 (rise, fall) / lane DQ1 |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 6 | 33 (0.840 V) | 26 | 28 | a whole failing region's centre - H | -0.1 ps / +8.3 (+10.1, +5.7) / +8.4 ps |
+| slow | 12 | 12 | 33 (0.798 V) | 38 | 25 | the passing window's centre (inside the range) | -10.4 ps / -2.4 (+8.4, -13.1) / -0.3 ps |
+| fast | 1 | 1 | 32 (0.873 V) | 52 | 31 | a whole failing region's centre + H | +10.6 ps / +31.7 (+35.6, +27.4) / +32.6 ps: about two steps late (pending, strobe-centring) |
+
+A delay step is 14.5 / 16.8 / 13.9 ps (mean, tt / slow / fast). The model's offset is (left - right) / 2 of its
+peak-distortion eye at the code; the lane's the same on the transistor eye, each slicer against its own eye.
+At fast the lane's strobe path is about 20 ps slower than the model's: it settles for some 40 ns after the
+strobe starts (design note "Strobe path: the delay drifts for about 40 ns after the strobe starts (open)").
+Before this change the fast corner's code was 43, 99 ps early on the lane.
 
 PDCAL and PUCAL come from ospod_zq_cal's four tries a side on the model of zq_replica (the replica's
 target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within half a step of 240 ohm:
@@ -129,21 +138,25 @@ one step above code 0, which the search flags as a failure (an open ZQ ends ther
 resistance of the next issue will push every code up, where slow's code 15 leaves 14-16 ohm below target. Write legs (6, 40 ohm) and read
 ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
 
-What it costs (run CI fce14bd): each corner's lane write deck (2544 transistors: four drivers and the
-serialisers) takes 1548-1820 CPU seconds (9.2-10.8 s a bit launched a pin), the read deck (1230-1294
-transistors, ODT legs from tie cells) 784-810 CPU seconds (4.7-4.8 s a bit); the model stage, which both
-`model` and `lane` run, 600-657 CPU seconds a corner (the delay line's 64 codes and the read pulse bench are
-most of it). A 2-core machine would need about 115 minutes for the whole `.ci/run`, near CI's 120-minute
-limit: cutting the write deck without weakening the design, and the model stage's delay-line bench, are
-the next levers (pending, ci-budget).
+What it costs (run CI 3eac7b6): each corner's lane write deck (2544 transistors: four drivers and the
+serialisers) takes 884-1086 CPU seconds (5.3-6.5 s a bit launched a pin; 1548-1820 before the trapezoidal
+rule), the read deck (1358-1422 transistors, ODT legs from tie cells, the phase detector's four flip-flops)
+534-544 CPU seconds (3.2 s a bit); the model stage, which both `model` and `lane` run, 563-594 CPU seconds a
+corner (the delay line's 64 codes, 186 s at tt since its tolerance went to reltol 1e-3, the read pulse
+bench and the 16-slicer mismatch run are most of it); the logic bench 143 s, run at each corner. The lane
+bench's write direction starts about 40 s in, beside the model stage. A 2-core machine would need about 95
+minutes for the whole `.ci/run` (182 CPU-minutes on two cores, and the faults' corners one after another),
+inside CI's 120-minute limit but over the aim of 150 CPU-minutes: the next lever is the write deck's 1696
+pre-driver transistors (the static enable and code gating, 134 of every 424, could move into the logic), with
+the leg array's rework in the next issue (pending, ci-budget).
 
-The plots' eyes are the data's own eye at its best phase (ospod.measure.eye: 548 mV, 0.95 UI for DQ0 at
-tt), not the row's eye at the slicers' instants (487 mV, 0.948 UI); the bathtub and training map are from
-`make model-cases` (the model stage by hand at tt on 2026-12-19, the same codes as run CI fce14bd).
+The plots' eyes are the data's own eye at its best phase (ospod.measure.eye: 547 mV, 0.95 UI for DQ0 at
+tt), not the row's eye at the slicers' instants (487.5 mV, 0.946 UI); the bathtub and training map are from
+`make model-cases` (the model stage by hand at tt on 2026-12-19 09:42 UTC, the same codes as run CI 3eac7b6).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_tt.png` and
-`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI fce14bd; `make plots RUN=...`); `docs/plots/bathtub_tt.png`
+`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI 3eac7b6; `make plots RUN=...`); `docs/plots/bathtub_tt.png`
 and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its pass map;
 `make model-cases`).
 
@@ -167,13 +180,14 @@ and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its
 | command | what it does |
 |---|---|
 | `make test` | the project's own tests (the README's test command): measurements, channel model, model, characterisation parsers, logic runner, lane helpers, PRBS |
-| `make lane` | the main job at the typical corner: blocks, model, logic, then the transistor lane on the logic's codes (about 40 minutes on one corner); `make lane CORNER=slow` for another corner |
+| `make lane` | the main job at the typical corner: the replica's ZQ and the write direction on its codes, beside the blocks, model and logic, then the read direction on the logic's codes (about 20 minutes on one corner); `make lane CORNER=slow` for another corner |
 | `make signoff` | `signoff run signoff/ospod.toml`, every check at every corner |
 | `make logic` | the logic's self-checking bench around the model (prints failures and checks) |
 | `make model-cases` | the model stage at each corner, written to `tests/cases/model_{tt,slow,fast}.json` (the logic bench's inputs; generated) and the model's plots |
 | `make lane-codes CORNER=tt PDCAL=5 PUCAL=6 DLY=26 VREF=33` | the transistor lane with codes given by hand (a design tool) |
 | `make zq`, `make ron-all` | the ZQ replica's own bench; the ron and slew benches at every corner |
 | `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver: split supplies, an off pull-up leg's gate below its source" and "vref_dac: code gates driven from VDD had 6 mV of headroom at split supplies" |
+| `make dlycal CORNER=tt` | training's phase detector on transistors (benches/dlycal_pd.sp: dqs_dly's OUT into four kit flip-flops on the quarter phases, all 64 codes) against the model's bits: H within a code at tt, slow and fast (about 9 CPU minutes a corner, with the delay line's bench beside it); recorded in the design note "Training: half a UI in delay codes from the quarter clock phases" |
 | `make dqsdly-mc` | the strobe delay line with the kit's mismatch, eight fixed seeds (about 36 CPU minutes); recorded in dqs_dly's header and its design note |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
@@ -200,7 +214,7 @@ sign-off.
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
-| dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long | step at most 16.2 / 22.6 / 14.8 ps, range 914 / 1040 / 876 ps (more than 1 UI) at tt / slow / fast, monotonic; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
+| dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long | step at most 16.1 / 22.5 / 14.7 ps, range 914 / 1040 / 876 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 VREF VDDQ VSS | 150-unit rppd ladder, 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 80.6 uA; error at either split supply within 0.01 mV of matched supplies |
 | slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |
 | des2 | D CLK Q0 Q1 VDD VSS | two TG master-slave flip-flops, Q0 on CLK rising, Q1 on falling | CLK to Q 168 / 199 ps at tt |

@@ -1,4 +1,4 @@
-# ospod datasheet (second cut)
+# ospod datasheet (third cut)
 
 The data-byte slice of a DDR4-style POD interface on IHP SG13G2. This page states what the IP is and what
 has been simulated of it; every figure names its source (schematic or model) and the run that made it.
@@ -30,27 +30,29 @@ ron and cpin, on the schematic, 2026-12-19.
 | code | width | found by |
 |---|---|---|
 | PDCAL, PUCAL | 4 bits each (binary-weighted calibration FETs in each leg) | ospod_zq_cal: four tries a side against zq_replica, pull-down against the board's 240 ohm first, then pull-up against the pull-down replica; an open or shorted ZQ ends in a flagged failure |
-| DLY | 6 bits (64 codes, 8.9-22.6 ps a step, range 876-1040 ps over the corners) | ospod_train: delay sweep, Vref sweep, delay sweep again, with the PRBS7 checkers on all eight DQ; the centre of the longest passing run |
+| DLY | 6 bits (64 codes, at most 14.7-22.5 ps a step, range 876-1040 ps over the corners) | ospod_train: the delay line's half UI in codes measured against the 600 MHz quarter phases (four kit flip-flops on the delayed strobe), then delay sweep, Vref sweep, delay sweep again with the PRBS7 checkers on all eight DQ; the centre of a passing run inside the range, else a whole failing region's centre +/- half a UI |
 | VREF | 6 bits (8 mV a step from 0.48 VDDQ) | ospod_train (as above) |
 | leg enables | 7 + 7 | registers: 6 legs drive on write (40 ohm), 4 pull-up legs terminate on read (60 ohm) |
 
 Every code can be read and overridden through the register block. At each corner the lane runs on the
 codes that the logic found on the model built from that corner's block simulations (README, "Codes").
 
-## Energy, eyes and margins (run CI fce14bd, schematic unless said)
+## Energy, eyes and margins (run CI 3eac7b6, schematic unless said)
 | figure | tt | slow | fast |
 |---|---|---|---|
 | write energy per DQ pin, far termination and an eighth of the strobe slice included (pJ/bit) | 9.15 | 8.33 | 9.82 |
 | of which the DQ slice with its far termination (pJ/bit) | 7.11 | 6.46 | 7.64 |
-| write eye at the DRAM pin (mV, UI) | 558, 0.93 | 531, 0.93 | 576, 0.92 |
-| read eye at the slicers, trained Vref (mV, UI) | 487, 0.948 | 456, 0.932 | 476, 0.944 |
-| peak-distortion read eye (model; mV, UI) | 471, 0.927 | 442, 0.919 | 450, 0.926 |
-| read eye after the budget (model; mV, UI) | 422, 0.848 | 394, 0.837 | 395, 0.849 |
-| timing margin at 1e-12 (model estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed; UI) | 0.797 | 0.787 | 0.798 |
-| strobe from the read eye centre (lane; ps) | +6 | -4 | -99 |
+| write eye at the DRAM pin (mV, UI) | 558, 0.93 | 530, 0.93 | 575, 0.92 |
+| read eye at the slicers, trained Vref (mV, UI) | 488, 0.946 | 456, 0.927 | 540, 0.941 |
+| peak-distortion read eye (model; mV, UI) | 471, 0.922 | 443, 0.915 | 520, 0.923 |
+| read eye after the budget (model; mV, UI) | 422, 0.843 | 394, 0.832 | 468, 0.845 |
+| timing margin at 1e-12 (model estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed; UI) | 0.792 | 0.782 | 0.794 |
+| strobe from the read eye centre (model / lane; ps) | -0.1 / +8.3 | -10.4 / -2.4 | +10.6 / +31.7 |
 
 PRBS7 was error-free on every corner in 300-306 write and 292 read bits (both DQ): a short run, which
-proves no low error rate. Idle power is not given: idle is not built.
+proves no low error rate. At fast the lane's strobe sits about two delay steps late of the eye centre: the
+strobe path settles for some 40 ns after the strobe starts, which the model's short block benches miss (an
+open item). Idle power is not given: idle is not built.
 
 ## Not built yet
 The leg array's layout (every figure here is from the schematic; the specification's ron, mismatch, slew and
