@@ -26,8 +26,9 @@ The model stage, in order (each bench in its own run folder under DIR):
 The lane bench starts with the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and the
 logic's ZQ calibration on them (ospod.ron.logic_codes): the write direction needs no other code, so its
 transistor deck starts on those codes at once, beside the model stage (steps 1 to 4, run again: benches share
-no results). The model stage's logic must find the same ZQ codes (else an error); the read direction then
-runs on its Vref and delay codes. The lane stage prints both directions' figures, with
+no results; the replica's and the leg's tables of the first step are not simulated twice). The model stage's
+logic (ospod_byte's whole sequence) must find the same ZQ codes as the first step's ZQ calibration alone
+(else an error); the read direction then runs on its Vref and delay codes. The lane stage prints both directions' figures, with
 pda_height_error_pct and pda_width_error_pct = |model - transistors| / transistors x 100 on the same eye
 definition (the model's Model.pda_eye against the lane's read_eye_height_mv and read_eye_width_ui).
 
@@ -85,16 +86,26 @@ def _checked(found):
     return found
 
 
-def characterise(folder, vddq):
+def characterise(folder, vddq, measured=None):
     """Steps 1 and 2, two ngspice runs side by side: the block benches, and the pulse benches as soon as the
     ZQ replica's tables and the Vref levels are in (they set the pulse benches' codes). The longest bench
-    (the delay line's) goes first. Returns (blocks, read, write, (pdcal, pucal))."""
+    (the delay line's) goes first. measured: {"zq", "legs"} that this bench has already simulated at this
+    corner (the lane bench's first step), taken as they are instead of run again.
+    Returns (blocks, read, write, (pdcal, pucal))."""
     legs, rx, dly, pulse = _part("char.legs"), _part("char.rx"), _part("char.dly"), _part("char.pulse")
+    measured = measured or {}
+
+    def given_or(pool, name, bench):
+        if name not in measured:
+            return pool.submit(bench, folder / "blocks" / name)
+        done = concurrent.futures.Future()
+        done.set_result(measured[name])
+        return done
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {"dly": pool.submit(dly.measure, folder / "blocks" / "dly"),
-                "zq": pool.submit(legs.zq, folder / "blocks" / "zq"),
+                "zq": given_or(pool, "zq", legs.zq),
                 "vref": pool.submit(rx.vref, folder / "blocks" / "vref"),
-                "legs": pool.submit(legs.measure, folder / "blocks" / "legs")}
+                "legs": given_or(pool, "legs", legs.measure)}
         zq = _dict(jobs["zq"].result(), "char.legs.zq", ["rzq_ohm", "pd_ohm", "pu_ohm", "cmp_offset_v", "settle_s"])
         vref = _dict(jobs["vref"].result(), "char.rx.vref", ["v"])
         codes = om.zq_codes(zq, vddq)          # the search on the replica's tables, before the logic has run
@@ -139,12 +150,12 @@ def middle_vref(vref_v, vddq):
     return int(np.argmin(np.abs(np.asarray(vref_v) - 0.7 * vddq)))
 
 
-def build(folder, log):
-    """The model stage: returns (Model, the logic's result dict, wall seconds)."""
+def build(folder, log, measured=None):
+    """The model stage (measured: see characterise): returns (Model, the logic's result dict, wall seconds)."""
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     _, _, vddq = _part("lane").corner_table()
-    blocks, read, write, (pdcal, pucal) = characterise(folder, vddq)
+    blocks, read, write, (pdcal, pucal) = characterise(folder, vddq, measured)
     log(f"blocks and pulses (at pdcal {pdcal}, pucal {pucal}) measured in {time.time() - started:.0f} s")
     rtl = _part("rtl")
     for attempt in (1, 2):
@@ -234,17 +245,18 @@ def _figure_lines(figures):
 def zq_first(folder, log):
     """The lane bench's first step: the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and
     the logic's ZQ calibration on them (ospod.ron.logic_codes, ospod_zq_cal on Icarus). The write direction
-    needs no other code, so it starts on these while the model stage runs. Returns (pdcal, pucal)."""
+    needs no other code, so it starts on these while the model stage runs. Returns (pdcal, pucal, {"zq", "legs"}:
+    the replica's and the leg's tables, which the model stage then takes instead of simulating them again)."""
     ron = _part("ron")
     started = time.time()
-    model_json, _, _ = ron.zq_model(folder)
+    model_json, zq, table = ron.zq_model(folder)
     found = ron.logic_codes(model_json, folder / "rtl")
     if found["zq_fail"]:
         raise CornerError(f"the logic flagged its ZQ calibration as failed on the replica (codes kept "
                           f"{found['pdcal']}, {found['pucal']}): the lane has no calibrated codes to run with")
     log(f"ZQ replica and the logic's calibration: pdcal {found['pdcal']}, pucal {found['pucal']} "
         f"({time.time() - started:.0f} s); the write direction starts on them")
-    return found["pdcal"], found["pucal"]
+    return found["pdcal"], found["pucal"], {"zq": zq, "legs": table}
 
 
 def stage(which, folder):
@@ -260,10 +272,10 @@ def stage(which, folder):
                               f"train_fail {figures['train_fail']}): no eye to measure at its codes")
         return 0
     lane = _part("lane")
-    pdcal, pucal = zq_first(folder / "zq", log)
+    pdcal, pucal, measured = zq_first(folder / "zq", log)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         write = pool.submit(lane.run, folder / "lane", lane_codes(pdcal, pucal, None, None), None, ("write",))
-        model, found, _ = build(folder / "model", log)
+        model, found, _ = build(folder / "model", log, measured)
         figures, eye = model_figures(model, found)
         if eye is None:
             raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "

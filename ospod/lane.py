@@ -418,8 +418,8 @@ def read_deck(folder, plan, codes):
               instance("vref", "vref_dac", vref_pins),
               "Cw_dqsr dqsr 0 5f", "Cw_vref vref 0 20f",            # estimated wire loads: receiver to delay line,
               "Cw_dqsd dqsd 0 20f", "Cw_dqsdb dqsdb 0 20f",          # Vref and strobe to four slicers across two bits
-              # the delay-line calibration's phase detector (rtl/ospod_train.sv; design note "Training: the delay
-              # line's half UI measured against the quarter clock phases"): four kit flip-flops sample OUT on
+              # the delay-line calibration's phase detector (rtl/ospod_train.sv; design note "Training: half a UI
+              # in delay codes from the quarter clock phases"): four kit flip-flops sample OUT on
               # ck0/90/180/270. The read deck has no 600 MHz clock and runs no calibration, so their clocks are held
               # low; their D pins load DQSD as in the byte, and each Q its synchroniser's input (about 5 fF).
               *(f"Xpd{k} pd{k}_q 0 dqsd vdd_rx vdd_rx 0 sg13g2_dfrbpq_1" for k in range(4)),
@@ -752,7 +752,6 @@ def record_name(directions):
     """The run's record beside its waveforms: lane.json for both directions, lane_write.json or lane_read.json
     for one (the corner bench runs the two in one folder, one after the other has started)."""
     return "lane.json" if len(directions) == 2 else f"lane_{directions[0]}.json"
-
 
 
 def main(argv=None):

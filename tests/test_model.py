@@ -531,7 +531,12 @@ def stand_ins(monkeypatch, rtl_answers, calls, zq_answer=None):
     """Stand-in parts (tests only): the block benches and pulses return the synthetic case's sections,
     the logic returns the answers given in turn. calls collects what was asked."""
     case = om.synthetic_case()
-    legs = types.SimpleNamespace(measure=lambda f: case["legs"], zq=lambda f: case["zq"])
+    def block(name):
+        def run(folder):
+            calls.setdefault("block_runs", []).append(name)
+            return case[name]
+        return run
+    legs = types.SimpleNamespace(measure=block("legs"), zq=block("zq"))
     rx = types.SimpleNamespace(vref=lambda f: case["vref"], slicer_offset=lambda f, seeds: calls.setdefault("seeds", seeds) and case["slicer"])
     dly = types.SimpleNamespace(measure=lambda f: case["dly"])
 
@@ -646,6 +651,25 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
     assert (read.pdcal, read.pucal, read.vref, read.dly) == (pd, pu, 33, 29)
     assert (write.pdcal, write.pucal, write.vref, write.dly) == (pd, pu, None, None)   # write on the ZQ codes alone
     assert printed["write_errors"] == 0
+
+
+def test_corner_lane_stage_simulates_the_replica_and_leg_once(monkeypatch, tmp_path):
+    # the lane bench's first step (ospod.ron's replica and leg run) gives the model stage its zq and legs tables;
+    # the model bench, which has no first step, simulates them itself
+    pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
+    calls = {}
+    stand_ins(monkeypatch, [answer(pd, pu)], calls)
+    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI,
+                                      run=lambda folder, codes, plan=None, directions=(): {
+                                          "read_errors": 0, "read_eye_height_mv": 400.0, "read_eye_width_ui": 0.9})
+    original = corner._part
+    monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
+    assert corner.stage("lane", tmp_path) == 0
+    assert "zq_first" in calls and "block_runs" not in calls
+    calls.clear()
+    stand_ins(monkeypatch, [answer(pd, pu)], calls)
+    assert corner.stage("model", tmp_path / "model_bench") == 0
+    assert sorted(calls["block_runs"]) == ["legs", "zq"] and "zq_first" not in calls
 
 
 def test_corner_lane_stage_refuses_a_model_whose_zq_differs_from_the_replica_run(monkeypatch, tmp_path):

@@ -231,8 +231,8 @@ def write_deck(folder, codes):
     # the serialiser's latches settle to either state at the operating point; its output is held at zero there, so the
     # pin starts at its zero level and not on the slow tail of a step from ones (ngspice releases .ic after the op)
     lines += [".ic v(dq0_d)=0"]
-    # the lane's write integration (ospod.lane.transient's options and largest step), over 43 UI
-    lines += [*lane.transient(lane.Plan())[:-1], f".tran 5p {T0 + 43 * UI:.6e} 0 {lane.Plan().max_step:.3e}"]
+    # the lane's integration (ospod.lane.transient), its run cut to 43 UI
+    lines += _set_stop("\n".join(lane.transient(lane.Plan())), T0 + 43 * UI).splitlines()
     lines += lane.control(folder, "write", probes)
     timing = {"vdd": vdd, "vddq": vddq, "quiet_nibbles": 2}
     return "\n".join(lines) + "\n", probes, timing
