@@ -20,7 +20,7 @@
 //   pd_found .. dly_found   codes found by ZQ and training; pd_out .. dly_out the codes to the analog
 //   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, dlycal[15:0], dlycal_h2, align, frame_off, lock, framed,
 //                           errs: read-only (dlycal: the delay-line calibration's H and flags, register
-//                           DLYCAL; dlycal_h2: its H2, twice H before rounding, register DLYCAL_H2)
+//                           DLYCAL; dlycal_h2: its H2 = (H4 + 1) / 2 rounded down, register DLYCAL_H2)
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
 //   register page's defaults.

@@ -16,7 +16,8 @@ no layout are built. Training now measures half a UI in delay codes against the 
 centres by design on the model at every corner; on the transistor lane the strobe sits +8.3 ps (tt) and
 -2.4 ps (slow) from the eye centre, within a delay step, but +31.7 ps (about two steps) at fast, because the
 strobe path's delay grows by about 38 ps in its first 40 ns of toggling, which the short block benches that
-build the model do not reach. The whole CI takes 34.0 minutes (aim 45) and about 182 CPU-minutes (aim 150).
+build the model do not reach. The whole CI took 34.0 and 38.7 minutes in two runs (aim 45) and about 182 and
+214 CPU-minutes (aim 150).
 These two parts of this issue are not met. Not built yet: the leg array's layout (the next issue), the
 logic's OpenROAD flow, idle with code retention and periodic ZQ (the issue after); all are listed below and
 in `signoff/pending`.
@@ -78,8 +79,14 @@ is. spec: 26 of 30 items passed (the four failing are idle_exit and the three fl
 CPU-minutes (the machine's busy time over the run), with at most 3.3 GB of memory in use on the machine (2.9 GB
 over its idle use); each lane ngspice peaked at 219 MB (write) and 135 MB (read). The time meets the issue's
 aim of 45 minutes; the CPU-minutes miss its 150 (see "What it costs" below). The earlier runs of this issue
-(CI fce14bd, CI ed40aad: 48.6 and 46.8 minutes, about 230 and 212 CPU-minutes) are superseded; the commits
-after 3eac7b6 change only the README, the datasheet and the plots.
+(CI fce14bd, CI ed40aad: 48.6 and 46.8 minutes, about 230 and 212 CPU-minutes) are superseded.
+Run **CI 8afa51e** (the same `.ci/run` on a clean clone of 8afa51e, in which the lane bench's model stage takes
+the replica's and leg's tables from the bench's first step instead of simulating them twice), 10:56-11:35 UTC:
+520 tests passed, SIGNOFF OPEN, exit 0, spec 26 of 30 with the same four pending rows, faults 4 of 4, every
+row's figure equal to run CI 3eac7b6's; but 38.7 minutes and about 214 CPU-minutes, at most 3.2 GB in use:
+each ngspice took about 20 % more CPU than in CI 3eac7b6 for the same work (the write deck at tt 1186 against
+963 CPU seconds), so the machine's CPU-minutes vary by that much from run to run. The commits after 8afa51e
+change only comments and documents.
 
 Every figure is from transistor schematics (no layout exists yet) or from the model, as the source column
 says, simulated in ngspice at the locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs
@@ -145,8 +152,8 @@ rule), the read deck (1358-1422 transistors, ODT legs from tie cells, the phase 
 corner (the delay line's 64 codes, 186 s at tt since its tolerance went to reltol 1e-3, the read pulse
 bench and the 16-slicer mismatch run are most of it); the logic bench 143 s, run at each corner. The lane
 bench's write direction starts about 40 s in, beside the model stage. A 2-core machine would need about 95
-minutes for the whole `.ci/run` (182 CPU-minutes on two cores, and the faults' corners one after another),
-inside CI's 120-minute limit but over the aim of 150 CPU-minutes: the next lever is the write deck's 1696
+to 110 minutes for the whole `.ci/run` (182 to 214 CPU-minutes on two cores, as the two runs measured, and the
+faults' corners one after another), inside CI's 120-minute limit but with little to spare, but over the aim of 150 CPU-minutes: the next lever is the write deck's 1696
 pre-driver transistors (the static enable and code gating, 134 of every 424, could move into the logic), with
 the leg array's rework in the next issue (pending, ci-budget).
 

@@ -83,8 +83,8 @@ strobe's insertion on both edges) are described in ospod/model.py's docstring.
 model in the loop, and returns `{"pdcal", "pucal", "vref", "dly", "zq_fail", "train_fail", ...}` as the
 RTL found them. The phase detector's bits come from `Model.dlycal_bits` at `phase_s` (an optional third
 argument, default `ospod.model.DLYCAL_PHASE_S`). Fields of the delay-line calibration and the centring:
-`h_codes` (H, half a UI in delay codes, rounded down from H4 / 4; 0 when the calibration failed), `h2_codes`
-(H4 / 2 rounded down), `h4` (H in quarter codes, round(4 S / n) over the n kept distances of sum S: what the
+`h_codes` (H, half a UI in delay codes, H4 / 4 rounded to the nearest code, (H4 + 2) / 4 rounded down; 0 when the calibration failed), `h2_codes`
+(H4 / 2 to the nearest code, (H4 + 1) / 2 rounded down), `h4` (H in quarter codes, round(4 S / n) over the n kept distances of sum S: what the
 centring uses; read from inside ospod_train, no register holds it), `dlycal_done`, `dlycal_fail`, `pd_changes`, `centred_fail` (the trained delay is a whole failing
 run's centre plus or minus H) and `centring` (a string: `"window"`, `"failing_region"`, `"clipped"`, or
 `"none"` when training failed); `clipped_dly` is set only in the `"clipped"` case, and `dly_window` is the run

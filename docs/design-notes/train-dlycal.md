@@ -35,7 +35,8 @@ counts: with S their sum and n their count, a sequential long division at the ca
 numerator bit a cycle) gives H4 = round(4S/n), half a UI in quarter codes. In one direction the distances
 follow one another, so their sum is the last change's code less the first's: the changes between cancel, and
 the mean carries the quantisation error of two changes over the quarters between them, where one distance
-alone carries up to a code. H = H4/4 and H2 = H4/2, each rounded down, go to the registers DLYCAL and
+alone carries up to a code. H = (H4 + 2)/4 and H2 = (H4 + 1)/2, rounded down (H4/4 and H4/2 to the nearest
+code), go to the registers DLYCAL and
 DLYCAL_H2; the centring uses H4. None: DLYCAL_FAIL, and training centres as before. A change of a bit back and
 forth within N/8 codes (a bounce at a crossing) keeps the first. (The first version of this issue took the
 first two distances only.)
