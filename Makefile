@@ -59,10 +59,11 @@ model-cases: setup
 	$(PY) -m ospod.corner plots --run build/model-cases/tt --name tt
 
 # The logic's self-checking bench around the model (sign-off bench `logic`): ospod_byte on Icarus under cocotb,
-# on every tests/cases/model_*.json and the cases derived from them; prints failures and checks.
+# on every tests/cases/model_*.json and the cases derived from them; prints failures and checks. Sign-off runs it
+# at each corner on that corner's models (CORNER=... here does the same for one corner).
 .PHONY: logic
 logic: setup
-	$(PY) -m ospod.rtl bench --folder build/rtl/bench
+	$(PY) -m ospod.rtl bench --folder build/rtl/bench $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
 # The driver legs and ZQ replica (ospod.char.legs, ospod.ron): the replica's own bench at every corner (the
 # comparator's decision against the replica's crossing of its target; results in build/zq-CORNER.txt), the

@@ -21,7 +21,7 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * code's delay moved by -0.18 to +0.38 ps and the range by 0.0 ps, for 25 % less CPU; a 20 ps largest step moved
 * the delays by 2.1 to 4.5 ps and 30 ps by up to 11.8 ps, so the step stays at 10 ps; gear gave delays 0.8 to
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
-* About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 184 MOSFETs).
+* About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 181 MOSFETs).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
 .param b0={floor(code/1)-2*floor(code/2)}

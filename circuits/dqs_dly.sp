@@ -73,14 +73,26 @@
 *   Detector 2/4 um, edge inverter 1/2 um: the detector's load (edge inverter and bypass gates, about
 *     13 um of gate) is kept small so that its lag on a slow ramp is short; the edge inverter drives the next
 *     stage's two switches (16 um of gate); XMF 4/12 um after stage 6 gives stage 6 the same load.
-*   Bias decoupling XCBN/XCBP 40 x 40 um (about 2.4 pF each); with the switch next to X, only the sources'
+*   Bias decoupling XCBN/XCBP 40 x 40 um (about 2.4 pF each); with the switch next to X, the sources'
 *     gate-drain overlap couples the edges into the bias lines (design note dqs-dly-source-cgs).
+*   Gate-oxide decoupling XCMN (NMOS, gate on IBIAS) and XCMP (PMOS, gate on PB), 800/2 um each (80 fingers
+*     of 10/2 um, 1600 um^2 of gate, about 20 pF in inversion; drawn under the MIM plates' footprint): each
+*     source's channel charge changes while it ramps (saturation) against while it holds its drain at the rail
+*     (triode, no current), so a toggling strobe lifts the lines' mean by about 2 mV during the ramps, and the
+*     diodes pull the mean back over some 40 ns; with the MIM alone the strobe path's delay grew by 22 ps (fast)
+*     in the first 80 ns after a static strobe. The kick scales as the sources' gate area over the lines'
+*     capacitance and does not depend on the diodes' gm (four times the gm settled faster to the same drift), so
+*     the lines get eight times more capacitance than the MIM gives: the drift is 1 ps (fast and slow) in the
+*     first 80 ns and 2.6 ps (fast) in 360 ns, the lines' time constant about 130 ns (design note "Strobe path:
+*     the delay drifts for about 40 ns after the strobe starts"). L = 2 um keeps the channel's own RC under
+*     0.2 ns. The gate leakage (the lines move 0.3 mV at fast) is inside the diodes' current. The bias must
+*     therefore be up about 0.6 us before the first read after power-up; idle keeps it on.
 *   Code buffers 0.5/1 um (binary), decoder gates 0.6/1.2 um and stacks doubled or tripled: static lines,
 *     each holding at most 32 transmission-gate gates.
 *   Splitter A8 -> inverter -> NO and A8 -> pass gate -> PO (1.5/3 um), weak cross-coupled pair 0.3/0.6 um;
 *     drivers 3/6 um into 60 fF.
-*   Device count: 181 MOSFETs (40 of them transmission gates with a count parameter, 48 in the decoder),
-*     22 cap_cmim, 47 wire loads. The five-bit line had 102 MOSFETs.
+*   Device count: 181 MOSFETs (40 of them transmission gates with a count parameter, 48 in the decoder,
+*     2 gate-oxide capacitors), 22 cap_cmim, 47 wire loads. The five-bit line had 102 MOSFETs.
 *
 * Wire loads: Cw_ capacitors at about 0.2 fF/um of minimum-width metal (X 25 um to its cap array, Y 5 um,
 *   stage-to-stage 8 um, bias lines 50 um, binary code lines 15 um, thermometer lines 30 um over two stages,
@@ -88,16 +100,20 @@
 *
 * Simulated (schematic, benches/dqsdly.sp, the sign-off bench: all 64 codes, IN 50 % -> OUT 50 %, both
 *   edges, 600 MHz, 50 ps input edges, 60 fF on OUT and OUTB):
-*   tt  : step max 16.2 ps, min 8.9 ps, range 914 ps, monotonic; code 0 1503 / 1515 ps (rise / fall),
-*         code 63 2419 / 2428 ps; rise-fall difference at most 13.7 ps; OUT/OUTB skew at most 10.1 ps
-*   slow: step max 22.6 ps, min 12.2 ps, range 1040 ps, monotonic; code 0 1999 / 2013 ps, code 63
-*         3060 / 3053 ps; rise-fall at most 14.2 ps; skew at most 14.2 ps
-*   fast: step max 14.8 ps, min 8.0 ps, range 876 ps, monotonic; code 0 1207 / 1216 ps, code 63
-*         2083 / 2092 ps; rise-fall at most 10.9 ps; skew at most 7.1 ps
-*   The largest steps are 31 -> 32 and 55 -> 56 (a segment added to a pair that holds 8 units), the smallest
-*   23 -> 24 and 47 -> 48 (the first segment on an empty pair): design note dqs-dly-nonlinear-loads.
+*   tt  : step max 15.6 ps, min 10.0 ps, range 935 ps, monotonic; code 0 1507 / 1519 ps (rise / fall),
+*         code 63 2444 / 2454 ps; rise-fall difference at most 12.5 ps; OUT/OUTB skew at most 10.1 ps
+*   slow: step max 22.8 ps, min 11.7 ps, range 1055 ps, monotonic; code 0 2002 / 2016 ps, code 63
+*         3075 / 3071 ps; rise-fall at most 13.6 ps; skew at most 14.2 ps
+*   fast: step max 15.5 ps, min 12.3 ps, range 903 ps, monotonic; code 0 1214 / 1222 ps, code 63
+*         2117 / 2125 ps; rise-fall at most 9.1 ps; skew at most 7.1 ps
+*   (with the gate-oxide decoupling, 2026-12-19; before it the second edges saw the lines still at their
+*   operating point: tt 16.2 / 8.9 / 914, slow 22.6 / 12.2 / 1040, fast 14.8 / 8.0 / 876 ps step max / min / range)
+*   The largest step is 55 -> 56 at every corner (a segment added to a pair that holds 8 units; 31 -> 32 next at
+*   slow), the smallest 47 -> 48 and 23 -> 24 at tt and fast and 39 -> 40 at slow (a segment moving to an
+*   emptier pair): design note dqs-dly-nonlinear-loads.
 *   Strobe path (dqs_rx, benches/dqsrx_tt.sp, mean of its edges, plus code 0; an eye centre lies 417 + k x 833 ps
-*   after the strobe's crossing at the pad; wires between the blocks not included):
+*   after the strobe's crossing at the pad; wires between the blocks not included; worked out before the gate-oxide
+*   decoupling, which lengthens code 0 by 2-7 ps and the range by 2-3 %):
 *   tt  : dqs_rx 186 ps + code 0 1509 ps = 1695 ps, to 2610 ps at code 63; k = 2 (2083 ps) at code 26.9
 *   slow: dqs_rx 244 ps + 2006 ps = 2250 ps, to 3300 ps; k = 2 167 ps before code 0, k = 3 (2916 ps) at
 *         code 40.0
@@ -124,6 +140,10 @@ XMPB PB PB VDD VDD sg13_lv_pmos w=4.1u l=0.5u ng=1 as=1.394p ad=1.394p ps=8.88u 
 * bias decoupling, 40 x 40 um each (about 2.4 pF)
 XCBN IBIAS VSS cap_cmim w=40u l=40u
 XCBP VDD PB cap_cmim w=40u l=40u
+* gate-oxide decoupling, 1600 um^2 of gate each (about 20 pF in inversion): holds the bias lines against the
+* sources' channel charge from the first strobe edge on (design note "Strobe path: the delay drifts ...")
+XCMN VSS IBIAS VSS VSS sg13_lv_nmos w=800u l=2u ng=80 as=155p ad=152p ps=851u pd=830.4u
+XCMP VDD PB VDD VDD sg13_lv_pmos w=800u l=2u ng=80 as=155p ad=152p ps=851u pd=830.4u
 * ---- input inverter IN -> A1 ----
 XMI0N A1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI0P A1 IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -4,7 +4,7 @@ in the loop (docs/interfaces.md, "The logic's runner").
     find_codes(model_json, folder, phase_s=None) -> dict   reset, ZQ, training (with the delay-line
                                              calibration) and framing on one model; the codes found
     find_zq(model_json, folder) -> dict      ZQ calibration only
-    python -m ospod.rtl bench                the sign-off bench `logic`: prints failures = N and checks = M
+    python -m ospod.rtl bench [--corner C]   the sign-off bench `logic`: prints failures = N and checks = M
 
 The bench has two parts. First ospod_train alone (tests/logic/test_train.py, HDL top tests/logic/tb_train.sv)
 on pass tables of known shape, one for each part of the window rule. Then ospod_byte (tests/logic/test_byte.py,
@@ -19,6 +19,10 @@ model, the registers (read, write, override reaching the ports), the write path,
 a narrow Vref DAC (every Vref code passes: the window spans the whole range of codes); and on the fast
 corner's model (the first model if none is fast) three more strobe phases, T/8, T/4 and 3T/8 (T = 2 UI), and
 a phase detector that never changes (stuck: the calibration fails, training still ends).
+At a corner (--corner, or $SIGNOFF_CORNER as sign-off runs it at each corner) the bench takes only that
+corner's models (corner_models: model_CORNER.json, and at tt the model of no corner, model_synthetic) and
+their cases, the registers and the narrow Vref on the first of them, the phases only at fast; the three
+corners together run every case. Without a corner it takes every model.
 
 This module also holds the bench's own reference computations (what the four-try search must give, whether
 a point passes, the window centre, the delay-line calibration's H and the centring rule, the line's own
@@ -39,7 +43,7 @@ import zlib
 
 import numpy as np
 
-from . import prbs
+from . import prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_rx_gearbox.sv", "ospod_zq_cal.sv",
@@ -566,13 +570,40 @@ def find_zq(model_json, folder):
     return codes
 
 
-def bench_cases(folder, case_dir=None):
-    """The logic bench's cases: every model_*.json of tests/cases and the cases derived from each."""
+CORNER_FREE_AT = "tt"      # the corner whose bench also takes the models of no corner (model_synthetic)
+
+
+def corner_models(models, corner):
+    """The model files that the bench takes at `corner`: those whose "corner" is that corner, and at
+    CORNER_FREE_AT also those of no corner of the limits file (model_synthetic); every one for corner None
+    (a run by hand). Raises RtlError if a file can't be read or nothing is left."""
+    if corner is None:
+        return list(models)
+    named = set(spice.corners())
+    if corner not in named:
+        raise RtlError(f"corner {corner!r} is not a corner of the limits file ({', '.join(sorted(named))})")
+    chosen = []
+    for path in models:
+        try:
+            own = json.loads(pathlib.Path(path).read_text()).get("corner")
+        except (OSError, ValueError) as error:
+            raise RtlError(f"{path}: {error}") from None
+        if own == corner or (corner == CORNER_FREE_AT and own not in named):
+            chosen.append(path)
+    if not chosen:
+        raise RtlError(f"no model of corner {corner} among {', '.join(pathlib.Path(p).name for p in models)}")
+    return chosen
+
+
+def bench_cases(folder, case_dir=None, corner=None):
+    """The logic bench's cases: the model_*.json of tests/cases that corner_models takes at `corner` (every one
+    for None) and the cases derived from each."""
     from .model import Model, ModelError
     case_dir = pathlib.Path(case_dir) if case_dir else CASES_DIR
     models = sorted(case_dir.glob("model_*.json"))
     if not models:
         raise RtlError(f"no model_*.json in {case_dir}: the logic bench has no case")
+    models = corner_models(models, corner)
     folder = pathlib.Path(folder)
     derived_dir = folder / "derived"
     derived_dir.mkdir(parents=True, exist_ok=True)
@@ -624,7 +655,10 @@ def bench_cases(folder, case_dir=None):
             cases.append({"name": f"{stem}:narrow_vref", "kind": "full", "model": str(out.resolve())})
     # the strobe's phase against ck0 is unknown in the hardware: three more phases over the first quarter period
     # (the calibration's bits repeat their pattern, rotated, every quarter), and a phase detector stuck
-    # (shorter points, for the bench's time: the model answers at once, and 256 bits hold two PRBS7 periods)
+    # (shorter points, for the bench's time: the model answers at once, and 256 bits hold two PRBS7 periods);
+    # at a named corner only where its models hold the fast corner's
+    if corner is not None and phase_model is None:
+        return cases
     path = phase_model or models[0]
     stem = path.stem
     ui = Model(json.loads(path.read_text())).ui_s
@@ -637,11 +671,12 @@ def bench_cases(folder, case_dir=None):
     return cases
 
 
-def bench(folder, case_dir=None, rtl_dir=None):
-    """The whole logic bench: ospod_train's unit check (tb_train, pass tables of known shape), then the byte
-    with the model in the loop (tb_byte, every case of bench_cases). Returns (failures, checks, results)."""
+def bench(folder, case_dir=None, rtl_dir=None, corner=None):
+    """The logic bench at `corner` (None: every model): ospod_train's unit check (tb_train, pass tables of known
+    shape), then the byte with the model in the loop (tb_byte, every case of bench_cases at that corner).
+    Returns (failures, checks, results)."""
     folder = pathlib.Path(folder)
-    cases = bench_cases(folder, case_dir)
+    cases = bench_cases(folder, case_dir, corner)
     unit = run_cases([], folder / "train_unit", rtl_dir, top="tb_train", module="test_train",
                      rtl_files=["ospod_train.sv"])
     results = run_cases(cases, folder / "byte", rtl_dir)
@@ -659,6 +694,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     b = sub.add_parser("bench", help="the self-checking logic bench (sign-off bench `logic`)")
     b.add_argument("--folder", default=None, help="work folder (default $SIGNOFF_DIR or build/rtl/bench)")
+    b.add_argument("--corner", default=None,
+                   help="the corner whose models the bench takes (default $SIGNOFF_CORNER; without either, every model)")
     f = sub.add_parser("find", help="find_codes on one model")
     f.add_argument("model")
     f.add_argument("--folder", default=str(ROOT / "build" / "rtl" / "find"))
@@ -671,12 +708,14 @@ def main(argv=None):
         return 0
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / "bench")
     started = time.monotonic()
-    failures, checks, results = bench(folder)
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or None
+    failures, checks, results = bench(folder, corner=corner)
     for check in results["checks"]:
         status = "ok  " if check["ok"] else "FAIL"
         detail = str(check["detail"]).replace("=", ":")       # only the two figures below carry ' = '
         print(f"# {status} {check['case']}: {check['name']}: {detail}")
-    print(f"# {len(results['cases'])} cases, {time.monotonic() - started:.0f} s")
+    print(f"# {len(results['cases'])} cases ({'the models of corner ' + corner if corner else 'every model'}), "
+          f"{time.monotonic() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
     return 0

@@ -426,6 +426,53 @@ def test_bench_refuses_a_folder_without_cases(tmp_path):
         rtl.bench_cases(tmp_path / "run", case_dir=tmp_path)
 
 
+def _corner_files(tmp_path, corners):
+    paths = []
+    for name, corner in corners:
+        path = tmp_path / f"model_{name}.json"
+        path.write_text(json.dumps({"generator": "test", "corner": corner}))
+        paths.append(path)
+    return paths
+
+
+def test_corner_models_takes_each_corner_its_own_and_the_cornerless_at_tt(tmp_path):
+    files = _corner_files(tmp_path, [("fast", "fast"), ("slow", "slow"), ("synthetic", "synthetic"), ("tt", "tt")])
+    fast, slow, synthetic, tt = files
+    assert rtl.corner_models(files, "slow") == [slow]
+    assert rtl.corner_models(files, "fast") == [fast]
+    assert rtl.corner_models(files, "tt") == [synthetic, tt]
+    assert rtl.corner_models(files, None) == files
+    # together the three corners take every file once
+    taken = [p for c in ("tt", "slow", "fast") for p in rtl.corner_models(files, c)]
+    assert sorted(taken) == sorted(files)
+
+
+def test_corner_models_refuses_an_unknown_corner_an_empty_choice_and_a_garbled_file(tmp_path):
+    files = _corner_files(tmp_path, [("tt", "tt")])
+    with pytest.raises(rtl.RtlError):
+        rtl.corner_models(files, "nocorner")
+    with pytest.raises(rtl.RtlError):
+        rtl.corner_models(files, "slow")
+    bad = tmp_path / "model_bad.json"
+    bad.write_text("{not json")
+    with pytest.raises(rtl.RtlError):
+        rtl.corner_models(files + [bad], "tt")
+
+
+def test_bench_cases_at_a_corner_hold_its_models_and_the_phases_only_at_fast(tmp_path):
+    names = {c: [case["name"] for case in rtl.bench_cases(tmp_path / c, corner=c)] for c in ("tt", "slow", "fast")}
+    assert {n.split(":")[0] for n in names["slow"]} == {"model_slow"}
+    assert {n.split(":")[0] for n in names["tt"]} == {"model_synthetic", "model_tt"}
+    for corner in ("tt", "slow"):
+        assert not [n for n in names[corner] if ":phase_" in n or n.endswith(":stuck_pd")]
+    assert {"model_fast:phase_T8", "model_fast:phase_T4", "model_fast:phase_3T8", "model_fast:stuck_pd"} <= set(names["fast"])
+    every = [case["name"] for case in rtl.bench_cases(tmp_path / "all")]
+    # the corners together run every case of the whole bench (the registers and narrow Vref at each corner)
+    assert set(every) <= set(names["tt"]) | set(names["slow"]) | set(names["fast"])
+    for corner in ("tt", "slow", "fast"):
+        assert [n for n in names[corner] if n.endswith(":regs")]
+
+
 def test_runner_refuses_missing_rtl(tmp_path):
     with pytest.raises(rtl.RtlError):
         rtl.run_cases([], tmp_path / "run", rtl_dir=tmp_path)

@@ -259,7 +259,10 @@ detector's four bits from `Model.dlycal_bits` at the delay code on the port. Cas
 scaled down until no point passes), a ZQ time-out and a training time-out; on the first model also the
 registers, the write path, short ZQ calibration (and its tracking of a one-code drift) and a Vref DAC so
 narrow that every code passes; at the fast corner's model the strobe at three more phases against ck0
-(T/8, T/4, 3T/8) and a stuck phase detector. Its checks include H against the delay line's own half UI where
+(T/8, T/4, 3T/8) and a stuck phase detector. Sign-off runs the bench at each corner on that corner's
+models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` at tt; the registers and the
+narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case
+once; `make logic` runs every model, `make logic CORNER=slow` one corner's. Its checks include H against the delay line's own half UI where
 it was measured, and the trained delay within one code of the model's eye centre. It prints `failures` and
 `checks`.
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds

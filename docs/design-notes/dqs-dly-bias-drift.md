@@ -1,4 +1,4 @@
-# Strobe path: the delay drifts for about 40 ns after the strobe starts (open)
+# Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)
 
 **Seen (fast corner, schematic).** The lane at the fast corner, on the codes the logic found on the model
 (DLY 52 by the failing-region rule, training's delay-line calibration), sampled 31.7 ps late of the read eye's
@@ -33,21 +33,55 @@ instants at code 52 came out 9 ps (rise) and 29 ps (fall) early of the settled l
 | four times the bias current and diode widths (gm x 4) | -34 ps | after about 15 ns |
 | decoupling doubled (80 x 40 um each) | -28 ps | not by 75 ns |
 
-**Cause.** A start-up kick, not a shifted operating point: the lines settle back to their operating-point
-level (613.4 and 464.2 mV) whatever the diodes' gm or the decoupling, faster with more gm and slower with more
-capacitance (tau = C / gm), while a larger capacitance makes the first kick smaller. The first edges after a
-static strobe couple charge into the shared bias lines through the sources' gate-drain overlap with no
-opposite edge before them; once the strobe toggles, each cycle's charge balances. (A first reading of these
-runs took a plain mean of the simulator's time points, which crowd at the edges, as a shift of the level; the
-time-weighted means above correct it.)
+**Cause.** The first reading (below, kept) took it for a kick of the first edges that relaxes; the runs of the
+fix show what it is. Each current source's channel holds more charge while it holds its drain at the rail
+(triode, no current: the switch is off or the bypass has shorted it) than while it ramps its node (saturation),
+so during each ramp the source gives charge back to its gate line, which rises (IBIAS) or falls (PB) by
+some mV for that ramp, toward more current. A static strobe has no ramps: the lines sit at their operating
+point, and the first ramps after it see the operating point plus that rise. Once the strobe toggles, the
+diodes hold the lines' time mean at the operating point (they sink the same 50 and 80 uA on average), so the
+level between the ramps sinks by the ramps' mean rise over tau = C / gm, and each ramp sees less current
+than the first did: the delay grows to a settled value. The drift is the ramps' share of the rise, which goes as
+the sources' gate area over the lines' capacitance and not with the diodes' gm: four times the gm settled
+faster to nearly the same drift, twice the MIM halved it and settled slower. (The runs below read it as a
+kick; a first reading of them took a plain mean of the simulator's time points, which crowd at the edges.)
+Old reading: the lines settle back to their operating-point level (613.4 and 464.2 mV) whatever the diodes'
+gm or the decoupling, faster with more gm and slower with more capacitance, while a larger capacitance makes
+the first kick smaller.
 
-**Consequence.** Training and the lane run on a settled strobe, while the model's delay table and strobe
+**Fix.** Gate-oxide decoupling on both lines (dqs_dly XCMN, NMOS 800/2 um with its gate on IBIAS, and XCMP,
+PMOS 800/2 um on PB: 1600 um^2 of gate each, about 20 pF in inversion, eight times the MIM's 2.4 pF, drawn
+under the MIM plates' footprint), with the MIM plates kept. dqs_dly alone, IN a 600 MHz square wave
+(50 ps edges, an ideal bench source) after 4 ns static, code 52, 60 fF on OUT and OUTB, the sign-off bench's
+integration (trapezoidal, reltol 1e-3, 10 ps):
+
+| IN -> OUT rising, ps | edge 1 | edge 4 (9 ns) | edge 13 (24 ns) | edge 25 (44 ns) | edge 46 (79 ns) | edge 217 (364 ns) |
+|---|---|---|---|---|---|---|
+| fast, MIM only (as before) | 1929.0 | 1929.7 | 1942.4 | 1949.0 | 1950.7 | 1950.8 |
+| fast, with the gate-oxide decoupling | 1956.9 | 1957.1 | 1957.2 | 1957.4 | 1957.8 | 1959.6 |
+| tt, MIM only | 2260.3 | 2262.0 | 2271.5 | 2276.9 | 2278.9 | |
+| tt, with the decoupling | 2277.0 | 2277.9 | 2278.1 | 2278.4 | 2278.8 | |
+| slow, with the decoupling | 2888.5 | 2883.9 | 2884.2 | 2884.6 | 2885.1 | |
+
+(The tt row and fast's 364 ns figure come from a first form of the same devices, 20 instances of 40/2 um each,
+whose fast row came within 0.1 ps of the committed form's.)
+So the drift in the first 80 ns falls from 21.7 ps (fast) and 18.6 ps (tt) to 0.9 and 1.8 ps (1.2 ps at slow
+from edge 4; the first rising edge from the DC point is 4.6 ps long at slow, which the delay line's bench does
+not measure: it takes each code's second edges), 2.6 ps at fast by 364 ns, the lines' time constant now about
+130 ns. Every delay comes out near the old settled value (fast code 52: 1957 against 1951 ps settled), so the
+model's delay table, measured on the second edges, now gives the delay that training and a long read see.
+The gate leakage moves the lines' operating points by 0.3 mV (IBIAS) and 0.5 mV (PB) at fast. Costs: 3200 um^2
+of gate under the MIMs, and the bias must be up about 0.6 us (five time constants) before the first read
+after power-up; idle keeps it on.
+
+The lane at fast (schematic, `python -m ospod.corner lane --corner fast`, 2026-12-19): the logic found DLY 50
+on the model (52 before) and the transistor lane sampled 10.3 / 11.3 ps late of DQ0's / DQ1's eye centre
+(rise +14.3 / +16.9, fall +6.0 / +5.9 ps), against +31.7 ps before the fix: within the fast corner's step.
+What is left of the strobe path's drift, about 14 ps, is at the pads (the channel and termination leaving the
+static preamble, 10 ps) and in dqs_rx (4 ps); the model's read pulse bench measures the strobe over edges at
+12-22 ns, where about 2 to 5 ps of it are still to come.
+
+**Consequence (before the fix).** Training and the lane run on a settled strobe, while the model's delay table and strobe
 timing come from benches that end before it settles: at the fast corner the model's eye centre lies about
 two delay steps early of the lane's (pending line strobe-centring). A read burst after an idle strobe would
 also see a strobe path up to about 38 ps faster than during training.
-
-**Next.** A bias that holds through the first edges (the sources' gate lines driven by a low-impedance bias
-buffer, or a kick that cancels between the NMOS and PMOS lines), so that a burst's first bits and training
-see the same delay; or block benches that measure the settled delay (the read pulse bench's strobe after
-40 ns of toggling, a delay line run whose code steps while its strobe keeps toggling). The delay line's own
-bench (its second edge, about 2 ns in) measures the kicked delay.

@@ -121,7 +121,7 @@ and ospod_train were not run on transistor bits. The model takes OUT's falling e
 is jitter or noise at a crossing (the bounce rule is checked on hand-made tables only). The flip-flops' D pins
 (1.4 fF each) are now part of dqs_dly's assumed 60 fF on OUT and are in the lane's read deck (their clocks held
 there: the read deck runs no calibration). The lane on the new codes: see the design note "Strobe path: the
-delay drifts for about 40 ns after the strobe starts (open)".
+delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)".
 
 ## The phase detector on transistors (benches/dlycal_pd.sp)
 
