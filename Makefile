@@ -109,3 +109,23 @@ PHASE_PS ?= 0
 .PHONY: dlycal
 dlycal: setup
 	mkdir -p build/dlycal; set -o pipefail; $(PY) -m ospod.char.dlycal --corner $(CORNER) --phase-ps $(PHASE_PS) --out build/dlycal/$(CORNER) | tee build/dlycal/$(CORNER).txt
+
+# The leg array's layout (layout/pod_legs.py: KLayout with the kit's PCells, $PYTHON_EXE imports klayout): writes
+# build/gds/pod_legs.gds, never committed; signoff/pod_legs.toml reads it (drc, lvs, pex and the bench legs).
+# layout-plot renders it to docs/plots/layout_pod_legs.png (a generated file, committed).
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout layout-plot
+layout: build/gds/pod_legs.gds
+build/gds/pod_legs.gds: layout/pod_legs.py
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
+layout-plot: layout
+	$(KLAYOUT_PY) layout/plot_pod_legs.py build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
+
+# The ZQ calibration cases, schematic against extracted (a longer sweep, about an hour of CPU on 6 workers):
+# process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC; the logic's ZQ on the model of the
+# replica at each case, and whether the leg at that code lies inside its three RON rows on the schematic leg and on
+# every leg of the extracted array. Output in build/cal-cases/results.md; the README holds the counts.
+.PHONY: cal-cases
+cal-cases: setup layout
+	signoff extract signoff/pod_legs.toml pod_legs
+	mkdir -p build/cal-cases; set -o pipefail; $(PY) -m ospod.calcases --extracted build/extracted/pod_legs.spice --jobs 6 --out build/cal-cases | tee build/cal-cases.txt

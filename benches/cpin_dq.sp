@@ -5,6 +5,7 @@ cpin_dq -- DQ pin capacitance, all legs off (hi-Z), pad and ESD included
 * three at 600 MHz (schematic legs and pre-driver, the kit's ESD diodes, the pad's estimated 80 fF).
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_legs.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .include $ROOT/circuits/pad_esd.sp

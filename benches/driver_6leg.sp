@@ -8,6 +8,7 @@ driver_6leg -- pod_driver at 40 ohm (six legs) into a 40 ohm line and 60 ohm to 
 * over the 24 bits, energy per bit, and the D input capacitance from the charge on one D edge.
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_legs.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .include $ROOT/circuits/pad_esd.sp

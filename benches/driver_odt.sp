@@ -5,6 +5,7 @@ driver_odt -- DC resistance of pod_driver at 0.5 VDDQ: ODT (2/4/6 pull-up legs),
 * Each case is a separate pod_driver with its own DQ source at 0.5 VDDQ; R = V/I seen at DQ.
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_legs.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .param pucode={vdd<1.17?12:(vdd>1.23?1:6)} pdcode={vdd<1.17?12:(vdd>1.23?1:5)}

@@ -9,6 +9,7 @@ driver_split -- pod_driver in hi-Z and seven-leg drive, DC: off-leg leakage, RON
 *   U7 / D7: seven legs driving high / low, DQ at 0.5 VDDQ: RON = V / I
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_legs.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .param pucode={vdd<1.17?12:(vdd>1.23?1:6)} pdcode={vdd<1.17?12:(vdd>1.23?1:5)}

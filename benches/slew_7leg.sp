@@ -7,6 +7,7 @@ slew_7leg -- pod_driver, seven legs at the calibrated codes, into 25 ohm to VDDQ
 * Slew measured at PAD between 0.4 and 0.6 VDDQ, in V/ns.
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
+.include $ROOT/circuits/pod_legs.sp
 .include $ROOT/circuits/pod_predrv.sp
 .include $ROOT/circuits/pod_driver.sp
 .include $ROOT/circuits/pad_esd.sp

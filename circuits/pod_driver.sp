@@ -1,8 +1,9 @@
 * pod_driver -- POD output driver of one DQ: pre-driver and seven pull-up + seven pull-down legs (ospod)
 *
-* A level above the leaf cells (not a leaf): one pod_predrv (XPRE), seven pod_leg_pu (XLU0..6)
-* and seven pod_leg_pd (XLD0..6), all legs on DQ. This file holds only this subcircuit; the
-* deck includes pod_leg_pd.sp, pod_leg_pu.sp, pod_predrv.sp (and pad_esd.sp for the pin).
+* A level above the leaf cells (not a leaf): one pod_predrv (XPRE) and one pod_legs (XLEGS, the leg
+* array: seven pod_leg_pu and seven pod_leg_pd on DQ, the block that is drawn, layout/pod_legs.py). This
+* file holds only this subcircuit; the deck includes pod_predrv.sp, pod_legs.sp, pod_leg_pd.sp,
+* pod_leg_pu.sp (and pad_esd.sp for the pin).
 *
 * Modes (codes PUCAL/PDCAL shared by all legs of a side):
 *   drive   D toggles; PUEN = PDEN = 1 on six legs (40 ohm) or seven legs (34.3 ohm)
@@ -19,8 +20,10 @@
 *   VDD VDDQ VSS      supply pre-driver on VDD (its pull-up gate drivers on VDDQ), legs on VDDQ, shared ground
 *
 * Estimated wire loads: Cw_PU<k>G .. Cw_PD<k>C3, 5 fF on each of the 70 pre-driver-to-leg gate
-* nets (about 25 um each); Cw_DQ 40 fF, the DQ strap joining 14 legs to the pad (about 200 um of
-* wide metal).
+* nets (about 25 um each, between the two blocks); Cw_DQ 40 fF, the DQ strap joining 14 legs to the pad
+* (about 200 um of wide metal), which stays here while the lane runs the schematic pod_legs: the drawn
+* array's extraction carries the strap (54 fF on DQ in the layout) and takes its place once the lane
+* runs the extracted array (pending, leg-layout).
 *
 * Simulated (schematic; run 2026-12-19 by hand at the three locked corners; codes PUCAL / PDCAL = those
 * the logic's ZQ search ends at on zq_replica at each corner: tt 6 / 5, slow 12 / 12, fast 1 / 1):
@@ -55,20 +58,14 @@ XPRE D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 P
 + PD3G PD3C0 PD3C1 PD3C2 PD3C3 PD4G PD4C0 PD4C1 PD4C2 PD4C3
 + PD5G PD5C0 PD5C1 PD5C2 PD5C3 PD6G PD6C0 PD6C1 PD6C2 PD6C3
 + VDD VDDQ VSS pod_predrv
-XLU0 DQ PU0G PU0C0 PU0C1 PU0C2 PU0C3 VDDQ VSS pod_leg_pu
-XLU1 DQ PU1G PU1C0 PU1C1 PU1C2 PU1C3 VDDQ VSS pod_leg_pu
-XLU2 DQ PU2G PU2C0 PU2C1 PU2C2 PU2C3 VDDQ VSS pod_leg_pu
-XLU3 DQ PU3G PU3C0 PU3C1 PU3C2 PU3C3 VDDQ VSS pod_leg_pu
-XLU4 DQ PU4G PU4C0 PU4C1 PU4C2 PU4C3 VDDQ VSS pod_leg_pu
-XLU5 DQ PU5G PU5C0 PU5C1 PU5C2 PU5C3 VDDQ VSS pod_leg_pu
-XLU6 DQ PU6G PU6C0 PU6C1 PU6C2 PU6C3 VDDQ VSS pod_leg_pu
-XLD0 DQ PD0G PD0C0 PD0C1 PD0C2 PD0C3 VSS pod_leg_pd
-XLD1 DQ PD1G PD1C0 PD1C1 PD1C2 PD1C3 VSS pod_leg_pd
-XLD2 DQ PD2G PD2C0 PD2C1 PD2C2 PD2C3 VSS pod_leg_pd
-XLD3 DQ PD3G PD3C0 PD3C1 PD3C2 PD3C3 VSS pod_leg_pd
-XLD4 DQ PD4G PD4C0 PD4C1 PD4C2 PD4C3 VSS pod_leg_pd
-XLD5 DQ PD5G PD5C0 PD5C1 PD5C2 PD5C3 VSS pod_leg_pd
-XLD6 DQ PD6G PD6C0 PD6C1 PD6C2 PD6C3 VSS pod_leg_pd
+XLEGS DQ PU0G PU0C0 PU0C1 PU0C2 PU0C3 PU1G PU1C0 PU1C1 PU1C2 PU1C3
++ PU2G PU2C0 PU2C1 PU2C2 PU2C3 PU3G PU3C0 PU3C1 PU3C2 PU3C3
++ PU4G PU4C0 PU4C1 PU4C2 PU4C3 PU5G PU5C0 PU5C1 PU5C2 PU5C3
++ PU6G PU6C0 PU6C1 PU6C2 PU6C3 PD0G PD0C0 PD0C1 PD0C2 PD0C3
++ PD1G PD1C0 PD1C1 PD1C2 PD1C3 PD2G PD2C0 PD2C1 PD2C2 PD2C3
++ PD3G PD3C0 PD3C1 PD3C2 PD3C3 PD4G PD4C0 PD4C1 PD4C2 PD4C3
++ PD5G PD5C0 PD5C1 PD5C2 PD5C3 PD6G PD6C0 PD6C1 PD6C2 PD6C3
++ VDDQ VSS pod_legs
 Cw_PU0G PU0G VSS 5f  ; 25 um from the pre-driver gate to the leg
 Cw_PU0C0 PU0C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
 Cw_PU0C1 PU0C1 VSS 5f  ; 25 um from the pre-driver gate to the leg

@@ -38,8 +38,11 @@
 *        everywhere: smallest gate and drain capacitance for a given conductance. The FET width
 *        in all, 16.0 um, is about that of the first cut (16.8 um).
 *
-* Estimated wire loads:
-*   Cw_X: 5 fF, the strap from the resistor head to the five drains (about 20 um of 1.5 um-wide metal).
+* Wire loads: none in this cell. The leg is drawn as part of pod_legs (the leg array's layout), whose
+*   extraction carries its wires; the earlier estimate (5 fF on X, the strap from the resistor head to the
+*   five drains, about 20 um of 1.5 um-wide metal) left with it, as a drawn block's estimates do. X is a
+*   low-impedance node (the FETs to the rail, the resistor to DQ), and the ZQ replica's own (schematic)
+*   instances of this cell are judged at DC.
 *
 * Simulated (schematic; ospod.char.legs.measure, gate and codes at VDD, DQ forced; run 2026-12-19 by hand
 * at the three locked corners, `python -m ospod.ron ron --corner C` with the codes from the logic's search):
@@ -64,6 +67,4 @@ XMC0 X CAL0 VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2
 XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.36u l=0.13u ng=2 as=0.4624p ad=0.2584p ps=4.08u pd=2.12u
 XMC2 X CAL2 VSS VSS sg13_lv_nmos w=2.72u l=0.13u ng=4 as=0.7208p ad=0.5168p ps=6.2u pd=4.24u
 XMC3 X CAL3 VSS VSS sg13_lv_nmos w=5.44u l=0.13u ng=8 as=1.2376p ad=1.0336p ps=10.44u pd=8.48u
-* estimated wire load (see header)
-Cw_X X VSS 5f
 .ends pod_leg_pd

@@ -28,9 +28,11 @@
 *        ends at 0 or 15 and the step at the target is as fine as 16 codes allow (about 6 ohm slow,
 *        10 ohm tt, 18 ohm fast; it was 32 ohm at fast). Minimum length everywhere.
 *
-* Estimated wire loads:
-*   Cw_X: 6 fF, the strap from the resistor head to the five drains (about 30 um of 1.5 um-wide metal),
-*   returned to VSS like every wire load.
+* Wire loads: none in this cell. The leg is drawn as part of pod_legs (the leg array's layout), whose
+*   extraction carries its wires; the earlier estimate (6 fF on X, the strap from the resistor head to the
+*   five drains, about 30 um of 1.5 um-wide metal) left with it, as a drawn block's estimates do. X is a
+*   low-impedance node (the FETs to the rail, the resistor to DQ), and the ZQ replica's own (schematic)
+*   instances of this cell are judged at DC.
 *
 * Simulated (schematic; ospod.char.legs.measure, gate at 0, codes at 0 (on) or VDDQ (off), DQ forced; run
 * 2026-12-19 by hand at the three locked corners, `python -m ospod.ron ron --corner C`):
@@ -54,6 +56,4 @@ XMC0 X CAL0 VDDQ VDDQ sg13_lv_pmos w=1.76u l=0.13u ng=1 as=0.5984p ad=0.5984p ps
 XMC1 X CAL1 VDDQ VDDQ sg13_lv_pmos w=3.52u l=0.13u ng=2 as=1.1968p ad=0.6688p ps=8.4u pd=4.28u
 XMC2 X CAL2 VDDQ VDDQ sg13_lv_pmos w=7.04u l=0.13u ng=4 as=1.8656p ad=1.3376p ps=12.68u pd=8.56u
 XMC3 X CAL3 VDDQ VDDQ sg13_lv_pmos w=14.08u l=0.13u ng=8 as=3.2032p ad=2.6752p ps=21.24u pd=17.12u
-* estimated wire load (see header)
-Cw_X X VSS 6f
 .ends pod_leg_pu

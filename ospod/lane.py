@@ -73,10 +73,10 @@ ROOT = spice.ROOT
 UI = 1 / 1.2e9                 # 833.3 ps
 TCK = 2 * UI                   # the 600 MHz clock's period
 T0 = 1.0e-9                    # first CK0 rising edge
-LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd",
+LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd",
           "dqs_rx", "dqs_dly", "vref_dac", "slicer", "des2"]
-WRITE_LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
-READ_LEAVES = ["clkdiv2", "pod_predrv", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_rx", "dqs_dly", "vref_dac",
+WRITE_LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
+READ_LEAVES = ["clkdiv2", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_rx", "dqs_dly", "vref_dac",
                "slicer", "des2"]
 LEVELS_ABOVE = ["circuits/pod_driver.sp"]
 BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp"]
@@ -262,7 +262,7 @@ def driver(name, d, core, vdd_node, vddq_node, pu_legs, pd_legs, codes):
 
 
 def odt_legs(name, core, vdd_node, vddq_node, codes):
-    """The ODT of one read pin: the fourteen legs of its pod_driver with the static pre-driver outputs that ODT
+    """The ODT of one read pin: its pod_driver's leg array (pod_legs) with the static pre-driver outputs that ODT
     gives (D = 1, PUEN on odt_legs legs, PDEN off), from kit tie cells on the slice's supply.
 
     In ODT the pre-driver holds pull-up leg k's gate G low when k < odt_legs, and its cal gate i low when also
@@ -272,6 +272,7 @@ def odt_legs(name, core, vdd_node, vddq_node, codes):
     side) and one tielo on VDD (pull-down side), with the nets' wire loads summed there. The wire loads are
     pod_driver's: 5 fF on each gate net, 40 fF on the DQ strap."""
     lines, off_pu, off_pd = [], 0, 0
+    pins = {"DQ": core, "VDDQ": vddq_node, "VSS": "0"}
     cal = bits_of(codes.pucal, CAL_BITS)
     for k in range(LEGS):
         gates = []
@@ -282,12 +283,10 @@ def odt_legs(name, core, vdd_node, vddq_node, codes):
             else:
                 net, off_pu = f"{name}_puoff", off_pu + 1
             gates.append(net)
-        lines.append(instance(f"{name}_lu{k}", "pod_leg_pu", {"DQ": core, "G": gates[0], "CAL0": gates[1], "CAL1": gates[2],
-                                                              "CAL2": gates[3], "CAL3": gates[4], "VDDQ": vddq_node, "VSS": "0"}))
-        lines.append(instance(f"{name}_ld{k}", "pod_leg_pd", {"DQ": core, "G": f"{name}_pdoff", "CAL0": f"{name}_pdoff",
-                                                              "CAL1": f"{name}_pdoff", "CAL2": f"{name}_pdoff",
-                                                              "CAL3": f"{name}_pdoff", "VSS": "0"}))
+        pins.update({f"PU{k}{g}": net for g, net in zip(["G"] + [f"C{i}" for i in range(CAL_BITS)], gates)})
+        pins.update({f"PD{k}{g}": f"{name}_pdoff" for g in ["G"] + [f"C{i}" for i in range(CAL_BITS)]})
         off_pd += 1 + CAL_BITS
+    lines.append(instance(f"{name}_legs", "pod_legs", pins))
     if off_pu:
         lines += [f"X{name}_hi_puoff {name}_puoff {vddq_node} 0 sg13g2_tiehi", f"Cw_{name}_puoff {name}_puoff 0 {5 * off_pu}f"]
     lines += [f"X{name}_lo_pdoff {name}_pdoff {vdd_node} 0 sg13g2_tielo", f"Cw_{name}_pdoff {name}_pdoff 0 {5 * off_pd}f",

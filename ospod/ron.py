@@ -32,7 +32,7 @@ from .char import deck_body, legs, run_deck
 
 ROOT = spice.ROOT
 RON_CELLS = ["pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer", "zq_replica"]
-SLEW_CELLS = RON_CELLS + ["pod_predrv"]
+SLEW_CELLS = RON_CELLS + ["pod_predrv", "pod_legs"]
 SLEW_DECK = ROOT / "benches" / "slew_7leg.sp"
 NOMINAL_OHM = 240.0
 

@@ -216,8 +216,9 @@ sign-off.
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS | 4:1 latch-mux tree: 4:2 on CKD, 2:1 on both CK edges | CK to Q 154 ps, UI width error 2.5 ps pk-pk at tt; 0 errors in 156 bits at tt, slow, fast |
 | pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 9.2 u, l 4.11 u) in series with a 5.8 u main NMOS and 1/2/4/8 units of 0.68 u calibration NMOS | at the code the logic found (5 / 12 / 1 at tt / slow / fast): 207.3-214.5 / 237.1-247.8 / 295.5-308.3 ohm at 0.2 / 0.5 / 0.8 VDDQ |
 | pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 12 u main PMOS and 1.76 u calibration units (gates low = on); VSS is the resistor's substrate | at the code found (6 / 12 / 1): 265.0-292.6 / 234.7-250.2 / 217.2-226.0 ohm; mismatch to pull-down -1.33 / -0.29 / +1.02 % |
+| pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; the one drawn block (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the bench `legs` below |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
-| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv, seven pull-up and seven pull-down legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
+| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |

@@ -1,0 +1,47 @@
+# pod_legs: the leg array's layout, what its first runs of the kit's checks found, and what the drawn legs add
+
+The leg array (circuits/pod_legs.sp: seven pod_leg_pu and seven pod_leg_pd on one DQ) is drawn by one short
+script, layout/pod_legs.py, from the kit's own PCells (rppd, sg13_lv_nmos, sg13_lv_pmos, ptap1, ntap1,
+via_stack). Its header gives the floor plan, the current ratings of every wire and via (SG13G2 Process
+Specification, sections 2.8, 2.13 and 2.15) and the strap resistance of each leg. signoff/pod_legs.toml judges
+it alone (kind analog): drc (the kit's KLayout deck), lvs, pex (Magic, with wire resistance: parasitics "rc")
+and the bench `legs` (ospod/array.py).
+
+## Failures met on the way to a clean DRC (each fixed in the script)
+
+| rule (count) | cause | fix |
+|---|---|---|
+| off-grid shapes on Metal2, Via1-Via3, Metal3 (112 each) | via stacks centred half way between two gate stubs, off the 5 nm grid | every via_stack centred on a 10 nm grid |
+| M1.d (70) | the kit's GatPoly-to-Metal2 via_stack leaves too little Metal1 at a gate contact | a 0.30 x 0.36 um Metal1 pad under each gate stack |
+| M2.d and M3.d (149 each) | source stacks on 0.68 um fingers and the tie strips' stacks left Metal2 / Metal3 islands under the minimum area (0.144 um^2) | islands of at least 0.15 um^2 |
+
+Then (signoff run signoff/pod_legs.toml --only drc,lvs,pex, 2026-12-19): DRC no violation in the kit's main
+and extra decks (latch-up rules LU.a/c/c1/d/d1 none); LVS a match, 84 devices (14 rppd, 70 FETs) and 73
+ports; pex 500 fF and 2850 resistors of wiring; 3375 um^2 (121.0 x 27.9 um). The extraction is flat and
+splits every FET into its fingers (280 devices where the schematic has 70 instances).
+
+## What the drawn legs add (extracted, the leg cells' own wiring and the strap)
+
+Summed by hand from the extracted netlist: DQ 54 fF (the estimate in pod_driver was 40 fF); each leg's X node
+18 fF (pull-down) and 28 fF (pull-up), against the 5 and 6 fF the leg cells estimated. From the DQ label to
+each resistor head 1.873 ohm (leg 0, at the strap's middle) to 2.051 ohm (legs 5 and 6, three pitches out):
+0.18 ohm apart, under 0.1 % of a leg.
+
+A leg's RON at 0.5 VDDQ, schematic against extracted (a scratch deck at the logic's ZQ codes, leg 0):
+
+| corner (PD / PU code) | pull-down | pull-up |
+|---|---|---|
+| tt (5 / 6) | 237.9 -> 244.5 ohm | 234.7 -> 238.7 ohm |
+| slow (12 / 12) | 237.1 -> 242.2 ohm | 236.4 -> 239.9 ohm |
+| fast (1 / 1) | 247.8 -> 256.3 ohm | 250.2 -> 255.6 ohm |
+
+The 3.5 to 9 ohm come mostly from the kit's contact resistance and the single-via columns on the source side,
+the most at code 0 (+9.5 ohm pull-down), where the main FET alone carries the current. The ZQ replica keeps
+its own schematic legs (zq_replica), so its codes leave the drawn legs 2 to 3.5 % above 240 ohm: the margin
+to the 264 ohm limit at the fast corner's pull-down is then about 8 ohm. The bench `legs` searches each drawn
+leg's own code against the bench 240 ohm and so does not see this; the calibration cases (make cal-cases:
+the replica's codes applied to the drawn legs over 45 PVT cases) count it.
+
+Open: the drawn array back in the lane (the lane, ron, slew and cpin benches and the model's block
+simulations on the extraction: pending, leg-layout), and whether the replica's legs should carry the drawn
+legs' wiring.
