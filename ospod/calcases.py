@@ -95,7 +95,7 @@ def judge(side, ohms, bounds):
 def run_case(case, out, extracted):
     """One case in its own folder: codes, the schematic leg and (with extracted) the array's worst leg."""
     from . import ron
-    folder = pathlib.Path(out) / case["name"]
+    folder = pathlib.Path(out).resolve() / case["name"]
     folder.mkdir(parents=True, exist_ok=True)
     head = folder / "header.spice"
     head.write_text(header(case))

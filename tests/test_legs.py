@@ -258,3 +258,18 @@ def test_bracket_between_the_decisions():
 def test_bracket_rejects_unordered_decisions():
     with pytest.raises(legs.LegsError):
         legs.bracket([0.70, 0.66, 0.62], [1, 0, 1], margin=0.0)
+
+
+def test_ramp_threshold_half_way_between_the_turn_and_its_misses():
+    vz = [0.58 + 0.001 * k for k in range(20)]
+    cmp = [0.0] * 12 + [1.2] * 8
+    assert legs.ramp_threshold(vz, cmp, 1.2) == pytest.approx(0.5 * (0.591 + 0.592) - 0.6)
+    with pytest.raises(legs.RampMissed):
+        legs.ramp_threshold(vz, [0.0] * 20, 1.2)                 # never high: the ramp stayed below
+    with pytest.raises(legs.RampMissed):
+        legs.ramp_threshold(vz, [1.2] * 20, 1.2)                 # high from the start: the ramp began above
+    with pytest.raises(legs.RampMissed):
+        legs.ramp_threshold(vz, [1.2] * 8 + [0.0] * 12, 1.2)     # the wrong way round
+    with pytest.raises(legs.LegsError) as raised:
+        legs.ramp_threshold(vz, [0.0] * 8 + [1.2] * 4 + [0.0] * 2 + [1.2] * 6, 1.2)
+    assert not isinstance(raised.value, legs.RampMissed)         # a double turn is not retried

@@ -53,6 +53,7 @@ CLK_AT_S = 5e-9                      # CLK rises this long after a code change
 SETTLE_V = 0.5e-3                    # settled: within 0.5 mV (about 0.4 ohm of replica resistance)
 RAMP_CLOCKS = 80                     # decisions along the offset ramp, across one code's step of the node
 RAMP_MARGIN_V = 1e-3                 # the ramp starts and ends this far outside that step
+RAMP_WIDEN = 8                       # the second ramp's margin, if the first misses the threshold
 RAMP_OPEN_V = 0.1                    # how far beyond the last code the ramp looks when every decision agrees
 
 
@@ -263,6 +264,39 @@ def _ramp_body(pdcal, lo_src, hi_src):
     return "\n".join(lines) + "\n"
 
 
+class RampMissed(LegsError):
+    """The offset ramp did not cross the comparator's threshold."""
+
+
+def _ramp_offset(folder, ramp_code, lo_src, hi_src, vq):
+    """The comparator's threshold as an offset from VDDQ/2 (V), from one ramp of the bench source from lo_src
+    to hi_src. Raises RampMissed if CMP does not turn from 0 to 1 along it, LegsError if it turns twice."""
+    run_deck(folder / "zq_ramp", "zq_ramp", _ramp_body(ramp_code, lo_src, hi_src), ZQ_CELLS, timeout=900)
+    ramp = meas.read_wrdata(folder / "zq_ramp" / "zq_ramp.dat", ["v(xzq.z)", "v(cmp)", "v(clk)"])
+    cmp_levels, vz_at = [], []
+    for k in range(RAMP_CLOCKS):
+        t_edge = k * 2e-9 + 1e-9
+        vz_at.append(meas.sample(ramp["time"], ramp["v(xzq.z)"], t_edge))
+        cmp_levels.append(meas.sample(ramp["time"], ramp["v(cmp)"], t_edge + 1.8e-9))
+    return ramp_threshold(vz_at, cmp_levels, vq)
+
+
+def ramp_threshold(vz_at, cmp_levels, vq):
+    """The threshold's offset from VDDQ/2 (V): half way between the node voltages of the last clock that read 0
+    and the first that read 1. Raises RampMissed when CMP never reads 1 or does not go from 0 to 1 between the
+    ramp's ends, LegsError when it turns back."""
+    top = max(cmp_levels)
+    if top < 0.5:
+        raise RampMissed("CMP never went high along the offset ramp")
+    states = [int(level > top / 2) for level in cmp_levels]
+    if states[0] != 0 or states[-1] != 1:
+        raise RampMissed(f"the offset ramp did not cross the threshold (CMP {states[0]} at the start, {states[-1]} at the end)")
+    first = states.index(1)
+    if any(s == 0 for s in states[first:]):
+        raise LegsError("CMP flipped more than once along the offset ramp")
+    return 0.5 * (vz_at[first] + vz_at[first - 1]) - vq / 2
+
+
 def bracket(vz, cmp, margin=RAMP_MARGIN_V):
     """The node voltages (V) between which the comparator's threshold lies, from the sweep's decisions
     (CMP = 1 above the threshold) at the DC node voltages vz of the same codes, widened by margin."""
@@ -325,26 +359,19 @@ def zq(folder):
     # PHASE 0: the comparator's decision at every code (transient), then its threshold, by a slow ramp
     # across the interval that those decisions leave
     cmp0, settle0 = _sweep(folder, 0)
-    lo_v, hi_v = bracket(vz, cmp0[:CODES])
     ramp_code = search(lambda c: cmp0[c])
     gain = pd[ramp_code] / (pd[ramp_code] + RZQ_OHM)        # V(Z) per volt of the bench source
-    run_deck(folder / "zq_ramp", "zq_ramp", _ramp_body(ramp_code, lo_v / gain, hi_v / gain), ZQ_CELLS, timeout=900)
-    ramp = meas.read_wrdata(folder / "zq_ramp" / "zq_ramp.dat", ["v(xzq.z)", "v(cmp)", "v(clk)"])
-    cmp_levels, vz_at = [], []
-    for k in range(RAMP_CLOCKS):
-        t_edge = k * 2e-9 + 1e-9
-        vz_at.append(meas.sample(ramp["time"], ramp["v(xzq.z)"], t_edge))
-        cmp_levels.append(meas.sample(ramp["time"], ramp["v(cmp)"], t_edge + 1.8e-9))
-    top = max(cmp_levels)
-    if top < 0.5:
-        raise LegsError("CMP never went high along the offset ramp")
-    states = [int(level > top / 2) for level in cmp_levels]
-    if states[0] != 0 or states[-1] != 1:
-        raise LegsError(f"the offset ramp did not cross the threshold (CMP {states[0]} at the start, {states[-1]} at the end)")
-    first = states.index(1)
-    if any(s == 0 for s in states[first:]):
-        raise LegsError("CMP flipped more than once along the offset ramp")
-    offset = 0.5 * (vz_at[first] + vz_at[first - 1]) - vq / 2
+    # the ramp maps the bracket to the bench source by the DC gain, which pad_esd and the replica's own
+    # non-linearity bend a little; where the ramp then misses the threshold (seen away from the locked
+    # corners, in the calibration cases), it runs once more with RAMP_WIDEN times the margin
+    for margin in (RAMP_MARGIN_V, RAMP_WIDEN * RAMP_MARGIN_V):
+        lo_v, hi_v = bracket(vz, cmp0[:CODES], margin)
+        try:
+            offset = _ramp_offset(folder, ramp_code, lo_v / gain, hi_v / gain, vq)
+            break
+        except RampMissed:
+            if margin != RAMP_MARGIN_V:
+                raise
     # the code the logic's search ends at in PHASE 0, from the DC node and the measured threshold
     pdcal = search(lambda c: int(vz[c] - vq / 2 > offset))
     dc1 = _dc(folder, 1, pdcal)

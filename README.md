@@ -8,26 +8,28 @@ sg13g2_stdcell; its model and scripts are Python with numpy and scipy. The point
 with the DC current that the far-end POD termination burns on every zero. ngspice carries the strobe and two
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
-**State (this issue):** the lane trains itself. At each corner one script measures every block on
-transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes, Vref and
-strobe delay, and runs the transistor lane on the codes the RTL found. ZQ calibration (replica legs and a
-clocked comparator), the logic, the model and its agreement with the transistors, and every row that needs
-no layout are built. Training now measures half a UI in delay codes against the quarter clock phases and
-centres by design on the model at every corner; on the transistor lane the strobe sits +8.3 ps (tt) and
--2.4 ps (slow) from the eye centre, within a delay step, but +31.7 ps (about two steps) at fast, because the
-strobe path's delay grows by about 38 ps in its first 40 ns of toggling, which the short block benches that
-build the model do not reach. The whole CI took 34.0 and 38.7 minutes in two runs (aim 45) and about 182 and
-214 CPU-minutes (aim 150).
-These two parts of this issue are not met. Not built yet: the leg array's layout (the next issue), the
-logic's OpenROAD flow, idle with code retention and periodic ZQ (the issue after); all are listed below and
-in `signoff/pending`.
+**State:** the lane trains itself, and the leg array is drawn. At each corner one script measures every
+block on transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes,
+Vref and strobe delay, and runs the transistor lane on the codes the RTL found. Training measures half a UI
+in delay codes against the quarter clock phases and centres by design: on the transistor lane the strobe sits
+within one delay step of the eye centre at every corner (tt +12.4, slow -1.4, fast +10.3 ps for DQ0, run CI
+1661782), within 1.5 ps of where the model puts it, since the strobe delay line's bias lines got gate-oxide
+decoupling and no longer let its delay drift by about 20 ps in the first 40 ns after a static strobe (design
+note "Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)"). The leg
+array (pod_legs) is drawn by one KLayout script from the kit's PCells and signed off alone
+(`signoff/pod_legs.toml`: DRC clean, LVS match, extraction with wire resistance, one leg of the extracted
+array calibrated against the bench 240 ohm at every corner: SIGNOFF PASS); the ZQ calibration cases count
+schematic against extracted legs over 45 PVT cases (`make cal-cases`, below). Not yet: the extracted array
+back in the lane and in the ron, slew and cpin rows (those figures are still schematic), the logic's
+OpenROAD flow, idle with code retention and periodic ZQ; and the whole CI still takes more than the aim of
+150 CPU-minutes. All are listed below and in `signoff/pending`.
 
 ## Block diagram
 
 ```
  write  16-bit words (75 MHz) -> [ospod_tx_gearbox] -> nibbles (300 MHz) -> [kit flip-flops on CKD]
-        -> [ser4: 4:2 on CKD 300 MHz (clkdiv2), 2:1 on CK 600 MHz] -> [pod_driver: pod_predrv + 7 pod_leg_pu
-        + 7 pod_leg_pd, 6 legs = 40 ohm] -> [pad_esd] -> channel (40 ohm, 3 dB at 600 MHz)
+        -> [ser4: 4:2 on CKD 300 MHz (clkdiv2), 2:1 on CK 600 MHz] -> [pod_driver: pod_predrv + pod_legs
+        (7 pod_leg_pu + 7 pod_leg_pd, drawn), 6 legs = 40 ohm] -> [pad_esd] -> channel (40 ohm, 3 dB at 600 MHz)
         -> DRAM end (60 ohm to VDDQ, 1.4 pF; write receiver on DQS)
  DQS    1010 (kit tie cells) -> [ser4 on CK90/CK270 (own clkdiv2)] -> Q/QB -> [pod_driver] x2 -> DQS_T/DQS_C
  read   DRAM (40 ohm, edge-aligned DQS) -> channel -> [pad_esd] -> pull-up legs as 60 ohm ODT (4 legs)
