@@ -20,10 +20,8 @@
 *   VDD VDDQ VSS      supply pre-driver on VDD (its pull-up gate drivers on VDDQ), legs on VDDQ, shared ground
 *
 * Estimated wire loads: Cw_PU<k>G .. Cw_PD<k>C3, 5 fF on each of the 70 pre-driver-to-leg gate
-* nets (about 25 um each, between the two blocks); Cw_DQ 40 fF, the DQ strap joining 14 legs to the pad
-* (about 200 um of wide metal), which stays here while the lane runs the schematic pod_legs: the drawn
-* array's extraction carries the strap (54 fF on DQ in the layout) and takes its place once the lane
-* runs the extracted array (pending, leg-layout).
+* nets (about 25 um each, between the two blocks). The DQ strap is pod_legs's, drawn: sign-off simulates
+* its extraction (54 fF on DQ and the strap's resistance), so the earlier 40 fF estimate (Cw_DQ) is gone.
 *
 * Simulated (schematic; run 2026-12-19 by hand at the three locked corners; codes PUCAL / PDCAL = those
 * the logic's ZQ search ends at on zq_replica at each corner: tt 6 / 5, slow 12 / 12, fast 1 / 1):
@@ -136,5 +134,4 @@ Cw_PD6C0 PD6C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
 Cw_PD6C1 PD6C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
 Cw_PD6C2 PD6C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
 Cw_PD6C3 PD6C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_DQ DQ VSS 40f  ; DQ strap joining 14 legs to the pad, about 200 um of wide metal
 .ends pod_driver

@@ -270,7 +270,8 @@ def odt_legs(name, core, vdd_node, vddq_node, codes):
     pull-down gate at 0 (its pull-down gate drivers are on VDD). Each gate that is on has a sg13g2_tielo of its
     own on VDDQ (as the pre-driver gives each its own output); the off gates share one tiehi on VDDQ (pull-up
     side) and one tielo on VDD (pull-down side), with the nets' wire loads summed there. The wire loads are
-    pod_driver's: 5 fF on each gate net, 40 fF on the DQ strap."""
+    pod_driver's: 5 fF on each gate net between the two blocks; the DQ strap is pod_legs's own (its extraction
+    under sign-off)."""
     lines, off_pu, off_pd = [], 0, 0
     pins = {"DQ": core, "VDDQ": vddq_node, "VSS": "0"}
     cal = bits_of(codes.pucal, CAL_BITS)
@@ -289,8 +290,7 @@ def odt_legs(name, core, vdd_node, vddq_node, codes):
     lines.append(instance(f"{name}_legs", "pod_legs", pins))
     if off_pu:
         lines += [f"X{name}_hi_puoff {name}_puoff {vddq_node} 0 sg13g2_tiehi", f"Cw_{name}_puoff {name}_puoff 0 {5 * off_pu}f"]
-    lines += [f"X{name}_lo_pdoff {name}_pdoff {vdd_node} 0 sg13g2_tielo", f"Cw_{name}_pdoff {name}_pdoff 0 {5 * off_pd}f",
-              f"Cw_{name}_dq {core} 0 40f"]
+    lines += [f"X{name}_lo_pdoff {name}_pdoff {vdd_node} 0 sg13g2_tielo", f"Cw_{name}_pdoff {name}_pdoff 0 {5 * off_pd}f"]
     return lines
 
 

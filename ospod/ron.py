@@ -8,7 +8,8 @@ Both first measure the ZQ replica at the corner in force (ospod.char.legs.zq: zq
 240 ohm on ZQ), write the model's zq part (with the leg tables, ospod.char.legs.measure) as JSON in the
 model's form (docs/interfaces.md), and ask the logic for its codes: `ospod.rtl.find_zq(model_json, folder)`
 runs ospod_zq_cal on the model. The code is never given by hand. Then:
-- ron: one pod_leg_pd at PDCAL and one pod_leg_pu at PUCAL, DQ forced to 0.2 / 0.5 / 0.8 VDDQ (DC; the
+- ron: one pull-down leg of the leg array pod_legs at PDCAL and one pull-up leg at PUCAL (legs.measure: under
+  signoff the drawn array's extraction, strap and wiring included), DQ forced to 0.2 / 0.5 / 0.8 VDDQ (DC; the
   figures are read from the same table that the model holds). mismatch_pct = 100 x (RON_pu - RON_pd) /
   240 at 0.5 VDDQ.
 - slew: benches/slew_7leg.sp with its codes set to PUCAL / PDCAL: pod_driver, seven legs of each side,
@@ -31,8 +32,8 @@ from . import spice
 from .char import deck_body, legs, run_deck
 
 ROOT = spice.ROOT
-RON_CELLS = ["pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer", "zq_replica"]
-SLEW_CELLS = RON_CELLS + ["pod_predrv", "pod_legs"]
+RON_CELLS = ["pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer", "zq_replica"]
+SLEW_CELLS = RON_CELLS + ["pod_predrv"]
 SLEW_DECK = ROOT / "benches" / "slew_7leg.sp"
 NOMINAL_OHM = 240.0
 

@@ -41,12 +41,21 @@ def test_search_rejects_garbled_answer():
 # ---------------------------------------------------------------- measure: deck and parsing
 
 
-def test_leg_body_has_96_legs_and_off_pullup_gates_at_vddq():
+def test_leg_body_has_six_arrays_sixteen_codes_and_off_pullup_gates_at_vddq():
     body = legs.leg_body()
-    assert body.count("pod_leg_pd") == 48 and body.count("pod_leg_pu") == 48
-    # code 0: every pull-up cal gate off, at VDDQ (the pre-driver's level), not at VDD
-    line = next(l for l in body.splitlines() if l.startswith("XU0_0 "))
-    assert line.split()[3:7] == ["VQ"] * 4
+    lines = body.splitlines()
+    assert sum(1 for l in lines if l.endswith(" pod_legs")) == 6 and body.count("\nop\n") == 16
+    # the measured leg's cal gates on the side's code lines, every other pull-up gate off at VDDQ (the
+    # pre-driver's level, not VDD) and every other pull-down gate at 0
+    line = next(l for l in lines if l.startswith("XU0 ")).split()
+    gates = line[2:72]
+    k = legs.MEASURED_LEG
+    assert gates[5 * k] == "0" and gates[5 * k + 1:5 * k + 5] == ["CPU0", "CPU1", "CPU2", "CPU3"]
+    assert all(g == "VQ" for i, g in enumerate(gates[:35]) if not 5 * k <= i < 5 * k + 5)
+    assert all(g == "0" for g in gates[35:])
+    # code 0: the pull-up code lines at VDDQ (off), code 15: at 0 (on)
+    first = body.index("alter vcpu0 dc = $&vq")
+    assert first < body.index("\nop\n") and "alter vcpu3 dc = 0" in body
 
 
 def _fake_log(pd, pu):

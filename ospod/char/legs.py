@@ -6,9 +6,11 @@
                               "settle_s": float, ...}
     legs.search(cmp)      -> the code that the logic's search ends at, for a comparator answer cmp(code)
 
-`measure` is one DC operating point: 96 legs (pod_leg_pd and pod_leg_pu, codes 0..15, DQ forced to 0.2, 0.5
-and 0.8 VDDQ), gate and codes as the pre-driver drives them (pull-down gates at VDD; pull-up gates at 0 on,
-VDDQ off). RON = voltage across the leg / current (ohm).
+`measure` is one leg of the leg array pod_legs (leg MEASURED_LEG of each side, with the array's strap and
+wiring where the netlist is the drawn array's extraction, as sign-off gives it), at codes 0..15 and DQ forced
+to 0.2, 0.5 and 0.8 VDDQ: six arrays, one DC operating point a code; gate and codes as the pre-driver drives
+them (pull-down gates at VDD; pull-up gates at 0 on, VDDQ off), every other gate of the array off.
+RON = voltage across the leg / current (ohm).
 
 `zq` runs zq_replica with the bench 240 ohm from ZQ to VDDQ (docs/interfaces.md):
 - pd_ohm[c]: PHASE 0, PDCAL = c: the pull-down replica XPDZ's resistance at its balance point,
@@ -46,7 +48,8 @@ from . import run_deck
 VQ_FRAC = (0.2, 0.5, 0.8)
 CODES = 16
 RZQ_OHM = 240.0                      # the board's precision resistor on ZQ (a bench element)
-LEG_CELLS = ["pod_leg_pd", "pod_leg_pu"]
+LEG_CELLS = ["pod_legs", "pod_leg_pd", "pod_leg_pu"]
+MEASURED_LEG = 6                     # measure()'s leg of the array: one of the two farthest from the strap's pad end
 ZQ_CELLS = ["pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer", "zq_replica"]
 SLOT_S = 8e-9                        # one code in the transient sweeps
 CLK_AT_S = 5e-9                      # CLK rises this long after a code change
@@ -90,29 +93,33 @@ def _ohms(values, what):
 
 
 def leg_body():
-    """The deck body of `measure`: 96 legs at one operating point."""
-    lines = [".csparam vq=vddq", "VQ VQ 0 {vddq}", "VH H 0 {vdd}", "VL L 0 0"]
+    """The deck body of `measure`: six leg arrays (pod_legs), one for each side and DQ level, leg MEASURED_LEG
+    of that side on and every other gate off, the side's code stepped 0..15 (one DC point a code)."""
+    from ..array import gate_nets         # (ospod.array uses this module's search)
+    lines = [".csparam vq=vddq", ".csparam vh=vdd", "VQ VQ 0 {vddq}", "VH H 0 {vdd}"]
+    lines += [f"VCPD{i} CPD{i} 0 0" for i in range(4)] + [f"VCPU{i} CPU{i} 0 {{vddq}}" for i in range(4)]
+    for j, frac in enumerate(VQ_FRAC):
+        for side, node in (("pd", "D"), ("pu", "U")):
+            lines.append(f"X{node}{j} {node}{j} {' '.join(gate_nets(side, MEASURED_LEG))} VQ 0 pod_legs")
+            lines.append(f"V{node}{j} {node}{j} 0 {{{frac}*vddq}}")
+    lines.append(".control")
     for code in range(CODES):
-        bits = _bits(code)
-        on_pd = " ".join("H" if b else "L" for b in bits)      # pull-down CAL high = on
-        on_pu = " ".join("L" if b else "VQ" for b in bits)     # pull-up CAL low = on, off at VDDQ
+        for i, bit in enumerate(_bits(code)):
+            # pull-down calibration gate high (VDD) = on; pull-up low = on, off at VDDQ (the pre-driver's levels)
+            lines.append(f"alter vcpd{i} dc = {'$&vh' if bit else '0'}")
+            lines.append(f"alter vcpu{i} dc = {'0' if bit else '$&vq'}")
+        lines.append("op")
         for j, frac in enumerate(VQ_FRAC):
-            lines.append(f"XD{code}_{j} D{code}_{j} H {on_pd} 0 pod_leg_pd")
-            lines.append(f"VD{code}_{j} D{code}_{j} 0 {{{frac}*vddq}}")
-            lines.append(f"XU{code}_{j} U{code}_{j} L {on_pu} VQ 0 pod_leg_pu")
-            lines.append(f"VU{code}_{j} U{code}_{j} 0 {{{frac}*vddq}}")
-    lines += [".control", "op"]
-    for code in range(CODES):
-        for j, frac in enumerate(VQ_FRAC):
-            lines.append(f"let rpd_{code}_{j} = {frac}*vq/(-i(VD{code}_{j}))")
-            lines.append(f"let rpu_{code}_{j} = {1 - frac:.6g}*vq/i(VU{code}_{j})")
+            lines.append(f"let rpd_{code}_{j} = {frac}*vq/(-i(VD{j}))")
+            lines.append(f"let rpu_{code}_{j} = {1 - frac:.6g}*vq/i(VU{j})")
             lines.append(f"print rpd_{code}_{j} rpu_{code}_{j}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure(folder):
-    """One pod_leg_pd and one pod_leg_pu at every code, DQ at 0.2 / 0.5 / 0.8 VDDQ (DC). Resistances in ohm."""
+    """Leg MEASURED_LEG of each side of the leg array pod_legs (the drawn array's extraction under signoff, strap
+    and wiring included) at every code, DQ at 0.2 / 0.5 / 0.8 VDDQ (DC). Resistances in ohm."""
     folder = pathlib.Path(folder)
     log = run_deck(folder / "legs", "legs", leg_body(), LEG_CELLS, timeout=600)
     names = [f"r{side}_{code}_{j}" for side in ("pd", "pu") for code in range(CODES) for j in range(3)]
