@@ -12,17 +12,17 @@ DQ bits as transistors through pads, channel and the DRAM bench model; the logic
 block on transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes,
 Vref and strobe delay, and runs the transistor lane on the codes the RTL found. Training measures half a UI
 in delay codes against the quarter clock phases and centres by design: on the transistor lane the strobe sits
-within one delay step of the eye centre at every corner (tt +12.4, slow -1.4, fast +10.3 ps for DQ0, run CI
-1661782), within 1.5 ps of where the model puts it, since the strobe delay line's bias lines got gate-oxide
+within one delay step of the eye centre at every corner (tt -3.2, slow -1.2, fast -4.6 ps for DQ0, run CI
+3a07701), within 1.5 ps of where the model puts it, since the strobe delay line's bias lines got gate-oxide
 decoupling and no longer let its delay drift by about 20 ps in the first 40 ns after a static strobe (design
 note "Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)"). The leg
 array (pod_legs) is drawn by one KLayout script from the kit's PCells and signed off alone
 (`signoff/pod_legs.toml`: DRC clean, LVS match, extraction with wire resistance, one leg of the extracted
 array calibrated against the bench 240 ohm at every corner: SIGNOFF PASS); the ZQ calibration cases count
-schematic against extracted legs over 45 PVT cases (`make cal-cases`, below). Not yet: the extracted array
-back in the lane and in the ron, slew and cpin rows (those figures are still schematic), the logic's
-OpenROAD flow, idle with code retention and periodic ZQ; and the whole CI still takes more than the aim of
-150 CPU-minutes. All are listed below and in `signoff/pending`.
+schematic against extracted legs over 45 PVT cases (`make cal-cases`, below), and the lane, the model's leg
+table and the ron, slew and cpin rows run on the extracted array, every row met as before. Not yet: the
+logic's OpenROAD flow, idle with code retention and periodic ZQ; and the whole CI still takes more than the
+aim of 150 CPU-minutes. All are listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -48,7 +48,8 @@ OpenROAD flow, idle with code retention and periodic ZQ; and the whole CI still 
 ## How the lane trains itself (one script, `ospod/corner.py`)
 
 1. **Blocks at the corner** (`ospod/char/`, each a short transistor bench through sign-off's own header
-   and netlist): one leg's RON against code at 0.2, 0.5 and 0.8 VDDQ, both sides; the ZQ replica and its
+   and netlist): one leg's RON against code at 0.2, 0.5 and 0.8 VDDQ, both sides (leg 6 of the leg array:
+   under sign-off its extraction, strap and wiring included); the ZQ replica and its
    comparator; the Vref DAC's 64 levels; the strobe delay line's 64 codes, both edges; the untrimmed
    slicer offset from a short fixed-seed mismatch run (16 slicers); the read path's single-bit pulse at
    the slicer input with the strobe's insertion delay, and the write path's pulse at the DRAM pin.
@@ -73,116 +74,138 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Run named **CI 3eac7b6**: `.ci/run` on a clean clone of commit 3eac7b6 with `../shared` beside it and an
-empty HOME, 2026-12-19 10:18-10:52 UTC on this 8-core machine. Tests: 519 passed. Sign-off ended
-**SIGNOFF OPEN** (everything that fails is on the pending list), exit 0: **not signed off**; only SIGNOFF PASS
-is. spec: 26 of 30 items passed (the four failing are idle_exit and the three flow rows, all pending); faults:
-4 of 4 caught; lock passed. The whole `.ci/run` took 34.0 minutes (spec 24.7, faults 8.2) and about 182
-CPU-minutes (the machine's busy time over the run), with at most 3.3 GB of memory in use on the machine (2.9 GB
-over its idle use); each lane ngspice peaked at 219 MB (write) and 135 MB (read). The time meets the issue's
-aim of 45 minutes; the CPU-minutes miss its 150 (see "What it costs" below). The earlier runs of this issue
-(CI fce14bd, CI ed40aad: 48.6 and 46.8 minutes, about 230 and 212 CPU-minutes) are superseded.
-Run **CI 8afa51e** (the same `.ci/run` on a clean clone of 8afa51e, in which the lane bench's model stage takes
-the replica's and leg's tables from the bench's first step instead of simulating them twice), 10:56-11:35 UTC:
-520 tests passed, SIGNOFF OPEN, exit 0, spec 26 of 30 with the same four pending rows, faults 4 of 4, every
-row's figure equal to run CI 3eac7b6's; but 38.7 minutes and about 214 CPU-minutes, at most 3.2 GB in use:
-each ngspice took about 20 % more CPU than in CI 3eac7b6 for the same work (the write deck at tt 1186 against
-963 CPU seconds), so the machine's CPU-minutes vary by that much from run to run. The commits after 8afa51e
-change only comments and documents.
+Run named **CI 3a07701**: `.ci/run` on a clean clone of commit 3a07701 with `../shared` beside it and an
+empty HOME, 2026-12-19 13:52-14:27 UTC on this 8-core machine, with nothing else running. Tests: 537 passed.
+`signoff run signoff/ospod.toml` ended **SIGNOFF OPEN** (everything that fails is on the pending list), exit
+0: **not signed off**; only SIGNOFF PASS is. spec: 26 of 30 items passed (the four failing are idle_exit and
+the three flow rows, all pending); faults: 4 of 4 caught; lock passed. `signoff run signoff/pod_legs.toml`
+ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every corner, its layout fault caught).
+The whole `.ci/run` took 34.7 minutes (ospod spec 27.1, faults 5.7; pod_legs 1.5) and about 187
+CPU-minutes (the machine's busy time over the run), with at most 3.9 GB of memory in use on the machine (3.5
+GB over its idle use). The time meets the aim of 45 minutes; the CPU-minutes miss the 150 (see "What it
+costs" below). Earlier runs: CI 1661782 (the same run before the drawn leg array went into the lane: 32.5
+minutes, about 165-178 CPU-minutes; the strobe-centring figures of the state paragraph), CI 3eac7b6 and CI
+8afa51e (34.0 and 38.7 minutes, 182 and 214 CPU-minutes), superseded.
 
-Every figure is from transistor schematics (no layout exists yet) or from the model, as the source column
-says, simulated in ngspice at the locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs
-passives), fast (ff, 1.26 V, 0 degC, bcs passives); the lane and the model's pulse benches on the trapezoidal
-rule at a 20 ps largest step (design note "Lane: ngspice held to a 4-6 ps step"). The lane launches 168 PRBS7
-bits a pin and compares the bits after 24 settling UI; a short run proves no low error rate. The model's figures are estimates: its
-bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3 ps rms
-(assumed, not sized from .noise).
+Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
+locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
+bcs passives). **Extracted** means: the drawn leg array (pod_legs) is simulated from its extraction
+(`signoff/pod_legs.toml`'s layout, wire resistance included) inside the bench, and every other block from its
+schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending
+line undrawn-blocks). The lane and the model's pulse benches run on the trapezoidal rule at a 20 ps largest
+step (design note "Lane: ngspice held to a 4-6 ps step"). The lane launches 168 PRBS7 bits a pin and
+compares the bits after 24 settling UI; a short run proves no low error rate. The model's figures are
+estimates: its bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3
+ps rms (assumed, not sized from .noise).
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | schematic, lane | met |
-| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | schematic, lane | met |
-| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | schematic, lane | met, on the codes the logic found |
-| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | schematic, lane | met, on the codes the logic found |
-| prbs_write_bits | >= 254 | 300 (least of 300 / 306 / 304) | schematic, lane | met |
-| prbs_read_bits | >= 254 | 292 (least of the three) | schematic, lane | met |
-| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 207.3 / 237.9 / 298.4 (tt), 209.8 / 237.1 / 295.5 (slow), 214.5 / 247.8 / 308.3 (fast) | schematic, bench `ron` at the logic's code | met on the schematic; the row is extracted (pending, extracted-rows) |
-| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 266.4 / 234.7 / 217.2 (tt), 265.0 / 236.4 / 220.9 (slow), 292.6 / 250.2 / 226.0 (fast) | schematic, bench `ron` | met on the schematic; extracted row pending |
-| ron_mismatch | +/-10 % | -1.33 / -0.29 / +1.02 % | schematic, bench `ron` | met on the schematic; extracted row pending |
-| slew_rise / slew_fall | >= 2.5 V/ns | 6.85 / 11.55 (tt), 5.12 / 8.32 (slow), 8.68 / 15.08 (fast) | schematic, bench `slew` at the logic's code | met on the schematic; extracted row pending |
-| dqs_delay_step | <= 26 ps | 16.1 / 22.5 / 14.7 ps | schematic, bench `dqsdly` | met |
-| dqs_delay_range | >= 625 ps | 913.5 / 1039.5 / 875.7 ps | schematic, bench `dqsdly` | met |
+| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | lane: transistors, extracted leg array | met |
+| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | lane, extracted leg array | met |
+| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | lane, extracted leg array | met, on the codes the logic found |
+| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | lane, extracted leg array (its ODT) | met, on the codes the logic found |
+| prbs_write_bits | >= 254 | 300 (least of 300 / 306 / 304) | lane | met |
+| prbs_read_bits | >= 254 | 292 (least of the three) | lane | met |
+| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 214.1 / 244.7 / 306.2 (tt), 215.2 / 242.5 / 301.5 (slow), 223.3 / 256.6 / 318.4 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code (replica schematic) | met after extraction |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 271.0 / 239.0 / 221.5 (tt), 269.1 / 240.3 / 224.7 (slow), 299.0 / 255.9 / 231.5 (fast) | bench `ron`, extracted array | met after extraction |
+| ron_mismatch | +/-10 % | -2.38 / -0.95 / -0.26 % | bench `ron`, extracted array | met after extraction |
+| slew_rise / slew_fall | >= 2.5 V/ns | 7.33 / 9.53 (tt), 5.52 / 7.01 (slow), 9.00 / 12.30 (fast) | bench `slew`: pod_driver (schematic pre-driver, extracted array) into 25 ohm | met after extraction |
+| dqs_delay_step | <= 26 ps | 15.6 / 22.8 / 15.5 ps | schematic, bench `dqsdly` | met |
+| dqs_delay_range | >= 625 ps | 935.3 / 1055.3 / 902.6 ps | schematic, bench `dqsdly` | met |
 | dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met (thermometer upper bits: monotonic by construction) |
-| read_eye_height | >= 250 mV | 487.5 / 455.9 / 540.1 mV | schematic, lane, at the trained Vref | met |
-| read_eye_width | >= 0.55 UI | 0.946 / 0.927 / 0.941 UI | schematic, lane, at the trained Vref | met |
-| write_energy | <= 21 pJ/bit | 9.15 pJ/bit at tt: 7.11 the DQ slice with its far termination, 2.04 an eighth of the strobe and clock slice (8.33 slow, 9.82 fast, for the record) | schematic, lane | met |
+| read_eye_height | >= 250 mV | 487.0 / 459.5 / 528.6 mV | lane, at the trained Vref, extracted leg array | met |
+| read_eye_width | >= 0.55 UI | 0.938 / 0.932 / 0.935 UI | lane, at the trained Vref | met |
+| write_energy | <= 21 pJ/bit | 9.02 pJ/bit at tt: 7.01 the DQ slice with its far termination, 2.01 an eighth of the strobe and clock slice (8.23 slow, 9.65 fast, for the record) | lane, extracted leg array | met |
 | idle_exit | <= 32 word clocks | none | | pending: idle and its exit are not built (a later issue) |
-| model_eye_height_agreement | <= 20 % | 3.4 / 2.9 / 3.8 % (model 471.0 / 442.5 / 519.6 mV against 487.5 / 455.9 / 540.1) | model against schematic lane | met |
-| model_eye_width_agreement | <= 20 % | 2.6 / 1.3 / 2.0 % (model 0.922 / 0.915 / 0.923 UI) | model against schematic lane | met |
+| model_eye_height_agreement | <= 20 % | 2.5 / 2.2 / 2.1 % (model 474.6 / 449.2 / 517.6 mV against 487.0 / 459.5 / 528.6) | model against lane, both on the extracted array | met |
+| model_eye_width_agreement | <= 20 % | 2.4 / 1.7 / 2.1 % (model 0.916 / 0.916 / 0.915 UI) | model against lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 | logic bench on the model (56 cases) | met |
-| logic_bench_checks | >= 1 | 314 | logic bench | met |
+| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (38 / 31 / 35 cases) | met |
+| logic_bench_checks | >= 1 | 163 / 128 / 209 | logic bench | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | pending: the logic's OpenROAD flow is not built (a later issue) |
-| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.537 / 0.544 / 0.533 pF (driver hi-Z, pad and ESD) | schematic, bench `cpin` | met on the schematic; the row is extracted |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.792 / 0.782 / 0.794 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
+| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.724 / 0.733 / 0.719 pF (driver hi-Z, pad and ESD; 0.537 / 0.544 / 0.533 on the schematic legs) | bench `cpin`, extracted array | met after extraction |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.786 / 0.783 / 0.787 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
+| legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.8 / 242.5 / 240.6 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
+| legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 250.6 / 246.8 / 256.0 ohm | bench `legs`, extracted array | met |
 
-Codes the logic found on the model, per corner (run named above; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI 3a07701; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: model / lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 33 (0.840 V) | 26 | 28 | a whole failing region's centre - H | -0.1 ps / +8.3 (+10.1, +5.7) / +8.4 ps |
-| slow | 12 | 12 | 33 (0.798 V) | 38 | 25 | the passing window's centre (inside the range) | -10.4 ps / -2.4 (+8.4, -13.1) / -0.3 ps |
-| fast | 1 | 1 | 32 (0.873 V) | 52 | 31 | a whole failing region's centre + H | +10.6 ps / +31.7 (+35.6, +27.4) / +32.6 ps: about two steps late (pending, strobe-centring) |
+| tt | 5 | 6 | 32 | 25 | 28 | a whole failing region's centre - H | -3.4 ps / -3.2 (-0.6, -6.2) / -2.6 ps |
+| slow | 12 | 12 | 33 | 38 | 25 | the passing window's centre (inside the range) | +0.1 ps / -1.2 (+9.2, -11.0) / +0.7 ps |
+| fast | 1 | 1 | 31 | 49 | 29 | a whole failing region's centre + H | -3.2 ps / -4.6 (-0.7, -9.4) / -4.3 ps |
 
-A delay step is 14.5 / 16.8 / 13.9 ps (mean, tt / slow / fast). The model's offset is (left - right) / 2 of its
-peak-distortion eye at the code; the lane's the same on the transistor eye, each slicer against its own eye.
-At fast the lane's strobe path is about 20 ps slower than the model's: it settles for some 40 ns after the
-strobe starts (design note "Strobe path: the delay drifts for about 40 ns after the strobe starts (open)").
-Before this change the fast corner's code was 43, 99 ps early on the lane.
+A delay step is 15.2 / 16.7 / 14.6 ps (mean, tt / slow / fast): the strobe sits within a step of the eye
+centre at every corner, on the model and on the transistor lane, and the two agree within 1.5 ps. The
+model's offset is (left - right) / 2 of its peak-distortion eye at the code; the lane's the same on the
+transistor eye, each slicer against its own eye. Before the delay line's bias lines got their gate-oxide
+decoupling the fast corner sampled 31.7 ps late (run CI 3eac7b6; design note "Strobe path: the delay drifts
+for about 40 ns after the strobe starts (closed in dqs_dly)"); in run CI 1661782 (schematic legs) the
+strobe sat +12.4 / -1.4 / +10.3 ps from the eye centre.
 
 PDCAL and PUCAL come from ospod_zq_cal's four tries a side on the model of zq_replica (the replica's
 target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within half a step of 240 ohm:
-design note "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase"). At fast the codes are 1 / 1,
-one step above code 0, which the search flags as a failure (an open ZQ ends there too); the extracted wire
-resistance of the next issue will push every code up, where slow's code 15 leaves 14-16 ohm below target. Write legs (6, 40 ohm) and read
-ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
+design note "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase").
+The replica keeps its own schematic legs, so the drawn legs sit up to 7 % above 240 ohm at the codes it finds
+(pull-down 256.6 and pull-up 255.9 ohm at fast, against 247.8 and 250.2 on the schematic legs and a limit of
+264). At fast the codes are 1 / 1, one step above code 0.
+Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
 
-What it costs (run CI 3eac7b6): each corner's lane write deck (2544 transistors: four drivers and the
-serialisers) takes 884-1086 CPU seconds (5.3-6.5 s a bit launched a pin; 1548-1820 before the trapezoidal
-rule), the read deck (1358-1422 transistors, ODT legs from tie cells, the phase detector's four flip-flops)
-534-544 CPU seconds (3.2 s a bit); the model stage, which both `model` and `lane` run, 563-594 CPU seconds a
-corner (the delay line's 64 codes, 186 s at tt since its tolerance went to reltol 1e-3, the read pulse
-bench and the 16-slicer mismatch run are most of it); the logic bench 143 s, run at each corner. The lane
-bench's write direction starts about 40 s in, beside the model stage. A 2-core machine would need about 95
-to 110 minutes for the whole `.ci/run` (182 to 214 CPU-minutes on two cores, as the two runs measured, and the
-faults' corners one after another), inside CI's 120-minute limit but with little to spare, but over the aim of 150 CPU-minutes: the next lever is the write deck's 1696
-pre-driver transistors (the static enable and code gating, 134 of every 424, could move into the logic), with
-the leg array's rework in the next issue (pending, ci-budget).
+**The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-19 on the
+sources of commit 23c94eb; the whole table in `docs/cal-cases.md`): 45 PVT cases (process tt, ss, ff, sf, fs;
+VDD = VDDQ = 1.14, 1.2, 1.26 V; 0, 27, 95 degC), the logic's codes on the replica's model at each case, and the
+leg at those codes inside all three of its RON rows (0.2, 0.5, 0.8 VDDQ), on the schematic leg and on every
+leg of the extracted array:
 
-The plots' eyes are the data's own eye at its best phase (ospod.measure.eye: 547 mV, 0.95 UI for DQ0 at
-tt), not the row's eye at the slicers' instants (487.5 mV, 0.946 UI); the bathtub and training map are from
-`make model-cases` (the model stage by hand at tt on 2026-12-19 09:42 UTC, the same codes as run CI 3eac7b6).
+| side | schematic | extracted | failing cases |
+|---|---|---|---|
+| pull-down | 44/45 | 44/45 | ss 1.14 V 0 degC: the replica's bench could not measure its comparator's threshold (no codes) |
+| pull-up | 43/45 | 43/45 | ss 1.14 V 0 degC (as above); ff 1.2 V 27 degC: code 1 gives 266.0 ohm (schematic) and 271.7 ohm (extracted) at 0.5 VDDQ, over 264 |
+
+The extraction moves every leg up by 3.5 to 9.5 ohm and loses no case that the schematic kept (the SSTL design
+guide's array lost 62 of 72 pull-down cases); design note "pod_legs: the leg array's layout".
+
+What it costs (run CI 3a07701): each corner's lane write deck (2544 schematic transistors and the four drivers'
+extracted arrays) takes 1084-1293 CPU seconds, the read deck (its ODT on two extracted arrays) 743-841 CPU
+seconds; in all the write decks took 59 CPU-minutes, the read decks 39, the delay line's 64-code bench (in two
+benches' model stages, its own bench and its fault) 34, the model stages' pulse, slicer and leg benches about
+25, the logic bench 4 and the leg array's configuration about 4. A 2-core machine would need about 95 minutes
+for the whole `.ci/run`, inside CI's 120-minute limit with little to spare, and the aim of 150 CPU-minutes is
+missed after three recorded attempts (pending, ci-budget): the write deck's pre-drivers (1696 of its schematic
+transistors) could lose their static gating only by per-FET enables from the logic (70 a pin instead of 22,
+against the blocks page's ports), and the model stage is run by two benches that share no results.
+
+The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
+slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
+2026-12-19 12:45 UTC, on the schematic legs: dly 26 where run CI 3a07701 found 25).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_tt.png` and
-`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI 3eac7b6; `make plots RUN=...`); `docs/plots/bathtub_tt.png`
-and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its pass map;
-`make model-cases`).
+`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI 3a07701; `make plots RUN=...`);
+`docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its
+pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` (the drawn leg array from its GDS; `make
+layout-plot`).
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
 ![read eye](docs/plots/eye_read_tt.png)
 ![training pass map](docs/plots/train_map_tt.png)
 ![bathtub](docs/plots/bathtub_tt.png)
+![leg array layout](docs/plots/layout_pod_legs.png)
 
 ## Tools the project needs
 
-- `signoff` (on this machine's PATH) is the project's sign-off: `signoff run signoff/ospod.toml`. Its last
+- `signoff` (on this machine's PATH) is the project's sign-off: `signoff run signoff/ospod.toml` (the lane and
+  every row of the specification) and `signoff run signoff/pod_legs.toml` (the drawn leg array alone: DRC in
+  the kit's KLayout deck, LVS and extraction with Magic and Netgen, the bench `legs`). Its last
   line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list (`signoff/pending`); that is this project's state until every row is met.
 - ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13
   (`iverilog`), Python 3.11 with venv. `make setup` makes `.venv` with numpy, scipy, matplotlib, cocotb and
   pytest from the package registry. All packages that the specification names are served; none was replaced.
+- KLayout's Python module in `$PYTHON_EXE` (/opt/eda/bin/python3) with the kit's PCell library
+  (`libs.tech/klayout/python/sg13g2_pycell_lib`) for the leg array's layout script and its plot.
 
 ## Commands
 
@@ -198,12 +221,14 @@ and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its
 | `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver: split supplies, an off pull-up leg's gate below its source" and "vref_dac: code gates driven from VDD had 6 mV of headroom at split supplies" |
 | `make dlycal CORNER=tt` | training's phase detector on transistors (benches/dlycal_pd.sp: dqs_dly's OUT into four kit flip-flops on the quarter phases, all 64 codes) against the model's bits: H within a code at tt, slow and fast (about 9 CPU minutes a corner, with the delay line's bench beside it); recorded in the design note "Training: half a UI in delay codes from the quarter clock phases" |
 | `make dqsdly-mc` | the strobe delay line with the kit's mismatch, eight fixed seeds (about 36 CPU minutes); recorded in dqs_dly's header and its design note |
+| `make layout` | the leg array's GDS, `build/gds/pod_legs.gds` (layout/pod_legs.py, the kit's PCells; never committed); `make layout-plot` renders `docs/plots/layout_pod_legs.png` |
+| `make cal-cases` | the ZQ calibration cases, schematic against extracted: 45 PVT cases (process tt/ss/ff/sf/fs, 1.14/1.2/1.26 V, 0/27/95 degC), the logic's codes on the replica's model and the leg at that code on the schematic and on every leg of the extracted array, against the three RON rows (about an hour of CPU on 6 workers); recorded in `docs/cal-cases.md` |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
 | `make lane-all` | the main job at every corner, one after another (a longer sweep) |
 
-`.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test` and
-`signoff run` on each configuration in `signoff/`.
+`.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
+array's GDS (`make layout`) and runs `signoff run` on each configuration in `signoff/`.
 
 ## Blocks and ports
 
@@ -218,13 +243,13 @@ sign-off.
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS | 4:1 latch-mux tree: 4:2 on CKD, 2:1 on both CK edges | CK to Q 154 ps, UI width error 2.5 ps pk-pk at tt; 0 errors in 156 bits at tt, slow, fast |
 | pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 9.2 u, l 4.11 u) in series with a 5.8 u main NMOS and 1/2/4/8 units of 0.68 u calibration NMOS | at the code the logic found (5 / 12 / 1 at tt / slow / fast): 207.3-214.5 / 237.1-247.8 / 295.5-308.3 ohm at 0.2 / 0.5 / 0.8 VDDQ |
 | pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 12 u main PMOS and 1.76 u calibration units (gates low = on); VSS is the resistor's substrate | at the code found (6 / 12 / 1): 265.0-292.6 / 234.7-250.2 / 217.2-226.0 ohm; mismatch to pull-down -1.33 / -0.29 / +1.02 % |
-| pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; the one drawn block (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the bench `legs` below |
+| pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; the one drawn block (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the rows legs_ron_* in Results |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
-| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
+| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast on the schematic legs (7.33 / 9.53, 5.52 / 7.01, 9.00 / 12.30 on the extracted array, run CI 3a07701); ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
-| dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long | step at most 16.1 / 22.5 / 14.7 ps, range 914 / 1040 / 876 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
+| dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 VREF VDDQ VSS | 150-unit rppd ladder, 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 80.6 uA; error at either split supply within 0.01 mV of matched supplies |
 | slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |
 | des2 | D CLK Q0 Q1 VDD VSS | two TG master-slave flip-flops, Q0 on CLK rising, Q1 on falling | CLK to Q 168 / 199 ps at tt |
@@ -290,8 +315,9 @@ ZQ. The static codes and enables are tied to the slice's supply or ground in the
 register block's outputs would be; in the read deck the ODT legs' static gates come from kit tie cells
 instead of their pre-drivers (the slicer input moves by at most 0.67 mV, design note "Lane: the static ODT pre-driver as tie cells").
 Every IP block between them is transistors: no behavioural or ideal element stands in or between them,
-apart from the estimated wire-load capacitors (and the pad's estimated capacitance and wire resistance,
-since the kit's bond pad model is empty). In the logic bench the analog side is the model, not transistors;
+apart from the estimated wire-load capacitors of the blocks that are not drawn (the drawn leg array,
+pod_legs, is simulated from its extraction under sign-off) and the pad's estimated capacitance and wire
+resistance, since the kit's bond pad model is empty. In the logic bench the analog side is the model, not transistors;
 the transistor lane runs on the codes that bench's logic found.
 
 The channel's 200 fF at each end are its own pad and ESD capacitance (package side); the controller's

@@ -37,7 +37,7 @@ settle after each code change before it clocks the comparator.
 
 | module | function | returns |
 |---|---|---|
-| ospod.char.legs | `measure(folder)` | `{"vq_frac": [0.2, 0.5, 0.8], "pd_ohm": [[16] x 3], "pu_ohm": [[16] x 3]}`: one leg's resistance at VDQ = frac x VDDQ for codes 0..15 |
+| ospod.char.legs | `measure(folder)` | `{"vq_frac": [0.2, 0.5, 0.8], "pd_ohm": [[16] x 3], "pu_ohm": [[16] x 3]}`: one leg's resistance at VDQ = frac x VDDQ for codes 0..15 (leg 6 of each side of the leg array pod_legs, the rest of the array off; under sign-off its extraction) |
 | ospod.char.legs | `zq(folder)` | `{"rzq_ohm": 240.0, "pd_ohm": [16], "pu_ohm": [16], "cmp_offset_v": float, "settle_s": float}`: the replica in zq_replica, at its balance point |
 | ospod.char.rx | `vref(folder)` | `{"v": [64]}`: VREF at each code |
 | ospod.char.rx | `slicer_offset(folder, seeds)` | `{"offsets_v": [...], "mean_v": float, "sigma_v": float}`: untrimmed, a short fixed-seed mismatch run |

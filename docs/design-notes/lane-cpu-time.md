@@ -28,3 +28,21 @@ points for 150 ns of read). A 20 ps step moved the delayed strobe by 10 ps (desi
 a 4-6 ps step", last section), so it is not taken. What is left: fewer transistors evaluated in the write deck
 (a lighter model of the pre-driver's static part is not available without weakening the block), fewer time
 points (a step of 12-15 ps, not checked), or the write direction split by DQ slice (same CPU in all).
+
+## The whole CI against its aim of 150 CPU-minutes: three recorded attempts (2026-12-19)
+
+| run | minutes | CPU-minutes | what changed before it |
+|---|---|---|---|
+| CI fce14bd, CI ed40aad | 48.6, 46.8 | about 230, 212 | attempt 1: KLU, the ODT legs' static gates from tie cells, only the probes saved, 168 bits |
+| CI 3eac7b6, CI 8afa51e | 34.0, 38.7 | about 182, 214 (the same work; ngspice 20 % slower in the second) | attempt 2: the trapezoidal rule at 20 ps, the delay line bench at reltol 1e-3, the write direction started beside the model stage |
+| CI 1661782 | 32.5 | about 165-178 (the machine's busy time, 185, less other work beside it) | attempt 3: the logic bench at each corner on that corner's models only (about 8 CPU-minutes less than three whole runs) |
+| CI 3a07701 | 34.7 | about 187 (nothing else running) | the drawn leg array's extraction in the lane, the model stage and the ron, slew and cpin benches (280 devices and 2850 resistors an array), and the leg array's own configuration |
+
+Where CI 3a07701's CPU went (each process's CPU time, sampled every 2 s): the lane's write decks 59 minutes,
+its read decks 39, the delay line's 64-code bench 34 (it runs in the model stage of two benches, as its own
+bench and under its fault, at each corner), the model stages' pulse, slicer and leg benches about 25, the
+logic bench 4, the leg array's configuration about 4. Up to 17 ngspice runs share the 8 cores; the same
+delay-line bench took 157 CPU seconds alone and 170-265 inside a CI run. Not tried, and why: per-FET static
+enables from the logic for the pre-driver (70 static lines a pin against the blocks page's 22); sharing the
+model stage between the `model` and `lane` benches (benches share no results); fewer codes in the delay
+line's table (the model trains on every code). The aim stays pending (ci-budget).

@@ -42,6 +42,35 @@ to the 264 ohm limit at the fast corner's pull-down is then about 8 ohm. The ben
 leg's own code against the bench 240 ohm and so does not see this; the calibration cases (make cal-cases:
 the replica's codes applied to the drawn legs over 45 PVT cases) count it.
 
-Open: the drawn array back in the lane (the lane, ron, slew and cpin benches and the model's block
-simulations on the extraction: pending, leg-layout), and whether the replica's legs should carry the drawn
-legs' wiring.
+## The calibration cases, schematic against extracted (make cal-cases, 2026-12-19)
+
+45 PVT cases (process tt, ss, ff, sf, fs; VDD = VDDQ = 1.14, 1.2, 1.26 V; 0, 27, 95 degC; passives at their
+slow corner with ss, fast with ff, typical otherwise): the ZQ replica and the logic's four-try search give the
+codes, and the leg at those codes is judged against its three RON rows (0.2, 0.5, 0.8 VDDQ), on the schematic
+leg and on every one of the seven legs of each side of the extracted array (the worst leg counts):
+
+    pd: 44/45 schematic, 44/45 extracted
+    pu: 43/45 schematic, 43/45 extracted
+
+The failing cases: ss, 1.14 V, 0 degC on both sides, where the replica's own bench could not measure the
+comparator's threshold (its offset ramp read CMP = 1 from the ramp's start, more than 8 mV below where the code sweep's
+decisions put the threshold, on a second ramp with eight times the margin too), so no model and no codes; and
+ff, 1.2 V, 27 degC on the pull-up side, on the schematic as after extraction: the pull-up search against the
+pull-down replica at its code 2 (249.8 ohm) ends at pull-up code 1, 266.0 ohm at 0.5 VDDQ on the schematic and
+271.7 ohm extracted (the limit is 264), because at that corner a pull-up step is about 20 ohm and the one-sided
+search stops above its target. The extraction moves every leg up by 3 to 9 ohm and loses no case that the
+schematic kept: the legs' sizing leaves room for it, unlike the design guide's array, which lost 62 of its 72
+pull-down cases after extraction. (The first run of the sweep lost 7 more cases to the replica bench's offset
+ramp, which a ramp mapped through the replica's DC gain missed by a few mV away from the locked corners; the
+bench now runs the ramp once more with eight times the margin when it misses.)
+
+## Back in the lane
+
+signoff/ospod.toml lists pod_legs with its layout and parasitics "rc": every bench that holds the array (the
+lane's four drivers and the read deck's ODT, the model stage's leg table, which is leg 6 of the array, one of
+the two farthest from the pad end, and the ron, slew and cpin benches) simulates the extraction; pod_driver's
+and the lane's 40 fF strap estimates are gone. By hand (without sign-off) the same decks simulate the
+schematic pod_legs. The ZQ replica keeps its schematic legs (zq_replica), so after extraction the calibrated
+legs sit 2 to 3.5 % above 240 ohm at the locked corners (the ron rows, for example pull-down 256.6 ohm at 0.5
+VDDQ at fast against 264). Whether the replica's legs should carry the drawn legs' wiring (a replica drawn
+like the array) is left open.
