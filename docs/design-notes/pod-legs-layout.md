@@ -20,6 +20,13 @@ and extra decks (latch-up rules LU.a/c/c1/d/d1 none); LVS a match, 84 devices (1
 ports; pex 500 fF and 2850 resistors of wiring; 3375 um^2 (121.0 x 27.9 um). The extraction is flat and
 splits every FET into its fingers (280 devices where the schematic has 70 instances).
 
+Left over the ratings: at the largest leg current (about 8 mA: fast corner, the whole VDDQ across the leg,
+every calibration FET on) the kit PCell's own diffusion contacts on the NMOS main FET carry 0.32 mA each,
+about 7 % over the 0.3 mA of a contact (SG13G2 Process Specification, section 2.15); every wire and via that
+the script draws is inside its rating (the script's header). At the codes that calibration finds, the
+whole-VDDQ current of a leg is at most 4.2 mA (design note "driver: rppd width of the legs, from the kit's
+current ratings"), where the contacts carry about half of their rating.
+
 ## What the drawn legs add (extracted, the leg cells' own wiring and the strap)
 
 Summed by hand from the extracted netlist: DQ 54 fF (the estimate in pod_driver was 40 fF); each leg's X node
