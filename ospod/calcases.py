@@ -58,14 +58,8 @@ def limits():
 
 def header(case):
     """The model, temperature and supply lines of one case (both supplies at the case's voltage)."""
-    p, passive = case["process"], PASSIVES.get(case["process"], "typ")
-    dio = p if p in ("ss", "ff") else "tt"
-    models = spice.MODELS
-    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{p}", f".lib {models}/cornerMOShv.lib mos_{p}",
-                      f".lib {models}/cornerRES.lib res_{passive}", f".lib {models}/cornerCAP.lib cap_{passive}",
-                      f".lib {models}/cornerHBT.lib hbt_{passive}", f".lib {models}/cornerDIO.lib dio_{dio}",
-                      f".include {models}/sg13g2_bondpad.lib", f".temp {case['temp']}",
-                      f".param vdd={case['v']}", f".param vddq={case['v']}"]) + "\n"
+    passive = PASSIVES.get(case["process"], "typ")
+    return spice.model_header(case["process"], passive, passive, passive, case["temp"], case["v"], {"vddq": case["v"]})
 
 
 def fixed_body(pdcal, pucal):

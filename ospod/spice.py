@@ -52,8 +52,13 @@ def header(corner="tt"):
         c = corners()[corner]
     except KeyError:
         raise SimulationError(f"no corner {corner!r}; there are {', '.join(corners())}") from None
-    process = c["process"]
     res, cap, hbt = (c.get(part, "typ") for part in ("res", "cap", "hbt"))
+    return model_header(c["process"], res, cap, hbt, c["temp"], c["vdd"], c.get("params", {}))
+
+
+def model_header(process, res, cap, hbt, temp, vdd, params):
+    """The model, temperature and supply lines of any process, passive corners, temperature and supplies
+    (params: more .param lines, vddq among them); the diodes follow the MOS corner where it is ss or ff."""
     dio = process if process in ("ss", "ff") else "tt"
     lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
              f".lib {MODELS}/cornerMOShv.lib mos_{process}",
@@ -62,9 +67,9 @@ def header(corner="tt"):
              f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
              f".lib {MODELS}/cornerDIO.lib dio_{dio}",
              f".include {MODELS}/sg13g2_bondpad.lib",
-             f".temp {c['temp']}",
-             f".param vdd={c['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in c.get("params", {}).items()]
+             f".temp {temp}",
+             f".param vdd={vdd}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
