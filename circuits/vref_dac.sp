@@ -38,14 +38,22 @@
 *   CODE0..CODE5  in   static CMOS code from the VDD domain (0 or VDD), CODE0 least significant;
 *                      VREF rises with CODE. Each pin is one level shifter's pass NMOS (a drain, about
 *                      1 fF), not a gate: the driver must sink the shifter's weak keeper on a falling bit.
+*   EN            in   enable, static CMOS from the VDD domain (the logic's vref_en): 1 = on; 0 (idle) opens
+*                      the ladder at its foot (XMEN), so that it draws no current and VREF rises to VDDQ
 *   VREF          out  to the INN inputs of the lane's four slicers (high impedance, decoupled)
 *   VDDQ, VSS          ladder, tree and level-shifter supply (the reference tracks VDDQ); no VDD pin
 *
 * Sizes and reasons
-*   Ladder units rppd w=1u l=0.5u (about 100 ohm each as simulated, 14.9 kohm in all): static
-*     current 81 uA from VDDQ (97 uW at tt), counted in the energy per bit; 0.08 mA per um of
+*   Ladder units rppd w=1u l=0.5u (about 200 ohm each as simulated, 29.8 kohm in all): static
+*     current 40.3 uA from VDDQ (48 uW at tt), counted in the energy per bit; 0.04 mA per um of
 *     width, under the 0.3 mA/um density bound used here. Longer units would cut the current
-*     and slow the settling.
+*     and slow the settling. (Until 2026-12-19 this header gave 81 uA and 97 uW: the bench
+*     vref_tt's current, which is that of its two DACs.)
+*   Enable XMEN NMOS 20u / 0.13u (4 fingers), in series at the ladder's foot: about 16 ohm at tt
+*     against 29.8 kohm, so it lifts the taps by at most 0.65 mV (code 0, tt), a twelfth of a step,
+*     the same in training and mission. At the foot its gate needs only VDD levels (no level
+*     shifter); at the top it would need VDDQ-level drive. Off, the ladder and the tree float up to
+*     VDDQ through the top units, so VREF sits at VDDQ in idle and an exit starts from there.
 *   Tree gates n 2u / p 4u, l = 0.13u: taps run from 0.58 V to 1.08 V, where an NMOS or a PMOS
 *     alone would be weak, so every switch is a transmission gate; widths keep the six gates in
 *     series to a few kohm for the settling time.
@@ -69,11 +77,16 @@
 *
 * Simulated (schematic; benches/vref_tt.sp and vref_kick_tt.sp through benches/rx_check.py vref and
 * split, 2026-12-19, with the level shifters; tt = tt, 27 degC, VDD = VDDQ = 1.2 V unless said)
-*   Every code by .op at tt: VREF = 0.5760 V (code 0, 0.480 VDDQ) to 1.0800 V (code 63, 0.900 VDDQ),
+*   Wake-up from idle (EN low long enough for VREF to reach VDDQ, then high; VREF loaded by a byte's
+*   sixteen slicer inputs, 0.82 pF by estimate; ospod.char.idle, the sign-off bench model's idle step,
+*   at the codes trained at each corner, run by hand 2026-12-19): within 4 mV (half a step) of the
+*   final VREF 283 ns (tt, code 32), 357 ns (slow, code 33), 225 ns (fast, code 31); within 100 mV 77,
+*   91 and 65 ns. The exit's count of word clocks follows from this in the model (idle_exit_word_clocks).
+*   Every code by .op at tt (before the enable): VREF = 0.5760 V (code 0, 0.480 VDDQ) to 1.0800 V (code 63, 0.900 VDDQ),
 *   steps 7.99 to 8.01 mV, within 0.01 mV of (72 + code)/150 VDDQ; monotonic.
 *   Code 33 gives 0.8400 V = 0.700 VDDQ.
-*   Static current 80.6 uA from VDDQ (97 uW), the same at every code; the code drivers give less
-*   than 0.01 nA.
+*   Static current 80.6 uA from VDDQ (97 uW) for the bench's two DACs (40.3 uA each), the same at
+*   every code; the code drivers give less than 0.01 nA. With the enable: code 0 at 0.57665 V (+0.65 mV).
 *   Settling at tt with 200 fF on VREF besides the decoupling: code 33 -> 34 within 4 mV (half a
 *   step) after 16 ns, within 1 mV after 91 ns; 34 -> 0 within 4 mV after 357 ns, within 1 mV
 *   after 440 ns (the slowest case: the gates are weakest at the lowest taps); 0 -> 63 within 4 mV
@@ -100,7 +113,10 @@
 *   VREF as the .op loop to the printed digits at tt; at slow 0.54723 / 0.79802 / 1.02601 V and at
 *   fast 0.60479 / 0.88198 / 1.13399 V for codes 0 / 33 / 63.
 *
-.subckt vref_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF VDDQ VSS
+.subckt vref_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN VREF VDDQ VSS
+* enable: the ladder's foot to VSS (XMEN, gate EN at VDD level); EN low in idle opens the ladder
+XMEN LB0 EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=33.66u pd=22.62u
+Cw_LB0 LB0 VSS 1f
 * decoupling capacitors at VREF, two of about 2 pF each
 XCDEC1 VREF VSS cap_cmim w=36.5u l=36.5u
 XCDEC2 VREF VSS cap_cmim w=36.5u l=36.5u
@@ -111,8 +127,8 @@ XL2 CODE2 C2T C2B VDDQ VSS vref_dac_ls
 XL3 CODE3 C3T C3B VDDQ VSS vref_dac_ls
 XL4 CODE4 C4T C4B VDDQ VSS vref_dac_ls
 XL5 CODE5 C5T C5B VDDQ VSS vref_dac_ls
-* ladder, bottom: units 1 to 72, VSS to TAP0, nine strings of eight
-XB0 VSS LB8 VSS vref_dac_str8
+* ladder, bottom: units 1 to 72, LB0 (the enable's drain) to TAP0, nine strings of eight
+XB0 LB0 LB8 VSS vref_dac_str8
 XB1 LB8 LB16 VSS vref_dac_str8
 XB2 LB16 LB24 VSS vref_dac_str8
 XB3 LB24 LB32 VSS vref_dac_str8

@@ -15,7 +15,7 @@
 *     PHASE 0: CMP = 1 when V(Z) > VL, i.e. the pull-down replica is above its target; PHASE 1: CMP = 1
 *     when V(M) < VH, i.e. the pull-up replica is above its target. So CMP = 1 means "code up" in
 *     both phases (docs/interfaces.md).
-*   Leg gates, as a pre-driver would tie them: PHASE 0 turns XPDZ's main FET on (gate PHB), PHASE 1
+*   Leg gates, as a pre-driver would tie them: PHASE 0 with EN turns XPDZ's main FET on (gate PHZ), PHASE 1
 *     XPDR's (gate PHD) and XPU's (gate PHQ, low): only the branch being compared draws current
 *     (about 2.5 mA). The pull-up's gates swing to VDDQ (inverters on VDDQ), as in pod_predrv, so the
 *     replica leaks like the array does; the pull-down gates are VDD levels, as in the array.
@@ -25,6 +25,9 @@
 *   PUCAL0..PUCAL3  in     pull-up code from the logic, 1 = calibration FET used (static CMOS on VDD)
 *   PDCAL0..PDCAL3  in     pull-down code, same weights
 *   PHASE           in     0 = pull-down against the bench 240 ohm, 1 = pull-up against the pull-down replica
+*   EN              in     1 = calibrating (static CMOS on VDD, the logic's calibration busy flag); 0 holds
+*                          the ZQ branch's main FET (XPDZ) off, so that the pin's 240 ohm draws nothing
+*                          outside a calibration (about 2.5 mA, 3 mW, before this pin: PHASE 0 alone turned it on)
 *   CLK             in     comparator clock from the logic: rising edge decides, low = precharge
 *   CMP             out    1 = the replica under calibration is above its target resistance (code up);
 *                          valid after the CLK rising edge, held until the next one
@@ -67,12 +70,15 @@
 *   These are the codes that the logic (ospod.rtl.find_zq, ospod_zq_cal on the model) found at each
 *   corner in the sign-off benches ron and slew (ospod/ron.py).
 *   Settling of the comparator's input after a code change, to 0.5 mV: at most 0.99 / 1.23 / 0.53 ns.
-*   Supply: about 2.5 mA through the branch on, 59 uA in the ladder.
+*   Supply: about 2.5 mA through the branch on (only with EN high: a calibration), 59 uA in the ladder (always:
+*   the reference is not switched, so that no switch's drop moves VH and VL; 71 uW at tt, counted in idle).
+*   EN (added 2026-12-19 for idle): before it, PHASE 0 alone turned XPDZ on, so the pin's 240 ohm drew about
+*   2.5 mA (3 mW) outside every calibration; the replica's bench runs with EN high, so the figures above hold.
 *
-.subckt zq_replica ZQ PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3 PHASE CLK CMP VDD VDDQ VSS
+.subckt zq_replica ZQ PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3 PHASE EN CLK CMP VDD VDDQ VSS
 * pin, replica legs
 XPAD ZQ Z VDDQ VSS pad_esd
-XPDZ Z PHB PDCAL0 PDCAL1 PDCAL2 PDCAL3 VSS pod_leg_pd
+XPDZ Z PHZ PDCAL0 PDCAL1 PDCAL2 PDCAL3 VSS pod_leg_pd
 XPDR M PHD PDCAL0 PDCAL1 PDCAL2 PDCAL3 VSS pod_leg_pd
 XPU M PHQ PUB0 PUB1 PUB2 PUB3 VDDQ VSS pod_leg_pu
 * PHASE: PHB = not PHASE, PHD = PHASE (VDD); PHQ = not PHASE on VDDQ (the pull-up's main gate)
@@ -82,6 +88,16 @@ XMPDN PHD PHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPDP PHD PHB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQN PHQ PHD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPQP PHQ PHD VDDQ VDDQ sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* enable: PHZ = EN and PHB (a NAND2 to PHZB, then an inverter), XPDZ's main gate: the ZQ branch is off
+* outside a calibration
+XMZAN PHZB EN XZN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZBN XZN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZAP PHZB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZBP PHZB PHB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZIN PHZ PHZB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZIP PHZ PHZB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_PHZB PHZB VSS 1f
+Cw_PHZ PHZ VSS 4f
 * pull-up code inverters on VDDQ: PUB<i> low = calibration FET i on
 XMU0N PUB0 PUCAL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMU0P PUB0 PUCAL0 VDDQ VDDQ sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

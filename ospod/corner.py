@@ -22,7 +22,11 @@ The model stage, in order (each bench in its own run folder under DIR):
     codes and the logic again on the new model; a second difference is an error;
  4. the figures: the codes, the logic's failure flags, the peak-distortion eye at the trained codes
     (Model.pda_eye), its budget (Model.budget) and the timing margin at 1e-12 (Model.margin_ui_1e12, an
-    estimate, with DJ = 30 ps pk-pk and an assumed RJ sigma, printed as rj_sigma_ps).
+    estimate, with DJ = 30 ps pk-pk and an assumed RJ sigma, printed as rj_sigma_ps);
+ 5. (model bench only) idle and its exit at the trained codes: the receive side's static blocks on transistors
+    in idle and after the exit (ospod.char.idle: idle_power_uw, idle_rx_on_power_uw, the Vref DAC's wake-up) and
+    the model's word clocks from the exit request to the first error-free word (idle_exit_word_clocks,
+    Model.idle_exit_word_clocks with the logic's exit timing, ospod.rtl.IDLE_READY_CLOCKS).
 The lane bench starts with the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and the
 logic's ZQ calibration on them (ospod.ron.logic_codes): the write direction needs no other code, so its
 transistor deck starts on those codes at once, beside the model stage (steps 1 to 4, run again: benches share
@@ -232,6 +236,27 @@ def model_figures(model, found):
     return figures, eye
 
 
+def idle_figures(model, found, folder):
+    """Idle and its exit at the logic's codes: the receive side's static blocks on transistors (ospod.char.idle:
+    their power in idle and on, and the Vref DAC's wake-up) and the model's count of word clocks from the exit
+    request to the first error-free word (Model.idle_exit_word_clocks, with the logic's exit timing from
+    ospod.rtl). The Vref settling time to half a DAC step is printed for the record."""
+    idle, rtl = _part("char.idle"), _part("rtl")
+    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY")),
+                 "char.idle.measure", ("t_s", "vref_v", "idle_w", "on_w"))
+    vref_code, dly_code = _int(found["vref"]), _int(found["dly"])
+    exit_ = model.idle_exit_word_clocks(wake["t_s"], wake["vref_v"], vref_code, dly_code,
+                                        rtl.IDLE_READY_CLOCKS, rtl.VREF_EN_CLOCKS)
+    t, v = np.asarray(wake["t_s"]), np.asarray(wake["vref_v"])
+    away = np.nonzero(np.abs(v - v[-1]) > model.vref_step_v(vref_code) / 2)[0]
+    settle = t[away[-1] + 1] if len(away) else 0.0
+    return {"idle_exit_word_clocks": exit_["word_clocks"], "idle_exit_vref_clocks": exit_["vref_clocks"],
+            "idle_exit_ready_clocks": rtl.IDLE_READY_CLOCKS,
+            "idle_vref_band_lo_mv": exit_["band_lo_v"] * 1e3, "idle_vref_band_hi_mv": exit_["band_hi_v"] * 1e3,
+            "idle_vref_from_mv": v[0] * 1e3, "idle_vref_settle_half_step_ns": settle * 1e9,
+            "idle_power_uw": wake["idle_w"] * 1e6, "idle_rx_on_power_uw": wake["on_w"] * 1e6}
+
+
 def _figure_lines(figures):
     """Print every finite figure `name = number`; then, if any was not finite, fail naming them."""
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
@@ -263,9 +288,13 @@ def stage(which, folder):
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)   # noqa: E731
     if which != "lane":
         model, found, seconds = build(folder / "model", log)
-        figures, _ = model_figures(model, found)
+        figures, eye = model_figures(model, found)
         if which == "case":
             write_case(folder / "model" / "model.json", found)
+        elif eye is not None:
+            started = time.time()
+            figures |= idle_figures(model, found, folder / "idle")
+            log(f"idle and its exit on transistors ({time.time() - started:.0f} s)")
         _figure_lines(figures | {"stage_wall_s": seconds, "stage_cpu_s": cpu_seconds()})
         if figures["zq_fail"] or figures["train_fail"]:
             raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "

@@ -409,7 +409,7 @@ def read_deck(folder, plan, codes):
         rx_pins["EN"] = "vdd_rx"                  # the strobe gate open for the whole read
     dly_pins = {"IN": "dqsr", "OUT": "dqsd", "OUTB": "dqsdb", "IBIAS": "ibias_dly", "VDD": "vdd_rx", "VSS": "0"}
     dly_pins |= {f"DLY{i}": tie for i, tie in enumerate(ties(codes.dly, width, "vdd_rx"))}
-    vref_pins = {"VREF": "vref", "VDDQ": "vddq_rx", "VSS": "0"}
+    vref_pins = {"VREF": "vref", "EN": "vdd_rx", "VDDQ": "vddq_rx", "VSS": "0"}     # the DAC on (mission)
     vref_pins |= {f"CODE{i}": tie for i, tie in enumerate(ties(codes.vref, 6, "vdd_rx"))}
     div = lambda name, ck, ckb, q, qb: instance(name, "clkdiv2", {"CK": ck, "CKB": ckb, "Q": q, "QB": qb,  # noqa: E731
                                                                   "VDD": "vdd_rx", "VSS": "0"})

@@ -20,6 +20,9 @@ What the model computes, each with its equation where it is made:
     pda_eye       peak-distortion eye at the slicer input, on the lane's eye definition
     budget        the eye less the untrimmed slicer offset, a Vref step, 30 ps pk-pk jitter, a delay step
     bathtub       dual-Dirac bathtub and the timing margin at 1e-12 (an estimate, with an assumed RJ sigma)
+    idle_exit_word_clocks   word clocks from an idle exit's request to the first error-free word, with the Vref
+                  DAC's wake-up from its transistor bench (ospod.char.idle) against the thresholds at which
+                  the trained eye stays open at 1e-12 (vref_band)
 
     python -m ospod.model synthetic        writes tests/cases/model_synthetic.json (made-up numbers)
     python -m ospod.model show FILE        prints a model's eye and budget at its best codes
@@ -569,6 +572,69 @@ class Model:
     def margin_ui_1e12(self, vref_code, dly_code, rj_sigma_s=RJ_SIGMA_S):
         """The timing margin at BER 1e-12 (UI): an estimate, with DJ 30 ps pk-pk and the assumed RJ sigma."""
         return self.bathtub(vref_code, dly_code, rj_sigma_s)[2]
+
+    # -------------------------------------------------------- idle exit
+
+    def vref_band(self, vref_code, dly_code, rj_sigma_s=RJ_SIGMA_S, dj_pp_s=DJ_PP_S, ber=BER_TARGET):
+        """The thresholds (V) at which the slicers decide every bit right at BER, at the trained delay:
+
+            a     = DJ/2 + Q^-1(ber) * sigma_RJ + dT_dly/2                            (s)
+            v_lo  = max_i max_{|tau| <= a} worst_0(t_i + tau) + V_os                  (V)
+            v_hi  = min_i min_{|tau| <= a} worst_1(t_i + tau) - V_os                  (V)
+
+        t_i the two slicers' instants (eye_instants), V_os the offset bound (|mean| + 3 sigma): a threshold
+        inside (v_lo, v_hi) keeps the eye open over the whole jitter window of both slicers, with the offset on
+        either side; Vref itself is one such threshold when the lane is trained. Returns (v_lo, v_hi); v_lo >=
+        v_hi (no threshold works) raises ModelError."""
+        rj = _num(rj_sigma_s, "rj_sigma_s", positive=True)
+        a = dj_pp_s / 2 + float(special.ndtri(1 - ber)) * rj + self.dly_step_s(dly_code) / 2
+        tau = np.linspace(-a, a, 81)
+        offset = self.offset_bound_v()
+        lo, hi = -np.inf, np.inf
+        for ts in self.eye_instants(dly_code):
+            one, zero = self.worst_levels(ts + tau)
+            lo, hi = max(lo, float(zero.max()) + offset), min(hi, float(one.min()) - offset)
+        if lo >= hi:
+            raise ModelError(f"no threshold keeps the eye open at delay code {dly_code} (band {lo:.4f}..{hi:.4f} V)")
+        return lo, hi
+
+    def idle_exit_word_clocks(self, t_s, vref_v, vref_code, dly_code, ready_clocks, enable_clocks,
+                              word_bits=16, tail_s=50e-9):
+        """Word clocks from the exit request (clock edge 0) to the first error-free word after idle:
+
+            k_vref = the first k such that Vref(t) lies in (v_lo, v_hi) for every t >= k T_w
+                     (Vref(t) = vref(code) + v(t - enable_clocks T_w) - v(end): the transistor bench's
+                      waveform v, whose t = 0 is the DAC enable's rise, enable_clocks edges after the
+                      request; before the enable the DAC is off and no word counts)
+            N      = max(ready_clocks, k_vref)                                      (word clocks)
+
+        T_w = word_bits UI (13.33 ns), ready_clocks the logic's count from the request to mission with the gate
+        open (ospod.rtl.IDLE_READY_CLOCKS), (v_lo, v_hi) from vref_band. The waveform must be settled at its
+        end (within 1 mV over its last tail_s) and must enter the band; else ModelError.
+        Returns {"word_clocks", "vref_clocks", "band_lo_v", "band_hi_v", "vref_v"}."""
+        t = np.asarray(t_s, dtype=float)
+        v = np.asarray(vref_v, dtype=float)
+        if t.ndim != 1 or t.shape != v.shape or len(t) < 10 or not np.all(np.diff(t) > 0) or t[0] != 0.0:
+            raise ModelError("idle exit: the Vref waveform needs increasing times from 0 (the enable) and equal lengths")
+        tail = t >= t[-1] - tail_s
+        if np.ptp(v[tail]) > 1e-3:
+            raise ModelError(f"idle exit: Vref still moves by {np.ptp(v[tail]) * 1e3:.2f} mV over the bench's last "
+                             f"{tail_s * 1e9:.0f} ns: the bench is too short to see it settle")
+        tw = word_bits * self.ui_s
+        centre = self.vref(vref_code)
+        lo, hi = self.vref_band(vref_code, dly_code)
+        if not lo < centre < hi:
+            raise ModelError(f"idle exit: the trained Vref {centre:.4f} V is outside the error-free band "
+                             f"{lo:.4f}..{hi:.4f} V")
+        level = centre + v - v[-1]
+        outside = np.nonzero((level <= lo) | (level >= hi))[0]
+        if len(outside) and outside[-1] == len(t) - 1:
+            raise ModelError("idle exit: Vref never enters the error-free band within the bench")
+        # the last instant outside the band, on the request's time axis; the first whole word after it
+        last_out = (t[outside[-1] + 1] if len(outside) else 0.0) + enable_clocks * tw
+        k_vref = max(int(math.ceil(last_out / tw - 1e-9)), enable_clocks)
+        return {"word_clocks": max(int(ready_clocks), k_vref), "vref_clocks": k_vref, "band_lo_v": lo,
+                "band_hi_v": hi, "vref_v": centre}
 
     # -------------------------------------------------------- the write path (for the record)
 

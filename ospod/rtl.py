@@ -34,6 +34,7 @@ raises RtlError, and the command then exits 1 and prints no figure.
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import shutil
@@ -53,6 +54,14 @@ CASES_DIR = ROOT / "tests" / "cases"
 VREF_CODES = 64
 CAL_CODES = 16
 PRE = 64                 # the burst's preamble of ones (bits), tb_byte's PRE
+# idle exit (ospod_ctrl, IDLE): from the clock edge where the request is first low, vref_en rises VREF_EN_CLOCKS
+# edges later and mission (the gate open) IDLE_READY_CLOCKS edges later; IDLE_EXIT_WAIT is the IDLE register's
+# EXIT_WAIT at reset (ospod_regs). The logic bench checks all three on the RTL.
+IDLE_EXIT_WAIT = 16
+VREF_EN_CLOCKS = 1
+IDLE_READY_CLOCKS = IDLE_EXIT_WAIT + 2
+ZQ_INTERVAL_RESET = 256  # ZQ_INTERVAL at reset, in units of ZQ_INTERVAL_UNIT word clocks (ospod_regs)
+ZQ_INTERVAL_UNIT = 1024
 CLK75_S = 13.336e-9      # the bench's word clock period (s), tb_byte's clocks
 
 
@@ -115,6 +124,47 @@ def expected_zq(model):
         return {"pdcal": pd, "pucal": None, "pd_fail": True, "pu_fail": False}
     pu, pu_fail = crossing_code([model.zq_cmp(1, pd, c) for c in range(CAL_CODES)])
     return {"pdcal": pd, "pucal": pu, "pd_fail": False, "pu_fail": pu_fail}
+
+
+# The periodic calibration's drift case: the replica's resistance tables (both sides) scaled, one factor an
+# interval, as the temperature runs from the model's own over the specification's whole range and back:
+# R(T) / R(T_model) = 1 + PZQ_TC (T - T_model), PZQ_TC about 8 % over 0..95 degC (make cal-cases, ss at 1.14 V:
+# codes 10 at 27 degC and 12 at 95 degC, a code about 2.5 % there: some 5 % over 68 degC), in steps of at most
+# PZQ_STEP (under one code an interval, which a short calibration, at most one step, can follow).
+PZQ_TC = 0.08 / 95.0
+PZQ_STEP = 0.01
+TEMP_RANGE = (0.0, 95.0)
+
+
+def pzq_drift(temp):
+    """The factors, one an interval: from temp to the nearer end of TEMP_RANGE, to the other end, back to temp."""
+    lo, hi = TEMP_RANGE
+    if not lo <= temp <= hi:
+        raise RtlError(f"temperature {temp} degC outside {lo}..{hi}")
+    ends = (lo, hi) if temp - lo <= hi - temp else (hi, lo)
+    path = [temp, *ends, temp]
+    factors = [1.0]
+    for a, b in zip(path, path[1:]):
+        if a == b:                                   # the model sits at an end already
+            continue
+        n = max(1, math.ceil(abs(b - a) * PZQ_TC / PZQ_STEP - 1e-9))
+        factors += [1 + PZQ_TC * (a + (b - a) * k / n - temp) for k in range(1, n + 1)]
+    return factors
+
+
+def model_temp(model):
+    """The temperature of a model's corner (degC); a model of no corner of the limits file is taken at tt's."""
+    named = spice.corners()
+    return float(named.get(model.corner, named["tt"])["temp"])
+
+
+def drifted(data, factor):
+    """A copy of a model's JSON data with the ZQ replica's pull-down and pull-up tables times factor."""
+    out = json.loads(json.dumps(data))
+    for key in ("pd_ohm", "pu_ohm"):
+        out["zq"][key] = [r * factor for r in data["zq"][key]]
+    out["generator"] = f"ospod.rtl.drifted: the replica's tables x {factor:.4f}"
+    return out
 
 
 def cmp_table(model):
@@ -644,6 +694,8 @@ def bench_cases(folder, case_dir=None, corner=None):
         cases.append({"name": f"{stem}:train_timeout", "kind": "train_timeout", "model": str(path.resolve()), "limit": 2})
         if index == 0:
             cases.append({"name": f"{stem}:regs", "kind": "regs", "model": str(path.resolve())})
+            cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
+            cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})
             # a narrow Vref DAC (64 codes over +/- 20 mV about the middle of the swing): every Vref code
             # passes, so the Vref window spans the whole range (a run of 64 codes, clipped at both ends)
             narrow = json.loads(json.dumps(data))

@@ -22,7 +22,10 @@
 //   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1, fall Q0, fall Q1 (bit 0 .. 3)
 //   pdcal, pucal       driver codes; zq_pdcal, zq_pucal the replica's codes
 //   zq_phase, zq_clk, zq_cmp   replica phase (0 pull-down, 1 pull-up), comparator clock, its output
+//   zq_en              the replica's enable (zq_replica EN): high while a calibration runs (ospod_zq_cal busy),
+//                      so that the ZQ pin's 240 ohm draws current only then
 //   vref_code[5:0], dly_code[DLY_BITS-1:0], dqs_en (dqs_rx EN), pu_en[6:0], pd_en[6:0] (leg enables)
+//   vref_en            the Vref DAC's enable (vref_dac EN): low in idle, the ladder off
 //   pd[3:0]            the phase detector: the delayed strobe OUT (DQSD) sampled by four kit flip-flops
 //                      (sg13g2_dfrbpq_1) on the rising edges of ck0, ck90, ck180, ck270 (bit k on k x 90
 //                      degrees); each bit enters through a two-flop synchroniser on clk75 (it changes only
@@ -30,6 +33,8 @@
 // Ports (user side)
 //   tx_word[16i+15:16i], rx_word[16i+15:16i], rx_valid[i]   words of DQ i at 75 MHz, bit 0 first
 //   reg_addr, reg_wdata, reg_we, reg_rdata                    the register bus (clk75)
+//   idle_req                                                  the idle request pin (clk75 domain, level),
+//                          registered, then ORed with the IDLE register's REQ bit; idle and its exit: ospod_ctrl
 //
 // Clocks: clk75 (word clock) and clk300 (nibble clock, 4x, one source, rising edges aligned). Only the
 //   gearboxes use clk300; each clk75 <-> clk300 path is a single-period path at 3.33 ns (see the
@@ -58,6 +63,7 @@ module ospod_byte #(
     input  logic [15:0]          reg_wdata,
     input  logic                 reg_we,
     output logic [15:0]          reg_rdata,
+    input  logic                 idle_req,
     // analog side
     output logic [31:0]          tx_nib,
     output logic [3:0]           dqs_nib,
@@ -69,10 +75,12 @@ module ospod_byte #(
     output logic [3:0]           zq_pucal,
     output logic                 zq_phase,
     output logic                 zq_clk,
+    output logic                 zq_en,
     input  logic                 zq_cmp,
     output logic [5:0]           vref_code,
     output logic [DLY_BITS-1:0]  dly_code,
     output logic                 dqs_en,
+    output logic                 vref_en,
     output logic [6:0]           pu_en,
     output logic [6:0]           pd_en,
     input  logic [3:0]           pd
@@ -92,9 +100,20 @@ module ospod_byte #(
         end
     end
 
+    // ---------------- the idle request pin, registered (so that a pin and a register request are timed alike:
+    // the request is the clock edge that takes it, and the exit counts from there)
+    logic idle_pin_q;
+    always_ff @(posedge clk75 or negedge rst_s) begin
+        if (!rst_s) idle_pin_q <= 1'b0;
+        else        idle_pin_q <= idle_req;
+    end
+
     // ---------------- registers
     logic        start, zq_short, auto_start, tx_prbs, wr_mode, rd_en;
     logic [6:0]  wr_legs, odt_legs;
+    logic        idle_reg;
+    logic [5:0]  exit_wait;
+    logic [15:0] zq_interval;
     logic [15:0] zq_tmo, train_tmo, train_bits;
     logic [7:0]  zq_settle, train_settle;
     logic [5:0]  vref_init;
@@ -130,6 +149,7 @@ module ospod_byte #(
         .clk(clk75), .rst_n(rst_s), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .start(start), .zq_short(zq_short), .auto_start(auto_start), .tx_prbs(tx_prbs),
         .wr_mode(wr_mode), .rd_en(rd_en), .wr_legs(wr_legs), .odt_legs(odt_legs),
+        .idle_req(idle_reg), .exit_wait(exit_wait), .zq_interval(zq_interval),
         .zq_tmo(zq_tmo), .zq_settle(zq_settle), .train_tmo(train_tmo), .train_bits(train_bits),
         .vref_init(vref_init), .dly_init(dly_init), .train_settle(train_settle),
         .pd_found(pd_found), .pu_found(pu_found), .vref_found(vref_found), .dly_found(dly_found),
@@ -140,7 +160,7 @@ module ospod_byte #(
         .align(sel), .frame_off(frame_off), .lock(lock), .framed(framed), .errs(errs));
 
     // ---------------- sequence
-    logic sub_clr, zq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
+    logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
     logic [2:0] cstate;
     logic zq_done, zq_fail, zq_timeout, zq_pd_fail, zq_pu_fail;
     logic tr_done, tr_fail, tr_timeout, clipped_dly, clipped_vref, tr_chk_clear;
@@ -149,15 +169,16 @@ module ospod_byte #(
     ospod_ctrl u_ctrl (
         .clk(clk75), .rst_n(rst_s), .start(start), .auto_start(auto_start), .rd_en(rd_en),
         .wr_mode(wr_mode), .zq_done(zq_done), .zq_fail(zq_fail), .tr_done(tr_done), .tr_fail(tr_fail),
-        .framed_all(framed_all), .sub_clr(sub_clr), .zq_start(zq_start), .tr_start(tr_start),
-        .dqs_en(dqs_en), .frame_hunt(frame_hunt), .mis_clear(mis_clear), .mission(mission),
+        .framed_all(framed_all), .idle_req(idle_reg || idle_pin_q), .exit_wait(exit_wait),
+        .zq_interval(zq_interval), .sub_clr(sub_clr), .zq_start(zq_start), .pzq_start(pzq_start),
+        .tr_start(tr_start), .dqs_en(dqs_en), .vref_en(vref_en), .frame_hunt(frame_hunt), .mis_clear(mis_clear), .mission(mission),
         .frame_fail(frame_fail), .state(cstate));
 
     ospod_zq_cal u_zq (
-        .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(zq_start), .short(zq_short), .cmp(zq_cmp),
+        .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(zq_start), .short(zq_short || pzq_start), .cmp(zq_cmp),
         .settle(zq_settle), .tmo_limit(zq_tmo), .phase(zq_phase), .cmp_clk(zq_clk),
         .rep_pd(zq_pdcal), .rep_pu(zq_pucal), .pdcal(pd_found), .pucal(pu_found),
-        .busy(), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
+        .busy(zq_en), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
         .pd_fail(zq_pd_fail), .pu_fail(zq_pu_fail));
 
     ospod_train #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_train (

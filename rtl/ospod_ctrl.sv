@@ -1,5 +1,5 @@
 // ospod_ctrl: the byte's sequence: reset -> ZQ calibration (pull-down, then pull-up) -> read training
-// -> word framing -> mission; states reserved for idle and periodic ZQ (a later issue).
+// -> word framing -> mission, with idle (every trained code kept) and the periodic short ZQ calibration.
 //
 // Function (state codes are the STATUS register's bits 15:13)
 //   0 RESET    sub-blocks cleared (clr for one cycle), eight cycles; then to ZQ if auto_start (register,
@@ -11,23 +11,45 @@
 //              DQ's gearbox finds the start of the new burst. All DQ framed -> MISSION; not within
 //              1024 cycles -> frame_fail, FAIL.
 //   4 MISSION  the gate open when rd_en and not wr_mode (a read); the checkers cleared once, four cycles
-//              in (mis_clear), so that they count errors of the mission stream.
-//   5 IDLE, 6 PZQ   reserved for idle (codes kept) and periodic short ZQ: no transition leads there yet;
-//              were they reached, they return to MISSION.
+//              in (mis_clear), so that they count errors of the mission stream. idle_req -> IDLE. With
+//              zq_interval not 0, every zq_interval x 1024 cycles of mission: pzq_start -> PZQ.
+//   5 IDLE     mission low (the driver off: the pins are read termination, which draws no current with
+//              the DRAM's outputs off), the gate closed, vref_en low (the Vref DAC's ladder off). Every
+//              code stays where it is: the ZQ, Vref and delay codes are held in their registers (ospod_zq_cal,
+//              ospod_train, the overrides in ospod_regs), which idle never clears, and so are the gearboxes'
+//              alignment and framing (the clocks run). idle_req low: vref_en high at once; exit_wait cycles
+//              later, MISSION (mission high, the gate as in mission, the checkers cleared four cycles in).
+//              From the request's fall (the clock edge where idle_req is first low) vref_en is high one
+//              cycle later and mission two cycles after exit_wait (ospod.rtl.IDLE_READY_CLOCKS, checked by
+//              the logic bench). idle_req high again while exiting: back to idle, vref_en low.
+//   6 PZQ      the periodic short calibration: pzq_start (one cycle) to ospod_zq_cal, mission and the gate
+//              unchanged (the calibration works on the replica alone; the driver's codes change once, at
+//              its end, by at most one step each), back to MISSION at zq_done with no new clearing of the
+//              checkers. A failed short calibration loads nothing and leaves its flags in STATUS; the
+//              sequence stays in mission on the codes it had. idle_req waits for the end of a calibration.
 //   7 FAIL     stays, gate closed, until START.
+//   The periodic count runs only in MISSION; it holds through PZQ and IDLE (a calibration follows an
+//   idle period of any length no sooner than the rest of its interval) and is cleared by START and reset.
 //   A START pulse in any state goes back to RESET and runs the sequence again.
 //
 // Ports
 //   clk, rst_n          clk75, asynchronous active-low reset
 //   start, auto_start, rd_en, wr_mode           from ospod_regs
+//   idle_req            the idle request (the IDLE register's REQ bit or the byte's idle_req pin), level
+//   exit_wait[5:0]      cycles from vref_en's rise to mission on an exit (the IDLE register)
+//   zq_interval[15:0]   the periodic calibration's interval in units of 1024 cycles, 0 = off (ZQ_INTERVAL)
 //   zq_done, zq_fail, tr_done, tr_fail, framed_all   from the sub-blocks
-//   sub_clr, zq_start, tr_start                 to ospod_zq_cal and ospod_train
-//   dqs_en, frame_hunt, mis_clear, mission, frame_fail, state[2:0]
+//   sub_clr, zq_start, pzq_start, tr_start      to ospod_zq_cal (long, short) and ospod_train
+//   dqs_en, vref_en, frame_hunt, mis_clear, mission, frame_fail, state[2:0]
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset.
 // Design choices: a stop on the first failure (FAIL), so that a flagged failure is never followed by a
-//   training or a mission on unknown codes; the state codes of idle and periodic ZQ are reserved now, so the
-//   later issue adds transitions without recoding the states.
+//   training or a mission on unknown codes; a failed periodic calibration is no such failure (the codes it
+//   had stay in force, and STATUS shows it). Idle powers down what comes back within the exit's 32 word
+//   clocks: the strobe receiver's tail (gate closed; 200 uA) and the Vref DAC's ladder (81 uA; it settles
+//   within exit_wait, from the vref_dac bench at each corner); the strobe delay line's bias stays on (its
+//   decoupled bias lines need about 0.6 us to start, longer than the exit allows). The delay of an exit is
+//   a register (exit_wait, reset 16), so that a slower supply or a longer idle can be given more time.
 `default_nettype none
 
 module ospod_ctrl (
@@ -42,10 +64,15 @@ module ospod_ctrl (
     input  logic       tr_done,
     input  logic       tr_fail,
     input  logic       framed_all,
+    input  logic       idle_req,
+    input  logic [5:0] exit_wait,
+    input  logic [15:0] zq_interval,
     output logic       sub_clr,
     output logic       zq_start,
+    output logic       pzq_start,
     output logic       tr_start,
     output logic       dqs_en,
+    output logic       vref_en,
     output logic       frame_hunt,
     output logic       mis_clear,
     output logic       mission,
@@ -59,19 +86,22 @@ module ospod_ctrl (
     logic [10:0] cnt;
     logic        pending;     // a START came: run the sequence even with auto_start off
     logic        first;       // the first cycle of a state
+    logic        exiting;     // IDLE: the request has fallen, vref_en is high, mission follows
+    logic [25:0] pzq_cnt;     // cycles of mission since the last periodic calibration
+    wire  [25:0] pzq_last = {zq_interval, 10'd0} - 26'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= C_RESET; cnt <= '0; pending <= 1'b0; first <= 1'b1;
-            sub_clr <= 1'b0; zq_start <= 1'b0; tr_start <= 1'b0; dqs_en <= 1'b0; frame_hunt <= 1'b0;
-            mis_clear <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
+            state <= C_RESET; cnt <= '0; pending <= 1'b0; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0;
+            sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; dqs_en <= 1'b0;
+            vref_en <= 1'b1; frame_hunt <= 1'b0; mis_clear <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
         end else begin
-            sub_clr <= 1'b0; zq_start <= 1'b0; tr_start <= 1'b0; mis_clear <= 1'b0;
+            sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; mis_clear <= 1'b0;
             first <= 1'b0;
             cnt <= cnt + 1'b1;
             if (start) begin
-                state <= C_RESET; cnt <= '0; pending <= 1'b1; first <= 1'b1;
-                dqs_en <= 1'b0; frame_hunt <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
+                state <= C_RESET; cnt <= '0; pending <= 1'b1; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0;
+                dqs_en <= 1'b0; vref_en <= 1'b1; frame_hunt <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
             end else case (state)
                 C_RESET: begin
                     if (first) sub_clr <= 1'b1;
@@ -117,10 +147,35 @@ module ospod_ctrl (
                 C_MISSION: begin
                     dqs_en <= rd_en && !wr_mode;
                     if (cnt == 11'd4) mis_clear <= 1'b1;
-                    if (cnt == 11'd8) cnt <= 11'd8;         // hold the count
+                    if (cnt >= 11'd8) cnt <= 11'd8;         // hold the count
+                    if (idle_req) begin
+                        mission <= 1'b0; dqs_en <= 1'b0; vref_en <= 1'b0; exiting <= 1'b0;
+                        state <= C_IDLE; cnt <= '0; first <= 1'b1;
+                    end else if (zq_interval != 16'd0) begin
+                        if (pzq_cnt >= pzq_last) begin
+                            pzq_cnt <= '0;
+                            pzq_start <= 1'b1;
+                            state <= C_PZQ; first <= 1'b1;
+                        end else begin
+                            pzq_cnt <= pzq_cnt + 1'b1;
+                        end
+                    end
                 end
-                C_IDLE, C_PZQ: begin                        // reserved (later issue)
-                    state <= C_MISSION; cnt <= '0; first <= 1'b1;
+                C_IDLE: begin
+                    if (idle_req) begin
+                        vref_en <= 1'b0; exiting <= 1'b0; cnt <= '0;
+                    end else if (!exiting) begin
+                        vref_en <= 1'b1; exiting <= 1'b1; cnt <= '0;
+                    end else if (cnt >= 11'(exit_wait)) begin
+                        mission <= 1'b1; dqs_en <= rd_en && !wr_mode; exiting <= 1'b0;
+                        state <= C_MISSION; cnt <= '0; first <= 1'b1;
+                    end
+                end
+                C_PZQ: begin
+                    dqs_en <= rd_en && !wr_mode;
+                    if (!first && !pzq_start && zq_done) begin
+                        state <= C_MISSION; cnt <= 11'd8; first <= 1'b1;
+                    end
                 end
                 default: begin                              // C_FAIL
                     dqs_en <= 1'b0; mission <= 1'b0;

@@ -1,7 +1,7 @@
 // ospod_regs: the register block of the byte: codes readable and overridable, status and failure flags,
 // the delay-line calibration's half a UI in codes (H) and its flags,
-// time-out limits, ZQ settle cycles, training bits per point, leg enables; reserved addresses for the
-// idle request and the ZQ interval of a later issue. The map is the register page (docs/registers.md).
+// time-out limits, ZQ settle cycles, training bits per point, leg enables, the idle request with its exit
+// delay, and the periodic ZQ interval. The map is the register page (docs/registers.md).
 //
 // Function
 //   A simple bus on clk75: a write takes wdata into the register at addr on a clock edge with we = 1;
@@ -16,6 +16,8 @@
 //   start, zq_short         one-cycle command pulses (CTRL bits 0 and 2)
 //   auto_start, tx_prbs, wr_mode, rd_en       CTRL bits 1, 3, 4, 5
 //   wr_legs[6:0], odt_legs[6:0]               leg enables (LEGS)
+//   idle_req, exit_wait[5:0]                  the IDLE register: REQ (level), EXIT_WAIT (cycles)
+//   zq_interval[15:0]                         ZQ_INTERVAL: the periodic calibration's interval, x 1024 cycles
 //   zq_tmo, zq_settle, train_tmo, train_bits, vref_init, dly_init, train_settle   limits and settings
 //   pd_found .. dly_found   codes found by ZQ and training; pd_out .. dly_out the codes to the analog
 //   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, dlycal[15:0], dlycal_h2, align, frame_off, lock, framed,
@@ -46,6 +48,9 @@ module ospod_regs #(
     output logic                 rd_en,
     output logic [6:0]           wr_legs,
     output logic [6:0]           odt_legs,
+    output logic                 idle_req,
+    output logic [5:0]           exit_wait,
+    output logic [15:0]          zq_interval,
     output logic [15:0]          zq_tmo,
     output logic [7:0]           zq_settle,
     output logic [15:0]          train_tmo,
@@ -85,7 +90,13 @@ module ospod_regs #(
         A_ZQ_SETTLE = 6'h0E, A_TRAIN_TMO = 6'h0F, A_TRAIN_BITS = 6'h10, A_VREF_INIT = 6'h11,
         A_DLY_INIT = 6'h12, A_TRAIN_SETTLE = 6'h13, A_ALIGN_LO = 6'h14, A_ALIGN_HI = 6'h15,
         A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_DLYCAL = 6'h19, A_DLYCAL_H2 = 6'h1A,
-        A_ERR0 = 6'h20;
+        A_ERR0 = 6'h20, A_IDLE = 6'h28, A_ZQ_INTERVAL = 6'h29;
+
+    // reset values: an exit waits 16 cycles (213 ns) for the Vref DAC, about twice its slowest settling to the
+    // eye's margin over the corners (the vref_dac bench through the model); the periodic calibration every
+    // 256 x 1024 cycles (3.5 ms)
+    localparam logic [5:0]  EXIT_WAIT_RESET = 6'd16;
+    localparam logic [15:0] ZQ_INTERVAL_RESET = 16'd256;
 
     logic [3:0]          ovr_pd_v, ovr_pu_v;
     logic                ovr_pd_en, ovr_pu_en, ovr_vref_en, ovr_dly_en;
@@ -97,6 +108,7 @@ module ospod_regs #(
             start <= 1'b0; zq_short <= 1'b0;
             auto_start <= 1'b1; tx_prbs <= 1'b0; wr_mode <= 1'b0; rd_en <= 1'b1;
             wr_legs <= 7'h3F; odt_legs <= 7'h0F;
+            idle_req <= 1'b0; exit_wait <= EXIT_WAIT_RESET; zq_interval <= ZQ_INTERVAL_RESET;
             zq_tmo <= 16'd4096; zq_settle <= 8'd16; train_tmo <= 16'd1024; train_bits <= 16'd512;
             vref_init <= 6'd33; dly_init <= DLY_BITS'(1 << (DLY_BITS - 1)); train_settle <= 8'd16;
             ovr_pd_v <= 4'd7; ovr_pu_v <= 4'd7; ovr_pd_en <= 1'b0; ovr_pu_en <= 1'b0;
@@ -124,6 +136,8 @@ module ospod_regs #(
                     A_VREF_INIT:    vref_init <= wdata[5:0];
                     A_DLY_INIT:     dly_init <= wdata[DLY_BITS-1:0];
                     A_TRAIN_SETTLE: train_settle <= wdata[7:0];
+                    A_IDLE:         begin idle_req <= wdata[0]; exit_wait <= wdata[13:8]; end
+                    A_ZQ_INTERVAL:  zq_interval <= wdata;
                     default: ;
                 endcase
             end
@@ -165,6 +179,8 @@ module ospod_regs #(
             A_LOCK:         rdata = {framed, lock};
             A_DLYCAL:       rdata = dlycal;
             A_DLYCAL_H2:    rdata = {8'd0, dlycal_h2};
+            A_IDLE:         rdata = {2'd0, exit_wait, 7'd0, idle_req};
+            A_ZQ_INTERVAL:  rdata = zq_interval;
             default: begin
                 if (addr[5:3] == A_ERR0[5:3]) rdata = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
             end

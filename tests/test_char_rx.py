@@ -175,7 +175,7 @@ def test_offset_search_outside_the_bracket_fails(tmp_path):
 def test_vref_code_loop_reads_each_code_bit_in_place(tmp_path):
     """A stand-in DAC with unequal bit weights (1, 2, 4, 8, 16, 32 mV): a swapped or stuck bit shows."""
     cells = "\n".join([
-        ".subckt vref_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF VDDQ VSS",
+        ".subckt vref_dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN VREF VDDQ VSS",
         "BV VREF VSS V = 0.5 + 1m*((v(CODE0) > 0.6) + 2*(v(CODE1) > 0.6) + 4*(v(CODE2) > 0.6) + "
         "8*(v(CODE3) > 0.6) + 16*(v(CODE4) > 0.6) + 32*(v(CODE5) > 0.6))",
         ".ends vref_dac"])

@@ -546,13 +546,22 @@ def stand_ins(monkeypatch, rtl_answers, calls, zq_answer=None):
 
     pulse_part = types.SimpleNamespace(read=read, write=lambda folder, codes: case["write"])
     answers = iter(rtl_answers)
-    rtl = types.SimpleNamespace(find_codes=lambda path, folder: next(answers))
+    rtl = types.SimpleNamespace(find_codes=lambda path, folder: next(answers), IDLE_READY_CLOCKS=18, VREF_EN_CLOCKS=1)
+    # the idle deck: VREF from VDDQ (1.2 V) down to the trained code's level, tau 50 ns; 300 uW idle, 700 uW on
+    def idle_measure(folder, vref_code, dly_code, width):
+        calls.setdefault("idle", []).append((vref_code, dly_code, width))
+        t = np.arange(0.0, 800e-9, 0.5e-9)
+        final = case["vref"]["v"][vref_code]
+        return {"t_s": t.tolist(), "vref_v": (final + (1.2 - final) * np.exp(-t / 50e-9)).tolist(),
+                "idle_w": 300e-6, "on_w": 700e-6}
+    idle = types.SimpleNamespace(measure=idle_measure)
+    char = types.SimpleNamespace(code_width=lambda cell, prefix: 6)
     # the lane bench's first step: the replica's run and the logic's ZQ on it (ospod.ron), by default the first answer's
     first = zq_answer or {key: rtl_answers[0][key] for key in ("pdcal", "pucal", "zq_fail")}
     ron = types.SimpleNamespace(zq_model=lambda folder: (pathlib.Path(folder) / "model_zq.json", case["zq"], case["legs"]),
                                 logic_codes=lambda path, folder: calls.setdefault("zq_first", dict(first)))
     parts = {"char.legs": legs, "char.rx": rx, "char.dly": dly, "char.pulse": pulse_part, "rtl": rtl, "lane": lane,
-             "ron": ron}
+             "ron": ron, "char.idle": idle, "char": char}
     monkeypatch.setattr(corner, "_part", lambda name: parts[name])
 
 
@@ -573,7 +582,17 @@ def test_corner_model_stage_with_stand_ins(monkeypatch, tmp_path, capsys):
     assert printed["rj_sigma_ps"] == pytest.approx(om.RJ_SIGMA_S * 1e12)
     assert calls["pulse_codes"] == [(pd, pu, 0)]              # pulses at the search's codes, delay code 0
     assert len(calls["seeds"]) * 4 >= 16                       # sixteen slicers, as the slicer_offset row
-    assert "idle_exit_word_clocks" not in printed
+    # idle: the deck at the trained codes; the logic's 18 clocks outlast the stand-in DAC's wake-up
+    assert calls["idle"] == [(33, 29, 6)]
+    assert printed["idle_power_uw"] == pytest.approx(300) and printed["idle_rx_on_power_uw"] == pytest.approx(700)
+    assert printed["idle_exit_ready_clocks"] == 18 and printed["idle_exit_word_clocks"] == 18
+    t = np.arange(0.0, 800e-9, 0.5e-9)
+    final = om.synthetic_case()["vref"]["v"][33]
+    want = m.idle_exit_word_clocks(t, final + (1.2 - final) * np.exp(-t / 50e-9), 33, 29, 0, 1)["vref_clocks"]
+    assert printed["idle_exit_vref_clocks"] == want < 18
+    # to half a step (4 mV at 8 mV steps) from 1.2 V: 50 ns x ln((1.2 - final) / 4 mV)
+    step = abs(om.synthetic_case()["vref"]["v"][34] - final)
+    assert printed["idle_vref_settle_half_step_ns"] == pytest.approx(50 * np.log((1.2 - final) / (step / 2)), abs=0.6)
 
 
 def test_corner_reruns_pulses_when_the_logic_differs_and_fails_twice(monkeypatch, tmp_path, capsys):

@@ -152,7 +152,8 @@ def search(cmp):
 
 
 def _zq_instance(pd_nodes, pu_nodes, phase_node, clk_node):
-    return (f"XZQ ZQ {' '.join(pu_nodes)} {' '.join(pd_nodes)} {phase_node} {clk_node} CMP VDD VDDQ 0 zq_replica")
+    # EN at VDD: the replica on, as during a calibration (the logic's busy flag)
+    return (f"XZQ ZQ {' '.join(pu_nodes)} {' '.join(pd_nodes)} {phase_node} VDD {clk_node} CMP VDD VDDQ 0 zq_replica")
 
 
 TRAN_OPTIONS = ".options method=gear maxord=2"   # trapezoidal integration stalled at a comparator decision (slow)

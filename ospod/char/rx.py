@@ -45,13 +45,14 @@ def vref_body():
     the CPU time of 64 separate operating points, which each needed gmin stepping; reltol 1e-6 makes the
     two agree to the printed digits), and a line 'code K vref V' for each code."""
     lines = ["* vref_dac alone, VREF unloaded at DC. The code bits are bench sources (the logic's register outputs,",
-             "* 0 or VDD), bit b = VDD x (bit b of round(v(code))), from the swept source VCODE",
+             "* 0 or VDD), bit b = VDD x (bit b of round(v(code))), from the swept source VCODE; EN at VDD (on)",
              "VDDQ vddq 0 {vddq}",
              "VSS vss 0 0",
-             "VCODE code 0 0"]
+             "VCODE code 0 0",
+             "VEN ven 0 {vdd}"]
     for b in range(6):
         lines.append(f"BK{b} k{b} 0 V = {{vdd}}*(floor(floor(v(code)+0.5)/{2 ** b}) - 2*floor(floor(v(code)+0.5)/{2 ** (b + 1)}))")
-    lines += ["XD k0 k1 k2 k3 k4 k5 vref vddq vss vref_dac",
+    lines += ["XD k0 k1 k2 k3 k4 k5 ven vref vddq vss vref_dac",
               ".options reltol=1e-6 vntol=1e-8",
               ".control",
               f"dc vcode 0 {CODES - 1} 1",

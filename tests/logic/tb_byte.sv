@@ -22,7 +22,8 @@
 //     delay code on its port at once (the flip-flops on the 600 MHz phases would, within a few ns of the line
 //     settling), and ospod_byte synchronises it.
 //   The first 64 valid words of each DQ after rx_valid rises are recorded in rec (DQ i, word w at
-//   bits (64 i + w) * 16), for the bench's check of the mission stream.
+//   bits (64 i + w) * 16), for the bench's check of the mission stream; the record starts again at each
+//   reset (each case) and with rec_clear (the idle case's words after an exit).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -48,11 +49,13 @@ module tb_byte #(
     wire          dqs_drive;
     logic [31:0]  rx_bits = '1;
     wire  [3:0]   pdcal, pucal, zq_pdcal, zq_pucal;
-    wire          zq_phase, zq_clk;
+    wire          zq_phase, zq_clk, zq_en;
     logic         zq_cmp = 1'b0;
     wire  [5:0]   vref_code;
     wire  [DLY_BITS-1:0] dly_code;
     wire          dqs_en;
+    wire          vref_en;
+    logic         idle_req = 1'b0;
     wire  [6:0]   pu_en, pd_en;
     logic [4*(1 << DLY_BITS)-1:0] pd_tab = '0;
     wire  [3:0]   pd = pd_tab[4 * dly_code +: 4];
@@ -61,10 +64,10 @@ module tb_byte #(
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
         .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-        .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
+        .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
-        .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_cmp(zq_cmp),
-        .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));
+        .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
+        .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));
 
     // ---------------- ZQ comparator
     logic [511:0] cmp_table = '0;
@@ -72,6 +75,7 @@ module tb_byte #(
     logic [8:0]   cur_idx, last_idx = '0, settled_idx = '0;
     integer       since = 0;
     integer       cmp_clocks = 0;
+    integer       cmp_clocks_off = 0;           // comparator clocks with the replica's enable low
     integer       min_since = 1000000;          // fewest cycles a code was held before a comparator clock
     always @(posedge clk75) begin
         cur_idx = {zq_phase, zq_pdcal, zq_pucal};
@@ -83,6 +87,7 @@ module tb_byte #(
     always @(posedge zq_clk) begin
         zq_cmp <= cmp_table[settled_idx];
         cmp_clocks = cmp_clocks + 1;
+        if (!zq_en) cmp_clocks_off = cmp_clocks_off + 1;
         if (since < min_since) min_since = since;
     end
 
@@ -122,9 +127,11 @@ module tb_byte #(
     integer rec_n [8];
     initial for (int i = 0; i < 8; i++) rec_n[i] = 0;
     integer rec_arm = 0;                      // set by the bench: record from the next rising rx_valid
+    integer rec_clear = 0;                    // set by the bench for a cycle: record again from the next word
     always @(posedge clk75) begin
         for (int i = 0; i < 8; i++) begin
-            if (rec_arm != 0 && rx_valid[i] && rec_n[i] < 64) begin
+            if (rec_clear != 0 || !rst_n) rec_n[i] = 0;      // each case (a reset) records its own words
+            else if (rec_arm != 0 && rx_valid[i] && rec_n[i] < 64) begin
                 rec[(64 * i + rec_n[i]) * 16 +: 16] <= rx_word[16 * i +: 16];
                 rec_n[i] = rec_n[i] + 1;
             end

@@ -31,6 +31,15 @@ Kinds of case
   train_timeout  TRAIN_TMO small: training times out, flagged
   regs           reset values, write and read back, read-only registers, overrides reaching the analog ports,
                  leg enables, the write path's bit order (user words and PRBS7), a short ZQ calibration
+  idle           after mission: idle by the register, then by the pin: the analog's enables, the driver and the
+                 gate off, every code and the alignment kept on the ports and in the registers over 2000 cycles;
+                 the exit's timing (vref_en and mission after ospod.rtl.VREF_EN_CLOCKS and IDLE_READY_CLOCKS
+                 edges) and, after it, the new burst's words PRBS7 from its first word on every DQ with no
+                 retraining; a request again while exiting goes back to idle
+  pzq            after mission, ZQ_INTERVAL 1: the replica's tables driven through a drift of the temperature over
+                 0..95 degC from the model's and back (ospod.rtl.pzq_drift), one factor an interval; after each periodic calibration the codes moved by at most one, lie inside 1..14 and
+                 within one code of a long search on the drifted replica (equal to it at the end); mission, the
+                 gate and the checkers undisturbed (no error, lock held)
   find, zq       no checks: the codes found (ospod.rtl.find_codes / find_zq)
 """
 
@@ -54,9 +63,9 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "WIN_DLY": 0x06, "WIN_VREF": 0x07, "D1": 0x08, "OVR_ZQ": 0x09, "OVR_VREF": 0x0A, "OVR_DLY": 0x0B,
      "LEGS": 0x0C, "ZQ_TMO": 0x0D, "ZQ_SETTLE": 0x0E, "TRAIN_TMO": 0x0F, "TRAIN_BITS": 0x10,
      "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
-     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ERR0": 0x20, "IDLE_REQ": 0x28,
+     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ERR0": 0x20, "IDLE": 0x28,
      "ZQ_INTERVAL": 0x29}
-S_MISSION, S_FAIL = 4, 7
+S_MISSION, S_IDLE, S_PZQ, S_FAIL = 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 
 
@@ -248,6 +257,9 @@ class Bench:
         self.check("zq_codes_in_force", codes["pdcal_in_force"] == exp["pdcal"] and codes["pucal_in_force"] == exp["pucal"],
                    f"pdcal/pucal ports {int(self.dut.pdcal.value)}/{int(self.dut.pucal.value)}, registers "
                    f"{codes['pdcal_in_force']}/{codes['pucal_in_force']}")
+        self.check("zq_replica_enable", int(self.dut.zq_en.value) == 0 and int(self.dut.cmp_clocks_off.value) == 0,
+                   f"zq_en {int(self.dut.zq_en.value)} after the calibration (0: the ZQ branch off), "
+                   f"{int(self.dut.cmp_clocks_off.value)} comparator clocks with it low")
         self.check("zq_cmp_clocks", int(self.dut.cmp_clocks.value) == 8,
                    f"{int(self.dut.cmp_clocks.value)} comparator clocks for two four-try searches")
         settle = await self.read("ZQ_SETTLE")
@@ -432,8 +444,8 @@ class Bench:
         # reset values (docs/registers.md)
         defaults = {"ID": 0x0D05, "CTRL": CTRL_DEFAULT, "LEGS": 0x0F3F, "ZQ_TMO": 4096, "ZQ_SETTLE": 16,
                     "TRAIN_TMO": 1024, "TRAIN_BITS": 512, "VREF_INIT": 33, "DLY_INIT": 1 << (self.dly_bits - 1),
-                    "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "DLYCAL": 0, "DLYCAL_H2": 0, "IDLE_REQ": 0,
-                    "ZQ_INTERVAL": 0}
+                    "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "DLYCAL": 0, "DLYCAL_H2": 0,
+                    "IDLE": ref.IDLE_EXIT_WAIT << 8, "ZQ_INTERVAL": ref.ZQ_INTERVAL_RESET}
         got = {k: await self.read(k) for k in defaults}
         self.check("reg_reset_values", got == defaults,
                    "all as the register page" if got == defaults else f"read {got}")
@@ -442,7 +454,8 @@ class Bench:
         self.check("regs_sequence_done", s is not None and s["state"] == S_MISSION, f"state {None if s is None else s['state']}")
         found = await self.codes()
         rw = {"ZQ_TMO": 0xA5C3, "ZQ_SETTLE": 0x5A, "TRAIN_TMO": 0x3C96, "TRAIN_BITS": 0x1234, "VREF_INIT": 0x2A,
-              "DLY_INIT": (1 << self.dly_bits) - 3, "TRAIN_SETTLE": 0x77, "LEGS": 0x2A55}
+              "DLY_INIT": (1 << self.dly_bits) - 3, "TRAIN_SETTLE": 0x77, "LEGS": 0x2A55, "IDLE": 0x2A00,
+              "ZQ_INTERVAL": 0x1234}
         bad = []
         for name, value in rw.items():
             await self.write(name, value)
@@ -450,8 +463,8 @@ class Bench:
             if back != value:
                 bad.append(f"{name} wrote {value:#x} read {back:#x}")
             await self.write(name, defaults[name])
-        self.check("reg_write_read", not bad, "eight settings written and read back" if not bad else "; ".join(bad))
-        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2", "IDLE_REQ")}
+        self.check("reg_write_read", not bad, f"{len(rw)} settings written and read back" if not bad else "; ".join(bad))
+        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2")}
         for k in before:
             await self.write(k, 0xFFFF ^ before[k])
         after = {k: await self.read(k) for k in before}
@@ -538,6 +551,185 @@ class Bench:
         dut.cmp_table.value = ref.cmp_table(self.model)
         return found
 
+    async def mission(self):
+        """Wait for the sequence to end in mission (a failed check if not); return the codes found."""
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
+        self.check("sequence_ends_in_mission", s is not None and s["state"] == S_MISSION,
+                   f"state {None if s is None else s['state']} (4 = mission)")
+        return await self.codes()
+
+    def held(self):
+        """What idle must keep: the codes on the analog ports and the replica's."""
+        d = self.dut
+        return {name: int(getattr(d, name).value) for name in ("pdcal", "pucal", "vref_code", "dly_code", "zq_pdcal", "zq_pucal")}
+
+    async def kept(self):
+        """The registers that hold what training and framing found."""
+        return {k: await self.read(k) for k in ("ZQ_CODES", "TRAIN_CODES", "IN_FORCE", "WIN_DLY", "WIN_VREF", "D1",
+                                                 "DLYCAL", "ALIGN_LO", "ALIGN_HI", "FRAME_LO", "FRAME_HI")}
+
+    async def exit_timing(self, release):
+        """Release the request (an awaitable that lowers it at a clock edge), then count the clock edges from
+        that edge to vref_en high and to mission with the gate open. Returns (vref_edges, ready_edges)."""
+        dut = self.dut
+        await release()
+        vref_at = ready_at = None
+        for n in range(1, 65):
+            await RisingEdge(dut.clk75)
+            await Timer(100, unit="ps")
+            if vref_at is None and int(dut.vref_en.value) == 1:
+                vref_at = n
+            if ready_at is None and int(dut.dqs_en.value) == 1 and (int(dut.dut.cstate.value) == S_MISSION):
+                ready_at = n
+            if ready_at is not None and vref_at is not None:
+                break
+        return vref_at, ready_at
+
+    def idle_outputs(self):
+        d = self.dut
+        return {"state": int(d.dut.cstate.value), "vref_en": int(d.vref_en.value), "dqs_en": int(d.dqs_en.value),
+                "zq_en": int(d.zq_en.value), "dqs_drive": int(d.dqs_drive.value), "pu_en": int(d.pu_en.value),
+                "pd_en": int(d.pd_en.value), "tx_nib": int(d.tx_nib.value)}
+
+    def burst_words(self, want, match=8):
+        """The recorded words of each DQ: (index of the first word where `match` words of want[0:] begin,
+        the words from there), per DQ; (None, []) where want's start is not found."""
+        rec = int(self.dut.rec.value)
+        out = []
+        for i in range(8):
+            got = [(rec >> ((64 * i + w) * 16)) & 0xFFFF for w in range(64)]
+            first = next((w for w in range(64 - match) if got[w:w + match] == want[:match]), None)
+            out.append((first, got[first:] if first is not None else []))
+        return out
+
+    async def case_idle(self, spec):
+        dut = self.dut
+        await self.mission()
+        odt = (await self.read("LEGS") >> 8) & 0x7F
+        want_idle = {"state": S_IDLE, "vref_en": 0, "dqs_en": 0, "zq_en": 0, "dqs_drive": 0, "pu_en": odt, "pd_en": 0,
+                     "tx_nib": 0xFFFFFFFF}
+        bits = prbs.prbs7(16 * 64)
+        want = [sum(int(b) << k for k, b in enumerate(bits[16 * w: 16 * w + 16])) for w in range(64)]
+        idle_reg = await self.read("IDLE")
+        for how in ("register", "pin"):
+            ports, regs = self.held(), await self.kept()
+            if how == "register":
+                await self.write("IDLE", idle_reg | 1)
+            else:
+                await FallingEdge(dut.clk75)
+                dut.idle_req.value = 1
+            await self.cycles(4)
+            seen = self.idle_outputs()
+            self.check(f"idle_entry_{how}", seen == want_idle,
+                       f"{seen}; idle wants {want_idle} (the Vref DAC, the gate and the ZQ branch off, the driver a read "
+                       f"termination of LEGS.ODT)")
+            await self.cycles(2000)
+            after_ports, after_regs = self.held(), await self.kept()
+            self.check(f"idle_keeps_codes_{how}", after_ports == ports and after_regs == regs
+                       and int(dut.dut.cstate.value) == S_IDLE,
+                       f"ports {after_ports} (before {ports}); registers {'as before' if after_regs == regs else after_regs} "
+                       f"after 2000 cycles of idle")
+            dut.rec_arm.value = 1
+            dut.rec_clear.value = 1
+            if how == "register":
+                release = lambda: self.write("IDLE", idle_reg)       # noqa: E731
+            else:
+                async def release():
+                    await FallingEdge(dut.clk75)
+                    dut.idle_req.value = 0
+                    await RisingEdge(dut.clk75)
+            vref_at, ready_at = await self.exit_timing(release)
+            dut.rec_clear.value = 0
+            self.check(f"idle_exit_timing_{how}", vref_at == ref.VREF_EN_CLOCKS and ready_at == ref.IDLE_READY_CLOCKS,
+                       f"vref_en after {vref_at} and mission with the gate open after {ready_at} clock edges from the "
+                       f"request's fall (ospod.rtl: {ref.VREF_EN_CLOCKS} and {ref.IDLE_READY_CLOCKS})")
+            waited = 0
+            while int(dut.rec_count.value) < 8 * 64 and waited < 400:
+                await self.cycles(16)
+                waited += 16
+            words = self.burst_words(want)
+            bad = [f"DQ{i}: " + ("no PRBS7 start" if first is None else f"from word {first}, {len(got)} words, "
+                                 f"first differing {next((w for w in range(len(got)) if got[w] != want[w]), None)}")
+                   for i, (first, got) in enumerate(words) if first is None or got != want[:len(got)] or len(got) < 32]
+            firsts = sorted({first for first, _ in words if first is not None})
+            self.check(f"idle_exit_data_{how}", not bad and self.held() == ports,
+                       f"after the exit, every DQ's words from the new burst's first on are PRBS7 from its first word "
+                       f"to the end of the record (its first data word {firsts} words after mission: the DRAM's "
+                       f"preamble and the pipeline), on the codes held: " + ("yes" if not bad else "; ".join(bad[:3])))
+        # a request again while exiting: back to idle, the Vref DAC off again
+        await self.write("IDLE", idle_reg | 1)
+        await self.cycles(8)
+        await self.write("IDLE", idle_reg)
+        await self.cycles(4)
+        midway = (int(dut.vref_en.value), int(dut.dut.cstate.value))
+        await self.write("IDLE", idle_reg | 1)
+        await self.cycles(2)
+        back = self.idle_outputs()
+        await self.write("IDLE", idle_reg)
+        await self.cycles(ref.IDLE_READY_CLOCKS + 4)
+        end = await self.status()
+        self.check("idle_request_while_exiting", midway == (1, S_IDLE) and back == want_idle and end["state"] == S_MISSION,
+                   f"exiting: vref_en {midway[0]} in state {midway[1]}; requested again: {back}; released: state {end['state']}")
+        return await self.codes()
+
+    async def case_pzq(self, spec):
+        dut = self.dut
+        found = await self.mission()
+        base = self.model.data
+        drift = ref.pzq_drift(ref.model_temp(self.model))
+        await self.cycles(64)
+        await self.write("ZQ_INTERVAL", 1)
+        prev = (found["pdcal"], found["pucal"])
+        steps, far, off_range, missed, disturbed = [], [], [], [], []
+        for j, factor in enumerate(drift + [drift[-1]] * 2):
+            drifted = Model(ref.drifted(base, factor))
+            exp = ref.expected_zq(drifted)
+            dut.cmp_table.value = ref.cmp_table(drifted)
+            clocks = int(dut.cmp_clocks.value)
+            began = ended = None                  # the edges where PZQ starts and ends (one calibration)
+            for n in range(1600):
+                await RisingEdge(dut.clk75)
+                await Timer(100, unit="ps")
+                state = int(dut.dut.cstate.value)
+                if began is None and state == S_PZQ:
+                    began = n
+                elif began is not None and state != S_PZQ:
+                    ended = n
+                    break
+            await self.cycles(4)
+            zq = await self.read("ZQ_CODES")
+            s = await self.status()
+            got = (zq & 15, (zq >> 4) & 15)
+            n_clk = int(dut.cmp_clocks.value) - clocks
+            if ended is None or not 2 <= n_clk <= 4:
+                missed.append(f"interval {j}: PZQ from edge {began} to {ended}, {n_clk} comparator clocks")
+            steps.append(max(abs(got[0] - prev[0]), abs(got[1] - prev[1])))
+            if not all(1 <= c <= 14 for c in got):
+                off_range.append(f"interval {j}: {got}")
+            if exp["pd_fail"] or exp["pu_fail"] or abs(got[0] - exp["pdcal"]) > 1 or abs(got[1] - exp["pucal"]) > 1:
+                far.append(f"x{factor:.2f}: {got} against {exp['pdcal']}/{exp['pucal']}")
+            if s["state"] not in (S_MISSION, S_PZQ) or not s["mission"] or int(dut.dqs_en.value) != 1:
+                disturbed.append(f"interval {j}: state {s['state']} mission {s['mission']} gate {int(dut.dqs_en.value)}")
+            prev = got
+        end_exp = ref.expected_zq(Model(ref.drifted(base, drift[-1])))
+        errs = [await self.read(A["ERR0"] + i) for i in range(8)]
+        lock = await self.read("LOCK")
+        span = sorted({ref.expected_zq(Model(ref.drifted(base, f)))["pdcal"] for f in drift}, key=lambda c: (c is None, c))
+        self.check("pzq_runs_each_interval", not missed, "; ".join(missed) or
+                   f"{len(drift) + 2} periodic calibrations, one an interval of 1024 cycles")
+        self.check("pzq_steps_at_most_one", max(steps) <= 1, f"code steps per calibration {steps}")
+        self.check("pzq_codes_inside", not off_range, "; ".join(off_range) or "every code inside 1..14")
+        self.check("pzq_tracks_drift", not far and prev == (end_exp["pdcal"], end_exp["pucal"]),
+                   ("; ".join(far) + "; " if far else "") + f"drift x{min(drift):.3f}..x{max(drift):.3f} over "
+                   f"{ref.TEMP_RANGE[0]:.0f}..{ref.TEMP_RANGE[1]:.0f} degC from the model's {ref.model_temp(self.model):.0f} "
+                   f"(the long search's pull-down codes over it {span}, found {found['pdcal']}); at the end {prev}, the "
+                   f"long search {end_exp['pdcal']}/{end_exp['pucal']}")
+        self.check("pzq_data_undisturbed", not disturbed and errs == [0] * 8 and (lock & 0xFF) == 0xFF,
+                   ("; ".join(disturbed) + "; " if disturbed else "") + f"error counts {errs}, lock {lock & 0xFF:02x}")
+        await self.write("ZQ_INTERVAL", ref.ZQ_INTERVAL_RESET)
+        dut.cmp_table.value = ref.cmp_table(self.model)
+        return found
+
     async def nibbles(self, count):
         out = []
         for _ in range(count):
@@ -556,7 +748,8 @@ async def logic_bench(dut):
     results = {"complete": False, "cases": [], "checks": bench.checks}
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
            "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
-           "train_timeout": bench.case_train_timeout, "regs": bench.case_regs}
+           "train_timeout": bench.case_train_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
+           "pzq": bench.case_pzq}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]

@@ -12,6 +12,9 @@ unit in the name (`_ps`, `_mv`, `_ohm`).
 | dqs_dly | IN DLY0 .. DLY5 OUT OUTB IBIAS VDD VSS | six code bits (64 codes, three binary and three thermometer-coded); the width n is read from the `.subckt` line (`ospod.char.code_width`), never assumed |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | new: PHASE 0 = pull-down against the bench 240 ohm on ZQ, 1 = pull-up against the replica pull-down (two pull-down replicas, design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin") |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, the 70 leg gates, VDD VDDQ VSS | VDDQ added: the 35 pull-up gate drivers sit on VDDQ (split supplies) |
+| vref_dac | CODE0..5 EN VREF VDDQ VSS | EN added (idle): high = the ladder's foot to VSS on; low opens the ladder (no current; VREF rises to VDDQ). From ospod_byte's `vref_en` |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE EN CLK CMP VDD VDDQ VSS | EN added: high = calibrating (ospod_zq_cal's busy flag, ospod_byte's `zq_en`); low holds the ZQ branch's main FET off, so that the pin's 240 ohm draws no current outside a calibration |
+| ospod_byte | ... `idle_req` in, `vref_en`, `zq_en` out | the idle request pin (clk75 domain, registered) and the two enables above |
 
 The phase detector of the delay-line calibration (logic, ospod_byte's input `pd[3:0]`): four kit
 flip-flops (sg13g2_dfrbpq_1) take the delay line's OUT (DQSD) on the rising edges of the 600 MHz quarter

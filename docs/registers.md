@@ -26,7 +26,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 8 CLIPPED_DLY, 9 CLIPPED_VREF | 0 | the chosen window of the last delay sweep / of the Vref sweep touches an end of its range |
 | | | | 10 FRAMED | 0 | every DQ has found the word start |
 | | | | 11 MISSION, 12 FRAME_FAIL | 0 | in mission; framing not found within 1024 cycles |
-| | | | 15:13 STATE | 0 | ospod_ctrl: 0 RESET, 1 ZQ, 2 TRAIN, 3 FRAME, 4 MISSION, 5 IDLE and 6 PZQ (reserved, later issue), 7 FAIL |
+| | | | 15:13 STATE | 0 | ospod_ctrl: 0 RESET, 1 ZQ, 2 TRAIN, 3 FRAME, 4 MISSION, 5 IDLE (also while an exit waits), 6 PZQ (a periodic short calibration, in mission), 7 FAIL |
 | 0x03 | ZQ_CODES | RO | 3:0 PD found, 7:4 PU found, 11:8 PD to the analog, 15:12 PU to the analog | 7, 7, 7, 7 | calibrated codes (loaded only when both sides succeed) and the codes in force |
 | 0x04 | TRAIN_CODES | RO | 5:0 VREF found, 15:8 DLY found | 33, 2^(DLY_BITS-1) | trained codes (back to VREF_INIT / DLY_INIT when training fails) |
 | 0x05 | IN_FORCE | RO | 5:0 VREF, 15:8 DLY | | the codes on the analog ports (after override) |
@@ -56,8 +56,9 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 15:12 PD_CHANGES | 0 | changes of the phase detector's bits seen over the calibration, bounces left out (saturating at 15) |
 | 0x1A | DLYCAL_H2 | RO | 7:0 | 0 | H2, twice the half UI in codes: H4 / 2 rounded to the nearest code, (H4 + 1) / 2 rounded down. The centring adds H4 / 4 to the failing run's centre (or takes it off) and rounds once, a tie to the even code; H4 itself is in no register (ospod_train's h4) |
 | 0x20 .. 0x27 | ERR0 .. ERR7 | RO | 15:0 | 0 | PRBS7 checker error count of DQ0 .. DQ7 (saturating; cleared at each training point and once in mission) |
-| 0x28 | IDLE_REQ | reserved | | 0 | the idle request of a later issue |
-| 0x29 | ZQ_INTERVAL | reserved | | 0 | the periodic ZQ interval of a later issue |
+| 0x28 | IDLE | RW | 0 REQ | 0 | idle request (ORed with the byte's idle_req pin, registered): from mission, idle keeps every code, the alignment and framing; the driver is a read termination (LEGS.ODT), the strobe gate, the Vref DAC (vref_en) and the ZQ branch (zq_en) are off. Cleared: vref_en high one clock later, mission EXIT_WAIT + 2 clocks after the clock edge that took the request's fall |
+| | | | 13:8 EXIT_WAIT | 16 | clocks from vref_en's rise to mission on an exit (16 = 213 ns: the Vref DAC's wake-up into the eye's error-free band takes at most 5 clocks over the corners, to within half a step 17-27: the model bench's idle figures) |
+| 0x29 | ZQ_INTERVAL | RW | 15:0 | 256 | periodic short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (256: 3.5 ms); 0 = off. The count holds in idle and in a calibration, and restarts with START |
 | 0x1B .. 0x1F, 0x2A .. 0x3F | | reserved | | 0 | |
 
 The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value (and
@@ -66,3 +67,9 @@ registers' complements (DLYCAL and DLYCAL_H2 among them) and reads them unchange
 override reaches its analog port and that clearing it brings the found code back. The training's
 calibration and centring rules are those of ospod_train's header (rtl/ospod_train.sv) and of the design note
 "Training: half a UI in delay codes from the quarter clock phases".
+
+Idle and the periodic calibration are checked by the logic bench's cases `idle` (entry by the register and by
+the pin, the enables and the driver in idle, every code and register kept over 2000 clocks, the exit's timing,
+the new burst's words error-free after it, a request again while exiting) and `pzq` (ZQ_INTERVAL = 1 with the
+replica's resistance driven through an 8 % drift and back: each calibration moves a code by at most one, keeps
+it inside 1..14 and within one code of a long search on the drifted replica, with no error on the data).
