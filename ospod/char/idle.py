@@ -7,7 +7,8 @@ the byte's blocks that draw static current on the receive side, at the codes the
                 estimate as in benches/vref_tt.sp) and 100 fF of route: 0.82 pF besides its own decoupling
     dqs_rx      both strobe pins at VDDQ (the ODT legs hold them there while the DRAM drives nothing)
     dqs_dly     its input low, at the trained delay code
-    zq_replica  no calibration running (PHASE 0, CLK low), the board's 240 ohm from ZQ to VDDQ
+    zq_replica  no calibration running (PHASE 0, EN low; one CLK pulse at T_CLK_S, so that its comparator's
+                latch holds a state, as the last calibration left it), the board's 240 ohm from ZQ to VDDQ
     bias        the bench's two 50 uA currents into IBIAS (dqs_rx and dqs_dly), drawn from VDD
 
 Idle is the state the logic gives these pins (ospod_ctrl: IDLE): vref_dac EN, dqs_rx EN and zq_replica EN
@@ -15,8 +16,8 @@ low. The transient starts from idle's operating point; at T_EXIT_S the exit's en
 the logic's vref_en, dqs_rx EN with it: the gate opens later in the logic, which moves nothing here) and it
 runs to T_END_S. The deck prints
 
-    idle_vdd_a, idle_vddq_a     the supplies' currents in idle (A, drawn: positive), averaged over the
-                                first T_EXIT_S - 1 ns
+    idle_vdd_a, idle_vddq_a     the supplies' currents in idle (A, drawn: positive), averaged from
+                                T_IDLE_FROM_S to 1 ns before T_EXIT_S (after the ZQ comparator's one clock)
     on_vdd_a, on_vddq_a         the same once on, averaged over the last 50 ns
 and writes VREF against time (vref_wake.txt). `measure(folder, vref_code, dly_code)` returns
 
@@ -38,6 +39,8 @@ from .. import spice
 from . import run_deck
 
 CELLS = ["vref_dac", "dqs_rx", "dqs_dly", "zq_replica", "pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer"]
+T_CLK_S = 2e-9            # the ZQ comparator's one clock (3 ns high), so that its latch holds a state
+T_IDLE_FROM_S = 8e-9      # idle's currents averaged from here (after that clock) to 1 ns before the exit
 T_EXIT_S = 20e-9          # the enables rise here (after 20 ns of idle from its operating point)
 T_END_S = 820e-9          # 800 ns after the exit: 60 word clocks, past the 32 the specification allows
 MAX_STEP_S = 0.5e-9
@@ -74,13 +77,17 @@ def body(vref_code, dly_code, dly_width):
              # dqs_dly: the input low (the receiver's output with the gate closed), its bias from the bench
              f"IBDLY vdd ibias_dly {BIAS_A:.4e}",
              f"XDLY lo {' '.join(dnodes)} dqsd dqsdb ibias_dly vdd 0 dqs_dly",
-             # zq_replica: no calibration (PHASE 0, EN low, CLK low), the board's 240 ohm to VDDQ
+             # zq_replica: no calibration (PHASE 0, EN low), the board's 240 ohm to VDDQ; its comparator clocked
+             # once at the start, as the last calibration left it (a DC operating point can put its latch at its
+             # metastable point, both outputs at VDD/2, with a crowbar current that no real latch holds)
              "RZQ zq vddq 240",
-             "XZQ zq lo lo lo lo lo lo lo lo lo lo lo zqcmp vdd vddq 0 zq_replica",
+             f"VZQCLK zqclk 0 PWL(0 0 {T_CLK_S:.4e} 0 {T_CLK_S + 100e-12:.4e} {{vdd}} {T_CLK_S + 3e-9:.4e} {{vdd}} "
+             f"{T_CLK_S + 3.1e-9:.4e} 0)",
+             "XZQ zq lo lo lo lo lo lo lo lo lo lo zqclk zqcmp vdd vddq 0 zq_replica",
              ".control",
              f"tran 0.1n {T_END_S:.4e} 0 {MAX_STEP_S:.4e}",
-             f"meas tran idle_vdd_a avg i(vvdd) from=0 to={T_EXIT_S - 1e-9:.4e}",
-             f"meas tran idle_vddq_a avg i(vvddq) from=0 to={T_EXIT_S - 1e-9:.4e}",
+             f"meas tran idle_vdd_a avg i(vvdd) from={T_IDLE_FROM_S:.4e} to={T_EXIT_S - 1e-9:.4e}",
+             f"meas tran idle_vddq_a avg i(vvddq) from={T_IDLE_FROM_S:.4e} to={T_EXIT_S - 1e-9:.4e}",
              f"meas tran on_vdd_a avg i(vvdd) from={T_END_S - 50e-9:.4e} to={T_END_S:.4e}",
              f"meas tran on_vddq_a avg i(vvddq) from={T_END_S - 50e-9:.4e} to={T_END_S:.4e}",
              *(f"print {name}" for name in FIGURES),
