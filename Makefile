@@ -129,3 +129,11 @@ layout-plot: layout
 cal-cases: setup layout
 	signoff extract signoff/pod_legs.toml pod_legs
 	mkdir -p build/cal-cases; set -o pipefail; $(PY) -m ospod.calcases --extracted build/extracted/pod_legs.spice --jobs 6 --out build/cal-cases | tee build/cal-cases.txt
+
+# The datasheet (docs/datasheet.md, generated; its first line says so) from the sign-off output in build/signoff
+# (ospod and pod_legs), its template docs/datasheet.in.md and signoff/pending:
+#   make datasheet RUN="run CI <hash>"
+.PHONY: datasheet
+datasheet: .venv/.done
+	$(if $(filter command line,$(origin RUN)),,$(error give the run that made build/signoff: make datasheet RUN="run CI <hash>"))
+	$(PY) -m ospod.datasheet --signoff build/signoff --run "$(RUN)" --out docs/datasheet.md

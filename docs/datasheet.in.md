@@ -1,0 +1,156 @@
+<!-- The template of docs/datasheet.md: `make datasheet RUN="run CI <hash>"` (python -m ospod.datasheet) fills the
+placeholders in double braces from one sign-off run and writes the page; this comment is left out. Prose here
+that is not filled from the run names its own source and run. -->
+# ospod datasheet
+
+The data-byte slice of a DDR4-style POD interface on IHP SG13G2. This page states what the IP is and what
+has been simulated of it; every figure names its source and the run that made it. Its tables come from the
+sign-off command's own output of {{run}} (the specification's table, each row's figure at each corner and
+the benches' printed figures); the prose around them is written by hand. One block is drawn, the driver's leg
+array (pod_legs): a source "schematic, pod_legs extracted" means that the bench simulated pod_legs from its
+extraction (wire resistance included) with every other block on its schematic and estimated wire loads,
+which is why sign-off labels such rows "met on the schematic". No compliance with any standard is claimed:
+the channel and the DRAM end are the project's own bench models.
+
+## Sign-off in {{run}}
+{{verdicts}}
+
+Only the sign-off command's SIGNOFF PASS signs a configuration off: ospod is not signed off while its
+verdict is OPEN (everything that fails is on the pending list, below under "What was not run").
+
+## Interface
+- Eight DQ pins and a differential strobe (DQS_T, DQS_C); ngspice carries DQS and two DQ as transistors.
+- 1.2 Gb/s per pin (UI 833.3 ps), write and read, from quadrature 600 MHz clocks (bench) and a 300 MHz
+  divided clock; nibbles of four bits at 300 MHz in, 4 x 300 Mb/s out of the receive deserialisers.
+- Supplies: VDD (core) and VDDQ (POD), both 1.2 V +/-5 %; 0 to 95 degC.
+- Bias: two 50 uA currents into IBIAS pins (strobe receiver and strobe delay line).
+- ZQ: one pin to a board resistor of 240 ohm to VDDQ (the replica legs and comparator in zq_replica).
+- Logic side: 16-bit words per DQ at 75 MHz each way, a 300 MHz nibble clock, and a 16-bit register bus
+  (the register map: docs/registers.md).
+
+## Ports
+| port | side | what |
+|---|---|---|
+| DQ0 .. DQ7 | pad | POD data: pad_esd, the driver (pod_predrv and pod_legs), its pull-up legs as ODT on read |
+| DQS_T, DQS_C | pad | differential strobe: driven on write, received by dqs_rx on read |
+| ZQ | pad | the board's 240 ohm to VDDQ, for zq_replica |
+| IBIAS (two) | analog | 50 uA each: dqs_rx and dqs_dly |
+| CK0, CK90, CK180, CK270 | clock | quadrature 600 MHz (from the bench) |
+| VDD, VDDQ, VSS | supply | core 1.2 V, POD 1.2 V, ground |
+| clk75, clk300, rst_n | logic | word clock, nibble clock, reset (active low) |
+| tx_word[127:0], rx_word[127:0], rx_valid[7:0] | logic | 16-bit words per DQ each way at 75 MHz, a valid flag per DQ |
+| reg_addr[5:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | logic | the register bus (docs/registers.md) |
+| idle_req | logic | the idle request (clk75 domain, level; ORed with the IDLE register's REQ bit) |
+
+## Modes of the driver (pod_driver)
+| mode | pull-up legs | pull-down legs | resistance (0.5 VDDQ, calibrated codes) |
+|---|---|---|---|
+| drive, 34.3 ohm | 7 | 7 | 33.5-35.7 ohm at tt, slow, fast (schematic legs; block bench, below) |
+| drive, 40 ohm (used on write) | 6 | 6 | one leg {{range ron_pd_0p5}} ohm pull-down, {{range ron_pu_0p5}} ohm pull-up ({{source ron_pd_0p5}}), so about {{range ron_pd_0p5 / 6}} and {{range ron_pu_0p5 / 6}} ohm |
+| ODT 120 / 60 / 40 ohm (60 ohm used on read) | 2 / 4 / 6, data held high | 0 | 60 ohm: 58.7 / 59.1 / 62.6 ohm at tt / slow / fast (schematic legs; block bench, below); 120 ohm reads 125 ohm at fast |
+| hi-Z | 0 | 0 | pin capacitance {{range dq_pin_capacitance}} pF with pad and ESD ({{source dq_pin_capacitance}}; 0.53-0.54 pF on the schematic legs in run CI 3eac7b6) |
+| idle | LEGS.ODT (4), data held high | 0 | the read termination, drawing nothing while the DRAM drives nothing; every code kept (section Idle) |
+
+Source: the sign-off benches ron and cpin in {{run}}, and the driver's block bench (benches/driver_odt.sp)
+on the schematic legs, run by hand on 2026-12-19 (not a sign-off bench). The leg array is signed off alone:
+see "The leg array (pod_legs)" below.
+
+## Codes and how they are found
+| code | width | found by |
+|---|---|---|
+| PDCAL, PUCAL | 4 bits each (binary-weighted calibration FETs in each leg) | ospod_zq_cal: four tries a side against zq_replica, pull-down against the board's 240 ohm first, then pull-up against the pull-down replica; an open or shorted ZQ ends in a flagged failure |
+| DLY | 6 bits (64 codes, at most {{range dqs_delay_step}} ps a step, range {{range dqs_delay_range}} ps over the corners) | ospod_train: the delay line's half UI in codes measured against the 600 MHz quarter phases (four kit flip-flops on the delayed strobe), then delay sweep, Vref sweep, delay sweep again with the PRBS7 checkers on all eight DQ; the centre of a passing run inside the range, else a whole failing region's centre +/- half a UI |
+| VREF | 6 bits (8 mV a step from 0.48 VDDQ) | ospod_train (as above) |
+| leg enables | 7 + 7 | registers: 6 legs drive on write (40 ohm), 4 pull-up legs terminate on read (60 ohm) |
+
+Every code can be read and overridden through the register block. At each corner the lane runs on the
+codes that the logic found on the model built from that corner's block simulations (README, "Codes").
+The codes found in {{run}}, each twice: by the model stage (bench `model`) and by the lane (bench `lane`), each
+from its own run of the logic on its own block simulations:
+
+{{codes}}
+
+## Every row of the specification ({{run}})
+Each row's figure at each corner as sign-off gave it ("-": no figure at that corner, because the row names
+fewer corners or was not measured), its source (the netlist sign-off simulated, "model" for the model's
+estimates, "RTL" for the logic's bench) and its status as sign-off gave it.
+
+{{rows}}
+
+## The leg array (pod_legs)
+The drawn block, judged alone by `signoff/pod_legs.toml` in {{run}}: DRC in the kit's deck, LVS, extraction
+with wire resistance, and one leg of the extracted array calibrated against the bench 240 ohm at every corner.
+
+{{pod_legs}}
+
+## Energy per bit ({{run}})
+{{energy}}
+
+## Eyes ({{run}})
+{{eyes}}
+
+PRBS7 was error-free on every corner in {{range prbs_write_bits}} write and {{range prbs_read_bits}} read
+bits (both DQ): a short run, which proves no low error rate. The strobe delay line's bias is held by
+gate-oxide decoupling (1600 um^2 a line): after a static strobe the delay line's own delay moves by 1-2 ps over
+the first 80 ns (19-22 ps before the decoupling), while the pads and dqs_rx still add about 14 ps over the
+first 40 ns of a burst; the bias needs about 0.6 us after power-up (design note "Strobe path: the delay drifts
+for about 40 ns after the strobe starts (closed in dqs_dly)").
+
+## Timing margin ({{run}})
+{{margin}}
+
+## Idle ({{run}})
+Idle (the IDLE register's REQ bit or the idle_req pin, from mission) keeps every trained code (ZQ, Vref,
+delay, overrides) and the gearboxes' alignment and framing in their registers; the driver becomes the read
+termination, and the strobe receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off. The
+strobe delay line's bias stays on (about 0.6 us to start, longer than the exit may take). On an exit the Vref
+DAC comes on one word clock after the request and the lane is back in mission, gate open, EXIT_WAIT + 2 word
+clocks after it (EXIT_WAIT 16 at reset: 18 word clocks, 240 ns), with no retraining. idle_exit_word_clocks is
+the model's count from the request to the first error-free word: the later of the logic's 18 and the first
+word after which the Vref DAC's wake-up (its transistor bench at the corner, ospod.char.idle) stays inside the
+band of thresholds that keeps the trained eye open at 1e-12 (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms
+assumed); idle_power_uw is the receive side's static blocks in idle on transistors (vref_dac, dqs_rx, dqs_dly,
+zq_replica and the two 50 uA bias currents), idle_rx_on_power_uw the same with the enables on and no strobe.
+Not counted: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration runs every
+ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset) and moves each code by at most one (the logic
+bench drives the replica through 0 to 95 degC of drift at each corner). Design note "Idle: what is switched
+off, what the exit costs, and three faults found while building it".
+
+{{idle}}
+
+## ZQ calibration over PVT
+ZQ calibration over 45 PVT cases (process tt, ss, ff, sf, fs; 1.14, 1.2, 1.26 V; 0, 27, 95 degC; make
+cal-cases, run by hand on 2026-12-19 on the sources of commit 23c94eb, docs/cal-cases.md): the leg at the
+logic's code inside its three RON rows in 44 of 45 cases (pull-down) and 43 of 45 (pull-up), the same on the
+schematic legs and on every leg of the extracted array; the failing cases are ss 1.14 V 0 degC (the replica's
+bench could not measure its comparator) and, pull-up only, ff 1.2 V 27 degC (272 ohm at 0.5 VDDQ extracted).
+
+## Plots
+Each plot names its source and run in its title.
+
+| plot | what | made by |
+|---|---|---|
+| docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
+| docs/plots/eye_write_tt.png, docs/plots/eye_read_tt.png | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, tt | `make plots RUN=...` on the lane folder of run CI 3a07701 |
+| docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-19, on the schematic legs (dly 26 where run CI 3a07701 found 25) |
+| docs/plots/layout_pod_legs.png | the drawn leg array from its GDS | `make layout-plot`, the layout of commit dbd4e75 |
+
+The eye plots show the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
+slicers' instants.
+
+![channel loss](plots/channel_loss.png)
+![write eye, tt](plots/eye_write_tt.png)
+![read eye, tt](plots/eye_read_tt.png)
+![bathtub, tt](plots/bathtub_tt.png)
+![training pass map, tt](plots/train_map_tt.png)
+![leg array layout](plots/layout_pod_legs.png)
+
+## What was not run
+Rows that sign-off did not measure, with their reasons from signoff/pending; checks that had nothing to judge;
+the project's other open items (signoff/pending); plots not made at every corner.
+
+{{not_run}}
+
+## Not built yet
+The layout of every block but the leg array; half-speed mode, data-bus inversion and write leveling (the
+specification's later work).
