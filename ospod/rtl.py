@@ -167,6 +167,27 @@ def drifted(data, factor):
     return out
 
 
+def dbi_encode(words):
+    """Write data-bus inversion as ospod_byte does it, on eight 16-bit words (DQ0 first): per beat j (bit j of
+    every word), when more than four of the eight bits are 0 they are all inverted and DBI_n's bit j is 0.
+    Returns (the eight words sent, the DBI_n word)."""
+    if len(words) != 8 or any(not 0 <= w < 1 << 16 for w in words):
+        raise RtlError(f"DBI works on eight 16-bit words, got {words}")
+    inv = 0
+    for j in range(16):
+        if sum(1 for w in words if not (w >> j) & 1) > 4:
+            inv |= 1 << j
+    return [w ^ inv for w in words], 0xFFFF ^ inv
+
+
+def zeros_per_bit(words, dbi_word=None):
+    """Low pins a data bit over the beats of one word time: the eight DQ words' zeros, and DBI_n's if given."""
+    zeros = sum(16 - bin(w).count("1") for w in words)
+    if dbi_word is not None:
+        zeros += 16 - bin(dbi_word).count("1")
+    return zeros / (16 * len(words))
+
+
 def cmp_table(model):
     """The comparator's answers for tb_byte: bit {phase, pdcal, pucal} (phase * 256 + pdcal * 16 + pucal)."""
     value = 0
@@ -696,6 +717,7 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:regs", "kind": "regs", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})
+            cases.append({"name": f"{stem}:dbi", "kind": "dbi", "model": str(path.resolve())})
             # a narrow Vref DAC (64 codes over +/- 20 mV about the middle of the swing): every Vref code
             # passes, so the Vref window spans the whole range (a run of 64 codes, clipped at both ends)
             narrow = json.loads(json.dumps(data))

@@ -7,6 +7,11 @@
 //   six legs = 40 ohm, both sides). Otherwise the DQ is a read termination: the nibbles are held at
 //   1111 and the pull-up legs are LEGS.ODT (reset: four legs = 60 ohm), the pull-downs off.
 //   The strobe's nibble is the constant 1010 in time order (dqs_nib = 4'b0101, D0 = 1).
+//   Write data-bus inversion (CTRL.WR_DBI, the specification's later work): per beat (bit j of the eight DQ
+//   words, one UI on the wire), when more than four of the eight bits are 0, all eight go out inverted and
+//   the DBI_n pin (a ninth lane: dbi_nib, through its own tx gearbox, ser4 and driver like a DQ's) is 0 for
+//   that beat, else 1: at most four of the nine pins are low in any beat, and a POD pin draws the far
+//   termination's current only while low. Off, or not driving, DBI_n stays 1 (high: no current).
 //   Read: per DQ, the two des2s' bits go through ospod_rx_gearbox (order and framing found by the logic)
 //   to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
 //   in mission, as an error monitor (ERR registers).
@@ -18,6 +23,7 @@
 //
 // Ports (analog side)
 //   tx_nib[4i+3:4i]    DQ i's nibble to ser4 (clk300)        dqs_nib[3:0]   strobe nibble (constant)
+//   dbi_nib[3:0]       the DBI_n pin's nibble to its ser4 (clk300): 1111 unless a write inverts a beat
 //   dqs_drive          the strobe's driver is on (a mission write; otherwise the DRAM drives the strobe)
 //   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1, fall Q0, fall Q1 (bit 0 .. 3)
 //   pdcal, pucal       driver codes; zq_pdcal, zq_pucal the replica's codes
@@ -67,6 +73,7 @@ module ospod_byte #(
     // analog side
     output logic [31:0]          tx_nib,
     output logic [3:0]           dqs_nib,
+    output logic [3:0]           dbi_nib,
     output logic                 dqs_drive,
     input  logic [31:0]          rx_bits,
     output logic [3:0]           pdcal,
@@ -109,7 +116,7 @@ module ospod_byte #(
     end
 
     // ---------------- registers
-    logic        start, zq_short, auto_start, tx_prbs, wr_mode, rd_en;
+    logic        start, zq_short, auto_start, tx_prbs, wr_mode, rd_en, wr_dbi;
     logic [6:0]  wr_legs, odt_legs;
     logic        idle_reg;
     logic [5:0]  exit_wait;
@@ -147,7 +154,7 @@ module ospod_byte #(
 
     ospod_regs #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_regs (
         .clk(clk75), .rst_n(rst_s), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-        .start(start), .zq_short(zq_short), .auto_start(auto_start), .tx_prbs(tx_prbs),
+        .start(start), .zq_short(zq_short), .auto_start(auto_start), .tx_prbs(tx_prbs), .wr_dbi(wr_dbi),
         .wr_mode(wr_mode), .rd_en(rd_en), .wr_legs(wr_legs), .odt_legs(odt_legs),
         .idle_req(idle_reg), .exit_wait(exit_wait), .zq_interval(zq_interval),
         .zq_tmo(zq_tmo), .zq_settle(zq_settle), .train_tmo(train_tmo), .train_bits(train_bits),
@@ -211,6 +218,23 @@ module ospod_byte #(
     assign dqs_nib = 4'b0101;
     assign dqs_drive = drive;
 
+    // ---------------- write data-bus inversion: a beat's eight bits inverted when more than four are 0
+    // (continuous assignments, no loops in a combinational block: design note "Logic bench: loops in
+    // combinational blocks made Icarus Verilog 2.3 times slower")
+    logic [15:0] dq_src [NDQ];
+    logic [15:0] dbi_inv;
+    for (genvar i = 0; i < NDQ; i++) begin : g_src
+        assign dq_src[i] = !drive ? 16'hFFFF : (tx_prbs ? prbs_word : tx_word[16*i +: 16]);
+    end
+    for (genvar j = 0; j < 16; j++) begin : g_dbi
+        wire [NDQ-1:0] beat = {dq_src[7][j], dq_src[6][j], dq_src[5][j], dq_src[4][j],
+                               dq_src[3][j], dq_src[2][j], dq_src[1][j], dq_src[0][j]};
+        assign dbi_inv[j] = drive && wr_dbi && ($countones(~beat) > 4);
+    end
+
+    ospod_tx_gearbox u_tx_dbi (
+        .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(~dbi_inv), .nib(dbi_nib));
+
     // ---------------- per DQ
     wire chk_clear = tr_chk_clear || mis_clear;
 
@@ -218,7 +242,7 @@ module ospod_byte #(
         logic [15:0] src;
         logic        unused_gen;
         logic [15:0] unused_gword;
-        assign src = !drive ? 16'hFFFF : (tx_prbs ? prbs_word : tx_word[16*i +: 16]);
+        assign src = dq_src[i] ^ dbi_inv;
 
         ospod_tx_gearbox u_tx (
             .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(src), .nib(tx_nib[4*i +: 4]));

@@ -528,3 +528,26 @@ def test_find_zq_on_a_zq_only_model(tmp_path):
     exp = rtl.expected_zq(Model(data))
     assert (found["pdcal"], found["pucal"]) == (exp["pdcal"], exp["pucal"])
     assert not found["zq_fail"] and not found["zq_timeout"]
+
+
+def test_dbi_encode_inverts_beats_with_more_than_four_zeros():
+    # beat 0: five DQ low -> inverted; beat 1: four low -> kept; beat 2: all low -> inverted; others all high
+    words = [0b010, 0b000, 0b000, 0b000, 0b000, 0b011, 0b011, 0b011]
+    words = [w | 0xFFF8 for w in words]
+    sent, dbi = rtl.dbi_encode(words)
+    assert dbi == 0xFFFF ^ 0b101
+    assert sent == [w ^ 0b101 for w in words]
+    for j in range(16):
+        low = sum(1 for w in sent if not (w >> j) & 1) + (0 if (dbi >> j) & 1 else 1)
+        assert low <= 4
+    with pytest.raises(rtl.RtlError):
+        rtl.dbi_encode(words[:7])
+    with pytest.raises(rtl.RtlError):
+        rtl.dbi_encode(words[:7] + [1 << 16])
+
+
+def test_zeros_per_bit_counts_the_dbi_pin():
+    assert rtl.zeros_per_bit([0] * 8) == 1.0
+    assert rtl.zeros_per_bit([0xFFFF] * 8, 0x0000) == pytest.approx(16 / 128)
+    sent, dbi = rtl.dbi_encode([0] * 8)
+    assert sent == [0xFFFF] * 8 and rtl.zeros_per_bit(sent, dbi) == pytest.approx(16 / 128)

@@ -45,7 +45,7 @@ module tb_byte #(
     logic         reg_we = 1'b0;
     wire  [15:0]  reg_rdata;
     wire  [31:0]  tx_nib;
-    wire  [3:0]   dqs_nib;
+    wire  [3:0]   dqs_nib, dbi_nib;
     wire          dqs_drive;
     logic [31:0]  rx_bits = '1;
     wire  [3:0]   pdcal, pucal, zq_pdcal, zq_pucal;
@@ -64,7 +64,7 @@ module tb_byte #(
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
         .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-        .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
+        .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dbi_nib(dbi_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
         .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));

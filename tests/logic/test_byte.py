@@ -36,6 +36,9 @@ Kinds of case
                  the exit's timing (vref_en and mission after ospod.rtl.VREF_EN_CLOCKS and IDLE_READY_CLOCKS
                  edges) and, after it, the new burst's words PRBS7 from its first word on every DQ with no
                  retraining; a request again while exiting goes back to idle
+  dbi            mission write with CTRL.WR_DBI on sixteen sets of eight words (four made by hand, twelve random
+                 with a fixed seed): the nine lanes (DQ0..DQ7, DBI_n) carry ospod.rtl.dbi_encode's words, no beat has
+                 more than four pins low, WR_DBI off sends the words as given with DBI_n high
   pzq            after mission, ZQ_INTERVAL 1: the replica's tables driven through a drift of the temperature over
                  0..95 degC from the model's and back (ospod.rtl.pzq_drift), one factor an interval; after each periodic calibration the codes moved by at most one, lie inside 1..14 and
                  within one code of a long search on the drifted replica (equal to it at the end); mission, the
@@ -730,6 +733,58 @@ class Bench:
         dut.cmp_table.value = ref.cmp_table(self.model)
         return found
 
+    async def lanes(self, words, ctrl):
+        """Hold eight words on tx_word in mission write with CTRL = ctrl; return the nine lanes' bit streams
+        (DQ0..DQ7, DBI_n) over 32 nibbles."""
+        dut = self.dut
+        dut.tx_word.value = sum(w << (16 * i) for i, w in enumerate(words))
+        await self.write("CTRL", ctrl)
+        await self.cycles(6)
+        out = [[] for _ in range(9)]
+        for _ in range(32):
+            await RisingEdge(dut.clk300)
+            await Timer(10, unit="ps")
+            n, d = int(dut.tx_nib.value), int(dut.dbi_nib.value)
+            for b in range(4):
+                for i in range(8):
+                    out[i].append((n >> (4 * i + b)) & 1)
+                out[8].append((d >> b) & 1)
+        return out
+
+    async def case_dbi(self, spec):
+        await self.mission()
+        rng = __import__("random").Random(7)
+        sets = [[0] * 8, [0xFFFF] * 8, [0x00FF] * 4 + [0xFF00] * 4,          # all low, all high, four low a beat
+                [0x0000] * 5 + [0xFFFF] * 3]                                 # five low a beat
+        sets += [[rng.getrandbits(16) for _ in range(8)] for _ in range(12)]
+        wrong, crowded, plain_bad = [], [], []
+        z_off = z_on = 0.0
+        for k, words in enumerate(sets):
+            sent, dbi = ref.dbi_encode(words)
+            streams = await self.lanes(words, CTRL_DEFAULT | 0x10 | 0x40)
+            want = [[(w >> j) & 1 for j in range(16)] * 2 for w in sent + [dbi]]
+            if not any(all(st[o:o + 32] == wt for st, wt in zip(streams, want)) for o in range(16)
+                       if all(len(st) >= o + 32 for st in streams)):
+                wrong.append(f"set {k}")
+            most = max(sum(1 - st[t] for st in streams) for t in range(len(streams[0])))
+            if most > 4:
+                crowded.append(f"set {k}: {most} low")
+            plain = await self.lanes(words, CTRL_DEFAULT | 0x10)
+            want_plain = [[(w >> j) & 1 for j in range(16)] * 2 for w in words] + [[1] * 32]
+            if not any(all(st[o:o + 32] == wt for st, wt in zip(plain, want_plain)) for o in range(16)):
+                plain_bad.append(f"set {k}")
+            if k >= 4:
+                z_off += ref.zeros_per_bit(words) / (len(sets) - 4)
+                z_on += ref.zeros_per_bit(sent, dbi) / (len(sets) - 4)
+        await self.write("CTRL", CTRL_DEFAULT)
+        self.check("dbi_encoding", not wrong, "; ".join(wrong) or f"{len(sets)} word sets: the nine lanes carry "
+                   "ospod.rtl.dbi_encode's words and DBI_n, bit 0 first")
+        self.check("dbi_at_most_four_low", not crowded, "; ".join(crowded) or "no beat has more than four of nine pins low")
+        self.check("dbi_off_is_plain", not plain_bad, "; ".join(plain_bad) or "WR_DBI off: the words as given, DBI_n high")
+        self.check("dbi_fewer_zeros", z_on < z_off, f"low pins a data bit on the {len(sets) - 4} random sets: "
+                   f"{z_off:.3f} plain, {z_on:.3f} with DBI (DBI_n counted)")
+        return {"zeros_plain": z_off, "zeros_dbi": z_on}
+
     async def nibbles(self, count):
         out = []
         for _ in range(count):
@@ -749,7 +804,7 @@ async def logic_bench(dut):
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
            "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
            "train_timeout": bench.case_train_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
-           "pzq": bench.case_pzq}
+           "pzq": bench.case_pzq, "dbi": bench.case_dbi}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]

@@ -14,7 +14,7 @@ unit in the name (`_ps`, `_mv`, `_ohm`).
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, the 70 leg gates, VDD VDDQ VSS | VDDQ added: the 35 pull-up gate drivers sit on VDDQ (split supplies) |
 | vref_dac | CODE0..5 EN VREF VDDQ VSS | EN added (idle): high = the ladder's foot to VSS on; low opens the ladder (no current; VREF rises to VDDQ). From ospod_byte's `vref_en` |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE EN CLK CMP VDD VDDQ VSS | EN added: high = calibrating (ospod_zq_cal's busy flag, ospod_byte's `zq_en`); low holds the ZQ branch's main FET off, so that the pin's 240 ohm draws no current outside a calibration |
-| ospod_byte | ... `idle_req` in, `vref_en`, `zq_en` out | the idle request pin (clk75 domain, registered) and the two enables above |
+| ospod_byte | ... `idle_req` in, `vref_en`, `zq_en`, `dbi_nib[3:0]` out | the idle request pin (clk75 domain, registered), the two enables above, and the DBI_n lane's nibble (a ninth ser4 and driver, like a DQ's; 1111 unless a write inverts a beat) |
 
 The phase detector of the delay-line calibration (logic, ospod_byte's input `pd[3:0]`): four kit
 flip-flops (sg13g2_dfrbpq_1) take the delay line's OUT (DQSD) on the rising edges of the 600 MHz quarter

@@ -21,6 +21,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 3 TX_PRBS | 0 | write data = PRBS7 (x^7 + x^6 + 1, seed 0x7F, the same on all DQ) instead of the user's words |
 | | | | 4 WRITE | 0 | mission direction: 1 = write (driver on, legs LEGS.WR both sides), 0 = read (ODT) |
 | | | | 5 RD_EN | 1 | in a mission read, the strobe gate (dqs_rx EN) is open |
+| | | | 6 WR_DBI | 0 | write data-bus inversion: in a mission write, each beat whose eight DQ bits hold more than four 0s goes out inverted with DBI_n (the ninth lane, dbi_nib) low; at most four of the nine pins are low in a beat. Read DBI is not built |
 | 0x02 | STATUS | RO | 0 ZQ_DONE, 1 ZQ_FAIL, 2 ZQ_TIMEOUT, 3 ZQ_PD_FAIL, 4 ZQ_PU_FAIL | 0 | ZQ calibration ended; failed (saturated search or time-out); time-out; which side saturated |
 | | | | 5 TRAIN_DONE, 6 TRAIN_FAIL, 7 TRAIN_TIMEOUT | 0 | training ended; failed (no passing code in a sweep, or time-out); time-out |
 | | | | 8 CLIPPED_DLY, 9 CLIPPED_VREF | 0 | the chosen window of the last delay sweep / of the Vref sweep touches an end of its range |
