@@ -100,17 +100,21 @@ def errors(text):
 
 
 def run_with_usage(deck, folder, timeout=3600):
-    """Run a whole deck file in batch mode in folder. Returns (log, {"cpu_s", "max_rss_mb"}): the run's user and
+    """Run a whole deck file in batch mode in folder. Returns (log, {"cpu_s", "max_rss_mb"}): the log is ngspice's
+    stdout followed by its stderr (each written to a file of its own, DECK.log and DECK.err); the run's user and
     system CPU seconds and its peak resident memory, from the kernel's record of the ngspice process
     (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed)."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     spiceinit(folder)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log = folder / (deck.stem + ".log")
-    with open(log, "w") as stream:
+    err = folder / (deck.stem + ".err")
+    # stdout and stderr to files of their own: ngspice's stdout to a file is block-buffered and its stderr is
+    # not, so in one file a note on stderr (gmin stepping) can land inside a printed line ('v' ... 'm_9 = ...')
+    with open(log, "w") as stream, open(err, "w") as errors_stream:
         try:
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=stream,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                       stderr=errors_stream, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed") from None
         deadline = time.monotonic() + timeout
@@ -127,6 +131,9 @@ def run_with_usage(deck, folder, timeout=3600):
     code = os.waitstatus_to_exitcode(status)
     process.returncode = code
     text = log.read_text(errors="replace")
+    notes = err.read_text(errors="replace")
+    if notes.strip():
+        text += "\n* ngspice's stderr:\n" + notes
     found = errors(text)
     if code != 0 or found:
         raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(found[:3]) or 'see ' + str(log)}")
