@@ -137,3 +137,10 @@ cal-cases: setup layout
 datasheet: .venv/.done
 	$(if $(filter command line,$(origin RUN)),,$(error give the run that made build/signoff: make datasheet RUN="run CI <hash>"))
 	$(PY) -m ospod.datasheet --signoff build/signoff --run "$(RUN)" --out docs/datasheet.md
+
+# Half-speed mode (the specification's later work): the corner's lane stage at 600 Mb/s per pin, every clock
+# halved, retrained on the model built at that rate (ospod/halfspeed.py; about 22 minutes wall and 40
+# CPU-minutes at tt; results recorded in the README).
+.PHONY: half-speed
+half-speed: setup
+	$(PY) -m ospod.halfspeed --corner $(CORNER) --out build/half-speed/$(CORNER) | tee build/half-speed-$(CORNER).txt
