@@ -41,11 +41,13 @@
 //   sel[3:0]               alignment select (clk75 domain, static while it is used)
 //   frame_hunt             look for the start of a burst (clk75 level; a rising edge clears framed)
 //   word[15:0], word_valid the framed word and its valid flag (clk75 domain, registered)
-//   framed, frame_off[3:0] framing found, and its bit offset (clk300 domain registers, read at clk75)
+//   framed, frame_off[3:0] framing found, and its bit offset (clk75 registers: copies of the clk300
+//                          search's framed300 and frame_off300, so that their readers, the register block's
+//                          combinational read mux among them, start from clk75 registers)
 //
 // Clocks: clk75 toggles t75; clk300 sees the first edge after a clk75 edge as t75 != its copy (as in
 //   ospod_tx_gearbox). clk75 -> clk300 (t75, sel, frame_hunt) and clk300 -> clk75 (word300, valid300,
-//   framed, frame_off) are one-clk300-period paths timed as they stand; word300 changes only at the
+//   framed300, frame_off300) are one-clk300-period paths timed as they stand; word300 changes only at the
 //   first clk300 edge after a clk75 edge, three clk300 periods before clk75 takes it.
 // Reset: all flops asynchronous active-low; sel, off reset to 0.
 `default_nettype none
@@ -65,6 +67,8 @@ module ospod_rx_gearbox (
 
     // ---------------- clk75: the word clock's toggle, the output word
     logic        t75;
+    logic        framed300;
+    logic [3:0]  frame_off300;
     logic [15:0] word300;
     logic        valid300;
 
@@ -73,7 +77,11 @@ module ospod_rx_gearbox (
             t75        <= 1'b0;
             word       <= '0;
             word_valid <= 1'b0;
+            framed     <= 1'b0;
+            frame_off  <= '0;
         end else begin
+            framed     <= framed300;
+            frame_off  <= frame_off300;
             t75        <= ~t75;
             word       <= word300;
             word_valid <= valid300;
@@ -106,7 +114,7 @@ module ospod_rx_gearbox (
 
     // framing search on the newest 16 bits of the window
     wire [15:0] chunk = win[31:16];
-    wire        hunting = frame_hunt && hunt_d && !framed;   // from the cycle after the hunt's start
+    wire        hunting = frame_hunt && hunt_d && !framed300;   // from the cycle after the hunt's start
 
     // index of the first zero of a chunk (0 if none)
     function automatic logic [3:0] first_zero(input logic [15:0] c);
@@ -115,12 +123,16 @@ module ospod_rx_gearbox (
         for (int k = 15; k >= 0; k--) if (!c[k]) z = k[3:0];
         return z;
     endfunction
-    wire        found   = first && hunting && seen_ones && (chunk != 16'hFFFF);
-    wire [15:0] zin     = found ? chunk : 16'h0000;   // held at 0 unless a burst's start is in the window
-    wire [3:0]  z       = first_zero(zin);            // the burst's bit 7
+    // the next cycle's chunk is known a cycle ahead ({nib_q, win[31:20]}): its first zero and its all-ones
+    // flag are registered, so that the search's decision at a first edge starts from registers
+    wire [15:0] chunk_next = {nib_q, win[31:20]};
+    logic [3:0] z_q;
+    logic       ones_q;
+    wire        hit     = hunting && seen_ones && !ones_q;
+    wire        found   = first && hit;
+    wire [3:0]  z       = z_q;                        // the burst's bit 7 (used only where found)
     wire [3:0]  off_new = z + 4'd9;                   // the burst's bit 0, in this window or the next
     wire        now     = (z <= 4'd6);                // the burst's first word is already in the window
-    wire [3:0]  off_eff = found ? off_new : frame_off;
 
     always_ff @(posedge clk300 or negedge rst_n) begin
         if (!rst_n) begin
@@ -131,11 +143,15 @@ module ospod_rx_gearbox (
             win       <= '0;
             word300   <= '0;
             valid300  <= 1'b0;
-            framed    <= 1'b0;
-            frame_off <= '0;
+            framed300    <= 1'b0;
+            frame_off300 <= '0;
             hunt_d    <= 1'b0;
             seen_ones <= 1'b0;
+            z_q       <= '0;
+            ones_q    <= 1'b0;
         end else begin
+            z_q    <= first_zero(chunk_next);
+            ones_q <= (chunk_next == 16'hFFFF);
             t_s   <= t75;
             rx_q  <= rx;
             r1p   <= r1;
@@ -145,19 +161,19 @@ module ospod_rx_gearbox (
             win   <= {nib_q, win[31:4]};
             hunt_d <= frame_hunt;
             if (first) begin
-                word300  <= win[off_eff +: 16];
-                valid300 <= (framed && !(frame_hunt && !hunt_d)) || (found && now);
+                word300  <= hit ? win[off_new +: 16] : win[frame_off300 +: 16];
+                valid300 <= (framed300 && !(frame_hunt && !hunt_d)) || (hit && now);
             end
             if (!frame_hunt) begin
                 seen_ones <= 1'b0;
             end else if (!hunt_d) begin           // a new hunt
-                framed    <= 1'b0;
+                framed300    <= 1'b0;
                 seen_ones <= 1'b0;
             end else if (first && hunting) begin
-                if (chunk == 16'hFFFF) seen_ones <= 1'b1;
+                if (ones_q) seen_ones <= 1'b1;
                 else if (seen_ones) begin
-                    framed    <= 1'b1;
-                    frame_off <= off_new;
+                    framed300    <= 1'b1;
+                    frame_off300 <= off_new;
                 end
             end
         end
