@@ -46,7 +46,7 @@
 //                          combinational read mux among them, start from clk75 registers)
 //
 // Clocks: clk75 toggles t75; clk300 sees the first edge after a clk75 edge as t75 != its copy (as in
-//   ospod_tx_gearbox). clk75 -> clk300 (t75, sel, frame_hunt) and clk300 -> clk75 (word300, valid300,
+//   ospod_tx_gearbox). clk75 -> clk300 (t75, sel, frame_hunt into hunt_q) and clk300 -> clk75 (word300, valid300,
 //   framed300, frame_off300) are one-clk300-period paths timed as they stand; word300 changes only at the
 //   first clk300 edge after a clk75 edge, three clk300 periods before clk75 takes it.
 // Reset: all flops asynchronous active-low; sel, off reset to 0.
@@ -95,7 +95,8 @@ module ospod_rx_gearbox (
     logic        r1p, r2p, f2p;           // last cycle's ordered pairs (its first fall bit is never needed)
     logic [3:0]  nib_q;
     logic [31:0] win;
-    logic        hunt_d, seen_ones;
+    logic        hunt_q, hunt_d, seen_ones;   // hunt_q: frame_hunt taken into clk300 (a register, so that the
+                                              // search starts from one), hunt_d: hunt_q a cycle later
 
     logic r1, r2, f1, f2;
     logic [3:0] nib;
@@ -114,7 +115,7 @@ module ospod_rx_gearbox (
 
     // framing search on the newest 16 bits of the window
     wire [15:0] chunk = win[31:16];
-    wire        hunting = frame_hunt && hunt_d && !framed300;   // from the cycle after the hunt's start
+    wire        hunting = hunt_q && hunt_d && !framed300;   // from the cycle after the hunt's start
 
     // index of the first zero of a chunk (0 if none)
     function automatic logic [3:0] first_zero(input logic [15:0] c);
@@ -145,13 +146,16 @@ module ospod_rx_gearbox (
             valid300  <= 1'b0;
             framed300    <= 1'b0;
             frame_off300 <= '0;
+            hunt_q    <= 1'b0;
             hunt_d    <= 1'b0;
             seen_ones <= 1'b0;
             z_q       <= '0;
             ones_q    <= 1'b0;
         end else begin
-            z_q    <= first_zero(chunk_next);
-            ones_q <= (chunk_next == 16'hFFFF);
+            if (hunt_q) begin                     // only a hunt reads them (and Icarus then evaluates the
+                z_q    <= first_zero(chunk_next); // function only during a hunt: design note "Logic bench:
+                ones_q <= (chunk_next == 16'hFFFF);  // loops in combinational blocks ...")
+            end
             t_s   <= t75;
             rx_q  <= rx;
             r1p   <= r1;
@@ -159,12 +163,13 @@ module ospod_rx_gearbox (
             f2p   <= f2;
             nib_q <= nib;
             win   <= {nib_q, win[31:4]};
-            hunt_d <= frame_hunt;
+            hunt_q <= frame_hunt;
+            hunt_d <= hunt_q;
             if (first) begin
                 word300  <= hit ? win[off_new +: 16] : win[frame_off300 +: 16];
-                valid300 <= (framed300 && !(frame_hunt && !hunt_d)) || (hit && now);
+                valid300 <= (framed300 && !(hunt_q && !hunt_d)) || (hit && now);
             end
-            if (!frame_hunt) begin
+            if (!hunt_q) begin
                 seen_ones <= 1'b0;
             end else if (!hunt_d) begin           // a new hunt
                 framed300    <= 1'b0;
