@@ -144,3 +144,4 @@ datasheet: .venv/.done
 .PHONY: half-speed
 half-speed: setup
 	$(PY) -m ospod.halfspeed --corner $(CORNER) --out build/half-speed/$(CORNER) | tee build/half-speed-$(CORNER).txt
+include flow/Makefile.inc

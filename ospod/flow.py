@@ -1,24 +1,31 @@
 """The logic's run through the kit's stock OpenROAD flow, and the judge of the routed result (sign-off bench flow).
 
-    python -m ospod.flow run [--out DIR] [--threads 4]
+    python -m ospod.flow build [--build build/flow] [--threads 4]   the flow (make flow; .ci/run's build step)
+    python -m ospod.flow judge [--build build/flow] [--out DIR]     sign-off bench flow: judges the build
+    python -m ospod.flow run   [--build build/flow] [--threads 4]   both, by hand
 
-prints setup_slack_ns, hold_slack_ns (the worst of the slow and the fast corner), route_violations (the detailed
+The build is the logic's layout, built from rtl/ like the leg array's GDS (make layout): it copies rtl/*.sv to
+BUILD/rtl, runs the flow in BUILD/orfs and records each stage's time in BUILD/build.json. The judge refuses a
+build whose RTL copy differs from rtl/ as it is (or a missing build, record or database), so a figure is never
+that of older logic; it then times the routed database at each corner into DIR and reads the router's report.
+The judge prints setup_slack_ns, hold_slack_ns (the worst of the slow and the fast corner), route_violations (the detailed
 router's report), and cells, area_um2, flow_wall_s, flow_cpu_s, the slacks at each corner and each stage's wall time.
 
-The flow: make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR/orfs FLOW_VARIANT=base, stage by stage
+The flow: make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=BUILD/orfs FLOW_VARIANT=base, stage by stage
 (synth, floorplan, place, cts, route, then the final report that writes 6_final.odb; no GDS), on rtl/*.sv as they
-are when the run starts (copied to DIR/rtl), top ospod_byte; nothing is written under $FLOW_HOME. DIR/orfs and
-DIR/rtl are removed first, so every run starts from the RTL.
+are when the run starts (copied to BUILD/rtl), top ospod_byte; nothing is written under $FLOW_HOME. BUILD/orfs and
+BUILD/rtl are removed first, so every run starts from the RTL.
 The judge: flow/judge.tcl in a fresh openroad session for each corner, one corner's Liberty loaded: the routed
 database extracted with the flow's OpenRCX rules, its R and C scaled to the corner (slow x 1.11, fast x 0.89,
 the spread of about 11 % that sign-off's help gives for this kit's extraction), timed against flow/ospod_byte.sdc
 (propagated clocks, port budgets at the mean clock arrival, 5 % derate early and late).
 
-DIR is --out, else $SIGNOFF_DIR (under sign-off: the bench's folder), else build/flow. A failed make, a missing
-report or log, or a line that can't be parsed exits non-zero with the reason.
+DIR is --out, else $SIGNOFF_DIR (under sign-off: the bench's folder), else the build folder. A failed make, a
+missing or stale build, report or log, or a line that can't be parsed exits non-zero with the reason.
 """
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -283,25 +290,47 @@ def route_violations(dirs):
     return count
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("command", choices=["run"])
-    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/flow)")
-    parser.add_argument("--threads", type=int, default=4, help="NUM_CORES for the flow (default 4)")
-    args = parser.parse_args(argv)
-    out = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    out.mkdir(parents=True, exist_ok=True)
+def record_build(out, times, flow_wall):
+    """Write the build's record (out/build.json): each stage's wall and CPU seconds and the flow's wall time."""
+    record = {"stages": {stage: {"wall_s": wall, "cpu_s": cpu} for stage, (wall, cpu) in times.items()},
+              "flow_wall_s": flow_wall}
+    (out / "build.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def check_build(build):
+    """The build in `build` is of the RTL as it is now: its copy (build/rtl) holds the same *.sv files, byte for
+    byte, as rtl/, and its record and routed database are there. Returns (record, folders); else FlowError."""
+    snapshot = build / "rtl"
+    now = {path.name: path.read_bytes() for path in sorted((ROOT / "rtl").glob("*.sv"))}
+    built = {path.name: path.read_bytes() for path in sorted(snapshot.glob("*.sv"))} if snapshot.is_dir() else {}
+    if not built:
+        raise FlowError(f"no flow build in {build} (make flow builds it from rtl/)")
+    stale = sorted(name for name in set(now) | set(built) if now.get(name) != built.get(name))
+    if stale:
+        raise FlowError(f"the flow build in {build} is not of rtl/ as it is now ({', '.join(stale)} differ): run make flow")
     try:
-        start = time.monotonic()
-        times, dirs = run_flow(out, args.threads)
-        flow_wall = time.monotonic() - start
-        results = [judge(out, dirs, corner) for corner in CORNERS]
-        worst = worst_of(results)
-        violations = route_violations(dirs)
-        steps = step_times(dirs)
-    except FlowError as error:
-        print(f"ospod.flow: {error}", file=sys.stderr)
-        return 1
+        record = json.loads((build / "build.json").read_text())
+        stages = {stage: (float(v["wall_s"]), float(v["cpu_s"])) for stage, v in record["stages"].items()}
+        flow_wall = float(record["flow_wall_s"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{build / 'build.json'}: unreadable ({error})") from None
+    if list(stages) != STAGES:
+        raise FlowError(f"{build / 'build.json'}: stages {list(stages)}, not {STAGES}")
+    dirs = _dirs(build / "orfs")
+    if not (dirs["results"] / "6_final.odb").is_file():
+        raise FlowError(f"no routed database {dirs['results'] / '6_final.odb'}")
+    return (stages, flow_wall), dirs
+
+
+def judge_build(build, out):
+    """The bench: the build checked against rtl/, timed at each corner into out; prints the figures."""
+    (times, flow_wall), dirs = check_build(build)
+    start = time.monotonic()
+    results = [judge(out, dirs, corner) for corner in CORNERS]
+    worst = worst_of(results)
+    violations = route_violations(dirs)
+    steps = step_times(dirs)
     by_corner = {r["corner"]: r for r in results}
     print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
@@ -315,9 +344,33 @@ def main(argv=None):
     print(f"flow_cpu_s = {sum(cpu for _, cpu in times.values()):.1f}")
     for stage, (wall, _) in times.items():
         print(f"flow_{stage}_s = {wall:.1f}")
-    print(f"judge_wall_s = {time.monotonic() - start - flow_wall:.1f}")
+    print(f"judge_wall_s = {time.monotonic() - start:.1f}")
     for step, seconds in steps.items():
         print(f"# step {step}: {seconds:.1f} s wall")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("command", choices=["build", "judge", "run"])
+    parser.add_argument("--build", default=str(ROOT / "build" / "flow"),
+                        help="the flow's build folder (default build/flow)")
+    parser.add_argument("--out", help="judge: its folder (default $SIGNOFF_DIR, else the build folder)")
+    parser.add_argument("--threads", type=int, default=4, help="NUM_CORES for the flow (default 4)")
+    args = parser.parse_args(argv)
+    build = pathlib.Path(args.build).resolve()
+    out = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or build).resolve()
+    try:
+        if args.command in ("build", "run"):
+            build.mkdir(parents=True, exist_ok=True)
+            start = time.monotonic()
+            times, _ = run_flow(build, args.threads)
+            record_build(build, times, time.monotonic() - start)
+        if args.command in ("judge", "run"):
+            out.mkdir(parents=True, exist_ok=True)
+            judge_build(build, out)
+    except FlowError as error:
+        print(f"ospod.flow: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

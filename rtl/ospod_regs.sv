@@ -5,7 +5,8 @@
 //
 // Function
 //   A simple bus on clk75: a write takes wdata into the register at addr on a clock edge with we = 1;
-//   rdata is the register at addr, combinational. Read-only and reserved addresses ignore writes;
+//   rdata is the register that addr named at the last clock edge (one clock of read latency: set addr, read
+//   rdata after the next edge). Read-only and reserved addresses ignore writes;
 //   reserved addresses read 0. CTRL's START and ZQ_SHORT bits are write-one pulses (one cycle, read 0).
 //   Overrides: each code that goes to the analog (PDCAL, PUCAL, VREF, DLY) is the value found by the
 //   logic, or, with its override enable set, the override value; the found value stays readable.
@@ -28,7 +29,9 @@
 // Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
 //   register page's defaults.
 // Design choices: the override multiplexers sit here, next to their enables, so that every code that
-//   reaches an analog port has passed one; reads are combinational (no read latency on the bus).
+//   reaches an analog port has passed one; the read data is registered (one clock of latency), so that the
+//   bus's input and output budgets each meet a register: combinational, the path from addr to rdata had
+//   20 % of the clock between the two budgets and missed by 0.62 ns at the kit's slow library (the flow).
 `default_nettype none
 
 module ospod_regs #(
@@ -151,42 +154,51 @@ module ospod_regs #(
     assign vref_out = ovr_vref_en ? ovr_vref_v : vref_found;
     assign dly_out  = ovr_dly_en  ? ovr_dly_v  : dly_found;
 
+    // the read: the register at addr, taken into rdata at each clock edge (one clock of read latency), so that
+    // the bus's input (addr) and output (rdata) budgets each meet a register, not each other through the mux
+    logic [15:0] rd_mux;
     always_comb begin
-        rdata = 16'h0000;
+        rd_mux = 16'h0000;
         case (addr)
-            A_ID:           rdata = ID;
-            A_CTRL:         rdata = {9'd0, wr_dbi, rd_en, wr_mode, tx_prbs, 1'b0, auto_start, 1'b0};
-            A_STATUS:       rdata = status;
-            A_ZQ_CODES:     rdata = {pu_out, pd_out, pu_found, pd_found};
-            A_TRAIN_CODES:  rdata = {8'(dly_found), 2'd0, vref_found};
-            A_IN_FORCE:     rdata = {8'(dly_out), 2'd0, vref_out};
-            A_WIN_DLY:      rdata = {8'(win_dly_hi), 8'(win_dly_lo)};
-            A_WIN_VREF:     rdata = {2'd0, win_vref_hi, 2'd0, win_vref_lo};
-            A_D1:           rdata = 16'(d1);
-            A_OVR_ZQ:       rdata = {3'd0, ovr_pu_en, ovr_pu_v, 3'd0, ovr_pd_en, ovr_pd_v};
-            A_OVR_VREF:     rdata = {ovr_vref_en, 9'd0, ovr_vref_v};
-            A_OVR_DLY:      rdata = {ovr_dly_en, 7'd0, 8'(ovr_dly_v)};
-            A_LEGS:         rdata = {1'b0, odt_legs, 1'b0, wr_legs};
-            A_ZQ_TMO:       rdata = zq_tmo;
-            A_ZQ_SETTLE:    rdata = {8'd0, zq_settle};
-            A_TRAIN_TMO:    rdata = train_tmo;
-            A_TRAIN_BITS:   rdata = train_bits;
-            A_VREF_INIT:    rdata = {10'd0, vref_init};
-            A_DLY_INIT:     rdata = 16'(dly_init);
-            A_TRAIN_SETTLE: rdata = {8'd0, train_settle};
-            A_ALIGN_LO:     rdata = align[15:0];
-            A_ALIGN_HI:     rdata = align[31:16];
-            A_FRAME_LO:     rdata = frame_off[15:0];
-            A_FRAME_HI:     rdata = frame_off[31:16];
-            A_LOCK:         rdata = {framed, lock};
-            A_DLYCAL:       rdata = dlycal;
-            A_DLYCAL_H2:    rdata = {8'd0, dlycal_h2};
-            A_IDLE:         rdata = {2'd0, exit_wait, 7'd0, idle_req};
-            A_ZQ_INTERVAL:  rdata = zq_interval;
+            A_ID:           rd_mux = ID;
+            A_CTRL:         rd_mux = {9'd0, wr_dbi, rd_en, wr_mode, tx_prbs, 1'b0, auto_start, 1'b0};
+            A_STATUS:       rd_mux = status;
+            A_ZQ_CODES:     rd_mux = {pu_out, pd_out, pu_found, pd_found};
+            A_TRAIN_CODES:  rd_mux = {8'(dly_found), 2'd0, vref_found};
+            A_IN_FORCE:     rd_mux = {8'(dly_out), 2'd0, vref_out};
+            A_WIN_DLY:      rd_mux = {8'(win_dly_hi), 8'(win_dly_lo)};
+            A_WIN_VREF:     rd_mux = {2'd0, win_vref_hi, 2'd0, win_vref_lo};
+            A_D1:           rd_mux = 16'(d1);
+            A_OVR_ZQ:       rd_mux = {3'd0, ovr_pu_en, ovr_pu_v, 3'd0, ovr_pd_en, ovr_pd_v};
+            A_OVR_VREF:     rd_mux = {ovr_vref_en, 9'd0, ovr_vref_v};
+            A_OVR_DLY:      rd_mux = {ovr_dly_en, 7'd0, 8'(ovr_dly_v)};
+            A_LEGS:         rd_mux = {1'b0, odt_legs, 1'b0, wr_legs};
+            A_ZQ_TMO:       rd_mux = zq_tmo;
+            A_ZQ_SETTLE:    rd_mux = {8'd0, zq_settle};
+            A_TRAIN_TMO:    rd_mux = train_tmo;
+            A_TRAIN_BITS:   rd_mux = train_bits;
+            A_VREF_INIT:    rd_mux = {10'd0, vref_init};
+            A_DLY_INIT:     rd_mux = 16'(dly_init);
+            A_TRAIN_SETTLE: rd_mux = {8'd0, train_settle};
+            A_ALIGN_LO:     rd_mux = align[15:0];
+            A_ALIGN_HI:     rd_mux = align[31:16];
+            A_FRAME_LO:     rd_mux = frame_off[15:0];
+            A_FRAME_HI:     rd_mux = frame_off[31:16];
+            A_LOCK:         rd_mux = {framed, lock};
+            A_DLYCAL:       rd_mux = dlycal;
+            A_DLYCAL_H2:    rd_mux = {8'd0, dlycal_h2};
+            A_IDLE:         rd_mux = {2'd0, exit_wait, 7'd0, idle_req};
+            A_ZQ_INTERVAL:  rd_mux = zq_interval;
             default: begin
-                if (addr[5:3] == A_ERR0[5:3]) rdata = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
+                if (addr[5:3] == A_ERR0[5:3]) rd_mux = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
             end
         endcase
+    end
+
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rdata <= 16'h0000;
+        else        rdata <= rd_mux;
     end
 
 endmodule

@@ -127,13 +127,15 @@ module ospod_rx_gearbox (
     // the next cycle's chunk is known a cycle ahead ({nib_q, win[31:20]}): its first zero and its all-ones
     // flag are registered, so that the search's decision at a first edge starts from registers
     wire [15:0] chunk_next = {nib_q, win[31:20]};
-    logic [3:0] z_q;
+    logic [3:0] off_q;        // (first zero of the next chunk) + 9: the offset a hit would take
+    logic       now_q;        // that first zero <= 6
     logic       ones_q;
     wire        hit     = hunting && seen_ones && !ones_q;
     wire        found   = first && hit;
-    wire [3:0]  z       = z_q;                        // the burst's bit 7 (used only where found)
-    wire [3:0]  off_new = z + 4'd9;                   // the burst's bit 0, in this window or the next
-    wire        now     = (z <= 4'd6);                // the burst's first word is already in the window
+    // z, the chunk's first zero, is the burst's bit 7 (used only where found); the sum and the compare are
+    // registered with it, so that the select of word300 starts from registers
+    wire [3:0]  off_new = off_q;                      // the burst's bit 0 (z + 9), in this window or the next
+    wire        now     = now_q;                      // z <= 6: the burst's first word is already in the window
 
     always_ff @(posedge clk300 or negedge rst_n) begin
         if (!rst_n) begin
@@ -149,12 +151,16 @@ module ospod_rx_gearbox (
             hunt_q    <= 1'b0;
             hunt_d    <= 1'b0;
             seen_ones <= 1'b0;
-            z_q       <= '0;
+            off_q     <= '0;
+            now_q     <= 1'b0;
             ones_q    <= 1'b0;
         end else begin
-            if (hunt_q) begin                     // only a hunt reads them (and Icarus then evaluates the
-                z_q    <= first_zero(chunk_next); // function only during a hunt: design note "Logic bench:
-                ones_q <= (chunk_next == 16'hFFFF);  // loops in combinational blocks ...")
+            // only a hunt reads these (and Icarus then evaluates the search's function only during a hunt:
+            // design note "Logic bench: loops in combinational blocks made Icarus Verilog 2.3 times slower")
+            if (hunt_q) begin
+                off_q  <= first_zero(chunk_next) + 4'd9;
+                now_q  <= (first_zero(chunk_next) <= 4'd6);
+                ones_q <= (chunk_next == 16'hFFFF);
             end
             t_s   <= t75;
             rx_q  <= rx;

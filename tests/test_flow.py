@@ -237,3 +237,56 @@ def test_judge_session_that_fails_fails(tmp_path, monkeypatch):
     _fake_openroad(tmp_path, monkeypatch, "echo 'judge error: OSPOD_ODB: no readable file'\nexit 1\n")
     with pytest.raises(flow.FlowError, match="(?s)judge at slow failed .exit 1.*no readable file"):
         flow.judge(tmp_path, {"results": tmp_path}, "slow")
+
+
+def _fake_build(tmp_path, root):
+    """A build folder of the RTL under `root` (a stand-in project): its copy, its record and a database."""
+    build = tmp_path / "build"
+    (build / "rtl").mkdir(parents=True)
+    for path in sorted((root / "rtl").glob("*.sv")):
+        (build / "rtl" / path.name).write_bytes(path.read_bytes())
+    record = {"stages": {s: {"wall_s": 1.0 + i, "cpu_s": 2.0 + i} for i, s in enumerate(flow.STAGES)}, "flow_wall_s": 21.0}
+    (build / "build.json").write_text(__import__("json").dumps(record))
+    odb = flow._dirs(build / "orfs")["results"] / "6_final.odb"
+    odb.parent.mkdir(parents=True)
+    odb.write_text("stand-in")
+    return build
+
+
+def _project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "rtl").mkdir(parents=True)
+    (root / "rtl" / "a.sv").write_text("module a; endmodule\n")
+    (root / "rtl" / "b.sv").write_text("module b; endmodule\n")
+    monkeypatch.setattr(flow, "ROOT", root)
+    return root
+
+
+def test_check_build_takes_a_build_of_the_rtl_as_it_is(tmp_path, monkeypatch):
+    root = _project(tmp_path, monkeypatch)
+    build = _fake_build(tmp_path, root)
+    (times, wall), dirs = flow.check_build(build)
+    assert list(times) == flow.STAGES and times["synth"] == (1.0, 2.0) and wall == 21.0
+    assert dirs["results"] == build / "orfs" / "results" / "ihp-sg13g2" / "ospod_byte" / "base"
+
+
+def test_check_build_refuses_stale_missing_or_garbled_builds(tmp_path, monkeypatch):
+    root = _project(tmp_path, monkeypatch)
+    with pytest.raises(flow.FlowError, match="no flow build"):
+        flow.check_build(tmp_path / "nothing")
+    build = _fake_build(tmp_path, root)
+    (root / "rtl" / "b.sv").write_text("module b; wire x; endmodule\n")          # the RTL moved on
+    with pytest.raises(flow.FlowError, match="b.sv differ"):
+        flow.check_build(build)
+    (root / "rtl" / "b.sv").write_bytes((build / "rtl" / "b.sv").read_bytes())
+    (root / "rtl" / "c.sv").write_text("module c; endmodule\n")                # a file the build lacks
+    with pytest.raises(flow.FlowError, match="c.sv differ"):
+        flow.check_build(build)
+    (root / "rtl" / "c.sv").unlink()
+    (build / "build.json").write_text("{garbled")
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.check_build(build)
+    build2 = _fake_build(tmp_path / "again", root)
+    (flow._dirs(build2 / "orfs")["results"] / "6_final.odb").unlink()
+    with pytest.raises(flow.FlowError, match="no routed database"):
+        flow.check_build(build2)

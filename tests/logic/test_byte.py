@@ -171,9 +171,12 @@ class Bench:
         dut.reg_we.value = 0
 
     async def read(self, name):
+        """A register read: the address at a falling edge, the data after the next rising edge (one clock of
+        read latency, ospod_regs)."""
         dut = self.dut
         await FallingEdge(dut.clk75)
         dut.reg_addr.value = A[name] if isinstance(name, str) else name
+        await RisingEdge(dut.clk75)
         await Timer(100, unit="ps")
         return int(dut.reg_rdata.value)
 
@@ -201,7 +204,7 @@ class Bench:
         self.set_model(model, cfg)
         await self.cycles(2)
         dut.rst_n.value = 1
-        await self.cycles(1)
+        await self.cycles(4)           # the byte's reset synchroniser releases two clock edges later
 
     # ------------------------------------------------ what the RTL shows
     async def codes(self):

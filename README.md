@@ -226,9 +226,13 @@ layout-plot`).
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
 | `make lane-all` | the main job at every corner, one after another (a longer sweep) |
+| `make flow` | the logic's layout through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`, `flow/config.mk`, `flow/ospod_byte.sdc`) into `build/flow` (never committed); `make flow-judge` runs the sign-off bench `flow` on it by hand: the routed database timed at the kit's slow and fast Liberty one at a time with the 5 % derate, and the router's violations |
+| `make datasheet RUN="run CI <hash>"` | regenerates `docs/datasheet.md` from sign-off's own output in `build/signoff` (its template `docs/datasheet.in.md`) |
+| `make half-speed` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate (about 22 minutes wall at tt; below, "Beyond the specification") |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
-array's GDS (`make layout`) and runs `signoff run` on each configuration in `signoff/`.
+array's GDS (`make layout`) and the logic's routed layout (`make flow`, eight threads) and runs `signoff run` on
+each configuration in `signoff/`.
 
 ## Blocks and ports
 
@@ -247,17 +251,19 @@ sign-off.
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
 | pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast on the schematic legs (7.33 / 9.53, 5.52 / 7.01, 9.00 / 12.30 on the extracted array, run CI 3a07701); ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
-| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
+| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE EN CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE; EN (the logic's calibration busy flag) gates the ZQ branch, which drew 2.5 mA outside calibration before it | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
 | dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
-| vref_dac | CODE0..CODE5 VREF VDDQ VSS | 150-unit rppd ladder, 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 80.6 uA; error at either split supply within 0.01 mV of matched supplies |
+| vref_dac | CODE0..CODE5 EN VREF VDDQ VSS | 150-unit rppd ladder with an NMOS foot switch (EN low in idle: no current), 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 40.3 uA (48 uW; the header gave the bench's two DACs' 80.6 uA until 2026-12-19); the foot switch lifts a tap by at most 0.65 mV; wake-up from idle to half a step 223-361 ns over the corners; error at either split supply within 0.01 mV of matched supplies |
 | slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |
 | des2 | D CLK Q0 Q1 VDD VSS | two TG master-slave flip-flops, Q0 on CLK rising, Q1 on falling | CLK to Q 168 / 199 ps at tt |
 
 Ports against the blocks page: dqs_dly has IBIAS (its step is C x VDD / I from a bench current, so it holds
 over corners) and six code bits; pod_leg_pu has VSS (its resistor's substrate); pod_predrv has VDDQ (its
 pull-up gate drivers sit on VDDQ, so that VDD and VDDQ can move apart); zq_replica has two replica
-pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin").
+pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin") and EN;
+vref_dac has EN (both for idle: design note "Idle: what is switched off, what the exit costs, and three faults
+found while building it").
 
 ## Logic
 
@@ -273,9 +279,9 @@ path is a plain one-clk300-period path (3.33 ns). The register map is in `docs/r
 | ospod_prbs7 | PRBS7 (x^7 + x^6 + 1, as ospod.prbs) word generator, and a self-synchronising checker with a lock flag and a saturating error count; a stream of zeros never locks |
 | ospod_zq_cal | binary search over 16 codes in four tries a side, pull-down then pull-up against it; settle wait, synchronised comparator, time-out; a saturated search (0 or 15: open or shorted ZQ) fails and loads no code; short calibration (each code by at most one) |
 | ospod_train | delay-line calibration against the quarter clock phases (four kit flip-flops on the delayed strobe; H = half a UI in codes, from every same-direction change of adjacent quarters, kept in quarter codes), then delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; the centre of a passing run inside the range, else a whole failing run's centre +/- H (CENTRED_FAIL), else the clipped run's centre (CLIPPED); DLYCAL_FAIL falls back to the window rule; fail when nothing passes; time-out |
-| ospod_regs | register block: codes readable and overridable (the override reaches the analog port), status and failure flags, time-out limits, settle cycles, bits per point, leg enables; reserved addresses for idle and the ZQ interval |
-| ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; idle and periodic-ZQ states reserved |
-| ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports |
+| ospod_regs | register block: codes readable and overridable (the override reaches the analog port), status and failure flags, time-out limits, settle cycles, bits per point, leg enables, the idle request with its exit delay (IDLE), the periodic ZQ interval (ZQ_INTERVAL), write DBI (CTRL.WR_DBI) |
+| ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; IDLE from mission (every code kept; the driver a read termination; the strobe gate, the Vref DAC and the ZQ branch off; exit: vref_en one clock after the request, mission EXIT_WAIT + 2 = 18 clocks after it); PZQ, a short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (3.5 ms at reset) with the data undisturbed |
+| ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports; the idle_req pin; vref_en and zq_en to the analog; write DBI's ninth lane (dbi_nib) |
 
 The logic bench (`make logic`, `python -m ospod.rtl bench`, sign-off bench `logic`) runs on Icarus Verilog
 13 under cocotb 2.1 (cocotb's Python runner, no cocotb Makefile). It first checks ospod_train alone on pass
@@ -286,7 +292,11 @@ detector's four bits from `Model.dlycal_bits` at the delay code on the port. Cas
 `tests/cases/model_*.json`, and from each an open ZQ resistor, ZQ shorted to VDDQ, a closed eye (read pulse
 scaled down until no point passes), a ZQ time-out and a training time-out; on the first model also the
 registers, the write path, short ZQ calibration (and its tracking of a one-code drift) and a Vref DAC so
-narrow that every code passes; at the fast corner's model the strobe at three more phases against ck0
+narrow that every code passes, idle (entry by the register and by the pin, every code and register kept over
+2000 clocks, the exit's timing and the new burst's words error-free after it), the periodic calibration
+driven through the replica's drift over 0 to 95 degC from the model's temperature (each step at most one code,
+inside 1..14, within a code of a long search, no error on the data) and write DBI against its Python twin
+(`ospod.rtl.dbi_encode`); at the fast corner's model the strobe at three more phases against ck0
 (T/8, T/4, 3T/8) and a stuck phase detector. Sign-off runs the bench at each corner on that corner's
 models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` at tt; the registers and the
 narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case
@@ -296,12 +306,8 @@ it was measured, and the trained delay within one code of the model's eye centre
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 
-Mapped by Yosys (read_slang, synth) to the typical sg13g2 library: about 8,500 cells, 1,603 flip-flops,
-about 0.15 mm2 (a synthesis run by hand at DLY_BITS = 5, before the delay-line calibration; the flow at the
-slow and fast corners is a later issue). With the calibration, Yosys's generic synthesis (read_slang,
-synth -flatten, check -assert; not mapped to the library) gives 9,694 cells and 1,722 flip-flops at
-DLY_BITS = 6, with no warning and no latch. Not built: idle and its exit, the periodic short ZQ's trigger (the short step itself is built), a
-read FIFO or deskew across DQ (each DQ has its own valid).
+Through the kit's stock OpenROAD flow: see "The logic's layout" in Results (cells, area, slacks, time).
+Not built: read DBI, a read FIFO or deskew across DQ (each DQ has its own valid).
 
 ## What is bench, not IP
 

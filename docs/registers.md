@@ -2,7 +2,8 @@
 
 The register block of the byte's logic (ospod_regs, inside ospod_byte). A simple bus on the word clock
 (clk75, 75 MHz): `reg_addr[5:0]`, `reg_wdata[15:0]`, `reg_we`, `reg_rdata[15:0]`. A write takes `reg_wdata`
-at the clock edge with `reg_we = 1`; `reg_rdata` shows the register at `reg_addr` (combinational). Writes to
+at the clock edge with `reg_we = 1`; `reg_rdata` shows, after each clock edge, the register that `reg_addr`
+named at that edge (one clock of read latency). Writes to
 read-only and reserved addresses are ignored; reserved addresses read 0. Registers are 16 bits; unused bits
 read 0. Reset values apply after `rst_n`. RW = read and write, RO = read only, W1P = write 1 for a
 one-cycle pulse (reads 0).
