@@ -21,6 +21,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 3333
 # Repair at both corners: the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, which bound the
 # specification's slow (1.14 V, 95 C) and fast (1.26 V, 0 C) corners. The platform sets both lists.
 export CORNERS = slow fast
+# Setup margin 0.05 ns: 0.2 ns (to cover the judge's RC, 11 % above the flow's own at slow) left the burst
+# search's path at -45 ps against -22 ps (design note "The logic's OpenROAD flow", failure 7).
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
 export TNS_END_PERCENT    = 100

@@ -147,3 +147,27 @@ iterations (2,824 violations after its first pass in run2, nearly all on Metal2 
    sg13g2_buf_1 in series (named rebuffer*) on the critical nets, within 20 um of each other (not for hold:
    the hold slack through them was 1.0 ns). The final netlist of run2 holds 257 rebuffer* instances, fix4's
    76; no setting is set against them.
+
+## Closed in rtl/ (2026-12-19, after the runs above)
+
+7. **The two RTL changes of failure 5, and two more misses they uncovered** (runs in build/flow, 5-8 threads,
+   nothing else of weight on the machine):
+   - ospod_rx_gearbox as in fix4: framed and frame_off copied into clk75 registers, the search's first zero and
+     all-ones flag registered a cycle ahead (the logic bench passes at the three corners; ospod_ctrl sees
+     framed_all one clock later). Then frame_hunt taken into a clk300 register (hunt_q) in each gearbox.
+     Through the flow: setup -0.62 ns at slow. Two paths were left:
+   - reg_addr (input port) -> the read mux -> reg_rdata (output port): with 40 % of the clock outside on each
+     side, the combinational read had 20 % left, -0.62 ns. Fix: ospod_regs registers its read data (one
+     clock of read latency; docs/registers.md, the logic bench reads a clock later).
+   - hunt_q -> hunting -> hit -> the 16-bit select -> word300, -0.18 ns: with the offset's sum (z + 9) and the
+     compare (z <= 6) registered with the first zero, -0.022 ns remained (hunt_q of DQ3's gearbox to DQ6's
+     word300: synthesis merged the eight gearboxes' equal hunt_q flip-flops into one, which drives all eight).
+     The flow's setup margin of 0.05 ns sits against the judge's RC, 11 % above the flow's own: with
+     SETUP_SLACK_MARGIN 0.2 ns the repair did no better (-0.045 ns on the same path), so 0.05 stands.
+   Attempts on the setup row, recorded: -4.25 ns (run2, rtl/ before failure 5's changes), -0.62 ns (failure 5's
+   changes and hunt_q), -0.022 ns (the registered read and the registered offset), -0.045 ns (the same with the
+   margin at 0.2); +0.004 ns on fix4's copy. Hold (+0.045 ns) and the router's violations (0) are met. The row
+   stays pending: what is left is hit (from the merged hunt_q) as the last select of word300 in one clk300
+   period, at the kit's slow library (1.08 V, 125 C, beyond the specification's 1.14 V, 95 C; the kit has no
+   library there). Not tried: the select made a cycle ahead of the first edge, so that hit leaves the path.
+   The figures of the final build are in the README (Results, "The logic's layout").
