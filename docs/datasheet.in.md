@@ -131,7 +131,7 @@ Each plot names its source and run in its title.
 | plot | what | made by |
 |---|---|---|
 | docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
-| docs/plots/eye_write_tt.png, docs/plots/eye_read_tt.png | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, tt | `make plots RUN=...` on the lane folder of run CI 3a07701 |
+| docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of run CI 1760552 |
 | docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-19, on the schematic legs (dly 26 where run CI 3a07701 found 25) |
 | docs/plots/layout_pod_legs.png | the drawn leg array from its GDS | `make layout-plot`, the layout of commit dbd4e75 |
 
@@ -141,6 +141,10 @@ slicers' instants.
 ![channel loss](plots/channel_loss.png)
 ![write eye, tt](plots/eye_write_tt.png)
 ![read eye, tt](plots/eye_read_tt.png)
+![write eye, slow](plots/eye_write_slow.png)
+![read eye, slow](plots/eye_read_slow.png)
+![write eye, fast](plots/eye_write_fast.png)
+![read eye, fast](plots/eye_read_fast.png)
 ![bathtub, tt](plots/bathtub_tt.png)
 ![training pass map, tt](plots/train_map_tt.png)
 ![leg array layout](plots/layout_pod_legs.png)
@@ -151,6 +155,24 @@ the project's other open items (signoff/pending); plots not made at every corner
 
 {{not_run}}
 
+## Beyond the specification (its later work)
+- **Half-speed mode** (600 Mb/s per pin: every clock halved, no circuit changed; `make half-speed`, run by hand
+  at tt on 2026-12-19 on commit 808782b's sources, not a sign-off bench): retrained on the model built at that
+  rate (ZQ 5 / 6, Vref 32, delay 31: the delay-line calibration flags itself failed, since half a UI is about 53
+  codes against its largest kept distance of 32, and training centres by the window rule, the whole range
+  passing), then the transistor lane: write 0 errors in 304 bits (eye 630 mV, 0.973 UI at the DRAM pin), read
+  0 errors in 290 bits (eye 509 mV, 0.971 UI at the slicers); write energy 16.6 pJ/bit (the termination's
+  current flows twice as long a bit); the model's eye within 1.4 % (height) and 0.7 % (width) of the lane's.
+  A short run proves no low error rate.
+- **Write data-bus inversion** (CTRL.WR_DBI; the logic, its bench case `dbi`): a ninth lane DBI_n; a beat
+  with more than four of the eight DQ low goes out inverted, so at most four of nine pins are low in a beat.
+  On random words, low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on the bench's twelve random sets
+  of eight words; 837/2048 = 0.409 exactly). The far termination's current flows only while a pin is low, so
+  the DQ share of the write energy (7.01 pJ/bit at tt on PRBS7) would fall to about 5.7 pJ/bit: an estimate that
+  scales that whole share by the low pins (its switching part does not scale, so the saving is at most this);
+  the DBI_n pin's driver is not in the transistor lane. Read DBI is not built.
+- **Write leveling** is not built: it adjusts the write strobe's delay against the DRAM's clock, and the
+  blocks page holds no write-side delay element (the write strobe leaves ser4 on the 90 degree phase).
+
 ## Not built yet
-The layout of every block but the leg array; half-speed mode, data-bus inversion and write leveling (the
-specification's later work).
+The layout of every block but the leg array; read DBI and write leveling.
