@@ -8,21 +8,18 @@ sg13g2_stdcell; its model and scripts are Python with numpy and scipy. The point
 with the DC current that the far-end POD termination burns on every zero. ngspice carries the strobe and two
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
-**State:** the lane trains itself, and the leg array is drawn. At each corner one script measures every
-block on transistors, builds the model from those figures, runs the RTL on the model to find the ZQ codes,
-Vref and strobe delay, and runs the transistor lane on the codes the RTL found. Training measures half a UI
-in delay codes against the quarter clock phases and centres by design: on the transistor lane the strobe sits
-within one delay step of the eye centre at every corner (tt -3.2, slow -1.2, fast -4.6 ps for DQ0, run CI
-3a07701), within 1.5 ps of where the model puts it, since the strobe delay line's bias lines got gate-oxide
-decoupling and no longer let its delay drift by about 20 ps in the first 40 ns after a static strobe (design
-note "Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)"). The leg
-array (pod_legs) is drawn by one KLayout script from the kit's PCells and signed off alone
-(`signoff/pod_legs.toml`: DRC clean, LVS match, extraction with wire resistance, one leg of the extracted
-array calibrated against the bench 240 ohm at every corner: SIGNOFF PASS); the ZQ calibration cases count
-schematic against extracted legs over 45 PVT cases (`make cal-cases`, below), and the lane, the model's leg
-table and the ron, slew and cpin rows run on the extracted array, every row met as before. Not yet: the
-logic's OpenROAD flow, idle with code retention and periodic ZQ; and the whole CI still takes more than the
-aim of 150 CPU-minutes. All are listed below and in `signoff/pending`.
+**State:** the whole specification is built. The lane trains itself and carries PRBS7 error-free at every
+corner on the codes that the logic found on the model; the leg array is drawn and signed off alone
+(`signoff/pod_legs.toml`: SIGNOFF PASS); idle keeps every trained code, and its exit is back to error-free
+data in 18 word clocks at every corner (model, with the Vref DAC's wake-up from its transistor bench; limit 32);
+a periodic short ZQ calibration tracks drift; the logic goes through the kit's stock OpenROAD flow, routed with
+no violation and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`). In run CI
+1760552 every row but one is met: the flow's setup slack misses by 22 ps at the kit's slow library (1.08 V,
+125 degC, harsher than the specification's slow corner, where the kit has no library), on the rx gearbox's
+burst search (pending, with its attempts). The whole CI took 47.5 minutes and about 264 CPU-minutes, over the
+aims of 45 minutes and 150 CPU-minutes (pending, ci-budget). Beyond the specification: write data-bus
+inversion in the logic and a half-speed mode (600 Mb/s, retrained, error-free on the transistor lane at tt);
+write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -74,18 +71,19 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Run named **CI 3a07701**: `.ci/run` on a clean clone of commit 3a07701 with `../shared` beside it and an
-empty HOME, 2026-12-19 13:52-14:27 UTC on this 8-core machine, with nothing else running. Tests: 537 passed.
-`signoff run signoff/ospod.toml` ended **SIGNOFF OPEN** (everything that fails is on the pending list), exit
-0: **not signed off**; only SIGNOFF PASS is. spec: 26 of 30 items passed (the four failing are idle_exit and
-the three flow rows, all pending); faults: 4 of 4 caught; lock passed. `signoff run signoff/pod_legs.toml`
-ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every corner, its layout fault caught).
-The whole `.ci/run` took 34.7 minutes (ospod spec 27.1, faults 5.7; pod_legs 1.5) and about 187
-CPU-minutes (the machine's busy time over the run), with at most 3.9 GB of memory in use on the machine (3.5
-GB over its idle use). The time meets the aim of 45 minutes; the CPU-minutes miss the 150 (see "What it
-costs" below). Earlier runs: CI 1661782 (the same run before the drawn leg array went into the lane: 32.5
-minutes, about 165-178 CPU-minutes; the strobe-centring figures of the state paragraph), CI 3eac7b6 and CI
-8afa51e (34.0 and 38.7 minutes, 182 and 214 CPU-minutes), superseded.
+Run named **CI 1760552**: `.ci/run` on a clean clone of commit 1760552 with `../shared` beside it and an
+empty HOME, 2026-12-19 18:34-19:22 UTC on this 8-core machine, with nothing else running. Tests: 601 passed.
+The logic's flow built in 8.1 minutes (28 CPU-minutes, eight threads). `signoff run signoff/ospod.toml` ended
+**SIGNOFF OPEN** (everything that fails is on the pending list), exit 0: **not signed off**; only SIGNOFF PASS
+is. spec: 29 of 30 items passed (flow_setup_slack fails, pending); faults: 4 of 4 caught; lock passed.
+`signoff run signoff/pod_legs.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every
+corner, its layout fault caught). The whole `.ci/run` took 47.5 minutes (spec 32.2, faults 5.9) and about 264
+CPU-minutes (the machine's busy time over the run), with at most 3.9 GB of memory in use on the machine. Both
+miss their aims (45 minutes, 150 CPU-minutes; see "What it costs" below). Commits after it (feb18dc and this
+README's) change only the datasheet, the eye plots made from this run, the README and pending's ci-budget line.
+Earlier runs: CI 3a07701 (the drawn leg array in the lane, before idle, the flow and DBI: 34.7 minutes, about
+187 CPU-minutes, every row but idle and the flow met as now), CI 1661782, CI 3eac7b6 and CI 8afa51e,
+superseded.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
@@ -114,30 +112,32 @@ ps rms (assumed, not sized from .noise).
 | dqs_delay_range | >= 625 ps | 935.3 / 1055.3 / 902.6 ps | schematic, bench `dqsdly` | met |
 | dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met (thermometer upper bits: monotonic by construction) |
 | read_eye_height | >= 250 mV | 487.0 / 459.5 / 528.6 mV | lane, at the trained Vref, extracted leg array | met |
-| read_eye_width | >= 0.55 UI | 0.938 / 0.932 / 0.935 UI | lane, at the trained Vref | met |
+| read_eye_width | >= 0.55 UI | 0.939 / 0.923 / 0.937 UI | lane, at the trained Vref | met |
 | write_energy | <= 21 pJ/bit | 9.02 pJ/bit at tt: 7.01 the DQ slice with its far termination, 2.01 an eighth of the strobe and clock slice (8.23 slow, 9.65 fast, for the record) | lane, extracted leg array | met |
-| idle_exit | <= 32 word clocks | none | | pending: idle and its exit are not built (a later issue) |
+| idle_exit | <= 32 word clocks | 18 / 18 / 18 (the logic's exit binds; the Vref DAC alone 4 / 5 / 3) | model, the Vref DAC's wake-up from its transistor bench at the corner (ospod.char.idle) | met |
 | model_eye_height_agreement | <= 20 % | 2.5 / 2.2 / 2.1 % (model 474.6 / 449.2 / 517.6 mV against 487.0 / 459.5 / 528.6) | model against lane, both on the extracted array | met |
-| model_eye_width_agreement | <= 20 % | 2.4 / 1.7 / 2.1 % (model 0.916 / 0.916 / 0.915 UI) | model against lane | met |
+| model_eye_width_agreement | <= 20 % | 2.4 / 1.8 / 2.3 % (model 0.916 / 0.907 / 0.915 UI) | model against lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (38 / 31 / 35 cases) | met |
-| logic_bench_checks | >= 1 | 163 / 128 / 209 | logic bench | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | none | | pending: the logic's OpenROAD flow is not built (a later issue) |
+| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (41 / 34 / 38 cases, idle, periodic ZQ and DBI among them) | met |
+| logic_bench_checks | >= 1 | 187 / 151 / 236 | logic bench | met |
+| flow_setup_slack | >= 0 ns | -0.022 ns (slow library; fast +1.738) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | missed: pending |
+| flow_hold_slack | >= 0 ns | +0.045 ns (fast; slow +0.191) | bench `flow` | met |
+| flow_violations | 0 | 0 | the detailed router's report (bench `flow`) | met |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.724 / 0.733 / 0.719 pF (driver hi-Z, pad and ESD; 0.537 / 0.544 / 0.533 on the schematic legs) | bench `cpin`, extracted array | met after extraction |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.786 / 0.783 / 0.787 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.786 / 0.774 / 0.787 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
 | legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.8 / 242.5 / 240.6 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
 | legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 250.6 / 246.8 / 256.0 ohm | bench `legs`, extracted array | met |
 
-Codes the logic found on the model, per corner (run CI 3a07701; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI 1760552; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: model / lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 32 | 25 | 28 | a whole failing region's centre - H | -3.4 ps / -3.2 (-0.6, -6.2) / -2.6 ps |
-| slow | 12 | 12 | 33 | 38 | 25 | the passing window's centre (inside the range) | +0.1 ps / -1.2 (+9.2, -11.0) / +0.7 ps |
-| fast | 1 | 1 | 31 | 49 | 29 | a whole failing region's centre + H | -3.2 ps / -4.6 (-0.7, -9.4) / -4.3 ps |
+| tt | 5 | 6 | 32 | 25 | 28 | a whole failing region's centre - H | -3.3 ps / -3.1 (-0.6, -6.2) / -2.5 ps |
+| slow | 12 | 12 | 32 | 38 | 25 | the passing window's centre (inside the range) | -0.7 ps / -1.8 (+8.7, -11.6) / +0.3 ps |
+| fast | 1 | 1 | 31 | 49 | 29 | a whole failing region's centre + H | -3.2 ps / -5.4 (-1.3, -9.3) / -4.0 ps |
 
 A delay step is 15.2 / 16.7 / 14.6 ps (mean, tt / slow / fast): the strobe sits within a step of the eye
-centre at every corner, on the model and on the transistor lane, and the two agree within 1.5 ps. The
+centre at every corner, on the model and on the transistor lane, and the two agree within 2.2 ps. The
 model's offset is (left - right) / 2 of its peak-distortion eye at the code; the lane's the same on the
 transistor eye, each slicer against its own eye. Before the delay line's bias lines got their gate-oxide
 decoupling the fast corner sampled 31.7 ps late (run CI 3eac7b6; design note "Strobe path: the delay drifts
@@ -151,6 +151,53 @@ The replica keeps its own schematic legs, so the drawn legs sit up to 7 % above 
 (pull-down 256.6 and pull-up 255.9 ohm at fast, against 247.8 and 250.2 on the schematic legs and a limit of
 264). At fast the codes are 1 / 1, one step above code 0.
 Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
+
+**Idle and its exit** (run CI 1760552, bench `model`; design note "Idle: what is switched off, what the exit
+costs, and three faults found while building it"). In idle the driver is a read termination, the strobe
+receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off, every code is kept, and the
+strobe delay line's bias stays on (its 0.6 us start-up is longer than an exit may take):
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| idle_exit_word_clocks (limit 32) | 18 | 18 | 18 | model: the later of the logic's 18 (EXIT_WAIT 16 + 2) and the Vref DAC's own count |
+| the Vref DAC alone: first error-free word after the request | 4 | 5 | 3 | model on the DAC's transistor wake-up; error-free = the eye open at 1e-12 over the jitter window (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
+| the band of error-free thresholds (mV) | 629-1048 | 597-992 | 641-1101 | model |
+| VREF within half a step of its final value (ns after the enable) | 283 | 370 | 223 | transistors (ospod.char.idle) |
+| idle power of the receive side's static blocks (uW) | 282 | 246 | 313 | transistors: vref_dac, dqs_rx, dqs_dly, zq_replica and the two 50 uA bias currents |
+| the same with the enables on, no strobe (uW) | 760 | 638 | 857 | transistors |
+
+Not counted in idle power: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration
+runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logic bench drives the replica
+through 0 to 95 degC of drift at each corner (codes 10-12 at slow, 1-2 at fast) and checks that each code
+steps by at most one, stays inside 1..14 and follows a long search, with no error on the data.
+
+**The logic's layout** (run CI 1760552: `make flow` in the build step, then the bench `flow`; design note "The
+logic's OpenROAD flow"): ospod_byte through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the
+kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the specification's corners (the
+kit has no library at 1.14 V, 95 degC or 1.26 V, 0 degC). 14,113 cells (fillers out) and 243,133 um^2 after
+route; the flow took 8.1 minutes on eight threads (synthesis 34 s, floorplan 21 s, place 92 s, clock tree 38 s,
+route 245 s, final report 42 s; 28 CPU-minutes); the judge, one corner at a time with the routed RC scaled by
+1.11 and 0.89 and the 5 % derate: setup -0.022 ns at slow (missed), +1.738 ns at fast; hold +0.191 / +0.045
+ns; 0 routing violations. The path left: the rx gearbox's burst search (its hunt flag through the 16-bit
+select into word300 in one 300 MHz period); four RTL changes closed -4.25 ns to this (the register read
+registered, framed and frame_off into clk75, the search's first zero, offset and compare registered a cycle
+ahead, the hunt flag into a clk300 register). The locked flow rows name no corner, so sign-off runs the bench
+at each of the three; the judge takes about 25 s a time.
+
+**Beyond the specification** (its later work):
+- Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed`, run by hand at
+  tt on 2026-12-19 on commit 808782b's sources, about 22 minutes wall and 40 CPU-minutes): retrained on the
+  model built at that rate (ZQ 5 / 6, Vref 32, delay 31: the delay-line calibration flags itself failed, half
+  a UI being about 53 codes against its largest kept distance of 32, and the window rule centres), then the
+  transistor lane: write 0 errors in 304 bits (eye 630 mV, 0.973 UI), read 0 errors in 290 bits (eye 509 mV,
+  0.971 UI); write energy 16.6 pJ/bit; the model's read eye within 1.4 % (height) and 0.7 % (width) of the
+  lane's. A short run proves no low error rate.
+- Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
+  nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
+  the bench's words), so the termination-dominated DQ share of the write energy (7.01 pJ/bit at tt) would
+  fall to about 5.7 pJ/bit: an estimate scaling that whole share by the low pins (not simulated on
+  transistors; the DBI_n pin's driver is not in the lane). Read DBI is not built.
+- Write leveling is not built: it needs a write-side strobe delay, which the blocks page does not have.
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-19 on the
 sources of commit 23c94eb; the whole table in `docs/cal-cases.md`): 45 PVT cases (process tt, ss, ff, sf, fs;
@@ -166,26 +213,27 @@ leg of the extracted array:
 The extraction moves every leg up by 3.5 to 9.5 ohm and loses no case that the schematic kept (the SSTL design
 guide's array lost 62 of 72 pull-down cases); design note "pod_legs: the leg array's layout".
 
-What it costs (run CI 3a07701): each corner's lane write deck (2544 schematic transistors and the four drivers'
-extracted arrays) takes 1084-1293 CPU seconds, the read deck (its ODT on two extracted arrays) 743-841 CPU
-seconds; in all the write decks took 59 CPU-minutes, the read decks 39, the delay line's 64-code bench (in two
-benches' model stages, its own bench and its fault) 34, the model stages' pulse, slicer and leg benches about
-25, the logic bench 4 and the leg array's configuration about 4. A 2-core machine would need about 95 minutes
-for the whole `.ci/run`, inside CI's 120-minute limit with little to spare, and the aim of 150 CPU-minutes is
-missed after three recorded attempts (pending, ci-budget): the write deck's pre-drivers (1696 of its schematic
-transistors) could lose their static gating only by per-FET enables from the logic (70 a pin instead of 22,
-against the blocks page's ports), and the model stage is run by two benches that share no results.
+What it costs (run CI 1760552): each corner's lane write deck takes 1288-1451 CPU seconds, the read deck
+874-897; in all the write decks took 68 CPU-minutes and the read decks 44, the logic's flow build 28, the delay
+line's 64-code bench (in two benches' model stages, its own bench and its fault) about 34, the model stages'
+other benches about 30, the logic bench about 6, the leg array's configuration about 4. About 264 CPU-minutes
+in all: a 2-core machine would need about 132 minutes, over CI's 120-minute limit, and the aims of 45 minutes
+and 150 CPU-minutes are missed (pending, ci-budget, after three recorded attempts on the lane's share): the
+write deck's pre-drivers could lose their static gating only by per-FET enables from the logic (70 a pin
+instead of 22, against the blocks page's ports), the model stage is run by two benches that share no results,
+and the flow's detailed routing is most of its time.
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
-2026-12-19 12:45 UTC, on the schematic legs: dly 26 where run CI 3a07701 found 25).
+2026-12-19 12:45 UTC, on the schematic legs: dly 26 where the sign-off runs found 25).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
-its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_tt.png` and
-`docs/plots/eye_read_tt.png` (the transistor lane at tt, run CI 3a07701; `make plots RUN=...`);
-`docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre on its
-pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` (the drawn leg array from its GDS; `make
-layout-plot`).
+its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
+`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI 1760552; `make plots
+RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
+on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` (the drawn leg array from its GDS; `make
+layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI 1760552"` on that run's
+`build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
@@ -204,6 +252,8 @@ layout-plot`).
 - ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13
   (`iverilog`), Python 3.11 with venv. `make setup` makes `.venv` with numpy, scipy, matplotlib, cocotb and
   pytest from the package registry. All packages that the specification names are served; none was replaced.
+- The kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`, /opt/orfs/flow, platform ihp-sg13g2, with its yosys
+  and OpenROAD) for the logic's layout (`make flow`) and `openroad` on the PATH for the bench `flow`'s judge.
 - KLayout's Python module in `$PYTHON_EXE` (/opt/eda/bin/python3) with the kit's PCell library
   (`libs.tech/klayout/python/sg13g2_pycell_lib`) for the leg array's layout script and its plot.
 
