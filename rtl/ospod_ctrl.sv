@@ -46,7 +46,7 @@
 // Design choices: a stop on the first failure (FAIL), so that a flagged failure is never followed by a
 //   training or a mission on unknown codes; a failed periodic calibration is no such failure (the codes it
 //   had stay in force, and STATUS shows it). Idle powers down what comes back within the exit's 32 word
-//   clocks: the strobe receiver's tail (gate closed; 200 uA) and the Vref DAC's ladder (81 uA; it settles
+//   clocks: the strobe receiver's tail (gate closed; 200 uA) and the Vref DAC's ladder (40 uA; it settles
 //   within exit_wait, from the vref_dac bench at each corner); the strobe delay line's bias stays on (its
 //   decoupled bias lines need about 0.6 us to start, longer than the exit allows). The delay of an exit is
 //   a register (exit_wait, reset 16), so that a slower supply or a longer idle can be given more time.

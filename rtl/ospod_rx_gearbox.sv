@@ -113,8 +113,7 @@ module ospod_rx_gearbox (
         endcase
     end
 
-    // framing search on the newest 16 bits of the window
-    wire [15:0] chunk = win[31:16];
+    // framing search on the newest 16 bits of the window (win[31:16], the chunk)
     wire        hunting = hunt_q && hunt_d && !framed300;   // from the cycle after the hunt's start
 
     // index of the first zero of a chunk (0 if none)
@@ -127,15 +126,12 @@ module ospod_rx_gearbox (
     // the next cycle's chunk is known a cycle ahead ({nib_q, win[31:20]}): its first zero and its all-ones
     // flag are registered, so that the search's decision at a first edge starts from registers
     wire [15:0] chunk_next = {nib_q, win[31:20]};
-    logic [3:0] off_q;        // (first zero of the next chunk) + 9: the offset a hit would take
-    logic       now_q;        // that first zero <= 6
-    logic       ones_q;
-    wire        hit     = hunting && seen_ones && !ones_q;
-    wire        found   = first && hit;
-    // z, the chunk's first zero, is the burst's bit 7 (used only where found); the sum and the compare are
-    // registered with it, so that the select of word300 starts from registers
-    wire [3:0]  off_new = off_q;                      // the burst's bit 0 (z + 9), in this window or the next
-    wire        now     = now_q;                      // z <= 6: the burst's first word is already in the window
+    // z, the chunk's first zero, is the burst's bit 7; the sum and the compare are registered with it, so that
+    // the select of word300 starts from registers
+    logic [3:0] off_q;        // z + 9: the burst's bit 0, in this window or the next (the offset a hit takes)
+    logic       now_q;        // z <= 6: the burst's first word is already in the window
+    logic       ones_q;       // the chunk is all ones
+    wire        hit     = hunting && seen_ones && !ones_q;   // a burst's start, taken at a first edge
 
     always_ff @(posedge clk300 or negedge rst_n) begin
         if (!rst_n) begin
@@ -172,8 +168,8 @@ module ospod_rx_gearbox (
             hunt_q <= frame_hunt;
             hunt_d <= hunt_q;
             if (first) begin
-                word300  <= hit ? win[off_new +: 16] : win[frame_off300 +: 16];
-                valid300 <= (framed300 && !(hunt_q && !hunt_d)) || (hit && now);
+                word300  <= hit ? win[off_q +: 16] : win[frame_off300 +: 16];
+                valid300 <= (framed300 && !(hunt_q && !hunt_d)) || (hit && now_q);
             end
             if (!hunt_q) begin
                 seen_ones <= 1'b0;
@@ -184,7 +180,7 @@ module ospod_rx_gearbox (
                 if (ones_q) seen_ones <= 1'b1;
                 else if (seen_ones) begin
                     framed300    <= 1'b1;
-                    frame_off300 <= off_new;
+                    frame_off300 <= off_q;
                 end
             end
         end

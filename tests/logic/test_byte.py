@@ -72,6 +72,12 @@ S_MISSION, S_IDLE, S_PZQ, S_FAIL = 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 
 
+def prbs_words(count):
+    """The first `count` 16-bit words of PRBS7 from the seed, bit 0 first (the DRAM's burst after its preamble)."""
+    bits = prbs.prbs7(16 * count)
+    return [sum(int(b) << k for k, b in enumerate(bits[16 * w: 16 * w + 16])) for w in range(count)]
+
+
 def status_bits(s):
     return {"zq_done": s & 1, "zq_fail": (s >> 1) & 1, "zq_timeout": (s >> 2) & 1, "pd_fail": (s >> 3) & 1,
             "pu_fail": (s >> 4) & 1, "train_done": (s >> 5) & 1, "train_fail": (s >> 6) & 1,
@@ -376,8 +382,7 @@ class Bench:
             await self.cycles(16)
             waited += 16
         rec = int(self.dut.rec.value)
-        bits = prbs.prbs7(16 * 64)
-        want = [sum(int(b) << k for k, b in enumerate(bits[16 * w: 16 * w + 16])) for w in range(64)]
+        want = prbs_words(64)
         bad = []
         for i in range(8):
             got = [(rec >> ((64 * i + w) * 16)) & 0xFFFF for w in range(64)]
@@ -614,8 +619,7 @@ class Bench:
         odt = (await self.read("LEGS") >> 8) & 0x7F
         want_idle = {"state": S_IDLE, "vref_en": 0, "dqs_en": 0, "zq_en": 0, "dqs_drive": 0, "pu_en": odt, "pd_en": 0,
                      "tx_nib": 0xFFFFFFFF}
-        bits = prbs.prbs7(16 * 64)
-        want = [sum(int(b) << k for k, b in enumerate(bits[16 * w: 16 * w + 16])) for w in range(64)]
+        want = prbs_words(64)
         idle_reg = await self.read("IDLE")
         for how in ("register", "pin"):
             ports, regs = self.held(), await self.kept()
