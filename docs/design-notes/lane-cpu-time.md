@@ -46,3 +46,35 @@ delay-line bench took 157 CPU seconds alone and 170-265 inside a CI run. Not tri
 enables from the logic for the pre-driver (70 static lines a pin against the blocks page's 22); sharing the
 model stage between the `model` and `lane` benches (benches share no results); fewer codes in the delay
 line's table (the model trains on every code). The aim stays pending (ci-budget).
+
+## A fourth attempt, and why the aim of 150 CPU-minutes is out of reach (2026-12-19, after every row was built)
+
+**Tried.** The write deck's largest step raised from 20 to 30 and 40 ps (trapezoidal rule; typical corner,
+schematic legs, codes pdcal 5, pucal 6, 168 bits a pin; the three runs side by side on the quiet 8-core
+machine, `python -m ospod.lane --only write --max-step-ps S`).
+
+| largest step | time points | CPU s | errors | eye height | eye width | energy |
+|---|---|---|---|---|---|---|
+| 20 ps (as built) | 9,477 | 809 | 0 / 300 | 558.0 mV | 0.9329 UI | 9.134 pJ/bit |
+| 30 ps | 8,781 | 821 | 0 / 300 | 556.9 mV | 0.9327 UI | 9.134 pJ/bit |
+| 40 ps | 8,757 | 822 | 0 / 300 | 557.3 mV | 0.9330 UI | 9.135 pJ/bit |
+
+**Seen.** No gain: at 20 ps the step is already set by ngspice's truncation-error control (151 ns in 9,477
+points, 16 ps on average), and a longer limit leaves 7 % fewer points at a little more CPU a point (about
+85 ms a point for 2,544 PSP transistors). Not taken; the step stays at 20 ps.
+
+**What the locked rows cost at the least (measured on the same quiet machine, `signoff sim` of the bench
+`lane` at tt on the extracted leg array, each ngspice run's CPU time logged):** the write deck 1,165 CPU s,
+the read deck 777, the model stage that gives the read deck its codes 525 (the delay line's 64 codes 173,
+the read pulse 141, the write pulse 47, the slicers 70, the ZQ replica and legs 51, the rest less), the
+logic on Icarus and the ZQ replica's logic run about 20: about 41 CPU-minutes a corner for the bench
+`lane` alone, 124 at three corners. The rows ask for the lane at every corner (prbs_*_errors, read eye,
+write energy, the model's agreement), the bench `model` at every corner (another model stage and the idle
+decks, about 10 CPU-minutes a corner: benches share no results), the strobe delay line's own bench at
+every corner and the logic's layout (the flow build, 28 CPU-minutes on eight threads). Those alone come to
+about 124 + 30 + 9 + 28 = 191 CPU-minutes before the slicer, ron, slew, cpin and logic benches and the four
+faults, which sign-off runs at every corner (about 40 more). So 150 CPU-minutes is out of reach without
+running the transistor lane on fewer bits than a PRBS7 period a pin or at fewer corners than the rows ask
+for, which the rows do not allow. What stays open is the 2-core bound (CI's 120 minutes), which depends on
+how much of the 8-core run's CPU time is contention (the same write deck took 1,165 CPU s alone and
+1,288-1,451 inside run CI 1760552).

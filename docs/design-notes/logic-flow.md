@@ -171,3 +171,16 @@ iterations (2,824 violations after its first pass in run2, nearly all on Metal2 
    period, at the kit's slow library (1.08 V, 125 C, beyond the specification's 1.14 V, 95 C; the kit has no
    library there). Not tried: the select made a cycle ahead of the first edge, so that hit leaves the path.
    The figures of the final build are in the README (Results, "The logic's layout").
+
+## Met after the tidy (2026-12-19, commit ea2d10a's rtl/)
+
+8. **The setup row met without a change of logic.** Commit ea2d10a took the rx gearbox's dead `chunk` and
+   `found` wires and its `off_new`/`now` aliases out (no logic reads them). Synthesis of the tidied RTL gave
+   another netlist: 14,096 cells instead of 14,113, 242,638 um^2. Through the whole flow (make flow, eight
+   threads, 8.5 minutes wall, 28 CPU-minutes; the project's CI run on that commit found the same) and the
+   judge: setup +0.132 ns at the kit's slow library, +1.764 ns at the fast one; hold +0.204 / +0.037 ns; 0
+   router violations. The worst setup path is still the burst search (one gearbox's hunt_d, merged across the
+   eight, to another's word300 through hit and the select); the 0.15 ns it gained came from placement and
+   repair on the new netlist, not from a shorter path. The pending row is gone. Because the path is the same,
+   a later change near the gearbox can bring the miss back; the step not tried (the select made a cycle ahead
+   of the first edge) would take hit off it.
