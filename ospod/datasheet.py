@@ -27,6 +27,7 @@ import shlex
 import sys
 import tomllib
 
+from . import spice
 from .model import DJ_PP_S
 
 CONFIGS = ("ospod", "pod_legs")
@@ -105,7 +106,7 @@ def read_benches(spec):
                 except ValueError:
                     raise DatasheetError(f"{log}:{n}: garbled figure line {line!r}") from None
     for cells in spec.glob("*/*/cells.spice"):
-        found = re.findall(r"^\* (\w+), extracted by", cells.read_text(), re.M)
+        found = spice.extracted_cells(cells.read_text())
         drawn.setdefault(cells.parent.parent.name, set()).update(found)
     return logs, drawn
 
@@ -175,9 +176,18 @@ def rows_table(run):
     return table(["row", "what it holds", "limit", "unit"] + run["corners"] + ["source", "status"], lines)
 
 
-def bench_source(run, bench):
+# The bench `model`'s idle figures that come from elsewhere than the model (ospod.corner.idle_figures): the
+# idle deck's transistors (ospod.char.idle, schematic blocks) and the logic's exit count (ospod.rtl).
+IDLE_SOURCES = {"idle_power_uw": "transistors, schematic (ospod.char.idle)",
+                "idle_rx_on_power_uw": "transistors, schematic (ospod.char.idle)",
+                "idle_vref_from_mv": "transistors, schematic (ospod.char.idle)",
+                "idle_vref_settle_half_step_ns": "transistors, schematic (ospod.char.idle)",
+                "idle_exit_ready_clocks": "RTL (ospod_ctrl's exit, ospod.rtl.IDLE_READY_CLOCKS)"}
+
+
+def bench_source(run, bench, figure=None):
     if bench == "model":
-        return "model"
+        return IDLE_SOURCES.get(figure, "model")
     drawn = run["drawn"].get(bench)
     return "transistors" + (f", {', '.join(sorted(drawn))} extracted" if drawn else "")
 
@@ -193,7 +203,8 @@ def figures_table(run, lines, absent):
             continue
         cells = ["not run" if log is None else ", ".join(fmt(log[n]) if n in log else "not printed" for n in names)
                  for log in logs]
-        out.append([label] + cells + [bench_source(run, bench) + f" (`{bench}`: {', '.join(names)})"])
+        source = bench_source(run, bench, names[0] if len(names) == 1 else None)
+        out.append([label] + cells + [source + f" (`{bench}`: {', '.join(names)})"])
     if not out:
         return absent
     return table(["figure"] + run["corners"] + ["source"], out) + (

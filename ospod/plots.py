@@ -5,8 +5,9 @@
 FOLDER is a lane run folder (the sign-off run's build/signoff/ospod/spec/lane/tt, or build/lane/tt), holding
 write.txt, read.txt and the run's record (lane.json, or lane_write.json and lane_read.json where the corner bench
 ran the two directions apart: the corner, codes and plan) as ospod.lane.run wrote them. Each plot overlays two-UI slices of the node's waveform,
-centred on the eye that ospod.measure.eye finds, from the settle time on. Source: the schematic (transistor
-lane), as the run's netlists were; the run is named in the title.
+centred on the eye that ospod.measure.eye finds, from the settle time on. Source: the transistor lane on the
+schematic, with the cells that the decks' netlists hold as extractions named (ospod.spice.deck_source: under
+sign-off, the drawn leg array); the run is named in the title.
 """
 
 import argparse
@@ -19,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import lane, measure, prbs  # noqa: E402
+from . import lane, measure, prbs, spice  # noqa: E402
 
 
 def _slices(t, v, centre, ui, first, last):
@@ -69,6 +70,7 @@ def main(argv=None):
     plan = lane.Plan(**record["plan"])
     corner, vddq = record["corner"], record["vddq"]
     made = args.name or str(run)
+    source = {d: spice.deck_source(run / f"{d}.sp") for d in ("write", "read")}
     sent = prbs.prbs7(plan.bits, lane.SEEDS["dq0"])
     wave = measure.read_wrdata(run / "write.txt", ["v(dq0_dram)", "v(dqs_t_dram)", "v(dqs_c_dram)"])
     edges = lane.write_samples(wave, plan)
@@ -76,12 +78,12 @@ def main(argv=None):
     got = (measure.sample(wave["time"], wave["v(dq0_dram)"], edges) > vref_dq).astype(int)
     lag = lane.compare(sent, got, plan).lag
     eye_plot(wave["time"], wave["v(dq0_dram)"], sent, lane.write_launch(edges, lag), vref_dq,
-             f"Write eye, DQ0 at the DRAM pin (transistor lane, schematic, {corner})\n{made}",
+             f"Write eye, DQ0 at the DRAM pin, {corner}\ntransistor lane ({source['write']}), {made}",
              out / f"eye_write_{corner}.png", plan.settle_bits)
     wave = measure.read_wrdata(run / "read.txt", ["v(dq0_core)", "v(vref)"])
     _, vref = lane.vref_window(wave["time"], wave["v(vref)"], lane.T0 + plan.settle_bits * lane.UI)
     eye_plot(wave["time"], wave["v(dq0_core)"], sent, lane.T0, vref,
-             f"Read eye, DQ0 at the slicer input (transistor lane, schematic, {corner})\n{made}",
+             f"Read eye, DQ0 at the slicer input, {corner}\ntransistor lane ({source['read']}), {made}",
              out / f"eye_read_{corner}.png", plan.settle_bits)
     print(f"wrote {out}/eye_write_{corner}.png and eye_read_{corner}.png")
     return 0

@@ -171,6 +171,29 @@ def values(text):
     return found
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.M)
+
+
+def extracted_cells(netlist_text):
+    """The cells that a sign-off netlist holds as extractions: its '* CELL, extracted by ...' lines."""
+    return EXTRACTED.findall(netlist_text)
+
+
+def deck_source(deck):
+    """What a deck simulated, for a figure's label: "schematic" or "schematic, A, B extracted", from the
+    '* CELL, extracted by' lines of the files that its .include lines name (every one of them must exist)."""
+    deck = pathlib.Path(deck)
+    drawn = []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1])
+            if not path.is_file():
+                raise SimulationError(f"{deck}: its include {path} is not there")
+            drawn += [cell for cell in extracted_cells(path.read_text()) if cell not in drawn]
+    return "schematic" + (f", {', '.join(drawn)} extracted" if drawn else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck")

@@ -63,10 +63,13 @@ def test_known_answer(case, capsys):
 def test_idle_figures_shown_when_printed(case, capsys):
     for corner, value in (("tt", 5), ("slow", 7), ("fast", 4)):
         with open(case / "run/ospod/spec/model" / corner / "command.log", "a") as f:
-            f.write(f"idle_exit_word_clocks = {value}\n")
+            f.write(f"idle_exit_word_clocks = {value}\nidle_power_uw = {value * 50}\n")
     code, page, err = run(case, capsys)
     assert code == 0, err
     assert "| idle_exit_word_clocks | 5 | 7 | 4 | model (`model`: idle_exit_word_clocks) |" in page
+    # the idle deck's power is a transistor figure, though the bench `model` prints it
+    assert ("| idle_power_uw | 250 | 350 | 200 | transistors, schematic (ospod.char.idle) "
+            "(`model`: idle_power_uw) |") in page
     assert "were not in the run" not in page
 
 

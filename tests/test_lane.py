@@ -552,6 +552,43 @@ def test_values_fails_on_a_failed_measure_in_either_order(failure, order):
         spice.values(log)
 
 
+# ---------------------------------------------------------------- ospod.spice.deck_source (the plots' label)
+
+
+def _deck(tmp_path, netlists):
+    """A deck that includes one file a netlist text; returns its path."""
+    lines = ["* title"]
+    for n, text in enumerate(netlists):
+        path = tmp_path / f"cells{n}.spice"
+        path.write_text(text)
+        lines.append(f".include {path}")
+    deck = tmp_path / "write.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    return deck
+
+
+def test_deck_source_names_the_extracted_cells_once(tmp_path):
+    """Sign-off's netlist marks an extraction with '* CELL, extracted by ...': named once, in order."""
+    deck = _deck(tmp_path, ["* pod_legs, extracted by Magic\n.subckt pod_legs A\n.ends\n",
+                            "* slicer: schematic\n* pod_legs, extracted by Magic\n* zq_replica, extracted by Magic\n"])
+    assert spice.deck_source(deck) == "schematic, pod_legs, zq_replica extracted"
+
+
+def test_deck_source_schematic_alone(tmp_path):
+    """A hand run's netlist (no extraction lines), and a mention that is not such a line, give the schematic."""
+    deck = _deck(tmp_path, [".subckt slicer A B\n* the legs are extracted by hand later\n.ends\n"])
+    assert spice.deck_source(deck) == "schematic"
+
+
+def test_deck_source_refuses_a_missing_include_or_deck(tmp_path):
+    deck = _deck(tmp_path, ["* pod_legs, extracted by Magic\n"])
+    (tmp_path / "cells0.spice").unlink()
+    with pytest.raises(spice.SimulationError, match="is not there"):
+        spice.deck_source(deck)
+    with pytest.raises(OSError):
+        spice.deck_source(tmp_path / "none.sp")
+
+
 def test_slicer_parity_from_the_alignment():
     """Captures in strobe order r, f, r, f, ...: with lag 0 the rise slicer gave the even bits, with lag 1 (or
     with the fall slicer first) the odd ones."""

@@ -13,11 +13,11 @@ corner on the codes that the logic found on the model; the leg array is drawn an
 (`signoff/pod_legs.toml`: SIGNOFF PASS); idle keeps every trained code, and its exit is back to error-free
 data in 18 word clocks at every corner (model, with the Vref DAC's wake-up from its transistor bench; limit 32);
 a periodic short ZQ calibration tracks drift; the logic goes through the kit's stock OpenROAD flow, routed with
-no violation and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`). In run CI
-1760552 every row but one is met: the flow's setup slack misses by 22 ps at the kit's slow library (1.08 V,
-125 degC, harsher than the specification's slow corner, where the kit has no library), on the rx gearbox's
-burst search (pending, with its attempts). The whole CI took 47.5 minutes and about 264 CPU-minutes, over the
-aims of 45 minutes and 150 CPU-minutes (pending, ci-budget). Beyond the specification: write data-bus
+no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
+In run CI b42df22 every row of the specification is met and both configurations end **SIGNOFF PASS**. The whole
+CI took 44.2 minutes on 8 cores (aim 45) and about 227 CPU-minutes, over the aim of 150 CPU-minutes, which
+the rows' own cost puts out of reach (pending, ci-budget, with the figures of a run held to two cores).
+Beyond the specification: write data-bus
 inversion in the logic and a half-speed mode (600 Mb/s, retrained, error-free on the transistor lane at tt);
 write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
 
@@ -71,18 +71,18 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Run named **CI 1760552**: `.ci/run` on a clean clone of commit 1760552 with `../shared` beside it and an
-empty HOME, 2026-12-19 18:34-19:22 UTC on this 8-core machine, with nothing else running. Tests: 601 passed.
-The logic's flow built in 8.1 minutes (28 CPU-minutes, eight threads). `signoff run signoff/ospod.toml` ended
-**SIGNOFF OPEN** (everything that fails is on the pending list), exit 0: **not signed off**; only SIGNOFF PASS
-is. spec: 29 of 30 items passed (flow_setup_slack fails, pending); faults: 4 of 4 caught; lock passed.
-`signoff run signoff/pod_legs.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every
-corner, its layout fault caught). The whole `.ci/run` took 47.5 minutes (spec 32.2, faults 5.9) and about 264
-CPU-minutes (the machine's busy time over the run), with at most 3.9 GB of memory in use on the machine. Both
-miss their aims (45 minutes, 150 CPU-minutes; see "What it costs" below). Commits after it (feb18dc and this
-README's) change only the datasheet, the eye plots made from this run, the README and pending's ci-budget line.
-Earlier runs: CI 3a07701 (the drawn leg array in the lane, before idle, the flow and DBI: 34.7 minutes, about
-187 CPU-minutes, every row but idle and the flow met as now), CI 1661782, CI 3eac7b6 and CI 8afa51e,
+Run named **CI b42df22**: `.ci/run` on a clean clone of commit b42df22 with `../shared` beside it and an
+empty HOME, 2026-12-19 20:46-21:30 UTC on this 8-core machine, with nothing else running. Tests: 601 passed.
+The logic's flow built in 7.5 minutes (26 CPU-minutes, eight threads). `signoff run signoff/ospod.toml` ended
+**SIGNOFF PASS**: spec 30 of 30 items passed, faults 4 of 4 caught, lock passed. `signoff run
+signoff/pod_legs.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every corner, its
+layout fault caught). The whole `.ci/run` took 44.2 minutes (spec 28.8, faults 5.8) and about 227 CPU-minutes
+(the machine's busy time over the run), with at most 4.0 GB of memory in use on the machine: the 45-minute aim
+is met on this run, the 150 CPU-minute aim is not (see "What it costs" below). The commits after it change
+only what sign-off does not run: the datasheet and its generator's labels, the eye plots made from this run
+(their titles now name the extracted leg array), the README and pending's ci-budget line.
+Earlier runs: CI 1760552 (the same figures but the flow's setup slack, -0.022 ns on the RTL before commit
+ea2d10a's tidy; 47.5 minutes, about 264 CPU-minutes), CI 3a07701, CI 1661782, CI 3eac7b6 and CI 8afa51e,
 superseded.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
@@ -120,15 +120,15 @@ ps rms (assumed, not sized from .noise).
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
 | logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (41 / 34 / 38 cases, idle, periodic ZQ and DBI among them) | met |
 | logic_bench_checks | >= 1 | 187 / 151 / 236 | logic bench | met |
-| flow_setup_slack | >= 0 ns | -0.022 ns (slow library; fast +1.738) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | missed: pending |
-| flow_hold_slack | >= 0 ns | +0.045 ns (fast; slow +0.191) | bench `flow` | met |
+| flow_setup_slack | >= 0 ns | +0.132 ns (slow library; fast +1.764) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
+| flow_hold_slack | >= 0 ns | +0.037 ns (fast; slow +0.204) | bench `flow` | met |
 | flow_violations | 0 | 0 | the detailed router's report (bench `flow`) | met |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.724 / 0.733 / 0.719 pF (driver hi-Z, pad and ESD; 0.537 / 0.544 / 0.533 on the schematic legs) | bench `cpin`, extracted array | met after extraction |
 | timing_margin_1e12 (stretch) | >= 0.25 UI | 0.786 / 0.774 / 0.787 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
 | legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.8 / 242.5 / 240.6 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
 | legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 250.6 / 246.8 / 256.0 ohm | bench `legs`, extracted array | met |
 
-Codes the logic found on the model, per corner (run CI 1760552; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI b42df22; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: model / lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The replica keeps its own schematic legs, so the drawn legs sit up to 7 % above 
 264). At fast the codes are 1 / 1, one step above code 0.
 Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
 
-**Idle and its exit** (run CI 1760552, bench `model`; design note "Idle: what is switched off, what the exit
+**Idle and its exit** (run CI b42df22, bench `model`; design note "Idle: what is switched off, what the exit
 costs, and three faults found while building it"). In idle the driver is a read termination, the strobe
 receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off, every code is kept, and the
 strobe delay line's bias stays on (its 0.6 us start-up is longer than an exit may take):
@@ -171,18 +171,20 @@ runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logi
 through 0 to 95 degC of drift at each corner (codes 10-12 at slow, 1-2 at fast) and checks that each code
 steps by at most one, stays inside 1..14 and follows a long search, with no error on the data.
 
-**The logic's layout** (run CI 1760552: `make flow` in the build step, then the bench `flow`; design note "The
+**The logic's layout** (run CI b42df22: `make flow` in the build step, then the bench `flow`; design note "The
 logic's OpenROAD flow"): ospod_byte through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the
 kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the specification's corners (the
-kit has no library at 1.14 V, 95 degC or 1.26 V, 0 degC). 14,113 cells (fillers out) and 243,133 um^2 after
-route; the flow took 8.1 minutes on eight threads (synthesis 34 s, floorplan 21 s, place 92 s, clock tree 38 s,
-route 245 s, final report 42 s; 28 CPU-minutes); the judge, one corner at a time with the routed RC scaled by
-1.11 and 0.89 and the 5 % derate: setup -0.022 ns at slow (missed), +1.738 ns at fast; hold +0.191 / +0.045
-ns; 0 routing violations. The path left: the rx gearbox's burst search (its hunt flag through the 16-bit
-select into word300 in one 300 MHz period); four RTL changes closed -4.25 ns to this (the register read
-registered, framed and frame_off into clk75, the search's first zero, offset and compare registered a cycle
-ahead, the hunt flag into a clk300 register). The locked flow rows name no corner, so sign-off runs the bench
-at each of the three; the judge takes about 25 s a time.
+kit has no library at 1.14 V, 95 degC or 1.26 V, 0 degC). 14,096 cells (fillers out) and 242,638 um^2 after
+route; the flow took 7.5 minutes on eight threads (synthesis 37 s, floorplan 18 s, place 90 s, clock tree 30 s,
+route 227 s, final report 51 s; 26 CPU-minutes); the judge, one corner at a time with the routed RC scaled by
+1.11 and 0.89 and the 5 % derate: setup +0.132 ns at slow, +1.764 ns at fast; hold +0.204 / +0.037 ns; 0
+routing violations. The worst setup path is the rx gearbox's burst search (the hunt flag through hit and the
+16-bit select into word300 in one 300 MHz period); four RTL changes took it from -4.25 ns to -0.022 ns (the
+register read registered, framed and frame_off into clk75, the search's first zero, offset and compare
+registered a cycle ahead, the hunt flag into a clk300 register), and the tidy of commit ea2d10a (dead wires
+out, 17 cells fewer) moved placement and repair to +0.132 ns on the same path: met, but with that path still
+the one to watch (design note, failure 8). The locked flow rows name no corner, so sign-off runs the bench at
+each of the three; the judge takes about 25 s a time.
 
 **Beyond the specification** (its later work):
 - Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed`, run by hand at
@@ -229,10 +231,10 @@ slicers' instants; the bathtub and training map are from `make model-cases` (the
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
-`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI 1760552; `make plots
+`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI b42df22; `make plots
 RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` (the drawn leg array from its GDS; `make
-layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI 1760552"` on that run's
+layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI b42df22"` on that run's
 `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
@@ -247,8 +249,8 @@ layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI 1
 - `signoff` (on this machine's PATH) is the project's sign-off: `signoff run signoff/ospod.toml` (the lane and
   every row of the specification) and `signoff run signoff/pod_legs.toml` (the drawn leg array alone: DRC in
   the kit's KLayout deck, LVS and extraction with Magic and Netgen, the bench `legs`). Its last
-  line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list (`signoff/pending`); that is this project's state until every row is met.
+  line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN would mean that everything that
+  failed is on the pending list (`signoff/pending`), and signs nothing off.
 - ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13
   (`iverilog`), Python 3.11 with venv. `make setup` makes `.venv` with numpy, scipy, matplotlib, cocotb and
   pytest from the package registry. All packages that the specification names are served; none was replaced.

@@ -15,8 +15,8 @@ the channel and the DRAM end are the project's own bench models.
 ## Sign-off in {{run}}
 {{verdicts}}
 
-Only the sign-off command's SIGNOFF PASS signs a configuration off: ospod is not signed off while its
-verdict is OPEN (everything that fails is on the pending list, below under "What was not run").
+Only the sign-off command's SIGNOFF PASS signs a configuration off; SIGNOFF OPEN would say that everything
+that failed is on the pending list (below under "What was not run"), and signs nothing off.
 
 ## Interface
 - Eight DQ pins and a differential strobe (DQS_T, DQS_C); ngspice carries DQS and two DQ as transistors.
@@ -131,7 +131,7 @@ Each plot names its source and run in its title.
 | plot | what | made by |
 |---|---|---|
 | docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
-| docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of run CI 1760552 |
+| docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of run CI b42df22 |
 | docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-19, on the schematic legs (dly 26 where run CI 3a07701 found 25) |
 | docs/plots/layout_pod_legs.png | the drawn leg array from its GDS | `make layout-plot`, the layout of commit dbd4e75 |
 
