@@ -16,7 +16,7 @@ a periodic short ZQ calibration tracks drift; the logic goes through the kit's s
 no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
 In run CI b42df22 every row of the specification is met and both configurations end **SIGNOFF PASS**. The whole
 CI took 44.2 minutes on 8 cores (aim 45) and about 227 CPU-minutes, over the aim of 150 CPU-minutes, which
-the rows' own cost puts out of reach (pending, ci-budget, with the figures of a run held to two cores).
+the rows' own cost puts out of reach (pending, ci-budget); held to two cores it took 101 minutes, inside CI's 120.
 Beyond the specification: write data-bus
 inversion in the logic and a half-speed mode (600 Mb/s, retrained, error-free on the transistor lane at tt);
 write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
@@ -215,15 +215,19 @@ leg of the extracted array:
 The extraction moves every leg up by 3.5 to 9.5 ohm and loses no case that the schematic kept (the SSTL design
 guide's array lost 62 of 72 pull-down cases); design note "pod_legs: the leg array's layout".
 
-What it costs (run CI 1760552): each corner's lane write deck takes 1288-1451 CPU seconds, the read deck
-874-897; in all the write decks took 68 CPU-minutes and the read decks 44, the logic's flow build 28, the delay
-line's 64-code bench (in two benches' model stages, its own bench and its fault) about 34, the model stages'
-other benches about 30, the logic bench about 6, the leg array's configuration about 4. About 264 CPU-minutes
-in all: a 2-core machine would need about 132 minutes, over CI's 120-minute limit, and the aims of 45 minutes
-and 150 CPU-minutes are missed (pending, ci-budget, after three recorded attempts on the lane's share): the
-write deck's pre-drivers could lose their static gating only by per-FET enables from the logic (70 a pin
-instead of 22, against the blocks page's ports), the model stage is run by two benches that share no results,
-and the flow's detailed routing is most of its time.
+What it costs (run CI b42df22): each corner's lane write deck takes 1219-1354 CPU seconds, the read deck
+741-787; in all the write decks took 64 CPU-minutes and the read decks 38, the logic's flow build 26, each
+model stage about 9 (the bench `model`'s with its idle decks, the bench `lane`'s without), the delay line's
+64-code bench (in both model stages, its own bench and its fault) about 3 a run. About 227 CPU-minutes in all
+(the machine's busy time), 44.2 minutes wall: the 45-minute aim is met, the 150 CPU-minute aim is not, and is
+out of reach (pending, ci-budget): the rows ask for the transistor lane and the model at every corner, and
+those with the delay line's bench and the flow come to about 191 CPU-minutes at the least before the other
+benches and the faults (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", with
+four recorded attempts; a longer largest step in the write deck gained nothing). **On two cores:** the same
+commit's `.ci/run`, held to two of this machine's cores by `taskset -c 0,1` (the flow then on two threads;
+the other six cores idle, so the two had the whole cache and memory bandwidth, which a real 2-core machine
+may not), took **101.0 minutes** and 193 CPU-minutes (less than on eight cores: fewer runs contend), both
+configurations SIGNOFF PASS with every figure as on eight cores: inside CI's 120-minute limit, by 19 minutes.
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on

@@ -245,7 +245,7 @@ the project's other open items (signoff/pending); plots not made at every corner
 - pod_legs check rebuilt: nothing to judge (no [[rebuilt]] view is listed)
 - pod_legs check goals: nothing to judge (no [[goal]] has a bound)
 - undrawn-blocks: pod_legs alone is drawn: the ron, ron_mismatch, slew and pin-capacitance rows, the lane and the model's leg table simulate its extraction (wire resistance included), while every other block (the ZQ replica with its own legs, pod_predrv, pad_esd, the slicer and the rest) is simulated from its schematic with estimated wire loads, so sign-off reports those rows as met on the schematic
-- ci-budget: the whole .ci/run took 47.5 minutes on 8 cores in run CI 1760552 (aim 45: not met) and about 264 CPU-minutes (aim 150: not met; a 2-core machine would need about 132 minutes, over CI's 120), after three recorded attempts on the lane's share (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", last section: 230/212, 182/214, 165-178 CPU-minutes before the drawn array went into the lane, 187 in run CI 3a07701); new in this run: the logic's flow build, 8 minutes wall and 28 CPU-minutes on eight threads before sign-off, and the logic bench's idle, periodic-ZQ and DBI cases; the lane's write decks took 68, its read decks 44 CPU-minutes
+- ci-budget: the aim of 150 CPU-minutes for the whole .ci/run is not met and is out of reach: run CI b42df22 took about 227 CPU-minutes (the 8-core machine's busy time; 44.2 minutes wall, aim 45 met), and the rows' own least cost (the transistor lane and a model stage at every corner, the model bench at every corner, the delay line's bench, the flow build) is about 191 CPU-minutes before the other benches and the faults (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", last two sections, with four recorded attempts); the same commit held to two cores (taskset on this machine, the flow on two threads) took 101.0 minutes and 193 CPU-minutes, both configurations SIGNOFF PASS, inside CI's 120-minute limit
 - plots/bathtub_fast.png: not made
 - plots/bathtub_slow.png: not made
 - plots/train_map_fast.png: not made

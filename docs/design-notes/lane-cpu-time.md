@@ -78,3 +78,12 @@ running the transistor lane on fewer bits than a PRBS7 period a pin or at fewer 
 for, which the rows do not allow. What stays open is the 2-core bound (CI's 120 minutes), which depends on
 how much of the 8-core run's CPU time is contention (the same write deck took 1,165 CPU s alone and
 1,288-1,451 inside run CI 1760552).
+
+**Two cores, measured (2026-12-19, commit b42df22).** The whole `.ci/run` on a clean clone held to two cores of
+this machine (`taskset -c 0,1`; `nproc` then gives 2, so the flow ran on two threads; the other six cores were
+idle, so the two had the whole cache and memory bandwidth, which a real 2-core machine may not): 101.0 minutes
+wall, 193 CPU-minutes (user and system time of the run's processes), both configurations SIGNOFF PASS with the
+same figures in every row as the 8-core run CI b42df22 (44.2 minutes, about 227 CPU-minutes of machine busy
+time). The flow took 11.8 minutes on two threads (20 CPU-minutes against 26 on eight), the sign-off's spec
+stage 79 minutes, its faults 7.6. Inside CI's 120-minute limit by 19 minutes; the 150 CPU-minute aim stays
+pending as out of reach (above).
