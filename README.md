@@ -17,9 +17,8 @@ no violation, setup and hold met; the datasheet is generated from sign-off's own
 In run CI b42df22 every row of the specification is met and both configurations end **SIGNOFF PASS**. The whole
 CI took 44.2 minutes on 8 cores (aim 45) and about 227 CPU-minutes, over the aim of 150 CPU-minutes, which
 the rows' own cost puts out of reach (pending, ci-budget); held to two cores it took 101 minutes, inside CI's 120.
-Beyond the specification: write data-bus
-inversion in the logic and a half-speed mode (600 Mb/s, retrained, error-free on the transistor lane at tt);
-write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
+Beyond the specification: write data-bus inversion in the logic and a half-speed mode (600 Mb/s, retrained,
+error-free on the transistor lane at tt); write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -79,8 +78,12 @@ signoff/pod_legs.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs
 layout fault caught). The whole `.ci/run` took 44.2 minutes (spec 28.8, faults 5.8) and about 227 CPU-minutes
 (the machine's busy time over the run), with at most 4.0 GB of memory in use on the machine: the 45-minute aim
 is met on this run, the 150 CPU-minute aim is not (see "What it costs" below). The commits after it change
-only what sign-off does not run: the datasheet and its generator's labels, the eye plots made from this run
-(their titles now name the extracted leg array), the README and pending's ci-budget line.
+only what sign-off does not run: the datasheet's and the eye plots' generators (their labels: the plots' titles
+now name the extracted leg array) with their tests, the datasheet and plots made from this run, the README and
+pending's ci-budget line. Run CI 6f43720 (the same on a clean clone of commit 6f43720, which holds those
+changes, 23:16-00:00 UTC, nothing else running) confirmed it: 604 tests passed, both configurations SIGNOFF
+PASS, every row's figure equal to run CI b42df22's, 44.1 minutes and about 241 CPU-minutes (busy time; the
+flow 6.2 minutes and 22 CPU-minutes), at most 3.8 GB in use.
 Earlier runs: CI 1760552 (the same figures but the flow's setup slack, -0.022 ns on the RTL before commit
 ea2d10a's tidy; 47.5 minutes, about 264 CPU-minutes), CI 3a07701, CI 1661782, CI 3eac7b6 and CI 8afa51e,
 superseded.
