@@ -178,32 +178,32 @@ def rows_table(run):
 
 # The bench `model`'s idle figures that come from elsewhere than the model (ospod.corner.idle_figures): the
 # idle deck's transistors (ospod.char.idle, schematic blocks) and the logic's exit count (ospod.rtl).
-IDLE_SOURCES = {"idle_power_uw": "transistors, schematic (ospod.char.idle)",
-                "idle_rx_on_power_uw": "transistors, schematic (ospod.char.idle)",
-                "idle_vref_from_mv": "transistors, schematic (ospod.char.idle)",
-                "idle_vref_settle_half_step_ns": "transistors, schematic (ospod.char.idle)",
+IDLE_DECK = "transistors, schematic (ospod.char.idle)"
+IDLE_SOURCES = {"idle_power_uw": IDLE_DECK, "idle_rx_on_power_uw": IDLE_DECK, "idle_vref_from_mv": IDLE_DECK,
+                "idle_vref_settle_half_step_ns": IDLE_DECK,
                 "idle_exit_ready_clocks": "RTL (ospod_ctrl's exit, ospod.rtl.IDLE_READY_CLOCKS)"}
 
 
-def bench_source(run, bench, figure=None):
+def bench_source(run, bench):
     if bench == "model":
-        return IDLE_SOURCES.get(figure, "model")
+        return "model"
     drawn = run["drawn"].get(bench)
     return "transistors" + (f", {', '.join(sorted(drawn))} extracted" if drawn else "")
 
 
 def figures_table(run, lines, absent):
-    """lines: (label, bench, [figures]); a cell joins the figures with ', '. A line with no figure at any corner
-    is named below the table; `absent` stands for a table with none."""
+    """lines: (label, bench, [figures]) or (label, bench, [figures], source), source standing for the bench's own
+    (bench_source); a cell joins the figures with ', '. A line with no figure at any corner is named below the
+    table; `absent` stands for a table with none."""
     out, missing = [], []
-    for label, bench, names in lines:
+    for label, bench, names, *given in lines:
         logs = [run["logs"].get((bench, corner)) for corner in run["corners"]]
         if not any(n in (log or {}) for log in logs for n in names):
             missing.append(f"{label} (`{bench}`: {', '.join(names)})")
             continue
         cells = ["not run" if log is None else ", ".join(fmt(log[n]) if n in log else "not printed" for n in names)
                  for log in logs]
-        source = bench_source(run, bench, names[0] if len(names) == 1 else None)
+        source = given[0] if given else bench_source(run, bench)
         out.append([label] + cells + [source + f" (`{bench}`: {', '.join(names)})"])
     if not out:
         return absent
@@ -285,7 +285,7 @@ def sections(runs, ospod):
           "random jitter sigma that the model printed (assumed, not sized from .noise).",
         "codes": figures_table(ospod, codes + [("H, half a UI in delay codes", "model", ["dlycal_h_codes"])],
                                "The codes were not in the run."),
-        "idle": figures_table(ospod, [(n, "model", [n]) for n in idle],
+        "idle": figures_table(ospod, [(n, "model", [n], IDLE_SOURCES.get(n, "model")) for n in idle],
                               "Idle figures (the model's idle_*) were not in the run."),
     }
 
