@@ -65,6 +65,12 @@ model-cases: setup
 logic: setup
 	$(PY) -m ospod.rtl bench --folder build/rtl/bench $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
+# The RTL through Verilator's lint with every warning on (verilator --lint-only -Wall, top ospod_byte): clean, or the
+# target fails (tests/test_lint.py runs the same; a machine without verilator fails it).
+.PHONY: lint
+lint: .venv/.done
+	$(PY) -m ospod.rtl lint
+
 # The driver legs and ZQ replica (ospod.char.legs, ospod.ron): the replica's own bench at every corner (the
 # comparator's decision against the replica's crossing of its target; results in build/zq-CORNER.txt), the
 # ron and slew sign-off benches at every corner (the code from the logic on the model), and the driver at
@@ -110,25 +116,56 @@ PHASE_PS ?= 0
 dlycal: setup
 	mkdir -p build/dlycal; set -o pipefail; $(PY) -m ospod.char.dlycal --corner $(CORNER) --phase-ps $(PHASE_PS) --out build/dlycal/$(CORNER) | tee build/dlycal/$(CORNER).txt
 
-# The leg array's layout (layout/pod_legs.py: KLayout with the kit's PCells, $PYTHON_EXE imports klayout): writes
-# build/gds/pod_legs.gds, never committed; signoff/pod_legs.toml reads it (drc, lvs, pex and the bench legs).
-# layout-plot renders it to docs/plots/layout_pod_legs.png (a generated file, committed).
+# The drawn blocks' layouts (KLayout with the kit's PCells; $PYTHON_EXE imports klayout), never committed:
+# layout/pod_legs.py writes build/gds/pod_legs.gds (signoff/pod_legs.toml and signoff/ospod.toml read it), and
+# layout/zq_replica.py writes build/gds/zq_replica.gds, its replica legs drawn with pod_legs.py's leg
+# (signoff/zq_replica.toml reads it). layout-plot renders them to docs/plots/layout_pod_legs.png and
+# docs/plots/layout_zq_replica.png (generated files, committed) with one script, layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-plot
-layout: build/gds/pod_legs.gds
+layout: build/gds/pod_legs.gds build/gds/zq_replica.gds
 build/gds/pod_legs.gds: layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
+build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/zq_replica.py build/gds/zq_replica.gds
 layout-plot: layout
-	$(KLAYOUT_PY) layout/plot_pod_legs.py build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
+	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
+	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
 
-# The ZQ calibration cases, schematic against extracted (a longer sweep, about an hour of CPU on 6 workers):
-# process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC; the logic's ZQ on the model of the
-# replica at each case, and whether the leg at that code lies inside its three RON rows on the schematic leg and on
-# every leg of the extracted array. Output in build/cal-cases/results.md; the README holds the counts.
+# The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
+# process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow
+# and fast ends; the logic's ZQ on the model of the replica at each case, schematic (the replica's schematic and the
+# schematic leg) and extracted (the drawn replica's codes and every leg of the drawn array), and whether each lies
+# inside its three RON rows with its code in 2..13. Output in build/cal-cases/results.md (docs/cal-cases.md is that
+# file, committed); the README holds the counts.
 .PHONY: cal-cases
 cal-cases: setup layout
 	signoff extract signoff/pod_legs.toml pod_legs
-	mkdir -p build/cal-cases; set -o pipefail; $(PY) -m ospod.calcases --extracted build/extracted/pod_legs.spice --jobs 6 --out build/cal-cases | tee build/cal-cases.txt
+	signoff extract signoff/zq_replica.toml zq_replica
+	mkdir -p build/cal-cases; set -o pipefail; $(PY) -m ospod.calcases --replica build/extracted/zq_replica.spice --array build/extracted/pod_legs.spice --jobs 6 --out build/cal-cases | tee build/cal-cases.txt
+
+# The driver legs' code range (a longer sweep, about 30 CPU minutes on 3 workers): one leg of the schematic array and
+# of the drawn array's extraction at codes 0..15 over the 45 calibration cases and the four split supplies (VDD 1.14 /
+# VDDQ 1.26 and 1.26 / 1.14 at ss 95 degC wcs and at ff 0 degC bcs); the ideal ZQ search's crossing of its target, the
+# code it ends at, the step there, the RON at that code against the three RON rows, and the code-15 current
+# (ospod/legrange.py; OFFSET_PD=... OFFSET_PU=... for other reference taps, in VDDQ). Output in build/leg-range/results.md; the
+# design note driver-leg-code-range records it.
+OFFSET_PD ?= 0.002
+OFFSET_PU ?= 0.0085
+.PHONY: leg-range
+leg-range: setup layout
+	signoff extract signoff/pod_legs.toml pod_legs
+	mkdir -p build/leg-range; set -o pipefail; $(PY) -m ospod.legrange --extracted build/extracted/pod_legs.spice --offset-pd $(OFFSET_PD) --offset-pu $(OFFSET_PU) --jobs 3 --out build/leg-range | tee build/leg-range.txt
+
+# The ZQ loop under mismatch, the drawn replica and the drawn array together (a longer run, about 3 CPU-minutes a
+# sample): 16 fixed-seed samples at tt under sign-off's sample headers; each sample's codes from the replica's
+# extraction (ospod.zqrep's deck: the logic's chopped search try by try) and every leg of the array's extraction at
+# them. Output in build/cal-mismatch/results.md; docs/cal-cases.md records it.
+.PHONY: cal-mismatch
+cal-mismatch: setup layout
+	signoff extract signoff/pod_legs.toml pod_legs
+	signoff extract signoff/zq_replica.toml zq_replica
+	mkdir -p build/cal-mismatch; set -o pipefail; $(PY) -m ospod.calmismatch --replica build/extracted/zq_replica.spice --array build/extracted/pod_legs.spice --seeds 1-16 --jobs 4 --out build/cal-mismatch | tee build/cal-mismatch.txt
 
 # The datasheet (docs/datasheet.md, generated; its first line says so) from the sign-off output in build/signoff
 # (ospod and pod_legs), its template docs/datasheet.in.md and signoff/pending:

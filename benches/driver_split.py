@@ -2,7 +2,7 @@
 
 For each corner's process and temperature (tt, slow, fast of the locked limits) and each supply pair
 (the corner's own matched pair, VDD 1.14 / VDDQ 1.26, VDD 1.26 / VDDQ 1.14):
-  1. the ZQ replica at those supplies (ospod.char.legs.zq) and the code the logic's search ends at;
+  1. the ZQ replica at those supplies (ospod.char.zq.measure) and the code the logic's search ends at;
   2. benches/driver_split.sp at those codes: off-leg leakage in hi-Z, seven-leg RON at 0.5 VDDQ, supply
      currents (DC);
   3. benches/slew_7leg.sp at those codes: D-to-pad delay and slew, seven legs into 25 ohm to VDDQ/2;
@@ -25,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ospod import spice                      # noqa: E402
-from ospod.char import legs                  # noqa: E402
+from ospod.char import zq                    # noqa: E402
 
 OUT = ROOT / "build" / "driver_split"
 FIRST_CUT = ["pod_leg_pd", "pod_leg_pu", "pod_predrv", "pod_driver"]
@@ -80,8 +80,8 @@ def job(corner, vdd, vddq, old_circuits):
     head_path.write_text(head)
     os.environ["SIGNOFF_HEADER"] = str(head_path)
     os.environ["SIGNOFF_CORNER"] = corner
-    z = legs.zq(folder / "zq")
-    pdcal, pucal = z["decisions"]["pdcal_dc"], z["decisions"]["pucal_dc"]
+    z = zq.measure(folder / "zq")
+    pdcal, pucal = z["pdcal"], z["pucal"]
     del os.environ["SIGNOFF_HEADER"]
     dc = run_deck_file(ROOT / "benches" / "driver_split.sp", folder / "dc", head, ROOT / "circuits", pucal, pdcal)
     sl = run_deck_file(ROOT / "benches" / "slew_7leg.sp", folder / "slew", head, ROOT / "circuits", pucal, pdcal)

@@ -2,8 +2,9 @@ slicer_offset: signed input-referred offset of one StrongARM slicer, by a binary
 * Sign-off bench `slicer` (row slicer_offset): sign-off supplies the corner's models with the kit's
 * mismatch sections and each sample's seed; one run is one sample, one slicer.
 * INN is held at 0.7 VDDQ (the trained Vref's middle of the POD swing); INP = INN + VD, a DC level
-* for each trial. A trial is a transient of three 600 MHz decisions at that VD (every one from the
-* same operating point), and Q after the third decision is the trial's answer.
+* for each trial. A trial is a transient of one 600 MHz decision at that VD (from the operating point), and Q
+* after it is the trial's answer (1, 3 and 6 decisions a trial gave -5.20, -5.15 and -5.15 mV on seed 1 at tt:
+* design note "slicer: the offset's sigma depends on which draws a bench takes"; three until 2026-12-20).
 * Binary search: VD starts bracketed by -/+ 200 mV, where Q must read 0 and 1 (else the deck prints
 * no figure, and says why); each trial halves the bracket, down to 0.05 mV (13 trials).
 * Printed: offset_mv = the middle of the last bracket, the VD (mV) at which Q turns from 0 to 1;
@@ -15,14 +16,14 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VINN inn 0 {vcm}
 VINP inp 0 {vcm}
-* clock: 600 MHz, 30 ps edges; rising edges (decisions) at 0.5 ns + k tper, k = 0, 1, 2
+* clock: 600 MHz, 30 ps edges; the decision on the rising edge at 0.5 ns, Q read 0.9 tper later
 VCLK clk 0 PULSE(0 {vdd} 0.5n 30p 30p {tper/2-30p} {tper})
 XS inp inn clk q qb vdd vss slicer
 CQ q 0 5f
 CQB qb 0 5f
 .csparam vcmc={vcm}
 .csparam vth={vdd/2}
-.csparam tend={0.5n+2.5*tper}
+.csparam tend={0.5n+0.9*tper}
 .control
 * the search's state lives in the constant plot: each trial's plot is destroyed before it is updated
 let lo = -0.2

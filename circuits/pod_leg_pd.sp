@@ -17,54 +17,69 @@
 *        about 0.87/1.00/1.25) and the FET share is large enough to be calibrated over the
 *        resistor's own +/-10 % spread. Width from the kit's current ratings (SG13G2 Process
 *        Specification, sections 2.8 and 2.15) at the largest current a leg can carry, the whole
-*        VDDQ across it at the fast corner with every calibration FET on (code 15): 7.1 mA here,
-*        7.8 mA in the pull-up leg, which has the same resistor. Rppd 1.2 mA per um of width: 6.5 um;
-*        contacts 0.3 mA each: 26 contacts in the head's row at a 0.34 um pitch (Cnt.a 0.16 + Cnt.b
-*        0.18), about 9 um; Metal1 1 mA per um on the head: 7.8 um. 9.2 um holds all three (27
-*        contacts, 8.1 mA). The length follows the width, to keep about 124 ohm. The former 18 um
-*        was sized from the project's own 0.3 mA/um bound (design note driver-rppd-density).
-*   XMM  main NMOS w=5.8u (4 fingers of 1.45u) l=0.13u, and
-*   XMC0..3 w=0.68u/1.36u/2.72u/5.44u (1/2/4/8 fingers of 0.68u) l=0.13u: sized together so that the
-*        code the logic's one-sided search finds lies inside 1..14 at every corner with the finest
-*        step the 16 codes allow. The search keeps a bit while the replica is above its target, so it
-*        ends at the last code above the target and the error is up to one step: the step at the
-*        target resistance is Rfet^2 x (unit conductance), and the code span between the fast and the
-*        slow corner (FET conductance about 1.8x apart, resistor +/-10 %) fixes the unit. The main FET
-*        carries most of the conductance (fast corner crossing near code 1.5), the units spread the
-*        rest over about 10.5 codes to the slow corner's crossing near code 12: step about 6 ohm
-*        slow, 10 ohm tt, 15 ohm fast (it was 29 ohm at fast, with the crossing at code 5). The
-*        ZQ comparator's reference sits a fraction of a step below VDDQ/2 (zq_replica) so the
-*        found code lands near 240 ohm. Unit finger 0.68u for ratio matching. Minimum length
-*        everywhere: smallest gate and drain capacitance for a given conductance. The FET width
-*        in all, 16.0 um, is about that of the first cut (16.8 um).
+*        VDDQ across it at the fast corner with every calibration FET on (code 15): 7.37 mA here,
+*        7.95 mA in the pull-up leg, which has the same resistor. Rppd 1.2 mA per um of width: 6.6 um;
+*        contacts 0.3 mA each: 26.5 contacts' worth, 27 in the head's row at a 0.34 um pitch (Cnt.a 0.16 +
+*        Cnt.b 0.18), about 9 um; Metal1 1 mA per um on the head: 8.0 um. 9.2 um holds all three (27
+*        contacts, 8.1 mA: the contacts bind, at 7.95 of 8.1 mA in the pull-up leg). The length follows
+*        the width, to keep about 124 ohm. The former 18 um was sized from the project's own 0.3 mA/um
+*        bound (design note driver-rppd-density).
+*   XMM  main NMOS w=5.28u (4 fingers of 1.32u) l=0.13u, and
+*   XMC0..3 w=0.8u/1.6u/3.2u/6.4u (1/2/4/8 fingers of the 0.8u unit) l=0.13u: sized together so that the
+*        code the ZQ search ends at lies inside 2..13, and its crossing of the target inside 2.5..13.5,
+*        in every case of `make leg-range` (the 45 calibration cases, process tt ss ff sf fs x VDD = VDDQ
+*        1.14/1.2/1.26 V x 0/27/95 degC, and VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14 at the slow and the fast
+*        end), on the drawn leg, which a replica leg equals; with the finest step that span allows. The
+*        search keeps a bit while the replica is above its target, so it ends at the last code above the
+*        target and the error is up to one step; the step at the target is about Rfet^2 x (unit
+*        conductance), the same at any code. The FET conductance that the target needs spreads about
+*        2.15 times between the strongest case (ff, 0 degC, bcs, VDD 1.26 / VDDQ 1.14: the gate at 1.26 V
+*        and the least voltage across) and the weakest (ss, 95 degC, wcs, VDD 1.14 / VDDQ 1.26), the
+*        resistor's corners included; in units of the calibration finger that is 9.2 to 19.8, so the unit
+*        spreads it over 10.6 codes and the main FET (6.6 units) puts the strongest case at 2.6: a 0.8u
+*        unit fits the drawn leg's crossings inside 2.5..13.5 with room at both ends (2.62 and 13.22), a
+*        smaller one widens the span (the drawn leg's wiring adds 5 to 11 ohm, which moves a crossing up
+*        by about 0.5 code at the fast end and 0.8 at the slow; widths on a 10 nm grid). Steps
+*        at the target, drawn leg, 0.5 VDDQ: 6.6 ohm slow, 10.1 tt, 17.0 fast (they were 5.7 / 8.9 / 13.2
+*        with the 5.8u main FET and the 0.68u unit, whose crossings ran from 2.2 to 14.8: the search ended
+*        at code 14 at ss, VDD 1.14 / VDDQ 1.26, 95 degC). The finger widths follow the PCell's contacts: a
+*        1.32u finger has four to a column (1.30u has three), which carry 0.29 mA each at the rule's
+*        largest current; a 0.8u finger has two, 0.34 mA each in the inner columns of XMC1..3, 12 % over
+*        the 0.3 mA of a contact (layout/pod_legs.py's header gives every figure). Unit finger for ratio
+*        matching; minimum length everywhere: smallest gate and drain capacitance for a given conductance.
+*        FET width in all 17.28 um (16.0 before).
 *
 * Wire loads: none in this cell. The leg is drawn as part of pod_legs (the leg array's layout), whose
 *   extraction carries its wires; the earlier estimate (5 fF on X, the strap from the resistor head to the
 *   five drains, about 20 um of 1.5 um-wide metal) left with it, as a drawn block's estimates do. X is a
-*   low-impedance node (the FETs to the rail, the resistor to DQ), and the ZQ replica's own (schematic)
-*   instances of this cell are judged at DC.
+*   low-impedance node (the FETs to the rail, the resistor to DQ).
 *
-* Simulated (schematic; ospod.char.legs.measure, gate and codes at VDD, DQ forced; run 2026-12-19 by hand
-* at the three locked corners, `python -m ospod.ron ron --corner C` with the codes from the logic's search):
-*   RON at 0.5 VDDQ, codes 0..15:
-*     tt   327 301 281 264 250 238 228 219 212 206 200 195 191 187 183 180 ohm
-*     slow 448 409 378 352 331 312 297 283 271 261 252 244 237 231 225 220 ohm
-*     fast 267 248 232 220 210 201 193 187 182 177 173 169 166 163 160 158 ohm
-*   The code the ZQ search ends at on zq_replica (target about 234 ohm, zq_replica's header), and this
-*   leg there at 0.2 / 0.5 / 0.8 VDDQ (limits 144-264 / 216-264 / 216-336 ohm):
-*     tt   code 5:  207.3 / 237.9 / 298.4 ohm (0.86 / 0.99 / 1.24 of 240); steps 11.8 below, 10.0 above
-*     slow code 12: 209.8 / 237.1 / 295.5 ohm (0.87 / 0.99 / 1.23); steps 7.0 / 6.3
-*     fast code 1:  214.5 / 247.8 / 308.3 ohm (0.89 / 1.03 / 1.28); steps 19.1 / 15.3
-*   Room left for extracted wire resistance: at slow code 15 is 220 ohm, 14 ohm under the target; at
-*   fast code 0 is 267 ohm (the search never ends at 0 or 15 at these corners).
-*   Current with the whole VDDQ across the leg (benches/ron_leg.sp): code 15 5.4 mA tt, 3.7 mA slow,
-*   7.0 mA fast (0.76 mA/um of rppd width; 24 contacts' worth at 0.3 mA).
+* Simulated (`make leg-range`, run by hand on 2026-12-20 on these sources: one leg of pod_legs, DQ forced,
+* gate and codes at VDD, the ideal search with the reference 0.0085 VDDQ below VDDQ/2, target 232.0 ohm):
+*   RON at 0.5 VDDQ, codes 0..15, schematic:
+*     tt   356 319 291 269 251 237 225 216 208 201 195 190 185 181 178 175 ohm
+*     slow 491 436 394 360 333 311 293 277 264 253 244 235 228 222 216 211 ohm
+*     fast 288 260 240 223 211 200 192 185 179 173 169 165 162 159 156 154 ohm
+*   and the drawn leg (leg 6 of the extracted array):
+*     tt   367 329 299 277 259 244 232 222 214 207 201 195 191 187 183 180 ohm
+*     slow 502 445 402 368 341 318 299 283 271 259 250 241 234 227 222 216 ohm
+*     fast 299 270 248 231 219 208 199 191 185 180 175 171 167 164 161 159 ohm
+*   The crossing of the target, the code the search ends at, the step there, and this leg at that code at
+*   0.2 / 0.5 / 0.8 VDDQ (limits 144-264 / 216-264 / 216-336 ohm):
+*     tt   drawn 6.03, code 6:  206.6 / 232.3 / 285.5 ohm, step 10.1; schematic 5.44, code 5: 206.8 / 237.0 / 297.0
+*     slow drawn 12.28, code 12: 210.3 / 233.8 / 286.2 ohm, step 6.6; schematic 11.46, code 11: 208.8 / 235.3 / 292.4
+*     fast drawn 2.96, code 2:  217.9 / 248.4 / 305.7 ohm, step 17.0; schematic 2.47, code 2: 209.2 / 239.6 / 295.7
+*   Over all 49 cases the drawn leg's crossing runs from 2.62 (ff, 0 degC, VDD 1.26 / VDDQ 1.14) to 13.22
+*   (ss, 95 degC, VDD 1.14 / VDDQ 1.26), the schematic's from 2.07 to 12.42 (the same cases; codes 2 to 12),
+*   every RON inside its row (design note "driver: the legs' code range over supply, temperature and process").
+*   Current with the whole VDDQ across the leg at code 15, schematic: 5.73 mA tt, 3.98 mA slow, 7.37 mA fast
+*   (0.80 mA/um of rppd width; 24.6 contacts' worth at 0.3 mA); drawn: 5.57 / 3.90 / 7.13 mA.
 *
 .subckt pod_leg_pd DQ G CAL0 CAL1 CAL2 CAL3 VSS
 XR1 DQ X VSS rppd w=9.2u l=4.11u b=0
-XMM X G VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=4 as=1.537p ad=1.102p ps=10.82u pd=7.32u
-XMC0 X CAL0 VSS VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.36u l=0.13u ng=2 as=0.4624p ad=0.2584p ps=4.08u pd=2.12u
-XMC2 X CAL2 VSS VSS sg13_lv_nmos w=2.72u l=0.13u ng=4 as=0.7208p ad=0.5168p ps=6.2u pd=4.24u
-XMC3 X CAL3 VSS VSS sg13_lv_nmos w=5.44u l=0.13u ng=8 as=1.2376p ad=1.0336p ps=10.44u pd=8.48u
+XMM X G VSS VSS sg13_lv_nmos w=5.28u l=0.13u ng=4 as=1.3992p ad=1.0032p ps=10.04u pd=6.8u
+XMC0 X CAL0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+XMC2 X CAL2 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+XMC3 X CAL3 VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
 .ends pod_leg_pd

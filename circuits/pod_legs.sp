@@ -31,7 +31,12 @@
 *   18.0 fF in a pull-down leg and 28.0 fF in a pull-up leg (the legs' former estimates were 5 and 6 fF);
 *   a gate 1.1 to 1.7 fF. Wire resistance from the DQ label to each resistor's DQ head 1.873 ohm (leg 0)
 *   to 2.051 ohm (legs 5 and 6).
-*   The rows (one calibrated leg at 0.5 VDDQ, extracted) wait for the bench legs.
+* After the legs' FETs were resized for the code range (`signoff run signoff/pod_legs.toml`, 2026-12-20, by
+* hand: SIGNOFF PASS): drc clean, lvs a match, area 3408.5 um^2 (121.04 x 28.16 um: the pull-up unit finger,
+* 2.14 um, is the tallest now), wiring 512.1 fF in all (2926 resistors); the per-net figures above were not
+* summed again (the strap and the resistor heads were not moved). The rows, each leg searched against the
+* bench 240 ohm: pull-down 244.4 / 241.0 / 248.4 ohm and pull-up 254.3 / 240.4 / 254.0 ohm at tt / slow /
+* fast (the leg farthest from 240 ohm); the seven legs of a side within 0.38 ohm of each other at one code.
 *
 .subckt pod_legs DQ
 + PU0G PU0C0 PU0C1 PU0C2 PU0C3 PU1G PU1C0 PU1C1 PU1C2 PU1C3

@@ -10,19 +10,23 @@ and (second bench) the transistor lane run with the codes that the logic found.
 
 The model stage, in order (each bench in its own run folder under DIR):
  1. the block benches of ospod.char at the corner in force: one leg's RON against code at 0.2, 0.5 and
-    0.8 VDDQ both sides (legs.measure), the ZQ replica and its comparator (legs.zq), the Vref DAC's levels
-    (rx.vref), the untrimmed slicer offset from a short fixed-seed mismatch run (rx.slicer_offset, four
-    seeds of four slicers: 16 samples), the delay line's delay against code (dly.measure);
- 2. the ZQ codes that the specification's binary search finds on those tables (Model.zq_search), at which
-    the pulse benches run: the read path's pulse at the slicer input with the strobe's insertion delay
-    (pulse.read), the write path's pulse at the DRAM pin (pulse.write). Steps 1 and 2 share two ngspice runs
-    side by side: the pulse benches start as soon as the ZQ and Vref benches are in;
+    0.8 VDDQ both sides (legs.measure), the ZQ replica and its comparator (ospod.char.zq.measure), the Vref DAC's levels
+    (rx.vref), the untrimmed slicer offset from sign-off's own 16 mismatch samples of the row slicer_offset
+    (rx.slicer_offset: its deck and its sample headers, seeds 1..16), the delay line's delay against code
+    (dly.measure);
+ 2. the ZQ codes that the logic's chopped search finds on those tables (Model.zq_search), at which
+    the step benches run: the read path's rising and falling step responses at the slicer input, its DC
+    levels and the strobe's insertion delay (pulse.read, two runs one after the other), the write path's at the
+    DRAM pin (pulse.write), each with the driver's codes and legs it ran at (the model scales the swing from them
+    to the codes in force, Model.at_codes). Steps 1 and 2 share two ngspice runs side by side: the step benches start as soon as
+    the ZQ and Vref benches are in;
  3. the model (DIR/model.json), then the logic (ospod.rtl.find_codes) on it: the ZQ codes, Vref and DQS
-    delay. If the logic's ZQ codes differ from those of step 2, the pulse benches run again at the logic's
+    delay. If the logic's ZQ codes differ from those of step 2, the step benches run again at the logic's
     codes and the logic again on the new model; a second difference is an error;
  4. the figures: the codes, the logic's failure flags, the peak-distortion eye at the trained codes
-    (Model.pda_eye), its budget (Model.budget) and the timing margin at 1e-12 (Model.margin_ui_1e12, an
-    estimate, with DJ = 30 ps pk-pk and an assumed RJ sigma, printed as rj_sigma_ps);
+    (Model.pda_eye), its budget (Model.budget: the slicer offset's mean in the threshold, its 3 sigma in the
+    budget) and the timing margin at 1e-12 (Model.margin_ui_1e12, an estimate, with DJ = 30 ps pk-pk and an
+    assumed RJ sigma, printed as rj_sigma_ps);
  5. (model bench only) idle and its exit at the trained codes: the receive side's static blocks on transistors
     in idle and after the exit (ospod.char.idle: idle_power_uw, idle_rx_on_power_uw, the Vref DAC's wake-up) and
     the model's word clocks from the exit request to the first error-free word (idle_exit_word_clocks,
@@ -34,7 +38,11 @@ no results; the replica's and the leg's tables of the first step are not simulat
 logic (ospod_byte's whole sequence) must find the same ZQ codes as the first step's ZQ calibration alone
 (else an error); the read direction then runs on its Vref and delay codes. The lane stage prints both directions' figures, with
 pda_height_error_pct and pda_width_error_pct = |model - transistors| / transistors x 100 on the same eye
-definition (the model's Model.pda_eye against the lane's read_eye_height_mv and read_eye_width_ui).
+definition (the model's Model.pda_eye against the lane's read_eye_height_mv and read_eye_width_ui), the
+agreement rows' figures, and beside them the signed errors pda_height_signed_error_pct and
+pda_width_signed_error_pct = (model - transistors) / transistors x 100, pda_height_minus_lane_mv and
+pda_width_minus_lane_ui: a positive one is a peak-distortion eye above the transistor eye, a bound that does not
+hold, which the rows' absolute value hides.
 
 Figures are printed `name = number` (sign-off reads them as model.NAME or lane.NAME). Under `signoff` the
 command works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (through ospod.char.run_deck and
@@ -55,7 +63,9 @@ import numpy as np
 from . import measure, model as om, prbs, spice
 
 ROOT = spice.ROOT
-SLICER_SEEDS = (1, 2, 3, 4)             # the short fixed-seed mismatch run: 4 seeds of 4 slicers (rx.PER_SEED), 16 samples
+# the untrimmed slicer offset: sign-off's 16 mismatch samples of the row slicer_offset (its deck, one slicer a run,
+# sample N with seed N: ospod.char.rx.slicer_offset), so the budget takes the figure that sign-off judges
+SLICER_SEEDS = tuple(range(1, 17))
 WORKERS = 2                              # ngspice runs side by side
 
 
@@ -83,7 +93,7 @@ def _dict(value, what, keys):
 
 def _checked(found):
     _dict(found["legs"], "char.legs.measure", ["vq_frac", "pd_ohm", "pu_ohm"])
-    _dict(found["zq"], "char.legs.zq", ["rzq_ohm", "pd_ohm", "pu_ohm", "cmp_offset_v", "settle_s"])
+    _dict(found["zq"], "char.zq.measure", list(om.ZQ_FIELDS))
     _dict(found["vref"], "char.rx.vref", ["v"])
     _dict(found["slicer"], "char.rx.slicer_offset", ["offsets_v", "mean_v", "sigma_v"])
     _dict(found["dly"], "char.dly.measure", ["codes", "rise_s", "fall_s"])
@@ -96,7 +106,8 @@ def characterise(folder, vddq, measured=None):
     (the delay line's) goes first. measured: {"zq", "legs"} that this bench has already simulated at this
     corner (the lane bench's first step), taken as they are instead of run again.
     Returns (blocks, read, write, (pdcal, pucal))."""
-    legs, rx, dly, pulse = _part("char.legs"), _part("char.rx"), _part("char.dly"), _part("char.pulse")
+    legs, zqr, rx, dly, pulse = (_part("char.legs"), _part("char.zq"), _part("char.rx"), _part("char.dly"),
+                                 _part("char.pulse"))
     measured = measured or {}
 
     def given_or(pool, name, bench):
@@ -107,10 +118,10 @@ def characterise(folder, vddq, measured=None):
         return done
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {"dly": pool.submit(dly.measure, folder / "blocks" / "dly"),
-                "zq": given_or(pool, "zq", legs.zq),
+                "zq": given_or(pool, "zq", zqr.measure),
                 "vref": pool.submit(rx.vref, folder / "blocks" / "vref"),
                 "legs": given_or(pool, "legs", legs.measure)}
-        zq = _dict(jobs["zq"].result(), "char.legs.zq", ["rzq_ohm", "pd_ohm", "pu_ohm", "cmp_offset_v", "settle_s"])
+        zq = _dict(jobs["zq"].result(), "char.zq.measure", list(om.ZQ_FIELDS))
         vref = _dict(jobs["vref"].result(), "char.rx.vref", ["v"])
         codes = om.zq_codes(zq, vddq)          # the search on the replica's tables, before the logic has run
         bench_codes = lane_codes(codes[0], codes[1], middle_vref(vref["v"], vddq), 0)
@@ -223,13 +234,22 @@ def model_figures(model, found):
                 "margin_ui_1e12": model.margin_ui_1e12(vref_code, dly_code), "rj_sigma_ps": om.RJ_SIGMA_S * 1e12,
                 # for the record: where the strobe sits, the budget's terms, the write path's eye
                 "pda_strobe_after_early_edge_ps": eye.left_s * 1e12, "pda_strobe_before_late_edge_ps": eye.right_s * 1e12,
-                "vref_mv": model.vref(vref_code) * 1e3, "slicer_offset_bound_mv": budget.offset_v * 1e3,
+                "vref_mv": model.vref(vref_code) * 1e3, "slicer_offset_bound_mv": model.offset_bound_v() * 1e3,
+                "slicer_offset_mean_mv": budget.offset_mean_v * 1e3, "slicer_offset_spread_mv": budget.offset_spread_v * 1e3,
                 "vref_step_mv": budget.vref_step_v * 1e3, "dly_step_ps": budget.dly_step_s * 1e12,
                 "jitter_height_mv": budget.jitter_height_v * 1e3,
                 "strobe_rise_ps": model.strobe_rise_s * 1e12, "strobe_fall_ps": model.strobe_fall_s * 1e12,
                 "read_v0_mv": model.read.v0_v * 1e3, "read_v1_mv": model.read.v1_v * 1e3,
-                "read_linearity_error_mv": float(model.data["read"].get("linearity_error_v", float("nan"))) * 1e3,
                 "write_pda_height_mv": write_height * 1e3, "write_pda_width_ui": write_width}
+    # for the record: each path's two step responses, how far they differ (what a single pulse response leaves
+    # out), the slow tail left to the DC swing at their grid's end and its time constant (carried on beyond it), the
+    # node's level map and what it leaves of the two responses' difference
+    for path, steps in (("read", model.read), ("write", model.write)):
+        figures |= {f"{path}_rise_fall_difference_mv": float(np.max(np.abs(steps.rise_v - steps.fall_v))) * 1e3,
+                    f"{path}_tail_rise_mv": (steps.swing_v - float(steps.rise_v[-1])) * 1e3,
+                    f"{path}_tail_fall_mv": (steps.swing_v - float(steps.fall_v[-1])) * 1e3,
+                    f"{path}_tail_tau_ns": steps.tail_s * 1e9, f"{path}_level_map_c": steps.level_map_c,
+                    f"{path}_level_map_residual_mv": steps.level_map_residual_v * 1e3}
     for side, code in (("pd", figures["pdcal"]), ("pu", figures["pucal"])):
         for frac in om.VQ_FRAC:
             figures[f"leg_{side}_{str(frac).replace('.', 'p')}_ohm"] = model.leg_ohm(side, frac, code)
@@ -242,7 +262,8 @@ def idle_figures(model, found, folder):
     request to the first error-free word (Model.idle_exit_word_clocks, with the logic's exit timing from
     ospod.rtl). The Vref settling time to half a DAC step is printed for the record."""
     idle, rtl = _part("char.idle"), _part("rtl")
-    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY")),
+    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY"),
+                              found["pdcal"], found["pucal"]),
                  "char.idle.measure", ("t_s", "vref_v", "idle_w", "on_w"))
     vref_code, dly_code = _int(found["vref"]), _int(found["dly"])
     exit_ = model.idle_exit_word_clocks(wake["t_s"], wake["vref_v"], vref_code, dly_code,
@@ -323,13 +344,20 @@ def stage(which, folder):
     result |= {"pda_height_mv": eye.height_v * 1e3, "pda_width_ui": eye.width_ui,
                "pdcal": codes.pdcal, "pucal": codes.pucal, "vref_code": codes.vref, "dly_code": codes.dly}
     closed = []
-    # |model - transistors| / transistors; a closed lane eye (height <= 0, width 0) leaves a ratio undefined
+    # |model - transistors| / transistors (the agreement rows' figures); beside them the signed errors, (model -
+    # transistors) / transistors and model - transistors: a peak-distortion eye above the transistor eye (> 0) is a
+    # bound that does not hold, which the rows' absolute value hides. A closed lane eye (height <= 0, width 0)
+    # leaves a ratio undefined.
+    result["pda_height_minus_lane_mv"] = (eye.height_v - height) * 1e3
+    result["pda_width_minus_lane_ui"] = eye.width_ui - width
     if height != 0:
         result["pda_height_error_pct"] = abs(eye.height_v - height) / abs(height) * 100
+        result["pda_height_signed_error_pct"] = (eye.height_v - height) / abs(height) * 100
     if height <= 0:
         closed.append(f"height {height * 1e3:.1f} mV")
     if width > 0:
         result["pda_width_error_pct"] = abs(eye.width_ui - width) / width * 100
+        result["pda_width_signed_error_pct"] = (eye.width_ui - width) / width * 100
     else:
         closed.append(f"width {width:.3f} UI, so no width agreement")
     if closed:

@@ -9,7 +9,13 @@ BUILD/rtl, runs the flow in BUILD/orfs and records each stage's time in BUILD/bu
 build whose RTL copy differs from rtl/ as it is (or a missing build, record or database), so a figure is never
 that of older logic; it then times the routed database at each corner into DIR and reads the router's report.
 The judge prints setup_slack_ns, hold_slack_ns (the worst of the slow and the fast corner), route_violations (the detailed
-router's report), and cells, area_um2, flow_wall_s, flow_cpu_s, the slacks at each corner and each stage's wall time.
+router's report), max_slew_violations and max_cap_violations (the worst corner's counts against the Liberty's and
+the SDC's limits; the fanout count crashes this OpenROAD build and is not read), the worst slack over limit of slew and capacitance at each corner, and clocks,
+cells, area_um2, flow_wall_s, flow_cpu_s, the slacks at each corner and each stage's wall time. It fails (exit 1, no
+figure) on a corner with no clock, with untimed logic (check_setup: an unclocked register, an unconstrained endpoint,
+a loop, a pin with two clocks, a generated clock off its source), with an infinite slack (nothing timed) or with no
+slew or capacitance limit (their checks could not run); and after printing the figures (exit 1) when any slew or
+capacitance violation is left.
 
 The flow: make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=BUILD/orfs FLOW_VARIANT=base, stage by stage
 (synth, floorplan, place, cts, route, then the final report that writes 6_final.odb; no GDS), on rtl/*.sv as they
@@ -49,7 +55,18 @@ CORNERS = {
     "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.11),
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.89),
 }
-JUDGE_FIGURES = {"setup_slack_ns": float, "hold_slack_ns": float, "cells": int, "area_um2": float}
+def _ratio(value):
+    """A slack over limit, or 'none' where no limit is set (None)."""
+    return None if value == "none" else float(value)
+
+
+UNTIMED = ("unclocked", "unconstrained", "loops", "multiple_clock", "generated_clocks")
+JUDGE_FIGURES = {"setup_slack_ns": float, "hold_slack_ns": float, "cells": int, "area_um2": float, "clocks": int,
+                 "async_endpoints": int,
+                 **{f"untimed_{kind}": int for kind in UNTIMED},
+                 "max_slew_violations": int, "max_cap_violations": int,
+                 "max_slew_slack_ratio": _ratio, "max_cap_slack_ratio": _ratio}
+INFINITE_NS = 1e6        # a worst slack this large is OpenSTA's infinity: no path of that kind is timed
 
 
 class FlowError(RuntimeError):
@@ -91,6 +108,32 @@ def parse_judge(text):
     if missing:
         raise FlowError(f"judge output lacks {', '.join(missing)}")
     return found
+
+
+def check_timed(result):
+    """A corner's judge result is of a timed design: at least one clock, no register clock pin that no clock
+    reaches, no endpoint without a timed path, no combinational loop, no pin with two clocks, no generated clock off
+    its source, finite setup and hold slacks (OpenSTA's infinite slack means nothing was timed), and slew and
+    capacitance limits that exist (else their checks could not run). Returns the result; else FlowError."""
+    corner = result.get("corner", "?")
+    if result["clocks"] < 1:
+        raise FlowError(f"the judge at {corner} finds no clock: nothing is timed")
+    untimed = {kind: result[f"untimed_{kind}"] for kind in UNTIMED if result[f"untimed_{kind}"]}
+    if untimed:
+        raise FlowError(f"the judge at {corner} finds untimed logic (check_setup): "
+                        + ", ".join(f"{count} {kind.replace('_', ' ')}" for kind, count in untimed.items()))
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if not abs(result[name]) < INFINITE_NS:
+            raise FlowError(f"the judge at {corner}: {name} = {result[name]:g}, infinite: no path is timed")
+    for name in ("max_slew_slack_ratio", "max_cap_slack_ratio"):
+        if result[name] is None:
+            raise FlowError(f"the judge at {corner}: no {name.split('_')[1]} limit is set, its check could not run")
+    return result
+
+
+def drv_violations(results):
+    """The worst count over the corners of each design-rule violation (max slew, max capacitance)."""
+    return {name: max(r[name] for r in results) for name in ("max_slew_violations", "max_cap_violations")}
 
 
 def worst_of(results):
@@ -273,7 +316,7 @@ def judge(out, dirs, corner):
     result = parse_judge(text)
     if result["corner"] != corner:
         raise FlowError(f"the judge at {corner} reports corner {result['corner']}")
-    return result
+    return check_timed(result)
 
 
 def route_violations(dirs):
@@ -338,6 +381,14 @@ def judge_build(build, out):
     for corner, r in by_corner.items():
         print(f"setup_slack_{corner}_ns = {r['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {r['hold_slack_ns']:.4f}")
+    drv = drv_violations(results)
+    for name, count in drv.items():
+        print(f"{name} = {count}")
+    for corner, r in by_corner.items():
+        print(f"max_slew_slack_ratio_{corner} = {r['max_slew_slack_ratio']:.4f}")
+        print(f"max_cap_slack_ratio_{corner} = {r['max_cap_slack_ratio']:.4f}")
+    print(f"clocks = {by_corner['slow']['clocks']}")
+    print(f"async_endpoints = {by_corner['slow']['async_endpoints']}")
     print(f"cells = {by_corner['slow']['cells']}")
     print(f"area_um2 = {by_corner['slow']['area_um2']:.1f}")
     print(f"flow_wall_s = {flow_wall:.1f}")
@@ -347,6 +398,10 @@ def judge_build(build, out):
     print(f"judge_wall_s = {time.monotonic() - start:.1f}")
     for step, seconds in steps.items():
         print(f"# step {step}: {seconds:.1f} s wall")
+    bad = {name: count for name, count in drv.items() if count}
+    if bad:
+        raise FlowError("design-rule violations in the routed layout: "
+                        + ", ".join(f"{name} = {count}" for name, count in bad.items()))
 
 
 def main(argv=None):

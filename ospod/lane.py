@@ -59,6 +59,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import json
+import math
 import numbers
 import os
 import pathlib
@@ -174,11 +175,33 @@ class Plan:
 
 
 def corner_table():
+    """(corner name, VDD, VDDQ) in force: sign-off's $SIGNOFF_VDD and $SIGNOFF_VDDQ under signoff, else the
+    corner's vdd and params.vddq in the locked limits file. Nothing is filled in: a corner that the limits file
+    does not name, a VDDQ given nowhere (it is never taken to be VDD), or a supply that is not a positive number
+    raises ValueError."""
     name = spice.corner_name()
-    table = spice.corners()[name]
-    vdd = float(os.environ.get("SIGNOFF_VDD", table["vdd"]))
-    vddq = float(os.environ.get("SIGNOFF_VDDQ", table.get("params", {}).get("vddq", vdd)))
+    table = spice.corners().get(name)
+    if table is None:
+        raise ValueError(f"corner {name!r} is not in the limits file (it has {', '.join(spice.corners())})")
+    vdd = _supply("SIGNOFF_VDD", table.get("vdd"), f"corner {name}: vdd")
+    vddq = _supply("SIGNOFF_VDDQ", table.get("params", {}).get("vddq"), f"corner {name}: params.vddq")
     return name, vdd, vddq
+
+
+def _supply(variable, tabled, what):
+    """A supply (V): the environment's variable if set, else the limits file's value; either must be a finite
+    number > 0, and one of them must be there."""
+    given = os.environ.get(variable)
+    source, value = (f"${variable}", given) if given is not None else (what, tabled)
+    if value is None:
+        raise ValueError(f"{what}: not given (neither ${variable} nor the limits file has it)")
+    try:
+        volts = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{source}: not a number ({value!r})") from None
+    if isinstance(value, bool) or not (math.isfinite(volts) and volts > 0):
+        raise ValueError(f"{source}: not a positive supply ({value!r})")
+    return volts
 
 
 def bits_of(code, width):

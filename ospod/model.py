@@ -4,21 +4,28 @@ The model is a JSON file (`model.json`, docs/interfaces.md "The model") of plain
 (ohm, V, s), each group measured by a short transistor bench of ospod.char at the corner in force:
 
     legs    one leg's RON (ohm) against code 0..15 at VDQ = 0.2, 0.5 and 0.8 VDDQ, both sides
-    zq      the replica legs in zq_replica (ohm), the bench resistor on ZQ (ohm), the comparator's offset (V)
+    zq      the replica legs in zq_replica (ohm), the bench resistor on ZQ (ohm), the comparator's thresholds in
+            both SWAP states (V) and its own offset's sigma from a short fixed-seed mismatch run (V)
     vref    VREF (V) at each DAC code
-    slicer  the untrimmed slicer offsets (V) of a short fixed-seed mismatch run, their mean and sigma
+    slicer  the untrimmed slicer offsets (V) of sign-off's own 16 mismatch samples of the row slicer_offset
+            (its deck, seeds 1..16), their mean and sigma
     dly     dqs_dly's delay (s) IN 50 % to OUT 50 % at each code, rising and falling edges
-    read    the read path's single-bit pulse response at the slicer input (V against s), its zero level,
-            and the strobe path's insertion delay to the slicer clocks at delay code 0 (s)
-    write   the write path's single-bit pulse response at the DRAM pin (V against s), its zero level
+    read    the read path's two step responses at the slicer input (V against s: a 0-to-1 edge after zeros
+            and a 1-to-0 edge after ones), its DC zero and one levels, and the strobe path's insertion
+            delay to the slicer clocks at delay code 0 (s)
+    write   the write path's two step responses at the DRAM pin (V against s), its DC zero and one levels
 
 What the model computes, each with its equation where it is made:
 
-    zq_cmp        the ZQ comparator's decision for a pair of codes (the logic's calibration loop)
+    zq_cmp        the ZQ comparator's decision for a pair of codes and a SWAP state (the logic's calibration loop)
+    zq_search     the logic's chopped search on the model (both SWAP orders, the code between)
+    at_codes      the model with its read and write pulses scaled to the driver's codes and legs in force
+    write_bits    the DRAM's write receiver's decisions on a periodic bit stream
     slicer_bits   the two slicers' decisions on a periodic bit stream (the logic's training loop)
     dlycal_bits   the phase detector's bits at a delay code (the logic's delay-line calibration)
     pda_eye       peak-distortion eye at the slicer input, on the lane's eye definition
-    budget        the eye less the untrimmed slicer offset, a Vref step, 30 ps pk-pk jitter, a delay step
+    budget        the eye less the untrimmed slicer offset's spread (its mean is in the threshold, counted
+                  once), a Vref step, 30 ps pk-pk jitter, a delay step
     bathtub       dual-Dirac bathtub and the timing margin at 1e-12 (an estimate, with an assumed RJ sigma)
     idle_exit_word_clocks   word clocks from an idle exit's request to the first error-free word, with the Vref
                   DAC's wake-up from its transistor bench (ospod.char.idle) against the thresholds at which
@@ -27,7 +34,36 @@ What the model computes, each with its equation where it is made:
     python -m ospod.model synthetic        writes tests/cases/model_synthetic.json (made-up numbers)
     python -m ospod.model show FILE        prints a model's eye and budget at its best codes
 
-Time reference of a pulse response (read): t = 0 is the launch of the lone bit by the DRAM bench, the
+The waveform from two step responses. Neither path is linear (the DRAM's or the driver's pull-up and
+pull-down, the ODT and the pad's diodes meet at the node), so a rising and a falling edge each have their own
+response, measured by the step benches (ospod.char.pulse) from a node at its DC level:
+
+    s_r(t) = v(t) - v0     after a 0-to-1 edge launched at t = 0, every bit before it a zero        (V)
+    s_f(t) = v1 - v(t)     after a 1-to-0 edge launched at t = 0, every bit before it a one         (V)
+    v0, v1                 the DC zero and one levels (the node's operating point at all zeros, all ones)
+
+on a grid t0_s + k dt_s. The model (Steps) reads them as a node state x that edges add up (0 at v0, 1 at v1),
+seen through the node's level map, x = G(y) = y + c y (1 - y) of the level y = (v - v0) / (v1 - v0), with c
+fitted so that the two responses mirror each other in x as well as one coefficient lets them (the read node's
+levels near v1 and near v0 differ, its ODT legs' resistance following the level: c = -0.084 at tt, which also
+gives the two responses' slow tails their ratio). Each edge keeps its own state response for EDGE_UI = 3 UI,
+where the edges differ (the write node's by up to 95 mV at tt: its driver's pull-up and pull-down), and the two
+responses' mean from then on (blended over the UI before): what differs after 3 UI is a slow memory of the level
+the node left, which edges cannot carry one by one (a stream of edges would add it up; design note "Model: the
+waveform from a rising and a falling step response"). Before the grid each response is 0; beyond it both follow
+the slow tail of the channel (its skin and dielectric branches, time constants up to 0.7 us), carried on to the
+DC level as an exponential of the time constant the bench fitted to the responses' mean over its last 8 UI
+(tail_tau_s; design note "Model: the pulse's tail and the DC levels"). A bit stream is the sum of its edges: bit
+n launched at n UI is a rising edge when it is a 1 after a 0 and a falling edge when it is a 0 after a 1, so
+
+    x(t) = sum_n ( r_n rise(t - n UI) - f_n fall(t - n UI) ),   v(t) = v0 + (v1 - v0) G^-1(x(t))    (V)
+    r_n = b_n (1 - b_{n-1}),   f_n = b_{n-1} (1 - b_n)
+
+(waveform_samples; worst_levels takes its extremes over every stream). A long run of ones stands at x = 1, v1,
+and a long run of zeros at v0: the model's levels are the measured DC levels. A lone 1 is G^-1(rise(t) - fall(t -
+UI)), where a single pulse response would give one fixed shape whatever the bits around it.
+
+Time reference of a response (read): t = 0 is the launch of the edge by the DRAM bench, the
 50 % point of its source's edge; the DRAM launches its strobe edge-aligned with the data, so a strobe
 edge also leaves the DRAM source at t = 0. The read bench measures, on the same reference, when the
 slicer clocks cross VDD/2 at delay code 0 (`strobe_rise_s`: the clock of the even-bit slicer, after a
@@ -42,19 +78,49 @@ instant t_s lands in a later bit's eye: `slicer_bits` keeps that (its element n 
 strobe edge launched with bit n, as the hardware gives it, and the logic's checker finds the lag), and
 `pda_eye` folds t_s onto the eye of the bit it samples (Model.eye_instants), as the lane's eye does.
 
-Sections of the JSON beyond the block figures: "read" and "write" hold t0_s, dt_s (s), p_v (V, the pulse
-on the grid t0_s + k dt_s), v0_v and v1_v (V), and the read section strobe_rise_s and strobe_fall_s (s);
-see ospod.char.pulse for how each is measured. Other keys are kept for the record and not read.
-The leg tables (legs) are carried for the record and printed at the logic's codes; the ZQ loop reads
-the replica's own tables (zq).
+Sections of the JSON beyond the block figures: "read" and "write" hold t0_s, dt_s (s), rise_v and fall_v
+(V, s_r and s_f on the grid t0_s + k dt_s, the same length), v0_v and v1_v (V, the DC levels), tail_tau_s (s, the
+slow tail's time constant beyond the grid, 0 for none), the driver's codes and legs the steps were measured at
+(pdcal, pucal: 0..15; legs: the read's ODT pull-up legs, the write's legs a side), and the read section
+strobe_rise_s and strobe_fall_s (s); see ospod.char.pulse for how each is measured. "corner" (its name) and
+"temp" (degC, the temperature it was built at) are read too, and a model without them is refused. Other keys
+are kept for the record and not read. The ZQ loop reads the replica's own tables (zq); the leg tables (legs)
+set the steps' swing at the driver's codes in force (Model.at_codes).
+
+The steps at other driver codes (Model.at_codes), a scaling of the measured steps' swing by the DC divider
+that the codes set (the responses' shape, their delay, the level map, the tail's time constant and the one
+level are kept):
+
+    read:  the DRAM drives through R_D = 40 ohm (bench/dram.sp) against the ODT, odt_legs pull-up legs at PUCAL.
+           A one is the DRAM's pull-up against the ODT's, both to VDDQ (no current: the one level v1 is kept);
+           a zero is the divider
+               z_r(c) = VDDQ * R_D / (R_D + R_pu(z_r / VDDQ, c) / odt_legs)             (V)
+    write: the driver's write_legs legs a side at PDCAL / PUCAL against the DRAM's termination R_T = 60 ohm to
+           VDDQ. A one is the pull-up against the termination, both to VDDQ (no current: v1 kept, and the
+           pull-up's code moves no level); a zero is the divider
+               z_w(c) = VDDQ * R_w / (R_w + R_T),   R_w = R_pd(z_w / VDDQ, c) / write_legs       (V)
+    R_pu(x, c), R_pd(x, c): one leg's RON (legs tables) at VDQ = x VDDQ, linear in x between the tables'
+    0.2, 0.5 and 0.8 (held flat outside); each divider is solved for its own level by bisection. Then
+
+               k = (VDDQ - z(c)) / (VDDQ - z(c_ref))
+               s_r'(t) = k s_r(t)      s_f'(t) = k s_f(t)      v0' = v1 - k (v1 - v0)      v1' = v1
+
+    c_ref the codes and legs of the measurement (the section's pdcal, pucal, legs): at c = c_ref, k = 1 and the
+    model is the measured one. The swing v1' - v0' = k (v1 - v0), so each response's level s / (v1 - v0) is
+    unchanged, and with it the level map's c, the edges' state responses and the tail's shortfall as a fraction
+    of the swing: the node's waveform is v1 - k (v1 - v(t)) for every bit stream. No legs on (0): the read's zero
+    is the DRAM's pull-down alone (0 V), the write has no swing. The pull-up's code reaches the write only
+    through its edges, which the scaling does not model.
 """
 
 import argparse
+import copy
 import dataclasses
 import json
 import math
 import pathlib
 import sys
+import types
 
 import numpy as np
 from scipy import special
@@ -63,9 +129,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.json"
 
 CAL_CODES = 16                 # PDCAL / PUCAL codes 0..15
+# The widest spread of one side's two SWAP orders' codes that a comparator of this design explains (ospod_zq_cal's
+# APART_CODES; design note "zq: the chopped search", "An order at an end of the range"): the orders' codes differ by
+# about 2 o / s codes (o the comparator's own offset, s the step at the comparator), plus at most one code of
+# quantisation, so a spread of 9 codes or more needs o > 4 s = 27.5 mV on the finest step of the design (6.9 mV:
+# the pull-up at the slow corner, 5.6 ohm), 5.4 sigma of the measured 5.06 mV; a wider spread fails the side (APART).
+ZQ_APART_CODES = 8
+# the zq section's fields, each required (docs/interfaces.md, "The model"; written by ospod.char.zq.measure)
+ZQ_FIELDS = ("rzq_ohm", "pd_ohm", "pu_ohm", "cmp_offset_v", "cmp_offset_swap_v", "tap_shift_v", "cmp_sigma_v",
+             "settle_s")
+LEGS = 7                       # driver legs a side (pod_legs)
 VQ_FRAC = (0.2, 0.5, 0.8)      # the VDQ points of the leg tables, fractions of VDDQ
 DJ_PP_S = 30e-12               # the specification's assumed jitter, peak to peak (s)
 RJ_SIGMA_S = 3e-12             # random jitter sigma (s): assumed, not sized from a .noise run
+DRAM_DRIVE_OHM = 40.0          # the DRAM's output resistance on read (bench/dram.sp, dram_drive Ron)
+DRAM_TERM_OHM = 60.0           # the DRAM's POD termination to VDDQ on write (bench/dram.sp, dram_term Rtt)
+VREF_DQ_FRAC = 0.7             # the DRAM's write receiver's VrefDQ (the lane's bench receiver), a fraction of VDDQ
 BER_TARGET = 1e-12             # the bathtub's level; Q^-1(1e-12) = 7.034, so TJ(1e-12) = DJ + 2 x 7.034 x sigma_RJ
 PD_QUARTERS = 4                # the phase detector's flip-flops: OUT sampled on ck0, ck90, ck180 and ck270
 # The strobe's phase that the corner bench assumes for the phase detector (s, from a rising edge of ck0 to the
@@ -127,37 +206,164 @@ def _code(code, count, name):
     return int(code)
 
 
+SETTLE_V = 1e-3     # a step response starts within 1 mV of 0; with no tail beyond its grid it ends within 1 mV of v1 - v0
+TAIL_FRACTION = 0.05   # with a tail, it ends within 5 % of the DC swing v1 - v0
+TAIL_REACH = 12        # the tail is carried on for 12 of its time constants (what is left, e^-12 of it, counted as settled)
+EDGE_UI = 3            # each edge its own (state) response for 3 UI after its launch, the two's mean from then on,
+                       # blended over the UI before
+LEVEL_MAP_MAX = 0.5    # the level map's coefficient |c| at most 0.5 (G' = 1 + c (1 - 2y) >= 0.5: monotone)
+LEVEL_MAP_MIN_WEIGHT = 1e-6   # the fit's sum of squared weights below this (no level between the rails): c = 0
+
+
 @dataclasses.dataclass(frozen=True)
-class Pulse:
-    """A single-bit pulse response: p(t) = v(t) of a lone 1 in zeros minus the zero level (V), on the grid
-    t = t0_s + k * dt_s (s, after the launch of the lone bit); zero outside the grid."""
+class Steps:
+    """A node's two step responses (V) as measured on the grid t = t0_s + k * dt_s (s, after the edge's launch),
+    the slow tail beyond it, and the node's DC levels (module docstring, "The waveform from two step responses"):
+
+        rise_v  s_r(t) = v(t) - v0   after a 0-to-1 edge launched at t = 0, every bit before it a zero
+        fall_v  s_f(t) = v1 - v(t)   after a 1-to-0 edge launched at t = 0, every bit before it a one
+        v0_v, v1_v   the DC zero and one levels (V): the node with every bit a zero, every bit a one
+        tail_s  the time constant T (s) of the slow tail beyond the grid's end t_e (0: none)
+        pdcal, pucal, legs   the driver's codes and legs the steps are for: the measurement's, or those of
+                Model.at_codes, which scales the swing to them (module docstring)
+
+    The node is taken as a state x (0 at the zero level, 1 at the one level) that edges add up, seen through the
+    node's level map, a fixed monotone map from x to the level y = (v - v0) / (v1 - v0), x = G(y):
+
+        G(y) = y + c y (1 - y),   c fitted (least squares) so that G(a(t)) + G(b(t)) = 1 on the grid
+        a = s_r / (v1 - v0), b = 1 - s_f / (v1 - v0)   (the two responses' levels)
+
+    (a rise and a fall that mirror each other in x, the read node's pull-up ODT making the levels near v1 and
+    near v0 differ: c = -0.084 there at tt; c = 0 for mirrored responses). Each edge's state response is its own
+    for EDGE_UI after its launch and the two's mean after it (blended over the UI before), and the common slow
+    tail beyond the grid:
+
+        x_r = G(a), x_f = 1 - G(b), m = (x_r + x_f) / 2, w from 0 at EDGE_UI - 1 UI to 1 at EDGE_UI
+        rise(t) = (1 - w) x_r + w m,   fall(t) = (1 - w) x_f + w m                       t <= t_e
+        rise(t) = fall(t) = 1 - (1 - m(t_e)) exp(-(t - t_e) / T)  (1 for T = 0)       t > t_e
+
+    and level(x) = G^-1(x) (V: v0 + (v1 - v0) level(x)). Before the grid each response is 0; past TAIL_REACH
+    time constants the tail is counted as settled. A measured response must start within SETTLE_V of 0 and end
+    within TAIL_FRACTION of the DC swing (their mean within SETTLE_V where T = 0), and |c| <= LEVEL_MAP_MAX, as
+    the step benches' gates hold them, else ModelError."""
 
     t0_s: float
     dt_s: float
-    p_v: np.ndarray
-    v0_v: float       # the zero level (V): the node with every bit a zero
-    v1_v: float       # the one level (V): the node with every bit a one (for the record; v0 + sum of cursors)
+    rise_v: np.ndarray
+    fall_v: np.ndarray
+    v0_v: float
+    v1_v: float
+    tail_s: float
+    ui_s: float
+    pdcal: int        # the driver's codes and legs the steps are for (the measurement's, or Model.at_codes')
+    pucal: int
+    legs: int
 
-    def at(self, t):
-        """p at times t (s), linearly interpolated, 0 outside the grid (V)."""
-        t = np.asarray(t, dtype=float)
-        grid = self.t0_s + self.dt_s * np.arange(len(self.p_v))
-        return np.interp(t, grid, self.p_v, left=0.0, right=0.0)
+    @property
+    def swing_v(self):
+        return self.v1_v - self.v0_v
+
+    @property
+    def grid(self):
+        return self.t0_s + self.dt_s * np.arange(len(self.rise_v))
+
+    @property
+    def end_s(self):
+        return self.t0_s + self.dt_s * (len(self.rise_v) - 1)
 
     @property
     def span_s(self):
-        return (self.t0_s, self.t0_s + self.dt_s * (len(self.p_v) - 1))
+        """(start, end) of the responses (s): the grid's start, and its end plus the tail's reach."""
+        return (self.t0_s, self.end_s + TAIL_REACH * self.tail_s)
+
+    def __post_init__(self):
+        a, b = self.rise_v / self.swing_v, 1 - self.fall_v / self.swing_v
+        weight = a * (1 - a) + b * (1 - b)
+        # responses with no level between the rails (ideal steps) say nothing of the map: c = 0 there
+        norm = float(np.sum(weight * weight))
+        c = float(np.sum(weight * (1 - a - b)) / norm) if norm > LEVEL_MAP_MIN_WEIGHT else 0.0
+        object.__setattr__(self, "level_map_c", c)
+        x_r, x_f = self.state(a), 1 - self.state(b)
+        # what the map leaves of the two responses' difference (V, for the record): |x_r - x_f| x (v1 - v0)
+        object.__setattr__(self, "level_map_residual_v", float(np.max(np.abs(x_r - x_f))) * self.swing_v)
+        mean = 0.5 * (x_r + x_f)
+        w = np.clip((self.grid - (EDGE_UI - 1) * self.ui_s) / self.ui_s, 0.0, 1.0)
+        object.__setattr__(self, "_rise", (1 - w) * x_r + w * mean)
+        object.__setattr__(self, "_fall", (1 - w) * x_f + w * mean)
+
+    def state(self, y):
+        """x = G(y): the node's state at the level y = (v - v0) / (v1 - v0) (-)."""
+        y = np.asarray(y, dtype=float)
+        return y + self.level_map_c * y * (1 - y)
+
+    def level(self, x):
+        """y = G^-1(x): the level (fraction of the DC swing) of the state x (-); the root of c y^2 - (1 + c) y + x = 0
+        that is y = x at c = 0, written 2x / ((1 + c) + sqrt((1 + c)^2 - 4 c x))."""
+        x = np.asarray(x, dtype=float)
+        c = self.level_map_c
+        return 2 * x / ((1 + c) + np.sqrt(np.maximum((1 + c) ** 2 - 4 * c * x, 0.0)))
+
+    def volts(self, x):
+        """The node (V) at the state x: v0 + (v1 - v0) level(x)."""
+        return self.v0_v + self.swing_v * self.level(x)
+
+    def _at(self, values, t):
+        t = np.asarray(t, dtype=float)
+        inside = np.interp(t, self.grid, values, left=0.0, right=values[-1])
+        if self.tail_s == 0:
+            beyond = np.ones_like(t)
+        else:
+            beyond = 1 - (1 - values[-1]) * np.exp(-np.maximum(t - self.end_s, 0.0) / self.tail_s)
+        return np.where(t > self.end_s, beyond, inside)
+
+    def rise(self, t):
+        """The model's rising edge in the state x at times t (s) after its launch (-; the class docstring)."""
+        return self._at(self._rise, t)
+
+    def fall(self, t):
+        """The model's falling edge in the state x (the fall of x) at times t (s) after its launch (-)."""
+        return self._at(self._fall, t)
+
+    def lone(self, t):
+        """A lone 1 among zeros above the zero level (V): v0 + (v1 - v0) level(rise(t) - fall(t - UI)) - v0."""
+        t = np.asarray(t, dtype=float)
+        return self.volts(self.rise(t) - self.fall(t - self.ui_s)) - self.v0_v
 
 
-def _pulse(group, section):
-    p = _vec(_field(group, "p_v", section), f"{section}.p_v", min_length=8)
-    pulse = Pulse(t0_s=_num(_field(group, "t0_s", section), f"{section}.t0_s"),
+def _steps(group, section, ui_s):
+    rise = _vec(_field(group, "rise_v", section), f"{section}.rise_v", min_length=8)
+    fall = _vec(_field(group, "fall_v", section), f"{section}.fall_v", length=len(rise))
+    v0 = _num(_field(group, "v0_v", section), f"{section}.v0_v")
+    v1 = _num(_field(group, "v1_v", section), f"{section}.v1_v")
+    if not v1 - v0 > 0:
+        raise ModelError(f"model: '{section}' one level {v1!r} V is not above its zero level {v0!r} V")
+    legs = _field(group, "legs", section)
+    if isinstance(legs, bool) or not isinstance(legs, int) or not 1 <= legs <= LEGS:
+        raise ModelError(f"{section}.legs must be a count of legs 1..{LEGS}, got {legs!r}")
+    steps = Steps(t0_s=_num(_field(group, "t0_s", section), f"{section}.t0_s"),
                   dt_s=_num(_field(group, "dt_s", section), f"{section}.dt_s", positive=True),
-                  p_v=p, v0_v=_num(_field(group, "v0_v", section), f"{section}.v0_v"),
-                  v1_v=_num(_field(group, "v1_v", section), f"{section}.v1_v"))
-    if not p.max() > 0:
-        raise ModelError(f"model: '{section}' pulse response has no positive part: a lone 1 must rise above the zeros")
-    return pulse
+                  rise_v=rise, fall_v=fall, v0_v=v0, v1_v=v1,
+                  tail_s=_num(_field(group, "tail_tau_s", section), f"{section}.tail_tau_s", nonneg=True), ui_s=ui_s,
+                  pdcal=_code(_field(group, "pdcal", section), CAL_CODES, f"{section}.pdcal"),
+                  pucal=_code(_field(group, "pucal", section), CAL_CODES, f"{section}.pucal"), legs=legs)
+    if steps.end_s < EDGE_UI * ui_s:
+        raise ModelError(f"model: '{section}' responses end {steps.end_s:.3g} s after the edge, before {EDGE_UI} UI")
+    for name, values in (("rise_v", rise), ("fall_v", fall)):
+        if abs(values[0]) > SETTLE_V:
+            raise ModelError(f"model: '{section}.{name}' starts at {values[0] * 1e3:.2f} mV, not within "
+                             f"{SETTLE_V * 1e3:g} mV of 0 (the grid must start before the edge reaches the node)")
+        if abs(values[-1] - steps.swing_v) > TAIL_FRACTION * steps.swing_v:
+            raise ModelError(f"model: '{section}.{name}' ends at {values[-1] * 1e3:.2f} mV, not within "
+                             f"{TAIL_FRACTION:.0%} of the DC swing v1 - v0 = {steps.swing_v * 1e3:.2f} mV")
+    end = 0.5 * (rise[-1] + fall[-1])
+    if steps.tail_s == 0 and abs(end - steps.swing_v) > SETTLE_V:
+        raise ModelError(f"model: '{section}' responses end at {end * 1e3:.2f} mV (their mean), not within "
+                         f"{SETTLE_V * 1e3:g} mV of the DC swing {steps.swing_v * 1e3:.2f} mV, and no tail is given "
+                         "to carry them on")
+    if abs(steps.level_map_c) > LEVEL_MAP_MAX:
+        raise ModelError(f"model: '{section}' level map coefficient {steps.level_map_c:.3f} is beyond "
+                         f"+/- {LEVEL_MAP_MAX}: the two responses are not a rise and a fall of one node")
+    return steps
 
 
 # ---------------------------------------------------------------- results
@@ -192,7 +398,8 @@ class Budget:
 
     height_v: float
     width_ui: float
-    offset_v: float          # |slicer offset| bound: |mean| + 3 sigma of the mismatch run (V)
+    offset_mean_v: float     # the slicers' mean offset (V): counted once, in the threshold Vref + mean that the band sits on
+    offset_spread_v: float   # the offset's spread about that mean: 3 sigma of the mismatch run (V)
     vref_step_v: float       # the Vref DAC's step at the code (V)
     dly_step_s: float        # the delay line's step at the code (s)
     jitter_height_v: float   # height lost over +/- DJ/2 around the sampling instant (V)
@@ -208,7 +415,12 @@ class Model:
         if not isinstance(data, dict):
             raise ModelError("model: the JSON is not an object")
         self.data = data
-        self.corner = str(data.get("corner", "?"))
+        corner = _field(data, "corner", "model")
+        if not isinstance(corner, str) or not corner.strip():
+            raise ModelError(f"corner: a corner's name is needed, got {corner!r}")
+        self.corner = corner
+        # the temperature the model was built at (degC): the logic's periodic ZQ drift starts from it (ospod.rtl)
+        self.temp = _num(_field(data, "temp", "model"), "temp")
         self.vddq = _num(_field(data, "vddq", "model"), "vddq", positive=True)
         self.vdd = _num(_field(data, "vdd", "model"), "vdd", positive=True)
         self.ui_s = _num(_field(data, "ui_s", "model"), "ui_s", positive=True)
@@ -227,6 +439,9 @@ class Model:
         self.zq_pd_ohm = _vec(_field(zq, "pd_ohm", "zq"), "zq.pd_ohm", CAL_CODES, positive=True)
         self.zq_pu_ohm = _vec(_field(zq, "pu_ohm", "zq"), "zq.pu_ohm", CAL_CODES, positive=True)
         self.cmp_offset_v = _num(_field(zq, "cmp_offset_v", "zq"), "zq.cmp_offset_v")
+        self.cmp_offset_swap_v = _num(_field(zq, "cmp_offset_swap_v", "zq"), "zq.cmp_offset_swap_v")
+        self.tap_shift_v = _num(_field(zq, "tap_shift_v", "zq"), "zq.tap_shift_v")
+        self.cmp_sigma_v = _num(_field(zq, "cmp_sigma_v", "zq"), "zq.cmp_sigma_v", nonneg=True)
         self.zq_settle_s = _num(_field(zq, "settle_s", "zq"), "zq.settle_s", nonneg=True)
 
         self.vref_v = _vec(_field(_group(data, "vref"), "v", "vref"), "vref.v", min_length=2)
@@ -245,10 +460,10 @@ class Model:
         self.dly_fall_s = _vec(_field(dly, "fall_s", "dly"), "dly.fall_s", codes, positive=True)
 
         read = _group(data, "read")
-        self.read = _pulse(read, "read")
+        self.read = _steps(read, "read", self.ui_s)
         self.strobe_rise_s = _num(_field(read, "strobe_rise_s", "read"), "read.strobe_rise_s")
         self.strobe_fall_s = _num(_field(read, "strobe_fall_s", "read"), "read.strobe_fall_s")
-        self.write = _pulse(_group(data, "write"), "write")
+        self.write = _steps(_group(data, "write"), "write", self.ui_s)
 
     # -------------------------------------------------------- files
 
@@ -277,47 +492,38 @@ class Model:
 
     # -------------------------------------------------------- ZQ calibration
 
-    def zq_cmp(self, phase, pdcal, pucal):
-        """The ZQ comparator's answer (0 or 1) for PHASE (0 pull-down, 1 pull-up) and the codes in force.
+    def zq_cmp(self, phase, pdcal, pucal, swap):
+        """The ZQ comparator's answer (0 or 1) for PHASE (0 pull-down, 1 pull-up), the codes in force and SWAP (0:
+        the comparator's inputs in one order, 1: exchanged, its output taken from the other latch side).
 
-        CMP = 1 means the replica under calibration is above its target resistance (its code must go up).
-        RON are the replica's at its balance point (about 0.5 VDDQ), from zq_replica's bench.
+        CMP = 1 means the replica under calibration is above its target resistance (its code must go up), in
+        both SWAP states. RON are the replica's at its balance point (about 0.5 VDDQ), from zq_replica's bench.
 
         Phase 0: replica pull-down Rpd(pdcal) on ZQ against the bench resistor Rzq to VDDQ:
             V_zq = VDDQ * Rpd / (Rpd + Rzq)                              (V)
-            CMP  = 1 if V_zq - VDDQ/2 > V_os                             (Rpd > Rzq: node above the middle)
+            CMP  = 1 if V_zq - VDDQ/2 > V_th(swap)                       (Rpd > Rzq: node above the middle)
         Phase 1: replica pull-up Rpu(pucal) from VDDQ against the replica pull-down Rpd(pdcal):
             V_m  = VDDQ * Rpd / (Rpu + Rpd)                              (V)
-            CMP  = 1 if VDDQ/2 - V_m > V_os                              (Rpu > Rpd: node below the middle)
-        V_os (zq.cmp_offset_v, V) is where the comparator's decision flips, as ospod.char.legs.zq measures it:
-        zq_replica swaps the comparator's inputs in phase 1, so the same figure holds there in that sense.
+            CMP  = 1 if VDDQ/2 - V_m > V_th(swap) + V_tap                (Rpu > Rpd: node below the middle)
+        V_th(0) = zq.cmp_offset_v, V_th(1) = zq.cmp_offset_swap_v (V): where the comparator's decision flips in
+        each SWAP state, in this sense, in phase 0, as ospod.char.zq.measure measures them. Each is the
+        reference's built-in offset (VL - VDDQ/2, the same in both states) plus the comparator's own offset,
+        which SWAP reverses: their mean is the reference's part, half their difference the comparator's own.
+        zq_replica swaps the comparator's inputs in phase 1, so the comparator's own part holds there in the
+        same sense, and the reference's part is VDDQ/2 - VH: V_tap = zq.tap_shift_v = VDDQ - VH - VL (V, the
+        taps' DC levels) is how far phase 1's thresholds lie from phase 0's (0 for taps symmetric about VDDQ/2;
+        about -7.8 mV with VL 0.002 VDDQ below and VH 0.0085 VDDQ above it).
         """
-        phase = _code(phase, 2, "phase")
-        rpd = self.zq_pd_ohm[_code(pdcal, CAL_CODES, "pdcal")]
-        rpu = self.zq_pu_ohm[_code(pucal, CAL_CODES, "pucal")]
-        half = self.vddq / 2
-        if phase == 0:
-            node = self.vddq * rpd / (rpd + self.rzq_ohm)
-            return int(node - half > self.cmp_offset_v)
-        node = self.vddq * rpd / (rpu + rpd)
-        return int(half - node > self.cmp_offset_v)
+        return zq_answer(self, phase, pdcal, pucal, swap)
 
     def zq_search(self):
-        """The specification's calibration on this model: a binary search over the 16 codes in four tries,
-        pull-down first (phase 0), then pull-up (phase 1) against the calibrated pull-down. Each try sets the
-        next bit from the top; CMP = 1 (still above target) keeps it. Returns (pdcal, pucal).
+        """The logic's long calibration on this model (ospod_zq_cal): per side, pull-down first (phase 0), then
+        pull-up (phase 1) against the pull-down at its result, the four-try binary search once with SWAP = 0 and
+        once with SWAP = 1, and the code between, (a + b + 1) >> 1. Returns (pdcal, pucal).
         The corner bench uses it only to choose the codes of the pulse benches before the logic has run;
         the codes of record are the logic's, and the bench checks that the two agree."""
-        def search(phase, fixed):
-            code = 0
-            for bit in (3, 2, 1, 0):
-                trial = code | (1 << bit)
-                args = (trial, fixed) if phase == 0 else (fixed, trial)
-                if self.zq_cmp(phase, *args):
-                    code = trial
-            return code
-        pdcal = search(0, 0)
-        return pdcal, search(1, pdcal)
+        found = chopped_search(self.zq_cmp)
+        return found["pdcal"], found["pucal"]
 
     # -------------------------------------------------------- the read path
 
@@ -331,6 +537,59 @@ class Model:
             raise ModelError(f"the leg tables are at {VQ_FRAC} VDDQ, not {frac!r}")
         return float(table[index[0]][_code(code, CAL_CODES, f"{side}cal")])
 
+    def leg_at(self, side, x, code):
+        """One leg's RON (ohm) on side 'pd' or 'pu' at VDQ = x VDDQ: the tables at 0.2, 0.5 and 0.8 VDDQ, linear
+        in x between them and held flat outside."""
+        table = {"pd": self.leg_pd_ohm, "pu": self.leg_pu_ohm}.get(side)
+        if table is None:
+            raise ModelError(f"leg side must be 'pd' or 'pu', got {side!r}")
+        c = _code(code, CAL_CODES, f"{side}cal")
+        return float(np.interp(x, VQ_FRAC, [row[c] for row in table]))
+
+    def read_zero_v(self, pucal, odt_legs):
+        """The read's zero level (V) at the pin: the DRAM's 40 ohm pull-down against odt_legs pull-up legs at
+        PUCAL, z = VDDQ R_D / (R_D + R_pu(z / VDDQ, c) / n), solved for z; n = 0: 0 V (no termination)."""
+        n = _count(odt_legs, "odt_legs")
+        if n == 0:
+            return 0.0
+        return _divider(lambda z: DRAM_DRIVE_OHM / (DRAM_DRIVE_OHM + self.leg_at("pu", z / self.vddq, pucal) / n),
+                        self.vddq)
+
+    def write_zero_v(self, pdcal, write_legs):
+        """The write's zero level (V) at the DRAM pin: write_legs pull-down legs at PDCAL against the DRAM's 60 ohm
+        termination to VDDQ, z = VDDQ R_w / (R_w + R_T), R_w = R_pd(z / VDDQ, c) / n, solved for z; n = 0:
+        VDDQ (the driver off: no swing)."""
+        n = _count(write_legs, "write_legs")
+        if n == 0:
+            return self.vddq
+        return _divider(lambda z: (self.leg_at("pd", z / self.vddq, pdcal) / n)
+                        / (self.leg_at("pd", z / self.vddq, pdcal) / n + DRAM_TERM_OHM), self.vddq)
+
+    def read_scale(self, pucal, odt_legs, legs=None):
+        """k of the read pulse at PUCAL and odt_legs against the measurement's (module docstring). legs: a model
+        whose leg tables are in force (the legs drifted from the measurement's, say); default this one."""
+        ref = self.vddq - self.read_zero_v(self.read.pucal, self.read.legs)
+        return (self.vddq - (legs or self).read_zero_v(pucal, odt_legs)) / ref
+
+    def write_scale(self, pdcal, pucal, write_legs, legs=None):
+        """k of the write pulse at PDCAL / PUCAL and write_legs against the measurement's (module docstring); the
+        pull-up's code is checked but moves no level (a one is the pull-up against the termination, both to VDDQ).
+        legs: as read_scale."""
+        _code(pucal, CAL_CODES, "pucal")
+        ref = self.vddq - self.write_zero_v(self.write.pdcal, self.write.legs)
+        return (self.vddq - (legs or self).write_zero_v(pdcal, write_legs)) / ref
+
+    def at_codes(self, pdcal, pucal, write_legs, odt_legs, legs=None):
+        """This model with its read pulse scaled to PUCAL and odt_legs and its write pulse to PDCAL / PUCAL and
+        write_legs (the module docstring's scaling; the one levels kept), the legs' RON from `legs` (a model whose
+        leg tables are in force; default this one's, the measurement's). At the measurement's codes and legs it is
+        the measured model. Returns a new Model; this one is unchanged."""
+        out = copy.copy(self)
+        out.read = _scaled(self.read, self.read_scale(pucal, odt_legs, legs), pdcal, pucal, odt_legs)
+        out.write = _scaled(self.write, self.write_scale(pdcal, pucal, write_legs, legs), pdcal, pucal, write_legs)
+        out._write_instant = None
+        return out
+
     def vref(self, code):
         """VREF (V) at a DAC code."""
         return float(self.vref_v[_code(code, len(self.vref_v), "vref_code")])
@@ -342,28 +601,41 @@ class Model:
         odd = self.strobe_fall_s + (self.dly_fall_s[c] - self.dly_fall_s[0])
         return float(even), float(odd)
 
-    def _cursor_range(self, pulse, t):
-        """Integers k with t + k*UI on the pulse's grid (the cursors that can be non-zero)."""
-        start, end = pulse.span_s
-        return np.arange(math.floor((start - t) / self.ui_s), math.ceil((end - t) / self.ui_s) + 1)
+    def _cursor_range(self, steps, t):
+        """Integers k_lo..k_hi (with 0 among them) such that for every time in t a response at t + k*UI lies on the
+        steps' grid for some k in the range: the responses are 0 below it and settled (the DC swing) above it."""
+        t = np.atleast_1d(np.asarray(t, dtype=float))
+        start, end = steps.span_s
+        lo = min(math.floor((start - t.max()) / self.ui_s), 0)
+        hi = max(math.ceil((end - t.min()) / self.ui_s), 0)
+        return np.arange(lo, hi + 1)
 
-    def waveform_samples(self, bits, t_s, pulse=None):
-        """The node at n*UI + t_s for every bit n of a periodic stream (V), by superposition:
+    def waveform_samples(self, bits, t_s, steps=None):
+        """The node at n*UI + t_s for every bit n of a periodic stream (V), from the two step responses (Steps):
 
-            v(n*UI + t_s) = v0 + sum_k b[(n - k) mod N] * p(t_s + k*UI)           (V)
+            x(n*UI + t_s) = b[n - k_hi - 1]
+                            + sum_{k = k_lo}^{k_hi} ( r[n - k] rise(t_s + k*UI) - f[n - k] fall(t_s + k*UI) )   (-)
+            r[j] = b[j] (1 - b[j - 1])    (bit j a 1 after a 0: a rising edge launched with it)
+            f[j] = b[j - 1] (1 - b[j])    (a 0 after a 1: a falling edge)
+            v = v0 + (v1 - v0) level(x)                                                                   (V)
 
-        bits is one period (length N) of a stream repeating for ever; cursor k is the bit launched k UI
-        before bit n. Cursors wrap around the period, so N must exceed the pulse's length in UI."""
-        pulse = pulse or self.read
+        bits is one period (length N) of a stream repeating for ever; k is the number of UI since the edge's bit
+        was launched, k_lo..k_hi the cursors on the responses' grid and their tails (_cursor_range); every edge
+        older than k_hi is settled, and those edges together leave the node at the level of bit n - k_hi - 1.
+        Indices wrap around the period: a cursor more than N UI back is the same bit's edge one or more periods
+        earlier, each taken at its own time since launch (exact for a stream that repeats for ever, however short
+        its period)."""
+        steps = steps or self.read
         bits = _bitarray(bits)
         n = len(bits)
-        k = self._cursor_range(pulse, t_s)
-        if len(k) > n:
-            raise ModelError(f"slicer_bits: a stream of {n} bits is shorter than the pulse response "
-                             f"({len(k)} UI); cursors would fold onto each other")
-        cursors = pulse.at(t_s + k * self.ui_s)                        # (V)
+        k = self._cursor_range(steps, t_s)
+        previous = np.roll(bits, 1)
+        rises = (bits * (1 - previous)).astype(float)
+        falls = (previous * (1 - bits)).astype(float)
         index = (np.arange(n)[:, None] - k[None, :]) % n
-        return pulse.v0_v + bits[index] @ cursors
+        oldest = bits[(np.arange(n) - k[-1] - 1) % n]
+        state = oldest + rises[index] @ steps.rise(t_s + k * self.ui_s) - falls[index] @ steps.fall(t_s + k * self.ui_s)
+        return steps.volts(state)
 
     def slicer_bits(self, bits, vref_code, dly_code):
         """What the two slicers of one DQ decide for the periodic stream `bits` (0/1 array, bit order).
@@ -374,17 +646,38 @@ class Model:
 
             bit_n = 1 if v(n*UI + t_s) > VREF(vref_code) + V_os,mean            (V)
 
-        V_os,mean is the mean of the short mismatch run (the systematic part of the untrimmed offset);
-        its spread (3 sigma) is a term of the budget, not of this decision. Element n is the decision at the
+        V_os,mean is the mean of the short mismatch run (the systematic part of the untrimmed offset), counted
+        here once (threshold_v); its spread (3 sigma) is a term of the budget, not of this decision. Element n is the decision at the
         strobe edge launched with bit n: with an insertion of more than a UI it holds a later bit, as the
         hardware's slicers do."""
         bits = _bitarray(bits)
         even_s, odd_s = self.sample_times(dly_code)
-        threshold = self.vref(vref_code) + self.offset_mean_v
+        threshold = self.threshold_v(vref_code)
         even = self.waveform_samples(bits, even_s) > threshold
         odd = self.waveform_samples(bits, odd_s) > threshold
         parity = np.arange(len(bits)) % 2
         return np.where(parity == 0, even, odd).astype(np.int8)
+
+    def write_instant_s(self):
+        """The DRAM's write receiver's sampling instant after a bit's launch (s): the instant of the write pulse's
+        widest peak-distortion opening (one - zero largest), as write_pda takes it."""
+        if getattr(self, "_write_instant", None) is None:
+            t = self.bit_times(self.write, 1e-12)
+            one, zero = self.worst_levels(t, self.write)
+            self._write_instant = float(t[int(np.argmax(one - zero))])
+        return self._write_instant
+
+    def write_bits(self, bits, vref_dq_frac=VREF_DQ_FRAC):
+        """What the DRAM's write receiver decides for the periodic stream `bits` (0/1 array, bit order): bit n on
+        the model's write waveform at n*UI + t_w (write_instant_s: the strobe is forwarded with the data, so each
+        bit is sampled in its own eye) against VrefDQ = vref_dq_frac x VDDQ (the lane's bench receiver's 0.7):
+
+            bit_n = 1 if v(n*UI + t_w) > VrefDQ                                   (V)
+
+        The model's write pulse is the one at its codes (at_codes for others)."""
+        bits = _bitarray(bits)
+        level = _num(vref_dq_frac, "vref_dq_frac", positive=True) * self.vddq
+        return (self.waveform_samples(bits, self.write_instant_s(), self.write) > level).astype(np.int8)
 
     # -------------------------------------------------------- the delay line's calibration
 
@@ -423,31 +716,58 @@ class Model:
 
     # -------------------------------------------------------- peak distortion
 
-    def worst_levels(self, t, pulse=None):
-        """Peak-distortion worst one and worst zero (V) at times t (s) after a bit's launch:
+    def worst_levels(self, t, steps=None):
+        """Peak-distortion worst one and worst zero (V) at times t (s) after a bit's launch: the lowest node over
+        every bit stream in which that bit (cursor 0) is a 1, and the highest over those in which it is a 0, on the
+        waveform of waveform_samples. The edges' terms join neighbouring bits (a rise needs a 0 before its 1), so
+        the extremes are found by dynamic programming over the bits, oldest first, on the node's state x (Steps),
+        the DP's state being the last bit:
 
-            worst_1(t) = v0 + p(t) + sum_{k != 0} min(0, p(t + k*UI))           (V)
-            worst_0(t) = v0 +        sum_{k != 0} max(0, p(t + k*UI))           (V)
-        """
-        pulse = pulse or self.read
+            c_{k_hi+1}(b) = b                                                (the settled state of the oldest bit)
+            c_k(1) = opt( c_{k+1}(0) + rise(t + k*UI),  c_{k+1}(1) )          (-)
+            c_k(0) = opt( c_{k+1}(1) - fall(t + k*UI),  c_{k+1}(0) )
+            k from k_hi down to k_lo; at k = 0 only the bit under test is kept
+            worst_1(t) = v0 + (v1 - v0) level(min_b c_{k_lo}(b))   (opt = min, bit 0 a 1)       (V)
+            worst_0(t) = v0 + (v1 - v0) level(max_b c_{k_lo}(b))   (opt = max, bit 0 a 0)
+
+        (level is monotone, so the extremes of x are those of v). For a linear node (mirrored responses, c = 0: the
+        lone pulse p(t) = s(t) - s(t - UI) sets every cursor) this is the classic peak distortion, worst_1 = v0 +
+        p(t) + sum_{k != 0} min(0, p(t + k*UI)) and worst_0 = v0 + sum_{k != 0} max(0, p(t + k*UI)); otherwise a 1
+        after 0s and a 0 after 1s each take their own edge."""
+        steps = steps or self.read
         t = np.atleast_1d(np.asarray(t, dtype=float))
-        start, end = pulse.span_s
-        kmax = int(math.ceil((end - start) / self.ui_s)) + 1
-        k = np.arange(-kmax, kmax + 1)
-        k = k[k != 0]
-        cursors = pulse.at(t[:, None] + k[None, :] * self.ui_s)
-        main = pulse.at(t)
-        one = pulse.v0_v + main + np.minimum(cursors, 0).sum(axis=1)
-        zero = pulse.v0_v + np.maximum(cursors, 0).sum(axis=1)
-        return one, zero
+        ks = self._cursor_range(steps, t)
+        rise = steps.rise(t[:, None] + ks[None, :] * self.ui_s)
+        fall = steps.fall(t[:, None] + ks[None, :] * self.ui_s)
+        levels = []
+        for opt, tested in ((np.minimum, 1), (np.maximum, 0)):
+            low, high = np.zeros(len(t)), np.ones(len(t))      # c(0), c(1) of the oldest bit (state units)
+            for column in range(len(ks) - 1, -1, -1):
+                low, high = opt(high - fall[:, column], low), opt(low + rise[:, column], high)
+                if ks[column] == 0:
+                    excluded = np.inf if opt is np.minimum else -np.inf
+                    low, high = (np.full(len(t), excluded), high) if tested else (low, np.full(len(t), excluded))
+            levels.append(steps.volts(opt(low, high)))
+        return levels[0], levels[1]
 
-    def main_centre_s(self, pulse=None):
-        """The middle of the lone bit at the node (s after its launch): the midpoint of the span where the pulse
-        stands above half its peak. The eye of a bit lies around it."""
-        pulse = pulse or self.read
-        grid = pulse.t0_s + pulse.dt_s * np.arange(len(pulse.p_v))
-        above = np.nonzero(pulse.p_v >= 0.5 * pulse.p_v.max())[0]
+    def main_centre_s(self, steps=None):
+        """The middle of the lone bit at the node (s after its launch): the midpoint of the span where a lone 1
+        (Steps.lone) stands above half its peak. The eye of a bit lies around it."""
+        steps = steps or self.read
+        start, end = steps.span_s
+        grid = np.arange(start, end + self.ui_s, steps.dt_s)
+        lone = steps.lone(grid)
+        above = np.nonzero(lone >= 0.5 * lone.max())[0]
         return float(0.5 * (grid[above[0]] + grid[above[-1]]))
+
+    def bit_times(self, steps, step_s):
+        """Times (s after a bit's launch) on a step_s grid over that bit's span at the node: its lone bit's middle
+        (main_centre_s) -/+ 2 UI, the span _eye takes about an instant. The bit's widest opening and its whole eye
+        lie inside it (its neighbours' edges close the eye within a UI either side); the responses' whole span,
+        their tail's reach included (hundreds of ns), would cost gigabytes in worst_levels for nothing."""
+        centre = self.main_centre_s(steps)
+        step = _num(step_s, "step_s", positive=True)
+        return np.arange(centre - 2 * self.ui_s, centre + 2 * self.ui_s + step / 2, step)
 
     def eye_instants(self, dly_code, fold_ui=None):
         """The sampling instants (even, odd) folded onto the eye they are judged in (s after that bit's launch).
@@ -479,7 +799,7 @@ class Model:
         around them, and the distances from the instants to each edge. Returns Eye. fold_ui: see eye_instants."""
         return self._eye(self.vref(vref_code), self.eye_instants(dly_code, fold_ui), self.read, step_s)
 
-    def _eye(self, vref, instants, pulse, step_s, band_v=0.0):
+    def _eye(self, vref, instants, steps, step_s, band_v=0.0):
         """The eye over a set of instants (one per slicer), each instant's bit in its own eye:
 
             H       = min_i worst_1(t_i) - max_i worst_0(t_i)                                  (V)
@@ -490,7 +810,7 @@ class Model:
         tau = np.arange(-2 * self.ui_s, 2 * self.ui_s + step_s / 2, step_s)
         ones, zeros, margins, peaks = [], [], [], []
         for ts in instants:
-            one, zero = self.worst_levels(ts + tau, pulse)
+            one, zero = self.worst_levels(ts + tau, steps)
             ones.append(float(np.interp(0.0, tau, one)))
             zeros.append(float(np.interp(0.0, tau, zero)))
             margins.append(np.minimum(one - vref - band_v, vref - band_v - zero))   # (V): > 0 inside the eye
@@ -501,8 +821,20 @@ class Model:
                    peak_height_v=min(peaks), sample_s=tuple(instants), vref_v=vref)
 
     def offset_bound_v(self):
-        """The untrimmed slicer offset's bound (V): |mean| + 3 sigma of the mismatch run."""
+        """The untrimmed slicer offset's bound (V): |mean| + 3 sigma of the mismatch run, the figure that sign-off's
+        row slicer_offset holds within 30 mV (mean -/+ 3 sigma). For the record: the budget counts the mean once,
+        in the threshold (threshold_v), and takes only the spread about it (offset_spread_v)."""
         return abs(self.offset_mean_v) + 3 * self.offset_sigma_v
+
+    def offset_spread_v(self):
+        """The untrimmed offset's spread about its mean (V): 3 sigma of the mismatch run."""
+        return 3 * self.offset_sigma_v
+
+    def threshold_v(self, vref_code):
+        """The slicers' threshold (V) at a Vref code: VREF + V_os,mean. The mean offset is counted here, once:
+        slicer_bits decides against it (so training centres it in the eye), and the budget, the bathtub and
+        vref_band take their band about it, V_os,spread = 3 sigma either side."""
+        return self.vref(vref_code) + self.offset_mean_v
 
     def vref_step_v(self, code):
         """The Vref DAC's step at a code (V): the larger of the steps to its neighbours."""
@@ -521,17 +853,24 @@ class Model:
     def budget(self, vref_code, dly_code, step_s=0.5e-12):
         """The peak-distortion eye less the budget's terms (Budget):
 
-            H_b = H(t_s) - 2 * V_os - dV_ref - dH_jitter                           (V)
-                  V_os = |mean| + 3 sigma (untrimmed slicer offset), dV_ref the Vref step,
-                  dH_jitter = H(t_s) - min over |t - t_s| <= DJ/2 of H(t) (slope times jitter)
-            W_b = W(Vref +/- (V_os + dV_ref/2)) - DJ - dT_dly                      (UI)
-                  the width of the band where worst one > Vref + V_os + dV_ref/2 and
-                  worst zero < Vref - V_os - dV_ref/2, less DJ = 30 ps pk-pk and a delay step
+            H_b = H(t_s) - 2 * V_os,spread - dV_ref - dH_jitter                    (V)
+                  V_os,spread = 3 sigma (the untrimmed slicer offset's spread about its mean), dV_ref the Vref
+                  step, dH_jitter = H(t_s) - min over |t - t_s| <= DJ/2 of H(t) (slope times jitter)
+            W_b = W(V_th +/- (V_os,spread + dV_ref/2)) - DJ - dT_dly               (UI)
+                  the width of the band where worst one > V_th + V_os,spread + dV_ref/2 and
+                  worst zero < V_th - V_os,spread - dV_ref/2, less DJ = 30 ps pk-pk and a delay step;
+                  V_th = Vref + V_os,mean (threshold_v)
+
+        The mean offset V_os,mean is counted once, in V_th: the slicers decide against it (slicer_bits), so the
+        logic's training has already centred it; H(t_s) does not depend on the threshold, and the width's band
+        sits on V_th. (Before, the band was Vref +/- (|mean| + 3 sigma + dV_ref/2) and the height took
+        2 (|mean| + 3 sigma): the mean counted a second time; design note "Model: the budget's slicer offset, from sign-off's own samples".)
         """
         vref = self.vref(vref_code)
         instants = self.eye_instants(dly_code)
         eye = self._eye(vref, instants, self.read, step_s)
-        offset = self.offset_bound_v()
+        offset = self.offset_spread_v()
+        threshold = self.threshold_v(vref_code)
         dvref = self.vref_step_v(vref_code)
         dstep = self.dly_step_s(dly_code)
         tau = np.linspace(-DJ_PP_S / 2, DJ_PP_S / 2, 61)
@@ -540,10 +879,10 @@ class Model:
         zero = np.max([pair[1] for pair in levels], axis=0)
         lost = float(eye.height_v - (one - zero).min())
         height = eye.height_v - 2 * offset - dvref - lost
-        band = self._eye(vref, instants, self.read, step_s, band_v=offset + dvref / 2)
+        band = self._eye(threshold, instants, self.read, step_s, band_v=offset + dvref / 2)
         width = band.width_ui - (DJ_PP_S + dstep) / self.ui_s
-        return Budget(height_v=height, width_ui=width, offset_v=offset, vref_step_v=dvref,
-                      dly_step_s=dstep, jitter_height_v=lost)
+        return Budget(height_v=height, width_ui=width, offset_mean_v=self.offset_mean_v, offset_spread_v=offset,
+                      vref_step_v=dvref, dly_step_s=dstep, jitter_height_v=lost)
 
     # -------------------------------------------------------- bathtub
 
@@ -551,7 +890,7 @@ class Model:
         """Dual-Dirac bathtub across the eye at Vref (with the offset and Vref-step band, less a delay step).
 
         The eye's edges, seen from the sampling instant, are at -L and +R (s): the budget's band at
-        Vref +/- (V_os + dV_ref/2), each shrunk by half a delay step. Each edge carries the dual-Dirac
+        V_th +/- (V_os,spread + dV_ref/2) (V_th = Vref + V_os,mean, as in budget), each shrunk by half a delay step. Each edge carries the dual-Dirac
         jitter: +/- DJ/2 and a Gaussian of sigma_RJ. Sampling at x (s, from the instant):
 
             BER(x) = Q((x + L - DJ/2) / sigma) + Q((R - DJ/2 - x) / sigma)                (-)
@@ -559,9 +898,9 @@ class Model:
         (transition density and the Dirac's weight of 1/2 taken as 1: the pessimistic side).
         The opening at BER 1e-12 is then W - DJ - 2 * 7.034 * sigma. Returns (x_s, ber, margin_ui)."""
         rj = _num(rj_sigma_s, "rj_sigma_s", positive=True)
-        vref = self.vref(vref_code)
         instants = self.eye_instants(dly_code)
-        band = self._eye(vref, instants, self.read, 0.5e-12, band_v=self.offset_bound_v() + self.vref_step_v(vref_code) / 2)
+        band = self._eye(self.threshold_v(vref_code), instants, self.read, 0.5e-12,
+                         band_v=self.offset_spread_v() + self.vref_step_v(vref_code) / 2)
         half_step = self.dly_step_s(dly_code) / 2
         left, right = band.left_s - half_step, band.right_s - half_step
         x = np.linspace(-left - 0.1 * self.ui_s, right + 0.1 * self.ui_s, points)
@@ -579,21 +918,23 @@ class Model:
         """The thresholds (V) at which the slicers decide every bit right at BER, at the trained delay:
 
             a     = DJ/2 + Q^-1(ber) * sigma_RJ + dT_dly/2                            (s)
-            v_lo  = max_i max_{|tau| <= a} worst_0(t_i + tau) + V_os                  (V)
-            v_hi  = min_i min_{|tau| <= a} worst_1(t_i + tau) - V_os                  (V)
+            v_lo  = max_i max_{|tau| <= a} worst_0(t_i + tau) + V_os,spread - V_os,mean      (V)
+            v_hi  = min_i min_{|tau| <= a} worst_1(t_i + tau) - V_os,spread - V_os,mean      (V)
 
-        t_i the two slicers' instants (eye_instants), V_os the offset bound (|mean| + 3 sigma): a threshold
-        inside (v_lo, v_hi) keeps the eye open over the whole jitter window of both slicers, with the offset on
-        either side; Vref itself is one such threshold when the lane is trained. Returns (v_lo, v_hi); v_lo >=
-        v_hi (no threshold works) raises ModelError."""
+        t_i the two slicers' instants (eye_instants); the slicers decide against VREF + V_os,mean (threshold_v,
+        the mean counted once) with the spread V_os,spread = 3 sigma either side: a VREF inside (v_lo, v_hi) keeps
+        the eye open over the whole jitter window of both slicers; the trained Vref is one such level when the
+        lane is trained. Q^-1(1e-12) = 7.034. Returns (v_lo, v_hi); v_lo >= v_hi (no threshold works) raises
+        ModelError."""
         rj = _num(rj_sigma_s, "rj_sigma_s", positive=True)
         a = dj_pp_s / 2 + float(special.ndtri(1 - ber)) * rj + self.dly_step_s(dly_code) / 2
         tau = np.linspace(-a, a, 81)
-        offset = self.offset_bound_v()
+        offset = self.offset_spread_v()
         lo, hi = -np.inf, np.inf
         for ts in self.eye_instants(dly_code):
             one, zero = self.worst_levels(ts + tau)
-            lo, hi = max(lo, float(zero.max()) + offset), min(hi, float(one.min()) - offset)
+            lo = max(lo, float(zero.max()) + offset - self.offset_mean_v)
+            hi = min(hi, float(one.min()) - offset - self.offset_mean_v)
         if lo >= hi:
             raise ModelError(f"no threshold keeps the eye open at delay code {dly_code} (band {lo:.4f}..{hi:.4f} V)")
         return lo, hi
@@ -641,14 +982,107 @@ class Model:
     def write_pda(self, step_s=0.5e-12, vref_dq_frac=0.7):
         """The write path's peak-distortion eye at the DRAM pin, at its best instant: (height V, width UI at the
         DRAM's VrefDQ, 0.7 VDDQ as the lane's write receiver takes it). No row rests on it; it is for the record."""
-        start, end = self.write.span_s
-        t = np.arange(start, end, step_s)
+        t = self.bit_times(self.write, step_s)
         one, zero = self.worst_levels(t, self.write)
         peak = int(np.argmax(one - zero))
         level = vref_dq_frac * self.vddq
         margin = np.minimum(one - level, level - zero)
         left, right = _span(t - t[peak], margin)
         return float((one - zero)[peak]), (left + right) / self.ui_s
+
+
+def _count(n, name):
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 0 <= int(n) <= LEGS:
+        raise ModelError(f"{name} must be a count of legs 0..{LEGS}, got {n!r}")
+    return int(n)
+
+
+def _divider(fraction, vddq, iterations=60):
+    """The level z (V) with z = vddq x fraction(z), fraction(z) in (0, 1) rising slower than z / vddq (a leg's
+    RON moves little with its own level), by bisection on (0, vddq)."""
+    lo, hi = 0.0, vddq
+    for _ in range(iterations):
+        mid = 0.5 * (lo + hi)
+        if mid - vddq * fraction(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+def _scaled(steps, k, pdcal, pucal, legs):
+    """Steps with their swing scaled by k about the one level (module docstring, Model.at_codes): s_r' = k s_r,
+    s_f' = k s_f, v0' = v1 - k (v1 - v0), v1 kept. Each response's level s / (v1 - v0) is unchanged, so the level
+    map, the edges' state responses and the tail's time constant are carried over as they are (not fitted again:
+    exact, and defined at k = 0 too, a write with no legs on, whose node then stands at v1)."""
+    k = _num(k, "k", nonneg=True)
+    out = copy.copy(steps)
+    for name, value in (("rise_v", steps.rise_v * k), ("fall_v", steps.fall_v * k),
+                        ("v0_v", steps.v1_v - k * (steps.v1_v - steps.v0_v)),
+                        ("level_map_residual_v", steps.level_map_residual_v * k),
+                        ("pdcal", int(pdcal)), ("pucal", int(pucal)), ("legs", int(legs))):
+        object.__setattr__(out, name, value)
+    return out
+
+
+def zq_answer(part, phase, pdcal, pucal, swap):
+    """Model.zq_cmp's equation on any object with vddq, rzq_ohm, zq_pd_ohm, zq_pu_ohm, cmp_offset_v,
+    cmp_offset_swap_v and tap_shift_v (a Model, or ospod.rtl.ZqPart)."""
+    phase = _code(phase, 2, "phase")
+    swap = _code(swap, 2, "swap")
+    rpd = part.zq_pd_ohm[_code(pdcal, CAL_CODES, "pdcal")]
+    rpu = part.zq_pu_ohm[_code(pucal, CAL_CODES, "pucal")]
+    threshold = part.cmp_offset_swap_v if swap else part.cmp_offset_v
+    half = part.vddq / 2
+    if phase == 0:
+        node = part.vddq * rpd / (rpd + part.rzq_ohm)
+        return int(node - half > threshold)
+    node = part.vddq * rpd / (rpu + rpd)
+    return int(half - node > threshold + part.tap_shift_v)
+
+
+def four_try(answer):
+    """The four-try binary search on answer(code) -> 0/1: MSB first, a bit kept while the answer is 1."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if answer(trial):
+            code = trial
+    return code
+
+
+def zq_side(a, b, bound=True):
+    """ospod_zq_cal's rule for one side from its two orders' codes a (SWAP 0) and b (SWAP 1), each 0..15: the side's
+    code is the one between, (a + b + 1) >> 1, and the side fails (returns reason "end") when that code lies at an
+    end of the range, 0 or 15 (both orders at one end, as an open ZQ or a ZQ shorted to VDDQ gives, or one at 15
+    and the other at 14), or (only with bound, the long calibration's rule; returns reason "apart") when the two
+    orders lie more than ZQ_APART_CODES apart. An order at 0 or 15 while the other is not is kept as it is (its
+    crossing lies at or beyond the end) and takes part in the code between as any other. Returns (code, reason),
+    reason "" when the side succeeds."""
+    for code in (a, b):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CAL_CODES:
+            raise ModelError(f"an order's code is an integer in 0..{CAL_CODES - 1}, got {code!r}")
+    code = (a + b + 1) >> 1
+    if code in (0, CAL_CODES - 1):
+        return code, "end"
+    if bound and abs(a - b) > ZQ_APART_CODES:
+        return code, "apart"
+    return code, ""
+
+
+def chopped_search(cmp):
+    """ospod_zq_cal's long calibration on a comparator cmp(phase, pdcal, pucal, swap) -> 0/1: per side (the
+    pull-down, then the pull-up against the pull-down at its result) the four-try search in SWAP order 0 and 1,
+    a and b, and the side's code (a + b + 1) >> 1. Returns {"pdcal", "pucal", "pd_ab", "pu_ab", "pd_fail",
+    "pu_fail"}: a side fails by zq_side's rule (the code between at 0 or 15, or the orders more than
+    ZQ_APART_CODES apart; the logic then stops and loads nothing; here the pull-up is still searched against the
+    failed pull-down's code, for the record)."""
+    pd_ab = tuple(four_try(lambda c, s=swap: cmp(0, c, 0, s)) for swap in (0, 1))
+    pdcal, pd_why = zq_side(*pd_ab)
+    pu_ab = tuple(four_try(lambda c, s=swap: cmp(1, pdcal, c, s)) for swap in (0, 1))
+    pucal, pu_why = zq_side(*pu_ab)
+    return {"pdcal": pdcal, "pucal": pucal, "pd_ab": pd_ab, "pu_ab": pu_ab, "pd_fail": bool(pd_why),
+            "pu_fail": bool(pu_why)}
 
 
 def zq_codes(zq, vddq):
@@ -751,17 +1185,30 @@ def synthetic_case():
     dcodes = np.arange(64)
     rise = 300e-12 + 17e-12 * dcodes + 0.4e-12 * np.sin(dcodes / 5)
     fall = rise + 3e-12
-    read = _synthetic_pulse(vddq, ui, delay_s=450e-12, tau_s=340e-12, echo=-0.06, echo_s=790e-12)
-    read |= {"node": "dq_core", "reference": "t = 0 at the DRAM's launch of the lone bit (its source's 50 % point)",
-             "strobe_rise_s": 580e-12, "strobe_fall_s": 584e-12, "strobe_code": 0,
-             "linearity_error_v": 0.0}   # made by superposition: linear by construction
-    write = _synthetic_pulse(vddq, ui, delay_s=900e-12, tau_s=250e-12, echo=-0.04, echo_s=790e-12)
+    # the read node's falling edge a little faster than its rising one (a POD line is not linear: the DRAM's pull-down
+    # and the ODT set the zero level, its pull-up and the ODT the one level)
+    read = _synthetic_steps(vddq, ui, delay_s=450e-12, tau_rise_s=340e-12, tau_fall_s=300e-12, echo=-0.06, echo_s=790e-12)
+    read |= {"node": "dq_core", "reference": "t = 0 at the DRAM's launch of the edge (its source's 50 % point)",
+             "strobe_rise_s": 580e-12, "strobe_fall_s": 584e-12, "strobe_code": 0}
+    write = _synthetic_steps(vddq, ui, delay_s=900e-12, tau_rise_s=250e-12, tau_fall_s=220e-12, echo=-0.04, echo_s=790e-12)
     write |= {"node": "dram pin", "reference": "t = 0 at the CK edge of the 2:1 stage that launches the bit"}
+    # the comparator: thresholds of -3 mV (SWAP 0) and +1 mV (SWAP 1): the reference's part -1 mV, its own -2 mV;
+    # phase 1's thresholds 4 mV lower (the taps a little apart)
+    zq = {"rzq_ohm": 240.0, "pd_ohm": _round(zq_pd), "pu_ohm": _round(zq_pu), "cmp_offset_v": -0.003,
+          "cmp_offset_swap_v": 0.001, "tap_shift_v": -0.004, "cmp_sigma_v": 0.005, "settle_s": 20e-9}
+    # the pulses are taken as measured at the codes of the chopped search on these tables (as the corner bench
+    # measures its pulses at the logic's codes), four ODT legs and six write legs
+    part = types.SimpleNamespace(vddq=vddq, rzq_ohm=zq["rzq_ohm"], zq_pd_ohm=np.array(zq["pd_ohm"]),
+                                 zq_pu_ohm=np.array(zq["pu_ohm"]), cmp_offset_v=zq["cmp_offset_v"],
+                                 cmp_offset_swap_v=zq["cmp_offset_swap_v"], tap_shift_v=zq["tap_shift_v"])
+    found = chopped_search(lambda *args: zq_answer(part, *args))
+    read |= {"pdcal": found["pdcal"], "pucal": found["pucal"], "legs": 4}
+    write |= {"pdcal": found["pdcal"], "pucal": found["pucal"], "legs": 6}
     return {
         "generator": "python -m ospod.model synthetic (ospod/model.py, synthetic_case): generated, made-up plausible numbers, not simulated",
         "corner": "synthetic", "vdd": vdd, "vddq": vddq, "temp": 27, "ui_s": ui,
         "legs": {"vq_frac": list(VQ_FRAC), "pd_ohm": [_round(r) for r in pd], "pu_ohm": [_round(r) for r in pu]},
-        "zq": {"rzq_ohm": 240.0, "pd_ohm": _round(zq_pd), "pu_ohm": _round(zq_pu), "cmp_offset_v": 0.002, "settle_s": 20e-9},
+        "zq": zq,
         "vref": {"v": _round(vref, 6)},
         "slicer": {"offsets_v": _round(offsets, 6), "mean_v": float(offsets.mean()), "sigma_v": float(offsets.std(ddof=1))},
         "dly": {"codes": 64, "rise_s": _round(rise, 15), "fall_s": _round(fall, 15)},
@@ -769,25 +1216,24 @@ def synthetic_case():
     }
 
 
-def _synthetic_pulse(vddq, ui, delay_s, tau_s, echo, echo_s, dt=5e-12, span_ui=14):
-    """A POD pulse: zero level VDDQ * 40 / (40 + 60) (the driver's 40 ohm against 60 ohm to VDDQ), one level
-    VDDQ; a 1-UI pulse with 100 ps source edges through a first-order low pass of tau (s) after delay_s,
-    and an echo of relative size echo arriving echo_s later."""
+def _synthetic_steps(vddq, ui, delay_s, tau_rise_s, tau_fall_s, echo, echo_s, dt=5e-12, span_ui=14):
+    """A POD node's two step responses: zero level VDDQ * 40 / (40 + 60) (the driver's 40 ohm against 60 ohm to
+    VDDQ), one level VDDQ; an edge of 100 ps at the source through a first-order low pass of tau (s, its own for
+    each direction) after delay_s, and an echo of relative size echo arriving echo_s later."""
     v0 = vddq * 40 / (40 + 60)
     swing = vddq - v0
     t = np.arange(0, span_ui * ui, dt)
 
-    def step(t):   # a 100 ps ramp through a first-order low pass (unit height), starting at t = -50 ps
+    def step(t, tau):   # a 100 ps ramp through a first-order low pass (unit height), starting at t = -50 ps
         def ramp_lp(x):  # response to a unit ramp of slope 1/edge starting at x = 0
             x = np.maximum(x, 0)
-            return (x - tau_s * (1 - np.exp(-x / tau_s))) / 100e-12
+            return (x - tau * (1 - np.exp(-x / tau))) / 100e-12
         return ramp_lp(t + 50e-12) - ramp_lp(t - 50e-12)
 
-    def pulse(t):
-        return step(t) - step(t - ui)
-
-    p = swing * ((1 - echo) * pulse(t - delay_s) + echo * pulse(t - delay_s - echo_s))
-    return {"t0_s": 0.0, "dt_s": dt, "p_v": _round(p, 7), "v0_v": v0, "v1_v": v0 + swing}
+    rise, fall = (swing * ((1 - echo) * step(t - delay_s, tau) + echo * step(t - delay_s - echo_s, tau))
+                  for tau in (tau_rise_s, tau_fall_s))
+    return {"t0_s": 0.0, "dt_s": dt, "rise_v": _round(rise, 7), "fall_v": _round(fall, 7), "v0_v": v0, "v1_v": v0 + swing,
+            "tail_tau_s": 0.0}   # settled inside the grid: no tail carried beyond it
 
 
 def _round(values, digits=4):

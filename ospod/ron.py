@@ -4,8 +4,8 @@ that the real logic finds on the model.
     python -m ospod.ron ron     prints pd_0p2_ohm .. pu_0p8_ohm, mismatch_pct (sign-off: ron.*)
     python -m ospod.ron slew    prints rise_v_per_ns, fall_v_per_ns (sign-off: slew.*)
 
-Both first measure the ZQ replica at the corner in force (ospod.char.legs.zq: zq_replica with the bench
-240 ohm on ZQ), write the model's zq part (with the leg tables, ospod.char.legs.measure) as JSON in the
+Both first measure the ZQ replica at the corner in force (ospod.char.zq.measure: zq_replica behind the ZQ pin's
+pad with the bench 240 ohm on the pin), write the model's zq part (with the leg tables, ospod.char.legs.measure) as JSON in the
 model's form (docs/interfaces.md), and ask the logic for its codes: `ospod.rtl.find_zq(model_json, folder)`
 runs ospod_zq_cal on the model. The code is never given by hand. Then:
 - ron: one pull-down leg of the leg array pod_legs at PDCAL and one pull-up leg at PUCAL (legs.measure: under
@@ -29,10 +29,12 @@ import re
 import sys
 
 from . import spice
+from .model import ZQ_FIELDS
 from .char import deck_body, legs, run_deck
+from .char import zq as char_zq
 
 ROOT = spice.ROOT
-RON_CELLS = ["pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer", "zq_replica"]
+RON_CELLS = ["pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "zq_replica", "zq_cmp"]
 SLEW_CELLS = RON_CELLS + ["pod_predrv"]
 SLEW_DECK = ROOT / "benches" / "slew_7leg.sp"
 NOMINAL_OHM = 240.0
@@ -54,12 +56,15 @@ def zq_model(folder):
     """Measure the replica and the legs; write folder/model_zq.json (the model's legs and zq parts)."""
     folder = pathlib.Path(folder)
     vdd, vddq = corner_supplies()
-    z = legs.zq(folder / "zq")
+    z = char_zq.measure(folder / "zq")
     table = legs.measure(folder / "legs")
+    missing = [key for key in ZQ_FIELDS if key not in z]
+    if missing:
+        raise RonError(f"ospod.char.zq.measure gave no {', '.join(missing)} (the model's zq fields, docs/interfaces.md)")
     data = {"generator": "ospod.ron (zq_replica and one leg, transistor benches at this corner)",
             "corner": spice.corner_name(), "vdd": vdd, "vddq": vddq,
             "legs": table,
-            "zq": {key: z[key] for key in ("rzq_ohm", "pd_ohm", "pu_ohm", "cmp_offset_v", "settle_s")}}
+            "zq": {key: z[key] for key in ZQ_FIELDS}}
     path = folder / "model_zq.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path, z, table
@@ -147,6 +152,8 @@ def main(argv=None):
         print(f"pdcal = {codes['pdcal']}")
         print(f"pucal = {codes['pucal']}")
         print(f"zq_cmp_offset_mv = {z['cmp_offset_v'] * 1e3:.4f}")
+        print(f"zq_cmp_offset_swap_mv = {z['cmp_offset_swap_v'] * 1e3:.4f}")
+        print(f"zq_tap_shift_mv = {z['tap_shift_v'] * 1e3:.4f}")
         print(f"zq_settle_ns = {z['settle_s'] * 1e9:.4f}")
         if args.bench == "ron":
             for name, value in ron_figures(table, codes["pdcal"], codes["pucal"]).items():
@@ -154,7 +161,7 @@ def main(argv=None):
         else:
             for name, value in slew(folder, codes["pdcal"], codes["pucal"]).items():
                 print(f"{name} = {value:.6g}")
-    except (RonError, legs.LegsError, spice.SimulationError) as error:
+    except (RonError, legs.LegsError, spice.SimulationError) as error:   # char_zq.ZqError is a LegsError
         print(f"ospod.ron {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,15 +5,22 @@ in the loop (docs/interfaces.md, "The logic's runner").
                                              calibration) and framing on one model; the codes found
     find_zq(model_json, folder) -> dict      ZQ calibration only
     python -m ospod.rtl bench [--corner C]   the sign-off bench `logic`: prints failures = N and checks = M
+    python -m ospod.rtl lint                 verilator --lint-only -Wall on rtl/ (make lint): clean, or exit 1
 
-The bench has two parts. First ospod_train alone (tests/logic/test_train.py, HDL top tests/logic/tb_train.sv)
-on pass tables of known shape, one for each part of the window rule. Then ospod_byte (tests/logic/test_byte.py,
+The bench has three parts. First ospod_train alone (tests/logic/test_train.py, HDL top tests/logic/tb_train.sv)
+on pass tables of known shape, one for each part of the window rule, and ospod_zq_cal alone (tests/logic/test_zq.py,
+tests/logic/tb_zq.sv) on comparator tables of known shape. Then ospod_byte (tests/logic/test_byte.py,
 HDL top tests/logic/tb_byte.sv), whose analog ports the bench answers through the model only: the ZQ
 comparator from Model.zq_cmp, the slicers' decisions from Model.slicer_bits at the Vref and delay codes on
 the ports, the phase detector's four bits from Model.dlycal_bits at the delay code on the port and the
-case's strobe phase (ospod.model.DLYCAL_PHASE_S unless the case gives another). Its cases are every
+case's strobe phase (ospod.model.DLYCAL_PHASE_S unless the case gives another); the slicers' and the write
+receiver's answers on the model at the driver's codes and legs on the ports (Model.at_codes). Its cases are every
 tests/cases/model_*.json, and from each of them the derived
-cases: an open ZQ resistor, ZQ shorted to VDDQ, a pull-up replica too weak to reach its target, a closed eye (the read pulse scaled down until no point
+cases: an open ZQ resistor and ZQ shorted to VDDQ (at reset; then the open resistor in mission at the end of the
+model's full case, the shorted ZQ after a START's long calibration: the short and periodic calibrations' failure
+paths), a pull-up replica too weak to reach its target, the comparator's own
+offset moved by +3, -3, +5 and -5 sigma (offset_moved; at 5 sigma an order is kept at 15 at the slow corner and at
+0 at the fast one: OFFSET_CLIP) and by +20 sigma (the orders beyond the bound: flagged), a closed eye (the read swing scaled down until no point
 passes), a ZQ time-out and a training time-out (small limits written in the registers); on the first
 model, the registers (read, write, override reaching the ports), the write path, a short ZQ calibration, and
 a narrow Vref DAC (every Vref code passes: the window spans the whole range of codes); and on the fast
@@ -29,7 +36,9 @@ a point passes, the window centre, the delay-line calibration's H and the centri
 half UI where the calibration measured it, and the code nearest the model's eye centre), which
 tests/test_rtl.py and tests/test_model.py test on small known inputs.
 A check that cannot run fails; a bench that cannot run at all (no simulator, a compile error, a crash)
-raises RtlError, and the command then exits 1 and prints no figure.
+raises RtlError, and the command then exits 1 and prints no figure. A check marked miss (a design limit the
+logic cannot reach, so far only the offset cases' "within one code of the offset-free comparator") that fails is
+a listed miss: printed with its case and counted in `misses`, not in `failures`.
 """
 
 import argparse
@@ -103,9 +112,10 @@ def crossing_code(answers):
     """What the four-try search must give on a comparator table answers[0..15] (1 = above target, code up).
 
     The table must fall once from 1 to 0 as the code rises (1 for codes below k, 0 from k on); the search then
-    ends on the highest code still above its target, k - 1 (0 when even code 0 answers 0, 15 when every code
-    answers 1). Returns (code, saturated): saturated when the code is 0 or 15, which the RTL flags as a failure.
-    Raises ValueError for a table that is not of that form (the expected code would not be defined)."""
+    ends on the highest code still above its target, k - 1 (0 when even code 1 answers 0, 15 when every code
+    answers 1). Returns (code, clipped): clipped when the code is 0 or 15, the order's crossing at or beyond that
+    end of the range. A clipped order is no failure on its own: the side's rule (ospod.model.zq_side) takes both
+    orders. Raises ValueError for a table that is not of that form (the expected code would not be defined)."""
     answers = [int(a) for a in answers]
     if len(answers) != CAL_CODES or any(a not in (0, 1) for a in answers):
         raise ValueError(f"a comparator table needs 16 answers of 0/1, got {answers}")
@@ -117,13 +127,90 @@ def crossing_code(answers):
 
 
 def expected_zq(model):
-    """The codes the RTL must find on a model: pull-down first, then pull-up against that pull-down code.
-    Returns {"pdcal", "pucal", "pd_fail", "pu_fail"} (pucal None when the pull-down fails)."""
-    pd, pd_fail = crossing_code([model.zq_cmp(0, c, 7) for c in range(CAL_CODES)])
-    if pd_fail:
-        return {"pdcal": pd, "pucal": None, "pd_fail": True, "pu_fail": False}
-    pu, pu_fail = crossing_code([model.zq_cmp(1, pd, c) for c in range(CAL_CODES)])
-    return {"pdcal": pd, "pucal": pu, "pd_fail": False, "pu_fail": pu_fail}
+    """The codes the RTL's long calibration must find on a model (ospod_zq_cal): per side, the crossing code of
+    the comparator's table in SWAP order 0 and in order 1 (each a four-try search), and the side's code between,
+    (a + b + 1) >> 1; the pull-down first, then the pull-up against the pull-down at its code. A side fails by
+    ospod.model.zq_side's rule: the code between at 0 or 15 ("end": both orders at one end, or at 14 and 15), or
+    the two orders more than ospod.model.ZQ_APART_CODES apart ("apart"); one order at an end is kept. Returns
+    {"pdcal", "pucal", "pd_ab", "pu_ab", "pd_fail", "pu_fail", "reason"} (pucal and pu_ab None when the pull-down
+    fails: the RTL stops there; reason "", "end" or "apart", the failed side's). Raises ValueError for a table that
+    is not monotone (no crossing code)."""
+    from .model import zq_side
+    pd_ab = tuple(crossing_code([model.zq_cmp(0, c, 7, swap) for c in range(CAL_CODES)])[0] for swap in (0, 1))
+    pd, why = zq_side(*pd_ab)
+    if why:
+        return {"pdcal": pd, "pucal": None, "pd_ab": pd_ab, "pu_ab": None, "pd_fail": True, "pu_fail": False,
+                "reason": why}
+    pu_ab = tuple(crossing_code([model.zq_cmp(1, pd, c, swap) for c in range(CAL_CODES)])[0] for swap in (0, 1))
+    pu, why = zq_side(*pu_ab)
+    return {"pdcal": pd, "pucal": pu, "pd_ab": pd_ab, "pu_ab": pu_ab, "pd_fail": False, "pu_fail": bool(why),
+            "reason": why}
+
+
+def short_step(answer, kept):
+    """The short calibration's rule on one order (ospod_zq_cal): from the kept code c (0..15) and the comparator
+    answer(code) -> 0/1 of that order, the new code is the last code above the target within one step of c, the
+    range's ends counting as the crossing's place when it lies at or beyond them (as the long search ends there):
+    try c + 1; on 1 the new code is 15 if c + 1 = 15, else try c + 2 (0 there: c + 1); on 0 the new code is 0 if
+    c = 0, else try c (1: c; 0: the new code is 0 if c = 1, else try c - 1, 1 there: c - 1). An order at 15 has no
+    c + 1: it tries 15 (1: 15) and then 14 (1: 14). Returns (new code or None, reason, tried codes): reason "" on
+    success, "flat" when every try gave one answer with the crossing beyond the window (1 at c + 1 and c + 2; 0 at
+    c + 1, c and c - 1; at 15, 0 at 15 and 14): a drift of two codes or more, or an open or shorted ZQ. Raises
+    ValueError for a kept code outside 0..15."""
+    if isinstance(kept, bool) or int(kept) != kept or not 0 <= int(kept) <= CAL_CODES - 1:
+        raise ValueError(f"a short calibration starts from a code in 0..15, got {kept}")
+    c = int(kept)
+    tried = []
+    if c < CAL_CODES - 1:
+        tried.append(c + 1)
+        if answer(c + 1):
+            if c + 1 == CAL_CODES - 1:
+                return c + 1, "", tried
+            tried.append(c + 2)
+            return (c + 1, "", tried) if not answer(c + 2) else (None, "flat", tried)
+        if c == 0:
+            return 0, "", tried
+    tried.append(c)
+    if answer(c):
+        return c, "", tried
+    if c == 1:
+        return 0, "", tried
+    tried.append(c - 1)
+    return (c - 1, "", tried) if answer(c - 1) else (None, "flat", tried)
+
+
+def expected_short(model, kept):
+    """What a short calibration must do on a model from the kept orders' codes kept = {"pd_ab": (a, b),
+    "pu_ab": (a, b)}: each order stepped by short_step, the pull-down's side code (a' + b' + 1) >> 1, then the
+    pull-up's orders against the pull-down at that code. A side fails on an order's flat window (reason "flat") or
+    on its code between at 0 or 15 (reason "end", ospod.model.zq_side without the bound: a short calibration moves
+    each order by one at most, and the spread is the long calibration's to judge). Returns {"ok", "pdcal",
+    "pucal", "pd_ab", "pu_ab", "side", "reason", "tries"}: on a failure ok False, side "pd" or "pu", reason "flat"
+    or "end", and the codes None (the RTL loads nothing); tries counts the comparator clocks."""
+    from .model import zq_side
+    out = {"ok": False, "pdcal": None, "pucal": None, "pd_ab": None, "pu_ab": None, "side": "", "reason": "",
+           "tries": 0}
+    new, side_code = {}, {}
+    pd = None
+    for side, phase in (("pd", 0), ("pu", 1)):
+        codes = []
+        for swap in (0, 1):
+            if phase == 0:
+                answer = lambda c, s=swap: model.zq_cmp(0, c, 7, s)          # noqa: E731
+            else:
+                answer = lambda c, s=swap: model.zq_cmp(1, pd, c, s)         # noqa: E731
+            code, reason, tried = short_step(answer, kept[f"{side}_ab"][swap])
+            out["tries"] += len(tried)
+            if code is None:
+                return out | {"side": side, "reason": reason}
+            codes.append(code)
+        new[side] = tuple(codes)
+        side_code[side], why = zq_side(*codes, bound=False)
+        if why:
+            return out | {"side": side, "reason": why}
+        if phase == 0:
+            pd = side_code["pd"]
+    return out | {"ok": True, "pdcal": pd, "pucal": side_code["pu"], "pd_ab": new["pd"], "pu_ab": new["pu"]}
 
 
 # The periodic calibration's drift case: the replica's resistance tables (both sides) scaled, one factor an
@@ -153,17 +240,25 @@ def pzq_drift(temp):
 
 
 def model_temp(model):
-    """The temperature of a model's corner (degC); a model of no corner of the limits file is taken at tt's."""
+    """The temperature (degC) the model was built at: its own "temp" (ospod.model.Model.temp, which a model must
+    give). A model of a corner of the limits file must give that corner's temperature; one of no corner there (the
+    synthetic case) runs at its own. Nothing is filled in from another corner."""
     named = spice.corners()
-    return float(named.get(model.corner, named["tt"])["temp"])
+    if model.corner in named and float(named[model.corner]["temp"]) != model.temp:
+        raise RtlError(f"the model of corner {model.corner} gives temp {model.temp:g} degC, the limits file "
+                       f"{named[model.corner]['temp']} degC")
+    return model.temp
 
 
 def drifted(data, factor):
-    """A copy of a model's JSON data with the ZQ replica's pull-down and pull-up tables times factor."""
+    """A copy of a model's JSON data with the ZQ replica's pull-down and pull-up tables and the driver legs'
+    tables (the same cells at the same temperature) times factor. The pulses stay those of the measurement (at
+    its codes, with the undrifted legs): Model.at_codes(..., legs=drifted model) gives them at the codes in force."""
     out = json.loads(json.dumps(data))
     for key in ("pd_ohm", "pu_ohm"):
         out["zq"][key] = [r * factor for r in data["zq"][key]]
-    out["generator"] = f"ospod.rtl.drifted: the replica's tables x {factor:.4f}"
+        out["legs"][key] = [[r * factor for r in row] for row in data["legs"][key]]
+    out["generator"] = f"ospod.rtl.drifted: the replica's and the legs' tables x {factor:.4f}"
     return out
 
 
@@ -189,14 +284,33 @@ def zeros_per_bit(words, dbi_word=None):
 
 
 def cmp_table(model):
-    """The comparator's answers for tb_byte: bit {phase, pdcal, pucal} (phase * 256 + pdcal * 16 + pucal)."""
+    """The comparator's answers for tb_byte: bit {swap, phase, pdcal, pucal}
+    (swap * 512 + phase * 256 + pdcal * 16 + pucal)."""
     value = 0
-    for phase in (0, 1):
-        for pd in range(CAL_CODES):
-            for pu in range(CAL_CODES):
-                if model.zq_cmp(phase, pd, pu):
-                    value |= 1 << (phase * 256 + pd * 16 + pu)
+    for swap in (0, 1):
+        for phase in (0, 1):
+            for pd in range(CAL_CODES):
+                for pu in range(CAL_CODES):
+                    if model.zq_cmp(phase, pd, pu, swap):
+                        value |= 1 << (swap * 512 + phase * 256 + pd * 16 + pu)
     return value
+
+
+def offset_moved(data, sigmas):
+    """A copy of a model's JSON data with the ZQ comparator's own offset moved by sigmas x cmp_sigma_v: the
+    threshold with SWAP = 0 up by it and the one with SWAP = 1 down by it (the comparator's own offset enters the
+    two states with opposite signs; the reference's part, their mean, stays). sigmas = None: the offset-free
+    comparator, both thresholds at their mean."""
+    out = json.loads(json.dumps(data))
+    zq = out["zq"]
+    t0, t1, sigma = float(zq["cmp_offset_v"]), float(zq["cmp_offset_swap_v"]), float(zq["cmp_sigma_v"])
+    if sigmas is None:
+        zq["cmp_offset_v"] = zq["cmp_offset_swap_v"] = 0.5 * (t0 + t1)
+        out["generator"] = "ospod.rtl.offset_moved: the comparator's own offset taken out"
+    else:
+        zq["cmp_offset_v"], zq["cmp_offset_swap_v"] = t0 + sigmas * sigma, t1 - sigmas * sigma
+        out["generator"] = f"ospod.rtl.offset_moved: the comparator's own offset moved by {sigmas:+g} sigma"
+    return out
 
 
 PERIOD = prbs.prbs7(prbs.PERIOD)
@@ -474,19 +588,24 @@ def aligner_streams(cfg, bits, cycles):
 
 
 def closed_eye(data, model_cls, codes_dly):
-    """A derived model whose read pulse is scaled down (halved each step) until no point of the Vref and
-    delay codes passes. Returns (data, scale); raises RtlError if eight halvings do not close it."""
+    """A derived model whose read node's swing is scaled down (halved each step: both step responses and the one
+    level's height above the zero level) until no point of the Vref and delay codes passes, at the driver's codes the
+    logic will find on it (the chopped search, four ODT legs: Model.at_codes). Returns (data, scale); raises RtlError
+    if eight halvings do not close it."""
     scale = 1.0
     for _ in range(8):
         scale /= 2
         derived = json.loads(json.dumps(data))
-        derived["read"]["p_v"] = [p * scale for p in data["read"]["p_v"]]
+        for key in ("rise_v", "fall_v"):
+            derived["read"][key] = [p * scale for p in data["read"][key]]
         derived["read"]["v1_v"] = data["read"]["v0_v"] + (data["read"]["v1_v"] - data["read"]["v0_v"]) * scale
         model = model_cls(derived)
+        zq = expected_zq(model)
+        model = model.at_codes(zq["pdcal"], zq["pucal"] if zq["pucal"] is not None else model.read.pucal, 6, 4)
         if not any(point_passes(model, v, d) for v in range(VREF_CODES) for d in range(codes_dly)):
-            derived["generator"] = f"ospod.rtl closed_eye: {data.get('generator', '?')}, read pulse x {scale}"
+            derived["generator"] = f"ospod.rtl closed_eye: {data.get('generator', '?')}, read swing x {scale}"
             return derived, scale
-    raise RtlError("the read pulse scaled by 1/256 still passes at some point: no closed-eye case")
+    raise RtlError("the read swing scaled by 1/256 still passes at some point: no closed-eye case")
 
 
 # ---------------------------------------------------------------- the simulator
@@ -502,7 +621,7 @@ def _simulator_check():
         raise RtlError(f"cocotb is not installed in this Python ({error})") from None
 
 
-def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rtl_files=RTL_FILES):
+def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rtl_files=RTL_FILES, dly_param=True):
     """Build an HDL top of tests/logic (tb_byte with the whole RTL, or tb_train with ospod_train) and run its
     cocotb test on a list of cases (dicts: name, kind, model, and what the kind needs). Returns the bench's
     results (dict with 'cases' and 'checks'). Raises RtlError if the bench could not run or did not finish
@@ -525,7 +644,8 @@ def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rt
     runner = get_runner("icarus")
     build_log = folder / "build.log"
     try:
-        runner.build(sources=[str(p) for p in sources], hdl_toplevel=top, parameters={"DLY_BITS": width},
+        runner.build(sources=[str(p) for p in sources], hdl_toplevel=top,
+                     parameters={"DLY_BITS": width} if dly_param else {},
                      build_dir=str(folder / "sim_build"), timescale=("1ps", "1ps"), always=True,
                      build_args=["-Wno-sensitivity-entire-vector", "-Wno-sensitivity-entire-array"],
                      log_file=str(build_log))
@@ -578,12 +698,15 @@ class ZqPart:
         self.zq_pd_ohm = om._vec(om._field(zq, "pd_ohm", "zq"), "zq.pd_ohm", om.CAL_CODES, positive=True)
         self.zq_pu_ohm = om._vec(om._field(zq, "pu_ohm", "zq"), "zq.pu_ohm", om.CAL_CODES, positive=True)
         self.cmp_offset_v = om._num(om._field(zq, "cmp_offset_v", "zq"), "zq.cmp_offset_v")
+        self.cmp_offset_swap_v = om._num(om._field(zq, "cmp_offset_swap_v", "zq"), "zq.cmp_offset_swap_v")
+        self.tap_shift_v = om._num(om._field(zq, "tap_shift_v", "zq"), "zq.tap_shift_v")
+        self.cmp_sigma_v = om._num(om._field(zq, "cmp_sigma_v", "zq"), "zq.cmp_sigma_v", nonneg=True)
         self.zq_settle_s = om._num(om._field(zq, "settle_s", "zq"), "zq.settle_s", nonneg=True)
 
-    def zq_cmp(self, phase, pdcal, pucal):
+    def zq_cmp(self, phase, pdcal, pucal, swap):
         """Model.zq_cmp (ospod/model.py), on this part's fields."""
-        from .model import Model
-        return Model.zq_cmp(self, phase, pdcal, pucal)
+        from .model import zq_answer
+        return zq_answer(self, phase, pdcal, pucal, swap)
 
     @classmethod
     def load(cls, path):
@@ -642,6 +765,11 @@ def find_zq(model_json, folder):
 
 
 CORNER_FREE_AT = "tt"      # the corner whose bench also takes the models of no corner (model_synthetic)
+# The offset cases aimed at the side rule (design note "zq: the chopped search", "An order at an end of the range"):
+# at 5 sigma an order is kept at an end (the end, by corner: 15 at slow, where the codes sit high; 0 at fast, with the
+# model's own offset's sign), and at OFFSET_APART_SIGMAS the orders lie beyond ospod.model.ZQ_APART_CODES.
+OFFSET_CLIP = {"slow": 15, "fast": 0}
+OFFSET_APART_SIGMAS = 20
 
 
 def corner_models(models, corner):
@@ -657,8 +785,10 @@ def corner_models(models, corner):
     for path in models:
         try:
             own = json.loads(pathlib.Path(path).read_text()).get("corner")
-        except (OSError, ValueError) as error:
+        except (OSError, ValueError, AttributeError) as error:
             raise RtlError(f"{path}: {error}") from None
+        if not isinstance(own, str) or not own.strip():
+            raise RtlError(f"{path}: no corner's name (got {own!r}); a model is never taken for another corner's")
         if own == corner or (corner == CORNER_FREE_AT and own not in named):
             chosen.append(path)
     if not chosen:
@@ -691,20 +821,39 @@ def bench_cases(folder, case_dir=None, corner=None):
             raise RtlError(f"{path}: the model has {model.dly_codes} delay codes, the delay line "
                            f"(circuits/dqs_dly.sp) {codes_dly}: the model is older than the circuit")
         stem = path.stem
-        cases.append({"name": stem, "kind": "full", "model": str(path.resolve())})
+        # the full case ends with the open ZQ resistor in mission (the open_zq case's second part)
+        cases.append({"name": stem, "kind": "full", "model": str(path.resolve()),
+                      "open_model": str((derived_dir / f"{stem}_open_zq.json").resolve())})
         for kind, change in (("open_zq", 1e12), ("short_zq", 1e-3)):
             derived = json.loads(json.dumps(data))
             derived["zq"]["rzq_ohm"] = change
             derived["generator"] = f"ospod.rtl bench_cases: {stem} with rzq_ohm = {change}"
             out = derived_dir / f"{stem}_{kind}.json"
             out.write_text(json.dumps(derived))
-            cases.append({"name": f"{stem}:{kind}", "kind": kind, "model": str(out.resolve())})
+            cases.append({"name": f"{stem}:{kind}", "kind": kind, "model": str(out.resolve()), "good": str(path.resolve())})
         weak = json.loads(json.dumps(data))       # a pull-up replica three times too weak: only its side fails
         weak["zq"]["pu_ohm"] = [3 * r for r in data["zq"]["pu_ohm"]]
         weak["generator"] = f"ospod.rtl bench_cases: {stem} with the replica pull-up x 3"
         out = derived_dir / f"{stem}_weak_pu.json"
         out.write_text(json.dumps(weak))
         cases.append({"name": f"{stem}:weak_pu", "kind": "weak_pu", "model": str(out.resolve())})
+        # the comparator's own offset moved by +3 and -3 sigma, and +5 and -5: the chopped codes against the offset-free
+        # comparator's; at 5 sigma an order is kept at 15 at the slow corner (both signs) and at 0 at the fast corner
+        # (the sign of the model's own offset), which those cases check (OFFSET_CLIP); at +20 sigma the orders lie
+        # beyond the bound (ospod.model.ZQ_APART_CODES), which the case checks flagged
+        free = expected_zq(Model(offset_moved(data, None)))
+        own = float(data["zq"]["cmp_offset_v"]) - float(data["zq"]["cmp_offset_swap_v"])
+        for sigmas in (3, -3, 5, -5, OFFSET_APART_SIGMAS):
+            moved = offset_moved(data, sigmas)
+            moved["generator"] += f" ({stem})"
+            out = derived_dir / f"{stem}_offset_{'p' if sigmas > 0 else 'm'}{abs(sigmas)}.json"
+            out.write_text(json.dumps(moved))
+            clip = OFFSET_CLIP.get(model.corner) if abs(sigmas) == 5 else None
+            if clip == 0 and (sigmas > 0) != (own > 0):
+                clip = None
+            cases.append({"name": f"{stem}:offset_{sigmas:+d}sigma", "kind": "zq_offset", "model": str(out.resolve()),
+                          "sigmas": sigmas, "free": {"pdcal": free["pdcal"], "pucal": free["pucal"]}, "clip": clip,
+                          "expect": "apart" if sigmas == OFFSET_APART_SIGMAS else ""})
         closed, scale = closed_eye(data, Model, codes_dly)
         out = derived_dir / f"{stem}_closed_eye.json"
         out.write_text(json.dumps(closed))
@@ -721,12 +870,15 @@ def bench_cases(folder, case_dir=None, corner=None):
             # a narrow Vref DAC (64 codes over +/- 20 mV about the middle of the swing): every Vref code
             # passes, so the Vref window spans the whole range (a run of 64 codes, clipped at both ends)
             narrow = json.loads(json.dumps(data))
-            middle = 0.5 * (data["read"]["v0_v"] + data["read"]["v1_v"])
+            zq = expected_zq(model)             # the middle of the swing at the codes the logic finds (Model.at_codes)
+            swing = model.at_codes(zq["pdcal"], zq["pucal"] if zq["pucal"] is not None else model.read.pucal, 6, 4).read
+            middle = 0.5 * (swing.v0_v + swing.v1_v)
             narrow["vref"]["v"] = [middle - 0.02 + 0.04 * k / (VREF_CODES - 1) for k in range(VREF_CODES)]
             narrow["generator"] = f"ospod.rtl bench_cases: {stem} with Vref codes over +/- 20 mV about {middle:.3f} V"
             out = derived_dir / f"{stem}_narrow_vref.json"
             out.write_text(json.dumps(narrow))
-            cases.append({"name": f"{stem}:narrow_vref", "kind": "full", "model": str(out.resolve())})
+            cases.append({"name": f"{stem}:narrow_vref", "kind": "full", "model": str(out.resolve()),
+                          "settings": {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}})
     # the strobe's phase against ck0 is unknown in the hardware: three more phases over the first quarter period
     # (the calibration's bits repeat their pattern, rotated, every quarter), and a phase detector stuck
     # (shorter points, for the bench's time: the model answers at once, and 256 bits hold two PRBS7 periods);
@@ -747,20 +899,48 @@ def bench_cases(folder, case_dir=None, corner=None):
 
 def bench(folder, case_dir=None, rtl_dir=None, corner=None):
     """The logic bench at `corner` (None: every model): ospod_train's unit check (tb_train, pass tables of known
-    shape), then the byte with the model in the loop (tb_byte, every case of bench_cases at that corner).
+    shape) and ospod_zq_cal's (tb_zq, comparator tables of known shape), then the byte with the model in the loop
+    (tb_byte, every case of bench_cases at that corner).
     Returns (failures, checks, results)."""
     folder = pathlib.Path(folder)
     cases = bench_cases(folder, case_dir, corner)
     unit = run_cases([], folder / "train_unit", rtl_dir, top="tb_train", module="test_train",
                      rtl_files=["ospod_train.sv"])
+    zq_unit = run_cases([], folder / "zq_unit", rtl_dir, top="tb_zq", module="test_zq", rtl_files=["ospod_zq_cal.sv"],
+                        dly_param=False)
     results = run_cases(cases, folder / "byte", rtl_dir)
-    results["cases"] = unit["cases"] + results["cases"]
-    results["checks"] = unit["checks"] + results["checks"]
+    results["cases"] = unit["cases"] + zq_unit["cases"] + results["cases"]
+    results["checks"] = unit["checks"] + zq_unit["checks"] + results["checks"]
     checks = results["checks"]
     if not checks:
         raise RtlError("the bench made no check")
-    failures = [c for c in checks if not c["ok"]]
+    failures = [c for c in checks if not c["ok"] and not c.get("miss")]
+    results["misses"] = [c for c in checks if not c["ok"] and c.get("miss")]
     return len(failures), len(checks), results
+
+
+LINT_TOP = "ospod_byte"
+
+
+def lint(rtl_dir=None, top=LINT_TOP):
+    """Verilator's lint of the RTL with every warning on: `verilator --lint-only -Wall --top-module TOP` on rtl/*.sv
+    (RTL_FILES, in their order). Returns Verilator's output; raises RtlError when verilator is not on PATH, a file
+    is missing, or it reports any warning or error (its exit code is not 0)."""
+    rtl_dir = pathlib.Path(rtl_dir) if rtl_dir else ROOT / "rtl"
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise RtlError("verilator is not on PATH: the RTL's lint cannot run")
+    sources = [rtl_dir / name for name in RTL_FILES]
+    missing = [str(p) for p in sources if not p.is_file()]
+    if missing:
+        raise RtlError(f"missing HDL source {', '.join(missing)}")
+    import subprocess
+    done = subprocess.run([tool, "--lint-only", "-Wall", "--top-module", top, *map(str, sources)],
+                          capture_output=True, text=True, cwd=rtl_dir)
+    text = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise RtlError(f"verilator --lint-only -Wall reports on {rtl_dir} (exit {done.returncode}):\n{text}")
+    return text
 
 
 def main(argv=None):
@@ -770,12 +950,17 @@ def main(argv=None):
     b.add_argument("--folder", default=None, help="work folder (default $SIGNOFF_DIR or build/rtl/bench)")
     b.add_argument("--corner", default=None,
                    help="the corner whose models the bench takes (default $SIGNOFF_CORNER; without either, every model)")
+    sub.add_parser("lint", help="verilator --lint-only -Wall on rtl/ (make lint): clean or exit 1")
     f = sub.add_parser("find", help="find_codes on one model")
     f.add_argument("model")
     f.add_argument("--folder", default=str(ROOT / "build" / "rtl" / "find"))
     f.add_argument("--phase-ps", type=float, default=None,
                    help="the strobe's phase for the phase detector (ps; default ospod.model.DLYCAL_PHASE_S)")
     args = parser.parse_args(argv)
+    if args.command == "lint":
+        lint()
+        print(f"verilator --lint-only -Wall: rtl/ ({len(RTL_FILES)} files, top {LINT_TOP}) is clean")
+        return 0
     if args.command == "find":
         phase = None if args.phase_ps is None else args.phase_ps * 1e-12
         print(json.dumps(find_codes(args.model, args.folder, phase), indent=1))
@@ -785,13 +970,16 @@ def main(argv=None):
     corner = args.corner or os.environ.get("SIGNOFF_CORNER") or None
     failures, checks, results = bench(folder, corner=corner)
     for check in results["checks"]:
-        status = "ok  " if check["ok"] else "FAIL"
+        status = "ok  " if check["ok"] else ("MISS" if check.get("miss") else "FAIL")
         detail = str(check["detail"]).replace("=", ":")       # only the two figures below carry ' = '
         print(f"# {status} {check['case']}: {check['name']}: {detail}")
     print(f"# {len(results['cases'])} cases ({'the models of corner ' + corner if corner else 'every model'}), "
           f"{time.monotonic() - started:.0f} s")
+    for check in results["misses"]:
+        print(f"# listed miss (a design limit, not a failure of the logic): {check['case']}: {check['name']}")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
+    print(f"misses = {len(results['misses'])}")
     return 0
 
 

@@ -4,9 +4,20 @@
 //   Write: per DQ, the user's 16-bit word (or, with CTRL.TX_PRBS, the PRBS7 generator's word, the same
 //   on every DQ) goes through ospod_tx_gearbox to a nibble for ser4 (nibble bit 0 = D0, first on the
 //   wire). The driver drives only in mission with CTRL.WRITE set: there its legs are LEGS.WR (reset:
-//   six legs = 40 ohm, both sides). Otherwise the DQ is a read termination: the nibbles are held at
-//   1111 and the pull-up legs are LEGS.ODT (reset: four legs = 60 ohm), the pull-downs off.
+//   six legs = 40 ohm, both sides), with the strobe's driver (dqs_drive), from the word clock where the write
+//   starts to two word clocks after it ends (the last word's nibbles and ser4's latency leave on an enabled
+//   driver). Otherwise the nibbles are held at 1111, and the DQ is a read termination (the pull-up legs
+//   LEGS.ODT, reset: four legs = 60 ohm; the pull-downs off) only while the byte reads, that is while the
+//   strobe gate (dqs_en) is open: in read training, framing and mission reads. Else every leg is off (idle,
+//   a mission with neither a write nor a read, reset, ZQ, FAIL): the pins float on the DRAM's own
+//   termination, and no current is lost in the controller's legs.
 //   The strobe's nibble is the constant 1010 in time order (dqs_nib = 4'b0101, D0 = 1).
+//   The driver's codes (pdcal, pucal) come from ospod_regs, which changes them only in a quiet cycle (every
+//   leg enable and the strobe driver off: bus_quiet) and raises code_hold for the cycle after, in which every
+//   enable is held off here: every leg enable is off in the cycle before and the cycle after a code change,
+//   so that the pre-driver (which gates every leg gate with its leg's enable, circuits/pod_predrv.sp) holds
+//   every leg gate off while the four code lines switch, in whatever order (a binary step such as 7 to 8 could
+//   else pass through 0 or 15 at the legs). A new code waits (ZQ_STATUS.PENDING) for the first quiet cycle.
 //   Write data-bus inversion (CTRL.WR_DBI, the specification's later work): per beat (bit j of the eight DQ
 //   words, one UI on the wire), when more than four of the eight bits are 0, all eight go out inverted and
 //   the DBI_n pin (a ninth lane: dbi_nib, through its own tx gearbox, ser4 and driver like a DQ's) is 0 for
@@ -15,8 +26,8 @@
 //   Read: per DQ, the two des2s' bits go through ospod_rx_gearbox (order and framing found by the logic)
 //   to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
 //   in mission, as an error monitor (ERR registers).
-//   Calibration and training: ospod_zq_cal drives the replica (zq_pdcal, zq_pucal, zq_phase, zq_clk,
-//   zq_cmp); ospod_train calibrates the delay line against the quarter clock phases (pd) and steps
+//   Calibration and training: ospod_zq_cal drives the replica (zq_pdcal, zq_pucal, zq_phase, zq_swap,
+//   zq_clk, zq_cmp; a chopped search: each side in both SWAP orders); ospod_train calibrates the delay line against the quarter clock phases (pd) and steps
 //   vref_code and dly_code; ospod_ctrl runs the sequence and opens the strobe
 //   gate (dqs_en) for read training and reads; ospod_regs holds the settings, flags and overrides, and
 //   every code to the analog passes its override mux.
@@ -26,11 +37,14 @@
 //   dbi_nib[3:0]       the DBI_n pin's nibble to its ser4 (clk300): 1111 unless a write inverts a beat
 //   dqs_drive          the strobe's driver is on (a mission write; otherwise the DRAM drives the strobe)
 //   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1, fall Q0, fall Q1 (bit 0 .. 3)
-//   pdcal, pucal       driver codes; zq_pdcal, zq_pucal the replica's codes
+//   pdcal, pucal       driver codes (registers, changed only on a quiet bus); zq_pdcal, zq_pucal the replica's
 //   zq_phase, zq_clk, zq_cmp   replica phase (0 pull-down, 1 pull-up), comparator clock, its output
+//   zq_swap            zq_replica SWAP: 1 = the comparator's inputs exchanged and its output taken from the other
+//                      latch side (CMP keeps its sense; the comparator's own offset enters with the other sign)
 //   zq_en              the replica's enable (zq_replica EN): high while a calibration runs (ospod_zq_cal busy),
 //                      so that the ZQ pin's 240 ohm draws current only then
-//   vref_code[5:0], dly_code[DLY_BITS-1:0], dqs_en (dqs_rx EN), pu_en[6:0], pd_en[6:0] (leg enables)
+//   vref_code[5:0], dly_code[DLY_BITS-1:0], dqs_en (dqs_rx EN), pu_en[6:0], pd_en[6:0] (leg enables: a write's
+//                      LEGS.WR both sides, a read's LEGS.ODT on the pull-ups while the gate is open, else 0)
 //   vref_en            the Vref DAC's enable (vref_dac EN): low in idle, the ladder off
 //   pd[3:0]            the phase detector: the delayed strobe OUT (DQSD) sampled by four kit flip-flops
 //                      (sg13g2_dfrbpq_1) on the rising edges of ck0, ck90, ck180, ck270 (bit k on k x 90
@@ -52,7 +66,10 @@
 //   `.subckt dqs_dly` line of its circuit (the logic bench passes that count; the default is today's 6).
 // Design choices: one PRBS7 checker per DQ serves training and the mission's error monitor; words leave
 //   each DQ with their own valid flag (framing is per DQ; the byte does no deskew across DQ, which the
-//   model's identical DQ do not need).
+//   model's identical DQ do not need). The read termination follows the strobe gate, not the absence of a
+//   write, so that the bus is quiet between bursts and a new driver code can be applied there; a code
+//   change holds the enables off for one cycle (code_hold) instead of needing the enables' next value, so
+//   that the enables keep their timing against the data in every other cycle.
 `default_nettype none
 
 module ospod_byte #(
@@ -81,6 +98,7 @@ module ospod_byte #(
     output logic [3:0]           zq_pdcal,
     output logic [3:0]           zq_pucal,
     output logic                 zq_phase,
+    output logic                 zq_swap,
     output logic                 zq_clk,
     output logic                 zq_en,
     input  logic                 zq_cmp,
@@ -139,6 +157,9 @@ module ospod_byte #(
     logic        dlycal_done, dlycal_fail, centred_fail;
     logic [3:0]  pd_changes;
     logic [15:0] dlycal_status;
+    logic [3:0]  zq_pd_a, zq_pd_b, zq_pu_a, zq_pu_b;
+    logic        zq_long_ok, zq_refused, zq_was_short, zq_flat, zq_at_end, zq_apart;
+    logic        bus_quiet, code_hold;
 
     // ---------------- the phase detector's bits, two-flop synchronisers on clk75
     logic [3:0] pd_m, pd_s;
@@ -164,7 +185,10 @@ module ospod_byte #(
         .status(status), .win_dly_lo(win_dly_lo), .win_dly_hi(win_dly_hi),
         .win_vref_lo(win_vref_lo), .win_vref_hi(win_vref_hi), .d1(d1), .dlycal(dlycal_status),
         .dlycal_h2(8'(h2_codes)),
-        .align(sel), .frame_off(frame_off), .lock(lock), .framed(framed), .errs(errs));
+        .align(sel), .frame_off(frame_off), .lock(lock), .framed(framed), .errs(errs),
+        .zq_chop({zq_pu_b, zq_pu_a, zq_pd_b, zq_pd_a}),
+        .zq_stat({zq_apart, zq_en, zq_at_end, zq_flat, zq_refused, zq_was_short, zq_long_ok}),
+        .quiet(bus_quiet), .code_hold(code_hold));
 
     // ---------------- sequence
     logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
@@ -183,16 +207,18 @@ module ospod_byte #(
 
     ospod_zq_cal u_zq (
         .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(zq_start), .short(zq_short || pzq_start), .cmp(zq_cmp),
-        .settle(zq_settle), .tmo_limit(zq_tmo), .phase(zq_phase), .cmp_clk(zq_clk),
+        .settle(zq_settle), .tmo_limit(zq_tmo), .phase(zq_phase), .swap(zq_swap), .cmp_clk(zq_clk),
         .rep_pd(zq_pdcal), .rep_pu(zq_pucal), .pdcal(pd_found), .pucal(pu_found),
+        .pd_a(zq_pd_a), .pd_b(zq_pd_b), .pu_a(zq_pu_a), .pu_b(zq_pu_b),
         .busy(zq_en), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
-        .pd_fail(zq_pd_fail), .pu_fail(zq_pu_fail));
+        .pd_fail(zq_pd_fail), .pu_fail(zq_pu_fail), .long_ok(zq_long_ok), .refused(zq_refused),
+        .was_short(zq_was_short), .flat(zq_flat), .at_end(zq_at_end), .apart(zq_apart));
 
     ospod_train #(.NDQ(NDQ), .DLY_BITS(DLY_BITS)) u_train (
         .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(tr_start), .bits_per_point(train_bits),
         .vref_init(vref_init), .dly_init(dly_init), .settle(train_settle), .tmo_limit(train_tmo),
         .chk_lock(lock), .chk_err(chk_err), .pd(pd_s), .chk_clear(tr_chk_clear), .sel(sel),
-        .vref_code(vref_found), .dly_code(dly_found), .busy(), .done(tr_done), .fail(tr_fail),
+        .vref_code(vref_found), .dly_code(dly_found), .done(tr_done), .fail(tr_fail),
         .timeout(tr_timeout), .clipped_dly(clipped_dly), .clipped_vref(clipped_vref), .d1(d1),
         .dly_lo(win_dly_lo), .dly_hi(win_dly_hi), .vref_lo(win_vref_lo), .vref_hi(win_vref_hi),
         .h_codes(h_codes), .h2_codes(h2_codes), .dlycal_done(dlycal_done), .dlycal_fail(dlycal_fail),
@@ -213,10 +239,29 @@ module ospod_byte #(
         .clk(clk75), .rst_n(rst_s), .gen_load(!tx_prbs), .gen_en(1'b1), .gen_word(prbs_word),
         .chk_clear(1'b1), .chk_en(1'b0), .chk_word(16'h0000), .lock(unused_lock), .err_count(unused_err));
 
-    assign pu_en   = drive ? wr_legs : odt_legs;
-    assign pd_en   = drive ? wr_legs : 7'd0;
+    // the leg enables: a write's (LEGS.WR both sides, and the strobe's driver) from the word clock where drive
+    // rises to two word clocks after it falls, so that the last word's four nibbles (the last one on tx_nib
+    // until 3.3 ns after the next word clock) and ser4's latency leave on an enabled driver; the read
+    // termination (LEGS.ODT on the pull-ups) only while the strobe gate is open (a training, framing or mission
+    // read); else every leg off: the pins float on the DRAM's own termination and draw no current. code_hold
+    // (ospod_regs) holds every enable off in the cycle after a change of the driver's codes, which ospod_regs
+    // makes only in a quiet cycle: every enable is then off in the cycle before and the cycle after it.
+    logic drive_d1, drive_d2;
+    always_ff @(posedge clk75 or negedge rst_s) begin
+        if (!rst_s) begin
+            drive_d1 <= 1'b0;
+            drive_d2 <= 1'b0;
+        end else begin
+            drive_d1 <= drive;
+            drive_d2 <= drive_d1;
+        end
+    end
+    wire wr_on = drive || drive_d1 || drive_d2;
+    assign pu_en     = code_hold ? 7'd0 : (wr_on ? wr_legs : (dqs_en ? odt_legs : 7'd0));
+    assign pd_en     = code_hold ? 7'd0 : (wr_on ? wr_legs : 7'd0);
+    assign dqs_drive = !code_hold && wr_on;
+    assign bus_quiet = (pu_en == 7'd0) && (pd_en == 7'd0) && !dqs_drive;
     assign dqs_nib = 4'b0101;
-    assign dqs_drive = drive;
 
     // ---------------- write data-bus inversion: a beat's eight bits inverted when more than four are 0
     // (continuous assignments, no loops in a combinational block: design note "Logic bench: loops in

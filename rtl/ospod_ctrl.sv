@@ -4,7 +4,7 @@
 // Function (state codes are the STATUS register's bits 15:13)
 //   0 RESET    sub-blocks cleared (clr for one cycle), eight cycles; then to ZQ if auto_start (register,
 //              default 1) or a START command is pending, else it waits here for START.
-//   1 ZQ       zq_start; waits for zq_done. zq_fail (open or shorted ZQ, time-out) -> FAIL.
+//   1 ZQ       zq_start; waits for zq_done. zq_fail (open or shorted ZQ, orders too far apart, time-out) -> FAIL.
 //   2 TRAIN    the strobe gate open (dqs_en) for read training; tr_start; waits for tr_done.
 //              tr_fail (no passing point, time-out) -> FAIL.
 //   3 FRAME    the gate closed for 16 cycles (the DRAM's burst ends), then open with frame_hunt: each
@@ -13,8 +13,8 @@
 //   4 MISSION  the gate open when rd_en and not wr_mode (a read); the checkers cleared once, four cycles
 //              in (mis_clear), so that they count errors of the mission stream. idle_req -> IDLE. With
 //              zq_interval not 0, every zq_interval x 1024 cycles of mission: pzq_start -> PZQ.
-//   5 IDLE     mission low (the driver off: the pins are read termination, which draws no current with
-//              the DRAM's outputs off), the gate closed, vref_en low (the Vref DAC's ladder off). Every
+//   5 IDLE     mission low (the driver off, and no read termination with the gate closed: every leg off, the
+//              pins on the DRAM's own termination, no current), the gate closed, vref_en low (the Vref DAC's ladder off). Every
 //              code stays where it is: the ZQ, Vref and delay codes are held in their registers (ospod_zq_cal,
 //              ospod_train, the overrides in ospod_regs), which idle never clears, and so are the gearboxes'
 //              alignment and framing (the clocks run). idle_req low: vref_en high at once; exit_wait cycles
@@ -23,10 +23,14 @@
 //              cycle later and mission two cycles after exit_wait (ospod.rtl.IDLE_READY_CLOCKS, checked by
 //              the logic bench). idle_req high again while exiting: back to idle, vref_en low.
 //   6 PZQ      the periodic short calibration: pzq_start (one cycle) to ospod_zq_cal, mission and the gate
-//              unchanged (the calibration works on the replica alone; the driver's codes change once, at
-//              its end, by at most one step each), back to MISSION at zq_done with no new clearing of the
-//              checkers. A failed short calibration loads nothing and leaves its flags in STATUS; the
-//              sequence stays in mission on the codes it had. idle_req waits for the end of a calibration.
+//              unchanged (the calibration works on the replica alone; its new codes, each a step at most,
+//              are loaded at its end and applied to the driver by ospod_regs at the first quiet cycle of
+//              the bus, between bursts), back to MISSION at zq_done with no new clearing of the checkers. A
+//              failed short calibration (one answer at every try, a side's code at an end, or no successful long
+//              calibration since the last failure: refused) loads nothing and leaves its flags in STATUS and
+//              ZQ_STATUS; the sequence stays in mission on the codes it had, and every later periodic
+//              calibration is refused until a START runs a long one. idle_req waits for the end of a
+//              calibration.
 //   7 FAIL     stays, gate closed, until START.
 //   The periodic count runs only in MISSION; it holds through PZQ and IDLE (a calibration follows an
 //   idle period of any length no sooner than the rest of its interval) and is cleared by START and reset.
@@ -45,7 +49,9 @@
 // Clock and reset: clk75; every flop has the asynchronous active-low reset.
 // Design choices: a stop on the first failure (FAIL), so that a flagged failure is never followed by a
 //   training or a mission on unknown codes; a failed periodic calibration is no such failure (the codes it
-//   had stay in force, and STATUS shows it). Idle powers down what comes back within the exit's 32 word
+//   had stay in force, and STATUS shows it). A ZQ_SHORT command (from ospod_regs to ospod_zq_cal, not
+//   through this block) runs in any state, FAIL too: after a failed long calibration it is refused (no
+//   successful long one), flagged, and loads nothing. Idle powers down what comes back within the exit's 32 word
 //   clocks: the strobe receiver's tail (gate closed; 200 uA) and the Vref DAC's ladder (40 uA; it settles
 //   within exit_wait, from the vref_dac bench at each corner); the strobe delay line's bias stays on (its
 //   decoupled bias lines need about 0.6 us to start, longer than the exit allows). The delay of an exit is

@@ -1,15 +1,23 @@
 // ospod_regs: the register block of the byte: codes readable and overridable, status and failure flags,
-// the delay-line calibration's half a UI in codes (H) and its flags,
-// time-out limits, ZQ settle cycles, training bits per point, leg enables, the idle request with its exit
-// delay, and the periodic ZQ interval. The map is the register page (docs/registers.md).
+// the delay-line calibration's half a UI in codes (H) and its flags, the ZQ calibration's orders' codes and
+// its status, time-out limits, ZQ settle cycles, training bits per point, leg enables, the idle request with
+// its exit delay, and the periodic ZQ interval. The map is the register page (docs/registers.md).
 //
 // Function
 //   A simple bus on clk75: a write takes wdata into the register at addr on a clock edge with we = 1;
 //   rdata is the register that addr named at the last clock edge (one clock of read latency: set addr, read
 //   rdata after the next edge). Read-only and reserved addresses ignore writes;
-//   reserved addresses read 0. CTRL's START and ZQ_SHORT bits are write-one pulses (one cycle, read 0).
+//   reserved addresses read 0. CTRL's START and ZQ_SHORT bits are write-one pulses (one cycle, read 0);
+//   ZQ_SHORT is taken in any state (ospod_zq_cal refuses it without a successful long calibration).
 //   Overrides: each code that goes to the analog (PDCAL, PUCAL, VREF, DLY) is the value found by the
 //   logic, or, with its override enable set, the override value; the found value stays readable.
+//   The driver's codes (pd_out, pu_out) are registers: a new pair (a calibration's, or OVR_ZQ's) is wanted at
+//   once but applied only in a cycle with quiet = 1 (ospod_byte: every leg enable and the strobe driver off),
+//   both codes at one edge; code_hold is high in the cycle after that edge, and ospod_byte holds every leg
+//   enable off in it, so that every enable is off in the cycle before and the cycle after a code change and
+//   the pre-driver (which gates every leg gate with its enable) keeps every leg gate off across it, whatever
+//   order the four code lines switch in. ZQ_STATUS.PENDING is high while the wanted pair
+//   differs from the applied one.
 //
 // Ports
 //   clk, rst_n              clk75 and the asynchronous active-low reset
@@ -25,13 +33,19 @@
 //   status[15:0], win_dly_lo/hi, win_vref_lo/hi, d1, dlycal[15:0], dlycal_h2, align, frame_off, lock, framed,
 //                           errs: read-only (dlycal: the delay-line calibration's H and flags, register
 //                           DLYCAL; dlycal_h2: its H2 = (H4 + 1) / 2 rounded down, register DLYCAL_H2)
+//   zq_chop[15:0]           the ZQ calibration's orders' codes (ZQ_CHOP: PD swap 0, PD swap 1, PU swap 0,
+//                           PU swap 1, four bits each from bit 0)
+//   zq_stat[6:0]            ospod_zq_cal's long_ok, was_short, refused, flat, at_end, busy, apart (ZQ_STATUS 7:1)
+//   quiet                   no leg enable and no strobe driver on in this cycle (ospod_byte)
+//   code_hold               high in the cycle after the driver's codes changed (ospod_byte holds the enables off)
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
 //   register page's defaults.
 // Design choices: the override multiplexers sit here, next to their enables, so that every code that
-//   reaches an analog port has passed one; the read data is registered (one clock of latency), so that the
-//   bus's input and output budgets each meet a register: combinational, the path from addr to rdata had
-//   20 % of the clock between the two budgets and missed by 0.62 ns at the kit's slow library (the flow).
+//   reaches an analog port has passed one; the driver's codes are applied here too, as registers, so that they
+//   change only at a clock edge chosen for a quiet bus; the read data is registered (one clock of latency), so
+//   that the bus's input and output budgets each meet a register: combinational, the path from addr to rdata
+//   had 20 % of the clock between the two budgets and missed by 0.62 ns at the kit's slow library (the flow).
 `default_nettype none
 
 module ospod_regs #(
@@ -67,7 +81,7 @@ module ospod_regs #(
     input  logic [3:0]           pu_found,
     input  logic [5:0]           vref_found,
     input  logic [DLY_BITS-1:0]  dly_found,
-    output logic [3:0]           pd_out,
+    output logic [3:0]           pd_out,       // registers: applied on a quiet bus
     output logic [3:0]           pu_out,
     output logic [5:0]           vref_out,
     output logic [DLY_BITS-1:0]  dly_out,
@@ -83,7 +97,11 @@ module ospod_regs #(
     input  logic [4*NDQ-1:0]     frame_off,
     input  logic [NDQ-1:0]       lock,
     input  logic [NDQ-1:0]       framed,
-    input  logic [16*NDQ-1:0]    errs
+    input  logic [16*NDQ-1:0]    errs,
+    input  logic [15:0]          zq_chop,
+    input  logic [6:0]           zq_stat,
+    input  logic                 quiet,
+    output logic                 code_hold
 );
 
     localparam logic [15:0] ID = 16'h0D05;
@@ -95,7 +113,7 @@ module ospod_regs #(
         A_ZQ_SETTLE = 6'h0E, A_TRAIN_TMO = 6'h0F, A_TRAIN_BITS = 6'h10, A_VREF_INIT = 6'h11,
         A_DLY_INIT = 6'h12, A_TRAIN_SETTLE = 6'h13, A_ALIGN_LO = 6'h14, A_ALIGN_HI = 6'h15,
         A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_DLYCAL = 6'h19, A_DLYCAL_H2 = 6'h1A,
-        A_ERR0 = 6'h20, A_IDLE = 6'h28, A_ZQ_INTERVAL = 6'h29;
+        A_ZQ_STATUS = 6'h1B, A_ZQ_CHOP = 6'h1C, A_ERR0 = 6'h20, A_IDLE = 6'h28, A_ZQ_INTERVAL = 6'h29;
 
     // reset values: an exit waits 16 cycles (213 ns) for the Vref DAC, about twice its slowest settling to the
     // eye's margin over the corners (the vref_dac bench through the model); the periodic calibration every
@@ -149,8 +167,23 @@ module ospod_regs #(
         end
     end
 
-    assign pd_out   = ovr_pd_en   ? ovr_pd_v   : pd_found;
-    assign pu_out   = ovr_pu_en   ? ovr_pu_v   : pu_found;
+    // the driver's codes: the wanted pair (found, or the override) is applied only on a quiet bus (every leg
+    // enable and the strobe driver off in this cycle: quiet, from ospod_byte), and code_hold keeps every enable
+    // off in the cycle after the change, so that the legs' gates are held off across it by the pre-driver
+    wire  [3:0] want_pd = ovr_pd_en ? ovr_pd_v : pd_found;
+    wire  [3:0] want_pu = ovr_pu_en ? ovr_pu_v : pu_found;
+    wire        code_pending = (want_pd != pd_out) || (want_pu != pu_out);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_out <= 4'd7; pu_out <= 4'd7; code_hold <= 1'b0;
+        end else begin
+            code_hold <= code_pending && quiet;
+            if (code_pending && quiet) begin
+                pd_out <= want_pd;
+                pu_out <= want_pu;
+            end
+        end
+    end
     assign vref_out = ovr_vref_en ? ovr_vref_v : vref_found;
     assign dly_out  = ovr_dly_en  ? ovr_dly_v  : dly_found;
 
@@ -187,6 +220,8 @@ module ospod_regs #(
             A_LOCK:         rd_mux = {framed, lock};
             A_DLYCAL:       rd_mux = dlycal;
             A_DLYCAL_H2:    rd_mux = {8'd0, dlycal_h2};
+            A_ZQ_STATUS:    rd_mux = {8'd0, zq_stat, code_pending};
+            A_ZQ_CHOP:      rd_mux = zq_chop;
             A_IDLE:         rd_mux = {2'd0, exit_wait, 7'd0, idle_req};
             A_ZQ_INTERVAL:  rd_mux = zq_interval;
             default: begin

@@ -168,7 +168,7 @@ module ospod_rx_gearbox (
             hunt_q <= frame_hunt;
             hunt_d <= hunt_q;
             if (first) begin
-                word300  <= hit ? win[off_q +: 16] : win[frame_off300 +: 16];
+                word300  <= hit ? win[{1'b0, off_q} +: 16] : win[{1'b0, frame_off300} +: 16];
                 valid300 <= (framed300 && !(hunt_q && !hunt_d)) || (hit && now_q);
             end
             if (!hunt_q) begin

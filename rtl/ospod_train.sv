@@ -63,7 +63,7 @@
 //   chk_clear           to every checker (combinational from the state register)
 //   sel                 per DQ alignment select, DQ i in sel[4i+3:4i]
 //   vref_code, dly_code the codes in force (the sweep's point while training; the trained codes after)
-//   busy, done, fail, timeout, clipped_dly, clipped_vref
+//   done, fail, timeout, clipped_dly, clipped_vref
 //   d1                  the first delay sweep's centre
 //   dly_lo/hi, vref_lo/hi   the runs the last delay sweep's and the Vref sweep's centres were taken from
 //                       (the failing run when centred_fail)
@@ -101,7 +101,6 @@ module ospod_train #(
     output logic [4*NDQ-1:0]      sel,
     output logic [5:0]            vref_code,
     output logic [DLY_BITS-1:0]   dly_code,
-    output logic                  busy,
     output logic                  done,
     output logic                  fail,
     output logic                  timeout,
@@ -165,6 +164,7 @@ module ospod_train #(
 
     wire [CB-1:0] cmax = (phase == 2'd1) ? VMAX : DMAX;
     wire [15:0]   words = (bits_per_point[15:4] == 12'd0) ? 16'd1 : {4'd0, bits_per_point[15:4]};
+    wire          unused_bits_low = ^bits_per_point[3:0];   // a point is taken in whole 16-bit words
 
     assign chk_clear = (st == T_CLEAR);
 
@@ -226,11 +226,10 @@ module ospod_train #(
     // the centre chosen at the end of a sweep
     // rq(y): the nearest whole number to y / 4, a tie (y mod 4 = 2) to the even one
     function automatic logic [CB+2:0] rq(input logic [CB+4:0] y);
-        rq = (CB+3)'(y >> 2) + (CB+3)'(y[1] & (y[0] | y[2]));
+        rq = (CB+3)'(y >> 2) + {{(CB+2){1'b0}}, y[1] & (y[0] | y[2])};
     endfunction
     logic          w_ok, w_clip, w_fail;
     logic [CB-1:0] w_start, w_centre, w_hi;
-    logic [CB:0]   w_len;
     logic [CB+4:0] f_y2, f_up_y, f_dn_y8;               // 2 (lo + hi); + H4; - H4 + 8 (two codes, kept >= 0)
     logic [CB+2:0] f_up_r, f_dn_r8;                     // rq of each: the codes (the down one two codes up)
     logic [CB-1:0] f_lo, f_hi, f_up_c, f_dn_c;
@@ -254,7 +253,7 @@ module ospod_train #(
                                                            : (CB+2)'(DMAX) - ((CB+2)'(f_dn_c) << 1);
         f_take_up = f_up_ok && (!f_dn_ok || f_up_mid <= f_dn_mid);
 
-        w_ok = 1'b1; w_clip = 1'b0; w_fail = 1'b0; w_start = in_start; w_len = in_len;
+        w_ok = 1'b1; w_clip = 1'b0; w_fail = 1'b0; w_start = in_start;
         w_centre = CB'(in_start + ((in_len - 1'b1) >> 1));
         w_hi     = CB'(in_start + in_len - 1'b1);
         if (in_len == '0) begin
@@ -264,7 +263,7 @@ module ospod_train #(
                 w_fail = 1'b1; w_start = f_lo; w_hi = f_hi;
                 w_centre = f_take_up ? f_up_c : f_dn_c;
             end else begin
-                w_clip = 1'b1; w_start = any_start; w_len = any_len;
+                w_clip = 1'b1; w_start = any_start;
                 w_centre = CB'(any_start + ((any_len - 1'b1) >> 1));
                 w_hi     = CB'(any_start + any_len - 1'b1);
             end
@@ -283,14 +282,14 @@ module ospod_train #(
             ones <= '0; pd_prev <= '0; kbit <= '0;
             lc0 <= '0; lc1 <= '0; lk0 <= '0; lk1 <= '0; lv0 <= 1'b0; lv1 <= 1'b0; gsum <= '0; gn <= '0; h4 <= '0; dq <= '0; drem <= '0;
             vref_code <= 6'd33; dly_code <= DLY_BITS'(1 << (DLY_BITS - 1));
-            busy <= 1'b0; done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
+            done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
             clipped_dly <= 1'b0; clipped_vref <= 1'b0;
             d1 <= '0; dly_lo <= '0; dly_hi <= '0; vref_lo <= '0; vref_hi <= '0;
             h_codes <= '0; dlycal_done <= 1'b0; dlycal_fail <= 1'b0; pd_changes <= '0; centred_fail <= 1'b0;
         end else if (clr) begin
             st <= T_IDLE;
             vref_code <= vref_init; dly_code <= dly_init;
-            busy <= 1'b0; done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
+            done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
             clipped_dly <= 1'b0; clipped_vref <= 1'b0;
             h_codes <= '0; h4 <= '0; dlycal_done <= 1'b0; dlycal_fail <= 1'b0; pd_changes <= '0; centred_fail <= 1'b0;
         end else begin
@@ -301,7 +300,7 @@ module ospod_train #(
             if (expired) begin
                 st <= T_IDLE;
                 vref_code <= vref_init; dly_code <= dly_init;
-                busy <= 1'b0; done <= 1'b1; fail <= 1'b1; timeout <= 1'b1;
+                done <= 1'b1; fail <= 1'b1; timeout <= 1'b1;
             end else case (st)
                 T_IDLE: if (start) begin
                     st <= T_CSET; phase <= 2'd0; code <= '0; sel <= '0;
@@ -310,7 +309,7 @@ module ospod_train #(
                     lv0 <= 1'b0; lv1 <= 1'b0; gsum <= '0; gn <= '0; h4 <= '0;
                     pre <= '0; tunits <= '0;
                     vref_code <= vref_init; dly_code <= dly_init;
-                    busy <= 1'b1; done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
+                    done <= 1'b0; fail <= 1'b0; timeout <= 1'b0;
                     clipped_dly <= 1'b0; clipped_vref <= 1'b0;
                     h_codes <= '0; dlycal_done <= 1'b0; dlycal_fail <= 1'b0; pd_changes <= '0; centred_fail <= 1'b0;
                 end
@@ -433,7 +432,7 @@ module ospod_train #(
                     if (!w_ok) begin
                         st <= T_IDLE;
                         vref_code <= vref_init; dly_code <= dly_init;
-                        busy <= 1'b0; done <= 1'b1; fail <= 1'b1;
+                        done <= 1'b1; fail <= 1'b1;
                     end else begin
                         if (phase == 2'd1) begin
                             vref_code <= w_centre[5:0]; vref_lo <= w_start[5:0]; vref_hi <= w_hi[5:0];
@@ -449,7 +448,7 @@ module ospod_train #(
                         frun_len <= '0; fin_len <= '0; fin_start <= '0;
                         code <= '0;
                         if (phase == 2'd2) begin
-                            st <= T_IDLE; busy <= 1'b0; done <= 1'b1;
+                            st <= T_IDLE; done <= 1'b1;
                         end else begin
                             phase <= phase + 1'b1; st <= T_SET;
                         end

@@ -1,5 +1,6 @@
-"""Tests of ospod.char.rx: parsing of its logs, and its two decks' control sections run in ngspice on
-stand-in cells with known answers (a comparator with a set offset, a DAC with the ideal staircase).
+"""Tests of ospod.char.rx: parsing of its logs, sign-off's mismatch sample header, and the two decks' control
+sections (the Vref DAC's, and sign-off's slicer deck that rx runs) in ngspice on stand-in cells with known answers (a
+comparator with a set offset, a DAC with the ideal staircase).
 
 The stand-ins are bench-style behavioural sources written here, not the project's circuits: they test
 the search and the code loop, not the blocks. ngspice runs without the kit (a header of .param lines).
@@ -56,39 +57,25 @@ def test_parse_vref_garbled_fails(garble):
         rx.parse_vref("\n".join(lines) + "\n")
 
 
-OFFSETS = [7.3e-3, -12.1e-3, 0.4e-3, 25.0e-3]
+def offset_log(mv):
+    """A log of sign-off's slicer deck (benches/slicer_offset.sp) that found an offset of mv (mV)."""
+    return ("Note: Simulation executed from .control section\n"
+            f"trials 13, last bracket {mv / 1e3 - 2.4e-5:.6g} .. {mv / 1e3 + 2.4e-5:.6g} V\noffset_mv = {mv:g}\n")
 
 
-def offsets_log(values, order=None):
-    order = order or range(len(values))
-    return "\n".join(["Note: Simulation executed from .control section"] +
-                     [f"slicer_offset_{k} = {values[k]:.6g}" for k in order]) + "\n"
+def test_parse_offset_reads_millivolts_as_volts_with_the_sign():
+    assert rx.parse_offset(offset_log(-5.15137)) == pytest.approx(-5.15137e-3, rel=1e-9)
+    assert rx.parse_offset(offset_log(10.083)) == pytest.approx(10.083e-3, rel=1e-9)
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
-def test_parse_offsets_in_either_order(order):
-    assert rx.parse_offsets(offsets_log(OFFSETS, order), 4) == pytest.approx(OFFSETS, rel=1e-5)
-
-
-@pytest.mark.parametrize("garble", ["no turn", "missing", "repeated", "text", "nan", "outside bracket", "index 4"])
-def test_parse_offsets_garbled_fails(garble):
-    lines = offsets_log(OFFSETS).splitlines()
-    if garble == "no turn":
-        lines[3] = "slicer 2: no turn of Q inside -/+ 0.2 V (code 2)"
-    elif garble == "missing":
-        del lines[2]
-    elif garble == "repeated":
-        lines[2] = lines[1]
-    elif garble == "text":
-        lines[2] = "slicer_offset_1 = oops"
-    elif garble == "nan":
-        lines[2] = "slicer_offset_1 = nan"
-    elif garble == "outside bracket":
-        lines[2] = "slicer_offset_1 = 0.35"
-    elif garble == "index 4":
-        lines.append("slicer_offset_4 = 0.001")
+@pytest.mark.parametrize("garble", ["no turn", "missing", "twice", "text", "nan", "outside bracket"])
+def test_parse_offset_garbled_fails(garble):
+    log = {"no turn": "slicer_offset: no 0-to-1 turn of Q for INP - INN from -0.2 V to 0.2 V (code 2: ...), no figure printed\n",
+           "missing": "trials 13, last bracket 0 .. 0 V\n",
+           "twice": offset_log(1.0) + "offset_mv = 2\n",
+           "text": "offset_mv = oops\n", "nan": "offset_mv = nan\n", "outside bracket": "offset_mv = 250\n"}[garble]
     with pytest.raises(spice.SimulationError):
-        rx.parse_offsets("\n".join(lines) + "\n", 4)
+        rx.parse_offset(log)
 
 
 def test_summary_mean_and_sample_sigma():
@@ -104,26 +91,71 @@ def test_summary_garbled_fails(values):
         rx.summary(values)
 
 
-def test_slicer_offset_runs_one_deck_a_seed_with_its_mismatch_seed(monkeypatch, tmp_path):
+def test_slicer_offset_runs_sign_offs_deck_once_a_sample_with_its_seed(monkeypatch, tmp_path):
     calls = []
-    logs = {5: offsets_log([1e-3, 2e-3, 3e-3, 4e-3]), 9: offsets_log([-1e-3, -2e-3, -3e-3, -4e-3], [3, 1, 0, 2])}
+    logs = {5: offset_log(3.0), 9: offset_log(-7.0), 2: offset_log(1.0)}
 
-    def fake(folder, name, body, cells, mismatch_seed=None, timeout=None):
-        calls.append((pathlib.Path(folder).name, cells, mismatch_seed))
-        return logs[mismatch_seed]
+    def fake(folder, name, body, cells, mismatch_seed=None, timeout=None, sample=None):
+        calls.append((pathlib.Path(folder).name, cells, mismatch_seed, sample, body))
+        return logs[sample]
     monkeypatch.setattr(rx, "run_deck", fake)
-    s = rx.slicer_offset(tmp_path, seeds=[5, 9])
-    assert calls == [("slicer_seed5", ["slicer"], 5), ("slicer_seed9", ["slicer"], 9)]
-    assert s["offsets_v"] == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3, -1e-3, -2e-3, -3e-3, -4e-3])
-    assert s["mean_v"] == pytest.approx(0.0, abs=1e-15)
+    s = rx.slicer_offset(tmp_path, seeds=[5, 9, 2])
+    assert [c[:4] for c in calls] == [("sample_5", ["slicer"], None, 5), ("sample_9", ["slicer"], None, 9),
+                                      ("sample_2", ["slicer"], None, 2)]
+    # the body is sign-off's deck itself, its include of the slicer cell dropped
+    body = calls[0][4]
+    assert "XS inp inn clk q qb vdd vss slicer" in body and "circuits/slicer.sp" not in body
+    assert s["offsets_v"] == pytest.approx([3e-3, -7e-3, 1e-3])
+    assert s["mean_v"] == pytest.approx(-1e-3)
+    for seeds in ([1], [3, 3]):
+        with pytest.raises(spice.SimulationError):
+            rx.slicer_offset(tmp_path, seeds=seeds)
 
 
 def test_slicer_offset_fails_on_a_log_without_its_lines(monkeypatch, tmp_path):
     monkeypatch.setattr(rx, "run_deck", lambda *a, **k: "ngspice printed nothing useful\n")
     with pytest.raises(spice.SimulationError):
-        rx.slicer_offset(tmp_path, seeds=[1])
+        rx.slicer_offset(tmp_path, seeds=[1, 2])
     with pytest.raises(spice.SimulationError):
         rx.vref(tmp_path)
+
+
+SAMPLE_HEADER_TT = """.lib /k/cornerMOSlv.lib mos_tt
+.lib /k/cornerMOShv.lib mos_tt
+.lib /k/cornerRES.lib res_typ
+.lib /k/cornerCAP.lib cap_typ
+.lib /k/cornerHBT.lib hbt_typ
+.lib /k/cornerDIO.lib dio_tt
+.include /k/sg13g2_bondpad.lib
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_sample_header_is_sign_offs_for_that_sample(monkeypatch):
+    # sign-off's header of sample 7 (as its decks build/signoff/.../tt_sample_N/run.sp show it): MOS lv and hv,
+    # resistor, capacitor and HBT sections swapped for their mismatch twins, the diodes kept, seed 7 before .temp
+    from ospod import char
+    monkeypatch.setattr(char.spice, "header", lambda corner="tt": SAMPLE_HEADER_TT)
+    got = char.sample_header(7).splitlines()
+    assert got == [".lib /k/cornerMOSlv.lib mos_tt_mismatch", ".lib /k/cornerMOShv.lib mos_tt_mismatch",
+                   ".lib /k/cornerRES.lib res_typ_mismatch", ".lib /k/cornerCAP.lib cap_typ_mismatch",
+                   ".lib /k/cornerHBT.lib hbt_typ_mismatch", ".lib /k/cornerDIO.lib dio_tt",
+                   ".include /k/sg13g2_bondpad.lib", ".option seed=7", ".temp 27", ".param vdd=1.2"]
+    slow = SAMPLE_HEADER_TT.replace("mos_tt", "mos_ss").replace("_typ", "_wcs")
+    monkeypatch.setattr(char.spice, "header", lambda corner="tt": slow)
+    assert "res_wcs_mismatch" in char.sample_header(1) and "mos_ss_mismatch" in char.sample_header(1)
+
+
+@pytest.mark.parametrize("garble", ["no hbt", "two res", "no temp", "seed 0"])
+def test_sample_header_refuses_a_header_it_cannot_swap(monkeypatch, garble):
+    from ospod import char
+    text = {"no hbt": SAMPLE_HEADER_TT.replace(".lib /k/cornerHBT.lib hbt_typ\n", ""),
+            "two res": SAMPLE_HEADER_TT + ".lib /k/cornerRES.lib res_typ\n",
+            "no temp": SAMPLE_HEADER_TT.replace(".temp 27\n", ""), "seed 0": SAMPLE_HEADER_TT}[garble]
+    monkeypatch.setattr(char.spice, "header", lambda corner="tt": text)
+    with pytest.raises(spice.SimulationError):
+        char.sample_header(0 if garble == "seed 0" else 3)
 
 
 # ---------------------------------------------------------------- the decks' control sections in ngspice
@@ -135,41 +167,25 @@ def run_plain(tmp_path, name, cells, body):
     return spice.run(deck, tmp_path, timeout=120)
 
 
-# Offsets of the four stand-in comparators: unequal, both signs, one near zero, one near the bracket.
-STAND_IN_OFFSETS = [7.3e-3, -12.1e-3, 0.4e-3, 0.19]
+def comparator_cell(offset):
+    """slicer: Q = VDD when INP - INN > offset (a static bench comparator), QB its complement."""
+    return "\n".join([".subckt slicer INP INN CLK Q QB VDD VSS",
+                      f"BQ Q VSS V = (v(INP) - v(INN) > {offset}) ? v(VDD) : 0",
+                      f"BQB QB VSS V = (v(INP) - v(INN) > {offset}) ? 0 : v(VDD)",
+                      "RQ Q VSS 1meg", "RQB QB VSS 1meg", ".ends slicer"])
 
 
-def comparator_cells(offsets):
-    """slicer0..slicerN: Q = VDD when INP - INN > its offset (a static bench comparator), QB its complement."""
-    cells = []
-    for k, off in enumerate(offsets):
-        cells += [f".subckt slicer{k} INP INN CLK Q QB VDD VSS",
-                  f"BQ Q VSS V = (v(INP) - v(INN) > {off}) ? v(VDD) : 0",
-                  f"BQB QB VSS V = (v(INP) - v(INN) > {off}) ? 0 : v(VDD)",
-                  "RQ Q VSS 1meg", "RQB QB VSS 1meg",
-                  f".ends slicer{k}"]
-    return "\n".join(cells)
+@pytest.mark.parametrize("offset", [7.3e-3, -12.1e-3, 0.19])
+def test_sign_offs_offset_search_finds_a_known_offset(tmp_path, offset):
+    # sign-off's deck's search, on a stand-in comparator: unequal offsets of both signs, one near the bracket
+    log = run_plain(tmp_path, "search", comparator_cell(offset), rx.offset_body())
+    assert abs(rx.parse_offset(log) - offset) < 0.06e-3
 
 
-def per_instance(body, count):
-    for k in range(count):
-        body = body.replace(f"XS{k} inp{k} inn clk q{k} qb{k} vdd vss slicer\n", f"XS{k} inp{k} inn clk q{k} qb{k} vdd vss slicer{k}\n")
-    return body
-
-
-def test_offset_search_finds_known_offsets(tmp_path):
-    body = per_instance(rx.offset_body(4), 4)
-    log = run_plain(tmp_path, "search", comparator_cells(STAND_IN_OFFSETS), body)
-    found = rx.parse_offsets(log, 4)
-    assert np.abs(np.array(found) - STAND_IN_OFFSETS).max() < 0.06e-3, found
-
-
-def test_offset_search_outside_the_bracket_fails(tmp_path):
-    body = per_instance(rx.offset_body(2), 2)
-    log = run_plain(tmp_path, "search_out", comparator_cells([5e-3, -0.25]), body)
-    assert "slicer 1: no turn" in log
-    with pytest.raises(spice.SimulationError, match="no turn"):
-        rx.parse_offsets(log, 2)
+def test_sign_offs_offset_search_outside_the_bracket_fails(tmp_path):
+    log = run_plain(tmp_path, "search_out", comparator_cell(-0.25), rx.offset_body())
+    with pytest.raises(spice.SimulationError, match="no 0-to-1 turn"):
+        rx.parse_offset(log)
 
 
 def test_vref_code_loop_reads_each_code_bit_in_place(tmp_path):

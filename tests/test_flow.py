@@ -17,10 +17,17 @@ def case(name):
 
 # ---------------------------------------------------------------- the judge's output
 
+CLEAN = {"clocks": 2, "async_endpoints": 5, "untimed_unclocked": 0, "untimed_unconstrained": 0, "untimed_loops": 0,
+         "untimed_multiple_clock": 0, "untimed_generated_clocks": 0, "max_slew_violations": 0,
+         "max_cap_violations": 0}
+
+
 def test_judge_known_answer():
     slow = flow.parse_judge(case("flow_judge_slow.txt"))
     assert slow == {"corner": "slow", "setup_slack_ns": 0.1234, "hold_slack_ns": 0.21,
-                    "cells": 14012, "area_um2": 228871.3}
+                    "cells": 14012, "area_um2": 228871.3, **CLEAN,
+                    "max_slew_slack_ratio": 0.2731, "max_cap_slack_ratio": 0.441}
+    assert flow.check_timed(slow) is slow
     fast = flow.parse_judge(case("flow_judge_fast.txt"))
     assert fast["corner"] == "fast" and fast["setup_slack_ns"] == 1.87 and fast["hold_slack_ns"] == -0.042
 
@@ -30,7 +37,12 @@ def test_judge_negative_slack_keeps_its_sign():
     assert flow.parse_judge(text)["setup_slack_ns"] == -1.621
 
 
-@pytest.mark.parametrize("figure", ["corner", "setup_slack_ns", "hold_slack_ns", "cells", "area_um2"])
+@pytest.mark.parametrize("figure", ["corner", "setup_slack_ns", "hold_slack_ns", "cells", "area_um2", "clocks",
+                                    "async_endpoints",
+                                    "untimed_unclocked", "untimed_unconstrained", "untimed_loops",
+                                    "untimed_multiple_clock", "untimed_generated_clocks", "max_slew_violations",
+                                    "max_cap_violations", "max_slew_slack_ratio",
+                                    "max_cap_slack_ratio"])
 def test_judge_missing_figure_fails(figure):
     text = "\n".join(line for line in case("flow_judge_slow.txt").splitlines()
                      if not line.startswith(f"judge {figure} "))
@@ -43,6 +55,9 @@ def test_judge_missing_figure_fails(figure):
     ("cells = 14012", "cells = 14012.5"),
     ("hold_slack_ns = 0.2100", "hold_slack_ns ="),
     ("area_um2 = 228871.3", "area_um2 = 228871.3 um2"),
+    ("clocks = 2", "clocks = two"),
+    ("max_slew_violations = 0", "max_slew_violations = 0.5"),
+    ("max_cap_slack_ratio = 0.4410", "max_cap_slack_ratio = infinite"),
 ])
 def test_judge_garbled_value_fails(old, new):
     text = case("flow_judge_slow.txt").replace(old, new)
@@ -63,10 +78,69 @@ def test_judge_error_line_duplicate_and_unknown_figure_fail():
         flow.parse_judge("")
 
 
+# ---------------------------------------------------------------- what the constraints leave untimed
+
+
+def test_a_design_with_no_clock_and_infinite_slack_fails():
+    # the judge's own output on this project's routed layout timed against an empty SDC (by hand, on the build
+    # of this branch): no clock, every register unclocked, OpenSTA's infinite slack
+    result = flow.parse_judge(case("flow_judge_noclock.txt"))
+    assert result["clocks"] == 0 and result["setup_slack_ns"] > 1e29 and result["untimed_unclocked"] == 1962
+    with pytest.raises(flow.FlowError, match="no clock"):
+        flow.check_timed(result)
+    clocked = dict(result, clocks=2, untimed_unclocked=0, untimed_unconstrained=0)
+    with pytest.raises(flow.FlowError, match="infinite"):
+        flow.check_timed(clocked)
+
+
+def test_an_unconstrained_register_path_fails():
+    # one clock of two defined: the other domain's registers unclocked, their paths unconstrained
+    result = flow.parse_judge(case("flow_judge_unconstrained.txt"))
+    with pytest.raises(flow.FlowError, match="640 unclocked, 672 unconstrained"):
+        flow.check_timed(result)
+
+
+@pytest.mark.parametrize("kind", flow.UNTIMED)
+def test_each_untimed_count_fails_alone(kind):
+    result = flow.parse_judge(case("flow_judge_slow.txt").replace(f"untimed_{kind} = 0", f"untimed_{kind} = 1"))
+    with pytest.raises(flow.FlowError, match=kind.replace("_", " ")):
+        flow.check_timed(result)
+
+
+@pytest.mark.parametrize("figure", ["setup_slack_ns", "hold_slack_ns"])
+def test_infinite_slack_fails_with_clocks_defined(figure):
+    value = {"setup_slack_ns": "0.1234", "hold_slack_ns": "0.2100"}[figure]
+    text = case("flow_judge_slow.txt").replace(f"{figure} = {value}", f"{figure} = 1000000000000000019884624838656.0000")
+    with pytest.raises(flow.FlowError, match=f"{figure}.*infinite"):
+        flow.check_timed(flow.parse_judge(text))
+    text = case("flow_judge_slow.txt").replace(f"{figure} = {value}", f"{figure} = -1000000000000000019884624838656.0000")
+    with pytest.raises(flow.FlowError, match="infinite"):
+        flow.check_timed(flow.parse_judge(text))
+
+
+@pytest.mark.parametrize("figure", ["max_slew_slack_ratio", "max_cap_slack_ratio"])
+def test_no_limit_means_the_check_could_not_run(figure):
+    value = {"max_slew_slack_ratio": "0.2731", "max_cap_slack_ratio": "0.4410"}[figure]
+    result = flow.parse_judge(case("flow_judge_slow.txt").replace(f"{figure} = {value}", f"{figure} = none"))
+    assert result[figure] is None
+    with pytest.raises(flow.FlowError, match="could not run"):
+        flow.check_timed(result)
+
+
+def test_drv_violations_take_the_worst_corner_in_both_orders():
+    drv = flow.parse_judge(case("flow_judge_drv.txt"))
+    clean = flow.parse_judge(case("flow_judge_fast.txt"))
+    assert flow.check_timed(drv) is drv                        # timed: the violations fail later, with the figures
+    for order in ([drv, clean], [clean, drv]):
+        assert flow.drv_violations(order) == {"max_slew_violations": 3, "max_cap_violations": 1}
+    assert drv["max_slew_slack_ratio"] == -0.125 and drv["max_cap_slack_ratio"] == -0.031
+
+
 # ---------------------------------------------------------------- the worst over the corners
 
 def _result(corner, setup, hold):
-    return {"corner": corner, "setup_slack_ns": setup, "hold_slack_ns": hold, "cells": 1, "area_um2": 1.0}
+    return {"corner": corner, "setup_slack_ns": setup, "hold_slack_ns": hold, "cells": 1, "area_um2": 1.0, **CLEAN,
+            "max_slew_slack_ratio": 0.5, "max_cap_slack_ratio": 0.5}
 
 
 @pytest.mark.parametrize("order", [["slow", "fast"], ["fast", "slow"]])
@@ -290,3 +364,45 @@ def test_check_build_refuses_stale_missing_or_garbled_builds(tmp_path, monkeypat
     (flow._dirs(build2 / "orfs")["results"] / "6_final.odb").unlink()
     with pytest.raises(flow.FlowError, match="no routed database"):
         flow.check_build(build2)
+
+
+def _judged_build(tmp_path, monkeypatch, slow_case, fast_case):
+    """A stand-in project and build, and a stand-in openroad that prints the fixtures for each corner."""
+    root = _project(tmp_path, monkeypatch)
+    build = _fake_build(tmp_path, root)
+    (tmp_path / "out").mkdir()
+    dirs = flow._dirs(build / "orfs")
+    for kind in ("logs", "reports"):
+        dirs[kind].mkdir(parents=True, exist_ok=True)
+    (dirs["reports"] / "5_route_drc.rpt").write_text("")
+    (dirs["logs"] / "5_2_route.log").write_text("[INFO DRT-0199]   Number of violations = 0.\n"
+                                                 "[INFO DRT-0198] Complete detail routing.\n"
+                                                 "Elapsed time: 1:02.50[h:]min:sec. CPU time: user 61.0\n")
+    body = (f'if [ "$OSPOD_CORNER" = slow ]; then cat {CASES / slow_case}; else cat {CASES / fast_case}; fi\n')
+    _fake_openroad(tmp_path, monkeypatch, body)
+    return build
+
+
+def test_judge_build_prints_the_drv_figures(tmp_path, monkeypatch, capsys):
+    build = _judged_build(tmp_path, monkeypatch, "flow_judge_slow.txt", "flow_judge_fast.txt")
+    flow.judge_build(build, tmp_path / "out")
+    out = capsys.readouterr().out
+    for line in ("setup_slack_ns = 0.1234", "hold_slack_ns = -0.0420", "route_violations = 0", "max_slew_violations = 0",
+                 "max_cap_violations = 0", "max_slew_slack_ratio_slow = 0.2731", "async_endpoints = 5",
+                 "max_cap_slack_ratio_fast = 0.6032", "clocks = 2"):
+        assert line in out.splitlines(), line
+
+
+def test_judge_build_fails_after_printing_drv_violations(tmp_path, monkeypatch, capsys):
+    build = _judged_build(tmp_path, monkeypatch, "flow_judge_drv.txt", "flow_judge_fast.txt")
+    with pytest.raises(flow.FlowError, match="max_slew_violations = 3, max_cap_violations = 1"):
+        flow.judge_build(build, tmp_path / "out")
+    out = capsys.readouterr().out.splitlines()
+    assert "max_slew_violations = 3" in out and "max_cap_violations = 1" in out
+
+
+def test_judge_build_fails_on_an_untimed_corner_before_any_figure(tmp_path, monkeypatch, capsys):
+    build = _judged_build(tmp_path, monkeypatch, "flow_judge_slow.txt", "flow_judge_noclock.txt")
+    with pytest.raises(flow.FlowError):
+        flow.judge_build(build, tmp_path / "out")
+    assert "setup_slack_ns" not in capsys.readouterr().out

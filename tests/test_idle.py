@@ -44,7 +44,7 @@ def test_vref_band_holds_the_trained_vref_and_narrows_with_jitter():
         SYN.vref_band(vref, dly, dj_pp_s=2 * SYN.ui_s)
 
 
-@pytest.mark.parametrize("amplitude", [0.35, -0.3])          # from above (a DAC off at VDDQ) and from below
+@pytest.mark.parametrize("amplitude", [0.35, -0.4])          # from above (a DAC off at VDDQ) and from below
 def test_idle_exit_counts_the_first_word_inside_the_band(amplitude):
     vref, dly = _codes()
     lo, hi = SYN.vref_band(vref, dly)
@@ -92,10 +92,11 @@ def test_idle_exit_refuses_a_bad_waveform():
         SYN.idle_exit_word_clocks(t + 1e-9, v, vref, dly, 2, 1)
     with pytest.raises(om.ModelError, match="increasing times"):
         SYN.idle_exit_word_clocks(t[::-1], v, vref, dly, 2, 1)
-    # Vref code 0 (0.48 VDDQ) lies below the synthetic eye's band at the trained delay: no exit can be error-free
-    assert SYN.vref(0) < lo
+    # eight delay codes early the band narrows (the instants nearer the eye's edge): Vref code 0 (0.48 VDDQ) lies
+    # below it there, so no exit can be error-free
+    assert SYN.vref(0) < SYN.vref_band(0, dly - 8)[0]
     with pytest.raises(om.ModelError, match="outside the error-free band"):
-        SYN.idle_exit_word_clocks(t, v, 0, dly, 2, 1)
+        SYN.idle_exit_word_clocks(t, v, 0, dly - 8, 2, 1)
 
 
 # ---------------------------------------------------------------- the deck's parser
@@ -130,22 +131,32 @@ def test_idle_parse_refuses_missing_and_garbled_input():
 
 
 def test_idle_body_ties_the_codes_bit_by_bit():
-    text = idle.body(0b100101, 0b000011, 6)
+    text = idle.body(0b100101, 0b000011, 6, 0b0101, 0b1100)
     assert "VVC0 vc0 0 {vdd * 1}" in text and "VVC1 vc1 0 {vdd * 0}" in text and "VVC5 vc5 0 {vdd * 1}" in text
     assert "VDC1 dc1 0 {vdd * 1}" in text and "VDC2 dc2 0 {vdd * 0}" in text
+    # the ZQ replica keeps the calibrated codes (PUCAL before PDCAL in its ports), disabled (PHASE, SWAP, EN low)
+    assert "VPD0 pd0 0 {vdd * 1}" in text and "VPD1 pd1 0 {vdd * 0}" in text and "VPU2 pu2 0 {vdd * 1}" in text
+    line = next(l for l in text.splitlines() if l.startswith("XZQ "))
+    assert line.split()[1:14] == ["zq", "zm", "pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "lo", "lo", "lo"]
+    assert "XZQPAD zqpin zq vddq 0 pad_esd" in text and "RZQ zqpin vddq 240" in text
     with pytest.raises(ValueError):
-        idle.body(64, 0, 6)
+        idle.body(64, 0, 6, 0, 0)
+    with pytest.raises(ValueError):
+        idle.body(0, 0, 6, 16, 0)
 
 
 # ---------------------------------------------------------------- the periodic calibration's drift
 
 
-def test_drifted_scales_both_replica_tables_only():
+def test_drifted_scales_the_replica_and_leg_tables_only():
     data = SYN.data
     out = rtl.drifted(data, 0.9)
     assert out["zq"]["pd_ohm"] == pytest.approx([0.9 * r for r in data["zq"]["pd_ohm"]])
     assert out["zq"]["pu_ohm"] == pytest.approx([0.9 * r for r in data["zq"]["pu_ohm"]])
-    assert out["zq"]["rzq_ohm"] == data["zq"]["rzq_ohm"] and out["legs"] == data["legs"]
+    for key in ("pd_ohm", "pu_ohm"):
+        for row, orig in zip(out["legs"][key], data["legs"][key]):
+            assert row == pytest.approx([0.9 * r for r in orig])
+    assert out["zq"]["rzq_ohm"] == data["zq"]["rzq_ohm"] and out["read"] == data["read"] and out["write"] == data["write"]
     assert data["zq"]["pd_ohm"][0] != out["zq"]["pd_ohm"][0]          # the original is left alone
 
 

@@ -617,3 +617,38 @@ def test_read_instants_follow_the_rise_slicers_parity():
         assert set(index[phases == "f"] % 2) == {1 - parity}
     with pytest.raises(measure.MeasureError):
         lane.read_instants(t, dqsd, dqsdb, 0.6, start, 0.5 * UI, 2 * UI, 2)
+
+
+# ---------------------------------------------------------------- the corner's supplies: nothing filled in
+
+
+def test_corner_table_takes_vddq_from_signoff_or_the_limits_file(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDDQ", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    assert lane.corner_table() == ("fast", 1.26, 1.26)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_VDDQ", "1.26")
+    assert lane.corner_table() == ("fast", 1.14, 1.26)       # sign-off's split supplies, not swapped
+
+
+@pytest.mark.parametrize("damage", ["vddq missing", "vddq garbled", "vddq zero", "vddq nan", "corner unknown"])
+def test_corner_table_refuses_a_missing_or_garbled_vddq(monkeypatch, damage):
+    # a missing VDDQ was taken to be VDD; now it fails, as a garbled one does
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDDQ", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    table = {"tt": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vddq": 1.2}}}
+    if damage == "vddq missing":
+        table["tt"]["params"] = {}
+    elif damage == "vddq garbled":
+        monkeypatch.setenv("SIGNOFF_VDDQ", "1.2V")
+    elif damage == "vddq zero":
+        monkeypatch.setenv("SIGNOFF_VDDQ", "0")
+    elif damage == "vddq nan":
+        monkeypatch.setenv("SIGNOFF_VDDQ", "nan")
+    elif damage == "corner unknown":
+        monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    monkeypatch.setattr(lane.spice, "corners", lambda: table)
+    with pytest.raises(ValueError):
+        lane.corner_table()

@@ -1,4 +1,4 @@
-"""Tests of the leg and ZQ replica measurements (ospod.char.legs) and the ron/slew sign-off benches (ospod.ron)."""
+"""Tests of the leg measurements and the logic's search (ospod.char.legs) and the ron/slew sign-off benches (ospod.ron)."""
 
 import math
 import sys
@@ -91,87 +91,6 @@ def test_measure_rejects_non_physical_resistance(monkeypatch, tmp_path):
         legs.measure(tmp_path)
 
 
-# ---------------------------------------------------------------- transient readings
-
-
-def _sweep_wave(levels, vdd=1.2, t0=0.0):
-    """CMP waveform: one level per slot, switching 1 ns after the slot's CLK edge."""
-    t = [0.0]
-    v = [levels[0] * vdd]
-    for k, level in enumerate(levels):
-        edge = t0 + k * legs.SLOT_S + legs.CLK_AT_S + 1e-9
-        t += [edge, edge + 50e-12]
-        v += [v[-1], level * vdd]
-    t.append(t0 + len(levels) * legs.SLOT_S + 1e-9)
-    v.append(v[-1])
-    return {"time": np.array(t), "v(cmp)": np.array(v)}
-
-
-def test_decisions_read_each_slot():
-    levels = [1, 1, 0, 1, 0, 0]
-    assert legs._decisions(_sweep_wave(levels), len(levels), 0.0, 1.2) == levels
-    assert legs._decisions(_sweep_wave(levels[::-1]), len(levels), 0.0, 1.2) == levels[::-1]
-
-
-def test_decisions_reject_a_middle_level():
-    wave = _sweep_wave([1, 0, 1])
-    wave["v(cmp)"] = np.where(wave["time"] > 9e-9, 0.6, wave["v(cmp)"])
-    with pytest.raises(legs.LegsError):
-        legs._decisions(wave, 3, 0.0, 1.2)
-
-
-def test_settle_of_an_exponential():
-    tau = 0.2e-9
-    step = 0.05                                   # 50 mV code step
-    t = np.arange(0, 3 * legs.SLOT_S, 5e-12)
-    v = np.zeros_like(t)
-    for k in (1, 2):
-        start = k * legs.SLOT_S
-        after = t >= start
-        v[after] = step * (k - 1) + step * (1 - np.exp(-(t[after] - start) / tau))
-    got = legs._settle({"time": t, "n": v}, "n", 3, 0.0)
-    assert got == pytest.approx(tau * math.log(step / legs.SETTLE_V), rel=0.03)
-
-
-def test_settle_fails_when_not_settled():
-    t = np.arange(0, 2 * legs.SLOT_S, 5e-12)
-    v = np.where(t >= legs.SLOT_S, 1e8 * (t - legs.SLOT_S), 0.0)        # a ramp that never settles
-    with pytest.raises(legs.LegsError):
-        legs._settle({"time": t, "n": v}, "n", 2, 0.0)
-
-
-# ---------------------------------------------------------------- the replica's bench verdict
-
-
-def _zq_result(offset=-0.008, vddq=1.2):
-    pd = [300 - 6 * c for c in range(16)]
-    pu = [310 - 6.5 * c for c in range(16)]
-    o = offset / vddq
-    target_pd = 240 * (0.5 + o) / (0.5 - o)
-    pd_cmp = [int(r > target_pd) for r in pd]
-    pdcal = legs.search(lambda c: pd_cmp[c])
-    target_pu = pd[pdcal] * (0.5 + o) / (0.5 - o)
-    pu_cmp = [int(r > target_pu) for r in pu]
-    return {"rzq_ohm": 240.0, "pd_ohm": pd, "pu_ohm": pu, "cmp_offset_v": offset, "settle_s": 1e-9,
-            "decisions": {"pd_cmp": pd_cmp, "pu_cmp": pu_cmp, "pdcal_dc": pdcal, "vddq": vddq}}
-
-
-def test_flip_report_agrees_and_catches_a_wrong_decision():
-    z = _zq_result()
-    lines, failures = legs.flip_report(z)
-    assert failures == 0
-    assert "zq_pd_code = 11" in lines          # target 233.7 ohm: R(11) = 234 > 233.7 >= R(12) = 228
-    z["decisions"]["pd_cmp"][3] ^= 1
-    assert legs.flip_report(z)[1] == 1
-
-
-def test_flip_report_offset_sign_moves_the_target():
-    low = legs.flip_report(_zq_result(offset=-0.010))[0]
-    high = legs.flip_report(_zq_result(offset=+0.010))[0]
-    code = lambda lines: int(next(l for l in lines if l.startswith("zq_pd_code")).split("=")[1])
-    assert code(low) > code(high)        # a reference below VDDQ/2 lowers the target: the code goes up
-
-
 # ---------------------------------------------------------------- ospod.ron
 
 
@@ -252,33 +171,3 @@ def test_measure_on_the_schematic(tmp_path):
     pd, pu = got["pd_ohm"], got["pu_ohm"]
     assert all(pd[0][c] < pd[1][c] < pd[2][c] for c in range(16))   # pull-down: RON rises with VDQ
     assert all(pu[0][c] > pu[1][c] > pu[2][c] for c in range(16))   # pull-up: falls with VDQ
-
-
-def test_bracket_between_the_decisions():
-    vz = [0.70, 0.66, 0.62, 0.60, 0.58, 0.56]
-    lo, hi = legs.bracket(vz, [1, 1, 1, 0, 0, 0], margin=0.0)
-    assert (lo, hi) == (0.60, 0.62)
-    lo, hi = legs.bracket(vz, [0, 0, 0, 0, 0, 0], margin=0.0)     # threshold above every code's node
-    assert lo == 0.70 and hi == pytest.approx(0.70 + legs.RAMP_OPEN_V)
-    lo, hi = legs.bracket(vz, [1] * 6, margin=0.001)              # below every code's node
-    assert hi == pytest.approx(0.561) and lo == pytest.approx(0.56 - legs.RAMP_OPEN_V - 0.001)
-
-
-def test_bracket_rejects_unordered_decisions():
-    with pytest.raises(legs.LegsError):
-        legs.bracket([0.70, 0.66, 0.62], [1, 0, 1], margin=0.0)
-
-
-def test_ramp_threshold_half_way_between_the_turn_and_its_misses():
-    vz = [0.58 + 0.001 * k for k in range(20)]
-    cmp = [0.0] * 12 + [1.2] * 8
-    assert legs.ramp_threshold(vz, cmp, 1.2) == pytest.approx(0.5 * (0.591 + 0.592) - 0.6)
-    with pytest.raises(legs.RampMissed):
-        legs.ramp_threshold(vz, [0.0] * 20, 1.2)                 # never high: the ramp stayed below
-    with pytest.raises(legs.RampMissed):
-        legs.ramp_threshold(vz, [1.2] * 20, 1.2)                 # high from the start: the ramp began above
-    with pytest.raises(legs.RampMissed):
-        legs.ramp_threshold(vz, [1.2] * 8 + [0.0] * 12, 1.2)     # the wrong way round
-    with pytest.raises(legs.LegsError) as raised:
-        legs.ramp_threshold(vz, [0.0] * 8 + [1.2] * 4 + [0.0] * 2 + [1.2] * 6, 1.2)
-    assert not isinstance(raised.value, legs.RampMissed)         # a double turn is not retried

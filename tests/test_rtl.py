@@ -30,9 +30,9 @@ def test_crossing_code_is_the_last_code_above_target():
     assert rtl.crossing_code(table(2)) == (1, False)
 
 
-def test_crossing_code_saturates_at_both_ends():
-    assert rtl.crossing_code(table(0)) == (0, True)      # never 1: an open ZQ resistor
-    assert rtl.crossing_code(table(16)) == (15, True)    # always 1: ZQ shorted to VDDQ
+def test_crossing_code_clips_at_both_ends():
+    assert rtl.crossing_code(table(0)) == (0, True)      # never 1: an open ZQ resistor (or a crossing below 0)
+    assert rtl.crossing_code(table(16)) == (15, True)    # always 1: ZQ shorted to VDDQ (or a crossing beyond 15)
     assert rtl.crossing_code(table(1)) == (0, True)      # code 0 is the last above: the search cannot tell
 
 
@@ -63,23 +63,168 @@ class FakeModel:
     def __init__(self, pd_ohm, pu_ohm, rzq=240.0):
         self.pd, self.pu, self.rzq = pd_ohm, pu_ohm, rzq
 
-    def zq_cmp(self, phase, pdcal, pucal):
+    def zq_cmp(self, phase, pdcal, pucal, swap):
+        # the comparator's own offset as a resistance: +3 ohm on the target with SWAP 0, -3 ohm with SWAP 1
+        shift = 3.0 if swap == 0 else -3.0
         if phase == 0:
-            return int(self.pd[pdcal] > self.rzq)
-        return int(self.pu[pucal] > self.pd[pdcal])
+            return int(self.pd[pdcal] > self.rzq + shift)
+        return int(self.pu[pucal] > self.pd[pdcal] + shift)
 
 
 def test_expected_zq_pull_up_is_against_the_pull_down_code():
-    pd = [400 - 15 * c for c in range(16)]               # crosses 240 between codes 10 (250) and 11 (235)
-    pu = [420 - 12 * c for c in range(16)]               # against pd(10) = 250: 252 at 14, 240 at 15
+    pd = [400 - 13 * c for c in range(16)]               # against 243 (SWAP 0) and 237 (SWAP 1): code 12 (244)
+    pu = [420 - 12 * c for c in range(16)]               # against pd(12) = 244: 247 (SWAP 0): 14 (252); 241: 14
     exp = rtl.expected_zq(FakeModel(pd, pu))
-    assert exp == {"pdcal": 10, "pucal": 14, "pd_fail": False, "pu_fail": False}
+    assert exp == {"pdcal": 12, "pucal": 14, "pd_ab": (12, 12), "pu_ab": (14, 14), "pd_fail": False, "pu_fail": False,
+                   "reason": ""}
+
+
+def test_expected_zq_takes_the_code_between_the_two_orders():
+    pd = [290 - 5 * c for c in range(16)]                # 243 (SWAP 0): c <= 9 (245): 9; 237: c <= 10 (240): 10
+    pu = [300 - 5 * c for c in range(16)]                # against pd(10) = 240: 243 (SWAP 0): 11 (245); 237: 12 (240)
+    exp = rtl.expected_zq(FakeModel(pd, pu))
+    assert exp["pd_ab"] == (9, 10) and exp["pdcal"] == 10           # (9 + 10 + 1) >> 1: a half rounded up
+    assert exp["pu_ab"] == (11, 12) and exp["pucal"] == 12
 
 
 def test_expected_zq_open_resistor_fails_on_the_pull_down():
     pd = [400 - 15 * c for c in range(16)]
     exp = rtl.expected_zq(FakeModel(pd, pd, rzq=1e12))
-    assert exp["pd_fail"] and exp["pdcal"] == 0 and exp["pucal"] is None
+    assert exp["pd_fail"] and exp["pd_ab"] == (0, 0) and exp["pucal"] is None and exp["reason"] == "end"
+
+
+def test_expected_zq_fails_a_side_whose_code_between_is_15():
+    pd = [300 - 4 * c for c in range(16)]                # 243: 14; 237: 15: the code between 15, the pull-down fails
+    exp = rtl.expected_zq(FakeModel(pd, pd))
+    assert exp["pd_ab"] == (14, 15) and exp["pd_fail"] and exp["pucal"] is None and exp["reason"] == "end"
+
+
+def test_expected_zq_keeps_one_order_at_an_end():
+    pd = [300 - 5 * c for c in range(16)]                # 243: 11 (245); 237: 12 (240)
+    pu = [330 - 5 * c for c in range(16)]                # against pd(12) = 240: 243: 15 (255), 237: 15: both at 15
+    exp = rtl.expected_zq(FakeModel(pd, pu))
+    assert exp["pd_ab"] == (11, 12) and exp["pdcal"] == 12 and exp["pu_ab"] == (15, 15) and exp["pu_fail"]
+    # a pull-up whose SWAP 0 order clips at 15 while SWAP 1 does not: kept, the code between taken as usual
+    pu = [315 - 5 * c for c in range(16)]                # 243: 14 (245)... 15 is 240 < 243: 14; 237: 15 (240)
+    exp = rtl.expected_zq(FakeModel(pd, pu))
+    assert exp["pu_ab"] == (14, 15) and exp["pu_fail"] and exp["pucal"] == 15    # 14 and 15: the code 15, a fail
+    pu = [320 - 6 * c for c in range(16)]                # 243: 12 (248); 237: 13 (242)... 14 is 236: 13
+    exp = rtl.expected_zq(FakeModel(pd, pu))
+    assert exp["pu_ab"] == (12, 13) and not exp["pu_fail"]
+
+
+def test_zq_side_rule():
+    from ospod.model import ZQ_APART_CODES, zq_side
+    assert ZQ_APART_CODES == 8
+    assert zq_side(11, 15) == (13, "")                   # one order at 15, the other not: kept
+    assert zq_side(0, 3) == (2, "")                      # one at 0: kept
+    assert zq_side(0, 1) == (1, "")
+    assert zq_side(15, 15) == (15, "end") and zq_side(0, 0) == (0, "end") and zq_side(14, 15) == (15, "end")
+    assert zq_side(13, 15) == (14, "")
+    assert zq_side(3, 11) == (7, "") and zq_side(11, 3) == (7, "")           # 8 apart: the bound's edge
+    assert zq_side(3, 12) == (8, "apart") and zq_side(12, 3) == (8, "apart")  # 9 apart
+    assert zq_side(0, 15) == (8, "apart") and zq_side(0, 15, bound=False) == (8, "")
+    for bad in ((16, 3), (-1, 3), (3, 1.5), (True, 3)):
+        with pytest.raises(ValueError):
+            zq_side(*bad)
+
+
+# ---------------------------------------------------------------- ZQ: the short calibration's rule
+
+
+def crossing(k):
+    """answer(c) = 1 below k: the last code above the target is k - 1."""
+    return lambda c: int(c < k)
+
+
+@pytest.mark.parametrize("kept, k, want", [
+    (7, 8, (7, "", [8, 7])),              # stays: 0 at c + 1, 1 at c
+    (7, 9, (8, "", [8, 9])),              # up: 1 at c + 1, 0 at c + 2
+    (7, 7, (6, "", [8, 7, 6])),           # down: 0 at c + 1 and c, 1 at c - 1
+    (7, 10, (None, "flat", [8, 9])),      # two up: 1 at both tries
+    (7, 6, (None, "flat", [8, 7, 6])),    # two down: 0 at every try
+    (7, 0, (None, "flat", [8, 7, 6])),    # an open ZQ: 0 everywhere
+    (7, 16, (None, "flat", [8, 9])),      # a shorted ZQ: 1 everywhere
+    (14, 16, (15, "", [15])),             # 15 still above: the order steps to 15 (its crossing at or beyond it)
+    (13, 15, (14, "", [14, 15])),         # up to 14
+    (13, 16, (None, "flat", [14, 15])),   # two up, to 15: more than one step
+    (1, 1, (0, "", [2, 1])),              # 1 below its target: the order steps to 0
+    (2, 2, (1, "", [3, 2, 1])),           # down to 1
+    (15, 16, (15, "", [15])),             # at 15, still above: stays (no c + 1)
+    (15, 15, (14, "", [15, 14])),         # at 15, down one
+    (15, 14, (None, "flat", [15, 14])),   # at 15, two down
+    (15, 0, (None, "flat", [15, 14])),    # at 15, an open ZQ
+    (0, 1, (0, "", [1])),                 # at 0, 1 below: stays
+    (0, 0, (0, "", [1])),                 # at 0, an open ZQ: stays (the other order tells)
+    (0, 2, (1, "", [1, 2])),              # at 0, up one
+    (0, 16, (None, "flat", [1, 2])),      # at 0, a shorted ZQ
+])
+def test_short_step_known_answers(kept, k, want):
+    assert rtl.short_step(crossing(k), kept) == want
+
+
+def test_short_step_refuses_a_kept_code_outside_the_range():
+    for kept in (-1, 16, 2.5):
+        with pytest.raises(ValueError):
+            rtl.short_step(crossing(8), kept)
+
+
+def test_expected_short_steps_each_order_and_the_pull_up_against_the_new_pull_down():
+    pd = [290 - 5 * c for c in range(16)]                # orders 9 / 10 (see above), pull-down 10
+    pu = [300 - 5 * c for c in range(16)]                # orders 11 / 12 against 240
+    m = FakeModel(pd, pu)
+    kept = {"pd_ab": (9, 10), "pu_ab": (11, 12)}
+    assert rtl.expected_short(m, kept) == {"ok": True, "pdcal": 10, "pucal": 12, "pd_ab": (9, 10), "pu_ab": (11, 12),
+                                           "side": "", "reason": "", "tries": 8}
+    # every order one code low: each steps up by one (two tries each)
+    up = rtl.expected_short(m, {"pd_ab": (8, 9), "pu_ab": (10, 11)})
+    assert up["ok"] and up["pd_ab"] == (9, 10) and up["pu_ab"] == (11, 12) and up["tries"] == 8
+    # two codes low: the first order that cannot step by one fails the side, nothing is returned
+    far = rtl.expected_short(m, {"pd_ab": (7, 10), "pu_ab": (11, 12)})
+    assert not far["ok"] and far["side"] == "pd" and far["reason"] == "flat" and far["pdcal"] is None
+    opened = rtl.expected_short(FakeModel(pd, pu, rzq=1e12), kept)
+    assert not opened["ok"] and opened["side"] == "pd" and opened["reason"] == "flat" and opened["tries"] == 3
+
+
+def test_expected_short_fails_only_on_the_side_code_at_an_end():
+    pd = [290 - 5 * c for c in range(16)]                # orders 9 / 10, pull-down 10
+    pu = [300 - 5 * c for c in range(16)]                # orders 11 / 12
+    m = FakeModel(pd, pu)
+    # one order kept at 15 (its crossing at or beyond it) while the other is not: a success, the order stays
+    at = rtl.expected_short(m, {"pd_ab": (9, 10), "pu_ab": (15, 12)})
+    assert not at["ok"] and at["reason"] == "flat"       # 0 at 15 and at 14: the crossing two codes away
+    high = FakeModel(pd, [320 - 5 * c for c in range(16)])    # pull-up: 243 -> 15 (245), 237 -> 15 (245)
+    one = rtl.expected_short(high, {"pd_ab": (9, 10), "pu_ab": (15, 13)})
+    assert not one["ok"] and one["side"] == "pu" and one["reason"] == "flat"   # 13: 1 at 14 and 15
+    one = rtl.expected_short(high, {"pd_ab": (9, 10), "pu_ab": (15, 14)})
+    assert not one["ok"] and one["reason"] == "end"      # both to 15: the code between 15
+    mid = FakeModel(pd, [310 - 5 * c for c in range(16)])     # 243 -> 13 (245); 237 -> 14 (240)
+    ok = rtl.expected_short(mid, {"pd_ab": (9, 10), "pu_ab": (14, 15)})
+    assert ok["ok"] and ok["pu_ab"] == (13, 14) and ok["pucal"] == 14 and ok["tries"] == 4 + 3 + 2
+
+
+def test_offset_moved_keeps_the_mean_and_moves_the_two_states_apart():
+    data = json.loads((rtl.CASES_DIR / "model_tt.json").read_text())
+    t0, t1, sigma = (data["zq"][k] for k in ("cmp_offset_v", "cmp_offset_swap_v", "cmp_sigma_v"))
+    up = rtl.offset_moved(data, 3)["zq"]
+    assert up["cmp_offset_v"] == pytest.approx(t0 + 3 * sigma) and up["cmp_offset_swap_v"] == pytest.approx(t1 - 3 * sigma)
+    down = rtl.offset_moved(data, -3)["zq"]
+    assert down["cmp_offset_v"] == pytest.approx(t0 - 3 * sigma) and down["cmp_offset_swap_v"] == pytest.approx(t1 + 3 * sigma)
+    free = rtl.offset_moved(data, None)["zq"]
+    assert free["cmp_offset_v"] == free["cmp_offset_swap_v"] == pytest.approx((t0 + t1) / 2)
+    assert data["zq"]["cmp_offset_v"] == t0                       # the original is left alone
+
+
+def test_cmp_table_holds_both_swap_states():
+    from ospod.model import Model
+    data = json.loads((rtl.CASES_DIR / "model_synthetic.json").read_text())
+    model = Model(rtl.offset_moved(data, 3))
+    table = rtl.cmp_table(model)
+    for swap, phase, pd, pu in ((0, 0, 3, 9), (1, 0, 9, 3), (0, 1, 7, 2), (1, 1, 7, 12)):
+        assert (table >> (swap * 512 + phase * 256 + pd * 16 + pu)) & 1 == model.zq_cmp(phase, pd, pu, swap)
+    assert table >> 1024 == 0
+    # the two states differ somewhere (the moved offset), so a table of one state would not do
+    assert any(model.zq_cmp(0, c, 0, 0) != model.zq_cmp(0, c, 0, 1) for c in range(16))
 
 
 # ---------------------------------------------------------------- a point passes
@@ -506,17 +651,18 @@ def test_zq_part_answers_as_the_model(tmp_path):
     from ospod.model import Model
     path, data = zq_only(tmp_path)
     part, model = rtl.ZqPart.load(path), Model(data)
-    for phase, pd, pu in itertools.product((0, 1), range(16), range(16)):
-        assert part.zq_cmp(phase, pd, pu) == model.zq_cmp(phase, pd, pu)
+    for phase, pd, pu, swap in itertools.product((0, 1), range(16), range(16), (0, 1)):
+        assert part.zq_cmp(phase, pd, pu, swap) == model.zq_cmp(phase, pd, pu, swap)
 
 
-def test_zq_part_refuses_a_missing_field(tmp_path):
+@pytest.mark.parametrize("field", ["cmp_offset_v", "cmp_offset_swap_v", "tap_shift_v", "cmp_sigma_v"])
+def test_zq_part_refuses_a_missing_field(tmp_path, field):
     from ospod.model import ModelError
     path, data = zq_only(tmp_path)
     broken = json.loads(path.read_text())
-    del broken["zq"]["cmp_offset_v"]
+    del broken["zq"][field]
     path.write_text(json.dumps(broken))
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match=field):
         rtl.ZqPart.load(path)
 
 

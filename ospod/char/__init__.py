@@ -36,6 +36,31 @@ def header_text(mismatch_seed=None):
     return text
 
 
+# The kit's sections that sign-off swaps for their _mismatch twins in a mismatch sample's header (read from its
+# sample decks, build/signoff/<configuration>/spec/<bench>/tt_sample_N/run.sp): each section's file and name pattern.
+SAMPLE_SECTIONS = (("cornerMOSlv", r"mos_\w\w"), ("cornerMOShv", r"mos_\w\w"), ("cornerRES", r"res_\w+"),
+                   ("cornerCAP", r"cap_\w+"), ("cornerHBT", r"hbt_\w+"))
+
+
+def sample_header(seed):
+    """The corner's model header as sign-off writes it for its mismatch sample N (a row with samples): every section
+    of SAMPLE_SECTIONS swapped for its _mismatch section and `.option seed=N` after the model lines, before .temp.
+    Sign-off's sample N runs with seed N (its decks show it), so a deck run under sample_header(N) repeats sign-off's
+    sample N of the same deck. A header without each section once, or without a .temp line, raises SimulationError."""
+    seed = int(seed)
+    if seed < 1:
+        raise spice.SimulationError(f"a mismatch sample's seed is 1 or more, got {seed}")
+    text = spice.header(spice.corner_name())
+    for library, section in SAMPLE_SECTIONS:
+        text, count = re.subn(rf"({library}\.lib\s+{section}?)(?<!_mismatch)(?=\s|$)", r"\1_mismatch", text)
+        if count != 1:
+            raise spice.SimulationError(f"{count} {library} sections in the corner header; one is needed to swap for mismatch")
+    text, count = re.subn(r"(?m)^(\.temp\b)", f".option seed={seed}\n\\1", text)
+    if count != 1:
+        raise spice.SimulationError(f"{count} .temp lines in the corner header; one is needed")
+    return text
+
+
 def netlist_path(folder, cells):
     """sign-off's netlist of the configuration's cells under signoff; by hand, a file including circuits/CELL.sp
     for each cell asked (and the kit's standard cells)."""
@@ -63,12 +88,16 @@ def deck_body(path):
     return "\n".join(keep) + "\n"
 
 
-def run_deck(folder, name, body, cells, mismatch_seed=None, timeout=1800):
-    """Write folder/NAME.sp (title, header, cells, body) and run it in folder; return ngspice's log."""
+def run_deck(folder, name, body, cells, mismatch_seed=None, timeout=1800, sample=None):
+    """Write folder/NAME.sp (title, header, cells, body) and run it in folder; return ngspice's log. The header is
+    the corner's (header_text, with mismatch_seed: its low-voltage MOS mismatch), or with sample = N sign-off's
+    header of mismatch sample N (sample_header); not both."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if sample is not None and mismatch_seed is not None:
+        raise spice.SimulationError("run_deck: a mismatch seed or a sign-off sample, not both")
     header = folder / f"{name}.header.spice"
-    header.write_text(header_text(mismatch_seed))
+    header.write_text(header_text(mismatch_seed) if sample is None else sample_header(sample))
     netlist = netlist_path(folder, cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* ospod characterisation: {name}, corner {spice.corner_name()}\n"

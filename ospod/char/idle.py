@@ -7,8 +7,10 @@ the byte's blocks that draw static current on the receive side, at the codes the
                 estimate as in benches/vref_tt.sp) and 100 fF of route: 0.82 pF besides its own decoupling
     dqs_rx      both strobe pins at VDDQ (the ODT legs hold them there while the DRAM drives nothing)
     dqs_dly     its input low, at the trained delay code
-    zq_replica  no calibration running (PHASE 0, EN low; one CLK pulse at T_CLK_S, so that its comparator's
-                latch holds a state, as the last calibration left it), the board's 240 ohm from ZQ to VDDQ
+    zq_replica  no calibration running (PHASE 0, SWAP 0, EN low) with the calibrated codes kept on PDCAL and
+                PUCAL (as the logic's registers hold them); one CLK pulse at T_CLK_S, so that its comparator's
+                latch holds a state, as the last calibration left it; the board's 240 ohm from the ZQ pin to
+                VDDQ, the pin's pad_esd in front of the replica
     bias        the bench's two 50 uA currents into IBIAS (dqs_rx and dqs_dly), drawn from VDD
 
 Idle is the state the logic gives these pins (ospod_ctrl: IDLE): vref_dac EN, dqs_rx EN and zq_replica EN
@@ -26,7 +28,10 @@ and writes VREF against time (vref_wake.txt). `measure(folder, vref_code, dly_co
 
 The model (Model.idle_exit_word_clocks) turns the waveform into the exit's count of word clocks. Not in the
 deck: the drivers' and pre-drivers' leakage with ODT on (the DQ sit at VDDQ: no current through the legs),
-the logic and the clocks (the SoC's, running in idle; the logic needs clk75 to see the exit).
+the logic and the clocks (the SoC's, running in idle; the logic needs clk75 to see the exit). Until
+2026-12-20 the deck tied every ZQ code to 0: with zq_replica's calibration FETs then taking the code directly,
+that hid the 2.9 mA that the kept codes drew through the replica outside a calibration (design note
+"zq: the replica drew current outside calibration through its kept codes").
 A missing line, a waveform that does not start at the enable or a current that is not a number raises
 SimulationError.
 """
@@ -38,7 +43,7 @@ import numpy as np
 from .. import spice
 from . import run_deck
 
-CELLS = ["vref_dac", "dqs_rx", "dqs_dly", "zq_replica", "pod_leg_pd", "pod_leg_pu", "pad_esd", "slicer"]
+CELLS = ["vref_dac", "dqs_rx", "dqs_dly", "zq_replica", "zq_cmp", "pod_leg_pd", "pod_leg_pu", "pad_esd"]
 T_CLK_S = 2e-9            # the ZQ comparator's one clock (3 ns high), so that its latch holds a state
 T_IDLE_FROM_S = 8e-9      # idle's currents averaged from here (after that clock) to 1 ns before the exit
 T_EXIT_S = 20e-9          # the enables rise here (after 20 ns of idle from its operating point)
@@ -58,14 +63,16 @@ def code_pins(code, width, prefix):
     return lines, nodes
 
 
-def body(vref_code, dly_code, dly_width):
-    """The deck body (no title, no includes) for the trained codes."""
+def body(vref_code, dly_code, dly_width, pdcal, pucal):
+    """The deck body (no title, no includes) for the trained and calibrated codes."""
     vlines, vnodes = code_pins(vref_code, 6, "VC")
     dlines, dnodes = code_pins(dly_code, dly_width, "DC")
+    plines, pnodes = code_pins(pdcal, 4, "PD")
+    ulines, unodes = code_pins(pucal, 4, "PU")
     t_on = T_EXIT_S
     lines = ["* idle and exit: the receive side's static blocks at the trained codes (ospod.char.idle)",
              "VVDD vdd 0 {vdd}", "VVDDQ vddq 0 {vddq}",
-             *vlines, *dlines,
+             *vlines, *dlines, *plines, *ulines,
              f"VEN en 0 PWL(0 0 {t_on:.4e} 0 {t_on + 100e-12:.4e} {{vdd}})",
              "VZERO lo 0 0",
              # vref_dac: the byte's sixteen slicer inputs and their route
@@ -77,13 +84,15 @@ def body(vref_code, dly_code, dly_width):
              # dqs_dly: the input low (the receiver's output with the gate closed), its bias from the bench
              f"IBDLY vdd ibias_dly {BIAS_A:.4e}",
              f"XDLY lo {' '.join(dnodes)} dqsd dqsdb ibias_dly vdd 0 dqs_dly",
-             # zq_replica: no calibration (PHASE 0, EN low), the board's 240 ohm to VDDQ; its comparator clocked
-             # once at the start, as the last calibration left it (a DC operating point can put its latch at its
-             # metastable point, both outputs at VDD/2, with a crowbar current that no real latch holds)
-             "RZQ zq vddq 240",
+             # zq_replica: no calibration (PHASE 0, SWAP 0, EN low), the calibrated codes kept, the board's 240 ohm
+             # to VDDQ on the ZQ pin and its pad; its comparator clocked once at the start, as the last calibration
+             # left it (a DC operating point can put its latch at its metastable point, both outputs at VDD/2,
+             # with a crowbar current that no real latch holds)
+             "RZQ zqpin vddq 240",
+             "XZQPAD zqpin zq vddq 0 pad_esd",
              f"VZQCLK zqclk 0 PWL(0 0 {T_CLK_S:.4e} 0 {T_CLK_S + 100e-12:.4e} {{vdd}} {T_CLK_S + 3e-9:.4e} {{vdd}} "
              f"{T_CLK_S + 3.1e-9:.4e} 0)",
-             "XZQ zq lo lo lo lo lo lo lo lo lo lo zqclk zqcmp vdd vddq 0 zq_replica",
+             f"XZQ zq zm {' '.join(unodes)} {' '.join(pnodes)} lo lo lo zqclk zqcmp vdd vddq 0 zq_replica",
              ".control",
              f"tran 0.1n {T_END_S:.4e} 0 {MAX_STEP_S:.4e}",
              f"meas tran idle_vdd_a avg i(vvdd) from={T_IDLE_FROM_S:.4e} to={T_EXIT_S - 1e-9:.4e}",
@@ -124,11 +133,11 @@ def parse(log, wave_text, vdd, vddq):
     return out | currents
 
 
-def measure(folder, vref_code, dly_code, dly_width=6):
-    """Run the idle deck at the corner in force in folder at the trained codes; return its figures."""
+def measure(folder, vref_code, dly_code, dly_width, pdcal, pucal):
+    """Run the idle deck at the corner in force in folder at the trained and calibrated codes; return its figures."""
     folder = pathlib.Path(folder)
     corner = spice.corners()[spice.corner_name()]
-    log = run_deck(folder, "idle", body(vref_code, dly_code, dly_width), cells=CELLS, timeout=1200)
+    log = run_deck(folder, "idle", body(vref_code, dly_code, dly_width, pdcal, pucal), cells=CELLS, timeout=1200)
     wave = folder.resolve() / "vref_wake.txt"
     if not wave.exists():
         raise spice.SimulationError(f"idle deck: {wave} was not written")

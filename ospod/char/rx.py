@@ -6,20 +6,20 @@ and circuits/. Units are SI (V).
 
     from ospod.char import rx
     rx.vref(folder)                     -> {"v": [64 values]}
-    rx.slicer_offset(folder, (1, 2))    -> {"offsets_v": [...], "mean_v": ..., "sigma_v": ...}
+    rx.slicer_offset(folder, range(1, 17)) -> {"offsets_v": [...], "mean_v": ..., "sigma_v": ...}
 
 vref: one vref_dac, its code bits from bench sources at VDD, a DC sweep over codes 0..63 (VREF after
 settling: the ladder and tree are static, so DC is VREF's settled value).
 
-slicer_offset: the untrimmed input-referred offset from the kit's mismatch models, a short run with fixed
-seeds. For each seed, one deck holds PER_SEED slicers, each with its own INP source against a shared INN
-at 0.7 VDDQ; the corner header's low-voltage MOS section is swapped for its _mismatch section and the
-seed fixed (ospod.char.header_text). All slicers are searched at once, as in sign-off's bench
-benches/slicer_offset.sp: a bracket of -/+ BRACKET_V where Q must read 0 and 1, then TRIALS halvings
-(a trial: three 600 MHz decisions from the same operating point, Q after the third). A slicer's offset
-is the middle of its last bracket, the INP - INN at which Q turns from 0 to 1 (positive: INP must lie
-above INN for a 1). Any slicer without that turn inside the bracket, or a log without every slicer's
-line, raises SimulationError.
+slicer_offset: the untrimmed input-referred offset from the kit's mismatch models, the figure that sign-off's row
+slicer_offset judges, measured the way sign-off measures it: sign-off's own deck benches/slicer_offset.sp (one
+slicer, INN at 0.7 VDDQ, a bracket of -/+ 0.2 V where Q must read 0 and 1, then halvings down to 0.05 mV, a trial
+being three 600 MHz decisions from the same operating point) once for each seed N, under the header sign-off writes
+for its mismatch sample N (ospod.char.sample_header). At tt, seeds 1..16 give back sign-off's 16 samples
+(design note "Model: the budget's slicer offset, from sign-off's own samples": the model stage's earlier run of
+four seeds of four slicers a deck drew other mismatch than sign-off's samples, 5.74 against 8.22 mV sigma at tt).
+A slicer's offset is the INP - INN at which Q turns from 0 to 1 (positive: INP must lie above INN for a 1). A
+slicer without that turn inside the bracket, or a log without its figure, raises SimulationError.
 """
 
 import pathlib
@@ -28,12 +28,11 @@ import re
 import numpy as np
 
 from .. import spice
-from . import run_deck
+from . import ROOT, deck_body, run_deck
 
 CODES = 64
-PER_SEED = 4           # slicers in one deck (one mismatch seed)
-BRACKET_V = 0.2        # the search starts at INP - INN = -/+ 0.2 V
-TRIALS = 13            # 0.4 V / 2**13 = 0.05 mV last bracket
+OFFSET_DECK = ROOT / "benches" / "slicer_offset.sp"   # sign-off's bench `slicer` (row slicer_offset)
+BRACKET_V = 0.2        # that deck's search starts at INP - INN = -/+ 0.2 V
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -98,82 +97,32 @@ def vref(folder):
 
 # ---------------------------------------------------------------- slicer offset
 
-def offset_body(count=PER_SEED, bracket=BRACKET_V, trials=TRIALS):
-    """The deck body: `count` slicers, each its own binary search of INP - INN; prints
-    'slicer_offset_K = V' for each slicer whose Q turns inside the bracket, and 'slicer K: no turn ...'
-    for one that does not."""
-    lines = ["* slicers with the kit's mismatch (the header's _mismatch section and seed), INN at 0.7 VDDQ",
-             ".param tper=1.666667n vcm={0.7*vddq}",
-             "VDD vdd 0 {vdd}",
-             "VSS vss 0 0",
-             "VINN inn 0 {vcm}",
-             "VCLK clk 0 PULSE(0 {vdd} 0.5n 30p 30p {tper/2-30p} {tper})"]
-    for k in range(count):
-        lines += [f"VINP{k} inp{k} 0 {{vcm}}",
-                  f"XS{k} inp{k} inn clk q{k} qb{k} vdd vss slicer",
-                  f"CQ{k} q{k} 0 5f",
-                  f"CQB{k} qb{k} 0 5f"]
-    lines += [".csparam vcmc={vcm}", ".csparam vth={vdd/2}", ".csparam tend={0.5n+2.5*tper}",
-              ".control",
-              "* the search's state is in the constant plot (each trial's plot is destroyed before the update);",
-              "* each trial's decisions are carried across as shell variables"]
-    for k in range(count):
-        lines += [f"let lo{k} = {-bracket}", f"let hi{k} = {bracket}", f"let bad{k} = 0"]
-
-    def trial(at):
-        out = []
-        for k in range(count):
-            out += [f"let vp = vcmc + {at.format(k=k)}", f"alter vinp{k} dc = $&vp"]
-        out.append("tran 5p $&tend")
-        for k in range(count):
-            out += [f"if v(q{k})[length(v(q{k})) - 1] > vth", f"  set d{k} = 1", "else", f"  set d{k} = 0", "end"]
-        out.append("destroy all")
-        return out
-
-    lines += trial("lo{k}")
-    for k in range(count):
-        lines += [f"if $d{k} > 0.5", f"  let bad{k} = 1", "end"]
-    lines += trial("hi{k}")
-    for k in range(count):
-        lines += [f"if $d{k} < 0.5", f"  let bad{k} = bad{k} + 2", "end"]
-    lines += ["let trial = 0", f"dowhile trial < {trials}"]
-    lines += ["  " + line for line in trial("(lo{k} + hi{k})/2")]
-    for k in range(count):
-        lines += [f"  if $d{k} > 0.5", f"    let hi{k} = (lo{k} + hi{k})/2", "  else",
-                  f"    let lo{k} = (lo{k} + hi{k})/2", "  end"]
-    lines += ["  let trial = trial + 1", "end"]
-    for k in range(count):
-        lines += [f"if bad{k} > 0",
-                  f"  echo slicer {k}: no turn of Q inside -/+ {bracket} V (code $&bad{k})",
-                  "else",
-                  f"  let off = (lo{k} + hi{k})/2",
-                  f"  echo slicer_offset_{k} = $&off",
-                  "end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+OFFSET_LINE = re.compile(rf"offset_mv = ({NUMBER})\s*")
 
 
-def parse_offsets(log, count=PER_SEED):
-    """[offset (V) of slicers 0..count-1] from a log's 'slicer_offset_K = V' lines. Raises SimulationError
-    for a slicer with no turn, a missing, repeated or garbled line, or a value that is not finite."""
-    found = {}
-    for line in log.splitlines():
-        if line.startswith("slicer ") and "no turn" in line:
-            raise spice.SimulationError(f"slicer_offset: {line.strip()}")
-        if not line.startswith("slicer_offset_"):
-            continue
-        match = re.fullmatch(rf"slicer_offset_(\d+) = ({NUMBER})\s*", line)
-        if not match:
-            raise spice.SimulationError(f"slicer_offset: not 'slicer_offset_K = V': {line!r}")
-        k, value = int(match[1]), float(match[2])
-        if k in found or not 0 <= k < count:
-            raise spice.SimulationError(f"slicer_offset: slicer {k} repeated or outside 0..{count - 1}")
-        if not np.isfinite(value) or abs(value) > BRACKET_V:
-            raise spice.SimulationError(f"slicer_offset: slicer {k} gives {value} V")
-        found[k] = value
-    if sorted(found) != list(range(count)):
-        raise spice.SimulationError(f"slicer_offset: {count - len(found)} of {count} slicers missing from the log")
-    return [found[k] for k in range(count)]
+def offset_body():
+    """The deck body: sign-off's own bench benches/slicer_offset.sp (one slicer, INN at 0.7 VDDQ, the binary search
+    of INP - INN), its include of the slicer's cell dropped as sign-off drops it (ospod.char.deck_body)."""
+    return deck_body(OFFSET_DECK)
+
+
+def parse_offset(log):
+    """The offset (V) from a log of benches/slicer_offset.sp: its one 'offset_mv = X' line (mV). Raises
+    SimulationError for the deck's 'no 0-to-1 turn' line, no line, two lines, a garbled line or a value that is not
+    finite or lies outside the deck's bracket."""
+    if "no 0-to-1 turn" in log:
+        line = next(line for line in log.splitlines() if "no 0-to-1 turn" in line)
+        raise spice.SimulationError(f"slicer_offset: {line.strip()}")
+    lines = [line for line in log.splitlines() if line.startswith("offset_mv")]
+    if len(lines) != 1:
+        raise spice.SimulationError(f"slicer_offset: {len(lines)} 'offset_mv = X' lines in the log; one is needed")
+    match = OFFSET_LINE.fullmatch(lines[0])
+    if not match:
+        raise spice.SimulationError(f"slicer_offset: not 'offset_mv = X': {lines[0]!r}")
+    value = float(match[1]) * 1e-3
+    if not np.isfinite(value) or abs(value) > BRACKET_V:
+        raise spice.SimulationError(f"slicer_offset: {lines[0].strip()} is not an offset inside -/+ {BRACKET_V} V")
+    return value
 
 
 def summary(offsets):
@@ -184,17 +133,16 @@ def summary(offsets):
     return {"offsets_v": [float(v) for v in values], "mean_v": float(values.mean()), "sigma_v": float(values.std(ddof=1))}
 
 
-def slicer_offset(folder, seeds=(1, 2), per_seed=PER_SEED):
-    """Untrimmed slicer offset from a short fixed-seed mismatch run at the corner in force: one deck of
-    per_seed slicers for each seed (in folder/slicer_seedN), all offsets (V) in seed order, their mean and
-    sample sigma (V)."""
+def slicer_offset(folder, seeds):
+    """Untrimmed slicer offset at the corner in force, as sign-off's row slicer_offset measures it: sign-off's deck
+    (offset_body) once for each seed, one slicer a run, under sign-off's header of that mismatch sample
+    (ospod.char.sample_header: the kit's MOS, resistor, capacitor and HBT mismatch sections and `.option seed=N`),
+    each in folder/sample_N. With seeds 1..16 at tt these are sign-off's 16 samples of the row, run again (benches
+    share no results). Returns all offsets (V) in seed order, their mean and sample sigma (V)."""
     seeds = [int(seed) for seed in seeds]
-    if not seeds:
-        raise spice.SimulationError("slicer_offset: no seeds")
-    offsets = []
-    body = offset_body(per_seed)
-    for seed in seeds:
-        log = run_deck(pathlib.Path(folder) / f"slicer_seed{seed}", "slicer_offset", body, cells=["slicer"],
-                       mismatch_seed=seed, timeout=600)
-        offsets += parse_offsets(log, per_seed)
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise spice.SimulationError(f"slicer_offset: two or more different seeds are needed, got {seeds}")
+    body = offset_body()
+    offsets = [parse_offset(run_deck(pathlib.Path(folder) / f"sample_{seed}", "slicer_offset", body, cells=["slicer"],
+                                     sample=seed, timeout=600)) for seed in seeds]
     return summary(offsets)

@@ -2,10 +2,12 @@
 //
 // It makes the two clocks, instantiates ospod_byte, and plays back what the analog does, from tables
 // that the Python bench (tests/logic/test_byte.py) computes with the model and writes here:
-//   ZQ comparator: cmp_table[{phase, pdcal, pucal}] is Model.zq_cmp for the replica's codes. The
-//     comparator answers at the rising edge of zq_clk for the codes that have been held for at least
-//     zq_settle_cycles clk75 cycles (the model's settle time): clocked too early, it answers for the
-//     codes before the change.
+//   ZQ comparator: cmp_table[{swap, phase, pdcal, pucal}] is Model.zq_cmp for the replica's codes and the
+//     SWAP state. The comparator answers at the rising edge of zq_clk for the codes (and SWAP) that have been
+//     held for at least zq_settle_cycles clk75 cycles (the model's settle time): clocked too early, it answers
+//     for the codes before the change.
+//   Read data (see below) are computed by the bench from the model at the driver's codes and ODT legs on the
+//     ports (Model.at_codes), rewritten whenever they change while the strobe gate is open.
 //   Read data: the DRAM starts a burst when the strobe gate (dqs_en) opens: the line idles high (the
 //     bench's PRE bits of ones), then PRBS7 from the seed. start_bits are the slicer decisions of the
 //     preamble and the first PRBS7 period, per_bits one period of the steady stream, both from
@@ -49,7 +51,7 @@ module tb_byte #(
     wire          dqs_drive;
     logic [31:0]  rx_bits = '1;
     wire  [3:0]   pdcal, pucal, zq_pdcal, zq_pucal;
-    wire          zq_phase, zq_clk, zq_en;
+    wire          zq_phase, zq_swap, zq_clk, zq_en;
     logic         zq_cmp = 1'b0;
     wire  [5:0]   vref_code;
     wire  [DLY_BITS-1:0] dly_code;
@@ -66,19 +68,19 @@ module tb_byte #(
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dbi_nib(dbi_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
-        .zq_phase(zq_phase), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
+        .zq_phase(zq_phase), .zq_swap(zq_swap), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));
 
     // ---------------- ZQ comparator
-    logic [511:0] cmp_table = '0;
+    logic [1023:0] cmp_table = '0;
     integer       zq_settle_cycles = 1;
-    logic [8:0]   cur_idx, last_idx = '0, settled_idx = '0;
+    logic [9:0]   cur_idx, last_idx = '0, settled_idx = '0;
     integer       since = 0;
     integer       cmp_clocks = 0;
     integer       cmp_clocks_off = 0;           // comparator clocks with the replica's enable low
     integer       min_since = 1000000;          // fewest cycles a code was held before a comparator clock
     always @(posedge clk75) begin
-        cur_idx = {zq_phase, zq_pdcal, zq_pucal};
+        cur_idx = {zq_swap, zq_phase, zq_pdcal, zq_pucal};
         if (cur_idx != last_idx) since = 1;     // the codes changed at the last edge: held one cycle now
         else if (since < 1000000) since = since + 1;
         last_idx = cur_idx;
@@ -139,6 +141,34 @@ module tb_byte #(
     end
     integer rec_count = 0;                    // words recorded over all DQ
     always @(posedge clk75) rec_count = rec_n[0] + rec_n[1] + rec_n[2] + rec_n[3] + rec_n[4] + rec_n[5] + rec_n[6] + rec_n[7];
+
+    // ---------------- the driver's codes against the leg enables: after each clk75 edge, a change of pdcal or
+    // pucal since the last edge counts in code_changes, and in code_bad if any leg enable (pu_en, pd_en) or the
+    // strobe driver was on in the cycle before the change or is on in the cycle after it (the bench zeroes both
+    // for each case and checks code_bad at its end)
+    logic [7:0] code_prev = '0;
+    logic       en_prev = 1'b0;
+    integer     code_changes = 0, code_bad = 0;
+    always @(posedge clk75) begin
+        logic en_now;
+        #100;
+        en_now = (|pu_en) || (|pd_en) || dqs_drive;
+        if ({pdcal, pucal} !== code_prev) begin
+            code_changes = code_changes + 1;
+            if (en_prev || en_now) code_bad = code_bad + 1;
+        end
+        code_prev = {pdcal, pucal};
+        en_prev = en_now;
+    end
+
+    // ---------------- periodic calibrations ended (ospod_ctrl leaving PZQ), counted for the bench
+    integer pzq_ends = 0;
+    logic   pzq_was = 1'b0;
+    always @(posedge clk75) begin
+        #100;
+        if (pzq_was && dut.cstate != 3'd6) pzq_ends = pzq_ends + 1;
+        pzq_was = (dut.cstate == 3'd6);
+    end
 
 endmodule
 

@@ -35,7 +35,7 @@ module tb_train #(
     wire  [DLY_BITS-1:0] dly_code, d1, dly_lo, dly_hi, h_codes;
     wire  [DLY_BITS:0]   h2_codes;
     wire  [5:0]  vref_lo, vref_hi;
-    wire         busy, done, fail, timeout, clipped_dly, clipped_vref, dlycal_done, dlycal_fail, centred_fail;
+    wire         done, fail, timeout, clipped_dly, clipped_vref, dlycal_done, dlycal_fail, centred_fail;
     wire  [3:0]  pd_changes;
     wire  [3:0]  pd = pd_tab[4 * dly_code +: 4];
 
@@ -43,7 +43,7 @@ module tb_train #(
         .clk(clk), .rst_n(rst_n), .clr(1'b0), .start(start), .bits_per_point(bits_per_point),
         .vref_init(vref_init), .dly_init(dly_init), .settle(settle), .tmo_limit(tmo_limit),
         .chk_lock(chk_lock), .chk_err(chk_err), .pd(pd), .chk_clear(chk_clear), .sel(sel),
-        .vref_code(vref_code), .dly_code(dly_code), .busy(busy), .done(done), .fail(fail),
+        .vref_code(vref_code), .dly_code(dly_code), .done(done), .fail(fail),
         .timeout(timeout), .clipped_dly(clipped_dly), .clipped_vref(clipped_vref), .d1(d1),
         .dly_lo(dly_lo), .dly_hi(dly_hi), .vref_lo(vref_lo), .vref_hi(vref_hi),
         .h_codes(h_codes), .h2_codes(h2_codes), .dlycal_done(dlycal_done), .dlycal_fail(dlycal_fail), .pd_changes(pd_changes),

@@ -4,8 +4,14 @@ Run by ospod.rtl (never by cocotb's Makefiles): the cases come from the JSON fil
 the results go to $OSPOD_LOGIC_RESULTS. Every case starts from a reset. A check records its name, whether
 it held and what was seen; a wait that runs out counts as a failed check, never as a pass.
 
+In every case but find and zq the bench also checks that the driver's codes (pdcal, pucal) never change with a
+leg enable or the strobe driver on in the cycle before or after (tb_byte's count), and the read and write answers
+come from the model at the driver's codes and legs on the ports (Model.at_codes).
+
 Kinds of case
-  full           reset -> ZQ -> training -> framing -> mission: the ZQ codes equal the model's crossing codes;
+  full           reset -> ZQ -> training -> framing -> mission: the ZQ codes and each side's two SWAP orders' codes
+                 (ZQ_CHOP) equal the model's chopped search (ospod.rtl.expected_zq), ZQ_STATUS.LONG_OK set, 16
+                 comparator clocks; the training's references on the model at the codes in force;
                  the delay-line calibration's H, H2 and H4 (H4 read inside ospod_train: no register holds it)
                  equal the reference rule's (ospod.rtl.dlycal on the phase detector's bits from
                  Model.dlycal_bits at the case's strobe phase, phase_s, default ospod.model.DLYCAL_PHASE_S), and
@@ -22,16 +28,35 @@ Kinds of case
                  the registers right after reset, while ZQ runs (the phase and stuck cases: TRAIN_SETTLE 4 and
                  TRAIN_BITS 256, for the bench's time; the model answers at once, and 256 bits hold two periods
                  of PRBS7)
-  open_zq        the ZQ resistor open: ZQ fails (pull-down side), flagged; the codes are not loaded
-  short_zq       ZQ shorted to VDDQ: the same, the search saturating at 15
-  weak_pu        the replica pull-up three times too weak: the pull-up side fails, flagged, and neither code is
+  open_zq        the ZQ resistor open: ZQ fails (pull-down side, AT_END: both orders at 0), flagged; the codes are not
+                 loaded; ZQ_SHORT in FAIL is refused. Its second part runs at the end of the model's full case, in mission (the bench's
+                 time: no second training): the resistor opens, the periodic calibration fails by the short rule
+                 (ospod.rtl.expected_short: flat, or at an end of the range), the next periodic one and a ZQ_SHORT are
+                 refused; each flagged, every code (found, in force, ports, orders) unchanged, the sequence in mission
+  short_zq       ZQ shorted to VDDQ: the same at reset, both orders at 15 (AT_END); then START with the resistor in
+                 place and, once its long calibration has ended (training runs), the short again: a ZQ_SHORT fails
+                 (flat: CMP 1 at every try), the next one is refused, codes unchanged
+  zq_offset      ZQ alone with the comparator's own offset moved by +3, -3, +5, -5 or +20 sigma (ospod.rtl.offset_moved):
+                 the codes, orders and flags (AT_END, APART) equal the model's chopped search and side rule; a
+                 success's side codes lie within one code of the offset-free comparator's search on the same target
+                 (the pull-up on the pull-down found), and both codes within one code of the offset-free comparator's
+                 (a listed miss where the design does not reach, not a failure of the logic: the pull-up inherits
+                 the pull-down's code). Where the case is aimed at an order kept at an end (5 sigma:
+                 15 at slow, 0 at fast; ospod.rtl.OFFSET_CLIP) the orders show it with success, and a ZQ_SHORT from
+                 there steps each order by the short rule (ospod.rtl.expected_short) with no failure; at +20 sigma the
+                 orders lie beyond the bound: flagged (ZQ_FAIL, APART), nothing loaded, the sequence in FAIL
+  weak_pu        the replica pull-up three times too weak: the pull-up side fails (AT_END), flagged, and neither code is
                  loaded (the driver's two codes are loaded together or not at all)
-  closed_eye     the read pulse scaled down until no point passes: training fails, flagged, codes back to init
+  closed_eye     the read swing scaled down until no point passes: training fails, flagged, codes back to init
+                 (TRAIN_SETTLE 4, TRAIN_BITS 256 written right after reset, for the bench's time)
   zq_timeout     ZQ_TMO small: ZQ times out, flagged, codes not loaded
   train_timeout  TRAIN_TMO small: training times out, flagged
-  regs           reset values, write and read back, read-only registers, overrides reaching the analog ports,
-                 leg enables, the write path's bit order (user words and PRBS7), a short ZQ calibration
-  idle           after mission: idle by the register, then by the pin: the analog's enables, the driver and the
+  regs           reset values, write and read back, read-only registers, overrides reaching the analog ports (the
+                 driver's only once the bus is quiet: pending while reading), leg enables (every leg off with neither
+                 a read nor a write), the write path's bit order (user words and PRBS7), a short ZQ calibration (8
+                 comparator clocks, the orders kept) and its step after a one-code drift (ospod.rtl.expected_short)
+  idle           after mission (TRAIN_SETTLE 4, TRAIN_BITS 256 for the bench's time, as in pzq and dbi): idle by the
+                 register, then by the pin: the analog's enables, every leg and the
                  gate off, every code and the alignment kept on the ports and in the registers over 2000 cycles;
                  the exit's timing (vref_en and mission after ospod.rtl.VREF_EN_CLOCKS and IDLE_READY_CLOCKS
                  edges) and, after it, the new burst's words PRBS7 from its first word on every DQ with no
@@ -39,10 +64,14 @@ Kinds of case
   dbi            mission write with CTRL.WR_DBI on sixteen sets of eight words (four made by hand, twelve random
                  with a fixed seed): the nine lanes (DQ0..DQ7, DBI_n) carry ospod.rtl.dbi_encode's words, no beat has
                  more than four pins low, WR_DBI off sends the words as given with DBI_n high
-  pzq            after mission, ZQ_INTERVAL 1: the replica's tables driven through a drift of the temperature over
-                 0..95 degC from the model's and back (ospod.rtl.pzq_drift), one factor an interval; after each periodic calibration the codes moved by at most one, lie inside 1..14 and
-                 within one code of a long search on the drifted replica (equal to it at the end); mission, the
-                 gate and the checkers undisturbed (no error, lock held)
+  pzq            after mission, ZQ_INTERVAL 1: the replica's and the legs' tables driven through a drift of the
+                 temperature over 0..95 degC from the model's and back (ospod.rtl.pzq_drift), one factor an
+                 interval, while the bus carries read bursts (48 clocks) and PRBS7 write bursts (40 clocks) with
+                 gaps of 16 between; after each periodic calibration (8 to 12 comparator clocks) the side codes and
+                 the orders' codes moved by at most one, lie inside 1..14 and within one code of a long search on the
+                 drifted replica (equal to it at the end), and are in force after the next gap (not pending); every
+                 read burst's words PRBS7 from its first word, every write burst PRBS7 and decided right by the
+                 DRAM's receiver (Model.write_bits), both on the model at the codes in force; mission undisturbed
   find, zq       no checks: the codes found (ospod.rtl.find_codes / find_zq)
 """
 
@@ -66,10 +95,11 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "WIN_DLY": 0x06, "WIN_VREF": 0x07, "D1": 0x08, "OVR_ZQ": 0x09, "OVR_VREF": 0x0A, "OVR_DLY": 0x0B,
      "LEGS": 0x0C, "ZQ_TMO": 0x0D, "ZQ_SETTLE": 0x0E, "TRAIN_TMO": 0x0F, "TRAIN_BITS": 0x10,
      "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
-     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ERR0": 0x20, "IDLE": 0x28,
-     "ZQ_INTERVAL": 0x29}
+     "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ZQ_STATUS": 0x1B,
+     "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29}
 S_MISSION, S_IDLE, S_PZQ, S_FAIL = 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
+QUICK = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}     # short training points (the model answers at once)
 
 
 def prbs_words(count):
@@ -83,6 +113,21 @@ def status_bits(s):
             "pu_fail": (s >> 4) & 1, "train_done": (s >> 5) & 1, "train_fail": (s >> 6) & 1,
             "train_timeout": (s >> 7) & 1, "clipped_dly": (s >> 8) & 1, "clipped_vref": (s >> 9) & 1,
             "framed": (s >> 10) & 1, "mission": (s >> 11) & 1, "frame_fail": (s >> 12) & 1, "state": s >> 13}
+
+
+def zq_status_bits(r):
+    """The ZQ_STATUS register's fields (docs/registers.md)."""
+    return {"pending": r & 1, "long_ok": (r >> 1) & 1, "short": (r >> 2) & 1, "refused": (r >> 3) & 1,
+            "flat": (r >> 4) & 1, "at_end": (r >> 5) & 1, "busy": (r >> 6) & 1, "apart": (r >> 7) & 1}
+
+
+def chop_codes(r):
+    """The ZQ_CHOP register: ((PD swap 0, PD swap 1), (PU swap 0, PU swap 1))."""
+    return (r & 15, (r >> 4) & 15), ((r >> 8) & 15, r >> 12)
+
+
+def popcount(x):
+    return bin(int(x)).count("1")
 
 
 def dlycal_bits(r):
@@ -103,11 +148,14 @@ class Bench:
         self.cfg = None
         self.spec = {}
         self.pd_rows = None
+        self.legs_model = None       # a model whose leg tables are in force (the pzq case's drift), else None
 
     # ------------------------------------------------ records
-    def check(self, name, ok, detail):
-        self.checks.append({"case": self.case, "name": name, "ok": bool(ok), "detail": str(detail)})
-        self.dut._log.info("%s %s: %s: %s", "ok  " if ok else "FAIL", self.case, name, detail)
+    def check(self, name, ok, detail, miss=False):
+        """A check; miss=True marks one whose failure is a listed miss of a design limit (ospod.rtl: printed and
+        counted apart, not a failure), never a check of the logic's own behaviour."""
+        self.checks.append({"case": self.case, "name": name, "ok": bool(ok), "detail": str(detail), "miss": bool(miss)})
+        self.dut._log.info("%s %s: %s: %s", "ok  " if ok else ("MISS" if miss else "FAIL"), self.case, name, detail)
 
     # ------------------------------------------------ the analog, through the model
     def set_model(self, model, cfg):
@@ -119,6 +167,9 @@ class Bench:
         dut.cmp_table.value = ref.cmp_table(model)
         dut.cmp_clocks.value = 0
         dut.min_since.value = 1000000
+        dut.code_changes.value = 0
+        dut.code_bad.value = 0
+        self.legs_model = None
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
         for key in ("or_", "of_", "qr", "qf", "shift", "lat"):
             getattr(dut, key).value = cfg[key]
@@ -134,31 +185,47 @@ class Bench:
             dut.pd_tab.value = 0
         self.load_point()
 
-    def decisions(self, vref, dly):
-        key = (vref, dly)
+    def model_at(self, pdcal, pucal, write_legs, odt_legs):
+        """The case's model at the driver's codes and legs in force (Model.at_codes), the legs' RON from
+        self.legs_model where a case drifts them."""
+        key = ("model", pdcal, pucal, write_legs, odt_legs, id(self.legs_model))
         if key not in self.cache:
+            self.cache[key] = self.model.at_codes(pdcal, pucal, write_legs, odt_legs, legs=self.legs_model)
+        return self.cache[key]
+
+    def decisions(self, vref, dly, pdcal, pucal, odt_legs):
+        key = (vref, dly, pucal, odt_legs, id(self.legs_model))
+        if key not in self.cache:
+            model = self.model_at(pdcal, pucal, 0, odt_legs)
             burst = [1] * ref.PRE + list(prbs.prbs7(2 * prbs.PERIOD))
-            start = self.model.slicer_bits(burst, vref, dly)[: ref.PRE + prbs.PERIOD]
-            period = self.model.slicer_bits(ref.PERIOD, vref, dly)
+            start = model.slicer_bits(burst, vref, dly)[: ref.PRE + prbs.PERIOD]
+            period = model.slicer_bits(ref.PERIOD, vref, dly)
             self.cache[key] = (sum(int(b) << j for j, b in enumerate(start)),
                                sum(int(b) << j for j, b in enumerate(period)))
         return self.cache[key]
 
     def load_point(self):
+        """The slicers' decisions at the Vref and delay codes, the pull-up code and the ODT legs on the ports, while
+        the strobe gate is open (closed, the slicers are not clocked and the tables are left as they are)."""
         if not hasattr(self.model, "slicer_bits"):           # a ZQ-only model (find_zq): no read data
             return
-        v, d = self.dut.vref_code.value, self.dut.dly_code.value
-        if not (v.is_resolvable and d.is_resolvable):      # before the first reset
+        dut = self.dut
+        ports = [dut.vref_code.value, dut.dly_code.value, dut.pdcal.value, dut.pucal.value, dut.pu_en.value,
+                 dut.dqs_en.value]
+        if not all(p.is_resolvable for p in ports):        # before the first reset
             return
-        vref, dly = int(v), int(d)
-        start, period = self.decisions(vref, dly)
-        self.dut.start_bits.value = start
-        self.dut.per_bits.value = period
+        vref, dly, pdcal, pucal, pu_en, gate = (int(p) for p in ports)
+        if not gate:
+            return
+        start, period = self.decisions(vref, dly, pdcal, pucal, popcount(pu_en))
+        dut.start_bits.value = start
+        dut.per_bits.value = period
         self.points.append((vref, dly))
 
     async def analog(self):
+        dut = self.dut
         while True:
-            await First(Edge(self.dut.vref_code), Edge(self.dut.dly_code))
+            await First(Edge(dut.vref_code), Edge(dut.dly_code), Edge(dut.pucal), Edge(dut.pu_en), Edge(dut.dqs_en))
             if self.model is not None:
                 self.load_point()
 
@@ -224,6 +291,8 @@ class Bench:
         cal["h2_codes"] = await self.read("DLYCAL_H2")
         cal["h4"] = int(self.dut.dut.u_train.h4.value)      # ospod_train's H4 (no register: read inside)
         align = await self.read("ALIGN_LO") | (await self.read("ALIGN_HI")) << 16
+        zs = zq_status_bits(await self.read("ZQ_STATUS"))
+        pd_ab, pu_ab = chop_codes(await self.read("ZQ_CHOP"))
         centring = ("failing_region" if cal["centred_fail"] else "clipped" if s["clipped_dly"] else "window") \
             if s["train_done"] and not s["train_fail"] else "none"
         return {"pdcal": zq & 15, "pucal": (zq >> 4) & 15, "pdcal_in_force": (zq >> 8) & 15,
@@ -236,7 +305,11 @@ class Bench:
                 "clipped_dly": bool(s["clipped_dly"]), "clipped_vref": bool(s["clipped_vref"]),
                 "d1": d1, "dly_window": [wd & 255, wd >> 8], "vref_window": [wv & 63, (wv >> 8) & 63],
                 "state": s["state"], "mission": bool(s["mission"]),
-                "sel": [(align >> (4 * i)) & 15 for i in range(8)]} | cal | {"centring": centring}
+                "sel": [(align >> (4 * i)) & 15 for i in range(8)], "pd_ab": pd_ab, "pu_ab": pu_ab,
+                "zq_pending": bool(zs["pending"]), "zq_long_ok": bool(zs["long_ok"]), "zq_short": bool(zs["short"]),
+                "zq_refused": bool(zs["refused"]), "zq_flat": bool(zs["flat"]), "zq_at_end": bool(zs["at_end"]),
+                "zq_apart": bool(zs["apart"])} \
+            | cal | {"centring": centring}
 
     # ------------------------------------------------ the cases
     async def case_find(self, spec):
@@ -254,16 +327,20 @@ class Bench:
             await self.cycles(32)
             waited += 32
         codes = await self.codes()
-        keys = ("pdcal", "pucal", "zq_fail", "zq_timeout", "pd_fail", "pu_fail")
+        keys = ("pdcal", "pucal", "zq_fail", "zq_timeout", "pd_fail", "pu_fail", "pd_ab", "pu_ab")
         out = {k: codes[k] for k in keys}
         out["finished"] = bool(s["zq_done"])
         return out
 
     async def check_zq(self, codes, exp):
-        self.check("zq_pdcal", codes["pdcal"] == exp["pdcal"],
-                   f"RTL {codes['pdcal']}, the model's crossing code {exp['pdcal']} (highest code whose replica is above its target)")
-        self.check("zq_pucal", codes["pucal"] == exp["pucal"],
-                   f"RTL {codes['pucal']}, the model's crossing code {exp['pucal']} against pull-down code {exp['pdcal']}")
+        self.check("zq_pdcal", codes["pdcal"] == exp["pdcal"] and codes["pd_ab"] == exp["pd_ab"],
+                   f"RTL {codes['pdcal']} from its orders {codes['pd_ab']} (ZQ_CHOP), the model's crossing codes in SWAP "
+                   f"order 0 and 1 {exp['pd_ab']} and the code between {exp['pdcal']}")
+        self.check("zq_pucal", codes["pucal"] == exp["pucal"] and codes["pu_ab"] == exp["pu_ab"],
+                   f"RTL {codes['pucal']} from its orders {codes['pu_ab']}, the model's {exp['pu_ab']} and "
+                   f"{exp['pucal']} against pull-down code {exp['pdcal']}")
+        self.check("zq_long_ok", codes["zq_long_ok"] and not codes["zq_short"] and not codes["zq_pending"],
+                   f"ZQ_STATUS: long_ok {codes['zq_long_ok']}, short {codes['zq_short']}, pending {codes['zq_pending']}")
         self.check("zq_no_fail", not codes["zq_fail"] and not codes["zq_timeout"],
                    f"zq_fail {codes['zq_fail']}, timeout {codes['zq_timeout']}")
         self.check("zq_codes_in_force", codes["pdcal_in_force"] == exp["pdcal"] and codes["pucal_in_force"] == exp["pucal"],
@@ -272,8 +349,8 @@ class Bench:
         self.check("zq_replica_enable", int(self.dut.zq_en.value) == 0 and int(self.dut.cmp_clocks_off.value) == 0,
                    f"zq_en {int(self.dut.zq_en.value)} after the calibration (0: the ZQ branch off), "
                    f"{int(self.dut.cmp_clocks_off.value)} comparator clocks with it low")
-        self.check("zq_cmp_clocks", int(self.dut.cmp_clocks.value) == 8,
-                   f"{int(self.dut.cmp_clocks.value)} comparator clocks for two four-try searches")
+        self.check("zq_cmp_clocks", int(self.dut.cmp_clocks.value) == 16,
+                   f"{int(self.dut.cmp_clocks.value)} comparator clocks for four four-try searches (two sides, two orders)")
         settle = await self.read("ZQ_SETTLE")
         held = int(self.dut.min_since.value)
         self.check("zq_settle_wait", held >= settle and held * ref.CLK75_S >= self.model.zq_settle_s,
@@ -289,7 +366,7 @@ class Bench:
             exp = {"pdcal": None, "pucal": None, "pd_fail": True, "pu_fail": True}
             self.check("model_zq_table", False, f"the model's comparator table has no single crossing: {error}")
         if exp["pd_fail"] or exp["pu_fail"]:
-            self.check("model_zq_inside", False, f"the model's crossing codes saturate or are undefined: {exp}")
+            self.check("model_zq_inside", False, f"the model's side rule fails a side or its codes are undefined: {exp}")
         for name, value in self.spec.get("settings", {}).items():     # written during ZQ, before training
             await self.write(name, value)
         self.dut.rec_arm.value = 1
@@ -298,6 +375,10 @@ class Bench:
                    f"state {None if s is None else s['state']} (4 = mission)")
         codes = await self.codes()
         await self.check_zq(codes, exp)
+        # the training's references on the model at the driver's codes and legs in force (its read pulse scaled)
+        legs = await self.read("LEGS")
+        model = self.model_at(codes["pdcal_in_force"], codes["pucal_in_force"], popcount(legs & 0x7F),
+                              popcount((legs >> 8) & 0x7F))
         # the delay-line calibration: the reference rule on the bits the bench gave, and the model's half UI
         rows = self.pd_rows
         cal = ref.dlycal(rows)
@@ -397,6 +478,11 @@ class Bench:
         lock = await self.read("LOCK")
         self.check("mission_checker", errs == [0] * 8 and (lock & 0xFF) == 0xFF and (lock >> 8) == 0xFF,
                    f"error counts {errs}, lock {lock & 0xFF:02x}, framed {lock >> 8:02x}")
+        if self.spec.get("open_model"):
+            # the ZQ resistor opens during mission (the open_zq case's second part, here where mission is reached):
+            # the periodic calibration fails by the short rule, the next periodic one and a ZQ_SHORT are refused
+            await self.fault_again("open_zq", Model.load(self.spec["open_model"]), await self.codes(),
+                                   [("periodic", "fails"), ("periodic", "refused"), ("short", "refused")])
         return codes
 
     async def case_zq_fail(self, spec):
@@ -405,23 +491,207 @@ class Bench:
         other = "pd_fail" if exp_side == "pu_fail" else "pu_fail"
         s = await self.wait_state({S_MISSION, S_FAIL}, 100_000, step=64)
         codes = await self.codes()
-        self.check("zq_fail_flagged", codes["zq_fail"] and codes[exp_side] and not codes[other] and not codes["zq_timeout"],
+        exp = ref.expected_zq(model)               # the side's rule: both orders at one end (at_end)
+        self.check("zq_fail_flagged", codes["zq_fail"] and codes[exp_side] and not codes[other] and not codes["zq_timeout"]
+                   and exp[exp_side] and exp["reason"] == "end" and codes["zq_at_end"] and not codes["zq_apart"]
+                   and not codes["zq_flat"],
                    f"zq_fail {codes['zq_fail']}, pd_fail {codes['pd_fail']}, pu_fail {codes['pu_fail']}, "
-                   f"timeout {codes['zq_timeout']} ({exp_side} expected)")
+                   f"timeout {codes['zq_timeout']}, at_end {codes['zq_at_end']}, apart {codes['zq_apart']}, flat "
+                   f"{codes['zq_flat']} ({exp_side} and at_end expected; the rule: {exp})")
         self.check("zq_codes_not_loaded", codes["pdcal"] == 7 and codes["pucal"] == 7
                    and int(self.dut.pdcal.value) == 7 and int(self.dut.pucal.value) == 7,
                    f"found {codes['pdcal']}/{codes['pucal']}, ports {int(self.dut.pdcal.value)}/{int(self.dut.pucal.value)} (reset 7/7)")
-        self.check("zq_fail_stops_sequence", s is not None and s["state"] == S_FAIL and not codes["train_done"],
-                   f"state {None if s is None else s['state']} (7 = fail), train_done {codes['train_done']}")
+        self.check("zq_fail_stops_sequence", s is not None and s["state"] == S_FAIL and not codes["train_done"]
+                   and not codes["zq_long_ok"],
+                   f"state {None if s is None else s['state']} (7 = fail), train_done {codes['train_done']}, "
+                   f"long_ok {codes['zq_long_ok']}")
+        if spec["kind"] == "weak_pu":
+            return codes
+        # a short calibration in FAIL, after the failed long one: refused, flagged, nothing loaded
+        got = await self.short_cal()
+        self.check("zq_short_refused_after_fail", got["zq_fail"] and got["zq_refused"] and got["zq_done"]
+                   and got["clocks"] == 0 and got["state"] == S_FAIL and self.zq_kept(got, codes),
+                   f"ZQ_SHORT in FAIL: fail {got['zq_fail']}, refused {got['zq_refused']}, {got['clocks']} comparator "
+                   f"clocks, state {got['state']}, codes {self.zq_seen(got)} (before {self.zq_seen(codes)})")
+        if spec["kind"] == "open_zq":
+            return codes                           # the open resistor in mission: at the end of the model's full case
+        # the resistor in place and a restart through a successful long calibration (the sequence then trains; a
+        # ZQ_SHORT needs no mission), then the shorted ZQ again
+        good = Model.load(spec["good"])
+        found = await self.restart_long(good)
+        exp = ref.expected_zq(good)
+        self.check("zq_restart_codes", (found["pdcal"], found["pucal"], found["pd_ab"], found["pu_ab"])
+                   == (exp["pdcal"], exp["pucal"], exp["pd_ab"], exp["pu_ab"]) and found["zq_long_ok"],
+                   f"after START with the resistor in place: {self.zq_seen(found)}, the model's {exp}")
+        await self.fault_again("short_zq", model, found, [("short", "fails"), ("short", "refused")])
+        return codes
+
+    async def fault_again(self, kind, fault, found, steps):
+        """After a successful long calibration (codes `found`), the comparator on the fault's model, then each step
+        (how: "periodic" or "short", want: "fails" or "refused"): the first calibration on the fault fails by the
+        short rule (ospod.rtl.expected_short: one answer at every try, or an order at an end of the range), each later
+        one is refused (no successful long one since); each flagged, every code unchanged, the state kept."""
+        self.dut.cmp_table.value = ref.cmp_table(fault)
+        first = ref.expected_short(fault, {"pd_ab": found["pd_ab"], "pu_ab": found["pu_ab"]})
+        state = found["state"]                     # the sequence's state through the calibrations (mission, training)
+        for how, want in steps:
+            got = await (self.periodic_cal() if how == "periodic" else self.short_cal())
+            if want == "fails":
+                flagged = not first["ok"] and got["pd_fail"] == (first["side"] == "pd") and \
+                    got["pu_fail"] == (first["side"] == "pu") and bool(got["zq_flat"]) == (first["reason"] == "flat") \
+                    and bool(got["zq_at_end"]) == (first["reason"] == "end") and not got["zq_refused"] \
+                    and got["clocks"] == first["tries"]
+            else:
+                flagged = got["zq_refused"] and not got["pd_fail"] and not got["pu_fail"] and got["clocks"] == 0
+            self.check(f"{kind}_{how}_{want}_after_a_long_one", flagged and got["zq_fail"] and got["zq_done"]
+                       and self.zq_kept(got, found) and got["state"] == state and not got["zq_long_ok"],
+                       f"{kind}: {how} calibration: fail {got['zq_fail']}, pd_fail {got['pd_fail']}, pu_fail "
+                       f"{got['pu_fail']}, flat {got['zq_flat']}, at_end {got['zq_at_end']}, refused {got['zq_refused']}, "
+                       f"{got['clocks']} comparator clocks ({'the short rule: ' + str(first) if want == 'fails' else 'refused expected'}), "
+                       f"state {got['state']}, long_ok {got['zq_long_ok']}, codes {self.zq_seen(got)} (found "
+                       f"{self.zq_seen(found)})")
+        await self.write("ZQ_INTERVAL", ref.ZQ_INTERVAL_RESET)
+
+    @staticmethod
+    def zq_seen(c):
+        return {k: c[k] for k in ("pdcal", "pucal", "pdcal_in_force", "pucal_in_force", "pd_ab", "pu_ab")}
+
+    def zq_kept(self, got, before):
+        """The ZQ codes found, in force (registers and ports) and the orders' codes as they were."""
+        return self.zq_seen(got) == self.zq_seen(before) and int(self.dut.pdcal.value) == before["pdcal_in_force"] \
+            and int(self.dut.pucal.value) == before["pucal_in_force"]
+
+    async def short_cal(self, wait=1200):
+        """A short calibration through CTRL.ZQ_SHORT (the other CTRL bits as they are); its end (ZQ_DONE), the codes
+        and flags then, and the comparator clocks it gave."""
+        clocks = int(self.dut.cmp_clocks.value)
+        ctrl = await self.read("CTRL")
+        await self.write("CTRL", ctrl | 0x04)
+        await self.cycles(2)
+        waited = 0
+        while waited < wait:
+            s = await self.status()
+            if s["zq_done"]:
+                break
+            await self.cycles(16)
+            waited += 16
+        got = await self.codes()
+        return got | {"zq_done": bool(s["zq_done"]), "clocks": int(self.dut.cmp_clocks.value) - clocks}
+
+    async def periodic_cal(self, limit=2400):
+        """One periodic calibration (ZQ_INTERVAL 1): from mission, the edges where PZQ starts and ends, then the codes
+        and flags and the comparator clocks it gave. A calibration that does not run within the limit is reported
+        with zq_done False."""
+        dut = self.dut
+        clocks = int(dut.cmp_clocks.value)
+        await self.write("ZQ_INTERVAL", 1)
+        ends = int(dut.pzq_ends.value)
+        n = 0
+        while int(dut.pzq_ends.value) == ends and n < limit:
+            await self.cycles(8)
+            n += 8
+        await self.write("ZQ_INTERVAL", 0)
+        ran = int(dut.pzq_ends.value) > ends
+        await self.cycles(4)
+        got = await self.codes()
+        s = await self.status()
+        return got | {"zq_done": ran and bool(s["zq_done"]), "clocks": int(dut.cmp_clocks.value) - clocks}
+
+    async def restart_long(self, good):
+        """The comparator on `good`, START, and the long calibration's end (the sequence then trains); returns the
+        codes found, with a check that the calibration ended without a failure."""
+        self.dut.cmp_table.value = ref.cmp_table(good)
+        await self.write("CTRL", CTRL_DEFAULT | 1)
+        await self.cycles(16)
+        waited = 0
+        while waited < 4000:
+            s = await self.status()
+            if s["zq_done"]:
+                break
+            await self.cycles(16)
+            waited += 16
+        self.check("zq_restart_long_ends", s["zq_done"] and not s["zq_fail"] and s["state"] == 2,
+                   f"after START: zq_done {s['zq_done']}, zq_fail {s['zq_fail']}, state {s['state']} (2 = training)")
+        return await self.codes()
+
+    async def case_zq_offset(self, spec):
+        """ZQ alone, the comparator's own offset moved by spec["sigmas"] sigma (ospod.rtl.offset_moved): the RTL's codes,
+        orders and flags equal the model's chopped search and side rule (ospod.rtl.expected_zq); a success lies within
+        one code of the offset-free comparator's (spec["free"]; a listed miss where it does not). spec["clip"] (0 or
+        15): the case is aimed at an order kept at that end, which the RTL's orders must show, with success.
+        spec["expect"] "apart": the case is aimed at orders beyond the bound, which the RTL must flag (APART),
+        loading nothing."""
+        waited = 0
+        while waited < 20_000:
+            s = await self.status()
+            if s["zq_done"]:
+                break
+            await self.cycles(32)
+            waited += 32
+        codes = await self.codes()
+        exp = ref.expected_zq(self.model)
+        free = spec["free"]
+        seen = (codes["pdcal"], codes["pucal"], codes["pd_ab"], codes["pu_ab"], codes["pd_fail"], codes["pu_fail"],
+                codes["zq_at_end"], codes["zq_apart"])
+        failed = exp["pd_fail"] or exp["pu_fail"]
+        if failed:
+            want = (7, 7, (7, 7), (7, 7), exp["pd_fail"], exp["pu_fail"],       # nothing loaded: the reset codes
+                    exp["reason"] == "end", exp["reason"] == "apart")
+        else:
+            want = (exp["pdcal"], exp["pucal"], exp["pd_ab"], exp["pu_ab"], False, False, False, False)
+        self.check("zq_offset_equals_model", s["zq_done"] and seen == want,
+                   f"RTL codes {seen[:2]}, orders {seen[2:4]}, pd/pu fail {seen[4:6]}, at_end/apart {seen[6:]}; the "
+                   f"model's chopped search {exp} (comparator thresholds {self.model.cmp_offset_v * 1e3:+.2f} / "
+                   f"{self.model.cmp_offset_swap_v * 1e3:+.2f} mV)")
+        if spec.get("clip") is not None:
+            end = spec["clip"]
+            at = [k for k in ("pd_ab", "pu_ab") if end in codes[k]]
+            self.check("zq_offset_order_kept_at_end", at and not codes["zq_fail"] and codes["zq_long_ok"],
+                       f"{spec['sigmas']:+g} sigma, aimed at an order at {end}: orders pd {codes['pd_ab']} pu "
+                       f"{codes['pu_ab']} (ZQ_CHOP), fail {codes['zq_fail']}, long_ok {codes['zq_long_ok']}")
+            # a short calibration from there on the same comparator: each order by the one-step rule, the order at
+            # the end kept there (ospod.rtl.expected_short), no failure for it
+            short = ref.expected_short(self.model, {"pd_ab": codes["pd_ab"], "pu_ab": codes["pu_ab"]})
+            got = await self.short_cal()
+            self.check("zq_offset_short_from_the_end", short["ok"] and got["zq_done"] and not got["zq_fail"]
+                       and (got["pdcal"], got["pucal"], got["pd_ab"], got["pu_ab"])
+                       == (short["pdcal"], short["pucal"], short["pd_ab"], short["pu_ab"]) and got["clocks"] == short["tries"],
+                       f"ZQ_SHORT: RTL {self.zq_seen(got)}, fail {got['zq_fail']}, {got['clocks']} comparator clocks; "
+                       f"the short rule {short}")
+        if spec.get("expect") == "apart":
+            s = await self.status()
+            self.check("zq_offset_apart_flagged", exp["reason"] == "apart" and codes["zq_fail"] and codes["zq_apart"]
+                       and not codes["zq_at_end"] and not codes["zq_long_ok"] and s["state"] == S_FAIL
+                       and int(self.dut.pdcal.value) == 7 and int(self.dut.pucal.value) == 7,
+                       f"{spec['sigmas']:+g} sigma: the rule {exp}; RTL fail {codes['zq_fail']}, apart {codes['zq_apart']}, "
+                       f"at_end {codes['zq_at_end']}, long_ok {codes['zq_long_ok']}, state {s['state']} (7 = fail), "
+                       f"ports {int(self.dut.pdcal.value)}/{int(self.dut.pucal.value)} (reset 7/7)")
+            return codes
+        ok = not codes["zq_fail"] and abs(codes["pdcal"] - free["pdcal"]) <= 1 and abs(codes["pucal"] - free["pucal"]) <= 1
+        # for the record: the offset-free comparator's pull-up against the pull-down code the RTL found
+        plain = Model(ref.offset_moved(self.model.data, None))
+        pu_at = ref.crossing_code([plain.zq_cmp(1, codes["pdcal"], c, 0) for c in range(16)])[0]
+        # each side against its own target: the pull-down as above, the pull-up against the pull-down the RTL found
+        self.check("zq_offset_side_within_one_code", not codes["zq_fail"] and abs(codes["pdcal"] - free["pdcal"]) <= 1
+                   and abs(codes["pucal"] - pu_at) <= 1,
+                   f"{spec['sigmas']:+g} sigma: pull-down {codes['pdcal']} against the offset-free comparator's "
+                   f"{free['pdcal']}; pull-up {codes['pucal']} against its {pu_at} on the pull-down {codes['pdcal']}")
+        self.check("zq_offset_within_one_code", ok,
+                   f"{spec['sigmas']:+g} sigma ({self.model.cmp_sigma_v * 1e3:.1f} mV a sigma): codes "
+                   f"{codes['pdcal']}/{codes['pucal']} (fail {codes['zq_fail']}, orders pd {codes['pd_ab']} pu "
+                   f"{codes['pu_ab']}), the offset-free comparator's {free['pdcal']}/{free['pucal']} (its pull-up "
+                   f"against the found pull-down {codes['pdcal']}: {pu_at})", miss=True)
         return codes
 
     async def case_closed_eye(self, spec):
+        for name, value in QUICK.items():          # short points (the model answers at once): the bench's time
+            await self.write(name, value)
         s = await self.wait_state({S_MISSION, S_FAIL}, 1_000_000, step=256)
         codes = await self.codes()
         self.check("closed_eye_train_fail", s is not None and s["state"] == S_FAIL and codes["train_fail"]
                    and not codes["train_timeout"] and not codes["zq_fail"],
                    f"state {None if s is None else s['state']}, train_fail {codes['train_fail']}, "
-                   f"timeout {codes['train_timeout']}, read pulse x {spec.get('scale')}")
+                   f"timeout {codes['train_timeout']}, read swing x {spec.get('scale')}")
         init_v, init_d = await self.read("VREF_INIT"), await self.read("DLY_INIT")
         self.check("closed_eye_codes_back_to_init", codes["vref"] == init_v and codes["dly"] == init_d,
                    f"vref {codes['vref']} dly {codes['dly']}, init {init_v} {init_d}")
@@ -456,7 +726,7 @@ class Bench:
         defaults = {"ID": 0x0D05, "CTRL": CTRL_DEFAULT, "LEGS": 0x0F3F, "ZQ_TMO": 4096, "ZQ_SETTLE": 16,
                     "TRAIN_TMO": 1024, "TRAIN_BITS": 512, "VREF_INIT": 33, "DLY_INIT": 1 << (self.dly_bits - 1),
                     "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "DLYCAL": 0, "DLYCAL_H2": 0,
-                    "IDLE": ref.IDLE_EXIT_WAIT << 8, "ZQ_INTERVAL": ref.ZQ_INTERVAL_RESET}
+                    "IDLE": ref.IDLE_EXIT_WAIT << 8, "ZQ_INTERVAL": ref.ZQ_INTERVAL_RESET, "ZQ_CHOP": 0x7777}
         got = {k: await self.read(k) for k in defaults}
         self.check("reg_reset_values", got == defaults,
                    "all as the register page" if got == defaults else f"read {got}")
@@ -475,22 +745,34 @@ class Bench:
                 bad.append(f"{name} wrote {value:#x} read {back:#x}")
             await self.write(name, defaults[name])
         self.check("reg_write_read", not bad, f"{len(rw)} settings written and read back" if not bad else "; ".join(bad))
-        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2")}
+        before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2",
+                                                  "ZQ_STATUS", "ZQ_CHOP")}
         for k in before:
             await self.write(k, 0xFFFF ^ before[k])
         after = {k: await self.read(k) for k in before}
         self.check("reg_read_only", after == before, f"before {before}, after writing their complement {after}")
-        # overrides reach the analog ports; off, the found codes come back
+        # overrides reach the analog ports; off, the found codes come back. The driver's codes wait for a quiet bus:
+        # while the mission reads (the ODT on) the override is pending and the ports keep the codes in force
         opd, opu = (found["pdcal"] + 5) % 16, (found["pucal"] + 3) % 16
         ov, od = (found["vref"] + 17) % 64, (found["dly"] + 9) % (1 << self.dly_bits)
         await self.write("OVR_ZQ", (1 << 12) | (opu << 8) | (1 << 4) | opd)
         await self.write("OVR_VREF", 0x8000 | ov)
         await self.write("OVR_DLY", 0x8000 | od)
         await self.cycles(2)
+        held = (int(dut.pdcal.value), int(dut.pucal.value), int(dut.pu_en.value))
+        zs = zq_status_bits(await self.read("ZQ_STATUS"))
+        self.check("override_waits_for_a_quiet_bus", held == (found["pdcal"], found["pucal"], 0x0F) and zs["pending"],
+                   f"reading (pu_en {held[2]:#x}): ports {held[:2]}, the codes in force {found['pdcal']}/{found['pucal']}; "
+                   f"ZQ_STATUS.PENDING {zs['pending']}")
+        await self.write("CTRL", CTRL_DEFAULT & ~0x20)          # the read gate closed: the bus quiet
+        await self.cycles(3)
         ports = (int(dut.pdcal.value), int(dut.pucal.value), int(dut.vref_code.value), int(dut.dly_code.value))
         zq = await self.read("ZQ_CODES")
-        self.check("override_reaches_ports", ports == (opd, opu, ov, od) and (zq & 0xFF) == (found["pucal"] << 4 | found["pdcal"]),
-                   f"ports {ports} for overrides {(opd, opu, ov, od)}; found codes still read {zq & 15}/{(zq >> 4) & 15}")
+        zs = zq_status_bits(await self.read("ZQ_STATUS"))
+        self.check("override_reaches_ports", ports == (opd, opu, ov, od) and (zq & 0xFF) == (found["pucal"] << 4 | found["pdcal"])
+                   and zq >> 8 == (opu << 4 | opd) and not zs["pending"],
+                   f"ports {ports} for overrides {(opd, opu, ov, od)}; found codes still read {zq & 15}/{(zq >> 4) & 15}, "
+                   f"in force {(zq >> 8) & 15}/{zq >> 12}; pending {zs['pending']}")
         await self.write("OVR_ZQ", (opu << 8) | opd)
         await self.write("OVR_VREF", ov)
         await self.write("OVR_DLY", od)
@@ -498,6 +780,14 @@ class Bench:
         ports = (int(dut.pdcal.value), int(dut.pucal.value), int(dut.vref_code.value), int(dut.dly_code.value))
         self.check("override_off_restores", ports == (found["pdcal"], found["pucal"], found["vref"], found["dly"]),
                    f"ports {ports}, found {(found['pdcal'], found['pucal'], found['vref'], found['dly'])}")
+        # the leg enables with the gate closed and no write: every leg off
+        await self.cycles(2)
+        legs_off = (int(dut.pu_en.value), int(dut.pd_en.value), int(dut.dqs_drive.value), int(dut.dqs_en.value))
+        self.check("legs_off_when_not_reading", legs_off == (0, 0, 0, 0),
+                   f"mission, neither reading nor writing: pu_en {legs_off[0]:#x} pd_en {legs_off[1]:#x} strobe driver "
+                   f"{legs_off[2]} gate {legs_off[3]} (the ODT only while the gate is open)")
+        await self.write("CTRL", CTRL_DEFAULT)
+        await self.cycles(4)
         # leg enables: read termination now (4 pull-up legs), then write mode (6 legs each side)
         legs_rd = (int(dut.pu_en.value), int(dut.pd_en.value), int(dut.tx_nib.value), int(dut.dqs_en.value),
                    int(dut.dqs_drive.value))
@@ -538,9 +828,11 @@ class Bench:
         zq = await self.read("ZQ_CODES")
         s = await self.status()
         n = int(dut.cmp_clocks.value) - clocks
+        chop = chop_codes(await self.read("ZQ_CHOP"))
         self.check("zq_short_keeps_codes", (zq & 0xFF) == (found["pucal"] << 4 | found["pdcal"]) and s["zq_done"]
-                   and not s["zq_fail"] and n == 4,
-                   f"codes {zq & 15}/{(zq >> 4) & 15} for {found['pdcal']}/{found['pucal']}, {n} comparator clocks (2 a side)")
+                   and not s["zq_fail"] and n == 8 and chop == (found["pd_ab"], found["pu_ab"]),
+                   f"codes {zq & 15}/{(zq >> 4) & 15} for {found['pdcal']}/{found['pucal']}, orders {chop} for "
+                   f"{(found['pd_ab'], found['pu_ab'])}, {n} comparator clocks (2 an order, two orders a side)")
         # drift: the replica's resistance tables moved up by one code (R'(c) = R(c - 1)); a short calibration
         # must step each code by one, to where a long search on the drifted replica would end
         data = json.loads(json.dumps(self.model.data))
@@ -549,21 +841,33 @@ class Bench:
             data["zq"][key] = [table[0] * 1.1] + table[:-1]
         drifted = Model(data)
         exp = ref.expected_zq(drifted)
+        short = ref.expected_short(drifted, {"pd_ab": found["pd_ab"], "pu_ab": found["pu_ab"]})
         dut.cmp_table.value = ref.cmp_table(drifted)
+        clocks = int(dut.cmp_clocks.value)
         await self.write("CTRL", CTRL_DEFAULT | 0x04)
         await self.cycles(400)
         zq = await self.read("ZQ_CODES")
         s = await self.status()
+        chop = chop_codes(await self.read("ZQ_CHOP"))
         got = (zq & 15, (zq >> 4) & 15)
+        n = int(dut.cmp_clocks.value) - clocks
         self.check("zq_short_tracks_drift", got == (exp["pdcal"], exp["pucal"]) and s["zq_done"] and not s["zq_fail"]
-                   and abs(got[0] - found["pdcal"]) <= 1 and abs(got[1] - found["pucal"]) <= 1,
-                   f"codes {got[0]}/{got[1]} from {found['pdcal']}/{found['pucal']}; a long search on the drifted "
-                   f"replica gives {exp['pdcal']}/{exp['pucal']}")
+                   and short["ok"] and got == (short["pdcal"], short["pucal"]) and chop == (short["pd_ab"], short["pu_ab"])
+                   and n == short["tries"] and abs(got[0] - found["pdcal"]) <= 1 and abs(got[1] - found["pucal"]) <= 1,
+                   f"codes {got[0]}/{got[1]} (orders {chop}, {n} comparator clocks) from {found['pdcal']}/{found['pucal']}; "
+                   f"the short rule (ospod.rtl.expected_short) gives {short}; a long search on the drifted replica "
+                   f"{exp['pdcal']}/{exp['pucal']}")
         dut.cmp_table.value = ref.cmp_table(self.model)
         return found
 
-    async def mission(self):
-        """Wait for the sequence to end in mission (a failed check if not); return the codes found."""
+    async def mission(self, quick=False):
+        """Wait for the sequence to end in mission (a failed check if not); return the codes found. quick: write
+        TRAIN_SETTLE 4 and TRAIN_BITS 256 first (while ZQ runs, before training), for the bench's time, in a case
+        whose checks do not rest on the training's own settings (the model answers at once, and 256 bits hold two
+        PRBS7 periods: every point passes or fails as at 512)."""
+        if quick:
+            for name, value in QUICK.items():
+                await self.write(name, value)
         s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
         self.check("sequence_ends_in_mission", s is not None and s["state"] == S_MISSION,
                    f"state {None if s is None else s['state']} (4 = mission)")
@@ -602,22 +906,21 @@ class Bench:
                 "zq_en": int(d.zq_en.value), "dqs_drive": int(d.dqs_drive.value), "pu_en": int(d.pu_en.value),
                 "pd_en": int(d.pd_en.value), "tx_nib": int(d.tx_nib.value)}
 
-    def burst_words(self, want, match=8):
-        """The recorded words of each DQ: (index of the first word where `match` words of want[0:] begin,
-        the words from there), per DQ; (None, []) where want's start is not found."""
+    def burst_words(self, want, match=8, count=64):
+        """The first `count` recorded words of each DQ: (index of the first word where `match` words of want[0:]
+        begin, the words from there), per DQ; (None, []) where want's start is not found."""
         rec = int(self.dut.rec.value)
         out = []
         for i in range(8):
-            got = [(rec >> ((64 * i + w) * 16)) & 0xFFFF for w in range(64)]
-            first = next((w for w in range(64 - match) if got[w:w + match] == want[:match]), None)
+            got = [(rec >> ((64 * i + w) * 16)) & 0xFFFF for w in range(count)]
+            first = next((w for w in range(count - match) if got[w:w + match] == want[:match]), None)
             out.append((first, got[first:] if first is not None else []))
         return out
 
     async def case_idle(self, spec):
         dut = self.dut
-        await self.mission()
-        odt = (await self.read("LEGS") >> 8) & 0x7F
-        want_idle = {"state": S_IDLE, "vref_en": 0, "dqs_en": 0, "zq_en": 0, "dqs_drive": 0, "pu_en": odt, "pd_en": 0,
+        await self.mission(quick=True)
+        want_idle = {"state": S_IDLE, "vref_en": 0, "dqs_en": 0, "zq_en": 0, "dqs_drive": 0, "pu_en": 0, "pd_en": 0,
                      "tx_nib": 0xFFFFFFFF}
         want = prbs_words(64)
         idle_reg = await self.read("IDLE")
@@ -631,8 +934,8 @@ class Bench:
             await self.cycles(4)
             seen = self.idle_outputs()
             self.check(f"idle_entry_{how}", seen == want_idle,
-                       f"{seen}; idle wants {want_idle} (the Vref DAC, the gate and the ZQ branch off, the driver a read "
-                       f"termination of LEGS.ODT)")
+                       f"{seen}; idle wants {want_idle} (the Vref DAC, the gate and the ZQ branch off, every leg off: "
+                       f"the pins on the DRAM's own termination)")
             await self.cycles(2000)
             after_ports, after_regs = self.held(), await self.kept()
             self.check(f"idle_keeps_codes_{how}", after_ports == ports and after_regs == regs
@@ -682,62 +985,142 @@ class Bench:
                    f"exiting: vref_en {midway[0]} in state {midway[1]}; requested again: {back}; released: state {end['state']}")
         return await self.codes()
 
-    async def case_pzq(self, spec):
+    async def read_burst(self, cycles, want):
+        """A mission read of `cycles` word clocks (CTRL.RD_EN: the gate and the ODT on), the DRAM's burst recorded
+        from the gate's opening; returns the DQ whose words from the burst's first on are not PRBS7 from its first
+        word (at least 16 words of each DQ looked at), with the reason."""
         dut = self.dut
-        found = await self.mission()
+        dut.rec_arm.value = 1
+        dut.rec_clear.value = 1
+        await self.write("CTRL", CTRL_DEFAULT)
+        dut.rec_clear.value = 0
+        await self.cycles(cycles)
+        dut.rec_arm.value = 0                                   # the record ends with the burst
+        await self.cycles(1)
+        count = int(dut.rec_count.value) // 8
+        await self.write("CTRL", CTRL_DEFAULT & ~0x20)        # the gate closed: a gap
+        return [f"DQ{i}: " + ("no PRBS7 start" if first is None else f"from word {first}, {len(got)} words, first "
+                              f"differing {next((w for w in range(len(got)) if got[w] != want[w]), None)}")
+                for i, (first, got) in enumerate(self.burst_words(want, count=count))
+                if first is None or got != want[:len(got)] or len(got) < 16]
+
+    async def write_burst(self, cycles, skip=16, nibbles=40):
+        """A mission write of `cycles` word clocks with CTRL.TX_PRBS (the driver on, LEGS.WR both sides), the nibbles
+        taken from `skip` word clocks in; each DQ's 127 bits from the 16th of them must be a cyclic shift of PRBS7 and
+        the DRAM's receiver (Model.write_bits at the driver's codes and legs on the ports, Model.at_codes) must
+        decide each of them right. Returns the DQ that fail, with the reason."""
+        dut = self.dut
+        await self.write("CTRL", 0x02 | 0x10 | 0x08)            # AUTO, WRITE, TX_PRBS; RD_EN 0: no read gate
+        await self.cycles(skip)
+        out = [[] for _ in range(8)]
+        ports = set()
+        for _ in range(nibbles):
+            await RisingEdge(dut.clk300)
+            await Timer(10, unit="ps")
+            n = int(dut.tx_nib.value)
+            for i in range(8):
+                out[i] += [(n >> (4 * i + b)) & 1 for b in range(4)]
+            ports.add((int(dut.pdcal.value), int(dut.pucal.value), popcount(dut.pu_en.value), popcount(dut.pd_en.value)))
+        await self.cycles(max(0, cycles - skip - nibbles // 4))
+        await self.write("CTRL", 0x02)                          # a gap: neither a write nor a read gate
+        bad = []
+        if len(ports) != 1:
+            return [f"the driver's codes or legs moved during the burst: {sorted(ports)}"]
+        pdcal, pucal, pu_legs, pd_legs = ports.pop()
+        model = self.model_at(pdcal, pucal, pd_legs, 0)
+        for i, stream in enumerate(out):
+            period = stream[16:16 + 127]
+            if not ref.is_prbs7_period(period):
+                bad.append(f"DQ{i}: not PRBS7")
+            elif list(model.write_bits(period)) != period:
+                wrong = sum(int(a != b) for a, b in zip(model.write_bits(period), period))
+                bad.append(f"DQ{i}: {wrong} of 127 bits decided wrong at pdcal {pdcal}, {pd_legs} legs")
+        return bad
+
+    async def case_pzq(self, spec):
+        """Periodic calibrations through the replica's drift, with the bus carrying read and write bursts: each
+        calibration's new code waits for a gap between bursts (ZQ_STATUS.PENDING), every burst's data error-free
+        on the model at the codes in force."""
+        dut = self.dut
+        found = await self.mission(quick=True)
         base = self.model.data
         drift = ref.pzq_drift(ref.model_temp(self.model))
         await self.cycles(64)
+        want = prbs_words(64)
+        prev = {"pdcal": found["pdcal"], "pucal": found["pucal"], "pd_ab": found["pd_ab"], "pu_ab": found["pu_ab"]}
+        ends = (0, 15)
+        steps, far, off_range, missed, disturbed, unapplied, rd_bad, wr_bad = [], [], [], [], [], [], [], []
+        bursts = 0
+        changes0 = int(dut.code_changes.value)
+        await self.write("CTRL", CTRL_DEFAULT & ~0x20)          # the mission's read ends: bursts from here on
+        await self.cycles(16)
         await self.write("ZQ_INTERVAL", 1)
-        prev = (found["pdcal"], found["pucal"])
-        steps, far, off_range, missed, disturbed = [], [], [], [], []
         for j, factor in enumerate(drift + [drift[-1]] * 2):
             drifted = Model(ref.drifted(base, factor))
             exp = ref.expected_zq(drifted)
             dut.cmp_table.value = ref.cmp_table(drifted)
-            clocks = int(dut.cmp_clocks.value)
-            began = ended = None                  # the edges where PZQ starts and ends (one calibration)
-            for n in range(1600):
-                await RisingEdge(dut.clk75)
-                await Timer(100, unit="ps")
-                state = int(dut.dut.cstate.value)
-                if began is None and state == S_PZQ:
-                    began = n
-                elif began is not None and state != S_PZQ:
-                    ended = n
+            self.legs_model = drifted
+            clocks, pzq_ends = int(dut.cmp_clocks.value), int(dut.pzq_ends.value)
+            # the comparator clocks a short calibration gives from the kept orders: 2 or 3 an order, 1 or 2 at an end
+            orders = prev["pd_ab"] + prev["pu_ab"]
+            lo, hi = sum(1 if c in ends else 2 for c in orders), sum(2 if c in ends else 3 for c in orders)
+            ended = False
+            for k in range(24):                       # bursts until the calibration has ended and a gap has passed
+                bad = await self.read_burst(48, want)
+                rd_bad += [f"interval {j} burst {k}: {b}" for b in bad]
+                await self.cycles(16)
+                bad = await self.write_burst(40)
+                wr_bad += [f"interval {j} burst {k}: {b}" for b in bad]
+                bursts += 2
+                if ended:
                     break
-            await self.cycles(4)
-            zq = await self.read("ZQ_CODES")
-            s = await self.status()
-            got = (zq & 15, (zq >> 4) & 15)
+                state = int(dut.dut.cstate.value)
+                if state not in (S_MISSION, S_PZQ) or int(dut.dut.mission.value) != 1:
+                    disturbed.append(f"interval {j}: state {state}")
+                ended = int(dut.pzq_ends.value) > pzq_ends
+                await self.cycles(16)
             n_clk = int(dut.cmp_clocks.value) - clocks
-            if ended is None or not 2 <= n_clk <= 4:
-                missed.append(f"interval {j}: PZQ from edge {began} to {ended}, {n_clk} comparator clocks")
-            steps.append(max(abs(got[0] - prev[0]), abs(got[1] - prev[1])))
-            if not all(1 <= c <= 14 for c in got):
-                off_range.append(f"interval {j}: {got}")
-            if exp["pd_fail"] or exp["pu_fail"] or abs(got[0] - exp["pdcal"]) > 1 or abs(got[1] - exp["pucal"]) > 1:
-                far.append(f"x{factor:.2f}: {got} against {exp['pdcal']}/{exp['pucal']}")
-            if s["state"] not in (S_MISSION, S_PZQ) or not s["mission"] or int(dut.dqs_en.value) != 1:
-                disturbed.append(f"interval {j}: state {s['state']} mission {s['mission']} gate {int(dut.dqs_en.value)}")
-            prev = got
+            if not ended or int(dut.pzq_ends.value) - pzq_ends != 1 or not lo <= n_clk <= hi:
+                missed.append(f"interval {j}: {int(dut.pzq_ends.value) - pzq_ends} calibrations, {n_clk} comparator "
+                              f"clocks (from the orders {orders}: {lo} to {hi})")
+            got = await self.codes()
+            steps.append(max(abs(got[k] - prev[k]) for k in ("pdcal", "pucal")))
+            steps.append(max(abs(a - b) for k in ("pd_ab", "pu_ab") for a, b in zip(got[k], prev[k])))
+            if not all(1 <= c <= 14 for c in (got["pdcal"], got["pucal"])):
+                off_range.append(f"interval {j}: {got['pdcal']}/{got['pucal']}")
+            if exp["pd_fail"] or exp["pu_fail"] or abs(got["pdcal"] - exp["pdcal"]) > 1 or abs(got["pucal"] - exp["pucal"]) > 1:
+                far.append(f"x{factor:.2f}: {got['pdcal']}/{got['pucal']} against {exp['pdcal']}/{exp['pucal']}")
+            if (got["pdcal_in_force"], got["pucal_in_force"]) != (got["pdcal"], got["pucal"]) or got["zq_pending"] \
+                    or got["zq_fail"]:
+                unapplied.append(f"interval {j}: found {got['pdcal']}/{got['pucal']}, in force {got['pdcal_in_force']}/"
+                                 f"{got['pucal_in_force']}, pending {got['zq_pending']}, fail {got['zq_fail']}")
+            prev = {k: got[k] for k in prev}
+        await self.write("ZQ_INTERVAL", ref.ZQ_INTERVAL_RESET)
+        await self.write("CTRL", CTRL_DEFAULT)
         end_exp = ref.expected_zq(Model(ref.drifted(base, drift[-1])))
-        errs = [await self.read(A["ERR0"] + i) for i in range(8)]
-        lock = await self.read("LOCK")
-        span = sorted({ref.expected_zq(Model(ref.drifted(base, f)))["pdcal"] for f in drift}, key=lambda c: (c is None, c))
+        span = sorted({ref.expected_zq(Model(ref.drifted(base, f)))["pdcal"] for f in drift})
+        changes = int(dut.code_changes.value) - changes0
         self.check("pzq_runs_each_interval", not missed, "; ".join(missed) or
-                   f"{len(drift) + 2} periodic calibrations, one an interval of 1024 cycles")
-        self.check("pzq_steps_at_most_one", max(steps) <= 1, f"code steps per calibration {steps}")
+                   f"{len(drift) + 2} periodic calibrations, one an interval of 1024 cycles, each with 2 or 3 comparator "
+                   f"clocks an order (1 or 2 for an order at 0 or 15)")
+        self.check("pzq_steps_at_most_one", max(steps) <= 1, f"code steps per calibration (side codes, orders' codes) {steps}")
         self.check("pzq_codes_inside", not off_range, "; ".join(off_range) or "every code inside 1..14")
-        self.check("pzq_tracks_drift", not far and prev == (end_exp["pdcal"], end_exp["pucal"]),
+        self.check("pzq_tracks_drift", not far and (prev["pdcal"], prev["pucal"]) == (end_exp["pdcal"], end_exp["pucal"]),
                    ("; ".join(far) + "; " if far else "") + f"drift x{min(drift):.3f}..x{max(drift):.3f} over "
                    f"{ref.TEMP_RANGE[0]:.0f}..{ref.TEMP_RANGE[1]:.0f} degC from the model's {ref.model_temp(self.model):.0f} "
-                   f"(the long search's pull-down codes over it {span}, found {found['pdcal']}); at the end {prev}, the "
-                   f"long search {end_exp['pdcal']}/{end_exp['pucal']}")
-        self.check("pzq_data_undisturbed", not disturbed and errs == [0] * 8 and (lock & 0xFF) == 0xFF,
-                   ("; ".join(disturbed) + "; " if disturbed else "") + f"error counts {errs}, lock {lock & 0xFF:02x}")
-        await self.write("ZQ_INTERVAL", ref.ZQ_INTERVAL_RESET)
+                   f"(the long search's pull-down codes over it {span}, found {found['pdcal']}); at the end "
+                   f"{prev['pdcal']}/{prev['pucal']}, the long search {end_exp['pdcal']}/{end_exp['pucal']}")
+        self.check("pzq_codes_applied_between_bursts", not unapplied and changes > 0 and int(dut.code_bad.value) == 0,
+                   ("; ".join(unapplied) + "; " if unapplied else "") + f"{changes} changes of the driver's codes over "
+                   f"{bursts} bursts, {int(dut.code_bad.value)} with a leg enable on in the cycle before or after; each "
+                   f"calibration's codes in force after the next gap")
+        self.check("pzq_reads_error_free", not rd_bad, "; ".join(rd_bad[:4]) or f"{bursts // 2} read bursts: every DQ's "
+                   "words PRBS7 from the burst's first word, on the model at the codes in force")
+        self.check("pzq_writes_error_free", not wr_bad, "; ".join(wr_bad[:4]) or f"{bursts // 2} write bursts: every DQ "
+                   "PRBS7, decided right by the DRAM's receiver on the model at the codes in force")
+        self.check("pzq_mission_undisturbed", not disturbed, "; ".join(disturbed) or "in mission (or PZQ) throughout")
         dut.cmp_table.value = ref.cmp_table(self.model)
+        self.legs_model = None
         return found
 
     async def lanes(self, words, ctrl):
@@ -759,7 +1142,7 @@ class Bench:
         return out
 
     async def case_dbi(self, spec):
-        await self.mission()
+        await self.mission(quick=True)
         rng = __import__("random").Random(7)
         sets = [[0] * 8, [0xFFFF] * 8, [0x00FF] * 4 + [0xFF00] * 4,          # all low, all high, four low a beat
                 [0x0000] * 5 + [0xFFFF] * 3]                                 # five low a beat
@@ -811,7 +1194,7 @@ async def logic_bench(dut):
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
            "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
            "train_timeout": bench.case_train_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
-           "pzq": bench.case_pzq, "dbi": bench.case_dbi}
+           "pzq": bench.case_pzq, "dbi": bench.case_dbi, "zq_offset": bench.case_zq_offset}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]
@@ -820,6 +1203,11 @@ async def logic_bench(dut):
             bench.spec = case
             await bench.reset(model, cfg)
             codes = await run[case["kind"]](case)
+            if case["kind"] not in ("find", "zq"):
+                changes, bad = int(dut.code_changes.value), int(dut.code_bad.value)
+                bench.check("codes_change_on_a_quiet_bus", bad == 0,
+                            f"{changes} changes of pdcal / pucal, {bad} of them with a leg enable or the strobe driver on "
+                            f"in the cycle before or after")
             results["cases"].append({"name": case["name"], "kind": case["kind"], "config": cfg, "codes": codes,
                                      "points": len(set(bench.points)), "sim_time_ns": get_sim_time("ns")})
             out_path.write_text(json.dumps(results, indent=1))

@@ -1,18 +1,19 @@
-"""plot_pod_legs -- renders the drawn leg array's GDS (layout/pod_legs.py's output) to a small PNG (ospod).
+"""plot_layout -- renders a drawn block's GDS (the output of its script layout/BLOCK.py) to a small PNG (ospod).
 
-Run from the project's root: $PYTHON_EXE layout/plot_pod_legs.py [GDS] [PNG] (defaults build/gds/pod_legs.gds and
-docs/plots/layout_pod_legs.png). $PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws
-without a display); build the GDS first with `$PYTHON_EXE layout/pod_legs.py`. The kit is found under $PDK_ROOT
-(default /opt/pdk); its layer colours (libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed
-palette otherwise.
+Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array)
+and zq_replica (the ZQ calibration's front end); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
+$PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws without a display); build the GDS first
+(make layout). The kit is found under $PDK_ROOT (default /opt/pdk); its layer colours
+(libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed palette otherwise.
 
-docs/plots/layout_pod_legs.png is a generated file, made by this script (make layout-plot): do not edit it, rerun
-the script. The picture's two title lines name the GDS it shows and its size, the GDS file's date, and the state of
-layout/pod_legs.py in git (the commit that last changed it, or "with uncommitted changes" / "not yet committed"
-when the work tree differs from git). Only the layers that show the floor plan are drawn (diffusion, poly, the
-resistor body, NWell, Metal1, Metal2, Metal4 and the top metals; contacts, vias, implants and the PCells' own
-texts are hidden). The leg numbers and net names are placed at the GDS's own port labels (PD<k>G, PU<k>G, DQ,
-VDDQ, VSS); they, the title and the legend exist in the picture only and are never written into any GDS.
+docs/plots/layout_BLOCK.png is a generated file, made by this script (make layout-plot): do not edit it, rerun the
+script. The picture's two title lines name the block, the GDS it shows and its size, the GDS file's date, and the state
+of layout/BLOCK.py in git (the commit that last changed it, or "with uncommitted changes" / "not yet committed" when the
+work tree differs from git). Only the layers that show the floor plan are drawn (diffusion, poly, the resistor body,
+NWell, Metal1, Metal2, Metal4, for zq_replica also Metal5 and the MIM, and the top metals; contacts, vias, implants and
+the PCells' own texts are hidden). The names in the picture are placed at the GDS's own port labels: for pod_legs the leg numbers (at
+PD<k>G, PU<k>G) and the strap's and buses' nets (DQ, VDDQ, VSS); for zq_replica its ports. They, the title and the
+legend exist in the picture only and are never written into any GDS.
 """
 
 import datetime
@@ -23,8 +24,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pod_legs.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/layout_pod_legs.png"
+if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica"):
+    sys.exit("usage: plot_layout.py pod_legs|zq_replica [GDS] [PNG]")
+BLOCK = sys.argv[1]
+GDS = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{BLOCK}.gds"
+PNG = sys.argv[3] if len(sys.argv) > 3 else f"docs/plots/layout_{BLOCK}.png"
+SCRIPT = f"layout/{BLOCK}.py"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 WIDTH = 1200            # pixels; the height follows the drawing's aspect
 
@@ -40,6 +45,8 @@ SHOWN = [
     (126, 0, "TopMetal1", 0xffe6bf),
     (134, 0, "TopMetal2", 0xff8000),
 ]
+if BLOCK == "zq_replica":                 # its long lines on Metal5 and its MIMs, under the top metals
+    SHOWN[-2:-2] = [(67, 0, "Metal5", 0xd070ff), (36, 0, "MIM", 0x808080)]
 NOTE = (1000, 0)        # the picture's own texts (title, names, legend), in memory only
 
 
@@ -60,7 +67,7 @@ def git_state(path):
 
 def main():
     if not os.path.exists(GDS):
-        sys.exit(f"no {GDS}: build it first with $PYTHON_EXE layout/pod_legs.py")
+        sys.exit(f"no {GDS}: build it first with $PYTHON_EXE {SCRIPT} (make layout)")
     view = lay.LayoutView()
     view.load_layout(GDS, True)
     cv = view.active_cellview()
@@ -106,30 +113,42 @@ def main():
         t.halign = halign
         texts.insert(t)
 
-    # Leg numbers from the GDS's own gate labels: PD<k>G below the strap, PU<k>G above it.
+    # The GDS's own port labels (text on a metal's label purpose, 25), in the top cell.
     ports = {}
-    for info in (db.LayerInfo(10, 25), db.LayerInfo(126, 25), db.LayerInfo(134, 25)):
-        idx = ly.find_layer(info)
+    for layer in (8, 10, 30, 126, 134):
+        idx = ly.find_layer(db.LayerInfo(layer, 25))
         if idx is None:
             continue
         for shape in top.shapes(idx).each():
             if shape.is_text():
                 ports[shape.text_string] = shape.dtext.trans.disp
-    for k in range(7):
-        for side in ("PD", "PU"):
-            p = ports.get(f"{side}{k}G")
+    if not ports:
+        sys.exit(f"{GDS} has no port labels in its top cell")
+    if BLOCK == "pod_legs":
+        # Leg numbers from the gate labels: PD<k>G below the strap, PU<k>G above it.
+        for k in range(7):
+            for side in ("PD", "PU"):
+                p = ports.get(f"{side}{k}G")
+                if p is not None:
+                    text(f"{side.lower()}{k}", p.x, p.y + (-2.4 if side == "PD" else 0.6), 1)
+        # The TopMetal1 lines' names, left of the drawing at their labels' height (DQ's label is the strap's pad end).
+        for net in ("VDDQ", "DQ", "VSS"):
+            p = ports.get(net)
             if p is not None:
-                text(f"{side.lower()}{k}", p.x, p.y + (-2.4 if side == "PD" else 0.6), 1)
-    # The TopMetal1 lines' names, left of the drawing at their labels' height (DQ's label is the strap's pad end).
-    for net in ("VDDQ", "DQ", "VSS"):
-        p = ports.get(net)
-        if p is not None:
-            text(net, bb.left - 1.0, p.y - 0.6, 2)
+                text(net, bb.left - 1.0, p.y - 0.6, 2)
+    else:
+        # Each port's name at its label; a code bus's four labels sit close together and get one name.
+        for name, p in ports.items():
+            if name[:-1] in ("PDCAL", "PUCAL"):
+                if name.endswith("0"):
+                    text(f"{name[:-1]}0..3", p.x, p.y + 0.6)
+            else:
+                text(name, p.x, p.y + 0.6, 1)
 
     size = f"{bb.width():.0f} x {bb.height():.0f} um"
     made = datetime.datetime.fromtimestamp(os.path.getmtime(GDS), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    state = git_state("layout/pod_legs.py")
-    text(f"pod_legs, drawn layout ({GDS} from layout/pod_legs.py), {size}", bb.left - 7.0, bb.top + 4.6)
+    state = git_state(SCRIPT)
+    text(f"{BLOCK}, drawn layout ({GDS} from {SCRIPT}), {size}", bb.left - 7.0, bb.top + 4.6)
     text(f"GDS written {made}" + (f"; {state}" if state else ""), bb.left - 7.0, bb.top + 2.6)
 
     # The legend, under the drawing: a swatch of each shown layer and its name.

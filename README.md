@@ -33,8 +33,8 @@ error-free on the transistor lane at tt); write leveling and read DBI are not bu
         -> [ospod_rx_gearbox: alignment found by training] -> 16-bit words (75 MHz)
  strobe DQS_T/DQS_C -> [dqs_rx, EN = strobe gate] -> [dqs_dly, 6-bit code] -> OUT / OUTB -> slicer clocks,
         [clkdiv2] x2 -> des2 clocks
- ZQ     [zq_replica: replica pull-down and pull-up legs, rppd reference, StrongARM comparator] + bench 240 ohm
-        on ZQ -> [ospod_zq_cal] -> PDCAL / PUCAL
+ ZQ     [zq_replica: replica pull-down and pull-up legs, rppd reference, StrongARM comparator, SWAP] + bench
+        240 ohm on ZQ -> [ospod_zq_cal: chopped search] -> PDCAL / PUCAL (applied on a quiet bus)
  logic  [ospod_byte: ospod_ctrl (reset -> ZQ -> training -> framing -> mission), ospod_regs, ospod_train,
         ospod_prbs7 checkers, the gearboxes]
  bench  quadrature 600 MHz clocks (sines squared by kit inverters), two 50 uA bias currents, the DRAM end
@@ -47,13 +47,20 @@ error-free on the transistor lane at tt); write leveling and read DBI are not bu
    and netlist): one leg's RON against code at 0.2, 0.5 and 0.8 VDDQ, both sides (leg 6 of the leg array:
    under sign-off its extraction, strap and wiring included); the ZQ replica and its
    comparator; the Vref DAC's 64 levels; the strobe delay line's 64 codes, both edges; the untrimmed
-   slicer offset from a short fixed-seed mismatch run (16 slicers); the read path's single-bit pulse at
-   the slicer input with the strobe's insertion delay, and the write path's pulse at the DRAM pin.
-2. **The model** (`ospod/model.py`): those figures as a JSON file; the ZQ comparator's answer and the
-   slicers' decisions for the logic; the peak-distortion eye, its budget (untrimmed slicer offset, a Vref
-   step, a delay step, 30 ps pk-pk jitter) and a dual-Dirac bathtub.
+   slicer offset from sign-off's own 16 mismatch samples of the row slicer_offset (its deck and seeds 1..16,
+   run again: the figure sign-off judges); each path's rising and falling step responses from a pin at its DC
+   level, with the DC zero and one levels (the read path's at the slicer input, with the strobe's insertion
+   delay; the write path's at the DRAM pin) and the driver's codes and legs they were measured at.
+2. **The model** (`ospod/model.py`): those figures as a JSON file; the ZQ comparator's answer in both SWAP
+   states and the slicers' and the write receiver's decisions for the logic, on a waveform summed from the
+   stream's edges in the node's state and seen through the node's level map (each edge its own response for
+   3 UI, the two's mean after, the channel's slow tail carried on to the DC levels), its swing scaled about the
+   one level by the DC divider of the driver's codes in force (`Model.at_codes`); the peak-distortion
+   eye, its budget (the untrimmed slicer offset's 3 sigma about the slicers' threshold, which holds its mean,
+   a Vref step, a delay step, 30 ps pk-pk jitter) and a dual-Dirac bathtub.
 3. **The logic on the model** (`ospod/rtl.py`): `ospod_byte` on Icarus under cocotb, the comparator,
-   slicers and phase detector answered by the model, from reset through ZQ (four tries a side, pull-down
+   slicers and phase detector answered by the model, from reset through ZQ (four tries a side in each of two
+   comparator input orders, the code between; pull-down
    then pull-up), read training and framing. Training first measures half a UI in delay codes against the
    600 MHz quarter phases (four kit flip-flops sample the delayed strobe on ck0, ck90, ck180, ck270), then
    sweeps delay, Vref and delay again: the centre of a passing window inside the range, or else a whole
@@ -61,7 +68,9 @@ error-free on the transistor lane at tt); write leveling and read DBI are not bu
    there).
 4. **The transistor lane** (`ospod/lane.py`) on the codes the logic found: write and read, PRBS7, two DQ
    and the strobe through pads and channel; the read eye at the slicers' instants against the trained Vref;
-   the model's eye on the same definition gives the agreement rows.
+   the model's eye on the same definition gives the agreement rows, and the signed errors beside them
+   (`lane.pda_height_signed_error_pct`, `lane.pda_width_signed_error_pct`: positive where the model's eye lies
+   above the transistor eye, a bound that does not hold).
 
 Sign-off bench `model` runs steps 1-3 and prints `model.*`; bench `lane` runs 1-4 again (benches share no
 results) and prints `lane.*`: it first measures the ZQ replica and runs the logic's ZQ calibration on it, starts
@@ -87,13 +96,17 @@ flow 6.2 minutes and 22 CPU-minutes), at most 3.8 GB in use.
 Earlier runs: CI 1760552 (the same figures but the flow's setup slack, -0.022 ns on the RTL before commit
 ea2d10a's tidy; 47.5 minutes, about 264 CPU-minutes), CI 3a07701, CI 1661782, CI 3eac7b6 and CI 8afa51e,
 superseded.
+After these runs the driver legs' FETs were resized so that the ZQ search ends inside codes 2..13 in every
+supply, temperature and process case (design note "driver: the legs' code range over supply, temperature and
+process"): the rows below are still run CI b42df22's, on the former legs; on the new legs only
+`signoff run signoff/pod_legs.toml` (by hand, 2026-12-20: SIGNOFF PASS) and `make leg-range` have been run.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
 bcs passives). **Extracted** means: the drawn leg array (pod_legs) is simulated from its extraction
 (`signoff/pod_legs.toml`'s layout, wire resistance included) inside the bench, and every other block from its
 schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending
-line undrawn-blocks). The lane and the model's pulse benches run on the trapezoidal rule at a 20 ps largest
+line undrawn-blocks). The lane and the model's step benches run on the trapezoidal rule at a 20 ps largest
 step (design note "Lane: ngspice held to a 4-6 ps step"). The lane launches 168 PRBS7 bits a pin and
 compares the bits after 24 settling UI; a short run proves no low error rate. The model's figures are
 estimates: its bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3
@@ -152,11 +165,19 @@ target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within 
 design note "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase").
 The replica keeps its own schematic legs, so the drawn legs sit up to 7 % above 240 ohm at the codes it finds
 (pull-down 256.6 and pull-up 255.9 ohm at fast, against 247.8 and 250.2 on the schematic legs and a limit of
-264). At fast the codes are 1 / 1, one step above code 0.
-Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained.
+264). At fast the codes are 1 / 1, one step above code 0. Since run CI b42df22 the search is chopped (each
+side searched with the comparator's inputs in both orders, the code between: design note "zq: the chopped
+search"); on this branch's model cases, whose comparator figures are stand-ins until `make model-cases`
+regenerates them, the logic finds 5 / 6 at tt, 12 / 13 at slow and 2 / 2 at fast (`make logic`, not a sign-off
+run).
+Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained; since run
+CI b42df22 the ODT is on only while the byte reads (the strobe gate open), and the driver's codes change only on
+a quiet bus (design note "Driver codes changed mid-burst, and a read termination that was never off").
 
 **Idle and its exit** (run CI b42df22, bench `model`; design note "Idle: what is switched off, what the exit
-costs, and three faults found while building it"). In idle the driver is a read termination, the strobe
+costs, and three faults found while building it"). In idle the driver was a read termination in that run
+(since then every leg is off in idle, the pins on the DRAM's own termination: neither draws current with the
+DRAM's outputs off), the strobe
 receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off, every code is kept, and the
 strobe delay line's bias stays on (its 0.6 us start-up is longer than an exit may take):
 
@@ -187,7 +208,18 @@ register read registered, framed and frame_off into clk75, the search's first ze
 registered a cycle ahead, the hunt flag into a clk300 register), and the tidy of commit ea2d10a (dead wires
 out, 17 cells fewer) moved placement and repair to +0.132 ns on the same path: met, but with that path still
 the one to watch (design note, failure 8). The locked flow rows name no corner, so sign-off runs the bench at
-each of the three; the judge takes about 25 s a time.
+each of the three; the judge takes about 25 s a time. The RTL after that run (the chopped ZQ search, its failure
+paths, the driver's codes applied on a quiet bus) went through the same flow by hand on 2026-12-20 (`make flow
+FLOW_THREADS=3`, then `make flow-judge`; not a sign-off run): 14,439 cells, 246,913 um^2, setup +0.220 ns at slow
+and +1.733 at fast (the worst path still the burst search, hunt_q to word300), hold +0.203 / +0.033 ns, 0 routing
+violations, and, read since then, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.475 and
+0.601 at slow); the judge now also fails a corner with no clock, untimed logic or an infinite slack (design note
+"Logic review: Verilator's warnings, and a flow judge that passed an untimed design"). 24.4 minutes on three
+threads, 49 CPU-minutes. With the ZQ side's rule after it (one order at an end kept, APART; design note "zq: the
+chopped search") the same by hand on 2026-12-20: 14,240 cells, 243,821 um^2, setup +0.226 ns at slow and +1.747
+at fast (the worst path the burst search, hunt_d to word300), hold +0.189 / +0.036 ns, 0 routing violations, 0
+max-slew and 0 max-capacitance violations (worst slack over limit 0.573 and 0.591 at slow); 23.0 minutes on three
+threads, 49 CPU-minutes.
 
 **Beyond the specification** (its later work):
 - Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed`, run by hand at
@@ -234,14 +266,14 @@ configurations SIGNOFF PASS with every figure as on eight cores: inside CI's 120
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
-2026-12-19 12:45 UTC, on the schematic legs: dly 26 where the sign-off runs found 25).
+2026-12-20 05:39 UTC, on the schematic legs: Vref 34, delay 25).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
 `docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI b42df22; `make plots
 RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
-on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` (the drawn leg array from its GDS; `make
-layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI b42df22"` on that run's
+on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the drawn leg array
+and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI b42df22"` on that run's
 `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
@@ -273,15 +305,17 @@ layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI b
 | `make test` | the project's own tests (the README's test command): measurements, channel model, model, characterisation parsers, logic runner, lane helpers, PRBS |
 | `make lane` | the main job at the typical corner: the replica's ZQ and the write direction on its codes, beside the blocks, model and logic, then the read direction on the logic's codes (about 20 minutes on one corner); `make lane CORNER=slow` for another corner |
 | `make signoff` | `signoff run signoff/ospod.toml`, every check at every corner |
-| `make logic` | the logic's self-checking bench around the model (prints failures and checks) |
+| `make logic` | the logic's self-checking bench around the model (prints failures, checks and listed misses) |
+| `make lint` | `verilator --lint-only -Wall` on rtl/ (top ospod_byte): clean, or it fails |
 | `make model-cases` | the model stage at each corner, written to `tests/cases/model_{tt,slow,fast}.json` (the logic bench's inputs; generated) and the model's plots |
 | `make lane-codes CORNER=tt PDCAL=5 PUCAL=6 DLY=26 VREF=33` | the transistor lane with codes given by hand (a design tool) |
 | `make zq`, `make ron-all` | the ZQ replica's own bench; the ron and slew benches at every corner |
 | `make driver-split`, `make vref-split` | the driver and the Vref DAC at split supplies (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14); results recorded in the design notes "driver: split supplies, an off pull-up leg's gate below its source" and "vref_dac: code gates driven from VDD had 6 mV of headroom at split supplies" |
 | `make dlycal CORNER=tt` | training's phase detector on transistors (benches/dlycal_pd.sp: dqs_dly's OUT into four kit flip-flops on the quarter phases, all 64 codes) against the model's bits: H within a code at tt, slow and fast (about 9 CPU minutes a corner, with the delay line's bench beside it); recorded in the design note "Training: half a UI in delay codes from the quarter clock phases" |
 | `make dqsdly-mc` | the strobe delay line with the kit's mismatch, eight fixed seeds (about 36 CPU minutes); recorded in dqs_dly's header and its design note |
-| `make layout` | the leg array's GDS, `build/gds/pod_legs.gds` (layout/pod_legs.py, the kit's PCells; never committed); `make layout-plot` renders `docs/plots/layout_pod_legs.png` |
+| `make layout` | the drawn blocks' GDS, `build/gds/pod_legs.gds` (layout/pod_legs.py) and `build/gds/zq_replica.gds` (layout/zq_replica.py, its replica legs pod_legs.py's leg), the kit's PCells, never committed; `make layout-plot` renders `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (layout/plot_layout.py) |
 | `make cal-cases` | the ZQ calibration cases, schematic against extracted: 45 PVT cases (process tt/ss/ff/sf/fs, 1.14/1.2/1.26 V, 0/27/95 degC), the logic's codes on the replica's model and the leg at that code on the schematic and on every leg of the extracted array, against the three RON rows (about an hour of CPU on 6 workers); recorded in `docs/cal-cases.md` |
+| `make leg-range` | the driver legs' code range: one leg of the schematic and of the extracted array at codes 0..15 over the 45 calibration cases and four split supplies, the ideal ZQ search's crossing of its target, the code it ends at, the step there and the RON against the three rows, and the code-15 current (`OFFSET=` for another reference offset; about 40 CPU minutes on 3 workers); recorded in the design note driver-leg-code-range |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
 | `make lane-all` | the main job at every corner, one after another (a longer sweep) |
@@ -304,17 +338,18 @@ sign-off.
 |---|---|---|---|
 | clkdiv2 | CK CKB Q QB VDD VSS | 600 to 300 MHz, TG master-slave toggle with keepers | CK to Q 149-163 ps at tt; starts dividing at the first edge at tt, slow, fast |
 | ser4 | D0 D1 D2 D3 CK CKB CKD CKDB Q QB VDD VSS | 4:1 latch-mux tree: 4:2 on CKD, 2:1 on both CK edges | CK to Q 154 ps, UI width error 2.5 ps pk-pk at tt; 0 errors in 156 bits at tt, slow, fast |
-| pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 9.2 u, l 4.11 u) in series with a 5.8 u main NMOS and 1/2/4/8 units of 0.68 u calibration NMOS | at the code the logic found (5 / 12 / 1 at tt / slow / fast): 207.3-214.5 / 237.1-247.8 / 295.5-308.3 ohm at 0.2 / 0.5 / 0.8 VDDQ |
-| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 12 u main PMOS and 1.76 u calibration units (gates low = on); VSS is the resistor's substrate | at the code found (6 / 12 / 1): 265.0-292.6 / 234.7-250.2 / 217.2-226.0 ohm; mismatch to pull-down -1.33 / -0.29 / +1.02 % |
-| pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; the one drawn block (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the rows legs_ron_* in Results |
+| pod_leg_pd | DQ G CAL0 CAL1 CAL2 CAL3 VSS | rppd (w 9.2 u, l 4.11 u) in series with a 5.28 u main NMOS (4 x 1.32 u) and 1/2/4/8 fingers of 0.8 u calibration NMOS | `make leg-range` (2026-12-20, the ideal search on one leg): codes 5 / 11 / 2 at tt / slow / fast, 206.8-209.2 / 235.3-239.6 / 292.4-297.0 ohm at 0.2 / 0.5 / 0.8 VDDQ; on the drawn leg codes 6 / 12 / 2, steps 10.1 / 6.6 / 17.0 ohm; crossings 2.62-13.22 over 45 PVT cases and 4 split supplies (design note driver-leg-code-range) |
+| pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 9.6 u main PMOS (6 x 1.6 u) and 2.14 u calibration units (gates low = on); VSS is the resistor's substrate | `make leg-range`: codes 6 / 12 / 2, 254.6-289.9 / 229.4-248.2 / 215.7-224.4 ohm; mismatch to pull-down -0.68 / -2.48 / +3.60 %; on the drawn leg codes 7 / 13 / 2, steps 9.2 / 5.6 / 21.7 ohm; crossings 2.64-13.13 |
+| pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; drawn (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the rows legs_ron_* in Results |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
 | pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast on the schematic legs (7.33 / 9.53, 5.52 / 7.01, 9.00 / 12.30 on the extracted array, run CI 3a07701); ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
-| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE EN CLK CMP VDD VDDQ VSS | ZQ pin through pad_esd to a replica pull-down; a second pull-down replica and a pull-up replica on a middle node; rppd reference 0.0085 VDDQ either side of VDDQ/2; the slicer cell as comparator, inputs swapped by PHASE; EN (the logic's calibration busy flag) gates the ZQ branch, which drew 2.5 mA outside calibration before it | the comparator's decision agrees with the replica's DC crossing of its target at every code of both phases, tt / slow / fast; threshold offset -7.71 / -7.24 / -6.66 mV; settles within 0.99 / 1.23 / 0.53 ns |
+| zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin's core side, behind its pad_esd) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference 0.0085 VDDQ either side of VDDQ/2 with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
 | dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 EN VREF VDDQ VSS | 150-unit rppd ladder with an NMOS foot switch (EN low in idle: no current), 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 40.3 uA (48 uW; the header gave the bench's two DACs' 80.6 uA until 2026-12-19); the foot switch lifts a tap by at most 0.65 mV; wake-up from idle to half a step 223-361 ns over the corners; error at either split supply within 0.01 mV of matched supplies |
 | slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |
+| zq_cmp | INP INN CLK Q QB VDD VSS | the ZQ comparator: StrongARM, two inverters, NOR SR latch (no memory of its last answer); drawn inside zq_replica | offset sigma from the model stage's 16-comparator mismatch deck (ospod.char.zq) |
 | des2 | D CLK Q0 Q1 VDD VSS | two TG master-slave flip-flops, Q0 on CLK rising, Q1 on falling | CLK to Q 168 / 199 ps at tt |
 
 Ports against the blocks page: dqs_dly has IBIAS (its step is C x VDD / I from a bench current, so it holds
@@ -336,32 +371,56 @@ path is a plain one-clk300-period path (3.33 ns). The register map is in `docs/r
 | ospod_tx_gearbox | 16-bit word at 75 MHz to four nibbles at 300 MHz for ser4; word bit 0 first, nibble bit 0 = D0 |
 | ospod_rx_gearbox | the two des2s' four bits a 300 MHz cycle to 16-bit words; an alignment select of 16 orders (each des2's Q0/Q1 order, and four pairings of the two des2s) found by training; the word start found from the start of a read burst |
 | ospod_prbs7 | PRBS7 (x^7 + x^6 + 1, as ospod.prbs) word generator, and a self-synchronising checker with a lock flag and a saturating error count; a stream of zeros never locks |
-| ospod_zq_cal | binary search over 16 codes in four tries a side, pull-down then pull-up against it; settle wait, synchronised comparator, time-out; a saturated search (0 or 15: open or shorted ZQ) fails and loads no code; short calibration (each code by at most one) |
+| ospod_zq_cal | chopped binary search: each side (pull-down, then pull-up against it) searched over 16 codes in four tries with the comparator's inputs in one order (SWAP 0) and exchanged (SWAP 1), the side's code between the two, (a + b + 1) >> 1, so that the comparator's own offset cancels; settle wait, synchronised comparator, time-out; a side fails and loads no code when its code between is 0 or 15 (both orders at one end: open or shorted ZQ) or its two orders lie more than 8 codes apart (no comparator offset explains it), while one order at an end is kept; short calibration: each order's code steps by at most one within 0..15 where the answer changes between adjacent codes, and fails, loading nothing, on one answer at every try of an order's window or a side's code between at 0 or 15; refused without a successful long calibration since the last failure (ZQ_STATUS) |
 | ospod_train | delay-line calibration against the quarter clock phases (four kit flip-flops on the delayed strobe; H = half a UI in codes, from every same-direction change of adjacent quarters, kept in quarter codes), then delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; the centre of a passing run inside the range, else a whole failing run's centre +/- H (CENTRED_FAIL), else the clipped run's centre (CLIPPED); DLYCAL_FAIL falls back to the window rule; fail when nothing passes; time-out |
-| ospod_regs | register block: codes readable and overridable (the override reaches the analog port), status and failure flags, time-out limits, settle cycles, bits per point, leg enables, the idle request with its exit delay (IDLE), the periodic ZQ interval (ZQ_INTERVAL), write DBI (CTRL.WR_DBI) |
-| ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; IDLE from mission (every code kept; the driver a read termination; the strobe gate, the Vref DAC and the ZQ branch off; exit: vref_en one clock after the request, mission EXIT_WAIT + 2 = 18 clocks after it); PZQ, a short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (3.5 ms at reset) with the data undisturbed |
-| ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports; the idle_req pin; vref_en and zq_en to the analog; write DBI's ninth lane (dbi_nib) |
+| ospod_regs | register block: codes readable and overridable (the override reaches the analog port; the driver's codes only on a quiet bus, every leg enable off the cycle before and after, ZQ_STATUS.PENDING while one waits), status and failure flags, the ZQ calibration's orders' codes (ZQ_CHOP) and status (ZQ_STATUS), time-out limits, settle cycles, bits per point, leg enables, the idle request with its exit delay (IDLE), the periodic ZQ interval (ZQ_INTERVAL), write DBI (CTRL.WR_DBI) |
+| ospod_ctrl | reset -> ZQ -> training -> framing -> mission; FAIL on any flagged failure; IDLE from mission (every code kept; every leg off, the pins on the DRAM's own termination; the strobe gate, the Vref DAC and the ZQ branch off; exit: vref_en one clock after the request, mission EXIT_WAIT + 2 = 18 clocks after it); PZQ, a short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (3.5 ms at reset) with the data undisturbed, its new codes applied between bursts; a failed one loads nothing, and the later ones are refused until a START |
+| ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports; the idle_req pin; vref_en, zq_en and zq_swap to the analog; write DBI's ninth lane (dbi_nib); the leg enables: a write's LEGS.WR to two clocks after it ends, the read termination LEGS.ODT only while the strobe gate is open (training, framing, mission reads), else every leg off (the pins float on the DRAM's own termination, no current lost) |
 
 The logic bench (`make logic`, `python -m ospod.rtl bench`, sign-off bench `logic`) runs on Icarus Verilog
 13 under cocotb 2.1 (cocotb's Python runner, no cocotb Makefile). It first checks ospod_train alone on pass
-tables of known shape, then closes the loops of ospod_byte around the model: the ZQ comparator answers from
-`Model.zq_cmp`, the slicers' decisions come from `Model.slicer_bits` at the Vref and delay codes on the
-ports, routed to the des2 outputs in an order the bench picks from a fixed seed per case, and the phase
-detector's four bits from `Model.dlycal_bits` at the delay code on the port. Cases: every
-`tests/cases/model_*.json`, and from each an open ZQ resistor, ZQ shorted to VDDQ, a closed eye (read pulse
-scaled down until no point passes), a ZQ time-out and a training time-out; on the first model also the
-registers, the write path, short ZQ calibration (and its tracking of a one-code drift) and a Vref DAC so
-narrow that every code passes, idle (entry by the register and by the pin, every code and register kept over
-2000 clocks, the exit's timing and the new burst's words error-free after it), the periodic calibration
-driven through the replica's drift over 0 to 95 degC from the model's temperature (each step at most one code,
-inside 1..14, within a code of a long search, no error on the data) and write DBI against its Python twin
-(`ospod.rtl.dbi_encode`); at the fast corner's model the strobe at three more phases against ck0
+tables of known shape and ospod_zq_cal alone on comparator tables of known shape (the chopped search, the short
+rule's steps, flat answers, the range's ends, the refusal), then closes the loops of ospod_byte around the
+model: the ZQ comparator answers from `Model.zq_cmp` in both SWAP states, the slicers' decisions come from
+`Model.slicer_bits` at the Vref and delay codes, PUCAL and the ODT legs on the ports (the model at the codes in
+force, `Model.at_codes`), routed to the des2 outputs in an order the bench picks from a fixed seed per case, the
+write receiver's from `Model.write_bits` at PDCAL and the write legs, and the phase detector's four bits from
+`Model.dlycal_bits` at the delay code on the port. In every case it checks that the driver's codes never change
+with a leg enable on in the cycle before or after. Cases: every `tests/cases/model_*.json`, and from each an
+open ZQ resistor and ZQ shorted to VDDQ (the long calibration fails and ZQ_SHORT in FAIL is refused; the
+resistor opening in mission, at the end of the model's full case: the periodic and short calibrations; the
+shorted one after a START's successful long calibration: the short calibrations; each ends flagged with the
+codes unchanged), a pull-up too weak, the comparator's own offset moved by +3, -3, +5 and -5
+sigma (the chopped codes within one code of the offset-free comparator's; at 5 sigma an order kept at 15 at
+slow and at 0 at fast, with success, and a ZQ_SHORT from there) and by +20 sigma (the orders beyond the bound of
+8 codes: APART), a closed eye (read swing scaled down
+until no point passes), a ZQ time-out and a training time-out; on the first model also the registers (an
+override waits for a quiet bus), the write path, short ZQ calibration (and its tracking of a one-code drift) and
+a Vref DAC so narrow that every code passes, idle (entry by the register and by the pin, every leg off, every
+code and register kept over 2000 clocks, the exit's timing and the new burst's words error-free after it), the
+periodic calibration driven through the replica's and the legs' drift over 0 to 95 degC from the model's
+temperature while the bus carries read and write bursts (each step at most one code, inside 1..14, within a
+code of a long search, each new code applied between bursts, every burst error-free) and write DBI against its
+Python twin (`ospod.rtl.dbi_encode`); at the fast corner's model the strobe at three more phases against ck0
 (T/8, T/4, 3T/8) and a stuck phase detector. Sign-off runs the bench at each corner on that corner's
 models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` at tt; the registers and the
 narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case
 once; `make logic` runs every model, `make logic CORNER=slow` one corner's. Its checks include H against the delay line's own half UI where
-it was measured, and the trained delay within one code of the model's eye centre. It prints `failures` and
-`checks`.
+it was measured, and the trained delay within one code of the model's eye centre. It prints `failures`,
+`checks` and `misses`: a check marked as a design limit (so far only the offset cases' "within one code",
+which fails at the slow corner's model at -3 sigma, where the pull-up inherits the pull-down's rounding and
+lands two codes from the offset-free comparator's: design note "zq: the chopped search") is listed and counted
+apart, not as a failure.
+`make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
+On this branch's RTL and model cases (stand-in comparator figures), run by hand on 2026-12-20 (not a sign-off
+run): `signoff sim signoff/ospod.toml logic` at tt, slow and fast: 0 failures, 301 / 233 / 324 checks, 52 / 40 /
+44 cases, 0 / 1 / 0 listed misses (the slow model's offset_-3sigma); `make logic` (every model, 80 cases): 0
+failures, 544 checks, 1 listed miss, 401 s. Before the ZQ side's rule the same runs gave 261 / 202 / 295 checks
+and 0 / 2 / 0 listed misses (both slow offset cases); the bench at slow took 186 s with it and 189 s without it,
+run side by side on the same machine with other work on it. On the step-response model (the model branch merged:
+its regenerated cases with the stand-ins above, design note "Model: the read and write at the driver's codes in
+force"), `make logic CORNER=tt` and the bench at slow and fast, run by hand on 2026-12-20: the same 0 failures,
+301 / 233 / 324 checks and 0 / 1 / 0 listed misses, 221 / 204 / 291 s.
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 

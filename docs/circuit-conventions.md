@@ -52,7 +52,8 @@ Parameters given by every corner: `vdd` and `vddq`.
 | pad_esd | PAD CORE VDDQ VSS |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS |
 | dqs_dly | IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS |
-| zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE CLK CMP VDD VDDQ VSS |
+| zq_replica | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS |
+| zq_cmp | INP INN CLK Q QB VDD VSS |
 | vref_dac | CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF VDDQ VSS |
 | slicer | INP INN CLK Q QB VDD VSS |
 | des2 | D CLK Q0 Q1 VDD VSS |

@@ -15,6 +15,8 @@ unit in the name (`_ps`, `_mv`, `_ohm`).
 | vref_dac | CODE0..5 EN VREF VDDQ VSS | EN added (idle): high = the ladder's foot to VSS on; low opens the ladder (no current; VREF rises to VDDQ). From ospod_byte's `vref_en` |
 | zq_replica | ZQ PUCAL0..3 PDCAL0..3 PHASE EN CLK CMP VDD VDDQ VSS | EN added: high = calibrating (ospod_zq_cal's busy flag, ospod_byte's `zq_en`); low holds the ZQ branch's main FET off, so that the pin's 240 ohm draws no current outside a calibration |
 | ospod_byte | ... `idle_req` in, `vref_en`, `zq_en`, `dbi_nib[3:0]` out | the idle request pin (clk75 domain, registered), the two enables above, and the DBI_n lane's nibble (a ninth ser4 and driver, like a DQ's; 1111 unless a write inverts a beat) |
+| zq_replica | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ is now the ZQ pin's core side (the pin's pad_esd is outside the block, in front of it); ZM (node M, the pull-up replica's pad side) is brought out for the replica's bench and left open in the byte; EN gates every leg gate of both branches and the ladder's foot switch; SWAP added: 1 = the comparator's inputs exchanged and its output taken from the other latch side, so CMP keeps its sense while the comparator's own offset enters with the opposite sign (the chopped search); from ospod_byte's `zq_swap`. ZM (node M) is for the replica's own bench and open in the byte; ZQ is the pad's core side |
+| ospod_byte | ... `zq_swap` out; `pu_en`, `pd_en`, `dqs_drive`, `pdcal`, `pucal` as before, with new timing | zq_swap to zq_replica SWAP (ospod_zq_cal's swap). The read termination (LEGS.ODT on `pu_en`) is on only while the strobe gate (`dqs_en`) is open; a write's enables and `dqs_drive` run to two word clocks after it ends; otherwise every leg is off. `pdcal` and `pucal` are registers that change only in a cycle with every enable off, and every enable is off in the cycle after (docs/registers.md) |
 
 The phase detector of the delay-line calibration (logic, ospod_byte's input `pd[3:0]`): four kit
 flip-flops (sg13g2_dfrbpq_1) take the delay line's OUT (DQSD) on the rising edges of the 600 MHz quarter
@@ -26,12 +28,17 @@ not a sign-off bench); the lane's read deck holds their D pins as load (clocks h
 with ck0 and ck90 alone the quarter-period distance is free of the strobe's duty error only at some
 phases (design note "Training: half a UI in delay codes from the quarter clock phases").
 
-The ZQ comparator's sense, for both phases: **CMP = 1 means the replica under calibration is above its
-target resistance, so its code must go up** (more calibration FETs on). In numbers, with the
-comparator's input offset `cmp_offset_v`: in PHASE 0 CMP = 1 when V(ZQ node) - VDDQ/2 > offset; in PHASE 1
-(its inputs swapped inside the block) CMP = 1 when VDDQ/2 - V(middle node) > offset. CMP is valid after the CLK
-rising edge that the logic gives it (a StrongARM decision), and the logic waits for the replica node to
-settle after each code change before it clocks the comparator.
+The ZQ comparator's sense, for both phases and both SWAP states: **CMP = 1 means the replica under
+calibration is above its target resistance, so its code must go up** (more calibration FETs on). In
+numbers, with the comparator's threshold in each SWAP state, `cmp_offset_v` (SWAP = 0) and
+`cmp_offset_swap_v` (SWAP = 1): in PHASE 0 CMP = 1 when V(ZQ node) - VDDQ/2 > threshold; in PHASE 1 (its
+inputs swapped inside the block) CMP = 1 when VDDQ/2 - V(middle node) > threshold. Each threshold is the
+reference's built-in offset (VL, VH about VDDQ/2: the same in both SWAP states) plus the comparator's own
+offset, which SWAP reverses: the mean of the two is the reference's part, half their difference the
+comparator's own. CMP is valid after the CLK rising edge that the logic gives it (a StrongARM decision), and
+the logic waits for the replica node to settle after each code change (and each SWAP change) before it clocks
+the comparator. ospod_zq_cal searches each side once in each SWAP state and takes the code between
+(ospod_zq_cal's header; design note "zq: the chopped search").
 
 ## Characterisation (ospod/char/)
 
@@ -41,32 +48,67 @@ settle after each code change before it clocks the comparator.
 | module | function | returns |
 |---|---|---|
 | ospod.char.legs | `measure(folder)` | `{"vq_frac": [0.2, 0.5, 0.8], "pd_ohm": [[16] x 3], "pu_ohm": [[16] x 3]}`: one leg's resistance at VDQ = frac x VDDQ for codes 0..15 (leg 6 of each side of the leg array pod_legs, the rest of the array off; under sign-off its extraction) |
-| ospod.char.legs | `zq(folder)` | `{"rzq_ohm": 240.0, "pd_ohm": [16], "pu_ohm": [16], "cmp_offset_v": float, "settle_s": float}`: the replica in zq_replica, at its balance point |
+| ospod.char.zq | `measure(folder)` | `{"rzq_ohm": float, "pd_ohm": [16], "pu_ohm": [16], "cmp_offset_v": float, "cmp_offset_swap_v": float, "cmp_sigma_v": float, "settle_s": float, ...}`: zq_replica behind the ZQ pin's pad_esd and the board's 240 ohm, at its balance point: the legs' tables (DC), each SWAP state's threshold by a binary search of tries as the logic makes them (settled, one CLK edge), the comparator's sigma from a 16-comparator mismatch deck of zq_cmp, the settling from EN's rise and the largest code steps; also the codes of the chopped search on these (pdcal, pucal) and each order's (swap_codes) for the record |
 | ospod.char.rx | `vref(folder)` | `{"v": [64]}`: VREF at each code |
-| ospod.char.rx | `slicer_offset(folder, seeds)` | `{"offsets_v": [...], "mean_v": float, "sigma_v": float}`: untrimmed, a short fixed-seed mismatch run |
+| ospod.char.rx | `slicer_offset(folder, seeds)` | `{"offsets_v": [...], "mean_v": float, "sigma_v": float}`: untrimmed, sign-off's own deck of the row slicer_offset (benches/slicer_offset.sp) once a seed under sign-off's header of that mismatch sample (`ospod.char.sample_header`); the corner bench gives seeds 1..16, sign-off's 16 samples |
 | ospod.char.dly | `measure(folder)` | `{"codes": n, "rise_s": [n], "fall_s": [n]}`: dqs_dly alone, IN 50 % to OUT 50 %, both edges |
-| ospod.char.pulse | `read(folder, codes)`, `write(folder, codes)` | single-bit pulse responses and the strobe path's insertion delay (see ospod.model) |
+| ospod.char.pulse | `read(folder, codes)`, `write(folder, codes)` | each path's two step responses (a 0-to-1 edge after zeros, a 1-to-0 edge after ones), its DC zero and one levels, and (read) the strobe path's insertion delay (see below and ospod.model) |
 
 ## The model (ospod/model.py)
 
-`ospod.model.build(folder)` runs the characterisation above at the corner in force and returns a
-`Model`; `Model.save(path)` / `Model.load(path)` write and read it as JSON (`model.json`):
+`ospod.corner.build(folder, log)` runs the characterisation above at the corner in force, builds the
+`ospod.model.Model` and runs the logic on it (returning the model, the logic's result and the wall seconds);
+`Model.save(path)` / `Model.load(path)` write and read the model as JSON (`model.json`):
 
 ```
 {"generator": ..., "corner": "tt", "vdd": 1.2, "vddq": 1.2, "temp": 27, "ui_s": 8.3333e-10,
- "legs": {...ospod.char.legs.measure...}, "zq": {...ospod.char.legs.zq...},
+ "legs": {...ospod.char.legs.measure...}, "zq": {...ospod.char.zq.measure...},
  "vref": {"v": [...]}, "slicer": {...}, "dly": {...},
- "read": {...pulse response at the slicer input, strobe insertion...}, "write": {...}}
+ "read": {...step responses at the slicer input, DC levels, strobe insertion...}, "write": {...}}
 ```
 
-The logic bench closes its loops through three methods, and nothing else of the model:
+`corner` (a name) and `temp` (degC) are required: a model without them is refused (the logic's periodic ZQ
+drift starts from `temp`, and a model of a corner of the limits file must give that corner's temperature). The
+`read` and `write` sections:
 
-- `Model.zq_cmp(phase, pdcal, pucal) -> int`: the comparator's answer (sense as above), from the
-  replica RON at 0.5 VDDQ and the comparator offset.
+| key | unit | meaning |
+|---|---|---|
+| `t0_s`, `dt_s` | s | the responses' grid, t = t0_s + k dt_s after the edge's launch (read: the DRAM source's 50 % point; write: DQ0's rising crossing of VDD/2 at ser4's Q, for both edges) |
+| `rise_v` | V | s_r(t) = v(t) - v0 after a 0-to-1 edge, every bit before it a zero (0 before the grid) |
+| `fall_v` | V | s_f(t) = v1 - v(t) after a 1-to-0 edge, every bit before it a one (the same grid and length) |
+| `v0_v`, `v1_v` | V | the DC zero and one levels: the node at its bench's operating point with every bit a zero, a one |
+| `tail_tau_s` | s | the slow tail's time constant: beyond the grid both responses go on from their mean at its end to v1 - v0 as an exponential of it (0: no tail, the mean ends within 1 mV of v1 - v0) |
+| `pdcal`, `pucal`, `legs` | - | the driver's codes (0..15) and legs (read: the ODT pull-up legs; write: the legs a side) the steps were measured at, from the lane codes ospod.char.pulse ran (required): Model.at_codes scales the swing from them |
+| `strobe_rise_s`, `strobe_fall_s` | s | read only: the slicer clocks' VDD/2 crossings after a rising and a falling DQS_T at the DRAM, delay code 0 |
+| `tail_rise_v`, `tail_fall_v`, `rise_fall_difference_v`, `kickback_pp_v`, `window_ui`, `fall_skew_s`, `node`, `reference` | | for the record, not read: the slow tail left to the DC swing at the grid's end, the largest difference of the two responses, the part of the slicers' kickback that follows the level (taken off by the read bench), the window, the write edges' skew at ser4 |
+
+A stream is the sum of its edges in the node's state x (0 at v0, 1 at v1): x(t) = sum_n (r_n rise(t - n UI) - f_n
+fall(t - n UI)), r_n = 1 for a 1 after a 0 and f_n = 1 for a 0 after a 1, and v = v0 + (v1 - v0) G^-1(x) through
+the node's level map G(y) = y + c y (1 - y) (c fitted by the model from the two responses); the model's rise and
+fall are the two responses' states for 3 UI after the edge and their mean from then on (ospod/model.py's
+docstring, "The waveform from two step responses").
+
+The logic bench closes its loops through these methods, and nothing else of the model:
+
+- `Model.zq_cmp(phase, pdcal, pucal, swap) -> int`: the comparator's answer (sense as above), from the
+  replica RON at 0.5 VDDQ and the threshold of the SWAP state (`swap` has no default).
+  `Model.zq_search()` is the logic's chopped search on it.
+- `Model.at_codes(pdcal, pucal, write_legs, odt_legs, legs=None) -> Model`: the model with its read and write
+  step responses at the driver's codes and legs in force: the read's swing scaled by the divider of the DRAM's
+  40 ohm drive against the ODT's pull-up legs at PUCAL, the write's by the driver's pull-down legs at PDCAL
+  against the DRAM's 60 ohm termination, each leg's RON from the leg tables (of `legs`, a model whose tables are
+  in force, default this one), against the codes and legs the steps were measured at (the read and write
+  sections' `pdcal`, `pucal`, `legs`, required): both responses and the swing scaled by k about the one level
+  (v0' = v1 - k (v1 - v0)), the level map and the tail kept, so every stream's waveform is v1 - k (v1 - v); the
+  equations are in ospod/model.py's docstring. The bench takes the slicers' decisions and the write receiver's
+  on the model at the codes on the ports.
+- `Model.write_bits(bits) -> array of 0/1`: what the DRAM's write receiver decides for a periodic stream, each
+  bit at the write eye's widest instant against VrefDQ = 0.7 VDDQ.
 - `Model.slicer_bits(bits, vref_code, dly_code) -> array of 0/1`: what the two slicers of one DQ decide
   for the bit stream `bits` (bit n launched by the DRAM at n UI, the strobe edge-aligned with it),
   sampled on the model's read waveform at the delayed strobe (insertion + dly(code), rise edges for even
-  bits, fall edges for odd) against vref(code) plus the slicer offset. Element n is the decision made at
+  bits, fall edges for odd) against vref(code) plus the slicers' mean offset (counted there once; the budget
+  takes the offset's 3 sigma about that threshold). Element n is the decision made at
   the strobe edge launched with bit n, which (the strobe path spans a few UI) holds a later bit, as the
   hardware does; the logic's alignment finds which.
 - `Model.dlycal_bits(dly_code, phase_s) -> (pd0, pd90, pd180, pd270)`: the phase detector's bits at a delay
@@ -77,14 +119,17 @@ The logic bench closes its loops through three methods, and nothing else of the 
   tied to the DRAM's strobe (a stated assumption; over 16 phases the calibration's H2 / 2 moves by at most
   a code in the corner models, see the design note named above).
 
-The `read` and `write` parts of the JSON (pulse responses, their time grids, the zero and one levels, the
-strobe's insertion on both edges) are described in ospod/model.py's docstring.
+The `read` and `write` parts of the JSON (step responses, their time grid, the DC levels, the strobe's
+insertion on both edges, and the driver's codes and legs each was measured at) are in the table above and in
+ospod/model.py's docstring. The committed corner cases are `make model-cases`'s (each file's generator line says
+when and on which sources).
 
 ## The logic's runner (ospod/rtl.py)
 
 `ospod.rtl.find_codes(model_json, folder) -> dict` runs ospod_byte on Icarus under cocotb with the
 model in the loop, and returns `{"pdcal", "pucal", "vref", "dly", "zq_fail", "train_fail", ...}` as the
-RTL found them. The phase detector's bits come from `Model.dlycal_bits` at `phase_s` (an optional third
+RTL found them, with `pd_ab` and `pu_ab` (each side's codes in SWAP order 0 and 1, register ZQ_CHOP) and
+ZQ_STATUS's flags (`zq_pending`, `zq_long_ok`, `zq_short`, `zq_refused`, `zq_flat`, `zq_at_end`, `zq_apart`). The phase detector's bits come from `Model.dlycal_bits` at `phase_s` (an optional third
 argument, default `ospod.model.DLYCAL_PHASE_S`). Fields of the delay-line calibration and the centring:
 `h_codes` (H, half a UI in delay codes, H4 / 4 rounded to the nearest code, (H4 + 2) / 4 rounded down; 0 when the calibration failed), `h2_codes`
 (H4 / 2 to the nearest code, (H4 + 1) / 2 rounded down), `h4` (H in quarter codes, round(4 S / n) over the n kept distances of sum S: what the
@@ -113,5 +158,8 @@ compare like with like.
 One script: `python -m ospod.corner model` characterises every block at the corner, builds the model,
 runs the RTL on it and prints `model.*` (the codes found, the peak-distortion eye and its budget, the
 margin estimate); `python -m ospod.corner lane` does the same and goes on to the transistor lane with
-those codes, printing `lane.*` with `pda_height_error_pct` and `pda_width_error_pct`. Benches share no
+those codes, printing `lane.*` with `pda_height_error_pct` and `pda_width_error_pct` (|model - transistors| /
+transistors, the agreement rows' figures) and beside them the signed `pda_height_signed_error_pct`,
+`pda_width_signed_error_pct`, `pda_height_minus_lane_mv` and `pda_width_minus_lane_ui` (model - transistors:
+positive where the peak-distortion eye lies above the transistor eye, a bound that does not hold). Benches share no
 results and nothing is cached.

@@ -10,7 +10,11 @@ one-cycle pulse (reads 0).
 
 Every code that goes to the analog (PDCAL, PUCAL, VREF, DLY) is the one the logic found, unless its
 override enable is set: the override value then goes to the analog port, and the found value stays
-readable. DLY is `DLY_BITS` wide: the strobe delay line's code width, which the logic takes as a parameter
+readable. The driver's codes (PDCAL, PUCAL) change only on a quiet bus: a new pair (a calibration's, or
+OVR_ZQ's) is applied at the first clock where every leg enable and the strobe driver are off, and every
+enable is then held off for the clock after, so that every leg enable is off in the cycle before and the
+cycle after the change (the pre-driver holds every leg gate off across it); until then ZQ_STATUS.PENDING
+is set and ZQ_CODES shows the codes still applied. DLY is `DLY_BITS` wide: the strobe delay line's code width, which the logic takes as a parameter
 and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (fields below allow 8).
 
 | addr | name | access | bits | reset | meaning |
@@ -18,27 +22,27 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x00 | ID | RO | 15:0 | 0x0D05 | block identifier |
 | 0x01 | CTRL | RW / W1P | 0 START (W1P) | 0 | restart the sequence: RESET, ZQ, training, framing, mission |
 | | | | 1 AUTO | 1 | run the sequence after reset without START |
-| | | | 2 ZQ_SHORT (W1P) | 0 | one short ZQ calibration (each code steps by at most one) |
+| | | | 2 ZQ_SHORT (W1P) | 0 | one short ZQ calibration: each order's code (ZQ_CHOP) steps by at most one within 0..15, where the comparator's answer changes between two adjacent codes (an end of the range standing for a crossing at or beyond it); one answer at every try of an order's window, or a side's code between its two orders at 0 or 15, fails it, nothing loaded (one order at an end while the other is not fails nothing); taken in any state, and refused (flagged, nothing loaded) without a successful long calibration since the last failure, START or reset |
 | | | | 3 TX_PRBS | 0 | write data = PRBS7 (x^7 + x^6 + 1, seed 0x7F, the same on all DQ) instead of the user's words |
-| | | | 4 WRITE | 0 | mission direction: 1 = write (driver on, legs LEGS.WR both sides), 0 = read (ODT) |
-| | | | 5 RD_EN | 1 | in a mission read, the strobe gate (dqs_rx EN) is open |
+| | | | 4 WRITE | 0 | mission direction: 1 = write (driver on, legs LEGS.WR both sides, until two clocks after it ends), 0 = read |
+| | | | 5 RD_EN | 1 | in a mission read, the strobe gate (dqs_rx EN) is open, and with it the read termination (LEGS.ODT); RD_EN 0 and WRITE 0: the bus is quiet, every leg off |
 | | | | 6 WR_DBI | 0 | write data-bus inversion: in a mission write, each beat whose eight DQ bits hold more than four 0s goes out inverted with DBI_n (the ninth lane, dbi_nib) low; at most four of the nine pins are low in a beat. Read DBI is not built |
-| 0x02 | STATUS | RO | 0 ZQ_DONE, 1 ZQ_FAIL, 2 ZQ_TIMEOUT, 3 ZQ_PD_FAIL, 4 ZQ_PU_FAIL | 0 | ZQ calibration ended; failed (saturated search or time-out); time-out; which side saturated |
+| 0x02 | STATUS | RO | 0 ZQ_DONE, 1 ZQ_FAIL, 2 ZQ_TIMEOUT, 3 ZQ_PD_FAIL, 4 ZQ_PU_FAIL | 0 | ZQ calibration ended; failed (a side's code between its two SWAP orders at 0 or 15, both orders at one end as an open or shorted ZQ gives; a long calibration's two orders more than 8 codes apart; a short calibration saw one answer at every try of an order's window; a short calibration was refused; or a time-out: ZQ_STATUS tells which); time-out; which side failed. One order at 0 or 15 while the other is not is no failure: it is kept, and the code between taken as usual |
 | | | | 5 TRAIN_DONE, 6 TRAIN_FAIL, 7 TRAIN_TIMEOUT | 0 | training ended; failed (no passing code in a sweep, or time-out); time-out |
 | | | | 8 CLIPPED_DLY, 9 CLIPPED_VREF | 0 | the chosen window of the last delay sweep / of the Vref sweep touches an end of its range |
 | | | | 10 FRAMED | 0 | every DQ has found the word start |
 | | | | 11 MISSION, 12 FRAME_FAIL | 0 | in mission; framing not found within 1024 cycles |
 | | | | 15:13 STATE | 0 | ospod_ctrl: 0 RESET, 1 ZQ, 2 TRAIN, 3 FRAME, 4 MISSION, 5 IDLE (also while an exit waits), 6 PZQ (a periodic short calibration, in mission), 7 FAIL |
-| 0x03 | ZQ_CODES | RO | 3:0 PD found, 7:4 PU found, 11:8 PD to the analog, 15:12 PU to the analog | 7, 7, 7, 7 | calibrated codes (loaded only when both sides succeed) and the codes in force |
+| 0x03 | ZQ_CODES | RO | 3:0 PD found, 7:4 PU found, 11:8 PD to the analog, 15:12 PU to the analog | 7, 7, 7, 7 | calibrated codes (loaded only when both sides succeed: each side's code between its two SWAP orders' codes, ZQ_CHOP) and the codes applied to the driver (found or override, changed only on a quiet bus) |
 | 0x04 | TRAIN_CODES | RO | 5:0 VREF found, 15:8 DLY found | 33, 2^(DLY_BITS-1) | trained codes (back to VREF_INIT / DLY_INIT when training fails) |
 | 0x05 | IN_FORCE | RO | 5:0 VREF, 15:8 DLY | | the codes on the analog ports (after override) |
 | 0x06 | WIN_DLY | RO | 7:0 low, 15:8 high | 0 | the run the last delay sweep's centre was taken from (codes): its passing window, or, with DLYCAL.CENTRED_FAIL, its whole failing run (the data's crossing between two eyes) |
 | 0x07 | WIN_VREF | RO | 5:0 low, 13:8 high | 0 | the Vref sweep's chosen window |
 | 0x08 | D1 | RO | 7:0 | 0 | the first delay sweep's centre (the delay of the Vref sweep) |
-| 0x09 | OVR_ZQ | RW | 3:0 PD value, 4 PD enable, 11:8 PU value, 12 PU enable | 7, 0, 7, 0 | driver code overrides |
+| 0x09 | OVR_ZQ | RW | 3:0 PD value, 4 PD enable, 11:8 PU value, 12 PU enable | 7, 0, 7, 0 | driver code overrides (applied on a quiet bus, as a calibration's codes) |
 | 0x0A | OVR_VREF | RW | 5:0 value, 15 enable | 33, 0 | Vref code override |
 | 0x0B | OVR_DLY | RW | 7:0 value, 15 enable | 0, 0 | strobe delay code override |
-| 0x0C | LEGS | RW | 6:0 WR, 14:8 ODT | 0x3F, 0x0F | leg enables: write drive (six legs = 40 ohm, pull-up and pull-down); read termination (four pull-up legs = 60 ohm) |
+| 0x0C | LEGS | RW | 6:0 WR, 14:8 ODT | 0x3F, 0x0F | leg enables: write drive (six legs = 40 ohm, pull-up and pull-down); read termination (four pull-up legs = 60 ohm), on only while the strobe gate is open (read training, framing, mission reads); otherwise every leg is off and the pins float on the DRAM's own termination (no current in the controller's legs) |
 | 0x0D | ZQ_TMO | RW | 15:0 | 4096 | ZQ time-out, clk75 cycles (0 fires at once) |
 | 0x0E | ZQ_SETTLE | RW | 7:0 | 16 | cycles from a replica code change to the comparator's clock (0 is taken as 1) |
 | 0x0F | TRAIN_TMO | RW | 15:0 | 1024 | training time-out, in units of 256 clk75 cycles |
@@ -57,21 +61,41 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 10 CENTRED_FAIL | 0 | the last delay sweep had no passing run inside its range and was centred by its whole failing run: its centre plus or minus H (WIN_DLY holds that run) |
 | | | | 15:12 PD_CHANGES | 0 | changes of the phase detector's bits seen over the calibration, bounces left out (saturating at 15) |
 | 0x1A | DLYCAL_H2 | RO | 7:0 | 0 | H2, twice the half UI in codes: H4 / 2 rounded to the nearest code, (H4 + 1) / 2 rounded down. The centring adds H4 / 4 to the failing run's centre (or takes it off) and rounds once, a tie to the even code; H4 itself is in no register (ospod_train's h4) |
+| 0x1B | ZQ_STATUS | RO | 0 PENDING | 0 | a new driver code (calibration or OVR_ZQ) waits for a quiet bus (ZQ_CODES shows the codes still applied). The ZQ calibration's status beyond STATUS's five ZQ bits is here: STATUS's 16 bits are all taken |
+| | | | 1 LONG_OK | 0 | a long calibration succeeded since the last failed calibration, START or reset: a short one may run |
+| | | | 2 SHORT | 0 | the last calibration was a short one (ZQ_SHORT or periodic) |
+| | | | 3 REFUSED | 0 | the last short calibration was refused (LONG_OK clear): no comparator clock, nothing loaded |
+| | | | 4 FLAT | 0 | the last short calibration saw one answer at every try of an order's window, with the crossing beyond it (an open or shorted ZQ, or a drift of two codes): failed, nothing loaded |
+| | | | 5 AT_END | 0 | the last calibration, long or short, failed on a side whose code between its two orders is 0 or 15 (both orders at one end: an open or shorted ZQ; or orders at 14 and 15): nothing loaded. Before the side's rule (design note "zq: the chopped search") it meant a short calibration that would have moved an order to 0 or 15, which is now allowed |
+| | | | 6 BUSY | 0 | a calibration runs (the replica's enable, zq_en) |
+| | | | 7 APART | 0 | the last long calibration failed on a side whose two orders' codes lie more than 8 codes apart, which no offset of the comparator explains (design note "zq: the chopped search"): nothing loaded |
+| 0x1C | ZQ_CHOP | RO | 3:0 PD swap 0, 7:4 PD swap 1, 11:8 PU swap 0, 15:12 PU swap 1 | 7, 7, 7, 7 | each side's code in each SWAP order (the chopped search's two orders; the side's code is (a + b + 1) >> 1), loaded with ZQ_CODES on success; a short calibration steps each from here |
 | 0x20 .. 0x27 | ERR0 .. ERR7 | RO | 15:0 | 0 | PRBS7 checker error count of DQ0 .. DQ7 (saturating; cleared at each training point and once in mission) |
-| 0x28 | IDLE | RW | 0 REQ | 0 | idle request (ORed with the byte's idle_req pin, registered): from mission, idle keeps every code, the alignment and framing; the driver is a read termination (LEGS.ODT), the strobe gate, the Vref DAC (vref_en) and the ZQ branch (zq_en) are off. Cleared: vref_en high one clock later, mission EXIT_WAIT + 2 clocks after the clock edge that took the request's fall |
+| 0x28 | IDLE | RW | 0 REQ | 0 | idle request (ORed with the byte's idle_req pin, registered): from mission, idle keeps every code, the alignment and framing; every leg is off (the pins float on the DRAM's own termination), the strobe gate, the Vref DAC (vref_en) and the ZQ branch (zq_en) are off. Cleared: vref_en high one clock later, mission EXIT_WAIT + 2 clocks after the clock edge that took the request's fall |
 | | | | 13:8 EXIT_WAIT | 16 | clocks from vref_en's rise to mission on an exit (16 = 213 ns: the Vref DAC's wake-up into the eye's error-free band takes at most 5 clocks over the corners, to within half a step 17-27: the model bench's idle figures) |
 | 0x29 | ZQ_INTERVAL | RW | 15:0 | 256 | periodic short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (256: 3.5 ms); 0 = off. The count holds in idle and in a calibration, and restarts with START |
-| 0x1B .. 0x1F, 0x2A .. 0x3F | | reserved | | 0 | |
+| 0x1D .. 0x1F, 0x2A .. 0x3F | | reserved | | 0 | |
 
 The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value (and
-DLYCAL's and DLYCAL_H2's, 0 before a training), writes and reads back the settings, writes the read-only
-registers' complements (DLYCAL and DLYCAL_H2 among them) and reads them unchanged, and checks that each
-override reaches its analog port and that clearing it brings the found code back. The training's
+DLYCAL's, DLYCAL_H2's and ZQ_CHOP's before they are loaded), writes and reads back the settings, writes the
+read-only registers' complements (DLYCAL, DLYCAL_H2, ZQ_STATUS and ZQ_CHOP among them) and reads them
+unchanged, and checks that each override reaches its analog port (the driver's codes only once the read gate
+closes: while reading, ZQ_STATUS.PENDING and the ports unchanged) and that clearing it brings the found code
+back, and that every leg is off in mission with neither a read nor a write. The training's
 calibration and centring rules are those of ospod_train's header (rtl/ospod_train.sv) and of the design note
 "Training: half a UI in delay codes from the quarter clock phases".
 
 Idle and the periodic calibration are checked by the logic bench's cases `idle` (entry by the register and by
-the pin, the enables and the driver in idle, every code and register kept over 2000 clocks, the exit's timing,
-the new burst's words error-free after it, a request again while exiting) and `pzq` (ZQ_INTERVAL = 1 with the
-replica's resistance driven through an 8 % drift and back: each calibration moves a code by at most one, keeps
-it inside 1..14 and within one code of a long search on the drifted replica, with no error on the data).
+the pin, the enables and the driver in idle: every leg off, every code and register kept over 2000 clocks, the
+exit's timing, the new burst's words error-free after it, a request again while exiting) and `pzq` (ZQ_INTERVAL
+= 1 with the replica's and the legs' resistance driven through an 8 % drift and back while the bus carries read
+and write bursts: each calibration moves each order's code and each side's code by at most one, keeps them
+inside 1..14 and within one code of a long search on the drifted replica; each new code is applied in a gap
+between bursts; every read burst's words and every write burst error-free on the model at the codes in force).
+The ZQ failure paths (ZQ_STATUS) are checked by the cases `open_zq` and `short_zq` of every model (the open
+resistor in mission at the end of each model's full case, AT_END at reset), by the offset cases (`offset_+5sigma`
+and `offset_-5sigma`: an order kept at 15 at the slow corner, at 0 at the fast one, with success and a ZQ_SHORT
+from there; `offset_+20sigma`: APART) and by
+ospod_zq_cal's unit bench (design note "zq: the failure paths of the short and periodic calibrations"); in
+every case the bench checks that the driver's codes never change with a leg enable on in the cycle before or
+after.

@@ -80,4 +80,6 @@ and the lane's 40 fF strap estimates are gone. By hand (without sign-off) the sa
 schematic pod_legs. The ZQ replica keeps its schematic legs (zq_replica), so after extraction the calibrated
 legs sit 2 to 3.5 % above 240 ohm at the locked corners (the ron rows, for example pull-down 256.6 ohm at 0.5
 VDDQ at fast against 264). Whether the replica's legs should carry the drawn legs' wiring (a replica drawn
-like the array) is left open.
+like the array) is left open. The replica is now drawn with this leg and a stub of a mid-array leg's length
+(layout/zq_replica.py; design note "zq_replica: the replica's layout, what its first runs of the kit's checks found,
+and what the drawn legs add"); its benches, which would simulate that extraction, are not part of that work.
