@@ -16,11 +16,16 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * the figures (sign-off names them dqsdly.NAME): step_max_ps (largest step of either edge), step_min_ps, range_ps (last code less
 * first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
 * rise_fall_diff_max_ps, skew_max_ps (OUT against OUTB), delay0_rise_ps, delay63_rise_ps.
-* A failed measurement sets that code's delays to -1e6, so that range, steps and monotonicity fail.
+* A failed measurement sets that code's delays to -1e6, so that range, steps and monotonicity fail. The sweep
+* ends at the first step that is not positive (the line is then not monotonic and the rows fail whatever follows:
+* a short run under a fault such as swapped load weights); the codes not run are marked -1e6 and
+* nonmonotonic_steps counts the steps of the codes run.
 * Integration: trapezoidal, reltol 1e-3, 10 ps largest step. Against reltol 1e-4 at tt (the earlier setting) every
 * code's delay moved by -0.18 to +0.38 ps and the range by 0.0 ps, for 25 % less CPU; a 20 ps largest step moved
 * the delays by 2.1 to 4.5 ps and 30 ps by up to 11.8 ps, so the step stays at 10 ps; gear gave delays 0.8 to
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
+* Each code's operating point goes straight to gmin stepping (noopiter): the direct Newton start never converged
+* here and cost about 10 % of the run; codes 0-7 at tt gave the same delays to the printed digit.
 * About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 181 MOSFETs).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
@@ -44,7 +49,7 @@ Ibias VDD IBIAS 50u
 XDUT IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS dqs_dly
 Cl_out OUT VSS 60f
 Cl_outb OUTB VSS 60f
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 noopiter
 .control
 let ncodes = 64
 let rise = vector(64)
@@ -85,13 +90,32 @@ while code < ncodes
     let tstop = 3.2e-9 + max(r, f)*1e-12 + 0.4e-9
   end
   let code = code + 1
+  if code > 1
+    let km = code - 2
+    let kc = code - 1
+    if rise[kc] - rise[km] <= 0 or fall[kc] - fall[km] <= 0
+      break
+    end
+  end
 end
-* figures: worst of the two edges
+* a step that is not positive (or a failed code) ends the sweep: the line is not monotonic, so the rows fail
+* whatever the codes after it give, and the codes not run are marked failed (-1e6), as a failed measurement is
+let measured = code
+if measured < ncodes
+  echo "dqsdly stopped after code $&kc: its step is not positive; codes $&code to 63 not run (marked -1e6)"
+end
+while code < ncodes
+  let rise[code] = -1e6
+  let fall[code] = -1e6
+  let skew[code] = 0
+  let code = code + 1
+end
+* figures: worst of the two edges, over the codes run
 let smax = 0
 let smin = 1e6
 let nonmono = 0
 let k = 1
-while k < ncodes
+while k < measured
   let km = k - 1
   let sr = rise[k] - rise[km]
   let sf = fall[k] - fall[km]

@@ -41,7 +41,9 @@ PASSIVES = {"ss": "wcs", "ff": "bcs"}          # resistor and MIM corner with ea
 VQ_FRAC = (0.2, 0.5, 0.8)
 ROWS = {"pd": ["ron_pd_0p2", "ron_pd_0p5", "ron_pd_0p8"], "pu": ["ron_pu_0p2", "ron_pu_0p5", "ron_pu_0p8"]}
 ARRAY_CELLS = ["pod_legs", "pod_leg_pu", "pod_leg_pd"]
-REPLICA_CELLS = ["pad_esd"]                     # schematic beside the replica's extraction: the ZQ pin's pad
+# schematics beside the replica's extraction: the ZQ pin's pad, and zq_cmp for the comparator's mismatch deck (it runs
+# zq_cmp alone; inside the replica the comparator is part of the flat extraction), as signoff/ospod.toml lists it
+REPLICA_CELLS = ["pad_esd", "zq_cmp"]
 CODE_RANGE = (2, 13)
 SPLITS = [("ss", 95, 1.14, 1.26), ("ss", 95, 1.26, 1.14), ("ff", 0, 1.14, 1.26), ("ff", 0, 1.26, 1.14)]
 

@@ -117,7 +117,8 @@ def run_with_usage(deck, folder, timeout=3600):
                                        stderr=errors_stream, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed") from None
-        deadline = time.monotonic() + timeout
+        started = time.monotonic()
+        deadline = started + timeout
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
@@ -134,10 +135,16 @@ def run_with_usage(deck, folder, timeout=3600):
     notes = err.read_text(errors="replace")
     if notes.strip():
         text += "\n* ngspice's stderr:\n" + notes
+    spent = {"cpu_s": usage.ru_utime + usage.ru_stime, "max_rss_mb": usage.ru_maxrss / 1024,
+             "wall_s": time.monotonic() - started}
+    # the run's cost beside its log (DECK.usage, one line), so that a sign-off run's CPU time can be added up deck
+    # by deck afterwards (what each bench and stage costs, for CI's budget)
+    (folder / (deck.stem + ".usage")).write_text(
+        f"cpu_s = {spent['cpu_s']:.2f}\nwall_s = {spent['wall_s']:.2f}\nmax_rss_mb = {spent['max_rss_mb']:.1f}\n")
     found = errors(text)
     if code != 0 or found:
         raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(found[:3]) or 'see ' + str(log)}")
-    return text, {"cpu_s": usage.ru_utime + usage.ru_stime, "max_rss_mb": usage.ru_maxrss / 1024}
+    return text, {"cpu_s": spent["cpu_s"], "max_rss_mb": spent["max_rss_mb"]}
 
 
 def run(deck, folder, timeout=3600):

@@ -50,7 +50,7 @@ OPEN_OHM = 1e12          # a bench resistor 'removed'
 HELD_OHM = 1e-3          # a bench source's series resistor 'connected'
 OFF_STOP_S = 400e-9     # the disabled replica: the ladder's MIMs charge to VDDQ through XRA1 (about 12 ns a time constant) before the end
 OFF_MAX_STEP_S = 10e-9  # its largest step: after EN's fall only the ladder's charging moves
-EN_FALL_S = 2e-9        # EN falls here: after every try's transient (1.2 ns) and the last decision's pulse
+EN_FALL_S = 3e-9        # EN falls here: after the last decision's CLK pulse (it falls at 2.45 ns) and its read
 
 
 def _set_code(prefix, value):

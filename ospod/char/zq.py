@@ -61,9 +61,12 @@ SWAPS = (0, 1)
 # the node); where the comparator turns outside it, once more over -/+ 0.2 VDDQ with 13 halvings
 THRESHOLD_SEARCHES = ((0.06, 11), (0.2, 13))
 THRESHOLD_BRACKET = THRESHOLD_SEARCHES[-1][0]
-TRIAL_STOP_S = 1.5e-9               # one trial: CLK rises at TRIAL_CLK_S, CMP read at the end
+TRIAL_STOP_S = 2.9e-9               # one trial: CLK rises at TRIAL_CLK_S, CMP read at the end, after CLK's fall
 TRIAL_CLK_S = 0.1e-9
-TRIAL_HIGH_S = 1.15e-9              # (the slowest decision, at slow, reaches CMP about 1 ns after the rise)
+# CLK high 2.3 ns: the slowest clear decision, at slow, reaches CMP about 1 ns after the rise, and a try near the
+# threshold (the searches end 0.03 mV from it) takes longer: with 1.15 ns, 16-comparator runs at ss 1.14-1.20 V, fs
+# and sf 1.14 V read CMP between 0 and 1 (design note "zq: the comparator's slow decisions near its threshold")
+TRIAL_HIGH_S = 2.3e-9
 UNDECIDED = (0.2, 0.8)              # CMP between these fractions of VDD at the read: no decision, no figure
 SETTLE_V = 0.5e-3                   # settled: within 0.5 mV (about 0.4 ohm of replica resistance)
 # EN (the ladder from off: about 100 ns to 0.5 mV at ss 1.14 V 0 degC), PD 0->15, 15->0, PHASE, PU 0->15, 15->0
@@ -76,11 +79,11 @@ CMP_SAMPLES = 16                    # comparators in the mismatch deck
 CMP_SEED = 1
 CMP_BRACKET_V = 0.03                # -/+ 30 mV: six of the comparator's sigmas
 CMP_TRIALS = 9                      # 60 mV / 2^9 = 0.12 mV
-CMP_TRIAL_STOP_S = 1.0e-9           # the comparator alone decides within about 0.5 ns of CLK's rise
+CMP_TRIAL_STOP_S = TRIAL_STOP_S     # the comparator alone: the same try as the replica's (CLK from clock())
 # gear: trapezoidal integration stalled at a comparator decision (slow); klu: three times faster than the default
 # sparse solver on the replica's extraction with its 1670 wire resistors (the replica holds no HBT, which KLU's
 # operating point can fail on)
-TRAN_OPTIONS = ".options method=gear maxord=2 noinit klu"   # trapezoidal integration stalled at a comparator decision (slow)
+TRAN_OPTIONS = ".options method=gear maxord=2 noinit klu"
 
 
 class ZqError(LegsError):

@@ -22,3 +22,24 @@
 - Also seen there: the settling is slowest at that case: 87 ns from EN's rise (the ladder and its MIMs start
   from off) and about 50 ns after a code step (the transmission gates at mid-rail are weak at ss, cold, on a
   1.14 V supply): inside the logic's settle wait of 16 word clocks (213 ns at reset).
+
+## The comparator's slow decisions near its threshold (2026-12-20, `make cal-cases` on the issue's work tree)
+
+- What was seen: the first run of the 45 cases and four splits with the drawn replica failed ten cases in the
+  comparator's own mismatch deck (ospod.char.zq.cmp_body, 16 zq_cmp instances, each its own binary search of
+  INP - INN): a try read CMP between 0.2 and 0.8 VDD (0.25 to 0.94 V) at ss 1.14 and 1.20 V (all temperatures),
+  at the split ss 95 degC VDD 1.14 / VDDQ 1.26, at sf 1.14 V 0 and 95 degC and fs 1.14 V 27 degC. The locked
+  corners had passed.
+- Cause: every try of that deck was read 0.9 ns after CLK's rise, while CLK was still high; a search ends within
+  0.12 mV of the comparator's turn, where the StrongARM's regeneration starts from a tiny difference and takes
+  longer (about a time constant more for each factor of e less input), and at the slow, low-supply cases the
+  decision had not reached the SR latch by then. The replica's own tries read CMP at 1.5 ns, after CLK's fall at
+  1.3 ns: a decision that had not resolved by that fall would have left the latch at its previous answer, a silent
+  wrong try rather than an undecided one.
+- Fix: one try for every deck (ospod.char.zq.clock and the TRIAL_* constants, the comparator's deck, the
+  replica's threshold searches and the sign-off bench zqrep alike): CLK high 2.3 ns, CMP read at 2.9 ns, after
+  CLK's fall, so a try has about twice the slowest clear decision's time before the precharge, and a try still
+  undecided at the read is an error (zqundecided), never an answer. zqrep's EN now falls at 3 ns, after that
+  pulse. The sign-off figures at tt on the extracted replica did not move (pd 244.21 ohm, pu 239.72 ohm, codes
+  5 / 6, by hand with ospod.zqrep on the extraction). In the product ospod_zq_cal holds cmp_clk high for one word
+  clock (13.3 ns at 75 MHz), far longer than a try here.
