@@ -45,18 +45,18 @@
 *
 * Sizes and reasons:
 *   Legs: the array's leg cells, pod_leg_pd and pod_leg_pu, unchanged (their headers give the sizes).
-*   Reference offset: VH - VDDQ/2 = VDDQ/2 - VL = 0.0085 VDDQ (about 10 mV), the phase 0 target about 234 ohm
-*     and the phase 1 target about 0.97 x the pull-down replica: the search ends at the last code above its
-*     target, so a target a fraction of a step below 240 ohm centres the found code's error (design note
-*     "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase").
-*   XRA1 rppd w=2u l=76.7u (about 10 kohm), XRB rppd w=2u l=2.38u (about 344 ohm), XRA2 rppd w=2u l=76.45u:
-*     w = 2 um, the process specification's recommended width for precision rppd (section 2.8); about 59 uA.
-*     XRA2 is 0.25 um (about 33 ohm) shorter than XRA1: the foot switch's on-resistance taken off the bottom
-*     half, so that VH and VL sit symmetric about VDDQ/2 (design note "zq: the replica drew current outside
-*     calibration through its kept codes").
+*   Reference taps set apart: VL = VDDQ/2 - 0.002 VDDQ (about 2.4 mV under; the phase 0 target about 238 ohm)
+*     and VH = VDDQ/2 + 0.0085 VDDQ (about 10 mV over; the phase 1 target about 0.966 x the pull-down replica's
+*     found value). The chopped search's code between is free of the comparator's own offset where the crossing
+*     lies in the lower half of its code; these taps put the tt crossings there and keep the mismatch rows and
+*     the locked corners' codes (2..13) inside their bounds (design note "zq: mismatch moved the tt codes by one
+*     step; the reference's taps set apart"; the model carries VDDQ - VH - VL as tap_shift_v).
+*   XRA1 rppd w=2u l=76.56u (VDDQ to VH), XRB rppd w=2u l=1.37u (VH to VL, about 0.0105 VDDQ), XRA2 rppd w=2u
+*     l=77.33u (VL to LF, the foot switch's on-resistance included): w = 2 um, the process specification's
+*     recommended width for precision rppd (section 2.8); about 59 uA at tt.
 *   XMLF NMOS w=20u (10 fingers of 2u) l=0.13u: the ladder's foot switch, on with EN; at 59 uA its
 *     on-resistance (tens of ohm against the ladder's 20.4 kohm) lifts VH and VL together by about a
-*     millivolt, the same in both SWAP states.
+*     millivolt, the same in both SWAP states (XRA2's length counts it).
 *   XCH, XCL cap_cmim 20u x 20u (about 0.6 pF): hold VH and VL against the comparator's kickback; with the
 *     ladder (about 5 kohm seen from each tap) they settle within about 50 ns of EN, inside the logic's first
 *     settle wait (ZQ_SETTLE, 16 clk75 cycles = 213 ns at reset).

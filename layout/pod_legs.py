@@ -267,10 +267,14 @@ def build(dr):
     dr.label(dr.top, "TopMetal2", "DQ", 0, 0, 2.0)
 
 
-if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pod_legs.gds"
-    drawing = Drawing("pod_legs")
-    build(drawing)
+def write_gds(drawing, build_fn, argv):
+    """Draw with build_fn into drawing and write its GDS to argv[1] (default build/gds/TOP.gds)."""
+    out = argv[1] if len(argv) > 1 else f"build/gds/{drawing.top.name}.gds"
+    build_fn(drawing)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     drawing.ly.write(out)
     print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    write_gds(Drawing("pod_legs"), build, sys.argv)

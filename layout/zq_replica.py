@@ -35,9 +35,9 @@ Floor plan (y up; y = 0 the straps' centre line, as in pod_legs):
   BU = not BUB (the ZQ branch has no such inverter: XPDZ's main gate GZ = not BDB is its own). A channel of Metal3
   tracks under the row carries BDB, BUB and CB0..CB3 to the gates; Metal3 tracks over the right cluster join its
   inputs; BU rises at x = 18.8 to a track over the XPU row.
-  Reference: XRA1 (76.7 um) and XRA2 (76.45 um; rppd w = 2 um, drawn straight, the kit's PCell rotated) along the
+  Reference: XRA1 (76.56 um) and XRA2 (77.33 um; rppd w = 2 um, drawn straight, the kit's PCell rotated) along the
   bottom, one over the other, their right body ends aligned, VDDQ (a Metal5 line from XPU's bus) and LF at their right
-  ends, VH and VL at their left ends; XRB (2.38 um) stands between them at x = -45, its lower head on VL's bar at
+  ends, VH and VL at their left ends; XRB (1.37 um) stands between them at x = -46, its lower head on VL's bar at
   XRA2's head, VH from its upper head beside it to XRA1's head (Metal1); the foot switch XMLF (ten 2 um fingers) under
   LF, its gate on EN; a ptap1 strip under the ladder (VSS). The MIMs XCH (VH) and XCL (VL), 20 x 20 um, sit beside the
   ZQ strap's upper edge (from y = 5.6 um), left of XPU, their Metal5 bottom plates one VSS plate tied down to the VSS
@@ -886,9 +886,4 @@ def build(dr):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/zq_replica.gds"
-    drawing = Replica("zq_replica")
-    build(drawing)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    drawing.ly.write(out)
-    print(f"wrote {out}")
+    pl.write_gds(Replica("zq_replica"), build, sys.argv)

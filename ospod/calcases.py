@@ -243,7 +243,13 @@ def main(argv=None):
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(run_case, todo, [args.out] * len(todo), [extracted] * len(todo)))
     text, summary, failing = summarise(results, bounds, extracted)
-    out = pathlib.Path(args.out)
+    return write_results(args.out, text, results, summary)
+
+
+def write_results(out, text, results, summary):
+    """A sweep's OUT/results.md (text) and OUT/results.json (results), its summary lines printed; returns the exit
+    code: 1 when any result holds an "error" (a case or sample that could not run), else 0."""
+    out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.md").write_text(text)
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")

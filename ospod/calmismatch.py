@@ -18,7 +18,6 @@ in docs/cal-cases.md.
 
 import argparse
 import concurrent.futures
-import json
 import os
 import pathlib
 import sys
@@ -133,13 +132,7 @@ def main(argv=None):
         results = list(pool.map(run_seed, seeds, [args.out] * len(seeds), [args.replica] * len(seeds),
                                 [args.array] * len(seeds)))
     text, summary, outside = summarise(results, bounds)
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "results.md").write_text(text)
-    (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    print("\n".join(summary))
-    print(f"table: {out / 'results.md'}")
-    return 1 if any("error" in r for r in results) else 0
+    return calcases.write_results(args.out, text, results, summary)
 
 
 if __name__ == "__main__":

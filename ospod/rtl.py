@@ -53,7 +53,7 @@ import zlib
 
 import numpy as np
 
-from . import prbs, spice
+from . import model as om, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_rx_gearbox.sv", "ospod_zq_cal.sv",
@@ -98,14 +98,9 @@ def dly_bits():
     return width
 
 
-def four_try_search(answer):
-    """The RTL's search on a comparator function answer(code) -> 0/1: four tries, MSB first, keep the bit on 1."""
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if answer(trial):
-            code = trial
-    return code
+# The RTL's search on a comparator function answer(code) -> 0/1: four tries, MSB first, keep the bit on 1 (the
+# model's own, so that the logic's tests and the model's ZQ search are one function).
+four_try_search = om.four_try
 
 
 def crossing_code(answers):

@@ -40,22 +40,24 @@ def _bits(code):
     return [(int(code) >> i) & 1 for i in range(4)]
 
 
-def _values(log, names):
+def _values(log, names, error=LegsError):
+    """{name: value} of the names a log printed; a name missing or not finite raises error."""
     found = spice.values(log)
     missing = [name for name in names if name.lower() not in found]
     if missing:
-        raise LegsError(f"ngspice printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
+        raise error(f"ngspice printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
     out = {name: found[name.lower()] for name in names}
     bad = [name for name, value in out.items() if not math.isfinite(value)]
     if bad:
-        raise LegsError(f"not finite: {', '.join(bad[:4])}")
+        raise error(f"not finite: {', '.join(bad[:4])}")
     return out
 
 
-def _ohms(values, what):
+def _ohms(values, what, error=LegsError):
+    """The values as floats, each a leg resistance (10 ohm to 1 Mohm), else error."""
     for value in values:
         if not (math.isfinite(value) and 10.0 < value < 1e6):
-            raise LegsError(f"{what}: {value!r} ohm is not a leg resistance")
+            raise error(f"{what}: {value!r} ohm is not a leg resistance")
     return [float(value) for value in values]
 
 

@@ -52,6 +52,7 @@ from .. import measure as meas
 from .. import spice
 from . import run_deck
 from .legs import CODES, LegsError, search
+from .legs import _ohms as legs_ohms, _values as legs_values
 
 RZQ_OHM = 240.0                     # the board's precision resistor on ZQ (a bench element)
 CELLS = ["pod_leg_pd", "pod_leg_pu", "pad_esd", "zq_replica", "zq_cmp"]
@@ -359,22 +360,11 @@ def cmp_sigma(folder):
 
 
 def _values(log, names):
-    found = spice.values(log)
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise ZqError(f"ngspice printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
-    out = {name: found[name.lower()] for name in names}
-    bad = [name for name, value in out.items() if not math.isfinite(value)]
-    if bad:
-        raise ZqError(f"not finite: {', '.join(bad[:4])}")
-    return out
+    return legs_values(log, names, ZqError)
 
 
 def _ohms(values, what):
-    for value in values:
-        if not (math.isfinite(value) and 10.0 < value < 1e6):
-            raise ZqError(f"{what}: {value!r} ohm is not a leg resistance")
-    return [float(value) for value in values]
+    return legs_ohms(values, what, ZqError)
 
 
 def dc(folder, phase, pdcal=0):

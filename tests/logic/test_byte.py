@@ -267,6 +267,17 @@ class Bench:
             waited += step
         return None
 
+    async def wait_zq_done(self, max_cycles, step=32):
+        """Poll STATUS until ZQ_DONE or max_cycles have passed; returns the last status."""
+        waited = 0
+        while waited < max_cycles:
+            s = await self.status()
+            if s["zq_done"]:
+                break
+            await self.cycles(step)
+            waited += step
+        return s
+
     async def reset(self, model, cfg):
         dut = self.dut
         dut.rst_n.value = 0
@@ -319,13 +330,7 @@ class Bench:
         return codes
 
     async def case_zq(self, spec):
-        waited = 0
-        while waited < 200_000:
-            s = await self.status()
-            if s["zq_done"]:
-                break
-            await self.cycles(32)
-            waited += 32
+        s = await self.wait_zq_done(200_000, 32)
         codes = await self.codes()
         keys = ("pdcal", "pucal", "zq_fail", "zq_timeout", "pd_fail", "pu_fail", "pd_ab", "pu_ab")
         out = {k: codes[k] for k in keys}
@@ -568,13 +573,7 @@ class Bench:
         ctrl = await self.read("CTRL")
         await self.write("CTRL", ctrl | 0x04)
         await self.cycles(2)
-        waited = 0
-        while waited < wait:
-            s = await self.status()
-            if s["zq_done"]:
-                break
-            await self.cycles(16)
-            waited += 16
+        s = await self.wait_zq_done(wait, 16)
         got = await self.codes()
         return got | {"zq_done": bool(s["zq_done"]), "clocks": int(self.dut.cmp_clocks.value) - clocks}
 
@@ -603,13 +602,7 @@ class Bench:
         self.dut.cmp_table.value = ref.cmp_table(good)
         await self.write("CTRL", CTRL_DEFAULT | 1)
         await self.cycles(16)
-        waited = 0
-        while waited < 4000:
-            s = await self.status()
-            if s["zq_done"]:
-                break
-            await self.cycles(16)
-            waited += 16
+        s = await self.wait_zq_done(4000, 16)
         self.check("zq_restart_long_ends", s["zq_done"] and not s["zq_fail"] and s["state"] == 2,
                    f"after START: zq_done {s['zq_done']}, zq_fail {s['zq_fail']}, state {s['state']} (2 = training)")
         return await self.codes()
@@ -621,13 +614,7 @@ class Bench:
         15): the case is aimed at an order kept at that end, which the RTL's orders must show, with success.
         spec["expect"] "apart": the case is aimed at orders beyond the bound, which the RTL must flag (APART),
         loading nothing."""
-        waited = 0
-        while waited < 20_000:
-            s = await self.status()
-            if s["zq_done"]:
-                break
-            await self.cycles(32)
-            waited += 32
+        s = await self.wait_zq_done(20_000, 32)
         codes = await self.codes()
         exp = ref.expected_zq(self.model)
         free = spec["free"]

@@ -344,7 +344,7 @@ sign-off.
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
 | pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast on the schematic legs (7.33 / 9.53, 5.52 / 7.01, 9.00 / 12.30 on the extracted array, run CI 3a07701); ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
-| zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin's core side, behind its pad_esd) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference 0.0085 VDDQ either side of VDDQ/2 with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
+| zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin's core side, behind its pad_esd) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference's taps VL = VDDQ/2 - 0.002 VDDQ and VH = VDDQ/2 + 0.0085 VDDQ with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
 | dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 EN VREF VDDQ VSS | 150-unit rppd ladder with an NMOS foot switch (EN low in idle: no current), 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 40.3 uA (48 uW; the header gave the bench's two DACs' 80.6 uA until 2026-12-19); the foot switch lifts a tap by at most 0.65 mV; wake-up from idle to half a step 223-361 ns over the corners; error at either split supply within 0.01 mV of matched supplies |
@@ -355,7 +355,10 @@ sign-off.
 Ports against the blocks page: dqs_dly has IBIAS (its step is C x VDD / I from a bench current, so it holds
 over corners) and six code bits; pod_leg_pu has VSS (its resistor's substrate); pod_predrv has VDDQ (its
 pull-up gate drivers sit on VDDQ, so that VDD and VDDQ can move apart); zq_replica has two replica
-pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin") and EN;
+pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin"), EN, SWAP
+(the comparator's input order, for the chopped search), ZM (node M, for the replica's own bench; open in the byte),
+and its ZQ is the core side of the ZQ pin's pad_esd (the pad is outside the block); its comparator is a leaf of its
+own, zq_cmp (INP INN CLK Q QB VDD VSS), drawn inside zq_replica;
 vref_dac has EN (both for idle: design note "Idle: what is switched off, what the exit costs, and three faults
 found while building it").
 
