@@ -3,14 +3,15 @@
     python -m ospod.datasheet --signoff build/signoff --run "run CI <hash>" [--out docs/datasheet.md]
                               [--template docs/datasheet.in.md] [--root .]
 
-For each configuration (signoff/ospod.toml, signoff/pod_legs.toml, under --root) it reads the run's
+For each configuration (signoff/ospod.toml, signoff/pod_legs.toml, signoff/zq_replica.toml, under --root) it reads the run's
 build/signoff/NAME/: report.json, spec/table.md (every row, in the configuration's order), spec/values.csv
 (each row's figure at each corner and its netlist), spec/BENCH/CORNER/command.log (the benches' printed figures,
 `name = value`) and spec/BENCH/CORNER/cells.spice (sign-off's netlist, whose '* CELL, extracted by ...' lines name
 the drawn cells that the bench simulated from their extraction); and signoff/pending (the open items). The
 configuration gives each row's name and figure (BENCH.FIGURE), which table.md and values.csv lack.
 The prose is the template's; its placeholders, {{...}}, are filled here:
-    run, verdicts, rows, pod_legs, energy, eyes, margin, codes, idle, not_run: sections of this run;
+    run, verdicts, rows, pod_legs, zq_replica, energy, eyes, margin, codes, idle, not_run: sections of this run
+        (pod_legs and zq_replica: the drawn block's configuration, its checks, figures and rows);
     range KEY [/ N]: KEY's least-greatest over the corners (divided by N), KEY a row name (values.csv) or a
         bench figure BENCH.FIGURE (command.log); source ROW: that row's source.
 Every image the template links (a .png) must exist beside the output. A missing input, a garbled line, a row of
@@ -30,7 +31,7 @@ import tomllib
 from . import spice
 from .model import DJ_PP_S
 
-CONFIGS = ("ospod", "pod_legs")
+CONFIGS = ("ospod", "pod_legs", "zq_replica")
 LOGIC_BENCHES = ("logic", "flow")          # the logic's benches: their rows are RTL
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "configured": "configured"}
 
@@ -244,7 +245,8 @@ def verdicts(runs):
     return "\n".join(out)
 
 
-def pod_legs(run):
+def drawn_block(run):
+    """A drawn block's own configuration: each check that judged something, its figures and its rows."""
     figs = ", ".join(f"{k} = {fmt(v)}" for k, v in run["report"]["figures"].items() if not k.startswith("spec."))
     items = [f"- {check} {c['status']}: " + "; ".join(f"{i['name']}: {i['text']}" for i in c["items"])
              for check, c in run["report"]["checks"].items() if c["status"] != "n/a"]
@@ -258,7 +260,8 @@ def sections(runs, ospod):
     return {
         "verdicts": verdicts(runs),
         "rows": rows_table(ospod),
-        "pod_legs": pod_legs(runs[1]),
+        "pod_legs": drawn_block(runs[1]),
+        "zq_replica": drawn_block(runs[2]),
         "energy": figures_table(ospod, [
             ("write energy per DQ pin, far termination and an eighth of the strobe slice included (pJ/bit)", "lane",
              ["write_energy_pj_per_bit"]),
@@ -345,7 +348,7 @@ def build(signoff, root, template, out, run_name, command):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     p = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    p.add_argument("--signoff", required=True, help="sign-off's output folder (holds ospod/ and pod_legs/)")
+    p.add_argument("--signoff", required=True, help="sign-off's output folder (holds ospod/, pod_legs/, zq_replica/)")
     p.add_argument("--run", required=True, help='the run that made it, e.g. "run CI 3a07701"')
     p.add_argument("--root", default=".", help="the project's root (signoff/NAME.toml, signoff/pending)")
     p.add_argument("--template", help="default ROOT/docs/datasheet.in.md")

@@ -145,3 +145,20 @@ def test_missing_plot_fails(case, capsys):
     code, page, err = run(case, capsys)
     assert code == 0, err
     assert "- plots/eye_read_slow.png: not made" in page and "- plots/eye_read_fast.png: not made" in page
+
+
+def test_the_zq_replica_section(case, capsys):
+    code, page, err = run(case, capsys)
+    assert code == 0, err
+    section = page.split("## zq_replica", 1)[1]
+    assert "- lvs pass: zq_replica: 151 devices match" in section
+    assert "zq_replica.area_um2 = 5632" in section
+    # its corners' figures in their own columns, the mismatch row's two values at tt with their note
+    assert cells(section, "zq_pd")[4:8] == ["244.2", "240.8", "248.5", "extracted"]
+    assert cells(section, "zq_pd_mismatch")[4:7] == ["240.5 / 247.5 (3sigma of 16 samples)", "-", "-"]
+
+
+def test_a_missing_zq_replica_run_fails(case, capsys):
+    shutil.rmtree(case / "run" / "zq_replica")
+    code, _, err = run(case, capsys)
+    assert code == 1 and "zq_replica" in err

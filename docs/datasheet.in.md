@@ -6,10 +6,10 @@ that is not filled from the run names its own source and run. -->
 The data-byte slice of a DDR4-style POD interface on IHP SG13G2. This page states what the IP is and what
 has been simulated of it; every figure names its source and the run that made it. Its tables come from the
 sign-off command's own output of {{run}} (the specification's table, each row's figure at each corner and
-the benches' printed figures); the prose around them is written by hand. One block is drawn, the driver's leg
-array (pod_legs): a source "schematic, pod_legs extracted" means that the bench simulated pod_legs from its
-extraction (wire resistance included) with every other block on its schematic and estimated wire loads,
-which is why sign-off labels such rows "met on the schematic". No compliance with any standard is claimed:
+the benches' printed figures); the prose around them is written by hand. Two blocks are drawn, the driver's leg
+array (pod_legs) and the ZQ replica (zq_replica): a source "schematic, pod_legs, zq_replica extracted" means that
+the bench simulated those from their extractions (wire resistance included) with every other block on its
+schematic and estimated wire loads, which is why sign-off labels such rows "met on the schematic". No compliance with any standard is claimed:
 the channel and the DRAM end are the project's own bench models.
 
 ## Sign-off in {{run}}
@@ -83,6 +83,15 @@ with wire resistance, and one leg of the extracted array calibrated against the 
 
 {{pod_legs}}
 
+## The ZQ replica (zq_replica)
+The drawn ZQ calibration front end (three replica legs drawn with the array's leg, their gate logic, the reference
+ladder and the comparator zq_cmp), judged alone by `signoff/zq_replica.toml` in {{run}}: DRC, LVS, extraction with
+wire resistance, and the bench zqrep: the logic's chopped search try by try on the extracted replica, the replica's
+legs at 0.5 VDDQ at the codes found (every corner, and 16 fixed-seed mismatch samples at tt), and its current when
+disabled with the codes kept. The ZQ pin's pad is not in that bench (pending, zqrep-pad).
+
+{{zq_replica}}
+
 ## Energy per bit ({{run}})
 {{energy}}
 
@@ -101,8 +110,9 @@ for about 40 ns after the strobe starts (closed in dqs_dly)").
 
 ## Idle ({{run}})
 Idle (the IDLE register's REQ bit or the idle_req pin, from mission) keeps every trained code (ZQ, Vref,
-delay, overrides) and the gearboxes' alignment and framing in their registers; the driver becomes the read
-termination, and the strobe receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off. The
+delay, overrides) and the gearboxes' alignment and framing in their registers; every driver leg is off (the pins
+sit on the DRAM's own termination), and the strobe receiver's tail, the Vref DAC's ladder and the whole ZQ replica
+(EN low: every leg gate and the reference ladder's foot switch off, the kept codes on its inputs) are off. The
 strobe delay line's bias stays on (about 0.6 us to start, longer than the exit may take). On an exit the Vref
 DAC comes on one word clock after the request and the lane is back in mission, gate open, EXIT_WAIT + 2 word
 clocks after it (EXIT_WAIT 16 at reset: 18 word clocks, 240 ns), with no retraining. idle_exit_word_clocks is
@@ -110,7 +120,8 @@ the model's count from the request to the first error-free word: the later of th
 word after which the Vref DAC's wake-up (its transistor bench at the corner, ospod.char.idle) stays inside the
 band of thresholds that keeps the trained eye open at 1e-12 (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms
 assumed); idle_power_uw is the receive side's static blocks in idle on transistors (vref_dac, dqs_rx, dqs_dly,
-zq_replica and the two 50 uA bias currents), idle_rx_on_power_uw the same with the enables on and no strobe.
+zq_replica with the kept ZQ codes on its inputs and the ZQ pin's pad and board resistor, and the two 50 uA bias
+currents), idle_rx_on_power_uw the same with the enables on and no strobe.
 Not counted: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration runs every
 ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset) and moves each code by at most one (the logic
 bench drives the replica through 0 to 95 degC of drift at each corner). Design note "Idle: what is switched
@@ -133,7 +144,7 @@ Each plot names its source and run in its title.
 | docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
 | docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of run CI b42df22 |
 | docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-19, on the schematic legs (dly 26 where run CI 3a07701 found 25) |
-| docs/plots/layout_pod_legs.png | the drawn leg array from its GDS | `make layout-plot`, the layout of commit dbd4e75 |
+| docs/plots/layout_pod_legs.png, docs/plots/layout_zq_replica.png | the drawn leg array and ZQ replica from their GDS | `make layout-plot`, the layout of commit ca6b6e2 (each plot names its commit) |
 
 The eye plots show the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants.
@@ -148,6 +159,7 @@ slicers' instants.
 ![bathtub, tt](plots/bathtub_tt.png)
 ![training pass map, tt](plots/train_map_tt.png)
 ![leg array layout](plots/layout_pod_legs.png)
+![ZQ replica layout](plots/layout_zq_replica.png)
 
 ## What was not run
 Rows that sign-off did not measure, with their reasons from signoff/pending; checks that had nothing to judge;

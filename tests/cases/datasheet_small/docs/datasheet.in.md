@@ -11,6 +11,9 @@ the margin's source: {{source margin}}.
 ## pod_legs
 {{pod_legs}}
 
+## zq_replica
+{{zq_replica}}
+
 ## Energy
 {{energy}}
 
