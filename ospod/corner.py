@@ -16,9 +16,12 @@ The model stage, in order (each bench in its own run folder under DIR):
     (dly.measure);
  2. the ZQ codes that the logic's chopped search finds on those tables (Model.zq_search), at which
     the step benches run: the read path's rising and falling step responses at the slicer input, its DC
-    levels and the strobe's insertion delay (pulse.read, two runs one after the other), the write path's at the
-    DRAM pin (pulse.write), each with the driver's codes and legs it ran at (the model scales the swing from them
-    to the codes in force, Model.at_codes). Steps 1 and 2 share two ngspice runs side by side: the step benches start as soon as
+    levels and the strobe's insertion delay (pulse.read, two runs one after the other), and (the stage `case`
+    only) the write path's at the DRAM pin (pulse.write), each with the driver's codes and legs it ran at (the model
+    scales the swing from them to the codes in force, Model.at_codes). The sign-off benches `model` and `lane` build
+    the read-only model (its write section null, with the reason): no row rests on the write path's model, and its
+    step bench was about 2 CPU-minutes a stage; `make model-cases` builds the whole model, which the logic bench's
+    write checks use. Steps 1 and 2 share two ngspice runs side by side: the step benches start as soon as
     the ZQ and Vref benches are in;
  3. the model (DIR/model.json), then the logic (ospod.rtl.find_codes) on it: the ZQ codes, Vref and DQS
     delay. If the logic's ZQ codes differ from those of step 2, the step benches run again at the logic's
@@ -100,11 +103,12 @@ def _checked(found):
     return found
 
 
-def characterise(folder, vddq, measured=None):
+def characterise(folder, vddq, measured=None, with_write=True):
     """Steps 1 and 2, two ngspice runs side by side: the block benches, and the pulse benches as soon as the
     ZQ replica's tables and the Vref levels are in (they set the pulse benches' codes). The longest bench
     (the delay line's) goes first. measured: {"zq", "legs"} that this bench has already simulated at this
-    corner (the lane bench's first step), taken as they are instead of run again.
+    corner (the lane bench's first step), taken as they are instead of run again. with_write False leaves the
+    write path's step bench out (write None): the sign-off benches, whose rows rest on the read path alone.
     Returns (blocks, read, write, (pdcal, pucal))."""
     legs, zqr, rx, dly, pulse = (_part("char.legs"), _part("char.zq"), _part("char.rx"), _part("char.dly"),
                                  _part("char.pulse"))
@@ -126,19 +130,23 @@ def characterise(folder, vddq, measured=None):
         codes = om.zq_codes(zq, vddq)          # the search on the replica's tables, before the logic has run
         bench_codes = lane_codes(codes[0], codes[1], middle_vref(vref["v"], vddq), 0)
         read = pool.submit(pulse.read, folder / "pulse1", bench_codes)
-        write = pool.submit(pulse.write, folder / "pulse1", bench_codes)
+        write = pool.submit(pulse.write, folder / "pulse1", bench_codes) if with_write else None
         jobs["slicer"] = pool.submit(rx.slicer_offset, folder / "blocks" / "slicer", SLICER_SEEDS)
         blocks = _checked({name: job.result() for name, job in jobs.items()})
-        return blocks, read.result(), write.result(), codes
+        return blocks, read.result(), write.result() if write else None, codes
 
 
-def pulses(folder, codes):
+def pulses(folder, codes, with_write=True):
     """The read and write pulse benches side by side at the given lane codes (a second attempt, see build)."""
     pulse = _part("char.pulse")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         read = pool.submit(pulse.read, folder, codes)
-        write = pool.submit(pulse.write, folder, codes)
-        return read.result(), write.result()
+        write = pool.submit(pulse.write, folder, codes) if with_write else None
+        return read.result(), write.result() if write else None
+
+
+WRITE_OMITTED = ("the sign-off benches' model: no row rests on the write path's model, so its step bench is not run "
+                 "(make model-cases builds it)")
 
 
 def model_data(blocks, read, write, folder):
@@ -150,7 +158,7 @@ def model_data(blocks, read, write, folder):
                          f"run folder {folder}",
             "corner": corner, "vdd": vdd, "vddq": vddq, "temp": table["temp"], "ui_s": lane.UI,
             "legs": blocks["legs"], "zq": blocks["zq"], "vref": blocks["vref"], "slicer": blocks["slicer"],
-            "dly": blocks["dly"], "read": read, "write": write}
+            "dly": blocks["dly"], "read": read, "write": write} | ({} if write else {"write_omitted": WRITE_OMITTED})
 
 
 def lane_codes(pdcal, pucal, vref, dly):
@@ -165,17 +173,19 @@ def middle_vref(vref_v, vddq):
     return int(np.argmin(np.abs(np.asarray(vref_v) - 0.7 * vddq)))
 
 
-def build(folder, log, measured=None):
-    """The model stage (measured: see characterise): returns (Model, the logic's result dict, wall seconds)."""
+def build(folder, log, measured=None, with_write=True):
+    """The model stage (measured, with_write: see characterise): returns (Model, the logic's result dict, wall
+    seconds)."""
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     _, _, vddq = _part("lane").corner_table()
-    blocks, read, write, (pdcal, pucal) = characterise(folder, vddq, measured)
+    blocks, read, write, (pdcal, pucal) = characterise(folder, vddq, measured, with_write)
     log(f"blocks and pulses (at pdcal {pdcal}, pucal {pucal}) measured in {time.time() - started:.0f} s")
     rtl = _part("rtl")
     for attempt in (1, 2):
         if attempt == 2:
-            read, write = pulses(folder / "pulse2", lane_codes(pdcal, pucal, middle_vref(blocks["vref"]["v"], vddq), 0))
+            read, write = pulses(folder / "pulse2", lane_codes(pdcal, pucal, middle_vref(blocks["vref"]["v"], vddq), 0),
+                                 with_write)
         model = om.Model(model_data(blocks, read, write, folder))
         path = folder / "model.json"
         model.save(path)
@@ -228,7 +238,6 @@ def model_figures(model, found):
     vref_code, dly_code = figures["vref_code"], figures["dly_code"]
     eye = model.pda_eye(vref_code, dly_code)
     budget = model.budget(vref_code, dly_code)
-    write_height, write_width = model.write_pda()
     figures |= {"pda_height_mv": eye.height_v * 1e3, "pda_width_ui": eye.width_ui,
                 "budget_height_mv": budget.height_v * 1e3, "budget_width_ui": budget.width_ui,
                 "margin_ui_1e12": model.margin_ui_1e12(vref_code, dly_code), "rj_sigma_ps": om.RJ_SIGMA_S * 1e12,
@@ -239,12 +248,16 @@ def model_figures(model, found):
                 "vref_step_mv": budget.vref_step_v * 1e3, "dly_step_ps": budget.dly_step_s * 1e12,
                 "jitter_height_mv": budget.jitter_height_v * 1e3,
                 "strobe_rise_ps": model.strobe_rise_s * 1e12, "strobe_fall_ps": model.strobe_fall_s * 1e12,
-                "read_v0_mv": model.read.v0_v * 1e3, "read_v1_mv": model.read.v1_v * 1e3,
-                "write_pda_height_mv": write_height * 1e3, "write_pda_width_ui": write_width}
+                "read_v0_mv": model.read.v0_v * 1e3, "read_v1_mv": model.read.v1_v * 1e3}
+    if model.write is not None:
+        write_height, write_width = model.write_pda()
+        figures |= {"write_pda_height_mv": write_height * 1e3, "write_pda_width_ui": write_width}
     # for the record: each path's two step responses, how far they differ (what a single pulse response leaves
     # out), the slow tail left to the DC swing at their grid's end and its time constant (carried on beyond it), the
     # node's level map and what it leaves of the two responses' difference
     for path, steps in (("read", model.read), ("write", model.write)):
+        if steps is None:
+            continue
         figures |= {f"{path}_rise_fall_difference_mv": float(np.max(np.abs(steps.rise_v - steps.fall_v))) * 1e3,
                     f"{path}_tail_rise_mv": (steps.swing_v - float(steps.rise_v[-1])) * 1e3,
                     f"{path}_tail_fall_mv": (steps.swing_v - float(steps.fall_v[-1])) * 1e3,
@@ -308,7 +321,8 @@ def zq_first(folder, log):
 def stage(which, folder):
     log = lambda text: print(f"# {text}", file=sys.stderr, flush=True)   # noqa: E731
     if which != "lane":
-        model, found, seconds = build(folder / "model", log)
+        # the sign-off bench `model` builds the read-only model (its rows rest on the read path); `case` the whole
+        model, found, seconds = build(folder / "model", log, with_write=which == "case")
         figures, eye = model_figures(model, found)
         if which == "case":
             write_case(folder / "model" / "model.json", found)
@@ -325,7 +339,7 @@ def stage(which, folder):
     pdcal, pucal, measured = zq_first(folder / "zq", log)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         write = pool.submit(lane.run, folder / "lane", lane_codes(pdcal, pucal, None, None), None, ("write",))
-        model, found, _ = build(folder / "model", log, measured)
+        model, found, _ = build(folder / "model", log, measured, with_write=False)
         figures, eye = model_figures(model, found)
         if eye is None:
             raise CornerError(f"the logic flagged a failure on the model (zq_fail {figures['zq_fail']}, "

@@ -273,7 +273,6 @@ def sections(runs, ospod):
             ("read eye at the slicers, trained Vref (mV, UI)", "lane", ["read_eye_height_mv", "read_eye_width_ui"]),
             ("peak-distortion read eye (mV, UI)", "model", ["pda_height_mv", "pda_width_ui"]),
             ("read eye after the budget (mV, UI)", "model", ["budget_height_mv", "budget_width_ui"]),
-            ("peak-distortion write eye (mV, UI)", "model", ["write_pda_height_mv", "write_pda_width_ui"]),
             ("strobe after the read eye's early edge, before its late edge (ps)", "model",
              ["pda_strobe_after_early_edge_ps", "pda_strobe_before_late_edge_ps"]),
             ("strobe from the read eye centre, DQ0, DQ1 (ps)", "lane",

@@ -463,7 +463,26 @@ class Model:
         self.read = _steps(read, "read", self.ui_s)
         self.strobe_rise_s = _num(_field(read, "strobe_rise_s", "read"), "read.strobe_rise_s")
         self.strobe_fall_s = _num(_field(read, "strobe_fall_s", "read"), "read.strobe_fall_s")
-        self.write = _steps(_group(data, "write"), "write", self.ui_s)
+        # the write path's steps; a model built without them says so and why ("write": null and "write_omitted",
+        # the reason: the sign-off benches, whose rows rest on the read path alone, ospod.corner), and any use of
+        # the write path then raises; a model with neither is garbled
+        if "write" not in data:
+            raise ModelError("model: no 'write' section (null with a 'write_omitted' reason for a read-only model)")
+        if data["write"] is None:
+            reason = data.get("write_omitted")
+            if not isinstance(reason, str) or not reason.strip():
+                raise ModelError("model: 'write' is null without a 'write_omitted' reason")
+            self.write, self.write_omitted = None, reason
+        else:
+            if "write_omitted" in data:
+                raise ModelError("model: a 'write' section and a 'write_omitted' reason together")
+            self.write, self.write_omitted = _steps(_group(data, "write"), "write", self.ui_s), None
+
+    def _write_steps(self):
+        """The write path's steps; ModelError for a model built without them."""
+        if self.write is None:
+            raise ModelError(f"this model was built without the write path ({self.write_omitted})")
+        return self.write
 
     # -------------------------------------------------------- files
 
@@ -576,7 +595,8 @@ class Model:
         pull-up's code is checked but moves no level (a one is the pull-up against the termination, both to VDDQ).
         legs: as read_scale."""
         _code(pucal, CAL_CODES, "pucal")
-        ref = self.vddq - self.write_zero_v(self.write.pdcal, self.write.legs)
+        write = self._write_steps()
+        ref = self.vddq - self.write_zero_v(write.pdcal, write.legs)
         return (self.vddq - (legs or self).write_zero_v(pdcal, write_legs)) / ref
 
     def at_codes(self, pdcal, pucal, write_legs, odt_legs, legs=None):
@@ -586,7 +606,8 @@ class Model:
         the measured model. Returns a new Model; this one is unchanged."""
         out = copy.copy(self)
         out.read = _scaled(self.read, self.read_scale(pucal, odt_legs, legs), pdcal, pucal, odt_legs)
-        out.write = _scaled(self.write, self.write_scale(pdcal, pucal, write_legs, legs), pdcal, pucal, write_legs)
+        out.write = None if self.write is None else _scaled(self.write, self.write_scale(pdcal, pucal, write_legs, legs),
+                                                            pdcal, pucal, write_legs)
         out._write_instant = None
         return out
 
@@ -662,8 +683,9 @@ class Model:
         """The DRAM's write receiver's sampling instant after a bit's launch (s): the instant of the write pulse's
         widest peak-distortion opening (one - zero largest), as write_pda takes it."""
         if getattr(self, "_write_instant", None) is None:
-            t = self.bit_times(self.write, 1e-12)
-            one, zero = self.worst_levels(t, self.write)
+            write = self._write_steps()
+            t = self.bit_times(write, 1e-12)
+            one, zero = self.worst_levels(t, write)
             self._write_instant = float(t[int(np.argmax(one - zero))])
         return self._write_instant
 
@@ -677,7 +699,7 @@ class Model:
         The model's write pulse is the one at its codes (at_codes for others)."""
         bits = _bitarray(bits)
         level = _num(vref_dq_frac, "vref_dq_frac", positive=True) * self.vddq
-        return (self.waveform_samples(bits, self.write_instant_s(), self.write) > level).astype(np.int8)
+        return (self.waveform_samples(bits, self.write_instant_s(), self._write_steps()) > level).astype(np.int8)
 
     # -------------------------------------------------------- the delay line's calibration
 
@@ -982,8 +1004,9 @@ class Model:
     def write_pda(self, step_s=0.5e-12, vref_dq_frac=0.7):
         """The write path's peak-distortion eye at the DRAM pin, at its best instant: (height V, width UI at the
         DRAM's VrefDQ, 0.7 VDDQ as the lane's write receiver takes it). No row rests on it; it is for the record."""
-        t = self.bit_times(self.write, step_s)
-        one, zero = self.worst_levels(t, self.write)
+        write = self._write_steps()
+        t = self.bit_times(write, step_s)
+        one, zero = self.worst_levels(t, write)
         peak = int(np.argmax(one - zero))
         level = vref_dq_frac * self.vddq
         margin = np.minimum(one - level, level - zero)

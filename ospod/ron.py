@@ -5,8 +5,9 @@ that the real logic finds on the model.
     python -m ospod.ron slew    prints rise_v_per_ns, fall_v_per_ns (sign-off: slew.*)
 
 Both first measure the ZQ replica at the corner in force (ospod.char.zq.measure: zq_replica behind the ZQ pin's
-pad with the bench 240 ohm on the pin), write the model's zq part (with the leg tables, ospod.char.legs.measure) as JSON in the
-model's form (docs/interfaces.md), and ask the logic for its codes: `ospod.rtl.find_zq(model_json, folder)`
+pad with the bench 240 ohm on the pin), write the model's zq part (ron: with the leg tables, ospod.char.legs.measure,
+which its figures come from; slew: without, which the logic's ZQ does not read) as JSON in the model's form
+(docs/interfaces.md), and ask the logic for its codes: `ospod.rtl.find_zq(model_json, folder)`
 runs ospod_zq_cal on the model. The code is never given by hand. Then:
 - ron: one pull-down leg of the leg array pod_legs at PDCAL and one pull-up leg at PUCAL (legs.measure: under
   signoff the drawn array's extraction, strap and wiring included), DQ forced to 0.2 / 0.5 / 0.8 VDDQ (DC; the
@@ -52,19 +53,20 @@ def corner_supplies():
     return float(corner["vdd"]), float(corner["params"]["vddq"])
 
 
-def zq_model(folder):
-    """Measure the replica and the legs; write folder/model_zq.json (the model's legs and zq parts)."""
+def zq_model(folder, with_legs=True):
+    """Measure the replica and (with_legs) the legs; write folder/model_zq.json (the model's legs and zq parts; the
+    logic's ZQ calibration, ospod.rtl.find_zq, reads only the zq part, so the slew bench leaves the legs out: table
+    None and no "legs" in the file)."""
     folder = pathlib.Path(folder)
     vdd, vddq = corner_supplies()
     z = char_zq.measure(folder / "zq")
-    table = legs.measure(folder / "legs")
+    table = legs.measure(folder / "legs") if with_legs else None
     missing = [key for key in ZQ_FIELDS if key not in z]
     if missing:
         raise RonError(f"ospod.char.zq.measure gave no {', '.join(missing)} (the model's zq fields, docs/interfaces.md)")
     data = {"generator": "ospod.ron (zq_replica and one leg, transistor benches at this corner)",
             "corner": spice.corner_name(), "vdd": vdd, "vddq": vddq,
-            "legs": table,
-            "zq": {key: z[key] for key in ZQ_FIELDS}}
+            "zq": {key: z[key] for key in ZQ_FIELDS}} | ({"legs": table} if with_legs else {})
     path = folder / "model_zq.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path, z, table
@@ -143,7 +145,7 @@ def main(argv=None):
                           or ROOT / "build" / "ron" / f"{args.bench}-{spice.corner_name()}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        model_json, z, table = zq_model(folder)
+        model_json, z, table = zq_model(folder, with_legs=args.bench == "ron")
         codes = logic_codes(model_json, folder / "rtl")
         if codes["zq_fail"]:
             print("ospod.ron: the logic flagged a failed ZQ calibration; the figures are at the codes it kept",

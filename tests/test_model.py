@@ -867,7 +867,11 @@ def stand_ins(monkeypatch, rtl_answers, calls, zq_answer=None):
         calls.setdefault("pulse_codes", []).append((codes.pdcal, codes.pucal, codes.dly))
         return case["read"]
 
-    pulse_part = types.SimpleNamespace(read=read, write=lambda folder, codes: case["write"])
+    def write(folder, codes):
+        calls.setdefault("write_runs", []).append((codes.pdcal, codes.pucal))
+        return case["write"]
+
+    pulse_part = types.SimpleNamespace(read=read, write=write)
     answers = iter(rtl_answers)
     rtl = types.SimpleNamespace(find_codes=lambda path, folder: next(answers), IDLE_READY_CLOCKS=18, VREF_EN_CLOCKS=1)
     # the idle deck: VREF from VDDQ (1.2 V) down to the trained code's level, tau 50 ns; 300 uW idle, 700 uW on
@@ -1250,3 +1254,58 @@ def test_write_eye_is_searched_over_the_bits_span_alone():
     assert slow.write_instant_s() == pytest.approx(m.write_instant_s(), abs=2e-12)
 
 
+
+
+# ---------------------------------------------------------------- a model without the write path
+
+
+def _read_only(reason="test: the read path alone"):
+    data = om.synthetic_case()
+    data["write"] = None
+    data["write_omitted"] = reason
+    return data
+
+
+def test_a_read_only_model_serves_the_read_path_and_refuses_the_write_path():
+    whole, ro = Model(om.synthetic_case()), Model(_read_only())
+    assert ro.write is None and ro.write_omitted.startswith("test:")
+    # the read path is the same model's
+    assert ro.pda_eye(33, 20) == whole.pda_eye(33, 20)
+    assert ro.at_codes(5, 6, 6, 4).write is None
+    for call in (lambda m: m.write_pda(), lambda m: m.write_bits([0, 1, 1, 0]), lambda m: m.write_instant_s(),
+                 lambda m: m.write_scale(5, 6, 6)):
+        with pytest.raises(ModelError, match="without the write path"):
+            call(ro)
+        call(whole)                      # the whole model answers
+
+
+@pytest.mark.parametrize("change", ["drop", "no_reason", "empty_reason", "both"])
+def test_a_write_section_missing_or_null_without_a_reason_fails(change):
+    data = om.synthetic_case()
+    if change == "drop":
+        del data["write"]
+    elif change == "no_reason":
+        data["write"] = None
+    elif change == "empty_reason":
+        data["write"], data["write_omitted"] = None, " "
+    else:
+        data["write_omitted"] = "a reason beside a write section"
+    with pytest.raises(ModelError):
+        Model(data)
+
+
+def test_the_sign_off_stage_builds_the_read_only_model_and_the_case_the_whole(monkeypatch, tmp_path, capsys):
+    calls = {}
+    pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
+    stand_ins(monkeypatch, [answer(pd, pu)], calls)
+    assert corner.stage("model", tmp_path) == 0
+    printed = spice.values(capsys.readouterr().out)
+    assert "write_runs" not in calls                            # no write step bench under sign-off
+    m = Model.load(tmp_path / "model" / "model.json")
+    assert m.write is None and "no row rests on the write path" in m.write_omitted
+    assert "write_pda_height_mv" not in printed and "read_rise_fall_difference_mv" in printed
+    # the model-cases stage (`case`) builds the whole model: its write step bench runs once
+    calls = {}
+    stand_ins(monkeypatch, [answer(pd, pu)], calls)
+    whole, _, _ = corner.build(tmp_path / "whole", lambda text: None, with_write=True)
+    assert calls["write_runs"] == [(pd, pu)] and whole.write is not None
