@@ -78,7 +78,8 @@ instant t_s lands in a later bit's eye: `slicer_bits` keeps that (its element n 
 strobe edge launched with bit n, as the hardware gives it, and the logic's checker finds the lag), and
 `pda_eye` folds t_s onto the eye of the bit it samples (Model.eye_instants), as the lane's eye does.
 
-Sections of the JSON beyond the block figures: "read" and "write" hold t0_s, dt_s (s), rise_v and fall_v
+Sections of the JSON beyond the block figures ("write" may be null, with a "write_omitted" reason beside it: a
+read-only model, which refuses any use of the write path): "read" and "write" hold t0_s, dt_s (s), rise_v and fall_v
 (V, s_r and s_f on the grid t0_s + k dt_s, the same length), v0_v and v1_v (V, the DC levels), tail_tau_s (s, the
 slow tail's time constant beyond the grid, 0 for none), the driver's codes and legs the steps were measured at
 (pdcal, pucal: 0..15; legs: the read's ODT pull-up legs, the write's legs a side), and the read section

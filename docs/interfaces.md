@@ -68,8 +68,10 @@ the comparator. ospod_zq_cal searches each side once in each SWAP state and take
 ```
 
 `corner` (a name) and `temp` (degC) are required: a model without them is refused (the logic's periodic ZQ
-drift starts from `temp`, and a model of a corner of the limits file must give that corner's temperature). The
-`read` and `write` sections:
+drift starts from `temp`, and a model of a corner of the limits file must give that corner's temperature).
+`write` is required too; a read-only model (the sign-off benches `model` and `lane`, whose rows rest on the read
+path) has `"write": null` and a `"write_omitted"` reason beside it, and refuses any use of the write path
+(`make model-cases` writes the whole model for the logic bench). The `read` and `write` sections:
 
 | key | unit | meaning |
 |---|---|---|

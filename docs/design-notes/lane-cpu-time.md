@@ -87,3 +87,46 @@ same figures in every row as the 8-core run CI b42df22 (44.2 minutes, about 227 
 time). The flow took 11.8 minutes on two threads (20 CPU-minutes against 26 on eight), the sign-off's spec
 stage 79 minutes, its faults 7.6. Inside CI's 120-minute limit by 19 minutes; the 150 CPU-minute aim stays
 pending as out of reach (above).
+
+## The ZQ loop drawn: what it added, and the cuts (2026-12-20)
+
+**What was seen.** A clean-clone `.ci/run` of commit ca6b6e2 on this 8-core machine, with a
+`make cal-cases` sweep of three workers beside it, took 49.5 minutes and 208 CPU-minutes (user and system time of
+.ci/run and all it started) although its slow corner's model, lane, ron and slew benches stopped early on an
+undecided ZQ comparator try (design note "zq: the comparator's threshold was measured under another clocking than
+the logic's", last section) and its ospod faults were stopped: a whole run would have been about 280. Each ngspice
+run's CPU, logged since then beside its log (DECK.usage; `python -m ospod.cost build/signoff` adds them up), in the
+next runs (6 and 2 cores, stopped once their model stages were in):
+
+| part (one corner) | CPU-minutes |
+|---|---|
+| the lane bench's model stage | 13.7 (6 cores) / 14.8 (2 cores) |
+| of it: the read path's rise and fall step runs | 2.5 + 3.4 (the operating point alone about 0.6 of each: gmin stepping on the extracted arrays) |
+| of it: the write path's step run | 2.2 |
+| of it: the delay line's 64 codes | 3.0 |
+| of it: the ZQ replica's characterisation (extracted) and one leg's table | 1.3 + 0.5 |
+| the bench `model` (the model stage and the idle deck, 1.3) | 14.2 |
+| the bench `slew` (the replica's characterisation, a leg's table, the slew deck 0.9) | 2.5 |
+| the bench `ron` | 1.7 |
+| the bench `zqrep` of signoff/zq_replica.toml, a run (19 runs: 3 corners, 16 samples) | 0.3 |
+
+Against run CI b42df22 (the model stage about 9 CPU-minutes then) the model stage grew by the drawn replica's
+extraction in every replica bench, the comparator's mismatch deck, two read step runs in place of one pulse, the
+write step run on the extracted array, and sign-off's own 16 slicer samples (about 1 CPU-minute in all); it runs six
+times (benches `model` and `lane` at three corners; benches share no results).
+
+**Cuts made** (each keeps every row's bench as it was; tested):
+- the faults' benches end early where a fault is caught anyway: the logic bench runs the byte's cases only once its
+  unit benches pass (the comparator-sense fault fails tb_zq: 20 of 31 checks; about 3 CPU-minutes less), and the
+  delay line's bench ends its sweep at the first step that is not positive (the swapped-weights fault: 5 codes of
+  64, 13 s instead of about 3 minutes a corner; the codes not run are marked failed);
+- the delay line's bench starts each code's operating point at gmin stepping (noopiter: the direct start never
+  converged; 10 % less, the same delays to the printed digit over codes 0-7 at tt);
+- the sign-off benches `model` and `lane` build the read-only model: no row rests on the write path's model, so
+  its step run (2.2 CPU-minutes a stage, six stages) is left out; `make model-cases` builds the whole model for
+  the logic bench;
+- the bench `slew` no longer measures a leg's table, which the logic's ZQ does not read (0.5 a corner).
+Not taken: the ZQ replica's threshold search with fewer halvings (about 0.15 CPU-minutes a stage), `.options
+bypass` (no gain: the kit's MOS are OSDI models), more Newton iterations or other operating-point settings for the
+step runs (within the noise: 30-38 s against 38-45), the read step runs merged into one deck of four DQ (about
+a third of their cost, but a new lane deck).
