@@ -19,8 +19,9 @@ tests/cases/model_*.json, and from each of them the derived
 cases: an open ZQ resistor and ZQ shorted to VDDQ (at reset; then the open resistor in mission at the end of the
 model's full case, the shorted ZQ after a START's long calibration: the short and periodic calibrations' failure
 paths), a pull-up replica too weak to reach its target, the comparator's own
-offset moved by +3, -3, +5 and -5 sigma (offset_moved; at 5 sigma an order is kept at 15 at the slow corner and at
-0 at the fast one: OFFSET_CLIP) and by +20 sigma (the orders beyond the bound: flagged), a closed eye (the read swing scaled down until no point
+offset moved by +3, -3, +5 and -5 sigma (offset_moved), by the least whole sigmas from 5 at which the model's search
+keeps an order at 15 at the slow corner (both signs) and at 0 at the fast one (OFFSET_CLIP, clip_sigmas) and by
++20 sigma (the orders beyond the bound: flagged), a closed eye (the read swing scaled down until no point
 passes), a ZQ time-out and a training time-out (small limits written in the registers); on the first
 model, the registers (read, write, override reaching the ports), the write path, a short ZQ calibration, and
 a narrow Vref DAC (every Vref code passes: the window spans the whole range of codes); and on the fast
@@ -761,10 +762,26 @@ def find_zq(model_json, folder):
 
 CORNER_FREE_AT = "tt"      # the corner whose bench also takes the models of no corner (model_synthetic)
 # The offset cases aimed at the side rule (design note "zq: the chopped search", "An order at an end of the range"):
-# at 5 sigma an order is kept at an end (the end, by corner: 15 at slow, where the codes sit high; 0 at fast, with the
-# model's own offset's sign), and at OFFSET_APART_SIGMAS the orders lie beyond ospod.model.ZQ_APART_CODES.
+# an order kept at an end (the end, by corner: 15 at slow, where the codes sit highest; 0 at fast, with the model's
+# own offset's sign): the clip case's offset is the least whole number of sigmas from OFFSET_CLIP_FROM up to
+# OFFSET_CLIP_MAX at which the model's chopped search (expected_zq) puts an order at that end and still succeeds;
+# at OFFSET_APART_SIGMAS the orders lie beyond ospod.model.ZQ_APART_CODES.
 OFFSET_CLIP = {"slow": 15, "fast": 0}
+OFFSET_CLIP_FROM = 5
+OFFSET_CLIP_MAX = 15
 OFFSET_APART_SIGMAS = 20
+
+
+def clip_sigmas(data, end, sign):
+    """The least whole number of sigmas k (OFFSET_CLIP_FROM..OFFSET_CLIP_MAX) that, with the sign given, moves the
+    comparator's own offset far enough that the model's chopped search keeps an order at `end` (0 or 15) and the
+    calibration succeeds; None when no such k lies in that span."""
+    from .model import Model
+    for k in range(OFFSET_CLIP_FROM, OFFSET_CLIP_MAX + 1):
+        exp = expected_zq(Model(offset_moved(data, sign * k)))
+        if not (exp["pd_fail"] or exp["pu_fail"]) and (end in exp["pd_ab"] or end in exp["pu_ab"]):
+            return sign * k
+    return None
 
 
 def corner_models(models, corner):
@@ -838,14 +855,20 @@ def bench_cases(folder, case_dir=None, corner=None):
         # beyond the bound (ospod.model.ZQ_APART_CODES), which the case checks flagged
         free = expected_zq(Model(offset_moved(data, None)))
         own = float(data["zq"]["cmp_offset_v"]) - float(data["zq"]["cmp_offset_swap_v"])
-        for sigmas in (3, -3, 5, -5, OFFSET_APART_SIGMAS):
+        end = OFFSET_CLIP.get(model.corner)
+        signs = [] if end is None else [1, -1] if end == 15 else [1 if own > 0 else -1]
+        clips = {sign: clip_sigmas(data, end, sign) for sign in signs}
+        missing = [sign for sign, k in clips.items() if k is None]
+        if missing:
+            raise RtlError(f"{stem}: no offset of {OFFSET_CLIP_FROM} to {OFFSET_CLIP_MAX} sigma "
+                           f"({'+' if missing[0] > 0 else '-'}) keeps an order at {end} with success on the model: the "
+                           "clip case cannot be aimed")
+        for sigmas in (3, -3, 5, -5, OFFSET_APART_SIGMAS, *[k for k in clips.values() if abs(k) != 5]):
             moved = offset_moved(data, sigmas)
             moved["generator"] += f" ({stem})"
             out = derived_dir / f"{stem}_offset_{'p' if sigmas > 0 else 'm'}{abs(sigmas)}.json"
             out.write_text(json.dumps(moved))
-            clip = OFFSET_CLIP.get(model.corner) if abs(sigmas) == 5 else None
-            if clip == 0 and (sigmas > 0) != (own > 0):
-                clip = None
+            clip = end if sigmas in clips.values() else None
             cases.append({"name": f"{stem}:offset_{sigmas:+d}sigma", "kind": "zq_offset", "model": str(out.resolve()),
                           "sigmas": sigmas, "free": {"pdcal": free["pdcal"], "pucal": free["pucal"]}, "clip": clip,
                           "expect": "apart" if sigmas == OFFSET_APART_SIGMAS else ""})

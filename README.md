@@ -286,8 +286,9 @@ and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datashe
 ## Tools the project needs
 
 - `signoff` (on this machine's PATH) is the project's sign-off: `signoff run signoff/ospod.toml` (the lane and
-  every row of the specification) and `signoff run signoff/pod_legs.toml` (the drawn leg array alone: DRC in
-  the kit's KLayout deck, LVS and extraction with Magic and Netgen, the bench `legs`). Its last
+  every row of the specification), `signoff run signoff/pod_legs.toml` (the drawn leg array alone: DRC in
+  the kit's KLayout deck, LVS and extraction with Magic and Netgen, the bench `legs`) and `signoff run
+  signoff/zq_replica.toml` (the drawn ZQ replica alone: DRC, LVS, extraction, the bench `zqrep`). Its last
   line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN would mean that everything that
   failed is on the pending list (`signoff/pending`), and signs nothing off.
 - ngspice 45 (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13
@@ -316,6 +317,8 @@ and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datashe
 | `make layout` | the drawn blocks' GDS, `build/gds/pod_legs.gds` (layout/pod_legs.py) and `build/gds/zq_replica.gds` (layout/zq_replica.py, its replica legs pod_legs.py's leg), the kit's PCells, never committed; `make layout-plot` renders `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (layout/plot_layout.py) |
 | `make cal-cases` | the ZQ calibration cases, schematic against extracted: 45 PVT cases (process tt/ss/ff/sf/fs, 1.14/1.2/1.26 V, 0/27/95 degC), the logic's codes on the replica's model and the leg at that code on the schematic and on every leg of the extracted array, against the three RON rows (about an hour of CPU on 6 workers); recorded in `docs/cal-cases.md` |
 | `make leg-range` | the driver legs' code range: one leg of the schematic and of the extracted array at codes 0..15 over the 45 calibration cases and four split supplies, the ideal ZQ search's crossing of its target, the code it ends at, the step there and the RON against the three rows, and the code-15 current (`OFFSET=` for another reference offset; about 40 CPU minutes on 3 workers); recorded in the design note driver-leg-code-range |
+| `make cal-mismatch` | the ZQ loop under mismatch: 16 fixed-seed samples at tt of the drawn replica (its extraction, the logic's chopped search try by try) and the drawn array (every leg at those codes), against the RON rows (about 3 CPU minutes a sample); recorded in `docs/cal-cases.md` |
+| `python -m ospod.cost build/signoff` | what a sign-off run's ngspice runs cost, added up by folder from the DECK.usage line beside each log (the project runner's runs only) |
 | `make channel` | regenerates `bench/channel.sp` and `docs/plots/channel_loss.png` |
 | `make plots RUN=folder` | the eye plots from a lane run folder |
 | `make lane-all` | the main job at every corner, one after another (a longer sweep) |
@@ -324,8 +327,8 @@ and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datashe
 | `make half-speed` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate (about 22 minutes wall at tt; below, "Beyond the specification") |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
-array's GDS (`make layout`) and the logic's routed layout (`make flow`, eight threads) and runs `signoff run` on
-each configuration in `signoff/`.
+array's and the ZQ replica's GDS (`make layout`) and the logic's routed layout (`make flow`, a thread a core) and
+runs `signoff run` on each configuration in `signoff/`.
 
 ## Blocks and ports
 
