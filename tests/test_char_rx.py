@@ -147,6 +147,20 @@ def test_sample_header_is_sign_offs_for_that_sample(monkeypatch):
     assert "res_wcs_mismatch" in char.sample_header(1) and "mos_ss_mismatch" in char.sample_header(1)
 
 
+def test_sample_header_replaces_the_seed_that_sign_offs_header_carries(monkeypatch):
+    # under sign-off the corner's header carries '.option seed=1 ' (every run): ngspice keeps the first seed it
+    # reads, so the sample's seed must replace it, not follow it (all 16 'samples' once drew sample 1)
+    from ospod import char
+    signed = SAMPLE_HEADER_TT.replace(".temp 27\n", ".option seed=1 \n.temp 27\n")
+    monkeypatch.setattr(char.spice, "header", lambda corner="tt": signed)
+    for seed in (7, 1):
+        got = char.sample_header(seed)
+        assert [line for line in got.splitlines() if "seed" in line] == [f".option seed={seed}"]
+    got = char.header_text(mismatch_seed=5)
+    assert [line for line in got.splitlines() if "seed" in line] == [".options seed=5"]
+    assert char.without_seed(".options seed=3\n.OPTION SEED = 4\n.temp 27\n") == ".temp 27\n"
+
+
 @pytest.mark.parametrize("garble", ["no hbt", "two res", "no temp", "seed 0"])
 def test_sample_header_refuses_a_header_it_cannot_swap(monkeypatch, garble):
     from ospod import char

@@ -24,13 +24,26 @@ ROOT = spice.ROOT
 LEVELS_ABOVE = {"pod_driver"}   # circuits/ files that are not leaf cells: a deck includes them itself
 
 
+SEED_LINE = re.compile(r"(?im)^\s*\.options?\s+seed\s*=\s*\S+\s*\n?")
+
+
+def without_seed(text):
+    """The header with every `.option seed=` / `.options seed=` line taken out. Sign-off's own header carries one
+    (seed 1) in every run; ngspice keeps the first seed it reads, so a seed added after it would be ignored and
+    every 'sample' would draw sample 1's mismatch (as the model stage's 16 slicer samples once did: all 16 the same
+    offset, sigma 0)."""
+    return SEED_LINE.sub("", text)
+
+
 def header_text(mismatch_seed=None):
     """The corner's model header: sign-off's file under signoff, else built from the locked corners.
-    With mismatch_seed, the low-voltage MOS section is swapped for its _mismatch section and the seed fixed."""
+    With mismatch_seed, the low-voltage MOS section is swapped for its _mismatch section and the seed fixed (the
+    header's own seed line, if any, taken out)."""
     text = spice.header(spice.corner_name())
     if mismatch_seed is None:
         return text
-    text, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b(?!_mismatch)", rf"\1_mismatch\n.options seed={int(mismatch_seed)}", text)
+    text, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w\w)\b(?!_mismatch)", rf"\1_mismatch\n.options seed={int(mismatch_seed)}",
+                          without_seed(text))
     if count != 1:
         raise spice.SimulationError(f"{count} low-voltage MOS sections in the corner header; one is needed to swap for mismatch")
     return text
@@ -44,13 +57,14 @@ SAMPLE_SECTIONS = (("cornerMOSlv", r"mos_\w\w"), ("cornerMOShv", r"mos_\w\w"), (
 
 def sample_header(seed):
     """The corner's model header as sign-off writes it for its mismatch sample N (a row with samples): every section
-    of SAMPLE_SECTIONS swapped for its _mismatch section and `.option seed=N` after the model lines, before .temp.
+    of SAMPLE_SECTIONS swapped for its _mismatch section and `.option seed=N` after the model lines, before .temp
+    (any seed line the header had taken out first: without_seed).
     Sign-off's sample N runs with seed N (its decks show it), so a deck run under sample_header(N) repeats sign-off's
     sample N of the same deck. A header without each section once, or without a .temp line, raises SimulationError."""
     seed = int(seed)
     if seed < 1:
         raise spice.SimulationError(f"a mismatch sample's seed is 1 or more, got {seed}")
-    text = spice.header(spice.corner_name())
+    text = without_seed(spice.header(spice.corner_name()))
     for library, section in SAMPLE_SECTIONS:
         text, count = re.subn(rf"({library}\.lib\s+{section}?)(?<!_mismatch)(?=\s|$)", r"\1_mismatch", text)
         if count != 1:

@@ -42,3 +42,16 @@
   381.7 mV and its width from 0.844 to 0.822 UI, with the eye itself changed too (design notes "Model: the
   pulse's tail and the DC levels" and "Model: the waveform from a rising and a falling step response"): 477.8
   to 445.4 mV, 0.923 to 0.911 UI.
+
+## Sign-off's header carries a seed: every sample drew sample 1 (2026-12-20)
+
+- What was seen: in the sign-off run of commit ee843b2 the model stage's 16 slicer samples all gave the same
+  offset, -5.20 mV, at every corner: sigma 0, so the budget's offset spread was 0 (slicer_offset_spread_mv = 0)
+  and its threshold held sample 1's offset as the mean; sign-off's own row over the same deck and seeds read
+  -24.25 / +25.49 mV (mean -/+ 3 sigma).
+- Cause: sign-off's header carries `.option seed=1` in every run, and sample_header added `.option seed=N` after
+  it; ngspice keeps the first seed it reads, so every sample drew seed 1. By hand (the header built from the limits
+  file, no seed line) the samples had differed, which is how the earlier checks passed.
+- Fix: sample_header and header_text(mismatch_seed) take any seed line out of the header before they put theirs
+  in (ospod.char.without_seed), with a test on a sign-off-style header. Under that run's own header, seeds 1, 2
+  and 3 now give -5.20, -4.96 and +10.13 mV, sign-off's own samples 1 to 3 to the printed digit.
