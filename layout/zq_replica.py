@@ -82,28 +82,25 @@ header uses: Metal1 1 mA/um, Metal2 to Metal4 2 mA/um (Metal5 is the same thin m
   (tens of uA on average); their Metal1 tie strips (0.6 um, 0.6 mA) and the Metal2 and Metal5 supply lines
   (0.3 and 0.6 um, 0.6 and 1.2 mA) are far inside. The sense lines (ZQ, ZM, VH, VL, A, B, INP, INN) carry no DC.
 
-Measured (signoff run signoff/zq_replica.toml, the whole configuration, 2026-12-20, this script as committed with
-this header; the net figures from its extraction, build/signoff/zq_replica/netlists/zq_replica.spice):
+Measured (signoff run signoff/zq_replica.toml in the whole .ci/run of commit ee843b2, 2026-12-20, this script's
+drawing as committed; the net figures from its extraction, build/signoff/zq_replica/netlists/zq_replica.spice):
   DRC: no violation in the kit's KLayout decks (sign-off's front, back and extra runs, latch-up rules included).
-  LVS: a match, 151 devices and 18 ports (the legs' fingers and the rest as drawn, sizes within 1 %).
-  Area: 5620.2 um^2 (the bounding box, 88.0 x 63.9 um; the input MIMs' bottom plate sets its right edge).
-  Extraction (parasitics "rc"): 389.0 fF and 1670 resistors of wiring. Net totals with coupling, pair by pair (a
-  sum over the netlist's capacitors, a run outside sign-off): INP 8.31 / INN 8.37 fF (with their MIM tabs),
-  OA 3.73 / OB 3.82, DA 2.10 / DB 2.05, IA 1.63 / IB 1.63, Q 5.86 / QB 5.67, A 8.29 / B 8.36; ZQ 18.7, ZM 14.7;
-  CLK's coupling to OA 0.268 / OB 0.259 fF.
+  LVS: 151 devices and 18 ports match (the legs' fingers and the rest as drawn, sizes within 1 %).
+  Area: 5632.5 um^2 (the bounding box, about 88 x 64 um; the input MIMs' bottom plate sets its right edge).
+  Extraction (parasitics "rc"): 390.5 fF and 1672 resistors of wiring.
   Wire resistance, the extraction's resistors solved as a network between the port's label and the leg resistor's
-  head (a run outside sign-off): ZQ to XPDZ 1.960 ohm, ZM to XPU 1.959 ohm, ZM to XPDR 1.959 ohm. The same solve
-  on the array's extraction gives its recorded 1.873 ohm for leg 0 at the pad end and 1.928 / 1.989 / 2.051 ohm
-  one, two and three pitches out (pod_legs.py's header): the replica's legs sit between a one- and a two-pitch
-  leg, as drawn.
-  The rows (bench zqrep on this extraction, pad_esd on its schematic; tt / slow / fast): the pull-down leg at
-  0.5 VDDQ 234.24 / 235.90 / 240.40 ohm (codes 6 / 13 / 2), the pull-up 229.20 / 228.49 / 237.04 ohm (7 / 14 / 2),
-  the disabled replica 0.0040 / 0.0084 / 0.0095 uA; over 16 mismatch samples at tt the pull-down 234.9 ohm mean,
-  sigma 1.23 (231.2 to 238.5 at -/+ 3 sigma), the pull-up 229.6 ohm, sigma 0.89 (227.0 to 232.3). Every figure
-  lies inside its row; sign-off still fails the rows as met on the schematic, pad_esd being undrawn.
-  The comparator's thresholds at tt (ospod.char.zq's threshold search on this extraction, code 5, a run outside
-  sign-off): -6.51 mV with SWAP 0 and -11.85 mV with SWAP 1 (the reference's -10.2 mV and an offset of the drawn
-  comparator of about 2.7 mV, which the two SWAP states cancel); the schematic gives -10.16 mV in both.
+  head (a run outside sign-off, on the drawing before XRB was shortened and moved, which touched no leg): ZQ to
+  XPDZ 1.960 ohm, ZM to XPU 1.959 ohm, ZM to XPDR 1.959 ohm. The same solve on the array's extraction gives its
+  recorded 1.873 ohm for leg 0 at the pad end and 1.928 / 1.989 / 2.051 ohm one, two and three pitches out
+  (pod_legs.py's header): the replica's legs sit between a one- and a two-pitch leg, as drawn.
+  The rows (bench zqrep on this extraction, the board's 240 ohm on ZQ itself; tt / slow / fast): the pull-down leg
+  at 0.5 VDDQ 244.21 / 240.88 / 248.24 ohm (codes 5 / 11 / 2), the pull-up 239.72 / 233.00 / 253.91 ohm
+  (6 / 12 / 2), the disabled replica 0.0038 / 0.0064 / 0.0088 uA; over 16 mismatch samples at tt the pull-down
+  240.8 to 247.6 ohm and the pull-up 237.6 to 242.8 ohm (mean -/+ 3 sigma). Every figure lies inside its row.
+  The comparator's thresholds on this extraction (ospod.char.zq's threshold search in the sign-off bench ron,
+  tt / slow / fast): +1.57 / +1.63 / +1.47 mV with SWAP 0 and -4.18 / -3.83 / -4.71 mV with SWAP 1, as offsets of
+  V(ZQ) from VDDQ/2: their mean (the reference's VL, 0.002 VDDQ under VDDQ/2, and the foot switch) about -1.3 mV,
+  and half their difference the drawn comparator's own offset, about 2.9 mV, which the two SWAP states cancel.
 """
 
 import os
