@@ -918,9 +918,9 @@ def bench_cases(folder, case_dir=None, corner=None):
 def bench(folder, case_dir=None, rtl_dir=None, corner=None):
     """The logic bench at `corner` (None: every model): ospod_train's unit check (tb_train, pass tables of known
     shape) and ospod_zq_cal's (tb_zq, comparator tables of known shape), then the byte with the model in the loop
-    (tb_byte, every case of bench_cases at that corner). The byte's cases run only once both unit benches pass:
-    a unit that fails is a failure of the logic already, and the byte's cases on a broken unit would cost minutes
-    to report it again (results["byte_skipped"] says so, and the bench prints it).
+    (tb_byte, every case of bench_cases at that corner), always all three: the byte's cases are what the corner
+    bears on (each corner's models), so a unit that fails does not stop them (sign-off refuses a bench that prints
+    the same at every corner, and a fault caught by a unit bench alone would print just that).
     Returns (failures, checks, results)."""
     folder = pathlib.Path(folder)
     cases = bench_cases(folder, case_dir, corner)
@@ -928,12 +928,7 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
                      rtl_files=["ospod_train.sv"])
     zq_unit = run_cases([], folder / "zq_unit", rtl_dir, top="tb_zq", module="test_zq", rtl_files=["ospod_zq_cal.sv"],
                         dly_param=False)
-    unit_failed = any(not c["ok"] and not c.get("miss") for c in unit["checks"] + zq_unit["checks"])
-    if unit_failed:
-        results = {"cases": [], "checks": [], "byte_skipped": len(cases)}
-    else:
-        results = run_cases(cases, folder / "byte", rtl_dir)
-        results["byte_skipped"] = 0
+    results = run_cases(cases, folder / "byte", rtl_dir)
     results["cases"] = unit["cases"] + zq_unit["cases"] + results["cases"]
     results["checks"] = unit["checks"] + zq_unit["checks"] + results["checks"]
     checks = results["checks"]
@@ -1000,8 +995,6 @@ def main(argv=None):
         print(f"# {status} {check['case']}: {check['name']}: {detail}")
     print(f"# {len(results['cases'])} cases ({'the models of corner ' + corner if corner else 'every model'}), "
           f"{time.monotonic() - started:.0f} s")
-    if results["byte_skipped"]:
-        print(f"# a unit bench failed: the byte's {results['byte_skipped']} cases were not run")
     for check in results["misses"]:
         print(f"# listed miss (a design limit, not a failure of the logic): {check['case']}: {check['name']}")
     print(f"failures = {failures}")

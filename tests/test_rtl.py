@@ -699,28 +699,16 @@ def test_zeros_per_bit_counts_the_dbi_pin():
     assert sent == [0xFFFF] * 8 and rtl.zeros_per_bit(sent, dbi) == pytest.approx(16 / 128)
 
 
-def _fake_runs(monkeypatch, unit_ok, zq_ok):
+def test_bench_runs_the_byte_cases_even_when_a_unit_fails(tmp_path, monkeypatch):
+    # the byte's cases carry the corner (its models): they run whatever the units gave, so that the bench never
+    # prints the same at every corner (sign-off refuses that), and every failure is counted
     ran = []
 
     def fake_run_cases(cases, folder, rtl_dir=None, top="tb_byte", **_):
         ran.append(top)
-        ok = {"tb_train": unit_ok, "tb_zq": zq_ok, "tb_byte": True}[top]
+        ok = top != "tb_zq"
         return {"cases": [top], "checks": [{"case": top, "name": "n", "ok": ok, "detail": ""}]}
     monkeypatch.setattr(rtl, "run_cases", fake_run_cases)
-    monkeypatch.setattr(rtl, "bench_cases", lambda folder, case_dir, corner: [{"name": "c1"}, {"name": "c2"}])
-    return ran
-
-
-@pytest.mark.parametrize("unit_ok, zq_ok", [(False, True), (True, False)])
-def test_bench_skips_the_byte_when_a_unit_fails(tmp_path, monkeypatch, unit_ok, zq_ok):
-    ran = _fake_runs(monkeypatch, unit_ok, zq_ok)
-    failures, checks, results = rtl.bench(tmp_path)
-    assert ran == ["tb_train", "tb_zq"]
-    assert failures == 1 and checks == 2 and results["byte_skipped"] == 2
-
-
-def test_bench_runs_the_byte_when_the_units_pass(tmp_path, monkeypatch):
-    ran = _fake_runs(monkeypatch, True, True)
-    failures, checks, results = rtl.bench(tmp_path)
-    assert ran == ["tb_train", "tb_zq", "tb_byte"]
-    assert failures == 0 and checks == 3 and results["byte_skipped"] == 0
+    monkeypatch.setattr(rtl, "bench_cases", lambda folder, case_dir, corner: [{"name": "c1"}])
+    failures, checks, _ = rtl.bench(tmp_path)
+    assert ran == ["tb_train", "tb_zq", "tb_byte"] and failures == 1 and checks == 3

@@ -116,10 +116,13 @@ write step run on the extracted array, and sign-off's own 16 slicer samples (abo
 times (benches `model` and `lane` at three corners; benches share no results).
 
 **Cuts made** (each keeps every row's bench as it was; tested):
-- the faults' benches end early where a fault is caught anyway: the logic bench runs the byte's cases only once its
-  unit benches pass (the comparator-sense fault fails tb_zq: 20 of 31 checks; about 3 CPU-minutes less), and the
-  delay line's bench ends its sweep at the first step that is not positive (the swapped-weights fault: 5 codes of
-  64, 13 s instead of about 3 minutes a corner; the codes not run are marked failed);
+- the delay line's bench ends its sweep at the first step that is not positive, where a fault is caught anyway
+  (the swapped-weights fault: 5 codes of 64, 13 s instead of about 3 minutes a corner; the codes not run are
+  marked failed);
+- tried and taken back: the logic bench ran the byte's cases only once its unit benches passed (the
+  comparator-sense fault fails tb_zq, 20 of 31 checks: about 3 CPU-minutes less), but then it printed the same at
+  every corner under that fault, which sign-off refuses as a bench that no corner bears on, so the fault was not
+  counted caught (the sign-off run of beb71cb); the byte's cases run again whatever the units give;
 - the delay line's bench starts each code's operating point at gmin stepping (noopiter: the direct start never
   converged; 10 % less, the same delays to the printed digit over codes 0-7 at tt);
 - the sign-off benches `model` and `lane` build the read-only model: no row rests on the write path's model, so
