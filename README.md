@@ -45,12 +45,14 @@ error-free on the transistor lane at tt); write leveling and read DBI are not bu
 
 1. **Blocks at the corner** (`ospod/char/`, each a short transistor bench through sign-off's own header
    and netlist): one leg's RON against code at 0.2, 0.5 and 0.8 VDDQ, both sides (leg 6 of the leg array:
-   under sign-off its extraction, strap and wiring included); the ZQ replica and its
-   comparator; the Vref DAC's 64 levels; the strobe delay line's 64 codes, both edges; the untrimmed
+   under sign-off its extraction, strap and wiring included); the ZQ replica (under sign-off its extraction) and
+   its comparator's thresholds in both input orders, with the comparator's offset sigma from a 16-comparator
+   mismatch deck; the Vref DAC's 64 levels; the strobe delay line's 64 codes, both edges; the untrimmed
    slicer offset from sign-off's own 16 mismatch samples of the row slicer_offset (its deck and seeds 1..16,
    run again: the figure sign-off judges); each path's rising and falling step responses from a pin at its DC
    level, with the DC zero and one levels (the read path's at the slicer input, with the strobe's insertion
-   delay; the write path's at the DRAM pin) and the driver's codes and legs they were measured at.
+   delay; the write path's at the DRAM pin, in `make model-cases` only: the sign-off benches build the read-only
+   model, since no row rests on the write path's model) and the driver's codes and legs they were measured at.
 2. **The model** (`ospod/model.py`): those figures as a JSON file; the ZQ comparator's answer in both SWAP
    states and the slicers' and the write receiver's decisions for the logic, on a waveform summed from the
    stream's edges in the node's state and seen through the node's level map (each edge its own response for
@@ -345,7 +347,7 @@ sign-off.
 | pod_leg_pu | DQ G CAL0 CAL1 CAL2 CAL3 VDDQ VSS | mirror with a 9.6 u main PMOS (6 x 1.6 u) and 2.14 u calibration units (gates low = on); VSS is the resistor's substrate | `make leg-range`: codes 6 / 12 / 2, 254.6-289.9 / 229.4-248.2 / 215.7-224.4 ohm; mismatch to pull-down -0.68 / -2.48 / +3.60 %; on the drawn leg codes 7 / 13 / 2, steps 9.2 / 5.6 / 21.7 ohm; crossings 2.64-13.13 |
 | pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; drawn (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the rows legs_ron_* in Results |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
-| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code: 6.85 / 11.55 V/ns tt, 5.12 / 8.32 slow, 8.68 / 15.08 fast on the schematic legs (7.33 / 9.53, 5.52 / 7.01, 9.00 / 12.30 on the extracted array, run CI 3a07701); ODT 4 legs 58.7 / 59.1 / 62.6 ohm |
+| pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code, on the extracted array (run CI beb71cb): 7.33 / 9.19 V/ns tt, 6.13 / 6.96 slow, 9.35 / 11.83 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm (the former leg sizes' schematic, 2026-12-19, not rerun) |
 | pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
 | zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin's core side, behind its pad_esd) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference's taps VL = VDDQ/2 - 0.002 VDDQ and VH = VDDQ/2 + 0.0085 VDDQ with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
 | dqs_rx | DQS_T DQS_C IBIAS EN DQSR VDD VSS | NMOS pair, tail gated by EN (the strobe gate), two inverters | 187 / 185 ps (tt), 246 / 243 (slow), 154 / 149 (fast); EN low: DQSR below 0.2 uV, tail off |
@@ -397,8 +399,10 @@ open ZQ resistor and ZQ shorted to VDDQ (the long calibration fails and ZQ_SHORT
 resistor opening in mission, at the end of the model's full case: the periodic and short calibrations; the
 shorted one after a START's successful long calibration: the short calibrations; each ends flagged with the
 codes unchanged), a pull-up too weak, the comparator's own offset moved by +3, -3, +5 and -5
-sigma (the chopped codes within one code of the offset-free comparator's; at 5 sigma an order kept at 15 at
-slow and at 0 at fast, with success, and a ZQ_SHORT from there) and by +20 sigma (the orders beyond the bound of
+sigma (the chopped codes within one code of the offset-free comparator's), by the least whole sigmas from 5 at
+which the model's search keeps an order at an end (at 15 at slow, both signs: 6 sigma; at 0 at fast: -7 sigma; the
+order kept there with success, and a ZQ_SHORT from there; design note "Logic bench: the offset cases aimed at a
+code range's end missed it after the legs were resized") and by +20 sigma (the orders beyond the bound of
 8 codes: APART), a closed eye (read swing scaled down
 until no point passes), a ZQ time-out and a training time-out; on the first model also the registers (an
 override waits for a quiet bus), the write path, short ZQ calibration (and its tracking of a one-code drift) and
@@ -413,20 +417,12 @@ models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` 
 narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case
 once; `make logic` runs every model, `make logic CORNER=slow` one corner's. Its checks include H against the delay line's own half UI where
 it was measured, and the trained delay within one code of the model's eye centre. It prints `failures`,
-`checks` and `misses`: a check marked as a design limit (so far only the offset cases' "within one code",
-which fails at the slow corner's model at -3 sigma, where the pull-up inherits the pull-down's rounding and
-lands two codes from the offset-free comparator's: design note "zq: the chopped search") is listed and counted
-apart, not as a failure.
+`checks` and `misses`: a check marked as a design limit (so far only the offset cases' "within one code" at large
+offsets, where the pull-up inherits the pull-down's rounding: design note "zq: the chopped search") is listed and
+counted apart, not as a failure.
 `make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
-On this branch's RTL and model cases (stand-in comparator figures), run by hand on 2026-12-20 (not a sign-off
-run): `signoff sim signoff/ospod.toml logic` at tt, slow and fast: 0 failures, 301 / 233 / 324 checks, 52 / 40 /
-44 cases, 0 / 1 / 0 listed misses (the slow model's offset_-3sigma); `make logic` (every model, 80 cases): 0
-failures, 544 checks, 1 listed miss, 401 s. Before the ZQ side's rule the same runs gave 261 / 202 / 295 checks
-and 0 / 2 / 0 listed misses (both slow offset cases); the bench at slow took 186 s with it and 189 s without it,
-run side by side on the same machine with other work on it. On the step-response model (the model branch merged:
-its regenerated cases with the stand-ins above, design note "Model: the read and write at the driver's codes in
-force"), `make logic CORNER=tt` and the bench at slow and fast, run by hand on 2026-12-20: the same 0 failures,
-301 / 233 / 324 checks and 0 / 1 / 0 listed misses, 221 / 204 / 291 s.
+In run CI beb71cb the bench at tt, slow and fast: 0 failures, 301 / 241 / 328 checks, 52 / 42 / 45 cases, 2 / 4 / 0
+listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 209 / 202 / 201 s.
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 

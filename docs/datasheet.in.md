@@ -45,14 +45,15 @@ that failed is on the pending list (below under "What was not run"), and signs n
 ## Modes of the driver (pod_driver)
 | mode | pull-up legs | pull-down legs | resistance (0.5 VDDQ, calibrated codes) |
 |---|---|---|---|
-| drive, 34.3 ohm | 7 | 7 | 33.5-35.7 ohm at tt, slow, fast (schematic legs; block bench, below) |
+| drive, 34.3 ohm | 7 | 7 | 33.5-35.7 ohm at tt, slow, fast (the former leg sizes' schematic, block bench, below; not rerun on the resized legs) |
 | drive, 40 ohm (used on write) | 6 | 6 | one leg {{range ron_pd_0p5}} ohm pull-down, {{range ron_pu_0p5}} ohm pull-up ({{source ron_pd_0p5}}), so about {{range ron_pd_0p5 / 6}} and {{range ron_pu_0p5 / 6}} ohm |
-| ODT 120 / 60 / 40 ohm (60 ohm used on read) | 2 / 4 / 6, data held high | 0 | 60 ohm: 58.7 / 59.1 / 62.6 ohm at tt / slow / fast (schematic legs; block bench, below); 120 ohm reads 125 ohm at fast |
+| ODT 120 / 60 / 40 ohm (60 ohm used on read) | 2 / 4 / 6, data held high | 0 | 60 ohm: 58.7 / 59.1 / 62.6 ohm at tt / slow / fast (the former leg sizes' schematic, block bench, below; not rerun on the resized legs); 120 ohm read 125 ohm at fast |
 | hi-Z | 0 | 0 | pin capacitance {{range dq_pin_capacitance}} pF with pad and ESD ({{source dq_pin_capacitance}}; 0.53-0.54 pF on the schematic legs in run CI 3eac7b6) |
-| idle | LEGS.ODT (4), data held high | 0 | the read termination, drawing nothing while the DRAM drives nothing; every code kept (section Idle) |
+| idle | 0 | 0 | every leg off, the pin on the DRAM's own termination; every code kept (section Idle) |
 
 Source: the sign-off benches ron and cpin in {{run}}, and the driver's block bench (benches/driver_odt.sp)
-on the schematic legs, run by hand on 2026-12-19 (not a sign-off bench). The leg array is signed off alone:
+on the schematic of the legs' former sizes, run by hand on 2026-12-19 (not a sign-off bench, not rerun since the
+legs were resized for the code range). The leg array is signed off alone:
 see "The leg array (pod_legs)" below.
 
 ## Codes and how they are found
@@ -142,8 +143,8 @@ Each plot names its source and run in its title.
 | plot | what | made by |
 |---|---|---|
 | docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
-| docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of run CI b42df22 |
-| docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-19, on the schematic legs (dly 26 where run CI 3a07701 found 25) |
+| docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of {{run}} |
+| docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-20 07:42 UTC, every block on its schematic (Vref 33, delay 25, where the sign-off run's model on the extractions found 33 and 26) |
 | docs/plots/layout_pod_legs.png, docs/plots/layout_zq_replica.png | the drawn leg array and ZQ replica from their GDS | `make layout-plot`, the layout of commit ca6b6e2 (each plot names its commit) |
 
 The eye plots show the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
