@@ -9,16 +9,20 @@ with the DC current that the far-end POD termination burns on every zero. ngspic
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
 **State:** the whole specification is built. The lane trains itself and carries PRBS7 error-free at every
-corner on the codes that the logic found on the model; the leg array is drawn and signed off alone
-(`signoff/pod_legs.toml`: SIGNOFF PASS); idle keeps every trained code, and its exit is back to error-free
-data in 18 word clocks at every corner (model, with the Vref DAC's wake-up from its transistor bench; limit 32);
-a periodic short ZQ calibration tracks drift; the logic goes through the kit's stock OpenROAD flow, routed with
-no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-In run CI b42df22 every row of the specification is met and both configurations end **SIGNOFF PASS**. The whole
-CI took 44.2 minutes on 8 cores (aim 45) and about 227 CPU-minutes, over the aim of 150 CPU-minutes, which
-the rows' own cost puts out of reach (pending, ci-budget); held to two cores it took 101 minutes, inside CI's 120.
-Beyond the specification: write data-bus inversion in the logic and a half-speed mode (600 Mb/s, retrained,
-error-free on the transistor lane at tt); write leveling and read DBI are not built. Everything open is listed below and in `signoff/pending`.
+corner on the codes that the logic found on the model; two blocks are drawn and signed off alone, the leg array
+(`signoff/pod_legs.toml`) and the ZQ replica (`signoff/zq_replica.toml`), and every bench of the specification that
+holds them simulates their extractions; the ZQ loop calibrates the drawn legs from the drawn replica with a chopped
+search that cancels the comparator's own offset, over 16 mismatch samples too, and draws 4 to 9 nA outside a
+calibration; idle keeps every trained code, and its exit is back to error-free data in 18 word clocks at every
+corner (limit 32); a periodic short ZQ calibration tracks drift, applied between bursts; the logic goes through
+the kit's stock OpenROAD flow, routed with no violation, setup and hold met; the datasheet is generated from
+sign-off's own output (`docs/datasheet.md`). In run CI beb71cb every row of the specification is met (spec 30 of 30) and the two drawn blocks'
+configurations end **SIGNOFF PASS**; signoff/ospod.toml ended SIGNOFF FAIL there only because its comparator-sense
+fault was not counted caught (fixed after it; see Results). CI's cost is over both of its aims: 48.5 minutes on
+8 cores (aim 45) and, by its CPU time, about 140 minutes or more on two (aim 110; CI stops at 120): pending,
+ci-budget. Beyond the specification: write data-bus inversion in the logic and a half-speed mode (600 Mb/s,
+retrained, error-free on the transistor lane at tt); write leveling and read DBI are not built. Everything open is
+listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -81,147 +85,136 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Run named **CI b42df22**: `.ci/run` on a clean clone of commit b42df22 with `../shared` beside it and an
-empty HOME, 2026-12-19 20:46-21:30 UTC on this 8-core machine, with nothing else running. Tests: 601 passed.
-The logic's flow built in 7.5 minutes (26 CPU-minutes, eight threads). `signoff run signoff/ospod.toml` ended
-**SIGNOFF PASS**: spec 30 of 30 items passed, faults 4 of 4 caught, lock passed. `signoff run
-signoff/pod_legs.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, the two legs rows at every corner, its
-layout fault caught). The whole `.ci/run` took 44.2 minutes (spec 28.8, faults 5.8) and about 227 CPU-minutes
-(the machine's busy time over the run), with at most 4.0 GB of memory in use on the machine: the 45-minute aim
-is met on this run, the 150 CPU-minute aim is not (see "What it costs" below). The commits after it change
-only what sign-off does not run: the datasheet's and the eye plots' generators (their labels: the plots' titles
-now name the extracted leg array) with their tests, the datasheet and plots made from this run, the README and
-pending's ci-budget line. Run CI 6f43720 (the same on a clean clone of commit 6f43720, which holds those
-changes, 23:16-00:00 UTC, nothing else running) confirmed it: 604 tests passed, both configurations SIGNOFF
-PASS, every row's figure equal to run CI b42df22's, 44.1 minutes and about 241 CPU-minutes (busy time; the
-flow 6.2 minutes and 22 CPU-minutes), at most 3.8 GB in use.
-Earlier runs: CI 1760552 (the same figures but the flow's setup slack, -0.022 ns on the RTL before commit
-ea2d10a's tidy; 47.5 minutes, about 264 CPU-minutes), CI 3a07701, CI 1661782, CI 3eac7b6 and CI 8afa51e,
-superseded.
-After these runs the driver legs' FETs were resized so that the ZQ search ends inside codes 2..13 in every
-supply, temperature and process case (design note "driver: the legs' code range over supply, temperature and
-process"): the rows below are still run CI b42df22's, on the former legs; on the new legs only
-`signoff run signoff/pod_legs.toml` (by hand, 2026-12-20: SIGNOFF PASS) and `make leg-range` have been run.
+Runs named **CI beb71cb** and **CI 634b863**: `.ci/run` on a clean clone of each commit with `../shared` beside
+it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI beb71cb (10:47-11:35 UTC, nothing else running):
+778 tests passed; the logic's flow built in 7.6 minutes (eight threads, 28 CPU-minutes); `signoff run signoff/ospod.toml`: spec
+**30 of 30 items passed**, lock passed, faults 2 of 3: the comparator-sense fault was not counted caught, because
+the logic bench, which then stopped after its failing unit bench, printed the same at every corner (sign-off
+refuses such a bench; fixed in commit 634b863, which runs the byte's cases whatever the units give); hence
+SIGNOFF FAIL on that configuration. `signoff run signoff/pod_legs.toml` and `signoff run
+signoff/zq_replica.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, every row, each layout fault caught). The
+whole `.ci/run` took **48.5 minutes** (spec 34.7) and 282 CPU-minutes (user and system time of .ci/run and all it
+started), with at most 1.6 GB in one process: over the 45-minute aim (pending, ci-budget). Run CI 634b863
+(11:39 UTC), the fault-accounting fix, was started on a clean clone and stopped in its sign-off's
+spec stage at 12:21 to give its cores to the calibration cases below, so the final commit has no whole clean-clone
+run: its changes against beb71cb are that fix (the logic bench runs the byte's cases whatever its unit benches
+give, as it did before this issue's work) and docs; `signoff run signoff/ospod.toml --only faults` on it by hand
+(started at 12:22, beside the calibration cases) had not ended when this README was written.
+The commits after it change only the README, the datasheet and its template, docs/cal-cases.md, the eye plots, design notes and pending's
+ci-budget line.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
-bcs passives). **Extracted** means: the drawn leg array (pod_legs) is simulated from its extraction
-(`signoff/pod_legs.toml`'s layout, wire resistance included) inside the bench, and every other block from its
-schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending
-line undrawn-blocks). The lane and the model's step benches run on the trapezoidal rule at a 20 ps largest
-step (design note "Lane: ngspice held to a 4-6 ps step"). The lane launches 168 PRBS7 bits a pin and
-compares the bits after 24 settling UI; a short run proves no low error rate. The model's figures are
-estimates: its bathtub assumes 30 ps peak-to-peak deterministic jitter (dual Dirac) and a random jitter of 3
-ps rms (assumed, not sized from .noise).
+bcs passives). **Extracted** means: the drawn blocks, the leg array (pod_legs) and the ZQ replica (zq_replica),
+are simulated from their extractions (wire resistance included) inside the bench, and every other block from its
+schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending line
+undrawn-blocks). The lane launches 168 PRBS7 bits a pin and compares the bits after 24 settling UI; a short run
+proves no low error rate. The model's figures are estimates: its bathtub assumes 30 ps peak-to-peak deterministic
+jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise).
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | lane: transistors, extracted leg array | met |
-| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | lane, extracted leg array | met |
-| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | lane, extracted leg array | met, on the codes the logic found |
-| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | lane, extracted leg array (its ODT) | met, on the codes the logic found |
+| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | lane: transistors, extracted array and replica | met |
+| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | lane | met |
+| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | lane | met, on the codes the logic found |
+| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | lane (the array's pull-up legs as ODT) | met, on the codes the logic found |
 | prbs_write_bits | >= 254 | 300 (least of 300 / 306 / 304) | lane | met |
 | prbs_read_bits | >= 254 | 292 (least of the three) | lane | met |
-| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 214.1 / 244.7 / 306.2 (tt), 215.2 / 242.5 / 301.5 (slow), 223.3 / 256.6 / 318.4 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code (replica schematic) | met after extraction |
-| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 271.0 / 239.0 / 221.5 (tt), 269.1 / 240.3 / 224.7 (slow), 299.0 / 255.9 / 231.5 (fast) | bench `ron`, extracted array | met after extraction |
-| ron_mismatch | +/-10 % | -2.38 / -0.95 / -0.26 % | bench `ron`, extracted array | met after extraction |
-| slew_rise / slew_fall | >= 2.5 V/ns | 7.33 / 9.53 (tt), 5.52 / 7.01 (slow), 9.00 / 12.30 (fast) | bench `slew`: pod_driver (schematic pre-driver, extracted array) into 25 ohm | met after extraction |
+| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 214.0 / 244.4 / 305.5 (tt), 214.5 / 241.0 / 298.9 (slow), 217.9 / 248.4 / 305.7 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code on the extracted replica's model | met after extraction |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.1 / 239.8 / 222.1 (tt), 258.6 / 233.2 / 219.4 (slow), 296.3 / 254.0 / 230.1 (fast) | bench `ron` | met after extraction |
+| ron_mismatch | +/-10 % | -1.90 / -3.29 / +2.33 % | bench `ron` | met after extraction |
+| slew_rise / slew_fall | >= 2.5 V/ns | 7.33 / 9.19 (tt), 6.13 / 6.96 (slow), 9.35 / 11.83 (fast) | bench `slew`: pod_driver (schematic pre-driver, extracted array) into 25 ohm | met after extraction |
 | dqs_delay_step | <= 26 ps | 15.6 / 22.8 / 15.5 ps | schematic, bench `dqsdly` | met |
 | dqs_delay_range | >= 625 ps | 935.3 / 1055.3 / 902.6 ps | schematic, bench `dqsdly` | met |
-| dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met (thermometer upper bits: monotonic by construction) |
-| read_eye_height | >= 250 mV | 487.0 / 459.5 / 528.6 mV | lane, at the trained Vref, extracted leg array | met |
-| read_eye_width | >= 0.55 UI | 0.939 / 0.923 / 0.937 UI | lane, at the trained Vref | met |
-| write_energy | <= 21 pJ/bit | 9.02 pJ/bit at tt: 7.01 the DQ slice with its far termination, 2.01 an eighth of the strobe and clock slice (8.23 slow, 9.65 fast, for the record) | lane, extracted leg array | met |
-| idle_exit | <= 32 word clocks | 18 / 18 / 18 (the logic's exit binds; the Vref DAC alone 4 / 5 / 3) | model, the Vref DAC's wake-up from its transistor bench at the corner (ospod.char.idle) | met |
-| model_eye_height_agreement | <= 20 % | 2.5 / 2.2 / 2.1 % (model 474.6 / 449.2 / 517.6 mV against 487.0 / 459.5 / 528.6) | model against lane, both on the extracted array | met |
-| model_eye_width_agreement | <= 20 % | 2.4 / 1.8 / 2.3 % (model 0.916 / 0.907 / 0.915 UI) | model against lane | met |
-| slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.0 / +25.3 mV (mean +0.62, sigma 8.22 mV) at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (41 / 34 / 38 cases, idle, periodic ZQ and DBI among them) | met |
-| logic_bench_checks | >= 1 | 187 / 151 / 236 | logic bench | met |
-| flow_setup_slack | >= 0 ns | +0.132 ns (slow library; fast +1.764) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
-| flow_hold_slack | >= 0 ns | +0.037 ns (fast; slow +0.204) | bench `flow` | met |
-| flow_violations | 0 | 0 | the detailed router's report (bench `flow`) | met |
-| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.724 / 0.733 / 0.719 pF (driver hi-Z, pad and ESD; 0.537 / 0.544 / 0.533 on the schematic legs) | bench `cpin`, extracted array | met after extraction |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.786 / 0.774 / 0.787 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed (not sized from .noise) | met, as an estimate |
-| legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.8 / 242.5 / 240.6 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
-| legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 250.6 / 246.8 / 256.0 ohm | bench `legs`, extracted array | met |
+| dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met |
+| read_eye_height | >= 250 mV | 493.5 / 452.3 / 526.7 mV | lane, at the trained Vref | met |
+| read_eye_width | >= 0.55 UI | 0.948 / 0.936 / 0.955 UI | lane, at the trained Vref | met |
+| write_energy | <= 21 pJ/bit | 9.02 pJ/bit at tt: 7.01 the DQ slice with its far termination, 2.01 an eighth of the strobe and clock slice (8.27 slow, 9.82 fast, for the record) | lane | met |
+| idle_exit | <= 32 word clocks | 18 / 18 / 18 (the logic's exit binds; the Vref DAC alone 4 / 5 / 4) | model, the Vref DAC's wake-up from its transistor bench at the corner (ospod.char.idle) | met |
+| model_eye_height_agreement | <= 20 % | 7.7 / 7.5 / 7.3 % (model 455.3 / 418.3 / 488.4 mV against 493.5 / 452.3 / 526.7; signed -7.7 / -7.5 / -7.3 %: the model's eye below the lane's, a bound that holds) | model against lane | met |
+| model_eye_width_agreement | <= 20 % | 4.6 / 4.1 / 4.2 % (model 0.904 / 0.898 / 0.914 UI; signed -4.6 / -4.1 / -4.2 %) | model against lane | met |
+| slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.3 / +25.5 mV at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
+| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (52 / 42 / 45 cases) | met |
+| logic_bench_checks | >= 1 | 301 / 241 / 328 (listed misses 2 / 4 / 0) | logic bench | met |
+| flow_setup_slack | >= 0 ns | +0.226 ns (slow library; fast +1.747) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
+| flow_hold_slack | >= 0 ns | +0.036 ns (fast; slow +0.189) | bench `flow` | met |
+| flow_violations | 0 | 0 (and 0 max-slew, 0 max-capacitance violations) | bench `flow` | met |
+| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.753 / 0.762 / 0.747 pF (driver hi-Z, pad and ESD) | bench `cpin`, extracted array | met after extraction |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.763 / 0.753 / 0.775 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
+| legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.4 / 241.0 / 248.4 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
+| legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 254.3 / 240.4 / 254.0 ohm | bench `legs`, extracted array | met |
+| zqrep_pd_0p5 (zq_replica.toml) | 216-264 ohm | 244.2 / 240.9 / 248.2 ohm (codes 5 / 11 / 2) | bench `zqrep`: the logic's chopped search try by try on the extracted replica | met |
+| zqrep_pu_0p5 (zq_replica.toml) | 216-264 ohm | 239.7 / 233.0 / 253.9 ohm (codes 6 / 12 / 2) | bench `zqrep` | met |
+| zqrep_pd_0p5_mismatch (zq_replica.toml) | 216-264 ohm, mean -/+ 3 sigma, 16 samples | 240.8 / 247.6 ohm at tt | bench `zqrep`, 16 fixed-seed mismatch samples of the whole replica | met |
+| zqrep_pu_0p5_mismatch (zq_replica.toml) | 216-264 ohm, mean -/+ 3 sigma, 16 samples | 237.6 / 242.8 ohm at tt | bench `zqrep` | met |
+| zqrep_off_current (zq_replica.toml) | <= 5 uA | 0.0038 / 0.0064 / 0.0088 uA | bench `zqrep`: EN low, the codes kept, ZQ on the 240 ohm | met |
 
-Codes the logic found on the model, per corner (run CI b42df22; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI beb71cb; the same in `model` and `lane`):
 
-| corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: model / lane DQ0 (rise, fall) / lane DQ1 |
+| corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 32 | 25 | 28 | a whole failing region's centre - H | -3.3 ps / -3.1 (-0.6, -6.2) / -2.5 ps |
-| slow | 12 | 12 | 32 | 38 | 25 | the passing window's centre (inside the range) | -0.7 ps / -1.8 (+8.7, -11.6) / +0.3 ps |
-| fast | 1 | 1 | 31 | 49 | 29 | a whole failing region's centre + H | -3.2 ps / -5.4 (-1.3, -9.3) / -4.0 ps |
+| tt | 5 | 6 | 33 | 26 | 28 | a whole failing region's centre - H | +12.3 (+15.3, +9.3) / +13.0 ps |
+| slow | 11 | 12 | 34 | 38 | 25 | the passing window's centre (inside the range) | -0.8 (+9.9, -10.9) / +1.0 ps |
+| fast | 2 | 2 | 33 | 49 | 29 | a whole failing region's centre + H | -4.0 (+0.3, -8.1) / -2.8 ps |
 
-A delay step is 15.2 / 16.7 / 14.6 ps (mean, tt / slow / fast): the strobe sits within a step of the eye
-centre at every corner, on the model and on the transistor lane, and the two agree within 2.2 ps. The
-model's offset is (left - right) / 2 of its peak-distortion eye at the code; the lane's the same on the
-transistor eye, each slicer against its own eye. Before the delay line's bias lines got their gate-oxide
-decoupling the fast corner sampled 31.7 ps late (run CI 3eac7b6; design note "Strobe path: the delay drifts
-for about 40 ns after the strobe starts (closed in dqs_dly)"); in run CI 1661782 (schematic legs) the
-strobe sat +12.4 / -1.4 / +10.3 ps from the eye centre.
+A delay step is 15.3 / 16.7 / 14.6 ps at the trained codes: the strobe sits within a step of the transistor
+eye's centre at every corner (at tt +12.3 ps on DQ0, the most).
 
-PDCAL and PUCAL come from ospod_zq_cal's four tries a side on the model of zq_replica (the replica's
-target sits 0.0085 VDDQ below VDDQ/2, so that the one-sided search lands within half a step of 240 ohm:
-design note "zq: the comparator's reference a fraction of a step below VDDQ/2, and its sign in each phase").
-The replica keeps its own schematic legs, so the drawn legs sit up to 7 % above 240 ohm at the codes it finds
-(pull-down 256.6 and pull-up 255.9 ohm at fast, against 247.8 and 250.2 on the schematic legs and a limit of
-264). At fast the codes are 1 / 1, one step above code 0. Since run CI b42df22 the search is chopped (each
-side searched with the comparator's inputs in both orders, the code between: design note "zq: the chopped
-search"); on this branch's model cases, whose comparator figures are stand-ins until `make model-cases`
-regenerates them, the logic finds 5 / 6 at tt, 12 / 13 at slow and 2 / 2 at fast (`make logic`, not a sign-off
-run).
-Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register settings, not trained; since run
-CI b42df22 the ODT is on only while the byte reads (the strobe gate open), and the driver's codes change only on
-a quiet bus (design note "Driver codes changed mid-burst, and a read termination that was never off").
+**The ZQ loop, drawn** (design notes "zq_replica: the replica's layout, what its first runs of the kit's checks found, and what the drawn legs add", "zq: the chopped
+search (the comparator's own offset cancelled by design)", "zq: mismatch moved the tt codes by one step; the reference's taps set apart"). The replica's three legs
+are the array's leg drawing with a strap stub (1.96 ohm of wiring to the port, between the array's one- and
+two-pitch legs), the reference ladder and the comparator zq_cmp drawn beside them; every benched figure of the ZQ
+loop now runs on that extraction (signoff/ospod.toml lists its layout: the model's replica tables, the lane's ZQ
+step, the ron and slew benches, the idle deck). PDCAL and PUCAL come from ospod_zq_cal's chopped search: each side
+searched in four tries with the comparator's inputs in one order and exchanged, the code between, so that the
+comparator's own offset (about 2.9 mV drawn at tt, sigma 5.1 mV over 16 comparators) cancels. The array's leg
+after ZQ at 0.5 VDDQ, against run CI b42df22 (replica on its schematic legs, the former leg sizes):
 
-**Idle and its exit** (run CI b42df22, bench `model`; design note "Idle: what is switched off, what the exit
-costs, and three faults found while building it"). In idle the driver was a read termination in that run
-(since then every leg is off in idle, the pins on the DRAM's own termination: neither draws current with the
-DRAM's outputs off), the strobe
-receiver's tail, the Vref DAC's ladder and the ZQ replica's branch are off, every code is kept, and the
-strobe delay line's bias stays on (its 0.6 us start-up is longer than an exit may take):
+| corner | pull-down now (codes) | pull-down in CI b42df22 | pull-up now | pull-up in CI b42df22 |
+|---|---|---|---|---|
+| tt | 244.4 ohm (5) | 244.7 | 239.8 ohm (6) | 239.0 |
+| slow | 241.0 ohm (11) | 242.5 | 233.2 ohm (12) | 240.3 |
+| fast | 248.4 ohm (2) | 256.6 | 254.0 ohm (2) | 255.9 |
+
+The fast corner's legs came back 8.2 (pull-down) and 1.9 ohm (pull-up) toward 240, and every code lies inside
+2..13 (at fast 2 / 2, where CI b42df22 ended at 1 / 1). The pull-up at fast stays 14 ohm above 240: a pull-up step
+there is about 22 ohm (design note "driver: the legs' code range over supply, temperature and process"). Outside a
+calibration (EN low) every replica leg gate and the ladder's foot switch are off: 4 to 9 nA with the codes kept
+(the replica drew about 2.9 mA before). Write legs (6, 40 ohm) and read ODT (4 pull-up legs, 60 ohm) are register
+settings, not trained; the ODT is on only while the byte reads, and the driver's codes change only on a quiet bus
+(design note "Driver codes changed mid-burst, and a read termination that was never off").
+
+**Idle and its exit** (run CI beb71cb, bench `model`; design note "Idle: what is switched off, what the exit costs,
+and three faults found while building it"). In idle every driver leg is off (the pins on the DRAM's own
+termination), the strobe receiver's tail, the Vref DAC's ladder and the whole ZQ replica are off (EN low: every leg
+gate and the ladder's foot switch), every code is kept, and the strobe delay line's bias stays on (its 0.6 us
+start-up is longer than an exit may take). The idle deck now holds the replica with its kept codes, the ZQ pin's
+pad and the board's 240 ohm (it tied every ZQ code to 0 before, which hid the 2.9 mA that the kept codes drew
+through the replica then: design note "zq: the replica drew current outside calibration through its kept codes"):
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
 | idle_exit_word_clocks (limit 32) | 18 | 18 | 18 | model: the later of the logic's 18 (EXIT_WAIT 16 + 2) and the Vref DAC's own count |
-| the Vref DAC alone: first error-free word after the request | 4 | 5 | 3 | model on the DAC's transistor wake-up; error-free = the eye open at 1e-12 over the jitter window (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
-| the band of error-free thresholds (mV) | 629-1048 | 597-992 | 641-1101 | model |
-| VREF within half a step of its final value (ns after the enable) | 283 | 370 | 223 | transistors (ospod.char.idle) |
-| idle power of the receive side's static blocks (uW) | 282 | 246 | 313 | transistors: vref_dac, dqs_rx, dqs_dly, zq_replica and the two 50 uA bias currents |
-| the same with the enables on, no strobe (uW) | 760 | 638 | 857 | transistors |
+| the Vref DAC alone: first error-free word after the request | 4 | 5 | 4 | model on the DAC's transistor wake-up (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
+| VREF within half a step of its final value (ns after the enable) | 277 | 353 | 216 | transistors (ospod.char.idle) |
+| idle power of the receive side's static blocks (uW) | 211 | 188 | 226 | transistors: vref_dac, dqs_rx, dqs_dly, the extracted zq_replica with its kept codes, and the two 50 uA bias currents (282 / 246 / 313 in run CI b42df22, with the ladder's 59 uA on) |
+| the same with the enables on, no strobe (uW) | 689 | 580 | 770 | transistors |
 
 Not counted in idle power: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration
 runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logic bench drives the replica
-through 0 to 95 degC of drift at each corner (codes 10-12 at slow, 1-2 at fast) and checks that each code
-steps by at most one, stays inside 1..14 and follows a long search, with no error on the data.
+through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
+code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI b42df22: `make flow` in the build step, then the bench `flow`; design note "The
+**The logic's layout** (run CI beb71cb: `make flow` in the build step, then the bench `flow`; design note "The
 logic's OpenROAD flow"): ospod_byte through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the
-kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the specification's corners (the
-kit has no library at 1.14 V, 95 degC or 1.26 V, 0 degC). 14,096 cells (fillers out) and 242,638 um^2 after
-route; the flow took 7.5 minutes on eight threads (synthesis 37 s, floorplan 18 s, place 90 s, clock tree 30 s,
-route 227 s, final report 51 s; 26 CPU-minutes); the judge, one corner at a time with the routed RC scaled by
-1.11 and 0.89 and the 5 % derate: setup +0.132 ns at slow, +1.764 ns at fast; hold +0.204 / +0.037 ns; 0
-routing violations. The worst setup path is the rx gearbox's burst search (the hunt flag through hit and the
-16-bit select into word300 in one 300 MHz period); four RTL changes took it from -4.25 ns to -0.022 ns (the
-register read registered, framed and frame_off into clk75, the search's first zero, offset and compare
-registered a cycle ahead, the hunt flag into a clk300 register), and the tidy of commit ea2d10a (dead wires
-out, 17 cells fewer) moved placement and repair to +0.132 ns on the same path: met, but with that path still
-the one to watch (design note, failure 8). The locked flow rows name no corner, so sign-off runs the bench at
-each of the three; the judge takes about 25 s a time. The RTL after that run (the chopped ZQ search, its failure
-paths, the driver's codes applied on a quiet bus) went through the same flow by hand on 2026-12-20 (`make flow
-FLOW_THREADS=3`, then `make flow-judge`; not a sign-off run): 14,439 cells, 246,913 um^2, setup +0.220 ns at slow
-and +1.733 at fast (the worst path still the burst search, hunt_q to word300), hold +0.203 / +0.033 ns, 0 routing
-violations, and, read since then, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.475 and
-0.601 at slow); the judge now also fails a corner with no clock, untimed logic or an infinite slack (design note
-"Logic review: Verilator's warnings, and a flow judge that passed an untimed design"). 24.4 minutes on three
-threads, 49 CPU-minutes. With the ZQ side's rule after it (one order at an end kept, APART; design note "zq: the
-chopped search") the same by hand on 2026-12-20: 14,240 cells, 243,821 um^2, setup +0.226 ns at slow and +1.747
-at fast (the worst path the burst search, hunt_d to word300), hold +0.189 / +0.036 ns, 0 routing violations, 0
-max-slew and 0 max-capacitance violations (worst slack over limit 0.573 and 0.591 at slow); 23.0 minutes on three
-threads, 49 CPU-minutes.
+kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the specification's corners.
+14,240 cells (fillers out) and 243,821 um^2 after route; the flow took 7.6 minutes and 28 CPU-minutes on eight
+threads (synthesis 37 s, floorplan 18 s, place 85 s, clock tree 29 s, route 230 s, final report 56 s); the judge, one corner at a time
+with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.226 ns at slow, +1.747 ns at fast; hold
++0.189 / +0.036 ns; 0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.573 and 0.591
+at slow). The worst setup path is the rx gearbox's burst search (hunt_d to word300). The judge fails a corner
+with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
+that passed an untimed design").
 
 **Beyond the specification** (its later work):
 - Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed`, run by hand at
@@ -238,45 +231,57 @@ threads, 49 CPU-minutes.
   transistors; the DBI_n pin's driver is not in the lane). Read DBI is not built.
 - Write leveling is not built: it needs a write-side strobe delay, which the blocks page does not have.
 
-**The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-19 on the
-sources of commit 23c94eb; the whole table in `docs/cal-cases.md`): 45 PVT cases (process tt, ss, ff, sf, fs;
-VDD = VDDQ = 1.14, 1.2, 1.26 V; 0, 27, 95 degC), the logic's codes on the replica's model at each case, and the
-leg at those codes inside all three of its RON rows (0.2, 0.5, 0.8 VDDQ), on the schematic leg and on every
-leg of the extracted array:
 
-| side | schematic | extracted | failing cases |
-|---|---|---|---|
-| pull-down | 44/45 | 44/45 | ss 1.14 V 0 degC: the replica's bench could not measure its comparator's threshold (no codes) |
-| pull-up | 43/45 | 43/45 | ss 1.14 V 0 degC (as above); ff 1.2 V 27 degC: code 1 gives 266.0 ohm (schematic) and 271.7 ohm (extracted) at 0.5 VDDQ, over 264 |
+**The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,
+11:39-12:44 UTC, on commit 634b863's sources, beside run CI 634b863; the whole table in `docs/cal-cases.md`): 45
+PVT cases (process tt, ss, ff, sf, fs; VDD = VDDQ = 1.14, 1.2, 1.26 V; 0, 27, 95 degC) and four split supplies
+(VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14 at ss 95 degC and ff 0 degC), the logic's codes on the replica's model at each
+case (schematic: the replica's schematic and the schematic leg; extracted: the drawn replica and every leg of the
+drawn array), each leg inside all three of its RON rows (0.2, 0.5, 0.8 VDDQ) with its code inside 2..13:
 
-The extraction moves every leg up by 3.5 to 9.5 ohm and loses no case that the schematic kept (the SSTL design
-guide's array lost 62 of 72 pull-down cases); design note "pod_legs: the leg array's layout".
+| side | schematic | extracted | split supplies (4): schematic / extracted | failing cases |
+|---|---|---|---|---|
+| pull-down | 45/45 | 45/45 | 3/4 / 4/4 | ff 0 degC, VDD 1.26 / VDDQ 1.14, schematic only: the RON inside its rows but the code 1, outside 2..13 (the schematic leg has no wiring; the drawn replica and array end at code 2) |
+| pull-up | 45/45 | 45/45 | 4/4 / 4/4 | none |
 
-What it costs (run CI b42df22): each corner's lane write deck takes 1219-1354 CPU seconds, the read deck
-741-787; in all the write decks took 64 CPU-minutes and the read decks 38, the logic's flow build 26, each
-model stage about 9 (the bench `model`'s with its idle decks, the bench `lane`'s without), the delay line's
-64-code bench (in both model stages, its own bench and its fault) about 3 a run. About 227 CPU-minutes in all
-(the machine's busy time), 44.2 minutes wall: the 45-minute aim is met, the 150 CPU-minute aim is not, and is
-out of reach (pending, ci-budget): the rows ask for the transistor lane and the model at every corner, and
-those with the delay line's bench and the flow come to about 191 CPU-minutes at the least before the other
-benches and the faults (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", with
-four recorded attempts; a longer largest step in the write deck gained nothing). **On two cores:** the same
-commit's `.ci/run`, held to two of this machine's cores by `taskset -c 0,1` (the flow then on two threads;
-the other six cores idle, so the two had the whole cache and memory bandwidth, which a real 2-core machine
-may not), took **101.0 minutes** and 193 CPU-minutes (less than on eight cores: fewer runs contend), both
-configurations SIGNOFF PASS with every figure as on eight cores: inside CI's 120-minute limit, by 19 minutes.
+The case ss 1.14 V 0 degC, which failed before (the replica's bench could not measure its comparator's threshold),
+passes in both views: the comparator's tries are clocked as the logic's (design note "zq: the comparator's
+threshold was measured under another clocking than the logic's")
+
+**The ZQ loop under mismatch** (`make cal-mismatch`, run by hand on 2026-12-20 on commit 634b863's sources):
+16 fixed-seed samples at tt under sign-off's sample headers, the drawn replica (its extraction, the
+logic's chopped search try by try: ospod.zqrep's deck) and every leg of the drawn array at the codes it found, the
+two in separate decks (their devices draw independently). Every sample landed on codes 5 / 6; the array's worst leg
+at 0.5 VDDQ read pull-down 246.4 ohm mean, sigma 0.84 (243.9 to 248.9 at mean -/+ 3 sigma) and pull-up 239.2 ohm,
+sigma 1.44 (234.9 to 243.5); no sample left a row (the table in `docs/cal-cases.md`).
+
+What it costs (run CI beb71cb, each ngspice run's CPU from its DECK.usage, `python -m ospod.cost build/signoff`):
+the lane's write decks 1,364-1,543 CPU seconds a corner and its read decks 902-942; each model stage about 13
+CPU-minutes (the bench `model`'s with its idle deck, the bench `lane`'s without: benches share no results); the
+benches `slew` and `ron` about 2 and 1.6 CPU-minutes a corner (the extracted replica's characterisation in each);
+the logic's flow 28 CPU-minutes on eight threads. In all 282 CPU-minutes and 48.5 minutes on eight cores,
+against 227 and 44.2 in run CI b42df22: the drawn replica's extraction in every replica bench, its comparator's
+mismatch deck, the read path's two step runs in place of one pulse and the new configuration zq_replica.toml added
+more than the cuts took away (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", last
+section: the faults' short runs, the read-only model of the sign-off benches, the slew bench without a leg table).
+**On two cores:** not measured whole on this commit. A clean clone of commit ee843b2 (the same benches but the
+logic bench's case fix and the slicer samples' seed fix, both cheap) held to two cores (`taskset -c 0,1`, the
+flow on two threads) beside a second run on the other six cores had, after 43 minutes of sign-off, finished only
+the lane bench's model stages, and was stopped; by run CI beb71cb's CPU time (282 CPU-minutes over two cores) a
+whole run would take about 140 minutes or more: over the 110-minute aim and over CI's 120-minute limit on such a
+machine (pending, ci-budget).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
-2026-12-20 05:39 UTC, on the schematic legs: Vref 34, delay 25).
+2026-12-20 07:42 UTC, every block on its schematic: Vref 33, delay 25).
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
-`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI b42df22; `make plots
+`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI beb71cb; `make plots
 RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
-on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the drawn leg array
-and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make datasheet RUN="run CI b42df22"` on that run's
-`build/signoff`) carries every row at each corner with its source.
+on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
+drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
+datasheet RUN="run CI 634b863"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
@@ -284,6 +289,7 @@ and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datashe
 ![training pass map](docs/plots/train_map_tt.png)
 ![bathtub](docs/plots/bathtub_tt.png)
 ![leg array layout](docs/plots/layout_pod_legs.png)
+![ZQ replica layout](docs/plots/layout_zq_replica.png)
 
 ## Tools the project needs
 

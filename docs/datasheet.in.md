@@ -131,11 +131,14 @@ off, what the exit costs, and three faults found while building it".
 {{idle}}
 
 ## ZQ calibration over PVT
-ZQ calibration over 45 PVT cases (process tt, ss, ff, sf, fs; 1.14, 1.2, 1.26 V; 0, 27, 95 degC; make
-cal-cases, run by hand on 2026-12-19 on the sources of commit 23c94eb, docs/cal-cases.md): the leg at the
-logic's code inside its three RON rows in 44 of 45 cases (pull-down) and 43 of 45 (pull-up), the same on the
-schematic legs and on every leg of the extracted array; the failing cases are ss 1.14 V 0 degC (the replica's
-bench could not measure its comparator) and, pull-up only, ff 1.2 V 27 degC (272 ohm at 0.5 VDDQ extracted).
+ZQ calibration over 45 PVT cases (process tt, ss, ff, sf, fs; 1.14, 1.2, 1.26 V; 0, 27, 95 degC) and four split
+supplies (make cal-cases, run by hand on 2026-12-20 on commit 634b863's sources, docs/cal-cases.md): the leg at the
+logic's code inside its three RON rows with the code inside 2..13 in 45 of 45 cases on both sides, on the schematic
+(the replica's and one leg's schematics) and on the drawn blocks (the extracted replica's codes and every leg of
+the extracted array); the splits 4 of 4 extracted, and on the schematic 3 of 4 for the pull-down (ff 0 degC, VDD
+1.26 / VDDQ 1.14: code 1, the schematic leg lacking the drawn leg's wiring). Under mismatch (make cal-mismatch, 16
+fixed-seed samples at tt, replica and array extracted): every sample on codes 5 / 6, the array's worst leg at 0.5
+VDDQ 243.9-248.9 ohm pull-down and 234.9-243.5 ohm pull-up (mean -/+ 3 sigma).
 
 ## Plots
 Each plot names its source and run in its title.
