@@ -99,7 +99,10 @@ started), with at most 1.6 GB in one process: over the 45-minute aim (pending, c
 spec stage at 12:21 to give its cores to the calibration cases below, so the final commit has no whole clean-clone
 run: its changes against beb71cb are that fix (the logic bench runs the byte's cases whatever its unit benches
 give, as it did before this issue's work) and docs; `signoff run signoff/ospod.toml --only faults` on it by hand
-(started at 12:22, beside the calibration cases) had not ended when this README was written.
+(started at 12:22, beside the calibration cases) had not ended when this README was written: it reruns the
+whole spec as its clean baseline; under the comparator-sense fault its logic bench had printed failures = 184 / 112
+/ 134 at tt / slow / fast (not the same at every corner, so countable as caught against the clean run's 0, which
+run CI beb71cb gave at every corner); its verdict was not seen.
 The commits after it change only the README, the datasheet and its template, docs/cal-cases.md, the eye plots, design notes and pending's
 ci-budget line.
 
