@@ -776,9 +776,8 @@ def clip_sigmas(data, end, sign):
     """The least whole number of sigmas k (OFFSET_CLIP_FROM..OFFSET_CLIP_MAX) that, with the sign given, moves the
     comparator's own offset far enough that the model's chopped search keeps an order at `end` (0 or 15) and the
     calibration succeeds; None when no such k lies in that span."""
-    from .model import Model
     for k in range(OFFSET_CLIP_FROM, OFFSET_CLIP_MAX + 1):
-        exp = expected_zq(Model(offset_moved(data, sign * k)))
+        exp = expected_zq(om.Model(offset_moved(data, sign * k)))
         if not (exp["pd_fail"] or exp["pu_fail"]) and (end in exp["pd_ab"] or end in exp["pu_ab"]):
             return sign * k
     return None

@@ -896,12 +896,17 @@ def answer(pdcal, pucal, vref=33, dly=29, zq_fail=False, train_fail=False):
     return {"pdcal": pdcal, "pucal": pucal, "vref": vref, "dly": dly, "zq_fail": zq_fail, "train_fail": train_fail}
 
 
-def test_corner_model_stage_with_stand_ins(monkeypatch, tmp_path, capsys):
+def model_stage(monkeypatch, tmp_path, capsys):
+    """The sign-off stage `model` on stand-ins that answer the search's own codes: (calls, pd, pu, printed)."""
     calls = {}
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     stand_ins(monkeypatch, [answer(pd, pu)], calls)
     assert corner.stage("model", tmp_path) == 0
-    printed = spice.values(capsys.readouterr().out)
+    return calls, pd, pu, spice.values(capsys.readouterr().out)
+
+
+def test_corner_model_stage_with_stand_ins(monkeypatch, tmp_path, capsys):
+    calls, pd, pu, printed = model_stage(monkeypatch, tmp_path, capsys)
     assert printed["pdcal"] == pd and printed["vref_code"] == 33 and printed["dly_code"] == 29
     m = Model.load(tmp_path / "model" / "model.json")
     assert printed["pda_height_mv"] == pytest.approx(m.pda_eye(33, 29).height_v * 1e3, rel=1e-5)
@@ -1295,11 +1300,7 @@ def test_a_write_section_missing_or_null_without_a_reason_fails(change):
 
 
 def test_the_sign_off_stage_builds_the_read_only_model_and_the_case_the_whole(monkeypatch, tmp_path, capsys):
-    calls = {}
-    pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
-    stand_ins(monkeypatch, [answer(pd, pu)], calls)
-    assert corner.stage("model", tmp_path) == 0
-    printed = spice.values(capsys.readouterr().out)
+    calls, pd, pu, printed = model_stage(monkeypatch, tmp_path, capsys)
     assert "write_runs" not in calls                            # no write step bench under sign-off
     m = Model.load(tmp_path / "model" / "model.json")
     assert m.write is None and "no row rests on the write path" in m.write_omitted
