@@ -136,8 +136,13 @@ class Plan:
 
     bits: bits launched on each DQ (a multiple of four: the write path takes nibbles).
     settle_bits: bits from the start that are not compared (the lane settles).
-    max_lag: the latency searched, in bits: under a PRBS7 period, so the alignment is unique; bits - max_lag
-        must leave a PRBS7 period (127 bits) to compare at every lag.
+    max_lag: the lags searched, 0..max_lag bits. The received stream starts at its first sample after
+        settle_bits UI, which cannot hold a bit launched later than that, so its lag is at most settle_bits
+        (the runs at the locked corners: write 15-18, read 22, with 24 settle bits); settle_bits + 1 covers
+        every lag, one bit to spare. Under a PRBS7 period, so the alignment is unique, and bits - max_lag must
+        leave a PRBS7 period (127 bits) to compare at every lag (run refuses a plan that does not): the bits
+        launched are the least multiple of four that does, with four to spare (156: 131 bits compared at the
+        largest lag).
     energy_periods: whole PRBS7 periods in the write energy window.
     max_step: ngspice's largest time step (s), trapezoidal integration; design note "Lane: ngspice held to a
         4-6 ps step" gives the checks (the read deck holds the delay line, whose ramps set the strobe's timing).
@@ -145,9 +150,9 @@ class Plan:
         kept for the comparison in the design note on the ODT tie cells).
     """
 
-    bits: int = 168
+    bits: int = 156
     settle_bits: int = 24
-    max_lag: int = 40
+    max_lag: int = 25
     energy_periods: int = 1
     max_step: float = 20e-12
     odt: str = "ties"
@@ -158,6 +163,10 @@ class Plan:
             raise ValueError(f"bits must be a multiple of 4, got {self.bits}")
         _code(self.settle_bits, "settle_bits", 0, self.bits)
         _code(self.max_lag, "max_lag", 0, prbs.PERIOD - 1)
+        if self.max_lag < self.settle_bits:
+            raise ValueError(f"max_lag {self.max_lag} is under settle_bits {self.settle_bits}: a lag that the lane "
+                             "can have would go unsearched")
+
         _code(self.energy_periods, "energy_periods", 1, 100)
         if not (isinstance(self.max_step, numbers.Real) and 1e-12 <= self.max_step <= 50e-12):
             raise ValueError(f"max_step must be 1 to 50 ps, got {self.max_step!r}")
@@ -744,6 +753,8 @@ def run(folder, codes, plan=None, directions=("write", "read")):
         raise TypeError(f"plan must be an ospod.lane.Plan, got {plan!r}")
     if not directions or set(directions) - {"write", "read"}:
         raise ValueError(f"directions must be write and/or read, got {directions!r}")
+    if plan.bits - plan.max_lag < prbs.PERIOD:
+        raise ValueError(f"bits {plan.bits} less max_lag {plan.max_lag} leave under a PRBS7 period to compare")
     _, vdd, vddq = corner_table()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -797,8 +808,6 @@ def main(argv=None):
     codes = Codes(pdcal=args.pdcal, pucal=args.pucal, write_legs=args.write_legs, odt_legs=args.odt_legs,
                   dly=args.dly, vref=args.vref)
     plan = Plan(bits=args.bits, max_step=args.max_step_ps * 1e-12, odt=args.odt)
-    if plan.bits - plan.settle_bits - 16 < prbs.PERIOD:
-        parser.error(f"--bits {plan.bits} leaves less than a PRBS7 period after settling")
     directions = (args.only,) if args.only else ("write", "read")
     figures = run(folder, codes, plan, directions)
     for name, value in figures.items():

@@ -15,10 +15,13 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
 import tomllib
+
+from . import reuse
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ospod.limits.toml"
@@ -103,9 +106,52 @@ def run_with_usage(deck, folder, timeout=3600):
     """Run a whole deck file in batch mode in folder. Returns (log, {"cpu_s", "max_rss_mb"}): the log is ngspice's
     stdout followed by its stderr (each written to a file of its own, DECK.log and DECK.err); the run's user and
     system CPU seconds and its peak resident memory, from the kernel's record of the ngspice process
-    (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed)."""
+    (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed).
+
+    A deck whose inputs are those of a run already simulated (ospod.reuse: the same deck text in another run
+    folder, the same included files' content, the same kit and ngspice) is not simulated again: the files that run
+    wrote are copied into folder, DECK.reused names it, DECK.usage gives this run's own cost (no CPU) and the
+    returned usage is the simulation's, with "reused" True. Its log is checked for errors as a fresh one is."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     spiceinit(folder)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not installed")
+    cache = reuse.folder_of_cache(ROOT)
+    try:
+        run_key = reuse.key(deck, folder, (folder / ".spiceinit").read_text(), program) if cache else None
+    except reuse.NotKeyed:
+        run_key = None
+    if run_key is None:
+        return _simulate(deck, folder, timeout)
+    with reuse.locked(cache, run_key):
+        started = time.monotonic()
+        record = reuse.restore(cache, run_key, folder)
+        if record is None:
+            (folder / (deck.stem + ".reused")).unlink(missing_ok=True)
+            before = reuse.snapshot(folder)
+            text, usage = _simulate(deck, folder, timeout)
+            reuse.store(cache, run_key, folder, reuse.written(folder, before), usage)
+            return text, usage
+    # taken from the run that simulated it: this run's own cost is the copy's
+    (folder / (deck.stem + ".usage")).write_text(
+        f"cpu_s = 0.00\nwall_s = {time.monotonic() - started:.2f}\nmax_rss_mb = 0.0\n")
+    (folder / (deck.stem + ".reused")).write_text(f"key = {run_key}\nsimulated in = {record['folder']}\n")
+    text = _log_text(folder, deck)
+    found = errors(text)
+    if found:
+        raise SimulationError(f"ngspice failed on {deck} (the reused run of {record['folder']}): {'; '.join(found[:3])}")
+    return text, dict(record["usage"], reused=True)
+
+
+def _log_text(folder, deck):
+    text = (folder / (deck.stem + ".log")).read_text(errors="replace")
+    notes = (folder / (deck.stem + ".err")).read_text(errors="replace")
+    return text + ("\n* ngspice's stderr:\n" + notes if notes.strip() else "")
+
+
+def _simulate(deck, folder, timeout):
+    """run_with_usage's simulation itself."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log = folder / (deck.stem + ".log")
     err = folder / (deck.stem + ".err")
@@ -131,10 +177,7 @@ def run_with_usage(deck, folder, timeout=3600):
             time.sleep(0.2)
     code = os.waitstatus_to_exitcode(status)
     process.returncode = code
-    text = log.read_text(errors="replace")
-    notes = err.read_text(errors="replace")
-    if notes.strip():
-        text += "\n* ngspice's stderr:\n" + notes
+    text = _log_text(folder, deck)
     spent = {"cpu_s": usage.ru_utime + usage.ru_stime, "max_rss_mb": usage.ru_maxrss / 1024,
              "wall_s": time.monotonic() - started}
     # the run's cost beside its log (DECK.usage, one line), so that a sign-off run's CPU time can be added up deck

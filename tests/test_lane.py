@@ -63,8 +63,8 @@ def test_write_receiver_clean():
     assert found["write_vrefdq_mv"] == exact(840)
     # DQS crossings at T0 + (7.8 + m) UI; the first after the settle time (T0 + 24 UI) is m = 17, in bit 17.
     assert found["write_dq0_lag"] == 17 and found["write_dq1_lag"] == 17
-    # Compared: bits 17 to 167, the last launched (the samples run on to the end of the run): 151 a pin.
-    assert found["write_bits"] == 2 * 151
+    # Compared: bits 17 to 155, the last launched (the samples run on to the end of the run): 139 a pin.
+    assert found["write_bits"] == 2 * 139
     assert found["write_eye_height_mv"] == pytest.approx(720, abs=2)
     # 60 ps linear edges centred on the boundaries cross 0.84 V (their middle) on the boundary: a whole UI.
     assert found["write_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
@@ -193,8 +193,8 @@ def test_read_reassembly_clean():
     # The first capture after the settle time (T0 + 24 UI) is at T0 + 24.5 UI and holds bit 23; a capture
     # read at its clock edge instead of mid-hold would hold bit 19 (lag 19), a swapped des2 pair another.
     assert found["read_dq0_lag"] == 23 and found["read_dq1_lag"] == 23
-    # Compared: bits 23 to 167, the last launched: 145 a pin.
-    assert found["read_bits"] == 2 * 145
+    # Compared: bits 23 to 155, the last launched: 133 a pin.
+    assert found["read_bits"] == 2 * 133
     assert found["read_vref_mv"] == exact(840)
     assert found["read_eye_height_mv"] == pytest.approx(720, abs=2)
     assert found["read_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
@@ -311,12 +311,15 @@ def test_read_judge_refuses_missing_or_garbled_input(garble):
 
 
 def test_compare_finds_the_lag_and_counts():
-    launched = prbs.prbs7(192, 0x7F)
-    got = launched[30:180].copy()
-    assert lane.compare(launched, got, PLAN).lag == 30
-    got[5] ^= 1
-    found = lane.compare(launched, got, PLAN)
-    assert (found.lag, found.errors, found.bits) == (30, 1, 150)
+    launched = prbs.prbs7(PLAN.bits, 0x7F)
+    for lag in (21, 25):                                      # the read lag seen at the corners, the largest searched
+        got = launched[lag:].copy()
+        assert lane.compare(launched, got, PLAN).lag == lag
+        got[5] ^= 1
+        found = lane.compare(launched, got, PLAN)
+        assert (found.lag, found.errors, found.bits) == (lag, 1, PLAN.bits - lag)
+    # a lag beyond max_lag is not found: no lag matches
+    assert lane.compare(launched, launched[27:].copy(), PLAN).errors > 30
 
 
 def test_compare_refuses_garbage():
@@ -389,7 +392,7 @@ def test_write_energy_window_is_whole_periods_after_settling():
     expected = (16e-3 * (t1 - t0) + ramp) * 1.2 / prbs.PERIOD + 2e-3 * 1.2 * UI    # VDDQ and VTT, then VDD
     assert found["write_energy_dq_pj_per_bit"] == pytest.approx(expected * 1e12, rel=1e-5)
     with pytest.raises(measure.MeasureError, match="no room"):
-        lane.write_energy(wave, lane.Plan(bits=136), 1.2, 1.2)
+        lane.write_energy(wave, lane.Plan(energy_periods=2), 1.2, 1.2)
 
 
 def test_write_energy_refuses_missing_input():
@@ -420,7 +423,7 @@ def test_run_joins_both_directions_with_the_corner_supplies(tmp_path, monkeypatc
     def fake(folder, name, deck):
         wave, probes = (write, lane.WRITE_PROBES) if name == "write" else (read, lane.read_probes())
         _save(folder / f"{name}.txt", wave, probes)
-        return folder / f"{name}.txt", {"cpu_s": 336.0 if name == "write" else 168.0, "max_rss_mb": 99.0}
+        return folder / f"{name}.txt", {"cpu_s": 312.0 if name == "write" else 156.0, "max_rss_mb": 99.0}
 
     monkeypatch.setattr(lane, "simulate", fake)
     found = lane.run(tmp_path, CODES, PLAN)
@@ -441,6 +444,9 @@ def test_run_refuses_what_it_cannot_use(tmp_path):
         lane.run(tmp_path, CODES, {"bits": 168})
     with pytest.raises(ValueError):
         lane.run(tmp_path, CODES, PLAN, directions=("sideways",))
+    lane.Plan(bits=152)                                     # 152 - 25 = 127: just enough to compare
+    with pytest.raises(ValueError, match="PRBS7 period"):
+        lane.run(tmp_path, CODES, lane.Plan(bits=148))      # 123 bits at the largest lag
 
 
 # ---------------------------------------------------------------- codes, plan, deck wiring
@@ -488,8 +494,9 @@ def test_codes_out_of_range_refused(change):
 
 
 def test_plan_refuses_what_it_cannot_run():
-    assert PLAN.bits - PLAN.settle_bits - 16 >= prbs.PERIOD       # at least 127 bits compared a pin
-    for change in (dict(bits=170), dict(max_step=100e-12), dict(odt="none"), dict(max_lag=127)):
+    assert PLAN.bits - PLAN.max_lag >= prbs.PERIOD and PLAN.max_lag > PLAN.settle_bits   # 127 bits at every lag
+    for change in (dict(bits=170), dict(max_step=100e-12), dict(odt="none"), dict(max_lag=127),
+                   dict(max_lag=23), dict(settle_bits=30)):
         with pytest.raises(ValueError):
             lane.Plan(**change)
 
