@@ -235,7 +235,11 @@ def _make(work, target, threads, log, verilog=None):
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")
         handle.flush()
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
+        # OpenMP's waiting threads sleep instead of spinning (OMP_WAIT_POLICY=PASSIVE): beside other jobs on the
+        # same cores (CI runs the drawn blocks' sign-off and the tests beside the flow) spinning threads burned
+        # the placer's CPU time fourfold (674 CPU-s against 176 alone, run CI ca5e4c1)
+        env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT, env=env)
     if done.returncode != 0:
         tail = pathlib.Path(log).read_text(errors="replace").splitlines()[-15:]
         raise FlowError(f"make {target} failed (exit {done.returncode}); {log} ends:\n" + "\n".join(tail))
