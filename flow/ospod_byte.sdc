@@ -6,7 +6,10 @@
 # source with rising edges aligned. They are two clocks on two ports, timed as synchronous: every clk75 <-> clk300
 # path is a single-period path of 3.333 ns, which the gearboxes are written for (no exception between them).
 # Port budgets count from the mean clock arrival at the registers (the sign-off tool's helper below): the user's
-# logic, the serialisers and the deserialisers sit on the same balanced clock as these registers.
+# logic and the serialisers sit on the same balanced clock as these registers. The read dividers' clocks rck_r and
+# rck_f (the strobe's domain, 300 MHz from the delayed strobe) are two more clocks, asynchronous to both: they clock
+# the deserialisers and the read FIFO's write side (rtl/ospod_rx_fifo.sv), whose crossing into clk300 is ordered by
+# the FIFO's fixed read latency, not by a clock relation (exceptions below).
 # Once the tree is built (::clock_tree_built = 1, set by flow/post_cts.tcl and by the judge), the clocks are
 # propagated and the port delays take a register near the mean arrival as their reference pin.
 
@@ -19,6 +22,9 @@ set p300 3.333
 set p75  [expr {4 * $p300}]
 create_clock -name clk300 -period $p300 [get_ports clk300]
 create_clock -name clk75  -period $p75  [get_ports clk75]
+# the read dividers' clocks: the same frequency as clk300 (one source, through the DRAM), any phase
+create_clock -name rck_r -period $p300 [get_ports rck_r]
+create_clock -name rck_f -period $p300 [get_ports rck_f]
 
 # Jitter of the clock source: 100 ps on setup, 50 ps on hold, on both clocks and between them.
 set_clock_uncertainty -setup 0.10 [all_clocks]
@@ -44,16 +50,23 @@ set_load 0.010 [all_outputs]
 # comparator's output (two-flop synchroniser in ospod_zq_cal) and the phase detector's bits (two-flop
 # synchronisers on clk75 in ospod_byte).
 set async_inputs [get_ports {rst_n zq_cmp pd[*]}]
-# clk300 domain: the des2 bits (registered on entry in ospod_rx_gearbox) and every nibble to a ser4 (NAME_nib:
+# The strobe's domain: the des2 bits, the rise des2's (rx_bits[4i], [4i+1]) on rck_r and the fall des2's
+# ([4i+2], [4i+3]) on rck_f, taken by the read FIFO's write side. clk300 domain: every nibble to a ser4 (NAME_nib:
 # the DQ's and the DBI_n pin's, registered in ospod_tx_gearbox; the strobe's dqs_nib is a constant).
-set in300  [get_ports {rx_bits[*]}]
+set rx_rise {}
+set rx_fall {}
+foreach port [get_ports {rx_bits[*]}] {
+    if {![regexp {\[(\d+)\]$} [get_full_name $port] -> bit]} { error "rx_bits: an unnumbered port [get_full_name $port]" }
+    if {$bit % 4 < 2} { lappend rx_rise $port } else { lappend rx_fall $port }
+}
+if {[llength $rx_rise] != 16 || [llength $rx_fall] != 16} { error "rx_bits: [llength $rx_rise] rise and [llength $rx_fall] fall bits" }
 set out300 [get_ports {*_nib[*]}]
 # Everything else is clk75 domain: the register bus, the user's words, the codes and enables to the analog
 # (a port added to the RTL later lands here until this file says otherwise).
 set in75  {}
 foreach port [all_inputs] {
     set name [get_full_name $port]
-    if {$name in {clk75 clk300 rst_n zq_cmp} || [string match {pd\[*} $name] || [string match {rx_bits\[*} $name]} continue
+    if {$name in {clk75 clk300 rck_r rck_f rst_n zq_cmp} || [string match {pd\[*} $name] || [string match {rx_bits\[*} $name]} continue
     lappend in75 $port
 }
 set out75 {}
@@ -65,6 +78,8 @@ foreach port [all_outputs] {
 # ---------------- port budgets (after clocks and loads, as the helper needs)
 set at75  [at_mean_arrival clk75]
 set at300 [at_mean_arrival clk300]
+set atr   [at_mean_arrival rck_r]
+set atf   [at_mean_arrival rck_f]
 
 # clk75 side: the user's logic and the register master launch from their own registers and capture in them.
 # 40 % of the word clock outside at most (5.33 ns), so that a register read, which is combinational from
@@ -75,11 +90,14 @@ set_input_delay  {*}$at75 -min 0.0                 $in75
 set_output_delay {*}$at75 -max [expr {0.4 * $p75}] $out75
 set_output_delay {*}$at75 -min 0.0                 $out75
 
-# clk300 side: the des2 outputs arrive 30 % of the nibble period (1.0 ns) after the edge (their clock-to-output
-# and the wire to this block); ser4 needs the nibble 30 % of the period before its edge (its setup and the
-# wire). Minimum delays 0, as above.
-set_input_delay  {*}$at300 -max [expr {0.3 * $p300}] $in300
-set_input_delay  {*}$at300 -min 0.0                  $in300
+# Strobe side: the des2 outputs arrive 30 % of the period (1.0 ns) after their clock's edge (their clock-to-output
+# and the wire to this block), the des2s on the same balanced tree of their divider's clock as the FIFO's write
+# side. clk300 side: ser4 needs the nibble 30 % of the period before its edge (its setup and the wire).
+# Minimum delays 0, as above.
+set_input_delay  {*}$atr -max [expr {0.3 * $p300}] $rx_rise
+set_input_delay  {*}$atr -min 0.0                  $rx_rise
+set_input_delay  {*}$atf -max [expr {0.3 * $p300}] $rx_fall
+set_input_delay  {*}$atf -min 0.0                  $rx_fall
 set_output_delay {*}$at300 -max [expr {0.3 * $p300}] $out300
 set_output_delay {*}$at300 -min 0.0                  $out300
 
@@ -89,3 +107,18 @@ set_output_delay {*}$at300 -min 0.0                  $out300
 # false. (The reset's release reaches the logic through the synchroniser's second flop, rst_s, whose paths to
 # every register's reset pin are timed as recovery and removal in both domains.)
 set_false_path -from $async_inputs
+
+# The read FIFO's crossing from the strobe's domain into clk300 (rtl/ospod_rx_fifo.sv): an entry is written at
+# least the FIFO's window margin before its read, whatever the strobe's phase, so no clock relation holds between
+# rck_r / rck_f and clk300. What the window assumes is timed instead: from an entry's flip-flop (its clock pin) to
+# the read side's output register, through the read mux, at most 1.3 ns of data path (clock latencies left out:
+# the window counts from the entry's write edge); no hold relation (the entry is stable for three clk300 periods
+# around its read). The write pointers' asynchronous reset from the strobe gate's copy (a clk75 register) is
+# released before the first write edge of a burst by at least the strobe path's delay (the gate also enables
+# dqs_rx): no clk75 relation to the strobe clocks. Nothing else crosses (the gate into the FIFO's read side is a
+# clk75 -> clk300 path, timed as the others).
+set strobe_clocks [get_clocks {rck_r rck_f}]
+set_max_delay 1.3 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk300]
+set_false_path -hold -from $strobe_clocks -to [get_clocks clk300]
+set_false_path -from [get_clocks {clk75 clk300}] -to $strobe_clocks
+set_false_path -from $strobe_clocks -to [get_clocks clk75]

@@ -737,6 +737,14 @@ def judge_read(wave, sent, plan, vdd):
             part = measure.slicer_eye(t, x, instants[mine], launched[index[mine]], UI)
             figures[f"read_{dq}_{'rise' if phase == 'r' else 'fall'}_offset_ps"] = part.offset_s * 1e12
         figures[f"read_{dq}_eye_bits"] = eye.bits
+    # The read FIFO's first stage (rtl/ospod_rx_fifo.sv) takes each des2's Q0 and Q1 at its own divider clock's
+    # rising edge: the window a flip-flop there sees, the worst over both DQ and both dividers (design note "Read
+    # FIFO: the strobe's domain into clk300 at a fixed latency")
+    windows = [measure.capture_window(t, wave[f"v(clk300{phase})"],
+                                      [wave[f"v({q}_{dq}_{phase})"] for dq in SEEDS for q in ("q0", "q1")], level, start)
+               for phase in ("r", "f")]
+    figures["read_fifo_setup_ps"] = min(w.setup_s for w in windows) * 1e12
+    figures["read_fifo_hold_ps"] = min(w.hold_s for w in windows) * 1e12
     figures |= {"read_errors": errors, "read_bits": bits, "read_eye_height_mv": min(heights) * 1e3,
                 "read_eye_width_ui": min(widths), "read_vref_mv": vref * 1e3, "read_eye_window_start_ns": opened * 1e9}
     return figures

@@ -567,3 +567,51 @@ def slicer_eye(t, x, instants, bits, ui, span_ui=1.5, steps=256):
     return SlicerEye(height_v=high - low, width_ui=float((tau_right - tau_left) / ui), early_s=float(-tau_left),
                      late_s=float(tau_right), offset_s=float(-(tau_left + tau_right) / 2), inner_high_v=high,
                      inner_low_v=low, bits=int(len(bits)))
+
+
+@dataclass(frozen=True)
+class CaptureWindow:
+    setup_s: float
+    hold_s: float
+    setup_at_s: float
+    hold_at_s: float
+    edges: int
+    transitions: int
+
+
+def capture_window(t, clock, data, level, t_start=0.0):
+    """The timing window that a flip-flop on clock's rising edges would see on data (a list of waveforms): for each
+    rising crossing of level by clock after t_start, the time since the last crossing of level by each data
+    waveform before it (setup) and the time to the first one at or after it (hold), each over the edges where
+    such a crossing exists. Returns CaptureWindow(setup_s, hold_s: the smallest of each (s); setup_at_s,
+    hold_at_s: the clock edges where they occur; edges: the clock edges counted; transitions: the data crossings
+    counted). Raises MeasureError for a bad waveform, no clock edge after t_start, or data that never crosses
+    level after t_start (no window can be read from it)."""
+    t, clock = _waveform(t, clock, "capture_window: clock")
+    level = _number(level, "level")
+    t_start = _number(t_start, "t_start")
+    edges = crossings(t, clock, level, "rise")
+    edges = edges[edges > t_start]
+    if not len(edges):
+        raise MeasureError(f"capture_window: the clock has no rising edge after {t_start!r} s")
+    if not isinstance(data, (list, tuple)) or not data:
+        raise MeasureError("capture_window: no data waveform given")
+    setup = (math.inf, None)
+    hold = (math.inf, None)
+    count = 0
+    for index, wave in enumerate(data):
+        _, wave = _waveform(t, wave, f"capture_window: data {index}")
+        moves = crossings(t, wave, level, "both")
+        moves = moves[moves > t_start]
+        if not len(moves):
+            raise MeasureError(f"capture_window: data {index} never crosses {level!r} after {t_start!r} s")
+        count += len(moves)
+        after = np.searchsorted(moves, edges, side="left")      # the first crossing at or after each edge
+        for edge, k in zip(edges, after):
+            if k > 0 and edge - moves[k - 1] < setup[0]:
+                setup = (edge - moves[k - 1], edge)
+            if k < len(moves) and moves[k] - edge < hold[0]:
+                hold = (moves[k] - edge, edge)
+    if setup[1] is None or hold[1] is None:
+        raise MeasureError("capture_window: no data crossing before or after any clock edge")
+    return CaptureWindow(setup[0], hold[0], setup[1], hold[1], len(edges), count)

@@ -57,7 +57,7 @@ import numpy as np
 from . import model as om, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_rx_gearbox.sv", "ospod_zq_cal.sv",
+RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_rx_fifo.sv", "ospod_rx_gearbox.sv", "ospod_zq_cal.sv",
              "ospod_train.sv", "ospod_regs.sv", "ospod_ctrl.sv", "ospod_byte.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
@@ -536,16 +536,36 @@ def best_code(model, vref_code, dly_code):
         best = nxt
 
 
+# The read FIFO's strobe phases (tb_byte's rck_d): the delay D from the strobe gate's opening to the first rising
+# edge of a read divider's clock, over which the bench's cases spread: the strobe path at delay code 0, 1.83 ns at
+# fast to 2.72 ns at slow (the models' strobe_rise_s, run CI ca5e4c1), plus up to the delay line's range (about
+# 1 ns at slow), a strobe period (1.67 ns) when a divider starts on the later edge and about 0.2 ns of divider,
+# less nothing at the early end: 1.8 to 5.7 ns. The FIFO's window (rtl/ospod_rx_fifo.sv) is -3.3 ns to 10 ns less
+# its read path.
+STROBE_D_PS = (1800, 5700)
+STROBE_DRIFT_PS = 300        # the strobe path's drift during a read that a case applies, at most (either sign)
+UI_PS = 833
+
+
 def case_config(name):
     """The unknown phases the bench picks for a case, from a fixed seed (the CRC-32 of the case's name):
-    or_, of_ (the rise and fall des2 pairs' offsets, d = or_ - of_ in -1..2), qr, qf (Q1 holds the earlier
-    bit), shift (line bits before burst bit 0: which slicer gets bit 0, and the DRAM's latency in bits),
-    lat (clk300 cycles from the gate's opening to the burst)."""
+    or_, of_ (the rise and fall des2 pairs' offsets, d = or_ - of_ in -1..2), shift (line bits before burst bit 0:
+    which slicer gets bit 0, and the DRAM's latency in bits), lat (strobe cycles from the gate's opening to the
+    burst), and the strobe's timing at the read FIFO: rck_d (ps from the gate's opening to the first rise divider
+    edge, over STROBE_D_PS), rck_f_off (the fall divider's clock after the rise divider's: +1 or -1 UI, with the
+    earlier of the two still inside STROBE_D_PS) and drift (ps the strobe path moves during the read, up to
+    STROBE_DRIFT_PS either way). qr and qf (Q1 holds the earlier bit of a pair) are 0: the read FIFO takes each
+    des2 pair at its own clock's rising edge, where Q0 holds the earlier bit (rtl/ospod_rx_fifo.sv)."""
     rng = np.random.default_rng(zlib.crc32(name.encode()))
     pairs = [(o, f) for o in (0, 1, 2) for f in (0, 1)]
     or_, of_ = pairs[int(rng.integers(len(pairs)))]
-    return {"or_": or_, "of_": of_, "qr": int(rng.integers(2)), "qf": int(rng.integers(2)),
-            "shift": int(rng.integers(4)), "lat": int(rng.integers(8))}
+    shift, lat = int(rng.integers(4)), int(rng.integers(8))
+    off = UI_PS if rng.integers(2) else -UI_PS
+    low = STROBE_D_PS[0] + max(0, -off)            # the earlier clock no sooner than the spread's start
+    rck_d = int(rng.integers(low, STROBE_D_PS[1] - max(0, off) + 1))
+    drift = int(rng.integers(-STROBE_DRIFT_PS, STROBE_DRIFT_PS + 1))
+    return {"or_": or_, "of_": of_, "qr": 0, "qf": 0, "shift": shift, "lat": lat,
+            "rck_d": rck_d, "rck_f_off": off, "drift": drift}
 
 
 def expected_sel(cfg):
@@ -884,6 +904,14 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:dbi", "kind": "dbi", "model": str(path.resolve())})
+            # the read FIFO at the two ends of the strobe's spread, each drifting outward during the read
+            # (quick points, for the bench's time)
+            for end, strobe in (("early", {"rck_d": STROBE_D_PS[0] + UI_PS, "rck_f_off": -UI_PS,
+                                           "drift": -STROBE_DRIFT_PS}),
+                                ("late", {"rck_d": STROBE_D_PS[1] - UI_PS, "rck_f_off": UI_PS,
+                                          "drift": STROBE_DRIFT_PS})):
+                cases.append({"name": f"{stem}:fifo_{end}", "kind": "full", "model": str(path.resolve()),
+                              "strobe": strobe, "settings": {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}})
             # a narrow Vref DAC (64 codes over +/- 20 mV about the middle of the swing): every Vref code
             # passes, so the Vref window spans the whole range (a run of 64 codes, clipped at both ends)
             narrow = json.loads(json.dumps(data))

@@ -23,8 +23,9 @@
 //   the DBI_n pin (a ninth lane: dbi_nib, through its own tx gearbox, ser4 and driver like a DQ's) is 0 for
 //   that beat, else 1: at most four of the nine pins are low in any beat, and a POD pin draws the far
 //   termination's current only while low. Off, or not driving, DBI_n stays 1 (high: no current).
-//   Read: per DQ, the two des2s' bits go through ospod_rx_gearbox (order and framing found by the logic)
-//   to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
+//   Read: the des2s' bits, on the read dividers' clocks (rck_r, rck_f), enter clk300 through ospod_rx_fifo at a
+//   latency fixed against the strobe gate's opening (a phase-known read FIFO: its window in that file); per DQ they
+//   then go through ospod_rx_gearbox (order and framing found by the logic) to a 16-bit word and its valid flag, and into a PRBS7 checker (ospod_prbs7) used by training and,
 //   in mission, as an error monitor (ERR registers).
 //   Calibration and training: ospod_zq_cal drives the replica (zq_pdcal, zq_pucal, zq_phase, zq_swap,
 //   zq_clk, zq_cmp; a chopped search: each side in both SWAP orders); ospod_train calibrates the delay line against the quarter clock phases (pd) and steps
@@ -36,7 +37,10 @@
 //   tx_nib[4i+3:4i]    DQ i's nibble to ser4 (clk300)        dqs_nib[3:0]   strobe nibble (constant)
 //   dbi_nib[3:0]       the DBI_n pin's nibble to its ser4 (clk300): 1111 unless a write inverts a beat
 //   dqs_drive          the strobe's driver is on (a mission write; otherwise the DRAM drives the strobe)
-//   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1, fall Q0, fall Q1 (bit 0 .. 3)
+//   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1 (rck_r domain), fall Q0, fall Q1 (rck_f domain)
+//   rck_r, rck_f       the read dividers' clocks (the receive slice's clk300r and clk300f: 300 MHz from the delayed
+//                      strobe, running only while the strobe gate is open), which clock the des2s and the FIFO's
+//                      write side
 //   pdcal, pucal       driver codes (registers, changed only on a quiet bus); zq_pdcal, zq_pucal the replica's
 //   zq_phase, zq_clk, zq_cmp   replica phase (0 pull-down, 1 pull-up), comparator clock, its output
 //   zq_swap            zq_replica SWAP: 1 = the comparator's inputs exchanged and its output taken from the other
@@ -57,8 +61,9 @@
 //                          registered, then ORed with the IDLE register's REQ bit; idle and its exit: ospod_ctrl
 //
 // Clocks: clk75 (word clock) and clk300 (nibble clock, 4x, one source, rising edges aligned). Only the
-//   gearboxes use clk300; each clk75 <-> clk300 path is a single-period path at 3.33 ns (see the
-//   gearboxes), timed as it stands. zq_cmp is asynchronous and synchronised in ospod_zq_cal; pd is
+//   gearboxes and the read FIFO's read side use clk300; each clk75 <-> clk300 path is a single-period path at
+//   3.33 ns (see the gearboxes), timed as it stands. rck_r and rck_f (the strobe's domain) clock only the read
+//   FIFO's write side; its crossing into clk300 is ordered by the FIFO's fixed read latency (ospod_rx_fifo). zq_cmp is asynchronous and synchronised in ospod_zq_cal; pd is
 //   asynchronous (the 600 MHz flops) and synchronised here.
 // Reset: rst_n is asynchronous, active low; it is released through a two-flop synchroniser on clk75
 //   (its release is then a clk75 edge, which is also a clk300 edge: recovery is timed in both domains).
@@ -93,6 +98,8 @@ module ospod_byte #(
     output logic [3:0]           dbi_nib,
     output logic                 dqs_drive,
     input  logic [31:0]          rx_bits,
+    input  logic                 rck_r,
+    input  logic                 rck_f,
     output logic [3:0]           pdcal,
     output logic [3:0]           pucal,
     output logic [3:0]           zq_pdcal,
@@ -191,7 +198,7 @@ module ospod_byte #(
         .quiet(bus_quiet), .code_hold(code_hold));
 
     // ---------------- sequence
-    logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
+    logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail, fifo_gate;
     logic [2:0] cstate;
     logic zq_done, zq_fail, zq_timeout, zq_pd_fail, zq_pu_fail;
     logic tr_done, tr_fail, tr_timeout, clipped_dly, clipped_vref, tr_chk_clear;
@@ -202,7 +209,8 @@ module ospod_byte #(
         .wr_mode(wr_mode), .zq_done(zq_done), .zq_fail(zq_fail), .tr_done(tr_done), .tr_fail(tr_fail),
         .framed_all(framed_all), .idle_req(idle_reg || idle_pin_q), .exit_wait(exit_wait),
         .zq_interval(zq_interval), .sub_clr(sub_clr), .zq_start(zq_start), .pzq_start(pzq_start),
-        .tr_start(tr_start), .dqs_en(dqs_en), .vref_en(vref_en), .frame_hunt(frame_hunt), .mis_clear(mis_clear), .mission(mission),
+        .tr_start(tr_start), .dqs_en(dqs_en), .fifo_gate(fifo_gate), .vref_en(vref_en), .frame_hunt(frame_hunt),
+        .mis_clear(mis_clear), .mission(mission),
         .frame_fail(frame_fail), .state(cstate));
 
     ospod_zq_cal u_zq (
@@ -280,6 +288,12 @@ module ospod_byte #(
     ospod_tx_gearbox u_tx_dbi (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(~dbi_inv), .nib(dbi_nib));
 
+    // ---------------- the read FIFO: the des2 bits from the strobe's domain into clk300
+    logic [4*NDQ-1:0] rx_q;
+    ospod_rx_fifo #(.NDQ(NDQ)) u_rx_fifo (
+        .clk300(clk300), .rst_n(rst_s), .gate(dqs_en), .wr_gate(fifo_gate), .rck_r(rck_r), .rck_f(rck_f),
+        .rx_bits(rx_bits), .rx_out(rx_q));
+
     // ---------------- per DQ
     wire chk_clear = tr_chk_clear || mis_clear;
 
@@ -293,7 +307,7 @@ module ospod_byte #(
             .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(src), .nib(tx_nib[4*i +: 4]));
 
         ospod_rx_gearbox u_rx (
-            .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .rx(rx_bits[4*i +: 4]), .sel(sel[4*i +: 4]),
+            .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .rx(rx_q[4*i +: 4]), .sel(sel[4*i +: 4]),
             .frame_hunt(frame_hunt), .word(rx_word[16*i +: 16]), .word_valid(rx_valid[i]),
             .framed(framed[i]), .frame_off(frame_off[4*i +: 4]));
 

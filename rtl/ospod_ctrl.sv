@@ -45,6 +45,9 @@
 //   zq_done, zq_fail, tr_done, tr_fail, framed_all   from the sub-blocks
 //   sub_clr, zq_start, pzq_start, tr_start      to ospod_zq_cal (long, short) and ospod_train
 //   dqs_en, vref_en, frame_hunt, mis_clear, mission, frame_fail, state[2:0]
+//   fifo_gate           a second register of the strobe gate, set and cleared with dqs_en: the read FIFO's
+//                       write-pointer reset (ospod_rx_fifo), so that each copy is used in one way only (dqs_en
+//                       as a synchronous signal, fifo_gate as an asynchronous reset)
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset.
 // Design choices: a stop on the first failure (FAIL), so that a flagged failure is never followed by a
@@ -78,6 +81,7 @@ module ospod_ctrl (
     output logic       pzq_start,
     output logic       tr_start,
     output logic       dqs_en,
+    output logic       fifo_gate,
     output logic       vref_en,
     output logic       frame_hunt,
     output logic       mis_clear,
@@ -99,7 +103,7 @@ module ospod_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= C_RESET; cnt <= '0; pending <= 1'b0; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0;
-            sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; dqs_en <= 1'b0;
+            sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; dqs_en <= 1'b0; fifo_gate <= 1'b0;
             vref_en <= 1'b1; frame_hunt <= 1'b0; mis_clear <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
         end else begin
             sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; mis_clear <= 1'b0;
@@ -107,7 +111,7 @@ module ospod_ctrl (
             cnt <= cnt + 1'b1;
             if (start) begin
                 state <= C_RESET; cnt <= '0; pending <= 1'b1; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0;
-                dqs_en <= 1'b0; vref_en <= 1'b1; frame_hunt <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
+                dqs_en <= 1'b0; fifo_gate <= 1'b0; vref_en <= 1'b1; frame_hunt <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
             end else case (state)
                 C_RESET: begin
                     if (first) sub_clr <= 1'b1;
@@ -122,7 +126,7 @@ module ospod_ctrl (
                         if (zq_fail) begin
                             state <= C_FAIL;
                         end else begin
-                            dqs_en <= 1'b1;
+                            dqs_en <= 1'b1; fifo_gate <= 1'b1;
                             tr_start <= 1'b1;
                             state <= C_TRAIN;
                         end
@@ -131,14 +135,14 @@ module ospod_ctrl (
                 end
                 C_TRAIN: begin
                     if (!first && !tr_start && tr_done) begin
-                        dqs_en <= 1'b0;
+                        dqs_en <= 1'b0; fifo_gate <= 1'b0;
                         state <= tr_fail ? C_FAIL : C_FRAME;
                         cnt <= '0; first <= 1'b1;
                     end
                 end
                 C_FRAME: begin
                     if (cnt == 11'd16) begin
-                        dqs_en <= 1'b1;
+                        dqs_en <= 1'b1; fifo_gate <= 1'b1;
                         frame_hunt <= 1'b1;
                     end
                     if (cnt > 11'd20 && framed_all) begin
@@ -146,16 +150,16 @@ module ospod_ctrl (
                         mission <= 1'b1;
                         state <= C_MISSION; cnt <= '0; first <= 1'b1;
                     end else if (cnt == 11'd1040) begin
-                        frame_hunt <= 1'b0; dqs_en <= 1'b0; frame_fail <= 1'b1;
+                        frame_hunt <= 1'b0; dqs_en <= 1'b0; fifo_gate <= 1'b0; frame_fail <= 1'b1;
                         state <= C_FAIL; cnt <= '0; first <= 1'b1;
                     end
                 end
                 C_MISSION: begin
-                    dqs_en <= rd_en && !wr_mode;
+                    dqs_en <= rd_en && !wr_mode; fifo_gate <= rd_en && !wr_mode;
                     if (cnt == 11'd4) mis_clear <= 1'b1;
                     if (cnt >= 11'd8) cnt <= 11'd8;         // hold the count
                     if (idle_req) begin
-                        mission <= 1'b0; dqs_en <= 1'b0; vref_en <= 1'b0; exiting <= 1'b0;
+                        mission <= 1'b0; dqs_en <= 1'b0; fifo_gate <= 1'b0; vref_en <= 1'b0; exiting <= 1'b0;
                         state <= C_IDLE; cnt <= '0; first <= 1'b1;
                     end else if (zq_interval != 16'd0) begin
                         if (pzq_cnt >= pzq_last) begin
@@ -173,18 +177,18 @@ module ospod_ctrl (
                     end else if (!exiting) begin
                         vref_en <= 1'b1; exiting <= 1'b1; cnt <= '0;
                     end else if (cnt >= 11'(exit_wait)) begin
-                        mission <= 1'b1; dqs_en <= rd_en && !wr_mode; exiting <= 1'b0;
+                        mission <= 1'b1; dqs_en <= rd_en && !wr_mode; fifo_gate <= rd_en && !wr_mode; exiting <= 1'b0;
                         state <= C_MISSION; cnt <= '0; first <= 1'b1;
                     end
                 end
                 C_PZQ: begin
-                    dqs_en <= rd_en && !wr_mode;
+                    dqs_en <= rd_en && !wr_mode; fifo_gate <= rd_en && !wr_mode;
                     if (!first && !pzq_start && zq_done) begin
                         state <= C_MISSION; cnt <= 11'd8; first <= 1'b1;
                     end
                 end
                 default: begin                              // C_FAIL
-                    dqs_en <= 1'b0; mission <= 1'b0;
+                    dqs_en <= 1'b0; fifo_gate <= 1'b0; mission <= 1'b0;
                 end
             endcase
         end

@@ -2,8 +2,8 @@
 // with the bit order and the word start found by the logic.
 //
 // Function
-//   Each clk300 edge takes four bits: rx[0] rise slicer's des2 Q0, rx[1] its Q1, rx[2] fall slicer's des2
-//   Q0, rx[3] its Q1. The rise slicer carries every other bit of the line (r[i]), the fall slicer the
+//   Each clk300 edge takes four bits from the read FIFO (ospod_rx_fifo, one entry a cycle): rx[0] rise slicer's
+//   des2 Q0, rx[1] its Q1, rx[2] fall slicer's des2 Q0, rx[3] its Q1. The rise slicer carries every other bit of the line (r[i]), the fall slicer the
 //   bits between (f[i]); which of each des2's Q0/Q1 holds the earlier bit, and how the two des2s' pairs
 //   sit against each other, depend on the phases in which the two read dividers started (no common
 //   reset) and on where the strobe delay puts the sampling edge. The alignment select sel[3:0] picks
@@ -16,7 +16,9 @@
 //   the last cycle's pairs.
 //   Why 16 orders are all there are: each des2 holds the two newest bits of its slicer (Q0 taken on its
 //   clock's rising edge, Q1 on the falling one) in one of two orders, depending on which of the two edges
-//   came last before the clk300 edge that takes them (its divider's phase): one bit per des2. Each des2
+//   came last before the edge that takes them: one bit per des2. (The read FIFO takes each pair at its own
+//   divider clock's rising edge, where Q0 holds the earlier bit, so sel[1:0] = 0 is the order it delivers; the
+//   aligner keeps all 16, which cost a few gates.) Each des2
 //   takes a slicer bit every 2 UI, so the newest bit it holds is less than 2 UI plus its capture latency
 //   old; the two des2s are the same circuit on the one strobe, and their capture latencies differ by less
 //   than one slicer bit (2 UI: their dividers may start on different strobe edges). The newest rise and
@@ -37,7 +39,7 @@
 //
 // Ports
 //   clk75, clk300, rst_n   word clock, bit-group clock (4x, one source, rising edges aligned), async reset
-//   rx[3:0]                the des2 outputs (clk300 domain; registered on entry)
+//   rx[3:0]                the des2 outputs, from the read FIFO (clk300 domain; registered on entry)
 //   sel[3:0]               alignment select (clk75 domain, static while it is used)
 //   frame_hunt             look for the start of a burst (clk75 level; a rising edge clears framed)
 //   word[15:0], word_valid the framed word and its valid flag (clk75 domain, registered)

@@ -198,6 +198,10 @@ def test_read_reassembly_clean():
     assert found["read_vref_mv"] == exact(840)
     assert found["read_eye_height_mv"] == pytest.approx(720, abs=2)
     assert found["read_eye_width_ui"] == pytest.approx(1.0, abs=0.005)
+    # the read FIFO's first stage at each divider clock's rising edge: Q0 changes 0.3 UI after it (hold), Q1 0.3 UI
+    # after the falling edge, 1.7 UI before the next rising one (setup); taken at the falling edge they would swap
+    assert found["read_fifo_hold_ps"] == pytest.approx(0.3 * UI * 1e12, abs=2)
+    assert found["read_fifo_setup_ps"] == pytest.approx(1.7 * UI * 1e12, abs=2)
     for dq in lane.SEEDS:
         assert found[f"read_{dq}_strobe_offset_ps"] == pytest.approx(0, abs=1)   # the strobe is at the eye centre
         assert found[f"read_{dq}_strobe_after_early_edge_ps"] == pytest.approx(UI / 2 * 1e12, abs=1)

@@ -8,6 +8,7 @@ import pytest
 
 from ospod.measure import (Alignment, Eye, MeasureError, SlicerEye, align, crossings, energy_per_bit, eye, read_wrdata,
                            sample, slicer_eye, supply_energy)
+from ospod import measure
 from ospod.prbs import prbs7
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -631,3 +632,37 @@ def test_slicer_eye_opening_unbounded_fails():
     keep = when + 1.5 * UI < t[-1]
     with pytest.raises(MeasureError, match="reaches the end"):
         slicer_eye(t, x, when[keep], np.tile([1, 0], 20)[keep], UI)
+
+
+# ---------------------------------------------------------------- capture_window
+
+
+def _square(t, period, delay, high=1.2):
+    return np.where(((t - delay) % period) < period / 2, high, 0.0)
+
+
+def test_capture_window_known_answers_in_both_orders():
+    t = np.arange(0, 40e-9, 1e-12)
+    clock = _square(t, 4e-9, 1e-9)                     # rising at 1, 5, 9 ... ns
+    early = _square(t, 8e-9, 1.2e-9)                   # changes 0.2 ns after every other rising edge
+    late = _square(t, 8e-9, 3.4e-9)                    # changes 0.4 ns after a falling edge (1.6 ns before a rise)
+    one = measure.capture_window(t, clock, [early], 0.6, t_start=0.5e-9)
+    assert one.hold_s == pytest.approx(0.2e-9, abs=2e-12) and one.setup_s == pytest.approx(3.8e-9, abs=2e-12)
+    both = measure.capture_window(t, clock, [late, early], 0.6, t_start=0.5e-9)
+    assert both.setup_s == pytest.approx(1.6e-9, abs=2e-12) and both.hold_s == pytest.approx(0.2e-9, abs=2e-12)
+    again = measure.capture_window(t, clock, [early, late], 0.6, t_start=0.5e-9)
+    assert (again.setup_s, again.hold_s) == (both.setup_s, both.hold_s)
+    assert both.edges == 10 and both.transitions == 20
+
+
+def test_capture_window_refuses_what_it_cannot_read():
+    t = np.arange(0, 20e-9, 1e-12)
+    clock = _square(t, 4e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(t, clock, [np.full_like(t, 1.2)], 0.6)          # data that never moves
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(t, np.zeros_like(t), [clock], 0.6)              # no clock edge
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(t, clock, [], 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_window(t, clock, [clock[:-5]], 0.6)                     # a garbled waveform

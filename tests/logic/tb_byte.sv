@@ -1,6 +1,7 @@
 // tb_byte: the logic bench's HDL top (bench code, not IP; simulation only, under cocotb on Icarus).
 //
-// It makes the two clocks, instantiates ospod_byte, and plays back what the analog does, from tables
+// It makes the two clocks (rising edges together, as in the hardware), the read dividers' clocks of the strobe's
+// domain, instantiates ospod_byte, and plays back what the analog does, from tables
 // that the Python bench (tests/logic/test_byte.py) computes with the model and writes here:
 //   ZQ comparator: cmp_table[{swap, phase, pdcal, pucal}] is Model.zq_cmp for the replica's codes and the
 //     SWAP state. The comparator answers at the rising edge of zq_clk for the codes (and SWAP) that have been
@@ -14,11 +15,13 @@
 //     Model.slicer_bits at the Vref and delay codes on the byte's ports (rewritten by the bench whenever
 //     those codes change). The decisions are routed to the des2 outputs as the analog would: bit j of the
 //     burst is line bit j + shift (shift: which slicer gets bit 0, and the DRAM's latency in bits); the
-//     rise slicer has the even line bits R[k] = E[2k], the fall slicer the odd ones F[k] = E[2k + 1];
-//     at clk300 cycle m (counted from the gate opening, less lat cycles) the rise des2 holds
-//     R[2m + or_], R[2m + or_ + 1] (in Q0, Q1, or swapped when qr = 1) and the fall des2 F[2m + of_],
-//     F[2m + of_ + 1] (swapped when qf = 1). The same on all eight DQ (one strobe, one pair of dividers).
-//     With the gate closed the slicers are not clocked and the des2 outputs hold.
+//     rise slicer has the even line bits R[k] = E[2k], the fall slicer the odd ones F[k] = E[2k + 1]. The
+//     des2 outputs change on the read dividers' clocks rck_r and rck_f (the strobe's domain, below: their
+//     delay from the gate's opening, their drift and their offset are the case's), at rising edge k of rck_r
+//     (counted from the gate opening, less lat) the rise des2's Q0 takes R[2k + or_] and at the falling edge
+//     after it Q1 takes R[2k + or_ + 1]; the fall des2 F[2k + of_], F[2k + of_ + 1] on rck_f. The same on all
+//     eight DQ (one strobe, one pair of dividers). With the gate closed the slicers are not clocked and the
+//     des2 outputs hold.
 //   Phase detector: pd_tab holds the four flip-flops' bits at every delay code (bits 4c+3 .. 4c: pd0, pd90,
 //     pd180, pd270 at code c), from Model.dlycal_bits at the case's strobe phase; the byte's pd follows the
 //     delay code on its port at once (the flip-flops on the 600 MHz phases would, within a few ns of the line
@@ -36,8 +39,17 @@ module tb_byte #(
     localparam int SL = PRE + 127;
 
     logic clk75 = 1'b0, clk300 = 1'b0, rst_n = 1'b0;
-    always #1667 clk300 = ~clk300;      // 3.334 ns
-    always #6668 clk75 = ~clk75;        // 13.336 ns, four clk300 periods, rising edges together
+    // 3.334 ns and 13.336 ns (four clk300 periods, rising edges together), toggled in one process so that both
+    // edges of a time step come before any flip-flop's update in it: a register of one clock that changes at a
+    // common edge is seen by the other clock's flip-flops at their next edge, as the hardware's single-period
+    // paths between them are timed (with two processes Icarus let clk300's flip-flops at a common edge see clk75's
+    // new values, a period early)
+    integer clk_half = 0;
+    always #1667 begin
+        clk300 = ~clk300;
+        if (clk_half % 4 == 0) clk75 = ~clk75;
+        clk_half = clk_half + 1;
+    end
 
     logic [127:0] tx_word = '0;
     wire  [127:0] rx_word;
@@ -49,7 +61,8 @@ module tb_byte #(
     wire  [31:0]  tx_nib;
     wire  [3:0]   dqs_nib, dbi_nib;
     wire          dqs_drive;
-    logic [31:0]  rx_bits = '1;
+    wire  [31:0]  rx_bits;
+    logic         rck_r = 1'b0, rck_f = 1'b0;     // the read dividers' clocks (below)
     wire  [3:0]   pdcal, pucal, zq_pdcal, zq_pucal;
     wire          zq_phase, zq_swap, zq_clk, zq_en;
     logic         zq_cmp = 1'b0;
@@ -67,6 +80,7 @@ module tb_byte #(
         .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dbi_nib(dbi_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits),
+        .rck_r(rck_r), .rck_f(rck_f),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
         .zq_phase(zq_phase), .zq_swap(zq_swap), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd));
@@ -93,12 +107,25 @@ module tb_byte #(
         if (since < min_since) min_since = since;
     end
 
-    // ---------------- read data
+    // ---------------- read data, in the strobe's domain
+    // The read dividers' clocks: rck_r's first rising edge comes rck_d ps after the gate opens (the strobe path's
+    // delay D, from dqs_en to the divider's output), then one every clk300 period (3334 ps) while the gate stays
+    // open, each of the first |drift| periods 1 ps longer (drift > 0) or shorter (drift < 0): the strobe path
+    // drifting by drift ps during the read; rck_f runs rck_f_off ps after rck_r (+833 or -833: the two dividers
+    // on the two phases of the delayed strobe). With the gate closed both clocks stop low (dqs_rx's EN is the
+    // gate) and the des2 outputs hold. Each des2 takes its slicer's bit at its clock's rising edge into Q0 and at
+    // the falling edge into Q1, its output TCQ ps after the edge: the rise des2 holds R[2k + or_] in Q0 from rising
+    // edge k (counted from 0 at the gate's opening, less lat) and R[2k + or_ + 1] in Q1 from the falling edge
+    // after it, the fall des2 F[2k + of_] and F[2k + of_ + 1] on rck_f; the same on all eight DQ. The read FIFO
+    // takes each pair at its clock's next rising edge, so the pair it reads at the FIFO's n-th read is the one of
+    // edge n - 1 (Q0 the earlier bit: the order within a pair is fixed by design, qr and qf stay 0).
+    localparam int TCQ = 170;
     logic [SL-1:0] start_bits = '1;
     logic [126:0]  per_bits = '1;
     integer or_ = 0, of_ = 0, qr = 0, qf = 0, shift = 0, lat = 0;
-    integer m = 0;
-    logic   gate_d = 1'b0;
+    integer rck_d = 2500, rck_f_off = 833, drift = 0;
+    logic   rq0 = 1'b1, rq1 = 1'b1, fq0 = 1'b1, fq1 = 1'b1;
+    integer rck_r_edges = 0, rck_f_edges = 0;         // rising edges since reset, for the bench's checks
 
     function automatic logic dec(input integer j);      // the decision for burst bit j
         if (j < 0) return 1'b1;
@@ -108,21 +135,43 @@ module tb_byte #(
     function automatic logic line(input integer j);     // line bit j
         return dec(j - shift);
     endfunction
+    function automatic integer half(input integer k, input integer second);   // a half period, drift in it
+        integer extra;
+        extra = (k < (drift < 0 ? -drift : drift)) ? (drift < 0 ? -1 : 1) : 0;
+        return second ? 1667 + extra : 1667;
+    endfunction
 
-    always @(posedge clk300) begin
-        logic a, b, c, d;
-        gate_d <= dqs_en;
-        if (dqs_en) begin
-            integer mm;
-            mm = (dqs_en && !gate_d) ? -lat : m;
-            a = line(2 * (2 * mm + or_));          // R[2m + or_]
-            b = line(2 * (2 * mm + or_ + 1));      // R[2m + or_ + 1]
-            c = line(2 * (2 * mm + of_) + 1);      // F[2m + of_]
-            d = line(2 * (2 * mm + of_ + 1) + 1);  // F[2m + of_ + 1]
-            rx_bits <= {8{(qf != 0) ? c : d, (qf != 0) ? d : c, (qr != 0) ? a : b, (qr != 0) ? b : a}};
-            m <= mm + 1;
+    always @(posedge dqs_en) begin : strobe_r
+        integer k;
+        #(rck_d);
+        k = 0;
+        while (dqs_en) begin
+            rck_r = 1'b1;
+            rck_r_edges = rck_r_edges + 1;
+            rq0 <= #(TCQ) line(2 * (2 * (k - lat) + or_));
+            #(half(k, 0));
+            rck_r = 1'b0;
+            rq1 <= #(TCQ) line(2 * (2 * (k - lat) + or_ + 1));
+            #(half(k, 1));
+            k = k + 1;
         end
     end
+    always @(posedge dqs_en) begin : strobe_f
+        integer k;
+        #(rck_d + rck_f_off);
+        k = 0;
+        while (dqs_en) begin
+            rck_f = 1'b1;
+            rck_f_edges = rck_f_edges + 1;
+            fq0 <= #(TCQ) line(2 * (2 * (k - lat) + of_) + 1);
+            #(half(k, 0));
+            rck_f = 1'b0;
+            fq1 <= #(TCQ) line(2 * (2 * (k - lat) + of_ + 1) + 1);
+            #(half(k, 1));
+            k = k + 1;
+        end
+    end
+    assign rx_bits = {8{fq1, fq0, rq1, rq0}};
 
     // ---------------- record of the first valid words
     logic [64*16*8-1:0] rec = '0;

@@ -171,7 +171,7 @@ class Bench:
         dut.code_bad.value = 0
         self.legs_model = None
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
-        for key in ("or_", "of_", "qr", "qf", "shift", "lat"):
+        for key in ("or_", "of_", "qr", "qf", "shift", "lat", "rck_d", "rck_f_off", "drift"):
             getattr(dut, key).value = cfg[key]
         # the phase detector: the model's bits at every delay code at the case's strobe phase (or stuck)
         self.pd_rows = None
@@ -1186,7 +1186,7 @@ async def logic_bench(dut):
         for case in spec["cases"]:
             bench.case = case["name"]
             model = ref.ZqPart.load(case["model"]) if case["kind"] == "zq" else Model.load(case["model"])
-            cfg = ref.case_config(case["name"])
+            cfg = ref.case_config(case["name"]) | case.get("strobe", {})
             bench.spec = case
             await bench.reset(model, cfg)
             codes = await run[case["kind"]](case)

@@ -34,6 +34,7 @@ listed below and in `signoff/pending`.
  DQS    1010 (kit tie cells) -> [ser4 on CK90/CK270 (own clkdiv2)] -> Q/QB -> [pod_driver] x2 -> DQS_T/DQS_C
  read   DRAM (40 ohm, edge-aligned DQS) -> channel -> [pad_esd] -> pull-up legs as 60 ohm ODT (4 legs)
         -> [slicer x2: rise / fall of the delayed strobe, against vref_dac] -> [des2 x2] -> 4 x 300 Mb/s
+        on the read dividers' clocks -> [ospod_rx_fifo: into clk300 at a fixed latency from the gate]
         -> [ospod_rx_gearbox: alignment found by training] -> 16-bit words (75 MHz)
  strobe DQS_T/DQS_C -> [dqs_rx, EN = strobe gate] -> [dqs_dly, 6-bit code] -> OUT / OUTB -> slicer clocks,
         [clkdiv2] x2 -> des2 clocks
@@ -380,13 +381,17 @@ found while building it").
 
 The byte's logic is synthesisable SystemVerilog in `rtl/`, one module a file (`default_nettype none`,
 asynchronous active-low resets, no latches), on the blocks page's names. Clocks: clk75 (word clock) and
-clk300 (4x, one source, rising edges aligned); only the gearboxes use clk300, and every clk75 <-> clk300
-path is a plain one-clk300-period path (3.33 ns). The register map is in `docs/registers.md`.
+clk300 (4x, one source, rising edges aligned); only the gearboxes and the read FIFO's read side use clk300, and
+every clk75 <-> clk300 path is a plain one-clk300-period path (3.33 ns). The read dividers' clocks rck_r and rck_f
+(the strobe's domain: two inputs that the blocks page does not list, added with the read FIFO) clock only the read
+FIFO's write side; the crossing is ordered by the FIFO's fixed read latency (design note "Read FIFO: the strobe's
+domain into clk300 at a fixed latency"). The register map is in `docs/registers.md`.
 
 | module | function |
 |---|---|
 | ospod_tx_gearbox | 16-bit word at 75 MHz to four nibbles at 300 MHz for ser4; word bit 0 first, nibble bit 0 = D0 |
-| ospod_rx_gearbox | the two des2s' four bits a 300 MHz cycle to 16-bit words; an alignment select of 16 orders (each des2's Q0/Q1 order, and four pairings of the two des2s) found by training; the word start found from the start of a read burst |
+| ospod_rx_fifo | the read FIFO: the des2 bits taken on their own divider clock's rising edge (Q0 the earlier bit of each pair), four entries a divider, write pointers held at 0 while the gate is closed; read in clk300 from the third cycle after the gate's opening, one entry a cycle, the first entry (the last burst's bits) read as ones: safe for a strobe delay D from the gate's opening to the first divider edge of -3.3 to 10 ns less 1.3 ns of read path, against 1.8 to 5.7 ns over corners, delay codes and the dividers' start |
+| ospod_rx_gearbox | the two des2s' four bits a 300 MHz cycle (from the read FIFO) to 16-bit words; an alignment select of 16 orders (each des2's Q0/Q1 order, and four pairings of the two des2s) found by training; the word start found from the start of a read burst |
 | ospod_prbs7 | PRBS7 (x^7 + x^6 + 1, as ospod.prbs) word generator, and a self-synchronising checker with a lock flag and a saturating error count; a stream of zeros never locks |
 | ospod_zq_cal | chopped binary search: each side (pull-down, then pull-up against it) searched over 16 codes in four tries with the comparator's inputs in one order (SWAP 0) and exchanged (SWAP 1), the side's code between the two, (a + b + 1) >> 1, so that the comparator's own offset cancels; settle wait, synchronised comparator, time-out; a side fails and loads no code when its code between is 0 or 15 (both orders at one end: open or shorted ZQ) or its two orders lie more than 8 codes apart (no comparator offset explains it), while one order at an end is kept; short calibration: each order's code steps by at most one within 0..15 where the answer changes between adjacent codes, and fails, loading nothing, on one answer at every try of an order's window or a side's code between at 0 or 15; refused without a successful long calibration since the last failure (ZQ_STATUS) |
 | ospod_train | delay-line calibration against the quarter clock phases (four kit flip-flops on the delayed strobe; H = half a UI in codes, from every same-direction change of adjacent quarters, kept in quarter codes), then delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; the centre of a passing run inside the range, else a whole failing run's centre +/- H (CENTRED_FAIL), else the clipped run's centre (CLIPPED); DLYCAL_FAIL falls back to the window rule; fail when nothing passes; time-out |
@@ -400,7 +405,10 @@ tables of known shape and ospod_zq_cal alone on comparator tables of known shape
 rule's steps, flat answers, the range's ends, the refusal), then closes the loops of ospod_byte around the
 model: the ZQ comparator answers from `Model.zq_cmp` in both SWAP states, the slicers' decisions come from
 `Model.slicer_bits` at the Vref and delay codes, PUCAL and the ODT legs on the ports (the model at the codes in
-force, `Model.at_codes`), routed to the des2 outputs in an order the bench picks from a fixed seed per case, the
+force, `Model.at_codes`), routed to the des2 outputs in an order the bench picks from a fixed seed per case and
+clocked there on the read dividers' clocks, which the bench starts 1.8 to 5.7 ns after the gate's opening (the
+strobe's spread, picked per case), one UI apart either way, drifting by up to 300 ps during the read (so that
+every case crosses the read FIFO at its own strobe phase), the
 write receiver's from `Model.write_bits` at PDCAL and the write legs, and the phase detector's four bits from
 `Model.dlycal_bits` at the delay code on the port. In every case it checks that the driver's codes never change
 with a leg enable on in the cycle before or after. Cases: every `tests/cases/model_*.json`, and from each an
@@ -419,8 +427,9 @@ a Vref DAC so narrow that every code passes, idle (entry by the register and by 
 code and register kept over 2000 clocks, the exit's timing and the new burst's words error-free after it), the
 periodic calibration driven through the replica's and the legs' drift over 0 to 95 degC from the model's
 temperature while the bus carries read and write bursts (each step at most one code, inside 1..14, within a
-code of a long search, each new code applied between bursts, every burst error-free) and write DBI against its
-Python twin (`ospod.rtl.dbi_encode`); at the fast corner's model the strobe at three more phases against ck0
+code of a long search, each new code applied between bursts, every burst error-free), write DBI against its
+Python twin (`ospod.rtl.dbi_encode`) and the read FIFO at the two ends of the strobe's spread, each drifting
+outward by 300 ps (`fifo_early`, `fifo_late`: every mission word in place); at the fast corner's model the strobe at three more phases against ck0
 (T/8, T/4, 3T/8) and a stuck phase detector. Sign-off runs the bench at each corner on that corner's
 models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` at tt; the registers and the
 narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case

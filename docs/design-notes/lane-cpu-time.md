@@ -133,3 +133,39 @@ Not taken: the ZQ replica's threshold search with fewer halvings (about 0.15 CPU
 bypass` (no gain: the kit's MOS are OSDI models), more Newton iterations or other operating-point settings for the
 step runs (within the noise: 30-38 s against 38-45), the read step runs merged into one deck of four DQ (about
 a third of their cost, but a new lane deck).
+
+## One simulation for each distinct deck, fewer lane bits, the jobs side by side (2026-12-20)
+
+**Cause.** Run CI beb71cb took 48.5 minutes on 8 cores and 282 CPU-minutes (`python -m ospod.cost`: the
+project's ngspice runs 225). Of that, the benches `model` and `lane` simulated the same model stage at each corner
+(the delay line's 64 codes, the read step runs, the ZQ replica, the slicer samples: about 11 CPU-minutes a corner
+twice), and `ron` and `slew` the ZQ replica's characterisation and a leg's table again (about 1.5 a bench and
+corner). Keying the decks of that run by what ngspice reads showed 201 decks in 90 distinct runs: 47 CPU-minutes
+spent on runs already simulated. The lane launched 168 bits a pin for a lag search of 0..40, where the lag cannot
+exceed the 24 settle bits. The flow ran alone on eight threads while most of its stages use one or two, and the
+drawn blocks' configurations ran after ospod's.
+
+**Fix.**
+- ospod.reuse (ospod.spice.run_with_usage): a deck whose inputs equal those of a run already simulated, byte
+  for byte (the lines ngspice reads with the project's includes in place, the cells the deck reaches, the kit's
+  files and ngspice by their stamps), gets that run's files (log, tables) instead of a simulation; DECK.reused
+  names the run, DECK.usage counts no CPU, ospod.cost counts them. Two runs of one key at once: one simulates,
+  the other waits on the key's lock. A failed run keeps nothing. Tests: the same deck in another folder reused, a
+  changed deck, include, nested include, reached cell or kit section simulated, an unreached cell not counted, a
+  failed run kept nowhere, three at once simulated once, a kept run without its files refused.
+- The lane launches 156 bits a pin and searches lags 0..25 (settle_bits + 1): 131 bits compared at the largest
+  lag, 133-141 a pin at the lags seen (write 15-18, read 22); ospod.lane.run refuses a plan that leaves under a
+  PRBS7 period at any lag.
+- .ci/run runs the tests, the flow and the drawn blocks' sign-offs side by side, then ospod's. Beside other jobs
+  the placer's OpenMP threads spun (674 CPU-s against 176 alone, run CI ca5e4c1): the flow's make now runs with
+  OMP_WAIT_POLICY=PASSIVE (alone: 26.3 CPU-minutes and 7.9 minutes, against 28 and 7.6; the same layout, 243,821
+  um^2).
+
+**Measured.** Run CI ca5e4c1 (a clean clone, this 8-core machine, nothing else running, 13:50-14:33 UTC): every
+configuration SIGNOFF PASS (ospod spec 30 of 30, faults 3 of 3), **42.4 minutes** and 232 CPU-minutes (user and
+system time of .ci/run and all it started; 282 in run CI beb71cb), at most 1.6 GB in one process; the
+project's ngspice runs 169 CPU-minutes in 226 decks, 111 of them reused; ospod's spec stage 29.2 minutes (34.7),
+its faults 3.2. The lane's write decks 1,247-1,480 CPU-s a corner and its read decks 830-864 (1,364-1,543 and
+902-942 at 168 bits); errors 0, 268 read bits and 276-282 write bits compared; the rows' figures as before
+within the lane's own spread (read eye 493.5 / 452.3 / 526.7 mV at tt / slow / fast, the same to 0.1 mV; write
+energy 9.02 pJ/bit at tt).
