@@ -16,12 +16,11 @@ search that cancels the comparator's own offset, over 16 mismatch samples too, a
 calibration; idle keeps every trained code, and its exit is back to error-free data in 18 word clocks at every
 corner (limit 32); a periodic short ZQ calibration tracks drift, applied between bursts; the logic goes through
 the kit's stock OpenROAD flow, routed with no violation, setup and hold met; the datasheet is generated from
-sign-off's own output (`docs/datasheet.md`). In run CI beb71cb every row of the specification is met (spec 30 of 30) and the two drawn blocks'
-configurations end **SIGNOFF PASS**; signoff/ospod.toml ended SIGNOFF FAIL there only because its comparator-sense
-fault was not counted caught (fixed after it; see Results). CI's cost is over both of its aims: 48.5 minutes on
-8 cores (aim 45) and, by its CPU time, about 140 minutes or more on two (aim 110; CI stops at 120): pending,
-ci-budget. Beyond the specification: write data-bus inversion in the logic and a half-speed mode (600 Mb/s,
-retrained, error-free on the transistor lane at tt); write leveling and read DBI are not built. Everything open is
+sign-off's own output (`docs/datasheet.md`). In run CI 3782797 every row of the specification is met (spec 30 of
+30) and all three configurations end **SIGNOFF PASS** (ospod, pod_legs, zq_replica; every fault caught). CI's cost
+is over its two-core aim: held to two cores the whole `.ci/run` took 141 minutes (aim 110), over the 120 minutes at which CI stops on such a machine, so CI would not finish there; on eight cores it took 42.4 minutes before the read FIFO (aim 45) and was not run alone after it (pending, ci-budget). Beyond the specification: write data-bus inversion in the logic, a half-speed mode (600 Mb/s,
+retrained, error-free on the transistor lane at tt) and the read FIFO from the strobe's domain into the logic's
+clock; write leveling, read DBI and the strobe gate found by training are not built. Everything open is
 listed below and in `signoff/pending`.
 
 ## Block diagram
@@ -86,44 +85,36 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Runs named **CI beb71cb** and **CI 634b863**: `.ci/run` on a clean clone of each commit with `../shared` beside
-it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI beb71cb (10:47-11:35 UTC, nothing else running):
-778 tests passed; the logic's flow built in 7.6 minutes (eight threads, 28 CPU-minutes); `signoff run signoff/ospod.toml`: spec
-**30 of 30 items passed**, lock passed, faults 2 of 3: the comparator-sense fault was not counted caught, because
-the logic bench, which then stopped after its failing unit bench, printed the same at every corner (sign-off
-refuses such a bench; fixed in commit 634b863, which runs the byte's cases whatever the units give); hence
-SIGNOFF FAIL on that configuration. `signoff run signoff/pod_legs.toml` and `signoff run
-signoff/zq_replica.toml` ended **SIGNOFF PASS** (lock, drc, lvs, pex, every row, each layout fault caught). The
-whole `.ci/run` took **48.5 minutes** (spec 34.7) and 282 CPU-minutes (user and system time of .ci/run and all it
-started), with at most 1.6 GB in one process: over the 45-minute aim (pending, ci-budget). Run CI 634b863
-(11:39 UTC), the fault-accounting fix, was started on a clean clone and stopped in its sign-off's
-spec stage at 12:21 to give its cores to the calibration cases below, so the final commit has no whole clean-clone
-run: its changes against beb71cb are that fix (the logic bench runs the byte's cases whatever its unit benches
-give, as it did before this issue's work) and docs; `signoff run signoff/ospod.toml --only faults` on it by hand
-(started at 12:22, beside the calibration cases) had not ended when this README was written: it reruns the
-whole spec as its clean baseline; under the comparator-sense fault its logic bench had printed failures = 184 / 112
-/ 134 at tt / slow / fast (not the same at every corner, so countable as caught against the clean run's 0, which
-run CI beb71cb gave at every corner); its verdict was not seen.
-The commits after it change only the README, the datasheet and its template, docs/cal-cases.md, the eye plots, design notes and pending's
-ci-budget line.
+Runs named **CI 3782797**, **CI T2 3782797** and **CI ca5e4c1**: `.ci/run` on a clean clone of each commit with
+`../shared` beside it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI 3782797 (15:37-16:31 UTC,
+held to six cores with `taskset -c 2-7`, beside run CI T2 3782797 on the other two): 796 tests passed; the logic's
+flow built in 11.7 minutes (six threads); `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30 items
+passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; `signoff run signoff/pod_legs.toml` and `signoff run
+signoff/zq_replica.toml` **SIGNOFF PASS** (lock, drc, lvs, pex, every row, each layout fault caught); the whole
+`.ci/run` took 54.1 minutes and 264 CPU-minutes (user and system time of .ci/run and all it started), at most 1.6
+GB in one process. Run CI T2 3782797 (15:37 UTC, held to two cores with `taskset -c 0,1`, the six-core run beside
+it for its first 54 minutes): every configuration **SIGNOFF PASS** with the same figures, **141.0 minutes** and 273 CPU-minutes: the tests 5 minutes, the flow 28 (route 19.5 on two threads beside the drawn blocks' sign-off), ospod's spec stage 107, its faults 5.6: over the 110-minute aim and over the 120 minutes at which CI stops on a two-core machine (pending, ci-budget). Run CI ca5e4c1 (13:50-14:33 UTC, the commit before the read FIFO,
+nothing else running, all eight cores): every configuration SIGNOFF PASS, **42.4 minutes**, 232 CPU-minutes; its
+rows' figures are those of run CI 3782797 to the printed digit except the flow's (the read FIFO) and the logic
+bench's case counts. The commits after 3782797 change only the README, the datasheet, design notes and pending.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
 bcs passives). **Extracted** means: the drawn blocks, the leg array (pod_legs) and the ZQ replica (zq_replica),
 are simulated from their extractions (wire resistance included) inside the bench, and every other block from its
 schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending line
-undrawn-blocks). The lane launches 168 PRBS7 bits a pin and compares the bits after 24 settling UI; a short run
+undrawn-blocks). The lane launches 156 PRBS7 bits a pin and compares the bits after 24 settling UI; a short run
 proves no low error rate. The model's figures are estimates: its bathtub assumes 30 ps peak-to-peak deterministic
 jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise).
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 300 bits (DQ0 + DQ1) at tt | lane: transistors, extracted array and replica | met |
-| prbs_tt_read_errors | 0 | 0 errors in 292 bits at tt | lane | met |
-| prbs_write_errors | 0 | 0 / 0 / 0 (300 / 306 / 304 bits) | lane | met, on the codes the logic found |
-| prbs_read_errors | 0 | 0 / 0 / 0 (292 / 292 / 292 bits) | lane (the array's pull-up legs as ODT) | met, on the codes the logic found |
-| prbs_write_bits | >= 254 | 300 (least of 300 / 306 / 304) | lane | met |
-| prbs_read_bits | >= 254 | 292 (least of the three) | lane | met |
+| prbs_tt_write_errors | 0 | 0 errors in 276 bits (DQ0 + DQ1) at tt | lane: transistors, extracted array and replica | met |
+| prbs_tt_read_errors | 0 | 0 errors in 268 bits at tt | lane | met |
+| prbs_write_errors | 0 | 0 / 0 / 0 (276 / 282 / 280 bits) | lane | met, on the codes the logic found |
+| prbs_read_errors | 0 | 0 / 0 / 0 (268 / 268 / 268 bits) | lane (the array's pull-up legs as ODT) | met, on the codes the logic found |
+| prbs_write_bits | >= 254 | 276 (least of 276 / 282 / 280) | lane | met |
+| prbs_read_bits | >= 254 | 268 (least of the three) | lane | met |
 | ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 214.0 / 244.4 / 305.5 (tt), 214.5 / 241.0 / 298.9 (slow), 217.9 / 248.4 / 305.7 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code on the extracted replica's model | met after extraction |
 | ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.1 / 239.8 / 222.1 (tt), 258.6 / 233.2 / 219.4 (slow), 296.3 / 254.0 / 230.1 (fast) | bench `ron` | met after extraction |
 | ron_mismatch | +/-10 % | -1.90 / -3.29 / +2.33 % | bench `ron` | met after extraction |
@@ -138,10 +129,10 @@ jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .no
 | model_eye_height_agreement | <= 20 % | 7.7 / 7.5 / 7.3 % (model 455.3 / 418.3 / 488.4 mV against 493.5 / 452.3 / 526.7; signed -7.7 / -7.5 / -7.3 %: the model's eye below the lane's, a bound that holds) | model against lane | met |
 | model_eye_width_agreement | <= 20 % | 4.6 / 4.1 / 4.2 % (model 0.904 / 0.898 / 0.914 UI; signed -4.6 / -4.1 / -4.2 %) | model against lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.3 / +25.5 mV at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (52 / 42 / 45 cases) | met |
-| logic_bench_checks | >= 1 | 301 / 241 / 328 (listed misses 2 / 4 / 0) | logic bench | met |
-| flow_setup_slack | >= 0 ns | +0.226 ns (slow library; fast +1.747) | the routed logic, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
-| flow_hold_slack | >= 0 ns | +0.036 ns (fast; slow +0.189) | bench `flow` | met |
+| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (54 / 44 / 47 cases) | met |
+| logic_bench_checks | >= 1 | 349 / 289 / 376 (listed misses 2 / 4 / 0) | logic bench | met |
+| flow_setup_slack | >= 0 ns | +0.153 ns (slow library; fast +0.867) | the routed logic with the read FIFO, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
+| flow_hold_slack | >= 0 ns | +0.032 ns (fast; slow +0.221) | bench `flow` | met |
 | flow_violations | 0 | 0 (and 0 max-slew, 0 max-capacitance violations) | bench `flow` | met |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.753 / 0.762 / 0.747 pF (driver hi-Z, pad and ESD) | bench `cpin`, extracted array | met after extraction |
 | timing_margin_1e12 (stretch) | >= 0.25 UI | 0.763 / 0.753 / 0.775 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
@@ -153,7 +144,7 @@ jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .no
 | zqrep_pu_0p5_mismatch (zq_replica.toml) | 216-264 ohm, mean -/+ 3 sigma, 16 samples | 237.6 / 242.8 ohm at tt | bench `zqrep` | met |
 | zqrep_off_current (zq_replica.toml) | <= 5 uA | 0.0038 / 0.0064 / 0.0088 uA | bench `zqrep`: EN low, the codes kept, ZQ on the 240 ohm | met |
 
-Codes the logic found on the model, per corner (run CI beb71cb; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (runs CI beb71cb and CI 3782797, the same; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
@@ -188,7 +179,7 @@ calibration (EN low) every replica leg gate and the ladder's foot switch are off
 settings, not trained; the ODT is on only while the byte reads, and the driver's codes change only on a quiet bus
 (design note "Driver codes changed mid-burst, and a read termination that was never off").
 
-**Idle and its exit** (run CI beb71cb, bench `model`; design note "Idle: what is switched off, what the exit costs,
+**Idle and its exit** (runs CI beb71cb and CI 3782797, the same figures; bench `model`; design note "Idle: what is switched off, what the exit costs,
 and three faults found while building it"). In idle every driver leg is off (the pins on the DRAM's own
 termination), the strobe receiver's tail, the Vref DAC's ladder and the whole ZQ replica are off (EN low: every leg
 gate and the ladder's foot switch), every code is kept, and the strobe delay line's bias stays on (its 0.6 us
@@ -209,14 +200,17 @@ runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logi
 through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
 code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI beb71cb: `make flow` in the build step, then the bench `flow`; design note "The
-logic's OpenROAD flow"): ospod_byte through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the
-kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the specification's corners.
-14,240 cells (fillers out) and 243,821 um^2 after route; the flow took 7.6 minutes and 28 CPU-minutes on eight
-threads (synthesis 37 s, floorplan 18 s, place 85 s, clock tree 29 s, route 230 s, final report 56 s); the judge, one corner at a time
-with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.226 ns at slow, +1.747 ns at fast; hold
-+0.189 / +0.036 ns; 0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.573 and 0.591
-at slow). The worst setup path is the rx gearbox's burst search (hunt_d to word300). The judge fails a corner
+**The logic's layout** (run CI 3782797: `make flow` in the build step, then the bench `flow`; design note "The
+logic's OpenROAD flow"): ospod_byte with the read FIFO through the kit's stock ORFS flow (platform ihp-sg13g2),
+repaired at the kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the
+specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r, rck_f); 15,149 cells (fillers
+out) and 263,739 um^2 after route (14,240 and 243,821 before the FIFO); the flow took 11.7 minutes and 33
+CPU-minutes on six threads beside the drawn blocks' sign-off and a second CI run (synthesis 42 s, floorplan 24 s,
+place 155 s, clock tree 54 s, route 354 s, final report 67 s); the judge, one corner at a time with the routed RC
+scaled by 1.11 and 0.89 and the 5 % derate: setup +0.153 ns at slow, +0.867 ns at fast; hold +0.221 / +0.032 ns;
+0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.350 and 0.587 at slow). The worst
+setup path is the rx gearbox's burst search (hunt_q to word300); the read FIFO's crossing, its entries to the read
+register, has 0.185 ns left of its 1.3 ns. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").
 
@@ -234,10 +228,22 @@ that passed an untimed design").
   fall to about 5.7 pJ/bit: an estimate scaling that whole share by the low pins (not simulated on
   transistors; the DBI_n pin's driver is not in the lane). Read DBI is not built.
 - Write leveling is not built: it needs a write-side strobe delay, which the blocks page does not have.
+- The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
+  des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
+  opening, safe for a strobe delay of -3.3 to 8.7 ns from the opening to the first divider edge against 1.8 to
+  5.7 ns over the locked corners, the delay codes and the dividers' start; the SDC times the crossing (its data
+  path within 1.3 ns), the logic bench clocks every case at its own strobe phase over that spread with up to 300
+  ps of drift, and tests/test_rx_fifo.py holds the window's end (3 clk300 periods on the bench's clocks). The
+  window that its first stage, kit flip-flops at each divider clock's rising edge, sees on the transistor lane:
+  setup 1,352-1,506 ps and hold 142-272 ps over the corners (run CI ca5e4c1's read waveforms), against the kit
+  flip-flop's 0.40 ns and 0.095 ns at the Liberty's slow end; those flip-flops are not in the transistor deck.
+  Not built yet: the strobe gate found by training, a reset of the read dividers' phase from the gate, read DBI,
+  write leveling, the half-speed lane at slow and fast, the logic bench's per-DQ patterns, and the idle exit's
+  margin.
 
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,
-11:39-12:44 UTC, on commit 634b863's sources, beside run CI 634b863; the whole table in `docs/cal-cases.md`): 45
+11:39-12:44 UTC, on commit 634b863's sources, beside a clean-clone CI run of that commit, which was stopped; the whole table in `docs/cal-cases.md`): 45
 PVT cases (process tt, ss, ff, sf, fs; VDD = VDDQ = 1.14, 1.2, 1.26 V; 0, 27, 95 degC) and four split supplies
 (VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14 at ss 95 degC and ff 0 degC), the logic's codes on the replica's model at each
 case (schematic: the replica's schematic and the schematic leg; extracted: the drawn replica and every leg of the
@@ -259,21 +265,23 @@ two in separate decks (their devices draw independently). Every sample landed on
 at 0.5 VDDQ read pull-down 246.4 ohm mean, sigma 0.84 (243.9 to 248.9 at mean -/+ 3 sigma) and pull-up 239.2 ohm,
 sigma 1.44 (234.9 to 243.5); no sample left a row (the table in `docs/cal-cases.md`).
 
-What it costs (run CI beb71cb, each ngspice run's CPU from its DECK.usage, `python -m ospod.cost build/signoff`):
-the lane's write decks 1,364-1,543 CPU seconds a corner and its read decks 902-942; each model stage about 13
-CPU-minutes (the bench `model`'s with its idle deck, the bench `lane`'s without: benches share no results); the
-benches `slew` and `ron` about 2 and 1.6 CPU-minutes a corner (the extracted replica's characterisation in each);
-the logic's flow 28 CPU-minutes on eight threads. In all 282 CPU-minutes and 48.5 minutes on eight cores,
-against 227 and 44.2 in run CI b42df22: the drawn replica's extraction in every replica bench, its comparator's
-mismatch deck, the read path's two step runs in place of one pulse and the new configuration zq_replica.toml added
-more than the cuts took away (design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes", last
-section: the faults' short runs, the read-only model of the sign-off benches, the slew bench without a leg table).
-**On two cores:** not measured whole on this commit. A clean clone of commit ee843b2 (the same benches but the
-logic bench's case fix and the slicer samples' seed fix, both cheap) held to two cores (`taskset -c 0,1`, the
-flow on two threads) beside a second run on the other six cores had, after 43 minutes of sign-off, finished only
-the lane bench's model stages, and was stopped; by run CI beb71cb's CPU time (282 CPU-minutes over two cores) a
-whole run would take about 140 minutes or more: over the 110-minute aim and over CI's 120-minute limit on such a
-machine (pending, ci-budget).
+What it costs (each ngspice run's CPU from its DECK.usage, `python -m ospod.cost build/signoff`; design note "Lane:
+CPU time a corner, against an aim of about 12 CPU minutes", last sections). An ngspice deck whose inputs equal a run
+already simulated is taken from that run (ospod.reuse): the benches `model` and `lane` simulate each corner's model
+stage once between them, and `ron` and `slew` reuse the ZQ replica's characterisation and the leg's table (run CI
+ca5e4c1: 226 decks, 111 of them reused; 47 CPU-minutes that run CI beb71cb's decks spent again). The lane launches
+156 bits a pin (168 before; a lag cannot exceed the 24 settle bits, so lags 0..25 are searched). .ci/run runs the
+tests, the flow and the drawn blocks' configurations side by side, then ospod's, and the flow's OpenMP threads sleep
+while they wait (beside other jobs they had spun: the placer's 674 CPU-seconds against 176 alone). On eight cores,
+run CI ca5e4c1: **42.4 minutes** and 232 CPU-minutes (48.5 and 282 in run CI beb71cb): the lane's write decks
+1,247-1,480 CPU-seconds a corner and its read decks 830-864, the model stages 5-13 CPU-minutes a corner, the flow 33
+CPU-minutes on eight threads. With the read FIFO (run CI 3782797, six cores beside the two-core run): 54.1 minutes
+and 264 CPU-minutes (the contention raises each run's CPU: the project's ngspice runs 192 CPU-minutes against 169).
+**On two cores** (run CI T2 3782797): 141.0 minutes and 273 CPU-minutes, the six-core run beside it for its first 54
+minutes; the project's ngspice runs 199 CPU-minutes (each lane write deck 1,480-1,500 CPU-seconds against 1,307 in
+run CI ca5e4c1 alone on eight cores: sharing two cores four ways, and the other run's memory traffic, raise each
+run's CPU by 15-25 %), the flow 34 CPU-minutes. CI would be stopped at 120 minutes on such a machine: the aim of 110
+is missed by about a quarter of the work (pending, ci-budget, with the levers not yet taken).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -285,7 +293,7 @@ its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow
 RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 634b863"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 3782797"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
@@ -439,8 +447,9 @@ it was measured, and the trained delay within one code of the model's eye centre
 offsets, where the pull-up inherits the pull-down's rounding: design note "zq: the chopped search") is listed and
 counted apart, not as a failure.
 `make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
-In run CI beb71cb the bench at tt, slow and fast: 0 failures, 301 / 241 / 328 checks, 52 / 42 / 45 cases, 2 / 4 / 0
-listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 209 / 202 / 201 s.
+In run CI 3782797 the bench at tt, slow and fast: 0 failures, 349 / 289 / 376 checks, 54 / 44 / 47 cases, 2 / 4 / 0
+listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 297 / 219 / 300 s
+(on six cores beside a second CI run).
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 

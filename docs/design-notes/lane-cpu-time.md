@@ -169,3 +169,20 @@ its faults 3.2. The lane's write decks 1,247-1,480 CPU-s a corner and its read d
 902-942 at 168 bits); errors 0, 268 read bits and 276-282 write bits compared; the rows' figures as before
 within the lane's own spread (read eye 493.5 / 452.3 / 526.7 mV at tt / slow / fast, the same to 0.1 mV; write
 energy 9.02 pJ/bit at tt).
+
+**With the read FIFO, on two and six cores (commit 3782797, 15:37 UTC).** Two clean clones side by side: run CI T2
+3782797 held to cores 0-1 and run CI 3782797 to cores 2-7. The six-core run: SIGNOFF PASS everywhere, 54.1
+minutes, 264 CPU-minutes; the contention raised each run's CPU (the project's ngspice runs 192 CPU-minutes against
+169 in run CI ca5e4c1; the flow's route 1,601 CPU-s on six threads, a larger design with the FIFO's 2 x 4 x 16
+entries). The two-core run: SIGNOFF PASS everywhere with the same figures, **141.0 minutes** and
+273 CPU-minutes: the tests 4.9 minutes; the flow beside the drawn blocks' sign-off 28 (its route 19.5 minutes and
+1,673 CPU-s on two threads); ospod's spec stage 107 and its faults 5.6. Each lane write deck took 1,480-1,500 CPU-s
+(1,307 alone on eight cores), each read deck 980-1,000 (852), the delay line's 64 codes 275 (221): sign-off runs two
+benches at a time on two cores and each lane bench runs its write deck beside its model stage, so four ngspice
+runs share two cores, and the six-core run's memory traffic came on top for the first 54 minutes. Over the aim of
+110 and over CI's limit of 120 on a two-core machine; the aim stays pending (ci-budget), this the fifth recorded
+attempt. What is left, by size: the lane's write deck (about 21 CPU-minutes a corner alone: 2,544 transistors, most
+of them the four pre-drivers), the flow's detailed route (about 20 CPU-minutes at any thread count), the read
+path's two step runs (about 6 CPU-minutes a corner; one deck of four DQ would take about a third off), fewer
+ngspice runs at once on a two-core machine (the 15-25 % of CPU that sharing adds), the logic bench's cases at each
+corner (about 4 CPU-minutes a corner).
