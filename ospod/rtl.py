@@ -545,6 +545,8 @@ def best_code(model, vref_code, dly_code):
 STROBE_D_PS = (1800, 5700)
 STROBE_DRIFT_PS = 300        # the strobe path's drift during a read that a case applies, at most (either sign)
 UI_PS = 833
+# short training points for the bench's time (the model answers at once, and 256 bits hold two PRBS7 periods)
+QUICK_SETTINGS = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}
 
 
 def case_config(name):
@@ -911,7 +913,7 @@ def bench_cases(folder, case_dir=None, corner=None):
                                 ("late", {"rck_d": STROBE_D_PS[1] - UI_PS, "rck_f_off": UI_PS,
                                           "drift": STROBE_DRIFT_PS})):
                 cases.append({"name": f"{stem}:fifo_{end}", "kind": "full", "model": str(path.resolve()),
-                              "strobe": strobe, "settings": {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}})
+                              "strobe": strobe, "settings": dict(QUICK_SETTINGS)})
             # a narrow Vref DAC (64 codes over +/- 20 mV about the middle of the swing): every Vref code
             # passes, so the Vref window spans the whole range (a run of 64 codes, clipped at both ends)
             narrow = json.loads(json.dumps(data))
@@ -923,7 +925,7 @@ def bench_cases(folder, case_dir=None, corner=None):
             out = derived_dir / f"{stem}_narrow_vref.json"
             out.write_text(json.dumps(narrow))
             cases.append({"name": f"{stem}:narrow_vref", "kind": "full", "model": str(out.resolve()),
-                          "settings": {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}})
+                          "settings": dict(QUICK_SETTINGS)})
     # the strobe's phase against ck0 is unknown in the hardware: three more phases over the first quarter period
     # (the calibration's bits repeat their pattern, rotated, every quarter), and a phase detector stuck
     # (shorter points, for the bench's time: the model answers at once, and 256 bits hold two PRBS7 periods);
@@ -933,7 +935,7 @@ def bench_cases(folder, case_dir=None, corner=None):
     path = phase_model or models[0]
     stem = path.stem
     ui = Model(json.loads(path.read_text())).ui_s
-    quick = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}
+    quick = dict(QUICK_SETTINGS)
     for name, eighths in (("phase_T8", 1), ("phase_T4", 2), ("phase_3T8", 3)):
         cases.append({"name": f"{stem}:{name}", "kind": "full", "model": str(path.resolve()),
                       "phase_s": eighths * 2 * ui / 8, "settings": quick})

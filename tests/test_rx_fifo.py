@@ -12,7 +12,7 @@ import pytest
 from ospod import rtl
 
 SYNTHETIC = rtl.CASES_DIR / "model_synthetic.json"
-QUICK = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}
+QUICK = rtl.QUICK_SETTINGS
 
 
 @pytest.fixture(scope="module")

@@ -125,7 +125,6 @@ module tb_byte #(
     integer or_ = 0, of_ = 0, qr = 0, qf = 0, shift = 0, lat = 0;
     integer rck_d = 2500, rck_f_off = 833, drift = 0;
     logic   rq0 = 1'b1, rq1 = 1'b1, fq0 = 1'b1, fq1 = 1'b1;
-    integer rck_r_edges = 0, rck_f_edges = 0;         // rising edges since reset, for the bench's checks
 
     function automatic logic dec(input integer j);      // the decision for burst bit j
         if (j < 0) return 1'b1;
@@ -147,7 +146,6 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_r = 1'b1;
-            rck_r_edges = rck_r_edges + 1;
             rq0 <= #(TCQ) line(2 * (2 * (k - lat) + or_));
             #(half(k, 0));
             rck_r = 1'b0;
@@ -162,7 +160,6 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_f = 1'b1;
-            rck_f_edges = rck_f_edges + 1;
             fq0 <= #(TCQ) line(2 * (2 * (k - lat) + of_) + 1);
             #(half(k, 0));
             rck_f = 1'b0;

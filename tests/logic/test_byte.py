@@ -99,7 +99,7 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29}
 S_MISSION, S_IDLE, S_PZQ, S_FAIL = 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
-QUICK = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}     # short training points (the model answers at once)
+QUICK = ref.QUICK_SETTINGS     # short training points (the model answers at once)
 
 
 def prbs_words(count):
