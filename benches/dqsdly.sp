@@ -1,7 +1,9 @@
 dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both edges
-* Sign-off bench `dqsdly` (signoff supplies models, .temp, .param vdd and vddq, and the cells); by hand:
+* Sign-off bench `dqsdly`, run through ospod's runner (`python -m ospod.char.dly bench`: sign-off's header with
+* models, .temp, .param vdd and vddq, and its netlist of the cells), which prints the figures below as this deck
+* gives them; the model stage runs this same deck (ospod.char.deck_body) and reads the per-code lines, so the two are
+* simulated once a corner (ospod.reuse). By hand:
 *   .venv/bin/python -m ospod.spice benches/dqsdly.sp --corner tt|slow|fast --out build/run/strobe/dqsdly-CORNER
-* ospod.char.dly runs this same deck (ospod.char.deck_body) and reads the per-code lines below.
 * Bench elements (not IP): a 600 MHz rail-to-rail square wave on IN with 50 ps edges (ideal source, standing
 * in for dqs_rx's output), IBIAS = 50 uA ideal from VDD, ideal static code sources, 60 fF on OUT and on OUTB
 * (in the lane each drives two slicer clocks, 12.2 fF each, two clkdiv2 clock inputs, 4.9 fF each, and

@@ -906,6 +906,8 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:dbi", "kind": "dbi", "model": str(path.resolve())})
+            # a read that the DRAM never answers once training is over: the framing's time-out
+            cases.append({"name": f"{stem}:frame_timeout", "kind": "frame_timeout", "model": str(path.resolve())})
             # the read FIFO at the two ends of the strobe's spread, each drifting outward during the read
             # (quick points, for the bench's time)
             for end, strobe in (("early", {"rck_d": STROBE_D_PS[0] + UI_PS, "rck_f_off": -UI_PS,

@@ -103,3 +103,47 @@ def test_circuit_width_and_bench_agree():
     assert re.search(rf"(?m)^Vd{width - 1} DLY{width - 1} ", body)
     assert not re.search(rf"(?m)^Vd{width} ", body)
     assert "circuits/dqs_dly.sp" not in body          # sign-off supplies the cell; the include is dropped
+
+
+FIGURE_LINES = ("step_max_ps = 15.587\nstep_min_ps = 10.024\nrange_ps = 935.317\nnonmonotonic_steps = 0\n"
+                "rise_fall_diff_max_ps = 12.549\nskew_max_ps = 10.116\ndelay0_rise_ps = 1507.23\ndelay63_rise_ps = 2444.04\n")
+
+
+def test_bench_figures_known_values_in_the_decks_order():
+    """The sign-off bench relays the deck's figures: each name with its own value (not a neighbour's), in order; the
+    measures' own 'name = value' lines (tin, tor, ...) are not figures."""
+    text = "tin = 1.99e-09\ntor = 4.42e-09\n" + FIGURE_LINES
+    got = dly.bench_figures(text)
+    assert list(got) == list(dly.FIGURES)
+    assert got["step_max_ps"] == 15.587 and got["step_min_ps"] == 10.024
+    assert got["range_ps"] == 935.317 and got["nonmonotonic_steps"] == 0
+    assert got["delay63_rise_ps"] == 2444.04
+
+
+def test_bench_figures_a_failed_code_is_relayed_as_the_deck_gives_it():
+    """Under a fault the deck marks the codes not run -1e6: the figures stand as printed, so the rows fail on them."""
+    text = FIGURE_LINES.replace("range_ps = 935.317", "range_ps = -1e+06").replace("nonmonotonic_steps = 0",
+                                                                                   "nonmonotonic_steps = 3")
+    got = dly.bench_figures(text)
+    assert got["range_ps"] == -1e6 and got["nonmonotonic_steps"] == 3
+
+
+@pytest.mark.parametrize("broken", [
+    FIGURE_LINES.replace("range_ps = 935.317\n", ""),                       # a figure missing
+    FIGURE_LINES.replace("step_max_ps = 15.587", "step_max_ps = 15.5x7"),   # a garbled value
+    FIGURE_LINES + "Error: measure  tor  : no such vector\n",               # a failed measure
+    "",                                                                      # an empty log
+])
+def test_bench_figures_missing_garbled_or_failed_raises(broken):
+    with pytest.raises(spice.SimulationError):
+        dly.bench_figures(broken)
+
+
+def test_bench_command_exits_non_zero_on_a_broken_log(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(dly, "run_deck", lambda *args, **kwargs: FIGURE_LINES.replace("range_ps = 935.317\n", ""))
+    assert dly.main(["bench", "--out", str(tmp_path)]) == 1
+    monkeypatch.setattr(dly, "run_deck", lambda *args, **kwargs: "dqsdly code 0 rise_ps 1 fall_ps 1 skew_ps 0\n"
+                        + FIGURE_LINES)
+    assert dly.main(["bench", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "dqsdly code 0 rise_ps 1 fall_ps 1 skew_ps 0" in out and "range_ps = 935.317" in out

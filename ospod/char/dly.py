@@ -13,9 +13,17 @@ code 0 first, with n read from the `.subckt dqs_dly` line (DLY0 .. DLY(n-1)).
 Every line must be there once, in order, with positive finite delays: the bench writes -1e6 for a code
 whose measurement failed, and `parse` raises on it, on a missing, repeated or garbled line, and on a code
 count that is not 2**n.
+
+    python -m ospod.char.dly bench       the sign-off bench `dqsdly` (signoff/ospod.toml)
+
+runs the same deck through `run_deck` in $SIGNOFF_DIR and prints its figures (FIGURES, "name = value") and code
+lines as the deck printed them, so that the deck that the model stage simulates at a corner is simulated once
+(ospod.reuse) where sign-off ran it a second time itself. It exits non-zero if a figure is missing or unreadable,
+or a measure failed; a code marked -1e6 is printed as the deck gives it (the rows then fail on it).
 """
 
 import math
+import os
 import re
 
 from .. import spice
@@ -24,6 +32,9 @@ from . import ROOT, code_width, deck_body, run_deck
 DECK = ROOT / "benches" / "dqsdly.sp"
 LINE = re.compile(r"^\s*dqsdly code (\S+) rise_ps (\S+) fall_ps (\S+) skew_ps (\S+)\s*$", re.M)
 PS = 1e-12   # s per ps
+# The figures that benches/dqsdly.sp prints (sign-off names them dqsdly.NAME), in its order.
+FIGURES = ("step_max_ps", "step_min_ps", "range_ps", "nonmonotonic_steps", "rise_fall_diff_max_ps", "skew_max_ps",
+           "delay0_rise_ps", "delay63_rise_ps")
 
 
 def parse(log, width):
@@ -61,6 +72,24 @@ def measure(folder):
     return parse(log, width)
 
 
+def bench_figures(log):
+    """The bench's figures {name: value} in FIGURES' order from the deck's log; a missing figure or a failed
+    measure raises SimulationError (spice.values)."""
+    found = spice.values(log)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise spice.SimulationError(f"dqsdly: no figure {', '.join(missing)} in the log")
+    return {name: found[name] for name in FIGURES}
+
+
+def bench(folder):
+    """The sign-off bench: the deck at the corner in force in folder; returns (code and stop lines, figures)."""
+    log = run_deck(folder, "dqsdly", deck_body(DECK), cells=["dqs_dly"])
+    figures = bench_figures(log)
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith(("dqsdly code", "dqsdly stopped"))]
+    return lines, figures
+
+
 def mismatch(folder, seeds, jobs=1):
     """The dqsdly bench at the corner in force with the kit's MOS mismatch section, one run a fixed seed.
     Returns [(seed, {figure: value})] with the bench's own figures (step_max_ps, step_min_ps, range_ps,
@@ -91,11 +120,23 @@ def main(argv=None):
     import sys
 
     parser = argparse.ArgumentParser(description="dqs_dly: every code's delay, or a fixed-seed mismatch run")
-    parser.add_argument("what", choices=["measure", "mc"])
-    parser.add_argument("--out", default=str(ROOT / "build" / "dly"))
+    parser.add_argument("what", choices=["measure", "mc", "bench"])
+    parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR for bench, else build/dly)")
     parser.add_argument("--seeds", default="1-8", help="mc: first-last seed (default 1-8)")
     parser.add_argument("--jobs", type=int, default=2, help="mc: runs side by side (default 2)")
     args = parser.parse_args(argv)
+    if args.what == "bench":
+        folder = args.out or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "dly" / spice.corner_name())
+        try:
+            lines, figures = bench(folder)
+        except spice.SimulationError as error:
+            print(f"ospod.char.dly bench: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    args.out = args.out or str(ROOT / "build" / "dly")
     if args.what == "measure":
         got = measure(args.out)
         for code in range(got["codes"]):

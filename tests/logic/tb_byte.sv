@@ -131,7 +131,13 @@ module tb_byte #(
         if (j < SL) return start_bits[j];
         return per_bits[(j - SL) % 127];
     endfunction
+    // no_burst (set by the bench's frame_timeout case): from the framing state on (ospod_ctrl's C_FRAME, 3) the
+    // DRAM sends no burst, the line stays at its idle level (ones) on every DQ: a read that the DRAM never answers
+    integer no_burst = 0;
+    logic   burst_off = 1'b0;
+    always @(posedge clk75) if (!rst_n) burst_off <= 1'b0; else if (no_burst != 0 && dut.cstate == 3'd3) burst_off <= 1'b1;
     function automatic logic line(input integer j);     // line bit j
+        if (burst_off) return 1'b1;
         return dec(j - shift);
     endfunction
     function automatic integer half(input integer k, input integer second);   // a half period, drift in it

@@ -97,7 +97,7 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
      "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ZQ_STATUS": 0x1B,
      "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29}
-S_MISSION, S_IDLE, S_PZQ, S_FAIL = 4, 5, 6, 7
+S_FRAME, S_MISSION, S_IDLE, S_PZQ, S_FAIL = 3, 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 QUICK = ref.QUICK_SETTINGS     # short training points (the model answers at once)
 
@@ -707,6 +707,30 @@ class Bench:
                    f"state {None if s is None else s['state']}")
         return codes
 
+    async def case_frame_timeout(self, spec):
+        """Training ends well, then the DRAM sends no burst (the lines stay at ones from the framing state on): no DQ
+        finds a burst start, and ospod_ctrl ends the framing 1,040 cycles after it began with frame_fail and the gate
+        closed."""
+        for name, value in QUICK.items():          # short points (the model answers at once): the bench's time
+            await self.write(name, value)
+        self.dut.no_burst.value = 1
+        s = await self.wait_state({S_FRAME, S_MISSION, S_FAIL}, 1_000_000, step=64)
+        framing = s is not None and s["state"] == S_FRAME
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_200, step=16) if framing else s
+        codes = await self.codes()
+        status = await self.status()
+        self.dut.no_burst.value = 0
+        self.check("frame_timeout_fires", framing and s is not None and s["state"] == S_FAIL and status["frame_fail"]
+                   and not status["framed"] and not codes["mission"],
+                   f"framing reached {framing}, state {None if s is None else s['state']} (7 = fail), frame_fail "
+                   f"{status['frame_fail']}, framed {status['framed']}, mission {codes['mission']}")
+        self.check("frame_timeout_after_training", codes["train_done"] and not codes["train_fail"]
+                   and not codes["zq_fail"], f"train_done {codes['train_done']}, train_fail {codes['train_fail']}, "
+                   f"zq_fail {codes['zq_fail']}")
+        self.check("frame_timeout_gate_closed", int(self.dut.dqs_en.value) == 0,
+                   f"dqs_en {int(self.dut.dqs_en.value)} after the failed framing")
+        return codes
+
     async def case_regs(self, spec):
         dut = self.dut
         # reset values (docs/registers.md)
@@ -1180,7 +1204,7 @@ async def logic_bench(dut):
     results = {"complete": False, "cases": [], "checks": bench.checks}
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
            "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
-           "train_timeout": bench.case_train_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
+           "train_timeout": bench.case_train_timeout, "frame_timeout": bench.case_frame_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "zq_offset": bench.case_zq_offset}
     try:
         for case in spec["cases"]:

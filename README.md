@@ -437,7 +437,9 @@ periodic calibration driven through the replica's and the legs' drift over 0 to 
 temperature while the bus carries read and write bursts (each step at most one code, inside 1..14, within a
 code of a long search, each new code applied between bursts, every burst error-free), write DBI against its
 Python twin (`ospod.rtl.dbi_encode`) and the read FIFO at the two ends of the strobe's spread, each drifting
-outward by 300 ps (`fifo_early`, `fifo_late`: every mission word in place); at the fast corner's model the strobe at three more phases against ck0
+outward by 300 ps (`fifo_early`, `fifo_late`: every mission word in place) and a read that the DRAM never answers
+once training is over (`frame_timeout`: no DQ frames, the framing ends 1,040 cycles after it began with FRAME_FAIL
+and the gate closed; with the time-out taken out of a copy of ospod_ctrl the case fails); at the fast corner's model the strobe at three more phases against ck0
 (T/8, T/4, 3T/8) and a stuck phase detector. Sign-off runs the bench at each corner on that corner's
 models alone (`model_CORNER.json` with its derived cases, and `model_synthetic` at tt; the registers and the
 narrow Vref on each corner's first model, the phases at fast), so that the three corners together run every case
@@ -446,6 +448,16 @@ it was measured, and the trained delay within one code of the model's eye centre
 `checks` and `misses`: a check marked as a design limit (so far only the offset cases' "within one code" at large
 offsets, where the pull-up inherits the pull-down's rounding: design note "zq: the chopped search") is listed and
 counted apart, not as a failure.
+Alignment selects: with the read FIFO each des2 pair reaches clk300 with Q0 the earlier bit (the FIFO takes it at
+its own clock's rising edge), so only the four selects with bits 1:0 = 0 can occur, one a pairing d; the cases reach
+all four at every corner (run CI 3782797: selects 0 / 4 / 8 / 12 found 176 / 40 / 16 / 8 times over the eight DQ at
+tt, 112 / 8 / 24 / 16 at slow, 104 / 40 / 24 / 16 at fast). The aligner keeps the other twelve (a few gates); the
+bench cannot reach them, and tests/test_rtl.py holds all sixteen on the aligner's Python twin.
+Not covered yet (review of the bench): every DQ receives the same bits (a DQ miswired inside ospod_byte would pass;
+the framing finds each burst's start from the seed, so every DQ starts its burst with the same bits), and the
+bench's model answers at once at a new Vref code, so TRAIN_SETTLE (16 clocks, 213 ns) is not held to the Vref
+DAC's settling: 223 to 361 ns to half a step in its wake-up from idle over the corners, and 357 ns after a step from
+code 34 to 0 at tt (vref_dac's header), where the Vref sweep's first point steps from VREF_INIT = 33 to 0.
 `make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
 In run CI 3782797 the bench at tt, slow and fast: 0 failures, 349 / 289 / 376 checks, 54 / 44 / 47 cases, 2 / 4 / 0
 listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 297 / 219 / 300 s

@@ -186,3 +186,49 @@ of them the four pre-drivers), the flow's detailed route (about 20 CPU-minutes a
 path's two step runs (about 6 CPU-minutes a corner; one deck of four DQ would take about a third off), fewer
 ngspice runs at once on a two-core machine (the 15-25 % of CPU that sharing adds), the logic bench's cases at each
 corner (about 4 CPU-minutes a corner).
+
+## The delay line's deck once a corner, and what was measured and not taken (2026-12-20, sixth attempt)
+
+**Cause.** Sign-off's bench `dqsdly` ran benches/dqsdly.sp itself (a deck bench), while the model stage of the
+benches `model` and `lane` runs the same deck at the same corner through ospod's runner for the model's delay
+table: about 3.7 CPU-minutes a corner alone (4.5 on two cores) simulated twice, sign-off's copy out of reach of
+ospod.reuse.
+
+**Fix.** The bench `dqsdly` is the command `ospod.char.dly bench`: the same deck through `ospod.char.run_deck`
+(sign-off's header and netlist), its figures printed as the deck gives them (a missing or garbled figure or a
+failed measure exits non-zero; a code that the deck marks -1e6 under a fault is printed so, and the rows fail on
+it). The model stage's run and the bench's are one key, so one of them simulates and the other takes its files.
+Run by hand (`signoff run signoff/ospod.toml --only =spec --items=dqs_delay_monotonic`, this machine, 2026-12-20):
+tt step_max_ps 15.587, range_ps 935.317, slow step 22.819, range 1055.32, the figures of run CI T2 3782797's deck
+bench to the printed digit. Tests: tests/test_dly.py (known figures in the deck's order, a -1e6 code relayed, a
+missing, garbled or failed figure raising, the command's exit status).
+
+**Measured and not taken** (the lane's decks of run CI T2 3782797 at tt, cut to 40 ns, one ngspice a core, on this
+8-core machine):
+
+| setting | CPU s | time points | taken? |
+|---|---|---|---|
+| write deck as it is | 403 | 2,419 | - |
+| the eight nibble PWL sources as B-sources (no break points) | 393 | 2,339 | no: 3 % |
+| read deck as it is | 256 | 2,477 | - |
+| the DRAM's four PWL sources as B-sources | 235 | 2,067 | no: 8 % of a deck, about 3 CPU-minutes a run |
+| write deck, largest step 30 / 40 ps (20 as built) | 391 / 388 | 2,197 / 2,179 | no: fewer points, more iterations each |
+| write deck, vntol 1e-5 / 1e-4, abstol 1e-10 | 474 / 463 / 469 against 482 | 2,411-2,419 | no: 2-4 %, within the spread |
+
+The write deck needs about 4.2 Newton iterations an accepted point whatever the tolerances (10,580 for 2,419
+points and 372 rejected); the matrix load, the devices' evaluation, is 85 % of its time (282 of 332 s of
+transient), the factorisation 10 %. Its devices: four pre-drivers (1,696 transistors) and the extracted leg arrays,
+which hold one device a finger (280 MOS a pin against 70 in the schematic, 2,982 resistors and 949 capacitors
+a pin): a cut there is a design or an extraction of the project's own (`signoff help drawn`: `extracted`), not a
+setting. The operating point of a read step run takes 40 s of its 210 (1,667 iterations: Newton fails, dynamic
+gmin stepping succeeds); noopiter, itl1 = 1000, the fixed gmin ladder, source stepping alone, optran and a
+nodeset of the bias nodes gave no shorter start or no start at all. One read deck of four DQ for the two step runs
+was not built: the two DQ more would load the delayed strobe with four more slicer clocks and move the strobe
+insertion delay that the model takes from the run.
+Sharing a core does not add CPU (two write decks on one core: 225 and 226 s each against 231-235 s alone on a
+core), but busy neighbours do: the same 40 ns deck took 403 s with four ngspice runs on the machine and 482 s with
+two flows routing beside them (8 of 8 cores busy). A two-core run beside a six-core run (as run CI T2 3782797
+was for its first 54 minutes) is thus dearer than one alone.
+The flow with CORE_UTILIZATION 35 and PLACE_DENSITY 0.50 (45 and 0.60 as built), two threads: detailed routing
+1,620 CPU-s against 2,027 for the same RTL beside it (20 % less) for about 29 % more die area: not taken (the
+first iteration's 3,064 violations are at the cells' pins, not congestion).
