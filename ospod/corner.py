@@ -293,6 +293,38 @@ def idle_figures(model, found, folder):
             "idle_power_uw": wake["idle_w"] * 1e6, "idle_rx_on_power_uw": wake["on_w"] * 1e6}
 
 
+START_SETTLED_S = 60e-9     # the lane's read run: the strobe path and the Vref taken as settled from here on
+
+
+def exit_start_figures(model, found, folder, read_txt):
+    """The idle exit with the first burst's start counted (Model.idle_exit_start), for the lane bench: the Vref DAC's
+    wake-up from the idle deck at the trained codes (ospod.char.idle; the bench `model` simulates the same deck, so
+    one of the two takes the other's run), and from the lane's read run (read_txt), whose strobe starts from its
+    operating point: the strobe path's drift (ospod.measure.start_drift of dqsd's rising edges against the DRAM's
+    rising DQS_T, the first at bit 2, against the model's delay at the trained code) and the Vref's slow part
+    (ospod.measure.period_means over each strobe period), both against their means from START_SETTLED_S after the
+    first edge on. The gate is taken to open, and the first burst to start, at the logic's mission
+    (ospod.rtl.IDLE_READY_CLOCKS). Prints the count, the Vref margin left at the first error-free word with and without
+    the start, and the worst drift and kick."""
+    idle, rtl, measure, lane = _part("char.idle"), _part("rtl"), _part("measure"), _part("lane")
+    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY"),
+                              found["pdcal"], found["pucal"]),
+                 "char.idle.measure", ("t_s", "vref_v"))
+    wave = measure.read_wrdata(read_txt, ["v(vref)", "v(dqsd)"])
+    vref_code, dly_code = _int(found["vref"]), _int(found["dly"])
+    first, period = lane.T0 + 2 * lane.UI, 2 * lane.UI
+    settled = first + START_SETTLED_S
+    drift = measure.start_drift(wave["time"], wave["v(dqsd)"], model.vdd / 2, first, period,
+                                model.sample_times(dly_code)[0], settled)
+    middles, kick = measure.period_means(wave["time"], wave["v(vref)"], first, period, settled)
+    got = model.idle_exit_start(wake["t_s"], wake["vref_v"], vref_code, dly_code, rtl.IDLE_READY_CLOCKS,
+                                rtl.VREF_EN_CLOCKS, (drift.launch_s - first, drift.drift_s), (middles - first, kick))
+    return {"idle_exit_start_word_clocks": got["word_clocks"], "idle_exit_margin_mv": got["margin_v"] * 1e3,
+            "idle_exit_plain_margin_mv": got["plain_margin_v"] * 1e3,
+            "idle_exit_strobe_drift_ps": got["worst_shift_s"] * 1e12, "idle_exit_kick_mv": got["worst_kick_v"] * 1e3,
+            "idle_exit_strobe_rejected_edges": drift.rejected}
+
+
 def _figure_lines(figures):
     """Print every finite figure `name = number`; then, if any was not finite, fail naming them."""
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
@@ -352,6 +384,9 @@ def stage(which, folder):
         codes = lane_codes(pdcal, pucal, found["vref"], found["dly"])
         log(f"lane with {codes}")
         result = lane.run(folder / "lane", codes, None, ("read",))
+        started = time.time()
+        result |= exit_start_figures(model, found, folder / "idle", folder / "lane" / "read.txt")
+        log(f"the idle exit with the first burst's start ({time.time() - started:.0f} s)")
         result |= write.result()
     for key in ("read_eye_height_mv", "read_eye_width_ui"):
         if key not in result:

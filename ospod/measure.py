@@ -615,3 +615,61 @@ def capture_window(t, clock, data, level, t_start=0.0):
     if setup[1] is None or hold[1] is None:
         raise MeasureError("capture_window: no data crossing before or after any clock edge")
     return CaptureWindow(setup[0], hold[0], setup[1], hold[1], len(edges), count)
+
+
+@dataclass(frozen=True)
+class StartDrift:
+    launch_s: np.ndarray      # the launches matched, in order (s)
+    drift_s: np.ndarray       # each matched edge's delay less the settled delay (s): < 0 is early
+    settled_s: float          # the settled delay: the mean of the matched delays from settled_from on (s)
+    rejected: int             # crossings matched to no launch (a start-up pulse of the path, say)
+
+
+def start_drift(t, v, level, first_launch, period, expected, settled_from):
+    """A clock path's drift from its start: the rising crossings of level by v (the path's output), each matched
+    with the launch first_launch + j * period (j >= 0) for which its delay lies within a quarter period of
+    `expected` (s, the path's delay known to that accuracy); crossings matched to no launch are rejected. The
+    drift of each matched edge is its delay less the mean delay of the edges launched from settled_from (s) on.
+    Returns StartDrift. Raises MeasureError for a bad waveform, a non-positive period, an expected delay that is not
+    a number, fewer than four matched edges before or after settled_from, or two crossings on one launch."""
+    t, v = _waveform(t, v, "start_drift")
+    level, first_launch = _number(level, "level"), _number(first_launch, "first_launch")
+    period, expected = _number(period, "period", positive=True), _number(expected, "expected")
+    settled_from = _number(settled_from, "settled_from")
+    edges = crossings(t, v, level, "rise")
+    j = np.round((edges - first_launch - expected) / period)
+    delay = edges - (first_launch + j * period)
+    keep = (j >= 0) & (np.abs(delay - expected) < period / 4)
+    if len(np.unique(j[keep])) != int(np.count_nonzero(keep)):
+        raise MeasureError("start_drift: two crossings match one launch (a glitch on the path?)")
+    launch, delay = first_launch + j[keep] * period, delay[keep]
+    late = launch >= settled_from
+    if np.count_nonzero(late) < 4 or np.count_nonzero(~late) < 4:
+        raise MeasureError(f"start_drift: {np.count_nonzero(~late)} matched edges before {settled_from!r} s and "
+                           f"{np.count_nonzero(late)} after (at least four each are needed)")
+    settled = float(np.mean(delay[late]))
+    return StartDrift(launch, delay - settled, settled, int(len(edges) - np.count_nonzero(keep)))
+
+
+def period_means(t, v, t0, period, settled_from):
+    """A node's slow part: its mean over each period from t0 (the periods that the waveform holds whole) less its mean
+    over the periods from settled_from on, with each period's middle. Returns (middles (s), means (V)). Raises
+    MeasureError for a bad waveform, a non-positive period, or fewer than four whole periods before or after
+    settled_from."""
+    t, v = _waveform(t, v, "period_means")
+    t0, period = _number(t0, "t0"), _number(period, "period", positive=True)
+    settled_from = _number(settled_from, "settled_from")
+    count = int(np.floor((t[-1] - t0) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("period_means: no whole period after t0")
+    means = []
+    for k in range(count):
+        grid = np.linspace(t0 + k * period, t0 + (k + 1) * period, 65)
+        means.append(float(np.mean(sample(t, v, grid[:-1] + period / 128))))
+    middles = t0 + (np.arange(count) + 0.5) * period
+    late = middles >= settled_from
+    if np.count_nonzero(late) < 4 or np.count_nonzero(~late) < 4:
+        raise MeasureError(f"period_means: {np.count_nonzero(~late)} periods before {settled_from!r} s and "
+                           f"{np.count_nonzero(late)} after (at least four each are needed)")
+    means = np.array(means)
+    return middles, means - float(np.mean(means[late]))

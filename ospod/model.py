@@ -937,8 +937,9 @@ class Model:
 
     # -------------------------------------------------------- idle exit
 
-    def vref_band(self, vref_code, dly_code, rj_sigma_s=RJ_SIGMA_S, dj_pp_s=DJ_PP_S, ber=BER_TARGET):
-        """The thresholds (V) at which the slicers decide every bit right at BER, at the trained delay:
+    def vref_band(self, vref_code, dly_code, rj_sigma_s=RJ_SIGMA_S, dj_pp_s=DJ_PP_S, ber=BER_TARGET, shift_s=0.0):
+        """The thresholds (V) at which the slicers decide every bit right at BER, at the trained delay (the strobe
+        shift_s later than the delay code's, for a strobe path away from its settled delay; 0 by default):
 
             a     = DJ/2 + Q^-1(ber) * sigma_RJ + dT_dly/2                            (s)
             v_lo  = max_i max_{|tau| <= a} worst_0(t_i + tau) + V_os,spread - V_os,mean      (V)
@@ -950,12 +951,13 @@ class Model:
         lane is trained. Q^-1(1e-12) = 7.034. Returns (v_lo, v_hi); v_lo >= v_hi (no threshold works) raises
         ModelError."""
         rj = _num(rj_sigma_s, "rj_sigma_s", positive=True)
+        shift = _num(shift_s, "shift_s")
         a = dj_pp_s / 2 + float(special.ndtri(1 - ber)) * rj + self.dly_step_s(dly_code) / 2
         tau = np.linspace(-a, a, 81)
         offset = self.offset_spread_v()
         lo, hi = -np.inf, np.inf
         for ts in self.eye_instants(dly_code):
-            one, zero = self.worst_levels(ts + tau)
+            one, zero = self.worst_levels(ts + shift + tau)
             lo = max(lo, float(zero.max()) + offset - self.offset_mean_v)
             hi = min(hi, float(one.min()) - offset - self.offset_mean_v)
         if lo >= hi:
@@ -999,6 +1001,64 @@ class Model:
         k_vref = max(int(math.ceil(last_out / tw - 1e-9)), enable_clocks)
         return {"word_clocks": max(int(ready_clocks), k_vref), "vref_clocks": k_vref, "band_lo_v": lo,
                 "band_hi_v": hi, "vref_v": centre}
+
+    def idle_exit_start(self, t_s, vref_v, vref_code, dly_code, ready_clocks, enable_clocks, drift, kick,
+                        word_bits=16, step_s=0.1e-9, shift_step_s=0.5e-12):
+        """The idle exit with the first burst's start counted, and the margin left at the first error-free word:
+
+            Vref(t) = vref(code) + v(t - enable_clocks T_w) - v(end) + k(t - T_g)     (V)
+            band(t) = vref_band(vref_code, dly_code, shift_s = d(t - T_g))             (V, V)
+            N       = the first k >= ready_clocks with Vref(t) inside band(t) for every t >= k T_w
+            margin  = min over word N of min(Vref - v_lo, v_hi - Vref)                  (V)
+
+        v the transistor bench's wake-up (as in idle_exit_word_clocks), T_g = ready_clocks T_w the gate's opening,
+        where the first burst's strobe starts (the earliest the DRAM can answer), k(t) the Vref's slow part after the
+        strobe's start (kick = (t, k), t from the strobe's first edge, k its first value before it and 0 beyond its
+        end) and d(t) the strobe path's offset from its settled delay after its start (drift = (t, d), d < 0 early,
+        its first value before it and 0 beyond its end): both from the transistor lane's read run, whose strobe
+        starts from its operating point. d is taken
+        in steps of shift_step_s, t on a grid of step_s. plain_margin_v is word N's margin without k and d.
+        Returns {"word_clocks", "margin_v", "plain_margin_v", "worst_shift_s", "worst_kick_v"}; ModelError for
+        a waveform that idle_exit_word_clocks refuses, drift or kick arrays that are not increasing times with
+        values, or a Vref outside the band at the wake-up's end."""
+        base = self.idle_exit_word_clocks(t_s, vref_v, vref_code, dly_code, ready_clocks, enable_clocks, word_bits)
+        t, v = np.asarray(t_s, dtype=float), np.asarray(vref_v, dtype=float)
+        parts = []
+        for name, pair in (("drift", drift), ("kick", kick)):
+            try:
+                x, y = (np.asarray(a, dtype=float) for a in pair)
+            except (TypeError, ValueError):
+                raise ModelError(f"idle exit: {name} must be (times, values)") from None
+            if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or not np.all(np.diff(x) > 0) or \
+                    not np.all(np.isfinite(y)):
+                raise ModelError(f"idle exit: {name} needs increasing times and as many finite values")
+            parts.append((x, y))
+        (dx, dy), (kx, ky) = parts
+        tw = word_bits * self.ui_s
+        t_gate, t_en = int(ready_clocks) * tw, int(enable_clocks) * tw
+        grid = np.arange(t_gate, t_en + t[-1], _num(step_s, "step_s", positive=True))
+        centre = self.vref(vref_code)
+        wake = centre + np.interp(grid - t_en, t, v) - v[-1]
+        level = wake + np.interp(grid - t_gate, kx, ky, left=ky[0], right=0.0)
+        step = _num(shift_step_s, "shift_step_s", positive=True)
+        shift = np.round(np.interp(grid - t_gate, dx, dy, left=dy[0], right=0.0) / step).astype(int)
+        bands = {k: self.vref_band(vref_code, dly_code, shift_s=k * step) for k in np.unique(shift)}
+        lo = np.array([bands[k][0] for k in shift])
+        hi = np.array([bands[k][1] for k in shift])
+        inside = (level > lo) & (level < hi)
+        if not inside[-1]:
+            raise ModelError("idle exit: Vref lies outside the band at the wake-up's end, its start counted")
+        outside = np.nonzero(~inside)[0]
+        last_out = grid[outside[-1] + 1] if len(outside) else t_gate
+        n = max(int(ready_clocks), int(math.ceil(last_out / tw - 1e-9)))
+        word = (grid >= n * tw) & (grid < (n + 1) * tw)
+        if not np.any(word):
+            raise ModelError(f"idle exit: the wake-up waveform ends before word {n}")
+        margin = float(np.min(np.minimum(level - lo, hi - level)[word]))
+        plo, phi = bands.get(0) or self.vref_band(vref_code, dly_code)
+        plain = float(np.min(np.minimum(wake - plo, phi - wake)[word]))
+        return {"word_clocks": n, "margin_v": margin, "plain_margin_v": plain, "base_word_clocks": base["word_clocks"],
+                "worst_shift_s": float(dy[np.argmax(np.abs(dy))]), "worst_kick_v": float(ky[np.argmax(np.abs(ky))])}
 
     # -------------------------------------------------------- the write path (for the record)
 

@@ -545,8 +545,20 @@ def best_code(model, vref_code, dly_code):
 STROBE_D_PS = (1800, 5700)
 STROBE_DRIFT_PS = 300        # the strobe path's drift during a read that a case applies, at most (either sign)
 UI_PS = 833
-# short training points for the bench's time (the model answers at once, and 256 bits hold two PRBS7 periods)
-QUICK_SETTINGS = {"TRAIN_SETTLE": 4, "TRAIN_BITS": 256}
+# The logic bench's DRAM starts DQ i's burst STAGGER_WORDS x i words after DQ0's (a longer preamble of ones): every
+# burst starts from the seed on every DQ, which the framing needs, so the stagger is what makes the eight DQ carry
+# different words at any one time; the bench checks that each DQ's first word comes that many words after DQ0's.
+STAGGER_WORDS = 1
+# The Vref DAC's settling as the logic bench plays it (tests/logic/test_byte.py): a new Vref code's decisions take
+# effect only once the code has been held this long, the earlier settled code's until then. From vref_dac's header
+# (transistors, the bench vref_tt and the idle exit's wake-up): within half a step 16 ns after a one-code step
+# (33 -> 34 at tt), 357 ns after a step from code 34 to 0 at tt and 223 to 361 ns in the wake-up over the corners:
+# the largest, 361 ns, for any step of more than one code. Steps at slow and fast were not measured.
+VREF_STEP_SETTLE_S = 16e-9
+VREF_JUMP_SETTLE_S = 361e-9
+# short training points for the bench's time (256 bits hold two PRBS7 periods); TRAIN_SETTLE 8 (107 ns, and four
+# times that, 427 ns, at each sweep's first point) holds both of the Vref DAC's settling times above
+QUICK_SETTINGS = {"TRAIN_SETTLE": 8, "TRAIN_BITS": 256}
 
 
 def case_config(name):
@@ -557,7 +569,8 @@ def case_config(name):
     edge, over STROBE_D_PS), rck_f_off (the fall divider's clock after the rise divider's: +1 or -1 UI, with the
     earlier of the two still inside STROBE_D_PS) and drift (ps the strobe path moves during the read, up to
     STROBE_DRIFT_PS either way). qr and qf (Q1 holds the earlier bit of a pair) are 0: the read FIFO takes each
-    des2 pair at its own clock's rising edge, where Q0 holds the earlier bit (rtl/ospod_rx_fifo.sv)."""
+    des2 pair at its own clock's rising edge, where Q0 holds the earlier bit (rtl/ospod_rx_fifo.sv). stagger
+    (STAGGER_WORDS): DQ i's burst starts stagger x i words after DQ0's."""
     rng = np.random.default_rng(zlib.crc32(name.encode()))
     pairs = [(o, f) for o in (0, 1, 2) for f in (0, 1)]
     or_, of_ = pairs[int(rng.integers(len(pairs)))]
@@ -567,7 +580,7 @@ def case_config(name):
     rck_d = int(rng.integers(low, STROBE_D_PS[1] - max(0, off) + 1))
     drift = int(rng.integers(-STROBE_DRIFT_PS, STROBE_DRIFT_PS + 1))
     return {"or_": or_, "of_": of_, "qr": 0, "qf": 0, "shift": shift, "lat": lat,
-            "rck_d": rck_d, "rck_f_off": off, "drift": drift}
+            "rck_d": rck_d, "rck_f_off": off, "drift": drift, "stagger": STAGGER_WORDS}
 
 
 def expected_sel(cfg):

@@ -29,7 +29,11 @@
 //   window rule alone.
 //   A point (a pair of codes) passes when every DQ is error-free over `words` compared words
 //   (bits_per_point / 16, at least 1) at some alignment select of its ospod_rx_gearbox: after the codes
-//   change the block waits `settle` cycles, clears the checkers and runs them; a DQ that is locked with no
+//   change the block waits `settle` cycles (four times that at each sweep's first point, code 0, which follows a
+//   jump of the swept code: Vref from VREF_INIT to 0, and from the Vref sweep's end to its centre before the last
+//   delay sweep; the Vref DAC comes within half a step 16 ns after a one-code step and 357 ns after a step from
+//   code 34 to 0 at tt, 223 to 361 ns in its wake-up over the corners: vref_dac's header), clears the checkers and
+//   runs them; a DQ that is locked with no
 //   error keeps its select, one that is not tries its next select (16 in turn, starting from the last
 //   good one, so at a good point the first try passes). The checkers' words are cleared again after a
 //   six-cycle flush of the gearbox's pipeline. A try ends early once every DQ still searching has an
@@ -135,7 +139,7 @@ module ospod_train #(
 
     logic [1:0]     phase;        // 0: delay sweep at vref_init, 1: Vref sweep, 2: delay sweep again
     logic [CB-1:0]  code;         // the swept code (and the calibration's code)
-    logic [7:0]     cnt;
+    logic [9:0]     cnt;          // settle (up to 4 x 255 cycles), samples, division steps, flush
     logic [15:0]    wcnt;
     logic [NDQ-1:0] passed;
     logic [4*NDQ-1:0] tries;      // failed tries per DQ at this point
@@ -317,17 +321,17 @@ module ospod_train #(
                 T_CSET: begin
                     dly_code <= code[DLY_BITS-1:0];
                     ones <= '0;
-                    cnt <= (settle < CAL_WAIT_MIN) ? CAL_WAIT_MIN : settle;
+                    cnt <= (settle < CAL_WAIT_MIN) ? 10'(CAL_WAIT_MIN) : 10'(settle);
                     st <= T_CWAIT;
                 end
                 T_CWAIT: begin
                     cnt <= cnt - 1'b1;
-                    if (cnt <= 8'd1) begin cnt <= {6'd0, PD_SAMPLES}; st <= T_CSAMP; end
+                    if (cnt <= 10'd1) begin cnt <= {8'd0, PD_SAMPLES}; st <= T_CSAMP; end
                 end
                 T_CSAMP: begin
                     for (int k = 0; k < 4; k++) ones[2*k +: 2] <= ones[2*k +: 2] + {1'b0, pd[k]};
                     cnt <= cnt - 1'b1;
-                    if (cnt <= 8'd1) begin kbit <= 2'd0; st <= T_CBIT; end
+                    if (cnt <= 10'd1) begin kbit <= 2'd0; st <= T_CBIT; end
                 end
                 T_CBIT: begin
                     pd_prev[kbit] <= k_new;
@@ -347,7 +351,7 @@ module ospod_train #(
                     // H4 = floor((8 S + n) / (2 n)): the numerator into the shift register, then T_CDIV
                     dq   <= NUMW'({gsum, 3'b000}) + NUMW'(gn);
                     drem <= '0;
-                    cnt  <= 8'(NUMW);
+                    cnt  <= 10'(NUMW);
                     if (gn == 4'd0) begin
                         h4 <= '0; h_codes <= '0;
                         dlycal_fail <= 1'b1; dlycal_done <= 1'b1;
@@ -361,7 +365,7 @@ module ospod_train #(
                     drem <= d_fits ? 5'(d_try - {1'b0, d_den}) : d_try[4:0];
                     dq   <= {dq[NUMW-2:0], d_fits};
                     cnt  <= cnt - 1'b1;
-                    if (cnt == 8'd1) begin
+                    if (cnt == 10'd1) begin
                         // the last quotient bit is d_fits; H4 <= 4 GAP_MAX, so its upper bits are 0
                         h4 <= (CB+2)'({dq[NUMW-2:0], d_fits});
                         h_codes <= DLY_BITS'(((CB+3)'({dq[NUMW-2:0], d_fits}) + (CB+3)'(2)) >> 2);
@@ -375,12 +379,13 @@ module ospod_train #(
                     if (phase == 2'd1) vref_code <= code[5:0];
                     else               dly_code  <= code[DLY_BITS-1:0];
                     passed <= '0; tries <= '0;
-                    cnt <= (settle == 8'd0) ? 8'd1 : settle;
+                    // a sweep's first point follows a jump of its code: four times the wait
+                    cnt <= (settle == 8'd0) ? 10'd1 : (code == '0) ? {settle, 2'b00} : 10'(settle);
                     st <= T_SETTLE;
                 end
                 T_SETTLE, T_FLUSH: begin
                     cnt <= cnt - 1'b1;
-                    if (cnt <= 8'd1) st <= T_CLEAR;
+                    if (cnt <= 10'd1) st <= T_CLEAR;
                 end
                 T_CLEAR: begin
                     wcnt <= words + 16'd1;
@@ -405,7 +410,7 @@ module ospod_train #(
                     end else if (exhausted) begin
                         point_pass <= 1'b0; st <= T_NEXT;
                     end else begin
-                        cnt <= FLUSH; st <= T_FLUSH;
+                        cnt <= 10'(FLUSH); st <= T_FLUSH;
                     end
                 end
                 T_NEXT: begin

@@ -171,3 +171,78 @@ def test_pzq_drift_spans_the_range_in_small_steps(temp, low, high, cools_first):
     assert (f[1] < 1) == cools_first
     with pytest.raises(rtl.RtlError):
         rtl.pzq_drift(120.0)
+
+
+# ---------------------------------------------------------------- the exit with the first burst's start
+
+
+def _start(shift_s=0.0, kick_v=0.0, span=100e-9):
+    times = np.linspace(0.0, span, 41)
+    return (times, np.full(41, shift_s)), (times, np.full(41, kick_v))
+
+
+def test_idle_exit_start_with_nothing_at_the_start_is_the_plain_count():
+    vref, dly = _codes()
+    t, v = wave(0.35, 50e-9)
+    drift, kick = _start()
+    got = SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, kick)
+    base = SYN.idle_exit_word_clocks(t, v, vref, dly, 2, 1)
+    assert got["word_clocks"] == base["word_clocks"] == got["base_word_clocks"]
+    assert got["margin_v"] == pytest.approx(got["plain_margin_v"], abs=1e-12) and got["margin_v"] > 0
+
+
+@pytest.mark.parametrize("delta", [2e-3, 5e-3])
+def test_idle_exit_start_a_kick_takes_its_size_off_the_nearer_edge(delta):
+    """A Vref moved by delta over the first word: one of the two signs takes delta off the margin (the nearer edge's
+    side), the other at most gives delta back."""
+    vref, dly = _codes()
+    t, v = wave(0.001, 50e-9)
+    got = {}
+    for sign in (1, -1):
+        drift, kick = _start(kick_v=sign * delta)
+        got[sign] = SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, kick)
+    plain = got[1]["plain_margin_v"]
+    assert min(got[1]["margin_v"], got[-1]["margin_v"]) == pytest.approx(plain - delta, abs=2e-5)
+    assert max(got[1]["margin_v"], got[-1]["margin_v"]) <= plain + delta + 2e-5
+    assert got[-1]["worst_kick_v"] == pytest.approx(-delta)
+
+
+def test_idle_exit_start_takes_the_strobe_shift_with_its_sign():
+    """On the synthetic model the Vref band is widest about 150 ps after the trained delay's instants: 300 ps either
+    way narrows it, and 20 ps early narrows it where 20 ps late widens it (a shift taken with the wrong sign, or by
+    its size alone, fails one of these)."""
+    vref, dly = _codes()
+    t, v = wave(0.001, 50e-9)
+    margin = {}
+    for shift in (-300e-12, -20e-12, 20e-12, 300e-12):
+        drift, kick = _start(shift_s=shift)
+        got = SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, kick)
+        margin[shift] = got["margin_v"]
+        assert got["worst_shift_s"] == pytest.approx(shift)
+    plain = got["plain_margin_v"]
+    assert margin[-300e-12] < plain / 2 and margin[300e-12] < plain / 2
+    assert margin[-20e-12] < plain < margin[20e-12]
+
+
+def test_idle_exit_start_a_kick_past_the_band_moves_the_count():
+    vref, dly = _codes()
+    lo, hi = SYN.vref_band(vref, dly)
+    t, v = wave(0.001, 50e-9)
+    drift, kick = _start(kick_v=-(hi - lo), span=60e-9)          # out of the band for 60 ns from the gate
+    got = SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, kick)
+    word = 16 * SYN.ui_s
+    assert got["base_word_clocks"] == 2 and got["word_clocks"] == math.ceil((2 * word + 60e-9) / word)
+
+
+def test_idle_exit_start_refuses_bad_start_waveforms():
+    vref, dly = _codes()
+    t, v = wave(0.35, 50e-9)
+    drift, kick = _start()
+    with pytest.raises(om.ModelError, match="drift"):
+        SYN.idle_exit_start(t, v, vref, dly, 2, 1, (drift[0][::-1], drift[1]), kick)
+    with pytest.raises(om.ModelError, match="kick"):
+        SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, (kick[0], kick[1][:-1]))
+    with pytest.raises(om.ModelError, match="kick"):
+        SYN.idle_exit_start(t, v, vref, dly, 2, 1, drift, None)
+    with pytest.raises(om.ModelError, match="drift"):
+        SYN.idle_exit_start(t, v, vref, dly, 2, 1, (drift[0], np.full(41, np.nan)), kick)

@@ -666,3 +666,82 @@ def test_capture_window_refuses_what_it_cannot_read():
         measure.capture_window(t, clock, [], 0.6)
     with pytest.raises(measure.MeasureError):
         measure.capture_window(t, clock, [clock[:-5]], 0.6)                     # a garbled waveform
+
+
+# ---------------------------------------------------------------- a path's start-up drift, a node's slow part
+
+
+def _clock(rises, period, high=1.2, edge=20e-12, end=None, width=None):
+    """A clock rising at `rises` (s), high for half a period (or `width`), as corner points."""
+    t, v = [0.0], [0.0]
+    width = period / 2 if width is None else width
+    for r in rises:
+        for a, b in ((r - edge / 2, 0.0), (r + edge / 2, high), (r + width - edge / 2, high),
+                     (r + width + edge / 2, 0.0)):
+            t.append(a)
+            v.append(b)
+    t.append(end if end is not None else t[-1] + period)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def test_start_drift_known_answer_and_a_start_up_pulse_rejected():
+    period, delay, first = 1.6667e-9, 4.2e-9, 2.667e-9
+    launches = first + period * np.arange(60)
+    early = -12e-12 * np.exp(-(launches - first) / 15e-9)       # 12 ps early at the start, settling
+    rises = np.concatenate([[first + delay - 1.7e-9], launches + delay + early])   # a pulse before the first edge
+    t, v = _clock(rises, period)
+    got = measure.start_drift(t, v, 0.6, first, period, 4.1e-9, first + 60e-9)
+    assert got.rejected == 1 and len(got.launch_s) == 60
+    assert got.launch_s[0] == pytest.approx(first)
+    assert got.settled_s == pytest.approx(delay + np.mean(early[launches >= first + 60e-9]), abs=1e-15)
+    assert got.drift_s[0] == pytest.approx(early[0] - np.mean(early[launches >= first + 60e-9]), abs=0.05e-12)
+    assert got.drift_s[0] < -11e-12                                 # early is negative
+    late = measure.start_drift(t, v, 0.6, first, period, 4.1e-9, first + 60e-9)
+    assert np.all(np.diff(late.drift_s[:20]) > 0)                   # settling towards 0 from below
+
+
+def test_start_drift_late_start_is_positive():
+    period, delay, first = 1.6667e-9, 4.2e-9, 2.667e-9
+    launches = first + period * np.arange(60)
+    rises = launches + delay + 8e-12 * np.exp(-(launches - first) / 10e-9)
+    t, v = _clock(rises, period)
+    got = measure.start_drift(t, v, 0.6, first, period, 4.3e-9, first + 60e-9)
+    assert got.rejected == 0 and got.drift_s[0] > 7e-12
+
+
+def test_start_drift_refuses_glitches_short_runs_and_bad_input():
+    period, delay, first = 1.6667e-9, 4.2e-9, 2.667e-9
+    launches = first + period * np.arange(60)
+    rises = np.sort(np.concatenate([launches + delay, [launches[5] + delay + 0.2e-9]]))
+    t, v = _clock(rises, period, width=0.08e-9)                     # a second edge within one launch's window
+    with pytest.raises(measure.MeasureError, match="two crossings"):
+        measure.start_drift(t, v, 0.6, first, period, delay, first + 60e-9)
+    t, v = _clock(launches[:6] + delay, period)
+    with pytest.raises(measure.MeasureError, match="at least four"):
+        measure.start_drift(t, v, 0.6, first, period, delay, first + 60e-9)
+    t, v = _clock(launches + delay, period)
+    with pytest.raises(measure.MeasureError):
+        measure.start_drift(t, v, 0.6, first, 0.0, delay, first + 60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.start_drift(t, v[:-1], 0.6, first, period, delay, first + 60e-9)
+
+
+def test_period_means_known_slow_part_with_the_ripple_averaged_out():
+    period, t0 = 1.6667e-9, 2e-9
+    t = np.linspace(0.0, 150e-9, 60001)
+    slow = -1.2e-3 * np.exp(-(t - t0) / 20e-9) * (t >= t0)
+    v = 0.84 + slow + 2.5e-3 * np.sin(2 * np.pi * (t - t0) / period)
+    middles, means = measure.period_means(t, v, t0, period, 80e-9)
+    want = -1.2e-3 * np.exp(-(middles - t0) / 20e-9)
+    late = np.mean(want[middles >= 80e-9])
+    assert np.max(np.abs(means - (want - late))) < 0.05e-3        # the 2.5 mV ripple gone, the 1.2 mV dip kept
+    assert means[0] < -1.0e-3 and middles[0] == pytest.approx(t0 + period / 2)
+
+
+def test_period_means_refuses_short_runs():
+    t = np.linspace(0.0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError, match="at least four"):
+        measure.period_means(t, np.ones_like(t), 0.0, 1.6667e-9, 5e-9)
+    with pytest.raises(measure.MeasureError, match="no whole period"):
+        measure.period_means(t, np.ones_like(t), 9.5e-9, 1.6667e-9, 5e-9)

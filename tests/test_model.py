@@ -888,8 +888,35 @@ def stand_ins(monkeypatch, rtl_answers, calls, zq_answer=None):
     ron = types.SimpleNamespace(zq_model=lambda folder: (pathlib.Path(folder) / "model_zq.json", case["zq"], case["legs"]),
                                 logic_codes=lambda path, folder: calls.setdefault("zq_first", dict(first)))
     parts = {"char.legs": legs, "char.zq": zq, "char.rx": rx, "char.dly": dly, "char.pulse": pulse_part, "rtl": rtl, "lane": lane,
-             "ron": ron, "char.idle": idle, "char": char}
+             "ron": ron, "char.idle": idle, "char": char, "measure": measure}
     monkeypatch.setattr(corner, "_part", lambda name: parts[name])
+
+
+READ_DRIFT_S = -10e-12     # the stand-in lane's strobe: 10 ps early at its first edge, settling with 5 periods
+
+
+def lane_stand_in(run):
+    """A stand-in for ospod.lane (tests only): `run` gives the figures; a read run also writes its read.txt with the
+    two waveforms that the idle exit's start reads: dqsd rising at the synthetic model's delay at the codes' delay
+    code after each rising DQS_T (from bit 2), READ_DRIFT_S early at the first and settling, and a Vref 0.5 mV low
+    at the start, settling with 20 ns."""
+    def wrapped(folder, codes, plan=None, directions=()):
+        found = run(folder, codes, plan, directions)
+        if "read" in directions:
+            folder = pathlib.Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            delay = Model(om.synthetic_case()).sample_times(codes.dly)[0]
+            period, first = 2 * lane.UI, lane.T0 + 2 * lane.UI
+            t = np.arange(0.0, 141e-9, 5e-12)
+            j = np.arange(int(141e-9 / period) + 1)
+            rises = first + j * period + delay + READ_DRIFT_S * np.exp(-j / 5)
+            last = np.searchsorted(rises, t, side="right") - 1
+            dqsd = np.where((last >= 0) & (t - rises[np.maximum(last, 0)] < period / 2), 1.2, 0.0)
+            vref = 0.84 - 0.5e-3 * np.exp(-t / 20e-9)
+            rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, vref, dqsd))
+            (folder / "read.txt").write_text(f"time v(vref) v(dqsd)\n{rows}\n")
+        return found
+    return types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, T0=lane.T0, run=wrapped)
 
 
 def answer(pdcal, pucal, vref=33, dly=29, zq_fail=False, train_fail=False):
@@ -990,7 +1017,7 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
             return {"write_errors": 0}
         return {"read_errors": 0, "read_eye_height_mv": eye.height_v * 1e3 * 1.1, "read_eye_width_ui": eye.width_ui * 0.8}
 
-    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
+    fake_lane = lane_stand_in(run)
     parts = {"lane": fake_lane}
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: parts.get(name) or original(name))
@@ -1003,6 +1030,12 @@ def test_corner_lane_stage_agreement(monkeypatch, tmp_path, capsys):
     assert printed["pda_width_signed_error_pct"] == pytest.approx(25.0, rel=1e-4)
     assert printed["pda_height_minus_lane_mv"] == pytest.approx(-0.1 * eye.height_v * 1e3, rel=1e-4)
     assert printed["pda_width_minus_lane_ui"] == pytest.approx(0.2 * eye.width_ui, rel=1e-4)
+    # the idle exit with the first burst's start: the stand-in strobe's drift read back, the logic's 18 clocks bind,
+    # and the start takes margin off
+    assert printed["idle_exit_strobe_drift_ps"] == pytest.approx(READ_DRIFT_S * 1e12, abs=3)   # on a 5 ps grid
+    assert printed["idle_exit_start_word_clocks"] == 18
+    assert 0 < printed["idle_exit_margin_mv"] < printed["idle_exit_plain_margin_mv"]
+    assert printed["idle_exit_kick_mv"] < 0
     read, write = ran[("read",)], ran[("write",)]
     assert (read.pdcal, read.pucal, read.vref, read.dly) == (pd, pu, 33, 29)
     assert (write.pdcal, write.pucal, write.vref, write.dly) == (pd, pu, None, None)   # write on the ZQ codes alone
@@ -1015,9 +1048,8 @@ def test_corner_lane_stage_simulates_the_replica_and_leg_once(monkeypatch, tmp_p
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     calls = {}
     stand_ins(monkeypatch, [answer(pd, pu)], calls)
-    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI,
-                                      run=lambda folder, codes, plan=None, directions=(): {
-                                          "read_errors": 0, "read_eye_height_mv": 400.0, "read_eye_width_ui": 0.9})
+    fake_lane = lane_stand_in(lambda folder, codes, plan=None, directions=(): {
+        "read_errors": 0, "read_eye_height_mv": 400.0, "read_eye_width_ui": 0.9})
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
     assert corner.stage("lane", tmp_path) == 0
@@ -1032,8 +1064,7 @@ def test_corner_lane_stage_refuses_a_model_whose_zq_differs_from_the_replica_run
     # the write direction ran on the replica run's codes; a model stage whose logic found others is an error
     pd, pu = om.zq_codes(om.synthetic_case()["zq"], 1.2)
     stand_ins(monkeypatch, [answer(pd, pu)], {}, zq_answer={"pdcal": pd + 1, "pucal": pu, "zq_fail": 0})
-    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI,
-                                      run=lambda folder, codes, plan=None, directions=(): {"write_errors": 0})
+    fake_lane = lane_stand_in(lambda folder, codes, plan=None, directions=(): {"write_errors": 0})
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
     with pytest.raises(corner.CornerError, match="other codes"):
@@ -1045,7 +1076,7 @@ def test_corner_lane_stage_with_a_closed_lane_eye_prints_and_leaves_the_ratio_ou
     stand_ins(monkeypatch, [answer(pd, pu)], {})
     run = lambda folder, codes, plan=None, directions=(): {"read_errors": 0, "read_eye_height_mv": -100.0,  # noqa: E731
                                                            "read_eye_width_ui": 0.0, "read_dq0_strobe_offset_ps": float("nan")}
-    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
+    fake_lane = lane_stand_in(run)
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
     assert corner.stage("lane", tmp_path) == 0                # the simulations ran: the lane's figures stand
@@ -1062,7 +1093,7 @@ def test_corner_lane_stage_fails_on_a_figure_that_is_not_a_number_with_the_eye_o
     stand_ins(monkeypatch, [answer(pd, pu)], {})
     run = lambda folder, codes, plan=None, directions=(): {"read_errors": 0, "read_eye_height_mv": 400.0,  # noqa: E731
                                                            "read_eye_width_ui": 0.9, "write_energy_pj_per_bit": float("nan")}
-    fake_lane = types.SimpleNamespace(Codes=lane.Codes, corner_table=lane.corner_table, UI=lane.UI, run=run)
+    fake_lane = lane_stand_in(run)
     original = corner._part
     monkeypatch.setattr(corner, "_part", lambda name: fake_lane if name == "lane" else original(name))
     with pytest.raises(corner.CornerError):

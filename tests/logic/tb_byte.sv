@@ -20,15 +20,18 @@
 //     delay from the gate's opening, their drift and their offset are the case's), at rising edge k of rck_r
 //     (counted from the gate opening, less lat) the rise des2's Q0 takes R[2k + or_] and at the falling edge
 //     after it Q1 takes R[2k + or_ + 1]; the fall des2 F[2k + of_], F[2k + of_ + 1] on rck_f. The same on all
-//     eight DQ (one strobe, one pair of dividers). With the gate closed the slicers are not clocked and the
-//     des2 outputs hold.
+//     eight DQ (one strobe, one pair of dividers), but for the stagger: DQ i's burst starts 16 x stagger x i
+//     line bits after DQ0's (a longer preamble of ones), so that the eight DQ carry different words at any one
+//     time and a DQ wired to another's place shows in the time of its first word. With the gate closed the
+//     slicers are not clocked and the des2 outputs hold.
 //   Phase detector: pd_tab holds the four flip-flops' bits at every delay code (bits 4c+3 .. 4c: pd0, pd90,
 //     pd180, pd270 at code c), from Model.dlycal_bits at the case's strobe phase; the byte's pd follows the
 //     delay code on its port at once (the flip-flops on the 600 MHz phases would, within a few ns of the line
 //     settling), and ospod_byte synchronises it.
 //   The first 64 valid words of each DQ after rx_valid rises are recorded in rec (DQ i, word w at
-//   bits (64 i + w) * 16), for the bench's check of the mission stream; the record starts again at each
-//   reset (each case) and with rec_clear (the idle case's words after an exit).
+//   bits (64 i + w) * 16), for the bench's check of the mission stream, and the clk75 edge of each DQ's first
+//   recorded word in first_at; the record starts again at each reset (each case) and with rec_clear (the idle
+//   case's words after an exit).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -116,7 +119,8 @@ module tb_byte #(
     // gate) and the des2 outputs hold. Each des2 takes its slicer's bit at its clock's rising edge into Q0 and at
     // the falling edge into Q1, its output TCQ ps after the edge: the rise des2 holds R[2k + or_] in Q0 from rising
     // edge k (counted from 0 at the gate's opening, less lat) and R[2k + or_ + 1] in Q1 from the falling edge
-    // after it, the fall des2 F[2k + of_] and F[2k + of_ + 1] on rck_f; the same on all eight DQ. The read FIFO
+    // after it, the fall des2 F[2k + of_] and F[2k + of_ + 1] on rck_f; DQ i's burst starts 16 x stagger x i line
+    // bits after DQ0's (below). The read FIFO
     // takes each pair at its clock's next rising edge, so the pair it reads at the FIFO's n-th read is the one of
     // edge n - 1 (Q0 the earlier bit: the order within a pair is fixed by design, qr and qf stay 0).
     localparam int TCQ = 170;
@@ -124,7 +128,11 @@ module tb_byte #(
     logic [126:0]  per_bits = '1;
     integer or_ = 0, of_ = 0, qr = 0, qf = 0, shift = 0, lat = 0;
     integer rck_d = 2500, rck_f_off = 833, drift = 0;
-    logic   rq0 = 1'b1, rq1 = 1'b1, fq0 = 1'b1, fq1 = 1'b1;
+    // stagger: DQ i's burst starts 16 x stagger x i line bits after DQ0's (its preamble of ones that much longer),
+    // so that at any one time the eight DQ carry different words (every burst starts from the seed on every DQ:
+    // the framing finds a burst's start from it)
+    integer stagger = 0;
+    logic [7:0] rq0 = '1, rq1 = '1, fq0 = '1, fq1 = '1;
 
     function automatic logic dec(input integer j);      // the decision for burst bit j
         if (j < 0) return 1'b1;
@@ -136,9 +144,9 @@ module tb_byte #(
     integer no_burst = 0;
     logic   burst_off = 1'b0;
     always @(posedge clk75) if (!rst_n) burst_off <= 1'b0; else if (no_burst != 0 && dut.cstate == 3'd3) burst_off <= 1'b1;
-    function automatic logic line(input integer j);     // line bit j
+    function automatic logic line(input integer i, input integer j);     // DQ i's line bit j
         if (burst_off) return 1'b1;
-        return dec(j - shift);
+        return dec(j - shift - 16 * stagger * i);
     endfunction
     function automatic integer half(input integer k, input integer second);   // a half period, drift in it
         integer extra;
@@ -152,10 +160,10 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_r = 1'b1;
-            rq0 <= #(TCQ) line(2 * (2 * (k - lat) + or_));
+            for (int i = 0; i < 8; i++) rq0[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + or_));
             #(half(k, 0));
             rck_r = 1'b0;
-            rq1 <= #(TCQ) line(2 * (2 * (k - lat) + or_ + 1));
+            for (int i = 0; i < 8; i++) rq1[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + or_ + 1));
             #(half(k, 1));
             k = k + 1;
         end
@@ -166,15 +174,17 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_f = 1'b1;
-            fq0 <= #(TCQ) line(2 * (2 * (k - lat) + of_) + 1);
+            for (int i = 0; i < 8; i++) fq0[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + of_) + 1);
             #(half(k, 0));
             rck_f = 1'b0;
-            fq1 <= #(TCQ) line(2 * (2 * (k - lat) + of_ + 1) + 1);
+            for (int i = 0; i < 8; i++) fq1[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + of_ + 1) + 1);
             #(half(k, 1));
             k = k + 1;
         end
     end
-    assign rx_bits = {8{fq1, fq0, rq1, rq0}};
+    for (genvar i = 0; i < 8; i++) begin : g_rx
+        assign rx_bits[4 * i +: 4] = {fq1[i], fq0[i], rq1[i], rq0[i]};
+    end
 
     // ---------------- record of the first valid words
     logic [64*16*8-1:0] rec = '0;
@@ -189,6 +199,16 @@ module tb_byte #(
                 rec[(64 * i + rec_n[i]) * 16 +: 16] <= rx_word[16 * i +: 16];
                 rec_n[i] = rec_n[i] + 1;
             end
+        end
+    end
+    integer clocks75 = 0;                     // clk75 edges since the reset
+    integer first_at [8];                     // the clk75 edge of each DQ's first recorded word (-1: none yet)
+    initial for (int i = 0; i < 8; i++) first_at[i] = -1;
+    always @(posedge clk75) begin
+        clocks75 = rst_n ? clocks75 + 1 : 0;
+        for (int i = 0; i < 8; i++) begin
+            if (rec_clear != 0 || !rst_n) first_at[i] = -1;
+            else if (rec_arm != 0 && rx_valid[i] && first_at[i] < 0) first_at[i] = clocks75;
         end
     end
     integer rec_count = 0;                    // words recorded over all DQ

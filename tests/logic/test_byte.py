@@ -6,7 +6,10 @@ it held and what was seen; a wait that runs out counts as a failed check, never 
 
 In every case but find and zq the bench also checks that the driver's codes (pdcal, pucal) never change with a
 leg enable or the strobe driver on in the cycle before or after (tb_byte's count), and the read and write answers
-come from the model at the driver's codes and legs on the ports (Model.at_codes).
+come from the model at the driver's codes and legs on the ports (Model.at_codes). The read decisions follow the
+Vref DAC's settling: a new Vref code's decisions take effect only once the code has been held
+ospod.rtl.VREF_STEP_SETTLE_S (a one-code step) or VREF_JUMP_SETTLE_S (more), the earlier settled code's until then
+(every other answer of the model comes at once).
 
 Kinds of case
   full           reset -> ZQ -> training -> framing -> mission: the ZQ codes and each side's two SWAP orders' codes
@@ -22,11 +25,12 @@ Kinds of case
                  model's eye centre (Model.pda_eye: distances to the two edges equal within two steps), and the
                  trained delay is within one code of the code nearest that eye's centre (ospod.rtl.best_code);
                  the alignment select undoes the case's order, and the mission stream is PRBS7 from the
-                 burst's first word, on every DQ. With pd = "stuck" the phase detector's bits never change (they hold
+                 burst's first word, on every DQ, each DQ's first word the DRAM's stagger after DQ0's
+                 (mission_dq_in_place: tb_byte starts DQ i's burst stagger x i words later). With pd = "stuck" the phase detector's bits never change (they hold
                  the code-0 value): dlycal_fail is flagged, H reads 0, and training still ends, on the
                  window rule alone (the reference with no H), in mission. A case's "settings" are written to
-                 the registers right after reset, while ZQ runs (the phase and stuck cases: TRAIN_SETTLE 4 and
-                 TRAIN_BITS 256, for the bench's time; the model answers at once, and 256 bits hold two periods
+                 the registers right after reset, while ZQ runs (the phase and stuck cases: TRAIN_SETTLE 8 and
+                 TRAIN_BITS 256, for the bench's time; they hold the Vref DAC's settling, and 256 bits hold two periods
                  of PRBS7)
   open_zq        the ZQ resistor open: ZQ fails (pull-down side, AT_END: both orders at 0), flagged; the codes are not
                  loaded; ZQ_SHORT in FAIL is refused. Its second part runs at the end of the model's full case, in mission (the bench's
@@ -48,14 +52,14 @@ Kinds of case
   weak_pu        the replica pull-up three times too weak: the pull-up side fails (AT_END), flagged, and neither code is
                  loaded (the driver's two codes are loaded together or not at all)
   closed_eye     the read swing scaled down until no point passes: training fails, flagged, codes back to init
-                 (TRAIN_SETTLE 4, TRAIN_BITS 256 written right after reset, for the bench's time)
+                 (TRAIN_SETTLE 8, TRAIN_BITS 256 written right after reset, for the bench's time)
   zq_timeout     ZQ_TMO small: ZQ times out, flagged, codes not loaded
   train_timeout  TRAIN_TMO small: training times out, flagged
   regs           reset values, write and read back, read-only registers, overrides reaching the analog ports (the
                  driver's only once the bus is quiet: pending while reading), leg enables (every leg off with neither
                  a read nor a write), the write path's bit order (user words and PRBS7), a short ZQ calibration (8
                  comparator clocks, the orders kept) and its step after a one-code drift (ospod.rtl.expected_short)
-  idle           after mission (TRAIN_SETTLE 4, TRAIN_BITS 256 for the bench's time, as in pzq and dbi): idle by the
+  idle           after mission (TRAIN_SETTLE 8, TRAIN_BITS 256 for the bench's time, as in pzq and dbi): idle by the
                  register, then by the pin: the analog's enables, every leg and the
                  gate off, every code and the alignment kept on the ports and in the registers over 2000 cycles;
                  the exit's timing (vref_en and mission after ospod.rtl.VREF_EN_CLOCKS and IDLE_READY_CLOCKS
@@ -99,7 +103,7 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29}
 S_FRAME, S_MISSION, S_IDLE, S_PZQ, S_FAIL = 3, 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
-QUICK = ref.QUICK_SETTINGS     # short training points (the model answers at once)
+QUICK = ref.QUICK_SETTINGS     # short training points (ospod.rtl: they hold the Vref DAC's settling)
 
 
 def prbs_words(count):
@@ -149,6 +153,7 @@ class Bench:
         self.spec = {}
         self.pd_rows = None
         self.legs_model = None       # a model whose leg tables are in force (the pzq case's drift), else None
+        self.vref_settled = None     # the Vref code whose level the DAC holds (its decisions in force), else None
 
     # ------------------------------------------------ records
     def check(self, name, ok, detail, miss=False):
@@ -170,8 +175,10 @@ class Bench:
         dut.code_changes.value = 0
         dut.code_bad.value = 0
         self.legs_model = None
+        code = dut.vref_code.value
+        self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
-        for key in ("or_", "of_", "qr", "qf", "shift", "lat", "rck_d", "rck_f_off", "drift"):
+        for key in ("or_", "of_", "qr", "qf", "shift", "lat", "rck_d", "rck_f_off", "drift", "stagger"):
             getattr(dut, key).value = cfg[key]
         # the phase detector: the model's bits at every delay code at the case's strobe phase (or stuck)
         self.pd_rows = None
@@ -215,6 +222,9 @@ class Bench:
         if not all(p.is_resolvable for p in ports):        # before the first reset
             return
         vref, dly, pdcal, pucal, pu_en, gate = (int(p) for p in ports)
+        if self.vref_settled is None:
+            self.vref_settled = vref
+        vref = self.vref_settled          # the DAC's level is that of the last code it has settled at
         if not gate:
             return
         start, period = self.decisions(vref, dly, pdcal, pucal, popcount(pu_en))
@@ -222,10 +232,24 @@ class Bench:
         dut.per_bits.value = period
         self.points.append((vref, dly))
 
+    async def vref_settling(self, code, settle_ps):
+        """The Vref DAC moving to `code`: its decisions take effect once the code has been held settle_ps."""
+        await Timer(settle_ps, unit="ps")
+        value = self.dut.vref_code.value
+        if value.is_resolvable and int(value) == code and self.vref_settled != code:
+            self.vref_settled = code
+            if self.model is not None:
+                self.load_point()
+
     async def analog(self):
         dut = self.dut
         while True:
             await First(Edge(dut.vref_code), Edge(dut.dly_code), Edge(dut.pucal), Edge(dut.pu_en), Edge(dut.dqs_en))
+            code = dut.vref_code.value
+            if code.is_resolvable and self.vref_settled is not None and int(code) != self.vref_settled:
+                step = abs(int(code) - self.vref_settled)
+                settle = ref.VREF_STEP_SETTLE_S if step == 1 else ref.VREF_JUMP_SETTLE_S
+                cocotb.start_soon(self.vref_settling(int(code), int(round(settle * 1e12))))
             if self.model is not None:
                 self.load_point()
 
@@ -478,6 +502,11 @@ class Bench:
         self.check("mission_prbs7_words", int(self.dut.rec_count.value) >= 8 * 64 and not bad,
                    f"{int(self.dut.rec_count.value)} words recorded (64 a DQ, 1024 bits a DQ); "
                    + ("all equal to PRBS7 from the burst's first word" if not bad else "; ".join(bad[:3])))
+        # each DQ in its own place: its first word comes as many words after DQ0's as the DRAM staggered its burst
+        first = [int(self.dut.first_at[i].value) for i in range(8)]
+        stagger = self.cfg["stagger"]
+        self.check("mission_dq_in_place", first[0] >= 0 and all(first[i] - first[0] == stagger * i for i in range(8)),
+                   f"first words at clk75 edges {first}: DQ i {stagger} x i words after DQ0 as the DRAM sent them")
         await self.cycles(64)
         errs = [await self.read(A["ERR0"] + i) for i in range(8)]
         lock = await self.read("LOCK")
@@ -671,7 +700,7 @@ class Bench:
         return codes
 
     async def case_closed_eye(self, spec):
-        for name, value in QUICK.items():          # short points (the model answers at once): the bench's time
+        for name, value in QUICK.items():          # short points (they hold the Vref DAC's settling): the bench's time
             await self.write(name, value)
         s = await self.wait_state({S_MISSION, S_FAIL}, 1_000_000, step=256)
         codes = await self.codes()
@@ -711,7 +740,7 @@ class Bench:
         """Training ends well, then the DRAM sends no burst (the lines stay at ones from the framing state on): no DQ
         finds a burst start, and ospod_ctrl ends the framing 1,040 cycles after it began with frame_fail and the gate
         closed."""
-        for name, value in QUICK.items():          # short points (the model answers at once): the bench's time
+        for name, value in QUICK.items():          # short points (they hold the Vref DAC's settling): the bench's time
             await self.write(name, value)
         self.dut.no_burst.value = 1
         s = await self.wait_state({S_FRAME, S_MISSION, S_FAIL}, 1_000_000, step=64)
@@ -873,8 +902,8 @@ class Bench:
 
     async def mission(self, quick=False):
         """Wait for the sequence to end in mission (a failed check if not); return the codes found. quick: write
-        TRAIN_SETTLE 4 and TRAIN_BITS 256 first (while ZQ runs, before training), for the bench's time, in a case
-        whose checks do not rest on the training's own settings (the model answers at once, and 256 bits hold two
+        TRAIN_SETTLE 8 and TRAIN_BITS 256 first (while ZQ runs, before training), for the bench's time, in a case
+        whose checks do not rest on the training's own settings (they hold the Vref DAC's settling, and 256 bits hold two
         PRBS7 periods: every point passes or fails as at 512)."""
         if quick:
             for name, value in QUICK.items():

@@ -194,6 +194,9 @@ through the replica then: design note "zq: the replica drew current outside cali
 | VREF within half a step of its final value (ns after the enable) | 277 | 353 | 216 | transistors (ospod.char.idle) |
 | idle power of the receive side's static blocks (uW) | 211 | 188 | 226 | transistors: vref_dac, dqs_rx, dqs_dly, the extracted zq_replica with its kept codes, and the two 50 uA bias currents (282 / 246 / 313 in run CI b42df22, with the ladder's 59 uA on) |
 | the same with the enables on, no strobe (uW) | 689 | 580 | 770 | transistors |
+| the exit with the first burst's start counted (`lane`: idle_exit_start_word_clocks) | 18 | 18 | 18 | model (Model.idle_exit_start): the strobe path's drift after its start and the Vref's slow part under the first burst's kickback, from the transistor lane's read run (its strobe starts from the operating point) |
+| Vref margin left at that first error-free word, start counted / not (mV; `lane`: idle_exit_margin_mv, idle_exit_plain_margin_mv) | 189.0 / 191.6 | 156.3 / 161.3 | 201.5 / 206.0 | model, on the same band (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
+| the strobe path at its first edge against its settled delay (ps; idle_exit_strobe_drift_ps) / the Vref's largest slow dip under the first burst (mV; idle_exit_kick_mv) | -16.4 / -1.21 | -22.0 / -1.04 | -16.9 / -0.88 | transistors (the lane's read run: about -2 ps left 40 ns on) |
 
 Not counted in idle power: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration
 runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logic bench drives the replica
@@ -221,7 +224,17 @@ that passed an untimed design").
   a UI being about 53 codes against its largest kept distance of 32, and the window rule centres), then the
   transistor lane: write 0 errors in 304 bits (eye 630 mV, 0.973 UI), read 0 errors in 290 bits (eye 509 mV,
   0.971 UI); write energy 16.6 pJ/bit; the model's read eye within 1.4 % (height) and 0.7 % (width) of the
-  lane's. A short run proves no low error rate.
+  lane's. At slow and fast (`make half-speed CORNER=slow|fast`, run by hand on 2026-12-20 on commit d48b1f7's
+  sources, side by side on four cores, about 31 minutes wall each; the lane's write deck 1,660 / 1,685 CPU-s, its
+  read deck 813 / 816): ZQ 10 / 10 and 2 / 2, Vref 31 and 34, delay 29 and 42; the delay-line calibration flags
+  itself failed at both (half a UI past its largest kept distance, as at tt), and the delay window touches an end of
+  the line (0..59 at slow, 21..63 at fast: the line's range, about one UI at full rate, is half a UI here), so
+  training takes the clipped run's middle (CLIPPED); the lane: slow write 0 errors in 276 bits (eye 593 mV, 0.969
+  UI), read 0 in 268 (eye 579 mV, 0.966 UI), write energy 14.9 pJ/bit; fast write 0 in 280 (662 mV, 0.973 UI),
+  read 0 in 266 (467 mV, 0.985 UI, the strobe 509 ps before the eye's centre), 18.2 pJ/bit; the model's read eye
+  3.8 / 5.6 % (height) and 1.6 / 1.5 % (width) under the lane's. The logic trains on the half-rate model with the
+  bench's clocks at full rate (its waits count clock cycles, so at half rate they last twice as long in time); the
+  logic bench does not run at half rate. A short run proves no low error rate.
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
   the bench's words), so the termination-dominated DQ share of the write energy (7.01 pJ/bit at tt) would
@@ -237,9 +250,10 @@ that passed an untimed design").
   window that its first stage, kit flip-flops at each divider clock's rising edge, sees on the transistor lane:
   setup 1,352-1,506 ps and hold 142-272 ps over the corners (run CI ca5e4c1's read waveforms), against the kit
   flip-flop's 0.40 ns and 0.095 ns at the Liberty's slow end; those flip-flops are not in the transistor deck.
-  Not built yet: the strobe gate found by training, a reset of the read dividers' phase from the gate, read DBI,
-  write leveling, the half-speed lane at slow and fast, the logic bench's per-DQ patterns, and the idle exit's
-  margin.
+  Not built yet: the strobe gate found by training, a reset of the read dividers' phase from the gate (with the
+  gate closed for writes in mission, a divider may start in the other phase at the next read and the pairing that
+  training found would no longer hold), read DBI, write leveling, and the logic bench at half rate and its per-DQ
+  patterns.
 
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,
@@ -453,11 +467,19 @@ its own clock's rising edge), so only the four selects with bits 1:0 = 0 can occ
 all four at every corner (run CI 3782797: selects 0 / 4 / 8 / 12 found 176 / 40 / 16 / 8 times over the eight DQ at
 tt, 112 / 8 / 24 / 16 at slow, 104 / 40 / 24 / 16 at fast). The aligner keeps the other twelve (a few gates); the
 bench cannot reach them, and tests/test_rtl.py holds all sixteen on the aligner's Python twin.
-Not covered yet (review of the bench): every DQ receives the same bits (a DQ miswired inside ospod_byte would pass;
-the framing finds each burst's start from the seed, so every DQ starts its burst with the same bits), and the
-bench's model answers at once at a new Vref code, so TRAIN_SETTLE (16 clocks, 213 ns) is not held to the Vref
-DAC's settling: 223 to 361 ns to half a step in its wake-up from idle over the corners, and 357 ns after a step from
-code 34 to 0 at tt (vref_dac's header), where the Vref sweep's first point steps from VREF_INIT = 33 to 0.
+The Vref DAC's settling: the bench takes a new Vref code's decisions only once the code has been held 16 ns (a
+one-code step) or 361 ns (more: the largest of vref_dac's measured 357 ns from code 34 to 0 at tt and 223 to 361 ns
+in its wake-up over the corners; steps at slow and fast were not measured), and ospod_train waits TRAIN_SETTLE
+cycles after a point's change (16 at reset, 213 ns) and four times that at each sweep's first point, which follows
+a jump of the swept code (853 ns at reset; the short cases' 8 give 107 and 427 ns). tests/test_train_settle.py:
+TRAIN_SETTLE 8 trains as the model says, 2 (107 ns at a first point) is caught (the last delay sweep's first points
+measured at Vref 63).
+Each DQ in its own place: the framing finds a burst's start from the seed, so every DQ starts its bursts with the
+same bits; the bench's DRAM starts DQ i's burst one word a DQ later (a longer preamble of ones), so that the eight
+DQ carry different words at any one time, and each full case checks that every DQ's first word comes i words after
+DQ0's (`mission_dq_in_place`). tests/test_dq_in_place.py plants a miswire (tests/faults/dq_swap_rx_fifo.patch,
+DQ2's and DQ3's bits swapped at the read FIFO) on a copy of rtl/: every word is still PRBS7, and that check alone
+fails. Distinct contents on each DQ (a byte-wide framing, after which each DQ may carry its own data) are not built.
 `make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
 In run CI 3782797 the bench at tt, slow and fast: 0 failures, 349 / 289 / 376 checks, 54 / 44 / 47 cases, 2 / 4 / 0
 listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 297 / 219 / 300 s

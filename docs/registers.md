@@ -49,7 +49,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x10 | TRAIN_BITS | RW | 15:0 | 512 | bits per DQ that a training point must pass error-free (taken in 16-bit words, at least one) |
 | 0x11 | VREF_INIT | RW | 5:0 | 33 | Vref code of the first delay sweep and after a failed training (33 = 0.84 V = 0.70 VDDQ at tt) |
 | 0x12 | DLY_INIT | RW | 7:0 | 2^(DLY_BITS-1) | delay code before training and after a failed one |
-| 0x13 | TRAIN_SETTLE | RW | 7:0 | 16 | cycles from a code change to the checkers' start, and in the delay-line calibration to its first sample of the phase detector (at least 4 there: the synchronisers' two cycles and margin) |
+| 0x13 | TRAIN_SETTLE | RW | 7:0 | 16 | cycles from a code change to the checkers' start (four times that at each sweep's first point, which follows a jump of the swept code: the Vref DAC settles to half a step 16 ns after a one-code step and up to 361 ns after a jump), and in the delay-line calibration to its first sample of the phase detector (at least 4 there: the synchronisers' two cycles and margin) |
 | 0x14 | ALIGN_LO | RO | 4 bits a DQ, DQ0 in 3:0 .. DQ3 | 0 | alignment select found per DQ (ospod_rx_gearbox: bit 0 rise order, 1 fall order, 3:2 pairing) |
 | 0x15 | ALIGN_HI | RO | DQ4 .. DQ7 | 0 | |
 | 0x16 | FRAME_LO | RO | 4 bits a DQ, DQ0 .. DQ3 | 0 | word-start bit offset found per DQ |

@@ -63,3 +63,40 @@ reset (each case) and on the bench's rec_clear.
 latch at its metastable point (CMP = CMPB = 0.60 V at fast), a crowbar of 136 uA (37 uA at tt) that no latch
 holds once clocked; the first idle figures (485 uW at fast) carried it. The deck now clocks the comparator
 once before it averages idle's currents, as the last calibration leaves it.
+
+## The exit's margin, with the first burst's start counted (issue 14, part 7)
+
+**Seen (review).** The exit's count (18 word clocks at every corner) took the later of the logic's exit and the
+first word at which the Vref, from the DAC's transistor wake-up, lies inside the band where the budgeted eye stays
+open; it printed no margin, and it counted neither the strobe path's drift after its start nor the Vref's dip under
+the first burst's kickback.
+
+**Fix.** Model.idle_exit_start: from the gate's opening (the logic's mission, 18 word clocks after the request,
+where the first burst's strobe starts at the earliest) the Vref level carries the first burst's slow part k(t) and
+the band is the one at the strobe's offset d(t) from its settled delay (Model.vref_band, its new shift_s); the count
+is the first word from the logic's mission on after which the level stays inside, and the margin the least distance
+of the level to the band's edges over that word. k and d come from the transistor lane's read run, whose strobe
+starts from its operating point: d from dqsd's rising edges against the DRAM's rising DQS_T (ospod.measure.
+start_drift, each edge matched to the launch whose delay lies within a quarter period of the model's delay at the
+trained code), k the Vref's mean over each strobe period (ospod.measure.period_means, the kickback's ripple
+averaged out), both against their means from 60 ns after the first edge on. The lane bench prints
+idle_exit_start_word_clocks, idle_exit_margin_mv (and idle_exit_plain_margin_mv without the start),
+idle_exit_strobe_drift_ps and idle_exit_kick_mv; the idle deck that it needs is the bench `model`'s (one run of the
+two, ospod.reuse). Tests: tests/test_measure.py (a drift of known size and sign, a late start, a second edge on one
+launch, short runs; a slow dip under a ripple), tests/test_idle.py (nothing at the start gives the plain count and
+margin; a kick takes its size off the nearer edge; the shift's sign; a kick past the band moves the count; bad
+input).
+
+**Measured (by hand, on run CI T2 3782797's lane read waveforms and idle decks, 2026-12-20).**
+
+| corner | first strobe edge against settled | at 40 ns | Vref's slow dip | count | margin, start counted / not |
+|---|---|---|---|---|---|
+| tt | -16.4 ps | about -1.5 ps | -1.21 mV | 18 | 189.0 / 191.6 mV |
+| slow | -22.0 ps | about -2.0 ps | -1.04 mV | 18 | 156.3 / 161.3 mV |
+| fast | -16.9 ps | about -2.6 ps | -0.88 mV | 18 | 201.5 / 206.0 mV |
+
+The logic's exit binds at every corner: by its 18th word clock the Vref has come within a few mV of its final
+level, and the start costs 3 to 5 mV of a margin of 156 to 206 mV (an estimate: the band assumes DJ 30 ps pk-pk and
+RJ 3 ps rms). Not modelled: a strobe started from idle's own state rather than from the lane's operating point
+(dqs_rx's tail current off in idle; the lane's read deck starts with it on), and a first burst that comes later
+than the gate's opening (its start then falls on a settled Vref).
