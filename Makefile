@@ -181,4 +181,11 @@ datasheet: .venv/.done
 .PHONY: half-speed
 half-speed: setup
 	$(PY) -m ospod.halfspeed --corner $(CORNER) --out build/half-speed/$(CORNER) | tee build/half-speed-$(CORNER).txt
+
+# The logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed`
+# built at that corner (a few CPU-minutes; results recorded in the README, failures too).
+.PHONY: logic-half
+logic-half: setup
+	$(PY) -m ospod.rtl half build/half-speed/$(CORNER)/model/model.json --folder build/logic-half/$(CORNER) \
+	  | tee build/logic-half-$(CORNER).txt
 include flow/Makefile.inc

@@ -73,6 +73,7 @@ IDLE_READY_CLOCKS = IDLE_EXIT_WAIT + 2
 ZQ_INTERVAL_RESET = 256  # ZQ_INTERVAL at reset, in units of ZQ_INTERVAL_UNIT word clocks (ospod_regs)
 ZQ_INTERVAL_UNIT = 1024
 CLK75_S = 13.336e-9      # the bench's word clock period (s), tb_byte's clocks
+HALF_PS = 1667            # tb_byte's clk300 half period (ps)
 
 
 class RtlError(RuntimeError):
@@ -652,12 +653,16 @@ def _simulator_check():
         raise RtlError(f"cocotb is not installed in this Python ({error})") from None
 
 
-def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rtl_files=RTL_FILES, dly_param=True):
+def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rtl_files=RTL_FILES, dly_param=True,
+              clock_scale=1):
     """Build an HDL top of tests/logic (tb_byte with the whole RTL, or tb_train with ospod_train) and run its
     cocotb test on a list of cases (dicts: name, kind, model, and what the kind needs). Returns the bench's
     results (dict with 'cases' and 'checks'). Raises RtlError if the bench could not run or did not finish
-    every case."""
+    every case. clock_scale (tb_byte only): every clock of the bench that many times slower (2: the half-rate
+    mode)."""
     _simulator_check()
+    if clock_scale not in (1, 2) or (clock_scale != 1 and top != "tb_byte"):
+        raise RtlError(f"clock_scale {clock_scale!r}: 1, or 2 for tb_byte")
     from cocotb_tools.runner import get_runner
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -669,14 +674,15 @@ def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rt
     width = dly_bits()
     case_file = folder / "cases.json"
     result_file = folder / "results.json"
-    case_file.write_text(json.dumps({"dly_bits": width, "cases": cases}, indent=1))
+    case_file.write_text(json.dumps({"dly_bits": width, "clock_scale": clock_scale, "cases": cases}, indent=1))
     if result_file.exists():
         result_file.unlink()
     runner = get_runner("icarus")
     build_log = folder / "build.log"
     try:
         runner.build(sources=[str(p) for p in sources], hdl_toplevel=top,
-                     parameters={"DLY_BITS": width} if dly_param else {},
+                     parameters=({"DLY_BITS": width} if dly_param else {})
+                     | ({"HALF_PS": HALF_PS * clock_scale} if top == "tb_byte" else {}),
                      build_dir=str(folder / "sim_build"), timescale=("1ps", "1ps"), always=True,
                      build_args=["-Wno-sensitivity-entire-vector", "-Wno-sensitivity-entire-array"],
                      log_file=str(build_log))
@@ -983,6 +989,27 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
     return len(failures), len(checks), results
 
 
+def half_rate(folder, model_json):
+    """The logic bench at half rate (the half-speed mode, `make logic-half`): the full case (reset -> ZQ -> training
+    -> framing -> mission, short training points) on a model built at 600 Mb/s (ospod.halfspeed writes it under
+    build/half-speed/CORNER/model/model.json), every clock of tb_byte twice as slow, the two read dividers a
+    half-rate UI apart. Returns the bench's results (dict with 'cases' and 'checks')."""
+    from .model import Model, ModelError
+    path = pathlib.Path(model_json)
+    try:
+        model = Model.load(path)
+    except (OSError, ModelError) as error:
+        raise RtlError(f"{path}: {error}") from None
+    if not math.isclose(model.ui_s, 2 / 1.2e9, rel_tol=1e-3):
+        raise RtlError(f"{path}: the model's UI is {model.ui_s * 1e12:.1f} ps, not the half rate's 1666.7 ps")
+    name = f"half_rate_{model.corner}"
+    cfg = case_config(name)
+    strobe = {"rck_f_off": 2 * cfg["rck_f_off"]}          # a half-rate UI between the two dividers
+    case = {"name": name, "kind": "full", "model": str(path.resolve()), "strobe": strobe,
+            "settings": dict(QUICK_SETTINGS)}
+    return run_cases([case], folder, clock_scale=2)
+
+
 LINT_TOP = "ospod_byte"
 
 
@@ -1015,6 +1042,9 @@ def main(argv=None):
     b.add_argument("--corner", default=None,
                    help="the corner whose models the bench takes (default $SIGNOFF_CORNER; without either, every model)")
     sub.add_parser("lint", help="verilator --lint-only -Wall on rtl/ (make lint): clean or exit 1")
+    h = sub.add_parser("half", help="the full case at half rate on a half-speed model (make logic-half)")
+    h.add_argument("model", help="a model built at 600 Mb/s (build/half-speed/CORNER/model/model.json)")
+    h.add_argument("--folder", default=str(ROOT / "build" / "rtl" / "half"))
     f = sub.add_parser("find", help="find_codes on one model")
     f.add_argument("model")
     f.add_argument("--folder", default=str(ROOT / "build" / "rtl" / "find"))
@@ -1024,6 +1054,15 @@ def main(argv=None):
     if args.command == "lint":
         lint()
         print(f"verilator --lint-only -Wall: rtl/ ({len(RTL_FILES)} files, top {LINT_TOP}) is clean")
+        return 0
+    if args.command == "half":
+        results = half_rate(args.folder, args.model)
+        for check in results["checks"]:
+            print(f"# {'ok  ' if check['ok'] else 'FAIL'} {check['case']}: {check['name']}: {check['detail']}")
+        failed = [c["name"] for c in results["checks"] if not c["ok"]]
+        print(f"# {len(results['checks'])} checks at half rate, {len(failed)} failed: {', '.join(failed) or 'none'}")
+        print(f"failures = {len(failed)}")
+        print(f"checks = {len(results['checks'])}")
         return 0
     if args.command == "find":
         phase = None if args.phase_ps is None else args.phase_ps * 1e-12

@@ -712,3 +712,12 @@ def test_bench_runs_the_byte_cases_even_when_a_unit_fails(tmp_path, monkeypatch)
     monkeypatch.setattr(rtl, "bench_cases", lambda folder, case_dir, corner: [{"name": "c1"}])
     failures, checks, _ = rtl.bench(tmp_path)
     assert ran == ["tb_train", "tb_zq", "tb_byte"] and failures == 1 and checks == 3
+
+
+def test_the_half_rate_bench_refuses_a_full_rate_model_and_other_clock_scales(tmp_path):
+    with pytest.raises(rtl.RtlError, match="half rate"):
+        rtl.half_rate(tmp_path, rtl.CASES_DIR / "model_tt.json")
+    with pytest.raises(rtl.RtlError, match="clock_scale"):
+        rtl.run_cases([], tmp_path, clock_scale=3)
+    with pytest.raises(rtl.RtlError, match="clock_scale"):
+        rtl.run_cases([], tmp_path, top="tb_train", module="test_train", rtl_files=["ospod_train.sv"], clock_scale=2)

@@ -37,18 +37,19 @@
 
 module tb_byte #(
     parameter int DLY_BITS = 6,
-    parameter int PRE = 64
+    parameter int PRE = 64,
+    parameter int HALF_PS = 1667      // clk300's half period (ps); twice that for the half-rate mode
 ) ();
     localparam int SL = PRE + 127;
 
     logic clk75 = 1'b0, clk300 = 1'b0, rst_n = 1'b0;
-    // 3.334 ns and 13.336 ns (four clk300 periods, rising edges together), toggled in one process so that both
+    // 3.334 ns and 13.336 ns at HALF_PS = 1667 (four clk300 periods, rising edges together), toggled in one process so that both
     // edges of a time step come before any flip-flop's update in it: a register of one clock that changes at a
     // common edge is seen by the other clock's flip-flops at their next edge, as the hardware's single-period
     // paths between them are timed (with two processes Icarus let clk300's flip-flops at a common edge see clk75's
     // new values, a period early)
     integer clk_half = 0;
-    always #1667 begin
+    always #(HALF_PS) begin
         clk300 = ~clk300;
         if (clk_half % 4 == 0) clk75 = ~clk75;
         clk_half = clk_half + 1;
@@ -112,7 +113,7 @@ module tb_byte #(
 
     // ---------------- read data, in the strobe's domain
     // The read dividers' clocks: rck_r's first rising edge comes rck_d ps after the gate opens (the strobe path's
-    // delay D, from dqs_en to the divider's output), then one every clk300 period (3334 ps) while the gate stays
+    // delay D, from dqs_en to the divider's output), then one every clk300 period (2 HALF_PS) while the gate stays
     // open, each of the first |drift| periods 1 ps longer (drift > 0) or shorter (drift < 0): the strobe path
     // drifting by drift ps during the read; rck_f runs rck_f_off ps after rck_r (+833 or -833: the two dividers
     // on the two phases of the delayed strobe). With the gate closed both clocks stop low (dqs_rx's EN is the
@@ -151,7 +152,7 @@ module tb_byte #(
     function automatic integer half(input integer k, input integer second);   // a half period, drift in it
         integer extra;
         extra = (k < (drift < 0 ? -drift : drift)) ? (drift < 0 ? -1 : 1) : 0;
-        return second ? 1667 + extra : 1667;
+        return second ? HALF_PS + extra : HALF_PS;
     endfunction
 
     always @(posedge dqs_en) begin : strobe_r

@@ -141,9 +141,11 @@ def dlycal_bits(r):
 
 
 class Bench:
-    def __init__(self, dut, dly_bits):
+    def __init__(self, dut, dly_bits, clock_scale=1):
         self.dut = dut
         self.dly_bits = dly_bits
+        self.t75_ps = T75_PS * clock_scale          # the word clock's period on this run's clocks
+        self.clk75_s = ref.CLK75_S * clock_scale
         self.checks = []
         self.case = "?"
         self.model = None
@@ -177,7 +179,7 @@ class Bench:
         self.legs_model = None
         code = dut.vref_code.value
         self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
-        dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / ref.CLK75_S))
+        dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / self.clk75_s))
         for key in ("or_", "of_", "qr", "qf", "shift", "lat", "rck_d", "rck_f_off", "drift", "stagger"):
             getattr(dut, key).value = cfg[key]
         # the phase detector: the model's bits at every delay code at the case's strobe phase (or stuck)
@@ -255,7 +257,7 @@ class Bench:
 
     # ------------------------------------------------ bus and time
     async def cycles(self, n):
-        await Timer(int(n) * T75_PS, unit="ps")
+        await Timer(int(n) * self.t75_ps, unit="ps")
 
     async def write(self, name, value):
         dut = self.dut
@@ -382,10 +384,10 @@ class Bench:
                    f"{int(self.dut.cmp_clocks.value)} comparator clocks for four four-try searches (two sides, two orders)")
         settle = await self.read("ZQ_SETTLE")
         held = int(self.dut.min_since.value)
-        self.check("zq_settle_wait", held >= settle and held * ref.CLK75_S >= self.model.zq_settle_s,
+        self.check("zq_settle_wait", held >= settle and held * self.clk75_s >= self.model.zq_settle_s,
                    f"each replica code held at least {held} cycles before the comparator's clock (ZQ_SETTLE {settle}, "
                    f"the model's settle time {self.model.zq_settle_s * 1e9:.1f} ns = "
-                   f"{self.model.zq_settle_s / ref.CLK75_S:.2f} cycles)")
+                   f"{self.model.zq_settle_s / self.clk75_s:.2f} cycles)")
 
     async def case_full(self, spec):
         model = self.model
@@ -1228,7 +1230,7 @@ class Bench:
 async def logic_bench(dut):
     spec = json.loads(pathlib.Path(os.environ["OSPOD_LOGIC_CASES"]).read_text())
     out_path = pathlib.Path(os.environ["OSPOD_LOGIC_RESULTS"])
-    bench = Bench(dut, int(spec["dly_bits"]))
+    bench = Bench(dut, int(spec["dly_bits"]), int(spec["clock_scale"]))
     cocotb.start_soon(bench.analog())
     results = {"complete": False, "cases": [], "checks": bench.checks}
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,

@@ -232,9 +232,16 @@ that passed an untimed design").
   training takes the clipped run's middle (CLIPPED); the lane: slow write 0 errors in 276 bits (eye 593 mV, 0.969
   UI), read 0 in 268 (eye 579 mV, 0.966 UI), write energy 14.9 pJ/bit; fast write 0 in 280 (662 mV, 0.973 UI),
   read 0 in 266 (467 mV, 0.985 UI, the strobe 509 ps before the eye's centre), 18.2 pJ/bit; the model's read eye
-  3.8 / 5.6 % (height) and 1.6 / 1.5 % (width) under the lane's. The logic trains on the half-rate model with the
-  bench's clocks at full rate (its waits count clock cycles, so at half rate they last twice as long in time); the
-  logic bench does not run at half rate. A short run proves no low error rate.
+  3.8 / 5.6 % (height) and 1.6 / 1.5 % (width) under the lane's. Those runs' logic trained on the half-rate model
+  with the bench's clocks at full rate (its waits count clock cycles). The logic bench at half rate (`make
+  logic-half CORNER=slow|fast`, run by hand on 2026-12-20 on those models: every tb_byte clock twice as slow, the
+  full case with short training points): reset to mission, ZQ 10 / 10 and 2 / 2, Vref 31 and 34, delay 29 and 42
+  (the same codes as above), every mission word PRBS7 and in its DQ's place, the checkers error-free; 21 of 25 checks
+  pass at each corner, and the 4 that fail are the half rate's limits: the calibration flags itself failed, as its
+  rule does on the model's bits (dlycal_h, dlycal_h_vs_model ask for a kept distance), and the clipped window's
+  middle is not the eye's centre (train_dly_eye_centre, train_dly_best_code: the strobe 268 ps late of the centre
+  at slow, whose eye centre is code 13, and 510 ps early at fast, beyond code 63). A short run proves no low error
+  rate.
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
   the bench's words), so the termination-dominated DQ share of the write energy (7.01 pJ/bit at tt) would
@@ -252,8 +259,8 @@ that passed an untimed design").
   flip-flop's 0.40 ns and 0.095 ns at the Liberty's slow end; those flip-flops are not in the transistor deck.
   Not built yet: the strobe gate found by training, a reset of the read dividers' phase from the gate (with the
   gate closed for writes in mission, a divider may start in the other phase at the next read and the pairing that
-  training found would no longer hold), read DBI, write leveling, and the logic bench at half rate and its per-DQ
-  patterns.
+  training found would no longer hold), read DBI and distinct contents on each DQ (both need a byte-wide framing),
+  write leveling, and the half-rate logic bench at tt (no half-speed model of tt on this checkout).
 
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,
@@ -359,6 +366,7 @@ datasheet RUN="run CI 3782797"` on that run's `build/signoff`) carries every row
 | `make flow` | the logic's layout through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`, `flow/config.mk`, `flow/ospod_byte.sdc`) into `build/flow` (never committed); `make flow-judge` runs the sign-off bench `flow` on it by hand: the routed database timed at the kit's slow and fast Liberty one at a time with the 5 % derate, and the router's violations |
 | `make datasheet RUN="run CI <hash>"` | regenerates `docs/datasheet.md` from sign-off's own output in `build/signoff` (its template `docs/datasheet.in.md`) |
 | `make half-speed` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate (about 22 minutes wall at tt; below, "Beyond the specification") |
+| `make logic-half CORNER=slow` | the logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed` built at that corner (about 40 s); recorded under "Beyond the specification" |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
 array's and the ZQ replica's GDS (`make layout`) and the logic's routed layout (`make flow`, a thread a core) and
