@@ -631,6 +631,98 @@ def write_energy(wave, plan, vdd, vddq):
     return figures
 
 
+@dataclasses.dataclass(frozen=True)
+class BitEnergies:
+    one_j: float          # a DQ slice's energy in a UI that drives a 1 (J)
+    zero_j: float         # in a UI that drives a 0 (J): the far termination's current
+    transition_j: float   # more, for a UI whose bit differs from the one before (J)
+    offset_ui: float      # where bit k's UI starts at the supplies: T0 + (offset + k) UI
+    rms_j: float          # the fit's residual over the UIs fitted (J)
+
+
+def bit_energies(wave, sent, plan, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
+    """Each DQ slice's energy (VDD, VDDQ and its far termination, as write_energy takes them) in UI k, e_k,
+    against bit k's level and change, one fit for DQ0 and DQ1 together:
+
+        e_k = E_1 + (E_0 - E_1) [b_k = 0] + E_t [b_k != b_(k-1)]                       (J)
+
+    over bits first_bit .. (the last whose UI the run holds), bit k's UI starting at T0 + (offset + k) UI for the
+    offset (in steps of 1/per_ui UI, 0 .. offsets_ui UI) whose least-squares fit leaves the least residual among the
+    physical ones, E_0 > E_1 and E_t >= 0. On PRBS7 a change at bit k is bit k + 6 (b_(k+7) = b_k ^ b_(k+1)), so the
+    fit at offset + 6 UI leaves almost the same residual with E_0 = E_1 and E_t < 0: the physical condition picks the
+    offset, and the physical fit must leave at most 1.25 times the least residual of any fit plus 2 % of the mean
+    energy a UI (else the energies are not a POD driver's). Returns BitEnergies; MeasureError if no offset gives a
+    physical fit that close, or for missing waveforms."""
+    names = [f"i({s}_{dq})" for dq in SEEDS for s in ("vdd", "vddq", "vtt")]
+    _need(wave, names, "bit_energies")
+    sent = _sent(sent, "bit_energies")
+    vdd, vddq = measure._number(vdd, "vdd", positive=True), measure._number(vddq, "vddq", positive=True)
+    t = wave["time"]
+    power = {dq: -(wave[f"i(vdd_{dq})"] * vdd + (wave[f"i(vddq_{dq})"] + wave[f"i(vtt_{dq})"]) * vddq) for dq in sent}
+    last = min(len(bits) for bits in sent.values())
+    best, least, mean = None, np.inf, 0.0
+    for step in range(offsets_ui * per_ui + 1):
+        offset = step / per_ui
+        ks = np.arange(first_bit, last)
+        ks = ks[T0 + (offset + ks + 1) * UI <= t[-1]]
+        if len(ks) < prbs.PERIOD // 2:
+            continue
+        grid = T0 + (offset + ks[:, None] + np.linspace(0.0, 1.0, 33)[None, :]) * UI
+        rows, energies = [], []
+        for dq, bits in sent.items():
+            bits = np.asarray(bits)
+            energies.append(np.trapezoid(np.interp(grid, t, power[dq]), grid, axis=1))
+            rows.append(np.column_stack([np.ones(len(ks)), bits[ks] == 0, bits[ks] != bits[ks - 1]]).astype(float))
+        a, e = np.vstack(rows), np.concatenate(energies)
+        (one, more, change), *_ = np.linalg.lstsq(a, e, rcond=None)
+        rms = float(np.sqrt(np.mean((a @ np.array([one, more, change]) - e) ** 2)))
+        least, mean = min(least, rms), float(np.mean(np.abs(e)))
+        if more > 0 and change >= 0 and (best is None or rms < best.rms_j):
+            best = BitEnergies(float(one), float(one + more), float(change), offset, rms)
+    if best is None:
+        raise measure.MeasureError("bit_energies: no offset gives a fit with E_0 > E_1 and E_t >= 0")
+    if best.rms_j > 1.25 * least + 0.02 * mean:
+        raise measure.MeasureError(f"bit_energies: no offset gives a physical fit (E_0 > E_1, E_t >= 0) near the best: "
+                                   f"{best.rms_j * 1e12:.3f} pJ of residual against {least * 1e12:.3f}")
+    return best
+
+
+def dbi_statistics(beats=16 * 4096, seed=1):
+    """Low pins and changes a data bit on random data, without and with write DBI (ospod.rtl.dbi_encode: per beat,
+    more than four of the eight bits 0 -> all inverted, DBI_n low), the DBI_n pin counted with the eight DQ: fixed
+    seed, `beats` beats (a multiple of 16). Returns {"zeros", "changes", "dbi_zeros", "dbi_changes"} per data bit."""
+    from . import rtl
+    if beats % 16 or beats <= 0:
+        raise ValueError(f"beats must be a positive multiple of 16, got {beats}")
+    rng = np.random.default_rng(seed)
+    words = rng.integers(0, 1 << 16, size=(beats // 16, 8))
+    plain = np.array([[(int(w) >> j) & 1 for w in row for j in range(16)] for row in words]).reshape(-1, 8, 16)
+    plain = plain.transpose(1, 0, 2).reshape(8, -1)              # pin, beat
+    coded = []
+    for row in words:
+        sent, dbi = rtl.dbi_encode([int(w) for w in row])
+        coded.append([[(w >> j) & 1 for j in range(16)] for w in [*sent, dbi]])
+    coded = np.array(coded).transpose(1, 0, 2).reshape(9, -1)
+    data_bits = plain.size
+
+    def counts(pins):
+        return float(np.sum(pins == 0)) / data_bits, float(np.sum(pins[:, 1:] != pins[:, :-1])) / data_bits
+    zeros, changes = counts(plain)
+    dbi_zeros, dbi_changes = counts(coded)
+    return {"zeros": zeros, "changes": changes, "dbi_zeros": dbi_zeros, "dbi_changes": dbi_changes}
+
+
+def write_energy_estimates(energies, strobe_share_j, stats):
+    """Write energy a data bit (J) on random data without and with write DBI, from the fitted per-UI energies: each
+    pin-UI costs E_1, E_0 - E_1 more when low and E_t more when it changes; with DBI the ninth pin (DBI_n, taken to
+    cost what a DQ pin does) adds a pin-UI for every eight data bits. The strobe and clock slice's share is added as
+    measured. An estimate: the per-UI energies are the fit's (bit_energies) on the transistor lane's PRBS7."""
+    e1, dz, et = energies.one_j, energies.zero_j - energies.one_j, energies.transition_j
+    random = e1 + dz * stats["zeros"] + et * stats["changes"] + strobe_share_j
+    dbi = e1 * 9 / 8 + dz * stats["dbi_zeros"] + et * stats["dbi_changes"] + strobe_share_j
+    return random, dbi
+
+
 def vref_window(t, vref, start):
     """(start of the eye window, trained Vref): the window opens at `start` or, if later, after the last time
     VREF was more than VREF_SETTLE_V from its mean over the second half of [start, end]; Vref is the mean of
@@ -778,6 +870,12 @@ def run(folder, codes, plan=None, directions=("write", "read")):
         if name == "write":
             figures |= judge_write(wave, sent, plan, vddq)
             figures |= write_energy(wave, plan, vdd, vddq)
+            fit = bit_energies(wave, sent, plan, vdd, vddq)
+            random, dbi = write_energy_estimates(fit, figures["write_energy_strobe_share_pj_per_bit"] * 1e-12,
+                                                 dbi_statistics())
+            figures |= {"write_energy_one_pj": fit.one_j * 1e12, "write_energy_zero_pj": fit.zero_j * 1e12,
+                        "write_energy_transition_pj": fit.transition_j * 1e12, "write_energy_fit_rms_pj": fit.rms_j * 1e12,
+                        "write_energy_random_pj_per_bit": random * 1e12, "write_energy_dbi_random_pj_per_bit": dbi * 1e12}
         else:
             figures |= judge_read(wave, sent, plan, vdd)
         figures |= {f"{name}_cpu_s": usage["cpu_s"], f"{name}_cpu_s_per_bit": usage["cpu_s"] / plan.bits,

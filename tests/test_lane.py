@@ -663,3 +663,64 @@ def test_corner_table_refuses_a_missing_or_garbled_vddq(monkeypatch, damage):
     monkeypatch.setattr(lane.spice, "corners", lambda: table)
     with pytest.raises(ValueError):
         lane.corner_table()
+
+
+# ---------------------------------------------------------------- the write energy a UI: one, zero, change
+
+
+def _slices(sent, one, zero, change, offset_ui, end_bits=168, dt=5e-12):
+    """Supply currents whose energy in bit k's UI (from T0 + (offset + k) UI) is one + (zero - one)[b_k = 0] +
+    change[b_k != b_(k-1)], all on each slice's VDD at 1.2 V."""
+    t = np.arange(0.0, lane.T0 + end_bits * lane.UI, dt)
+    wave = {"time": t}
+    for dq, bits in sent.items():
+        bits = np.asarray(bits)
+        k = np.floor((t - lane.T0) / lane.UI - offset_ui).astype(int)
+        inside = (k >= 1) & (k < len(bits))
+        kk = np.clip(k, 1, len(bits) - 1)
+        energy = one + (zero - one) * (bits[kk] == 0) + change * (bits[kk] != bits[kk - 1])
+        wave[f"i(vdd_{dq})"] = -np.where(inside, energy / lane.UI, 0.0) / 1.2
+        wave[f"i(vddq_{dq})"] = np.zeros_like(t)
+        wave[f"i(vtt_{dq})"] = np.zeros_like(t)
+    return wave
+
+
+SENT = {dq: prbs.prbs7(156, seed) for dq, seed in lane.SEEDS.items()}
+
+
+def test_bit_energies_known_answer_and_the_prbs7_alias_refused():
+    wave = _slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25)
+    got = lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+    assert got.offset_ui == pytest.approx(5.25)
+    assert got.one_j == pytest.approx(2e-12, rel=0.02) and got.zero_j == pytest.approx(11e-12, rel=0.02)
+    assert got.transition_j == pytest.approx(0.5e-12, rel=0.1)
+
+
+def test_bit_energies_with_zeros_cheaper_than_ones_has_no_physical_fit():
+    wave = _slices(SENT, 11e-12, 2e-12, 0.5e-12, 5.25)          # the levels swapped: not a POD driver
+    with pytest.raises(measure.MeasureError, match="no offset"):
+        lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+
+
+def test_bit_energies_refuses_missing_waveforms():
+    wave = _slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25)
+    del wave["i(vtt_dq1)"]
+    with pytest.raises(measure.MeasureError):
+        lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+
+
+def test_dbi_statistics_on_random_data():
+    got = lane.dbi_statistics(beats=16 * 2048)
+    assert got["zeros"] == pytest.approx(0.5, abs=0.01) and got["changes"] == pytest.approx(0.5, abs=0.01)
+    assert 0.40 < got["dbi_zeros"] < 0.42                      # at most four of nine pins low a beat
+    assert got["dbi_changes"] > got["changes"]                 # the ninth pin's changes count too
+    with pytest.raises(ValueError):
+        lane.dbi_statistics(beats=100)
+
+
+def test_write_energy_estimates_follow_the_per_ui_energies():
+    fit = lane.BitEnergies(2e-12, 10e-12, 1e-12, 6.0, 0.0)
+    stats = {"zeros": 0.5, "changes": 0.5, "dbi_zeros": 0.4, "dbi_changes": 0.52}
+    random, dbi = lane.write_energy_estimates(fit, 1e-12, stats)
+    assert random == pytest.approx(2e-12 + 8e-12 * 0.5 + 1e-12 * 0.5 + 1e-12)
+    assert dbi == pytest.approx(2e-12 * 9 / 8 + 8e-12 * 0.4 + 1e-12 * 0.52 + 1e-12)

@@ -244,9 +244,15 @@ that passed an untimed design").
   rate.
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
-  the bench's words), so the termination-dominated DQ share of the write energy (7.01 pJ/bit at tt) would
-  fall to about 5.7 pJ/bit: an estimate scaling that whole share by the low pins (not simulated on
-  transistors; the DBI_n pin's driver is not in the lane). Read DBI is not built.
+  the bench's words) and the changes a data bit rise from 0.50 to 0.52 (the ninth pin's own). The write energy a
+  data bit with DBI, a model estimate from the transistor lane's energy a UI: the lane bench fits each DQ slice's
+  energy in every UI to its bit's level and change (ospod.lane.bit_energies, DQ0 and DQ1 together; on run CI T2
+  3782797's write waveforms, by hand: a 1 2.42 / 2.42 / 2.69 pJ, a 0 11.48 / 10.35 / 12.39 pJ, a change 0.19 /
+  0.11 / 0.18 pJ more, at tt / slow / fast, 1.3-1.5 pJ of residual a UI), then on random data (ospod.lane.
+  dbi_statistics, a fixed seed, 65,536 beats; the DBI_n pin taken to cost what a DQ pin does, its driver not in the
+  lane) 9.06 / 8.30 / 9.83 pJ/bit without DBI (the lane measures 9.02 / 8.27 / 9.82 on PRBS7) and 8.53 / 7.87 / 9.27
+  pJ/bit with it (lane.write_energy_dbi_random_pj_per_bit): the low pins save about 0.9 pJ a bit and the ninth
+  pin's own UI costs 0.3 of it back. Read DBI is not built.
 - Write leveling is not built: it needs a write-side strobe delay, which the blocks page does not have.
 - The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
   des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
@@ -496,7 +502,7 @@ listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 
 on a model (used by the corner, ron and slew benches).
 
 Through the kit's stock OpenROAD flow: see "The logic's layout" in Results (cells, area, slacks, time).
-Not built: read DBI, a read FIFO or deskew across DQ (each DQ has its own valid).
+Not built: read DBI, and deskew across DQ (each DQ has its own valid).
 
 ## What is bench, not IP
 

@@ -172,23 +172,32 @@ the project's other open items (signoff/pending); plots not made at every corner
 {{not_run}}
 
 ## Beyond the specification (its later work)
-- **Half-speed mode** (600 Mb/s per pin: every clock halved, no circuit changed; `make half-speed`, run by hand
-  at tt on 2026-12-19 on commit 808782b's sources, not a sign-off bench): retrained on the model built at that
-  rate (ZQ 5 / 6, Vref 32, delay 31: the delay-line calibration flags itself failed, since half a UI is about 53
-  codes against its largest kept distance of 32, and training centres by the window rule, the whole range
-  passing), then the transistor lane: write 0 errors in 304 bits (eye 630 mV, 0.973 UI at the DRAM pin), read
-  0 errors in 290 bits (eye 509 mV, 0.971 UI at the slicers); write energy 16.6 pJ/bit (the termination's
-  current flows twice as long a bit); the model's eye within 1.4 % (height) and 0.7 % (width) of the lane's.
-  A short run proves no low error rate.
-- **Write data-bus inversion** (CTRL.WR_DBI; the logic, its bench case `dbi`): a ninth lane DBI_n; a beat
-  with more than four of the eight DQ low goes out inverted, so at most four of nine pins are low in a beat.
-  On random words, low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on the bench's twelve random sets
-  of eight words; 837/2048 = 0.409 exactly). The far termination's current flows only while a pin is low, so
-  the DQ share of the write energy (7.01 pJ/bit at tt on PRBS7) would fall to about 5.7 pJ/bit: an estimate that
-  scales that whole share by the low pins (its switching part does not scale, so the saving is at most this);
-  the DBI_n pin's driver is not in the transistor lane. Read DBI is not built.
-- **Write leveling** is not built: it adjusts the write strobe's delay against the DRAM's clock, and the
-  blocks page holds no write-side delay element (the write strobe leaves ser4 on the 90 degree phase).
+The modes, each with the run that shows it (the sign-off run above unless named):
+- **Drive 40 ohm** (six legs, used on write) and **34.3 ohm** (seven legs): the rows above and the driver's block
+  bench; **ODT 120 / 60 / 40 ohm** (two, four, six pull-up legs): the read lane at 60 ohm, the others on the
+  driver's bench (benches/driver_odt.sp).
+- **Idle** (every trained code kept): the rows idle_exit and idle power above; the lane bench also prints the exit
+  with the first burst's start counted (the strobe path's drift after its start, 16 to 22 ps early at its first
+  edge, and the Vref's dip under the first burst's kickback, about 1 mV, both from the transistor lane's read run):
+  18 word clocks at every corner, 156 to 201 mV of Vref margin left at the first error-free word (an estimate on the
+  budgeted band; computed by hand on run CI T2 3782797's waveforms).
+- **Half-speed mode** (600 Mb/s per pin: every clock halved, no circuit changed; `make half-speed`, runs by hand, not
+  sign-off benches): at tt on 2026-12-19 (commit 808782b's sources) write 0 errors in 304 bits, read 0 in 290, 16.6
+  pJ/bit; at slow and fast on 2026-12-20 (commit d48b1f7's sources) write 0 in 276 / 280, read 0 in 268 / 266,
+  14.9 / 18.2 pJ/bit; the delay-line calibration flags itself failed at half rate (half a UI is 53 codes against its
+  largest kept distance of 32) and the delay window is clipped (the line spans half a UI there). The logic bench at
+  half rate (`make logic-half`, slow and fast): reset to mission on the same codes, every word in place, 21 of 25
+  checks, the other 4 those two limits. A short run proves no low error rate.
+- **Write data-bus inversion** (CTRL.WR_DBI; the logic, its bench case `dbi`): a ninth lane DBI_n, at most four of
+  nine pins low in a beat; on random words the low pins a data bit fall from 0.5 to 0.41. The write energy a data
+  bit on random data, a model estimate from the lane's energy a UI (a 1, a 0 and a change fitted on its PRBS7
+  write; the DBI_n pin taken to cost what a DQ pin does, its driver not in the lane; by hand on run CI T2
+  3782797's waveforms): 9.06 / 8.30 / 9.83 pJ/bit without DBI and 8.53 / 7.87 / 9.27 with it at tt / slow / fast
+  (the lane bench prints it as write_energy_dbi_random_pj_per_bit).
+- **Read DBI** is not built (with one bit stream on all DQ, as the framing needs, every beat is all ones or all
+  zeros; a byte-wide framing would lift that). **Write leveling** is not built: it adjusts the write strobe's delay
+  against the DRAM's clock, and the blocks page holds no write-side delay element.
 
 ## Not built yet
-The layout of every block but the leg array; read DBI and write leveling.
+The layout of every block but the leg array and the ZQ replica; read DBI, write leveling, the strobe gate found by
+training and the read dividers' phase reset from the gate.
