@@ -145,9 +145,14 @@ module tb_byte #(
     integer no_burst = 0;
     logic   burst_off = 1'b0;
     always @(posedge clk75) if (!rst_n) burst_off <= 1'b0; else if (no_burst != 0 && dut.cstate == 3'd3) burst_off <= 1'b1;
-    function automatic logic line(input integer i, input integer j);     // DQ i's line bit j
-        if (burst_off) return 1'b1;
-        return dec(j - shift - 16 * stagger * i);
+    // per_lanes: the steady stream's eight DQ bits at each place p of the PRBS7 period, DQ i's bit per_bits[(p - 16
+    // stagger i) mod 127] in bit 8 p + i (written by the bench with per_bits), so that once every DQ's burst is past
+    // its start a line bit of the eight DQ is one look-up
+    logic [127*8-1:0] per_lanes = '1;
+    function automatic logic [7:0] lines(input integer j);     // line bit j of each DQ (DQ0 in bit 0)
+        if (burst_off) return '1;
+        if (j - shift - 16 * stagger * 7 >= SL) return per_lanes[8 * ((j - shift - SL) % 127) +: 8];
+        for (int i = 0; i < 8; i++) lines[i] = dec(j - shift - 16 * stagger * i);
     endfunction
     function automatic integer half(input integer k, input integer second);   // a half period, drift in it
         integer extra;
@@ -161,10 +166,10 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_r = 1'b1;
-            for (int i = 0; i < 8; i++) rq0[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + or_));
+            rq0 <= #(TCQ) lines(2 * (2 * (k - lat) + or_));
             #(half(k, 0));
             rck_r = 1'b0;
-            for (int i = 0; i < 8; i++) rq1[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + or_ + 1));
+            rq1 <= #(TCQ) lines(2 * (2 * (k - lat) + or_ + 1));
             #(half(k, 1));
             k = k + 1;
         end
@@ -175,10 +180,10 @@ module tb_byte #(
         k = 0;
         while (dqs_en) begin
             rck_f = 1'b1;
-            for (int i = 0; i < 8; i++) fq0[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + of_) + 1);
+            fq0 <= #(TCQ) lines(2 * (2 * (k - lat) + of_) + 1);
             #(half(k, 0));
             rck_f = 1'b0;
-            for (int i = 0; i < 8; i++) fq1[i] <= #(TCQ) line(i, 2 * (2 * (k - lat) + of_ + 1) + 1);
+            fq1 <= #(TCQ) lines(2 * (2 * (k - lat) + of_ + 1) + 1);
             #(half(k, 1));
             k = k + 1;
         end

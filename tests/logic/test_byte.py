@@ -232,7 +232,18 @@ class Bench:
         start, period = self.decisions(vref, dly, pdcal, pucal, popcount(pu_en))
         dut.start_bits.value = start
         dut.per_bits.value = period
+        dut.per_lanes.value = self.period_lanes(period)
         self.points.append((vref, dly))
+
+    def period_lanes(self, period):
+        """tb_byte's per_lanes for a steady period (an int, bit p the decision at place p): DQ i's bit at place p is
+        the period's bit (p - 16 stagger i) mod 127, in bit 8 p + i."""
+        key = ("lanes", period, self.cfg["stagger"])
+        if key not in self.cache:
+            shift = 16 * self.cfg["stagger"]
+            self.cache[key] = sum(((period >> ((p - shift * i) % 127)) & 1) << (8 * p + i)
+                                  for p in range(127) for i in range(8))
+        return self.cache[key]
 
     async def vref_settling(self, code, settle_ps):
         """The Vref DAC moving to `code`: its decisions take effect once the code has been held settle_ps."""
