@@ -16,11 +16,15 @@ search that cancels the comparator's own offset, over 16 mismatch samples too, a
 calibration; idle keeps every trained code, and its exit is back to error-free data in 18 word clocks at every
 corner (limit 32); a periodic short ZQ calibration tracks drift, applied between bursts; the logic goes through
 the kit's stock OpenROAD flow, routed with no violation, setup and hold met; the datasheet is generated from
-sign-off's own output (`docs/datasheet.md`). In run CI 3782797 every row of the specification is met (spec 30 of
+sign-off's own output (`docs/datasheet.md`). In run CI 75af808 every row of the specification is met (spec 30 of
 30) and all three configurations end **SIGNOFF PASS** (ospod, pod_legs, zq_replica; every fault caught). CI's cost
-is over its two-core aim: held to two cores the whole `.ci/run` took 141 minutes (aim 110), over the 120 minutes at which CI stops on such a machine, so CI would not finish there; on eight cores it took 42.4 minutes before the read FIFO (aim 45) and was not run alone after it (pending, ci-budget). Beyond the specification: write data-bus inversion in the logic, a half-speed mode (600 Mb/s,
-retrained, error-free on the transistor lane at tt) and the read FIFO from the strobe's domain into the logic's
-clock; write leveling, read DBI and the strobe gate found by training are not built. Everything open is
+is over its two-core aim: held to two cores the whole `.ci/run` took 140 minutes (run CI T2 2ed3236; aim 110), over
+the 120 minutes at which CI stops on such a machine, so CI would not finish there; on eight cores alone it took
+46.7 minutes (run CI 75af808; aim 45) (pending, ci-budget). Beyond the specification: write data-bus inversion in
+the logic (its write energy on random data estimated from the lane's energy a UI), a half-speed mode (600 Mb/s,
+retrained, error-free on the transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from
+the strobe's domain into the logic's clock, and the idle exit's margin with the first burst's start counted; write
+leveling, read DBI and the strobe gate found by training are not built. Everything open is
 listed below and in `signoff/pending`.
 
 ## Block diagram
@@ -85,18 +89,20 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-Runs named **CI 3782797**, **CI T2 3782797** and **CI ca5e4c1**: `.ci/run` on a clean clone of each commit with
-`../shared` beside it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI 3782797 (15:37-16:31 UTC,
-held to six cores with `taskset -c 2-7`, beside run CI T2 3782797 on the other two): 796 tests passed; the logic's
-flow built in 11.7 minutes (six threads); `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30 items
+Runs named **CI 75af808**, **CI S7 4bfbc3b** and **CI T2 2ed3236**: `.ci/run` on a clean clone of each commit with
+`../shared` beside it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI 75af808 (22:35 UTC, nothing else
+running, all eight cores): 826 tests passed; `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30 items
 passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; `signoff run signoff/pod_legs.toml` and `signoff run
 signoff/zq_replica.toml` **SIGNOFF PASS** (lock, drc, lvs, pex, every row, each layout fault caught); the whole
-`.ci/run` took 54.1 minutes and 264 CPU-minutes (user and system time of .ci/run and all it started), at most 1.6
-GB in one process. Run CI T2 3782797 (15:37 UTC, held to two cores with `taskset -c 0,1`, the six-core run beside
-it for its first 54 minutes): every configuration **SIGNOFF PASS** with the same figures, **141.0 minutes** and 273 CPU-minutes: the tests 5 minutes, the flow 28 (route 19.5 on two threads beside the drawn blocks' sign-off), ospod's spec stage 107, its faults 5.6: over the 110-minute aim and over the 120 minutes at which CI stops on a two-core machine (pending, ci-budget). Run CI ca5e4c1 (13:50-14:33 UTC, the commit before the read FIFO,
-nothing else running, all eight cores): every configuration SIGNOFF PASS, **42.4 minutes**, 232 CPU-minutes; its
-rows' figures are those of run CI 3782797 to the printed digit except the flow's (the read FIFO) and the logic
-bench's case counts. The commits after 3782797 change only the README, the datasheet, design notes and pending.
+`.ci/run` took **46.7 minutes** and 253 CPU-minutes (user and system time of .ci/run and all it started). Run CI S7
+4bfbc3b (21:06 UTC, held to six cores with `taskset -c 2-7`, beside run CI T2 2ed3236 on the other two): every
+configuration SIGNOFF PASS, 56.2 minutes, 271 CPU-minutes. Run CI T2 2ed3236 (20:14 UTC, `taskset -c 0,1`, the
+six-core run beside it from its 52nd to its 108th minute, and by-hand logic benches and tests on other cores):
+every configuration **SIGNOFF PASS**, **140.0 minutes** and 267 CPU-minutes (141.0 and 273 for run CI T2 3782797
+under the same conditions): over the 110-minute aim and over the 120 minutes at which CI stops on a two-core
+machine (pending, ci-budget). The rows' figures of the three runs are the same to the printed digit, except the
+flow's (its threads) and the logic bench's checks (the commits between them add cases and checks).
+The commits after 75af808 change only the README, the datasheet, design notes and pending.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
@@ -203,17 +209,17 @@ runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logi
 through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
 code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI 3782797: `make flow` in the build step, then the bench `flow`; design note "The
+**The logic's layout** (run CI 75af808: `make flow` in the build step, then the bench `flow`; design note "The
 logic's OpenROAD flow"): ospod_byte with the read FIFO through the kit's stock ORFS flow (platform ihp-sg13g2),
 repaired at the kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the
-specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r, rck_f); 15,149 cells (fillers
-out) and 263,739 um^2 after route (14,240 and 243,821 before the FIFO); the flow took 11.7 minutes and 33
-CPU-minutes on six threads beside the drawn blocks' sign-off and a second CI run (synthesis 42 s, floorplan 24 s,
-place 155 s, clock tree 54 s, route 354 s, final report 67 s); the judge, one corner at a time with the routed RC
-scaled by 1.11 and 0.89 and the 5 % derate: setup +0.153 ns at slow, +0.867 ns at fast; hold +0.221 / +0.032 ns;
-0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.350 and 0.587 at slow). The worst
-setup path is the rx gearbox's burst search (hunt_q to word300); the read FIFO's crossing, its entries to the read
-register, has 0.185 ns left of its 1.3 ns. The judge fails a corner
+specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r, rck_f); 15,011 cells (fillers
+out) and 261,399 um^2 after route (15,149 and 263,739 in run CI 3782797, before training's longer wait at a sweep's
+first point); the flow took 10.6 minutes and 33 CPU-minutes on eight threads beside the drawn blocks' sign-off
+and the tests (synthesis 39 s, floorplan 26 s, place 167 s, clock tree 47 s, route 296 s, final report 64 s); the
+judge, one corner at a time with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.134 ns at slow,
++0.860 ns at fast; hold +0.217 / +0.052 ns; 0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over
+limit 0.451 and 0.594 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
+FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").
 
@@ -307,8 +313,13 @@ and 264 CPU-minutes (the contention raises each run's CPU: the project's ngspice
 **On two cores** (run CI T2 3782797): 141.0 minutes and 273 CPU-minutes, the six-core run beside it for its first 54
 minutes; the project's ngspice runs 199 CPU-minutes (each lane write deck 1,480-1,500 CPU-seconds against 1,307 in
 run CI ca5e4c1 alone on eight cores: sharing two cores four ways, and the other run's memory traffic, raise each
-run's CPU by 15-25 %), the flow 34 CPU-minutes. CI would be stopped at 120 minutes on such a machine: the aim of 110
-is missed by about a quarter of the work (pending, ci-budget, with the levers not yet taken).
+run's CPU by 15-25 %), the flow 34 CPU-minutes. Since run CI 75af808 sign-off's bench `dqsdly` runs its deck through
+ospod's runner, so the delay line's 64 codes are simulated once a corner (the model stage ran the same deck): run CI
+T2 2ed3236 on two cores under the same conditions took 140.0 minutes and 267 CPU-minutes, and run CI 75af808 on eight
+cores alone 46.7 minutes and 253 CPU-minutes (the commits between add the logic bench's cases and the lane's exit
+and energy figures). CI would be stopped at 120 minutes on a two-core machine: the aim of 110 is missed by about a
+fifth of the work, and the eight-core aim of 45 by 1.7 minutes (pending, ci-budget; design note "Lane: CPU time a
+corner ...": what is left is the design's device count).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -495,9 +506,8 @@ DQ0's (`mission_dq_in_place`). tests/test_dq_in_place.py plants a miswire (tests
 DQ2's and DQ3's bits swapped at the read FIFO) on a copy of rtl/: every word is still PRBS7, and that check alone
 fails. Distinct contents on each DQ (a byte-wide framing, after which each DQ may carry its own data) are not built.
 `make lint` runs `verilator --lint-only -Wall` on rtl/ and fails on any warning (tests/test_lint.py runs it).
-In run CI 3782797 the bench at tt, slow and fast: 0 failures, 349 / 289 / 376 checks, 54 / 44 / 47 cases, 2 / 4 / 0
-listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 297 / 219 / 300 s
-(on six cores beside a second CI run).
+In run CI 75af808 the bench at tt, slow and fast: 0 failures, 358 / 297 / 388 checks, 55 / 45 / 48 cases, 2 / 4 / 0
+listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 237 / 239 / 263 s.
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 

@@ -232,3 +232,12 @@ was for its first 54 minutes) is thus dearer than one alone.
 The flow with CORE_UTILIZATION 35 and PLACE_DENSITY 0.50 (45 and 0.60 as built), two threads: detailed routing
 1,620 CPU-s against 2,027 for the same RTL beside it (20 % less) for about 29 % more die area: not taken (the
 first iteration's 3,064 violations are at the cells' pins, not congestion).
+
+**Measured (sixth attempt).** Run CI T2 2ed3236 (two cores, `taskset -c 0,1`, a six-core CI run of 4bfbc3b beside it
+from its 52nd to its 108th minute, as run CI T2 3782797 had one for its first 54): every configuration SIGNOFF PASS,
+**140.0 minutes** and 267 CPU-minutes (141.0 and 273): the project's ngspice runs 185 CPU-minutes (the dqsdly bench's
+three decks taken from the model stages' runs), the flow 32 CPU-minutes (route 1,821 CPU-s on two threads), the
+tests 5.4 minutes. Run CI 75af808 (eight cores, nothing else running; the commits between add the logic bench's
+cases, the lane's exit and energy figures and 23 tests): every configuration SIGNOFF PASS, **46.7 minutes** and
+253 CPU-minutes. The two-core aim stays missed by about a fifth; the levers left are the design's own: the write
+deck's four pre-drivers (1,696 of its transistors) and the extracted leg arrays' one MOS a finger.
