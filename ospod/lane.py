@@ -640,7 +640,7 @@ class BitEnergies:
     rms_j: float          # the fit's residual over the UIs fitted (J)
 
 
-def bit_energies(wave, sent, plan, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
+def bit_energies(wave, sent, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
     """Each DQ slice's energy (VDD, VDDQ and its far termination, as write_energy takes them) in UI k, e_k,
     against bit k's level and change, one fit for DQ0 and DQ1 together:
 
@@ -659,18 +659,17 @@ def bit_energies(wave, sent, plan, vdd, vddq, first_bit=30, offsets_ui=24, per_u
     vdd, vddq = measure._number(vdd, "vdd", positive=True), measure._number(vddq, "vddq", positive=True)
     t = wave["time"]
     power = {dq: -(wave[f"i(vdd_{dq})"] * vdd + (wave[f"i(vddq_{dq})"] + wave[f"i(vtt_{dq})"]) * vddq) for dq in sent}
-    last = min(len(bits) for bits in sent.values())
+    sent = {dq: np.asarray(bits) for dq, bits in sent.items()}
+    every = np.arange(first_bit, min(len(bits) for bits in sent.values()))
     best, least, mean = None, np.inf, 0.0
     for step in range(offsets_ui * per_ui + 1):
         offset = step / per_ui
-        ks = np.arange(first_bit, last)
-        ks = ks[T0 + (offset + ks + 1) * UI <= t[-1]]
+        ks = every[T0 + (offset + every + 1) * UI <= t[-1]]
         if len(ks) < prbs.PERIOD // 2:
             continue
         grid = T0 + (offset + ks[:, None] + np.linspace(0.0, 1.0, 33)[None, :]) * UI
         rows, energies = [], []
         for dq, bits in sent.items():
-            bits = np.asarray(bits)
             energies.append(np.trapezoid(np.interp(grid, t, power[dq]), grid, axis=1))
             rows.append(np.column_stack([np.ones(len(ks)), bits[ks] == 0, bits[ks] != bits[ks - 1]]).astype(float))
         a, e = np.vstack(rows), np.concatenate(energies)
@@ -870,7 +869,7 @@ def run(folder, codes, plan=None, directions=("write", "read")):
         if name == "write":
             figures |= judge_write(wave, sent, plan, vddq)
             figures |= write_energy(wave, plan, vdd, vddq)
-            fit = bit_energies(wave, sent, plan, vdd, vddq)
+            fit = bit_energies(wave, sent, vdd, vddq)
             random, dbi = write_energy_estimates(fit, figures["write_energy_strobe_share_pj_per_bit"] * 1e-12,
                                                  dbi_statistics())
             figures |= {"write_energy_one_pj": fit.one_j * 1e12, "write_energy_zero_pj": fit.zero_j * 1e12,

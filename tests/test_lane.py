@@ -690,7 +690,7 @@ SENT = {dq: prbs.prbs7(156, seed) for dq, seed in lane.SEEDS.items()}
 
 def test_bit_energies_known_answer_and_the_prbs7_alias_refused():
     wave = _slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25)
-    got = lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+    got = lane.bit_energies(wave, SENT, 1.2, 1.2)
     assert got.offset_ui == pytest.approx(5.25)
     assert got.one_j == pytest.approx(2e-12, rel=0.02) and got.zero_j == pytest.approx(11e-12, rel=0.02)
     assert got.transition_j == pytest.approx(0.5e-12, rel=0.1)
@@ -699,14 +699,14 @@ def test_bit_energies_known_answer_and_the_prbs7_alias_refused():
 def test_bit_energies_with_zeros_cheaper_than_ones_has_no_physical_fit():
     wave = _slices(SENT, 11e-12, 2e-12, 0.5e-12, 5.25)          # the levels swapped: not a POD driver
     with pytest.raises(measure.MeasureError, match="no offset"):
-        lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+        lane.bit_energies(wave, SENT, 1.2, 1.2)
 
 
 def test_bit_energies_refuses_missing_waveforms():
     wave = _slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25)
     del wave["i(vtt_dq1)"]
     with pytest.raises(measure.MeasureError):
-        lane.bit_energies(wave, SENT, lane.Plan(), 1.2, 1.2)
+        lane.bit_energies(wave, SENT, 1.2, 1.2)
 
 
 def test_dbi_statistics_on_random_data():
