@@ -37,8 +37,8 @@ The model stage, in order (each bench in its own run folder under DIR):
 The lane bench starts with the ZQ replica and one leg measured at the corner (ospod.ron.zq_model) and the
 logic's ZQ calibration on them (ospod.ron.logic_codes): the write direction needs no other code, so its
 transistor deck starts on those codes at once, beside the model stage (steps 1 to 4 again, in the bench's own run folder;
-the replica's and the leg's tables of the first step are not measured twice; a deck that the bench `model` has
-already simulated at the corner, byte for byte, is taken from that run, ospod.reuse). The model stage's
+the replica's and the leg's tables of the first step are not measured twice; the bench `model` simulates its own
+model stage: benches share no results). The model stage's
 logic (ospod_byte's whole sequence) must find the same ZQ codes as the first step's ZQ calibration alone
 (else an error); the read direction then runs on its Vref and delay codes. The lane stage prints both directions' figures, with
 pda_height_error_pct and pda_width_error_pct = |model - transistors| / transistors x 100 on the same eye
@@ -50,8 +50,7 @@ hold, which the rows' absolute value hides.
 
 Figures are printed `name = number` (sign-off reads them as model.NAME or lane.NAME). Under `signoff` the
 command works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (through ospod.char.run_deck and
-ospod.lane). Every stage runs each deck that it uses; a deck whose inputs are those of a run already simulated
-(the same text in another folder, the same included files' content: ospod.reuse) gets that run's files. Any failed simulation, a missing part
+ospod.lane). Every stage simulates each deck that it uses. Any failed simulation, a missing part
 (a characterisation module, the logic's runner) or a logic run that could not train exits non-zero.
 """
 

@@ -5,8 +5,7 @@ writes beside each ngspice log (cpu_s, wall_s, max_rss_mb), added up by the fold
 
 prints one line a group, the path's first DEPTH parts below the given folder (for build/signoff at depth 4:
 configuration, 'spec' or the fault, bench, corner), its deck count, CPU seconds and the largest run's resident
-memory, the costliest first, then the total. A deck taken from an identical run elsewhere (ospod.reuse: its
-DECK.reused beside the usage) counts among the decks, in the column 'reused', at the copy's cost (no CPU). Only ngspice runs that went through the project's own runner have a
+memory, the costliest first, then the total. Only ngspice runs that went through the project's own runner have a
 usage file (sign-off's own deck benches, Magic, netgen and the flow are not counted); the total says so. A usage
 file that is not three 'name = number' lines, or a folder without one, is an error (exit 1), never a zero.
 """
@@ -50,9 +49,8 @@ def groups(folder, depth):
         parts = path.relative_to(folder).parts[:-1]
         key = "/".join(parts[:depth]) or "."
         usage = read_usage(path)
-        entry = found.setdefault(key, {"decks": 0, "reused": 0, "cpu_s": 0.0, "max_rss_mb": 0.0})
+        entry = found.setdefault(key, {"decks": 0, "cpu_s": 0.0, "max_rss_mb": 0.0})
         entry["decks"] += 1
-        entry["reused"] += path.with_suffix(".reused").is_file()
         entry["cpu_s"] += usage["cpu_s"]
         entry["max_rss_mb"] = max(entry["max_rss_mb"], usage["max_rss_mb"])
     if not found:
@@ -62,15 +60,14 @@ def groups(folder, depth):
 
 def report(found):
     """The printed table: the costliest group first, then the total."""
-    lines = [f"{'group':60s} {'decks':>5s} {'reused':>6s} {'CPU min':>8s} {'max MB':>7s}"]
+    lines = [f"{'group':60s} {'decks':>5s} {'CPU min':>8s} {'max MB':>7s}"]
     for key, entry in sorted(found.items(), key=lambda item: (-item[1]["cpu_s"], item[0])):
-        lines.append(f"{key:60s} {entry['decks']:5d} {entry['reused']:6d} {entry['cpu_s'] / 60:8.2f} "
+        lines.append(f"{key:60s} {entry['decks']:5d} {entry['cpu_s'] / 60:8.2f} "
                      f"{entry['max_rss_mb']:7.0f}")
     total = sum(entry["cpu_s"] for entry in found.values())
     decks = sum(entry["decks"] for entry in found.values())
-    reused = sum(entry["reused"] for entry in found.values())
     label = "total (the project runner's ngspice runs only)"
-    lines.append(f"{label:60s} {decks:5d} {reused:6d} {total / 60:8.2f}")
+    lines.append(f"{label:60s} {decks:5d} {total / 60:8.2f}")
     return "\n".join(lines)
 
 

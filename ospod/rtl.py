@@ -1240,7 +1240,7 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
                      rtl_files=["ospod_train.sv"])
     zq_unit = run_cases([], folder / "zq_unit", rtl_dir, top="tb_zq", module="test_zq", rtl_files=["ospod_zq_cal.sv"],
                         dly_param=False)
-    results = run_cases(cases, folder / "byte", rtl_dir)
+    results = run_byte(cases, folder, rtl_dir)
     results["cases"] = unit["cases"] + zq_unit["cases"] + results["cases"]
     results["checks"] = unit["checks"] + zq_unit["checks"] + results["checks"]
     checks = results["checks"]
@@ -1249,6 +1249,62 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
     failures = [c for c in checks if not c["ok"] and not c.get("miss")]
     results["misses"] = [c for c in checks if not c["ok"] and c.get("miss")]
     return len(failures), len(checks), results
+
+
+def byte_workers(cores=None):
+    """Icarus runs of the byte bench side by side: half the cores that this process may use, at most three (sign-off
+    runs the bench at three corners beside the lane's decks; on two cores one run, so nothing is shared)."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    return max(1, min(3, cores // 2))
+
+
+def split_cases(cases, parts):
+    """The byte's cases dealt round-robin into `parts` lists (each case in one list, the given order kept in each);
+    empty lists are left out."""
+    if parts < 1:
+        raise RtlError(f"split_cases: {parts} parts")
+    return [chunk for chunk in (cases[index::parts] for index in range(parts)) if chunk]
+
+
+def join_results(cases, parts):
+    """One bench result from the results of split_cases' lists: the cases and their checks in the order of `cases`
+    (each case's checks in the order its run made them). Raises RtlError when a case is missing, repeated or
+    unknown, or a check names no case of its part."""
+    order = {case["name"]: index for index, case in enumerate(cases)}
+    if len(order) != len(cases):
+        raise RtlError("join_results: two cases share a name")
+    seen, checks = {}, []
+    for part in parts:
+        names = [case["name"] for case in part["cases"]]
+        for name in names:
+            if name not in order or name in seen:
+                raise RtlError(f"join_results: case {name!r} unknown or run twice")
+            seen[name] = part
+        for check in part["checks"]:
+            if check["case"] not in names:
+                raise RtlError(f"join_results: a check of case {check['case']!r}, which its run did not hold")
+            checks.append(check)
+    if set(seen) != set(order):
+        raise RtlError(f"join_results: cases not run: {sorted(set(order) - set(seen))}")
+    ranked = sorted(range(len(checks)), key=lambda index: (order[checks[index]["case"]], index))
+    found = [case for part in parts for case in part["cases"]]
+    return {"complete": True, "cases": sorted(found, key=lambda case: order[case["name"]]),
+            "checks": [checks[index] for index in ranked]}
+
+
+def run_byte(cases, folder, rtl_dir=None, workers=None):
+    """The byte's cases on tb_byte in byte_workers() Icarus runs side by side (folder/byte, folder/byte_2, ...; each
+    case resets the byte and takes its own seeds, so a case's checks do not depend on the run that holds it), joined
+    in the cases' order (join_results)."""
+    import concurrent.futures
+    folder = pathlib.Path(folder)
+    parts = split_cases(cases, workers or byte_workers())
+    folders = [folder / ("byte" if index == 0 else f"byte_{index + 1}") for index in range(len(parts))]
+    if len(parts) == 1:
+        return run_cases(parts[0], folders[0], rtl_dir)
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        runs = [pool.submit(run_cases, part, where, rtl_dir) for part, where in zip(parts, folders)]
+        return join_results(cases, [run.result() for run in runs])
 
 
 def half_rate(folder, model_json):

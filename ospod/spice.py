@@ -21,7 +21,6 @@ import sys
 import time
 import tomllib
 
-from . import reuse
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ospod.limits.toml"
@@ -107,41 +106,12 @@ def run_with_usage(deck, folder, timeout=3600):
     stdout followed by its stderr (each written to a file of its own, DECK.log and DECK.err); the run's user and
     system CPU seconds and its peak resident memory, from the kernel's record of the ngspice process
     (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed).
-
-    A deck whose inputs are those of a run already simulated (ospod.reuse: the same deck text in another run
-    folder, the same included files' content, the same kit and ngspice) is not simulated again: the files that run
-    wrote are copied into folder, DECK.reused names it, DECK.usage gives this run's own cost (no CPU) and the
-    returned usage is the simulation's, with "reused" True. Its log is checked for errors as a fresh one is."""
+    Every call simulates: sign-off's benches share no results, and the project keeps no cache of runs."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     spiceinit(folder)
-    program = shutil.which("ngspice")
-    if program is None:
+    if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not installed")
-    cache = reuse.folder_of_cache(ROOT)
-    try:
-        run_key = reuse.key(deck, folder, (folder / ".spiceinit").read_text(), program) if cache else None
-    except reuse.NotKeyed:
-        run_key = None
-    if run_key is None:
-        return _simulate(deck, folder, timeout)
-    with reuse.locked(cache, run_key):
-        started = time.monotonic()
-        record = reuse.restore(cache, run_key, folder)
-        if record is None:
-            (folder / (deck.stem + ".reused")).unlink(missing_ok=True)
-            before = reuse.snapshot(folder)
-            text, usage = _simulate(deck, folder, timeout)
-            reuse.store(cache, run_key, folder, reuse.written(folder, before), usage)
-            return text, usage
-    # taken from the run that simulated it: this run's own cost is the copy's
-    (folder / (deck.stem + ".usage")).write_text(
-        f"cpu_s = 0.00\nwall_s = {time.monotonic() - started:.2f}\nmax_rss_mb = 0.0\n")
-    (folder / (deck.stem + ".reused")).write_text(f"key = {run_key}\nsimulated in = {record['folder']}\n")
-    text = _log_text(folder, deck)
-    found = errors(text)
-    if found:
-        raise SimulationError(f"ngspice failed on {deck} (the reused run of {record['folder']}): {'; '.join(found[:3])}")
-    return text, dict(record["usage"], reused=True)
+    return _simulate(deck, folder, timeout)
 
 
 def _log_text(folder, deck):

@@ -15,7 +15,7 @@ def test_groups_add_up_by_folder(tmp_path):
     _usage(tmp_path / "ospod/spec/lane/tt/read/read.usage", 60.0, rss=500)
     _usage(tmp_path / "ospod/spec/model/tt/vref/vref.usage", 6.0)
     found = cost.groups(tmp_path, 4)
-    assert found["ospod/spec/lane/tt"] == {"decks": 2, "reused": 0, "cpu_s": 180.0, "max_rss_mb": 500.0}
+    assert found["ospod/spec/lane/tt"] == {"decks": 2, "cpu_s": 180.0, "max_rss_mb": 500.0}
     assert found["ospod/spec/model/tt"]["cpu_s"] == 6.0
     text = cost.report(found)
     lines = text.splitlines()
@@ -23,15 +23,6 @@ def test_groups_add_up_by_folder(tmp_path):
     assert "3.10" in lines[-1]                                  # 186 s in all
     # a shallower grouping adds both benches into one group
     assert cost.groups(tmp_path, 2)["ospod/spec"]["cpu_s"] == 186.0
-
-
-def test_a_reused_deck_is_counted_as_such(tmp_path):
-    _usage(tmp_path / "lane/tt/dly/dqsdly.usage", 0.0, rss=0)
-    (tmp_path / "lane/tt/dly/dqsdly.reused").write_text("key = x\nsimulated in = /elsewhere\n")
-    _usage(tmp_path / "lane/tt/zq/zq.usage", 7.0)
-    found = cost.groups(tmp_path, 2)
-    assert found["lane/tt"] == {"decks": 2, "reused": 1, "cpu_s": 7.0, "max_rss_mb": 10.0}
-    assert cost.report(found).splitlines()[-1].split()[-3:] == ["2", "1", "0.12"]
 
 
 def test_the_costliest_first_in_both_orders(tmp_path):

@@ -17,8 +17,7 @@ count that is not 2**n.
     python -m ospod.char.dly bench       the sign-off bench `dqsdly` (signoff/ospod.toml)
 
 runs the same deck through `run_deck` in $SIGNOFF_DIR and prints its figures (FIGURES, "name = value") and code
-lines as the deck printed them, so that the deck that the model stage simulates at a corner is simulated once
-(ospod.reuse) where sign-off ran it a second time itself. It exits non-zero if a figure is missing or unreadable,
+lines as the deck printed them (the same deck and parser as the model stage's delay table). It exits non-zero if a figure is missing or unreadable,
 or a measure failed; a code marked -1e6 is printed as the deck gives it (the rows then fail on it).
 """
 

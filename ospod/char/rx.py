@@ -137,8 +137,8 @@ def slicer_offset(folder, seeds):
     """Untrimmed slicer offset at the corner in force, as sign-off's row slicer_offset measures it: sign-off's deck
     (offset_body) once for each seed, one slicer a run, under sign-off's header of that mismatch sample
     (ospod.char.sample_header: the kit's MOS, resistor, capacitor and HBT mismatch sections and `.option seed=N`),
-    each in folder/sample_N. With seeds 1..16 at tt these are sign-off's 16 samples of the row, run again (or taken
-    from an identical run of another bench, ospod.reuse). Returns all offsets (V) in seed order, their mean and sample sigma (V)."""
+    each in folder/sample_N. With seeds 1..16 at tt these are sign-off's 16 samples of the row, run again.
+    Returns all offsets (V) in seed order, their mean and sample sigma (V)."""
     seeds = [int(seed) for seed in seeds]
     if len(seeds) < 2 or len(set(seeds)) != len(seeds):
         raise spice.SimulationError(f"slicer_offset: two or more different seeds are needed, got {seeds}")

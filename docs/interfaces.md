@@ -170,6 +170,5 @@ those codes, printing `lane.*` with `pda_height_error_pct` and `pda_width_error_
 transistors, the agreement rows' figures) and beside them the signed `pda_height_signed_error_pct`,
 `pda_width_signed_error_pct`, `pda_height_minus_lane_mv` and `pda_width_minus_lane_ui` (model - transistors:
 positive where the peak-distortion eye lies above the transistor eye, a bound that does not hold). Each bench runs in
-its own folder; an ngspice deck whose inputs (its text, the included files' content, the kit, ngspice) equal those
-of a run already simulated is not simulated again, and its files are copied from that run (ospod.reuse), so the two
-benches' model stages at a corner simulate once.
+its own folder and simulates every deck it uses (benches share no results), so the two benches' model stages at a
+corner are simulated twice.
