@@ -26,11 +26,16 @@ database extracted with the flow's OpenRCX rules, its R and C scaled to the corn
 the spread of about 11 % that sign-off's help gives for this kit's extraction), timed against flow/ospod_byte.sdc
 (propagated clocks, port budgets at the mean clock arrival, 5 % derate early and late).
 
+A build in progress: .ci/run holds an exclusive lock (flock) on BUILD/.lock over its `make flow`, which it starts
+beside the sign-off runs; the judge takes that lock shared before it reads the build, so it waits for the build to
+end (and then refuses it if it failed or is missing). With no lock file, or nobody holding it, the judge reads at once.
+
 DIR is --out, else $SIGNOFF_DIR (under sign-off: the bench's folder), else the build folder. A failed make, a
 missing or stale build, report or log, or a line that can't be parsed exits non-zero with the reason.
 """
 
 import argparse
+import fcntl
 import json
 import os
 import pathlib
@@ -345,6 +350,17 @@ def record_build(out, times, flow_wall):
     return record
 
 
+def wait_for_build(build):
+    """Return once no build of `build` is in progress: a shared flock on BUILD/.lock, which .ci/run holds
+    exclusively over its `make flow` (module docstring). No lock file: at once."""
+    path = pathlib.Path(build) / ".lock"
+    if not path.exists():
+        return
+    with open(path) as handle:
+        fcntl.flock(handle, fcntl.LOCK_SH)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+
+
 def check_build(build):
     """The build in `build` is of the RTL as it is now: its copy (build/rtl) holds the same *.sv files, byte for
     byte, as rtl/, and its record and routed database are there. Returns (record, folders); else FlowError."""
@@ -426,6 +442,7 @@ def main(argv=None):
             record_build(build, times, time.monotonic() - start)
         if args.command in ("judge", "run"):
             out.mkdir(parents=True, exist_ok=True)
+            wait_for_build(build)
             judge_build(build, out)
     except FlowError as error:
         print(f"ospod.flow: {error}", file=sys.stderr)

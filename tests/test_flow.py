@@ -406,3 +406,36 @@ def test_judge_build_fails_on_an_untimed_corner_before_any_figure(tmp_path, monk
     with pytest.raises(flow.FlowError):
         flow.judge_build(build, tmp_path / "out")
     assert "setup_slack_ns" not in capsys.readouterr().out
+
+
+def test_the_judge_waits_while_a_build_holds_the_lock(tmp_path):
+    import fcntl
+    import threading
+    import time
+    (tmp_path / ".lock").write_text("")
+    holder = open(tmp_path / ".lock")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    done = []
+    waiter = threading.Thread(target=lambda: (flow.wait_for_build(tmp_path), done.append(time.monotonic())))
+    started = time.monotonic()
+    waiter.start()
+    time.sleep(0.5)
+    assert not done                                   # still waiting: the build holds the lock
+    released = time.monotonic()
+    fcntl.flock(holder, fcntl.LOCK_UN)
+    holder.close()
+    waiter.join(5)
+    assert done and done[0] >= released > started
+
+
+def test_no_lock_file_or_a_free_lock_does_not_wait(tmp_path):
+    flow.wait_for_build(tmp_path)                     # no .lock
+    (tmp_path / ".lock").write_text("")
+    flow.wait_for_build(tmp_path)                     # nobody holds it
+
+
+def test_a_judge_after_a_failed_build_still_fails(tmp_path):
+    (tmp_path / ".lock").write_text("")
+    flow.wait_for_build(tmp_path)
+    with pytest.raises(flow.FlowError, match="no flow build"):
+        flow.check_build(tmp_path)
