@@ -136,14 +136,22 @@ dlycal: setup
 # docs/plots/layout_zq_replica.png (generated files, committed) with one script, layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-plot
-layout: build/gds/pod_legs.gds build/gds/zq_replica.gds
+layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/pex/pad_esd.spice
 build/gds/pod_legs.gds: layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
 build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/zq_replica.py build/gds/zq_replica.gds
+# layout/pad_esd.py writes build/gds/pad_esd.gds and layout/pad_esd_extract.py its own extraction from it,
+# build/pex/pad_esd.spice (the kit's KLayout LVS deck for the ESD devices, which sign-off's Magic path does not take;
+# signoff/pad_esd.toml and signoff/ospod.toml read it as the cell's extracted netlist).
+build/gds/pad_esd.gds: layout/pad_esd.py layout/pod_legs.py
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/pad_esd.py build/gds/pad_esd.gds
+build/pex/pad_esd.spice: build/gds/pad_esd.gds layout/pad_esd_extract.py
+	mkdir -p build/pex; $(KLAYOUT_PY) layout/pad_esd_extract.py build/gds/pad_esd.gds build/pex/pad_esd.spice
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
 	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
+	$(KLAYOUT_PY) layout/plot_layout.py pad_esd build/gds/pad_esd.gds docs/plots/layout_pad_esd.png
 
 # The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
 # process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow

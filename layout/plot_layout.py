@@ -1,7 +1,7 @@
 """plot_layout -- renders a drawn block's GDS (the output of its script layout/BLOCK.py) to a small PNG (ospod).
 
-Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array)
-and zq_replica (the ZQ calibration's front end); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
+Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array),
+zq_replica (the ZQ calibration's front end) and pad_esd (the pad with its ESD diodes); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
 $PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws without a display); build the GDS first
 (make layout). The kit is found under $PDK_ROOT (default /opt/pdk); its layer colours
 (libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed palette otherwise.
@@ -24,8 +24,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica"):
-    sys.exit("usage: plot_layout.py pod_legs|zq_replica [GDS] [PNG]")
+if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica", "pad_esd"):
+    sys.exit("usage: plot_layout.py pod_legs|zq_replica|pad_esd [GDS] [PNG]")
 BLOCK = sys.argv[1]
 GDS = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{BLOCK}.gds"
 PNG = sys.argv[3] if len(sys.argv) > 3 else f"docs/plots/layout_{BLOCK}.png"
