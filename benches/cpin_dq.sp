@@ -2,7 +2,9 @@ cpin_dq -- DQ pin capacitance, all legs off (hi-Z), pad and ESD included
 * pod_driver with every PUEN and PDEN at 0 (D at 0, codes at the typical 7 / 7), behind pad_esd.
 * An AC voltage at PAD on a DC level of 0.2, 0.5 and 0.8 VDDQ; C = -Im(I)/(2 pi f) at 600 MHz
 * (the Nyquist frequency of 1.2 Gb/s) and at 100 MHz. Sign-off figure cpin.dq_pf: the largest of the
-* three at 600 MHz (schematic legs and pre-driver, the kit's ESD diodes, the pad's estimated 80 fF).
+* three at 600 MHz (the legs and pre-driver, the pad with the kit's ESD diodes: where sign-off simulates the drawn
+* cells, their extractions). The driver's DQ is on pad_esd's PAD; its receivers' branch RX is left open here (the
+* slicers are not in this bench, as before the secondary protection).
 .include $ROOT/circuits/pod_leg_pd.sp
 .include $ROOT/circuits/pod_leg_pu.sp
 .include $ROOT/circuits/pod_legs.sp
@@ -16,8 +18,8 @@ VD D 0 0
 VOFF OFF 0 0
 VC7 C7 0 {vdd}
 XDRV D OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF C7 C7 C7 OFF C7 C7 C7 OFF
-+ DQ VDD VDDQ 0 pod_driver
-XPAD PAD DQ VDDQ 0 pad_esd
++ PAD VDD VDDQ 0 pod_driver
+XPAD PAD RX VDDQ 0 pad_esd
 VP PAD 0 DC 0.6 AC 1
 .control
 let fr = vector(3)

@@ -32,8 +32,8 @@ VPD1 PDC1 0 {vdd*(floor(pdcode/2)-2*floor(pdcode/4))}
 VPD2 PDC2 0 {vdd*(floor(pdcode/4)-2*floor(pdcode/8))}
 VPD3 PDC3 0 {vdd*floor(pdcode/8)}
 XDRV D EN EN EN EN EN EN OFF EN EN EN EN EN EN OFF PUC0 PUC1 PUC2 PUC3 PDC0 PDC1 PDC2 PDC3
-+ DQ VDD VDDQ 0 pod_driver
-XPAD PAD DQ VDDQ 0 pad_esd
++ PAD VDD VDDQ 0 pod_driver
+XPAD PAD RX VDDQ 0 pad_esd
 T1 PAD 0 FAR 0 Z0=40 TD=300p
 RT FAR VTN 60
 .tran 2p 21n

@@ -26,8 +26,8 @@ VPD1 PDC1 0 {vdd*(floor(pdcode/2)-2*floor(pdcode/4))}
 VPD2 PDC2 0 {vdd*(floor(pdcode/4)-2*floor(pdcode/8))}
 VPD3 PDC3 0 {vdd*floor(pdcode/8)}
 XDRV D EN EN EN EN EN EN EN EN EN EN EN EN EN EN PUC0 PUC1 PUC2 PUC3 PDC0 PDC1 PDC2 PDC3
-+ DQ VDD VDDQ 0 pod_driver
-XPAD PAD DQ VDDQ 0 pad_esd
++ PAD VDD VDDQ 0 pod_driver
+XPAD PAD RX VDDQ 0 pad_esd
 RL PAD VTT 25
 .csparam vq=vddq
 .csparam vg=vdd

@@ -34,7 +34,7 @@ that the agreement rows compare like with like):
   others; each instant is given the bit of its slicer's parity whose eye centre (found from the data's own
   eye at Vref, ospod.measure.eye) is nearest. A strobe thus reads its offset right up to one UI either
   way, not folded at half a UI.
-- x_j(tau) = v(dq_core) - v(vref) at instant j shifted by tau; s_j = +1 for a '1' bit, -1 for a '0'.
+- x_j(tau) = v(dq_rx) - v(vref) at instant j shifted by tau; s_j = +1 for a '1' bit, -1 for a '0'.
 - Height (read_eye_height_mv): the inner eye at the instants, min over '1' bits of x_j(0) minus max over
   '0' bits of x_j(0) (<= 0 when closed); the worst of DQ0 and DQ1.
 - Width (read_eye_width_ui): the span of tau, around tau = 0, over which every bit stays on its side of
@@ -373,10 +373,11 @@ def write_deck(folder, plan, codes):
               "Cw_one one 0 2f", "Cw_zero zero 0 2f",
               ser("ser_dqs", ("one", "zero", "one", "zero"), "ck90", "ck270", "ckd90", "ckd90b", "dqs_d", "dqs_db", "vdd_dqs"),
               "Cw_dqs_d dqs_d 0 20f", "Cw_dqs_db dqs_db 0 20f",   # estimated: serialiser to the two pre-drivers
-              driver("drv_dqs_t", "dqs_d", "dqs_t_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
-              driver("drv_dqs_c", "dqs_db", "dqs_c_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
+              driver("drv_dqs_t", "dqs_d", "dqs_t_pad", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
+              driver("drv_dqs_c", "dqs_db", "dqs_c_pad", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
     for pin in ("dqs_t", "dqs_c"):
-        lines += [f"Xpad_{pin} {pin}_pad {pin}_core vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
+        # pad_esd's PAD carries the driver and the channel; its receivers' branch RX is unloaded in the write deck
+        lines += [f"Xpad_{pin} {pin}_pad {pin}_rx vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
                   f"Xdram_{pin} {pin}_dram vtt_{pin} 0 dram_term"]
     # The DQ slices: the divider on CK0, the nibble register, ser4, the driver, the pad, channel and DRAM.
     lines += [div("div_dq", "ck0", "ck180", "ckd", "ckdb", "vdd_dqs"),
@@ -396,8 +397,8 @@ def write_deck(folder, plan, codes):
                       f"vdd_{dq}"),
                   f"Cw_{dq}_d {dq}_d 0 20f",   # estimated: about 100 um from the serialiser to the pre-driver
                   f"Cw_{dq}_db {dq}_db 0 2f",  # the unused complement: its stub
-                  driver(f"drv_{dq}", f"{dq}_d", f"{dq}_core", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs, codes.write_legs, codes),
-                  f"Xpad_{dq} {dq}_pad {dq}_core vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
+                  driver(f"drv_{dq}", f"{dq}_d", f"{dq}_pad", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs, codes.write_legs, codes),
+                  f"Xpad_{dq} {dq}_pad {dq}_rx vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
                   f"Xdram_{dq} {dq}_dram vtt_{dq} 0 dram_term"]
     probes = list(WRITE_PROBES)
     lines += transient(plan)
@@ -406,7 +407,7 @@ def write_deck(folder, plan, codes):
 
 
 def read_probes():
-    probes = ["v(dq0_core)", "v(dq1_core)", "v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
+    probes = ["v(dq0_rx)", "v(dq1_rx)", "v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
     for dq in SEEDS:
         for phase in ("r", "f"):
             probes += [f"v(q0_{dq}_{phase})", f"v(q1_{dq}_{phase})"]
@@ -433,11 +434,13 @@ def read_deck(folder, plan, codes):
             bits = sent[pin] = prbs.prbs7(plan.bits, SEEDS[pin])
         times, levels = nrz(bits, first, UI, vddq, edge=100e-12)
         lines += [pwl(f"Vsrc_{pin}", f"src_{pin}", times, levels), f"Xdram_{pin} {pin}_dram src_{pin} 0 dram_drive",
-                  f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_core vddq_rx 0 pad_esd"]
+                  f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_rx vddq_rx 0 pad_esd"]
+        # the ODT legs on PAD with the channel; the receivers (dqs_rx, the slicers) on RX, behind pad_esd's
+        # secondary protection
         if plan.odt == "predrv":
-            lines.append(driver(f"odt_{pin}", "vdd_rx", f"{pin}_core", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes))
+            lines.append(driver(f"odt_{pin}", "vdd_rx", f"{pin}_pad", "vdd_rx", "vddq_rx", codes.odt_legs, 0, codes))
         else:
-            lines += odt_legs(f"odt_{pin}", f"{pin}_core", "vdd_rx", "vddq_rx", codes)
+            lines += odt_legs(f"odt_{pin}", f"{pin}_pad", "vdd_rx", "vddq_rx", codes)
     width = char.code_width("dqs_dly", "DLY")
     if codes.dly is None or codes.vref is None:
         raise ValueError(f"the read deck needs the strobe delay and Vref codes, got dly {codes.dly}, vref {codes.vref}")
@@ -445,7 +448,7 @@ def read_deck(folder, plan, codes):
         raise ValueError(f"dly = {codes.dly} does not fit dqs_dly's {width} DLY pins")
     # the receiver on (EN) and the strobe gate open (GATE) for the whole read; DQSU, the ungated output, into the
     # gate-training sampler's kit flip-flop (its clock held low: the read deck runs no gate training)
-    rx_pins = {"DQS_T": "dqs_t_core", "DQS_C": "dqs_c_core", "IBIAS": "ibias_rx", "EN": "vdd_rx", "GATE": "vdd_rx",
+    rx_pins = {"DQS_T": "dqs_t_rx", "DQS_C": "dqs_c_rx", "IBIAS": "ibias_rx", "EN": "vdd_rx", "GATE": "vdd_rx",
                "DQSR": "dqsr", "DQSU": "dqsu", "VDD": "vdd_rx", "VSS": "0"}
     dly_pins = {"IN": "dqsr", "OUT": "dqsd", "OUTB": "dqsdb", "IBIAS": "ibias_dly", "VDD": "vdd_rx", "VSS": "0"}
     dly_pins |= {f"DLY{i}": tie for i, tie in enumerate(ties(codes.dly, width, "vdd_rx"))}
@@ -476,7 +479,7 @@ def read_deck(folder, plan, codes):
     for dq in SEEDS:
         for phase, clk in (("r", "dqsd"), ("f", "dqsdb")):
             s, sb, q0, q1 = (f"{n}_{dq}_{phase}" for n in ("s", "sb", "q0", "q1"))
-            lines += [instance(f"sl_{dq}_{phase}", "slicer", {"INP": f"{dq}_core", "INN": "vref", "CLK": clk, "Q": s,
+            lines += [instance(f"sl_{dq}_{phase}", "slicer", {"INP": f"{dq}_rx", "INN": "vref", "CLK": clk, "Q": s,
                                                               "QB": sb, "VDD": "vdd_rx", "VSS": "0"}),
                       instance(f"des_{dq}_{phase}", "des2", {"D": s, "CLK": f"clk300{phase}", "Q0": q0, "Q1": q1,
                                                              "VDD": "vdd_rx", "VSS": "0"}),
@@ -797,7 +800,7 @@ def judge_read(wave, sent, plan, vdd):
     300 MHz period after its own clock edge); and the eye at the slicer input as the slicers see it (the
     module's definition). vdd in V: the CMOS threshold is VDD/2."""
     names = ["v(vref)", "v(dqsd)", "v(dqsdb)", "v(clk300r)", "v(clk300f)"]
-    names += [f"v({q}_{dq}_{p})" for dq in SEEDS for p in ("r", "f") for q in ("q0", "q1")] + [f"v({dq}_core)" for dq in SEEDS]
+    names += [f"v({q}_{dq}_{p})" for dq in SEEDS for p in ("r", "f") for q in ("q0", "q1")] + [f"v({dq}_rx)" for dq in SEEDS]
     _need(wave, names, "judge_read")
     sent = _sent(sent, "judge_read")
     level = measure._number(vdd, "vdd", positive=True) / 2
@@ -824,11 +827,11 @@ def judge_read(wave, sent, plan, vdd):
         figures[f"read_{dq}_errors"] = found.errors
         errors, bits = errors + found.errors, bits + found.bits
         # The data's own eye at Vref gives each bit's eye centre, which assigns each instant its bit.
-        data_eye = measure.eye(t, wave[f"v({dq}_core)"], launched, UI, T0, vref, settle_bits=plan.settle_bits)
+        data_eye = measure.eye(t, wave[f"v({dq}_rx)"], launched, UI, T0, vref, settle_bits=plan.settle_bits)
         instants, index, phases = read_instants(t, wave["v(dqsd)"], wave["v(dqsdb)"], level, opened, data_eye.centre_s,
                                                 2 * UI, rise_parity)   # slicer_eye looks 1.5 UI either side of each instant
         keep = (index >= 0) & (index < len(launched))
-        x = wave[f"v({dq}_core)"] - wave["v(vref)"]
+        x = wave[f"v({dq}_rx)"] - wave["v(vref)"]
         eye = measure.slicer_eye(t, x, instants[keep], launched[index[keep]], UI)
         heights.append(eye.height_v)
         widths.append(eye.width_ui)

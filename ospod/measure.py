@@ -503,7 +503,7 @@ class SlicerEye:
 
 
 def slicer_eye(t, x, instants, bits, ui, span_ui=1.5, steps=256):
-    """The eye of a slicer's input x (its differential input, for the lane v(dq_core) - v(vref)) at the
+    """The eye of a slicer's input x (its differential input, for the lane v(dq_rx) - v(vref)) at the
     instants where it samples, each instant j given the bit it is meant to decide, bits[j].
 
     Definition: x_j(tau) = x(instants[j] + tau), linearly interpolated; s_j = +1 for a '1', -1 for a '0';

@@ -1272,7 +1272,7 @@ def synthetic_case():
     # the read node's falling edge a little faster than its rising one (a POD line is not linear: the DRAM's pull-down
     # and the ODT set the zero level, its pull-up and the ODT the one level)
     read = _synthetic_steps(vddq, ui, delay_s=450e-12, tau_rise_s=340e-12, tau_fall_s=300e-12, echo=-0.06, echo_s=790e-12)
-    read |= {"node": "dq_core", "reference": "t = 0 at the DRAM's launch of the edge (its source's 50 % point)",
+    read |= {"node": "dq_rx", "reference": "t = 0 at the DRAM's launch of the edge (its source's 50 % point)",
              "strobe_rise_s": 580e-12, "strobe_fall_s": 584e-12, "strobe_code": 0}
     write = _synthetic_steps(vddq, ui, delay_s=900e-12, tau_rise_s=250e-12, tau_fall_s=220e-12, echo=-0.04, echo_s=790e-12)
     write |= {"node": "dram pin", "reference": "t = 0 at the CK edge of the 2:1 stage that launches the bit"}

@@ -80,9 +80,9 @@ def main(argv=None):
     eye_plot(wave["time"], wave["v(dq0_dram)"], sent, lane.write_launch(edges, lag), vref_dq,
              f"Write eye, DQ0 at the DRAM pin, {corner}\ntransistor lane ({source['write']}), {made}",
              out / f"eye_write_{corner}.png", plan.settle_bits)
-    wave = measure.read_wrdata(run / "read.txt", ["v(dq0_core)", "v(vref)"])
+    wave = measure.read_wrdata(run / "read.txt", ["v(dq0_rx)", "v(vref)"])
     _, vref = lane.vref_window(wave["time"], wave["v(vref)"], lane.T0 + plan.settle_bits * lane.UI)
-    eye_plot(wave["time"], wave["v(dq0_core)"], sent, lane.T0, vref,
+    eye_plot(wave["time"], wave["v(dq0_rx)"], sent, lane.T0, vref,
              f"Read eye, DQ0 at the slicer input, {corner}\ntransistor lane ({source['read']}), {made}",
              out / f"eye_read_{corner}.png", plan.settle_bits)
     print(f"wrote {out}/eye_write_{corner}.png and eye_read_{corner}.png")

@@ -105,10 +105,10 @@ def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S):
                                                 "CKB": "wckdb", "CKD": "ckd", "CKDB": "ckdb", "Q": "dqs_d", "QB": "dqs_db",
                                                 "VDD": "vdd_dqs", "VSS": "0"}),
               "Cw_dqs_d dqs_d 0 20f", "Cw_dqs_db dqs_db 0 20f",   # estimated: serialiser to the two pre-drivers
-              lane.driver("drv_dqs_t", "dqs_d", "dqs_t_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
-              lane.driver("drv_dqs_c", "dqs_db", "dqs_c_core", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
+              lane.driver("drv_dqs_t", "dqs_d", "dqs_t_pad", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes),
+              lane.driver("drv_dqs_c", "dqs_db", "dqs_c_pad", "vdd_dqs", "vddq_dqs", codes.write_legs, codes.write_legs, codes)]
     for pin in ("dqs_t", "dqs_c"):
-        lines += [f"Xpad_{pin} {pin}_pad {pin}_core vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
+        lines += [f"Xpad_{pin} {pin}_pad {pin}_rx vddq_dqs 0 pad_esd", f"Xch_{pin} {pin}_pad {pin}_dram 0 channel",
                   f"Xdram_{pin} {pin}_dram vtt_{pin} 0 dram_term"]
     # the DRAM's own clock at its pin (a bench source: the DRAM is a bench model)
     delay = (T0 + (rtl.WL_CK_FLIGHT_PS + skew_ps) * 1e-12) % TCK

@@ -138,7 +138,7 @@ def test_idle_body_ties_the_codes_bit_by_bit():
     assert "VPD0 pd0 0 {vdd * 1}" in text and "VPD1 pd1 0 {vdd * 0}" in text and "VPU2 pu2 0 {vdd * 1}" in text
     line = next(l for l in text.splitlines() if l.startswith("XZQ "))
     assert line.split()[1:14] == ["zq", "zm", "pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "lo", "lo", "lo"]
-    assert "XZQPAD zqpin zq vddq 0 pad_esd" in text and "RZQ zqpin vddq 240" in text
+    assert "XZQPAD zq zqrx vddq 0 pad_esd" in text and "RZQ zq vddq 240" in text
     with pytest.raises(ValueError):
         idle.body(64, 0, 6, 0, 0)
     with pytest.raises(ValueError):

@@ -169,7 +169,7 @@ def read_wave(flip=None, swap_groups=False, swap_outputs=False, levels=None, edg
         if flip is not None and dq == flip[0]:
             shown[flip[1]] ^= 1
         low, high = (levels or {}).get(dq, (0.48, 1.2))
-        wave[f"v({dq}_core)"] = nrz_wave(t, bits, lane.T0, UI, low, high, edge=(edges or {}).get(dq, 60e-12))
+        wave[f"v({dq}_rx)"] = nrz_wave(t, bits, lane.T0, UI, low, high, edge=(edges or {}).get(dq, 60e-12))
         # Rise slicer: bits 0, 2, 4, ...; its des2 takes them alternately on clk300r rising (q0) and falling (q1).
         for group, first, clk_edges in (("r", 0, rise_edges), ("f", 1, fall_edges)):
             mine = shown[first::2]
@@ -300,7 +300,7 @@ def test_read_judge_refuses_missing_or_garbled_input(garble):
     elif garble == "no vref":
         del wave["v(vref)"]
     elif garble == "nan":
-        wave["v(dq1_core)"][7000] = np.nan
+        wave["v(dq1_rx)"][7000] = np.nan
     elif garble == "sent missing":
         sent = {"dq0": sent["dq0"]}
     elif garble == "stuck clk300r":

@@ -705,10 +705,10 @@ def read_waves(delay_rise, delay_fall, rise=known_rise, fall=known_fall):
     first = lane.T0 + 2 * lane.UI
     strobe = {"v(dqsd)": square(t, first + delay_rise, 2 * lane.UI, 1.2),
               "v(dqsdb)": square(t, first + lane.UI + delay_fall, 2 * lane.UI, 1.2)}
-    up = {"time": t, "v(dq0_core)": V0 + rise(t - t_edge) + kickback(t, rise(t - t_edge)),
-          "v(dq1_core)": V0 + kickback(t), **strobe}
-    down = {"time": t, "v(dq0_core)": V1 - fall(t - t_edge) + kickback(t, V1 - V0 - fall(t - t_edge)),
-            "v(dq1_core)": V1 + kickback(t, V1 - V0), **strobe}
+    up = {"time": t, "v(dq0_rx)": V0 + rise(t - t_edge) + kickback(t, rise(t - t_edge)),
+          "v(dq1_rx)": V0 + kickback(t), **strobe}
+    down = {"time": t, "v(dq0_rx)": V1 - fall(t - t_edge) + kickback(t, V1 - V0 - fall(t - t_edge)),
+            "v(dq1_rx)": V1 + kickback(t, V1 - V0), **strobe}
     return up, down, timing
 
 
@@ -758,13 +758,13 @@ def test_read_figures_refuse_an_unsettled_step_or_lost_edges(damage):
     up, down, timing = read_waves(2.1e-9, 2.3e-9)
     t = up["time"]
     if damage == "not quiet":           # the fall run's pin still on a tail of 3 mV when its edge comes
-        down["v(dq0_core)"] = down["v(dq0_core)"] - 3e-3 * np.exp(-t / 20e-9)
+        down["v(dq0_rx)"] = down["v(dq0_rx)"] - 3e-3 * np.exp(-t / 20e-9)
     elif damage == "still moving":      # a ringing of 5 mV at 300 MHz that lasts the window
-        up["v(dq0_core)"] = up["v(dq0_core)"] + 5e-3 * np.sin(2 * np.pi * 3e8 * t) * (t > lane.T0 + 8 * lane.UI)
+        up["v(dq0_rx)"] = up["v(dq0_rx)"] + 5e-3 * np.sin(2 * np.pi * 3e8 * t) * (t > lane.T0 + 8 * lane.UI)
     elif damage == "far from dc":       # a one level 60 mV above where the step ends (over 5 % of the swing)
-        down["v(dq1_core)"], down["v(dq0_core)"] = down["v(dq1_core)"] + 0.06, down["v(dq0_core)"] + 0.06 * (t < lane.T0 + 8 * lane.UI)
+        down["v(dq1_rx)"], down["v(dq0_rx)"] = down["v(dq1_rx)"] + 0.06, down["v(dq0_rx)"] + 0.06 * (t < lane.T0 + 8 * lane.UI)
     elif damage == "tail grows":        # from 10 UI after the edge the node sinks 1 mV a UI: no tail to carry on
-        up["v(dq0_core)"] = up["v(dq0_core)"] - 1e-3 * np.maximum(0, (t - lane.T0 - 18 * lane.UI) / lane.UI)
+        up["v(dq0_rx)"] = up["v(dq0_rx)"] - 1e-3 * np.maximum(0, (t - lane.T0 - 18 * lane.UI) / lane.UI)
     elif damage == "no operating point":
         up = {key: value[5:] for key, value in up.items()}
     elif damage == "lost edges":

@@ -90,8 +90,8 @@ def body(vref_code, dly_code, dly_width, pdcal, pucal):
              # to VDDQ on the ZQ pin and its pad; its comparator clocked once at the start, as the last calibration
              # left it (a DC operating point can put its latch at its metastable point, both outputs at VDD/2,
              # with a crowbar current that no real latch holds)
-             "RZQ zqpin vddq 240",
-             "XZQPAD zqpin zq vddq 0 pad_esd",
+             "RZQ zq vddq 240",
+             "XZQPAD zq zqrx vddq 0 pad_esd",   # its receivers' branch unconnected, as on the chip
              f"VZQCLK zqclk 0 PWL(0 0 {T_CLK_S:.4e} 0 {T_CLK_S + 100e-12:.4e} {{vdd}} {T_CLK_S + 3e-9:.4e} {{vdd}} "
              f"{T_CLK_S + 3.1e-9:.4e} 0)",
              f"XZQ zq zm {' '.join(unodes)} {' '.join(pnodes)} lo lo lo zqclk zqcmp vdd vddq 0 zq_replica",

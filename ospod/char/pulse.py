@@ -18,8 +18,8 @@ read(folder, codes)
     The strobe starts after a static preamble (DQS_T low, DQS_C high, bits 0 and 1), so the slicers' kickback
     runs on both pins for a few UI before the window opens. The responses are
 
-        s_r(t) = v(dq0_core)(t_E + t) - v(dq1_core)(t_E + t)           (V), rise run
-        s_f(t) = v(dq1_core)(t_E + t) - v(dq0_core)(t_E + t)           (V), fall run, t from -1 to WINDOW_UI - 1 UI
+        s_r(t) = v(dq0_rx)(t_E + t) - v(dq1_rx)(t_E + t)           (V), rise run
+        s_f(t) = v(dq1_rx)(t_E + t) - v(dq0_rx)(t_E + t)           (V), fall run, t from -1 to WINDOW_UI - 1 UI
 
     t_E the DRAM's launch of bit EDGE (the 50 % point of its source's edge): the quiet pin carries the same loads
     and the same kickback of the slicers as the pin that steps, at the level that pin leaves, so the difference d
@@ -28,7 +28,7 @@ read(folder, codes)
     strobe in both), reaches the stepping pin in proportion to its level, so each response is d / (1 + R / (v1 -
     v0)) (R is about 8.5 mV peak to peak at 1.2 GHz at tt, 0.3 mV at the sampling instants; left in, an edge
     would carry the ripple of its own bit's phase, and the peak-distortion search would add it up over a stream
-    of edges). v0 is v(dq0_core) at the rise run's operating point, v1 that of the fall run. The strobe's i-th
+    of edges). v0 is v(dq0_rx) at the rise run's operating point, v1 that of the fall run. The strobe's i-th
     rising edge at the DRAM is matched with the i-th rising crossing of VDD/2 of the delayed strobe dqsd (the
     clock of the even-bit slicers), its i-th falling edge with the i-th rising crossing of dqsdb (the odd-bit
     slicers' clock); strobe_rise_s and strobe_fall_s are the means of those delays after the first four edges
@@ -290,10 +290,10 @@ def read_figures(rise_wave, fall_wave, timing):
     differences, quiet_pins, levels = {}, {}, {}
     for direction, wave, sign in (("rise", rise_wave, 1.0), ("fall", fall_wave, -1.0)):
         t = wave["time"]
-        level = dc_level(t, wave["v(dq0_core)"], f"read {direction} run: dq0_core")
-        quiet_read(t, wave["v(dq0_core)"], wave["v(dq1_core)"], level, quiet_from, t_edge, f"read {direction} run")
-        grid, moving = _window(t, wave["v(dq0_core)"], t_edge)
-        _, still = _window(t, wave["v(dq1_core)"], t_edge)
+        level = dc_level(t, wave["v(dq0_rx)"], f"read {direction} run: dq0_rx")
+        quiet_read(t, wave["v(dq0_rx)"], wave["v(dq1_rx)"], level, quiet_from, t_edge, f"read {direction} run")
+        grid, moving = _window(t, wave["v(dq0_rx)"], t_edge)
+        _, still = _window(t, wave["v(dq1_rx)"], t_edge)
         differences[direction], quiet_pins[direction], levels[direction] = sign * (moving - still), still, level
     v0, v1 = levels["rise"], levels["fall"]
     swing = v1 - v0
@@ -309,7 +309,7 @@ def read_figures(rise_wave, fall_wave, timing):
     fall = measure.crossings(t, rise_wave["v(dqsdb)"], level, "rise")
     strobe_rise, spread_rise = matched_delays(rise, launches[0::2], "read strobe (dqsd)")
     strobe_fall, spread_fall = matched_delays(fall, launches[1::2], "read strobe (dqsdb)")
-    return {"node": "dq_core", "reference": "t = 0 at the DRAM's launch of the edge (its source's 50 % point)",
+    return {"node": "dq_rx", "reference": "t = 0 at the DRAM's launch of the edge (its source's 50 % point)",
             **_record(grid, responses["rise"], responses["fall"], v0, v1, tail),
             "kickback_pp_v": float(np.ptp(kick)),
             "strobe_rise_s": strobe_rise, "strobe_fall_s": strobe_fall, "strobe_code": 0,
@@ -365,9 +365,9 @@ def write_deck(folder, codes):
         stub = "db" if out == "d" else "d"
         lines += [lane.instance(f"ser_{dq}", "ser4", ser), f"Cw_{dq}_{out} {dq}_{out} 0 20f",
                   f"Cw_{dq}_{stub} {dq}_{stub} 0 2f",
-                  lane.driver(f"drv_{dq}", f"{dq}_{out}", f"{dq}_core", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs,
+                  lane.driver(f"drv_{dq}", f"{dq}_{out}", f"{dq}_pad", f"vdd_{dq}", f"vddq_{dq}", codes.write_legs,
                               codes.write_legs, codes),
-                  f"Xpad_{dq} {dq}_pad {dq}_core vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
+                  f"Xpad_{dq} {dq}_pad {dq}_rx vddq_{dq} 0 pad_esd", f"Xch_{dq} {dq}_pad {dq}_dram 0 channel",
                   f"Xdram_{dq} {dq}_dram vtt_{dq} 0 dram_term"]
         held += [f"v({dq}_d)=0", f"v({dq}_db)={vdd:g}"]
     probes = ["v(dq0_dram)", "v(dq0_d)", "v(dq1_dram)", "v(dq1_db)"]

@@ -112,13 +112,12 @@ def chopped(cmp):
 
 def front(pad=True):
     """The bench in front of the replica: supplies, the source SRC (VDDQ unless a search moves it), the board's
-    240 ohm to the pin, and the pin's pad_esd (its core side is ZQ); without the pad (pad=False), the board's
-    resistor on ZQ itself."""
-    pin = "PIN" if pad else "ZQ"
+    240 ohm to the pin ZQ, and the pin's pad_esd (its PAD is ZQ, which the replica takes; its receivers' branch
+    ZQRX is left unconnected, as on the chip); without the pad (pad=False), the board's resistor on ZQ alone."""
     lines = [TRAN_OPTIONS, "VDD VDD 0 {vdd}", "VDDQ VDDQ 0 {vddq}", "VHI HI 0 {vdd}", "VLO LO 0 0",
-             "VSRC SRC 0 {vddq}", f"RZQ {pin} SRC {RZQ_OHM}   ; the board's precision resistor (bench element)"]
+             "VSRC SRC 0 {vddq}", f"RZQ ZQ SRC {RZQ_OHM}   ; the board's precision resistor (bench element)"]
     if pad:
-        lines.append("XPAD PIN ZQ VDDQ 0 pad_esd")
+        lines.append("XPAD ZQ ZQRX VDDQ 0 pad_esd")
     return lines + [".csparam vq={vddq}", ".csparam vg={vdd}"]
 
 
@@ -133,7 +132,8 @@ def fixed(code):
 
 def dc_body(phase, pdcal=0):
     """DC of the replica at every code of the side under calibration (PHASE 0: PDCAL swept; PHASE 1: PDCAL
-    fixed, PUCAL swept), CLK low; prints V(ZQ), V(M), V(PIN) and the bench resistor's current at each code."""
+    fixed, PUCAL swept), CLK low; prints V(ZQ), V(M), V(ZQ) again (once the pin PIN, now one net with ZQ) and the bench resistor's current at each
+    code."""
     lines = front() + [f"VS{i} S{i} 0 0" for i in range(4)]
     swept = [f"S{i}" for i in range(4)]
     if phase == 0:
@@ -143,7 +143,7 @@ def dc_body(phase, pdcal=0):
     lines.append(".control")
     for code in range(CODES):
         lines += [f"alter VS{i} dc = {b}*vg" for i, b in enumerate(bits(code))]
-        lines += ["op", f"let vz_{code} = v(zq)", f"let vm_{code} = v(zm)", f"let vp_{code} = v(pin)",
+        lines += ["op", f"let vz_{code} = v(zq)", f"let vm_{code} = v(zm)", f"let vp_{code} = v(zq)",
                   f"let ir_{code} = -i(vsrc)", f"print vz_{code} vm_{code} vp_{code} ir_{code}"]
         lines += [] if code == CODES - 1 else ["destroy all"]
     lines += ["let vh = v(xzq.vh)", "let vl = v(xzq.vl)", "print vh vl", "print vq", ".endc", ".end"]
