@@ -43,6 +43,7 @@ from collections import defaultdict
 
 import klayout.db as db
 import klayout.pex as pex
+import numpy as np
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECK = os.path.join(KIT, "libs.tech/klayout/tech/lvs/sg13g2.lvs")
@@ -242,7 +243,6 @@ def resistance(ly, top, pad_shapes):
 
 def reduced(wires, kept):
     """The same network seen from the kept nodes alone (Kron reduction, exact at DC): [(node, node, ohms)]."""
-    import numpy as np
     nodes = kept + sorted({n for a, b, _ in wires for n in (a, b)} - set(kept))
     index = {n: k for k, n in enumerate(nodes)}
     g = np.zeros((len(nodes), len(nodes)))
@@ -311,23 +311,10 @@ def extract(gds, out):
 
 
 def path_resistance(wires, a, b):
-    """The resistance between two nodes of a resistor network (nodal analysis, b grounded, 1 A into a)."""
-    import numpy as np
-    nodes = sorted({n for x, y, _ in wires for n in (x, y)})
-    if a not in nodes or b not in nodes:
+    """The resistance between two nodes of a resistor network: the network reduced to those two."""
+    if not {a, b} <= {n for x, y, _ in wires for n in (x, y)}:
         raise ExtractionError(f"{a} or {b} is not in the PAD net's network")
-    index = {n: k for k, n in enumerate(nodes)}
-    g = np.zeros((len(nodes), len(nodes)))
-    for x, y, ohms in wires:
-        i, j, s = index[x], index[y], 1 / max(ohms, 1e-9)
-        g[i, i] += s
-        g[j, j] += s
-        g[i, j] -= s
-        g[j, i] -= s
-    keep = [k for k in range(len(nodes)) if k != index[b]]
-    current = np.zeros(len(keep))
-    current[keep.index(index[a])] = 1.0
-    return float(np.linalg.solve(g[np.ix_(keep, keep)], current)[keep.index(index[a])])
+    return reduced(wires, [a, b])[0][2]
 
 
 def main(argv):
