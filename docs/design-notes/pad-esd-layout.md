@@ -35,8 +35,12 @@ devices), pex (the project's own netlist, below), the bench `pad` (benches/pad_e
   into the gates).
 - dantenna and dpantenna 5 x 0.78 um: 11.6 um of junction perimeter each for the 45 mA, and about 3 to 4 fF each.
 - The read input: the rppd against the receivers' load (two slicers' 8/0.4 um input pairs, their wire, the small
-  diodes: about 60 fF) is R C = 12 ps, a 10-90 % rise of 26 ps, 3 % of the 833 ps UI. It was not simulated in
-  the lane (the lane was not run on this branch).
+  diodes: about 60 fF) is R C = 12 ps, a 10-90 % rise of 26 ps, 3 % of the 833 ps UI. A scratch AC deck (not a
+  sign-off bench; tt, 2026-12-21; the drawn pad's extraction, two schematic slicers on RX and 20 fF of estimated
+  wire) measured it: with the slicers' CLK low, RX follows PAD to -3 dB at 18.5 GHz (R C = 8.6 ps), with 9.3 ps of
+  group delay and 0.997 of the amplitude at 600 MHz; with CLK high, linearised at the balanced latch (the
+  metastable point's Miller capacitance, an upper bound), 7.4 GHz, 20.3 ps and 0.992: 1.1 to 2.4 % of the UI. It
+  was not simulated in the lane (the lane was not run on this branch).
 - The kit's dantenna and dpantenna models describe the reverse direction only (their own remarks) and the esd
   models' high-current behaviour is not calibrated either, so no ESD event is simulated: the clamping is the
   reasoning above. In the benches the small diodes are junction capacitance and leakage on RX.
