@@ -43,9 +43,9 @@
 *          long before the next decision 833 ps later.
 *          Simulated (a scratch AC deck, not a sign-off bench, tt, 2026-12-21: the drawn pad's extraction, two
 *          schematic slicers on RX with 20 fF of estimated wire, PAD driven): with CLK low RX follows PAD to
-*          -3 dB at 18.5 GHz (R C = 8.6 ps), 9.3 ps of group delay and 0.997 of the amplitude at 600 MHz; with CLK
+*          -3 dB at 18.4 GHz (R C = 8.7 ps), 9.3 ps of group delay and 0.997 of the amplitude at 600 MHz; with CLK
 *          high, linearised at the balanced latch (its Miller capacitance at the metastable point, an upper
-*          bound), 7.4 GHz, 20.3 ps and 0.992. PAD then sees 169 / 225 fF.
+*          bound), 7.3 GHz, 20.3 ps and 0.992. PAD then sees 177 / 233 fF.
 *        Its width, 4 um, carries the tens of mA of an ESD pulse (about 11 mA per um of width at 45 mA); the DC
 *        rating (1.2 mA/um, SG13G2 Process Specification, section 2.8) is not at stake: no DC current flows into
 *        the receivers' gates. A higher R (slower read input) buys little more: the diodes clamp in any case.

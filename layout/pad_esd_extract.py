@@ -25,9 +25,10 @@ Run from the project's root after layout/pad_esd.py: $PYTHON_EXE layout/pad_esd_
    PAD_core.
 3. Wiring capacitance, every net (the kit's Magic extraction coefficients, typical, aF/um^2 and aF/um, from its
    ihp-sg13g2-extract.tech): for each metal shape of a net, its area over no lower metal to the substrate, its
-   area over a lower metal of another net to that net (the nearest lower layer that lies under it), and its
-   perimeter's fringe to the substrate. Coupling between wires side by side on one layer is left out (the nets
-   lie microns apart). The devices' own junctions are in their models, so no diffusion capacitance is added.
+   area over a lower metal of another net to that net (the nearest lower layer that lies under it), its
+   perimeter's fringe to the substrate, and its sidewall coupling to another net's shape on the same layer within
+   2 um (the facing length over the separation plus the file's offset; inside the ESD diodes the PAD combs face
+   the supply combs and rings 0.46 to 1.4 um apart). The devices' own junctions are in their models, so no diffusion capacitance is added.
    The PAD net's capacitance goes on its node PAD (its resistance is some tens of milliohms: the node does not
    matter to any figure).
 It prints the resistances and the capacitance of each net, and fails (exit 1) on a deck that stopped, a device it
@@ -49,11 +50,13 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECK = os.path.join(KIT, "libs.tech/klayout/tech/lvs/sg13g2.lvs")
 PORTS = ["PAD", "RX", "VDDQ", "VSS"]
 
-# Metals bottom to top: (GDS layer, sheet resistance ohm/sq typical, area cap to substrate aF/um^2, fringe aF/um).
-METALS = {"Metal1": ((8, 0), 0.110, 35.015, 39.585), "Metal2": ((10, 0), 0.088, 18.180, 34.798),
-          "Metal3": ((30, 0), 0.088, 11.994, 31.352), "Metal4": ((50, 0), 0.088, 8.948, 29.083),
-          "Metal5": ((67, 0), 0.088, 7.136, 27.527), "TopMetal1": ((126, 0), 0.018, 5.649, 37.383),
-          "TopMetal2": ((134, 0), 0.011, 3.233, 31.175)}
+# Metals bottom to top: (GDS layer, sheet resistance ohm/sq typical, area cap to substrate aF/um^2, fringe aF/um,
+# sidewall coupling to a neighbour on the same layer: aF/um over (separation um + offset um)).
+METALS = {"Metal1": ((8, 0), 0.110, 35.015, 39.585, 28.735, -0.057), "Metal2": ((10, 0), 0.088, 18.180, 34.798, 40.981, -0.033),
+          "Metal3": ((30, 0), 0.088, 11.994, 31.352, 37.679, -0.045), "Metal4": ((50, 0), 0.088, 8.948, 29.083, 49.526, 0.004),
+          "Metal5": ((67, 0), 0.088, 7.136, 27.527, 53.129, 0.021), "TopMetal1": ((126, 0), 0.018, 5.649, 37.383, 162.172, 0.343),
+          "TopMetal2": ((134, 0), 0.011, 3.233, 31.175, 227.323, 1.893)}
+SIDE_HALO = 2.0   # um: neighbours farther apart than this on one layer are not coupled
 ORDER = list(METALS)
 # Vias: (GDS layer, below, above, ohm a via, the via's side um).
 VIAS = {"Via1": ((19, 0), "Metal1", "Metal2", 9.0, 0.19), "Via2": ((29, 0), "Metal2", "Metal3", 9.0, 0.19),
@@ -284,6 +287,17 @@ def capacitance(net_shapes, dbu):
                     left = left - its[lower]
             found[(net, "0")] += left.area() * um2 * METALS[upper][2] * 1e-18
             found[(net, "0")] += region.perimeter() * um * METALS[upper][3] * 1e-18
+    names = sorted(net_shapes)
+    for layer, (_, _, _, _, side, offset) in METALS.items():
+        for i, net in enumerate(names):
+            for other in names[i + 1:]:
+                a, b = net_shapes[net][layer].merged(), net_shapes[other][layer].merged()
+                if a.is_empty() or b.is_empty():
+                    continue
+                pairs = a.separation_check(b, round(SIDE_HALO / dbu), False, db.Metrics.Projection)
+                for pair in pairs.each():
+                    facing = (pair.first.length() + pair.second.length()) / 2 * um
+                    found[(net, other)] += side * facing / (pair.distance() * um + offset) * 1e-18
     return found
 
 

@@ -59,6 +59,28 @@ def test_device_mapping_known_answer():
     assert refused.returncode != 0 and "does not map" in refused.stderr
 
 
+def test_capacitance_known_answer():
+    # Two Metal2 strips 10 x 1 um, 0.5 um apart, nets A and B: each 10 um^2 x 18.18 aF/um^2 = 0.1818 fF to the
+    # substrate and 22 um x 34.798 aF/um = 0.7656 fF of fringe; facing 10 um: 40.981 x 10 / (0.5 - 0.033) aF =
+    # 0.8775 fF from A to B. A Metal3 strip of net C over A adds 10 um^2 x 67.225 aF/um^2 = 0.6723 fF from C to A.
+    done = run("""
+        import klayout.db as db
+        def strips(**boxes):
+            return {metal: db.Region(boxes[metal]) if metal in boxes else db.Region() for metal in x.METALS}
+        nets = {"A": strips(Metal2=db.Box(0, 0, 10000, 1000)), "B": strips(Metal2=db.Box(0, 1500, 10000, 2500)),
+                "C": strips(Metal3=db.Box(0, 0, 10000, 1000))}
+        c = x.capacitance(nets, 0.001)
+        for key, fF in sorted(c.items()):
+            print(key[0], key[1], round(fF * 1e15, 4))
+    """)
+    assert done.returncode == 0, done.stderr
+    found = {tuple(line.split()[:2]): float(line.split()[2]) for line in done.stdout.splitlines()}
+    assert abs(found["A", "B"] - 0.8775) < 0.002
+    assert abs(found["A", "0"] - (0.1818 + 0.7656)) < 0.002
+    assert abs(found["A", "C"] - 0.6723) < 0.002
+    assert abs(found["C", "0"] - 22 * 31.352e-3) < 0.002      # C's own area lies over A: its fringe alone
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pad")

@@ -37,9 +37,9 @@ devices), pex (the project's own netlist, below), the bench `pad` (benches/pad_e
 - The read input: the rppd against the receivers' load (two slicers' 8/0.4 um input pairs, their wire, the small
   diodes: about 60 fF) is R C = 12 ps, a 10-90 % rise of 26 ps, 3 % of the 833 ps UI. A scratch AC deck (not a
   sign-off bench; tt, 2026-12-21; the drawn pad's extraction, two schematic slicers on RX and 20 fF of estimated
-  wire) measured it: with the slicers' CLK low, RX follows PAD to -3 dB at 18.5 GHz (R C = 8.6 ps), with 9.3 ps of
+  wire) measured it: with the slicers' CLK low, RX follows PAD to -3 dB at 18.4 GHz (R C = 8.7 ps), with 9.3 ps of
   group delay and 0.997 of the amplitude at 600 MHz; with CLK high, linearised at the balanced latch (the
-  metastable point's Miller capacitance, an upper bound), 7.4 GHz, 20.3 ps and 0.992: 1.1 to 2.4 % of the UI. It
+  metastable point's Miller capacitance, an upper bound), 7.3 GHz, 20.3 ps and 0.992: 1.1 to 2.4 % of the UI. It
   was not simulated in the lane (the lane was not run on this branch).
 - The kit's dantenna and dpantenna models describe the reverse direction only (their own remarks) and the esd
   models' high-current behaviour is not calibrated either, so no ESD event is simulated: the clamping is the
@@ -58,8 +58,9 @@ board's 240 ohm (0.03 %) and nA of leakage; putting it in that bench means listi
 
 Sign-off's Magic path does not take the kit's ESD devices, so the pad's netlist is the project's own
 (`extracted = "build/pex/pad_esd.spice"` in signoff/pad_esd.toml and signoff/ospod.toml). Sign-off checks that it
-matches the schematic and holds at least half of Magic's wiring capacitance (its check pex passed: 169.9 fF of
-wiring). It is built in three steps:
+matches the schematic and holds at least half of Magic's wiring capacitance (its check pex passed: 189.2 fF of
+wiring, against Magic's 127.1 fF, which takes VSS as the substrate and so has no VSS-to-ground term; at PAD alone
+76.1 fF against Magic's 74.7). It is built in three steps:
 
 1. Devices: the kit's KLayout LVS deck, run flat in batch as sign-off runs it, its terminal orders turned into the
    kit models' (diodevdd_2kv and diodevss_2kv: VDD PAD VSS), a diode's area and perimeter back into w and l, a tie
@@ -71,39 +72,44 @@ wiring). It is built in three steps:
    rppd's head (PAD_rs); the network reduced to those four nodes (exact at DC). The other nets carry no current
    that a row reads and are one node each.
 3. Wiring capacitance, every net: each metal shape's area over no lower metal to the substrate, over a lower metal
-   of another net to that net, and its perimeter's fringe, with the kit's Magic coefficients (typical). Coupling
-   between wires side by side on one layer is left out (the nets lie microns apart).
+   of another net to that net, its perimeter's fringe, and its sidewall coupling to another net's shape on the same
+   layer within 2 um, with the kit's Magic coefficients (typical). A first cut left the sidewall coupling out and
+   held 67.8 fF at PAD against Magic's 74.7: inside the ESD diodes the PAD combs face the supply combs and rings
+   0.46 to 1.4 um apart (PAD to VDDQ 5.2 fF without it, 9.7 with it, Magic 18.4 with VSS 56.0 against 66.5).
 
 Its resistances: PAD to PAD_core 71.4 mohm, PAD to PAD_esd 108 mohm, PAD to PAD_rs 1.47 ohm (the landing's small
 via stack down to Metal1, in series with 199 ohm of rppd). At the maximum sheet and via resistances and 95 degC the
 strap would be about 1.6 times higher, some 0.12 ohm: the extraction is typical, as sign-off's own Magic path is.
-Its wiring capacitance: PAD 57.6 fF to ground, 5.2 fF to VDDQ, 5.0 fF to VSS; RX 2.7 fF; VDDQ 47.9 and VSS 44.9 fF.
+Its wiring capacitance: PAD 57.6 fF to ground, 9.7 fF to VDDQ, 8.8 fF to VSS; RX 2.9 fF; VDDQ 47.9 fF to ground and
+17.3 fF to VSS; VSS 44.9 fF to ground.
 
 ## Figures (extracted; signoff run signoff/pad_esd.toml, 2026-12-21, branch pad)
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| pad_capacitance (pad.cap_ff, 600 MHz, PAD at 0.5 VDDQ, RX open) | at most 200 fF | 129.0 | 131.4 | 127.6 |
+| pad_capacitance (pad.cap_ff, 600 MHz, PAD at 0.5 VDDQ, RX open) | at most 200 fF | 137.5 | 139.9 | 136.1 |
 | pad_series_resistance (pad.r_ohm, bond pad to the landing) | at most 2 ohm | 0.0714 | 0.0714 | 0.0714 |
 
-drc no violation, lvs 5 devices and 4 ports match, pex 169.9 fF and 4 resistors, faults 1 of 1 caught (the
-planted slip pad_esd_diode_decimal: LVS finds diodevss_2kv off every port). The run took 48 s wall, 53 CPU-s, of
-which the bench `pad` is about a CPU-second a corner. lock passed only where the other blocks' locked limits files
+drc no violation, lvs 5 devices and 4 ports match, pex 189.2 fF and 4 resistors, faults 1 of 1 caught (the
+planted slip pad_esd_diode_decimal: LVS finds diodevss_2kv off every port): SIGNOFF PASS. The run took 39 s wall,
+38 CPU-s (-j 2), of which the bench `pad` is about a CPU-second a corner. (The first cut of the extraction, without
+sidewall coupling, read 129.0 / 131.4 / 127.6 fF.) lock passed only where the other blocks' locked limits files
 were copied into the worktree (CI copies them).
 
-The former schematic held an estimated 80 fF pad and 0.5 ohm of metal; the drawn pad's wiring (pad, strap, bridge
-and stacks) is 68 fF at PAD and its resistance 0.071 ohm.
+The former schematic held an estimated 80 fF pad and 0.5 ohm of metal; the drawn pad's wiring (pad, strap, bridge,
+stacks and the diodes' own combs) is 76 fF at PAD and its resistance 0.071 ohm.
 
 In signoff/ospod.toml (pad_esd's layout and extraction listed), by hand, each row alone:
 
 | row | corner | before (run CI 19d7d01, schematic pad) | with the drawn pad's extraction |
 |---|---|---|---|
-| dq_pin_capacitance (cpin.dq_pf, stretch; `signoff sim signoff/ospod.toml cpin --corner C`, about 12 CPU-s a corner) | tt / slow / fast | 0.7527 / 0.7617 / 0.7467 pF | 0.7499 / 0.7592 / 0.7439 pF |
-| slew_rise (slew.rise_v_per_ns; `signoff run signoff/ospod.toml --only =spec --items=slew_rise`) | tt / slow / fast | 7.329 / 6.128 / 9.348 V/ns | 7.364 / 6.152 / 9.416 V/ns (fall 9.290 / 7.016 / 11.98, against 9.19 / 6.96 / 11.83; codes 5/6, 11/12, 2/2; 7.1 CPU-minutes for the three corners, 5.3 minutes wall) |
+| dq_pin_capacitance (cpin.dq_pf, stretch; `signoff sim signoff/ospod.toml cpin --corner C`, about 12 CPU-s a corner) | tt / slow / fast | 0.7527 / 0.7617 / 0.7467 pF | 0.7585 / 0.7677 / 0.7524 pF |
+| slew_rise (slew.rise_v_per_ns; `signoff run signoff/ospod.toml --only =spec --items=slew_rise`) | tt / slow / fast | 7.329 / 6.128 / 9.348 V/ns | 7.362 / 6.152 / 9.401 V/ns (fall 9.261 / 7.002 / 11.94, against 9.19 / 6.96 / 11.83; codes 5/6, 11/12, 2/2; 6.1 CPU-minutes for the three corners with -j 2, 4.9 minutes wall; the first cut of the extraction read 7.364 / 6.152 / 9.416) |
 
-The pin capacitance falls by about 3 fF: the drawn pad's wiring and small diodes (about 75 fF with RX's 3 fF) are a
-little under the 80 fF estimate. The slew rises by 0.4 to 0.7 %: a little less capacitance at the pad, and 0.07 ohm
-of strap where the schematic had 0.5 ohm. Both runs hold the schematic pre-driver (pod_predrv is not drawn on this
+The pin capacitance rises by about 6 fF: the drawn pad's wiring and small diodes (about 86 fF with RX's) are a
+little over the 80 fF estimate (the first cut of the extraction, without sidewall coupling, read 0.7499 / 0.7592 /
+0.7439 pF, 3 fF under). The slew rises by 0.4 to 0.8 %: 0.07 ohm of strap where the schematic had 0.5 ohm, with about as much capacitance at
+the pad. Both runs hold the schematic pre-driver (pod_predrv is not drawn on this
 branch) and the extracted leg array and replica, so sign-off still labels the rows "met on the schematic". The lane and model benches were not run (the lead runs the lane after the join).
 
 ## Failures met on the way (each fixed)
