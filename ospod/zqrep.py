@@ -5,9 +5,10 @@ legs measured at 0.5 VDDQ, and its current when disabled.
 
 One deck at the corner in force (and, under sign-off's mismatch samples, with the sample's seed: one run is one
 sample): the board's 240 ohm from SRC (at VDDQ) to zq_replica's ZQ (under signoff its extraction, wire resistance
-included). The ZQ pin's pad (pad_esd) is not in this bench: it is not drawn yet, and a row of this configuration
-(kind analog) holds drawn blocks only; in the byte it sits between the board's resistor and ZQ, where its
-estimated 0.5 ohm of metal adds 0.2 % to the 240 ohm (the benches of signoff/ospod.toml hold it). The deck's control section runs ospod_zq_cal's
+included). The ZQ pin's pad (pad_esd, drawn: signoff/pad_esd.toml) is not in this bench: in the byte the board's
+resistor meets ZQ on the pad, whose extracted 0.071 ohm from the bond pad to the landing is 0.03 % of the 240 ohm,
+and its ESD diodes' leakage would enter off_current_ua, the replica's own current (signoff/pending, zqrep-pad; the
+benches of signoff/ospod.toml hold the pad's extraction in front of the replica). The deck's control section runs ospod_zq_cal's
 long calibration as the logic does it, try by try: for each side (PHASE 0, the pull-down replica against the
 bench 240 ohm; then PHASE 1, the pull-up replica against the pull-down replica at the pull-down's result) the
 four-try binary search (MSB first, a trial bit kept while CMP = 1) once with SWAP = 0 and once with SWAP = 1, and

@@ -451,8 +451,8 @@ sign-off.
 | pod_legs (drawn) | DQ, the 70 leg gates (PU0G PU0C0..PU6C3, PD0G..PD6C3), VDDQ VSS | the leg array: seven pod_leg_pu and seven pod_leg_pd on one DQ strap; drawn (`layout/pod_legs.py`, the kit's PCells): the legs on a 17 um comb symmetric about the pad end, DQ, VDDQ and VSS on 5 um TopMetal1 (75 mA against 56 mA) | layout: DRC clean, LVS match, 3375 um^2, 500 fF of wiring (DQ 54 fF), 0.18 ohm of strap between the nearest and farthest leg (signoff/pod_legs.toml); one leg at its searched code, extracted: see the rows legs_ron_* in Results |
 | pod_predrv | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3, 70 leg gates, VDD VDDQ VSS | data tree and per-leg NAND3 / NOR3 gates folding data, enable and code; pull-up gate drivers on VDDQ | 424 transistors (584 before); D to pad 311 / 303 ps at tt; off pull-up leakage at VDD 1.14 / VDDQ 1.26 within 11 % of matched supplies |
 | pod_driver (level above) | D PUEN0..6 PDEN0..6 PUCAL0..3 PDCAL0..3 DQ VDD VDDQ VSS | one pod_predrv and one pod_legs | seven legs into 25 ohm at the calibrated code, on the extracted array (run CI beb71cb): 7.33 / 9.19 V/ns tt, 6.13 / 6.96 slow, 9.35 / 11.83 fast; ODT 4 legs 58.7 / 59.1 / 62.6 ohm (the former leg sizes' schematic, 2026-12-19, not rerun) |
-| pad_esd | PAD CORE VDDQ VSS | kit ESD diodes (diodevdd_2kv, diodevss_2kv), estimated 80 fF pad and 0.5 ohm | DQ pin capacitance with the driver hi-Z: 0.537 / 0.544 / 0.533 pF (was 0.72 pF with 18 u resistors) |
-| zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin's core side, behind its pad_esd) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference's taps VL = VDDQ/2 - 0.002 VDDQ and VH = VDDQ/2 + 0.0085 VDDQ with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
+| pad_esd (drawn) | PAD RX VDDQ VSS | the kit's bondpad (80 um, TopMetal2) and 2 kV ESD diodes (diodevdd_2kv, diodevss_2kv) on PAD, where the driver's strap lands (the label CORE: sign-off's LVS takes no second port on one net); the receivers' branch RX behind an rppd (about 199 ohm) and two small diodes (dantenna, dpantenna), the secondary protection of the slicers' and dqs_rx's gates; the ZQ pin's RX unconnected; drawn by `layout/pad_esd.py`, extracted by `layout/pad_esd_extract.py` (the kit's KLayout deck for the ESD devices) | 137.5 / 139.9 / 136.1 fF at the bond pad and 0.071 ohm to the landing (signoff/pad_esd.toml, extracted); DQ pin capacitance with the driver hi-Z 0.759 / 0.768 / 0.752 pF (bench cpin by hand, 2026-12-21) |
+| zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin, on its pad_esd's PAD) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference's taps VL = VDDQ/2 - 0.002 VDDQ and VH = VDDQ/2 + 0.0085 VDDQ with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
 | dqs_rx | DQS_T DQS_C IBIAS EN GATE DQSR DQSU VDD VSS | NMOS pair, tail gated by EN (the receiver's enable), two inverters, a transmission gate controlled by a latch of GATE that takes GATE only while the strobe is low (an early strobe-high detector and the path's own output close it), an undriven-strobe detector; DQSU the ungated output | 237 / 239 ps (tt), 306 / 315 (slow), 197 / 192 (fast), 49-73 ps more than without the gate (benches/dqsrx_tt.sp, 2026-12-21); EN low: DQSR below 0.2 uV, tail off; the gate sweeps: see the design note "dqs_rx: a strobe gate that cuts no runt pulse" (a few-ps aperture left, pending dqs-gate-aperture) |
 | dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 EN VREF VDDQ VSS | 150-unit rppd ladder with an NMOS foot switch (EN low in idle: no current), 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 40.3 uA (48 uW; the header gave the bench's two DACs' 80.6 uA until 2026-12-19); the foot switch lifts a tap by at most 0.65 mV; wake-up from idle to half a step 223-361 ns over the corners; error at either split supply within 0.01 mV of matched supplies |
@@ -465,7 +465,7 @@ over corners) and six code bits; pod_leg_pu has VSS (its resistor's substrate); 
 pull-up gate drivers sit on VDDQ, so that VDD and VDDQ can move apart); zq_replica has two replica
 pull-down legs (design note "zq: the pull-up can't be matched against the pull-down on the ZQ pin"), EN, SWAP
 (the comparator's input order, for the chopped search), ZM (node M, for the replica's own bench; open in the byte),
-and its ZQ is the core side of the ZQ pin's pad_esd (the pad is outside the block); its comparator is a leaf of its
+and its ZQ is the ZQ pin's pad_esd PAD (the pad is outside the block; its RX unconnected); its comparator is a leaf of its
 own, zq_cmp (INP INN CLK Q QB VDD VSS), drawn inside zq_replica;
 vref_dac has EN (both for idle: design note "Idle: what is switched off, what the exit costs, and three faults
 found while building it").
@@ -605,7 +605,7 @@ resistance, since the kit's bond pad model is empty. In the logic bench the anal
 the transistor lane runs on the codes that bench's logic found.
 
 The channel's 200 fF at each end are its own pad and ESD capacitance (package side); the controller's
-`pad_esd` (kit ESD diodes and an estimated 80 fF bond pad) and the driver's drains are on top of them,
+`pad_esd` (drawn: the kit's ESD diodes and bond pad, 137.5 fF extracted at tt) and the driver's drains are on top of them,
 which is the pessimistic reading.
 
 ## Design notes
