@@ -74,12 +74,12 @@
 .subckt slicer INP INN CLK Q QB VDD VSS
 * StrongARM
 XMN0 T CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMN1 DA INP T VSS sg13_lv_nmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN2 DB INN T VSS sg13_lv_nmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN3 OA OB DA VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMN4 OB OA DB VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMP1 OA OB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMP2 OB OA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMN1 DA INP T VSS sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMN2 DB INN T VSS sg13_lv_nmos w=8u l=0.4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMN3 OA OB DA VSS sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN4 OB OA DB VSS sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMP1 OA OB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMP2 OB OA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMP3 OA CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP4 OB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP5 DA CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -103,22 +103,4 @@ XMN9 Q LQB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMP11 Q LQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN10 QB LQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP12 QB LQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimated wire loads (0.2 fF/um)
-* T: tail node, 5 um
-Cw_T T VSS 1f
-* DA, DB: 5 um each
-Cw_DA DA VSS 1f
-Cw_DB DB VSS 1f
-* OA, OB: 7 um each, comparator outputs to the inverters
-Cw_OA OA VSS 1.5f
-Cw_OB OB VSS 1.5f
-* IA, IB: 3 um each
-Cw_IA IA VSS 0.6f
-Cw_IB IB VSS 0.6f
-* LQ, LQB: 5 um each
-Cw_LQ LQ VSS 1f
-Cw_LQB LQB VSS 1f
-* Q, QB: 5 um each inside the cell (the route to des2 is the user's load)
-Cw_Q Q VSS 1f
-Cw_QB QB VSS 1f
 .ends slicer

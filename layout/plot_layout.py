@@ -1,7 +1,7 @@
 """plot_layout -- renders a drawn block's GDS (the output of its script layout/BLOCK.py) to a small PNG (ospod).
 
-Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array)
-and zq_replica (the ZQ calibration's front end); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
+Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array),
+zq_replica (the ZQ calibration's front end) and slicer (the read slicer); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
 $PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws without a display); build the GDS first
 (make layout). The kit is found under $PDK_ROOT (default /opt/pdk); its layer colours
 (libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed palette otherwise.
@@ -24,8 +24,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica"):
-    sys.exit("usage: plot_layout.py pod_legs|zq_replica [GDS] [PNG]")
+if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica", "slicer"):
+    sys.exit("usage: plot_layout.py pod_legs|zq_replica|slicer [GDS] [PNG]")
 BLOCK = sys.argv[1]
 GDS = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{BLOCK}.gds"
 PNG = sys.argv[3] if len(sys.argv) > 3 else f"docs/plots/layout_{BLOCK}.png"
@@ -47,6 +47,11 @@ SHOWN = [
 ]
 if BLOCK == "zq_replica":                 # its long lines on Metal5 and its MIMs, under the top metals
     SHOWN[-2:-2] = [(67, 0, "Metal5", 0xd070ff), (36, 0, "MIM", 0x808080)]
+if BLOCK == "slicer":                     # no resistor or top metal; its crossings and CLK lines on Metal3 and Metal4
+    SHOWN[3:] = [(8, 0, "Metal1", 0x39bfff), (10, 0, "Metal2", 0xccccd9), (30, 0, "Metal3", 0xff4040),
+                 (50, 0, "Metal4", 0x93e837)]
+# The margins round the drawing (title, legend) in um, for a block of about 100 um; the slicer is a fifth of that.
+S = 0.3 if BLOCK == "slicer" else 1.0
 NOTE = (1000, 0)        # the picture's own texts (title, names, legend), in memory only
 
 
@@ -143,27 +148,27 @@ def main():
                 if name.endswith("0"):
                     text(f"{name[:-1]}0..3", p.x, p.y + 0.6)
             else:
-                text(name, p.x, p.y + 0.6, 1)
+                text(name, p.x, p.y + 0.6 * S, 1)
 
     size = f"{bb.width():.0f} x {bb.height():.0f} um"
     made = datetime.datetime.fromtimestamp(os.path.getmtime(GDS), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     state = git_state(SCRIPT)
-    text(f"{BLOCK}, drawn layout ({GDS} from {SCRIPT}), {size}", bb.left - 7.0, bb.top + 4.6)
-    text(f"GDS written {made}" + (f"; {state}" if state else ""), bb.left - 7.0, bb.top + 2.6)
+    text(f"{BLOCK}, drawn layout ({GDS} from {SCRIPT}), {size}", bb.left - 7.0 * S, bb.top + 4.6 * S)
+    text(f"GDS written {made}" + (f"; {state}" if state else ""), bb.left - 7.0 * S, bb.top + 2.6 * S)
 
     # The legend, under the drawing: a swatch of each shown layer and its name.
-    y0 = bb.bottom - 5.0
-    x = bb.left - 7.0
+    y0 = bb.bottom - 5.0 * S
+    x = bb.left - 7.0 * S
     per = bb.width() / len(SHOWN)
     for layer, datatype, name, _ in SHOWN:
-        top.shapes(ly.layer(db.LayerInfo(layer, datatype))).insert(db.DBox(x, y0, x + 2.4, y0 + 2.4))
-        text(name, x + 3.0, y0 + 0.6)
+        top.shapes(ly.layer(db.LayerInfo(layer, datatype))).insert(db.DBox(x, y0, x + 2.4 * S, y0 + 2.4 * S))
+        text(name, x + 3.0 * S, y0 + 0.6 * S)
         x += per
 
     view.max_hier()
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
-    box = db.DBox(bb.left - 7.5, y0 - 1.5, bb.right + 1.5, bb.top + 6.8)
+    box = db.DBox(bb.left - 7.5 * S, y0 - 1.5 * S, bb.right + 1.5 * S, bb.top + 6.8 * S)
     height = round(WIDTH * box.height() / box.width())
     view.zoom_box(box)
     os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
