@@ -89,7 +89,8 @@ Y_DC = 19.9              # digital row: gate contacts
 Y_DBOT_N = 20.45         # digital row: NMOS Activ bottom
 Y_T_IA = 21.05           # Metal3 track IA (IB) in each half
 Y_T_LQB = 21.65          # Metal3 track LQB (LQ) in each half
-Y_X_LQB, Y_X_LQ = 22.25, 22.85   # Metal3 tracks: LQB to the right half's latch inverter, LQ to the left one's
+Y_X_LQB = 22.45          # Metal3 track: LQB to the right half's latch inverter
+Y_X_LQ = 23.65           # Metal4 track (over the top strip): LQ to the left half's latch inverter
 Y_VSS1 = 22.95           # top ptap1 strip (Activ bottom)
 TAP = 0.78
 
@@ -222,6 +223,8 @@ def core(dr):
     dr.box("GatPoly", fingers[0] - 0.065, Y_CLK - 0.15, fingers[1] + 0.065, Y_MN0 - 0.15)   # the fingers' bar, down to CLK
     contact(dr, 0, Y_CLK, "Metal2")
     w, ng, l = FETS["PAIR"]
+    wf = round(w / ng, 3)                                                              # a finger's width
+    assert wf <= Y_L1 - Y_PAIR - 0.3, "the pair's fingers reach the DA / DB lines"
     x0 = -(0.15 + 4 * (l + 0.38))
     pcols, pf = dr.mos("nmos", w, ng, x0, Y_PAIR, l=l)
     dr.box("Metal1", pcols[0] - 0.08, Y_T - 0.15, pcols[-1] + 0.08, Y_T + 0.15)        # the T bar
@@ -241,7 +244,7 @@ def core(dr):
     # so that neither side carries both bridges.
     twist(dr, X_RISE, X_RISE, Y_L1, Y_LM, Y_L2, X_TD, 0.3)
     for k, y in ((1, Y_L2), (7, Y_L1), (5, Y_L2), (3, Y_L1)):
-        dr.box("Metal1", pcols[k] - 0.08, Y_PAIR + 1.99, pcols[k] + 0.08, y)
+        dr.box("Metal1", pcols[k] - 0.08, Y_PAIR + wf - 0.01, pcols[k] + 0.08, y)
         dr.via(pcols[k], y, "Metal1", "Metal2")
     return pcols
 
@@ -279,10 +282,13 @@ def build(dr):
     crossing(dr)
     # LQB (left, from MN7's drain) over to the right half's latch inverter, LQ (right) to the left one's.
     set_out, latch_in = nets["set_out"], nets["lq_in"]
-    for x, y in ((set_out, Y_X_LQB), (-latch_in, Y_X_LQB), (-set_out, Y_X_LQ), (latch_in, Y_X_LQ)):
-        dr.via(x, y, "Metal2", "Metal3")
+    # The two are 1.2 um apart and on two metals, so that LQ and LQB, which swing against each other, couple little.
+    for x in (set_out, -latch_in):
+        dr.via(x, Y_X_LQB, "Metal2", "Metal3")
+    for x in (-set_out, latch_in):
+        dr.via(x, Y_X_LQ, "Metal2", "Metal4")
     dr.hline("Metal3", set_out, -latch_in, Y_X_LQB, 0.3)
-    dr.hline("Metal3", latch_in, -set_out, Y_X_LQ, 0.3)
+    dr.hline("Metal4", latch_in, -set_out, Y_X_LQ, 0.3)
     # Supplies: the strips, the NWell, the VSS lines at the edges.
     zr.tie_strip(dr, "ptap1", -X_EDGE, X_EDGE, Y_VSS0)
     zr.tie_strip(dr, "ptap1", -X_EDGE, X_EDGE, Y_VSS1)
