@@ -20,14 +20,24 @@
 *   VDD, VSS  core supply
 *
 * Sizes and reasons
-*   MN1/MN2  w=8u l=0.4u ng=2: offset. The kit's mismatch parameters give sigma(Vt) =
+*   MN1/MN2  w=8u l=0.4u ng=4: offset. The kit's mismatch parameters give sigma(Vt) =
 *            3.9 mV um / sqrt(WL) for sg13_lv_nmos, so this pair (WL = 3.2 um^2) alone gives
-*            sigma(dVt) = 3.1 mV; with the latch's share the total was 5.3 mV (below). 6u/0.35u
-*            gave too little margin (docs/design-notes/slicer-offset-area.md).
+*            sigma(dVt) = 3.1 mV (6u/0.35u gave too little margin: design note "slicer: first input pair and latch
+*            gave too little offset margin"). Four
+*            2 um fingers each, so that the drawn pair is one row A A B B B B A A with every drain
+*            column between two fingers of its own device (layout/slicer.py).
 *   MN0      w=3u l=0.13u ng=2: tail switch; weaker than the first 8u so the pair integrates
-*            long enough to outweigh the latch's imbalance (slicer-latch-load-offset.md).
-*   MN3/MN4  w=4u l=0.13u ng=2, MP1/MP2 w=3u l=0.13u: latch, minimum length for fast regeneration;
-*            long-channel latch devices left OA/OB near 0.5 V for 300 ps (slicer-latch-glitch.md).
+*            long enough to outweigh the latch's imbalance (design note "slicer: SR latch loads on the
+*            comparator outputs gave a history-dependent offset").
+*   MN3/MN4  w=4u l=0.25u ng=2: the latch NMOS, whose Vt mismatch reaches the input almost one
+*            to one. At 4u/0.13u (WL 0.52 um^2, sigma(dVt) 7.7 mV) it alone gave 6.73 mV of the
+*            offset's sigma against 3.64 mV from the input pair (32 samples at tt, each pair's
+*            mismatch alone); at 0.25u it gives 3.95 mV for 9 ps more tcq (design note
+*            "slicer: the layout, the latch pair's length and the offset"). Longer (0.3u, 0.4u)
+*            bought nothing more, the pair and the rest then setting the figure.
+*   MP1/MP2  w=3u l=0.13u ng=2: latch PMOS, minimum length for fast regeneration; long-channel
+*            latch devices left OA/OB near 0.5 V for 300 ps (design note "slicer: directly driven SR
+*            latch lost its state on every edge").
 *   MP3..MP6 w=1u l=0.13u: precharge, OA/OB/DA/DB back at VDD well within the 833 ps low phase;
 *            small to keep the CLK load low.
 *   MN11/MP13, MN12/MP14 n 1u / p 0.5u: low switching threshold, so they stay low through the
@@ -36,40 +46,37 @@
 *   Output inverters n 1u / p 2u: drive des2's D input (two transmission gates, about 2 fF) and
 *            the route (5 fF assumed).
 *
-* Estimated wire loads (about 0.2 fF/um): T, DA, DB 1 fF (5 um); OA, OB 1.5 fF (7 um, to the
-*   inverters); IA, IB 0.6 fF (3 um); LQ, LQB 1 fF; Q, QB 1 fF inside the cell (the route to des2
-*   is the user's load).
+* Drawn (layout/slicer.py, signoff/slicer.toml): this schematic has no wire loads; the benches
+*   that hold the slicer simulate its extraction (capacitance only), about 0.9 fF on Q and QB,
+*   3.3 fF on DA / DB, 3.9 fF on OA / OB, 4.3 fF on LQ / LQB.
 *
-* Simulated (schematic, tt unless said; benches/slicer_tt.sp, slicer_cin.sp, slicer_offset.sp)
+* Simulated (benches/slicer_tt.sp and slicer_cin.sp by hand on 2026-12-21, schematic / extracted):
 *   tcq (CLK rising 50 % to Q 50 %, 5 fF load), Q rising / Q falling:
-*     10 mV overdrive 317 / 392 ps; 100 mV 255 / 330 ps; 1 mV 391 / 466 ps; 10 uV 558 / 632 ps.
-*     Every overdrive from 10 uV up resolved within the 833 ps half period; 1 uV did not toggle
-*     (noiseless simulation: below about 10 uV the figure is the simulator's, and noise, not
-*     simulated, sets the real limit).
-*   Hold: a constant +1 mV or -1 mV input keeps Q steady through every edge.
+*     tt:   10 mV 303 / 372 ps (schematic), 313 / 391 ps (extracted); 1 mV 371 / 440, 391 / 453 ps;
+*           100 mV 244 / 313, 252 / 333 ps.
+*     slow: 10 mV 435 / 531, 455 / 565 ps; 1 mV 536 / 631, 577 / 657 ps.
+*     fast: 10 mV 227 / 278, 232 / 288 ps; 1 mV 277 / 328, 288 / 333 ps.
+*     Every Q edge from 1 mV up comes within the 833 ps half period at every corner; before the
+*     latch NMOS were lengthened (schematic with its wire loads, 2026-12-20 figures) tt 10 mV read
+*     317 / 392 ps and slow 456 / 560 ps.
+*   Hold: a constant +1 mV or -1 mV input keeps Q steady through every edge (every corner, both).
 *   1.2 Gb/s PRBS7 (64 bits, 0.48 / 1.2 V through a 350 ps RC), two slicers on opposite strobe
-*     phases: 64 of 64 bits right, smallest input margin at the edge 253 mV.
-*   CLK load: 12.2 fF per slicer (charge drawn on a rising edge / VDD).
-*   INP (and INN) small-signal capacitance: 9.9 fF in precharge, 40 fF in evaluation.
-*   Supply: 82 uA average from VDD at 600 MHz (about 0.16 pJ per decision).
-*   Offset from the kit's mismatch, untrimmed (sign-off's bench `slicer`, benches/slicer_offset.sp: one
-*     slicer a run, INN at 0.7 VDDQ, a binary search of INP to 0.05 mV; `signoff sim` with 16 samples,
-*     sign-off's mismatch sections and seeds 1..16, tt, 2026-12-19): offsets -14.2 .. +10.9 mV, mean
-*     +0.62 mV, sigma 8.22 mV, mean -/+ 3 sigma -24.0 / +25.3 mV (the specification's limit is
-*     +/-30 mV: met, with 4.7 mV to spare). 5 to 8 CPU seconds a sample on this shared machine.
-*     The model's short run (ospod.char.rx.slicer_offset, four slicers in one deck a seed, the
-*     header's mos_*_mismatch section), seeds 1 and 2: mean +0.51 / +0.44 / +0.71 mV, sigma 4.13 /
-*     4.14 / 4.22 mV at tt / slow / fast (each corner's own VDD and 0.7 VDDQ); seeds 1..4 at tt: mean
-*     -0.11 mV, sigma 5.74 mV. About 25 CPU seconds a seed (docs/design-notes/slicer-offset-bench.md
-*     on why the short run's sigma is below the 16 samples').
-*     An earlier ramp bench (16 slicers in one deck, mos_tt_mismatch, seed 1, 0.4 mV a decision)
-*     had given sigma 5.3 mV, mean -/+ 3 sigma -15.8 / +16.1 mV; it was replaced by the bench above.
-*   Slow and fast corners, one quick look with the same bench (stimulus not rescaled to VDDQ):
-*     slow: tcq at 10 mV 456 / 560 ps, at 100 mV 362 / 463 ps, 1 mV resolved, 10 uV not; CLK load
-*     11.6 fF; 74 uA; PRBS7 64 of 64 right; hold steady.
-*     fast: tcq at 10 mV 234 / 288 ps, at 100 mV 191 / 246 ps, 10 uV resolved; CLK load 12.8 fF;
-*     92 uA; PRBS7 64 of 64 right; hold steady. The sign-off offset row is at tt only (its 16 samples
-*     are at the typical corner); the model's short run at slow and fast: see the design note above.
+*     phases: 64 of 64 bits right at every corner, schematic and extracted; smallest input margin
+*     at the edge 251 to 254 mV.
+*   CLK load per slicer (charge drawn on a rising edge / VDD): 12.1 / 13.5 fF at tt (11.6 / 13.1 at
+*     slow, 12.8 / 13.8 at fast).
+*   INP (INN) small-signal capacitance, precharge / evaluation: 9.3 / 39.8 fF (schematic), 11.9 /
+*     40.6 fF (extracted; INN 12.1 / 40.8) at tt.
+*   Supply: 79 / 80 uA average from VDD at 600 MHz at tt (73 / 75 at slow, 90 / 92 at fast).
+*   Offset from the kit's mismatch, untrimmed (benches/slicer_offset.sp: one slicer a run, INN at
+*     0.7 VDDQ, a binary search of INP to 0.05 mV; signoff run signoff/slicer.toml, 2026-12-21,
+*     extracted): 32 fixed-seed samples at tt, mean +0.12 mV, sigma 6.0 mV, mean -/+ 3 sigma
+*     -17.9 / +18.1 mV (limit +/-30 mV); with no mismatch +0.32 / +0.27 / +0.32 mV at tt / slow /
+*     fast (limit +/-3 mV: the drawing's own asymmetry). On the schematic the same 32 samples gave
+*     sigma 6.03 mV (-18.2 / +18.0 mV), and before the latch NMOS were lengthened sigma 7.32 mV
+*     (-22.5 / +21.4 mV); the 16 samples of signoff/ospod.toml's row slicer_offset had given
+*     -24.0 / +25.3 mV on the former sizes (2026-12-19).
+*   About 5 CPU seconds an offset run (15 transients of 1.9 ns).
 *
 .subckt slicer INP INN CLK Q QB VDD VSS
 * StrongARM
