@@ -25,14 +25,19 @@ specification's 3 mV. So:
   - CLK rises on two Metal4 lines at -/+ X_CLK, mirror images, from the tail's gate to the precharge gates; the DA /
     DB and OA / OB lines lie between them and cross neither.
   - The SR latch and the output stage (where equal loads do not matter) are the same cells, mirrored; LQ and LQB
-    cross on two Metal3 tracks.
+    cross on a Metal3 and a Metal4 track 1.2 um apart (the latch's two nodes couple 1.12 fF on the extraction).
 
 Floor plan (y up, um; x = 0 the axis): the VSS ptap1 strip at the bottom; the tail MN0 on the axis (its gate on the
 CLK line Y_CLK, Metal2); the T bar (Metal1); the input pair (INN's gate bar under it, INP's two bars over it, their
 contacts at -/+ X_IN, INP joined across on Metal3); the DA and DB lines; the latch NMOS MN3 / MN4; the OA / OB
 crossing; the PMOS MP1 / MP2 with the precharges beside them, in the NWell; the VDD ntap1 strip; the digital row
 (PMOS under, NMOS over a gap that holds the gate contacts), and the VSS ptap1 strip at the top, tied to the bottom one
-by a Metal2 line at each edge.
+by a Metal2 line at each edge. 20.9 x 23.9 um.
+
+Measured (signoff run signoff/slicer.toml, 2026-12-21, this drawing): DRC no violation in the kit's decks; LVS a
+match; 498.4 um^2; 31.8 fF of wiring (capacitance only); offset with no mismatch +0.32 / +0.27 / +0.32 mV at tt /
+slow / fast, over 32 fixed-seed mismatch samples at tt -17.9 / +18.1 mV (mean -/+ 3 sigma). The design note "slicer:
+the layout, the latch pair's length and the offset" has the schematic-against-extracted figures.
 
 Ports: each a text on its metal's label purpose (25) over a pin shape (purpose 2) in the top cell: INP, INN, CLK, Q
 and QB on Metal2, VDD on the ntap1 strip and VSS on the bottom ptap1 strip (Metal1).
