@@ -107,13 +107,15 @@ ospod.toml's row slicer_offset alone: 58 CPU-seconds, 31 s on two cores.
 tests/faults/slicer_straight_crossing.patch draws the OA / OB crossing straight (OA on the lower level, OB on the
 upper one over the whole width), which stays DRC-clean and LVS-clean: the offset with no mismatch read -3.10 / -3.00
 / -3.34 mV at tt / slow / fast, and signoff/slicer.toml's faults check reports it caught by
-slicer_drawn_offset_systematic. Its margin at slow is 0.003 mV: a later change to the drawing must rerun the faults
-check. signoff/ospod.toml's fault slicer_small_pair now shrinks the pair in the schematic and the drawing alike (1.2 /
-0.13 um, four 0.3 um fingers a device; 0.25 um fingers are too narrow for the PCell's contacts) and rebuilds the GDS:
-on a patched copy the drawing passed DRC and LVS, and `signoff run signoff/ospod.toml --only =spec
---items=slicer_offset` there (what the fault runs, after `make -B layout`) failed the row at -44.2 / +47.5 mV over its
-16 samples. ospod.toml's faults check itself was not run here (it runs the logic bench and the delay line's fault too,
-and a clean spec check with the lane).
+slicer_drawn_offset_systematic at all three corners, by 0.10 / 0.003 / 0.34 mV past the limit: the fast corner
+carries the catch, and a later change to the drawing must rerun the faults check.
+
+signoff/ospod.toml's fault slicer_small_pair now shrinks the pair in the schematic and the drawing alike (1.2 / 0.13
+um, four 0.3 um fingers a device; 0.25 um fingers are too narrow for the PCell's contacts) and rebuilds the GDS: on
+a patched copy the drawing passed DRC and LVS, and `signoff run signoff/ospod.toml --only =spec
+--items=slicer_offset` there (what the fault runs, after `make -B layout`) failed the row at -44.2 / +47.5 mV over
+its 16 samples. ospod.toml's faults check itself was not run here (it runs the logic bench and the delay line's
+fault too, and a clean spec check with the lane).
 
 ## Not done here
 
