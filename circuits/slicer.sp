@@ -59,6 +59,13 @@
 *     Every Q edge from 1 mV up comes within the 833 ps half period at every corner; before the
 *     latch NMOS were lengthened (schematic with its wire loads, 2026-12-20 figures) tt 10 mV read
 *     317 / 392 ps and slow 456 / 560 ps.
+*   Smallest overdrive resolved within the half period (slicer_tt.sp's first six slicers at 3 uV
+*     to 1 mV, by hand): schematic 30 uV at tt (494 / 563 ps) and slow (734 / 829 ps), 10 uV not
+*     (the former sizes resolved 10 uV at tt, 558 / 632 ps). The extraction reads every overdrive
+*     smaller than its own offset (+0.32 mV at tt) with the offset's sign; about that threshold
+*     (to the offset search's 0.05 mV) it resolves 30 uV at tt (474 / 721 ps) and 100 uV at slow
+*     (783 / 756 ps). An unresolved decision leaves IA = IB = 0, so the SR latch keeps the last bit
+*     (no metastable level reaches des2); noise, not simulated, sets the real limit.
 *   Hold: a constant +1 mV or -1 mV input keeps Q steady through every edge (every corner, both).
 *   1.2 Gb/s PRBS7 (64 bits, 0.48 / 1.2 V through a 350 ps RC), two slicers on opposite strobe
 *     phases: 64 of 64 bits right at every corner, schematic and extracted; smallest input margin

@@ -89,6 +89,14 @@ Before the change (schematic with its wire loads and the 4/0.13 latch NMOS) tt r
 456 / 560 ps: the drawn slicer is as fast at tt and 1 mV-resolving edges stay within the 833 ps half period at slow
 (657 ps). INN's capacitance reads 0.2 fF above INP's on the extraction (12.1 / 40.8 fF at tt).
 
+What moved below 1 mV (slicer_tt.sp's first six slicers driven at 3 uV to 1 mV, ngspice by hand): the schematic
+resolves 30 uV within the half period at tt (494 / 563 ps) and slow (734 / 829 ps) and not 10 uV, which the former
+sizes resolved at tt (558 / 632 ps): the longer latch NMOS regenerate more slowly from a tiny imbalance. The
+extraction reads every overdrive smaller than its own +0.32 mV offset with the offset's sign (10 to 100 uV about INN
+never toggle Q at tt); driven about its threshold (INN + 0.317 mV at tt, + 0.269 mV at slow, known to the offset
+search's 0.05 mV) it resolves 30 uV at tt (474 / 721 ps) and 100 uV at slow (783 / 756 ps). An unresolved decision
+leaves IA = IB = 0 and the SR latch keeps the last bit, so no metastable level reaches des2.
+
 The mismatch row (32 fixed-seed samples at tt, extracted): mean +0.12 mV, sigma 6.00 mV, mean -/+ 3 sigma -17.9 /
 +18.1 mV (limit +/-30 mV); offsets from -10.4 to +10.2 mV. signoff/ospod.toml's row slicer_offset on the extraction
 (`signoff run signoff/ospod.toml --only =spec --items=slicer_offset`, once the layout key was added): 16 samples,
