@@ -97,6 +97,13 @@ ron-all: setup
 	for c in tt slow fast; do for b in ron slew; do $(PY) -m ospod.ron $$b --corner $$c | tee build/$$b-$$c.txt || exit 1; done; done
 driver-split: setup
 	$(PY) benches/driver_split.py --jobs 2
+# The same on the drawn pre-driver, array and replica (their extractions; table in build/driver_split/drawn/results.md,
+# the design note predrv-layout records it).
+.PHONY: driver-split-drawn
+driver-split-drawn: setup layout
+	signoff extract signoff/pod_predrv.toml pod_predrv pod_legs
+	signoff extract signoff/zq_replica.toml zq_replica
+	$(PY) benches/driver_split.py --jobs 2 --drawn
 
 # The lane with codes given by hand (a design tool; the corner benches take the logic's codes):
 #   make lane-codes CORNER=tt PDCAL=7 PUCAL=7 DLY=17 VREF=33
@@ -136,14 +143,17 @@ dlycal: setup
 # docs/plots/layout_zq_replica.png (generated files, committed) with one script, layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-plot
-layout: build/gds/pod_legs.gds build/gds/zq_replica.gds
+layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/gds/pod_predrv.gds
 build/gds/pod_legs.gds: layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
 build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/zq_replica.py build/gds/zq_replica.gds
+build/gds/pod_predrv.gds: layout/pod_predrv.py layout/pod_legs.py circuits/pod_predrv.sp
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_predrv.py build/gds/pod_predrv.gds
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
 	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
+	$(KLAYOUT_PY) layout/plot_layout.py pod_predrv build/gds/pod_predrv.gds docs/plots/layout_pod_predrv.png
 
 # The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
 # process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow

@@ -10,7 +10,13 @@ For each corner's process and temperature (tt, slow, fast of the locked limits) 
      git show HEAD:..., kept under build/) with its fixed codes, for the leakage it had (DC).
 Prints a table and writes it to build/driver_split/results.md. Any failed run exits non-zero.
 
-    .venv/bin/python benches/driver_split.py [--jobs 2]
+With --drawn, steps 1 to 3 simulate the drawn blocks' extractions in place of their schematics (build/extracted/,
+written first by `signoff extract`: pod_predrv and pod_legs of signoff/pod_predrv.toml, zq_replica of
+signoff/zq_replica.toml): the replica's codes come from its extraction, and the DC and slew decks hold the extracted
+pre-driver and array inside pod_driver (whose 5 fF estimates on the 70 gate nets between them stay); the pad is
+pad_esd's schematic. The table goes to build/driver_split/drawn/results.md.
+
+    .venv/bin/python benches/driver_split.py [--jobs 2] [--drawn]
 """
 
 import argparse
@@ -71,20 +77,48 @@ def first_cut_dc_deck():
     return ROOT / "benches" / "driver_split.sp"
 
 
-def job(corner, vdd, vddq, old_circuits):
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = {"pod_predrv": "pod_predrv.spice", "pod_legs": "pod_legs.spice"}   # circuits/ file -> its extraction
+
+
+def drawn_circuits(out):
+    """A copy of circuits/ with the drawn pre-driver's and array's files replaced by their extractions, and the
+    netlist file the replica's bench reads (the extracted replica and the pad's schematic)."""
+    folder = out / "circuits"
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / "circuits").glob("*.sp"):
+        (folder / path.name).write_text(path.read_text())
+    for cell, name in DRAWN.items():
+        source = EXTRACTED / name
+        if not source.exists():
+            raise RuntimeError(f"no {source}: run signoff extract signoff/pod_predrv.toml pod_predrv pod_legs first")
+        (folder / f"{cell}.sp").write_text(source.read_text())
+    replica = EXTRACTED / "zq_replica.spice"
+    if not replica.exists():
+        raise RuntimeError(f"no {replica}: run signoff extract signoff/zq_replica.toml zq_replica first")
+    netlist = out / "replica_netlist.spice"
+    netlist.write_text(f".include {replica}\n.include {ROOT / 'circuits' / 'pad_esd.sp'}\n")
+    return folder, netlist
+
+
+def job(corner, vdd, vddq, old_circuits, drawn=None):
     tag = f"{corner}-vdd{vdd}-vddq{vddq}"
-    folder = OUT / tag
+    folder = (OUT if drawn is None else OUT / "drawn") / tag
     folder.mkdir(parents=True, exist_ok=True)
     head = header(corner, vdd, vddq)
     head_path = folder / "header.spice"
     head_path.write_text(head)
     os.environ["SIGNOFF_HEADER"] = str(head_path)
     os.environ["SIGNOFF_CORNER"] = corner
+    if drawn is not None:
+        os.environ["SIGNOFF_NETLIST"] = str(drawn[1])
     z = zq.measure(folder / "zq")
     pdcal, pucal = z["pdcal"], z["pucal"]
     del os.environ["SIGNOFF_HEADER"]
-    dc = run_deck_file(ROOT / "benches" / "driver_split.sp", folder / "dc", head, ROOT / "circuits", pucal, pdcal)
-    sl = run_deck_file(ROOT / "benches" / "slew_7leg.sp", folder / "slew", head, ROOT / "circuits", pucal, pdcal)
+    os.environ.pop("SIGNOFF_NETLIST", None)
+    circuits = ROOT / "circuits" if drawn is None else drawn[0]
+    dc = run_deck_file(ROOT / "benches" / "driver_split.sp", folder / "dc", head, circuits, pucal, pdcal)
+    sl = run_deck_file(ROOT / "benches" / "slew_7leg.sp", folder / "slew", head, circuits, pucal, pdcal)
     opu, opd = FIRST_CUT_CODES[corner]
     old = run_deck_file(first_cut_dc_deck(), folder / "first_cut_dc", head, old_circuits, opu, opd)
     row = {"corner": corner, "vdd": vdd, "vddq": vddq, "pdcal": pdcal, "pucal": pucal}
@@ -102,9 +136,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("--drawn", action="store_true", help="the extracted pre-driver, array and replica")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
     old = first_cut()
+    drawn = drawn_circuits(OUT / "drawn") if args.drawn else None
     table = spice.corners()
     jobs = []
     for corner in args.corners.split(","):
@@ -112,7 +148,7 @@ def main(argv=None):
         pairs = [(c["vdd"], c["params"]["vddq"]), (1.14, 1.26), (1.26, 1.14)]
         jobs += [(corner, vdd, vddq) for vdd, vddq in pairs]
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        rows = list(pool.map(job, *zip(*jobs), [old] * len(jobs)))
+        rows = list(pool.map(job, *zip(*jobs), [old] * len(jobs), [drawn] * len(jobs)))
     lines = ["| corner | VDD | VDDQ | PUCAL / PDCAL | off PU leak at DQ = 0 (nA), D 0 / 1 | first cut (nA) | "
              "off PD leak (nA) | hi-Z IDDQ (nA) | first cut hi-Z IDDQ (nA) | RON 7 legs PU / PD (ohm) | "
              "delay rise / fall (ps) | slew rise / fall (V/ns) |", "|" + "---|" * 12]
@@ -123,7 +159,7 @@ def main(argv=None):
                      f"{r['ron_pu7_ohm']:.2f} / {r['ron_pd7_ohm']:.2f} | {r['tpd_r'] * 1e12:.0f} / {r['tpd_f'] * 1e12:.0f} | "
                      f"{r['rise_v_per_ns']:.2f} / {r['fall_v_per_ns']:.2f} |")
     text = "\n".join(lines) + "\n"
-    (OUT / "results.md").write_text(text)
+    (OUT / "results.md" if drawn is None else OUT / "drawn" / "results.md").write_text(text)
     print(text)
     return 0
 

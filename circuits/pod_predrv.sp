@@ -64,7 +64,7 @@
 *   after extraction that the reference "SSTL Circuit Design" (Step 8) shows.
 *   Tree (as in the first cut): I1 0.6u/1.2u, I2 2u/4u, I3 6u/12u, I4U 16u/32u, I4D 14u/28u (fan-out 3 to 6 a stage).
 *   Static inversions ENB<k>, CB<i>: minimum inverters (0.3u/0.5u), not timing-critical.
-*   Finger widths of at most 2 um.
+*   Finger widths of at most 4 um (fewer fingers: Magic's extraction gives one device a finger).
 *
 * Transistor count: 312 (10 tree, 22 static inverters, 7 x 20 pull-up gates, 7 x 20 pull-down gates),
 *   against 424 with a stack an output (and 584 in the first cut). Four drivers in the lane's write deck:
@@ -93,13 +93,13 @@
 XMI1N D1 D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMI1P D1 D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMI2N D2 D1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI2P D2 D1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMI3N D3 D2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMI3P D3 D2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMI4UN DU D3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMI4UP DU D3 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-XMI4DN DD D3 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
-XMI4DP DD D3 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
+XMI2P D2 D1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI3N D3 D2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMI3P D3 D2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMI4UN DU D3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMI4UP DU D3 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMI4DN DD D3 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+XMI4DP DD D3 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 * static inversions for the pull-down side (VDD): ENB<k> = NOT PDEN<k>, CB<i> = NOT PDCAL<i>
 XMEB0N ENB0 PDEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMEB0P ENB0 PDEN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -142,9 +142,9 @@ XPD6 DD ENB6 CB0 CB1 CB2 CB3 PD6G PD6C0 PD6C1 PD6C2 PD6C3 VDD VSS pod_predrv_pd_
 
 .subckt pod_predrv_pu_leg D EN CAL0 CAL1 CAL2 CAL3 G C0 C1 C2 C3 VDDQ VSS
 * the five gates on VDDQ: the shared NMOS stack (G - D - SG - EN - VSS), G's PMOS
-XMND G D SG VSS sg13_lv_nmos w=10.44u l=0.13u ng=6 as=2.506p ad=1.984p ps=16.8u pd=12.72u
-XMNE SG EN VSS VSS sg13_lv_nmos w=20.9u l=0.13u ng=11 as=4.256p ad=4.256p ps=27.28u pd=27.28u
-XMGPD G D VDDQ VDDQ sg13_lv_pmos w=5.76u l=0.13u ng=3 as=1.382p ad=1.382p ps=9.12u pd=9.12u
+XMND G D SG VSS sg13_lv_nmos w=10.44u l=0.13u ng=3 as=2.506p ad=2.506p ps=15.36u pd=15.36u
+XMNE SG EN VSS VSS sg13_lv_nmos w=20.88u l=0.13u ng=6 as=5.011p ad=3.967p ps=30.72u pd=23.16u
+XMGPD G D VDDQ VDDQ sg13_lv_pmos w=5.76u l=0.13u ng=2 as=1.958p ad=1.094p ps=12.88u pd=6.52u
 XMGPE G EN VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C0: the switch from G (CAL0); the D, EN and CAL0 PMOS
 XMC0NC C0 CAL0 G VSS sg13_lv_nmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
@@ -152,27 +152,27 @@ XMC0PD C0 D VDDQ VDDQ sg13_lv_pmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps
 XMC0PE C0 EN VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC0PC C0 CAL0 VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C1: the switch from G (CAL1); the D, EN and CAL1 PMOS
-XMC1NC C1 CAL1 G VSS sg13_lv_nmos w=2.58u l=0.13u ng=2 as=0.8772p ad=0.4902p ps=6.52u pd=3.34u
-XMC1PD C1 D VDDQ VDDQ sg13_lv_pmos w=2.58u l=0.13u ng=2 as=0.8772p ad=0.4902p ps=6.52u pd=3.34u
+XMC1NC C1 CAL1 G VSS sg13_lv_nmos w=2.57u l=0.13u ng=1 as=0.8738p ad=0.8738p ps=5.82u pd=5.82u
+XMC1PD C1 D VDDQ VDDQ sg13_lv_pmos w=2.57u l=0.13u ng=1 as=0.8738p ad=0.8738p ps=5.82u pd=5.82u
 XMC1PE C1 EN VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC1PC C1 CAL1 VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C2: the switch from G (CAL2); the D, EN and CAL2 PMOS
-XMC2NC C2 CAL2 G VSS sg13_lv_nmos w=5.16u l=0.13u ng=3 as=1.238p ad=1.238p ps=8.32u pd=8.32u
-XMC2PD C2 D VDDQ VDDQ sg13_lv_pmos w=5.16u l=0.13u ng=3 as=1.238p ad=1.238p ps=8.32u pd=8.32u
+XMC2NC C2 CAL2 G VSS sg13_lv_nmos w=5.14u l=0.13u ng=2 as=1.748p ad=0.9766p ps=11.64u pd=5.9u
+XMC2PD C2 D VDDQ VDDQ sg13_lv_pmos w=5.14u l=0.13u ng=2 as=1.748p ad=0.9766p ps=11.64u pd=5.9u
 XMC2PE C2 EN VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC2PC C2 CAL2 VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C3: the switch from G (CAL3); the D, EN and CAL3 PMOS
-XMC3NC C3 CAL3 G VSS sg13_lv_nmos w=10.32u l=0.13u ng=6 as=2.477p ad=1.961p ps=16.64u pd=12.6u
-XMC3PD C3 D VDDQ VDDQ sg13_lv_pmos w=10.32u l=0.13u ng=6 as=2.477p ad=1.961p ps=16.64u pd=12.6u
+XMC3NC C3 CAL3 G VSS sg13_lv_nmos w=10.29u l=0.13u ng=3 as=2.47p ad=2.47p ps=15.16u pd=15.16u
+XMC3PD C3 D VDDQ VDDQ sg13_lv_pmos w=10.29u l=0.13u ng=3 as=2.47p ad=2.47p ps=15.16u pd=15.16u
 XMC3PE C3 EN VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC3PC C3 CAL3 VDDQ VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends pod_predrv_pu_leg
 
 .subckt pod_predrv_pd_leg D ENB CB0 CB1 CB2 CB3 G C0 C1 C2 C3 VDD VSS
 * the five gates on VDD: the shared PMOS stack (G - D - SG - ENB - VDD), G's NMOS
-XMPD G D SG VDD sg13_lv_pmos w=17.28u l=0.13u ng=9 as=3.571p ad=3.571p ps=22.92u pd=22.92u
-XMPE SG ENB VDD VDD sg13_lv_pmos w=34.56u l=0.13u ng=18 as=7.142p ad=6.566p ps=45.84u pd=41.4u
-XMGND G D VSS VSS sg13_lv_nmos w=3.18u l=0.13u ng=2 as=1.081p ad=0.6042p ps=7.72u pd=3.94u
+XMPD G D SG VDD sg13_lv_pmos w=17.3u l=0.13u ng=5 as=3.806p ad=3.806p ps=22.96u pd=22.96u
+XMPE SG ENB VDD VDD sg13_lv_pmos w=34.56u l=0.13u ng=9 as=7.142p ad=7.142p ps=42.12u pd=42.12u
+XMGND G D VSS VSS sg13_lv_nmos w=3.17u l=0.13u ng=1 as=1.078p ad=1.078p ps=7.02u pd=7.02u
 XMGNE G ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C0: the switch from G (CB0); the D, ENB and CB0 NMOS
 XMC0PC C0 CB0 G VDD sg13_lv_pmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
@@ -180,18 +180,18 @@ XMC0ND C0 D VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 as=0.1632p ad=0.1632p ps=1
 XMC0NE C0 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC0NC C0 CB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C1: the switch from G (CB1); the D, ENB and CB1 NMOS
-XMC1PC C1 CB1 G VDD sg13_lv_pmos w=3.84u l=0.13u ng=2 as=1.306p ad=0.7296p ps=9.04u pd=4.6u
+XMC1PC C1 CB1 G VDD sg13_lv_pmos w=3.84u l=0.13u ng=1 as=1.306p ad=1.306p ps=8.36u pd=8.36u
 XMC1ND C1 D VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 as=0.3264p ad=0.3264p ps=2.6u pd=2.6u
 XMC1NE C1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC1NC C1 CB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C2: the switch from G (CB2); the D, ENB and CB2 NMOS
-XMC2PC C2 CB2 G VDD sg13_lv_pmos w=7.68u l=0.13u ng=4 as=2.035p ad=1.459p ps=13.64u pd=9.2u
+XMC2PC C2 CB2 G VDD sg13_lv_pmos w=7.68u l=0.13u ng=2 as=2.611p ad=1.459p ps=16.72u pd=8.44u
 XMC2ND C2 D VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
 XMC2NE C2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC2NC C2 CB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * C3: the switch from G (CB3); the D, ENB and CB3 NMOS
-XMC3PC C3 CB3 G VDD sg13_lv_pmos w=15.36u l=0.13u ng=8 as=3.494p ad=2.918p ps=22.84u pd=18.4u
-XMC3ND C3 D VSS VSS sg13_lv_nmos w=3.84u l=0.13u ng=2 as=1.306p ad=0.7296p ps=9.04u pd=4.6u
+XMC3PC C3 CB3 G VDD sg13_lv_pmos w=15.36u l=0.13u ng=4 as=4.07p ad=2.918p ps=25.16u pd=16.88u
+XMC3ND C3 D VSS VSS sg13_lv_nmos w=3.84u l=0.13u ng=1 as=1.306p ad=1.306p ps=8.36u pd=8.36u
 XMC3NE C3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMC3NC C3 CB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends pod_predrv_pd_leg

@@ -24,8 +24,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica"):
-    sys.exit("usage: plot_layout.py pod_legs|zq_replica [GDS] [PNG]")
+if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica", "pod_predrv"):
+    sys.exit("usage: plot_layout.py pod_legs|zq_replica|pod_predrv [GDS] [PNG]")
 BLOCK = sys.argv[1]
 GDS = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{BLOCK}.gds"
 PNG = sys.argv[3] if len(sys.argv) > 3 else f"docs/plots/layout_{BLOCK}.png"
@@ -47,6 +47,9 @@ SHOWN = [
 ]
 if BLOCK == "zq_replica":                 # its long lines on Metal5 and its MIMs, under the top metals
     SHOWN[-2:-2] = [(67, 0, "Metal5", 0xd070ff), (36, 0, "MIM", 0x808080)]
+if BLOCK == "pod_predrv":                 # its tracks on Metal3 and the tree's lines to the strips on Metal5
+    SHOWN[-3:-3] = [(30, 0, "Metal3", 0xd9cc00)]
+    SHOWN[-2:-2] = [(67, 0, "Metal5", 0xd070ff)]
 NOTE = (1000, 0)        # the picture's own texts (title, names, legend), in memory only
 
 
@@ -115,7 +118,7 @@ def main():
 
     # The GDS's own port labels (text on a metal's label purpose, 25), in the top cell.
     ports = {}
-    for layer in (8, 10, 30, 126, 134):
+    for layer in (8, 10, 30, 50, 126, 134):
         idx = ly.find_layer(db.LayerInfo(layer, 25))
         if idx is None:
             continue
@@ -124,7 +127,18 @@ def main():
                 ports[shape.text_string] = shape.dtext.trans.disp
     if not ports:
         sys.exit(f"{GDS} has no port labels in its top cell")
-    if BLOCK == "pod_legs":
+    if BLOCK == "pod_predrv":
+        # Leg numbers at each column's main gate output, and the data input and supplies by name.
+        for k in range(7):
+            for side in ("PD", "PU"):
+                p = ports.get(f"{side}{k}G")
+                if p is not None:
+                    text(f"{side.lower()}{k}", p.x, p.y + (-3.0 if side == "PD" else 1.0), 1)
+        for net in ("D", "VDD", "VDDQ", "VSS"):
+            p = ports.get(net)
+            if p is not None:
+                text(net, p.x, p.y + 0.8, 1)
+    elif BLOCK == "pod_legs":
         # Leg numbers from the gate labels: PD<k>G below the strap, PU<k>G above it.
         for k in range(7):
             for side in ("PD", "PU"):
