@@ -19,9 +19,11 @@
 *   DQ                inout  to pad_esd CORE
 *   VDD VDDQ VSS      supply pre-driver on VDD (its pull-up gate drivers on VDDQ), legs on VDDQ, shared ground
 *
-* Estimated wire loads: Cw_PU<k>G .. Cw_PD<k>C3, 5 fF on each of the 70 pre-driver-to-leg gate
-* nets (about 25 um each, between the two blocks). The DQ strap is pod_legs's, drawn: sign-off simulates
-* its extraction (54 fF on DQ and the strap's resistance), so the earlier 40 fF estimate (Cw_DQ) is gone.
+* Wire loads: none. Both blocks are drawn and meet without wires between them: pod_predrv's outputs end in
+* Metal2 stubs on the places of pod_legs's gate pins (layout/pod_predrv.py, the same origin as
+* layout/pod_legs.py), so the 70 gate nets' wiring is in the two extractions and the earlier 5 fF
+* estimates (Cw_PU<k>G .. Cw_PD<k>C3, about 25 um between the blocks) are gone. The DQ strap is pod_legs's,
+* drawn: sign-off simulates its extraction (54 fF on DQ and the strap's resistance).
 *
 * Simulated (schematic; run 2026-12-19 by hand at the three locked corners; codes PUCAL / PDCAL = those
 * the logic's ZQ search ends at on zq_replica at each corner: tt 6 / 5, slow 12 / 12, fast 1 / 1):
@@ -43,8 +45,12 @@
 *   Split supplies (make driver-split, design note driver-split-supplies): at VDD 1.14 / VDDQ 1.26 and
 *     VDD 1.26 / VDDQ 1.14 the off pull-up leakage stays within 11 % of the matched value (the first cut
 *     leaked 15-25 times more), seven-leg RON 33.5-35.8 ohm, delay 236-423 ps, slew at least 5.6 / 7.5 V/ns.
-*   Transistors: 494 (pre-driver 424, fourteen legs 70), against 654 in the first cut (design note
-*     driver-predriver-static-gating).
+*   The figures above were simulated with the pre-driver of 424 transistors (a stack an output) and the 5 fF
+*     estimates; the pre-driver of one stack a leg and its drawing are in pod_predrv's header and the design
+*     note predrv-layout (sign-off bench predrv of signoff/pod_predrv.toml, extracted, and make driver-split-drawn).
+*   Transistors: 382 (pre-driver 312, fourteen legs 70), against 494 with a stack an output and 654 in the
+*     first cut (design notes driver-predriver-static-gating, predrv-layout); extracted, one device a finger:
+*     pre-driver 544, array 280.
 *
 .subckt pod_driver D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3 DQ VDD VDDQ VSS
 XPRE D PUEN0 PUEN1 PUEN2 PUEN3 PUEN4 PUEN5 PUEN6 PDEN0 PDEN1 PDEN2 PDEN3 PDEN4 PDEN5 PDEN6 PUCAL0 PUCAL1 PUCAL2 PUCAL3 PDCAL0 PDCAL1 PDCAL2 PDCAL3
@@ -64,74 +70,4 @@ XLEGS DQ PU0G PU0C0 PU0C1 PU0C2 PU0C3 PU1G PU1C0 PU1C1 PU1C2 PU1C3
 + PD3G PD3C0 PD3C1 PD3C2 PD3C3 PD4G PD4C0 PD4C1 PD4C2 PD4C3
 + PD5G PD5C0 PD5C1 PD5C2 PD5C3 PD6G PD6C0 PD6C1 PD6C2 PD6C3
 + VDDQ VSS pod_legs
-Cw_PU0G PU0G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU0C0 PU0C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU0C1 PU0C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU0C2 PU0C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU0C3 PU0C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU1G PU1G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU1C0 PU1C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU1C1 PU1C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU1C2 PU1C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU1C3 PU1C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU2G PU2G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU2C0 PU2C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU2C1 PU2C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU2C2 PU2C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU2C3 PU2C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU3G PU3G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU3C0 PU3C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU3C1 PU3C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU3C2 PU3C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU3C3 PU3C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU4G PU4G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU4C0 PU4C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU4C1 PU4C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU4C2 PU4C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU4C3 PU4C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU5G PU5G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU5C0 PU5C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU5C1 PU5C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU5C2 PU5C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU5C3 PU5C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU6G PU6G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU6C0 PU6C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU6C1 PU6C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU6C2 PU6C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PU6C3 PU6C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD0G PD0G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD0C0 PD0C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD0C1 PD0C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD0C2 PD0C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD0C3 PD0C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD1G PD1G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD1C0 PD1C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD1C1 PD1C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD1C2 PD1C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD1C3 PD1C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD2G PD2G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD2C0 PD2C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD2C1 PD2C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD2C2 PD2C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD2C3 PD2C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD3G PD3G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD3C0 PD3C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD3C1 PD3C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD3C2 PD3C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD3C3 PD3C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD4G PD4G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD4C0 PD4C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD4C1 PD4C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD4C2 PD4C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD4C3 PD4C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD5G PD5G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD5C0 PD5C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD5C1 PD5C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD5C2 PD5C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD5C3 PD5C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD6G PD6G VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD6C0 PD6C0 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD6C1 PD6C1 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD6C2 PD6C2 VSS 5f  ; 25 um from the pre-driver gate to the leg
-Cw_PD6C3 PD6C3 VSS 5f  ; 25 um from the pre-driver gate to the leg
 .ends pod_driver

@@ -240,8 +240,11 @@ def strip(dr, side, gates):
     shared = ["VSS", well] + [f"{code}{i}" for i in range(4)]
     y_bus = {"D": Y_DBUS, **{net: outer + 1.0 + 0.8 * i for i, net in enumerate(shared)}}
     y_pin = outer + 1.0 + 0.8 * len(shared) + 0.6
-    for net, y in y_bus.items():
-        dr.rect(dr.top, "Metal4", x_lo - 13.0, f * (y - 0.25), x_hi, f * (y + 0.25))
+    for net, y in y_bus.items():               # the data line on Metal5, away from the ring's Metal1 (from the tree's
+        if net == "D":                         # vertical for it, the last but one or the last), the rest on Metal4
+            dr.rect(dr.top, "Metal5", x_lo - 5.5 + (0 if side == "pu" else 1.0) - 0.3, f * (y - 0.25), x_hi, f * (y + 0.25))
+        else:
+            dr.rect(dr.top, "Metal4", x_lo - 13.0, f * (y - 0.25), x_hi, f * (y + 0.25))
     for k, xk, cl, cr in blocks:
         for col in (cl, cr):
             ends = {net: y for net, y in y_bus.items() if net in col.nets}
@@ -250,7 +253,9 @@ def strip(dr, side, gates):
             col.tracks(ends)
             for net in ends:
                 if net in y_bus:
-                    col.via(col.nets[net], y_bus[net], "Metal3", "Metal4")
+                    col.via(col.nets[net], y_bus[net], "Metal3", "Metal5" if net == "D" else "Metal4")
+                    if net == "D":             # the via stack's own Metal4, to Metal4's smallest area (M4.d)
+                        col.box("Metal4", col.nets[net] - 0.26, y_bus[net] - 0.15, col.nets[net] + 0.26, y_bus[net] + 0.15)
         dr.label(dr.top, "Metal3", f"{side.upper()}EN{k}", cl.nets[en], f * (y_pin - 0.1), 0.2)
         for out in OUTPUTS:                     # the output's stub (Metal2) from its track onto the array's gate pin
             col = cl if cl.nets[out] == xk + gates[out][0] else cr
@@ -282,19 +287,21 @@ def tree(dr, y_pu, y_pd):
     track by a Metal4 line below the block."""
     x_lo = -3.5 * pl.PITCH
     devs = [d for d in devices("pod_predrv") if not d[0].startswith("XMEB")]   # ENB<k>: in the pull-down blocks
-    xc, y0 = x_lo - 22.0, -20.0
-    cl, cr = block(dr, devs, xc, y0, 1, {}, "VDD")
+    xc, y0 = x_lo - 26.0, -20.0
+    cl, cr = block(dr, devs, xc, y0, 1, {}, "VDD", half=10.5)     # wider than a leg's: I4U's PMOS is 9.5 um wide
     shared = sorted(set(cl.nets) & set(cr.nets))
     y_j = y0 - 1.0 - 0.8 * (len(shared) - 1)
     jumpers(dr, cl, cr, shared, y_j, 1, 0.8)
-    links = [("DU", y_pu["D"]), ("DD", -y_pd["D"]), ("VSS", -y_pd["VSS"]), ("VDD", -y_pd["VDD"]), ("VSS", y_pu["VSS"])]
+    links = [("VSS", -y_pd["VSS"]), ("VDD", -y_pd["VDD"]), ("VSS", y_pu["VSS"])]
     links += [(f"CB{i}", -y_pd[f"CB{i}"]) for i in range(4)]
+    links += [("DU", y_pu["D"]), ("DD", -y_pd["D"])]     # the last two, nearest the strips: their Metal5 buses start here
     for i, (net, yb) in enumerate(links):
         col = cl if net in cl.nets else cr
         x = x_lo - 12.5 + 1.0 * i
         y = y_j - 1.0 - 0.8 * i
         dr.rect(dr.top, "Metal5", x - 0.2, min(y, yb) - 0.2, x + 0.2, max(y, yb) + 0.2)
-        dr.vias(dr.top, x, yb, "Metal4", "Metal5")                 # onto the strip's bus
+        if net not in ("DU", "DD"):                                # onto the strip's bus (the data lines' are Metal5)
+            dr.vias(dr.top, x, yb, "Metal4", "Metal5")
         dr.vias(dr.top, x, y, "Metal4", "Metal5")
         dr.rect(dr.top, "Metal4", grid(col.nets[net] - 0.15), grid(y - 0.25), grid(x + 0.3), grid(y + 0.25))
         col.via(col.nets[net], y, "Metal3", "Metal4")
