@@ -13,8 +13,8 @@ Prints a table and writes it to build/driver_split/results.md. Any failed run ex
 With --drawn, steps 1 to 3 simulate the drawn blocks' extractions in place of their schematics (build/extracted/,
 written first by `signoff extract`: pod_predrv and pod_legs of signoff/pod_predrv.toml, zq_replica of
 signoff/zq_replica.toml): the replica's codes come from its extraction, and the DC and slew decks hold the extracted
-pre-driver and array inside pod_driver (whose 5 fF estimates on the 70 gate nets between them stay); the pad is
-pad_esd's schematic. The table goes to build/driver_split/drawn/results.md.
+pre-driver and array inside pod_driver; the pad is pad_esd's schematic, and the comparator mismatch deck of the
+replica's bench holds zq_cmp's schematic alone. The table goes to build/driver_split/drawn/results.md.
 
     .venv/bin/python benches/driver_split.py [--jobs 2] [--drawn]
 """
@@ -83,7 +83,8 @@ DRAWN = {"pod_predrv": "pod_predrv.spice", "pod_legs": "pod_legs.spice"}   # cir
 
 def drawn_circuits(out):
     """A copy of circuits/ with the drawn pre-driver's and array's files replaced by their extractions, and the
-    netlist file the replica's bench reads (the extracted replica and the pad's schematic)."""
+    netlist file the replica's bench reads (the extracted replica, and the schematics of the pad and of the comparator
+    alone, which the replica's comparator-mismatch deck holds, as signoff/ospod.toml lists zq_cmp for it)."""
     folder = out / "circuits"
     folder.mkdir(parents=True, exist_ok=True)
     for path in (ROOT / "circuits").glob("*.sp"):
@@ -97,7 +98,8 @@ def drawn_circuits(out):
     if not replica.exists():
         raise RuntimeError(f"no {replica}: run signoff extract signoff/zq_replica.toml zq_replica first")
     netlist = out / "replica_netlist.spice"
-    netlist.write_text(f".include {replica}\n.include {ROOT / 'circuits' / 'pad_esd.sp'}\n")
+    netlist.write_text(f".include {replica}\n.include {ROOT / 'circuits' / 'pad_esd.sp'}\n"
+                       f".include {ROOT / 'circuits' / 'zq_cmp.sp'}\n")   # the comparator alone: its mismatch deck
     return folder, netlist
 
 

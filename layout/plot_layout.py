@@ -1,7 +1,7 @@
 """plot_layout -- renders a drawn block's GDS (the output of its script layout/BLOCK.py) to a small PNG (ospod).
 
-Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array)
-and zq_replica (the ZQ calibration's front end); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
+Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array),
+zq_replica (the ZQ calibration's front end) and pod_predrv (the pre-driver); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
 $PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws without a display); build the GDS first
 (make layout). The kit is found under $PDK_ROOT (default /opt/pdk); its layer colours
 (libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed palette otherwise.
@@ -10,9 +10,11 @@ docs/plots/layout_BLOCK.png is a generated file, made by this script (make layou
 script. The picture's two title lines name the block, the GDS it shows and its size, the GDS file's date, and the state
 of layout/BLOCK.py in git (the commit that last changed it, or "with uncommitted changes" / "not yet committed" when the
 work tree differs from git). Only the layers that show the floor plan are drawn (diffusion, poly, the resistor body,
-NWell, Metal1, Metal2, Metal4, for zq_replica also Metal5 and the MIM, and the top metals; contacts, vias, implants and
+NWell, Metal1, Metal2, Metal4, for zq_replica also Metal5 and the MIM, for pod_predrv also Metal3 and Metal5, and the top
+metals; contacts, vias, implants and
 the PCells' own texts are hidden). The names in the picture are placed at the GDS's own port labels: for pod_legs the leg numbers (at
-PD<k>G, PU<k>G) and the strap's and buses' nets (DQ, VDDQ, VSS); for zq_replica its ports. They, the title and the
+PD<k>G, PU<k>G) and the strap's and buses' nets (DQ, VDDQ, VSS); for pod_predrv the leg numbers and D, VDD, VDDQ, VSS;
+for zq_replica its ports. They, the title and the
 legend exist in the picture only and are never written into any GDS.
 """
 
@@ -127,24 +129,22 @@ def main():
                 ports[shape.text_string] = shape.dtext.trans.disp
     if not ports:
         sys.exit(f"{GDS} has no port labels in its top cell")
-    if BLOCK == "pod_predrv":
-        # Leg numbers at each column's main gate output, and the data input and supplies by name.
+    if BLOCK in ("pod_legs", "pod_predrv"):
+        # Leg numbers from the main gates' labels: PD<k>G below the strap, PU<k>G above it (further out for the
+        # pre-driver's strips, whose pins lie on the array's edge).
+        below, above = (-2.4, 0.6) if BLOCK == "pod_legs" else (-3.0, 1.0)
         for k in range(7):
             for side in ("PD", "PU"):
                 p = ports.get(f"{side}{k}G")
                 if p is not None:
-                    text(f"{side.lower()}{k}", p.x, p.y + (-3.0 if side == "PD" else 1.0), 1)
+                    text(f"{side.lower()}{k}", p.x, p.y + (below if side == "PD" else above), 1)
+    if BLOCK == "pod_predrv":
+        # The data input and the supplies by name.
         for net in ("D", "VDD", "VDDQ", "VSS"):
             p = ports.get(net)
             if p is not None:
                 text(net, p.x, p.y + 0.8, 1)
     elif BLOCK == "pod_legs":
-        # Leg numbers from the gate labels: PD<k>G below the strap, PU<k>G above it.
-        for k in range(7):
-            for side in ("PD", "PU"):
-                p = ports.get(f"{side}{k}G")
-                if p is not None:
-                    text(f"{side.lower()}{k}", p.x, p.y + (-2.4 if side == "PD" else 0.6), 1)
         # The TopMetal1 lines' names, left of the drawing at their labels' height (DQ's label is the strap's pad end).
         for net in ("VDDQ", "DQ", "VSS"):
             p = ports.get(net)

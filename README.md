@@ -179,6 +179,13 @@ Codes the logic found on the model, per corner (runs CI beb71cb and CI 3782797, 
 A delay step is 15.3 / 16.7 / 14.6 ps at the trained codes: the strobe sits within a step of the transistor
 eye's centre at every corner (at tt +12.3 ps on DQ0, the most).
 
+**The pre-driver, drawn** (design note "pod_predrv: one stack a leg, no break-before-make, the drawing, and what its
+extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 544
+extracted, one a finger); two strips about the leg array whose outputs end on the array's gate pins, with a double
+guard ring toward the array. signoff/pod_predrv.toml (the extracted pre-driver driving the extracted array, seven
+legs into 25 ohm to VDDQ/2, no pad): SIGNOFF PASS, worst slew 3.10 V/ns (falling, slow), dcd 7.7 ps (tt),
+shoot-through 1.76 % (fast). Break-before-make is not built (pending: predrv-break-before-make).
+
 **The ZQ loop, drawn** (design notes "zq_replica: the replica's layout, what its first runs of the kit's checks found, and what the drawn legs add", "zq: the chopped
 search (the comparator's own offset cancelled by design)", "zq: mismatch moved the tt codes by one step; the reference's taps set apart"). The replica's three legs
 are the array's leg drawing with a strap stub (1.96 ohm of wiring to the port, between the array's one- and
