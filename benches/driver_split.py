@@ -68,7 +68,10 @@ def first_cut():
         text = subprocess.run(["git", "show", f"{FIRST_CUT_REV}:circuits/{cell}.sp"], cwd=ROOT, check=True,
                               capture_output=True, text=True).stdout
         (folder / f"{cell}.sp").write_text(text)
-    (folder / "pad_esd.sp").write_text((ROOT / "circuits" / "pad_esd.sp").read_text())
+    # The DC deck includes pad_esd.sp and pod_legs.sp too: the first cut's pod_driver instantiates its legs itself and
+    # never uses pod_legs, which only has to be there for the include (without it ngspice stops on the include).
+    for cell in ("pad_esd", "pod_legs"):
+        (folder / f"{cell}.sp").write_text((ROOT / "circuits" / f"{cell}.sp").read_text())
     return folder
 
 
