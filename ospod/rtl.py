@@ -65,7 +65,7 @@ from . import model as om, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_tx_slip.sv", "ospod_rx_fifo.sv", "ospod_rx_gearbox.sv",
-             "ospod_zq_cal.sv", "ospod_train.sv", "ospod_wrlvl.sv", "ospod_regs.sv", "ospod_gate.sv", "ospod_ctrl.sv",
+             "ospod_zq_cal.sv", "ospod_train.sv", "ospod_wrlvl.sv", "ospod_wrtrain.sv", "ospod_regs.sv", "ospod_gate.sv", "ospod_ctrl.sv",
              "ospod_byte.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
@@ -699,11 +699,54 @@ def wl_case_skew(name):
 def wl_skews(dly_rise_s, period_ps):
     """The write-leveling case's skews (ps): 0, 600, one that puts the CK edge 2 ps before a coarse position (a
     quarter-phase boundary: that point's sample is noisy), one clock, 2100 and WL_MAX_SKEW_PS (about 1.5 clocks);
-    then a skew beyond the range, 2.2 clocks (last)."""
+    then 2.2 clocks (last), beyond the fly-by range: levelled modulo one clock, its whole clocks found by write
+    training."""
     quarter = period_ps / 4
     base = (quarter + float(dly_rise_s[0]) * 1e12 + WL_FIXED_PS - WL_CK_FLIGHT_PS) % quarter
     boundary = round(base + 3 * quarter - 2.0, 1)
     return [0.0, 600.0, boundary, float(period_ps), 2100.0, WL_MAX_SKEW_PS, round(2.2 * period_ps, 1)]
+
+
+# ---------------------------------------------------------------- write training (ospod_wrtrain)
+# The logic bench's DRAM takes a write (tb_byte's header, Bench.dram_write): its write command leaves the controller
+# at the clk75 edge where the byte's write enable rises (ospod_byte's drive: a user's write or write training's) and
+# flies with CK, so the DRAM expects the write's first bit on its strobe's rising edge at its CK edge
+# WT_CWL_CLOCKS clocks after that edge plus WL_CK_FLIGHT_PS and the case's skew (the controller's write latency,
+# counted from the byte's write start). WT_CWL_CLOCKS is the least whole number of clocks for which the slowest
+# model's write path (dly_rise_s[0] 2002 ps, the slow corner) at zero skew, with a leveling turn up to 1.25 clocks
+# past its shortest placement, is not later than that edge (16: 26.7 ns), so that write training only adds clocks.
+# WT_LEAD_CLOCKS: from that edge to the clk300 edge where the write's first nibble is on tx_nib at slip 0 (one clk75
+# period to the gearbox's word register, one clk300 period to its nibble, one to the slip's register: 12 clocks).
+WT_CWL_CLOCKS = 16
+WT_LEAD_CLOCKS = 12
+WT_BL = 32                      # bits the DRAM stores from a write (a burst of 32 UI, four BL8 back to back)
+WT_ONES = 24                    # the pattern: 24 ones, then 64 zeros (ospod_wrtrain)
+WT_OFFSET_MIN, WT_OFFSET_MAX = -6, 22
+WT_SLIP_MAX = 15
+WT_BEYOND_CLOCKS = 7            # a skew whose whole clocks the slip cannot hold (the bench's flagged case)
+
+
+def wt_offset(dly_rise_s, slip, ph, fine, skew_ps, period_ps):
+    """Write training's offset at a setting (UI, even): the DRAM's expected edge for the write's first bit less that
+    bit's strobe edge at the DRAM, to the nearest whole clock (2 UI)."""
+    arrival = (WT_LEAD_CLOCKS * period_ps + slip * period_ps / 2 + (ph + 1) * period_ps / 4
+               + float(dly_rise_s[fine]) * 1e12 + WL_FIXED_PS)
+    expected = WT_CWL_CLOCKS * period_ps + WL_CK_FLIGHT_PS + skew_ps
+    return 2 * int(round((expected - arrival) / period_ps))
+
+
+def wt_reference(dly_rise_s, skew_ps, period_ps):
+    """Write leveling then write training on the noiseless DRAM: {"ok", "offset", "setting", "reason"} (reason
+    "leveling", "no_match" or "range" on a failure; setting (slip, ph, fine) the trained one)."""
+    lev = wl_reference(dly_rise_s, skew_ps, period_ps)
+    if not lev["ok"]:
+        return {"ok": False, "offset": None, "setting": None, "reason": "leveling"}
+    e = wt_offset(dly_rise_s, lev["slip"], lev["ph"], lev["fine"], skew_ps, period_ps)
+    if not WT_OFFSET_MIN <= e <= WT_OFFSET_MAX:
+        return {"ok": False, "offset": None, "setting": None, "reason": "no_match"}
+    if not 0 <= lev["slip"] + e <= WT_SLIP_MAX:
+        return {"ok": False, "offset": e, "setting": None, "reason": "range"}
+    return {"ok": True, "offset": e, "setting": (lev["slip"] + e, lev["ph"], lev["fine"]), "reason": ""}
 
 
 def rx_path_ps(model):
@@ -1172,12 +1215,16 @@ def bench_cases(folder, case_dir=None, corner=None):
         cases.append({"name": f"{stem}:zq_timeout", "kind": "zq_timeout", "model": str(path.resolve()), "limit": 40})
         cases.append({"name": f"{stem}:train_timeout", "kind": "train_timeout", "model": str(path.resolve()), "limit": 2})
         # write leveling at skews across the fly-by range and beyond it, and its failures (CTRL.WRLVL in mission)
+        # and write training at each, and a skew whose whole clocks the slip cannot hold (flagged)
         cases.append({"name": f"{stem}:wrlvl", "kind": "wrlvl", "model": str(path.resolve()),
-                      "skews": wl_skews(model.dly_rise_s, HALF_PS)})
+                      "skews": wl_skews(model.dly_rise_s, HALF_PS), "beyond": WT_BEYOND_CLOCKS * HALF_PS})
         if index == 0:
             # a DRAM that never enters write leveling (its DQ stay at the termination's high level) at power-up
             cases.append({"name": f"{stem}:wl_stuck", "kind": "wl_fail", "model": str(path.resolve()),
                           "wl_mode": "not_in_wl"})
+            # a skew whose whole clocks the slip cannot hold, at power-up: write training fails (RANGE), FAIL
+            cases.append({"name": f"{stem}:wt_beyond", "kind": "wt_fail", "model": str(path.resolve()),
+                          "wl_skew": WT_BEYOND_CLOCKS * HALF_PS, "settings": dict(QUICK_SETTINGS)})
             cases.append({"name": f"{stem}:regs", "kind": "regs", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})

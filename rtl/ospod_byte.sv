@@ -21,6 +21,9 @@
 //   only with no write burst and no write strobe on the bus (ospod_regs), the write legs and the strobe's driver
 //   held off in the cycle after (wl_hold; a read's termination stays). A run drives the strobe (wl_drive, into dqs_drive) with DQ idle and reads the DRAM's feedback through
 //   the read path: the vote of the eight DQ's first des2 bit on the read FIFO's output (more than four high).
+//   Write training (ospod_wrtrain; design note "Write training") then finds the whole clocks: its write (wt_wr,
+//   wt_word on every DQ, through the write path with DBI off) and its read (wt_rd, ORed into the sequence's read
+//   level); the setting to ospod_regs is its own (the trial or trained one; write leveling's while that runs).
 //   The driver's codes (pdcal, pucal) come from ospod_regs, which changes them only in a quiet cycle (every
 //   leg enable and the strobe driver off: bus_quiet) and raises code_hold for the cycle after, in which every
 //   enable is held off here: every leg enable is off in the cycle before and the cycle after a code change,
@@ -223,8 +226,12 @@ module ospod_byte #(
     logic        wl_cmd, wl_start, wl_drive, wl_busy, wl_done, wl_fail, wl_fb, wl_quiet;
     logic        wl_stuck0, wl_stuck1, wl_no_turn, wl_noisy;
     logic [7:0]  wl_points;
-    logic [2:0]  wl_slip;
-    logic [4+DLY_BITS:0] wl_setting, wl_found;
+    logic [3:0]  wl_slip;
+    logic [5+DLY_BITS:0] wl_setting, wl_found, wt_setting, wt_found;
+    logic        wt_start, wt_wr, wt_rd, wt_busy, wt_done, wt_fail, wt_no_lat, wt_no_match, wt_range, wt_lat_ok;
+    logic [15:0] wt_word;
+    logic [7:0]  wt_offset;
+    logic [5:0]  wt_lat;
 
     // ---------------- the phase detector's bits, two-flop synchronisers on clk75
     logic [3:0] pd_m, pd_s;
@@ -255,9 +262,11 @@ module ospod_byte #(
         .zq_chop({zq_pu_b, zq_pu_a, zq_pd_b, zq_pd_a}),
         .zq_stat({zq_apart, zq_en, zq_at_end, zq_flat, zq_refused, zq_was_short, zq_long_ok}),
         .quiet(bus_quiet), .code_hold(code_hold), .wl_hold(wl_hold),
-        .wrlvl(wl_cmd), .wl_setting(wl_setting), .wl_found(wl_found), .wl_busy(wl_busy),
+        .wrlvl(wl_cmd), .wl_setting(wt_setting), .wl_found(wl_found), .wl_busy(wl_busy || wt_busy),
         .wl_status({wl_points, 1'b0, wl_noisy, wl_no_turn, wl_stuck1, wl_stuck0, wl_busy, wl_fail, wl_done}),
-        .wl_quiet(wl_quiet), .wl_slip(wl_slip), .wl_ph(wl_ph), .wl_dly(wl_dly));
+        .wl_quiet(wl_quiet), .wl_slip(wl_slip), .wl_ph(wl_ph), .wl_dly(wl_dly),
+        .wt_status({wt_offset, 2'b0, wt_range, wt_no_match, wt_no_lat, wt_busy, wt_fail, wt_done}),
+        .wt_found(wt_found), .wt_lat({7'd0, wt_lat_ok, 2'd0, wt_lat}));
 
     // ---------------- sequence
     logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
@@ -273,6 +282,7 @@ module ospod_byte #(
         .wr_mode(wr_mode), .zq_done(zq_done), .zq_fail(zq_fail), .tr_done(tr_done), .tr_fail(tr_fail),
         .framed_all(framed_all), .idle_req(idle_reg || idle_pin_q), .exit_wait(exit_wait),
         .zq_interval(zq_interval), .wl_cmd(wl_cmd), .wl_done(wl_done), .wl_fail(wl_fail), .wl_start(wl_start),
+        .wt_done(wt_done), .wt_fail(wt_fail), .wt_start(wt_start),
         .sub_clr(sub_clr), .zq_start(zq_start), .pzq_start(pzq_start),
         .gt_done(gt_done), .gt_fail(gt_fail), .gt_start(gt_start),
         .tr_start(tr_start), .dqs_en(rd_lvl), .wl_open(wl_open), .vref_en(vref_en), .frame_hunt(frame_hunt),
@@ -281,14 +291,14 @@ module ospod_byte #(
 
     // ---------------- the strobe gate: reads, the gate's timing, the dividers' reset, gate training (0x2A .. 0x2C)
     ospod_gate u_gate (
-        .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .clr(sub_clr), .start(gt_start), .rd_lvl(rd_lvl),
+        .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .clr(sub_clr), .start(gt_start), .rd_lvl(rd_lvl || wt_rd),
         .hold_open(wl_open), .gsamp(gsamp), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(gate_rdata),
         .rd_req(rd_req),
         .gate_ph(gate_ph), .rx_hold(rx_hold), .dqs_gate(dqs_gate), .div_rn(div_rn), .fifo_rn(fifo_rn),
         .done(gt_done), .fail(gt_fail));
     assign reg_rdata = regs_rdata | gate_rdata;      // each reads 0 at the other's addresses
     // dqs_rx's bias: on with the sequence's read level and until ospod_gate's reads are over
-    assign dqs_en = rd_lvl || rx_hold;
+    assign dqs_en = rd_lvl || wt_rd || rx_hold;
 
     ospod_zq_cal u_zq (
         .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(zq_start), .short(zq_short || pzq_start), .cmp(zq_cmp),
@@ -314,13 +324,21 @@ module ospod_byte #(
         .busy(wl_busy), .done(wl_done), .fail(wl_fail), .setting(wl_setting), .found(wl_found),
         .stuck0(wl_stuck0), .stuck1(wl_stuck1), .no_turn(wl_no_turn), .noisy(wl_noisy), .points(wl_points));
 
+    ospod_wrtrain #(.DLY_BITS(DLY_BITS)) u_wt (
+        .clk(clk75), .rst_n(rst_s), .clr(sub_clr), .start(wt_start), .frame_hunt(frame_hunt), .rd_req(rd_req),
+        .valid0(rx_valid[0]), .rx_word(rx_word), .lev(wl_found), .wl_busy(wl_busy), .setting_wl(wl_setting),
+        .wr(wt_wr), .word(wt_word), .rd(wt_rd), .busy(wt_busy), .done(wt_done), .fail(wt_fail),
+        .no_lat(wt_no_lat), .no_match(wt_no_match), .range_err(wt_range), .offset(wt_offset), .trained(wt_found),
+        .lat(wt_lat), .lat_ok(wt_lat_ok), .setting(wt_setting));
+
     assign dlycal_status = {pd_changes, 1'b0, centred_fail, dlycal_fail, dlycal_done, 8'(h_codes)};
 
     assign status = {cstate, frame_fail, mission, framed_all, clipped_vref, clipped_dly,
                      tr_timeout, tr_fail, tr_done, zq_pu_fail, zq_pd_fail, zq_timeout, zq_fail, zq_done};
 
     // ---------------- write path
-    wire drive = mission && wr_mode;
+    wire user_wr = mission && wr_mode;
+    wire drive   = user_wr || wt_wr;                // a user's write or write training's
     logic [15:0] prbs_word;
     logic        unused_lock;
     logic [15:0] unused_err;
@@ -362,12 +380,12 @@ module ospod_byte #(
     logic [15:0] dq_src [NDQ];
     logic [15:0] dbi_inv;
     for (genvar i = 0; i < NDQ; i++) begin : g_src
-        assign dq_src[i] = !drive ? 16'hFFFF : (tx_prbs ? prbs_word : tx_word[16*i +: 16]);
+        assign dq_src[i] = wt_wr ? wt_word : !drive ? 16'hFFFF : (tx_prbs ? prbs_word : tx_word[16*i +: 16]);
     end
     for (genvar j = 0; j < 16; j++) begin : g_dbi
         wire [NDQ-1:0] beat = {dq_src[7][j], dq_src[6][j], dq_src[5][j], dq_src[4][j],
                                dq_src[3][j], dq_src[2][j], dq_src[1][j], dq_src[0][j]};
-        assign dbi_inv[j] = drive && wr_dbi && ($countones(~beat) > 4);
+        assign dbi_inv[j] = user_wr && wr_dbi && ($countones(~beat) > 4);
     end
 
     // the write lanes' nibbles before the slip: DQ0..DQ7 in bits 31:0, DBI_n in 35:32

@@ -1,5 +1,5 @@
 // ospod_ctrl: the byte's sequence: reset -> ZQ calibration (pull-down, then pull-up) -> write leveling -> gate
-// training -> read training -> word framing -> mission, with idle (every trained code kept), the periodic short ZQ
+// training -> read training -> word framing -> write training -> word framing -> mission, with idle (every trained code kept), the periodic short ZQ
 // calibration and write leveling again on command.
 //
 // Function (state codes are the STATUS register's bits 15:13)
@@ -18,16 +18,21 @@
 //              the trained gate) for read training; tr_start; waits for
 //              tr_done. tr_fail (no passing point, time-out) -> FAIL.
 //   3 FRAME    the gate closed for 16 cycles (the DRAM's burst ends), then open with frame_hunt: each
-//              DQ's gearbox finds the start of the new burst. All DQ framed -> MISSION; not within
-//              1024 cycles -> frame_fail, FAIL.
+//              DQ's gearbox finds the start of the new burst (and ospod_wrtrain measures the read latency on it).
+//              All DQ framed, the first time -> the gate closed, write training (wt_start to ospod_wrtrain, a
+//              sub-state: STATE reads 3, WT_STATUS.BUSY 1; it writes and reads on its own); wt_fail (no latency,
+//              a readback that matches no offset, an offset beyond the slip) -> FAIL, as a leveling failure; else
+//              the framing again from the gate's close (the burst that training cut is a new one). All DQ framed
+//              the second time -> MISSION. Not framed within 1024 cycles -> frame_fail, FAIL.
 //   4 MISSION  the gate open when rd_en and not wr_mode (a read); the checkers cleared once, four cycles
 //              in (mis_clear), so that they count errors of the mission stream. idle_req -> IDLE. With
 //              zq_interval not 0, every zq_interval x 1024 cycles of mission: pzq_start -> PZQ.
 //              wl_cmd (CTRL.WRLVL): write leveling again, as a sub-state of mission (wl_run high, STATE still 4):
 //              mission low (no user write reaches the bus), the gate open, wl_start; at wl_done the gate closed for
-//              16 cycles, then mission as after an idle exit (the gate as in mission, the checkers cleared four
-//              cycles in). A failure there is flagged (WL_STATUS) and the byte keeps the setting it had, in mission:
-//              the last setting was levelled, and the reads do not depend on it. idle_req and the periodic count
+//              16 cycles, then (if the run succeeded) write training (wt_start; mission still low), then mission as
+//              after an idle exit (the gate as in mission, the checkers cleared four cycles in). A failure of either
+//              is flagged (WL_STATUS, WT_STATUS) and the byte keeps the setting it had, in mission: the last setting
+//              was levelled and trained, and the reads do not depend on it. idle_req and the periodic count
 //              wait for the run's end. wl_cmd in another state is ignored (the power-up sequence levels anyway).
 //   5 IDLE     mission low (the driver off, and no read termination with the gate closed: every leg off, the
 //              pins on the DRAM's own termination, no current), the gate closed, vref_en low (the Vref DAC's ladder off). Every
@@ -60,6 +65,7 @@
 //   zq_interval[15:0]   the periodic calibration's interval in units of 1024 cycles, 0 = off (ZQ_INTERVAL)
 //   zq_done, zq_fail, tr_done, tr_fail, framed_all   from the sub-blocks
 //   wl_cmd              CTRL.WRLVL (one-cycle pulse, ospod_regs); wl_done, wl_fail from ospod_wrlvl
+//   wt_start            to ospod_wrtrain (one-cycle pulse); wt_done, wt_fail from it
 //   sub_clr, zq_start, pzq_start, tr_start      to ospod_zq_cal (long, short) and ospod_train
 //   wl_start            to ospod_wrlvl (one-cycle pulse)
 //   dqs_en, vref_en, frame_hunt, mis_clear, mission, frame_fail, state[2:0]
@@ -103,6 +109,9 @@ module ospod_ctrl (
     input  logic       wl_done,
     input  logic       wl_fail,
     output logic       wl_start,
+    input  logic       wt_done,
+    input  logic       wt_fail,
+    output logic       wt_start,
     output logic       sub_clr,
     output logic       zq_start,
     output logic       pzq_start,
@@ -129,23 +138,27 @@ module ospod_ctrl (
     logic [25:0] pzq_cnt;     // cycles of mission since the last periodic calibration
     logic        wl_run;      // the write-leveling sub-state: its run and the gap after it
     logic        wl_gap;      // wl_run: the run has ended, the gate is closed for 16 cycles
+    logic        wl_ok;       // the leveling run from mission succeeded: write training follows
+    logic        wt_run;      // write training runs (FRAME at power-up; within wl_run from mission)
+    logic        wt_passed;   // FRAME: write training has passed, the framing runs again
     wire  [25:0] pzq_last = {zq_interval, 10'd0} - 26'd1;
     assign wl_open = wl_run && !wl_gap;            // a write-leveling run (not the gap after it)
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= C_RESET; cnt <= '0; pending <= 1'b0; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0; gating <= 1'b0;
-            wl_start <= 1'b0; wl_run <= 1'b0; wl_gap <= 1'b0;
+            wl_start <= 1'b0; wl_run <= 1'b0; wl_gap <= 1'b0; wl_ok <= 1'b0;
+            wt_start <= 1'b0; wt_run <= 1'b0; wt_passed <= 1'b0;
             sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; gt_start <= 1'b0; dqs_en <= 1'b0;
             vref_en <= 1'b1; frame_hunt <= 1'b0; mis_clear <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
         end else begin
             sub_clr <= 1'b0; zq_start <= 1'b0; pzq_start <= 1'b0; tr_start <= 1'b0; gt_start <= 1'b0; mis_clear <= 1'b0;
-            wl_start <= 1'b0;
+            wl_start <= 1'b0; wt_start <= 1'b0;
             first <= 1'b0;
             cnt <= cnt + 1'b1;
             if (start) begin
                 state <= C_RESET; cnt <= '0; pending <= 1'b1; first <= 1'b1; exiting <= 1'b0; pzq_cnt <= '0; gating <= 1'b0;
-                wl_run <= 1'b0; wl_gap <= 1'b0;
+                wl_run <= 1'b0; wl_gap <= 1'b0; wt_run <= 1'b0; wt_passed <= 1'b0;
                 dqs_en <= 1'b0; vref_en <= 1'b1; frame_hunt <= 1'b0; mission <= 1'b0; frame_fail <= 1'b0;
             end else case (state)
                 C_RESET: begin
@@ -196,19 +209,30 @@ module ospod_ctrl (
                         end
                     end else if (!first && !tr_start && tr_done) begin
                         dqs_en <= 1'b0;
-                        state <= tr_fail ? C_FAIL : C_FRAME;
+                        state <= tr_fail ? C_FAIL : C_FRAME; wt_passed <= 1'b0;
                         cnt <= '0; first <= 1'b1;
                     end
                 end
                 C_FRAME: begin
-                    if (cnt == 11'd16) begin
+                    if (wt_run) begin                       // write training, between the two framings
+                        if (!first && !wt_start && wt_done) begin
+                            wt_run <= 1'b0;
+                            if (wt_fail) state <= C_FAIL;
+                            else         wt_passed <= 1'b1;
+                            cnt <= '0; first <= 1'b1;
+                        end
+                    end else if (cnt == 11'd16) begin
                         dqs_en <= 1'b1;
                         frame_hunt <= 1'b1;
-                    end
-                    if (cnt > 11'd20 && framed_all) begin
+                    end else if (cnt > 11'd20 && framed_all) begin
                         frame_hunt <= 1'b0;
-                        mission <= 1'b1;
-                        state <= C_MISSION; cnt <= '0; first <= 1'b1;
+                        if (!wt_passed) begin
+                            dqs_en <= 1'b0; wt_start <= 1'b1; wt_run <= 1'b1;
+                        end else begin
+                            mission <= 1'b1;
+                            state <= C_MISSION;
+                        end
+                        cnt <= '0; first <= 1'b1;
                     end else if (cnt == 11'd1040) begin
                         frame_hunt <= 1'b0; dqs_en <= 1'b0; frame_fail <= 1'b1;
                         state <= C_FAIL; cnt <= '0; first <= 1'b1;
@@ -221,14 +245,23 @@ module ospod_ctrl (
                     if (cnt == 11'd4 && !wl_run) mis_clear <= 1'b1;
                     if (cnt >= 11'd8 && !wl_run) cnt <= 11'd8;         // hold the count
                     if (wl_run) begin                       // write leveling from mission (CTRL.WRLVL)
-                        if (wl_gap) begin
-                            if (cnt == 11'd16) begin
+                        if (wt_run) begin
+                            if (!first && !wt_start && wt_done) begin
+                                mission <= 1'b1; dqs_en <= rd_en && !wr_mode;
+                                wl_run <= 1'b0; wl_gap <= 1'b0; wt_run <= 1'b0;
+                                cnt <= '0; first <= 1'b1;
+                            end
+                        end else if (wl_gap) begin
+                            if (cnt == 11'd16 && wl_ok) begin
+                                wt_start <= 1'b1; wt_run <= 1'b1;
+                                cnt <= '0; first <= 1'b1;
+                            end else if (cnt == 11'd16) begin
                                 mission <= 1'b1; dqs_en <= rd_en && !wr_mode;
                                 wl_run <= 1'b0; wl_gap <= 1'b0;
                                 cnt <= '0; first <= 1'b1;
                             end
                         end else if (!first && !wl_start && wl_done) begin
-                            wl_gap <= 1'b1;
+                            wl_gap <= 1'b1; wl_ok <= !wl_fail;
                             cnt <= '0; first <= 1'b1;
                         end
                     end else if (wl_cmd) begin

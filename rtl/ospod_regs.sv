@@ -22,6 +22,8 @@
 //   wl_ph, wl_dly) is a register too, the trial points of a run, or outside one the override (WL with its enable)
 //   or the setting found, applied in a cycle with no write burst and no write strobe (wl_quiet), wl_hold high
 //   in the cycle after; WL reads the setting in force and the override's enable, WL_FOUND the one found.
+//   Write training (WT_STATUS, WT_FOUND, WT_LAT: ospod_wrtrain, read-only here): the setting "found" above is then
+//   write training's (its trial points while it runs, else the trained one), which ospod_wrtrain passes on.
 //
 // Ports
 //   clk, rst_n              clk75 and the asynchronous active-low reset
@@ -46,9 +48,10 @@
 //   wl_hold                 high in the cycle after the write-leveling setting changed (ospod_byte holds the write
 //                           enables off: the write legs and the strobe's driver; the read termination stays)
 //   wrlvl                   CTRL bit 8 WRLVL: a one-cycle pulse, a write-leveling run (ospod_ctrl, in mission)
-//   wl_setting, wl_found    ospod_wrlvl's setting ({slip[2:0], ph[1:0], fine[DLY_BITS-1:0]}: the trial one while
-//                           a run is on, else the one found) and the one found; wl_busy its run; wl_status[15:0]
-//                           the WL_STATUS register
+//   wl_setting, wl_found    the setting ({slip[3:0], ph[1:0], fine[DLY_BITS-1:0]}: ospod_wrtrain's, the trial one
+//                           while a leveling or training run is on, else the trained one) and leveling's found
+//                           one; wl_busy a leveling or training run; wl_status[15:0] the WL_STATUS register
+//   wt_status[15:0], wt_found, wt_lat[15:0]   the WT_STATUS, WT_FOUND and WT_LAT registers (ospod_wrtrain)
 //   wl_quiet                no write burst and no write strobe in this cycle (ospod_byte)
 //   wl_slip, wl_ph, wl_dly  the write-leveling setting in force (a register: the wanted one, ospod_wrlvl's or the
 //                           WL register's override outside a run, applied only in a wl_quiet cycle)
@@ -119,14 +122,17 @@ module ospod_regs #(
     output logic                 code_hold,
     output logic                 wl_hold,
     output logic                 wrlvl,
-    input  logic [4+DLY_BITS:0]  wl_setting,
-    input  logic [4+DLY_BITS:0]  wl_found,
+    input  logic [5+DLY_BITS:0]  wl_setting,
+    input  logic [5+DLY_BITS:0]  wl_found,
     input  logic                 wl_busy,
     input  logic [15:0]          wl_status,
     input  logic                 wl_quiet,
-    output logic [2:0]           wl_slip,
+    output logic [3:0]           wl_slip,
     output logic [1:0]           wl_ph,
-    output logic [DLY_BITS-1:0]  wl_dly
+    output logic [DLY_BITS-1:0]  wl_dly,
+    input  logic [15:0]          wt_status,
+    input  logic [5+DLY_BITS:0]  wt_found,
+    input  logic [15:0]          wt_lat
 );
 
     localparam logic [15:0] ID = 16'h0D05;
@@ -139,7 +145,8 @@ module ospod_regs #(
         A_DLY_INIT = 6'h12, A_TRAIN_SETTLE = 6'h13, A_ALIGN_LO = 6'h14, A_ALIGN_HI = 6'h15,
         A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_DLYCAL = 6'h19, A_DLYCAL_H2 = 6'h1A,
         A_ZQ_STATUS = 6'h1B, A_ZQ_CHOP = 6'h1C, A_ERR0 = 6'h20, A_IDLE = 6'h28, A_ZQ_INTERVAL = 6'h29,
-        A_WL = 6'h2E, A_WL_STATUS = 6'h2F, A_WL_FOUND = 6'h30;
+        A_WL = 6'h2E, A_WL_STATUS = 6'h2F, A_WL_FOUND = 6'h30, A_WT_STATUS = 6'h31, A_WT_FOUND = 6'h32,
+        A_WT_LAT = 6'h33;
 
     // reset values: an exit waits 16 cycles (213 ns) for the Vref DAC, about twice its slowest settling to the
     // eye's margin over the corners (the vref_dac bench through the model); the periodic calibration every
@@ -151,7 +158,7 @@ module ospod_regs #(
     logic                ovr_pd_en, ovr_pu_en, ovr_vref_en, ovr_dly_en;
     logic [5:0]          ovr_vref_v;
     logic [DLY_BITS-1:0] ovr_dly_v;
-    logic [4+DLY_BITS:0] ovr_wl_v;
+    logic [5+DLY_BITS:0] ovr_wl_v;
     logic                ovr_wl_en;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -192,7 +199,7 @@ module ospod_regs #(
                     A_TRAIN_SETTLE: train_settle <= wdata[7:0];
                     A_IDLE:         begin idle_req <= wdata[0]; exit_wait <= wdata[13:8]; end
                     A_ZQ_INTERVAL:  zq_interval <= wdata;
-                    A_WL:           begin ovr_wl_v <= {wdata[12:8], wdata[DLY_BITS-1:0]}; ovr_wl_en <= wdata[15]; end
+                    A_WL:           begin ovr_wl_v <= {wdata[13:8], wdata[DLY_BITS-1:0]}; ovr_wl_en <= wdata[15]; end
                     default: ;
                 endcase
             end
@@ -209,8 +216,8 @@ module ospod_regs #(
     // else the one found; applied only in a cycle with no write burst and no write strobe (wl_quiet), with the write
     // enables held off in the cycle after (wl_hold), so that the clock select and the write delay line move with the
     // write path quiet (a read's termination is not touched: the read path does not use the write clock)
-    wire  [4+DLY_BITS:0] want_wl = (ovr_wl_en && !wl_busy) ? ovr_wl_v : wl_setting;
-    logic [4+DLY_BITS:0] wl_out;
+    wire  [5+DLY_BITS:0] want_wl = (ovr_wl_en && !wl_busy) ? ovr_wl_v : wl_setting;
+    logic [5+DLY_BITS:0] wl_out;
     wire                 wl_apply = (want_wl != wl_out) && wl_quiet;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -266,9 +273,12 @@ module ospod_regs #(
             A_ZQ_CHOP:      rd_mux = zq_chop;
             A_IDLE:         rd_mux = {2'd0, exit_wait, 7'd0, idle_req};
             A_ZQ_INTERVAL:  rd_mux = zq_interval;
-            A_WL:           rd_mux = {ovr_wl_en, 2'd0, wl_out[4+DLY_BITS:DLY_BITS], 8'(wl_out[DLY_BITS-1:0])};
+            A_WL:           rd_mux = {ovr_wl_en, 1'd0, wl_out[5+DLY_BITS:DLY_BITS], 8'(wl_out[DLY_BITS-1:0])};
             A_WL_STATUS:    rd_mux = wl_status;
-            A_WL_FOUND:     rd_mux = {3'd0, wl_found[4+DLY_BITS:DLY_BITS], 8'(wl_found[DLY_BITS-1:0])};
+            A_WL_FOUND:     rd_mux = {2'd0, wl_found[5+DLY_BITS:DLY_BITS], 8'(wl_found[DLY_BITS-1:0])};
+            A_WT_STATUS:    rd_mux = wt_status;
+            A_WT_FOUND:     rd_mux = {2'd0, wt_found[5+DLY_BITS:DLY_BITS], 8'(wt_found[DLY_BITS-1:0])};
+            A_WT_LAT:       rd_mux = wt_lat;
             default: begin
                 if (addr[5:3] == A_ERR0[5:3]) rd_mux = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
             end

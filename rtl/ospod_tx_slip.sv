@@ -3,7 +3,8 @@
 // Function
 //   Each lane's nibbles (from its ospod_tx_gearbox, clk300, nibble bit 0 first on the wire) form a bit stream;
 //   the output nibble at clk300 cycle n carries that stream's bits 4n - slip .. 4n + 3 - slip, that is the window
-//   {nib(n), nib(n - 1), nib(n - 2)} (12 bits, bit 0 the oldest) read from bit 8 - slip. slip 0..7 (UI); the
+//   {nib(n), nib(n - 1), .. nib(n - 4)} (20 bits, bit 0 the oldest) read from bit 16 - slip. slip 0..15 (UI: write
+//   leveling's coarse part, 0..3, and write training's whole clocks, 2 UI each; design note "Write training"); the
 //   output is registered, so every lane gains one clk300 period of latency whatever the slip (the strobe's
 //   pattern, a constant, needs none: ospod_byte takes the slip's parity for it). slip is a static code (ospod_regs
 //   changes it only with no write burst and no write strobe on the bus); the bits the slip brings in at a
@@ -11,7 +12,7 @@
 //
 // Ports
 //   clk300, rst_n        nibble clock and the byte's synchronised reset
-//   slip[2:0]            the slip in UI (ospod_regs, clk75 register: a timed single-period path into clk300)
+//   slip[3:0]            the slip in UI (ospod_regs, clk75 register: a timed single-period path into clk300)
 //   nib_in[4L-1:0]       the L lanes' nibbles (lane l in bits 4l+3..4l)
 //   nib_out[4L-1:0]      the same, slipped, to the lanes' ser4s (registered; reset 0, as the gearboxes')
 //
@@ -26,23 +27,27 @@ module ospod_tx_slip #(
 ) (
     input  logic           clk300,
     input  logic           rst_n,
-    input  logic [2:0]     slip,
+    input  logic [3:0]     slip,
     input  logic [4*L-1:0] nib_in,
     output logic [4*L-1:0] nib_out
 );
 
     for (genvar l = 0; l < L; l++) begin : g_lane
-        logic [3:0]  p1, p2;
-        wire  [11:0] win = {nib_in[4*l +: 4], p1, p2};
+        logic [3:0]  p1, p2, p3, p4;
+        wire  [19:0] win = {nib_in[4*l +: 4], p1, p2, p3, p4};
         always_ff @(posedge clk300 or negedge rst_n) begin
             if (!rst_n) begin
                 p1 <= '0;
                 p2 <= '0;
+                p3 <= '0;
+                p4 <= '0;
                 nib_out[4*l +: 4] <= '0;
             end else begin
                 p1 <= nib_in[4*l +: 4];
                 p2 <= p1;
-                nib_out[4*l +: 4] <= win[4'd8 - {1'b0, slip} +: 4];
+                p3 <= p2;
+                p4 <= p3;
+                nib_out[4*l +: 4] <= win[5'd16 - {1'b0, slip} +: 4];
             end
         end
     end

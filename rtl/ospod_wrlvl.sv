@@ -4,7 +4,7 @@
 //
 // Function
 //   The placement has three parts, one setting for the whole byte (DQ and DQS move together, so the write eye's
-//   DQ-to-DQS centring stays): a slip of whole UIs in the logic (slip, 0..7: every write lane's nibble stream and
+//   DQ-to-DQS centring stays): a slip of whole UIs in the logic (slip, 0..15: every write lane's nibble stream and
 //   the strobe's pattern moved by slip UI, ospod_tx_slip), a quarter phase of the 600 MHz clock (ph: the write
 //   ser4s on CK0 / CK90 / CK180 / CK270, the strobe's ser4 one quarter later, an analog-side clock select) and
 //   a fine code (fine: a second dqs_dly on the selected clock). The coarse position q counts quarter phases
@@ -34,8 +34,8 @@
 //   trial setting back to the one found (or to the override, ospod_regs) with the strobe still off.
 //   What the sweep finds is the CK edge modulo one clock (the feedback repeats every clock, 1.67 ns): the first
 //   0 -> 1 turn from the start position. The whole clocks of a fly-by skew of more than one clock are not seen by
-//   write leveling; they need the written data read back (write training, not built) or the register's override
-//   of the slip (design note "Write leveling").
+//   write leveling; write training (ospod_wrtrain) finds them from a burst written and read back and adds them to
+//   the slip (design note "Write training").
 //
 // Ports
 //   clk, rst_n            clk75 and the byte's synchronised reset
@@ -45,9 +45,9 @@
 //                         FIFO's output (ospod_byte), a clk300 register read on clk75 (a timed single-period path)
 //   drive                 the strobe's driver on (ospod_byte ORs it into dqs_drive)
 //   busy, done, fail      a run is on; the last run has ended; it failed (flags below)
-//   setting[4+DLY_BITS:0] {slip[2:0], ph[1:0], fine[DLY_BITS-1:0]} to the analog (through ospod_regs' override mux):
+//   setting[5+DLY_BITS:0] {slip[3:0], ph[1:0], fine[DLY_BITS-1:0]} to the analog (through ospod_regs' override mux):
 //                         the trial setting while busy, else the one found
-//   found[4+DLY_BITS:0]   the setting found (the last successful run's)
+//   found[5+DLY_BITS:0]   the setting found (the last successful run's)
 //   stuck0, stuck1, no_turn, noisy   why the last run failed (WL_STATUS)
 //   points[7:0]           points measured by the last run (saturating)
 //
@@ -71,8 +71,8 @@ module ospod_wrlvl #(
     output logic                 busy,
     output logic                 done,
     output logic                 fail,
-    output logic [4+DLY_BITS:0]  setting,
-    output logic [4+DLY_BITS:0]  found,
+    output logic [5+DLY_BITS:0]  setting,
+    output logic [5+DLY_BITS:0]  found,
     output logic                 stuck0,
     output logic                 stuck1,
     output logic                 no_turn,
@@ -105,10 +105,10 @@ module ospod_wrlvl #(
     logic                fb_q;
     logic                ok;
     logic                first_pt;                    // the run's first point: it waits START_WAIT
-    logic [2:0]          t_slip;
+    logic [3:0]          t_slip;
     logic [1:0]          t_ph;
     logic [DLY_BITS-1:0] t_c;
-    logic [4+DLY_BITS:0] found_prev;                  // the setting before this run (a run failed on noise keeps it)
+    logic [5+DLY_BITS:0] found_prev;                  // the setting before this run (a run failed on noise keeps it)
     wire  [2:0]          qsel = fine_phase ? q - 3'd1 : q;
 
     // the point's value and cleanliness from its samples (ones of N_SAMPLES)
@@ -143,7 +143,7 @@ module ospod_wrlvl #(
                     end
                 end
                 W_OFF:  if (cnt == QUIET) begin                    // the strobe has been off QUIET cycles
-                            t_slip <= {1'b0, qsel[2:1]};
+                            t_slip <= {2'b0, qsel[2:1]};
                             t_ph   <= {1'b0, qsel[0]};
                             t_c    <= c;
                             cnt <= '0; st <= W_SET;

@@ -803,3 +803,6 @@ def test_bench_cases_level_at_every_corner(tmp_path):
         wl = [c for c in cases if c["kind"] == "wrlvl"]
         assert wl and all(len(c["skews"]) >= 6 for c in wl)
         assert [c for c in cases if c["kind"] == "wl_fail"]
+        # write training: a skew beyond what the slip holds in every wrlvl case, and the power-up failure's case
+        assert all(c["beyond"] == rtl.WT_BEYOND_CLOCKS * rtl.HALF_PS for c in wl)
+        assert [c for c in cases if c["kind"] == "wt_fail" and c["wl_skew"] == rtl.WT_BEYOND_CLOCKS * rtl.HALF_PS]

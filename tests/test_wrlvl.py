@@ -82,7 +82,8 @@ def wl_case(folder, rtl_dir=None):
     model = rtl.CASES_DIR / "model_synthetic.json"
     line = json.loads(model.read_text())["dly"]["rise_s"]
     skews = rtl.wl_skews(line, rtl.HALF_PS)
-    case = {"name": "model_synthetic:wrlvl_short", "kind": "wrlvl", "model": str(model), "skews": [skews[1], skews[-1]]}
+    case = {"name": "model_synthetic:wrlvl_short", "kind": "wrlvl", "model": str(model), "skews": [skews[1], skews[-1]],
+            "beyond": rtl.WT_BEYOND_CLOCKS * rtl.HALF_PS}
     found = rtl.run_cases([case], folder, rtl_dir)
     return {c["name"]: (c["ok"], c["miss"]) for c in found["checks"]}
 
@@ -93,7 +94,8 @@ def test_the_logic_bench_levels_and_catches_a_strobe_that_ignores_the_slip(tmp_p
     clean = wl_case(tmp_path / "clean")
     assert clean["wl_powerup_levelled"][0] and clean["wl_levelled_skew_600ps"][0]
     assert all(ok or miss for ok, miss in clean.values())
-    assert clean["wl_skew_beyond_range_flagged"] == (False, True)       # the listed miss: whole clocks unseen
+    # 2.2 clocks: levelled modulo one clock, its whole clocks found by write training (no longer a listed miss)
+    assert clean["wl_levelled_skew_3667ps"][0] and clean["wt_trained_skew_3667ps"] == (True, False)
     patch = rtl.ROOT / "tests" / "faults" / "wl_strobe_no_slip.patch"
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
     copy = tmp_path / "project"

@@ -30,14 +30,31 @@
 //     a tail of ones, decided by the model (Model.slicer_bits, one call a lane) at the codes on the ports for
 //     exactly those bits (written by the bench, rewritten with the other tables); from data_len on the idle line
 //     (ones). No stagger: the DRAM drives a beat on all nine pins at once, and the words differ from DQ to DQ.
+//   The DRAM's writes (write training's model; the rules are in the Python bench, Bench.dram_write and dram_take,
+//     which reads the ports here): each rise of the byte's write enable (ospod_byte's drive, a user's write or write
+//     training's) is a write command, sent by the controller at that clk75 edge (its command path is outside this
+//     IP) and flying with CK: the DRAM's CK is WL_CK_FLIGHT_PS plus the case's fly-by skew after CK0 (as in write
+//     leveling, below), and the DRAM expects the write's first bit on its strobe's rising edge at its CK edge
+//     ospod.rtl.WT_CWL_CLOCKS clocks after the command (its write latency, counted from the byte's write start). Each
+//     bit on tx_nib (nibble bit b of the clk300 edge t) reaches the DRAM with its strobe edge at t + b UI + (wl_ph + 1)
+//     quarter clocks + the write delay line at wl_dly (the model's dqs_dly table) + ospod.rtl.WL_FIXED_PS, the terms of
+//     write leveling's model unfolded; the bits on the strobe's rising edges are those where dqs_nib has a 1. The
+//     rising edge nearest the expected one takes the burst's first bit, and the DRAM stores ospod.rtl.WT_BL (32) bits
+//     of every DQ from it, as driven (its receiver's decisions are Model.write_bits', checked by the write cases). A
+//     write made while write training runs is returned on the byte's next read (rd_req, as the DRAM's other reads):
+//     the mission data tables above carry the stored bits after the preamble of ones, DBI_n high; when the training
+//     run ends the reads carry PRBS7 again. The case's wt_mode "no_write": the DRAM takes no write (its stored bits
+//     read as the idle level). Not modelled: the DRAM's write preamble and postamble, its tDQSS window (any rising
+//     edge is taken, the nearest to the expected edge), a write's CRC or data mask, and DBI on a training write.
 //   Phase detector: pd_tab holds the four flip-flops' bits at every delay code (bits 4c+3 .. 4c: pd0, pd90,
 //     pd180, pd270 at code c), from Model.dlycal_bits at the case's strobe phase; the byte's pd follows the
 //     delay code on its port at once (the flip-flops on the 600 MHz phases would, within a few ns of the line
 //     settling), and ospod_byte synchronises it.
 //   The first 64 valid words of each DQ after rx_valid rises are recorded in rec (DQ i, word w at
 //   bits (64 i + w) * 16), for the bench's check of the mission stream, and the clk75 edge of each DQ's first
-//   recorded word in first_at; the record starts again at each reset (each case) and with rec_clear (the idle
-//   case's words after an exit).
+//   recorded word in first_at; the record starts again at each reset (each case), with rec_clear (the idle
+//   case's words after an exit) and, for a DQ, during each framing hunt until the DQ has framed (the sequence frames
+//   again after write training).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -341,9 +358,11 @@ module tb_byte #(
     initial for (int i = 0; i < 8; i++) rec_n[i] = 0;
     integer rec_arm = 0;                      // set by the bench: record from the next rising rx_valid
     integer rec_clear = 0;                    // set by the bench for a cycle: record again from the next word
+    // a DQ's record starts again while a framing hunt looks for its burst (the sequence frames twice, before and
+    // after write training: the record holds the words from the second framing's burst, which mission continues)
     always @(posedge clk75) begin
         for (int i = 0; i < 8; i++) begin
-            if (rec_clear != 0 || !rst_n) rec_n[i] = 0;      // each case (a reset) records its own words
+            if (rec_clear != 0 || !rst_n || (dut.frame_hunt && !dut.framed[i])) rec_n[i] = 0;      // each case (a reset) records its own words
             else if (rec_arm != 0 && rx_valid[i] && rec_n[i] < 64) begin
                 rec[(64 * i + rec_n[i]) * 16 +: 16] <= rx_word[16 * i +: 16];
                 rec_n[i] = rec_n[i] + 1;
@@ -356,7 +375,7 @@ module tb_byte #(
     always @(posedge clk75) begin
         clocks75 = rst_n ? clocks75 + 1 : 0;
         for (int i = 0; i < 8; i++) begin
-            if (rec_clear != 0 || !rst_n) first_at[i] = -1;
+            if (rec_clear != 0 || !rst_n || (dut.frame_hunt && !dut.framed[i])) first_at[i] = -1;
             else if (rec_arm != 0 && rx_valid[i] && first_at[i] < 0) first_at[i] = clocks75;
         end
     end

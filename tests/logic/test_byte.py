@@ -106,16 +106,26 @@ alignment select the dividers' known one after each, each DQ's words counted aga
                  than at slip 0, and a run with the override on (its own points measured, the override in force
                  after it); then the failures, each flagged in WL_STATUS with the setting kept and the byte in
                  mission: CK absent at the DRAM (STUCK0), a DRAM not in write leveling (STUCK1: its DQ at the
-                 termination's high level), a feedback that is noise at every point (NOISY); then a skew of 2.2
-                 clocks, levelled to a CK edge two clocks earlier and not flagged (write leveling sees the skew
-                 modulo one clock): the check that it is flagged is a listed miss
+                 termination's high level), a feedback that is noise at every point (NOISY). The skews end with 2.2
+                 clocks, beyond the fly-by range: levelled modulo one clock and trained like the others (before write
+                 training its check was that it is flagged, a listed miss). Write training at every skew (check_wt):
+                 the run ends without a failure, its offset is the Python twin's (ospod.rtl.wt_offset at the
+                 leveling's setting found), WT_FOUND is that setting with the offset added to the slip and is in force,
+                 the DRAM's last training burst (the second pass) holds the pattern from its first bit, and a user's
+                 write of a word of each DQ's own is stored by the DRAM from the edge it expects on every DQ
+                 (wt_write_lands: Bench.dram_take); then write training's failures from CTRL.WRLVL, each flagged with
+                 the setting in force kept and the byte back in mission: a DRAM that takes no write (NO_MATCH) and a
+                 skew of ospod.rtl.WT_BEYOND_CLOCKS clocks, whose whole clocks the slip cannot hold (RANGE)
   wl_fail        a DRAM that never enters write leveling at power-up: write leveling fails (STUCK1), the sequence
                  stops in FAIL before read training
+  wt_fail        power-up at a skew of WT_BEYOND_CLOCKS clocks: leveling succeeds, write training flags RANGE (its
+                 offset the twin's) and the sequence stops in FAIL after read training, WT_FOUND at reset
   find, zq       no checks: the codes found (ospod.rtl.find_codes / find_zq)
 
 In every case the DRAM answers write leveling (Bench.dram_wl, tb_byte's last section) at the case's fly-by skew
 (ospod.rtl.wl_case_skew unless the case sets it), and every case that reaches mission through the whole sequence
-(full) checks the power-up run's setting (wl_powerup_levelled).
+(full) checks the power-up run's setting (wl_powerup_levelled) and write training's (wt_powerup_trained). The DRAM
+takes every write of the byte (Bench.dram_write, tb_byte's header) and returns write training's on its next read.
 """
 
 import json
@@ -142,7 +152,8 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "VREF_INIT": 0x11, "DLY_INIT": 0x12, "TRAIN_SETTLE": 0x13, "ALIGN_LO": 0x14, "ALIGN_HI": 0x15,
      "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ZQ_STATUS": 0x1B,
      "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29, "GATE": 0x2A, "GATE_LIMITS": 0x2B,
-     "GATE_STATUS": 0x2C, "WL": 0x2E, "WL_STATUS": 0x2F, "WL_FOUND": 0x30}
+     "GATE_STATUS": 0x2C, "WL": 0x2E, "WL_STATUS": 0x2F, "WL_FOUND": 0x30, "WT_STATUS": 0x31, "WT_FOUND": 0x32,
+     "WT_LAT": 0x33}
 S_FRAME, S_MISSION, S_IDLE, S_PZQ, S_FAIL = 3, 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 QUICK = ref.QUICK_SETTINGS     # short training points (ospod.rtl: they hold the Vref DAC's settling)
@@ -153,6 +164,7 @@ CTRL_RD_DBI = 0x80
 # last read's gate closes its trained delay after rd_req falls (a clock after the read level), and the dividers'
 # reset two clk300 cycles later (ospod_gate: at most 33 clk300 cycles and the registers, 10 word clocks)
 GATE_DRAIN = 12
+WT_NIBBLES = 28                # clk300 edges the DRAM's write model takes after a write command (Bench.dram_take)
 
 
 def prbs_words(count):
@@ -195,8 +207,15 @@ def wl_status_bits(r):
 
 
 def wl_setting(r):
-    """A WL or WL_FOUND register's setting: (slip, ph, fine)."""
-    return ((r >> 10) & 7, (r >> 8) & 3, r & 0xFF)
+    """A WL, WL_FOUND or WT_FOUND register's setting: (slip, ph, fine)."""
+    return ((r >> 10) & 15, (r >> 8) & 3, r & 0xFF)
+
+
+def wt_status_bits(r):
+    """The WT_STATUS register's fields (docs/registers.md); offset in UI, signed."""
+    off = r >> 8
+    return {"done": r & 1, "fail": (r >> 1) & 1, "busy": (r >> 2) & 1, "no_lat": (r >> 3) & 1,
+            "no_match": (r >> 4) & 1, "range": (r >> 5) & 1, "offset": off - 256 if off >= 128 else off}
 
 
 def dlycal_bits(r):
@@ -228,6 +247,8 @@ class Bench:
         self.wl_skew = 0.0           # the DRAM's fly-by skew (ps) in write leveling
         self.wl_mode = "ok"          # "ok", "ck_absent", "not_in_wl" or "noise" (Bench.wl_sample)
         self.wl_rng = random.Random(0)
+        self.wt_mode = "ok"          # "ok" or "no_write" (the DRAM takes no write: Bench.dram_take)
+        self.dram_log = []           # the DRAM's writes (Bench.dram_take), the last one last
 
     # ------------------------------------------------ records
     def check(self, name, ok, detail, miss=False):
@@ -254,6 +275,8 @@ class Bench:
         self.wl_skew = float(self.spec.get("wl_skew", ref.wl_case_skew(self.case)))
         self.wl_mode = self.spec.get("wl_mode", "ok")
         self.wl_rng = random.Random(zlib.crc32(f"{self.case}:wl".encode()))
+        self.wt_mode = self.spec.get("wt_mode", "ok")
+        self.dram_log = []
         code = dut.vref_code.value
         self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / self.clk75_s))
@@ -397,6 +420,53 @@ class Bench:
                 await Timer(100, unit="ps")
                 if self.model is not None and int(dut.dqs_drive.value):
                     dut.wl_q.value = self.wl_sample()
+
+    async def dram_write(self):
+        """The DRAM's write path (tb_byte's header): every rise of the byte's write enable (ospod_byte's drive) is a
+        write command, taken by Bench.dram_take."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.dut.drive)
+            if self.model is not None and hasattr(self.model, "dly_rise_s"):
+                cocotb.start_soon(self.dram_take(get_sim_time("ps"), bool(int(dut.dut.wt_busy.value))))
+
+    async def dram_take(self, t_cmd, training):
+        """One write at the DRAM: the nibbles on tx_nib from the command on (WT_NIBBLES clk300 edges), each bit's strobe
+        edge at the DRAM from the ports (the strobe's pattern, wl_ph, wl_dly: ospod.rtl.wl_phase_ps's terms, unfolded),
+        the rising edge nearest the DRAM's expected one (WT_CWL_CLOCKS clocks after the command, its CK's flight and
+        the case's skew) takes the burst's first bit and WT_BL bits are stored. A write made by write training is
+        returned on the next read (tb_byte's mission data tables) until the training ends."""
+        dut = self.dut
+        period, ui = self.period_ps, self.period_ps / 2
+        nibs = []
+        for _ in range(WT_NIBBLES):
+            await RisingEdge(dut.clk300)
+            t_e = get_sim_time("ps")
+            await Timer(10, unit="ps")
+            nibs.append((t_e, int(dut.tx_nib.value), int(dut.dqs_nib.value), int(dut.wl_ph.value), int(dut.wl_dly.value)))
+        t_x = t_cmd + ref.WT_CWL_CLOCKS * period + ref.WL_CK_FLIGHT_PS + self.wl_skew
+        edges = [(4 * n + b, t_e + b * ui + (ph + 1) * period / 4 + float(self.model.dly_rise_s[fine]) * 1e12
+                  + ref.WL_FIXED_PS) for n, (t_e, _, dqs, ph, fine) in enumerate(nibs) for b in range(4) if (dqs >> b) & 1]
+        p0, t0 = min(edges, key=lambda e: abs(e[1] - t_x))
+        if p0 + ref.WT_BL > 4 * len(nibs):
+            raise RuntimeError(f"the DRAM's burst at bit {p0} lies past the {len(nibs)} nibbles it took")
+        lanes = [[(nibs[p // 4][1] >> (4 * i + p % 4)) & 1 for p in range(p0, p0 + ref.WT_BL)] for i in range(8)]
+        if self.wt_mode == "no_write":
+            lanes = [[1] * ref.WT_BL for _ in range(8)]          # nothing taken: its array reads the idle level
+        self.dram_log.append({"t_ps": t_cmd, "training": training, "bit": p0, "phi_ps": t0 - t_x, "lanes": lanes})
+        if training and int(dut.dut.wt_busy.value):
+            self.data_lanes = lanes + [[1] * ref.WT_BL]            # DBI_n: not driven, the termination's high level
+            dut.data_len.value = ref.PRE + ref.WT_BL + DATA_TAIL
+            dut.data_on.value = 1
+            self.load_point()
+
+    async def wt_watch(self):
+        """At the end of each write-training run the DRAM's reads carry PRBS7 again (its mission data tables off)."""
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.dut.wt_busy)
+            dut.data_on.value = 0
+            self.data_lanes = None
 
     # ------------------------------------------------ bus and time
     async def cycles(self, n):
@@ -629,6 +699,7 @@ class Bench:
                    int(self.dut.vref_code.value) == codes["vref"] and int(self.dut.dly_code.value) == codes["dly"],
                    f"ports vref {int(self.dut.vref_code.value)} dly {int(self.dut.dly_code.value)}")
         await self.check_wl("wl_powerup_levelled", self.wl_skew)
+        await self.check_wt("wt_powerup_trained", self.wl_skew)
         good = ref.expected_sel(self.cfg)
         self.check("alignment_select", all(sel == good for sel in codes["sel"]),
                    f"RTL {codes['sel']}, the case's order {self.cfg} is undone by {good}")
@@ -1637,6 +1708,58 @@ class Bench:
                    f"{text}; WL_STATUS done {got['done']} fail {got['fail']} busy {got['busy']}, {got['points']} points")
         return got
 
+    async def wt_regs(self):
+        """WT_STATUS's fields, the trained setting (WT_FOUND), the read latency (WT_LAT) and WL (in force)."""
+        st = wt_status_bits(await self.read("WT_STATUS"))
+        lat = await self.read("WT_LAT")
+        return st | {"trained": wl_setting(await self.read("WT_FOUND")), "lat": lat & 0x3F, "lat_ok": (lat >> 8) & 1,
+                     "in_force": wl_setting(await self.read("WL")), "found": wl_setting(await self.read("WL_FOUND"))}
+
+    async def check_wt(self, name, skew):
+        """The last write-training run: ended without a failure, its offset the Python twin's at the leveling's setting
+        found (ospod.rtl.wt_offset), the trained setting that plus the offset in slip and in force (WL); the DRAM's
+        last training write (the second pass, at the trained setting) taken from the pattern's first bit."""
+        got = await self.wt_regs()
+        slip, ph, fine = got["found"]
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, skew, self.period_ps)
+        last = next((w for w in reversed(self.dram_log) if w["training"]), None)
+        first = None if last is None else last["lanes"][0].index(0) if 0 in last["lanes"][0] else None
+        self.check(name, got["done"] and not got["fail"] and not got["busy"] and got["offset"] == want
+                   and got["trained"] == (slip + want, ph, fine) and got["in_force"] == got["trained"]
+                   and first == ref.WT_ONES,
+                   f"WT_STATUS done {got['done']} fail {got['fail']} (no_lat {got['no_lat']} no_match {got['no_match']} "
+                   f"range {got['range']}), offset {got['offset']} UI (the twin's {want} at the leveling's {got['found']}, "
+                   f"skew {skew:.1f} ps = {skew / self.period_ps:.2f} clocks); WT_FOUND {got['trained']}, in force "
+                   f"{got['in_force']}; read latency {got['lat']} word clocks (measured {got['lat_ok']}); the DRAM's "
+                   f"last training burst's first zero at bit {first} of DQ0's ({ref.WT_ONES}: the pattern's place)")
+        return got
+
+    async def write_lands(self, tag):
+        """A mission write of a word of each DQ's own (two word clocks): the DRAM takes its first bit on the edge it
+        expects, so that each DQ's stored burst is that word twice, within a quarter clock of the edge."""
+        dut = self.dut
+        words = [(0x5A3C ^ (0x1111 * i) ^ (i << 13)) & 0xFFFF for i in range(8)]
+        dut.tx_word.value = sum(w << (16 * i) for i, w in enumerate(words))
+        count = len(self.dram_log)
+        await self.write("CTRL", 0x02 | 0x10)                   # AUTO, WRITE (user words), no read gate
+        await self.cycles(2)
+        await self.write("CTRL", 0x02)
+        await self.cycles(WT_NIBBLES // 4 + 4)
+        dut.tx_word.value = 0
+        took = self.dram_log[count] if len(self.dram_log) > count else None
+        bad = ["no write taken"] if took is None else [
+            f"DQ{i}: stored {sum(b << k for k, b in enumerate(took['lanes'][i][:16])):04x} "
+            f"{sum(b << k for k, b in enumerate(took['lanes'][i][16:])):04x} for {w:04x}"
+            for i, w in enumerate(words) if took["lanes"][i] != [(w >> k) & 1 for k in range(16)] * 2]
+        ok = not bad and abs(took["phi_ps"]) <= self.period_ps / 4
+        self.check(f"wt_write_lands_{tag}", ok, "; ".join(bad[:3]) + ("" if took is None else
+                   f"; the DRAM's first bit at stream bit {took['bit']}, the strobe {took['phi_ps']:+.1f} ps from the edge it "
+                   "expects (within a quarter clock)") if bad else
+                   f"every DQ's word stored twice by the DRAM from the edge it expects (the strobe {took['phi_ps']:+.1f} ps "
+                   f"from it, at stream bit {took['bit']})")
+        await self.write("CTRL", CTRL_DEFAULT)
+        await self.cycles(4)
+
     def wl_ports_hold(self, got, setting):
         slip, ph, fine = setting
         return got["ports"] == (ph, fine, 0b1010 if slip % 2 else 0b0101)
@@ -1694,21 +1817,22 @@ class Bench:
     async def case_wrlvl(self, spec):
         await self.mission(quick=True)
         await self.check_wl("wl_powerup_levelled", self.wl_skew)
-        skews = list(spec["skews"])
-        beyond = skews.pop()                              # the last: beyond the range
-        for skew in skews:
+        await self.check_wt("wt_powerup_trained", self.wl_skew)
+        for skew in spec["skews"]:
             self.wl_skew = skew
             tag = f"skew_{skew:.0f}ps"
             got, back = await self.wrlvl_run()
             ok, text = self.wl_lands(got["found"], skew)
             self.check(f"wl_levelled_{tag}", ok and back and got["done"] and not got["fail"],
                        f"{text}; fail {got['fail']}, {got['points']} points, back in mission {back}")
-            self.check(f"wl_registers_hold_{tag}", got["in_force"] == got["found"] and not got["ovr"]
-                       and self.wl_ports_hold(got, got["found"]),
-                       f"WL_FOUND {got['found']}, WL {got['in_force']} (override {got['ovr']}), ports wl_ph / wl_dly / "
-                       f"dqs_nib {got['ports'][0]} / {got['ports'][1]} / {got['ports'][2]:04b}")
-            await self.wl_mission_writes(tag, got["found"])
-        kept = got["found"]
+            wt = await self.check_wt(f"wt_trained_{tag}", skew)
+            self.check(f"wl_registers_hold_{tag}", got["in_force"] == wt["trained"] and not got["ovr"]
+                       and self.wl_ports_hold(got, wt["trained"]),
+                       f"WL_FOUND {got['found']}, WT_FOUND {wt['trained']}, WL {got['in_force']} (override {got['ovr']}), "
+                       f"ports wl_ph / wl_dly / dqs_nib {got['ports'][0]} / {got['ports'][1]} / {got['ports'][2]:04b}")
+            await self.write_lands(tag)
+            await self.wl_mission_writes(tag, got["in_force"])
+        kept, kept_found = got["in_force"], got["found"]
         # the override: slip 5, CK270, fine 10 on the ports and in WL; a write's data 5 UI later than at slip 0; a run
         # with the override on measures its own points and leaves the override in force, WL_FOUND the run's setting
         ovr = (5, 3, 10)
@@ -1726,36 +1850,53 @@ class Bench:
         await self.write("WL", 0)
         await self.cycles(8)
         after = await self.wl_regs()
+        wt = await self.wt_regs()
         self.check("wl_override_reaches_ports", held["in_force"] == ovr and held["ovr"] and self.wl_ports_hold(held, ovr)
-                   and held["found"] == kept and moved == [ovr[0]] * 8,
+                   and held["found"] == kept_found and moved == [ovr[0]] * 8,
                    f"override {ovr}: WL {held['in_force']} (enable {held['ovr']}), ports wl_ph / wl_dly / dqs_nib "
                    f"{held['ports'][0]} / {held['ports'][1]} / {held['ports'][2]:04b}, WL_FOUND {held['found']} (found "
-                   f"{kept}); a write's data {moved} UI later than at slip 0")
+                   f"{kept_found}); a write's data {moved} UI later than at slip 0")
         ok, text = self.wl_lands(run["found"], self.wl_skew)
         self.check("wl_run_under_override", ok and back and not run["fail"] and run["in_force"] == ovr and run["ovr"]
-                   and after["in_force"] == run["found"] and not after["ovr"] and self.wl_ports_hold(after, run["found"]),
+                   and not wt["fail"] and after["in_force"] == wt["trained"] and not after["ovr"]
+                   and self.wl_ports_hold(after, wt["trained"]),
                    f"a run with the override on: {text}; WL after it {run['in_force']} (the override), cleared "
-                   f"{after['in_force']} (WL_FOUND {run['found']})")
-        kept = run["found"]
+                   f"{after['in_force']} (WL_FOUND {run['found']}, WT_FOUND {wt['trained']}, training failed {wt['fail']})")
+        kept, kept_found = after["in_force"], run["found"]
         for mode, flag in (("ck_absent", "stuck0"), ("not_in_wl", "stuck1"), ("noise", "noisy")):
             self.wl_mode = mode
             got, back = await self.wrlvl_run()
             self.wl_mode = "ok"
             self.check(f"wl_{mode}_flagged", got["done"] and got["fail"] and got[flag] and back
-                       and got["found"] == kept and got["in_force"] == kept and self.wl_ports_hold(got, kept),
+                       and got["found"] == kept_found and got["in_force"] == kept and self.wl_ports_hold(got, kept),
                        f"WL_STATUS fail {got['fail']} stuck0 {got['stuck0']} stuck1 {got['stuck1']} no_turn "
                        f"{got['no_turn']} noisy {got['noisy']} ({flag} expected), {got['points']} points; setting "
-                       f"found {got['found']}, in force {got['in_force']} (kept: {kept}); back in mission {back}")
+                       f"found {got['found']} (kept: {kept_found}), in force {got['in_force']} (kept: {kept}); back in "
+                       f"mission {back}")
+        # write training's failures from CTRL.WRLVL, each flagged with the setting in force kept: a DRAM that takes
+        # no write (the readback matches no offset), and a skew whose whole clocks the slip cannot hold (RANGE)
+        self.wt_mode = "no_write"
+        got, back = await self.wrlvl_run()
+        self.wt_mode = "ok"
+        wt = await self.wt_regs()
+        self.check("wt_no_write_flagged", back and not got["fail"] and wt["done"] and wt["fail"] and wt["no_match"]
+                   and not wt["range"] and got["in_force"] == kept and self.wl_ports_hold(got, kept),
+                   f"leveling failed {got['fail']}; WT_STATUS fail {wt['fail']} no_match {wt['no_match']} range "
+                   f"{wt['range']}; in force {got['in_force']} (kept: {kept}); back in mission {back}")
+        beyond = float(spec["beyond"])
         self.wl_skew = beyond
         got, back = await self.wrlvl_run()
+        wt = await self.wt_regs()
         ok, text = self.wl_lands(got["found"], beyond)
-        clocks = beyond / self.period_ps
-        self.check("wl_beyond_range_levels_modulo_one_clock", ok and back and not got["fail"],
-                   f"skew {clocks:.2f} clocks: {text}; fail {got['fail']}")
-        self.check("wl_skew_beyond_range_flagged", got["fail"],
-                   f"skew {clocks:.2f} clocks (beyond about 1.5): fail {got['fail']}. Write leveling's feedback repeats "
-                   "every clock, so the sweep levels the strobe to the CK edge two clocks earlier and cannot tell the "
-                   "skew's whole clocks; they need the written data read back (write training, not built)", miss=True)
+        slip, ph, fine = got["found"]
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, beyond, self.period_ps)
+        self.check("wt_beyond_slip_flagged", ok and back and not got["fail"] and wt["fail"] and wt["range"]
+                   and not wt["no_match"] and wt["offset"] == want and slip + want > ref.WT_SLIP_MAX
+                   and got["in_force"] == kept and self.wl_ports_hold(got, kept),
+                   f"skew {beyond / self.period_ps:.2f} clocks: levelled modulo one clock ({text}); WT_STATUS fail "
+                   f"{wt['fail']} range {wt['range']} no_match {wt['no_match']}, offset {wt['offset']} UI (the twin's "
+                   f"{want}: slip {slip + want} beyond {ref.WT_SLIP_MAX}); in force {got['in_force']} (kept: {kept}); "
+                   f"back in mission {back}")
         return got
 
     async def case_wl_fail(self, spec):
@@ -1768,6 +1909,27 @@ class Bench:
                    f"state {None if s is None else s['state']} (7 = fail), WL_STATUS fail {got['fail']} stuck1 "
                    f"{got['stuck1']} ({got['points']} points), zq_fail {codes['zq_fail']}, train_done "
                    f"{codes['train_done']}, gate {int(self.dut.dqs_en.value)}, setting {got['found']} (reset 0, 0, 0)")
+        return codes
+
+    async def case_wt_fail(self, spec):
+        """Power-up with a skew whose whole clocks the slip cannot hold: write training flags RANGE and the sequence
+        stops in FAIL, as a leveling failure does."""
+        for name, value in self.spec.get("settings", {}).items():
+            await self.write(name, value)
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
+        codes = await self.codes()
+        wl = await self.wl_regs()
+        wt = await self.wt_regs()
+        slip, ph, fine = wl["found"]
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, self.wl_skew, self.period_ps)
+        ok, text = self.wl_lands(wl["found"], self.wl_skew)
+        self.check("wt_beyond_slip_stops_sequence", s is not None and s["state"] == S_FAIL and ok and not wl["fail"]
+                   and codes["train_done"] and not codes["train_fail"] and wt["done"] and wt["fail"] and wt["range"]
+                   and wt["offset"] == want and not s["mission"] and wt["trained"] == (0, 0, 0),
+                   f"state {None if s is None else s['state']} (7 = fail), mission {None if s is None else s['mission']}; "
+                   f"skew {self.wl_skew / self.period_ps:.2f} clocks levelled ({text}); read training done "
+                   f"{codes['train_done']}; WT_STATUS fail {wt['fail']} range {wt['range']} offset {wt['offset']} (the "
+                   f"twin's {want}), WT_FOUND {wt['trained']} (reset 0, 0, 0)")
         return codes
 
     async def nibbles(self, count):
@@ -1786,12 +1948,15 @@ async def logic_bench(dut):
     bench = Bench(dut, int(spec["dly_bits"]), int(spec["clock_scale"]))
     cocotb.start_soon(bench.analog())
     cocotb.start_soon(bench.dram_wl())
+    cocotb.start_soon(bench.dram_write())
+    cocotb.start_soon(bench.wt_watch())
     results = {"complete": False, "cases": [], "checks": bench.checks}
     run = {"find": bench.case_find, "zq": bench.case_zq, "full": bench.case_full, "open_zq": bench.case_zq_fail,
            "short_zq": bench.case_zq_fail, "weak_pu": bench.case_zq_fail, "closed_eye": bench.case_closed_eye, "zq_timeout": bench.case_zq_timeout,
            "train_timeout": bench.case_train_timeout, "frame_timeout": bench.case_frame_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "rd_dbi": bench.case_rd_dbi, "zq_offset": bench.case_zq_offset,
-           "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail}
+           "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail,
+           "wt_fail": bench.case_wt_fail}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]

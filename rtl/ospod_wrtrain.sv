@@ -1,0 +1,245 @@
+// ospod_wrtrain: write training of the byte: the whole clocks of the write path's placement, which write leveling
+// cannot see (its feedback repeats every clock), found from a known burst written to the DRAM and read back.
+//
+// Function
+//   Write leveling (ospod_wrlvl) places the write strobe on an edge of the DRAM's clock CK modulo one clock; the DRAM
+//   takes a write's first bit on the CK edge where its write command (which flies with CK) lands plus its write
+//   latency, so a fly-by skew of more than the leveling's own span leaves the data whole clocks early. This block
+//   finds those clocks and adds them to the slip (2 UI a clock).
+//   Read latency. While a framing hunt runs (ospod_ctrl's frame_hunt), the clock edges from the first one at which
+//   rd_req is seen high (k = 0) to the first at which DQ0's word_valid is seen high (the burst's first word on
+//   rx_word) are counted: lat (at most LAT_MAX; none by then: no latency, lat_ok low). The training read below takes
+//   its words at the same count from its own rd_req, so it needs no knowledge of the gate's position or the FIFO.
+//   A run (start, one cycle; ospod_ctrl: after the first framing at power-up, and after a write-leveling run from
+//   CTRL.WRLVL): no latency measured -> failed at once (NO_LAT). Else two passes, each: the trial setting to the
+//   analog (pass 1: the leveling's setting lev; pass 2: the candidate, lev's slip plus the offset found), SET
+//   cycles for ospod_regs to apply it (a quiet bus: it applies it at once, with wl_hold), then a write of N_WR
+//   words on every DQ (wr, word: the pattern below, the byte's write path with DBI off), GAP cycles (the last bits
+//   leave the slip and the serialisers, the DRAM's write-to-read turnaround), a read of N_RD words (rd: the read
+//   level, into ospod_gate as the sequence's is), the words of every DQ at counts lat and lat + 1 from the read's
+//   rd_req taken (R, 32 bits, bit 0 first on the wire), then DRAIN cycles (the gate closes, the receiver and the
+//   termination off) before the next pass.
+//   Pattern: 24 bits of ones, then 64 zeros (words FFFF, 00FF, 0000 x 4, bit 0 first), the line at ones before and
+//   after. The DRAM stores the 32 bits of its burst from the edge it expects the first one on; data that arrive e UI
+//   early (e even: whole clocks) put W[e .. e + 31] in it: 24 - e ones, then zeros. So each whole-clock shift of the
+//   pattern reads back as a distinct word, R = 2^(24 - e) - 1, for e = -8 .. 24; e = -6 .. 22 are taken (R holds 2 to
+//   30 ones), so that neither end (all ones: the DRAM took nothing or the data came 4 clocks late; all zeros) is
+//   read as a shift. Up to 56 UI early the burst lies inside the zeros (all zeros) and later it holds the zeros'
+//   end (zeros, then ones): no shift, so nothing within reach is taken for another shift.
+//   A readback matches offset e when DQ0's R has the form ones-then-zeros (no one after a zero, scanned bit by bit)
+//   with an even count n of ones, 2 <= n <= 30, and every DQ's R equals DQ0's (one setting for the byte: the DQs
+//   fly with the strobe); e = 24 - n. Pass 1: no match -> NO_MATCH; a match whose slip lev.slip + e lies outside
+//   0 .. 15 -> RANGE (the offset is kept in OFFSET); else the candidate is set and pass 2 runs, whose readback must
+//   match offset 0 (else NO_MATCH: the new setting did not place the burst on the DRAM's expected edge). On success
+//   the trained setting is the candidate; on a failure it keeps its value (reset: 0). The setting to ospod_regs:
+//   write leveling's own (setting_wl, its trial points) while it runs, the trial one while this block runs, else
+//   the trained one.
+//
+// Ports
+//   clk, rst_n            clk75 and the byte's synchronised reset
+//   clr                   ospod_ctrl's sub_clr (RESET): the flags cleared, the trained setting and the latency kept
+//   start                 one-cycle pulse: a run
+//   frame_hunt            ospod_ctrl's framing hunt (the latency is measured during each)
+//   rd_req                the byte's read request (ospod_gate's clk75 register)
+//   valid0                DQ0's word_valid (ospod_rx_gearbox, clk75 register)
+//   rx_word[127:0]        the eight DQ's words (clk75 registers, DQ i in bits 16i+15 .. 16i)
+//   lev                   write leveling's setting found (WL_FOUND: {slip[3:0], ph[1:0], fine})
+//   wl_busy, setting_wl   write leveling's run and its setting (its trial points while busy)
+//   wr, word[15:0]        the training's write (ospod_byte: the write path's enable and every DQ's word)
+//   rd                    the training's read level (ospod_byte ORs it into the sequence's)
+//   busy, done, fail      a run is on; the last run has ended; it failed (flags below)
+//   no_lat, no_match, range_err   why (WT_STATUS)
+//   offset[7:0]           pass 1's offset e in UI (two's complement; 0 before a match)
+//   trained               the trained setting (WT_FOUND)
+//   lat[5:0], lat_ok      the read latency measured (WT_LAT)
+//   setting               to ospod_regs' override mux (above)
+//
+// Clock and reset: clk75; every flop has the asynchronous active-low reset.
+// Design choices: one write and one read find the offset, a second pair checks it (a wrong offset, or a slip that
+//   does not move the data as it should, fails here rather than in mission); the compare keeps only DQ0's 32 bits
+//   and a flag of equality for the others (not 256 bits), and scans them one bit a cycle (32 cycles) instead of a
+//   32-bit population count; the latency is measured on the framing hunt's burst, whose first word the gearbox marks,
+//   rather than derived from the gate's position and the FIFO's depth, so that it follows them by construction.
+`default_nettype none
+
+module ospod_wrtrain #(
+    parameter int DLY_BITS = 6
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 clr,
+    input  logic                 start,
+    input  logic                 frame_hunt,
+    input  logic                 rd_req,
+    input  logic                 valid0,
+    input  logic [127:0]         rx_word,
+    input  logic [5+DLY_BITS:0]  lev,
+    input  logic                 wl_busy,
+    input  logic [5+DLY_BITS:0]  setting_wl,
+    output logic                 wr,
+    output logic [15:0]          word,
+    output logic                 rd,
+    output logic                 busy,
+    output logic                 done,
+    output logic                 fail,
+    output logic                 no_lat,
+    output logic                 no_match,
+    output logic                 range_err,
+    output logic [7:0]           offset,
+    output logic [5+DLY_BITS:0]  trained,
+    output logic [5:0]           lat,
+    output logic                 lat_ok,
+    output logic [5+DLY_BITS:0]  setting
+);
+
+    localparam logic [7:0] SET = 8'd6, N_WR = 8'd6, GAP = 8'd8, N_RD = 8'd8, DRAIN = 8'd24,
+                           RD_TMO = 8'd120;       // cycles: the latency's largest (62) and margin
+    localparam logic [5:0] LAT_MAX = 6'd62;
+    localparam logic [5:0] ONES = 6'd24;                 // the pattern's ones before its zeros
+
+    typedef enum logic [2:0] {T_IDLE, T_SET, T_WR, T_GAP, T_RD, T_SCAN, T_DRAIN, T_END} tstate_t;
+    tstate_t st;
+
+    logic [7:0]  cnt;
+    logic        pass2;
+    logic [5+DLY_BITS:0] cand;
+    // the read latency's measurement
+    logic        hunt_q, lat_run;
+    logic [5:0]  lat_cnt;
+    // the readback
+    logic        rd_seen;
+    logic [6:0]  rcnt;
+    logic [31:0] r0;
+    logic        same;
+    logic [5:0]  n_ones;
+    logic        seen0, bad;
+
+    // every DQ's word equals DQ0's
+    logic [7:1]  eq;
+    for (genvar i = 1; i < 8; i++) begin : g_eq
+        assign eq[i] = (rx_word[16*i +: 16] == rx_word[15:0]);
+    end
+    wire         all_eq = &eq;
+
+    // the pattern's word k (bit 0 first): FFFF, 00FF, then zeros
+    function automatic logic [15:0] pat(input logic [7:0] k);
+        return (k == 8'd0) ? 16'hFFFF : (k == 8'd1) ? 16'h00FF : 16'h0000;
+    endfunction
+
+    // the match: ones then zeros, an even count of 2 .. 30, every DQ equal; e = ONES - n
+    wire        match = same && !bad && !n_ones[0] && (n_ones >= 6'd2) && (n_ones <= 6'd30);
+    wire [7:0]  e     = 8'(ONES) - 8'(n_ones);
+    wire [7:0]  slip_new = 8'(lev[5+DLY_BITS:2+DLY_BITS]) + e;        // two's complement: negative reads >= 128
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hunt_q <= 1'b0; lat_run <= 1'b0; lat_cnt <= '0; lat <= '0; lat_ok <= 1'b0;
+        end else begin
+            hunt_q <= frame_hunt;
+            if (frame_hunt && !hunt_q) begin
+                lat_run <= 1'b0; lat_cnt <= '0; lat_ok <= 1'b0;
+            end else if (frame_hunt && !lat_ok && lat_cnt != LAT_MAX) begin
+                if (lat_run && valid0) begin
+                    lat <= lat_cnt; lat_ok <= 1'b1;
+                end else if (lat_run || rd_req) begin
+                    lat_run <= 1'b1; lat_cnt <= lat_cnt + 1'b1;
+                end
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= T_IDLE; cnt <= '0; pass2 <= 1'b0; cand <= '0; trained <= '0;
+            wr <= 1'b0; word <= 16'hFFFF; rd <= 1'b0; busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
+            no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
+            rd_seen <= 1'b0; rcnt <= '0; r0 <= '1; same <= 1'b1; n_ones <= '0; seen0 <= 1'b0; bad <= 1'b0;
+        end else if (clr) begin
+            st <= T_IDLE; wr <= 1'b0; word <= 16'hFFFF; rd <= 1'b0; busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
+            no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
+        end else begin
+            cnt <= cnt + 1'b1;
+            case (st)
+                T_IDLE: if (start) begin
+                    busy <= 1'b1; done <= 1'b0; fail <= 1'b0; no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0;
+                    offset <= '0; pass2 <= 1'b0; cnt <= '0;
+                    if (!lat_ok) begin
+                        no_lat <= 1'b1; st <= T_END;
+                    end else begin
+                        st <= T_SET;
+                    end
+                end
+                T_SET: if (cnt == SET) begin cnt <= '0; st <= T_WR; end
+                T_WR: begin
+                    wr <= (cnt < N_WR);
+                    word <= (cnt < N_WR) ? pat(cnt) : 16'hFFFF;
+                    if (cnt == N_WR) begin cnt <= '0; st <= T_GAP; end
+                end
+                T_GAP: if (cnt == GAP) begin
+                    rd <= 1'b1; rd_seen <= 1'b0; rcnt <= '0; same <= 1'b1; cnt <= '0; st <= T_RD;
+                end
+                T_RD: begin
+                    if (cnt == N_RD - 8'd1) rd <= 1'b0;
+                    if (cnt == RD_TMO) begin                // no word at the latency: a read that never came
+                        no_match <= 1'b1; cnt <= '0; st <= T_DRAIN;
+                    end
+                    // the count from the first edge that sees the read's rd_req (k = 0), as the latency's
+                    if (rd_seen || rd_req) begin
+                        rd_seen <= 1'b1;
+                        rcnt <= rcnt + 1'b1;
+                        if (rd_seen && rcnt == 7'(lat)) begin
+                            r0[15:0] <= rx_word[15:0]; same <= all_eq;
+                        end
+                        if (rd_seen && rcnt == 7'(lat) + 7'd1) begin
+                            r0[31:16] <= rx_word[15:0]; same <= same && all_eq;
+                            n_ones <= '0; seen0 <= 1'b0; bad <= 1'b0; cnt <= '0; st <= T_SCAN;
+                        end
+                    end
+                end
+                T_SCAN: begin
+                    // DQ0's 32 bits, bit 0 first: count the ones, flag a one after a zero
+                    if (cnt != 8'd32) begin
+                        r0 <= {1'b1, r0[31:1]};
+                        if (r0[0]) begin
+                            n_ones <= n_ones + 1'b1;
+                            if (seen0) bad <= 1'b1;
+                        end else begin
+                            seen0 <= 1'b1;
+                        end
+                    end else begin
+                        cnt <= '0; st <= T_DRAIN;
+                        if (!pass2) begin
+                            if (!match) begin
+                                no_match <= 1'b1;
+                            end else begin
+                                offset <= e;
+                                if (slip_new > 8'd15) range_err <= 1'b1;
+                                else cand <= {slip_new[3:0], lev[1+DLY_BITS:0]};
+                            end
+                        end else if (!(match && e == 8'd0)) begin
+                            no_match <= 1'b1;
+                        end
+                    end
+                end
+                T_DRAIN: if (cnt == DRAIN) begin
+                    cnt <= '0;
+                    if (!pass2 && !no_match && !range_err) begin
+                        pass2 <= 1'b1; st <= T_SET;
+                    end else begin
+                        st <= T_END;
+                    end
+                end
+                default: begin                                      // T_END
+                    busy <= 1'b0; done <= 1'b1; st <= T_IDLE;
+                    if (no_lat || no_match || range_err) fail <= 1'b1;
+                    else trained <= cand;
+                end
+            endcase
+        end
+    end
+
+    assign setting = wl_busy ? setting_wl : busy ? (pass2 ? cand : lev) : trained;
+
+endmodule
+
+`default_nettype wire

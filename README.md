@@ -298,7 +298,10 @@ that passed an untimed design").
   write-leveling feedback read through the read path; after ZQ at power-up and on CTRL.WRLVL; registers WL,
   WL_STATUS, WL_FOUND. The logic bench's case `wrlvl` levels skews of 0 to 1.5 clocks at every corner within one
   fine step of the DRAM's CK edge, and flags a stuck or noisy feedback; write leveling sees a skew only modulo one
-  clock (the whole clocks need write training, not built: a listed miss of the bench). On transistors (`make wrlvl`,
+  clock, and write training (ospod_wrtrain; design note "Write training"; WT_STATUS, WT_FOUND, WT_LAT) finds the
+  whole clocks from a burst written and read back and adds them to the slip (0..15 UI): the same case trains every
+  skew up to 2.2 clocks so that each DQ's write lands on the DRAM's expected word, and flags a readback that matches
+  no offset and a skew of 7 clocks, beyond the slip (also at power-up, case `wt_beyond`). On transistors (`make wrlvl`,
   the strobe's path from the select to the DRAM end, schematics, run by hand at tt, slow and fast on commit
   d4dcff4's circuits) the quarter phases move the strobe within 0.8 ps of 416.75 ps a step at tt and fast and up to
   8.2 ps short at slow (2.3 ps within one run whose select steps through the four phases, `make wrlvl-switch`, where
@@ -318,7 +321,7 @@ that passed an untimed design").
   placed half a tCK before the first edge) and the read dividers are reset between openings, so the pairing is the
   same at every read; a burst's last four line bits, which no strobe edge writes into the FIFO, are read from the
   des2 outputs after the gate's close. Not built yet:
-  write training (the whole clocks of a fly-by skew that write leveling cannot see), and the half-rate logic bench at tt (no half-speed model of tt on this checkout).
+  the half-rate logic bench at tt (no half-speed model of tt on this checkout).
 
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,

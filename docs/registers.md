@@ -20,7 +20,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
 | 0x00 | ID | RO | 15:0 | 0x0D05 | block identifier |
-| 0x01 | CTRL | RW / W1P | 0 START (W1P) | 0 | restart the sequence: RESET, ZQ, training, framing, mission |
+| 0x01 | CTRL | RW / W1P | 0 START (W1P) | 0 | restart the sequence: RESET, ZQ, write leveling, gate and read training, framing, write training, framing again, mission |
 | | | | 1 AUTO | 1 | run the sequence after reset without START |
 | | | | 2 ZQ_SHORT (W1P) | 0 | one short ZQ calibration: each order's code (ZQ_CHOP) steps by at most one within 0..15, where the comparator's answer changes between two adjacent codes (an end of the range standing for a crossing at or beyond it); one answer at every try of an order's window, or a side's code between its two orders at 0 or 15, fails it, nothing loaded (one order at an end while the other is not fails nothing); taken in any state, and refused (flagged, nothing loaded) without a successful long calibration since the last failure, START or reset |
 | | | | 3 TX_PRBS | 0 | write data = PRBS7 (x^7 + x^6 + 1, seed 0x7F, the same on all DQ) instead of the user's words |
@@ -28,7 +28,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 5 RD_EN | 1 | in a mission read, the strobe gate (dqs_rx EN) is open, and with it the read termination (LEGS.ODT); RD_EN 0 and WRITE 0: the bus is quiet, every leg off |
 | | | | 6 WR_DBI | 0 | write data-bus inversion: in a mission write, each beat whose eight DQ bits hold more than four 0s goes out inverted with DBI_n (the ninth lane, dbi_nib) low; at most four of the nine pins are low in a beat |
 | | | | 7 RD_DBI | 0 | read data-bus inversion: in mission, every beat whose DBI_n bit (the ninth read lane, rx_dbi) is 0 is inverted back in all eight DQ words (rx_word, and the error monitor's checkers); set it only while the DRAM's own read DBI is on. Training and framing read with the DRAM's read DBI off and are not changed by it |
-| | | | 8 WRLVL (W1P) | 0 | write leveling again, taken in mission only (the power-up sequence levels after ZQ by itself): mission low, the run (WL_STATUS.BUSY), the strobe gate closed 16 clocks, then mission as after an idle exit. Issue it between bursts (WRITE 0). A failure is flagged in WL_STATUS and the setting it had stays in force, in mission |
+| | | | 8 WRLVL (W1P) | 0 | write leveling again, taken in mission only (the power-up sequence levels after ZQ by itself): mission low, the run (WL_STATUS.BUSY), the strobe gate closed 16 clocks, then, if it succeeded, write training (WT_STATUS.BUSY), then mission as after an idle exit. Issue it between bursts (WRITE 0). A failure of either is flagged in WL_STATUS or WT_STATUS and the setting it had stays in force, in mission |
 | 0x02 | STATUS | RO | 0 ZQ_DONE, 1 ZQ_FAIL, 2 ZQ_TIMEOUT, 3 ZQ_PD_FAIL, 4 ZQ_PU_FAIL | 0 | ZQ calibration ended; failed (a side's code between its two SWAP orders at 0 or 15, both orders at one end as an open or shorted ZQ gives; a long calibration's two orders more than 8 codes apart; a short calibration saw one answer at every try of an order's window; a short calibration was refused; or a time-out: ZQ_STATUS tells which); time-out; which side failed. One order at 0 or 15 while the other is not is no failure: it is kept, and the code between taken as usual |
 | | | | 5 TRAIN_DONE, 6 TRAIN_FAIL, 7 TRAIN_TIMEOUT | 0 | training ended; failed (no passing code in a sweep, or time-out); time-out |
 | | | | 8 CLIPPED_DLY, 9 CLIPPED_VREF | 0 | the chosen window of the last delay sweep / of the Vref sweep touches an end of its range |
@@ -84,15 +84,22 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 1 FAIL | 0 | no strobe edge in the range (no position whose every read sampled 1 at most one mixed position after three whose every read sampled 0: a strobe that never comes, a stuck sampler): the sequence goes to FAIL, nothing is trained further, the trained position is 0 |
 | | | | 7:2 COARSE_SWEPT | 0 | the coarse steps the sweep visited (1 to 32; 0 when the override skipped it) |
 | | | | 15:8 EDGE | 0 | the first rising edge's position (0 on failure) |
-| 0x2E | WL | RW | 7:0 FINE, 9:8 PH, 12:10 SLIP | 0, 0, 0 | write leveling's setting: reads the one in force (the one found, WL_FOUND, or the override); a write sets the override's value. FINE: the write delay line's code (wl_dly; DLY_BITS wide), PH: the quarter phase (wl_ph: the write ser4s on CK0 / CK90 / CK180 / CK270, the strobe's a quarter later), SLIP: whole UIs by which every write lane and the strobe's pattern are delayed (0..7). Applied only with no write burst and no write strobe on the bus, the write legs and the strobe driver held off in the clock after (the read termination untouched) |
+| 0x2E | WL | RW | 7:0 FINE, 9:8 PH, 13:10 SLIP | 0, 0, 0 | write leveling's setting: reads the one in force (the one trained, WT_FOUND, or the override); a write sets the override's value. FINE: the write delay line's code (wl_dly; DLY_BITS wide), PH: the quarter phase (wl_ph: the write ser4s on CK0 / CK90 / CK180 / CK270, the strobe's a quarter later), SLIP: whole UIs by which every write lane and the strobe's pattern are delayed (0..15: leveling's coarse part and write training's whole clocks). Applied only with no write burst and no write strobe on the bus, the write legs and the strobe driver held off in the clock after (the read termination untouched) |
 | | | | 15 OVR_EN | 0 | the override in force (outside a run: a run measures its own points, and the override is in force again after it) |
 | 0x2F | WL_STATUS | RO | 0 DONE, 1 FAIL, 2 BUSY | 0 | the last run ended; failed (one of the flags below); a run is on (ospod_ctrl's write-leveling sub-state: STATUS.STATE reads 2 at power-up, 4 from CTRL.WRLVL, with STATUS.MISSION low) |
 | | | | 3 STUCK0, 4 STUCK1 | 0 | the coarse sweep's points all read 0 (the DRAM's CK absent, its feedback stuck low) / all read 1 (the DRAM not in write leveling: its DQ at the termination's high level) |
 | | | | 5 NO_TURN | 0 | both values seen but no 0 -> 1 turn in the coarse sweep, or none in the fine sweep by the last code |
 | | | | 6 NOISY | 0 | more than four points with more than two of their 16 samples against their majority (a real edge makes two or three): a feedback that is noise; the setting found stays the last one |
 | | | | 15:8 POINTS | 0 | points the last run measured (coarse and fine, saturating at 255) |
-| 0x30 | WL_FOUND | RO | 7:0 FINE, 9:8 PH, 12:10 SLIP | 0, 0, 0 | the last successful run's setting (the 0 -> 1 position: the coarse position SLIP x 2 + PH and the fine code of the first of three points reading 1); kept by a failed run |
-| 0x1D .. 0x1F, 0x2D, 0x31 .. 0x3F | | reserved | | 0 | |
+| 0x30 | WL_FOUND | RO | 7:0 FINE, 9:8 PH, 13:10 SLIP | 0, 0, 0 | the last successful run's setting (the 0 -> 1 position: the coarse position SLIP x 2 + PH and the fine code of the first of three points reading 1); kept by a failed run. Modulo one clock: write training adds the whole clocks (WT_FOUND) |
+| 0x31 | WT_STATUS | RO | 0 DONE, 1 FAIL, 2 BUSY | 0 | write training (ospod_wrtrain: after the first framing at power-up, STATUS.STATE 3; after a successful leveling run from CTRL.WRLVL, STATE 4 with MISSION low): the last run ended; failed (a flag below: at power-up the sequence stops in FAIL; from CTRL.WRLVL the setting in force is kept); a run is on |
+| | | | 3 NO_LAT | 0 | no read latency measured (no first word within 62 clocks of the framing hunt's read): nothing written |
+| | | | 4 NO_MATCH | 0 | the readback matches no whole-clock offset (DQ0's 32 bits not ones then zeros with an even count of ones from 2 to 30, or a DQ's bits not DQ0's), or the second pass, at the new setting, did not read back at offset 0 |
+| | | | 5 RANGE | 0 | the offset found would put SLIP outside 0..15 (a skew whose whole clocks the slip cannot hold) |
+| | | | 15:8 OFFSET | 0 | the first pass's offset in UI (two's complement, even: 2 UI a clock), the DRAM's expected edge less the write's first bit; 0 before a match |
+| 0x32 | WT_FOUND | RO | 7:0 FINE, 9:8 PH, 13:10 SLIP | 0, 0, 0 | the trained setting: WL_FOUND with OFFSET added to SLIP, in force outside a run unless WL's override is on; kept by a failed run |
+| 0x33 | WT_LAT | RO | 5:0 LAT, 8 LAT_OK | 0, 0 | the read latency that write training takes its readback at: clocks from the first clock edge that sees rd_req high to the first that sees DQ0's first word of the framing hunt's burst (measured at each hunt); LAT_OK: measured |
+| 0x1D .. 0x1F, 0x2D, 0x34 .. 0x3F | | reserved | | 0 | |
 
 The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value (and
 DLYCAL's, DLYCAL_H2's and ZQ_CHOP's before they are loaded), writes and reads back the settings, writes the
@@ -106,8 +113,12 @@ calibration and centring rules are those of ospod_train's header (rtl/ospod_trai
 Write leveling (rtl/ospod_wrlvl.sv; design note "Write leveling") is checked by the logic bench's cases `wrlvl` (at
 every corner: CTRL.WRLVL at skews across the fly-by range, the setting's strobe edge against the DRAM's CK, the
 registers and ports, the slip's effect on a write's DQ, the writes decided right and reads after it; the override;
-the flagged failures STUCK0, STUCK1 and NOISY with the setting kept; a skew beyond the range, whose flag is a listed
-miss) and `wl_stuck` (a failure at power-up stops the sequence in FAIL), and the power-up run in every full case.
+the flagged failures STUCK0, STUCK1 and NOISY with the setting kept; 2.2 clocks, levelled modulo one clock and
+trained) and `wl_stuck` (a failure at power-up stops the sequence in FAIL), and the power-up run in every full case.
+Write training (WT_STATUS, WT_FOUND, WT_LAT; rtl/ospod_wrtrain.sv; design note "Write training") is checked in the
+same case at each skew (the offset the Python twin's, ospod.rtl.wt_offset, WT_FOUND in force, a user's write stored by
+the DRAM from the edge it expects on every DQ), with NO_MATCH (a DRAM that takes no write) and RANGE (7 clocks of
+skew) flagged with the setting kept, by `wt_beyond` (RANGE at power-up: FAIL) and in every full case's power-up run.
 
 Idle and the periodic calibration are checked by the logic bench's cases `idle` (entry by the register and by
 the pin, the enables and the driver in idle: every leg off, every code and register kept over 2000 clocks, the

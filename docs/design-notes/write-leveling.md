@@ -12,7 +12,7 @@ DQ and DQS move together (the write eye's DQ-to-DQS centring, a quarter phase, s
 
 | part | where | step | range |
 |---|---|---|---|
-| slip | logic: every write lane's nibble stream (eight DQ, DBI_n) delayed by SLIP UI (ospod_tx_slip, behind the gearboxes, one clk300 period of latency at any slip); the strobe's 1010 pattern by the same (its parity: 0101 when odd) | 1 UI, 833 ps | 0..7 UI |
+| slip | logic: every write lane's nibble stream (eight DQ, DBI_n) delayed by SLIP UI (ospod_tx_slip, behind the gearboxes, one clk300 period of latency at any slip); the strobe's 1010 pattern by the same (its parity: 0101 when odd) | 1 UI, 833 ps | 0..15 UI (0..7 before write training; leveling uses 0..3) |
 | quarter phase | analog: the write ser4s on CK0 / CK90 / CK180 / CK270 (wl_ph), the strobe's ser4 one quarter later | 416.75 ps | 0..3 |
 | fine | analog: the write delay line's code (wl_dly) on the selected clock | 14-17 ps mean, 15.6 / 21.6 / 15.5 ps largest (tt / slow / fast, the corner models' dqs_dly tables) | 903-1072 ps |
 
@@ -20,8 +20,9 @@ The setting changes only with no write burst and no write strobe on the bus (osp
 the write legs and the strobe driver held off in the cycle after), so the clock select and the delay line never
 move under a driven edge.
 The enables are not moved by the slip: they are word-clock signals, on from the word clock where a write starts to
-two word clocks after it ends (26.7 ns), which holds the last word's bits slipped by up to 7 UI (5.8 ns); the bits
-the slip brings in front of a burst are the idle line's ones.
+two word clocks after it ends (26.7 ns), which holds the last word's bits slipped by up to 15 UI (12.5 ns, with the
+slip's own clk300 register and the last nibble's 3.3 ns: 19.2 ns); the bits the slip brings in front of a burst are
+the idle line's ones.
 
 **The fine delay is a second dqs_dly (two instances at one code), not a block of its own.** What it must do: cover a
 quarter phase (416.75 ps) plus the sweep's run of three codes at every corner, and be fine against the placement's
@@ -82,10 +83,12 @@ Counts of clocks in this part are the logic's 75 MHz word clocks (13.3 ns); "a c
 
 **What write leveling cannot see: whole clocks.** The feedback repeats every clock (the DRAM samples a periodic CK),
 so the sweep finds the skew modulo one clock: a DRAM 1.2 clocks away is levelled to the CK edge 0.2 clocks after
-the start, one clock earlier than the edge that its write command (flying with CK) is taken on. The whole clocks need
-the written data read back (write training), which is not built; the slip's field (0..7 UI, through the WL
-register's override) can hold them once known. So no skew is "beyond the range" for the sweep: the logic bench's
-case of 2.2 clocks is levelled two clocks early without a flag, and its check that it is flagged is a listed miss.
+the start, one clock earlier than the edge that its write command (flying with CK) is taken on. Write training
+(ospod_wrtrain, design note "Write training") finds the whole clocks from a burst written and read back and adds
+them to the slip. Before it was built the logic bench's case of 2.2 clocks was levelled two clocks early without a
+flag and its check that it is flagged was a listed miss (wl_skew_beyond_range_flagged); that check no longer states
+the design and was replaced by the trained result (wt_trained_skew_3667ps, every corner), and a skew whose whole clocks the
+slip cannot hold is now flagged by write training (RANGE).
 
 ## What was run
 
@@ -108,7 +111,8 @@ data 5 UI later on every DQ); STUCK0, STUCK1 and NOISY flagged with the setting 
 | fast | 438 | 0 | 1 (the skew beyond the range) | 274 s |
 
 (run by hand on 2026-12-21, 00:53-01:13 UTC, on the sources of commit d4dcff4: the logic with wl_hold, WL_FIXED_PS
-2109.4 ps.) Over the 45 levelled runs of the three corners (power-up and CTRL.WRLVL) the strobe's edge landed 0.0 to
+2109.4 ps; the logic and bench as they were before write training: its results
+are in the design note "Write training".) Over the 45 levelled runs of the three corners (power-up and CTRL.WRLVL) the strobe's edge landed 0.0 to
 18.6 ps after CK's rising edge, each inside its check's window (up to 23.4-26.3 ps: a step at the code and 9 ps). The
 planted fault tests/faults/wl_strobe_no_slip.patch (the strobe's pattern not following the slip's parity) fails the
 case's checks (tests/test_wrlvl.py runs it on a copy of rtl/); it is not in sign-off's fault list.
@@ -206,5 +210,5 @@ multiplexer is not the select the byte will have.
   the DQ side of the clock path (the nine ser4s on the other dqs_dly instance) is not in the deck.
 - A select change with the DQ ser4s' dividers in the deck (the strobe's was followed across four changes, above),
   and the two delay-line instances' delay difference in mismatch (the DQ-to-DQS centring error).
-- Write training (the whole clocks of a skew; the DRAM's write path would have to store and return data).
+- Write training is built (design note "Write training"); its own gaps are listed there.
 
