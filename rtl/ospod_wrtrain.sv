@@ -58,7 +58,10 @@
 // Design choices: one write and one read find the offset, a second pair checks it (a wrong offset, or a slip that
 //   does not move the data as it should, fails here rather than in mission); the compare keeps only DQ0's 32 bits
 //   and a flag of equality for the others (not 256 bits), and scans them one bit a cycle (32 cycles) instead of a
-//   32-bit population count; the latency is measured on the framing hunt's burst, whose first word the gearbox marks,
+//   32-bit population count; the read is N_RD = 16 words, so that the burst's data (after the DRAM's preamble of the
+//   idle level) stand well before its end, where the read FIFO's tail is read (an 8-word read lost its last words in
+//   the FIFO's window test at a strobe path far slower than the hardware's: design note "Write training"); the
+//   latency is measured on the framing hunt's burst, whose first word the gearbox marks,
 //   rather than derived from the gate's position and the FIFO's depth, so that it follows them by construction.
 `default_nettype none
 
@@ -92,7 +95,7 @@ module ospod_wrtrain #(
     output logic [5+DLY_BITS:0]  setting
 );
 
-    localparam logic [7:0] SET = 8'd6, N_WR = 8'd6, GAP = 8'd8, N_RD = 8'd8, DRAIN = 8'd24,
+    localparam logic [7:0] SET = 8'd6, N_WR = 8'd6, GAP = 8'd8, N_RD = 8'd16, DRAIN = 8'd24,
                            RD_TMO = 8'd120;       // cycles: the latency's largest (62) and margin
     localparam logic [5:0] LAT_MAX = 6'd62;
     localparam logic [5:0] ONES = 6'd24;                 // the pattern's ones before its zeros
@@ -108,6 +111,7 @@ module ospod_wrtrain #(
     logic [5:0]  lat_cnt;
     // the readback
     logic        rd_seen;
+    logic [7:0]  rd_left;                               // clocks of the read level still to come
     logic [6:0]  rcnt;
     logic [31:0] r0;
     logic        same;
@@ -154,11 +158,16 @@ module ospod_wrtrain #(
             wr <= 1'b0; word <= 16'hFFFF; rd <= 1'b0; busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
             no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
             rd_seen <= 1'b0; rcnt <= '0; r0 <= '1; same <= 1'b1; n_ones <= '0; seen0 <= 1'b0; bad <= 1'b0;
+            rd_left <= '0;
         end else if (clr) begin
             st <= T_IDLE; wr <= 1'b0; word <= 16'hFFFF; rd <= 1'b0; busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
+            rd_left <= '0;
             no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
         end else begin
             cnt <= cnt + 1'b1;
+            // the read level: N_RD clocks from its start, whatever state the run has reached meanwhile
+            if (rd_left != 8'd0) rd_left <= rd_left - 1'b1;
+            else                 rd <= 1'b0;
             case (st)
                 T_IDLE: if (start) begin
                     busy <= 1'b1; done <= 1'b0; fail <= 1'b0; no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0;
@@ -176,10 +185,9 @@ module ospod_wrtrain #(
                     if (cnt == N_WR) begin cnt <= '0; st <= T_GAP; end
                 end
                 T_GAP: if (cnt == GAP) begin
-                    rd <= 1'b1; rd_seen <= 1'b0; rcnt <= '0; same <= 1'b1; cnt <= '0; st <= T_RD;
+                    rd <= 1'b1; rd_left <= N_RD - 8'd1; rd_seen <= 1'b0; rcnt <= '0; same <= 1'b1; cnt <= '0; st <= T_RD;
                 end
                 T_RD: begin
-                    if (cnt == N_RD - 8'd1) rd <= 1'b0;
                     if (cnt == RD_TMO) begin                // no word at the latency: a read that never came
                         no_match <= 1'b1; cnt <= '0; st <= T_DRAIN;
                     end

@@ -17,10 +17,10 @@ model; the transistor runs of write leveling put the rest of the path 562 ps apa
 controller's write latency, which is a whole number of clocks chosen so that the slowest path at zero skew is not
 late (up to one clock of rounding). That is 2 x (1.5 + 0.5 .. 1 + up to 1) clocks, up to 7 UI of whole clocks on top
 of the leveling's 0..3: more than 7. On the bench's own numbers (ospod.rtl.wt_reference, the Python twin, at the
-bench's write latency of 16 clocks) the trained slip reaches 8 at tt, slow and fast and 10 on the synthetic model at
-2.2 clocks of skew, 9 on fast over 0 to 3.7 ns of skew; with the latency one clock shorter (15, the least that keeps
-the slow corner's offset non-negative at zero skew on these models) it would still need 8 on the synthetic model at
-2.2 clocks. So SLIP is 4 bits (0..15 UI, 7.5 clocks), in WL, WL_FOUND and WT_FOUND (bits 13:10); ospod_tx_slip's
+bench's write latency of 16 clocks) the trained slip at 1.5 clocks of skew (2500 ps) is 7 / 6 / 7 at tt / slow /
+fast and 8 on the synthetic model, and at 2.2 clocks 8 / 8 / 9 and 10; with the latency one clock shorter (15, the
+least that keeps the slow model's offset non-negative at zero skew) the synthetic model would still need 8 at 2.2
+clocks. So SLIP is 4 bits (0..15 UI, 7.5 clocks), in WL, WL_FOUND and WT_FOUND (bits 13:10); ospod_tx_slip's
 window is five nibbles (20 bits, read from bit 16 - slip) instead of three. The write enables, on from the word clock
 where a write starts to two word clocks after it ends (26.7 ns), still hold the last word's bits slipped by 15 UI
 (12.5 ns, 19.2 ns with the slip's register and the last nibble's 3.3 ns).
@@ -42,8 +42,8 @@ where a write starts to two word clocks after it ends (26.7 ns), still hold the 
   ones: nothing taken, or data four clocks late; all zeros) reads as a shift, and up to 56 UI early the burst lies
   inside the zeros (all zeros) and later holds their end (zeros, then ones): no shift is mistaken for another.
 - **A pass.** The trial setting to the analog (6 clocks for ospod_regs to apply it on the quiet bus), the write
-  (6 words, through the write path, DBI off), 8 clocks, a read of 8 words (the bench's DRAM sends its data after 4
-  words of the idle level, as its other reads do), the two words of every DQ at WT_LAT and WT_LAT + 1 taken (DQ0's
+  (6 words, through the write path, DBI off), 8 clocks, a read of 16 words (the bench's DRAM sends its data after 4
+  words of the idle level, as its other reads do; the data stand 10 words before the read's end, below), the two words of every DQ at WT_LAT and WT_LAT + 1 taken (DQ0's
   32 bits kept, the others compared with them), DQ0's bits scanned one a cycle (ones then zeros, the count of
   ones), 24 clocks for the gate to close and the termination to go off.
 - **Two passes.** Pass 1 at the leveling's setting finds e; the candidate is its slip plus e. Pass 2 writes and
@@ -52,10 +52,10 @@ where a write starts to two word clocks after it ends (26.7 ns), still hold the 
   offset, DQs that disagree, or pass 2 not at offset 0), RANGE (slip + e outside 0..15; OFFSET keeps e). At power-up
   a failure stops the sequence in FAIL, as a leveling failure does; from CTRL.WRLVL it is flagged and the setting in
   force stays (WL_FOUND then shows the new leveling result, WT_FOUND and WL the old trained one).
-- **Cost.** About 85 clocks a pass plus the second framing: 2.9 us at power-up. In the flow: six new 16-bit
-  registers' worth of flops (DQ0's 32 bits, the candidate and trained settings, counters) and seven 16-bit
-  comparators, all on clk75 (13.3 ns); on clk300 the slip's window grows by two nibble registers a lane and its
-  multiplexer from 8 to 16 inputs.
+- **Cost.** About 95 clocks a pass plus the second framing: under 3.5 us at power-up. Logic (counted from the RTL):
+  about 135 flip-flops in ospod_wrtrain (DQ0's 32 bits, the pattern's word, the candidate and trained settings, the
+  counters) and seven 16-bit comparators, all on clk75 (13.3 ns); on clk300 the slip's window grows by two nibble
+  registers a lane (72 flip-flops over the nine lanes) and its multiplexer from 8 to 16 inputs.
 
 ## The DRAM's model in the logic bench (tb_byte's header, Bench.dram_write / dram_take)
 
@@ -88,16 +88,32 @@ words, then the training's. Fix: the sequence frames again after write training 
 real DRAM's would be), and tb_byte's record of a DQ starts again while a framing hunt looks for that DQ's burst; the
 record then holds the second framing's burst, which mission continues (the check unchanged).
 
+## A second failure: an 8-word read at the read FIFO's window edge
+
+`make test` on the first commit failed tests/test_rx_fifo.py's case fifo_inside (the strobe path made about 9 ns
+slower than the hardware's, so that D, the gate's opening to the dividers' first edge, starts 300 ps under the FIFO's
+bound of four clk300 periods and drifts away from it): write training flagged NO_MATCH at power-up and the sequence
+ended in FAIL. Its first pass read the burst back with the last bit of the data's second word wrong and the line
+frozen after it: at a D that large the read FIFO's handling of a burst's end (its entries read for READ_LAT cycles
+after the gate's close, then the des2 outputs) no longer holds the burst's last two words, and the 8-word read had
+put the data (words 4 and 5, after the bench's 4 words of preamble) right there. The hardware's D (2.0 to 8.0 ns) is
+far from it, and the long reads of framing and mission never showed it. Fix: the training read is 16 words, the data
+10 words before its end. Making it longer first left the read level high for good (it was lowered in the read's own
+state, which the run leaves once the words are taken: at 8 words that came later, at 16 not); the read level now has
+its own count (rd_left), whatever state the run is in. Both found by the bench before any commit of the fix; the
+results below are the fixed logic's.
+
 ## What was run
 
 **Logic bench** (`make logic CORNER=...`, Icarus under cocotb, three runs side by side; run by hand on 2026-12-21,
-05:47-06:09 UTC, on this note's commit's sources, other helpers' work sharing the machine):
+06:49-07:04 UTC, on the sources of the commit that fixes the read's length (the second failure above), other
+helpers' work sharing the machine; the first commit's runs, 05:47-06:09 UTC, gave the same checks and figures):
 
 | corner | checks | failures | listed misses | time (wall) |
 |---|---|---|---|---|
-| tt | 702 | 0 | 2 (the ZQ offset cases, model_synthetic +/-5 sigma) | 378 s bench, 6 min 20 s make |
-| slow | 508 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 237 s bench, 3 min 58 s make |
-| fast | 627 | 0 | 0 | 384 s bench, 6 min 25 s make |
+| tt | 702 | 0 | 2 (the ZQ offset cases, model_synthetic +/-5 sigma) | 261 s bench, 4 min 22 s make |
+| slow | 508 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 250 s bench, 4 min 11 s make |
+| fast | 627 | 0 | 0 | 280 s bench, 4 min 41 s make |
 
 Against the runs before write training (design note "Write leveling": 650 / 479 / 594 checks at run CI 19d7d01, 4 /
 5 / 1 listed misses) the listed miss wl_skew_beyond_range_flagged is gone at every corner: the 2.2-clock case is now
@@ -116,6 +132,15 @@ training.
 from CTRL.WRLVL, NO_MATCH and RANGE) on a copy of rtl/ with it; the clean copy passes every check, the faulty one
 fails wt_trained_skew_3667ps (the second pass reads back 8 UI off: NO_MATCH) and wt_write_lands_skew_3667ps. Not in
 sign-off's fault list.
+
+**Flow** (`make flow FLOW_THREADS=4`, then `make flow-judge`; run by hand on 2026-12-21, 06:10-06:33 UTC, on the
+sources of commit 59c29f1, the first commit of write training; other helpers' runs sharing the machine): setup slack
++0.063 ns at slow and +0.822 ns at fast, hold +0.215 / +0.049 ns, 0 routing violations, 0 slew and capacitance
+violations; 19,007 cells, 337,576 um^2 (run CI 19d7d01 before it: 17,912 cells, 315,310 um^2, setup +0.081 / +0.827
+ns, hold +0.104 / +0.011 ns); 1,312 s wall, 2,059 CPU-s. The slow corner's worst setup path is not the new logic's: it
+is a DQ gearbox's framing hunt into its clk300 word register (as before write training, 0.11 ns in the flow's own
+report without the derate), so the slip's paths (clk300) have at least that; ospod_wrtrain is on clk75, whose worst
+path (1.08 ns there) is write leveling's feedback from the read FIFO. Their own slacks were not listed.
 
 **Not run:** a transistor run (write training is logic; the slip's effect on the analog write path is the nibble
 stream's, which write leveling's transistor runs take at slip 0 only), and the half-rate bench with write training.
