@@ -43,9 +43,10 @@ where a write starts to two word clocks after it ends (26.7 ns), still hold the 
   inside the zeros (all zeros) and later holds their end (zeros, then ones): no shift is mistaken for another.
 - **A pass.** The trial setting to the analog (6 clocks for ospod_regs to apply it on the quiet bus), the write
   (6 words, through the write path, DBI off), 8 clocks, a read of 16 words (the bench's DRAM sends its data after 4
-  words of the idle level, as its other reads do; the data stand 10 words before the read's end, below), the two words of every DQ at WT_LAT and WT_LAT + 1 taken (DQ0's
-  32 bits kept, the others compared with them), DQ0's bits scanned one a cycle (ones then zeros, the count of
-  ones), 24 clocks for the gate to close and the termination to go off.
+  words of the idle level, as its other reads do; the data stand 10 words before the read's end, below), the two
+  words of every DQ at WT_LAT and WT_LAT + 1 taken (DQ0's 32 bits kept, the others compared with them), DQ0's bits
+  scanned one a cycle (ones then zeros, the count of ones), 24 clocks for the gate to close and the termination to
+  go off.
 - **Two passes.** Pass 1 at the leveling's setting finds e; the candidate is its slip plus e. Pass 2 writes and
   reads at the candidate and must read back at offset 0. Success: WT_FOUND = the candidate, in force (WL reads it,
   unless its override is on). Failures (WT_STATUS): NO_LAT (no latency measured), NO_MATCH (a readback matching no
@@ -117,15 +118,15 @@ helpers' work sharing the machine; the first commit's runs, 05:47-06:09 UTC, gav
 
 Against the runs before write training (design note "Write leveling": 650 / 479 / 594 checks at run CI 19d7d01, 4 /
 5 / 1 listed misses) the listed miss wl_skew_beyond_range_flagged is gone at every corner: the 2.2-clock case is now
-levelled modulo one clock and trained right (wt_trained_skew_3667ps, and its write lands on the expected word), which
-is what the design does; its old expectation (flagged) no longer states it. Over the three corners 60 training runs
-ended without a failure (every full case's power-up run and each wrlvl skew): offsets 2 to 10 UI, each equal to the
-Python twin's at the setting the leveling found; trained slips 3 to 10 (10: the synthetic model at 2.2 clocks; 8 at
-slow, 9 at fast, 10 at tt); read latency 10 to 12 word clocks; the 28 user writes after a run (wt_write_lands) stored
-by the DRAM from its expected edge on every DQ, the strobe 0.0 to +18.6 ps after it. Flagged with the setting kept at
-every corner: NO_MATCH (a DRAM that takes no write) and RANGE (7 clocks of skew: offsets 16 to 18 UI, slip 17 to 19);
-at power-up (`wt_beyond`, at tt on model_synthetic, at slow and fast on their model) RANGE and FAIL after read
-training.
+levelled modulo one clock and trained right (wt_trained_skew_3667ps, and its write lands on the expected word),
+which is what the design does; its old expectation (flagged) no longer states it. Over the three corners 60 training
+runs ended without a failure (every full case's power-up run and each wrlvl skew): offsets 2 to 10 UI, each equal to
+the Python twin's at the setting the leveling found; trained slips 3 to 10 (at most 8 at slow, 9 at fast, 8 on
+model_tt and 10 on the synthetic model at tt, both at 2.2 clocks); read latency 10 to 12 word clocks; the 28 user
+writes after a run (wt_write_lands) stored by the DRAM from its expected edge on every DQ, the strobe 0.0 to +18.6
+ps after it. Flagged with the setting kept at every corner: NO_MATCH (a DRAM that takes no write) and RANGE (7
+clocks of skew: offsets 16 to 18 UI, slip 17 to 19); at power-up (`wt_beyond`, at tt on model_synthetic, at slow and
+fast on their model) RANGE and FAIL after read training.
 
 **Planted fault** tests/faults/wt_slip_bit3_dropped.patch (the slip's top bit dropped in ospod_tx_slip, as a slip left
 3 bits wide would be): tests/test_wrtrain.py runs a short case (the synthetic model, power-up at zero skew, 2.2 clocks
@@ -133,14 +134,22 @@ from CTRL.WRLVL, NO_MATCH and RANGE) on a copy of rtl/ with it; the clean copy p
 fails wt_trained_skew_3667ps (the second pass reads back 8 UI off: NO_MATCH) and wt_write_lands_skew_3667ps. Not in
 sign-off's fault list.
 
-**Flow** (`make flow FLOW_THREADS=4`, then `make flow-judge`; run by hand on 2026-12-21, 06:10-06:33 UTC, on the
-sources of commit 59c29f1, the first commit of write training; other helpers' runs sharing the machine): setup slack
-+0.063 ns at slow and +0.822 ns at fast, hold +0.215 / +0.049 ns, 0 routing violations, 0 slew and capacitance
-violations; 19,007 cells, 337,576 um^2 (run CI 19d7d01 before it: 17,912 cells, 315,310 um^2, setup +0.081 / +0.827
-ns, hold +0.104 / +0.011 ns); 1,312 s wall, 2,059 CPU-s. The slow corner's worst setup path is not the new logic's: it
-is a DQ gearbox's framing hunt into its clk300 word register (as before write training, 0.11 ns in the flow's own
-report without the derate), so the slip's paths (clk300) have at least that; ospod_wrtrain is on clk75, whose worst
-path (1.08 ns there) is write leveling's feedback from the read FIFO. Their own slacks were not listed.
+**Flow** (`make flow FLOW_THREADS=4`, then `make flow-judge`; run by hand on 2026-12-21, 07:04-07:31 UTC, on the
+sources of commit cdc32e6, the read-length fix; other helpers' runs sharing the machine): setup slack +0.103 ns at
+slow and +0.822 ns at fast, hold +0.140 / +0.035 ns, 0 routing violations, 0 slew and capacitance violations; 19,335
+cells, 342,018 um^2; 1,272 s wall, 2,448 CPU-s. Before write training (run CI 19d7d01): 17,912 cells, 315,310 um^2,
+setup +0.081 / +0.827 ns, hold +0.104 / +0.011 ns. On the first commit (59c29f1, 06:10-06:33 UTC): setup +0.063 /
++0.822 ns, hold +0.215 / +0.049 ns, 0 violations, 19,007 cells, 337,576 um^2: the two netlists differ by a counter and
+a compare, so the 0.04 ns between their slow setups is placement (the known trap, in the notes of tool and kit
+traps: a routed slack of 0.1 ns is a property of one netlist's placement). At slow the flow's own report (without
+the derate) lists the worst paths of clk300 (a DQ gearbox's framing hunt into its word register, 0.16 ns) and of the
+read FIFO's path delay (0.11 ns),
+neither the new logic's; the slip's paths are clk300 paths and so have at least the former; ospod_wrtrain is on
+clk75, whose worst path (0.89 ns) is write leveling's feedback from the read FIFO. The new logic's own slacks were not
+listed.
+
+**Tests:** `make test` on commit cdc32e6 (07:04-07:12 UTC): 862 passed (on the first commit it failed
+tests/test_rx_fifo.py's fifo_inside: the second failure above).
 
 **Not run:** a transistor run (write training is logic; the slip's effect on the analog write path is the nibble
 stream's, which write leveling's transistor runs take at slip 0 only), and the half-rate bench with write training.
