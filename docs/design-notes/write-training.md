@@ -116,13 +116,13 @@ helpers' work sharing the machine; the first commit's runs, 05:47-06:09 UTC, gav
 | slow | 508 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 250 s bench, 4 min 11 s make |
 | fast | 627 | 0 | 0 | 280 s bench, 4 min 41 s make |
 
-Against the runs before write training (design note "Write leveling": 650 / 479 / 594 checks at run CI 19d7d01, 4 /
-5 / 1 listed misses) the listed miss wl_skew_beyond_range_flagged is gone at every corner: the 2.2-clock case is now
-levelled modulo one clock and trained right (wt_trained_skew_3667ps, and its write lands on the expected word),
-which is what the design does; its old expectation (flagged) no longer states it. Over the three corners 60 training
-runs ended without a failure (every full case's power-up run and each wrlvl skew): offsets 2 to 10 UI, each equal to
-the Python twin's at the setting the leveling found; trained slips 3 to 10 (at most 8 at slow, 9 at fast, 8 on
-model_tt and 10 on the synthetic model at tt, both at 2.2 clocks); read latency 10 to 12 word clocks; the 28 user
+Against the runs before write training (run CI 19d7d01, in the README: 650 / 479 / 594 checks, 4 / 5 / 1 listed
+misses at tt / slow / fast) the listed miss wl_skew_beyond_range_flagged is gone at every corner: the 2.2-clock case
+is now levelled modulo one clock and trained right (wt_trained_skew_3667ps, and its write lands on the expected
+word), which is what the design does; its old expectation (flagged) no longer states it. Over the three corners 60
+training runs ended without a failure (every full case's power-up run and each wrlvl skew): offsets 2 to 10 UI, each
+equal to the Python twin's at the setting the leveling found; trained slips 3 to 10 (at most 8 at slow, 9 at fast, 8
+on model_tt and 10 on the synthetic model at tt, both at 2.2 clocks); read latency 10 to 12 word clocks; the 28 user
 writes after a run (wt_write_lands) stored by the DRAM from its expected edge on every DQ, the strobe 0.0 to +18.6
 ps after it. Flagged with the setting kept at every corner: NO_MATCH (a DRAM that takes no write) and RANGE (7
 clocks of skew: offsets 16 to 18 UI, slip 17 to 19); at power-up (`wt_beyond`, at tt on model_synthetic, at slow and
