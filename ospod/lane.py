@@ -654,19 +654,26 @@ class BitEnergies:
     transition_j: float   # more, for a UI whose bit differs from the one before (J)
     offset_ui: float      # where bit k's UI starts at the supplies: T0 + (offset + k) UI
     rms_j: float          # the fit's residual over the UIs fitted (J)
+    spill_j: float = 0.0  # of a low bit's energy, what falls in the next UI (J): the edges' tail past their UI
 
 
 def bit_energies(wave, sent, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
     """Each DQ slice's energy (VDD, VDDQ and its far termination, as write_energy takes them) in UI k, e_k,
-    against bit k's level and change, one fit for DQ0 and DQ1 together:
+    against bit k's level and change and the level of the bit before, one fit for DQ0 and DQ1 together:
 
-        e_k = E_1 + (E_0 - E_1) [b_k = 0] + E_t [b_k != b_(k-1)]                       (J)
+        e_k = E_1 + (E_0 - E_1 - S) [b_k = 0] + S [b_(k-1) = 0] + E_t [b_k != b_(k-1)]      (J)
+
+    S is the part of a low bit's energy that falls in the next UI: where an edge's current takes longer than its UI
+    to settle (the slow corner's edges), the UI after a fall draws less than a steady 0 and the UI after a rise more
+    than a steady 1, by the same S, so that over a stream a low bit still costs E_0 - E_1 more than a high one and a
+    change E_t more (without S, a tail of an edge past its UI is read as a negative E_t). The fit runs
 
     over bits first_bit .. (the last whose UI the run holds), bit k's UI starting at T0 + (offset + k) UI for the
-    offset (in steps of 1/per_ui UI, 0 .. offsets_ui UI) whose least-squares fit leaves the least residual among the
-    physical ones, E_0 > E_1 and E_t >= 0. On PRBS7 a change at bit k is bit k + 6 (b_(k+7) = b_k ^ b_(k+1)), so the
-    fit at offset + 6 UI leaves almost the same residual with E_0 = E_1 and E_t < 0: the physical condition picks the
-    offset, and the physical fit must leave at most 1.25 times the least residual of any fit plus 2 % of the mean
+    offset (in steps of 1/per_ui UI, 0 .. offsets_ui UI) whose least-squares fit is physical (E_0 > E_1, E_t >= 0,
+    0 <= S <= E_0 - E_1), close to the least residual of any fit (below), and, of those, has the least S (a fraction of
+    a UI of offset and S describe the same stream; the least S puts each bit's energy in its own UI). On PRBS7 a
+    change at bit k is bit k + 6 (b_(k+7) = b_k ^ b_(k+1)), so the fit at offset + 6 UI leaves almost the same
+    residual with E_0 = E_1 and E_t < 0: the physical condition picks the offset, and the physical fit must leave at most 1.25 times the least residual of any fit plus 2 % of the mean
     energy a UI at its own offset (else the energies are not a POD driver's). Returns BitEnergies; MeasureError if
     no offset gives a physical fit that close, or for missing waveforms."""
     names = [f"i({s}_{dq})" for dq in SEEDS for s in ("vdd", "vddq", "vtt")]
@@ -677,7 +684,7 @@ def bit_energies(wave, sent, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
     power = {dq: -(wave[f"i(vdd_{dq})"] * vdd + (wave[f"i(vddq_{dq})"] + wave[f"i(vtt_{dq})"]) * vddq) for dq in sent}
     sent = {dq: np.asarray(bits) for dq, bits in sent.items()}
     every = np.arange(first_bit, min(len(bits) for bits in sent.values()))
-    best, least, mean = None, np.inf, 0.0           # mean: the mean energy a UI at the best physical fit's offset
+    fits, least = [], np.inf                        # the physical fits with the mean energy a UI at each one's offset
     for step in range(offsets_ui * per_ui + 1):
         offset = step / per_ui
         ks = every[T0 + (offset + every + 1) * UI <= t[-1]]
@@ -687,20 +694,27 @@ def bit_energies(wave, sent, vdd, vddq, first_bit=30, offsets_ui=24, per_ui=8):
         rows, energies = [], []
         for dq, bits in sent.items():
             energies.append(np.trapezoid(np.interp(grid, t, power[dq]), grid, axis=1))
-            rows.append(np.column_stack([np.ones(len(ks)), bits[ks] == 0, bits[ks] != bits[ks - 1]]).astype(float))
+            rows.append(np.column_stack([np.ones(len(ks)), bits[ks] == 0, bits[ks - 1] == 0,
+                                         bits[ks] != bits[ks - 1]]).astype(float))
         a, e = np.vstack(rows), np.concatenate(energies)
-        (one, more, change), *_ = np.linalg.lstsq(a, e, rcond=None)
-        rms = float(np.sqrt(np.mean((a @ np.array([one, more, change]) - e) ** 2)))
+        coefficients, *_ = np.linalg.lstsq(a, e, rcond=None)
+        one, own, spill, change = coefficients
+        more = own + spill                           # a low bit's energy over a stream, above a high one's
+        rms = float(np.sqrt(np.mean((a @ coefficients - e) ** 2)))
         least = min(least, rms)
-        if more > 0 and change >= 0 and (best is None or rms < best.rms_j):
-            best = BitEnergies(float(one), float(one + more), float(change), offset, rms)
-            mean = float(np.mean(np.abs(e)))
-    if best is None:
-        raise measure.MeasureError("bit_energies: no offset gives a fit with E_0 > E_1 and E_t >= 0")
-    if best.rms_j > 1.25 * least + 0.02 * mean:
+        if more > 0 and change >= 0 and 0 <= spill <= more:
+            fits.append((BitEnergies(float(one), float(one + more), float(change), offset, rms, float(spill)),
+                         float(np.mean(np.abs(e)))))
+    if not fits:
+        raise measure.MeasureError("bit_energies: no offset gives a fit with E_0 > E_1, E_t >= 0 and 0 <= S <= E_0 - E_1")
+    close = [fit for fit, mean in fits if fit.rms_j <= 1.25 * least + 0.02 * mean]
+    if not close:
+        best = min(fits, key=lambda item: item[0].rms_j)[0]
         raise measure.MeasureError(f"bit_energies: no offset gives a physical fit (E_0 > E_1, E_t >= 0) near the best: "
                                    f"{best.rms_j * 1e12:.3f} pJ of residual against {least * 1e12:.3f}")
-    return best
+    # A fraction of a UI of offset and the spill S describe the same stream: of the close fits, the one whose UIs hold
+    # their own bits' energy best (the least S; the earlier offset of two equal)
+    return min(close, key=lambda fit: (fit.spill_j, fit.offset_ui))
 
 
 def dbi_statistics(beats=16 * 4096, seed=1):
@@ -891,6 +905,7 @@ def run(folder, codes, plan=None, directions=("write", "read")):
                                                  dbi_statistics())
             figures |= {"write_energy_one_pj": fit.one_j * 1e12, "write_energy_zero_pj": fit.zero_j * 1e12,
                         "write_energy_transition_pj": fit.transition_j * 1e12, "write_energy_fit_rms_pj": fit.rms_j * 1e12,
+                        "write_energy_spill_pj": fit.spill_j * 1e12,
                         "write_energy_random_pj_per_bit": random * 1e12, "write_energy_dbi_random_pj_per_bit": dbi * 1e12}
         else:
             figures |= judge_read(wave, sent, plan, vdd)

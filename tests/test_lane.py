@@ -669,9 +669,10 @@ def test_corner_table_refuses_a_missing_or_garbled_vddq(monkeypatch, damage):
 # ---------------------------------------------------------------- the write energy a UI: one, zero, change
 
 
-def _slices(sent, one, zero, change, offset_ui, end_bits=168, dt=5e-12):
-    """Supply currents whose energy in bit k's UI (from T0 + (offset + k) UI) is one + (zero - one)[b_k = 0] +
-    change[b_k != b_(k-1)], all on each slice's VDD at 1.2 V."""
+def _slices(sent, one, zero, change, offset_ui, end_bits=168, dt=5e-12, spill=0.0):
+    """Supply currents whose energy in bit k's UI (from T0 + (offset + k) UI) is one + (zero - one - spill)[b_k = 0] +
+    spill[b_(k-1) = 0] + change[b_k != b_(k-1)], all on each slice's VDD at 1.2 V (spill: the part of a low bit's
+    energy drawn in the next UI, as the far termination's current comes a flight time after the driver's)."""
     t = np.arange(0.0, lane.T0 + end_bits * lane.UI, dt)
     wave = {"time": t}
     for dq, bits in sent.items():
@@ -679,7 +680,8 @@ def _slices(sent, one, zero, change, offset_ui, end_bits=168, dt=5e-12):
         k = np.floor((t - lane.T0) / lane.UI - offset_ui).astype(int)
         inside = (k >= 1) & (k < len(bits))
         kk = np.clip(k, 1, len(bits) - 1)
-        energy = one + (zero - one) * (bits[kk] == 0) + change * (bits[kk] != bits[kk - 1])
+        energy = (one + (zero - one - spill) * (bits[kk] == 0) + spill * (bits[kk - 1] == 0)
+                  + change * (bits[kk] != bits[kk - 1]))
         wave[f"i(vdd_{dq})"] = -np.where(inside, energy / lane.UI, 0.0) / 1.2
         wave[f"i(vddq_{dq})"] = np.zeros_like(t)
         wave[f"i(vtt_{dq})"] = np.zeros_like(t)
@@ -695,6 +697,19 @@ def test_bit_energies_known_answer_and_the_prbs7_alias_refused():
     assert got.offset_ui == pytest.approx(5.25)
     assert got.one_j == pytest.approx(2e-12, rel=0.02) and got.zero_j == pytest.approx(11e-12, rel=0.02)
     assert got.transition_j == pytest.approx(0.5e-12, rel=0.1)
+
+
+def test_bit_energies_with_a_low_bit_spilling_into_the_next_ui():
+    # 4 pJ of each low bit's 11 drawn in the UI after it: the fit takes it as S and keeps E_0, E_1 and E_t
+    wave = _slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25, spill=4e-12)
+    got = lane.bit_energies(wave, SENT, 1.2, 1.2)
+    assert got.offset_ui == pytest.approx(5.25)
+    assert got.spill_j == pytest.approx(4e-12, rel=0.05)
+    assert got.one_j == pytest.approx(2e-12, rel=0.02) and got.zero_j == pytest.approx(11e-12, rel=0.02)
+    assert got.transition_j == pytest.approx(0.5e-12, rel=0.1)
+    # none spilled: S is 0 and the offset the true one, not one a fraction of a UI away with S > 0
+    none = lane.bit_energies(_slices(SENT, 2e-12, 11e-12, 0.5e-12, 5.25), SENT, 1.2, 1.2)
+    assert none.spill_j == pytest.approx(0.0, abs=0.1e-12) and none.offset_ui == pytest.approx(5.25)
 
 
 def test_bit_energies_with_zeros_cheaper_than_ones_has_no_physical_fit():
