@@ -81,10 +81,10 @@ wrlvl-switch: setup
 # The strobe gate's retimer and the gate-training sampler on transistors (circuits/gate_retimer.sp, kit cells): the
 # bench's quadrature clocks and clk300, the logic's dqs_gate register, the retimer at each of the eight phases, dqs_rx
 # on GATE and DQSU, a kit flop's setup and hold, and the sampler's turn against a DRAM-like strobe; eleven ngspice
-# runs, two at a time (about 20 CPU minutes a corner). Results: build/gate_retimer/CORNER/results.md.
+# runs, two at a time (JOBS=1: one; about 20 CPU minutes a corner). Results: build/gate_retimer/CORNER/results.md.
 .PHONY: gate-retimer
 gate-retimer: setup
-	$(PY) -m ospod.gate_retimer --corner $(CORNER) --out build/gate_retimer/$(CORNER)
+	$(PY) -m ospod.gate_retimer --corner $(CORNER) --jobs $(or $(JOBS),2) --out build/gate_retimer/$(CORNER)
 
 # The RTL through Verilator's lint with every warning on (verilator --lint-only -Wall, top ospod_byte): clean, or the
 # target fails (tests/test_lint.py runs the same; a machine without verilator fails it).

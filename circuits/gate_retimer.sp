@@ -26,9 +26,10 @@
 *     odd phases   F1 on CK270 (Q1 -> first CK270 edge, 1250 ps after the clk300 edge), F3 on CK90, F5 on CK270,
 *                  F7 on CK90
 *   so F_k's output changes at the clk300 edge + 833 ps + k x 416.75 ps + its clock-to-output. A quarter-period
-*   transfer (417 ps) does not fit a kit flop's clock-to-output and setup at slow (about 0.36 + 0.2 ns in the kit's
-*   Liberty), a half period does with some 250 ps to spare; the hold side has a half period and more in every
-*   transfer but S1's (a clk300 register to a clk300 register, as inside the logic).
+*   transfer (417 ps) would leave no margin at slow (a kit flop's clock-to-output and setup there, 231.6 + 179.9 ps
+*   on the bench's aperture run, are 5.5 ps short of it before any clock skew); a half period leaves about
+*   400 ps; the hold side has a half period and more in every transfer but S1's (a clk300 register to a clk300
+*   register, as inside the logic).
 *   The select: two sg13g2_mux4_1 (F0..F3 and F4..F7 on PH0, PH1) and an sg13g2_mux2_2 on PH2 (GATE). A data
 *   multiplexer behind the flops rather than a clock multiplexer in front of one flop: gate_ph changes only while
 *   no read is in flight, so the data path sees no select change in use, and a clock multiplexer would add its
@@ -46,8 +47,9 @@
 * Sizes (kit cells; no sizes of the block's own):
 *   dfrbpq_1 for every flop: each drives one kit input and a short wire (under 10 fF); the kit's smallest flop.
 *   mux4_1 for the first select level (its X drives one mux2 input), mux2_2 for the last: GATE carries dqs_rx's
-*   GATE pin (the gate latch's two NOR inputs and an inverter, a few fF), the sampler's clock pin and the wire to
-*   the receiver (20 fF in the bench, estimated), which the _2 drive takes with edges under 100 ps at slow.
+*   GATE pin (the gate latch's two NOR inputs and an inverter, a few fF by estimate), the sampler's clock pin and
+*   the wire to the receiver (20 fF in the bench, estimated): GATE's 20-80 % edges 88 / 78 ps at tt, 118 / 108 ps
+*   at slow, 67 / 61 ps at fast (rising / falling, the runs below).
 *   Junction areas: in the kit cells' own netlists (sg13g2_stdcell.spice gives AS/AD/PS/PD for every device).
 *
 * Estimated wire loads (0.2 fF/um of minimum-width metal, a compact block of fifteen cells about 45 x 15 um):
@@ -58,8 +60,13 @@
 *   GATE inside the block to the sampler: 5 um -> 1 fF; DQSU in the block 5 um -> 1 fF; the tie net 2 fF.
 *   The wires outside (dqs_gate from the logic, GATE to dqs_rx, DQSU from dqs_rx) are the deck's.
 *
-* Simulated (schematic; ospod/gate_retimer.py, `make gate-retimer CORNER=...`): see the design note
-*   "Gate retimer and sampler on transistors" for the figures of each corner and phase and what was not run.
+* Simulated (schematic; ospod/gate_retimer.py, `make gate-retimer CORNER=...`, 2026-12-21, tt / slow / fast): GATE
+*   rises 4677.9 / 4886.2 / 4543.1 ps after the clk300 edge that launched dqs_gate at gate_ph 0, its fall's
+*   latency 47 / 69 / 27 ps longer than its rise's; 410.5 to 418.3 ps a phase step; setup margin at least 526.9 /
+*   398.8 / 610.5 ps, hold margin at least 222.8 / 312.9 / 165.4 ps (S1, on the bench's logic flop); the sampler
+*   reads 1 where DQSU rose at least 95.7 / 138.2 / 69.8 ps before GATE's edge, 0 otherwise; 150 / 133 / 170 uW.
+*   Every figure per phase, the latency against the logic bench's model and what was not run: design note
+*   "Gate retimer and sampler on transistors".
 *
 .subckt gate_retimer DQS_GATE CLK300 CK0 CK90 CK180 CK270 PH0 PH1 PH2 DQSU GATE GSAMP VDD VSS
 XTIE rb VDD VSS sg13g2_tiehi

@@ -13,7 +13,7 @@ The retimer has a supply of its own (its current is the block's power).
 
 Runs at a corner (two at a time):
 - aperture: one kit flop (sg13g2_dfrbpq_1) on CK0, its D from a kit buffer toggling every clock period plus 1.5 ps,
-  so that D's edge walks through the clock edge from 450 ps before it to 300 ps after: the flop's setup and hold
+  so that D's edge walks through the clock edge from about 650 ps before it to 400 ps after: the flop's setup and hold
   times by a 10 % push-out of its clock-to-output (aperture());
 - phase PH (0..7): three openings of dqs_gate, two clk300 cycles each; GATE's rising and falling edges against
   the clk300 edge that launched dqs_gate's (gate_delays), against the logic bench's model PH x 416.75 ps + 170 ps
@@ -64,7 +64,10 @@ APERTURE_PROBES = ["v(ck0)", "v(ad)", "v(aq)"]
 PHASE_OPENINGS = [(3, 2), (7, 2), (11, 2)]        # (first clk300 cycle, cycles open)
 COARSE_DELTAS_PS = [500.0 - 50.0 * i for i in range(25)]        # +500 .. -700 ps
 FINE_POINTS, FINE_STEP_PS = 27, 2.0  # 52 ps: the coarse step and a fine step either side
-APERTURE_START_PS, APERTURE_WALK_PS, APERTURE_CYCLES = -450.0, 1.5, 500
+# the walk's D edge against the clock edge at the buffers' inputs: -650 to +400 ps; the buffers move it by up to about
+# 100 ps a corner (at slow the clock's buffers are the later: -547 to +194 ps was measured on a walk from -450 ps)
+APERTURE_START_PS, APERTURE_WALK_PS, APERTURE_CYCLES = -650.0, 1.5, 700
+APERTURE_FAR_EARLY_S, APERTURE_FAR_LATE_S = 400e-12, 150e-12   # the reference edges: D this far before or after
 
 
 class RetimerError(RuntimeError):
@@ -247,13 +250,13 @@ def transfer(t, data, clock, vdd, t_start):
     return window.setup_s, window.hold_s
 
 
-def aperture(t, clock, d, q, vdd, pushout=PUSHOUT, far_s=200e-12):
+def aperture(t, clock, d, q, vdd, pushout=PUSHOUT, far_early=APERTURE_FAR_EARLY_S, far_late=APERTURE_FAR_LATE_S):
     """A flop's setup and hold times from a run whose D edge walks through its clock edge. For each rising clock
     crossing c (but the first and last), o = the nearest D crossing less c; the value Q takes after c (read half a
     period after it), against D's value after that crossing ("new") and before it ("old"), and Q's clock-to-output
     (its crossing after c). setup: -(the largest o such that every edge with o' <= o took the new value within
-    1 + pushout of the median clock-to-output of edges with o' < -far_s); hold: the least o such that every edge
-    with o' >= o took the old value within 1 + pushout of the median of edges with o' > far_s. Each for D rising
+    1 + pushout of the median clock-to-output of edges with o' < -far_early); hold: the least o such that every
+    edge with o' >= o took the old value within 1 + pushout of the median of edges with o' > far_late. Each for D rising
     and falling. Returns {"setup_rise_s", "setup_fall_s", "hold_rise_s", "hold_fall_s", "tcq_s"}. Raises
     RetimerError when either end holds fewer than four edges of each direction or a reference edge is wrong."""
     level = vdd / 2
@@ -278,8 +281,8 @@ def aperture(t, clock, d, q, vdd, pushout=PUSHOUT, far_s=200e-12):
     out, tcq = {}, []
     for direction, rising in (("rise", True), ("fall", False)):
         mine = sorted((r for r in rows if r[1] == rising), key=lambda r: r[0])
-        early = [r for r in mine if r[0] < -far_s]
-        late = [r for r in mine if r[0] > far_s]
+        early = [r for r in mine if r[0] < -far_early]
+        late = [r for r in mine if r[0] > far_late]
         if len(early) < 4 or len(late) < 4:
             raise RetimerError(f"D {direction}: {len(early)} edges far before the clock and {len(late)} far after "
                                "(4 each needed)")

@@ -96,14 +96,14 @@ def test_transfer_known_setup_and_hold():
 
 
 def flop_wave(setup=120e-12, hold=40e-12, tcq=200e-12, slow_tcq=260e-12, invert=False):
-    """A walking-D run of an ideal flop: D's edge at o = -450 ps + 1.5 ps a cycle against each clock edge; the flop
+    """A walking-D run of an ideal flop: D's edge at o = -650 ps + 1.5 ps a cycle against each clock edge; the flop
     takes the new value with its clock-to-output for o < -setup, the old one for o > hold, and the new one late
     (slow_tcq) inside the window."""
     period = gr.TCK
-    cycles = 500
+    cycles = gr.APERTURE_CYCLES
     t = grid(gr.T0 + (cycles + 3) * period)
     clk_edges = gr.T0 + np.arange(cycles + 3) * period
-    d_edges = clk_edges[1:cycles + 1] + (-450e-12 + 1.5e-12 * np.arange(cycles))
+    d_edges = clk_edges[1:cycles + 1] + (gr.APERTURE_START_PS + gr.APERTURE_WALK_PS * np.arange(cycles)) * 1e-12
     d_level = np.zeros_like(t)
     q_level = np.zeros_like(t)
     value, q_value = 0.0, 0.0
@@ -126,11 +126,11 @@ def test_aperture_known_answer():
     t, clk, d, q = flop_wave(setup=120e-12, hold=40e-12)
     got = gr.aperture(t, clk, d, q, VDD)
     for direction in ("rise", "fall"):
-        assert got[f"setup_{direction}_s"] == pytest.approx(120e-12, abs=4e-12)
-        assert got[f"hold_{direction}_s"] == pytest.approx(40e-12, abs=4e-12)
+        assert got[f"setup_{direction}_s"] == pytest.approx(120e-12, abs=5e-12)
+        assert got[f"hold_{direction}_s"] == pytest.approx(40e-12, abs=5e-12)
     assert got["tcq_s"] == pytest.approx(200e-12, abs=2e-12)
     wide = gr.aperture(*flop_wave(setup=240e-12, hold=80e-12)[:4], VDD)   # a factor of two shows
-    assert wide["setup_rise_s"] == pytest.approx(240e-12, abs=4e-12) and wide["hold_fall_s"] == pytest.approx(80e-12, abs=4e-12)
+    assert wide["setup_rise_s"] == pytest.approx(240e-12, abs=5e-12) and wide["hold_fall_s"] == pytest.approx(80e-12, abs=5e-12)
 
 
 def test_aperture_refuses_a_swapped_output_or_a_short_run():

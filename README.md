@@ -454,6 +454,7 @@ sign-off.
 | pad_esd (drawn) | PAD RX VDDQ VSS | the kit's bondpad (80 um, TopMetal2) and 2 kV ESD diodes (diodevdd_2kv, diodevss_2kv) on PAD, where the driver's strap lands (the label CORE: sign-off's LVS takes no second port on one net); the receivers' branch RX behind an rppd (about 199 ohm) and two small diodes (dantenna, dpantenna), the secondary protection of the slicers' and dqs_rx's gates; the ZQ pin's RX unconnected; drawn by `layout/pad_esd.py`, extracted by `layout/pad_esd_extract.py` (the kit's KLayout deck for the ESD devices) | 137.5 / 139.9 / 136.1 fF at the bond pad and 0.071 ohm to the landing (signoff/pad_esd.toml, extracted); DQ pin capacitance with the driver hi-Z 0.759 / 0.768 / 0.752 pF (bench cpin by hand, 2026-12-21) |
 | zq_replica (drawn) | ZQ ZM PUCAL0..3 PDCAL0..3 PHASE SWAP EN CLK CMP VDD VDDQ VSS | ZQ (the ZQ pin, on its pad_esd's PAD) to a replica pull-down; a second pull-down replica and a pull-up replica on node M (port ZM, for the bench); every leg gate gated by its branch enable (EN and PHASE), the rppd reference's taps VL = VDDQ/2 - 0.002 VDDQ and VH = VDDQ/2 + 0.0085 VDDQ with a foot switch, two levels of transmission gates (PHASE, then SWAP) into zq_cmp with a MIM on each input, its output taken from the other latch side with SWAP = 1 (CMP keeps its sense); drawn by `layout/zq_replica.py` with the array's leg | see Results (signoff/zq_replica.toml) |
 | dqs_rx | DQS_T DQS_C IBIAS EN GATE DQSR DQSU VDD VSS | NMOS pair, tail gated by EN (the receiver's enable), two inverters, a transmission gate controlled by a latch of GATE that takes GATE only while the strobe is low (an early strobe-high detector and the path's own output close it), an undriven-strobe detector; DQSU the ungated output | 237 / 239 ps (tt), 306 / 315 (slow), 197 / 192 (fast), 49-73 ps more than without the gate (benches/dqsrx_tt.sp, 2026-12-21); EN low: DQSR below 0.2 uV, tail off; the gate sweeps: see the design note "dqs_rx: a strobe gate that cuts no runt pulse" (a few-ps aperture left, pending dqs-gate-aperture) |
+| gate_retimer (kit cells) | DQS_GATE CLK300 CK0 CK90 CK180 CK270 PH0 PH1 PH2 DQSU GATE GSAMP VDD VSS | the strobe gate's retimer: dqs_gate on the next clk300 edge (S1), two chains of half-period transfers onto the eight quarter phases of 600 MHz, two sg13g2_mux4_1 and an sg13g2_mux2_2 on gate_ph (GATE, to dqs_rx); the gate-training sampler, a kit flop on GATE with D = DQSU (GSAMP) | GATE 4.68 / 4.89 / 4.54 ns after dqs_gate's launching edge at gate_ph 0 (tt / slow / fast), 410.5-418.3 ps a phase; setup margin at least 399 ps; the sampler turns with DQSU 96 / 138 / 70 ps before GATE (make gate-retimer, 2026-12-21; design note "Gate retimer and sampler on transistors"; the lane's read deck keeps GATE high, pending gate-retimer) |
 | dqs_dly | IN DLY0..DLY5 OUT OUTB IBIAS VDD VSS | six current-starved stages in three pairs with switched cap_cmim loads; bits 0-2 binary, 3-5 thermometer (monotonic by construction); bias mirror 1.0 u / 0.5 u long; its bias lines on MIM and 1600 um^2 gate-oxide decoupling each (no start-up drift) | step at most 15.6 / 22.8 / 15.5 ps, range 935 / 1055 / 903 ps (more than 1 UI) at tt / slow / fast, monotonic (sign-off bench `dqsdly`, reltol 1e-3); delay drift after a static strobe 1-2 ps in 80 ns (was 19-22); OUT loaded with 60 fF, four phase-detector flip-flops' D pins among them; 8 mismatch seeds at tt: step at most 19.2 ps, range 901-945 ps, all monotonic |
 | vref_dac | CODE0..CODE5 EN VREF VDDQ VSS | 150-unit rppd ladder with an NMOS foot switch (EN low in idle: no current), 64:1 transmission-gate tree on VDDQ levels, six VDD-to-VDDQ level shifters, 4 pF decoupling | 0.48 to 0.90 VDDQ in 8 mV steps; code 33 = 0.840 V at tt; 40.3 uA (48 uW; the header gave the bench's two DACs' 80.6 uA until 2026-12-19); the foot switch lifts a tap by at most 0.65 mV; wake-up from idle to half a step 223-361 ns over the corners; error at either split supply within 0.01 mV of matched supplies |
 | slicer | INP INN CLK Q QB VDD VSS | StrongARM with an 8/0.4 u NMOS pair and an SR latch | untrimmed offset, 16 fixed-seed samples at tt: mean +0.62 mV, sigma 8.22 mV (sign-off bench `slicer`) |

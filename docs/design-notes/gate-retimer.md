@@ -1,0 +1,157 @@
+# Gate retimer and sampler on transistors
+
+**What it is for.** ospod_gate places the strobe gate by training (design note "Gate training: the strobe gate placed
+in the preamble"): dqs_gate, a clk300 register, gives the coarse position, and the analog side retimes it onto one of
+the eight 417-ps quarter phases of 600 MHz in a clk300 period (gate_ph[2:0]) to make dqs_rx's GATE; the sampler, a
+kit flip-flop on GATE's rising edge with D = dqs_rx's DQSU, gives gsamp, from which the logic finds the strobe's
+first rising edge. The logic bench modelled both: GATE = dqs_gate delayed by gate_ph x 416.75 ps + a flop's 170 ps,
+and the sampler taking DQSU at GATE's edge. This note is the first transistor run of both (schematic, kit cells).
+
+## Design (circuits/gate_retimer.sp)
+
+- **A second retiming stage is needed, and it must be a 300 MHz one.** The flow times dqs_gate as a clk300 output
+  with 30 % of the period outside (flow/ospod_byte.sdc, output delay 1.0 ns; minimum 0): it may settle anywhere from
+  its launching edge to 2.33 ns after it. A flop on a 600 MHz phase samples twice in a clk300 period, 1.667 ns apart,
+  so one of its edges always lies inside that 2.33-ns span: no quarter phase can take dqs_gate itself with margin at
+  every arrival that the flow allows (and the phase-0 flop would sample on the very edge that launched dqs_gate).
+  S1, a kit sg13g2_dfrbpq_1 on clk300, takes dqs_gate at the clk300 edge after its launching one (as the SDC's
+  comment on dqs_gate already says: "take it from the next clk300 edge on"): 1.0 ns of setup budget at the latest
+  arrival, and a clk300-to-clk300 hold like any inside the logic.
+- **Two chains of half-period transfers.** From S1's output, F0 on CK180 (833 ps after the clk300 edge) and F1 on
+  CK270 (1250 ps), then F2 (CK0), F4 (CK180), F6 (CK0) from F0 and F3 (CK90), F5 (CK270), F7 (CK90) from F1, each
+  a kit flop on the phase 180 degrees after its source's. A quarter-period transfer (417 ps) would leave no margin
+  at slow: a kit flop's clock-to-output and setup there are 231.6 + 179.9 = 411.5 ps (measured below), 5.5 ps short
+  of 417 before any clock skew; a half period leaves about 400 ps.
+- **The select is a data multiplexer behind the flops**: two sg13g2_mux4_1 (F0..F3, F4..F7 on gate_ph[1:0]) and an
+  sg13g2_mux2_2 on gate_ph[2], whose output is GATE (dqs_rx's GATE pin, the sampler's clock and 20 fF of estimated
+  wire). gate_ph changes only with no read in flight, so no select change meets a passing edge; a clock
+  multiplexer in front of one flop would have to change its select with the clocks running.
+- **The sampler** is a kit dfrbpq_1 clocked by GATE, D = DQSU, in the same block (it belongs to GATE's edge).
+- Every flop's reset is tied high: the chain holds only delayed copies of dqs_gate, which is low in reset, and
+  flushes within two clk300 periods once the clocks run.
+
+**Failure met on the way: unequal loads at the chains' ends.** The first run at tt (2026-12-21) put PH 6 only 401 ps
+after PH 5 (and PH 7 after PH 6 as much early): F6 and F7 end their chains and drove only their multiplexer input, so
+they switched about 15 ps sooner than F0..F5, which also drive the next flop's D. Fix: a dummy kit flop on each
+(XD6, XD7, D from F6 / F7, clock tied low by a tie cell, output open) and the chain link's wire: the step is 417.1 ps
+at tt since. A bench failure too: lane.clock's sine at 300 MHz made the bench's clk300 cross 46 ps after CK0 at tt
+(the slower input edge into the same buffers); clk300's sine has twice the amplitude since, the same slope at the
+crossing as CK0's: 2.7 ps apart at tt.
+
+## The bench (ospod/gate_retimer.py, `make gate-retimer CORNER=...`)
+
+Each deck: the bench's quadrature clocks as `make wrlvl` makes them (ospod.lane.clock) and clk300 made alike; the
+logic's dqs_gate register (a kit dfrbpq_1 on clk300, its D from a bench PWL through a kit buffer: the logic's next
+state), 20 fF of estimated wire to the retimer; gate_retimer with gate_ph from kit tie cells; dqs_rx (EN from a tie
+cell, the bench's ideal 50 uA of bias) with GATE from the retimer and DQSU into the sampler; the DRAM's strobe a
+bench PWL pair at POD levels (low 0.4 VDDQ, high VDDQ, 200 ps edges, as benches/dqsrx_tt.sp). Ideal elements are the
+bench's only: the clock sines before their kit buffers, the PWLs before the kit buffer, the strobe (the DRAM is a
+bench model), the bias. Eleven runs a corner:
+- a kit flop's setup and hold (one dfrbpq_1 on CK0, D walking through the clock edge 1.5 ps a cycle over about
+  -650 to +400 ps): the least D-before-clock time with the new value taken within 10 % of the far-setup
+  clock-to-output, and the least D-after-clock time with the old value so taken;
+- one run at each gate_ph (three openings of two clk300 cycles): GATE's edges against the clk300 edge that launched
+  dqs_gate's (the figure the logic bench models), every transfer on the chain to that phase's flop with its setup and
+  hold time available (ospod.measure.capture_window) and the margin against the flop's times; the sampler reads 0 at
+  every opening (the strobe held in its preamble);
+- the sampler at PH 0, twice: one-cycle openings every two clk300 cycles, each with one strobe cycle whose first
+  rising crossing comes DELTA after GATE's rising edge (planned from the phase run, measured on the run), 25 DELTAs
+  50 ps apart from +500 to -700 ps, then 27 DELTAs 2 ps apart across the first pass's turn.
+
+## Results (schematic, kit cells; 2026-12-21, `make gate-retimer CORNER=tt / slow / fast` on this branch)
+
+The kit flop (sg13g2_dfrbpq_1, the walk's slews and 5 fF): setup 123.8 / 116.1 ps (D rising / falling), hold -52.0 /
+-20.0 ps, clock-to-output 165.8 ps at tt; 179.9 / 168.1, -72.0 / -27.1, 231.6 ps at slow; 89.6 / 74.6, -35.7 /
+-14.6, 122.3 ps at fast.
+
+GATE's edges after the clk300 edge that launched dqs_gate's (ps; spread over the three openings at most 2.3 ps rising,
+0.2 ps falling):
+
+| gate_ph | tt rise | tt fall | slow rise | slow fall | fast rise | fast fall | logic bench's model |
+|---|---|---|---|---|---|---|---|
+| 0 | 4677.9 | 4725.9 | 4886.2 | 4955.6 | 4543.1 | 4570.6 | 170.0 |
+| 1 | 5094.4 | 5141.8 | 5302.5 | 5371.1 | 4959.5 | 4986.6 | 586.8 |
+| 2 | 5511.3 | 5558.1 | 5719.5 | 5787.2 | 5376.5 | 5403.0 | 1003.5 |
+| 3 | 5928.9 | 5974.6 | 6137.8 | 6203.8 | 5793.7 | 5819.6 | 1420.3 |
+| 4 | 6341.2 | 6390.1 | 6548.2 | 6619.0 | 6207.0 | 6235.3 | 1837.0 |
+| 5 | 6757.6 | 6806.1 | 6964.7 | 7034.7 | 6623.7 | 6651.5 | 2253.8 |
+| 6 | 7174.8 | 7222.4 | 7382.0 | 7450.9 | 7040.6 | 7067.9 | 2670.5 |
+| 7 | 7592.5 | 7639.1 | 7800.3 | 7867.6 | 7457.9 | 7484.6 | 3087.3 |
+
+- Steps between phases 410.5 to 418.3 ps (the bench's clocks: 416.67 ps): within 1.7 ps of it but 3 -> 4 (412.3 /
+  410.5 / 413.3 ps at tt / slow / fast: the multiplexer's two halves, one mux4 for the other and the mux2's A1 for
+  its A0) and up to 418.3 ps at slow.
+- Latency: at tt PH 0 rises 4677.9 ps after its launching edge = one clk300 period (3333.3, S1) + half a 600 MHz
+  period (833.3, F0 on CK180) + 2.7 ps of bench clock skew + F0's clock-to-output 182.6 ps + the two multiplexers
+  325.6 ps (falling: 174.8 + 381.8 ps). The fall's latency is 47 / 69 / 27 ps longer than the rise's (tt / slow /
+  fast, means over the phases), mostly the multiplexers'. GATE's 20-80 % edges: 88 / 78 ps (rising / falling) at
+  tt, 118 / 108 at slow, 67 / 61 at fast.
+- Margins (setup available less the flop's setup time, hold available less its hold time, each the worse of D
+  rising and falling): least setup margin 526.9 / 398.8 / 610.5 ps (the half-period links; F1's three-quarter
+  link 834 ps at slow); least hold margin 222.8 / 312.9 / 165.4 ps, S1's (dqs_gate from the bench's logic flop,
+  its own clock-to-output, 203 / 286 / 151 ps of hold available on one clock node); every other link has over 550 ps
+  of hold margin. The same at every phase: the flops of both chains toggle whatever gate_ph is.
+- S1 against the flow's budget instead of the bench's flop (the flop's times against the SDC's numbers, not a
+  simulated arrival): setup margin 876.2 / 820.1 / 910.4 ps (dqs_gate 1.0 ns before S1's edge), hold margin
+  20.0 / 27.1 / 14.6 ps (dqs_gate changing at the edge itself): thin, and it holds only while the logic's
+  clk300 at dqs_gate's register and at S1 are the same edge (no skew in the bench).
+- The sampler (PH 0): reads 0 at every opening whose strobe edge came later than the turn (to +500 ps after GATE:
+  the preamble) and 1 at every one before it, turning once: at the strobe pins' first rising crossing 327.4 / 435.3 /
+  264.9 ps before GATE's rising edge (read 1 at -328.4 / -436.3 / -265.8 ps, 0 at -326.5 / -434.3 / -263.9 ps),
+  which is dqs_rx's DQSU delay (232-233 / 297-298 / 195-198 ps) and DQSU's rising edge 95.7 / 138.2 / 69.8 ps
+  before GATE's: the sampler's setup at GATE's own edge. In the phase runs it read 0 at all 24 openings a corner.
+- The retimer's supply: 149.5-150.0 / 132.7-133.8 / 169.5-171.3 uW (S1 at 300 MHz and eight flops at 600 MHz, the
+  multiplexers, the sampler and the two dummies; the clock buffers are the bench's).
+- CPU: 1246 / 1194 / 1302 s a corner (the sampler's two runs about 45 %).
+
+## Against the logic bench's model, for the merger (tests/logic/ is not changed here)
+
+- GATE comes 4.50-4.51 ns later than the model at tt (rising; 4.55-4.56 ns falling), 4.71-4.72 (4.78-4.79) at slow,
+  4.37 (4.40) at fast: the model's 170 ps is not realizable, since dqs_gate itself may settle as late as 2.33 ns. The
+  logic bench should take GATE = dqs_gate's launching edge + gate_ph x 416.67 ps + TCQ_RISE on the rise and +
+  TCQ_FALL on the fall, TCQ_RISE = 4676.5 / 4884.3 / 4541.9 ps and TCQ_FALL = 4723.9 / 4952.9 / 4569.0 ps at tt / slow /
+  fast (the means over the eight phases of the table above less gate_ph x 416.67 ps).
+- What that moves in the logic's own windows (design note "Gate training", figures of the logic bench at 170 ps;
+  each moved by the retimer's added latency, an estimate, not a run):
+  - the read FIFO's D (dqs_gate's edge to each divider's first edge), 2.0 to 8.0 ns over every code and corner with
+    the model, becomes about 6.4 to 12.7 ns (fast's and slow's latency): past READ_LAT 3's late end (13.33 - 1.3 =
+    12.0 ns) at slow; the bench cases' 7.40 ns at slow would be 12.1 ns. READ_LAT 4's window (3.3 to 15.4 ns)
+    holds both ends.
+  - the dividers' reset, two clk300 cycles (6.67 ns) after dqs_gate falls: the burst's last DQSD edge, 6.36 ns after
+    dqs_gate's fall at slow with the model, comes about 11.1 ns after it with the measured fall: the reset would cut
+    the burst's last edges. It needs four clk300 cycles (13.3 ns) or more.
+  - training: the sampler takes DQSU as it was its setup (95.7 / 138.2 / 69.8 ps) before GATE's edge, and the
+    gate closes (TCQ_FALL - TCQ_RISE) later than it opens against the model: the opening lands up to that setup
+    nearer the first edge (by construction 417 - s to 834 - s before it instead of 417 to 834 ps), and the close up
+    to s + (TCQ_FALL - TCQ_RISE) later: the logic bench's least close before the postamble's end (622 / 240 / 134 ps
+    at tt / slow / fast, with its 300 ps of drift) would become about 479 / 33 / 37 ps. Thin at slow and
+    fast; a close one fine step earlier than the opening's, or a multiplexer with balanced edges, would give it back.
+- gsamp: the sampler's output changes only at GATE's rising edges, as the logic's two-flop synchroniser assumes.
+
+## Not run or not modelled
+
+- The lane's read deck does not hold the retimer or the sampler: it keeps dqs_rx's EN and GATE high for the whole
+  read, so no run has GATE from the retimer against the channel's strobe (signoff/pending, gate-retimer).
+- The logic's clock tree: the bench's clk300 reaches the logic's flop and S1 on one node, 2.7 ps from CK0; the skew
+  of the logic's tree against the quadrature clocks eats S1's hold margin directly and F0's setup.
+- Mismatch, supply noise, temperature other than the corners', the extracted layout (not drawn; wire loads
+  estimated).
+- gate_ph changing with the clocks running; the sampler on an undriven strobe (the receiver's glitches before the
+  preamble) and its metastable resolution (ospod_gate's synchroniser); the sampler at phases other than 0 (its path
+  is GATE's, the same cell at every phase).
+- The logic bench, the read FIFO's READ_LAT and div_rn with the measured latency (the figures above are estimates
+  from the logic bench's figures and this run's).
+
+## What was run (2026-12-21, on this branch, the note's commit: the circuit and bench as committed there; the
+circuit's header comments edited after the runs)
+
+- `make gate-retimer CORNER=tt JOBS=1`, `CORNER=slow JOBS=1`, `CORNER=fast JOBS=1` (two corners side by side, two
+  simulations at a time; results in build/gate_retimer/CORNER/results.md and results.json): every figure above.
+  An earlier run of each corner, before the dummy loads (tt: the unequal step above) or before the aperture run's
+  walk was widened (slow: its walk of -450 to +300 ps did not reach 150 ps after the clock edge there, the run
+  stopped with "D rise: 0 edges far after"; fast: the same phase and sampler figures to the printed digit), is not
+  used.
+- `.venv/bin/python -m pytest -q tests/test_gate_retimer.py`: 11 passed (known answers for GATE's delays, the
+  transfers, the aperture and the sampler's turn, each with a factor of two; a GATE inverted, a flop's output
+  inverted and a sampler that reads 1 in the preamble fail; missing edges and probes fail).
+- Not run: the logic bench (no RTL or logic-bench change here), the lane, the flow, sign-off.
