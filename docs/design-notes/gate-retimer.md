@@ -154,4 +154,5 @@ circuit's header comments edited after the runs)
 - `.venv/bin/python -m pytest -q tests/test_gate_retimer.py`: 11 passed (known answers for GATE's delays, the
   transfers, the aperture and the sampler's turn, each with a factor of two; a GATE inverted, a flop's output
   inverted and a sampler that reads 1 in the preamble fail; missing edges and probes fail).
+- `make test` (the whole pytest tests): 877 passed, 387 s; `make lint`: clean (no RTL change here).
 - Not run: the logic bench (no RTL or logic-bench change here), the lane, the flow, sign-off.
