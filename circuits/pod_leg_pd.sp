@@ -24,8 +24,8 @@
 *        contacts, 8.1 mA: the contacts bind, at 7.95 of 8.1 mA in the pull-up leg). The length follows
 *        the width, to keep about 124 ohm. The former 18 um was sized from the project's own 0.3 mA/um
 *        bound (design note driver-rppd-density).
-*   XMM  main NMOS w=5.28u (4 fingers of 1.32u) l=0.13u, and
-*   XMC0..3 w=0.8u/1.6u/3.2u/6.4u (1/2/4/8 fingers of the 0.8u unit) l=0.13u: sized together so that the
+*   XMM  main NMOS w=5.2u (4 fingers of 1.30u) l=0.13u, and
+*   XMC0..3 w=0.8u/1.5u/3.0u/6.0u (one 0.8u finger; 1/2/4 fingers of 1.5u) l=0.13u: sized together so that the
 *        code the ZQ search ends at lies inside 2..13, and its crossing of the target inside 2.5..13.5,
 *        in every case of `make leg-range` (the 45 calibration cases, process tt ss ff sf fs x VDD = VDDQ
 *        1.14/1.2/1.26 V x 0/27/95 degC, and VDD 1.14 / VDDQ 1.26 and 1.26 / 1.14 at the slow and the fast
@@ -42,12 +42,26 @@
 *        by about 0.5 code at the fast end and 0.8 at the slow; widths on a 10 nm grid). Steps
 *        at the target, drawn leg, 0.5 VDDQ: 6.6 ohm slow, 10.1 tt, 17.0 fast (they were 5.7 / 8.9 / 13.2
 *        with the 5.8u main FET and the 0.68u unit, whose crossings ran from 2.2 to 14.8: the search ended
-*        at code 14 at ss, VDD 1.14 / VDDQ 1.26, 95 degC). The finger widths follow the PCell's contacts: a
-*        1.32u finger has four to a column (1.30u has three), which carry 0.29 mA each at the rule's
-*        largest current; a 0.8u finger has two, 0.34 mA each in the inner columns of XMC1..3, 12 % over
-*        the 0.3 mA of a contact (layout/pod_legs.py's header gives every figure). Unit finger for ratio
-*        matching; minimum length everywhere: smallest gate and drain capacitance for a given conductance.
-*        FET width in all 17.28 um (16.0 before).
+*        at code 14 at ss, VDD 1.14 / VDDQ 1.26, 95 degC). The finger widths follow the PCell's contacts, one
+*        column of 0.16 um contacts at a 0.34 um pitch along a finger: a 1.32u finger has four (1.30u three), a
+*        1.5u four, a 0.8u two. The fingers are drawn apart (layout/pod_legs.py: each finger its own source and
+*        drain column), so that a column carries one finger's current; at the rule's condition (fast, the
+*        whole VDDQ across the leg, each FET at the code where its current is largest) a contact carries at
+*        most 0.24 mA in XMM and 0.21 mA in XMC0..3 (0.3 mA rated). XMM was 4 x 1.32u (four contacts a
+*        column, which two fingers shared): the split fingers' extra contacts took 1 to 3 ohm out of the
+*        drawn leg, and 4 x 1.30u puts its crossings back within 0.2 code of the former drawing's (design
+*        note "pod_legs: the leg array's layout repairs"). The calibration weights 2, 4 and 8 were
+*        2, 4 and 8 fingers of 0.8u, whose inner columns (shared by two fingers, two contacts) carried 0.34 mA
+*        a contact at code 15 and up to 0.42 mA at their own worst codes; now 1, 2 and 4 fingers of 1.5u. A
+*        1.5u finger conducts as two 0.8u fingers at tt (the narrow-width effect: one 1.6u finger conducts 7 %
+*        more than two 0.8u fingers at tt, 6 % at fast, 8 % at slow; 1.5u gives 0.999 / 0.987 / 1.005 of
+*        them at tt / fast / slow, Vgs = VDD, Vds 0.1 to 0.5 V, a scratch deck on the kit's models,
+*        2026-12-21), so the steps stay and the remaining error moves the crossings away from the range's ends
+*        (weaker units at fast, where the crossing is lowest, stronger at slow, where it is highest). The
+*        weight-1 finger stays 0.8u (at tt a 1.5u finger conducts 2.00 times it). Minimum length everywhere:
+*        smallest gate and drain capacitance for a given conductance. as/ad/ps/pd: 0.34u of diffusion a
+*        side a finger (each finger its own source and drain).
+*        FET width in all 16.5 um (17.28 before the split fingers).
 *
 * Wire loads: none in this cell. The leg is drawn as part of pod_legs (the leg array's layout), whose
 *   extraction carries its wires; the earlier estimate (5 fF on X, the strap from the resistor head to the
@@ -77,9 +91,9 @@
 *
 .subckt pod_leg_pd DQ G CAL0 CAL1 CAL2 CAL3 VSS
 XR1 DQ X VSS rppd w=9.2u l=4.11u b=0
-XMM X G VSS VSS sg13_lv_nmos w=5.28u l=0.13u ng=4 as=1.3992p ad=1.0032p ps=10.04u pd=6.8u
+XMM X G VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=4 as=1.768p ad=1.768p ps=13.12u pd=13.12u
 XMC0 X CAL0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
-XMC2 X CAL2 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-XMC3 X CAL3 VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+XMC1 X CAL1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMC2 X CAL2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMC3 X CAL3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
 .ends pod_leg_pd

@@ -37,6 +37,11 @@
 * summed again (the strap and the resistor heads were not moved). The rows, each leg searched against the
 * bench 240 ohm: pull-down 244.4 / 241.0 / 248.4 ohm and pull-up 254.3 / 240.4 / 254.0 ohm at tt / slow /
 * fast (the leg farthest from 240 ohm); the seven legs of a side within 0.38 ohm of each other at one code.
+* After the layout repairs (design note "pod_legs: the leg array's layout repairs": the NMOS fingers drawn apart,
+* double guard rings, dummy resistors XRD0..3; `signoff run signoff/pod_legs.toml`, 2026-12-21, by hand): drc
+* clean, lvs 88 devices and 73 ports, area 4921.3 um^2 (145.6 x 33.8 um), wiring 650.8 fF (2888 resistors), DQ's
+* 55.8 fF; the extraction holds 249 devices (231 MOS, 18 rppd; 294 before). Rows: pull-down 244.2 / 248.4 / 248.9
+* ohm and pull-up 254.2 / 240.4 / 254.0 ohm at tt / slow / fast.
 *
 .subckt pod_legs DQ
 + PU0G PU0C0 PU0C1 PU0C2 PU0C3 PU1G PU1C0 PU1C1 PU1C2 PU1C3
@@ -61,4 +66,9 @@ XLD3 DQ PD3G PD3C0 PD3C1 PD3C2 PD3C3 VSS pod_leg_pd
 XLD4 DQ PD4G PD4C0 PD4C1 PD4C2 PD4C3 VSS pod_leg_pd
 XLD5 DQ PD5G PD5C0 PD5C1 PD5C2 PD5C3 VSS pod_leg_pd
 XLD6 DQ PD6G PD6C0 PD6C1 PD6C2 PD6C3 VSS pod_leg_pd
+* The dummy resistors at both ends of each resistor row (the legs' rppd, every terminal on VSS).
+XRD0 VSS VSS VSS rppd w=9.2u l=4.11u b=0
+XRD1 VSS VSS VSS rppd w=9.2u l=4.11u b=0
+XRD2 VSS VSS VSS rppd w=9.2u l=4.11u b=0
+XRD3 VSS VSS VSS rppd w=9.2u l=4.11u b=0
 .ends pod_legs

@@ -20,7 +20,9 @@ and extra decks (latch-up rules LU.a/c/c1/d/d1 none); LVS a match, 84 devices (1
 ports; pex 500 fF and 2850 resistors of wiring; 3375 um^2 (121.0 x 27.9 um). The extraction is flat and
 splits every FET into its fingers (280 devices where the schematic has 70 instances).
 
-Left over the ratings: at the largest leg current (about 8 mA: fast corner, the whole VDDQ across the leg,
+Left over the ratings (repaired on 2026-12-21: design note "pod_legs: the leg array's layout repairs", where the
+NMOS fingers are drawn apart, the array has double guard rings and dummy resistors, and every FET is checked at
+its own worst code): at the largest leg current (about 8 mA: fast corner, the whole VDDQ across the leg,
 every calibration FET on) the kit PCell's own diffusion contacts on the NMOS main FET carry 0.32 mA each,
 about 7 % over the 0.3 mA of a contact (SG13G2 Process Specification, section 2.15); every wire and via that
 the script draws is inside its rating (the script's header). At the codes that calibration finds, the

@@ -141,3 +141,12 @@ pad_esd, which the benches put in front of ZQ, is not drawn, so every zqrep row 
 (sign-off's rule for a configuration of kind analog); drawing it (its ESD diodes need the project's own extraction,
 tool-traps note) or listing the rows in signoff/pending is open. signoff/ospod.toml still simulates zq_replica from
 its schematic. The drawn comparator keeps an offset of about 2.7 mV at tt, cancelled by the chopping to first order.
+
+## After the leg array's repairs (2026-12-21)
+
+The replica's three legs follow layout/pod_legs.py's leg (design note "pod_legs: the leg array's layout
+repairs"): the NMOS fingers drawn apart (main 4 x 1.30 um, calibration 0.8 um and 1, 2, 4 fingers of 1.5 um) and
+the FETs 1.3 um further from the strap (the gap where the array has its inner isolator); the gate rows, the
+ladder and the MIMs moved with the leg's outer tie strip, as the script's levels follow it. The replica draws no
+isolator rings (its gate rows use the legs' outer guard strips as their rails): pending zqrep-latchup-rings. The
+figures of the whole configuration on this drawing are in that note.
