@@ -68,8 +68,9 @@
 *   five drains, about 20 um of 1.5 um-wide metal) left with it, as a drawn block's estimates do. X is a
 *   low-impedance node (the FETs to the rail, the resistor to DQ).
 *
-* Simulated (`make leg-range`, run by hand on 2026-12-20 on these sources: one leg of pod_legs, DQ forced,
-* gate and codes at VDD, the ideal search with the reference 0.0085 VDDQ below VDDQ/2, target 232.0 ohm):
+* Simulated (`make leg-range`, run by hand on 2026-12-20 on the sources before the layout repairs, main 4 x 1.32u
+* and calibration 1/2/4/8 fingers of 0.8u with shared columns: one leg of pod_legs, DQ forced, gate and codes at
+* VDD, the ideal search with the reference 0.0085 VDDQ below VDDQ/2, target 232.0 ohm):
 *   RON at 0.5 VDDQ, codes 0..15, schematic:
 *     tt   356 319 291 269 251 237 225 216 208 201 195 190 185 181 178 175 ohm
 *     slow 491 436 394 360 333 311 293 277 264 253 244 235 228 222 216 211 ohm

@@ -50,6 +50,9 @@ OPEN_OHM = 1e12          # a bench resistor 'removed'
 HELD_OHM = 1e-3          # a bench source's series resistor 'connected'
 OFF_STOP_S = 400e-9     # the disabled replica: the ladder's MIMs charge to VDDQ through XRA1 (about 12 ns a time constant) before the end
 OFF_MAX_STEP_S = 10e-9  # its largest step: after EN's fall only the ladder's charging moves
+OFF_RELTOL = 1e-4       # ngspice's reltol for that transient alone (default 1e-3): its CLK pulse decides at the found
+                        # codes, close to the comparator's threshold, and at slow on the repaired leg array's drawing
+                        # (2026-12-21) the default let the step collapse there ("timestep too small" at 1.44 ns on ZQ)
 EN_FALL_S = 3e-9        # EN falls here: after the last decision's CLK pulse (it falls at 2.45 ns) and its read
 
 
@@ -99,7 +102,7 @@ def body():
               f"alter rmf = {OPEN_OHM:g}"]
     # disabled, the codes kept: a last decision (one CLK pulse with EN high, as the calibration's last try leaves
     # the latch), EN's fall, then the currents with CLK low at the end
-    lines += [f"tran 20p {OFF_STOP_S:.6g} 0 {OFF_MAX_STEP_S:.6g}",
+    lines += [f"option reltol={OFF_RELTOL:g}", f"tran 20p {OFF_STOP_S:.6g} 0 {OFF_MAX_STEP_S:.6g}",
               "let last = length(time) - 1", "let i_vddq = -i(vddq)[last]", "let i_vdd = -i(vdd)[last]",
               "let i_src = -i(vsrc)[last]", "print i_vddq i_vdd i_src", "destroy all"]
     lines += ["print vm", ".endc", ".end"]

@@ -215,6 +215,9 @@ def test_zqrep_body_searches_each_side_in_both_orders():
     # the measurement sources stay open during the search and are closed one at a time afterwards
     assert body.index("alter rzf = 0.001") > body.index("echo zqcode pu")
     assert body.index("alter rmf = 0.001") > body.index("alter rzf = 1e+12")
+    # the tighter tolerance holds for the disabled replica's transient only, after every try of the search
+    assert body.count("option reltol=0.0001") == 1
+    assert body.index("option reltol=0.0001") > body.index("print i_off") and body.index("tran 20p 4e-07") > body.index("option reltol")
 
 
 # ---------------------------------------------------------------- real runs (ngspice, about 30 s)

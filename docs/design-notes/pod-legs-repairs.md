@@ -114,6 +114,40 @@ The pull-up legs did not change; the slow pull-down ends a code lower, within it
 side stay within 0.36 ohm of each other at one code. The bench's CPU time: 73.7 / 72.7 / 62.0 s at tt / slow / fast
 (two cores shared by the three corners), against 65.0 / 67.1 / 64.2 s in run CI 19d7d01.
 
+## The ZQ replica on the repaired legs
+
+`signoff run signoff/zq_replica.toml` (the whole configuration, 2026-12-21, two cores, 11.7 minutes): DRC no
+violation, LVS 151 devices and 18 ports, 5746.9 um^2 (was 5632.5: the legs' rows 1.3 um further out), 404.5 fF and
+1643 resistors of wiring, the fault zq_ladder_decimal caught (zqrep_pu_0p5 184.7 ohm at tt), SIGNOFF PASS.
+
+| row | tt before -> after | slow | fast |
+|---|---|---|---|
+| zqrep_pd_0p5 (216-264 ohm) | 244.21 -> 243.99 (code 5) | 240.88 -> 239.87 (11) | 248.24 -> 248.78 (2) |
+| zqrep_pu_0p5 (216-264 ohm) | 239.72 -> 239.70 (6) | 233.00 -> 232.99 (12) | 253.91 -> 253.90 (2) |
+| zqrep_off_current (at most 5 uA) | 0.0038 -> 0.0038 | 0.0064 -> 0.0067 | 0.0088 -> 0.0090 |
+| zqrep_pd_0p5_mismatch, mean -/+ 3 sigma at tt | 240.83..247.55 -> 240.32..248.47 | | |
+| zqrep_pu_0p5_mismatch | 237.58..242.84 -> 227.75..255.02 | | |
+
+The pull-up's mismatch band widened because 2 of the 16 samples (5 and 7) now end at pull-up code 5 (252.0 and
+253.4 ohm) instead of 6 (about 240 ohm), where all 16 ended before: the search's one-sided answer near a code
+boundary, a step of about 12 ohm at tt; the row keeps 9 ohm to its limit. The bench's CPU time: 31.4 / 31.5 / 29.1
+s at tt / slow / fast and 24 to 32 s a mismatch sample (before: 31.8 / 37.0 / 32.1 s).
+
+### A failure met on the way: the bench's last transient at slow
+
+- What was seen: the first whole run on the repaired drawing failed zqrep at slow (so zqrep_pd_0p5, zqrep_pu_0p5
+  and zqrep_off_current had no slow value, and the fault, whose row then failed without it, could catch nothing):
+  ngspice's "timestep too small; time = 1.44073e-09 ... trouble with node zq" in the deck's last transient, the
+  disabled replica's (ospod/zqrep.py: one CLK pulse with EN still high at the found codes, EN's fall at 3 ns, the
+  currents at 400 ns); every try of the search before it had run.
+- Cause: that CLK pulse decides at the found codes, where the comparator's input is within a step of its
+  threshold, so the latch regenerates slowly, and under ngspice's default tolerance (reltol 1e-3, KLU) the step
+  collapsed there. The same deck cut to that transient (scratch runs, 6 s each) failed the same way with the
+  largest step at 10 ns and at 1 ns; it ran with the sparse solver instead of KLU (5.6 nA from VDDQ and VDD)
+  and with reltol 1e-4 (5.9 nA).
+- Fix: `option reltol=1e-4` (OFF_RELTOL) before that transient only; the search's tries keep the defaults. The
+  whole configuration then passed at every corner and sample (above).
+
 ## Not done here
 
 - The ZQ replica's legs are the array's legs (the same FETs and the 1.3 um gap between the X head and the guard
@@ -121,4 +155,4 @@ side stay within 0.36 ohm of each other at one code. The bench's CPU time: 73.7 
   under and over the legs' guard rings and use their outer strips as their VSS / VDDQ rails, and XPDZ is tied to the
   ZQ pad. Double rings there (item 5) need those rows redrawn with rails of their own; left open (signoff/pending:
   zqrep-latchup-rings).
-- The array's DQ pin capacitance, the lane and the model stage were not rerun on the repaired array.
+- The lane, the model stage and the rows of signoff/ospod.toml were not rerun on the repaired array.
