@@ -88,7 +88,11 @@ every terminal on VSS); sign-off's LVS drops shorted dummies from both sides, an
 
 ## What the drawing and the runs give
 
-| | before (run CI 19d7d01's build, /work/ciU2) | after (`signoff run signoff/pod_legs.toml`, 2026-12-21) |
+`signoff run signoff/pod_legs.toml` (the whole configuration, 2026-12-21, two cores, 5.3 minutes): lock, drc (no
+violation in the kit's decks), lvs, pex, spec and faults pass (the fault pod_legs_open_gate_stub, regenerated on
+this script with the same slip, caught by lvs at PD3C2), SIGNOFF PASS.
+
+| | before (run CI 19d7d01's build, /work/ciU2) | after (that run) |
 |---|---|---|
 | outline | 121.04 x 28.16 um, 3408.5 um^2 | 145.6 x 33.8 um, 4921.3 um^2 |
 | LVS | 84 devices, 73 ports | 88 devices (the 4 dummies), 73 ports |
@@ -111,8 +115,9 @@ The rows (bench `legs`: each drawn leg's code searched against the bench 240 ohm
 | legs_ron_pu_0p5 (216-264 ohm) | 254.27 -> 254.25 (code 5) | 240.43 -> 240.41 (code 11) | 254.01 -> 254.00 (code 2) |
 
 The pull-up legs did not change; the slow pull-down ends a code lower, within its 7 ohm step. The seven legs of a
-side stay within 0.36 ohm of each other at one code. The bench's CPU time: 73.7 / 72.7 / 62.0 s at tt / slow / fast
-(two cores shared by the three corners), against 65.0 / 67.1 / 64.2 s in run CI 19d7d01.
+side stay within 0.36 ohm of each other at one code. The bench's CPU time: 71.2 / 70.6 / 75.8 s at tt / slow / fast
+(two cores shared by the three corners), against 65.0 / 67.1 / 64.2 s in run CI 19d7d01: the extraction has 15 %
+fewer devices but as many wire resistors (2888 against 2912).
 
 ## The ZQ replica on the repaired legs
 
