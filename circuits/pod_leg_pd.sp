@@ -89,6 +89,11 @@
 *   every RON inside its row (design note "driver: the legs' code range over supply, temperature and process").
 *   Current with the whole VDDQ across the leg at code 15, schematic: 5.73 mA tt, 3.98 mA slow, 7.37 mA fast
 *   (0.80 mA/um of rppd width; 24.6 contacts' worth at 0.3 mA); drawn: 5.57 / 3.90 / 7.13 mA.
+* On these sources and the repaired drawing (`make leg-range`'s commands by hand, 2026-12-21, the Makefile's taps
+* 0.002 / 0.0085 VDDQ, target 238.1 ohm): the drawn leg's crossings 2.25 to 12.19 (the former drawing at the same
+* taps 2.23 to 12.36; at the 0.0085 tap above, 2.64 to 13.04 against 2.62 to 13.22), codes 2 to 12; schematic
+* 1.86 to 11.66. Current at code 15, whole VDDQ across, schematic fast: 7.32 mA (design note "pod_legs: the leg
+* array's layout repairs").
 *
 .subckt pod_leg_pd DQ G CAL0 CAL1 CAL2 CAL3 VSS
 XR1 DQ X VSS rppd w=9.2u l=4.11u b=0

@@ -50,8 +50,20 @@ each, which the split columns allow) put the drawn leg back: at the six extreme 
 `make leg-range`'s decks on this extraction, 2026-12-21) the pull-down crossings are 2.25 / 2.63 / 4.13 / 12.19 /
 11.26 / 5.50 (ff VDD 1.26 / VDDQ 1.14 0 degC, ff 1.26 V 0 degC, ff 1.26 V 95 degC, ss VDD 1.14 / VDDQ 1.26 95 degC,
 ss 1.14 V 95 degC, tt 1.2 V 27 degC) against the former drawing's 2.23 / 2.61 / 4.11 / 12.36 / 11.41 / 5.52, and
-the ff 1.26 V 95 degC pull-up ends at 243.8 ohm again. The PMOS contacts were inside their rating (its width is
-twice the NMOS's for the same current) and stay the kit's shared-column PCells.
+the ff 1.26 V 95 degC pull-up ends at 243.8 ohm again. (These crossings are at the reference taps of the Makefile
+and of the drawn replica, VL 0.002 VDDQ under VDDQ/2 and VH 0.0085 over it; the code range recorded in
+circuits/pod_leg_pd.sp, 2.62 to 13.22, was at a VL tap of 0.0085, at which the former drawing gives those figures
+again from the same tables, and the repaired one 2.64 to 13.04. At the present taps the former drawing already
+crossed below 2.5 at the fast split, 2.23: the leg's sizing for the present taps is not this repair's.) The PMOS contacts were inside their rating (its width is
+two and a half times the NMOS's for about the same current) and stay the kit's shared-column PCells.
+
+`make leg-range` on the repaired drawing (its commands by hand, two jobs, 2026-12-21, 59 minutes on a loaded
+machine; all 49 cases, schematic and extraction, taps 0.002 / 0.0085 VDDQ): the drawn pull-down's crossings 2.25
+(ff VDD 1.26 / VDDQ 1.14, 0 degC) to 12.19 (ss VDD 1.14 / VDDQ 1.26, 95 degC), the pull-up's 2.52 to 12.18, its band
+2.33 to 12.47, every drawn code in 2..12, every drawn RON inside its rows; one flag on the drawn leg, the fast
+split's pull-down crossing 2.25 (the former drawing's tables, run the same way: 2.23 to 12.36, 2.55 to 12.03, band
+2.34 to 12.47, the same one flag). The schematic leg flags ff 1.26 V 0 degC (crossing 2.24) and the fast split (code
+1, crossing 1.86), as the former schematic did at these taps.
 
 The resistor at its largest current (7.95 mA, the pull-up leg at code 15; the pull-down's 7.32 mA): rppd 9.2 um,
 0.86 mA/um against 1.2 (section 2.8); each head's 27 contacts 0.294 mA each (2 % under 0.3); the 9.16 um Metal1
