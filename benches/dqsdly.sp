@@ -40,7 +40,7 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 .param tper=1.6667n trf=50p
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
-Vin IN VSS pulse(0 {vdd} 0.3n {trf} {trf} {tper/2-trf} {tper})
+Vin IN VSS pulse({vdd} 0 0.1n {trf} {trf} {tper/2-trf} {tper})
 Vd0 DLY0 VSS {vdd*b0}
 Vd1 DLY1 VSS {vdd*b1}
 Vd2 DLY2 VSS {vdd*b2}
@@ -58,7 +58,7 @@ let rise = vector(64)
 let fall = vector(64)
 let skew = vector(64)
 let code = 0
-let tstop = 7.2e-9
+let tstop = 6.2e-9
 while code < ncodes
   alterparam code = $&code
   reset
@@ -70,11 +70,11 @@ while code < ncodes
   let tof = -1
   let tbf = -1
   let tbr = -1
-  meas tran tin when v(in)=$&vh rise=2
+  meas tran tin when v(in)=$&vh rise=1
   meas tran tinf when v(in)=$&vh fall=2
-  meas tran tor when v(out)=$&vh rise=2
+  meas tran tor when v(out)=$&vh rise=1
   meas tran tof when v(out)=$&vh fall=2
-  meas tran tbf when v(outb)=$&vh fall=2
+  meas tran tbf when v(outb)=$&vh fall=1
   meas tran tbr when v(outb)=$&vh rise=2
   let rise[code] = (tor - tin)*1e12
   let fall[code] = (tof - tinf)*1e12
@@ -87,9 +87,9 @@ while code < ncodes
   let f = fall[code]
   let s = skew[code]
   echo "dqsdly code $&code rise_ps $&r fall_ps $&f skew_ps $&s"
-  let tstop = 7.2e-9
+  let tstop = 6.2e-9
   if r > 0 and f > 0
-    let tstop = 3.2e-9 + max(r, f)*1e-12 + 0.4e-9
+    let tstop = 1.8e-9 + max(r, f)*1e-12 + 0.4e-9
   end
   let code = code + 1
   if code > 1

@@ -142,8 +142,8 @@ XCBN IBIAS VSS cap_cmim w=40u l=40u
 XCBP VDD PB cap_cmim w=40u l=40u
 * gate-oxide decoupling, 1600 um^2 of gate each (about 20 pF in inversion): holds the bias lines against the
 * sources' channel charge from the first strobe edge on (design note "Strobe path: the delay drifts ...")
-XCMN VSS IBIAS VSS VSS sg13_lv_nmos w=800u l=2u ng=80 as=155p ad=152p ps=851u pd=830.4u
-XCMP VDD PB VDD VDD sg13_lv_pmos w=800u l=2u ng=80 as=155p ad=152p ps=851u pd=830.4u
+XCMN VSS IBIAS VSS VSS sg13_lv_nmos w=800u l=2u ng=40 as=158p ad=152p ps=851u pd=830.4u
+XCMP VDD PB VDD VDD sg13_lv_pmos w=800u l=2u ng=40 as=158p ad=152p ps=851u pd=830.4u
 * ---- input inverter IN -> A1 ----
 XMI0N A1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI0P A1 IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -178,8 +178,8 @@ XL6_t6 X6 T6 T6B VDD VSS dqs_dly_load n=8
 XL5_t7 X5 T7 T7B VDD VSS dqs_dly_load n=8
 XL6_t7 X6 T7 T7B VDD VSS dqs_dly_load n=8
 * ---- A7 -> A8: the same gate load on stage 6's Z as a stage's switches; splitter A8 -> NO (inverter), A8 -> PO (pass gate) ----
-XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMNON NO A8 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNOP NO A8 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMTN A8 VDD PO VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -210,38 +210,6 @@ XMQ2BP E2 DN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * ---- thermometer decoder of bits 3-5 (dqs_dly_therm) ----
 XTD DLY3 DLY4 DLY5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS dqs_dly_therm
 * ---- estimated wire loads of the top's nets (about 0.2 fF/um of minimum-width metal) ----
-Cw_A1 A1 VSS 1.5f  $ 8 um, input inverter to stage 1
-Cw_A2 A2 VSS 1.5f  $ 8 um, stage to stage
-Cw_A3 A3 VSS 1.5f  $ 8 um, stage to stage
-Cw_A4 A4 VSS 1.5f  $ 8 um, stage to stage
-Cw_A5 A5 VSS 1.5f  $ 8 um, stage to stage
-Cw_A6 A6 VSS 1.5f  $ 8 um, stage to stage
-Cw_A7 A7 VSS 1.5f  $ 8 um, stage 6 to XMF
-Cw_A8 A8 VSS 2f  $ 10 um, XMF to the splitter
-Cw_NO NO VSS 2f  $ 10 um
-Cw_PO PO VSS 2f  $ 10 um
-Cw_DN0 DN0 VSS 3f  $ 15 um along the binary bit's switches
-Cw_E0 E0 VSS 3f  $ 15 um along the binary bit's switches
-Cw_DN1 DN1 VSS 3f  $ 15 um along the binary bit's switches
-Cw_E1 E1 VSS 3f  $ 15 um along the binary bit's switches
-Cw_DN2 DN2 VSS 3f  $ 15 um along the binary bit's switches
-Cw_E2 E2 VSS 3f  $ 15 um along the binary bit's switches
-Cw_T1 T1 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T1B T1B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T2 T2 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T2B T2B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T3 T3 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T3B T3B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T4 T4 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T4B T4B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T5 T5 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T5B T5B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T6 T6 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T6B T6B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T7 T7 VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_T7B T7B VSS 6f  $ 30 um along the segment's switches on two stages
-Cw_IBIAS IBIAS VSS 10f  $ 50 um bias line along the six stages
-Cw_PB PB VSS 10f  $ 50 um bias line along the six stages
 .ends dqs_dly
 
 * dqs_dly_stage -- one current-starved stage (part of dqs_dly, six instances)
@@ -266,15 +234,11 @@ XMNW X A NS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.7
 XMNB NS Y VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS PS PB VDD VDD sg13_lv_pmos w=16.4u l=0.5u ng=4 as=4.346p ad=3.116p ps=26.72u pd=17.92u
 XMPW X A PS VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMPB PS Y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPB PS Y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMDN Y X VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDP Y X VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMZN Z Y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZP Z Y VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cw_NS NS VSS 0.6f  $ 3 um
-Cw_PS PS VSS 0.6f  $ 3 um
-Cw_X X VSS 5f  $ 25 um to the stage's cap array
-Cw_Y Y VSS 1f  $ 5 um
 .ends dqs_dly_stage
 
 * dqs_dly_load -- n switched load unit cells in parallel (part of dqs_dly). The count is a parameter that
@@ -294,10 +258,9 @@ Cw_Y Y VSS 1f  $ 5 um
 *   NMOS 0.3/0.13 um, PMOS 0.4/0.13 um, one a unit cell so that every bit and segment has the same
 *   junction per unit.
 .subckt dqs_dly_load X E EN VDD VSS n=1
-XC C VSS cap_cmim w=1.14u l=1.14u m={n}
+XC C VSS cap_cmim w=1.15u l=1.15u m={n}
 XMSN X E C VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m={n}
 XMSP X EN C VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u m={n}
-Cw_C C VSS {0.3e-15*n}
 .ends dqs_dly_load
 
 * dqs_dly_therm -- thermometer decoder of dqs_dly's bits 3-5 (part of dqs_dly)
@@ -360,14 +323,4 @@ XMI6N T6 T6B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 XMI6P T6 T6B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMI7N T7 T7B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMI7P T7 T7B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Cw_P11 P11 VSS 0.4f  $ 2 um inside the gate
-Cw_P12 P12 VSS 0.4f  $ 2 um inside the gate
-Cw_P21 P21 VSS 0.4f  $ 2 um inside the gate
-Cw_P31 P31 VSS 0.4f  $ 2 um inside the gate
-Cw_N31 N31 VSS 0.4f  $ 2 um inside the gate
-Cw_P51 P51 VSS 0.4f  $ 2 um inside the gate
-Cw_N51 N51 VSS 0.4f  $ 2 um inside the gate
-Cw_N61 N61 VSS 0.4f  $ 2 um inside the gate
-Cw_N71 N71 VSS 0.4f  $ 2 um inside the gate
-Cw_N72 N72 VSS 0.4f  $ 2 um inside the gate
 .ends dqs_dly_therm

@@ -1,7 +1,8 @@
 """plot_layout -- renders a drawn block's GDS (the output of its script layout/BLOCK.py) to a small PNG (ospod).
 
 Run from the project's root: $PYTHON_EXE layout/plot_layout.py BLOCK [GDS] [PNG], BLOCK one of pod_legs (the leg array)
-and zq_replica (the ZQ calibration's front end); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
+zq_replica (the ZQ calibration's front end) and dqs_dly
+(the strobe delay line); the defaults are build/gds/BLOCK.gds and docs/plots/layout_BLOCK.png.
 $PYTHON_EXE is a Python with the klayout module (klayout.lay's LayoutView draws without a display); build the GDS first
 (make layout). The kit is found under $PDK_ROOT (default /opt/pdk); its layer colours
 (libs.tech/klayout/tech/sg13g2.lyp) are used when the file is there, a fixed palette otherwise.
@@ -10,7 +11,7 @@ docs/plots/layout_BLOCK.png is a generated file, made by this script (make layou
 script. The picture's two title lines name the block, the GDS it shows and its size, the GDS file's date, and the state
 of layout/BLOCK.py in git (the commit that last changed it, or "with uncommitted changes" / "not yet committed" when the
 work tree differs from git). Only the layers that show the floor plan are drawn (diffusion, poly, the resistor body,
-NWell, Metal1, Metal2, Metal4, for zq_replica also Metal5 and the MIM, and the top metals; contacts, vias, implants and
+NWell, Metal1, Metal2, Metal4, for zq_replica and dqs_dly also Metal5 and the MIM, and the top metals; contacts, vias, implants and
 the PCells' own texts are hidden). The names in the picture are placed at the GDS's own port labels: for pod_legs the leg numbers (at
 PD<k>G, PU<k>G) and the strap's and buses' nets (DQ, VDDQ, VSS); for zq_replica its ports. They, the title and the
 legend exist in the picture only and are never written into any GDS.
@@ -24,8 +25,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica"):
-    sys.exit("usage: plot_layout.py pod_legs|zq_replica [GDS] [PNG]")
+if len(sys.argv) < 2 or sys.argv[1] not in ("pod_legs", "zq_replica", "dqs_dly"):
+    sys.exit("usage: plot_layout.py pod_legs|zq_replica|dqs_dly [GDS] [PNG]")
 BLOCK = sys.argv[1]
 GDS = sys.argv[2] if len(sys.argv) > 2 else f"build/gds/{BLOCK}.gds"
 PNG = sys.argv[3] if len(sys.argv) > 3 else f"docs/plots/layout_{BLOCK}.png"
@@ -45,7 +46,7 @@ SHOWN = [
     (126, 0, "TopMetal1", 0xffe6bf),
     (134, 0, "TopMetal2", 0xff8000),
 ]
-if BLOCK == "zq_replica":                 # its long lines on Metal5 and its MIMs, under the top metals
+if BLOCK in ("zq_replica", "dqs_dly"):   # Metal5 (long lines, MIM bottom plates) and the MIMs, under the top metals
     SHOWN[-2:-2] = [(67, 0, "Metal5", 0xd070ff), (36, 0, "MIM", 0x808080)]
 NOTE = (1000, 0)        # the picture's own texts (title, names, legend), in memory only
 

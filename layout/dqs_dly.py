@@ -1,0 +1,459 @@
+"""dqs_dly -- layout of the strobe delay line (ospod): six current-starved stages with their switched cap_cmim
+loads, the input inverter, the output splitter and drivers, the bias mirror with its decoupling, the binary code
+buffers and the thermometer decoder, drawn with the kit's own PCells (nmos, pmos, cmim, ptap1, ntap1, via_stack).
+
+Run from the project's root: $PYTHON_EXE layout/dqs_dly.py [OUT.gds] (default build/gds/dqs_dly.gds, top cell
+dqs_dly; make layout). Schematic: circuits/dqs_dly.sp (with dqs_dly_stage, dqs_dly_load and dqs_dly_therm). The device
+tables below repeat the schematic's devices by hand (each line: name, n or p, total width, length, fingers, drain,
+gate, source, in um); LVS holds the two together.
+
+Floor plan (y up). Every transistor sits in one of eight rows, each row drawn the same way: a ptap1 tie strip (VSS)
+at its bottom, the NMOS strip with its Activ tops on one line, a channel of Metal3 tracks (one a net of the row),
+the PMOS strip with its Activ bottoms on one line, an ntap1 tie strip (VDD) in the row's NWell at its top. The
+devices of a row stand side by side along x, an NMOS never over a PMOS, so that every column's Metal2 stub to the
+channel has an x of its own. A column on the supply (an NMOS source on VSS, a PMOS source on VDD) runs on Metal1
+to its tie strip; every other column and every gate (its poly bar on the channel side, the contact past the
+device's last column) rises on Metal2 to its net's track. A net of more than one row is a Metal4 line in the spine
+left of the rows, one x a net; its tracks run left to it.
+  Rows, bottom to top: the output row (the bias mirror XMB0, XMB1, XMPB; the input inverter; XMF, the splitter, its
+  keeper pair and the two drivers), the code row (the binary buffers and the thermometer decoder), then stages 1 to 6,
+  each row the stage's ten FETs and after them the transmission gates of its switched loads, one unit (an NMOS and a
+  PMOS) after another, group by group (bits 0, 1, 2, then the segments). The unit MIMs lie over their gates, one
+  over each unit, a TopMetal1 strip joining a group's top plates (node C of the group) and coming down to its Metal3
+  track through the kit's via stack; their bottom plates are one Metal5 strip a row on VSS.
+  Below the output row the bias decoupling: XCMN (NMOS, gate IBIAS) under XCBN (top plate IBIAS, bottom plate VSS)
+  and XCMP (PMOS in NWell, gate PB) under XCBP (top plate VDD, bottom plate PB), side by side.
+  Supplies: VSS and VDD are Metal2 straps right of the rows, joined to every row's tie strips, the Metal5 strips and
+  the decoupling blocks' ties.
+  Ports: text on the metal's label purpose (25) over a pin shape (purpose 2) in the top cell: IN, OUT, OUTB and
+  DLY0..DLY5 on their Metal3 tracks, IBIAS on its Metal4 spine line, VDD and VSS on their Metal2 straps.
+
+Sizes: as circuits/dqs_dly.sp. Where a finger of the schematic would not fit a row's height, the device is drawn
+with more fingers of the same total width (the schematic gives the drawn count): XMFN 2, XMFP 4, the stage's XMPB 2.
+The unit MIM is 1.15 x 1.15 um (1.3225 um^2, over the kit's 1.30 um^2 minimum, MIM.f).
+
+Currents: every line carries a few hundred uA at most (a stage's ramp current, 0.3-0.35 mA, through its switch
+and source, on Metal1 columns and Metal2 stubs of 0.16-0.2 um: SG13G2 Process Specification, section 2.15, gives
+Metal1 1 mA/um and a contact 0.3 mA; the ramp current flows only during a ramp, so its mean is far lower); the
+output drivers charge 60 fF at 600 MHz (about 45 uA mean).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db  # noqa: E402
+import pod_legs as pl  # noqa: E402  (the drawing helpers; it builds nothing on import)
+from pod_legs import snap  # noqa: E402
+
+LAYERS = dict(pl.LAYERS, MIM=(36, 0), pSD=(14, 0))
+
+# ---- Device tables (as circuits/dqs_dly.sp): "name kind w l ng drain gate source" ----
+BIAS = [
+    "XMB0 n 1.67 1.0 1 IBIAS IBIAS VSS",
+    "XMB1 n 2.66 1.0 1 PB IBIAS VSS",
+    "XMPB p 4.1 0.5 1 PB PB VDD",
+]
+OUTPUT = [
+    "XMI0N n 2 0.13 1 A1 IN VSS",
+    "XMI0P p 4 0.13 1 A1 IN VDD",
+    "XMFN n 4 0.13 2 A8 A7 VSS",
+    "XMFP p 12 0.13 4 A8 A7 VDD",
+    "XMNON n 1.5 0.13 1 NO A8 VSS",
+    "XMNOP p 3 0.13 1 NO A8 VDD",
+    "XMTN n 1.5 0.13 1 A8 VDD PO",
+    "XMTP p 3 0.13 1 A8 VSS PO",
+    "XMK1N n 0.3 0.13 1 PO NO VSS",
+    "XMK1P p 0.6 0.13 1 PO NO VDD",
+    "XMK2N n 0.3 0.13 1 NO PO VSS",
+    "XMK2P p 0.6 0.13 1 NO PO VDD",
+    "XMON n 3 0.13 2 OUT NO VSS",
+    "XMOP p 6 0.13 2 OUT NO VDD",
+    "XMOBN n 3 0.13 2 OUTB PO VSS",
+    "XMOBP p 6 0.13 2 OUTB PO VDD",
+]
+CODES = [f"XMQ{b}AN n 0.5 0.13 1 DN{b} DLY{b} VSS" for b in range(3)] + \
+        [f"XMQ{b}AP p 1 0.13 1 DN{b} DLY{b} VDD" for b in range(3)] + \
+        [f"XMQ{b}BN n 0.5 0.13 1 E{b} DN{b} VSS" for b in range(3)] + \
+        [f"XMQ{b}BP p 1 0.13 1 E{b} DN{b} VDD" for b in range(3)]
+THERM = [   # dqs_dly_therm, B3..B5 = DLY3..DLY5
+    "XM1P1 p 2.4 0.13 1 P11 B5 VDD", "XM1P2 p 2.4 0.13 1 P12 B4 P11", "XM1P3 p 2.4 0.13 1 T1B B3 P12",
+    "XM1N1 n 0.6 0.13 1 T1B B5 VSS", "XM1N2 n 0.6 0.13 1 T1B B4 VSS", "XM1N3 n 0.6 0.13 1 T1B B3 VSS",
+    "XM2P1 p 2.4 0.13 1 P21 B5 VDD", "XM2P2 p 2.4 0.13 1 T2B B4 P21",
+    "XM2N1 n 0.6 0.13 1 T2B B5 VSS", "XM2N2 n 0.6 0.13 1 T2B B4 VSS",
+    "XM3P1 p 2.4 0.13 1 P31 B5 VDD", "XM3P2 p 2.4 0.13 1 T3B B4 P31", "XM3P3 p 2.4 0.13 1 T3B B3 P31",
+    "XM3N1 n 0.6 0.13 1 T3B B5 VSS", "XM3N2 n 1.2 0.13 1 T3B B4 N31", "XM3N3 n 1.2 0.13 1 N31 B3 VSS",
+    "XM4P p 1.2 0.13 1 T4B B5 VDD", "XM4N n 0.6 0.13 1 T4B B5 VSS",
+    "XM5P1 p 1.2 0.13 1 T5B B5 VDD", "XM5P2 p 2.4 0.13 1 T5B B4 P51", "XM5P3 p 2.4 0.13 1 P51 B3 VDD",
+    "XM5N1 n 1.2 0.13 1 T5B B5 N51", "XM5N2 n 1.2 0.13 1 N51 B4 VSS", "XM5N3 n 1.2 0.13 1 N51 B3 VSS",
+    "XM6P1 p 1.2 0.13 1 T6B B5 VDD", "XM6P2 p 1.2 0.13 1 T6B B4 VDD",
+    "XM6N1 n 1.2 0.13 1 T6B B5 N61", "XM6N2 n 1.2 0.13 1 N61 B4 VSS",
+    "XM7P1 p 1.2 0.13 1 T7B B5 VDD", "XM7P2 p 1.2 0.13 1 T7B B4 VDD", "XM7P3 p 1.2 0.13 1 T7B B3 VDD",
+    "XM7N1 n 1.8 0.13 1 T7B B5 N71", "XM7N2 n 1.8 0.13 1 N71 B4 N72", "XM7N3 n 1.8 0.13 1 N72 B3 VSS",
+] + [f"XMI{j}N n 0.6 0.13 1 T{j} T{j}B VSS" for j in range(1, 8)] + \
+    [f"XMI{j}P p 1.2 0.13 1 T{j} T{j}B VDD" for j in range(1, 8)]
+STAGE = [   # dqs_dly_stage (A, Z, X, NB, PB); Y, NS, PS its own
+    "XMNS n 11.6 1.0 4 NS NB VSS", "XMNW n 4 0.13 2 X A NS", "XMNB n 2 0.13 1 NS Y VSS",
+    "XMPS p 16.4 0.5 4 PS PB VDD", "XMPW p 12 0.13 4 X A PS", "XMPB p 8 0.13 2 PS Y VDD",
+    "XMDN n 2 0.13 1 Y X VSS", "XMDP p 4 0.13 1 Y X VDD", "XMZN n 1 0.13 1 Z Y VSS", "XMZP p 2 0.13 1 Z Y VDD",
+]
+# The switched loads of each stage node: (units, enable, enable complement), as the schematic's XL<k>_* instances.
+BINARY = [(1, "E0", "DN0"), (2, "E1", "DN1"), (4, "E2", "DN2")]
+SEGMENTS = {1: [1, 2], 2: [1, 2], 3: [3, 4, 5], 4: [3, 4, 5], 5: [6, 7], 6: [6, 7]}
+TG_N, TG_P = 0.3, 0.4          # a unit's transmission gate, NMOS and PMOS width (l = 0.13)
+MIM_U = 1.15                   # the unit MIM's side (um)
+# The decoupling under the bias MIMs: gate-oxide capacitors of 800/2 um in 40 fingers of 20 um, and 40 x 40 um MIMs.
+GOX = (800.0, 2.0, 40)
+MIM_B = 40.0
+
+# ---- Row geometry (um) ----
+TAP = 0.78                     # tie strip height
+TRACK = 0.5                    # track pitch in a channel (Metal3 0.24 wide)
+TRACK_W = 0.24
+SPINE = 0.6                    # pitch of the spine's Metal4 lines
+GAP = 0.55                     # a gate contact past its device's last column; the next device this far past it
+
+
+def dev(line):
+    name, kind, w, l, ng, d, g, s = line.split()
+    return dict(name=name, kind=kind, w=float(w), l=float(l), ng=int(ng), d=d, g=g, s=s)
+
+
+class Row:
+    """One row's devices (in x order) and the nets of its tracks, drawn at base y0 by DelayLine.row."""
+
+    def __init__(self, name, devices):
+        self.name, self.devices = name, devices
+
+
+class DelayLine(pl.Drawing):
+    def __init__(self, top_name):
+        super().__init__(top_name)
+        self.cell = self.top
+        self.spine = {}          # net -> x of its Metal4 line
+        self.spine_y = {}        # net -> [y of its vias]
+        self.rails = []          # (y of a VSS rail's Metal1 centre, y of the VDD rail's), one pair a row
+        self.x_right = 0.0
+
+    # -- shapes --
+    def box(self, layer, x0, y0, x1, y1):
+        self.rect(self.cell, layer, x0, y0, x1, y1)
+
+    def hline(self, layer, x0, x1, y, w):
+        self.box(layer, min(x0, x1) - w / 2, y - w / 2, max(x0, x1) + w / 2, y + w / 2)
+
+    def vline(self, layer, x, y0, y1, w):
+        self.box(layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
+
+    def via(self, x, y, bottom, top_, cols=1, rows=1):
+        """The kit's via stack, with a pad of the smallest area (Mn.d) on each metal it passes."""
+        self.vias(self.cell, x, y, bottom, top_, cols, rows)
+        metals = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        for metal in metals[metals.index(bottom) + 1:metals.index(top_)]:
+            if metal in ("Metal2", "Metal3", "Metal4"):
+                self.box(metal, snap(x) - 0.19, snap(y) - 0.19, snap(x) + 0.19, snap(y) + 0.19)
+
+    def pin(self, layer, text, x, y, size=0.2):
+        self.label(self.top, layer, text, x, y, size)
+
+    def tie(self, kind, x0, x1, y0):
+        self.place(self.pcell(kind, w=f"{x1 - x0:.3f}u", l=f"{TAP:.3f}u"), self.cell, x0, y0)
+        self.box("Metal1", x0 + 0.07, y0 + 0.09, x1 - 0.07, y0 + TAP - 0.09)
+
+    # -- one row --
+    def row(self, row, y0, x0=0.0):
+        """Draw a row with its ptap strip at y0; returns (top y, {net: track y}, per-device info)."""
+        ns = [d for d in row.devices if d["kind"] == "n"]
+        ps = [d for d in row.devices if d["kind"] == "p"]
+        hn = max([d["w"] / d["ng"] for d in ns] + [0.3])
+        hp = max([d["w"] / d["ng"] for d in ps] + [0.4])
+        nets = []
+        for d in row.devices:
+            for net in (d["d"], d["g"], d["s"]):
+                supply = (d["kind"] == "n" and net == "VSS") or (d["kind"] == "p" and net == "VDD")
+                if net not in nets and not (supply and net != d["g"]):
+                    nets.append(net)
+        nets += [net for net in getattr(row, "extra", []) if net not in nets]
+        y_nt = snap(y0 + 1.15 + hn)
+        tracks = {net: snap(y_nt + 1.2 + TRACK * k) for k, net in enumerate(nets)}
+        y_pb = snap(y_nt + 1.2 + TRACK * (len(nets) - 1) + 1.2)
+        y_ntap = snap(y_pb + hp + 0.45)
+        spans = {net: [] for net in nets}      # x of every connection of a net to its track
+        x = x0 + 0.6
+        placed = {}
+        for d in row.devices:
+            wf = round(d["w"] / d["ng"], 3)
+            p = d["l"] + 0.38
+            kind = "nmos" if d["kind"] == "n" else "pmos"
+            ya = y_nt - wf if d["kind"] == "n" else y_pb
+            x = snap(x)
+            self.place(self.pcell(kind, w=f"{d['w']:g}u", l=f"{d['l']:g}u", ng=str(d["ng"])), self.cell, x, ya)
+            cols = [snap(x + 0.15 + p * k) for k in range(d["ng"] + 1)]
+            f0 = x + 0.15 + 0.19                                  # first finger's left edge
+            xg = snap(cols[-1] + GAP)
+            for k, xc in enumerate(cols):
+                net = d["s"] if k % 2 == 0 else d["d"]
+                if d["kind"] == "n" and net == "VSS":
+                    self.box("Metal1", xc - 0.08, y0 + 0.4, xc + 0.08, y_nt - wf + 0.01)
+                elif d["kind"] == "p" and net == "VDD":
+                    self.box("Metal1", xc - 0.08, y_pb + wf - 0.01, xc + 0.08, y_ntap + 0.4)
+                else:
+                    yv = snap(y_nt - min(wf, 0.3) / 2) if d["kind"] == "n" else snap(y_pb + min(wf, 0.4) / 2)
+                    self.via(xc, yv, "Metal1", "Metal2")
+                    self.box("Metal1", xc - 0.08, yv - 0.3, xc + 0.08, yv + 0.3)      # M1.d on a short finger
+                    self.vline("Metal2", xc, yv, tracks[net], 0.2)
+                    self.via(xc, tracks[net], "Metal2", "Metal3")
+                    spans[net].append(xc)
+            # gate: the bar on the channel side, the contact past the last column, Metal2 to the track
+            if d["kind"] == "n":
+                yb0, yb1, yc = y_nt + 0.14, y_nt + 0.70, snap(y_nt + 0.42)
+            else:
+                yb0, yb1, yc = y_pb - 0.70, y_pb - 0.14, snap(y_pb - 0.42)
+            self.box("GatPoly", f0, yb0, xg + 0.15, yb1)
+            self.via(xg, yc, "GatPoly", "Metal1")
+            self.box("Metal1", xg - 0.15, yc - 0.18, xg + 0.15, yc + 0.18)              # M1.d
+            self.via(xg, yc, "Metal1", "Metal2")
+            self.vline("Metal2", xg, yc, tracks[d["g"]], 0.2)
+            self.via(xg, tracks[d["g"]], "Metal2", "Metal3")
+            spans[d["g"]].append(xg)
+            placed[d["name"]] = dict(x=x, cols=cols, xg=xg)
+            x = xg + 0.15 + GAP
+        x_end = snap(x + 0.3)
+        # rail taps: a gate on a supply (a track named VDD or VSS) joined to its tie strip
+        for net in ("VDD", "VSS"):
+            if net in tracks:
+                xt = snap(x_end)
+                y_rail = y0 + TAP / 2 if net == "VSS" else y_ntap + TAP / 2
+                self.via(xt, y_rail, "Metal1", "Metal2")
+                self.vline("Metal2", xt, y_rail, tracks[net], 0.2)
+                self.via(xt, tracks[net], "Metal2", "Metal3")
+                spans[net].append(xt)
+                x_end = snap(x_end + 0.8)
+        row.x_end, row.y_nt, row.y_pb, row.tracks, row.spans, row.placed = x_end, y_nt, y_pb, tracks, spans, placed
+        row.y0, row.y_ntap = y0, y_ntap
+        return row
+
+    def finish_row(self, row, x_right):
+        """Tracks (to the spine for spine nets), tie strips, NWell, to x_right."""
+        x0 = 0.0
+        for net, y in row.tracks.items():
+            xs = row.spans[net]
+            if net in self.spine:
+                xs = xs + [self.spine[net]]
+                self.via(self.spine[net], y, "Metal3", "Metal4")
+                self.spine_y.setdefault(net, []).append(y)
+            if xs:
+                self.hline("Metal3", min(xs), max(xs), y, TRACK_W)
+        self.tie("ptap1", x0, x_right, row.y0)
+        self.tie("ntap1", x0, x_right, row.y_ntap)
+        self.box("NWell", x0 - 0.24, row.y_pb - 0.45, x_right + 0.24, row.y_ntap + TAP + 0.24)
+        self.rails.append((row.y0 + TAP / 2, row.y_ntap + TAP / 2))
+        return row.y_ntap + TAP + 0.24
+
+
+def stage_row(k):
+    """Stage k's FETs and its load units: names carry the stage number; nets are the top's."""
+    net = {"A": f"A{k}", "Z": f"A{k + 1}", "X": f"X{k}", "Y": f"Y{k}", "NS": f"NS{k}", "PS": f"PS{k}",
+           "NB": "IBIAS", "PB": "PB", "VDD": "VDD", "VSS": "VSS"}
+    devices = []
+    for line in STAGE:
+        d = dev(line)
+        d.update(name=f"XS{k}.{d['name']}", d=net[d["d"]], g=net[d["g"]], s=net[d["s"]])
+        devices.append(d)
+    groups = [(n, e, en, f"b{b}") for b, (n, e, en) in enumerate(BINARY)] if k in (1, 2) else []
+    groups += [(8, f"T{j}", f"T{j}B", f"t{j}") for j in SEGMENTS[k]]
+    units = []
+    for n, e, en, tag in groups:
+        c = f"C{k}{tag}"
+        for u in range(n):
+            devices.append(dict(name=f"XL{k}_{tag}.N{u}", kind="n", w=TG_N, l=0.13, ng=1, d=f"X{k}", g=e, s=c))
+            devices.append(dict(name=f"XL{k}_{tag}.P{u}", kind="p", w=TG_P, l=0.13, ng=1, d=f"X{k}", g=en, s=c))
+            units.append((c, f"XL{k}_{tag}.N{u}", f"XL{k}_{tag}.P{u}"))
+    row = Row(f"stage{k}", devices)
+    row.units = units
+    return row
+
+
+SPINE_NETS = ["IBIAS", "PB"] + [f"A{k}" for k in range(1, 8)] + [f"E{b}" for b in range(3)] + \
+             [f"DN{b}" for b in range(3)] + [f"T{j}" for j in range(1, 8)] + [f"T{j}B" for j in range(1, 8)]
+
+
+def loads(dr, row, x_strap):
+    """The unit MIMs over a stage row's transmission gates: one over each unit (an NMOS and a PMOS), a TopMetal1
+    strip over a group's MIMs joining their top plates (the group's node C), and a TopMetal1 tab from the strip's
+    first MIM down to the group's Metal3 track through the kit's via stack; the bottom plates one Metal5 strip (VSS)
+    from the first MIM to the VSS strap at x_strap."""
+    groups = {}
+    for c, n_name, p_name in row.units:
+        xn, xp = row.placed[n_name], row.placed[p_name]
+        groups.setdefault(c, []).append(snap((xn["x"] + xp["xg"] + 0.15) / 2 - MIM_U / 2))
+    y_mim = snap(max(row.tracks.values()) + 1.7)
+    cap = dr.pcell("cmim", w=f"{MIM_U:g}u", l=f"{MIM_U:g}u")
+    ym = y_mim + MIM_U / 2
+    x_first = min(xs[0] for xs in groups.values())
+    for c, xs in groups.items():
+        for xm in xs:
+            dr.place(cap, dr.cell, xm, y_mim)
+        dr.box("TopMetal1", xs[0] - 0.245, ym - 0.82, xs[-1] + MIM_U + 0.245, ym + 0.82)
+        xt, yt = snap(xs[0] + MIM_U / 2), row.tracks[c]
+        dr.box("TopMetal1", xt - 0.82, yt - 0.82, xt + 0.82, ym)
+        dr.via(xt, yt, "Metal3", "TopMetal1")
+        row.spans[c].append(xt)
+    dr.box("Metal5", x_first - 0.6, y_mim - 0.6, x_strap + 1.0, y_mim + MIM_U + 0.6)
+    dr.via(x_strap, ym, "Metal2", "Metal5", 1, 3)
+
+
+def gox_block(dr, kind, x0, y0, gate_via):
+    """A gate-oxide capacitor of GOX in two devices of half its width (fingers of 20 um), each over a tie strip,
+    a tie strip over each, the gate bars above each device joined on Metal1 and left to x0 - 0.35, where
+    gate_via(y) draws the bar's way out. D and S columns on the ties. Returns (strip ys, bar ys, right edge)."""
+    w, l, ng = GOX
+    wf = w / ng
+    half = ng // 2
+    pitch = l + 0.38
+    width = 0.3 + pitch * half
+    tie = "ptap1" if kind == "nmos" else "ntap1"
+    strips, bars = [], []
+    y = y0
+    for k in range(2):
+        dr.tie(tie, x0 - 0.6, x0 + width + 1.2, y)
+        strips.append(y)
+        ya = y + TAP + 0.42
+        dr.place(dr.pcell(kind, w=f"{w / 2:g}u", l=f"{l:g}u", ng=str(half)), dr.cell, x0, ya)
+        top = ya + wf
+        for j in range(half + 1):                 # the columns down to their strip
+            xc = x0 + 0.15 + pitch * j
+            dr.box("Metal1", xc - 0.08, y + 0.4, xc + 0.08, ya + 0.01)
+        dr.box("GatPoly", x0 - 0.5, top + 0.14, x0 + width - 0.34, top + 0.70)
+        yb = snap(top + 0.42)
+        for j in range(half):
+            xf = snap(x0 + 0.15 + 0.19 + l / 2 + pitch * j)
+            dr.via(xf, yb, "GatPoly", "Metal1")
+        dr.via(snap(x0 - 0.35), yb, "GatPoly", "Metal1")
+        dr.box("Metal1", x0 - 0.5, yb - 0.18, x0 + width - 0.4, yb + 0.18)
+        bars.append(yb)
+        gate_via(k, yb)
+        y = top + 1.2
+    dr.tie(tie, x0 - 0.6, x0 + width + 1.2, y)
+    strips.append(y)
+    xj = x0 + width + 0.6                         # the strips joined at the right end
+    dr.box("Metal1", xj - 0.2, strips[0] + 0.09, xj + 0.2, strips[-1] + TAP - 0.09)
+    return strips, bars, x0 + width
+
+
+def decoupling(dr, y_top):
+    """XCMN under XCBN and XCMP under XCBP below the output row (whose VSS rail is at y_top)."""
+    w, l, ng = GOX
+    height = 2 * (TAP + 0.42 + w / ng + 1.2) + TAP   # three strips, two devices with their bars
+    y0 = snap(y_top - 3.0 - height)                  # XCMP (1 um higher) and its NWell clear of the output row
+    cells = {}
+
+    def ibias(k, yb):
+        if k == 0:
+            dr.via(snap(-0.35), yb, "Metal1", "Metal3")
+        else:
+            dr.via(snap(-0.35), yb, "Metal1", "TopMetal1")
+        dr.hline("Metal3", dr.spine["IBIAS"], -0.35, yb, TRACK_W)
+        dr.via(dr.spine["IBIAS"], yb, "Metal3", "Metal4")
+        dr.spine_y["IBIAS"].append(yb)
+        cells.setdefault("ibias", []).append(yb)
+
+    strips_n, bars_n, right_n = gox_block(dr, "nmos", 0.0, y0, ibias)
+    # XCBN over XCMN: top plate IBIAS (a tab to the upper bar's via), bottom plate VSS (down to the lowest strip)
+    xm, ymim = 4.0, snap(y0 + 2.6)
+    dr.place(dr.pcell("cmim", w=f"{MIM_B:g}u", l=f"{MIM_B:g}u"), dr.cell, xm, ymim)
+    dr.box("TopMetal1", -1.17, ymim + MIM_B - 2.0, xm + 6.0, bars_n[1] + 0.82)
+    dr.box("Metal5", xm, strips_n[0] + 0.1, xm + 2.0, ymim)
+    dr.via(xm + 1.0, strips_n[0] + TAP / 2, "Metal1", "Metal5", 3, 1)
+    # the strips' VSS to the output row's ptap rail
+    dr.box("Metal1", right_n + 0.4, strips_n[-1] + 0.09, right_n + 0.8, y_top + TAP - 0.09)
+
+    x0p = snap(right_n + 4.0)
+    y0p = snap(y0 + 1.0)
+
+    def pb(k, yb):
+        if k == 0:
+            dr.via(snap(x0p - 0.35), yb, "Metal1", "Metal2")
+        else:
+            dr.via(snap(x0p - 0.35), yb, "Metal1", "Metal5")
+        dr.hline("Metal2", dr.spine["PB"], x0p - 0.35, yb, 0.24)
+        dr.via(dr.spine["PB"], yb, "Metal2", "Metal4")
+        dr.spine_y["PB"].append(yb)
+
+    strips_p, bars_p, right_p = gox_block(dr, "pmos", x0p, y0p, pb)
+    dr.box("NWell", x0p - 0.9, strips_p[0] - 0.3, right_p + 1.5, strips_p[-1] + TAP + 0.3)
+    # XCBP over XCMP: bottom plate PB (up to the upper bar's via), top plate VDD (a tab to the right, down to a strip)
+    xmp, ymp = snap(x0p + 4.0), snap(y0p + 2.6)
+    dr.place(dr.pcell("cmim", w=f"{MIM_B:g}u", l=f"{MIM_B:g}u"), dr.cell, xmp, ymp)
+    dr.box("Metal5", x0p - 0.66, ymp + MIM_B - 2.0, xmp + 2.0, bars_p[1] + 0.31)
+    xv = snap(right_p + 2.6)
+    dr.tie("ntap1", right_p + 1.2, xv + 1.0, strips_p[1])
+    dr.via(xv, strips_p[1] + TAP / 2, "Metal1", "TopMetal1")
+    dr.box("TopMetal1", xmp + MIM_B - 4.0, strips_p[1] + TAP / 2 - 0.82, xv + 0.82, strips_p[1] + TAP / 2 + 0.82)
+    # the strips' VDD to the VDD strap
+    for ys in strips_p:
+        dr.box("Metal1", right_p, ys + 0.09, dr.x_right + 5.0, ys + TAP - 0.09)
+    dr.rails_vdd_only = [ys + TAP / 2 for ys in strips_p]
+    return y0, (right_p, strips_p)
+
+
+def supplies(dr, y_bottom, y_top):
+    """The VSS and VDD straps (Metal2, 2 um) right of the rows, each joined to its rail in every row."""
+    xs, xd = dr.x_right + 1.0, dr.x_right + 4.0
+    dr.vline("Metal2", xs, y_bottom, y_top, 2.0)
+    dr.vline("Metal2", xd, y_bottom, y_top, 2.0)
+    for y_vss, y_vdd in dr.rails:
+        dr.box("Metal1", dr.x_right - 0.1, y_vss - 0.3, xs + 1.0, y_vss + 0.3)
+        dr.via(xs, y_vss, "Metal1", "Metal2", 3, 1)
+        dr.box("Metal1", dr.x_right - 0.1, y_vdd - 0.3, xd + 1.0, y_vdd + 0.3)
+        dr.via(xd, y_vdd, "Metal1", "Metal2", 3, 1)
+    for y_vdd in dr.rails_vdd_only:                   # XCMP's ntap strips
+        dr.via(xd, y_vdd, "Metal1", "Metal2", 3, 1)
+    dr.pin("Metal2", "VSS", xs, y_top - 1.0, 1.0)
+    dr.pin("Metal2", "VDD", xd, y_top - 1.0, 1.0)
+    return xs, xd
+
+
+def build(dr):
+    rows = [Row("output", [dev(line) for line in BIAS + OUTPUT]),
+            Row("codes", [dev(line) for line in CODES] +
+                [dict(dev(line), g={"B3": "DLY3", "B4": "DLY4", "B5": "DLY5"}.get(dev(line)["g"], dev(line)["g"]))
+                 for line in THERM])]
+    rows += [stage_row(k) for k in range(1, 7)]
+    for i, net in enumerate(SPINE_NETS):
+        dr.spine[net] = snap(-1.0 - SPINE * i)
+        dr.spine_y[net] = []
+    y = 0.0
+    for row in rows:
+        dr.row(row, y)
+        y = row.y_ntap + TAP + 0.24 + 0.6
+    in_rows = {}
+    for row in rows:
+        for net in row.tracks:
+            in_rows.setdefault(net, []).append(row.name)
+    for net, names in in_rows.items():
+        assert len(names) == 1 or net in dr.spine, f"net {net} in rows {names} has no spine line"
+    dr.x_right = snap(max(row.x_end for row in rows) + 2.0)
+    xs = dr.x_right + 1.0
+    for row in rows:
+        if hasattr(row, "units"):
+            loads(dr, row, xs)
+        dr.finish_row(row, dr.x_right)
+    y0, _ = decoupling(dr, 0.0)
+    y_top = rows[-1].y_ntap + TAP
+    supplies(dr, y0, y_top)
+    for net, x in dr.spine.items():
+        ys = dr.spine_y[net]
+        assert ys, f"spine net {net} has no via"
+        dr.vline("Metal4", x, min(ys) - 0.2, max(ys) + 0.2, 0.24)
+    dr.pin("Metal4", "IBIAS", dr.spine["IBIAS"], max(dr.spine_y["IBIAS"]), 0.24)
+    out_row, code_row = rows[0], rows[1]
+    for row, nets in ((out_row, ["IN", "OUT", "OUTB"]), (code_row, [f"DLY{b}" for b in range(6)])):
+        for net in nets:
+            x = min(row.spans[net])
+            dr.pin("Metal3", net, x, row.tracks[net], 0.24)
+
+
+if __name__ == "__main__":
+    pl.write_gds(DelayLine("dqs_dly"), build, sys.argv)
