@@ -132,18 +132,22 @@ dlycal: setup
 # The drawn blocks' layouts (KLayout with the kit's PCells; $PYTHON_EXE imports klayout), never committed:
 # layout/pod_legs.py writes build/gds/pod_legs.gds (signoff/pod_legs.toml and signoff/ospod.toml read it), and
 # layout/zq_replica.py writes build/gds/zq_replica.gds, its replica legs drawn with pod_legs.py's leg
-# (signoff/zq_replica.toml reads it). layout-plot renders them to docs/plots/layout_pod_legs.png and
-# docs/plots/layout_zq_replica.png (generated files, committed) with one script, layout/plot_layout.py.
+# (signoff/zq_replica.toml reads it), and layout/dqs_dly.py writes build/gds/dqs_dly.gds (signoff/dqs_dly.toml).
+# layout-plot renders them to docs/plots/layout_pod_legs.png, docs/plots/layout_zq_replica.png and
+# docs/plots/layout_dqs_dly.png (generated files, committed) with one script, layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-plot
-layout: build/gds/pod_legs.gds build/gds/zq_replica.gds
+layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/gds/dqs_dly.gds
 build/gds/pod_legs.gds: layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
 build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/zq_replica.py build/gds/zq_replica.gds
+build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/dqs_dly.py build/gds/dqs_dly.gds
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
 	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
+	$(KLAYOUT_PY) layout/plot_layout.py dqs_dly build/gds/dqs_dly.gds docs/plots/layout_dqs_dly.png
 
 # The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
 # process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow

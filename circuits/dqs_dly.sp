@@ -162,21 +162,51 @@ XL1_b2 X1 E2 DN2 VDD VSS dqs_dly_load n=4
 XL2_b0 X2 E0 DN0 VDD VSS dqs_dly_load n=1
 XL2_b1 X2 E1 DN1 VDD VSS dqs_dly_load n=2
 XL2_b2 X2 E2 DN2 VDD VSS dqs_dly_load n=4
-* ---- thermometer segments T1-T7, 8 unit cells on each node of a pair: T1, T2 pair 1; T3-T5 pair 2; T6, T7 pair 3 ----
-XL1_t1 X1 T1 T1B VDD VSS dqs_dly_load n=8
-XL2_t1 X2 T1 T1B VDD VSS dqs_dly_load n=8
-XL1_t2 X1 T2 T2B VDD VSS dqs_dly_load n=8
-XL2_t2 X2 T2 T2B VDD VSS dqs_dly_load n=8
-XL3_t3 X3 T3 T3B VDD VSS dqs_dly_load n=8
-XL4_t3 X4 T3 T3B VDD VSS dqs_dly_load n=8
-XL3_t4 X3 T4 T4B VDD VSS dqs_dly_load n=8
-XL4_t4 X4 T4 T4B VDD VSS dqs_dly_load n=8
-XL3_t5 X3 T5 T5B VDD VSS dqs_dly_load n=8
-XL4_t5 X4 T5 T5B VDD VSS dqs_dly_load n=8
-XL5_t6 X5 T6 T6B VDD VSS dqs_dly_load n=8
-XL6_t6 X6 T6 T6B VDD VSS dqs_dly_load n=8
-XL5_t7 X5 T7 T7B VDD VSS dqs_dly_load n=8
-XL6_t7 X6 T7 T7B VDD VSS dqs_dly_load n=8
+* ---- thermometer segments T1-T7, 8 unit cells on each node, spread over the three pairs (pair 1 / 2 / 3):
+*      T1 2/3/3, T2 2/3/3, T3 3/3/2, T4 2/3/3, T5 2/3/3, T6 3/2/3, T7 3/3/2 (pair totals 17, 20, 19 units a node; pair 1
+*      also holds the 7 binary units) ----
+XL1_t1 X1 T1 T1B VDD VSS dqs_dly_load n=2
+XL2_t1 X2 T1 T1B VDD VSS dqs_dly_load n=2
+XL3_t1 X3 T1 T1B VDD VSS dqs_dly_load n=3
+XL4_t1 X4 T1 T1B VDD VSS dqs_dly_load n=3
+XL5_t1 X5 T1 T1B VDD VSS dqs_dly_load n=3
+XL6_t1 X6 T1 T1B VDD VSS dqs_dly_load n=3
+XL1_t2 X1 T2 T2B VDD VSS dqs_dly_load n=2
+XL2_t2 X2 T2 T2B VDD VSS dqs_dly_load n=2
+XL3_t2 X3 T2 T2B VDD VSS dqs_dly_load n=3
+XL4_t2 X4 T2 T2B VDD VSS dqs_dly_load n=3
+XL5_t2 X5 T2 T2B VDD VSS dqs_dly_load n=3
+XL6_t2 X6 T2 T2B VDD VSS dqs_dly_load n=3
+XL1_t3 X1 T3 T3B VDD VSS dqs_dly_load n=3
+XL2_t3 X2 T3 T3B VDD VSS dqs_dly_load n=3
+XL3_t3 X3 T3 T3B VDD VSS dqs_dly_load n=3
+XL4_t3 X4 T3 T3B VDD VSS dqs_dly_load n=3
+XL5_t3 X5 T3 T3B VDD VSS dqs_dly_load n=2
+XL6_t3 X6 T3 T3B VDD VSS dqs_dly_load n=2
+XL1_t4 X1 T4 T4B VDD VSS dqs_dly_load n=2
+XL2_t4 X2 T4 T4B VDD VSS dqs_dly_load n=2
+XL3_t4 X3 T4 T4B VDD VSS dqs_dly_load n=3
+XL4_t4 X4 T4 T4B VDD VSS dqs_dly_load n=3
+XL5_t4 X5 T4 T4B VDD VSS dqs_dly_load n=3
+XL6_t4 X6 T4 T4B VDD VSS dqs_dly_load n=3
+XL1_t5 X1 T5 T5B VDD VSS dqs_dly_load n=2
+XL2_t5 X2 T5 T5B VDD VSS dqs_dly_load n=2
+XL3_t5 X3 T5 T5B VDD VSS dqs_dly_load n=3
+XL4_t5 X4 T5 T5B VDD VSS dqs_dly_load n=3
+XL5_t5 X5 T5 T5B VDD VSS dqs_dly_load n=3
+XL6_t5 X6 T5 T5B VDD VSS dqs_dly_load n=3
+XL1_t6 X1 T6 T6B VDD VSS dqs_dly_load n=3
+XL2_t6 X2 T6 T6B VDD VSS dqs_dly_load n=3
+XL3_t6 X3 T6 T6B VDD VSS dqs_dly_load n=2
+XL4_t6 X4 T6 T6B VDD VSS dqs_dly_load n=2
+XL5_t6 X5 T6 T6B VDD VSS dqs_dly_load n=3
+XL6_t6 X6 T6 T6B VDD VSS dqs_dly_load n=3
+XL1_t7 X1 T7 T7B VDD VSS dqs_dly_load n=3
+XL2_t7 X2 T7 T7B VDD VSS dqs_dly_load n=3
+XL3_t7 X3 T7 T7B VDD VSS dqs_dly_load n=3
+XL4_t7 X4 T7 T7B VDD VSS dqs_dly_load n=3
+XL5_t7 X5 T7 T7B VDD VSS dqs_dly_load n=2
+XL6_t7 X6 T7 T7B VDD VSS dqs_dly_load n=2
 * ---- A7 -> A8: the same gate load on stage 6's Z as a stage's switches; splitter A8 -> NO (inverter), A8 -> PO (pass gate) ----
 XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u

@@ -100,7 +100,9 @@ STAGE = [   # dqs_dly_stage (A, Z, X, NB, PB); Y, NS, PS its own
 ]
 # The switched loads of each stage node: (units, enable, enable complement), as the schematic's XL<k>_* instances.
 BINARY = [(1, "E0", "DN0"), (2, "E1", "DN1"), (4, "E2", "DN2")]
-SEGMENTS = {1: [1, 2], 2: [1, 2], 3: [3, 4, 5], 4: [3, 4, 5], 5: [6, 7], 6: [6, 7]}
+# Each thermometer segment's 8 units a node spread over the three pairs (units on pair 1, 2, 3), as the schematic's
+# XL<k>_t<j> instances.
+SPLIT = {1: (2, 3, 3), 2: (2, 3, 3), 3: (3, 3, 2), 4: (2, 3, 3), 5: (2, 3, 3), 6: (3, 2, 3), 7: (3, 3, 2)}
 TG_N, TG_P = 0.3, 0.4          # a unit's transmission gate, NMOS and PMOS width (l = 0.13)
 MIM_U = 1.15                   # the unit MIM's side (um)
 # The decoupling under the bias MIMs: gate-oxide capacitors of 800/2 um in 40 fingers of 20 um, and 40 x 40 um MIMs.
@@ -253,7 +255,7 @@ class DelayLine(pl.Drawing):
 
 
 def stage_row(k):
-    """Stage k's FETs and its load units: names carry the stage number; nets are the top's."""
+    """Stage k's ten FETs: names carry the stage number; nets are the top's."""
     net = {"A": f"A{k}", "Z": f"A{k + 1}", "X": f"X{k}", "Y": f"Y{k}", "NS": f"NS{k}", "PS": f"PS{k}",
            "NB": "IBIAS", "PB": "PB", "VDD": "VDD", "VSS": "VSS"}
     devices = []
@@ -261,47 +263,103 @@ def stage_row(k):
         d = dev(line)
         d.update(name=f"XS{k}.{d['name']}", d=net[d["d"]], g=net[d["g"]], s=net[d["s"]])
         devices.append(d)
-    groups = [(n, e, en, f"b{b}") for b, (n, e, en) in enumerate(BINARY)] if k in (1, 2) else []
-    groups += [(8, f"T{j}", f"T{j}B", f"t{j}") for j in SEGMENTS[k]]
-    units = []
-    for n, e, en, tag in groups:
-        c = f"C{k}{tag}"
+    return Row(f"stage{k}", devices)
+
+
+def load_groups(k):
+    """Stage node k's switched-load groups in drawing order: (units, enable, enable complement, node C)."""
+    groups = [(n, e, en, f"C{k}b{b}") for b, (n, e, en) in enumerate(BINARY)] if k in (1, 2) else []
+    return groups + [(SPLIT[j][(k - 1) // 2], f"T{j}", f"T{j}B", f"C{k}t{j}") for j in range(1, 8)]
+
+
+UNIT_PITCH = 1.75     # unit columns of a group (the MIMs' pitch: 1.15 + MIM.b's 0.6)
+GROUP_PITCH = 3.6     # from a group's last unit to the next group's first (TopMetal1 1.64 apart, TM1.b)
+
+
+def load_block(dr, k, y_b, x0, stage):
+    """Stage node X<k>'s switched loads as a band from y_b up, its units from x0 on. Each unit is a column: the NMOS
+    (0.3/0.13) over the band's ptap strip, the PMOS (0.4/0.13) over it in the band's NWell, their X columns joined on
+    Metal1 and to the node's Metal3 line between them, their C columns joined on Metal1, which rises on Metal2 past
+    the ntap strip to the kit's via stack up to TopMetal1; the unit's MIM (1.15 x 1.15 um) right over it. A group's
+    TopMetal1 is one plate over its stacks and MIMs (its node C); the MIMs' bottom plates are one Metal5 strip (VSS).
+    A group's NMOS gates are one poly bar under the NMOS, its PMOS gates one bar over the PMOS, each with its contact
+    left of the group's first unit and a Metal2 stub down to the code's track under the band; the codes' tracks run
+    left to the spine. The node's line meets the stage's X track through a Metal4 jog at x0 - 1.2.
+    Every unit column is drawn alike, so every unit's C wiring is the same."""
+    groups = load_groups(k)
+    codes = []
+    for _, e, en, _ in groups:
+        codes += [e, en]
+    tracks = {net: snap(y_b + 0.5 + TRACK * i) for i, net in enumerate(codes)}
+    y_pt = snap(max(tracks.values()) + 0.6)          # ptap strip
+    y_n0 = snap(y_pt + 1.7)                          # NMOS Activ bottom
+    y_x = snap(y_n0 + 0.62)                          # the node's Metal3 line
+    y_p0 = snap(y_n0 + 0.95)                         # PMOS Activ bottom
+    y_nt = snap(y_p0 + 1.3)                          # ntap strip
+    y_s = snap(y_nt + 1.62)                          # the C stacks
+    y_m = snap(y_s + 1.25)                           # the MIMs
+    x = snap(x0 + 2.0)
+    x_last = x
+    spans = {net: [] for net in codes}
+    for g, (n, e, en, c) in enumerate(groups):
+        if g:
+            x = snap(x + GROUP_PITCH - UNIT_PITCH)
+        x_first = x
+        cols0 = []
         for u in range(n):
-            devices.append(dict(name=f"XL{k}_{tag}.N{u}", kind="n", w=TG_N, l=0.13, ng=1, d=f"X{k}", g=e, s=c))
-            devices.append(dict(name=f"XL{k}_{tag}.P{u}", kind="p", w=TG_P, l=0.13, ng=1, d=f"X{k}", g=en, s=c))
-            units.append((c, f"XL{k}_{tag}.N{u}", f"XL{k}_{tag}.P{u}"))
-    row = Row(f"stage{k}", devices)
-    row.units = units
-    return row
-
-
-SPINE_NETS = ["IBIAS", "PB"] + [f"A{k}" for k in range(1, 8)] + [f"E{b}" for b in range(3)] + \
-             [f"DN{b}" for b in range(3)] + [f"T{j}" for j in range(1, 8)] + [f"T{j}B" for j in range(1, 8)]
-
-
-def loads(dr, row, x_strap):
-    """The unit MIMs over a stage row's transmission gates: one over each unit (an NMOS and a PMOS), a TopMetal1
-    strip over a group's MIMs joining their top plates (the group's node C), and a TopMetal1 tab from the strip's
-    first MIM down to the group's Metal3 track through the kit's via stack; the bottom plates one Metal5 strip (VSS)
-    from the first MIM to the VSS strap at x_strap."""
-    groups = {}
-    for c, n_name, p_name in row.units:
-        xn, xp = row.placed[n_name], row.placed[p_name]
-        groups.setdefault(c, []).append(snap((xn["x"] + xp["xg"] + 0.15) / 2 - MIM_U / 2))
-    y_mim = snap(max(row.tracks.values()) + 1.7)
-    cap = dr.pcell("cmim", w=f"{MIM_U:g}u", l=f"{MIM_U:g}u")
-    ym = y_mim + MIM_U / 2
-    x_first = min(xs[0] for xs in groups.values())
-    for c, xs in groups.items():
-        for xm in xs:
-            dr.place(cap, dr.cell, xm, y_mim)
-        dr.box("TopMetal1", xs[0] - 0.245, ym - 0.82, xs[-1] + MIM_U + 0.245, ym + 0.82)
-        xt, yt = snap(xs[0] + MIM_U / 2), row.tracks[c]
-        dr.box("TopMetal1", xt - 0.82, yt - 0.82, xt + 0.82, ym)
-        dr.via(xt, yt, "Metal3", "TopMetal1")
-        row.spans[c].append(xt)
-    dr.box("Metal5", x_first - 0.6, y_mim - 0.6, x_strap + 1.0, y_mim + MIM_U + 0.6)
-    dr.via(x_strap, ym, "Metal2", "Metal5", 1, 3)
+            dr.place(dr.pcell("nmos", w=f"{TG_N:g}u", l="0.13u", ng="1"), dr.cell, x, y_n0)
+            dr.place(dr.pcell("pmos", w=f"{TG_P:g}u", l="0.13u", ng="1"), dr.cell, x, y_p0)
+            c0, c1 = snap(x + 0.15), snap(x + 0.66)
+            dr.box("Metal1", c1 - 0.08, y_n0, c1 + 0.08, y_p0 + TG_P)          # X: NMOS to PMOS
+            dr.via(c1, y_x, "Metal1", "Metal3")
+            dr.box("Metal1", c0 - 0.08, y_n0, c0 + 0.08, y_nt - 0.2)          # C: NMOS to PMOS, on to Metal2
+            dr.via(c0, snap(y_nt - 0.3), "Metal1", "Metal2")
+            dr.vline("Metal2", c0, y_nt - 0.3, y_s, 0.2)
+            dr.via(c0, y_s, "Metal2", "TopMetal1")
+            xm = snap(x + 0.405 - MIM_U / 2)
+            dr.place(dr.pcell("cmim", w=f"{MIM_U:g}u", l=f"{MIM_U:g}u"), dr.cell, xm, y_m)
+            cols0.append(c0)
+            x_last = x
+            x = snap(x + UNIT_PITCH)
+        x_end = x_last + 0.81
+        # the gate bars and their contacts left of the group
+        xe, xen = snap(x_first - 0.55), snap(x_first - 1.05)
+        dr.box("GatPoly", xe - 0.15, y_n0 - 0.70, x_end - 0.34, y_n0 - 0.14)
+        dr.box("GatPoly", xen - 0.15, y_p0 + TG_P + 0.14, x_end - 0.34, y_p0 + TG_P + 0.70)
+        for xg, yg, net in ((xe, snap(y_n0 - 0.42), e), (xen, snap(y_p0 + TG_P + 0.42), en)):
+            dr.via(xg, yg, "GatPoly", "Metal1")
+            dr.box("Metal1", xg - 0.15, yg - 0.18, xg + 0.15, yg + 0.18)
+            dr.via(xg, yg, "Metal1", "Metal2")
+            dr.vline("Metal2", xg, yg, tracks[net], 0.2)
+            dr.via(xg, tracks[net], "Metal2", "Metal3")
+            spans[net].append(xg)
+        # the group's TopMetal1 plate over its stacks and MIMs
+        xl = min(cols0[0] - 0.82, x_first + 0.405 - MIM_U / 2 - 0.245)
+        xr = max(cols0[-1] + 0.82, x_last + 0.405 + MIM_U / 2 + 0.245)
+        dr.box("TopMetal1", xl, y_s - 0.82, xr, y_m + MIM_U + 0.245)
+        x = snap(x_last + UNIT_PITCH)
+    x_right = dr.x_right
+    # the node's line, the jog to the stage's X track, the codes' tracks to the spine
+    xj = snap(x0 - 1.2)
+    dr.hline("Metal3", xj, x_last + 0.66, y_x, TRACK_W)
+    y_xs = stage.tracks[f"X{k}"]
+    stage.spans[f"X{k}"].append(xj)
+    dr.via(xj, y_xs, "Metal3", "Metal4")
+    dr.vline("Metal4", xj, y_xs, y_x, 0.24)
+    dr.via(xj, y_x, "Metal3", "Metal4")
+    for net, y in tracks.items():
+        dr.via(dr.spine[net], y, "Metal3", "Metal4")
+        dr.spine_y[net].append(y)
+        dr.hline("Metal3", dr.spine[net], max(spans[net]), y, TRACK_W)
+    # ties, NWell, the MIMs' bottom plate
+    dr.tie("ptap1", 0.0, x_right, y_pt)
+    dr.tie("ntap1", 0.0, x_right, y_nt)
+    dr.box("NWell", -0.24, y_p0 - 0.33, x_right + 0.24, y_nt + TAP + 0.24)
+    dr.rails.append((y_pt + TAP / 2, y_nt + TAP / 2))
+    xs = dr.x_right + 1.0
+    dr.box("Metal5", x0 + 2.0 + 0.405 - MIM_U / 2 - 0.6, y_m - 0.6, xs + 1.0, y_m + MIM_U + 0.6)
+    dr.via(xs, snap(y_m + MIM_U / 2), "Metal2", "Metal5", 1, 3)
+    return snap(y_m + MIM_U + 0.6 + 0.3), x_last + 0.81
 
 
 def gox_block(dr, kind, x0, y0, gate_via):
@@ -415,33 +473,45 @@ def supplies(dr, y_bottom, y_top):
     return xs, xd
 
 
+SPINE_NETS = ["IBIAS", "PB"] + [f"A{k}" for k in range(1, 8)] + [f"E{b}" for b in range(3)] + \
+             [f"DN{b}" for b in range(3)] + [f"T{j}" for j in range(1, 8)] + [f"T{j}B" for j in range(1, 8)]
+
+
 def build(dr):
     rows = [Row("output", [dev(line) for line in BIAS + OUTPUT]),
             Row("codes", [dev(line) for line in CODES] +
                 [dict(dev(line), g={"B3": "DLY3", "B4": "DLY4", "B5": "DLY5"}.get(dev(line)["g"], dev(line)["g"]))
                  for line in THERM])]
-    rows += [stage_row(k) for k in range(1, 7)]
+    stages = [stage_row(k) for k in range(1, 7)]
     for i, net in enumerate(SPINE_NETS):
         dr.spine[net] = snap(-1.0 - SPINE * i)
         dr.spine_y[net] = []
     y = 0.0
-    for row in rows:
+    for row in rows + stages[:1]:
         dr.row(row, y)
         y = row.y_ntap + TAP + 0.24 + 0.6
+    # the loads start past the stage's FETs (the same in every stage row); the longest row sets x_right
+    x_load = snap(stages[0].x_end + 2.0)
+    load_end = [x_load + 2.0 + UNIT_PITCH * sum(n for n, *_ in load_groups(k))
+                + (GROUP_PITCH - UNIT_PITCH) * len(load_groups(k)) for k in range(1, 7)]
+    dr.x_right = snap(max([row.x_end for row in rows] + load_end) + 2.0)
+    for k, row in enumerate(stages, 1):
+        if k > 1:
+            dr.row(row, y)
+        y_load = row.y_ntap + TAP + 0.24 + 0.6
+        y, _ = load_block(dr, k, y_load, x_load, row)
+        y = snap(y + 0.6)
+    all_rows = rows + stages
     in_rows = {}
-    for row in rows:
+    for row in all_rows:
         for net in row.tracks:
             in_rows.setdefault(net, []).append(row.name)
     for net, names in in_rows.items():
         assert len(names) == 1 or net in dr.spine, f"net {net} in rows {names} has no spine line"
-    dr.x_right = snap(max(row.x_end for row in rows) + 2.0)
-    xs = dr.x_right + 1.0
-    for row in rows:
-        if hasattr(row, "units"):
-            loads(dr, row, xs)
+    for row in all_rows:
         dr.finish_row(row, dr.x_right)
     y0, _ = decoupling(dr, 0.0)
-    y_top = rows[-1].y_ntap + TAP
+    y_top = y   # past the last load block's MIMs, whose bottom plate meets the VSS strap there
     supplies(dr, y0, y_top)
     for net, x in dr.spine.items():
         ys = dr.spine_y[net]
