@@ -208,8 +208,8 @@ XL4_t7 X4 T7 T7B VDD VSS dqs_dly_load n=3
 XL5_t7 X5 T7 T7B VDD VSS dqs_dly_load n=2
 XL6_t7 X6 T7 T7B VDD VSS dqs_dly_load n=2
 * ---- A7 -> A8: the same gate load on stage 6's Z as a stage's switches; splitter A8 -> NO (inverter), A8 -> PO (pass gate) ----
-XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XMFN A8 A7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFP A8 A7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMNON NO A8 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNOP NO A8 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMTN A8 VDD PO VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -259,12 +259,12 @@ XTD DLY3 DLY4 DLY5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS dqs_
 * Sizes (see dqs_dly's header): XMNS 11.6/1.0 um, XMPS 16.4/0.5 um (4 fingers each); XMNW 4 um (2 fingers),
 *   XMPW 12 um (4 fingers); XMNB 2 um, XMPB 8 um; detector 2/4 um; edge inverter 1/2 um.
 .subckt dqs_dly_stage A Z X NB PB VDD VSS
-XMNS NS NB VSS VSS sg13_lv_nmos w=11.6u l=1u ng=4 as=3.074p ad=2.204p ps=19.52u pd=13.12u
-XMNW X A NS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMNS NS NB VSS VSS sg13_lv_nmos w=11.6u l=1u ng=2 as=3.944p ad=2.204p ps=24.56u pd=12.36u
+XMNW X A NS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB NS Y VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS PS PB VDD VDD sg13_lv_pmos w=16.4u l=0.5u ng=4 as=4.346p ad=3.116p ps=26.72u pd=17.92u
-XMPW X A PS VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMPB PS Y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMPS PS PB VDD VDD sg13_lv_pmos w=16.4u l=0.5u ng=2 as=5.576p ad=3.116p ps=34.16u pd=17.16u
+XMPW X A PS VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMPB PS Y VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDN Y X VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDP Y X VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMZN Z Y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

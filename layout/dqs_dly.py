@@ -28,7 +28,7 @@ left of the rows, one x a net; its tracks run left to it.
   Ports: text on the metal's label purpose (25) over a pin shape (purpose 2) in the top cell: IN, OUT, OUTB and
   DLY0..DLY5 on their Metal3 tracks, IBIAS on its Metal4 spine line, VDD and VSS on their Metal2 straps.
 
-Sizes: as circuits/dqs_dly.sp. Where a finger of the schematic would not fit a row's height, the device is drawn
+Sizes: as circuits/dqs_dly.sp, with the fingers drawn (the schematic gives the drawn count).
 with more fingers of the same total width (the schematic gives the drawn count): XMFN 2, XMFP 4, the stage's XMPB 2.
 The unit MIM is 1.15 x 1.15 um (1.3225 um^2, over the kit's 1.30 um^2 minimum, MIM.f).
 
@@ -55,11 +55,13 @@ BIAS = [
     "XMB1 n 2.66 1.0 1 PB IBIAS VSS",
     "XMPB p 4.1 0.5 1 PB PB VDD",
 ]
-OUTPUT = [
+INPUT = [
     "XMI0N n 2 0.13 1 A1 IN VSS",
     "XMI0P p 4 0.13 1 A1 IN VDD",
-    "XMFN n 4 0.13 2 A8 A7 VSS",
-    "XMFP p 12 0.13 4 A8 A7 VDD",
+]
+OUTPUT = [
+    "XMFN n 4 0.13 1 A8 A7 VSS",
+    "XMFP p 12 0.13 2 A8 A7 VDD",
     "XMNON n 1.5 0.13 1 NO A8 VSS",
     "XMNOP p 3 0.13 1 NO A8 VDD",
     "XMTN n 1.5 0.13 1 A8 VDD PO",
@@ -94,8 +96,8 @@ THERM = [   # dqs_dly_therm, B3..B5 = DLY3..DLY5
 ] + [f"XMI{j}N n 0.6 0.13 1 T{j} T{j}B VSS" for j in range(1, 8)] + \
     [f"XMI{j}P p 1.2 0.13 1 T{j} T{j}B VDD" for j in range(1, 8)]
 STAGE = [   # dqs_dly_stage (A, Z, X, NB, PB); Y, NS, PS its own
-    "XMNS n 11.6 1.0 4 NS NB VSS", "XMNW n 4 0.13 2 X A NS", "XMNB n 2 0.13 1 NS Y VSS",
-    "XMPS p 16.4 0.5 4 PS PB VDD", "XMPW p 12 0.13 4 X A PS", "XMPB p 8 0.13 2 PS Y VDD",
+    "XMNS n 11.6 1.0 2 NS NB VSS", "XMNW n 4 0.13 1 X A NS", "XMNB n 2 0.13 1 NS Y VSS",
+    "XMPS p 16.4 0.5 2 PS PB VDD", "XMPW p 12 0.13 2 X A PS", "XMPB p 8 0.13 1 PS Y VDD",
     "XMDN n 2 0.13 1 Y X VSS", "XMDP p 4 0.13 1 Y X VDD", "XMZN n 1 0.13 1 Z Y VSS", "XMZP p 2 0.13 1 Z Y VDD",
 ]
 # The switched loads of each stage node: (units, enable, enable complement), as the schematic's XL<k>_* instances.
@@ -473,53 +475,66 @@ def supplies(dr, y_bottom, y_top):
     return xs, xd
 
 
-SPINE_NETS = ["IBIAS", "PB"] + [f"A{k}" for k in range(1, 8)] + [f"E{b}" for b in range(3)] + \
+def link(dr, lower, upper, net, x=None):
+    """A net from one row straight up to the next row's track on a Metal4 line: the input inverter's A1 to stage 1
+    (left of stage 1's first A1 stub), stage k's output (its Z, net A<k+1>) to stage k+1 and stage 6's A7 to XMF
+    (just right of the stage's FETs, through the load band between them, whose tracks start further right)."""
+    x = snap(lower.x_end - 0.1) if x is None else x
+    for row in (lower, upper):
+        row.spans[net].append(x)
+        dr.via(x, row.tracks[net], "Metal3", "Metal4")
+    dr.vline("Metal4", x, lower.tracks[net], upper.tracks[net], 0.24)
+
+
+SPINE_NETS = ["IBIAS", "PB"] + [f"E{b}" for b in range(3)] + \
              [f"DN{b}" for b in range(3)] + [f"T{j}" for j in range(1, 8)] + [f"T{j}B" for j in range(1, 8)]
 
 
 def build(dr):
-    rows = [Row("output", [dev(line) for line in BIAS + OUTPUT]),
-            Row("codes", [dev(line) for line in CODES] +
+    codes = Row("codes", [dev(line) for line in INPUT + BIAS + CODES] +
                 [dict(dev(line), g={"B3": "DLY3", "B4": "DLY4", "B5": "DLY5"}.get(dev(line)["g"], dev(line)["g"]))
-                 for line in THERM])]
+                 for line in THERM])
+    output = Row("output", [dev(line) for line in OUTPUT])
     stages = [stage_row(k) for k in range(1, 7)]
     for i, net in enumerate(SPINE_NETS):
         dr.spine[net] = snap(-1.0 - SPINE * i)
         dr.spine_y[net] = []
-    y = 0.0
-    for row in rows + stages[:1]:
-        dr.row(row, y)
-        y = row.y_ntap + TAP + 0.24 + 0.6
+    dr.row(codes, 0.0)
+    y = codes.y_ntap + TAP + 0.24 + 0.6
+    dr.row(stages[0], y)
+    link(dr, codes, stages[0], "A1", snap(min(stages[0].spans["A1"]) - 0.6))
     # the loads start past the stage's FETs (the same in every stage row); the longest row sets x_right
     x_load = snap(stages[0].x_end + 2.0)
     load_end = [x_load + 2.0 + UNIT_PITCH * sum(n for n, *_ in load_groups(k))
                 + (GROUP_PITCH - UNIT_PITCH) * len(load_groups(k)) for k in range(1, 7)]
-    dr.x_right = snap(max([row.x_end for row in rows] + load_end) + 2.0)
+    dr.x_right = snap(max([codes.x_end] + load_end) + 2.0)
     for k, row in enumerate(stages, 1):
         if k > 1:
             dr.row(row, y)
+            link(dr, stages[k - 2], row, f"A{k}")
         y_load = row.y_ntap + TAP + 0.24 + 0.6
         y, _ = load_block(dr, k, y_load, x_load, row)
         y = snap(y + 0.6)
-    all_rows = rows + stages
+    dr.row(output, y)
+    link(dr, stages[-1], output, "A7")
+    all_rows = [codes] + stages + [output]
     in_rows = {}
     for row in all_rows:
         for net in row.tracks:
             in_rows.setdefault(net, []).append(row.name)
     for net, names in in_rows.items():
-        assert len(names) == 1 or net in dr.spine, f"net {net} in rows {names} has no spine line"
+        linked = net in [f"A{k}" for k in range(1, 8)]          # the stage-to-stage links
+        assert len(names) == 1 or net in dr.spine or linked, f"net {net} in rows {names} has no spine line"
     for row in all_rows:
         dr.finish_row(row, dr.x_right)
     y0, _ = decoupling(dr, 0.0)
-    y_top = y   # past the last load block's MIMs, whose bottom plate meets the VSS strap there
-    supplies(dr, y0, y_top)
+    supplies(dr, y0, output.y_ntap + TAP)
     for net, x in dr.spine.items():
         ys = dr.spine_y[net]
         assert ys, f"spine net {net} has no via"
         dr.vline("Metal4", x, min(ys) - 0.2, max(ys) + 0.2, 0.24)
     dr.pin("Metal4", "IBIAS", dr.spine["IBIAS"], max(dr.spine_y["IBIAS"]), 0.24)
-    out_row, code_row = rows[0], rows[1]
-    for row, nets in ((out_row, ["IN", "OUT", "OUTB"]), (code_row, [f"DLY{b}" for b in range(6)])):
+    for row, nets in ((output, ["OUT", "OUTB"]), (codes, ["IN"] + [f"DLY{b}" for b in range(6)])):
         for net in nets:
             x = min(row.spans[net])
             dr.pin("Metal3", net, x, row.tracks[net], 0.24)
