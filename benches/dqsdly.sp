@@ -9,11 +9,16 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * (in the lane each drives two slicer clocks, 12.2 fF each, two clkdiv2 clock inputs, 4.9 fF each, and
 * 20 fF of route: 54 fF).
 * The code is a parameter: the control loop sets it, resets and reruns the transient for each of the 64
-* codes, and measures the second rising and falling edge of IN (the first starts from the DC operating point
-* with no history; on an earlier sizing at slow the second edge's delay was within 3 ps of the third's).
-* IN's second falling edge is at 2.8 ns; each run stops at 3.6 ns plus the previous code's longer delay
-* (7.2 ns for code 0 or after a failed code), so a code more than 0.8 ns later than the one before fails its
-* measurement instead of passing.
+* codes. IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns;
+* the deck measures that rising edge (IN's first, after one falling edge) and that second falling edge (after a
+* rise and a fall), so each edge has one opposite edge of history before it. (Until 2026-12-21 the deck started low
+* and measured IN's second rising and falling edges, at 1.97 and 2.8 ns: the same history and 1.5 ns more a code.
+* On the schematic with its former wire-load estimates, all 64 codes, the two decks agreed at tt on step max
+* 15.749 / 15.587 ps (new / old), step min 10.024 / 10.024, range 935.29 / 935.3 ps, code 0 1507.23 / 1507.23 ps,
+* and at slow on step max 22.786 / 22.819, range 1055.88 / 1055.3 ps; a code's first rising edge straight from
+* the operating point differs by up to 0.8 ps, so it is not used.)
+* Each run stops at 2.2 ns plus the previous code's longer delay (6.2 ns for code 0 or after a failed code),
+* so a code more than 0.4 ns later than the one before fails its measurement instead of passing.
 * Prints, for each code, a line "dqsdly code C rise_ps R fall_ps F skew_ps S" (no '=', not a figure), and
 * the figures (sign-off names them dqsdly.NAME): step_max_ps (largest step of either edge), step_min_ps, range_ps (last code less
 * first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
@@ -28,7 +33,7 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
 * Each code's operating point goes straight to gmin stepping (noopiter): the direct Newton start never converged
 * here and cost about 10 % of the run; codes 0-7 at tt gave the same delays to the printed digit.
-* About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 181 MOSFETs).
+* CPU a corner: see signoff/dqs_dly.toml's bench dly (the extracted drawing: 494 MOSFETs, one a finger).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
 .param b0={floor(code/1)-2*floor(code/2)}

@@ -20,13 +20,19 @@
 *   hang on X; the detector inverter X -> Y and the edge inverter Y -> Z give the next stage a sharp edge;
 *   the bypass XMNB / XMPB (gate Y) shorts the source once Y has switched, so X reaches the rail before its
 *   next ramp. Every stage inverts, so on each strobe edge one node of a pair rises and the other falls.
-*   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.14 x 1.14 um (the kit's smallest, 2.1 fF with
-*   its strap) to VSS through a transmission gate (NMOS 0.3/0.13, PMOS 0.4/0.13 um); n cells in one
-*   instance as a count parameter. A code unit is one cell on each node of a pair.
+*   Switched loads (dqs_dly_load): unit cells of cap_cmim 1.15 x 1.15 um (1.3225 um^2, the smallest square over
+*   the kit's 1.30 um^2 minimum MIM area, MIM.f; 2.17 fF, and about 1.0 fF of drawn wiring on its C) to VSS
+*   through a transmission gate (NMOS 0.3/0.13, PMOS 0.4/0.13 um); n cells in one instance as a count parameter.
+*   A code unit is one cell on each node of a pair.
 *
 * Code: bits 0-2 binary (1, 2, 4 units) on pair 1; bits 3-5 decoded to a thermometer T1..T7
-*   (dqs_dly_therm), 8 units a segment: T1, T2 on pair 1 (X1/X2), T3-T5 on pair 2 (X3/X4), T6, T7 on
-*   pair 3 (X5/X6). Delay = d0 + (b + 8 t) units, b = code mod 8, t = code div 8.
+*   (dqs_dly_therm), 8 units a segment, each segment spread over the three pairs (2 or 3 units a node on each,
+*   the table at the loads below; pair totals 24 with the binary units, 20 and 19 units a node), so that the
+*   three pairs fill together as the code rises. Delay = d0 + (b + 8 t) units, b = code mod 8, t = code div 8.
+*   Spread, because a unit weighs more on a light node at slow (the detection lag grows slower than the load):
+*   with T1, T2 on pair 1, T3-T5 on pair 2 and T6, T7 on pair 3, the extracted drawing's steps that put the first
+*   segment on an empty pair came to 25.5 ps (23 -> 24) and 29.9 ps (47 -> 48) at slow (design note
+*   dqs-dly-empty-pair-steps).
 *   Monotonic by construction: a step either adds one binary unit inside a segment (1 -> 2 -> 3 units, or
 *   bits 0-1 (3 units) handed over to bit 2 (4 units): the 3 units must weigh 33 % too much to turn it) or
 *   hands the binary group (7 units) over to one more 8-unit segment (14 % too much); a five-bit binary line
@@ -35,13 +41,13 @@
 * Why the step tracks across corners: a cell on the rising node of a pair adds dC Vth / I, the same cell on
 *   the falling node dC (VDD - Vth) / I; the pair adds dC VDD / I whatever the detector threshold Vth, on
 *   both edges. I comes from the bench's fixed 50 uA, so the step goes as C VDD (cap_cmim -10 % / +10 % at
-*   the best / worst corner, VDD +/-5 %). Simulated mean step: 16.8 ps slow, 14.5 tt, 13.9 fast (ratio 1.21,
-*   against 26 / 9.9 = 2.6 that the limits allow for 63 steps).
+*   the best / worst corner, VDD +/-5 %). Mean step of the extracted drawing: 16.4 ps slow, 14.9 tt, 14.4 fast
+*   (ratio 1.14, against 26 / 9.9 = 2.6 that the limits allow for 63 steps).
 *
 * Design targets (reasoned):
 *   Step <= 26 ps and range >= 625 ps at every corner with margin: the range is 63 steps, so a step of
-*     14-17 ps gives 876-1040 ps (40-66 % over 625) while the largest single step at slow, 22.6 ps, keeps
-*     3.4 ps under 26.
+*     14-17 ps gives 908-1034 ps (45-65 % over 625, extracted) while the largest single step at slow, 19.5 ps
+*     extracted, keeps 6.5 ps under 26 for mismatch.
 *   Range >= 1 UI (833 ps) at every corner: then, whatever the insertion delay, the sweep over all codes holds
 *     either a whole passing window or a whole failing region (the data edge between two eyes), so training
 *     can place the sample on an eye centre by its word alignment (the window's centre, or the failing
@@ -52,12 +58,13 @@
 *     six stages, at most 24 units a node (design note dqs-dly-node-settling).
 *
 * Sizes and reasons:
-*   Unit cap 1.14 x 1.14 um (the kit's smallest MIM, rule MIM.a/MIM.f) and transmission gates 0.3/0.4 um:
-*     a unit cap lags its node through the gate by C_u R_TG; the smallest cap keeps that lag (and its
-*     load-dependent weight) small (design note dqs-dly-nonlinear-loads).
-*   Mirror: NMOS diode XMB0 1.67/1.0 um (1.67 um^2); NMOS sources XMNS 11.6/1.0 um, 4 fingers (11.6 um^2,
+*   Unit cap 1.15 x 1.15 um (the smallest square the kit's DRC passes: MIM.f's minimum area is 1.30 um^2, which
+*     the former 1.14 x 1.14 um, 1.2996 um^2, missed; the step and range grow by the cap's 1.8 %) and
+*     transmission gates 0.3/0.4 um: a unit cap lags its node through the gate by C_u R_TG; the smallest cap keeps
+*     that lag (and its load-dependent weight) small (design note dqs-dly-nonlinear-loads).
+*   Mirror: NMOS diode XMB0 1.67/1.0 um (1.67 um^2); NMOS sources XMNS 11.6/1.0 um, 2 fingers (11.6 um^2,
 *     ratio 6.9, about 350 uA); XMB1 2.66/1.0 um feeds the PMOS diode XMPB 4.1/0.5 um (2.05 um^2) with
-*     80 uA; PMOS sources XMPS 16.4/0.5 um, 4 fingers (8.2 um^2, ratio 4, about 300 uA). Kit mismatch
+*     80 uA; PMOS sources XMPS 16.4/0.5 um, 2 fingers (8.2 um^2, ratio 4, about 300 uA). Kit mismatch
 *     (3.9 mV um NMOS, 2.2 mV um PMOS, sigma(Vth) = A / sqrt(W L)): 1.1 mV on an NMOS source and 0.8 mV on
 *     a PMOS source, about 0.6 % and 0.4 % of current each (against 5.7 % for the five-bit line's 0.6/0.13 um
 *     mirror); the diodes (3.0 mV on XMB0, 2.4 mV on XMB1, 1.5 mV on XMPB) move every stage together, a
@@ -65,7 +72,7 @@
 *     density that keeps each source's drain junction, which loads its node through the switch, small.
 *     No rail-switch replica in the diode legs: the switch is no longer in the source's source (a replica
 *     there set the ratio by its own drop and moved the PMOS current by 15 % across corners).
-*   Switches XMNW 4/0.13 um (2 fingers), XMPW 12/0.13 um (4 fingers): the whole ramp current passes with
+*   Switches XMNW 4/0.13 um (1 finger), XMPW 12/0.13 um (2 fingers): the whole ramp current passes with
 *     X at the far rail; a 6 um PMOS switch was in saturation and set the current (design note
 *     dqs-dly-switch-limit).
 *   Bypass XMNB 2 um, XMPB 8 um (gate Y): pull X to the rail through the switch once detected; the PMOS
@@ -75,8 +82,9 @@
 *     stage's two switches (16 um of gate); XMF 4/12 um after stage 6 gives stage 6 the same load.
 *   Bias decoupling XCBN/XCBP 40 x 40 um (about 2.4 pF each); with the switch next to X, the sources'
 *     gate-drain overlap couples the edges into the bias lines (design note dqs-dly-source-cgs).
-*   Gate-oxide decoupling XCMN (NMOS, gate on IBIAS) and XCMP (PMOS, gate on PB), 800/2 um each (80 fingers
-*     of 10/2 um, 1600 um^2 of gate, about 20 pF in inversion; drawn under the MIM plates' footprint): each
+*   Gate-oxide decoupling XCMN (NMOS, gate on IBIAS) and XCMP (PMOS, gate on PB), 800/2 um each (40 fingers
+*     of 20/2 um, 1600 um^2 of gate, about 20 pF in inversion; drawn as two devices of 20 fingers, 1,916 um^2
+*     of Activ, in a 49.7 x 45.6 um block under its 40 x 40 um MIM, which covers 70 % of the block): each
 *     source's channel charge changes while it ramps (saturation) against while it holds its drain at the rail
 *     (triode, no current), so a toggling strobe lifts the lines' mean by about 2 mV during the ramps, and the
 *     diodes pull the mean back over some 40 ns; with the MIM alone the strobe path's delay grew by 22 ps (fast)
@@ -91,26 +99,27 @@
 *     each holding at most 32 transmission-gate gates.
 *   Splitter A8 -> inverter -> NO and A8 -> pass gate -> PO (1.5/3 um), weak cross-coupled pair 0.3/0.6 um;
 *     drivers 3/6 um into 60 fF.
-*   Device count: 181 MOSFETs (40 of them transmission gates with a count parameter, 48 in the decoder,
-*     2 gate-oxide capacitors), 22 cap_cmim, 47 wire loads. The five-bit line had 102 MOSFETs.
+*   Device count: 237 MOSFETs (96 of them transmission gates with a count parameter, 48 in the decoder,
+*     2 gate-oxide capacitors), 50 cap_cmim. Drawn (layout/dqs_dly.py) and extracted by sign-off: 494 MOSFETs
+*     (one a finger: 252 transmission gates, 80 gate-oxide fingers) and 128 cap_cmim. The five-bit line had 102.
 *
-* Wire loads: Cw_ capacitors at about 0.2 fF/um of minimum-width metal (X 25 um to its cap array, Y 5 um,
-*   stage-to-stage 8 um, bias lines 50 um, binary code lines 15 um, thermometer lines 30 um over two stages,
-*   1.5 um strap a unit cell (0.3 fF, with the cell's count)). Each sits in the subcircuit that draws its net.
+* Wire loads: none here. The block is drawn (layout/dqs_dly.py, signoff/dqs_dly.toml) and its extraction gives
+*   them; sign-off's LVS takes no ideal element in a drawn cell. (The former estimates were 5 fF on each X and
+*   0.3 fF a unit cell; the drawing gives 21-24 fF on X and about 1.0 fF a unit.)
 *
-* Simulated (schematic, benches/dqsdly.sp, the sign-off bench: all 64 codes, IN 50 % -> OUT 50 %, both
-*   edges, 600 MHz, 50 ps input edges, 60 fF on OUT and OUTB):
-*   tt  : step max 15.6 ps, min 10.0 ps, range 935 ps, monotonic; code 0 1507 / 1519 ps (rise / fall),
-*         code 63 2444 / 2454 ps; rise-fall difference at most 12.5 ps; OUT/OUTB skew at most 10.1 ps
-*   slow: step max 22.8 ps, min 11.7 ps, range 1055 ps, monotonic; code 0 2002 / 2016 ps, code 63
-*         3075 / 3071 ps; rise-fall at most 13.6 ps; skew at most 14.2 ps
-*   fast: step max 15.5 ps, min 12.3 ps, range 903 ps, monotonic; code 0 1214 / 1222 ps, code 63
-*         2117 / 2125 ps; rise-fall at most 9.1 ps; skew at most 7.1 ps
-*   (with the gate-oxide decoupling, 2026-12-19; before it the second edges saw the lines still at their
-*   operating point: tt 16.2 / 8.9 / 914, slow 22.6 / 12.2 / 1040, fast 14.8 / 8.0 / 876 ps step max / min / range)
-*   The largest step is 55 -> 56 at every corner (a segment added to a pair that holds 8 units; 31 -> 32 next at
-*   slow), the smallest 47 -> 48 and 23 -> 24 at tt and fast and 39 -> 40 at slow (a segment moving to an
-*   emptier pair): design note dqs-dly-nonlinear-loads.
+* Simulated (benches/dqsdly.sp, the sign-off bench: all 64 codes, IN 50 % -> OUT 50 %, both edges, 600 MHz, 50 ps
+*   input edges, 60 fF on OUT and OUTB). The extracted drawing (signoff run signoff/dqs_dly.toml, bench dly,
+*   2026-12-21, drawing of commit 58a22c5; design note "dqs_dly: the drawn delay line" has the schematic beside it):
+*   tt  : step max 17.19 ps, min 11.75 ps, range 937.6 ps, monotonic; code 0 1808 ps (rise), code 63 2749 ps;
+*         rise-fall difference at most 14.1 ps; OUT/OUTB skew at most 11.6 ps
+*   slow: step max 19.48 ps, min 11.04 ps, range 1033.7 ps, monotonic; code 0 2443 ps, code 63 3510 ps;
+*         rise-fall at most 19.5 ps; skew at most 16.2 ps
+*   fast: step max 16.99 ps, range 907.8 ps, monotonic; code 0 1440 ps
+*   The largest steps are where bit 0 turns on (a one-unit group carries its plate's ends, 0.55 fF, on 3.2 fF:
+*   x0 -> x1 codes, 17.2 ps at tt) and at slow the handovers to a new segment (39 -> 40, 7 -> 8: 19.4-19.5 ps);
+*   the smallest where bits 0-1 hand over to bit 2 (x3 -> x4: two groups' ends out, one in).
+*   The drawing's wiring lengthens code 0 by 300 ps at tt and 440 ps at slow over the schematic with its former
+*   estimates (1507 and 2002 ps): the strobe path below was worked out on those and is not redone here.
 *   Strobe path (dqs_rx, benches/dqsrx_tt.sp, mean of its edges, plus code 0; an eye centre lies 417 + k x 833 ps
 *   after the strobe's crossing at the pad; wires between the blocks not included; worked out before the gate-oxide
 *   decoupling, which lengthens code 0 by 2-7 ps and the range by 2-3 %):
@@ -127,10 +136,13 @@
 *   note "Training: half a UI in delay codes from the quarter clock phases"). The four flip-flops' D pins
 *   (1.4 fF each, the kit's Liberty) are part of the 60 fF on OUT: in the lane 20 fF of route, two slicer
 *   clocks, two clkdiv2 inputs and the four D pins come to about 60 fF.
-*   Mismatch (make dqsdly-mc: this bench at tt with the kit's MOS mismatch section, seeds 1-8; record in
-*   build/dly/mc.txt and the design note dqs-dly-mismatch): step max 15.5-19.2 ps (worst 19.2), step min
-*   7.0-8.7 ps, range 901-945 ps, monotonic in all 8; rise-fall difference up to 29.6 ps (seed 2).
-*   Not simulated: supply noise, the lane's own wire loads between blocks, extracted layout.
+*   Mismatch (signoff/dqs_dly.toml's rows dly_step_mismatch and dly_monotonic_mismatch: the extraction at slow
+*   under sign-off's 8 fixed-seed sample headers, every kit mismatch section, MOS and MIM among them): step max
+*   19.6-25.6 ps (worst 25.56, sample 8, at 7 -> 8 on the falling edge: the first segment's units land on the two
+*   empty pairs), mean 21.6, sigma 2.0 ps over the 8; range 1004-1051 ps; monotonic in all 8 (smallest step 9.2
+*   ps); rise-fall difference up to 50.5 ps (sample 1) against 19.5 ps without mismatch. Eight samples bound no
+*   tail: mean + 3 sigma, 27.7 ps, lies over the 26 ps row (design note "dqs_dly: the drawn delay line").
+*   Not simulated: supply noise, the lane's own wire loads between blocks.
 *
 .subckt dqs_dly IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS
 * ---- bias: 50 uA into the NMOS diode XMB0; XMB1 (1.6x) feeds the PMOS diode XMPB with 80 uA ----
@@ -239,7 +251,6 @@ XMQ2BN E2 DN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMQ2BP E2 DN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- thermometer decoder of bits 3-5 (dqs_dly_therm) ----
 XTD DLY3 DLY4 DLY5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS dqs_dly_therm
-* ---- estimated wire loads of the top's nets (about 0.2 fF/um of minimum-width metal) ----
 .ends dqs_dly
 
 * dqs_dly_stage -- one current-starved stage (part of dqs_dly, six instances)
@@ -256,8 +267,8 @@ XTD DLY3 DLY4 DLY5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS dqs_
 *   NB     in   NMOS mirror gate (dqs_dly's IBIAS, diode XMB0)
 *   PB     in   PMOS mirror gate (dqs_dly's diode XMPB)
 *   VDD VSS supply
-* Sizes (see dqs_dly's header): XMNS 11.6/1.0 um, XMPS 16.4/0.5 um (4 fingers each); XMNW 4 um (2 fingers),
-*   XMPW 12 um (4 fingers); XMNB 2 um, XMPB 8 um; detector 2/4 um; edge inverter 1/2 um.
+* Sizes (see dqs_dly's header): XMNS 11.6/1.0 um, XMPS 16.4/0.5 um (2 fingers each); XMNW 4 um (1 finger),
+*   XMPW 12 um (2 fingers); XMNB 2 um, XMPB 8 um; detector 2/4 um; edge inverter 1/2 um.
 .subckt dqs_dly_stage A Z X NB PB VDD VSS
 XMNS NS NB VSS VSS sg13_lv_nmos w=11.6u l=1u ng=2 as=3.944p ad=2.204p ps=24.56u pd=12.36u
 XMNW X A NS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -284,7 +295,7 @@ XMZP Z Y VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 *   E      in   enable, true (a binary bit's Eb or a segment's Tj line)
 *   EN     in   enable, complement (DNb or TjB)
 *   VDD VSS supply
-* Sizes (see dqs_dly's header): cap_cmim 1.14 x 1.14 um (about 2.1 fF with its strap); transmission gate
+* Sizes (see dqs_dly's header): cap_cmim 1.15 x 1.15 um (2.17 fF; drawn, about 1.0 fF of wiring on C a unit); transmission gate
 *   NMOS 0.3/0.13 um, PMOS 0.4/0.13 um, one a unit cell so that every bit and segment has the same
 *   junction per unit.
 .subckt dqs_dly_load X E EN VDD VSS n=1
@@ -303,7 +314,7 @@ XMSP X EN C VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd
 * Sizes: NMOS 0.6 um, PMOS 1.2 um, doubled in a stack of two and tripled in a stack of three (the NOR
 *   stacks' PMOS 2.4 um); output inverters 0.6/1.2 um. Each line holds 32 gate fingers (0.3 or 0.4 um)
 *   and its wire; the lines are static.
-* Estimated wire loads: the stack nodes, 2 um each (0.4 fF).
+* Wire loads: none here (the drawing's extraction gives them).
 .subckt dqs_dly_therm B3 B4 B5 T1 T2 T3 T4 T5 T6 T7 T1B T2B T3B T4B T5B T6B T7B VDD VSS
 XM1P1 P11 B5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XM1P2 P12 B4 P11 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u

@@ -7,35 +7,43 @@ dqs_dly; make layout). Schematic: circuits/dqs_dly.sp (with dqs_dly_stage, dqs_d
 tables below repeat the schematic's devices by hand (each line: name, n or p, total width, length, fingers, drain,
 gate, source, in um); LVS holds the two together.
 
-Floor plan (y up). Every transistor sits in one of eight rows, each row drawn the same way: a ptap1 tie strip (VSS)
+Rows. The transistors other than the load units sit in eight rows, each drawn the same way: a ptap1 tie strip (VSS)
 at its bottom, the NMOS strip with its Activ tops on one line, a channel of Metal3 tracks (one a net of the row),
 the PMOS strip with its Activ bottoms on one line, an ntap1 tie strip (VDD) in the row's NWell at its top. The
 devices of a row stand side by side along x, an NMOS never over a PMOS, so that every column's Metal2 stub to the
 channel has an x of its own. A column on the supply (an NMOS source on VSS, a PMOS source on VDD) runs on Metal1
 to its tie strip; every other column and every gate (its poly bar on the channel side, the contact past the
-device's last column) rises on Metal2 to its net's track. A net of more than one row is a Metal4 line in the spine
-left of the rows, one x a net; its tracks run left to it.
-  Rows, bottom to top: the output row (the bias mirror XMB0, XMB1, XMPB; the input inverter; XMF, the splitter, its
-  keeper pair and the two drivers), the code row (the binary buffers and the thermometer decoder), then stages 1 to 6,
-  each row the stage's ten FETs and after them the transmission gates of its switched loads, one unit (an NMOS and a
-  PMOS) after another, group by group (bits 0, 1, 2, then the segments). The unit MIMs lie over their gates, one
-  over each unit, a TopMetal1 strip joining a group's top plates (node C of the group) and coming down to its Metal3
-  track through the kit's via stack; their bottom plates are one Metal5 strip a row on VSS.
-  Below the output row the bias decoupling: XCMN (NMOS, gate IBIAS) under XCBN (top plate IBIAS, bottom plate VSS)
-  and XCMP (PMOS in NWell, gate PB) under XCBP (top plate VDD, bottom plate PB), side by side.
-  Supplies: VSS and VDD are Metal2 straps right of the rows, joined to every row's tie strips, the Metal5 strips and
-  the decoupling blocks' ties.
-  Ports: text on the metal's label purpose (25) over a pin shape (purpose 2) in the top cell: IN, OUT, OUTB and
-  DLY0..DLY5 on their Metal3 tracks, IBIAS on its Metal4 spine line, VDD and VSS on their Metal2 straps.
+device's last column) rises on Metal2 to its net's track.
+Load bands. Over each stage row lies its node's load band (load_block): the unit columns of the node's groups
+(bits 0, 1, 2 on X1 and X2, then the seven segments' shares), each unit the transmission gate's NMOS over the band's
+ptap strip and its PMOS right over it, their X columns joined on Metal1 and to the node's Metal3 line between them,
+their C columns joined on Metal1 and on up on Metal2 to a via stack under the unit's own MIM; a group's TopMetal1
+is one plate over its stacks and MIMs (its node C); the MIMs' bottom plates are one Metal5 strip a band (VSS).
+Every unit column is drawn alike, so that every unit carries the same wiring on C (about 1.0 fF, and 0.55 fF a
+group for its plate's ends; extraction of this drawing). The codes' tracks run under the band, left to the spine.
+Floor plan (y up): the bias decoupling at the bottom: XCMN (NMOS, gate IBIAS) under XCBN (top plate IBIAS, bottom
+plate VSS) and XCMP (PMOS in NWell, gate PB) under XCBP (top plate VDD, bottom plate PB), side by side; the code row
+(the input inverter, the bias mirror XMB0, XMB1, XMPB, the binary buffers and the thermometer decoder); stage 1 and
+its load band, ..., stage 6 and its band; the output row (XMF, the splitter, its keeper pair and the two drivers).
+The strobe runs up the left of the stage rows, each stage's output (A2..A7) on a Metal4 line straight to the next
+row's input track, A1 from the input inverter likewise; each node's X track meets its band's line through a Metal4
+jog. IBIAS, PB and the 20 code lines run in the spine, Metal4 lines left of the rows, one x a net.
+Supplies: VSS and VDD are Metal2 straps right of the rows, joined to every row's and band's tie strips, the Metal5
+strips and the decoupling blocks' ties.
+Ports: text on the metal's label purpose (25) over a pin shape (purpose 2) in the top cell: IN and DLY0..DLY5 on their
+Metal3 tracks in the code row, OUT and OUTB on theirs in the output row, IBIAS on its Metal4 spine line, VDD and VSS
+on their Metal2 straps.
 
-Sizes: as circuits/dqs_dly.sp, with the fingers drawn (the schematic gives the drawn count).
-with more fingers of the same total width (the schematic gives the drawn count): XMFN 2, XMFP 4, the stage's XMPB 2.
-The unit MIM is 1.15 x 1.15 um (1.3225 um^2, over the kit's 1.30 um^2 minimum, MIM.f).
+Sizes: as circuits/dqs_dly.sp, with the fingers drawn (the schematic gives the drawn counts). The unit MIM is 1.15 x
+1.15 um (1.3225 um^2, over the kit's 1.30 um^2 minimum MIM area, MIM.f). The gate-oxide capacitors are two devices of
+400/2 um in 20 fingers of 20 um each (a tie strip under and over each device: no Activ is more than 20 um from a
+tie, LU.a / LU.b), 1,916 um^2 of Activ each (47.9 x 20 um twice) in a 49.7 x 45.6 um block with its ties, under its 40 x 40 um MIM.
 
-Currents: every line carries a few hundred uA at most (a stage's ramp current, 0.3-0.35 mA, through its switch
-and source, on Metal1 columns and Metal2 stubs of 0.16-0.2 um: SG13G2 Process Specification, section 2.15, gives
-Metal1 1 mA/um and a contact 0.3 mA; the ramp current flows only during a ramp, so its mean is far lower); the
-output drivers charge 60 fF at 600 MHz (about 45 uA mean).
+Currents (SG13G2 Process Specification, section 2.15, 11 years at 105 degC: Metal1 1 mA/um, Metal2 to Metal4
+2 mA/um, a contact 0.3 mA, Via1 0.4 mA): a stage's ramp current, 0.3-0.35 mA, flows through its switch and source
+only during a ramp (a few hundred ps of each 833 ps half period, one side at a time), so its mean on any line is
+under 0.1 mA; its peak passes one Via1 and a 0.2 um Metal2 stub (0.4 mA each). The output drivers charge 60 fF at
+600 MHz (about 45 uA mean). The code lines and the bias lines are static.
 """
 
 import os

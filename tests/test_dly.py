@@ -147,3 +147,15 @@ def test_bench_command_exits_non_zero_on_a_broken_log(monkeypatch, tmp_path, cap
     assert dly.main(["bench", "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "dqsdly code 0 rise_ps 1 fall_ps 1 skew_ps 0" in out and "range_ps = 935.317" in out
+
+
+def test_deck_measures_each_edge_after_one_opposite_edge():
+    """The deck starts IN high and measures IN's first rising and second falling edges against OUT's (and OUTB's
+    opposite ones), so each measured edge follows one opposite edge; a swapped edge or a count off by one (an edge
+    straight from the operating point, or one a period later) fails here."""
+    body = deck_body(dly.DECK)
+    assert re.search(r"(?m)^Vin IN VSS pulse\(\{vdd\} 0 ", body)            # starts high, falls first
+    for name, wave, edge, count in (("tin", "in", "rise", 1), ("tinf", "in", "fall", 2), ("tor", "out", "rise", 1),
+                                    ("tof", "out", "fall", 2), ("tbf", "outb", "fall", 1), ("tbr", "outb", "rise", 2)):
+        assert re.search(rf"(?m)^\s*meas tran {name} when v\({wave}\)=\$&vh {edge}={count}\s*$", body), name
+    assert "let rise[code] = (tor - tin)*1e12" in body and "let fall[code] = (tof - tinf)*1e12" in body

@@ -195,6 +195,17 @@ after ZQ at 0.5 VDDQ, against run CI b42df22 (replica on its schematic legs, the
 | slow | 241.0 ohm (11) | 242.5 | 233.2 ohm (12) | 240.3 |
 | fast | 248.4 ohm (2) | 256.6 | 254.0 ohm (2) | 255.9 |
 
+**The strobe delay line, drawn** (design notes "dqs_dly: the drawn delay line", "dqs_dly: the first drawing's loads
+put 88 fF on each stage node", "dqs_dly: at slow, the first segment on an empty pair stepped by up to 30 ps
+(extracted)"). layout/dqs_dly.py draws the six stages, the 126 unit loads (each a column: its transmission gate
+under its own 1.15 x 1.15 um MIM, resized over the kit's 1.30 um^2 minimum), the decoder, the bias and its decoupling;
+each thermometer segment is now spread over the three pairs. signoff/dqs_dly.toml judges the extraction alone:
+**SIGNOFF PASS** (signoff run signoff/dqs_dly.toml, 2026-12-21: lock, drc, lvs, pex, the five rows, the layout
+fault dqs_dly_crossed_enables caught by lvs). Extracted: step max 17.19 / 19.48 / 16.99 ps and range 937.6 /
+1033.7 / 907.8 ps at tt / slow / fast, monotonic; over the 8 mismatch samples at slow the step max 19.6-25.6 ps
+(worst 0.44 ps under the 26 ps row: a thin margin), all monotonic. The drawing's wiring lengthens code 0 by 226-440
+ps (1808 / 2443 / 1440 ps). About 98 CPU-minutes for the configuration's 11 runs.
+
 The fast corner's legs came back 8.2 (pull-down) and 1.9 ohm (pull-up) toward 240, and every code lies inside
 2..13 (at fast 2 / 2, where CI b42df22 ended at 1 / 1). The pull-up at fast stays 14 ohm above 240: a pull-up step
 there is about 22 ohm (design note "driver: the legs' code range over supply, temperature and process"). Outside a
