@@ -33,7 +33,9 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
 * Each code's operating point goes straight to gmin stepping (noopiter): the direct Newton start never converged
 * here and cost about 10 % of the run; codes 0-7 at tt gave the same delays to the printed digit.
-* CPU a corner: see signoff/dqs_dly.toml's bench dly (the extracted drawing: 494 MOSFETs, one a finger).
+* CPU a corner: see signoff/dqs_dly.toml's bench dly (the extracted drawing: 494 MOSFETs, one a finger); on that
+* extraction at tt this deck took 500 CPU-seconds against the former deck's 624 (side by side on two cores), with the
+* same figures to 0.13 ps (step max) and 0.01 ps (range).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
 .param b0={floor(code/1)-2*floor(code/2)}

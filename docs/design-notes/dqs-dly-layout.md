@@ -117,8 +117,9 @@ The deck (benches/dqsdly.sp) now measures each code's rising edge after one fall
 a rise and a fall, starting high at the operating point: 1.5 ns less simulated a code (at tt on the extraction
 4.0-5.0 ns instead of 5.4-6.4 ns, 22-26 % of the transient; the operating point each code is about a fifth of a
 code's CPU and does not change). On today's schematic it gave the same figures as the former deck to 0.2 ps on the
-step and 0.6 ps on the range at tt and slow (the deck's header). Its CPU against the former deck was not measured
-under one load. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
+step and 0.6 ps on the range at tt and slow (the deck's header). On the extraction at tt, the two decks side by
+side on the same two cores (2026-12-21, by hand, the former deck from commit a70c301): step max 17.192 / 17.058 ps,
+range 937.624 / 937.612 ps, code 0 1808.00 / 1808.01 ps (new / former), and 500 / 624 CPU-seconds: 20 % less. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
 fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30), KLU.
 
 Each run of the bench holds the extraction: 494 MOSFETs (one a finger), 128 MIMs (each with the kit's series
@@ -131,8 +132,9 @@ The deck (benches/dqsdly.sp) now measures each code's rising edge after one fall
 a rise and a fall, starting high at the operating point: 1.5 ns less simulated a code (at tt on the extraction
 4.0-5.0 ns instead of 5.4-6.4 ns, 22-26 % of the transient; the operating point each code is about a fifth of a
 code's CPU and does not change). On today's schematic it gave the same figures as the former deck to 0.2 ps on the
-step and 0.6 ps on the range at tt and slow (the deck's header). Its CPU against the former deck was not measured
-under one load. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
+step and 0.6 ps on the range at tt and slow (the deck's header). On the extraction at tt, the two decks side by
+side on the same two cores (2026-12-21, by hand, the former deck from commit a70c301): step max 17.192 / 17.058 ps,
+range 937.624 / 937.612 ps, code 0 1808.00 / 1808.01 ps (new / former), and 500 / 624 CPU-seconds: 20 % less. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
 fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30), KLU.
 
 ## Pending
