@@ -137,6 +137,28 @@ side on the same two cores (2026-12-21, by hand, the former deck from commit a70
 range 937.624 / 937.612 ps, code 0 1808.00 / 1808.01 ps (new / former), and 500 / 624 CPU-seconds: 20 % less. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
 fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30), KLU.
 
+## In signoff/ospod.toml
+
+signoff/ospod.toml lists the drawing's layout (capacitance only), so that its bench dqsdly, the model stage, the
+lane's read deck and the delay-line calibration deck hold the extraction. Its three rows on the bench dqsdly, run
+alone (signoff run signoff/ospod.toml --only =spec --items=ROW, 2026-12-21), beside the figures before the drawing:
+
+| row | tt now | tt before | slow now | slow before | fast now |
+|---|---|---|---|---|---|
+| dqs_delay_step (max 26 ps) | 17.192 | 15.587 | 19.475 | 22.819 | 16.992 |
+| dqs_delay_range (min 625 ps) | 937.624 | 935.3 | 1033.65 | 1055.3 | 907.843 |
+| dqs_delay_monotonic (max 0) | 0 | 0 | 0 | 0 | 0 |
+
+dqs_delay_step was run as a row at all three corners: PASS (2,419 s wall, one corner at a time on two shared
+cores; 500 CPU-seconds at tt). dqs_delay_range and dqs_delay_monotonic were run alone the same way; at this note's
+commit their tt and slow runs had ended with the figures above and their fast runs were still going; the fast
+figures above are the step run's, the same bench and extraction (every figure of the three rows is printed by each
+run of the bench).
+The fault of that configuration, dqs_dly_swapped_weights, now patches the layout script as well as the schematic
+(LVS still matches, checked) and is rebuilt with make -B layout; on its extraction at tt (by hand) the deck stops
+after code 4 with code 3 -> 4 at -43.1 ps, nonmonotonic_steps 1 (40 CPU-seconds): the row fails as meant. The
+configuration's own fault check was not run here.
+
 ## Pending
 
 Nothing of signoff/dqs_dly.toml is pending: SIGNOFF PASS (lock, drc, lvs, pex, the five rows at their corners and
