@@ -148,12 +148,12 @@ dlycal: setup
 # layout/pod_legs.py writes build/gds/pod_legs.gds (signoff/pod_legs.toml and signoff/ospod.toml read it), and
 # layout/zq_replica.py writes build/gds/zq_replica.gds, its replica legs drawn with pod_legs.py's leg
 # (signoff/zq_replica.toml reads it), and layout/slicer.py writes build/gds/slicer.gds with zq_replica.py's drawing helpers
-# (signoff/slicer.toml reads it). layout-plot renders them to docs/plots/layout_pod_legs.png,
-# docs/plots/layout_zq_replica.png and docs/plots/layout_slicer.png (generated files, committed) with one script,
+# (signoff/slicer.toml reads it), and layout/dqs_dly.py writes build/gds/dqs_dly.gds (signoff/dqs_dly.toml). layout-plot renders them to docs/plots/layout_pod_legs.png,
+# docs/plots/layout_zq_replica.png, docs/plots/layout_slicer.png and the others (generated files, committed) with one script,
 # layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-plot
-layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/pex/pad_esd.spice build/gds/slicer.gds build/gds/pod_predrv.gds
+layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/pex/pad_esd.spice build/gds/slicer.gds build/gds/pod_predrv.gds build/gds/dqs_dly.gds
 build/gds/pod_legs.gds: layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
 build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
@@ -169,12 +169,15 @@ build/gds/slicer.gds: layout/slicer.py layout/zq_replica.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/slicer.py build/gds/slicer.gds
 build/gds/pod_predrv.gds: layout/pod_predrv.py layout/pod_legs.py circuits/pod_predrv.sp
 	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_predrv.py build/gds/pod_predrv.gds
+build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
+	mkdir -p build/gds; $(KLAYOUT_PY) layout/dqs_dly.py build/gds/dqs_dly.gds
 layout-plot: layout
 	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
 	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
 	$(KLAYOUT_PY) layout/plot_layout.py pad_esd build/gds/pad_esd.gds docs/plots/layout_pad_esd.png
 	$(KLAYOUT_PY) layout/plot_layout.py slicer build/gds/slicer.gds docs/plots/layout_slicer.png
 	$(KLAYOUT_PY) layout/plot_layout.py pod_predrv build/gds/pod_predrv.gds docs/plots/layout_pod_predrv.png
+	$(KLAYOUT_PY) layout/plot_layout.py dqs_dly build/gds/dqs_dly.gds docs/plots/layout_dqs_dly.png
 
 # The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
 # process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow

@@ -9,11 +9,16 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * (in the lane each drives two slicer clocks, 12.2 fF each, two clkdiv2 clock inputs, 4.9 fF each, and
 * 20 fF of route: 54 fF).
 * The code is a parameter: the control loop sets it, resets and reruns the transient for each of the 64
-* codes, and measures the second rising and falling edge of IN (the first starts from the DC operating point
-* with no history; on an earlier sizing at slow the second edge's delay was within 3 ps of the third's).
-* IN's second falling edge is at 2.8 ns; each run stops at 3.6 ns plus the previous code's longer delay
-* (7.2 ns for code 0 or after a failed code), so a code more than 0.8 ns later than the one before fails its
-* measurement instead of passing.
+* codes. IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns;
+* the deck measures that rising edge (IN's first, after one falling edge) and that second falling edge (after a
+* rise and a fall), so each edge has one opposite edge of history before it. (Until 2026-12-21 the deck started low
+* and measured IN's second rising and falling edges, at 1.97 and 2.8 ns: the same history and 1.5 ns more a code.
+* On the schematic with its former wire-load estimates, all 64 codes, the two decks agreed at tt on step max
+* 15.749 / 15.587 ps (new / old), step min 10.024 / 10.024, range 935.29 / 935.3 ps, code 0 1507.23 / 1507.23 ps,
+* and at slow on step max 22.786 / 22.819, range 1055.88 / 1055.3 ps; a code's first rising edge straight from
+* the operating point differs by up to 0.8 ps, so it is not used.)
+* Each run stops at 2.2 ns plus the previous code's longer delay (6.2 ns for code 0 or after a failed code),
+* so a code more than 0.4 ns later than the one before fails its measurement instead of passing.
 * Prints, for each code, a line "dqsdly code C rise_ps R fall_ps F skew_ps S" (no '=', not a figure), and
 * the figures (sign-off names them dqsdly.NAME): step_max_ps (largest step of either edge), step_min_ps, range_ps (last code less
 * first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
@@ -28,7 +33,9 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
 * Each code's operating point goes straight to gmin stepping (noopiter): the direct Newton start never converged
 * here and cost about 10 % of the run; codes 0-7 at tt gave the same delays to the printed digit.
-* About 3.1 CPU minutes per corner at tt (64 transients of 5-7 ns; 181 MOSFETs).
+* CPU a corner: see signoff/dqs_dly.toml's bench dly (the extracted drawing: 494 MOSFETs, one a finger); on that
+* extraction at tt this deck took 500 CPU-seconds against the former deck's 624 (side by side on two cores), with the
+* same figures to 0.13 ps (step max) and 0.01 ps (range).
 .include $ROOT/circuits/dqs_dly.sp
 .param code=0
 .param b0={floor(code/1)-2*floor(code/2)}
@@ -40,7 +47,7 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 .param tper=1.6667n trf=50p
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
-Vin IN VSS pulse(0 {vdd} 0.3n {trf} {trf} {tper/2-trf} {tper})
+Vin IN VSS pulse({vdd} 0 0.1n {trf} {trf} {tper/2-trf} {tper})
 Vd0 DLY0 VSS {vdd*b0}
 Vd1 DLY1 VSS {vdd*b1}
 Vd2 DLY2 VSS {vdd*b2}
@@ -58,7 +65,7 @@ let rise = vector(64)
 let fall = vector(64)
 let skew = vector(64)
 let code = 0
-let tstop = 7.2e-9
+let tstop = 6.2e-9
 while code < ncodes
   alterparam code = $&code
   reset
@@ -70,11 +77,11 @@ while code < ncodes
   let tof = -1
   let tbf = -1
   let tbr = -1
-  meas tran tin when v(in)=$&vh rise=2
+  meas tran tin when v(in)=$&vh rise=1
   meas tran tinf when v(in)=$&vh fall=2
-  meas tran tor when v(out)=$&vh rise=2
+  meas tran tor when v(out)=$&vh rise=1
   meas tran tof when v(out)=$&vh fall=2
-  meas tran tbf when v(outb)=$&vh fall=2
+  meas tran tbf when v(outb)=$&vh fall=1
   meas tran tbr when v(outb)=$&vh rise=2
   let rise[code] = (tor - tin)*1e12
   let fall[code] = (tof - tinf)*1e12
@@ -87,9 +94,9 @@ while code < ncodes
   let f = fall[code]
   let s = skew[code]
   echo "dqsdly code $&code rise_ps $&r fall_ps $&f skew_ps $&s"
-  let tstop = 7.2e-9
+  let tstop = 6.2e-9
   if r > 0 and f > 0
-    let tstop = 3.2e-9 + max(r, f)*1e-12 + 0.4e-9
+    let tstop = 1.8e-9 + max(r, f)*1e-12 + 0.4e-9
   end
   let code = code + 1
   if code > 1
