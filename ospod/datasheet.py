@@ -3,15 +3,17 @@
     python -m ospod.datasheet --signoff build/signoff --run "run CI <hash>" [--out docs/datasheet.md]
                               [--template docs/datasheet.in.md] [--root .]
 
-For each configuration (signoff/ospod.toml, signoff/pod_legs.toml, signoff/zq_replica.toml, under --root) it reads the run's
+For each configuration (signoff/ospod.toml and each drawn block's, signoff/NAME.toml under --root: configurations())
+it reads the run's
 build/signoff/NAME/: report.json, spec/table.md (every row, in the configuration's order), spec/values.csv
 (each row's figure at each corner and its netlist), spec/BENCH/CORNER/command.log (the benches' printed figures,
 `name = value`) and spec/BENCH/CORNER/cells.spice (sign-off's netlist, whose '* CELL, extracted by ...' lines name
 the drawn cells that the bench simulated from their extraction); and signoff/pending (the open items). The
 configuration gives each row's name and figure (BENCH.FIGURE), which table.md and values.csv lack.
 The prose is the template's; its placeholders, {{...}}, are filled here:
-    run, verdicts, rows, pod_legs, zq_replica, energy, eyes, margin, codes, idle, not_run: sections of this run
-        (pod_legs and zq_replica: the drawn block's configuration, its checks, figures and rows);
+    run, verdicts, rows, energy, eyes, margin, codes, idle, not_run: sections of this run; and NAME for each drawn
+        block's configuration (pod_legs, zq_replica, ...: its checks, figures and rows), each of which the template
+        must show;
     range KEY [/ N]: KEY's least-greatest over the corners (divided by N), KEY a row name (values.csv) or a
         bench figure BENCH.FIGURE (command.log); source ROW: that row's source.
 Every image the template links (a .png) must exist beside the output. A missing input, a garbled line, a row of
@@ -31,7 +33,16 @@ import tomllib
 from . import spice
 from .model import DJ_PP_S
 
-CONFIGS = ("ospod", "pod_legs", "zq_replica")
+MAIN = "ospod"                              # the configuration of every row of the specification
+
+
+def configurations(root):
+    """ospod first, then every other configuration in root/signoff (NAME.toml, not the included *.limits.toml), by
+    name: the drawn blocks', each signed off alone."""
+    found = sorted(p.stem for p in (pathlib.Path(root) / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+    if MAIN not in found:
+        raise DatasheetError(f"{root}/signoff: no {MAIN}.toml")
+    return [MAIN] + [name for name in found if name != MAIN]
 LOGIC_BENCHES = ("logic", "flow")          # the logic's benches: their rows are RTL
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "configured": "configured"}
 
@@ -260,8 +271,7 @@ def sections(runs, ospod):
     return {
         "verdicts": verdicts(runs),
         "rows": rows_table(ospod),
-        "pod_legs": drawn_block(runs[1]),
-        "zq_replica": drawn_block(runs[2]),
+        **{run["name"]: drawn_block(run) for run in runs[1:]},
         "energy": figures_table(ospod, [
             ("write energy per DQ pin, far termination and an eighth of the strobe slice included (pJ/bit)", "lane",
              ["write_energy_pj_per_bit"]),
@@ -326,9 +336,12 @@ def fill(text, runs, run_name, pending, missing_plots):
 
 
 def build(signoff, root, template, out, run_name, command):
-    runs = [load_run(signoff, root, name) for name in CONFIGS]
+    runs = [load_run(signoff, root, name) for name in configurations(root)]
     pending = read_pending(root / "signoff" / "pending")
     text = need(template)
+    for run in runs[1:]:
+        if "{{" + run["name"] + "}}" not in text:
+            raise DatasheetError(f"{template}: no section {{{{{run['name']}}}}} for signoff/{run['name']}.toml")
     if text.startswith("<!--"):
         text = text[text.index("-->") + 3:].lstrip("\n")
     links = re.findall(r"\]\(([^)\s]+\.png)\)", text)

@@ -162,3 +162,11 @@ def test_a_missing_zq_replica_run_fails(case, capsys):
     shutil.rmtree(case / "run" / "zq_replica")
     code, _, err = run(case, capsys)
     assert code == 1 and "zq_replica" in err
+
+
+def test_a_configuration_without_its_section_fails(case, capsys):
+    # a drawn block's configuration in signoff/ that the template shows nowhere: refused, never left out
+    shutil.copy(case / "signoff" / "zq_replica.toml", case / "signoff" / "slicer.toml")
+    shutil.copytree(case / "run" / "zq_replica", case / "run" / "slicer")
+    code, _, err = run(case, capsys)
+    assert code == 1 and "{{slicer}}" in err

@@ -6,10 +6,13 @@ that is not filled from the run names its own source and run. -->
 The data-byte slice of a DDR4-style POD interface on IHP SG13G2. This page states what the IP is and what
 has been simulated of it; every figure names its source and the run that made it. Its tables come from the
 sign-off command's own output of {{run}} (the specification's table, each row's figure at each corner and
-the benches' printed figures); the prose around them is written by hand. Two blocks are drawn, the driver's leg
-array (pod_legs) and the ZQ replica (zq_replica): a source "schematic, pod_legs, zq_replica extracted" means that
-the bench simulated those from their extractions (wire resistance included) with every other block on its
-schematic and estimated wire loads, which is why sign-off labels such rows "met on the schematic". No compliance with any standard is claimed:
+the benches' printed figures); the prose around them is written by hand. Six blocks are drawn, each signed off
+alone: the driver's leg array (pod_legs), the ZQ replica (zq_replica), the pad with its ESD (pad_esd), the read
+slicer (slicer), the pre-driver (pod_predrv) and the strobe delay line (dqs_dly). A source "schematic, pod_legs,
+... extracted" means that the bench simulated those from their extractions (pod_legs and zq_replica with wire
+resistance, pad_esd the project's own extraction, the other three capacitance only) with every other block
+(dqs_rx, vref_dac, ser4, clkdiv2, des2) on its schematic and estimated wire loads, which is why sign-off labels such
+rows "met on the schematic". No compliance with any standard is claimed:
 the channel and the DRAM end are the project's own bench models.
 
 ## Sign-off in {{run}}
@@ -93,6 +96,38 @@ disabled with the codes kept. The ZQ pin's pad is not in that bench (pending, zq
 
 {{zq_replica}}
 
+## The pad with its ESD (pad_esd)
+The drawn DQ pad (the kit's bondpad, its 2 kV ESD diode pair under the strap, and the receivers' secondary
+protection: an rppd in series and two small diodes on the RX branch only), judged alone by `signoff/pad_esd.toml` in
+{{run}}: DRC, LVS, the project's own extraction (layout/pad_esd_extract.py: the kit's KLayout LVS deck for the ESD
+devices, which sign-off's Magic path does not take, and the PAD net's wire resistance), and the bench pad: the pad's
+capacitance at 0.5 VDDQ and the resistance from the bond pad to the driver's strap landing.
+
+{{pad_esd}}
+
+## The read slicer (slicer)
+The drawn StrongARM slicer with its SR latch (a common-centroid input pair, the two halves mirrored, the crossings
+twisted), judged alone by `signoff/slicer.toml` in {{run}}: DRC, LVS, extraction (capacitance), and the bench
+offset: the input-referred offset over 32 fixed-seed mismatch samples at tt and with no mismatch at every corner.
+
+{{slicer}}
+
+## The pre-driver (pod_predrv)
+The drawn pre-driver (one shared data and enable stack a leg, its code outputs passed from the leg's main gate),
+judged alone with the drawn leg array as its load by `signoff/pod_predrv.toml` in {{run}}: DRC, LVS, extraction
+(capacitance), and the bench predrv: seven legs at the code found against 240/7 ohm into 25 ohm to VDDQ/2, the data
+from a kit cell (slew, duty distortion, shoot-through). Break-before-make is not built (pending,
+predrv-break-before-make); the bench holds no pad (pending, predrv-pad).
+
+{{pod_predrv}}
+
+## The strobe delay line (dqs_dly)
+The drawn delay line (buffer stages with switched cap_cmim loads, a unit column each, the thermometer segments spread
+over the three load pairs), judged alone by `signoff/dqs_dly.toml` in {{run}}: DRC, LVS, extraction (capacitance),
+and the bench dly: every code's delay on both edges at every corner and in 8 fixed-seed mismatch samples at slow.
+
+{{dqs_dly}}
+
 ## Energy per bit ({{run}})
 {{energy}}
 
@@ -148,7 +183,7 @@ Each plot names its source and run in its title.
 | docs/plots/channel_loss.png | the channel model's loss: its equations and ngspice's .ac | `make channel` |
 | docs/plots/eye_write_CORNER.png, docs/plots/eye_read_CORNER.png (tt, slow, fast) | the transistor lane's write eye at the DRAM pin and read eye at the slicer input, at each corner | `make plots RUN=...` on the lane folders of {{run}} |
 | docs/plots/bathtub_tt.png, docs/plots/train_map_tt.png | the model's bathtub and the logic's centre on its training pass map, tt | `make model-cases`: the model stage by hand at tt on 2026-12-20 07:42 UTC, every block on its schematic (Vref 33, delay 25, where the sign-off run's model on the extractions found 33 and 26) |
-| docs/plots/layout_pod_legs.png, docs/plots/layout_zq_replica.png | the drawn leg array and ZQ replica from their GDS | `make layout-plot`, the layout of commit ca6b6e2 (each plot names its commit) |
+| docs/plots/layout_pod_legs.png, layout_zq_replica.png, layout_pad_esd.png, layout_slicer.png, layout_pod_predrv.png, layout_dqs_dly.png | the drawn blocks from their GDS | `make layout-plot` (each plot names the commit of its script) |
 
 The eye plots show the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants.
@@ -164,6 +199,10 @@ slicers' instants.
 ![training pass map, tt](plots/train_map_tt.png)
 ![leg array layout](plots/layout_pod_legs.png)
 ![ZQ replica layout](plots/layout_zq_replica.png)
+![pad layout](plots/layout_pad_esd.png)
+![slicer layout](plots/layout_slicer.png)
+![pre-driver layout](plots/layout_pod_predrv.png)
+![delay line layout](plots/layout_dqs_dly.png)
 
 ## What was not run
 Rows that sign-off did not measure, with their reasons from signoff/pending; checks that had nothing to judge;
