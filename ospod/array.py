@@ -190,7 +190,7 @@ def main(argv=None):
         spice.use_corner(parser, args.corner)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "array" / spice.corner_name())
     check_ports()
-    log = run_deck(folder / "legs", "legs", body(), CELLS, timeout=1800)
+    log = run_deck(folder / "legs", "legs", body(), CELLS)
     table, common, _ = parse(log)
     values, per_leg = figures(table, common)
     for side, found in per_leg.items():

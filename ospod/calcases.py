@@ -139,7 +139,7 @@ def run_case(case, out, extracted):
                            f".include {pathlib.Path(extracted['array']).resolve()}\n"
                            + "".join(f".include {spice.ROOT}/circuits/{c}.sp\n" for c in REPLICA_CELLS + ARRAY_CELLS[1:]))
             view = _view(case, folder / "extracted", net)
-            log = run_deck(folder / "array", "array", fixed_body(view["pdcal"], view["pucal"]), ARRAY_CELLS, timeout=1200)
+            log = run_deck(folder / "array", "array", fixed_body(view["pdcal"], view["pucal"]), ARRAY_CELLS)
             got = spice.values(log)
             view["legs"] = {side: [[got[f"r_{side}_{k}_{j}"] for j in range(3)] for k in range(LEGS)]
                             for side in ("pd", "pu")}

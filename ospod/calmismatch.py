@@ -57,7 +57,7 @@ def run_seed(seed, out, replica, array):
         net = folder / "replica.spice"
         net.write_text(f".include {pathlib.Path(replica).resolve()}\n")
         os.environ["SIGNOFF_NETLIST"] = str(net)
-        log = run_deck(folder / "zqrep", "zqrep", zqrep.body(), zqrep.CELLS, timeout=1800)
+        log = run_deck(folder / "zqrep", "zqrep", zqrep.body(), zqrep.CELLS)
         search = zqrep.parse(log)
         rep = zqrep.figures(log, search)
         result["replica"] = {k: rep[k] for k in ("pdcal", "pucal", "pd_0p5_ohm", "pu_0p5_ohm")}
@@ -66,7 +66,7 @@ def run_seed(seed, out, replica, array):
                        + "".join(f".include {spice.ROOT}/circuits/{c}.sp\n" for c in calcases.ARRAY_CELLS[1:]))
         os.environ["SIGNOFF_NETLIST"] = str(net)
         log = run_deck(folder / "array", "array", calcases.fixed_body(rep["pdcal"], rep["pucal"]),
-                       calcases.ARRAY_CELLS, timeout=1200)
+                       calcases.ARRAY_CELLS)
         got = spice.values(log)
         result["legs"] = {side: [[got[f"r_{side}_{k}_{j}"] for j in range(3)] for k in range(LEGS)]
                           for side in ("pd", "pu")}

@@ -505,7 +505,7 @@ def _run(kind, folder, deck):
     out.unlink(missing_ok=True)
     bench = folder / f"channel_{kind}.sp"
     bench.write_text(_bench(kind, pathlib.Path(deck).resolve()))
-    spice.run(bench, folder, timeout=600)
+    spice.run(bench, folder)
     return out
 
 

@@ -547,7 +547,7 @@ def simulate(folder, name, deck):
     """Run one direction's deck; returns (wrdata path, {cpu_s, max_rss_mb})."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    _, usage = spice.run_with_usage(path, folder, timeout=3 * 3600)
+    _, usage = spice.run_with_usage(path, folder)
     return folder / f"{name}.txt", usage
 
 

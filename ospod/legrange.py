@@ -216,7 +216,7 @@ def run_one(case, folder, extracted):
     for name, body in (("legs", char_legs.leg_body()), ("current", current_body())):
         deck = folder / f"{name}.sp"
         deck.write_text(f"* ospod leg range: {name}, case {case['name']}\n{head}.include {include}\n{body}")
-        out[name] = spice.run(deck, folder, timeout=1200)
+        out[name] = spice.run(deck, folder)
     return tables(out["legs"]), currents(out["current"])
 
 

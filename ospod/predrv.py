@@ -255,7 +255,7 @@ def run(folder, codes=None, vdd=None, vddq=None):
     vdd = given[0] if vdd is None else vdd
     vddq = given[1] if vddq is None else vddq
     folder = pathlib.Path(folder)
-    log = run_deck(folder, "predrv", body(codes), CELLS, timeout=3600)
+    log = run_deck(folder, "predrv", body(codes), CELLS)
     found = parse_codes(log, searched=codes is None)
     waves = measure.read_wrdata(folder / WAVES, VECTORS)
     return found | figures(waves, vdd, vddq)

@@ -123,7 +123,7 @@ def slew_body(pdcal, pucal):
 
 
 def slew(folder, pdcal, pucal):
-    log = run_deck(pathlib.Path(folder) / "slew", "slew_7leg", slew_body(pdcal, pucal), SLEW_CELLS, timeout=900)
+    log = run_deck(pathlib.Path(folder) / "slew", "slew_7leg", slew_body(pdcal, pucal), SLEW_CELLS)
     found = spice.values(log)
     out = {}
     for name in ("rise_v_per_ns", "fall_v_per_ns", "tpd_r", "tpd_f"):

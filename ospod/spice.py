@@ -101,11 +101,15 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line) and "measure" not in line.lower()]
 
 
-def run_with_usage(deck, folder, timeout=3600):
+def run_with_usage(deck, folder, timeout=None):
     """Run a whole deck file in batch mode in folder. Returns (log, {"cpu_s", "max_rss_mb"}): the log is ngspice's
     stdout followed by its stderr (each written to a file of its own, DECK.log and DECK.err); the run's user and
     system CPU seconds and its peak resident memory, from the kernel's record of the ngspice process
-    (os.wait4). Raises SimulationError on any error, a non-zero exit or a time-out (the run is then killed).
+    (os.wait4). Raises SimulationError on any error or a non-zero exit. No wall-clock limit by default: a run is
+    bounded by its deck (its stop time and ngspice's iteration counts), and a run's wall time on a loaded machine says
+    nothing of it (run CI 199267b lost its lane benches at tt and slow to a 1800-s limit on the delay line's deck,
+    which takes about 500 CPU-s alone, with 25 runs sharing eight cores); timeout (s), for a test's own deck only,
+    kills the run and raises SimulationError.
     Every call simulates: sign-off's benches share no results, and the project keeps no cache of runs."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     spiceinit(folder)
@@ -134,12 +138,12 @@ def _simulate(deck, folder, timeout):
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed") from None
         started = time.monotonic()
-        deadline = started + timeout
+        deadline = None if timeout is None else started + timeout
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.monotonic() > deadline:
+            if deadline is not None and time.monotonic() > deadline:
                 process.kill()
                 os.wait4(process.pid, 0)
                 process.returncode = -9
@@ -160,7 +164,7 @@ def _simulate(deck, folder, timeout):
     return text, {"cpu_s": spent["cpu_s"], "max_rss_mb": spent["max_rss_mb"]}
 
 
-def run(deck, folder, timeout=3600):
+def run(deck, folder, timeout=None):
     """Run a whole deck file in batch mode in folder. Returns the log; raises SimulationError on any error."""
     return run_with_usage(deck, folder, timeout)[0]
 

@@ -212,7 +212,7 @@ def main(argv=None):
         spice.use_corner(parser, args.corner)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "zqrep" / spice.corner_name())
     try:
-        log = run_deck(folder / "zqrep", "zqrep", body(), CELLS, timeout=1800)
+        log = run_deck(folder / "zqrep", "zqrep", body(), CELLS)
         search = parse(log)
         values = figures(log, search)
     except (ZqError, spice.SimulationError) as error:

@@ -102,7 +102,7 @@ def deck_body(path):
     return "\n".join(keep) + "\n"
 
 
-def run_deck(folder, name, body, cells, mismatch_seed=None, timeout=1800, sample=None):
+def run_deck(folder, name, body, cells, mismatch_seed=None, timeout=None, sample=None):
     """Write folder/NAME.sp (title, header, cells, body) and run it in folder; return ngspice's log. The header is
     the corner's (header_text, with mismatch_seed: its low-voltage MOS mismatch), or with sample = N sign-off's
     header of mismatch sample N (sample_header); not both."""

@@ -139,7 +139,7 @@ def measure(folder, vref_code, dly_code, dly_width, pdcal, pucal):
     """Run the idle deck at the corner in force in folder at the trained and calibrated codes; return its figures."""
     folder = pathlib.Path(folder)
     corner = spice.corners()[spice.corner_name()]
-    log = run_deck(folder, "idle", body(vref_code, dly_code, dly_width, pdcal, pucal), cells=CELLS, timeout=1200)
+    log = run_deck(folder, "idle", body(vref_code, dly_code, dly_width, pdcal, pucal), cells=CELLS)
     wave = folder.resolve() / "vref_wake.txt"
     if not wave.exists():
         raise spice.SimulationError(f"idle deck: {wave} was not written")

@@ -93,7 +93,7 @@ def measure(folder):
     """Leg MEASURED_LEG of each side of the leg array pod_legs (the drawn array's extraction under signoff, strap
     and wiring included) at every code, DQ at 0.2 / 0.5 / 0.8 VDDQ (DC). Resistances in ohm."""
     folder = pathlib.Path(folder)
-    log = run_deck(folder / "legs", "legs", leg_body(), LEG_CELLS, timeout=600)
+    log = run_deck(folder / "legs", "legs", leg_body(), LEG_CELLS)
     names = [f"r{side}_{code}_{j}" for side in ("pd", "pu") for code in range(CODES) for j in range(3)]
     got = _values(log, names)
     result = {"vq_frac": list(VQ_FRAC), "pd_ohm": [], "pu_ohm": []}

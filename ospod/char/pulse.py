@@ -111,7 +111,7 @@ def _replace(deck, prefix, lines):
 def _run(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    spice.run(path, folder, timeout=3600)
+    spice.run(path, folder)
 
 
 def _grid():

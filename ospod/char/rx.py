@@ -91,7 +91,7 @@ def parse_vref(log):
 
 def vref(folder):
     """VREF (V) at every code 0..63 at the corner in force: {"v": [64 values]}. Runs in folder/vref."""
-    log = run_deck(pathlib.Path(folder) / "vref", "vref_dac_codes", vref_body(), cells=["vref_dac"], timeout=600)
+    log = run_deck(pathlib.Path(folder) / "vref", "vref_dac_codes", vref_body(), cells=["vref_dac"])
     return {"v": parse_vref(log)}
 
 
@@ -144,5 +144,5 @@ def slicer_offset(folder, seeds):
         raise spice.SimulationError(f"slicer_offset: two or more different seeds are needed, got {seeds}")
     body = offset_body()
     offsets = [parse_offset(run_deck(pathlib.Path(folder) / f"sample_{seed}", "slicer_offset", body, cells=["slicer"],
-                                     sample=seed, timeout=600)) for seed in seeds]
+                                     sample=seed)) for seed in seeds]
     return summary(offsets)

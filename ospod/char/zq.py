@@ -351,7 +351,7 @@ def parse_cmp_offsets(log, count=CMP_SAMPLES):
 def cmp_sigma(folder):
     """The comparator's own offset sigma (V) and its offsets, from the short mismatch run (module docstring)."""
     log = run_deck(pathlib.Path(folder) / "zq_cmp_mismatch", "zq_cmp_mismatch", cmp_body(), ["zq_cmp"],
-                   mismatch_seed=CMP_SEED, timeout=900)
+                   mismatch_seed=CMP_SEED)
     offsets = np.asarray(parse_cmp_offsets(log))
     return float(offsets.std(ddof=1)), offsets.tolist()
 
@@ -369,7 +369,7 @@ def _ohms(values, what):
 
 def dc(folder, phase, pdcal=0):
     name = f"zq_dc{phase}"
-    log = run_deck(pathlib.Path(folder) / name, name, dc_body(phase, pdcal), CELLS, timeout=600)
+    log = run_deck(pathlib.Path(folder) / name, name, dc_body(phase, pdcal), CELLS)
     names = [f"{kind}_{code}" for code in range(CODES) for kind in ("vz", "vm", "vp", "ir")] + ["vq", "vh", "vl"]
     return _values(log, names)
 
@@ -378,7 +378,7 @@ def thresholds(folder, code, vq):
     """Both SWAP states' thresholds: the narrow search first, the wide one where the comparator turns outside it."""
     for k, (bracket, trials) in enumerate(THRESHOLD_SEARCHES):
         name = f"zq_threshold{k}"
-        log = run_deck(pathlib.Path(folder) / name, name, threshold_body(code, bracket, trials), CELLS, timeout=900)
+        log = run_deck(pathlib.Path(folder) / name, name, threshold_body(code, bracket, trials), CELLS)
         try:
             return parse_thresholds(log, vq, bracket)
         except NoTurn:
@@ -388,7 +388,7 @@ def thresholds(folder, code, vq):
 
 def settle(folder, pdcal):
     folder = pathlib.Path(folder) / "zq_settle"
-    run_deck(folder, "zq_settle", settle_body(pdcal), CELLS, timeout=900)
+    run_deck(folder, "zq_settle", settle_body(pdcal), CELLS)
     wave = meas.read_wrdata(folder / "zq_settle.dat", ["v(xzq.inp)", "v(xzq.inn)"])
     return settle_time(wave)
 
@@ -522,7 +522,7 @@ def main(argv=None):
     folder = pathlib.Path(args.out or spice.ROOT / "build" / "zq" / spice.corner_name())
     try:
         z = measure(folder)
-        log = run_deck(folder / "zq_decisions", "zq_decisions", decisions_body(z["pdcal"]), CELLS, timeout=1800)
+        log = run_deck(folder / "zq_decisions", "zq_decisions", decisions_body(z["pdcal"]), CELLS)
         decided = parse_decisions(log)
     except (ZqError, spice.SimulationError) as error:
         print(f"zq bench: {error}", file=sys.stderr)
