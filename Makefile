@@ -152,32 +152,36 @@ dlycal: setup
 # docs/plots/layout_zq_replica.png, docs/plots/layout_slicer.png and the others (generated files, committed) with one script,
 # layout/plot_layout.py.
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# Each KLayout script with a temporary folder of its own: the kit's PCell library writes and removes a fixed name in
+# the temporary folder as it loads (SVaricap_code_pre.py), so two scripts started at once (sign-off's faults rebuild
+# the layouts side by side) can remove each other's file (run CI 199267b: the fault slicer_small_pair's build failed).
+KLAYOUT = TMPDIR=$$(mktemp -d) $(KLAYOUT_PY)
 .PHONY: layout layout-plot
 layout: build/gds/pod_legs.gds build/gds/zq_replica.gds build/pex/pad_esd.spice build/gds/slicer.gds build/gds/pod_predrv.gds build/gds/dqs_dly.gds
 build/gds/pod_legs.gds: layout/pod_legs.py
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_legs.py build/gds/pod_legs.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/pod_legs.py build/gds/pod_legs.gds
 build/gds/zq_replica.gds: layout/zq_replica.py layout/pod_legs.py
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/zq_replica.py build/gds/zq_replica.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/zq_replica.py build/gds/zq_replica.gds
 # layout/pad_esd.py writes build/gds/pad_esd.gds and layout/pad_esd_extract.py its own extraction from it,
 # build/pex/pad_esd.spice (the kit's KLayout LVS deck for the ESD devices, which sign-off's Magic path does not take;
 # signoff/pad_esd.toml and signoff/ospod.toml read it as the cell's extracted netlist).
 build/gds/pad_esd.gds: layout/pad_esd.py layout/pod_legs.py
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/pad_esd.py build/gds/pad_esd.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/pad_esd.py build/gds/pad_esd.gds
 build/pex/pad_esd.spice: build/gds/pad_esd.gds layout/pad_esd_extract.py
-	mkdir -p build/pex; $(KLAYOUT_PY) layout/pad_esd_extract.py build/gds/pad_esd.gds build/pex/pad_esd.spice
+	mkdir -p build/pex; $(KLAYOUT) layout/pad_esd_extract.py build/gds/pad_esd.gds build/pex/pad_esd.spice
 build/gds/slicer.gds: layout/slicer.py layout/zq_replica.py layout/pod_legs.py
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/slicer.py build/gds/slicer.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/slicer.py build/gds/slicer.gds
 build/gds/pod_predrv.gds: layout/pod_predrv.py layout/pod_legs.py circuits/pod_predrv.sp
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/pod_predrv.py build/gds/pod_predrv.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/pod_predrv.py build/gds/pod_predrv.gds
 build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
-	mkdir -p build/gds; $(KLAYOUT_PY) layout/dqs_dly.py build/gds/dqs_dly.gds
+	mkdir -p build/gds; $(KLAYOUT) layout/dqs_dly.py build/gds/dqs_dly.gds
 layout-plot: layout
-	$(KLAYOUT_PY) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
-	$(KLAYOUT_PY) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
-	$(KLAYOUT_PY) layout/plot_layout.py pad_esd build/gds/pad_esd.gds docs/plots/layout_pad_esd.png
-	$(KLAYOUT_PY) layout/plot_layout.py slicer build/gds/slicer.gds docs/plots/layout_slicer.png
-	$(KLAYOUT_PY) layout/plot_layout.py pod_predrv build/gds/pod_predrv.gds docs/plots/layout_pod_predrv.png
-	$(KLAYOUT_PY) layout/plot_layout.py dqs_dly build/gds/dqs_dly.gds docs/plots/layout_dqs_dly.png
+	$(KLAYOUT) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
+	$(KLAYOUT) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
+	$(KLAYOUT) layout/plot_layout.py pad_esd build/gds/pad_esd.gds docs/plots/layout_pad_esd.png
+	$(KLAYOUT) layout/plot_layout.py slicer build/gds/slicer.gds docs/plots/layout_slicer.png
+	$(KLAYOUT) layout/plot_layout.py pod_predrv build/gds/pod_predrv.gds docs/plots/layout_pod_predrv.png
+	$(KLAYOUT) layout/plot_layout.py dqs_dly build/gds/dqs_dly.gds docs/plots/layout_dqs_dly.png
 
 # The ZQ calibration cases, schematic against extracted (a longer sweep, about two hours of CPU on 6 workers):
 # process tt, ss, ff, sf, fs x VDD = VDDQ 1.14, 1.2, 1.26 V x 0, 27, 95 degC, and the four split supplies at the slow

@@ -14,10 +14,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KLAYOUT_PY = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 
 
+def _own_tmp():
+    """The environment with a temporary folder of the run's own: the kit's PCell library writes and removes a fixed
+    name there as it loads, so KLayout scripts started at once must not share one (the Makefile's KLAYOUT)."""
+    import tempfile
+    return dict(os.environ, TMPDIR=tempfile.mkdtemp())
+
+
 def run(code, cwd=ROOT):
     """Run code under the klayout Python with layout/ importable; returns the completed process."""
     head = f"import sys\nsys.path.insert(0, {str(ROOT / 'layout')!r})\nimport pad_esd_extract as x\n"
-    return subprocess.run([KLAYOUT_PY, "-c", head + textwrap.dedent(code)], cwd=cwd, capture_output=True, text=True,
+    return subprocess.run(env=_own_tmp(), args=[KLAYOUT_PY, "-c", head + textwrap.dedent(code)], cwd=cwd, capture_output=True, text=True,
                           timeout=300)
 
 
@@ -85,7 +92,7 @@ def test_capacitance_known_answer():
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pad")
     gds = folder / "pad_esd.gds"
-    made = subprocess.run([KLAYOUT_PY, "layout/pad_esd.py", str(gds)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    made = subprocess.run(env=_own_tmp(), args=[KLAYOUT_PY, "layout/pad_esd.py", str(gds)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert made.returncode == 0, made.stderr
     return folder, gds
 
@@ -93,7 +100,7 @@ def drawn(tmp_path_factory):
 def test_drawn_pad_extraction(drawn):
     folder, gds = drawn
     out = folder / "pad_esd.spice"
-    done = subprocess.run([KLAYOUT_PY, "layout/pad_esd_extract.py", str(gds), str(out)], cwd=ROOT, capture_output=True,
+    done = subprocess.run(env=_own_tmp(), args=[KLAYOUT_PY, "layout/pad_esd_extract.py", str(gds), str(out)], cwd=ROOT, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     text = out.read_text()
@@ -124,13 +131,13 @@ def test_layout_without_landing_label_fails(drawn, tmp_path):
         print("ok")
     """)
     assert done.returncode == 0, done.stderr
-    failed = subprocess.run([KLAYOUT_PY, "layout/pad_esd_extract.py", str(broken), str(tmp_path / "x.spice")], cwd=ROOT,
+    failed = subprocess.run(env=_own_tmp(), args=[KLAYOUT_PY, "layout/pad_esd_extract.py", str(broken), str(tmp_path / "x.spice")], cwd=ROOT,
                             capture_output=True, text=True, timeout=300)
     assert failed.returncode == 1 and "CORE" in failed.stderr
 
 
 def test_missing_layout_fails(tmp_path):
-    failed = subprocess.run([KLAYOUT_PY, "layout/pad_esd_extract.py", str(tmp_path / "none.gds"), str(tmp_path / "x.spice")],
+    failed = subprocess.run(env=_own_tmp(), args=[KLAYOUT_PY, "layout/pad_esd_extract.py", str(tmp_path / "none.gds"), str(tmp_path / "x.spice")],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert failed.returncode != 0 and not (tmp_path / "x.spice").exists()
 

@@ -217,3 +217,27 @@ turn-on. The lane's write eye will see these slower edges; the lane and model be
 - predrv-pad: the bench predrv holds no pad (pad_esd is not drawn; a row of this configuration holds drawn
   blocks only); signoff/ospod.toml's slew rows hold the pad's schematic in front of the drawn pre-driver and
   array.
+
+## Shoot-through at fast on the repaired leg array (2026-12-21, after the join)
+
+**Seen.** Run CI 199267b (a clean clone of the joined branches, eight cores): `signoff run signoff/pod_predrv.toml`
+ended SIGNOFF FAIL on predrv_shoot_through, 2.317 % at fast (limit 2; tt 1.961, slow 1.574), the rising edge's
+(the falling edge's 1.684 %); the other rows met (slew rise / fall 7.14 / 6.43, 4.37 / 3.05, 13.09 / 10.93 V/ns; dcd
+7.4 / 1.1 / 5.5 ps). On the array this pre-driver was sized on, the same bench read 1.76 % at fast.
+
+**Cause (not shown by a run of its own).** The leg array's repairs were joined after this pre-driver was sized: its
+NMOS fingers drawn apart (the main FET 4 x 1.30 um, the calibration FETs 1, 2 and 4 fingers of 1.5 um) and its
+gate nets' wiring longer; the pre-driver's turn-on and turn-off were set on the former array's gate loads.
+
+**Tried** (by hand, `signoff run signoff/pod_predrv.toml --only =spec` on the joined sources, the extraction of each):
+
+| attempt | change | shoot-through tt / slow / fast | slew fall at slow | kept? |
+|---|---|---|---|---|
+| 1 (the sizing above, on the former array) | turn-off 0.9 / 1.0 x W, turn-on 0.13 / 0.48 x W | 1.46 / 1.09 / 1.76 % | 3.10 V/ns | on that array |
+| 2 | the pull-up leg's turn-on stack (XMND, XMNE) 14 % narrower | 1.872 / 1.489 / 2.227 % | 3.01 V/ns | no |
+| 3 | and the pull-down side's turn-off (XMGND, XMC0ND..XMC3ND) 25-36 % wider | 1.872 / 1.522 / 2.191 % | 2.67 V/ns | no: slow's falling slew toward its 2.5 V/ns row |
+
+The row stays open (signoff/pending, pod_predrv:spec:predrv_shoot_through): the gate drive's strengths move the
+overlap little (the pull-down's calibration gates, passed from G by a switch, turn off later than G itself), and a
+stronger turn-off costs the falling slew at slow. The lever left is the one this note's first section did not take,
+the turn-off of the code outputs themselves, or break-before-make (pending, predrv-break-before-make).
