@@ -9,27 +9,33 @@ with the DC current that the far-end POD termination burns on every zero. ngspic
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
 **State:** the whole specification is built. The lane trains itself and carries PRBS7 error-free at every
-corner on the codes that the logic found on the model; two blocks are drawn and signed off alone, the leg array
-(`signoff/pod_legs.toml`) and the ZQ replica (`signoff/zq_replica.toml`), and every bench of the specification that
-holds them simulates their extractions; the ZQ loop calibrates the drawn legs from the drawn replica with a chopped
-search that cancels the comparator's own offset, over 16 mismatch samples too, and draws 4 to 9 nA outside a
-calibration; idle keeps every trained code, and its exit is back to error-free data in 18 word clocks at every
-corner (limit 32); a periodic short ZQ calibration tracks drift, applied between bursts; the logic goes through
-the kit's stock OpenROAD flow, routed with no violation, setup and hold met; the datasheet is generated from
-sign-off's own output (`docs/datasheet.md`). In run CI 19d7d01 every row of the specification is met (spec 30 of
-30) and all three configurations end **SIGNOFF PASS** (ospod, pod_legs, zq_replica; every fault caught). CI's cost
-is over its aims: on eight cores alone the whole `.ci/run` took 50.6 minutes (run CI 19d7d01; aim 45; 46.7 in run CI
-75af808, before write leveling, gate training and read DBI); held to two cores it took 140 minutes in run CI T2
-2ed3236 (aim 110), over the 120 minutes at which CI stops on such a machine, and the work has grown since (270
-CPU-minutes against 267: no two-core run of 19d7d01 was made) (pending, ci-budget). Beyond the specification: write data-bus inversion in
-the logic (its write energy on random data estimated from the lane's energy a UI), read data-bus inversion in the
-logic (its logic bench case `rd_dbi` on words of each DQ's own), a half-speed mode (600 Mb/s,
-retrained, error-free on the transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from
-the strobe's domain into the logic's clock, the idle exit's margin with the first burst's start counted, write
-leveling in the logic (its strobe path on transistors at tt, slow and fast), and the strobe gate found by training
-against the DRAM's preamble, with the read dividers reset between reads and a receiver gate that opens and closes
-only while the strobe is low (design note "Gate training: the strobe gate placed in the preamble"). Everything open is
-listed below and in `signoff/pending`.
+corner on the codes that the logic found on the model. Six blocks are drawn, each signed off alone by its own
+configuration, and every bench of the specification that holds one simulates its extraction: the leg array
+(`signoff/pod_legs.toml`, repaired for its contacts' current, double guard rings and dummy resistors), the ZQ replica
+(`signoff/zq_replica.toml`), the pad with its ESD and the receivers' secondary protection (`signoff/pad_esd.toml`,
+the project's own extraction of the kit's ESD devices), the read slicer (`signoff/slicer.toml`), the pre-driver
+(`signoff/pod_predrv.toml`) and the strobe delay line (`signoff/dqs_dly.toml`); dqs_rx, vref_dac, ser4, clkdiv2 and
+des2 are still schematics with estimated wire loads. The ZQ loop calibrates the drawn legs from the drawn replica
+with a chopped search that cancels the comparator's own offset, and draws 4 to 9 nA outside a calibration; idle
+keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
+ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
+with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
+**No clean pass since the four blocks were drawn:** run CI 199267b (the joined branches, a clean clone,
+eight cores) ended SIGNOFF PASS on pod_legs, zq_replica, pad_esd and slicer and **SIGNOFF FAIL** on ospod, dqs_dly and
+pod_predrv, 74.8 minutes: the drawn delay line's deck ran past a wall-clock limit of the project's runner and
+sign-off's time-outs with 25 runs sharing the cores (both since repaired: no wall-clock limit on a simulation, longer
+sign-off time-outs), two layout rebuilds side by side collided in the kit's PCell library (repaired), and the
+pre-driver's shoot-through at fast is 2.32 % against 2 % on the repaired leg array (pending after three attempts). The
+last clean pass, run CI 19d7d01 with two blocks drawn, ended SIGNOFF PASS everywhere in 50.6 minutes. CI's cost is over
+its aims (45 minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
+transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
+the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
+training (the whole clocks of the fly-by skew, from a burst written and read back), and the strobe gate found by
+training against the DRAM's preamble, with the read dividers reset between reads and a receiver gate that opens
+and closes only while the strobe is low; the gate's retimer and sampler of kit cells simulated on transistors at
+every corner (they measure 4.4 to 4.8 ns more than the logic bench assumes: pending, gate-retimer). Everything open
+is listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -92,6 +98,43 @@ the write direction on those codes at once, and runs the read direction once the
 must find the same ZQ codes) has trained Vref and delay. The joints are written down in `docs/interfaces.md`.
 
 ## Results
+
+**Run CI 199267b** (2026-12-21, 08:10-09:25 UTC, a clean clone of the joined branches with `../shared` beside it and
+an empty HOME, this 8-core machine): 889 tests passed; pod_legs, zq_replica, pad_esd (new) and slicer (new)
+**SIGNOFF PASS**; pod_predrv (new) **SIGNOFF FAIL** on predrv_shoot_through (2.317 % at fast, limit 2; pending);
+dqs_dly (new) and ospod **SIGNOFF FAIL** (ospod spec 13 of 30 rows measured and met, faults 1 of 3): every row of the
+benches lane, model and dqsdly, and the delay line's own rows, had no value, their deck on the drawn delay line
+stopped by the project runner's 1800-s wall-clock limit or sign-off's 30-minute time-out with 25 runs sharing the
+cores; 74.8 minutes, 387 CPU-minutes. Repaired after it and not run whole since: no wall-clock limit on a
+simulation, sign-off's time-outs of those benches 120 minutes, each KLayout script with a temporary folder of its own
+(two faults' layout rebuilds had collided). The rows it did measure: ron_pd_0p5 244.1 / 240.0 / 248.9 ohm and
+ron_pu_0p5 239.8 / 233.1 / 254.0 ohm at tt / slow / fast (the repaired array), ron_mismatch -1.81 / -2.87 / +2.11 %,
+slicer_offset -20.05 / +20.84 mV (16 samples, the drawn slicer's extraction; -24.3 / +25.5 on the schematic),
+dq_pin_capacitance 0.845 / 0.856 / 0.838 pF (the drawn pad, pre-driver and array; 0.753 / 0.762 / 0.747 before),
+the logic bench 702 / 508 / 627 checks and 0 failures (write training added), the flow setup +0.103 ns (slow) and
+hold +0.035 ns (fast), 0 violations, 19,335 cells. The drawn blocks' own rows, extracted, tt / slow / fast:
+
+| configuration | row | figure | limit | verdict |
+|---|---|---|---|---|
+| pad_esd | pad_capacitance | 137.5 / 139.9 / 136.1 fF | <= 200 fF | met |
+| pad_esd | pad_series_resistance | 0.0714 ohm | <= 2 ohm | met |
+| slicer | slicer_drawn_offset_mismatch | -17.89 / +18.12 mV (32 samples at tt, mean -/+ 3 sigma) | +/-30 mV | met |
+| slicer | slicer_drawn_offset_systematic | +0.32 / +0.27 / +0.32 mV | +/-3 mV | met |
+| pod_predrv | predrv_slew_rise / predrv_slew_fall | 7.14 / 4.37 / 13.09 and 6.43 / 3.05 / 10.93 V/ns | >= 2.5 V/ns | met |
+| pod_predrv | predrv_duty_distortion | 7.4 / 1.1 / 5.5 ps | <= 25 ps | met |
+| pod_predrv | predrv_shoot_through | 1.961 / 1.574 / **2.317** % | <= 2 % | not met (pending) |
+| pod_legs | legs_ron_pd_0p5 / legs_ron_pu_0p5 | 244.2 / 248.4 / 248.9 and 254.2 / 240.4 / 254.0 ohm | 216-264 ohm | met |
+| zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.9 ohm | 216-264 ohm | met |
+| zq_replica | zqrep mismatch (16 samples at tt) | pull-down 240.3-248.5, pull-up 227.8-255.0 ohm | 216-264 ohm | met |
+| zq_replica | zqrep_off_current | 0.0038 / 0.0067 / 0.0090 uA | <= 5 uA | met |
+| dqs_dly | dly rows | no value in that run (time-outs); by hand on the branch: step 17.19 / 19.48 / 16.99 ps, range 937.6 / 1033.7 / 907.8 ps, monotonic; 8 samples at slow: step 19.6-25.6 ps, monotonic | step <= 26 ps, range >= 625 ps | not measured in CI |
+
+The lane on the drawn blocks was run by hand at slow only (signoff sim of the bench lane, 2026-12-21, before the
+delay line's and the repaired array's joins): write 0 errors in 278 bits (eye 509.7 mV, 0.773 UI), read 0 errors in
+268 bits (451.1 mV, 0.935 UI; 452.6 mV, 0.934 UI in run CI 19d7d01), write energy 8.55 pJ/bit (8.27); its exit on the
+write energy fit is repaired (design note "Lane: the per-UI energy fit and a low bit's energy drawn in the next UI").
+The figures below and the generated datasheet are from run CI 19d7d01 and earlier runs, before the four blocks were
+drawn.
 
 **Run CI 19d7d01** (2026-12-21, 03:22 UTC, a clean clone with `../shared` beside it and an empty HOME, this 8-core
 machine, nothing else running): 867 tests passed; `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30
@@ -282,8 +325,16 @@ that passed an untimed design").
   pass at each corner, and the 4 that fail are the half rate's limits: the calibration flags itself failed, as its
   rule does on the model's bits (dlycal_h, dlycal_h_vs_model ask for a kept distance), and the clipped window's
   middle is not the eye's centre (train_dly_eye_centre, train_dly_best_code: the strobe 268 ps late of the centre
-  at slow, whose eye centre is code 13, and 510 ps early at fast, beyond code 63). A short run proves no low error
-  rate.
+  at slow, whose eye centre is code 13, and 510 ps early at fast, beyond code 63). At tt again (`make half-speed
+  CORNER=tt` then `make logic-half CORNER=tt`, run by hand on 2026-12-21, 05:27-06:10 UTC, on commit e03f950's
+  sources, every block on its schematic as by-hand runs have it; the machine shared with other runs): ZQ 4 / 5 (the
+  schematic replica's legs carry no wiring; the sign-off runs, on its extraction, find 5 / 6 at full rate), Vref 31,
+  delay 31; the lane: write 0 errors in 280 bits (eye 618.7 mV, 0.967 UI), read 0 errors in 266 bits (543.8 mV,
+  0.968 UI), write energy 16.2 pJ/bit, the model's read eye 4.4 % (height) and 1.0 % (width) under the lane's,
+  write deck 1,430 CPU-s, read deck 780; the logic bench at half rate on that model: reset to mission on the same
+  codes, every mission word PRBS7 and in its DQ's place, 27 of 31 checks pass and the same 4 half-rate limits fail
+  (dlycal_h, dlycal_h_vs_model, train_dly_eye_centre, train_dly_best_code: the strobe 260 ps late of the centre,
+  whose nearest code is 49). Write training (below) was not in that logic. A short run proves no low error rate.
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
   the bench's words) and the changes a data bit rise from 0.50 to 0.52 (the ninth pin's own). The write energy a
@@ -366,27 +417,18 @@ at 0.5 VDDQ read pull-down 246.4 ohm mean, sigma 0.84 (243.9 to 248.9 at mean -/
 sigma 1.44 (234.9 to 243.5); no sample left a row (the table in `docs/cal-cases.md`).
 
 What it costs (each ngspice run's CPU from its DECK.usage, `python -m ospod.cost build/signoff`; design note "Lane:
-CPU time a corner, against an aim of about 12 CPU minutes", last sections). An ngspice deck whose inputs equal a run
-already simulated is taken from that run (ospod.reuse): the benches `model` and `lane` simulate each corner's model
-stage once between them, and `ron` and `slew` reuse the ZQ replica's characterisation and the leg's table (run CI
-ca5e4c1: 226 decks, 111 of them reused; 47 CPU-minutes that run CI beb71cb's decks spent again). The lane launches
-156 bits a pin (168 before; a lag cannot exceed the 24 settle bits, so lags 0..25 are searched). .ci/run runs the
-tests, the flow and the drawn blocks' configurations side by side, then ospod's, and the flow's OpenMP threads sleep
-while they wait (beside other jobs they had spun: the placer's 674 CPU-seconds against 176 alone). On eight cores,
-run CI ca5e4c1: **42.4 minutes** and 232 CPU-minutes (48.5 and 282 in run CI beb71cb): the lane's write decks
-1,247-1,480 CPU-seconds a corner and its read decks 830-864, the model stages 5-13 CPU-minutes a corner, the flow 33
-CPU-minutes on eight threads. With the read FIFO (run CI 3782797, six cores beside the two-core run): 54.1 minutes
-and 264 CPU-minutes (the contention raises each run's CPU: the project's ngspice runs 192 CPU-minutes against 169).
-**On two cores** (run CI T2 3782797): 141.0 minutes and 273 CPU-minutes, the six-core run beside it for its first 54
-minutes; the project's ngspice runs 199 CPU-minutes (each lane write deck 1,480-1,500 CPU-seconds against 1,307 in
-run CI ca5e4c1 alone on eight cores: sharing two cores four ways, and the other run's memory traffic, raise each
-run's CPU by 15-25 %), the flow 34 CPU-minutes. Since run CI 75af808 sign-off's bench `dqsdly` runs its deck through
-ospod's runner, so the delay line's 64 codes are simulated once a corner (the model stage ran the same deck): run CI
-T2 2ed3236 on two cores under the same conditions took 140.0 minutes and 267 CPU-minutes, and run CI 75af808 on eight
-cores alone 46.7 minutes and 253 CPU-minutes (the commits between add the logic bench's cases and the lane's exit
-and energy figures). CI would be stopped at 120 minutes on a two-core machine: the aim of 110 is missed by about a
-fifth of the work, and the eight-core aim of 45 by 1.7 minutes (pending, ci-budget; design note "Lane: CPU time a
-corner ...": what is left is the design's device count).
+CPU time a corner, against an aim of about 12 CPU minutes", whose last section is this session's). Every bench
+simulates every deck it uses: sign-off's benches share no results, and the cache of simulated decks that runs CI
+ca5e4c1 to 19d7d01 used (ospod.reuse, about 50 CPU-minutes a run) was removed on 2026-12-21. .ci/run starts ospod's
+sign-off at once beside the flow (on half the cores' threads), the tests and the drawn blocks' sign-offs; the bench
+`flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in up to three Icarus
+runs side by side. Run CI 19d7d01 (two blocks drawn, the cache in use): 50.6 minutes and 270 CPU-minutes on eight
+cores. Run CI 199267b (six blocks drawn, no cache): 74.8 minutes and 387 CPU-minutes, with its delay-line runs stopped
+(above), so a whole run now costs more: the drawn delay line's deck is about 2.7 times its schematic's (about 500
+CPU-s a run alone; nine runs in ospod's benches and eleven in its own configuration), the write deck's four
+pre-drivers hold 544 extracted devices each. Held to two cores: run CI T2 2ed3236 took 140.0 minutes (before this
+work); none since. Both aims (45 minutes on eight cores, 110 on two, where CI stops at 120) are missed (pending,
+ci-budget; seven recorded attempts).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on

@@ -241,3 +241,45 @@ tests 5.4 minutes. Run CI 75af808 (eight cores, nothing else running; the commit
 cases, the lane's exit and energy figures and 23 tests): every configuration SIGNOFF PASS, **46.7 minutes** and
 253 CPU-minutes. The two-core aim stays missed by about a fifth; the levers left are the design's own: the write
 deck's four pre-drivers (1,696 of its transistors) and the extracted leg arrays' one MOS a finger.
+
+## No cache, ospod's sign-off beside the flow, four more blocks drawn (2026-12-21, seventh attempt)
+
+**What changed.**
+- Removed: ospod.reuse, the store of simulated decks keyed by their inputs, through which the benches `model` and
+  `lane` (the model stage), `ron` and `slew` (the replica's characterisation and a leg's table) and `dqsdly` and the
+  model stage (the delay line's 64 codes) took each other's runs. Sign-off's benches share no results and the
+  project writes no cache, so each bench now simulates every deck it uses: about 50 CPU-minutes more a run by run CI
+  19d7d01's records (its reused decks' own CPU).
+- Cut: the logic bench's byte cases run in up to three Icarus runs side by side (half the cores, at most three):
+  by hand at tt 3.5 minutes wall against about 10, every check line the same; under sign-off's faults, where it
+  was the longest item (the comparator-sense fault: three corners of the logic bench, 494 s in run CI 19d7d01).
+- Cut: .ci/run starts ospod's sign-off at once, beside the flow, the tests and the drawn blocks' sign-offs; the
+  flow's job holds a lock on build/flow/.lock until its build ends and the bench `flow` (ospod.flow judge) takes it
+  first, so it judges the finished build; the flow on half the cores' threads.
+- Added: four configurations (pad_esd, slicer, pod_predrv, dqs_dly) and their extractions in ospod's benches: the
+  delay line's extraction costs about 2.7 times its schematic a run (about 500 CPU-s at tt alone; its own
+  configuration runs it 11 times, about 98 CPU-minutes, and ospod's model stages and bench `dqsdly` 9 times); the
+  pre-driver's extraction gives 544 devices against its schematic's 312 (424 before its redesign), so the write
+  deck's four pre-drivers hold more devices than before.
+
+**Measured.** Run CI 199267b (2026-12-21, 08:10-09:25 UTC, a clean clone of the joined branches, this 8-core
+machine, nothing else running but a by-hand pre-driver run in its last ten minutes): 74.8 minutes and 387
+CPU-minutes (user and system time of .ci/run and all it started); the project's ngspice runs 228 CPU-minutes by their
+usage files (the lane benches 114, the model benches 44, the delay line's configuration 35 for the three runs that
+finished), not counting the runs that were stopped. Up to 25 runs shared the eight cores through the first hour
+(load average 22-27): the flow's detailed route took 2,075 s of wall time on four threads (2,339 CPU-s), the tests
+29 minutes (7 alone). Verdicts: pod_legs, zq_replica, pad_esd and slicer SIGNOFF PASS; pod_predrv FAIL (its
+shoot-through row at fast, design note "pod_predrv: ...", last section); dqs_dly FAIL and ospod FAIL (spec 13 of
+30, faults 1 of 3): the drawn delay line's 64-code deck, about 500 CPU-s alone, ran past the project runner's
+1800-s wall-clock limit inside the benches lane (tt, slow, fast) and model, and past sign-off's 30-minute time-out
+of the benches dqsdly and dly, so those rows had no value; and two faults' layout rebuilds side by side removed each
+other's temporary file of the kit's PCell library (the fault slicer_small_pair's build failed).
+
+**Repaired after it** (not run whole since): no wall-clock limit on a simulation in the product's runner (limits by
+count: a deck's stop time and ngspice's iterations), sign-off's time-outs of the benches model, dqsdly and dly 120
+minutes and of ron and slew 30; each KLayout script with a temporary folder of its own. The aims stay missed
+(pending, ci-budget): with every run finishing, the run's CPU is about 400 CPU-minutes or more, over 50 minutes on
+eight cores at the least and over 200 on two, against 45 and 110. The levers left are the design's: the delay
+line's extraction (nine ospod runs and eleven of its own, 2.7 times its schematic), the write deck's four
+pre-drivers (544 extracted devices each) and the arrays' one MOS a finger.
+
