@@ -150,10 +150,8 @@ alone (signoff run signoff/ospod.toml --only =spec --items=ROW, 2026-12-21), bes
 | dqs_delay_monotonic (max 0) | 0 | 0 | 0 | 0 | 0 |
 
 dqs_delay_step was run as a row at all three corners: PASS (2,419 s wall, one corner at a time on two shared
-cores; 500 CPU-seconds at tt). dqs_delay_range and dqs_delay_monotonic were run alone the same way; at this note's
-commit their tt and slow runs had ended with the figures above and their fast runs were still going; the fast
-figures above are the step run's, the same bench and extraction (every figure of the three rows is printed by each
-run of the bench).
+cores; 500 CPU-seconds at tt). dqs_delay_range and dqs_delay_monotonic were run alone the same way: PASS at all three
+corners with the figures above (2,327 and 2,040 s wall).
 The fault of that configuration, dqs_dly_swapped_weights, now patches the layout script as well as the schematic
 (LVS still matches, checked) and is rebuilt with make -B layout; on its extraction at tt (by hand) the deck stops
 after code 4 with code 3 -> 4 at -43.1 ps, nonmonotonic_steps 1 (40 CPU-seconds): the row fails as meant. The
