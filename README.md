@@ -122,12 +122,12 @@ hold +0.035 ns (fast), 0 violations, 19,335 cells. The drawn blocks' own rows, e
 | slicer | slicer_drawn_offset_systematic | +0.32 / +0.27 / +0.32 mV | +/-3 mV | met |
 | pod_predrv | predrv_slew_rise / predrv_slew_fall | 7.14 / 4.37 / 13.09 and 6.43 / 3.05 / 10.93 V/ns | >= 2.5 V/ns | met |
 | pod_predrv | predrv_duty_distortion | 7.4 / 1.1 / 5.5 ps | <= 25 ps | met |
-| pod_predrv | predrv_shoot_through | 1.961 / 1.574 / **2.317** % | <= 2 % | not met (pending) |
+| pod_predrv | predrv_shoot_through | 1.961 / 1.574 / **2.317** % | <= 2 % | not met (pending; `signoff run signoff/pod_predrv.toml` by hand on commit 1d4c8cc: SIGNOFF OPEN) |
 | pod_legs | legs_ron_pd_0p5 / legs_ron_pu_0p5 | 244.2 / 248.4 / 248.9 and 254.2 / 240.4 / 254.0 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.9 ohm | 216-264 ohm | met |
 | zq_replica | zqrep mismatch (16 samples at tt) | pull-down 240.3-248.5, pull-up 227.8-255.0 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_off_current | 0.0038 / 0.0067 / 0.0090 uA | <= 5 uA | met |
-| dqs_dly | dly rows | no value in that run (time-outs); by hand on the branch: step 17.19 / 19.48 / 16.99 ps, range 937.6 / 1033.7 / 907.8 ps, monotonic; 8 samples at slow: step 19.6-25.6 ps, monotonic | step <= 26 ps, range >= 625 ps | not measured in CI |
+| dqs_dly | dly rows | no value in that run (time-outs); `signoff run signoff/dqs_dly.toml` whole by hand on the final tree (commit 1d4c8cc, 2026-12-21 09:34-09:54 UTC, this machine otherwise idle): **SIGNOFF PASS**, step 17.19 / 19.48 / 16.99 ps, range 937.6 / 1033.7 / 907.8 ps, monotonic; 8 samples at slow: step 19.6-25.6 ps, monotonic | step <= 26 ps, range >= 625 ps | met by hand, not in CI |
 
 The lane on the drawn blocks was run by hand at slow only (signoff sim of the bench lane, 2026-12-21, before the
 delay line's and the repaired array's joins): write 0 errors in 278 bits (eye 509.7 mV, 0.773 UI), read 0 errors in
