@@ -5,8 +5,6 @@ tests/faults/dq_swap_rx_fifo.patch (DQ2's and DQ3's bits swapped at the read FIF
 the seed, and only that check fails. The read DBI case (rd_dbi: words of each DQ's own, random from a fixed seed)
 catches the same miswire by the words themselves (rd_dbi_dq_in_place: DQ3's words in DQ2's place)."""
 
-import shutil
-import subprocess
 
 import pytest
 
@@ -39,11 +37,8 @@ def test_every_dq_in_place_passes(tmp_path):
     assert checks["mission_dq_in_place"] and checks["rd_dbi_dq_in_place"] and all(checks.values())
 
 
-def test_a_miswired_pair_of_dq_is_caught_by_the_time_of_its_words(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(rtl.ROOT / "rtl", copy / "rtl")
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
-    checks = run(tmp_path / "miswired", copy / "rtl")
+def test_a_miswired_pair_of_dq_is_caught_by_the_time_of_its_words(tmp_path, patched_rtl):
+    checks = run(tmp_path / "miswired", patched_rtl(PATCH))
     assert not checks["mission_dq_in_place"]
     assert checks["mission_prbs7_words"]          # PRBS7 from the seed on every DQ: the words alone do not show it
     assert not checks["rd_dbi_dq_in_place"]       # words of each DQ's own do

@@ -103,21 +103,17 @@ def test_the_dividers_order_is_fixed():
 
 # ---------------------------------------------------------------- on the logic bench (tb_byte on Icarus)
 
-import shutil
-import subprocess
 
 SYNTHETIC = rtl.CASES_DIR / "model_synthetic.json"
 PATCH = rtl.ROOT / "tests" / "faults" / "gate_no_divider_reset.patch"
 
 
-def test_dividers_never_reset_are_caught_by_the_alignment_select(tmp_path):
+def test_dividers_never_reset_are_caught_by_the_alignment_select(tmp_path, patched_rtl):
     """With the planted omission (the read dividers never reset: they keep their power-up phase) the words are still
     PRBS7 (training's select search undoes any order) but the alignment select is not the reset dividers' 8."""
-    copy = tmp_path / "project"
-    shutil.copytree(rtl.ROOT / "rtl", copy / "rtl")
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+    faulty_rtl = patched_rtl(PATCH)
     case = {"name": "model_synthetic:no_divider_reset", "kind": "full", "model": str(SYNTHETIC),
             "settings": dict(rtl.QUICK_SETTINGS)}
-    checks = {c["name"]: c for c in rtl.run_cases([case], tmp_path / "run", copy / "rtl")["checks"]}
+    checks = {c["name"]: c for c in rtl.run_cases([case], tmp_path / "run", faulty_rtl)["checks"]}
     assert not checks["alignment_select"]["ok"], checks["alignment_select"]["detail"]
     assert checks["mission_prbs7_words"]["ok"] and checks["gate_edge_found"]["ok"]

@@ -88,7 +88,7 @@ def wl_case(folder, rtl_dir=None):
     return {c["name"]: (c["ok"], c["miss"]) for c in found["checks"]}
 
 
-def test_the_logic_bench_levels_and_catches_a_strobe_that_ignores_the_slip(tmp_path):
+def test_the_logic_bench_levels_and_catches_a_strobe_that_ignores_the_slip(tmp_path, patched_rtl):
     import shutil
     import subprocess
     clean = wl_case(tmp_path / "clean")
@@ -98,10 +98,7 @@ def test_the_logic_bench_levels_and_catches_a_strobe_that_ignores_the_slip(tmp_p
     assert clean["wl_levelled_skew_3667ps"][0] and clean["wt_trained_skew_3667ps"] == (True, False)
     patch = rtl.ROOT / "tests" / "faults" / "wl_strobe_no_slip.patch"
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    copy = tmp_path / "project"
-    shutil.copytree(rtl.ROOT / "rtl", copy / "rtl")
-    subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    faulty = wl_case(tmp_path / "faulty", copy / "rtl")
+    faulty = wl_case(tmp_path / "faulty", patched_rtl(patch, no_fuzz=True))
     # at 600 ps the clean run's setting has an odd slip (slip 1 on this model): without the strobe's parity the DQ
     # and the strobe part by a UI and the sweep cannot land on CK's edge
     assert not faulty["wl_levelled_skew_600ps"][0]

@@ -2,8 +2,6 @@
 bench's write-training checks, clean and on a copy of rtl/ with the planted fault tests/faults/wt_slip_bit3_dropped.patch."""
 
 import json
-import shutil
-import subprocess
 
 from ospod import rtl
 
@@ -48,7 +46,7 @@ def wt_case(folder, rtl_dir=None):
     return {c["name"]: (c["ok"], c["miss"]) for c in found["checks"]}
 
 
-def test_the_logic_bench_trains_and_catches_a_slip_that_drops_its_top_bit(tmp_path):
+def test_the_logic_bench_trains_and_catches_a_slip_that_drops_its_top_bit(tmp_path, patched_rtl):
     clean = wt_case(tmp_path / "clean")
     assert all(ok for ok, _ in clean.values())
     for name in ("wt_powerup_trained", "wt_trained_skew_3667ps", "wt_write_lands_skew_3667ps",
@@ -56,10 +54,7 @@ def test_the_logic_bench_trains_and_catches_a_slip_that_drops_its_top_bit(tmp_pa
         assert clean[name] == (True, False)
     patch = rtl.ROOT / "tests" / "faults" / "wt_slip_bit3_dropped.patch"
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    copy = tmp_path / "project"
-    shutil.copytree(rtl.ROOT / "rtl", copy / "rtl")
-    subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    faulty = wt_case(tmp_path / "faulty", copy / "rtl")
+    faulty = wt_case(tmp_path / "faulty", patched_rtl(patch, no_fuzz=True))
     # at 2.2 clocks the synthetic model trains to slip 10: without the slip's top bit the data move 2 UI, the second
     # pass reads back 8 UI off and the run is flagged; the power-up run (slip 5) is untouched
     assert faulty["wt_powerup_trained"][0]
