@@ -414,8 +414,37 @@ def read_probes():
     return probes
 
 
-def read_deck(folder, plan, codes):
-    """The read direction: returns (deck text, {dq: bits launched by the DRAM}, probes)."""
+# circuits/slicer.sp's bistable nodes (the StrongARM's outputs OA / OB and the SR latch LQ / LQB; the drawn slicer's
+# extraction keeps the names) at the decision that a pin's bit gives: a 1 (INP above INN) pulls OA low and sets
+# LQB low (Q = 1), a 0 pulls OB low and sets LQ low (Q = 0). A slicer whose clock is low is precharged: OA = OB = VDD.
+SLICER_STATE = {1: {"oa": 0, "ob": 1, "lq": 1, "lqb": 0}, 0: {"oa": 1, "ob": 0, "lq": 0, "lqb": 1}}
+# each slicer phase's clock at the read deck's operating point: the strobe in its preamble (DQS_T low, DQS_C high)
+# holds DQSD low (the even-bit slicers "r" precharged) and DQSDB high (the odd-bit slicers "f" evaluating)
+PREAMBLE_CLOCK = {"r": 0, "f": 1}
+
+
+def slicer_start(dq, bit, vdd):
+    """The .ic entries that start each of a DQ's two slicers at the decision of the pin's level at the operating
+    point (bit, 0 or 1), their clocks as PREAMBLE_CLOCK. With the strobe held in its preamble there, the SR latches
+    of the precharged slicers hold whatever state the solver leaves, and the evaluating slicers' StrongARM sits with
+    its outputs between the rails: both are metastable solutions (LQ = LQB = 0.621 V at tt), which the transient
+    then resolves by its own rounding, in either direction and at a different time on each pin. The two DQ's
+    slicers then kicked their pins differently at the first strobe edge (3.8 mV apart at tt in run CI fa02c03, the
+    read step bench's quiet gate; design note "Read deck: the slicers' latches at the operating point"). ngspice
+    holds .ic nodes through the operating point and releases them at t = 0."""
+    if bit not in SLICER_STATE:
+        raise ValueError(f"slicer_start: the bit must be 0 or 1, got {bit!r}")
+    entries = []
+    for phase, clock in PREAMBLE_CLOCK.items():
+        state = SLICER_STATE[bit] | ({} if clock else {"oa": 1, "ob": 1})
+        entries += [f"v(xsl_{dq}_{phase}.{node})={vdd * level:g}" for node, level in state.items()]
+    return entries
+
+
+def read_deck(folder, plan, codes, start_bits=None):
+    """The read direction: returns (deck text, {dq: bits launched by the DRAM}, probes). start_bits: {dq: the bit the
+    DRAM drives at the operating point}, for a bench that swaps the DRAM's sources (ospod.char.pulse); by default
+    each DQ's first PRBS bit."""
     corner, vdd, vddq = corner_table()
     leaves = READ_LEAVES if plan.odt == "predrv" else [leaf for leaf in READ_LEAVES if leaf != "pod_predrv"]
     lines = [f"* ospod lane, read, corner {corner}, ODT {plan.odt}", *includes(folder, leaves)]
@@ -486,6 +515,10 @@ def read_deck(folder, plan, codes):
                       # estimated: slicer Q to its des2 (about 20 um), QB a stub, the des2 outputs to the receive
                       # gearbox's flip-flops (about 25 um and the flop's input)
                       f"Cw_{s} {s} 0 4f", f"Cw_{sb} {sb} 0 1f", f"Cw_{q0} {q0} 0 8f", f"Cw_{q1} {q1} 0 8f"]
+    start_bits = {dq: int(sent[dq][0]) for dq in SEEDS} if start_bits is None else start_bits
+    if sorted(start_bits) != sorted(SEEDS):
+        raise ValueError(f"read deck: start bits given for {sorted(start_bits)}, the deck's DQ are {sorted(SEEDS)}")
+    lines.append(".ic " + " ".join(entry for dq in SEEDS for entry in slicer_start(dq, start_bits[dq], vdd)))
     lines += transient(plan)
     lines += control(folder, "read", probes)
     return "\n".join(lines) + "\n", sent, probes

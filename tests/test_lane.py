@@ -536,6 +536,40 @@ def test_read_deck_ties_the_codes_and_the_odt(tmp_path, monkeypatch):
     assert sum(row.startswith("Xodt_dq1_lo_pu") and row.split()[2] == "vddq_rx" for row in deck.splitlines()) == 16
 
 
+def test_read_deck_starts_the_slicers_at_the_pins_first_bit(tmp_path, monkeypatch):
+    """The .ic line holds every slicer's StrongARM outputs and SR latch at its pin's first decision (a 1: OA and LQB
+    low; a 0: OB and LQ low), on circuits/slicer.sp's node names; a missing or extra DQ and a bit not 0 or 1 fail."""
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    _, vdd, _ = lane.corner_table()
+    text = (lane.ROOT / "circuits" / "slicer.sp").read_text().lower()
+    for node in ("oa", "ob", "lq", "lqb"):
+        assert f" {node} " in text                          # the schematic has the nodes that the .ic names
+    deck, sent, _ = lane.read_deck(tmp_path, PLAN, CODES)
+    ic = [row for row in deck.splitlines() if row.startswith(".ic ")]
+    assert len(ic) == 1
+    held = dict(entry.split("=") for entry in ic[0].split()[1:])
+    assert len(held) == 2 * 2 * 4                           # two DQ, two slicers each, four nodes
+    assert [int(sent[dq][0]) for dq in ("dq0", "dq1")] == [1, 0]    # the two PRBS start on a 1 and on a 0
+    for dq, one in (("dq0", True), ("dq1", False)):
+        for phase in ("r", "f"):                              # Q = 1: LQB low, LQ high; Q = 0 the other way
+            assert float(held[f"v(xsl_{dq}_{phase}.lqb)"]) == (0 if one else vdd)
+            assert float(held[f"v(xsl_{dq}_{phase}.lq)"]) == (vdd if one else 0)
+        # the even-bit slicer precharged (DQSD low in the preamble), the odd-bit one evaluating: a 1 pulls OA low,
+        # a 0 OB
+        assert float(held[f"v(xsl_{dq}_r.oa)"]) == vdd and float(held[f"v(xsl_{dq}_r.ob)"]) == vdd
+        assert float(held[f"v(xsl_{dq}_f.oa)"]) == (0 if one else vdd)
+        assert float(held[f"v(xsl_{dq}_f.ob)"]) == (vdd if one else 0)
+    given, _, _ = lane.read_deck(tmp_path, PLAN, CODES, start_bits={"dq0": 1, "dq1": 0})
+    held = dict(entry.split("=") for entry in next(r for r in given.splitlines() if r.startswith(".ic ")).split()[1:])
+    assert float(held["v(xsl_dq0_f.lq)"]) == vdd and float(held["v(xsl_dq1_f.lq)"]) == 0
+    assert float(held["v(xsl_dq0_r.lqb)"]) == 0 and float(held["v(xsl_dq1_r.lqb)"]) == vdd
+    assert float(held["v(xsl_dq0_f.oa)"]) == 0 and float(held["v(xsl_dq1_f.oa)"]) == vdd
+    assert float(held["v(xsl_dq1_f.ob)"]) == 0 and float(held["v(xsl_dq1_r.ob)"]) == vdd
+    for start_bits in ({"dq0": 1}, {"dq0": 1, "dq1": 0, "dq2": 1}, {"dq0": 2, "dq1": 0}):
+        with pytest.raises(ValueError):
+            lane.read_deck(tmp_path, PLAN, CODES, start_bits=start_bits)
+
+
 def test_transistor_count(tmp_path):
     cells = tmp_path / "cells.sp"
     cells.write_text(".subckt inv A Y VDD VSS\nXn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nXp Y A VDD VDD sg13_lv_pmos w=2u\n"

@@ -26,7 +26,8 @@ read(folder, codes)
     keeps the data's response and the part of the kickback that follows the level. That part, R(t) = k1(t) - k0(t)
     (the quiet pin at one less v1 in the fall run, less the quiet pin at zero less v0 in the rise run: the same
     strobe in both), reaches the stepping pin in proportion to its level, so each response is d / (1 + R / (v1 -
-    v0)) (R is about 8.5 mV peak to peak at 1.2 GHz at tt, 0.3 mV at the sampling instants; left in, an edge
+    v0)) (R is about 80 mV peak to peak at tt behind pad_esd's secondary protection, within 1.0 mV at the
+    sampling instants; 8.5 and 0.3 mV on the pad's node before it was drawn; left in, an edge
     would carry the ripple of its own bit's phase, and the peak-distortion search would add it up over a stream
     of edges). v0 is v(dq0_rx) at the rise run's operating point, v1 that of the fall run. The strobe's i-th
     rising edge at the DRAM is matched with the i-th rising crossing of VDD/2 of the delayed strobe dqsd (the
@@ -255,9 +256,10 @@ def read_deck(folder, codes, direction):
     _, vdd, vddq = corner_table()
     total = EDGE + WINDOW_UI
     plan = lane.Plan(bits=total + (-total) % 4, settle_bits=0)
-    deck, _, probes = lane.read_deck(folder, plan, dataclasses.replace(codes, dly=0))
-    strobe = np.array([0] * PREAMBLE + [1 - (k % 2) for k in range(total - PREAMBLE)])
     start = 0 if direction == "rise" else 1
+    deck, _, probes = lane.read_deck(folder, plan, dataclasses.replace(codes, dly=0),
+                                     start_bits={dq: start for dq in lane.SEEDS})
+    strobe = np.array([0] * PREAMBLE + [1 - (k % 2) for k in range(total - PREAMBLE)])
     dq0 = np.full(total, start)
     dq0[EDGE:] = 1 - start
     dq1 = np.full(total, start)
