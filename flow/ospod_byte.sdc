@@ -59,10 +59,11 @@ set async_inputs [get_ports {rst_n zq_cmp gsamp pd[*]}]
 # constants, chosen by the write-leveling slip's parity), and the strobe
 # gate's two clk300 registers of ospod_gate: dqs_gate (to the analog retimer, kit flip-flops on the quarter phases of
 # 600 MHz that take it from the next clk300 edge on, and a kit multiplexer on gate_ph: dqs_rx GATE) and div_rn (the
-# read dividers' active-low reset, clkdiv2 RN: released at the clk300 edge where dqs_gate rises, at least the
-# retimer's phase, half a tCK of preamble and the delay line (over 1 ns) before the first strobe edge reaches the
-# dividers, and asserted two clk300 cycles after dqs_gate falls, after the last strobe edge has passed the delay
-# line: 0.3 ns after it at the latest case, slow, delay code 63 and fine phase 7: design note "Gate training").
+# read dividers' active-low reset, clkdiv2 RN: released a clk300 cycle after dqs_gate rises, at least 3.19 ns
+# before the first strobe edge reaches the dividers (the retimer's latency of a clk300 cycle and a quarter and
+# more, the gate's lead on the edge and the delay line), and asserted four clk300 cycles after dqs_gate falls,
+# 1.68 ns after the last strobe edge has passed the delay line and the divider at the latest case, slow, delay
+# code 63, fine phase 7 and the strobe's drift: rtl/ospod_gate.sv's header).
 # Both are held to the nibbles' budget, so that their arrival stays a fixed fraction of the period from the edge
 # these windows count from.
 set rx_rise {}
@@ -133,13 +134,13 @@ set_false_path -from $async_inputs
 # the read side's output register, through the read mux, at most 1.3 ns of data path (clock latencies left out:
 # the window counts from the entry's write edge); no hold relation (the entry is stable for three clk300 periods
 # around its read). The write pointers' asynchronous reset (ospod_gate's fifo_rn, a clk300 register equal to
-# div_rn) is released before the first write edge of a burst by at least the retimer's phase, half a tCK of
-# preamble and the delay line, and asserted after the last: no clock relation to the strobe clocks (false below).
+# div_rn) is released at least 3.19 ns before the first write edge of a burst and asserted at least 1.68 ns after
+# the last (rtl/ospod_gate.sv's header): no clock relation to the strobe clocks (false below).
 # Nothing else crosses (the gate into the FIFO's read side is a clk300 register).
 set strobe_clocks [get_clocks {rck_r rck_f}]
 set_max_delay 1.3 -ignore_clock_latency -from $strobe_clocks -to [get_clocks clk300]
 # The burst's last pairs are read from the des2 outputs themselves (rx_bits into the read side's output register,
-# READ_LAT + 1 cycles after the gate's close): they settled at least 6.9 ns before that edge and hold 2.0 ns past
+# READ_LAT + 1 cycles after the gate's close): they settled at least 4.8 ns before that edge and hold 3.39 ns past
 # it (rtl/ospod_rx_fifo.sv), so 3.0 ns from the port (the 1.0 ns input delay of the des2s and wire included) is the
 # budget of that path, a more specific exception than the one above.
 set_max_delay 3.0 -ignore_clock_latency -from [get_ports {rx_bits[*] rx_dbi[*]}] -to [get_clocks clk300]

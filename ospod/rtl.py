@@ -600,13 +600,20 @@ def best_code(model, vref_code, dly_code):
 RL_DRAM_PS = 18333
 BOARD_SPAN_PS = 3000
 STROBE_DRIFT_PS = 300
-# The gate's placement (ospod_gate; tb_byte's model of the analog retimer): position p opens GATE at gate_time_ps(p)
-# after rd_req's edge: (p // 8 + 2) clk300 periods, then (p % 8) x 2 HALF_PS / 8 (rounded to the ps, as tb_byte)
-# and the retimer flop's GATE_TCQ_PS.
-GATE_TCQ_PS = 170
+# The gate's placement (ospod_gate; tb_byte's model of the analog retimer, circuits/gate_retimer.sp): position p
+# opens GATE at gate_time_ps(p) after rd_req's edge: dqs_gate's launching edge (p // 8 + 2) clk300 periods in, then
+# the retimer's latency at fine phase f = p % 8, which is (10 + f) eighths of a clk300 period (S1 on the next clk300
+# edge, F0 on CK180 a quarter period after it, f quarter phases of 600 MHz; 2 HALF_PS / 8 steps, rounded to the ps
+# as tb_byte) and the cells' part (clock-to-output and the multiplexers), per phase and edge, from the transistor
+# run's figures (GATE_RETIMER_FILE, gate_retimer); the sampler reads 1 where DQSU rose at least the corner's setup
+# before GATE's rising edge. The trained position is the first rising edge's position less GATE_BACK.
+GATE_RETIMER_FILE = CASES_DIR / "gate_retimer.json"
+GATE_PHASES = 8
+GATE_LATENCY_EIGHTHS = 10   # S1 (a clk300 period, 8 eighths) and F0 on CK180 (2 eighths)
+GATE_BACK = 3               # ospod_gate: the trained position is the edge's less three fine steps
 GATE_DIV_PS = 200           # tb_byte's clkdiv2 clock-to-output
 GATE_POSITIONS = 256
-READ_LAT = 3                # ospod_rx_fifo's READ_LAT
+READ_LAT = 4                # ospod_rx_fifo's READ_LAT
 FIFO_PATH_PS = 1300         # the read path the SDC holds (ospod_rx_fifo's t_path)
 # The logic bench's DRAM starts DQ i's burst STAGGER_WORDS x i words after DQ0's (a longer preamble of ones): every
 # burst starts from the seed on every DQ, which the framing needs, so the stagger is what makes the eight DQ carry
@@ -755,68 +762,137 @@ def rx_path_ps(model):
     return int(round((model.strobe_rise_s - model.dly_rise_s[0]) * 1e12))
 
 
+class Retimer:
+    """The analog retimer and sampler as tb_byte models them at one corner (gate_retimer): rise_ps[f] and fall_ps[f],
+    the cells' part of GATE's rising and falling edge latency at fine phase f (ps, whole: the measured latency less
+    GATE_LATENCY_EIGHTHS + f eighths of the retimer bench's clk300 period), setup_ps the sampler's setup (whole ps),
+    corner the corner whose run they are."""
+
+    def __init__(self, corner, rise_ps, fall_ps, setup_ps):
+        self.corner, self.rise_ps, self.fall_ps, self.setup_ps = corner, list(rise_ps), list(fall_ps), setup_ps
+
+    def latency_ps(self, fine, half_ps=HALF_PS, fall=False):
+        """GATE's edge after dqs_gate's launching clk300 edge (ps) at fine phase `fine` on clocks of half period
+        half_ps: (GATE_LATENCY_EIGHTHS + fine) x 2 half_ps / 8, rounded as tb_byte, and the cells' part."""
+        return (((GATE_LATENCY_EIGHTHS + fine) * 2 * half_ps + 4) // 8
+                + (self.fall_ps if fall else self.rise_ps)[fine])
+
+
+def gate_retimer(corner, path=None):
+    """The retimer's figures (Retimer) at `corner`, from GATE_RETIMER_FILE (or path): a corner of the limits file
+    takes its own run's figures, and must have them; a model of no corner there (model_synthetic) takes those of
+    CORNER_FREE_AT, the corner whose bench runs it. Each phase's measured latency must lie within 100 ps of
+    GATE_LATENCY_EIGHTHS + f eighths of the file's period plus 0.1 to 1.5 ns of cells, rising and falling alike,
+    and the setup within 0 to 500 ps; anything missing, garbled or outside raises RtlError."""
+    path = pathlib.Path(path) if path else GATE_RETIMER_FILE
+    named = spice.corners()
+    if corner is None:
+        raise RtlError("the retimer's figures are asked for no corner")
+    use = corner if corner in named else CORNER_FREE_AT
+    try:
+        data = json.loads(path.read_text())
+        period = float(data["period_ps"])
+        at = data["corners"][use]
+        rise, fall, setup = at["rise_ps"], at["fall_ps"], float(at["setup_ps"])
+        if not (isinstance(rise, list) and isinstance(fall, list)):
+            raise TypeError("rise_ps and fall_ps must be lists")
+        rise, fall = [float(v) for v in rise], [float(v) for v in fall]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RtlError(f"{path}: the retimer's figures at corner {use}: {error!r}") from None
+    if not 3000 <= period <= 3700:
+        raise RtlError(f"{path}: period_ps {period} is not a clk300 period")
+    if len(rise) != GATE_PHASES or len(fall) != GATE_PHASES:
+        raise RtlError(f"{path}: corner {use} has {len(rise)} rising and {len(fall)} falling figures, not {GATE_PHASES}")
+    cells = {}
+    for name, values in (("rise", rise), ("fall", fall)):
+        cells[name] = [v - (GATE_LATENCY_EIGHTHS + f) * period / 8 for f, v in enumerate(values)]
+        bad = [f for f, c in enumerate(cells[name]) if not (100 <= c <= 1500 and abs(c - cells[name][0]) <= 100)]
+        if bad:
+            raise RtlError(f"{path}: corner {use}, GATE's {name} at phases {bad}: {[values[f] for f in bad]} ps is not "
+                           f"{GATE_LATENCY_EIGHTHS} + f eighths of {period} ps and the cells' 0.1 to 1.5 ns")
+    if not 0 <= setup <= 500:
+        raise RtlError(f"{path}: corner {use}: the sampler's setup {setup} ps outside 0 to 500 ps")
+    return Retimer(use, [int(round(c)) for c in cells["rise"]], [int(round(c)) for c in cells["fall"]],
+                   int(round(setup)))
+
+
+def model_retimer(model):
+    """gate_retimer at a model's corner."""
+    return gate_retimer(getattr(model, "corner", None))
+
+
 def round_trip_ps(model, cfg, half_ps=HALF_PS):
     """tb_byte's rl for a case: RL_DRAM_PS + the case's board + the model's rx_path_ps, moved on by 10 ps where a
-    gate position's instant would fall within 2 ps of the first strobe edge (the bench's sampler would race)."""
+    gate position's sampling instant (GATE's edge less the sampler's setup) would fall within 2 ps of the first
+    strobe edge (the bench's sampler would race)."""
+    rt = model_retimer(model)
     rl = RL_DRAM_PS + int(cfg["board"]) + rx_path_ps(model)
-    while any(abs(gate_time_ps(p, half_ps) - (rl + half_ps)) <= 2 for p in range(GATE_POSITIONS)):
+    while any(abs(gate_time_ps(p, rt, half_ps) - rt.setup_ps - (rl + half_ps)) <= 2 for p in range(GATE_POSITIONS)):
         rl += 10
     return rl
 
 
-def gate_time_ps(pos, half_ps=HALF_PS):
-    """GATE's rising edge after rd_req's edge (ps) at gate position pos (ospod_gate: coarse pos // 8, fine pos % 8)."""
-    return (pos // 8 + 2) * 2 * half_ps + ((pos % 8) * 2 * half_ps + 4) // 8 + GATE_TCQ_PS
+def gate_time_ps(pos, rt, half_ps=HALF_PS, fall=False):
+    """GATE's rising edge (fall: its falling edge, for a dqs_gate falling at the same clk300 edge) after rd_req's
+    edge (ps) at gate position pos (ospod_gate: coarse pos // 8, fine pos % 8), with the retimer rt (Retimer)."""
+    return (pos // 8 + 2) * 2 * half_ps + rt.latency_ps(pos % 8, half_ps, fall)
 
 
-def gate_expected(rl, half_ps=HALF_PS, start=0, end=GATE_POSITIONS - 1, spread=0):
-    """The Python twin of gate training on tb_byte's DRAM: the strobe's preamble from rl (ps after rd_req's edge),
-    its first rising edge one tCK (half_ps) later. Positions before rl see the undriven receiver (not modelled
-    here: taken as never three zeros in a row), those from rl to the first edge zeros, those from it ones; with the
-    sampler's instant spread over 0..spread ps after GATE's edge (tb_byte's gs_spread), a position whose spread
-    holds the edge is mixed (taken as both values seen over its reads), and one mixed position may stand between
-    the zeros and the edge (ospod_gate's rule). Returns
-    {"edge": the first position after it, "pos": edge - 2 (the trained position), "pre_ps": GATE's opening after
-    the preamble's start, "edge_ps": before the first edge, "close_last_ps", "close_post_ps": the close against the
-    last rising edge and the postamble's end (the close is the opening plus the burst's length: its offsets from the
-    burst's end are the opening's from the first edge)} or None when no position in start..end holds the edge after
-    three zeros."""
+def gate_expected(rl, rt, half_ps=HALF_PS, start=0, end=GATE_POSITIONS - 1, spread=0):
+    """The Python twin of gate training on tb_byte's DRAM with the retimer rt (Retimer): the strobe's preamble from
+    rl (ps after rd_req's edge), its first rising edge one tCK (half_ps) later. A position samples DQSU as it was
+    the sampler's setup before GATE's rising edge (its sampling instant). Positions whose instant comes before rl
+    see the undriven receiver (not modelled here: taken as never three zeros in a row), those from rl to the first
+    edge zeros, those from it ones; with the sampler's instant spread over 0..spread ps more (tb_byte's gs_spread),
+    a position whose spread holds the edge is mixed (taken as both values seen over its reads), and one mixed
+    position may stand between the zeros and the edge (ospod_gate's rule). Returns
+    {"edge": the first position after it, "pos": edge - GATE_BACK (the trained position), "pre_ps": GATE's opening
+    after the preamble's start, "edge_ps": before the first edge, "close_last_ps", "close_post_ps": the close
+    against the last rising edge and the postamble's end (the close is dqs_gate's fall, the burst's length after
+    its rise, with the falling edge's latency: its offsets from the burst's end are those of the opening's
+    falling-edge instant from the first edge)} or None when no position in start..end holds the edge after three
+    zeros."""
     first = rl + half_ps
-    zeros = [p for p in range(start, end + 1) if rl <= gate_time_ps(p, half_ps) and gate_time_ps(p, half_ps) + spread < first]
-    edge = next((p for p in range(start, end + 1) if gate_time_ps(p, half_ps) >= first), None)
-    if edge is None:
+    at = {p: gate_time_ps(p, rt, half_ps) - rt.setup_ps for p in range(start, end + 1)}
+    zeros = [p for p in range(start, end + 1) if rl <= at[p] and at[p] + spread < first]
+    edge = next((p for p in range(start, end + 1) if at[p] >= first), None)
+    if edge is None or edge - GATE_BACK < 0:
         return None
     last_zero = edge - 1 if edge - 1 in zeros else edge - 2
     if last_zero not in zeros or len([p for p in zeros if last_zero - 2 <= p <= last_zero]) < 3:
         return None
-    t = gate_time_ps(edge - 2, half_ps)
-    return {"edge": edge, "pos": edge - 2, "pre_ps": t - rl, "edge_ps": first - t,
-            "close_last_ps": half_ps - (first - t), "close_post_ps": first - t}
+    pos = edge - GATE_BACK
+    t, tf = gate_time_ps(pos, rt, half_ps), gate_time_ps(pos, rt, half_ps, fall=True)
+    return {"edge": edge, "pos": pos, "pre_ps": t - rl, "edge_ps": first - t,
+            "close_last_ps": half_ps - (first - tf), "close_post_ps": first - tf}
 
 
-def fifo_d_ps(rl, dly_ps, path_extra=0, half_ps=HALF_PS):
-    """D of the read FIFO's window (ps) on tb_byte at round trip rl with the delay line at dly_ps: from the clk300 edge
-    where dqs_gate rises to the rise divider's first edge (the later of the two: the fall divider's comes half a tCK
-    before it), at the trained gate (gate_expected); None where the twin finds no gate."""
-    exp = gate_expected(rl, half_ps)
+def fifo_d_ps(rl, rt, dly_ps, path_extra=0, half_ps=HALF_PS):
+    """D of the read FIFO's window (ps) on tb_byte at round trip rl with the retimer rt and the delay line at dly_ps:
+    from the clk300 edge where dqs_gate rises to the rise divider's first edge (the later of the two: the fall
+    divider's comes half a tCK before it), at the trained gate (gate_expected); None where the twin finds no gate."""
+    exp = gate_expected(rl, rt, half_ps)
     if exp is None:
         return None
     first = rl + half_ps
     return first + half_ps // 2 + dly_ps + path_extra + GATE_DIV_PS - (exp["pos"] // 8 + 2) * 2 * half_ps
 
 
-def mixed_board(model, spread, pos=36):
+def mixed_board(model, spread, pos=28):
     """A board round trip (ps) that puts the strobe's first edge in the middle of position pos's sampling spread (its
-    instant plus 0..spread ps): that position is mixed, the edge found at pos + 1, the gate trained at pos - 1."""
-    return gate_time_ps(pos) + spread // 2 - HALF_PS - RL_DRAM_PS - rx_path_ps(model)
+    instant plus 0..spread ps): that position is mixed, the edge found at pos + 1, the gate trained at
+    pos + 1 - GATE_BACK."""
+    rt = model_retimer(model)
+    return gate_time_ps(pos, rt) - rt.setup_ps + spread // 2 - HALF_PS - RL_DRAM_PS - rx_path_ps(model)
 
 
 def boundary_board(model, span=BOARD_SPAN_PS, after_ps=25):
-    """A board round trip (ps, in 0..span) that puts the strobe's first edge after_ps before the first position of a
-    coarse step (the gate's coarse field then differs from the edge's: the trained position is fine 6 of the step
-    before), or None."""
+    """A board round trip (ps, in 0..span) that puts the strobe's first edge after_ps before the sampling instant of
+    the first position of a coarse step (the gate's coarse field then differs from the edge's: the trained position
+    is fine 8 - GATE_BACK of the step before), or None."""
+    rt = model_retimer(model)
     for pos in range(0, GATE_POSITIONS, 8):
-        board = gate_time_ps(pos) - after_ps - HALF_PS - RL_DRAM_PS - rx_path_ps(model)
+        board = gate_time_ps(pos, rt) - rt.setup_ps - after_ps - HALF_PS - RL_DRAM_PS - rx_path_ps(model)
         if 0 <= board <= span:
             return board
     return None
@@ -825,8 +901,9 @@ def boundary_board(model, span=BOARD_SPAN_PS, after_ps=25):
 def fine_board(model, fine, span=BOARD_SPAN_PS):
     """The least board round trip (ps, 0..span) at which the trained gate's fine phase is `fine` (the twin at the
     model's round trip), or None: fine 0 gives the read FIFO's least D, fine 7 its largest."""
+    rt = model_retimer(model)
     for board in range(0, span + 1, 5):
-        exp = gate_expected(round_trip_ps(model, {"board": board}))
+        exp = gate_expected(round_trip_ps(model, {"board": board}), rt)
         if exp is not None and exp["pos"] % 8 == fine:
             return board
     return None
@@ -1206,7 +1283,7 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:gate_mixed", "kind": "full", "model": str(path.resolve()),
                           "strobe": {"board": mixed_board(model, 80), "gs_spread": 80},
                           "settings": dict(QUICK_SETTINGS)})
-            over = gate_expected(round_trip_ps(model, {"board": 1500}))["pos"]
+            over = gate_expected(round_trip_ps(model, {"board": 1500}), model_retimer(model))["pos"]
             cases.append({"name": f"{stem}:gate_override", "kind": "full", "model": str(path.resolve()),
                           "strobe": {"board": 1500}, "gate_override": over,
                           "settings": dict(QUICK_SETTINGS) | {"GATE": 0x8800 | over}})

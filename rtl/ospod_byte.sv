@@ -86,10 +86,13 @@
 //                      its fine phase (clk75 register, static while a read is in flight): the analog side retimes
 //                      dqs_gate with kit flip-flops (sg13g2_dfrbpq_1) on the eight quarter phases of 600 MHz in a
 //                      clk300 cycle (ck0, ck90, ck180, ck270 of its two 600 MHz cycles, 417 ps steps) and a kit
-//                      multiplexer (sg13g2_mux4_1, sg13g2_mux2_1) picks gate_ph's: dqs_rx GATE. No 600 MHz clock
-//                      enters this block
-//   div_rn             the read dividers' active-low reset (clkdiv2 RN; clk300 register): high from the clk300 edge
-//                      where dqs_gate rises to two clk300 cycles after it falls (the write side's dividers tie RN high)
+//                      multiplexer (sg13g2_mux4_1, sg13g2_mux2_2) picks gate_ph's: dqs_rx GATE, (10 + gate_ph)
+//                      eighths of a clk300 period and the cells' 0.38 to 0.72 ns after dqs_gate's launching edge
+//                      (circuits/gate_retimer.sp: its first flop takes dqs_gate at the next clk300 edge). No 600 MHz
+//                      clock enters this block
+//   div_rn             the read dividers' active-low reset (clkdiv2 RN; clk300 register): high from one clk300 cycle
+//                      after dqs_gate rises to four clk300 cycles after it falls (ospod_gate's header: the measured
+//                      retimer's latency; the write side's dividers tie RN high)
 //   gsamp              the gate-training sampler: one kit flip-flop (sg13g2_dfrbpq_1) clocked by GATE's rising edge
 //                      with D = dqs_rx DQSU (the receiver's output before the gate); asynchronous, it enters through
 //                      a two-flop synchroniser on clk75 in ospod_gate

@@ -12,13 +12,21 @@
 //   - dqs_gate (a clk300 register) is rd_req delayed by C + 2 clk300 cycles: a shift register sr (sr[k] is rd_req
 //     k + 1 cycles late) and dqs_gate <= sr[C]; it is open for exactly as many clk300 cycles as rd_req was high
 //     (four a word, the burst's eight strobe cycles a word);
-//   - gate_ph = F (a clk75 register, static while a read is in flight): the analog side retimes dqs_gate onto one
-//     of the eight quarter phases of 600 MHz in a clk300 cycle (417 ps steps), GATE = dqs_gate delayed by
-//     F x 416.75 ps and a kit flip-flop's clock-to-output;
-//   - div_rn (a clk300 register): the read dividers' active-low reset, high from the clk300 edge where dqs_gate
-//     rises to two clk300 cycles after it falls (the delayed strobe's last edges pass the delay line, up to about
-//     2.7 ns after GATE, and GATE itself closes up to F x 417 ps + its flop after dqs_gate: before the reset,
-//     6.67 ns after dqs_gate's fall); fifo_rn is a second register of the same value, the read FIFO's write
+//   - gate_ph = F (a clk75 register, static while a read is in flight): the analog retimer (circuits/gate_retimer.sp)
+//     takes dqs_gate at the clk300 edge after its launching one and moves it onto one of the eight quarter phases
+//     of 600 MHz (417 ps steps): GATE rises (10 + F) x 416.7 ps and its cells' 375 to 721 ps after dqs_gate's
+//     launching edge (4.54 to 7.80 ns over F and the corners, the transistor run: design note "Gate retimer and
+//     sampler on transistors") and falls 27 to 69 ps later than that after dqs_gate's fall (up to 7.87 ns, slow);
+//   - div_rn (a clk300 register): the read dividers' active-low reset, high from one clk300 cycle after dqs_gate
+//     rises to RESET_AFTER = 4 clk300 cycles (13.3 ns) after it falls, so that a reset comes between any two
+//     openings (rd_req is low for a word clock, four clk300 cycles, at the least: div_rn then low one cycle).
+//     The burst's last delayed-strobe edge comes at most 11.65 ns after dqs_gate's fall: GATE's close against the
+//     strobe (the first edge up to 8.91 ns after dqs_gate's rise: the retimer at F = 7 at slow, 7.80 ns, and the
+//     gate placed up to 1251 ps less the sampler's setup before the edge), the strobe's drift (300 ps), the delay
+//     line at code 63 at slow (3.07 ns) and the divider (0.2 ns); the reset 1.68 ns (half a cycle) after it. The
+//     release comes 3.33 ns after dqs_gate's rise, at least 3.19 ns before the first delayed edge (6.52 ns at
+//     the soonest: fast, F = 0, code 0). (Two cycles after the fall, as before the retimer was measured, would
+//     cut the burst's last edges at slow.) fifo_rn is a second register of the same value, the read FIFO's write
 //     pointers' reset (each copy is used in one way only: the dividers' reset, the FIFO's);
 //   - rx_hold (a clk75 register): high while a read is in flight in this block (rd_req, the shift register up to
 //     C, dqs_gate, div_rn) or gate training runs; ospod_byte keeps dqs_rx's bias enable (dqs_en) on with it, so
@@ -30,24 +38,32 @@
 //   READ_PERIOD clk75 cycles, each read's gate at that position) and takes gsamp at the end of each read's period:
 //   gsamp is DQSU sampled by a kit flip-flop on GATE's rising edge (analog side), through a two-flop synchroniser
 //   here. A position is a zero when every read sampled 0, a one when every read sampled 1, else mixed. The
-//   strobe's first rising edge is the first position that is a one, with at most one mixed position between it
+//   strobe's first rising edge is the first position that is a one (the sampler reads 1 where DQSU rose at least
+//   its setup, 70 to 138 ps over the corners, before GATE's edge), with at most one mixed position between it
 //   and a run of at least three zeros before it:
 //   the preamble (1 tCK) holds four positions of zeros, a burst's low half (0.5 tCK) two, and the undriven
 //   receiver before the preamble gives three zeros in a row with READS reads each only by chance (2^-24 at eight
 //   reads, if each sample is a fair coin), or, if it stays low, zeros that run into the preamble's (the same first
-//   rising edge). The trained position is that edge's position less two (half a tCK before it: in the second
-//   half of the preamble, 417 to 833 ps before the edge, 833 to 1250 ps after the preamble's start); the close
-//   follows at the opening plus the burst's length, 834 to 1250 ps after the burst's last rising edge (the
-//   window from that edge to the postamble's end is 1667 ps: dqs_rx's gate latch closes only while the strobe
-//   is low, so a close anywhere in it cuts no pulse). No such edge up to END: fail (a strobe that never comes,
-//   a stuck sampler); the trained position is then 0 and ospod_ctrl goes to FAIL. With the override enabled at
+//   rising edge). The trained position is that edge's position less BACK = 3 (GATE 834 to 1250 ps less the
+//   sampler's setup s before the edge, 417 + s to 833 + s after the preamble's start); the close follows at the
+//   opening plus the burst's length with the retimer's falling latency, longer than its rising one by d (27 to
+//   69 ps), so it lies 417 + s + d to 833 + s + d after the burst's last rising edge and 834 - s - d to 1250 - s - d
+//   before the postamble's end (the window between is 1667 ps: dqs_rx's gate latch closes only while the strobe
+//   is low, so a close anywhere in it cuts no pulse): at least 627 ps before the end at slow (s 138, d 69) and
+//   514 ps after the edge at fast (s 70, d 27), 327 and 214 ps with the strobe's drift of 300 ps. Less two, the
+//   close would come 417 - s - d before the end at the soonest, 210 ps at slow, less than the drift. No such edge
+//   up to END: fail (a strobe that never comes, a stuck sampler); the trained position is then 0 and ospod_ctrl goes to FAIL. With the override enabled at
 //   the start, no sweep runs: done at once, the override in force (COARSE_SWEPT 0).
 //   Read period: READ_PERIOD = 16 clk75 cycles (213 ns) from a read to the next; the gate at the last position
-//   (C = 31: 33 clk300 cycles, 110 ns, and F x 417 ps) has opened, closed and reset the dividers, and the sample
-//   has passed its synchroniser by cycle SAMPLE_AT = 14. A DRAM whose strobe comes later than one period after
-//   its read would be seen by the next read: RL plus a word must stay under 16 clk75 cycles (the sweep's range
-//   ends at 110 ns). Time: READS x READ_PERIOD clk75 cycles a position, 128 (1.7 us) at reset; a whole sweep of 256
-//   positions (a failure) 32768 cycles (437 us), an edge at position 40 from START 0 about 5200 (70 us).
+//   (C = 31: dqs_gate 33 clk300 cycles, 110 ns, after rd_req, GATE up to 7.80 ns later, 117.8 ns) has opened,
+//   closed (131.2 ns) and reset the dividers (137 ns), and the sample (GATE's edge) has passed its synchroniser
+//   (it must come before 147 ns) by cycle SAMPLE_AT = 14. Position 0's GATE comes 11.35 / 11.55 / 11.21 ns after
+//   rd_req (tt / slow / fast), so the sweep finds a strobe whose preamble starts from about 11.6 ns to 117 ns
+//   after rd_req (the logic bench's DRAM: 18.9 to 22.1 ns, first edges at positions 22 to 30).
+//   A DRAM whose strobe comes later than one period after its read would be seen by the next read: RL plus a
+//   word must stay under 16 clk75 cycles. Time: READS x READ_PERIOD clk75 cycles a position, 128 (1.7 us) at
+//   reset; a whole sweep of 256 positions (a failure) 32768 cycles (437 us), an edge at position 30 from START 0
+//   about 4000 (53 us).
 //
 // Registers (docs/registers.md; this block decodes its own three addresses and reads 0 at every other, so that
 //   ospod_byte ORs its read data with ospod_regs', which reads 0 at these)
@@ -77,7 +93,9 @@
 // Design choices: a shift register (32 flops) rather than counters, so that reads of any length and gaps of any
 //   length (back to back too) each get their own gate without a state machine; the sampler is a flop on GATE's own
 //   edge (analog side), so that what is trained is GATE's instant against DQSU, including the retimer's delay and
-//   its phase; one word a training read, the shortest burst.
+//   its phase (the retimer's latency of 4.5 to 7.8 ns is calibrated with the round trip); one word a training read,
+//   the shortest burst. The dividers' reset after the close rather than at a fixed time before the next opening:
+//   a read may follow the last a word clock after it, and the reset then falls between the two (one cycle low).
 `default_nettype none
 
 module ospod_gate (
@@ -107,6 +125,8 @@ module ospod_gate (
     localparam int         READ_PERIOD = 16;
     localparam int         SAMPLE_AT = 14;
     localparam int         DEPTH = 32;          // coarse positions (C = 0 .. 31)
+    localparam int         RESET_AFTER = 4;     // clk300 cycles from dqs_gate's fall to the dividers' reset
+    localparam logic [7:0] BACK = 8'd3;         // the trained position: the first rising edge's less BACK
 
     // ---------------- registers
     logic [7:0] ovr_pos, lim_start, lim_end;
@@ -167,7 +187,7 @@ module ospod_gate (
                     if (pos[2:0] == 3'd0 || pos == lim_start) swept <= swept + 6'd1;
                     if (all1 && zrun == 2'd3) begin
                         busy <= 1'b0; done <= 1'b1;
-                        edge_pos <= pos; trained <= pos - 8'd2;
+                        edge_pos <= pos; trained <= pos - BACK;
                     end else begin
                         if (all0) begin
                             zrun <= (zrun == 2'd3) ? zrun : zrun + 2'd1;
@@ -207,18 +227,19 @@ module ospod_gate (
 
     // ---------------- the gate (clk300)
     logic [DEPTH-1:0] sr;
-    logic             gate_d1;
+    logic [RESET_AFTER-2:0] gate_d;           // gate_d[k]: dqs_gate k + 1 clk300 cycles ago
     wire              gate_nx = sr[coarse];
+    wire              div_nx = dqs_gate || (|gate_d) || hold_open;
     always_ff @(posedge clk300 or negedge rst_n) begin
         if (!rst_n) begin
-            sr <= '0; dqs_gate <= 1'b0; gate_d1 <= 1'b0; div_rn <= 1'b0; fifo_rn <= 1'b0; pipe_busy <= 1'b0;
+            sr <= '0; dqs_gate <= 1'b0; gate_d <= '0; div_rn <= 1'b0; fifo_rn <= 1'b0; pipe_busy <= 1'b0;
         end else begin
             sr       <= {sr[DEPTH-2:0], rd_req};
             dqs_gate <= gate_nx || hold_open;
-            gate_d1  <= dqs_gate;
-            div_rn   <= gate_nx || dqs_gate || gate_d1 || hold_open;
-            fifo_rn  <= gate_nx || dqs_gate || gate_d1 || hold_open;
-            pipe_busy <= rd_req || |(sr & ((DEPTH'(2) << coarse) - DEPTH'(1))) || dqs_gate || gate_d1 || div_rn;
+            gate_d   <= {gate_d[RESET_AFTER-3:0], dqs_gate};
+            div_rn   <= div_nx;
+            fifo_rn  <= div_nx;
+            pipe_busy <= rd_req || |(sr & ((DEPTH'(2) << coarse) - DEPTH'(1))) || dqs_gate || (|gate_d) || div_rn;
         end
     end
 

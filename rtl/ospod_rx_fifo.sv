@@ -14,9 +14,9 @@
 //     rising edge and Q1 on the falling edge, so at the rising edge Q1 has been stable half a period and Q0 (taken at
 //     that edge) still holds the last period's bit, which is the earlier of the pair: each entry's order is fixed
 //     (Q0 the earlier bit). Both write pointers are held at 0 while wr_rn is low (ospod_gate's fifo_rn, a clk300
-//     register equal to the dividers' reset div_rn: released at the clk300 edge where dqs_gate rises, at least
-//     the gate's retiming, half a tCK of preamble and the delay line before the first write edge, and held until
-//     two clk300 cycles after dqs_gate falls, after the delayed strobe's last edges);
+//     register equal to the dividers' reset div_rn: released a clk300 cycle after dqs_gate rises, at least 3.19
+//     ns before the first write edge, and asserted four clk300 cycles after dqs_gate falls, at least 1.68 ns after
+//     the delayed strobe's last edges: ospod_gate's header);
 //   - read side, clk300: the gate (dqs_gate, a clk300 register) is seen at the first clk300 edge after it opens,
 //     counted there as cycle 1; at cycle READ_LAT + 1 the read of entry 0 goes into the output register,
 //     and then one entry a cycle, in order, while the gate stays open and for READ_LAT cycles after it closes (the
@@ -24,10 +24,12 @@
 //     themselves: those pairs (its last clk300 cycle's four line bits) have no divider edge after them to be
 //     written at (the DRAM's 0.5-tCK postamble gives no more edges), and the des2s hold them once the strobe has
 //     stopped, so the read READ_LAT + 1 cycles after the close takes rx_bits as its entry. They have settled by
-//     then: the last divider edge comes at most 6.4 ns after dqs_gate's fall (slow, code 63, fine phase 7: design
-//     note "Gate training"), the read 13.3 ns after it; and they hold past it: the next opening comes no sooner
-//     than a word clock after the close (rd_req low for a word clock at least), the same edge as that read, and
-//     the des2s change at least D (2.0 ns) later. So a burst of W words delivers all 16 W line bits.
+//     then: the last divider edge comes at most 11.65 ns after dqs_gate's fall (slow, code 63, fine phase 7, the
+//     strobe's drift; ospod_gate's header), the read 16.67 ns after it (4.8 ns after the des2s settle, 0.17 ns after
+//     that edge); and they hold past it: the
+//     next opening comes no sooner than a word clock after the close (rd_req low for a word clock at least), a
+//     clk300 cycle before that read, and the des2s change at least D (6.72 ns) after it, 3.39 ns after the read.
+//     So a burst of W words delivers all 16 W line bits.
 //     Entry 0 holds the des2 outputs as the last
 //     burst left them (the first write edge takes Q0 and Q1 before the strobe has clocked either), so it is read
 //     as the idle line (ones), as are the cycles from the opening to it: a framing hunt that starts with the gate
@@ -38,14 +40,17 @@
 //   written again at D + (n + DEPTH) T. Safe while
 //       (READ_LAT + 1 - DEPTH) T + t_hold  <  D  <  (READ_LAT + 1) T - t_path,
 //   t_path the write flop's clock-to-output, the read mux and the output register's setup (held to a clk300 period
-//   by the SDC). DEPTH 4 and READ_LAT 3, T = 3.333 ns: 0 < D < 13.3 ns - t_path. D (from dqs_gate's clk300 edge)
-//   = the retimer's phase F x 417 ps (0 to 2.92 ns) and its flop (about 0.2 ns), the preamble's half before the
-//   first edge (0.42 to 0.83 ns: ospod_gate places the gate 2 fine steps before it), the delay line at its code
-//   (dly.rise_s: 1.21 ns at code 0 at fast to 3.07 ns at code 63 at slow, the models of run CI ca5e4c1) and the
-//   divider (about 0.2 ns), and half a strobe period more (0.83 ns) for the rise divider: 2.0 to 8.0 ns over
-//   every code and corner, 2 ns of margin to the early bound and 4 ns to the late one after t_path (1.3 ns held
-//   by the SDC). READ_LAT was 2 while the dividers were not reset (D from the clk75 gate: 1.8 to 5.7 ns); with
-//   the gate trained, D spans the retimer's clk300 cycle, and 3 centres it. A temperature drift of the strobe path during a long read
+//   by the SDC). DEPTH 4 and READ_LAT 4, T = 3.333 ns: 3.33 ns < D < 16.7 ns - t_path. D (from dqs_gate's clk300
+//   edge) = the retimer's latency at its phase F (4.54 to 7.80 ns over F and the corners: a clk300 cycle and a
+//   quarter of it, F x 417 ps and its cells' 0.38 to 0.72 ns; the transistor run, design note "Gate retimer and
+//   sampler on transistors"), the gate's lead on the first edge (0.76 to 1.18 ns: ospod_gate places the gate
+//   3 fine steps before it, less the sampler's setup), the delay line at its code (dly.rise_s: 1.21 ns at code 0
+//   at fast to 3.07 ns at code 63 at slow, the models of run CI ca5e4c1) and the divider (about 0.2 ns), and half
+//   a strobe period more (0.83 ns) for the rise divider: 6.72 to 13.02 ns over every code and corner, 3.39 ns of
+//   margin to the early bound and 2.35 ns to the late one after t_path (1.3 ns held by the SDC). READ_LAT was 2
+//   while the dividers were not reset (D from the clk75 gate: 1.8 to 5.7 ns), 3 with the gate trained on a
+//   retimer modelled as F x 417 ps and a flop (D 2.0 to 8.0 ns); the measured retimer's clk300 cycle and a
+//   quarter more put D past READ_LAT 3's late end (12.0 ns) at slow, and 4 centres it. A temperature drift of the strobe path during a long read
 //   (tens of ps) moves D inside the window and changes nothing: the read pointer steps once a clk300 cycle, the
 //   write pointers once a strobe-domain cycle, at the same frequency (one source).
 //   Which rise and fall pairs share an entry (the d of ospod_rx_gearbox's alignment select) follows from the
@@ -64,7 +69,7 @@
 // Clocks: rck_r and rck_f are asynchronous to clk300 (mesochronous: the same frequency, the strobe path's phase).
 //   The only paths across are the entries' flip-flops to the read mux and output register (held to a clk300
 //   period by the SDC, no hold relation: the window above orders them), rx_bits to the output register (the
-//   burst's last pairs: read at least 6.9 ns after they settle and 2.0 ns before they change, above; a path of its
+//   burst's last pairs: read at least 4.8 ns after they settle and 3.39 ns before they change, above; a path of its
 //   own in the SDC) and wr_rn to the write pointers' asynchronous resets (false in the SDC: released before the
 //   first write edge, asserted after the last, above).
 `default_nettype none
@@ -72,7 +77,7 @@
 module ospod_rx_fifo #(
     parameter int NDQ = 8,
     parameter int DEPTH_BITS = 2,
-    parameter int READ_LAT = 3
+    parameter int READ_LAT = 4
 ) (
     input  logic             clk300,
     input  logic             rst_n,

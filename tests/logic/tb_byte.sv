@@ -14,8 +14,8 @@
 //     line idles high (the bench's PRE bits of ones), then PRBS7 from the seed. start_bits are the slicer
 //     decisions of the preamble and the first PRBS7 period, per_bits one period of the steady stream, both from
 //     Model.slicer_bits at the Vref and delay codes on the byte's ports (rewritten by the bench whenever
-//     those codes change). The analog side's gate (dqs_rx's GATE latch, the retimer on gate_ph, the sampler
-//     gsamp), the delay line and the read dividers with their reset div_rn are modelled edge by edge (below);
+//     those codes change). The analog side's gate (dqs_rx's GATE latch, the retimer on gate_ph with its measured
+//     latency, the sampler gsamp with its setup), the delay line and the read dividers with their reset div_rn are modelled edge by edge (below);
 //     the slicers' decisions reach the des2 outputs at the dividers' edges from the strobe edge that made them:
 //     the rise slicer has the even line bits E[2m], the fall slicer the odd ones E[2m + 1]. The same on all
 //     eight DQ (one strobe, one pair of dividers), but for the stagger: DQ i's burst starts 16 x stagger x i
@@ -153,9 +153,10 @@ module tb_byte #(
     // (each of its first 2 |drift| strobe cycles 1 ps longer every other cycle, or shorter, drift < 0). no_strobe
     // (the bench's no_strobe case): the DRAM never drives the strobe.
     // dqs_rx: DQSR = DQSU AND a latch of GATE that is transparent only while DQSU is low; DQSU is also the ungated
-    // output. GATE is the analog retimer's output: dqs_gate delayed by gate_ph x 2 HALF_PS / 8 (417 ps steps, rounded
-    // to the ps) and a kit flop's clock-to-output (TCQ). The gate-training sampler: a flop clocked by GATE's rising
-    // edge, D = DQSU, Q = gsamp (gs_stuck 0 or 1: its Q stuck there, the bench's stuck-sampler case).
+    // output. GATE is the analog retimer's output: dqs_gate delayed by the retimer's latency at gate_ph, rising and
+    // falling apart (417 ps steps; its transistor run's figures at the case's corner, below). The gate-training
+    // sampler: a flop clocked by GATE's rising edge, D = DQSU taken with its setup, Q = gsamp (gs_stuck 0 or 1: its
+    // Q stuck there, the bench's stuck-sampler case).
     // dqs_dly: DQSD = DQSR delayed by dly_ps (the delay line at its code, set by the bench from Model.dly_rise_s and
     // dly_fall_s, their mean; or dly_fixed ps, if not negative, whatever the code: the read FIFO's window test) and
     // path_extra (a slower strobe path, for that test), taken at each
@@ -172,7 +173,7 @@ module tb_byte #(
     // starts 16 x stagger x i line bits after DQ0's (below). With the dividers reset at every opening the fall
     // divider's first edge is DQSD's first rising edge and the rise divider's its first falling edge, so the pairs
     // are those of ospod.rtl's or_ = 0, of_ = -1 at every opening (d = 1).
-    localparam int TCQ = 170;
+    localparam int TCQ = 170;          // the des2s' clock-to-output
     localparam int DIV_PS = 200;
     logic [SL-1:0] start_bits = '1;
     logic [126:0]  per_bits = '1;
@@ -256,11 +257,24 @@ module tb_byte #(
     always #(HALF_PS / 2) own_dqs = (dut.dqs_drive && dqs_en) ? ~own_dqs : 1'b0;
     wire dqsu = dqs_drv ? dqs_val : (dut.dqs_drive && dqs_en) ? own_dqs : (dqs_en && glitch);
 
-    // dqs_rx's gate: the retimed GATE, its latch, DQSR; the gate-training sampler
-    logic gate_rt = 1'b0, gate_l = 1'b0, gs_ff = 1'b0;
-    always @(dqs_gate) gate_rt <= #((gate_ph * 2 * HALF_PS + 4) / 8 + TCQ) dqs_gate;
+    // dqs_rx's gate: the retimed GATE, its latch, DQSR; the gate-training sampler. The retimer (circuits/gate_retimer.sp,
+    // its transistor run at the case's corner, written by the bench from ospod.rtl.gate_retimer): GATE's edge comes
+    // (10 + gate_ph) x 2 HALF_PS / 8 after the clk300 edge that launched dqs_gate's (S1 on the next clk300 edge, F0
+    // on CK180 a quarter period later, gate_ph quarter phases of 600 MHz; rounded to the ps) and the cells' part
+    // at that phase, gt_rise_tab[16 gate_ph +: 16] on a rising edge, gt_fall_tab's on a falling one (ps). The
+    // sampler reads DQSU as it was gs_setup ps before GATE's rising edge (its setup: it reads 1 where DQSU rose at
+    // least that long before). gt_set: the bench wrote the figures; a GATE edge before that stops the bench.
+    logic [8*16-1:0] gt_rise_tab = '0, gt_fall_tab = '0;
+    integer gs_setup = 0, gt_set = 0;
+    logic gate_rt = 1'b0, gate_l = 1'b0, gs_ff = 1'b0, dqsu_s = 1'b0;
+    always @(dqs_gate) begin
+        if (gt_set == 0 && dqs_gate === 1'b1) $fatal(1, "tb_byte: dqs_gate rose before the bench wrote the retimer's figures");
+        gate_rt <= #(((10 + gate_ph) * 2 * HALF_PS + 4) / 8
+                     + (dqs_gate ? gt_rise_tab[16 * gate_ph +: 16] : gt_fall_tab[16 * gate_ph +: 16])) dqs_gate;
+    end
     always @(dqsu or gate_rt) if (!dqsu) gate_l = gate_rt;
     wire dqsr = dqsu && gate_l;
+    always @(dqsu) dqsu_s <= #(gs_setup) dqsu;        // DQSU as the sampler sees it at its clock's edge
     // gs_spread (the case gate_mixed): the sampler takes DQSU at a random instant 0..gs_spread ps after GATE's edge
     // (its aperture and the strobe's jitter), seeded
     integer gs_spread = 0, jseed = 7;
@@ -268,7 +282,7 @@ module tb_byte #(
         integer u;
         u = (gs_spread > 0) ? (($random(jseed) & 32'h7FFFFFFF) % (gs_spread + 1)) : 0;
         if (u > 0) #(u);
-        gs_ff <= dqsu;
+        gs_ff <= dqsu_s;
     end
     integer mixed_seen = 0;                  // gate training took a mixed position at the edge (ospod_gate's rule)
     always @(posedge dut.u_gate.mixed_used) mixed_seen = mixed_seen + 1;

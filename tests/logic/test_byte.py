@@ -243,6 +243,7 @@ class Bench:
         self.data_lanes = None       # the nine lanes' wire bits of the mission data bursts (tb_byte's data_on), or None
         self.half_ps = ref.HALF_PS * clock_scale    # tb_byte's HALF_PS: the strobe's tCK
         self.rl = ref.RL_DRAM_PS
+        self.retimer = None          # the retimer's figures at the model's corner (ospod.rtl.Retimer), set_model's
         self.period_ps = self.t75_ps / 8             # CK (600 MHz at full rate): tb_byte's HALF_PS
         self.wl_skew = 0.0           # the DRAM's fly-by skew (ps) in write leveling
         self.wl_mode = "ok"          # "ok", "ck_absent", "not_in_wl" or "noise" (Bench.wl_sample)
@@ -286,6 +287,14 @@ class Bench:
         # gate's measurements cleared, the faults of the gate's cases
         self.rl = ref.round_trip_ps(model, cfg, self.half_ps) if hasattr(model, "strobe_rise_s") else ref.RL_DRAM_PS
         dut.rl.value = self.rl
+        # the retimer's and the sampler's figures at the model's corner (ospod.rtl.gate_retimer: its transistor run);
+        # a model with no strobe (the ZQ part alone) issues no read, and tb_byte stops if a gate opens before these
+        self.retimer = ref.model_retimer(model) if hasattr(model, "strobe_rise_s") else None
+        if self.retimer is not None:
+            dut.gt_rise_tab.value = sum(v << (16 * f) for f, v in enumerate(self.retimer.rise_ps))
+            dut.gt_fall_tab.value = sum(v << (16 * f) for f, v in enumerate(self.retimer.fall_ps))
+            dut.gs_setup.value = self.retimer.setup_ps
+            dut.gt_set.value = 1
         for key, value in (("gm_n", 0), ("gm_closes", 0), ("gm_glitches", 0), ("gm_pre", 1000000),
                            ("gm_edge", 1000000), ("gm_last", 1000000), ("gm_post", 1000000), ("gm_d_min", 1000000),
                            ("gm_d_max", -1000000), ("gm_arm", 1), ("mixed_seen", 0)):
@@ -749,7 +758,7 @@ class Bench:
         st = gate_status(await self.read("GATE_STATUS"))
         gate = await self.read("GATE")
         lim = await self.read("GATE_LIMITS")
-        exp = ref.gate_expected(self.rl, self.half_ps, lim & 255, lim >> 8, self.cfg.get("gs_spread", 0))
+        exp = ref.gate_expected(self.rl, self.retimer, self.half_ps, lim & 255, lim >> 8, self.cfg.get("gs_spread", 0))
         pos = gate & 255
         rx = ref.rx_path_ps(self.model) if hasattr(self.model, "strobe_rise_s") else None
         over = self.spec.get("gate_override")
