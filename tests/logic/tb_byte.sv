@@ -263,14 +263,16 @@ module tb_byte #(
     // on CK180 a quarter period later, gate_ph quarter phases of 600 MHz; rounded to the ps) and the cells' part
     // at that phase, gt_rise_tab[16 gate_ph +: 16] on a rising edge, gt_fall_tab's on a falling one (ps). The
     // sampler reads DQSU as it was gs_setup ps before GATE's rising edge (its setup: it reads 1 where DQSU rose at
-    // least that long before). gt_set: the bench wrote the figures; a GATE edge before that stops the bench.
+    // least that long before). gt_set: 1, the bench wrote the figures; 2, the case's model has no strobe (the ZQ part
+    // alone: no read is checked), GATE stays low; 0, nothing written: dqs_gate's rise stops the bench.
     logic [8*16-1:0] gt_rise_tab = '0, gt_fall_tab = '0;
     integer gs_setup = 0, gt_set = 0;
     logic gate_rt = 1'b0, gate_l = 1'b0, gs_ff = 1'b0, dqsu_s = 1'b0;
     always @(dqs_gate) begin
         if (gt_set == 0 && dqs_gate === 1'b1) $fatal(1, "tb_byte: dqs_gate rose before the bench wrote the retimer's figures");
-        gate_rt <= #(((10 + gate_ph) * 2 * HALF_PS + 4) / 8
-                     + (dqs_gate ? gt_rise_tab[16 * gate_ph +: 16] : gt_fall_tab[16 * gate_ph +: 16])) dqs_gate;
+        if (gt_set == 1)
+            gate_rt <= #(((10 + gate_ph) * 2 * HALF_PS + 4) / 8
+                         + (dqs_gate ? gt_rise_tab[16 * gate_ph +: 16] : gt_fall_tab[16 * gate_ph +: 16])) dqs_gate;
     end
     always @(dqsu or gate_rt) if (!dqsu) gate_l = gate_rt;
     wire dqsr = dqsu && gate_l;

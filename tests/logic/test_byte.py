@@ -288,13 +288,14 @@ class Bench:
         self.rl = ref.round_trip_ps(model, cfg, self.half_ps) if hasattr(model, "strobe_rise_s") else ref.RL_DRAM_PS
         dut.rl.value = self.rl
         # the retimer's and the sampler's figures at the model's corner (ospod.rtl.gate_retimer: its transistor run);
-        # a model with no strobe (the ZQ part alone) issues no read, and tb_byte stops if a gate opens before these
+        # a model with no strobe (the ZQ part alone, whose runs check no read) has none: GATE stays low (tb_byte's
+        # gt_set 2), so that any gate check would fail rather than pass on figures of another model
         self.retimer = ref.model_retimer(model) if hasattr(model, "strobe_rise_s") else None
         if self.retimer is not None:
             dut.gt_rise_tab.value = sum(v << (16 * f) for f, v in enumerate(self.retimer.rise_ps))
             dut.gt_fall_tab.value = sum(v << (16 * f) for f, v in enumerate(self.retimer.fall_ps))
             dut.gs_setup.value = self.retimer.setup_ps
-            dut.gt_set.value = 1
+        dut.gt_set.value = 1 if self.retimer is not None else 2
         for key, value in (("gm_n", 0), ("gm_closes", 0), ("gm_glitches", 0), ("gm_pre", 1000000),
                            ("gm_edge", 1000000), ("gm_last", 1000000), ("gm_post", 1000000), ("gm_d_min", 1000000),
                            ("gm_d_max", -1000000), ("gm_arm", 1), ("mixed_seen", 0)):
