@@ -34,7 +34,8 @@ the logic's clock, the idle exit's margin with the first burst's start counted, 
 training (the whole clocks of the fly-by skew, from a burst written and read back), and the strobe gate found by
 training against the DRAM's preamble, with the read dividers reset between reads and a receiver gate that opens
 and closes only while the strobe is low; the gate's retimer and sampler of kit cells simulated on transistors at
-every corner (they measure 4.4 to 4.8 ns more than the logic bench assumes: pending, gate-retimer). Everything open
+every corner, and the logic bench playing their measured latency (4.4 to 4.8 ns more than its earlier model) with
+the logic's windows reworked for it (the lane's read deck does not hold them yet: pending, gate-retimer). Everything open
 is listed below and in `signoff/pending`.
 
 ## Block diagram
@@ -379,15 +380,17 @@ that passed an untimed design").
   write delay lines' clock buffers.
 - The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
   des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
-  opening (READ_LAT 3), safe for a delay of 0 to 12.0 ns from dqs_gate's clk300 edge to a divider's first edge
-  against 2.0 to 8.0 ns over the locked corners, the delay codes and the gate's fine phase; the SDC times the
-  crossing (its data path within 1.3 ns), the logic bench measures D in every case with up to 300 ps of drift,
-  and tests/test_rx_fifo.py holds the window's end (4 clk300 periods on the bench's clocks). The
+  opening (READ_LAT 4), safe for a delay of 3.3 to 15.4 ns from dqs_gate's clk300 edge to a divider's first edge
+  against 6.7 to 13.0 ns over the locked corners, the delay codes and the gate's fine phase with the retimer's
+  latency as its transistor run measured it (design note "Gate retimer and sampler on transistors"); the SDC times
+  the crossing (its data path within 1.3 ns), the logic bench measures D in every case with up to 300 ps of drift,
+  and tests/test_rx_fifo.py holds the window's end (5 clk300 periods on the bench's clocks). The
   window that its first stage, kit flip-flops at each divider clock's rising edge, sees on the transistor lane:
   setup 1,352-1,506 ps and hold 142-272 ps over the corners (run CI ca5e4c1's read waveforms), against the kit
   flip-flop's 0.40 ns and 0.095 ns at the Liberty's slow end; those flip-flops are not in the transistor deck.
   The strobe gate is found by training (ospod_gate: a sweep of the gate's position against the sampled strobe,
-  placed half a tCK before the first edge) and the read dividers are reset between openings, so the pairing is the
+  placed three fine steps before the first edge) and the read dividers are reset between openings (four clk300
+  cycles after the gate's register falls, past the burst's last delayed edge), so the pairing is the
   same at every read; a burst's last four line bits, which no strobe edge writes into the FIFO, are read from the
   des2 outputs after the gate's close. Not built yet:
   the half-rate logic bench at tt (no half-speed model of tt on this checkout).
@@ -553,7 +556,7 @@ domain into clk300 at a fixed latency"). The register map is in `docs/registers.
 | ospod_zq_cal | chopped binary search: each side (pull-down, then pull-up against it) searched over 16 codes in four tries with the comparator's inputs in one order (SWAP 0) and exchanged (SWAP 1), the side's code between the two, (a + b + 1) >> 1, so that the comparator's own offset cancels; settle wait, synchronised comparator, time-out; a side fails and loads no code when its code between is 0 or 15 (both orders at one end: open or shorted ZQ) or its two orders lie more than 8 codes apart (no comparator offset explains it), while one order at an end is kept; short calibration: each order's code steps by at most one within 0..15 where the answer changes between adjacent codes, and fails, loading nothing, on one answer at every try of an order's window or a side's code between at 0 or 15; refused without a successful long calibration since the last failure (ZQ_STATUS) |
 | ospod_train | delay-line calibration against the quarter clock phases (four kit flip-flops on the delayed strobe; H = half a UI in codes, from every same-direction change of adjacent quarters, kept in quarter codes), then delay sweep at VREF_INIT, Vref sweep, delay sweep again; a point passes when every DQ is error-free over TRAIN_BITS at some alignment select; the centre of a passing run inside the range, else a whole failing run's centre +/- H (CENTRED_FAIL), else the clipped run's centre (CLIPPED); DLYCAL_FAIL falls back to the window rule; fail when nothing passes; time-out |
 | ospod_regs | register block: codes readable and overridable (the override reaches the analog port; the driver's codes only on a quiet bus, every leg enable off the cycle before and after, ZQ_STATUS.PENDING while one waits), status and failure flags, the ZQ calibration's orders' codes (ZQ_CHOP) and status (ZQ_STATUS), time-out limits, settle cycles, bits per point, leg enables, the idle request with its exit delay (IDLE), the periodic ZQ interval (ZQ_INTERVAL), write and read DBI (CTRL.WR_DBI, CTRL.RD_DBI) |
-| ospod_gate | the byte's reads (rd_req), the strobe gate (dqs_gate, rd_req delayed by the trained coarse delay; gate_ph its fine phase for the analog retimer), the read dividers' reset (div_rn) and the receiver's hold; gate training at the start of TRAIN (a sweep of the gate's position, eight one-word reads a position sampled by gsamp: the first all-ones position after three all-zeros ones is the strobe's first edge, the gate placed two fine steps before it; no edge: FAIL); registers GATE, GATE_LIMITS, GATE_STATUS |
+| ospod_gate | the byte's reads (rd_req), the strobe gate (dqs_gate, rd_req delayed by the trained coarse delay; gate_ph its fine phase for the analog retimer), the read dividers' reset (div_rn) and the receiver's hold; gate training at the start of TRAIN (a sweep of the gate's position, eight one-word reads a position sampled by gsamp: the first all-ones position after three all-zeros ones is the strobe's first edge, the gate placed three fine steps before it; no edge: FAIL); registers GATE, GATE_LIMITS, GATE_STATUS |
 | ospod_wrlvl | write leveling: a coarse sweep of quarter-phase positions (the slip's UIs and wl_ph) at fine code 0, then the fine code (wl_dly, the write-side dqs_dly) from the position before the first 0 -> 1 turn of the DRAM's feedback (16 samples a point, the vote of the eight DQ through the read path); the edge the first of three points reading 1; STUCK0, STUCK1, NO_TURN, NOISY flagged; registers WL, WL_STATUS, WL_FOUND |
 | ospod_tx_slip | every write lane's nibbles (eight DQ and DBI_n) delayed by 0 to 7 UI (write leveling's slip), one clk300 period of latency at any slip |
 | ospod_ctrl | reset -> ZQ -> training (write leveling, gate training, read training) -> framing -> mission; FAIL on any flagged failure; IDLE from mission (every code kept; every leg off, the pins on the DRAM's own termination; the strobe gate, the Vref DAC and the ZQ branch off; exit: vref_en one clock after the request, mission EXIT_WAIT + 2 = 18 clocks after it); PZQ, a short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (3.5 ms at reset) with the data undisturbed, its new codes applied between bursts; a failed one loads nothing, and the later ones are refused until a START |
@@ -610,7 +613,8 @@ alignment_select (tests/test_gate.py).
 Gate training (ospod_gate, design note "Gate training: the strobe gate placed in the preamble"): tb_byte's DRAM
 answers each rd_req after a round trip of 18.33 ns, a board of 0 to 3 ns and the corner's strobe path to DQSU, with
 its preamble, bursts, postamble and an undriven receiver's seeded glitches, and the bench models dqs_rx's gate latch,
-the retimer, the sampler and the reset dividers edge by edge; every full case checks the edge found and the trained
+the retimer (its transistor run's latency per phase, edge and corner), the sampler (with its setup) and the reset
+dividers edge by edge; every full case checks the edge found and the trained
 position against the Python twin (ospod.rtl.gate_expected), every opening in the preamble and every close in the
 postamble window, no undriven edge through the gate, and the read FIFO's D; each corner's model adds gate_board_min,
 gate_board_max and gate_coarse_step (ten mission bursts), tt's gate_mixed (a mixed position at the edge) and

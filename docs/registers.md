@@ -76,7 +76,7 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x28 | IDLE | RW | 0 REQ | 0 | idle request (ORed with the byte's idle_req pin, registered): from mission, idle keeps every code, the alignment and framing; every leg is off (the pins float on the DRAM's own termination), the strobe gate, the Vref DAC (vref_en) and the ZQ branch (zq_en) are off. Cleared: vref_en high one clock later, mission EXIT_WAIT + 2 clocks after the clock edge that took the request's fall |
 | | | | 13:8 EXIT_WAIT | 16 | clocks from vref_en's rise to mission on an exit (16 = 213 ns: the Vref DAC's wake-up into the eye's error-free band takes at most 5 clocks over the corners, to within half a step 17-27: the model bench's idle figures) |
 | 0x29 | ZQ_INTERVAL | RW | 15:0 | 256 | periodic short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (256: 3.5 ms); 0 = off. The count holds in idle and in a calibration, and restarts with START |
-| 0x2A | GATE | RW | 7:0 POS | 0 | the strobe gate's position: coarse 7:3 (dqs_gate rises coarse + 2 clk300 cycles after rd_req), fine 2:0 (gate_ph: the retimer's quarter phase of 600 MHz, 417 ps steps). Reads the position in force (the sweep's while gate training runs, else the override while OVR is set, else the trained one: the first rising edge's position less two, half a tCK before it); a write sets the override value (ospod_gate) |
+| 0x2A | GATE | RW | 7:0 POS | 0 | the strobe gate's position: coarse 7:3 (dqs_gate rises coarse + 2 clk300 cycles after rd_req), fine 2:0 (gate_ph: the retimer's quarter phase of 600 MHz, 417 ps steps). Reads the position in force (the sweep's while gate training runs, else the override while OVR is set, else the trained one: the first rising edge's position less three, three fine steps before it); a write sets the override value (ospod_gate) |
 | | | | 11:8 READS | 8 | short reads (one word each) at each position of the sweep (0 is taken as 1) |
 | | | | 15 OVR | 0 | override enable: the position in force is POS as written; set at the start of gate training, no sweep runs (done at once) |
 | 0x2B | GATE_LIMITS | RW | 7:0 START, 15:8 END | 0, 255 | the sweep's first and last positions; a read every 16 clocks, so the DRAM's round trip plus a word must stay under 213 ns |

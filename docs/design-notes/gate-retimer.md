@@ -104,7 +104,7 @@ GATE's edges after the clk300 edge that launched dqs_gate's (ps; spread over the
   multiplexers, the sampler and the two dummies; the clock buffers are the bench's).
 - CPU: 1246 / 1194 / 1302 s a corner (the sampler's two runs about 45 %).
 
-## Against the logic bench's model, for the merger (tests/logic/ is not changed here)
+## Against the logic bench's model, for the merger (tests/logic/ was not changed in this run)
 
 - GATE comes 4.50-4.51 ns later than the model at tt (rising; 4.55-4.56 ns falling), 4.71-4.72 (4.78-4.79) at slow,
   4.37 (4.40) at fast: the model's 170 ps is not realizable, since dqs_gate itself may settle as late as 2.33 ns. The
@@ -128,6 +128,96 @@ GATE's edges after the clk300 edge that launched dqs_gate's (ps; spread over the
     fast; a close one fine step earlier than the opening's, or a multiplexer with balanced edges, would give it back.
 - gsamp: the sampler's output changes only at GATE's rising edges, as the logic's two-flop synchroniser assumes.
 
+## The logic reworked for the measured latency (2026-12-21, branch retime)
+
+**What the logic bench plays now** (tests/logic/tb_byte.sv, ospod.rtl.gate_retimer). The figures of the table
+above are a test input, tests/cases/gate_retimer.json (every phase's rising and falling latency at each corner, the
+retimer bench's clk300 period 3333.33 ps, the sampler's setup), read by ospod.rtl.gate_retimer at the model's corner
+(model_synthetic, of no corner of the limits file, takes tt's: the corner whose bench runs it). Each phase's figure
+splits into the clocks' part, (10 + gate_ph) eighths of a clk300 period (S1's period, F0's quarter, the phase's
+eighths), and the cells' part (the measured latency less that: 508 to 512 / 715 to 721 / 374 to 377 ps rising,
+556 to 559 / 784 to 789 / 401 to 404 ps falling at tt / slow / fast), so that the bench's clocks (HALF_PS, and twice
+it at half rate) scale the first and not the second. GATE = dqs_gate's launching edge + ((10 + gate_ph) x 2 HALF_PS
++ 4) / 8 + the cells' part of that edge and phase; the sampler reads DQSU as it was 96 / 138 / 70 ps (its setup)
+before GATE's rising edge. The loader refuses a missing file or corner, a phase count other than eight, a latency
+that is not (10 + f) eighths and 0.1 to 1.5 ns of cells within 100 ps of phase 0's (a factor of two, a sign, the
+phases reversed, a doubled period), and a setup outside 0 to 500 ps; tb_byte stops if dqs_gate rises before the
+bench wrote the figures. The twin (ospod.rtl.gate_time_ps, gate_expected, round_trip_ps, fifo_d_ps and the boards
+of the gate cases) takes the same figures.
+
+**What the logic changed, and why** (rtl/ospod_gate.sv, rtl/ospod_rx_fifo.sv; the headers give the sums):
+- The dividers' reset (div_rn, and fifo_rn with it): four clk300 cycles (RESET_AFTER, 13.33 ns) after dqs_gate's
+  fall instead of two, and released one cycle after dqs_gate's rise instead of at it. The burst's last delayed
+  edge comes at most 11.65 ns after the fall (the first edge up to 8.91 ns after dqs_gate's rise: the retimer at
+  phase 7 at slow, 7.80 ns, and the gate placed up to 1251 ps less the setup before the edge; the strobe's drift,
+  300 ps; the delay line at code 63 at slow, 3.07 ns; the divider, 0.2 ns): the reset comes 1.68 ns (half a cycle)
+  after it. Two cycles (6.67 ns) would cut it by 5 ns. The release moved so that a reset still comes between two
+  reads a word clock apart (four clk300 cycles, the least gap of rd_req): div_rn is then low for one cycle; the
+  release lies at least 3.19 ns before the first delayed edge (6.52 ns after dqs_gate's rise at the soonest: fast,
+  phase 0, code 0). Five cycles would need the release two cycles after the rise (6.67 ns), 0.15 ns after that
+  first edge at fast.
+- The read FIFO: READ_LAT 4 (window 3.33 to 15.37 ns of D after the SDC's 1.3 ns of read path) instead of 3 (0 to
+  12.03 ns). D now spans 6.72 to 13.02 ns over the codes, phases and locked corners (by the sums in the FIFO's header;
+  the bench measured 6.74 to 12.19 ns over the corner models' cases): 3.39 ns to the early end and 2.35 ns to the late one. The
+  bench's slow cases reach D = 12.19 ns, past READ_LAT 3's end. The burst's last pairs, read from the des2 outputs
+  READ_LAT + 1 cycles after the close (16.67 ns after dqs_gate's fall), have settled 4.8 ns before and hold 3.39 ns
+  past it (the next opening a word clock after the close, its first des2 change D later).
+- The trained position: the first rising edge's position less three (ospod_gate's BACK) instead of two. The close
+  lies 834 - s - d to 1250 - s - d before the postamble's end and 417 + s + d to 833 + s + d after the last rising
+  edge (s the sampler's setup, d the fall's latency less the rise's: 144 / 207 / 97 ps together at tt / slow /
+  fast): at least 327 ps before the end at slow and 214 ps after the edge at fast with the strobe's drift of 300 ps.
+  Less two the close would come 417 - s - d before the end at the soonest, 210 ps at slow before any drift, and with
+  a drift of -300 ps after it. The opening lies 834 - s to 1250 - s before the first rising edge.
+- The search range needed no change: position 0's GATE comes 11.35 / 11.55 / 11.21 ns after rd_req (tt / slow /
+  fast), before any preamble of the bench's round trips (18.9 to 22.1 ns), whose first edges now lie at positions
+  22 to 30 (32 to 39 with the 170-ps model); the last position's GATE comes at 117.8 ns at slow, its sample through
+  the synchroniser and the dividers reset (137 ns) well inside the 16-word-clock read period.
+- Not changed: the registers (GATE, GATE_LIMITS, GATE_STATUS keep their fields; GATE.POS reads the position less
+  three now), the ports, the shift register and its 32 coarse steps.
+
+**Failure met: the windows before this rework on the measured latency.** Cause: the windows stood on the
+170-ps model. The logic bench with the measured latency on the RTL as this branch started (its ospod_gate and
+ospod_rx_fifo: the gate two fine steps before the edge, the reset two clk300 cycles after dqs_gate's fall,
+READ_LAT 3; the twin set to the same), run by hand on a copy at slow on the gate and FIFO cases (model_slow's full
+case, gate_board_min, gate_board_max, gate_coarse_step, fifo_early, fifo_late): 203 checks, 3 failures.
+gate_coarse_step's gate_bursts_every_word_delivered (burst 0: DQ0 28 of the 29 words the DRAM sent, the last one
+lost: 77 of the ten bursts' 80 burst and DQ pairs one word short): the reset 6.67 ns after dqs_gate's fall cut the
+burst's last delayed edges, so its last pairs were never written. fifo_early's gate_closes_in_postamble and
+gate_no_glitch_through (the strobe's drift -300 ps: GATE still open at the postamble's end, the twin's close 217 ps
+before it at no drift, and two edges of the undriven receiver through the gate). D reached 11.78 ns in those cases,
+0.26 ns short of READ_LAT 3's end (12.04 ns on the bench's clocks); with the gate three steps back the bench's
+fifo_late case at slow reaches 12.19 ns, past it. Fix: the three changes above; the same cases pass since (the
+corner's whole bench below).
+
+**What was run** (by hand, 2026-12-21, on this branch's RTL and bench as committed with this section).
+- `python -m ospod.rtl bench --corner tt / slow / fast` (one corner at a time, three Icarus runs side by side), on
+  the commit with the bench's no-strobe change below: 0 failures, 702 / 508 / 627 checks, 67 / 54 / 57 cases,
+  232 / 213 / 232 s; listed misses 2 / 4 / 0, the offset cases' known ones (model_synthetic's +-5 sigma at tt,
+  model_slow's +-5 and +-6 sigma), as before. The same three on the commit before that change gave the same counts
+  and the same gate figures (218 / 156 / 221 s).
+- The gate's placement over each corner model's cases (every opening and close after gate training, the cases'
+  drift up to 300 ps either way), tt / slow / fast: openings at least 534 / 574 / 509 ps after the preamble's start
+  and 775 / 701 / 772 ps before the first rising edge; closes at least 429 / 371 / 358 ps after the burst's last
+  rising edge and 653 / 337 / 446 ps before the postamble's end (622 / 240 / 134 ps with the 170-ps model and the
+  gate two steps back); D 7.19 to 11.41 / 7.80 to 12.19 / 6.74 to 11.53 ns in the window 3.33 to 15.37 ns
+  (model_synthetic at tt, its made-up delay line of 0.3 ns at code 0: D 5.93 to 10.49 ns, closes 603 / 398 ps); no
+  undriven edge through the gate; the edge and position the twin's in every full case; the ten bursts of each
+  gate_coarse_step case every word in order and select 8 after each.
+- `.venv/bin/python -m pytest -q tests/test_gate.py tests/test_rtl.py tests/test_logic_split.py tests/test_rx_fifo.py
+  tests/test_dq_in_place.py tests/test_datasheet.py tests/test_gate_retimer.py tests/test_train_settle.py
+  tests/test_wrlvl.py tests/test_wrtrain.py`: 163 passed (the twin and the retimer file's loader on known answers,
+  a factor of two, a sign, reversed phases, a doubled period and a missing file or corner refused; the sampler's
+  setup; the FIFO's window at 5 T; both planted faults still caught). Its first run had one failure,
+  test_find_zq_on_a_zq_only_model: the ZQ part alone has no strobe and so no retimer figures, and tb_byte stopped at
+  dqs_gate's first rise; for such a model GATE now stays low (no read is checked there), and the run after that
+  change passed whole. `make lint`: clean.
+- `make flow FLOW_THREADS=2` on this branch's RTL (commit "Gate retimer's measured latency in the logic", the RTL
+  unchanged since), then `python -m ospod.flow judge`: setup slack +0.1038 ns at slow and +0.8228 ns at fast, hold
+  slack +0.1890 ns at slow and +0.0384 ns at fast, 0 route violations, no slew or capacitance violation, 19,397 cells
+  (19,335 in run CI 199267b), 22.1 minutes of wall time and 37.1 CPU-minutes on two threads beside other work.
+- Not run: the half-rate logic bench (`make logic-half`: no half-speed model on this checkout); the lane with the
+  retimer (its read deck still keeps EN and GATE high); sign-off.
+
 ## Not run or not modelled
 
 - The lane's read deck does not hold the retimer or the sampler: it keeps dqs_rx's EN and GATE high for the whole
@@ -139,8 +229,8 @@ GATE's edges after the clk300 edge that launched dqs_gate's (ps; spread over the
 - gate_ph changing with the clocks running; the sampler on an undriven strobe (the receiver's glitches before the
   preamble) and its metastable resolution (ospod_gate's synchroniser); the sampler at phases other than 0 (its path
   is GATE's, the same cell at every phase).
-- The logic bench, the read FIFO's READ_LAT and div_rn with the measured latency (the figures above are estimates
-  from the logic bench's figures and this run's).
+- The logic bench with the measured latency: run since (section "The logic reworked for the measured latency"); the
+  estimates of the section before it are this run's and the logic bench's 170-ps figures, kept as they were.
 
 ## What was run (2026-12-21, on this branch, the note's commit: the circuit and bench as committed there; the
 circuit's header comments edited after the runs)

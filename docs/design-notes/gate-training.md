@@ -20,8 +20,9 @@ drew it per case: rck_f one UI before or after rck_r). Nothing was trained.
   side onto one of the eight quarter phases of 600 MHz in a clk300 cycle (`gate_ph[2:0]`, 417 ps steps: kit
   flip-flops and a kit multiplexer). The sampler: one kit flip-flop clocked by GATE's rising edge, D = DQSU, its Q
   `gsamp` through a two-flop synchroniser on clk75.
-- clkdiv2: CK CKB RN Q QB VDD VSS; the read dividers' RN is `div_rn` (clk300 register), high from the edge where
-  dqs_gate rises to two clk300 cycles after it falls; the write side's dividers tie RN high. In reset Q is low; the
+- clkdiv2: CK CKB RN Q QB VDD VSS; the read dividers' RN is `div_rn` (clk300 register), high from one clk300
+  cycle after dqs_gate rises to four clk300 cycles after it falls (two before the retimer's latency was measured:
+  section "Since then" below); the write side's dividers tie RN high. In reset Q is low; the
   fall divider (CK = DQSD) then rises at the first DQSD rising edge and the rise divider (CK = DQSDB) at the first
   falling edge, so the read FIFO's pairing is the same at every opening (d = 1, the alignment select 8).
 
@@ -29,8 +30,9 @@ drew it per case: rck_f one UI before or after rck_r). Nothing was trained.
 fine, 0 to 255) sweeps from GATE_LIMITS.START to END; at each position eight one-word reads (GATE.READS), one every
 16 word clocks, each sampled once by gsamp at GATE's opening. A position is a zero when all eight sampled 0, a one
 when all sampled 1, else mixed. The strobe's first rising edge is the first one at most one mixed position after
-three zeros or more; the gate is placed two fine steps (half a tCK) before it, in the preamble's second half, and
-closes at the opening plus the burst's length (the same fine phase).
+three zeros or more; the gate is placed three fine steps before it (two, half a tCK, before the retimer's latency
+was measured: section "Since then" below), and closes at the opening plus the burst's length (the same fine
+phase).
 - Why not on a burst's low half: a low half is 0.5 tCK, two positions of 417 ps; the preamble is 1 tCK, four.
   Three zeros in a row occur only in the preamble (or in an undriven receiver that stays low, whose zeros run into
   the preamble's and end at the same first edge).
@@ -40,8 +42,9 @@ closes at the opening plus the burst's length (the same fine phase).
 - No such edge up to END (a strobe that never comes, a sampler stuck at 0 or 1): GATE_STATUS.FAIL and ospod_ctrl
   goes to FAIL; nothing is trained further.
 
-**Windows** (the twin ospod.rtl.gate_expected at the bench's round trips, RL = 18.33 ns of the DRAM + board + the
-corner's strobe path to DQSU; the strobe path to DQSU is the model's strobe_rise_s less dly.rise_s[0], models of run
+**Windows, on the retimer modelled as gate_ph x 416.75 ps + 170 ps** (the figures of this branch; with the
+measured retimer they are those of section "Since then" below) (the twin ospod.rtl.gate_expected at the bench's
+round trips, RL = 18.33 ns of the DRAM + board + the corner's strobe path to DQSU; the strobe path to DQSU is the model's strobe_rise_s less dly.rise_s[0], models of run
 CI ca5e4c1; no drift). The opening lies 417 to 834 ps before the first rising edge by construction (the edge is
 found within a fine step after it, the gate two steps before), so 833 to 1250 ps after the preamble's start; the
 close lies 834 to 1250 ps after the burst's last rising edge, in the 1667-ps window that ends with the postamble.
@@ -126,3 +129,18 @@ from tests/cases/model_CORNER.json).
   mission_prbs7_words), `make lint` clean, the whole `pytest tests`: 839 passed.
 - Not run: the half-rate bench (`make logic-half`: no half-speed model on this checkout), the flow with the new
   ports and SDC (OpenROAD: not this part's to run), any transistor bench of the gate.
+
+**Since then: the retimer's measured latency** (design note "Gate retimer and sampler on transistors", section
+"The logic reworked for the measured latency"). GATE now comes (10 + fine) eighths of a clk300 period and the
+cells' 0.38 to 0.72 ns after dqs_gate's launching edge (4.54 to 7.80 ns on the rise, the fall 27 to 69 ps later),
+and the sampler reads DQSU as it was its setup (70 to 138 ps) before GATE's edge; the logic bench plays both per
+corner. The gate is placed three fine steps before the first edge (ospod_gate's BACK), the dividers' reset comes
+four clk300 cycles after dqs_gate's fall and is released a cycle after its rise, and READ_LAT is 4. The twin's
+windows at the bench's round trips (opening after the preamble's start / before the first edge; close after the
+last rising edge / before the postamble's end; no drift):
+
+| corner | board 0 ns: position | board 3 ns | the coarse-step case (board) |
+|---|---|---|---|
+| tt | 20 (coarse 2, fine 4): 698 / 969, close 747 / 920 ps | 27 (3, 3): 619 / 1048, 665 / 1002 ps | 21 (fine 5; 0.580 ns): 534 / 1133, 582 / 1085 ps |
+| slow | 20: 839 / 828, 910 / 757 ps | 27: 762 / 905, 828 / 839 ps | 21 (0.681 ns): 574 / 1093, 644 / 1023 ps |
+| fast | 20: 604 / 1063, 632 / 1035 ps | 27: 524 / 1143, 550 / 1117 ps | 21 (0.511 ns): 509 / 1158, 537 / 1130 ps |

@@ -52,3 +52,8 @@ burst's last whole word was lost before), and then the burst's last pairs from t
 divider edge writes them); tests/test_rx_fifo.py holds the window's end at 4 T. The DBI_n pin's bits cross as the
 FIFO's ninth lane (design note "Read DBI: a ninth read lane, framed with DQ0"), and write leveling's feedback comes
 through it with the gate held open (ospod_ctrl's wl_open).
+
+**Since then, the retimer's measured latency** (design note "Gate retimer and sampler on transistors", section "The
+logic reworked for the measured latency"): GATE comes a clk300 cycle and a quarter and more after dqs_gate's edge,
+D spans 6.72 to 13.02 ns, and READ_LAT is 4 (window 3.33 to 15.37 ns); tests/test_rx_fifo.py holds the window's end
+at 5 T.

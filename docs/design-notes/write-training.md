@@ -97,8 +97,8 @@ bound of four clk300 periods and drifts away from it): write training flagged NO
 ended in FAIL. Its first pass read the burst back with the last bit of the data's second word wrong and the line
 frozen after it: at a D that large the read FIFO's handling of a burst's end (its entries read for READ_LAT cycles
 after the gate's close, then the des2 outputs) no longer holds the burst's last two words, and the 8-word read had
-put the data (words 4 and 5, after the bench's 4 words of preamble) right there. The hardware's D (2.0 to 8.0 ns) is
-far from it, and the long reads of framing and mission never showed it. Fix: the training read is 16 words, the data
+put the data (words 4 and 5, after the bench's 4 words of preamble) right there. The hardware's D (2.0 to 8.0 ns
+then; 6.7 to 13.0 ns against READ_LAT 4's 16.7 ns since the retimer's measured latency) is far from it, and the long reads of framing and mission never showed it. Fix: the training read is 16 words, the data
 10 words before its end. Making it longer first left the read level high for good (it was lowered in the read's own
 state, which the run leaves once the words are taken: at 8 words that came later, at 16 not); the read level now has
 its own count (rd_left), whatever state the run is in. Both found by the bench before any commit of the fix; the
