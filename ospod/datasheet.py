@@ -97,9 +97,11 @@ def read_values(path, corners):
     for n, rec in enumerate(csv.reader(lines[1:]), 2):
         try:
             row, where, value, unit, netlist = rec
-            corner, _, note = where.partition(",")
-            assert row and corner.strip() in corners and (netlist in NETLISTS or netlist == "")
-            values.setdefault(row, []).append((corner.strip(), note.strip(), float(value), netlist))
+            # sign-off's places: "tt", "tt, 3sigma of 16 samples" (a statistic over samples), "slow sample 3" (one
+            # sample of a row judged in each sample)
+            m = re.fullmatch(r"(\w+)(?:, (.+)| (sample [1-9]\d*))?", where)
+            assert m and row and m[1] in corners and (netlist in NETLISTS or netlist == "")
+            values.setdefault(row, []).append((m[1], (m[2] or m[3] or "").strip(), float(value), netlist))
         except (ValueError, AssertionError):
             raise DatasheetError(f"{path}:{n}: garbled line {','.join(rec)!r}") from None
     return values

@@ -93,8 +93,20 @@ def test_row_missing_from_values_fails(case, capsys):
     assert code == 1 and "row margin is met on the schematic (stretch) in table.md but has 0 values" in err
 
 
+def test_values_read_the_places_of_samples(tmp_path):
+    """values.csv's places: a corner, a corner with a statistic, a corner's sample; each sample its own value."""
+    csv = tmp_path / "values.csv"
+    csv.write_text("row,where,value,unit,netlist\nstep,tt,17.2,ps,layout\nstep_mc,slow sample 1,19.6,ps,layout\n"
+                   "step_mc,slow sample 8,25.6,ps,layout\noffset,\"tt, 3sigma of 16 samples\",-20.0,mV,schematic\n")
+    values = datasheet.read_values(csv, ["tt", "slow", "fast"])
+    assert values["step"] == [("tt", "", 17.2, "layout")]
+    assert values["step_mc"] == [("slow", "sample 1", 19.6, "layout"), ("slow", "sample 8", 25.6, "layout")]
+    assert values["offset"] == [("tt", "3sigma of 16 samples", -20.0, "schematic")]
+
+
 @pytest.mark.parametrize("line", ["eye_height,tt,4x0,mV,schematic", "eye_height,tt,480.0,mV", "eye_height,hot,480.0,mV,schematic",
-                                  "eye_height,tt,480.0,mV,bogus"])
+                                  "eye_height,tt,480.0,mV,bogus", "eye_height,hot sample 1,480.0,mV,schematic",
+                                  "eye_height,tt sample 0,480.0,mV,schematic", "eye_height,tt sample,480.0,mV,schematic"])
 def test_garbled_csv_line_fails(case, capsys, line):
     csv = case / "run/ospod/spec/values.csv"
     csv.write_text(csv.read_text() + line + "\n")
