@@ -26,8 +26,9 @@
 *   and leg by leg; design note predrv-layout): each removed the overlap but left the pad at VDDQ/2 for two
 *   gate delays between the sides, which the 0.4-0.6 VDDQ slew into 25 ohm to VDDQ/2 pays in full (1.5 to
 *   3.0 V/ns rising at tt on the schematic, against 10.7 without the interlock). What overlap is left is held
-*   under the shoot-through row by sizing (turn-off stronger than turn-on, below): extracted, 1.46 % of a UI's
-*   charge at tt and 1.76 % at fast (the row allows 2 %), of which about 0.3 % is the displacement current
+*   under the shoot-through row by sizing (turn-off stronger than turn-on, and the pull-down branch's rising edge
+*   ahead of the pull-up branch's, below): extracted on the repaired leg array, 1.49 / 1.25 / 1.79 % of a UI's
+*   charge at tt / slow / fast (the row allows 2 %), of which about 0.3 % is the displacement current
 *   through the other side's drain junctions that a break-before-make driver also carries (0.32 % in the
 *   interlocked attempts, schematic).
 *
@@ -66,13 +67,18 @@
 *     gets the stronger device; set on the extraction for the shoot-through row (0.6 x W both, the strengths
 *     of the first cut, gave 2.45 % at tt and 2.77 % at fast, extracted; design note predrv-layout).
 *   The turn-on strengths set the DQ slew, with margin over the specification's 2.5 V/ns (the lowest,
-*     extracted: 3.13 V/ns falling at slow).
-*   Tree: I1 0.6u/1.2u, I2 3u/6u, I3 12u/24u, I4U 24u/72u, I4D 20u/60u. The branches' PMOS are three times
-*     their NMOS: the rising DU (the pull-up's turn-on, the pad's rising edge) carries the larger load (the
-*     pull-up gates' D devices and about 170 fF of drawn wire) and set the duty distortion at slow (32.4 ps
-*     with 48u; 0.9 ps with 72u, extracted); the rising DD (the pull-down's turn-off) is made as fast.
+*     extracted: 2.95 V/ns falling at slow, 3.41 rising).
+*   Tree: I1 0.6u/1.2u, I2 3u/6u, I3 12u/24u, I4U 24u/72u, I4D 20u/88.2u. The branches' PMOS are three times
+*     their NMOS or more: the rising DU (the pull-up's turn-on, the pad's rising edge) carries the larger load
+*     (the pull-up gates' D devices and about 170 fF of drawn wire) and set the duty distortion at slow (32.4 ps
+*     with 48u; 0.9 ps with 72u, extracted); the rising DD (the pull-down's turn-off) is made faster still, so
+*     that on the pad's rising edge the pull-down leaves before the pull-up arrives: with I4D's PMOS at 60u
+*     the rising edge's shoot-through read 2.317 % at fast on the repaired leg array (the row allows 2 %); at
+*     88.2u (18 fingers of 4.9 um, the tree block's column width) see the design note predrv-layout, last
+*     section (the larger D3 load also slows DU a little: less rising slew, more duty distortion).
 *   Static inversions ENB<k>, CB<i>: minimum inverters (0.3u/0.5u), not timing-critical.
-*   Finger widths of at most 4 um (fewer fingers: Magic's extraction gives one device a finger).
+*   Finger widths of at most 4 um (fewer fingers: Magic's extraction gives one device a finger), but I4D's PMOS:
+*     4.9 um, so that its 18 fingers fit the tree block's column as I4U's do.
 *
 * Transistor count: 312 (10 tree, 22 static inverters, 7 x 20 pull-up gates, 7 x 20 pull-down gates),
 *   against 424 with a stack an output (and 584 in the first cut). Four drivers in the lane's write deck:
@@ -106,7 +112,7 @@ XMI3P D3 D2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u 
 XMI4UN DU D3 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 XMI4UP DU D3 VDD VDD sg13_lv_pmos w=72u l=0.13u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 XMI4DN DD D3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-XMI4DP DD D3 VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u
+XMI4DP DD D3 VDD VDD sg13_lv_pmos w=88.2u l=0.13u ng=18 as=18.23p ad=16.76p ps=105.44u pd=95.04u
 * static inversions for the pull-down side (VDD): ENB<k> = NOT PDEN<k>, CB<i> = NOT PDCAL<i>
 XMEB0N ENB0 PDEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMEB0P ENB0 PDEN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

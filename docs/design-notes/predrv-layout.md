@@ -236,8 +236,35 @@ gate nets' wiring longer; the pre-driver's turn-on and turn-off were set on the 
 | 1 (the sizing above, on the former array) | turn-off 0.9 / 1.0 x W, turn-on 0.13 / 0.48 x W | 1.46 / 1.09 / 1.76 % | 3.10 V/ns | on that array |
 | 2 | the pull-up leg's turn-on stack (XMND, XMNE) 14 % narrower | 1.872 / 1.489 / 2.227 % | 3.01 V/ns | no |
 | 3 | and the pull-down side's turn-off (XMGND, XMC0ND..XMC3ND) 25-36 % wider | 1.872 / 1.522 / 2.191 % | 2.67 V/ns | no: slow's falling slew toward its 2.5 V/ns row |
+| 4 | from the committed sizes (attempt 1's), only the pull-down branch's last inverter PMOS (XMI4DP) 60 -> 88.2 um (15 fingers of 4 um -> 18 of 4.9 um) | 1.489 / 1.247 / 1.794 % | 2.95 V/ns | yes (below) |
 
-The row stays open (signoff/pending, pod_predrv:spec:predrv_shoot_through): the gate drive's strengths move the
+After attempt 3 the row stood open: the gate drive's strengths move the
 overlap little (the pull-down's calibration gates, passed from G by a switch, turn off later than G itself), and a
 stronger turn-off costs the falling slew at slow. The lever left is the one this note's first section did not take,
 the turn-off of the code outputs themselves, or break-before-make (pending, predrv-break-before-make).
+
+**Attempt 4: the two branches' timing, not the gate drivers' strengths.** On the pad's rising edge DD and DU both
+rise; DD's rise turns the pull-down off and DU's turns the pull-up on. Attempts 2 and 3 changed the gate drivers
+behind them, whose strengths move the overlap little. A stronger PMOS in DD's own inverter (I4D, 60 -> 88.2 um) makes
+DD rise earlier, so the pull-down leaves sooner, and its larger gate load on D3 slows D3's fall a little, so DU
+(and the pull-up's turn-on) comes a little later. Nothing else changed; the layout follows the schematic's sizes
+(layout/pod_predrv.py reads them). First drawn as 22 fingers of 4 um (88 um): the device row, 0.51 um a finger,
+came out wider than the tree block's PMOS column and its NWell tie rows' nBuLay left a notch (DRC NBL.b); then 18
+fingers of 4.889 um, off the 5 nm grid (every row above it off-grid); then 18 of 4.9 um (88.2 um), clean. `signoff
+run signoff/pod_predrv.toml` whole by hand on the extraction (2026-12-21, the machine otherwise idle but for one
+sign-off simulation): **SIGNOFF PASS** (lock, drc, lvs, pex, the five rows, the fault), tt / slow / fast:
+
+| figure | before (run CI 557b52f) | attempt 4 | row |
+|---|---|---|---|
+| shoot-through, rising edge (the row's worst) | 1.961 / 1.574 / 2.317 % | 1.489 / 1.247 / 1.794 % | <= 2 % |
+| shoot-through, falling edge | - / - / 1.684 % | 1.254 / 1.027 / 1.597 % | <= 2 % |
+| slew rising | 7.14 / 4.37 / 13.09 V/ns | 5.93 / 3.41 / 11.49 V/ns | >= 2.5 V/ns |
+| slew falling | 6.43 / 3.05 / 10.93 V/ns | 6.28 / 2.95 / 10.74 V/ns | >= 2.5 V/ns |
+| duty distortion | 7.4 / 1.1 / 5.5 ps | 15.6 / 10.7 / 10.3 ps | <= 25 ps |
+| D to pad, rise / fall (ps) | - | 432 / 447, 617 / 628, 313 / 324 | - |
+
+Every row met: the shoot-through by 0.2 % at fast, for 0.9 V/ns less rising slew at slow (3.41, 36 % over the row)
+and twice the duty distortion (15.6 ps at tt, 9 ps under the row). The pending row is removed. Still not built:
+break-before-make (pending, predrv-break-before-make): what overlap is left is held by timing and sizing, which a
+corner outside the locked three, or a split supply, may undo (the split-supply runs are from before this change).
+
