@@ -13,6 +13,7 @@ sign-off, the drawn leg array); the run is named in the title.
 import argparse
 import json
 import pathlib
+import textwrap
 
 import matplotlib
 
@@ -43,7 +44,7 @@ def eye_plot(t, v, bits, t_launch, vref, title, path, settle_bits):
     ax.axhline(vref, color="tab:red", lw=0.8, ls="--", label=f"Vref {vref * 1e3:.0f} mV")
     ax.set_xlabel("time from eye centre (UI)")
     ax.set_ylabel("volts")
-    ax.set_title(title, fontsize=8)
+    ax.set_title(title, fontsize=7)
     ax.text(0.02, 0.02, f"height {found.height_v * 1e3:.0f} mV, width {found.width_ui:.2f} UI, {len(traces)} bits overlaid",
             transform=ax.transAxes, fontsize=7)
     ax.legend(fontsize=7, loc="upper right")
@@ -78,12 +79,12 @@ def main(argv=None):
     got = (measure.sample(wave["time"], wave["v(dq0_dram)"], edges) > vref_dq).astype(int)
     lag = lane.compare(sent, got, plan).lag
     eye_plot(wave["time"], wave["v(dq0_dram)"], sent, lane.write_launch(edges, lag), vref_dq,
-             f"Write eye, DQ0 at the DRAM pin, {corner}\ntransistor lane ({source['write']}), {made}",
+             f"Write eye, DQ0 at the DRAM pin, {corner}, transistor lane, {made}\n" + textwrap.fill(source["write"], 90),
              out / f"eye_write_{corner}.png", plan.settle_bits)
     wave = measure.read_wrdata(run / "read.txt", ["v(dq0_rx)", "v(vref)"])
     _, vref = lane.vref_window(wave["time"], wave["v(vref)"], lane.T0 + plan.settle_bits * lane.UI)
     eye_plot(wave["time"], wave["v(dq0_rx)"], sent, lane.T0, vref,
-             f"Read eye, DQ0 at the slicer input, {corner}\ntransistor lane ({source['read']}), {made}",
+             f"Read eye, DQ0 at the slicer input, {corner}, transistor lane, {made}\n" + textwrap.fill(source["read"], 90),
              out / f"eye_read_{corner}.png", plan.settle_bits)
     print(f"wrote {out}/eye_write_{corner}.png and eye_read_{corner}.png")
     return 0

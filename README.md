@@ -20,14 +20,9 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**No clean pass since the four blocks were drawn:** run CI 199267b (the joined branches, a clean clone,
-eight cores) ended SIGNOFF PASS on pod_legs, zq_replica, pad_esd and slicer and **SIGNOFF FAIL** on ospod, dqs_dly and
-pod_predrv, 74.8 minutes: the drawn delay line's deck ran past a wall-clock limit of the project's runner and
-sign-off's time-outs with 25 runs sharing the cores (both since repaired: no wall-clock limit on a simulation, longer
-sign-off time-outs), two layout rebuilds side by side collided in the kit's PCell library (repaired), and the
-pre-driver's shoot-through at fast is 2.32 % against 2 % on the repaired leg array (pending after three attempts). The
-last clean pass, run CI 19d7d01 with two blocks drawn, ended SIGNOFF PASS everywhere in 50.6 minutes. CI's cost is over
-its aims (45 minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+**Run CI 750fa48** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 81.2 minutes and 597 CPU-minutes, over
+CI's aims (45 minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
 the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
@@ -100,20 +95,13 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-**Run CI 199267b** (2026-12-21, 08:10-09:25 UTC, a clean clone of the joined branches with `../shared` beside it and
-an empty HOME, this 8-core machine): 889 tests passed; pod_legs, zq_replica, pad_esd (new) and slicer (new)
-**SIGNOFF PASS**; pod_predrv (new) **SIGNOFF FAIL** on predrv_shoot_through (2.317 % at fast, limit 2; pending);
-dqs_dly (new) and ospod **SIGNOFF FAIL** (ospod spec 13 of 30 rows measured and met, faults 1 of 3): every row of the
-benches lane, model and dqsdly, and the delay line's own rows, had no value, their deck on the drawn delay line
-stopped by the project runner's 1800-s wall-clock limit or sign-off's 30-minute time-out with 25 runs sharing the
-cores; 74.8 minutes, 387 CPU-minutes. Repaired after it and not run whole since: no wall-clock limit on a
-simulation, sign-off's time-outs of those benches 120 minutes, each KLayout script with a temporary folder of its own
-(two faults' layout rebuilds had collided). The rows it did measure: ron_pd_0p5 244.1 / 240.0 / 248.9 ohm and
-ron_pu_0p5 239.8 / 233.1 / 254.0 ohm at tt / slow / fast (the repaired array), ron_mismatch -1.81 / -2.87 / +2.11 %,
-slicer_offset -20.05 / +20.84 mV (16 samples, the drawn slicer's extraction; -24.3 / +25.5 on the schematic),
-dq_pin_capacitance 0.845 / 0.856 / 0.838 pF (the drawn pad, pre-driver and array; 0.753 / 0.762 / 0.747 before),
-the logic bench 702 / 508 / 627 checks and 0 failures (write training added), the flow setup +0.103 ns (slow) and
-hold +0.035 ns (fast), 0 violations, 19,335 cells. The drawn blocks' own rows, extracted, tt / slow / fast:
+**Run CI 750fa48** (2026-12-21, 13:35-14:57 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
+empty HOME, this 8-core machine, nothing else running): 905 tests passed; `signoff run signoff/ospod.toml`: lock
+passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica, pad_esd,
+slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **81.2 minutes** and 597
+CPU-minutes (user and system time of .ci/run and all it started; peak 1.6 GB). It holds the read deck's slicers
+started at their pins' decisions, the logic reworked for the gate retimer's measured latency and the pre-driver's
+repair for its shoot-through (below). The drawn blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |
 |---|---|---|---|---|
@@ -121,114 +109,97 @@ hold +0.035 ns (fast), 0 violations, 19,335 cells. The drawn blocks' own rows, e
 | pad_esd | pad_series_resistance | 0.0714 ohm | <= 2 ohm | met |
 | slicer | slicer_drawn_offset_mismatch | -17.89 / +18.12 mV (32 samples at tt, mean -/+ 3 sigma) | +/-30 mV | met |
 | slicer | slicer_drawn_offset_systematic | +0.32 / +0.27 / +0.32 mV | +/-3 mV | met |
-| pod_predrv | predrv_slew_rise / predrv_slew_fall | 7.14 / 4.37 / 13.09 and 6.43 / 3.05 / 10.93 V/ns | >= 2.5 V/ns | met |
-| pod_predrv | predrv_duty_distortion | 7.4 / 1.1 / 5.5 ps | <= 25 ps | met |
-| pod_predrv | predrv_shoot_through | 1.961 / 1.574 / **2.317** % | <= 2 % | not met (pending; `signoff run signoff/pod_predrv.toml` by hand on commit 1d4c8cc: SIGNOFF OPEN) |
+| pod_predrv | predrv_slew_rise / predrv_slew_fall | 5.93 / 3.41 / 11.49 and 6.28 / 2.95 / 10.74 V/ns | >= 2.5 V/ns | met |
+| pod_predrv | predrv_duty_distortion | 15.6 / 10.7 / 10.3 ps | <= 25 ps | met |
+| pod_predrv | predrv_shoot_through | 1.489 / 1.247 / 1.794 % (2.317 % at fast before the repair) | <= 2 % | met (the fourth recorded attempt, design note "pod_predrv: ...", last section) |
 | pod_legs | legs_ron_pd_0p5 / legs_ron_pu_0p5 | 244.2 / 248.4 / 248.9 and 254.2 / 240.4 / 254.0 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.9 ohm | 216-264 ohm | met |
-| zq_replica | zqrep mismatch (16 samples at tt) | pull-down 240.3-248.5, pull-up 227.8-255.0 ohm | 216-264 ohm | met |
+| zq_replica | zqrep mismatch (16 samples at tt, mean -/+ 3 sigma) | pull-down 240.3-248.5, pull-up 227.8-255.0 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_off_current | 0.0038 / 0.0067 / 0.0090 uA | <= 5 uA | met |
-| dqs_dly | dly rows | no value in that run (time-outs); `signoff run signoff/dqs_dly.toml` whole by hand on the final tree (commit 1d4c8cc, 2026-12-21 09:34-09:54 UTC, this machine otherwise idle): **SIGNOFF PASS**, step 17.19 / 19.48 / 16.99 ps, range 937.6 / 1033.7 / 907.8 ps, monotonic; 8 samples at slow: step 19.6-25.6 ps, monotonic | step <= 26 ps, range >= 625 ps | met by hand, not in CI |
+| dqs_dly | dly_step / dly_range / dly_monotonic | 17.19 / 19.48 / 16.99 ps, 937.6 / 1033.7 / 907.8 ps, 0 / 0 / 0 | <= 26 ps, >= 625 ps, 0 | met |
+| dqs_dly | dly_step_mismatch / dly_monotonic_mismatch (8 samples at slow) | 19.6-25.6 ps (worst 0.44 ps under the row), 0 in each | <= 26 ps, 0 | met |
 
-The lane on the drawn blocks was run by hand at slow only (signoff sim of the bench lane, 2026-12-21, before the
-delay line's and the repaired array's joins): write 0 errors in 278 bits (eye 509.7 mV, 0.773 UI), read 0 errors in
-268 bits (451.1 mV, 0.935 UI; 452.6 mV, 0.934 UI in run CI 19d7d01), write energy 8.55 pJ/bit (8.27); its exit on the
-write energy fit is repaired (design note "Lane: the per-UI energy fit and a low bit's energy drawn in the next UI").
-The figures below and the generated datasheet are from run CI 19d7d01 and earlier runs, before the four blocks were
-drawn.
-
-**Run CI 19d7d01** (2026-12-21, 03:22 UTC, a clean clone with `../shared` beside it and an empty HOME, this 8-core
-machine, nothing else running): 867 tests passed; `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30
-items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs and zq_replica **SIGNOFF PASS**; the whole
-`.ci/run` took **50.6 minutes** and 270 CPU-minutes (peak 1.9 GB). The lane on the codes the logic found: write and
-read 0 errors at every corner (276 / 278 / 280 write bits and 268 read bits at tt / slow / fast), read eye 481.7 /
-452.6 / 529.1 mV and 0.944 / 0.934 / 0.933 UI, the strobe 10.3 ps before / 0.6 and 5.6 ps after the eye centre
-(DQ0), write energy 9.02 / 8.27 / 9.75 pJ/bit, the idle exit 18 word clocks with 183.5 / 164.9 / 202.5 mV of Vref
-margin left; the logic bench 650 / 479 / 594 checks, 0 failures, 4 / 5 / 1 listed misses; the flow 17,912 cells,
-315,310 um^2, setup +0.081 / +0.827 ns and hold +0.104 / +0.011 ns at slow / fast, 0 violations, 43 CPU-minutes. The
-generated datasheet is from this run; the figures below name their runs (most of them run CI 75af808: the rows
-that these commits changed are the read path's, listed here). Run CI cb38ce1 (02:18 UTC) before it ended SIGNOFF FAIL:
-the lane's read deck lost its operating point at tt and fast (design note "dqs_rx: a strobe gate that cuts no runt
-pulse", last section), 55.1 minutes.
-
-Runs named **CI 75af808**, **CI S7 4bfbc3b** and **CI T2 2ed3236**: `.ci/run` on a clean clone of each commit with
-`../shared` beside it and an empty HOME, on this 8-core machine, 2026-12-20. Run CI 75af808 (22:35 UTC, nothing else
-running, all eight cores): 826 tests passed; `signoff run signoff/ospod.toml`: lock passed, spec **30 of 30 items
-passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; `signoff run signoff/pod_legs.toml` and `signoff run
-signoff/zq_replica.toml` **SIGNOFF PASS** (lock, drc, lvs, pex, every row, each layout fault caught); the whole
-`.ci/run` took **46.7 minutes** and 253 CPU-minutes (user and system time of .ci/run and all it started). Run CI S7
-4bfbc3b (21:06 UTC, held to six cores with `taskset -c 2-7`, beside run CI T2 2ed3236 on the other two): every
-configuration SIGNOFF PASS, 56.2 minutes, 271 CPU-minutes. Run CI T2 2ed3236 (20:14 UTC, `taskset -c 0,1`, the
-six-core run beside it from its 52nd to its 108th minute, and by-hand logic benches and tests on other cores):
-every configuration **SIGNOFF PASS**, **140.0 minutes** and 267 CPU-minutes (141.0 and 273 for run CI T2 3782797
-under the same conditions): over the 110-minute aim and over the 120 minutes at which CI stops on a two-core
-machine (pending, ci-budget). The rows' figures of the three runs are the same to the printed digit, except the
-flow's (its threads) and the logic bench's checks (the commits between them add cases and checks).
-The commits after 75af808 change only the README, the datasheet, design notes and pending.
+Runs before it, on the way: run CI 7743ff0 (the logic's rework, before the pre-driver's repair) was stopped after 23
+minutes to take the repair in. Run CI fa02c03 (the CI run on record of that commit) ended SIGNOFF FAIL on ospod with twelve rows at tt
+unmeasured: the read step bench of the model stage stopped on its quiet gate, the two read pins 3.74 mV apart before
+the edge, because the operating point left the slicers' latches metastable and the transient resolved them
+differently on DQ0 and DQ1 (design note "Read deck: the slicers' latches at the operating point"; repaired in
+557b52f). Run CI 557b52f (11:37-13:03 UTC, a clean clone, 85.9 minutes and 531 CPU-minutes, with a by-hand flow,
+logic benches and a model stage of other work on the same machine for its first hour): every configuration SIGNOFF
+PASS but pod_predrv, SIGNOFF OPEN (its shoot-through at fast, 2.317 %, then pending after three attempts). Run CI 199267b
+(08:10-09:25 UTC, the four blocks just joined): SIGNOFF FAIL on ospod, dqs_dly and pod_predrv, 74.8 minutes: the
+drawn delay line's deck ran past the project runner's wall-clock limit and sign-off's time-outs with 25 runs sharing
+the cores, and two layout rebuilds collided in the kit's PCell library (both repaired the same day). The last clean
+pass with only two blocks drawn, run CI 19d7d01 (03:22 UTC), took 50.6 minutes and 270 CPU-minutes; run CI 75af808
+(2026-12-20) 46.7 minutes and 253; held to two cores (`taskset -c 0,1`), run CI T2 2ed3236 (2026-12-20, before any of
+the four blocks was drawn) took 140.0 minutes and 267 CPU-minutes, over the 120 at which CI stops on a two-core
+machine; none since (pending, ci-budget).
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
-bcs passives). **Extracted** means: the drawn blocks, the leg array (pod_legs) and the ZQ replica (zq_replica),
-are simulated from their extractions (wire resistance included) inside the bench, and every other block from its
-schematic with estimated wire loads (which is why sign-off labels such rows "met on the schematic": pending line
+bcs passives). **Extracted** means that a bench simulates a drawn block from its extraction: the leg array
+(pod_legs) and the ZQ replica with their wire resistance, the pad (pad_esd, the project's own extraction with its
+PAD net's resistance), the pre-driver, the slicer and the strobe delay line with their capacitance. Every bench that
+holds a drawn block simulates it so, and every other block (dqs_rx, vref_dac, ser4, clkdiv2, des2) from its
+schematic with estimated wire loads, which is why sign-off labels those rows "met on the schematic" (pending line
 undrawn-blocks). The lane launches 156 PRBS7 bits a pin and compares the bits after 24 settling UI; a short run
 proves no low error rate. The model's figures are estimates: its bathtub assumes 30 ps peak-to-peak deterministic
-jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise).
+jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise). Figures from run CI 750fa48:
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 276 bits (DQ0 + DQ1) at tt | lane: transistors, extracted array and replica | met |
+| prbs_tt_write_errors | 0 | 0 errors in 276 bits (DQ0 + DQ1) at tt | lane: transistors, the drawn blocks extracted | met |
 | prbs_tt_read_errors | 0 | 0 errors in 268 bits at tt | lane | met |
-| prbs_write_errors | 0 | 0 / 0 / 0 (276 / 282 / 280 bits) | lane | met, on the codes the logic found |
+| prbs_write_errors | 0 | 0 / 0 / 0 (276 / 278 / 276 bits) | lane | met, on the codes the logic found |
 | prbs_read_errors | 0 | 0 / 0 / 0 (268 / 268 / 268 bits) | lane (the array's pull-up legs as ODT) | met, on the codes the logic found |
-| prbs_write_bits | >= 254 | 276 (least of 276 / 282 / 280) | lane | met |
+| prbs_write_bits | >= 254 | 276 (least of 276 / 278 / 276) | lane | met |
 | prbs_read_bits | >= 254 | 268 (least of the three) | lane | met |
-| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 214.0 / 244.4 / 305.5 (tt), 214.5 / 241.0 / 298.9 (slow), 217.9 / 248.4 / 305.7 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code on the extracted replica's model | met after extraction |
-| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.1 / 239.8 / 222.1 (tt), 258.6 / 233.2 / 219.4 (slow), 296.3 / 254.0 / 230.1 (fast) | bench `ron` | met after extraction |
-| ron_mismatch | +/-10 % | -1.90 / -3.29 / +2.33 % | bench `ron` | met after extraction |
-| slew_rise / slew_fall | >= 2.5 V/ns | 7.33 / 9.19 (tt), 6.13 / 6.96 (slow), 9.35 / 11.83 (fast) | bench `slew`: pod_driver (schematic pre-driver, extracted array) into 25 ohm | met after extraction |
-| dqs_delay_step | <= 26 ps | 15.6 / 22.8 / 15.5 ps | schematic, bench `dqsdly` | met |
-| dqs_delay_range | >= 625 ps | 935.3 / 1055.3 / 902.6 ps | schematic, bench `dqsdly` | met |
-| dqs_delay_monotonic | 0 | 0 / 0 / 0 | schematic, bench `dqsdly` | met |
-| read_eye_height | >= 250 mV | 493.5 / 452.3 / 526.7 mV | lane, at the trained Vref | met |
-| read_eye_width | >= 0.55 UI | 0.948 / 0.936 / 0.955 UI | lane, at the trained Vref | met |
-| write_energy | <= 21 pJ/bit | 9.02 pJ/bit at tt: 7.01 the DQ slice with its far termination, 2.01 an eighth of the strobe and clock slice (8.27 slow, 9.82 fast, for the record) | lane | met |
+| ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 213.4 / 244.1 / 306.1 (tt), 213.5 / 240.0 / 298.2 (slow), 217.6 / 248.9 / 307.5 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code on the extracted replica's model | met after extraction |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.1 / 239.8 / 222.1 (tt), 258.6 / 233.1 / 219.4 (slow), 296.3 / 254.0 / 230.1 (fast) | bench `ron` | met after extraction |
+| ron_mismatch | +/-10 % | -1.81 / -2.87 / +2.11 % | bench `ron` | met after extraction |
+| slew_rise / slew_fall | >= 2.5 V/ns | 5.87 / 5.93 (tt), 3.25 / 2.86 (slow), 10.98 / 10.03 (fast) | bench `slew`: pod_driver (the extracted pre-driver and array) through the extracted pad into 25 ohm | met after extraction |
+| dqs_delay_step | <= 26 ps | 17.19 / 19.48 / 16.99 ps | bench `dqsdly`, the extracted delay line | met after extraction |
+| dqs_delay_range | >= 625 ps | 937.6 / 1033.7 / 907.8 ps | bench `dqsdly` | met after extraction |
+| dqs_delay_monotonic | 0 | 0 / 0 / 0 | bench `dqsdly` | met after extraction |
+| read_eye_height | >= 250 mV | 482.8 / 439.4 / 520.6 mV | lane, at the trained Vref | met |
+| read_eye_width | >= 0.55 UI | 0.931 / 0.895 / 0.944 UI | lane, at the trained Vref | met |
+| write_energy | <= 21 pJ/bit | 9.56 pJ/bit at tt: 7.38 the DQ slice with its far termination, 2.18 an eighth of the strobe and clock slice (8.49 slow, 10.52 fast, for the record) | lane | met |
 | idle_exit | <= 32 word clocks | 18 / 18 / 18 (the logic's exit binds; the Vref DAC alone 4 / 5 / 4) | model, the Vref DAC's wake-up from its transistor bench at the corner (ospod.char.idle) | met |
-| model_eye_height_agreement | <= 20 % | 7.7 / 7.5 / 7.3 % (model 455.3 / 418.3 / 488.4 mV against 493.5 / 452.3 / 526.7; signed -7.7 / -7.5 / -7.3 %: the model's eye below the lane's, a bound that holds) | model against lane | met |
-| model_eye_width_agreement | <= 20 % | 4.6 / 4.1 / 4.2 % (model 0.904 / 0.898 / 0.914 UI; signed -4.6 / -4.1 / -4.2 %) | model against lane | met |
-| slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -24.3 / +25.5 mV at tt | schematic, bench `slicer`, 16 fixed-seed mismatch samples | met |
-| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (54 / 44 / 47 cases) | met |
-| logic_bench_checks | >= 1 | 349 / 289 / 376 (listed misses 2 / 4 / 0) | logic bench | met |
-| flow_setup_slack | >= 0 ns | +0.153 ns (slow library; fast +0.867) | the routed logic with the read FIFO, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
-| flow_hold_slack | >= 0 ns | +0.032 ns (fast; slow +0.221) | bench `flow` | met |
+| model_eye_height_agreement | <= 20 % | 6.8 / 7.1 / 6.9 % (model 449.8 / 408.1 / 484.7 mV against 482.8 / 439.4 / 520.6: the model's eye below the lane's, a bound that holds) | model against lane | met |
+| model_eye_width_agreement | <= 20 % | 3.2 / 1.2 / 3.2 % (model 0.901 / 0.884 / 0.914 UI against 0.931 / 0.895 / 0.944) | model against lane | met |
+| slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -20.05 / +20.84 mV at tt | bench `slicer`, the extracted slicer, 16 fixed-seed mismatch samples | met after extraction |
+| logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (67 / 54 / 57 cases) | met |
+| logic_bench_checks | >= 1 | 702 / 508 / 627 (listed misses 2 / 4 / 0) | logic bench | met |
+| flow_setup_slack | >= 0 ns | +0.104 ns (slow library; fast +0.823) | the routed logic with the read FIFO, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
+| flow_hold_slack | >= 0 ns | +0.038 ns (fast; slow +0.189) | bench `flow` | met |
 | flow_violations | 0 | 0 (and 0 max-slew, 0 max-capacitance violations) | bench `flow` | met |
-| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.753 / 0.762 / 0.747 pF (driver hi-Z, pad and ESD) | bench `cpin`, extracted array | met after extraction |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.763 / 0.753 / 0.775 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
-| legs_ron_pd_0p5 (pod_legs.toml) | 216-264 ohm | 244.4 / 241.0 / 248.4 ohm (the worst of the seven legs, each at its own code searched against the bench 240 ohm) | bench `legs`, extracted array | met |
-| legs_ron_pu_0p5 (pod_legs.toml) | 216-264 ohm | 254.3 / 240.4 / 254.0 ohm | bench `legs`, extracted array | met |
-| zqrep_pd_0p5 (zq_replica.toml) | 216-264 ohm | 244.2 / 240.9 / 248.2 ohm (codes 5 / 11 / 2) | bench `zqrep`: the logic's chopped search try by try on the extracted replica | met |
-| zqrep_pu_0p5 (zq_replica.toml) | 216-264 ohm | 239.7 / 233.0 / 253.9 ohm (codes 6 / 12 / 2) | bench `zqrep` | met |
-| zqrep_pd_0p5_mismatch (zq_replica.toml) | 216-264 ohm, mean -/+ 3 sigma, 16 samples | 240.8 / 247.6 ohm at tt | bench `zqrep`, 16 fixed-seed mismatch samples of the whole replica | met |
-| zqrep_pu_0p5_mismatch (zq_replica.toml) | 216-264 ohm, mean -/+ 3 sigma, 16 samples | 237.6 / 242.8 ohm at tt | bench `zqrep` | met |
-| zqrep_off_current (zq_replica.toml) | <= 5 uA | 0.0038 / 0.0064 / 0.0088 uA | bench `zqrep`: EN low, the codes kept, ZQ on the 240 ohm | met |
+| dq_pin_capacitance (stretch) | <= 2.1 pF | 0.845 / 0.856 / 0.838 pF (driver hi-Z, pad and ESD) | bench `cpin`, the extracted pad, pre-driver and array | met after extraction |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.762 / 0.745 / 0.778 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
 
-Codes the logic found on the model, per corner (runs CI beb71cb and CI 3782797, the same; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI 750fa48; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 33 | 26 | 28 | a whole failing region's centre - H | +12.3 (+15.3, +9.3) / +13.0 ps |
-| slow | 11 | 12 | 34 | 38 | 25 | the passing window's centre (inside the range) | -0.8 (+9.9, -10.9) / +1.0 ps |
-| fast | 2 | 2 | 33 | 49 | 29 | a whole failing region's centre + H | -4.0 (+0.3, -8.1) / -2.8 ps |
+| tt | 5 | 6 | 33 | 56 | 28 | a whole failing region's centre + or - H (the passing window reached the code range's end) | -3.9 (+6.3, -14.2) / -3.4 ps |
+| slow | 11 | 12 | 34 | 55 | 25 | a whole failing region's centre + or - H (the same) | -19.7 (+8.0, -46.6) / -20.4 ps |
+| fast | 2 | 2 | 33 | 29 | 29 | the clipped passing window's centre (no whole failing region in the range) | -10.8 (-3.0, -19.4) / -12.3 ps |
 
-A delay step is 15.3 / 16.7 / 14.6 ps at the trained codes: the strobe sits within a step of the transistor
-eye's centre at every corner (at tt +12.3 ps on DQ0, the most).
+A delay step is 17.1 / 16.7 / 16.6 ps at the trained codes: the strobe sits 0.2 / 1.2 / 0.7 steps before the
+transistor eye's centre on DQ0. The two slicer phases' own offsets differ by 16 to 55 ps (at slow the odd-bit
+slicers sample 46.6 ps early and the even-bit ones 8.0 ps late): one delay code places the strobe between them. The
+drawn delay line's code 0 is 226 to 440 ps longer than its schematic's (its wiring), so the trained codes moved
+from 26 / 38 / 49 (run CI 19d7d01, the schematic line).
 
 **The pre-driver, drawn** (design note "pod_predrv: one stack a leg, no break-before-make, the drawing, and what its
 extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 544
 extracted, one a finger); two strips about the leg array whose outputs end on the array's gate pins, with a double
 guard ring toward the array. signoff/pod_predrv.toml (the extracted pre-driver driving the extracted array, seven
-legs into 25 ohm to VDDQ/2, no pad): SIGNOFF PASS, worst slew 3.10 V/ns (falling, slow), dcd 7.7 ps (tt),
-shoot-through 1.76 % (fast). Break-before-make is not built (pending: predrv-break-before-make).
+legs into 25 ohm to VDDQ/2, no pad): SIGNOFF PASS in run CI 750fa48, worst slew 2.95 V/ns (falling, slow), dcd
+15.6 ps (tt), shoot-through 1.79 % (fast). The shoot-through read 2.317 % at fast on the repaired leg array (1.76 % on
+the array before its repairs) until the pull-down branch's last inverter was made stronger, so that the pull-down
+leaves before the pull-up arrives (I4D's PMOS 60 -> 88.2 um: the fourth recorded attempt; the ospod slew rows at slow
+fell from 4.09 / 2.95 to 3.25 / 2.86 V/ns, `signoff sim signoff/ospod.toml slew --corner slow` by hand). Break-before-make
+is not built (pending: predrv-break-before-make).
 
 **The ZQ loop, drawn** (design notes "zq_replica: the replica's layout, what its first runs of the kit's checks found, and what the drawn legs add", "zq: the chopped
 search (the comparator's own offset cancelled by design)", "zq: mismatch moved the tt codes by one step; the reference's taps set apart"). The replica's three legs
@@ -242,16 +213,16 @@ after ZQ at 0.5 VDDQ, against run CI b42df22 (replica on its schematic legs, the
 
 | corner | pull-down now (codes) | pull-down in CI b42df22 | pull-up now | pull-up in CI b42df22 |
 |---|---|---|---|---|
-| tt | 244.4 ohm (5) | 244.7 | 239.8 ohm (6) | 239.0 |
-| slow | 241.0 ohm (11) | 242.5 | 233.2 ohm (12) | 240.3 |
-| fast | 248.4 ohm (2) | 256.6 | 254.0 ohm (2) | 255.9 |
+| tt | 244.1 ohm (5) | 244.7 | 239.8 ohm (6) | 239.0 |
+| slow | 240.0 ohm (11) | 242.5 | 233.1 ohm (12) | 240.3 |
+| fast | 248.9 ohm (2) | 256.6 | 254.0 ohm (2) | 255.9 |
 
 **The strobe delay line, drawn** (design notes "dqs_dly: the drawn delay line", "dqs_dly: the first drawing's loads
 put 88 fF on each stage node", "dqs_dly: at slow, the first segment on an empty pair stepped by up to 30 ps
 (extracted)"). layout/dqs_dly.py draws the six stages, the 126 unit loads (each a column: its transmission gate
 under its own 1.15 x 1.15 um MIM, resized over the kit's 1.30 um^2 minimum), the decoder, the bias and its decoupling;
 each thermometer segment is now spread over the three pairs. signoff/dqs_dly.toml judges the extraction alone:
-**SIGNOFF PASS** (signoff run signoff/dqs_dly.toml, 2026-12-21: lock, drc, lvs, pex, the five rows, the layout
+**SIGNOFF PASS** (run CI 750fa48; lock, drc, lvs, pex, the five rows, the layout
 fault dqs_dly_crossed_enables caught by lvs). Extracted: step max 17.19 / 19.48 / 16.99 ps and range 937.6 /
 1033.7 / 907.8 ps at tt / slow / fast, monotonic; over the 8 mismatch samples at slow the step max 19.6-25.6 ps
 (worst 0.44 ps under the 26 ps row: a thin margin), all monotonic. The drawing's wiring lengthens code 0 by 226-440
@@ -265,7 +236,7 @@ calibration (EN low) every replica leg gate and the ladder's foot switch are off
 settings, not trained; the ODT is on only while the byte reads, and the driver's codes change only on a quiet bus
 (design note "Driver codes changed mid-burst, and a read termination that was never off").
 
-**Idle and its exit** (runs CI beb71cb and CI 3782797, the same figures; bench `model`; design note "Idle: what is switched off, what the exit costs,
+**Idle and its exit** (run CI 750fa48; bench `model`; design note "Idle: what is switched off, what the exit costs,
 and three faults found while building it"). In idle every driver leg is off (the pins on the DRAM's own
 termination), the strobe receiver's tail, the Vref DAC's ladder and the whole ZQ replica are off (EN low: every leg
 gate and the ladder's foot switch), every code is kept, and the strobe delay line's bias stays on (its 0.6 us
@@ -279,26 +250,25 @@ through the replica then: design note "zq: the replica drew current outside cali
 | the Vref DAC alone: first error-free word after the request | 4 | 5 | 4 | model on the DAC's transistor wake-up (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
 | VREF within half a step of its final value (ns after the enable) | 277 | 353 | 216 | transistors (ospod.char.idle) |
 | idle power of the receive side's static blocks (uW) | 211 | 188 | 226 | transistors: vref_dac, dqs_rx, dqs_dly, the extracted zq_replica with its kept codes, and the two 50 uA bias currents (282 / 246 / 313 in run CI b42df22, with the ladder's 59 uA on) |
-| the same with the enables on, no strobe (uW) | 689 | 580 | 770 | transistors |
+| the same with the enables on, no strobe (uW) | 826 | 691 | 925 | transistors |
 | the exit with the first burst's start counted (`lane`: idle_exit_start_word_clocks) | 18 | 18 | 18 | model (Model.idle_exit_start): the strobe path's drift after its start and the Vref's slow part under the first burst's kickback, from the transistor lane's read run (its strobe starts from the operating point) |
-| Vref margin left at that first error-free word, start counted / not (mV; `lane`: idle_exit_margin_mv, idle_exit_plain_margin_mv) | 189.0 / 191.6 | 156.3 / 161.3 | 201.5 / 206.0 | model, on the same band (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
-| the strobe path at its first edge against its settled delay (ps; idle_exit_strobe_drift_ps) / the Vref's largest slow dip under the first burst (mV; idle_exit_kick_mv) | -16.4 / -1.21 | -22.0 / -1.04 | -16.9 / -0.88 | transistors (the lane's read run: about -2 ps left 40 ns on) |
+| Vref margin left at that first error-free word, start counted / not (mV; `lane`: idle_exit_margin_mv, idle_exit_plain_margin_mv) | 193.7 / 192.3 | 163.4 / 160.0 | 208.0 / 205.8 | model, on the same band (an estimate: DJ 30 ps pk-pk, RJ 3 ps rms assumed) |
+| the strobe path at its first edge against its settled delay (ps; idle_exit_strobe_drift_ps) / the Vref's largest slow dip under the first burst (mV; idle_exit_kick_mv) | +13.1 / -0.91 | +19.1 / -0.83 | +12.5 / -0.94 | transistors (the lane's read run, the drawn delay line: its first edge comes later than its settled delay; -16.4 / -22.0 / -16.9 ps on its schematic in run CI 19d7d01) |
 
 Not counted in idle power: the drivers' leakage, the logic and the clocks. The periodic short ZQ calibration
 runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logic bench drives the replica
 through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
 code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI 75af808: `make flow` in the build step, then the bench `flow`; design note "The
-logic's OpenROAD flow"): ospod_byte with the read FIFO through the kit's stock ORFS flow (platform ihp-sg13g2),
-repaired at the kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40 degC) libraries, which bound the
-specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r, rck_f); 15,011 cells (fillers
-out) and 261,399 um^2 after route (15,149 and 263,739 in run CI 3782797, before training's longer wait at a sweep's
-first point); the flow took 10.6 minutes and 33 CPU-minutes on eight threads beside the drawn blocks' sign-off
-and the tests (synthesis 39 s, floorplan 26 s, place 167 s, clock tree 47 s, route 296 s, final report 64 s); the
-judge, one corner at a time with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.134 ns at slow,
-+0.860 ns at fast; hold +0.217 / +0.052 ns; 0 routing, 0 max-slew and 0 max-capacitance violations (worst slack over
-limit 0.451 and 0.594 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
+**The logic's layout** (run CI 750fa48: `make flow` in the build step on four threads, then the bench `flow`; design
+note "The logic's OpenROAD flow"): ospod_byte with the read FIFO, the gate training and write training through the
+kit's stock ORFS flow (platform ihp-sg13g2), repaired at the kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40
+degC) libraries, which bound the specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r,
+rck_f); 19,397 cells and 340,293 um^2 after route; the flow took 55.7 minutes and 46 CPU-minutes beside the whole
+sign-off and the tests (synthesis 134 s, floorplan 82 s, place 510 s, clock tree 239 s, route 2,100 s, final report
+276 s); the judge, one corner at a time with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.104
+ns at slow, +0.823 ns at fast; hold +0.189 / +0.038 ns; 0 routing, 0 max-slew and 0 max-capacitance violations
+(worst slack over limit 0.401 and 0.480 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
 FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").
@@ -336,6 +306,9 @@ that passed an untimed design").
   codes, every mission word PRBS7 and in its DQ's place, 27 of 31 checks pass and the same 4 half-rate limits fail
   (dlycal_h, dlycal_h_vs_model, train_dly_eye_centre, train_dly_best_code: the strobe 260 ps late of the centre,
   whose nearest code is 49). Write training (below) was not in that logic. A short run proves no low error rate.
+  Not run since: the half-speed lane on the drawn blocks' extractions, and the half-rate logic bench on the logic
+  reworked for the gate retimer's measured latency (commit 5841e8b: READ_LAT 4, the read dividers' reset four
+  clk300 cycles after the gate's register falls).
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
   the bench's words) and the changes a data bit rise from 0.50 to 0.52 (the ninth pin's own). The write energy a
@@ -426,12 +399,13 @@ ca5e4c1 to 19d7d01 used (ospod.reuse, about 50 CPU-minutes a run) was removed on
 sign-off at once beside the flow (on half the cores' threads), the tests and the drawn blocks' sign-offs; the bench
 `flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in up to three Icarus
 runs side by side. Run CI 19d7d01 (two blocks drawn, the cache in use): 50.6 minutes and 270 CPU-minutes on eight
-cores. Run CI 199267b (six blocks drawn, no cache): 74.8 minutes and 387 CPU-minutes, with its delay-line runs stopped
-(above), so a whole run now costs more: the drawn delay line's deck is about 2.7 times its schematic's (about 500
-CPU-s a run alone; nine runs in ospod's benches and eleven in its own configuration), the write deck's four
-pre-drivers hold 544 extracted devices each. Held to two cores: run CI T2 2ed3236 took 140.0 minutes (before this
-work); none since. Both aims (45 minutes on eight cores, 110 on two, where CI stops at 120) are missed (pending,
-ci-budget; seven recorded attempts).
+cores. Run CI 750fa48 (six blocks drawn, no cache, every run finishing): **81.2 minutes and 597 CPU-minutes**; the
+project's ngspice runs 475 CPU-minutes, of which the drawn delay line's 64-code deck (about 2.7 times its
+schematic's) about 230 in twenty runs (the six model stages' included), the three lane benches 202 (each with its own
+model stage), the three model benches 71; contention about doubles a run's CPU against the same deck alone on the
+machine (354 CPU-s against 650-745 for the delay line's at tt). Held to two cores: run CI T2 2ed3236 took 140.0
+minutes (before the four blocks were drawn); none since. Both aims (45 minutes on eight cores, 110 on two, where CI
+stops at 120) are missed (pending, ci-budget; design note "Lane: CPU time a corner ...", last section).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -439,11 +413,11 @@ slicers' instants; the bathtub and training map are from `make model-cases` (the
 
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
-`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, run CI beb71cb; `make plots
-RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
+`docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, the drawn blocks extracted, run CI
+750fa48; `make plots RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 3782797"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 750fa48"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)

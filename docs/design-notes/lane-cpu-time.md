@@ -283,3 +283,38 @@ eight cores at the least and over 200 on two, against 45 and 110. The levers lef
 line's extraction (nine ospod runs and eleven of its own, 2.7 times its schematic), the write deck's four
 pre-drivers (544 extracted devices each) and the arrays' one MOS a finger.
 
+
+## Every run finishing: what a whole run of the six drawn blocks costs (2026-12-21, measured, no cut)
+
+Run CI 557b52f (a clean clone, eight cores, 11:37-13:03 UTC; a by-hand flow, two logic benches and a model stage of
+other work shared the machine for its first hour, outside .ci/run's own CPU): every configuration SIGNOFF PASS but
+pod_predrv (OPEN), **85.9 minutes and 531 CPU-minutes** (user and system time of .ci/run and all it started), peak
+1.5 GB. The project's ngspice runs, by their usage files (`python -m ospod.cost build/signoff`): 418 CPU-minutes in
+249 decks: the lane benches 60 / 57 / 64 at tt / slow / fast (the write deck 1,480 CPU-s and the read deck 912 at
+tt), the model benches 21 / 23 / 24, the drawn delay line's 64-code deck 8.6-11.5 CPU-minutes a run (eleven runs in
+its own configuration, 110 CPU-minutes; three in the bench dqsdly, 29; one in each of the six model stages of the
+benches lane and model), ron and slew 14, the pre-driver's own bench 4. The delay line's deck alone is thus about
+200 of the 418 CPU-minutes. The same deck took 354 CPU-s at tt with the machine otherwise idle (the model stage of
+`signoff sim signoff/ospod.toml model --corner tt` before the run), 516-690 inside the run: the contention of up to
+30 processes on eight cores adds about half to each run's CPU.
+
+Tried and not taken (by hand, the delay line's deck at tt on its extraction, codes 0-7): ngspice's truncation
+tolerance trtol 1 with a 40 ps largest step, and trtol 2 with 25 ps, against the 10 ps step kept: codes moved by up
+to 2.7 ps and 2.2 ps (a step is about 15 ps), as the 20 ps step had (design note "dqs_dly bench: tolerance and time
+step"): the crossings are interpolated between time points, so the step stays.
+
+Run CI 750fa48 (the same work with the pre-driver's repair and the logic's rework, 13:35-14:57 UTC, nothing else
+on the machine): every configuration SIGNOFF PASS, **81.2 minutes and 597 CPU-minutes**, peak 1.6 GB; the project's
+ngspice runs 475 CPU-minutes in 249 decks: the lane benches 65 / 65 / 72 at tt / slow / fast (the write deck
+1,476 / 1,456 / 1,798 CPU-s, the read deck 995 / 972 / 963), the model benches 24 / 24 / 23, the delay line's deck
+10.8-12.4 CPU-minutes a run (its own configuration's eleven 130, the bench dqsdly's three 34); the flow 46
+CPU-minutes (route 2,100 s of wall time on four threads), the tests 30.8 minutes of wall time beside the rest (about
+7 alone). The delay line's deck took 354 CPU-s at tt alone on the machine and 650 to 745 inside the run: contention
+(up to 30 processes on eight cores through the first hour) about doubles a run's CPU, so a quiet machine's figures
+do not add up to a CI run's.
+
+The aims stay missed (pending, ci-budget): a whole run is over 80 minutes on eight cores and, at about 600
+CPU-minutes under contention, would be far over 120 on two. What would cut it: the design's (the delay line's
+extraction, one device a finger, 494 of them, run twenty times a CI run; the lane's write deck) and the contention
+itself (no more simulations at once than cores; not tried: sign-off starts each configuration's benches together,
+and the project's runner would have to queue its own runs across the sign-off processes).

@@ -1,6 +1,6 @@
 # Read deck: the slicers' latches at the operating point
 
-- What failed: run CI fa02c03 (the harness's run of that commit) ended SIGNOFF FAIL on ospod with no value
+- What failed: run CI fa02c03 (the CI run on record of that commit) ended SIGNOFF FAIL on ospod with no value
   for twelve rows at tt: the model stage's read step bench (ospod.char.pulse, rise run) stopped on its quiet
   gate, "the two pins differ by 3.74 mV before the edge (at most 1 mV)". `signoff sim signoff/ospod.toml model
   --corner tt` on the same commit gave the same figure. Slow and fast passed in the same run.
@@ -20,5 +20,12 @@
   flip-flops, benches/dlycal_pd.sp). The lane takes each DQ's first PRBS bit, the step bench its run's start
   level. The names are circuits/slicer.sp's, which the drawn slicer's extraction keeps; tests/test_lane.py
   checks the line and that the schematic has the nodes.
-- Result: see the README's results table and the closing note of the issue that carried the repair (the read
-  step bench at tt on the failing run's deck with the `.ic` added, and the CI run after it).
+- Result: the failing run's two read step decks with the `.ic` added (a first form, which also held the precharged
+  slicers' OB low against their precharge; the committed form holds them at VDD), by hand at tt: DQ0_RX and DQ1_RX the same to
+  0.000 mV from 2 UI to the edge in both runs (3.81 mV apart before), the step responses and DC levels as before
+  (v0 473.72 mV, tail time constant 23.8 ns, the strobe's insertion 2541.1 / 2513.2 ps); `signoff sim
+  signoff/ospod.toml model --corner tt` on the repair: every figure printed (idle_exit 18 word clocks, timing margin
+  0.762 UI). Runs CI 557b52f and 750fa48: ospod SIGNOFF PASS, the lane and model benches measured at every corner.
+  The slicers' kickback on the read node is about 80 mV peak to peak at tt behind pad_esd's secondary protection
+  (within 1.0 mV at the sampling instants), for the record; ospod.char.pulse's docstring carried the figure from
+  before the pad was drawn (8.5 mV) and now both.
