@@ -821,11 +821,11 @@ def model_retimer(model):
     return gate_retimer(getattr(model, "corner", None))
 
 
-def round_trip_ps(model, cfg, half_ps=HALF_PS):
+def round_trip_ps(model, cfg, half_ps=HALF_PS, rt=None):
     """tb_byte's rl for a case: RL_DRAM_PS + the case's board + the model's rx_path_ps, moved on by 10 ps where a
     gate position's sampling instant (GATE's edge less the sampler's setup) would fall within 2 ps of the first
-    strobe edge (the bench's sampler would race)."""
-    rt = model_retimer(model)
+    strobe edge (the bench's sampler would race). rt: the retimer (Retimer), by default model_retimer(model)."""
+    rt = rt or model_retimer(model)
     rl = RL_DRAM_PS + int(cfg["board"]) + rx_path_ps(model)
     while any(abs(gate_time_ps(p, rt, half_ps) - rt.setup_ps - (rl + half_ps)) <= 2 for p in range(GATE_POSITIONS)):
         rl += 10
@@ -903,7 +903,7 @@ def fine_board(model, fine, span=BOARD_SPAN_PS):
     model's round trip), or None: fine 0 gives the read FIFO's least D, fine 7 its largest."""
     rt = model_retimer(model)
     for board in range(0, span + 1, 5):
-        exp = gate_expected(round_trip_ps(model, {"board": board}), rt)
+        exp = gate_expected(round_trip_ps(model, {"board": board}, rt=rt), rt)
         if exp is not None and exp["pos"] % 8 == fine:
             return board
     return None
@@ -1283,7 +1283,8 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:gate_mixed", "kind": "full", "model": str(path.resolve()),
                           "strobe": {"board": mixed_board(model, 80), "gs_spread": 80},
                           "settings": dict(QUICK_SETTINGS)})
-            over = gate_expected(round_trip_ps(model, {"board": 1500}), model_retimer(model))["pos"]
+            rt = model_retimer(model)
+            over = gate_expected(round_trip_ps(model, {"board": 1500}, rt=rt), rt)["pos"]
             cases.append({"name": f"{stem}:gate_override", "kind": "full", "model": str(path.resolve()),
                           "strobe": {"board": 1500}, "gate_override": over,
                           "settings": dict(QUICK_SETTINGS) | {"GATE": 0x8800 | over}})

@@ -257,12 +257,13 @@ def read_deck(folder, codes, direction):
     total = EDGE + WINDOW_UI
     plan = lane.Plan(bits=total + (-total) % 4, settle_bits=0)
     start = 0 if direction == "rise" else 1
-    deck, _, probes = lane.read_deck(folder, plan, dataclasses.replace(codes, dly=0),
-                                     start_bits={dq: start for dq in lane.SEEDS})
     strobe = np.array([0] * PREAMBLE + [1 - (k % 2) for k in range(total - PREAMBLE)])
     dq0 = np.full(total, start)
     dq0[EDGE:] = 1 - start
     dq1 = np.full(total, start)
+    # the slicers start at the decision of the bits these sources drive at the operating point
+    deck, _, probes = lane.read_deck(folder, plan, dataclasses.replace(codes, dly=0),
+                                     start_bits={"dq0": int(dq0[0]), "dq1": int(dq1[0])})
     sources = []
     for pin, bits in (("dqs_t", strobe), ("dqs_c", 1 - strobe), ("dq0", dq0), ("dq1", dq1)):
         times, levels = nrz(bits, T0, UI, vddq, edge=100e-12)
