@@ -229,9 +229,13 @@ datasheet: .venv/.done
 # Half-speed mode (the specification's later work): the corner's lane stage at 600 Mb/s per pin, every clock
 # halved, retrained on the model built at that rate (ospod/halfspeed.py; about 22 minutes wall and 40
 # CPU-minutes at tt; results recorded in the README).
+# FROM=build/signoff/ospod/spec/lane/CORNER runs it on that sign-off run's netlist (the drawn blocks extracted)
+# and header instead of the schematics; CORNER must name the same corner.
 .PHONY: half-speed
 half-speed: setup
-	$(PY) -m ospod.halfspeed --corner $(CORNER) --out build/half-speed/$(CORNER) | tee build/half-speed-$(CORNER).txt
+	set -o pipefail; $(if $(FROM),SIGNOFF_HEADER=$(abspath $(FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(FROM))/cells.spice \
+	  SIGNOFF_CORNER=$(CORNER) $(PY) -m ospod.halfspeed,$(PY) -m ospod.halfspeed --corner $(CORNER)) \
+	  --out build/half-speed/$(CORNER) | tee build/half-speed-$(CORNER).txt
 
 # The logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed`
 # built at that corner (a few CPU-minutes; results recorded in the README, failures too).

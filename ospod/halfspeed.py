@@ -10,6 +10,11 @@ bits compared, eyes, energy per bit) as at full speed.
 
     python -m ospod.halfspeed [--corner tt] [--out build/half-speed/tt]      (make half-speed)
 
+By hand the blocks are the schematics of circuits/; with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_CORNER
+set to a sign-off run's lane bench (its folder's header.spice and cells.spice: `make half-speed
+FROM=build/signoff/ospod/spec/lane/tt`), they are that run's netlist, the drawn blocks' extractions with it, and
+the corner is that header's.
+
 At full speed half a UI is about 28 delay codes; at half speed it is about 53, past the delay-line
 calibration's largest kept distance (N/2 = 32 codes), so the calibration flags itself failed and training
 centres by the window rule alone (rtl/ospod_train.sv), as the logic bench's stuck-detector case does.
@@ -35,11 +40,12 @@ def half_speed():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER or tt)")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
-    spice.use_corner(parser, args.corner)
-    out = pathlib.Path(args.out or spice.ROOT / "build" / "half-speed" / args.corner)
+    if args.corner:
+        spice.use_corner(parser, args.corner)
+    out = pathlib.Path(args.out or spice.ROOT / "build" / "half-speed" / spice.corner_name())
     half_speed()
     print(f"# half-speed mode: UI {lane.UI * 1e12:.1f} ps, clock {1 / lane.TCK / 1e6:.0f} MHz", flush=True)
     return corner.stage("lane", out)
