@@ -5,14 +5,14 @@ PCells (nmos, pmos, rppd, cmim, ptap1, ntap1, via_stack) at hand-placed coordina
 
 Run from the project's root: $PYTHON_EXE layout/zq_replica.py [OUT.gds] (default build/gds/zq_replica.gds, top cell
 zq_replica; make layout). Schematic: circuits/zq_replica.sp (with zq_nand2, zq_nor2, zq_tg) and circuits/zq_cmp.sp;
-the legs are circuits/pod_leg_pd.sp and pod_leg_pu.sp. The legs, their tie rings and their supply stacks are
-layout/pod_legs.py's own functions (leg_cell, place_leg, leg_supply, tie_ring), so a replica leg is the array's leg
-shape for shape, at the sizes of pod_legs.py's RPPD and FETS tables.
+the legs are circuits/pod_leg_pd.sp and pod_leg_pu.sp. The legs, their guard rings, their isolator rings and their
+supply stacks are layout/pod_legs.py's own functions (leg_cell, place_leg, leg_supply, tie_ring, tie_frame), so a
+replica leg is the array's leg shape for shape, at the sizes of pod_legs.py's RPPD and FETS tables.
 
 Sizes: each device size of the two schematics is one constant below (GATES, TG_W, CMP_FETS, R_W, RA1_L, RB_L, RA2_L,
 MLF, MIM_REF, MIM_IN). The ladder is placed from its lengths (XRB stands on XRA2's head, and VH rises beside it to
 XRA1's head, for any RB_L), and every level below the pull-down legs and above the pull-up leg, the input MIMs' height
-and the gates under the legs' stubs follow the leg drawing (pod_legs's outer tie strip, supply bus and gate
+and the gates under the legs' stubs follow the leg drawing (pod_legs's outer isolator strip, supply bus and gate
 contacts), so a leg resized in pod_legs.py's FETS table (with its HMAX) moves them; checks stop the build if the
 gates under the stubs would collide, if a leg's FETs overrun the pitch, or if XPDZ's FET row leaves the pull-up row's
 VSS line (between the legs) no room. The comparator's cells (the StrongARM half, the multiplexers, the latch) are
@@ -26,23 +26,33 @@ Floor plan (y up; y = 0 the straps' centre line, as in pod_legs):
   array a leg is 0 to 3 pitches from the pad end and the six write legs 1.5 on average: the replica's stub is that
   mean. The pull-down legs share one ptap1 ring (VSS) and a VSS TopMetal1 bus over their FETs, XPU has its ntap1 ring
   in NWell (VDDQ) and a VDDQ bus, each leg's sources tied to its bus by the array's own stacks.
-  Gate logic: each leg gate is driven by a gate right under (over) its Metal2 stub: below the pull-down legs a row
-  on VDD (an inverter of BDB / BUB for each main gate, a NOR2 of it and CB<i> for each calibration gate), its VSS
-  the ring's outer strip and its VDD an ntap1 strip under it; above XPU a row on VDDQ (an inverter of BU, NAND2s of
-  BU and PUCAL<i>), its VDDQ the ring's outer strip and its VSS a ptap1 strip over it (tied by a Metal2 line down
-  between the legs to the pull-down ring). The same row holds, left of the legs, the four code inverters
-  (CB<i> = not PDCAL<i>) and, right of them, PHASE and SWAP buffered, BDB = NAND2(EN, PHB), BUB = NAND2(EN, PHT) and
-  BU = not BUB (the ZQ branch has no such inverter: XPDZ's main gate GZ = not BDB is its own). A channel of Metal3
-  tracks under the row carries BDB, BUB and CB0..CB3 to the gates; Metal3 tracks over the right cluster join its
-  inputs; BU rises at x = 18.8 to a track over the XPU row.
+  Double rings (SG13G2 Layout Rules, section 7.2.1, items 3 to 5, drawn as in pod_legs: XPDZ is tied to the ZQ pad):
+  round the pull-down ring an N-well isolator (ntap1 in its own NWell, VDDQ), round XPU's ring a P+ isolator (ptap1,
+  VSS), each ISO_GAP (0.74 um) outside its guard ring, their inner strips in the legs' gap between the X head and the
+  guard ring. From the NMOS to the PMOS: P+ guard ring, N-well isolator, resistors and straps, P+ isolator, N+ guard
+  ring (the rule's figure 7.3); toward the gate rows each side has its guard ring and its isolator. The N-well
+  isolator is tied to the ladder's VDDQ line (Metal5, x = 16.8) on its outer strip, the P+ isolator to the pull-up
+  row's VSS line (Metal2, between the legs) on both its strips; they carry no DC.
+  Gate logic: each leg gate is driven by a gate right under (over) its Metal2 stub, each row on rails of its own
+  ISO_GAP outside its side's isolator: below the pull-down legs a row on VDD (an inverter of BDB / BUB for each main
+  gate, a NOR2 of it and CB<i> for each calibration gate), its VSS a ptap1 strip along the whole row (tied up to the
+  VSS bus between the legs by a Metal5 riser at x = 0, and to the right edge's VSS line) and its VDD an ntap1 strip
+  under it; above XPU a row on VDDQ (an inverter of BU, NAND2s of BU and PUCAL<i>), its VDDQ an ntap1 strip in the
+  row's own NWell (fed by the ladder's VDDQ line, which starts there) and its VSS a ptap1 strip over it (tied by a
+  Metal2 line down between the legs to the pull-down ring). The same row holds, left of the legs, the four code
+  inverters (CB<i> = not PDCAL<i>) and, right of them, PHASE and SWAP buffered, BDB = NAND2(EN, PHB), BUB = NAND2(EN,
+  PHT) and BU = not BUB (the ZQ branch has no such inverter: XPDZ's main gate GZ = not BDB is its own). A channel of
+  Metal3 tracks under the row carries BDB, BUB and CB0..CB3 to the gates; Metal3 tracks over the right cluster join
+  its inputs; BU rises at x = 18.8 to a track over the XPU row.
   Reference: XRA1 (76.56 um) and XRA2 (77.33 um; rppd w = 2 um, drawn straight, the kit's PCell rotated) along the
-  bottom, one over the other, their right body ends aligned, VDDQ (a Metal5 line from XPU's bus) and LF at their right
-  ends, VH and VL at their left ends; XRB (1.37 um) stands between them at x = -46, its lower head on VL's bar at
-  XRA2's head, VH from its upper head beside it to XRA1's head (Metal1); the foot switch XMLF (ten 2 um fingers) under
-  LF, its gate on EN; a ptap1 strip under the ladder (VSS). The MIMs XCH (VH) and XCL (VL), 20 x 20 um, sit beside the
-  ZQ strap's upper edge (from y = 5.6 um), left of XPU, their Metal5 bottom plates one VSS plate tied down to the VSS
-  bus; VH (Metal4) and VL (Metal3, then Metal4) run from the ladder up the left edge and just above the straps (y =
-  2.9 and 3.5 um) to the MIMs' top-plate tabs and the comparator block, with ZQ (Metal3) from its port.
+  bottom, one over the other, their right body ends aligned, VDDQ (a Metal5 line from the XPU row's VDDQ strip through
+  XPU's bus) and LF at their right ends, VH and VL at their left ends; XRB (1.37 um) stands between them at x = -46,
+  its lower head on VL's bar at XRA2's head, VH from its upper head beside it to XRA1's head (Metal1); the foot switch
+  XMLF (ten 2 um fingers) under LF, its gate on EN; a ptap1 strip under the ladder (VSS). The MIMs XCH (VH) and XCL
+  (VL), 20 x 20 um, sit beside the ZQ strap's upper edge (from y = 5.6 um), left of XPU, their Metal5 bottom plates
+  one VSS plate tied down to the VSS bus; VH (Metal4) and VL (Metal3, then Metal4) run from the ladder up the left
+  edge and just above the straps (y = 2.9 and 3.5 um) to the MIMs' top-plate tabs and the comparator block, with ZQ
+  (Metal3) from its port.
   Comparator block (right of XPU, axis x = 29): the StrongARM latch zq_cmp in the middle, its two halves one cell
   placed twice, mirrored (input device MN1 / MN2, latch NMOS MN3 / MN4, PMOS MP1 / MP2 on the latch NMOS's gate,
   precharges MP3..MP6), the tail MN0, the T bar and CLK on the axis; OA and OB cross the axis to the other half's
@@ -82,25 +92,28 @@ header uses: Metal1 1 mA/um, Metal2 to Metal4 2 mA/um (Metal5 is the same thin m
   (tens of uA on average); their Metal1 tie strips (0.6 um, 0.6 mA) and the Metal2 and Metal5 supply lines
   (0.3 and 0.6 um, 0.6 and 1.2 mA) are far inside. The sense lines (ZQ, ZM, VH, VL, A, B, INP, INN) carry no DC.
 
-Measured (signoff run signoff/zq_replica.toml in the whole .ci/run of commit ee843b2, 2026-12-20, this script's
-drawing as committed; the net figures from its extraction, build/signoff/zq_replica/netlists/zq_replica.spice):
+Measured (signoff run signoff/zq_replica.toml, the whole configuration, 2026-12-21, two cores, on this script's
+drawing with the double rings; the net figures from its extraction, build/signoff/zq_replica/netlists/zq_replica.spice;
+design note "zq_replica: the replica's layout", last section, with the figures before the rings):
   DRC: no violation in the kit's KLayout decks (sign-off's front, back and extra runs, latch-up rules included).
   LVS: 151 devices and 18 ports match (the legs' fingers and the rest as drawn, sizes within 1 %).
-  Area: 5632.5 um^2 (the bounding box, about 88 x 64 um; the input MIMs' bottom plate sets its right edge).
-  Extraction (parasitics "rc"): 390.5 fF and 1672 resistors of wiring.
+  Area: 6014.3 um^2 (the bounding box, about 88.0 x 68.4 um; the input MIMs' bottom plate sets its right edge).
+  Extraction (parasitics "rc"): 427.5 fF and 1570 resistors of wiring.
+  The rows (bench zqrep on this extraction, the board's 240 ohm on ZQ itself; tt / slow / fast): the pull-down leg
+  at 0.5 VDDQ 243.99 / 239.87 / 248.78 ohm (codes 5 / 11 / 2), the pull-up 239.67 / 232.96 / 253.82 ohm
+  (6 / 12 / 2), the disabled replica 0.0038 / 0.0067 / 0.0090 uA; over 16 mismatch samples at tt the pull-down
+  240.07 to 246.79 ohm and the pull-up 238.78 to 241.44 ohm (mean -/+ 3 sigma). Every figure lies inside its row.
+Earlier runs, on earlier drawings of the block (the legs and the comparator as now; not rerun on this one):
   Wire resistance, the extraction's resistors solved as a network between the port's label and the leg resistor's
   head (a run outside sign-off, on the drawing before XRB was shortened and moved, which touched no leg): ZQ to
   XPDZ 1.960 ohm, ZM to XPU 1.959 ohm, ZM to XPDR 1.959 ohm. The same solve on the array's extraction gives its
   recorded 1.873 ohm for leg 0 at the pad end and 1.928 / 1.989 / 2.051 ohm one, two and three pitches out
   (pod_legs.py's header): the replica's legs sit between a one- and a two-pitch leg, as drawn.
-  The rows (bench zqrep on this extraction, the board's 240 ohm on ZQ itself; tt / slow / fast): the pull-down leg
-  at 0.5 VDDQ 244.21 / 240.88 / 248.24 ohm (codes 5 / 11 / 2), the pull-up 239.72 / 233.00 / 253.91 ohm
-  (6 / 12 / 2), the disabled replica 0.0038 / 0.0064 / 0.0088 uA; over 16 mismatch samples at tt the pull-down
-  240.8 to 247.6 ohm and the pull-up 237.6 to 242.8 ohm (mean -/+ 3 sigma). Every figure lies inside its row.
-  The comparator's thresholds on this extraction (ospod.char.zq's threshold search in the sign-off bench ron,
-  tt / slow / fast): +1.57 / +1.63 / +1.47 mV with SWAP 0 and -4.18 / -3.83 / -4.71 mV with SWAP 1, as offsets of
-  V(ZQ) from VDDQ/2: their mean (the reference's VL, 0.002 VDDQ under VDDQ/2, and the foot switch) about -1.3 mV,
-  and half their difference the drawn comparator's own offset, about 2.9 mV, which the two SWAP states cancel.
+  The comparator's thresholds on the extraction of commit ee843b2's drawing (2026-12-20, before the legs' repairs;
+  ospod.char.zq's threshold search in the sign-off bench ron, tt / slow / fast): +1.57 / +1.63 / +1.47 mV with
+  SWAP 0 and -4.18 / -3.83 / -4.71 mV with SWAP 1, as offsets of V(ZQ) from VDDQ/2: their mean (the reference's VL,
+  0.002 VDDQ under VDDQ/2, and the foot switch) about -1.3 mV, and half their difference the drawn comparator's own
+  offset, about 2.9 mV, which the two SWAP states cancel.
 """
 
 import os
@@ -110,7 +123,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
 import pod_legs as pl  # noqa: E402  (the leg cell, its ring and supply, the drawing helpers; it builds nothing on import)
-from pod_legs import PITCH, STRAP_W, TAP, GATE_STUB, snap  # noqa: E402
+from pod_legs import PITCH, STRAP_W, TAP, GATE_STUB, ISO_GAP, snap  # noqa: E402
 
 # ---- Placement (um). y = 0 is the straps' centre line, as in pod_legs. ----
 XZ = -PITCH / 2          # XPDZ, on the ZQ strap
@@ -121,16 +134,19 @@ X_ZM = XM + STUB
 PORT_HALF = 4.5          # the strap runs this far past a port's centre (its 2 x 4 TopVia2 landing is 7.8 um wide)
 
 # Logic rows: each gate is an NMOS above and a PMOS below a 1.1 um gap that holds the gate contacts (at Y_C). Every
-# level below the pull-down legs and above the pull-up leg follows pod_legs's leg drawing (its outer tie strip,
-# pl.Y_TAP_OUT, which its tallest finger sets), so that a leg resized in pod_legs.py's FETS table moves the rows,
+# level below the pull-down legs and above the pull-up leg follows pod_legs's leg drawing (its outer isolator strip,
+# pl.Y_ISO_OUT, which its tallest finger sets), so that a leg resized in pod_legs.py's FETS table moves the rows,
 # the channel, the ladder and the foot switch with it; the gate x positions follow the leg's own gate contacts.
-Y_C_PD = pl.Y_TAP_OUT - 2.06              # the row under the pull-down legs (VDD), between their ring and the VDD strip
-Y_C_PU = -pl.Y_TAP_OUT + 2.15             # the row over the pull-up leg (VDDQ), between its ring and a VSS tie strip
+# Each row has rails of its own, ISO_GAP outside its side's isolator ring (as the isolator lies outside the guard ring).
+Y_TIE_PD = pl.Y_ISO_OUT - ISO_GAP - TAP   # the pull-down row's own VSS ptap1 strip (Activ bottom), under its isolator
+Y_TIE_PU = -pl.Y_ISO_OUT + ISO_GAP        # the pull-up row's own VDDQ ntap1 strip (Activ bottom), over the P+ isolator
+Y_C_PD = Y_TIE_PD - 2.06                  # the row under the pull-down legs (VDD), between its VSS and VDD strips
+Y_C_PU = Y_TIE_PU + TAP + 2.15            # the row over the pull-up leg (VDDQ), between its VDDQ and VSS strips
 GAP_HALF = 0.55
-Y_VSS_PD = pl.Y_TAP_OUT + 0.09            # the pull-down ring's outer strip, Metal1 bottom edge (VSS)
+Y_VSS_PD = Y_TIE_PD + 0.09                # the pull-down row's VSS strip, Metal1 bottom edge
 Y_VDD_TAP = Y_C_PD - 3.93                 # the VDD ntap1 strip under the row (Activ bottom)
 Y_VDD_PD = Y_VDD_TAP + TAP - 0.09         # its Metal1 top edge
-Y_VDDQ_PU = -pl.Y_TAP_OUT - 0.09          # the pull-up ring's outer strip, Metal1 top edge (VDDQ)
+Y_VDDQ_PU = Y_TIE_PU + TAP - 0.09         # the pull-up row's VDDQ strip, Metal1 top edge
 Y_VSS_TAP_PU = Y_C_PU + 2.05              # the VSS ptap1 strip over the pull-up row (Activ bottom)
 Y_VSS_PU = Y_VSS_TAP_PU + 0.09            # its Metal1 bottom edge
 
@@ -313,6 +329,13 @@ def legs(dr):
         contacts[name] = {g: (xk + xg, f * yg) for g, (xg, yg) in gates.items()}
     pl.tie_ring(dr, top, "pd", -PITCH - TAP, PITCH + TAP, [-PITCH, 0, PITCH])
     pl.tie_ring(dr, top, "pu", XM - PITCH / 2 - TAP, XM + PITCH / 2 + TAP, [XM - PITCH / 2, XM + PITCH / 2])
+    # The isolators round the guard rings (pod_legs's tie frames at its levels): an N-well isolator (ntap1, VDDQ)
+    # round the pull-down ring, a P+ isolator (ptap1, VSS) round the pull-up ring, each ISO_GAP outside it. Their ties:
+    # the ladder's VDDQ line (ladder) and the pull-up row's VSS line (pu_row_supplies).
+    x_nw = PITCH + TAP + ISO_GAP + TAP
+    pl.tie_frame(dr, top, "ntap1", 1, -x_nw, x_nw, pl.Y_ISO_IN, pl.Y_ISO_OUT)
+    pl.tie_frame(dr, top, "ptap1", -1, XM - PITCH / 2 - TAP - ISO_GAP - TAP, XM + PITCH / 2 + TAP + ISO_GAP + TAP,
+                 pl.Y_ISO_IN, pl.Y_ISO_OUT)
     dr.pin("TopMetal1", "VSS", 0, pl.Y_BUS, 2.0)
     dr.pin("TopMetal1", "VDDQ", XM, -pl.Y_BUS, 2.0)
     # The strap stubs (TopMetal1, as wide as the array's strap) from each leg's DQ stack to its port.
@@ -396,8 +419,12 @@ X_SW = {"SWB": 37.3, "SWT": 37.9}
 def clusters(dr, need):
     """The pull-down row's two side clusters: the code complements on the left; on the right PHASE and SWAP
     buffered, the branch enables BDB = NAND2(EN, PHB), BUB = NAND2(EN, PHT) and BU = not BUB."""
-    tie_strip(dr, "ptap1", X_CB[0] - 0.8, -PITCH - TAP, pl.Y_TAP_OUT)
-    tie_strip(dr, "ptap1", PITCH + TAP, X_VSS + 0.4, pl.Y_TAP_OUT)
+    # The row's own VSS strip along the whole row, tied up to the pull-down legs' VSS bus between the legs (x = 0,
+    # a Metal5 riser) and to the right edge's VSS line (comparator).
+    tie_strip(dr, "ptap1", X_CB[0] - 0.8, X_VSS + 0.4, Y_TIE_PD)
+    dr.via(0, Y_TIE_PD + TAP / 2, "Metal1", "Metal5")
+    dr.vline("Metal5", 0, Y_TIE_PD + TAP / 2, pl.Y_BUS, 0.6)
+    dr.via(0, pl.Y_BUS, "Metal5", "TopMetal1")
     tie_strip(dr, "ntap1", X_CB[0] - 0.8, X_VDD + 0.4, Y_VDD_TAP)
     dr.box("NWell", X_CB[0] - 0.8 - 0.24, Y_VDD_TAP - 0.24, X_VDD + 0.4 + 0.24, Y_C_PD - GAP_HALF + 0.31)
     dr.pin("Metal1", "VDD", X_CB[0], Y_VDD_TAP + TAP / 2, 0.4)
@@ -456,18 +483,22 @@ def clusters(dr, need):
 
 
 def pu_row_supplies(dr):
-    """The pull-up row's VSS strip, tied by a Metal2 line to the pull-down ring's inner strip (between the legs),
-    and its NWell joined to the pull-up ring's."""
+    """The pull-up row's rails: its VDDQ strip (ntap1 in the row's own NWell, apart from the pull-up ring's beyond the
+    P+ isolator; fed by the ladder's VDDQ line, ladder) and its VSS strip over it, tied by a Metal2 line to the
+    pull-down ring's inner strip (between the legs), which ties the P+ isolator's two strips on its way."""
     x0, x1 = -1.4, XM + PITCH / 2
     tie_strip(dr, "ptap1", x0, x1, Y_VSS_TAP_PU)
-    dr.box("NWell", XM - PITCH / 2 - TAP - 0.24, -pl.Y_TAP_OUT - 0.3, XM + PITCH / 2 + TAP + 0.24,
-           Y_C_PU - GAP_HALF + 0.31)
+    xa, xb = XM - PITCH / 2 - TAP, XM + PITCH / 2 + TAP
+    tie_strip(dr, "ntap1", xa, xb, Y_TIE_PU)
+    dr.box("NWell", xa - 0.24, Y_TIE_PU - 0.24, xb + 0.24, Y_C_PU - GAP_HALF + 0.31)
     # Between XPDZ's X sheet (its FET row's span, from the leg drawing) and the rings' tie stacks at x = 0.
     xv = snap(XZ + dr.leg_span["pd"] / 2 + 0.405)
     assert xv + 0.1 + 0.21 <= -0.35, "the pull-up row's VSS line has no room beside XPDZ (a leg with more fingers?)"
     dr.via(xv, Y_VSS_TAP_PU + TAP / 2, "Metal1", "Metal2")
     dr.via(xv, pl.Y_TAP_IN + TAP / 2, "Metal1", "Metal2")
     dr.vline("Metal2", xv, pl.Y_TAP_IN + TAP / 2, Y_VSS_TAP_PU + TAP / 2, 0.2)
+    for y in (-pl.Y_ISO_IN - TAP / 2, -pl.Y_ISO_OUT - TAP / 2):          # the P+ isolator's strips on the way
+        dr.via(xv, y, "Metal1", "Metal2")
 
 
 # The reference ladder: XRA1 and XRA2 straight (rppd R_W wide, RA1_L and RA2_L long), lying along x one above the
@@ -510,10 +541,13 @@ def ladder(dr):
     y_ra1 = Y_RA1 + R_W / 2
     dr.vline("Metal1", X_VH_JOG, y_ra1, (vh[1] + vh[3]) / 2, 0.3)
     dr.hline("Metal1", X_VH_JOG, x_left1 + 0.15, y_ra1, 0.3)
-    # VDDQ: a Metal5 line from the pull-up leg's bus down past the rows to XRA1's right head.
+    # VDDQ: a Metal5 line from the pull-up row's VDDQ strip through the pull-up leg's bus, down past the pull-down
+    # legs' N-well isolator (its outer strip tied on) and the rows to XRA1's right head.
     x_head = X_RA + 0.28
     dr.via(X_VDDQ, -pl.Y_BUS, "Metal5", "TopMetal1")
-    dr.vline("Metal5", X_VDDQ, -pl.Y_BUS, Y_VDDQ_RUN, 0.6)
+    for y in (Y_TIE_PU + TAP / 2, pl.Y_ISO_OUT + TAP / 2):
+        dr.via(X_VDDQ, y, "Metal1", "Metal5")
+    dr.vline("Metal5", X_VDDQ, Y_TIE_PU + TAP / 2, Y_VDDQ_RUN, 0.6)
     dr.hline("Metal5", X_VDDQ, x_head, Y_VDDQ_RUN, 0.6)
     dr.vline("Metal5", x_head, Y_VDDQ_RUN, Y_RA1 + 1.0, 0.6)
     dr.via(x_head, Y_RA1 + 1.0, "Metal1", "Metal5", 1, 3)
@@ -805,7 +839,7 @@ def comparator(dr, controls):
     dr.vline("Metal2", XC, YB + 13.19, Y_LVDD + TAP / 2, 0.2)
     dr.via(XC, Y_LVDD + TAP / 2, "Metal1", "Metal2")
     dr.via(X_VSS, Y_LVSS + TAP / 2, "Metal1", "Metal2")
-    dr.via(X_VSS, pl.Y_TAP_OUT + TAP / 2, "Metal1", "Metal2")
+    dr.via(X_VSS, Y_TIE_PD + TAP / 2, "Metal1", "Metal2")
     dr.vline("Metal2", X_VSS, Y_TIE_BOT + TAP / 2, Y_LVSS + TAP / 2, 0.3)
     dr.via(X_VDD, Y_LVDD + TAP / 2, "Metal1", "Metal2")
     dr.via(X_VDD, Y_VDD_TAP + TAP / 2, "Metal1", "Metal2")
