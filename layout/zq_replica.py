@@ -93,8 +93,10 @@ header uses: Metal1 1 mA/um, Metal2 to Metal4 2 mA/um (Metal5 is the same thin m
   (0.3 and 0.6 um, 0.6 and 1.2 mA) are far inside. The sense lines (ZQ, ZM, VH, VL, A, B, INP, INN) carry no DC.
 
 Measured (signoff run signoff/zq_replica.toml, the whole configuration, 2026-12-21, two cores, on this script's
-drawing with the double rings; the net figures from its extraction, build/signoff/zq_replica/netlists/zq_replica.spice;
-design note "zq_replica: the replica's layout", last section, with the figures before the rings):
+drawing with the double rings; the net figures from its extraction,
+build/signoff/zq_replica/netlists/zq_replica.spice; the figures before the rings in the design note "zq_replica: the
+replica's layout, what its first runs of the kit's checks found, and what the drawn legs add", section "The double
+rings"):
   DRC: no violation in the kit's KLayout decks (sign-off's front, back and extra runs, latch-up rules included).
   LVS: 151 devices and 18 ports match (the legs' fingers and the rest as drawn, sizes within 1 %).
   Area: 6014.3 um^2 (the bounding box, about 88.0 x 68.4 um; the input MIMs' bottom plate sets its right edge).

@@ -170,6 +170,6 @@ s at tt / slow / fast and 24 to 32 s a mismatch sample (before: 31.8 / 37.0 / 32
 - The ZQ replica's legs are the array's legs (the same FETs and the 1.3 um gap between the X head and the guard
   ring, where the array has its inner isolator), but the replica draws no isolator rings: its gate rows sit right
   under and over the legs' guard rings and use their outer strips as their VSS / VDDQ rails, and XPDZ is tied to the
-  ZQ pad. Double rings there (item 5) need those rows redrawn with rails of their own; left open (signoff/pending:
-  zqrep-latchup-rings).
+  ZQ pad. Double rings there (item 5) need those rows redrawn with rails of their own; left open here (signoff/pending:
+  zqrep-latchup-rings), and drawn since (design note "zq_replica: the replica's layout, what its first runs of the kit's checks found, and what the drawn legs add", section "The double rings").
 - The lane, the model stage and the rows of signoff/ospod.toml were not rerun on the repaired array.

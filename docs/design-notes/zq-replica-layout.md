@@ -150,3 +150,80 @@ the FETs 1.3 um further from the strap (the gap where the array has its inner is
 ladder and the MIMs moved with the leg's outer tie strip, as the script's levels follow it. The replica draws no
 isolator rings (its gate rows use the legs' outer guard strips as their rails): pending zqrep-latchup-rings. The
 figures of the whole configuration on this drawing are in that note.
+
+## The double rings (2026-12-21)
+
+Why: XPDZ is tied to the ZQ pad, so the replica's output-buffer devices need the double rings of the SG13G2 Layout
+Rules, section 7.2.1, item 5 (an N-well isolator and a P+ isolator between the output buffers and the internal
+circuits, and between the n- and p-channel buffers), as the leg array has them (design note "pod_legs: the leg
+array's layout repairs", section 2). The replica had one guard ring a side (ptap1 round XPDZ and XPDR, ntap1 round
+XPU) and its gate rows sat right under and over the rings, using the rings' outer strips as their VSS (pull-down row)
+and VDDQ (pull-up row) rails; the pull-up row's NWell was the ring's, and the side clusters' VSS strips abutted the
+ring's outer strip. There was no room for an isolator without moving the rows off the rings.
+
+What was drawn (layout/zq_replica.py):
+
+- The rows' own rails, ISO_GAP (0.74 um) outside the isolators. Pull-down row: one ptap1 VSS strip along the whole
+  row (the code inverters, the gates under the legs and the right cluster), tied up to the legs' VSS bus by a
+  Metal5 riser between the legs (x = 0) and to the right edge's VSS line; it replaces the ring's outer strip and
+  the two cluster strips. Pull-up row: an ntap1 VDDQ strip in the row's own NWell, fed by the ladder's VDDQ Metal5
+  line, which now starts there and passes XPU's bus on its way down; the row's NWell lies 1.78 um from the ring's,
+  the P+ isolator between them. The row levels follow pod_legs's Y_ISO_OUT (so a resized leg still moves them).
+- The isolators, with pod_legs's tie_frame at its levels (Y_ISO_IN, Y_ISO_OUT): an N-well isolator (ntap1, its own
+  NWell and nBuLay) round the pull-down ring (x = -19.3 to 19.3 um), a P+ isolator (ptap1) round XPU's ring (x =
+  -2.3 to 19.3 um); their inner strips lie in the 1.3 um gap that the legs keep between the X head and the guard
+  ring. From the NMOS to the PMOS the order is the rule's figure 7.3 (P+ guard ring, N-well isolator, resistors and
+  straps, P+ isolator, N+ guard ring); toward each gate row a buffer has its guard ring and its isolator.
+- The ties: the N-well isolator's outer strip to VDDQ by a Metal1-Metal5 stack on the ladder's VDDQ line (x = 16.8
+  um), the P+ isolator's two strips to VSS by Metal1-Metal2 vias where the pull-up row's VSS line (x = -0.9 um)
+  crosses them. pod_legs feeds each isolator by Metal5 risers at both ends of the array; here the two lines already
+  pass over the rings, and pod_legs's iso_ring (which puts Metal1-Metal5 stacks on the end columns for its risers)
+  was not used: its stacks at x = 18.9 um would have met BU's Metal2 line at x = 18.8 um. The isolators carry no DC.
+
+Everything below the pull-down legs (the row, the channel, the ladder and the foot switch) moved 3.04 um down; the
+pull-up row moved 3.04 um up inside the block's existing top edge.
+
+Checks. The kit's three DRC decks (front, back and the maximal deck, run by hand as sign-off runs them, then in
+sign-off) found no violation on the first build. The rules that bind here, with their margins: NW.b1 (1.80 um of
+PWell between NWells of different nets: the N-well isolator, VDDQ, to the pull-down row's VDD well 3.58 um), NBL.d
+(2.20 um: 3.58 um), NBL.e (1.00 um from nBuLay to unrelated N+ Activ: the isolator's nBuLay to the row's NMOS 1.79
+um, the pull-up row's VDDQ strip to its NMOS 2.46 um), NBL.f (0.50 um from nBuLay to unrelated P+ Activ: 0.50 um,
+the ISO_GAP, as in pod_legs). The kit's LVS takes tap cells as wires, so an isolator tied to nothing, or a row rail
+drawn on a guard strip, would still match: tests/test_zq_replica_layout.py builds the GDS and probes the nets of the
+isolators, the rows' rails and the guard rings on the metals (VDDQ, VSS, VDD from the port texts), and that each
+row's rail, its side's isolator and guard ring are separate Activ shapes and the pull-up row's NWell is not the
+ring's; a copy with the N-well isolator's stack removed fails it (its three points on an unnamed net; by hand). The
+slicer, drawn with this script's helpers, is unchanged (an XOR of its GDS against main's is empty).
+
+`signoff run -j 2 signoff/zq_replica.toml`, the whole configuration, once on main's drawing (commit 7401d50, before)
+and once on this one (after), 2026-12-21, two cores each, other work on the machine: SIGNOFF PASS both, DRC no
+violation, LVS 151 devices and 18 ports both, the fault zq_ladder_decimal caught both (zqrep_pu_0p5 181.2 ohm at tt).
+
+| | before | after |
+|---|---|---|
+| area | 5746.9 um^2 (88.0 x 65.3 um) | 6014.3 um^2 (88.0 x 68.4 um) |
+| wiring | 404.5 fF, 1643 resistors | 427.5 fF, 1570 resistors |
+| X nodes' wiring, XPDZ / XPDR / XPU | 24.4 / 24.0 / 30.6 fF | 26.5 / 26.1 / 32.7 fF |
+| zqrep_pd_0p5 (216-264 ohm), tt / slow / fast | 243.99 / 239.87 / 248.78 (codes 5 / 11 / 2) | 243.99 / 239.87 / 248.78 (5 / 11 / 2) |
+| zqrep_pu_0p5 (216-264 ohm) | 239.70 / 232.99 / 253.90 (6 / 12 / 2) | 239.67 / 232.96 / 253.82 (6 / 12 / 2) |
+| zqrep_off_current (at most 5 uA) | 0.0038 / 0.0067 / 0.0090 | 0.0038 / 0.0067 / 0.0090 |
+| zqrep_pd_0p5_mismatch, mean -/+ 3 sigma at tt | 240.32 to 248.47 | 240.07 to 246.79 |
+| zqrep_pu_0p5_mismatch | 227.75 to 255.02 | 238.78 to 241.44 |
+
+(The per-net figures summed from the two extracted netlists by a scratch script.) The wiring grew on VDDQ (42.6 ->
+61.1 fF) and VSS (222.1 -> 235.9 fF), the new strips' and the longer gate stubs' share, and on each leg's X node by
+2.1 fF, the X sheet over the inner isolator strip: the replica's X nodes now carry about what the array's do (26.0
+fF pull-down, 32.6 fF pull-up, after its repairs). The corner rows did not move by more than 0.08 ohm. The pull-up's
+mismatch band narrowed because the two samples (5 and 7) that ended at pull-up code 5 (252.0 and 253.4 ohm) now end
+at code 6 with the other fourteen. That is not read as an effect of the rings: the per-sample figures moved at
+unchanged codes too (sample 1's pull-down at code 5, 247.8 -> 242.1 ohm), and the extraction lists its devices in
+another order (Magic's numbering: X1 is another device in the two netlists), so the fixed seeds' draws most likely
+fall on other devices; how sign-off assigns the draws to devices was not read. The bench's spec check took 351 s
+before and 360 s after on two cores.
+
+The plot docs/plots/layout_zq_replica.png was made by layout/plot_layout.py (the zq_replica line of `make
+layout-plot`, run alone so that the other blocks' plots stay as they were) from the GDS that `make layout` wrote at
+commit b28c1c6; its shapes are the signed-off GDS's (an XOR of the two is empty).
+
+Not done here: the comparator's thresholds (the bench ron) and the wire-resistance solve were not rerun on this
+drawing; signoff/ospod.toml (which simulates zq_replica from its schematic) was not run.
