@@ -226,4 +226,5 @@ layout-plot`, run alone so that the other blocks' plots stay as they were) from 
 commit b28c1c6; its shapes are the signed-off GDS's (an XOR of the two is empty).
 
 Not done here: the comparator's thresholds (the bench ron) and the wire-resistance solve were not rerun on this
-drawing; signoff/ospod.toml (which simulates zq_replica from its schematic) was not run.
+drawing; signoff/ospod.toml, whose benches simulate the drawn zq_replica's extraction (the model's replica tables,
+the lane's ZQ step, idle), was not run on it.
