@@ -1,23 +1,29 @@
 """Sign-off bench `predrv` of signoff/pod_predrv.toml: the pre-driver pod_predrv driving the leg array pod_legs,
-seven legs of each side at the calibrated codes, into 25 ohm to VDDQ/2.
+seven legs of each side at the calibrated codes, through the pin's pad pad_esd into 25 ohm to VDDQ/2.
 
     python -m ospod.predrv [--corner tt] [--out FOLDER] [--codes PUCAL,PDCAL]
         prints slew_rise_v_per_ns, slew_fall_v_per_ns, dcd_ps, shoot_through_pct and more (sign-off: predrv.*)
 
-One deck at the corner in force (under signoff the extracted pre-driver and the extracted array from
-$SIGNOFF_NETLIST; by hand the schematics circuits/pod_predrv.sp and pod_legs.sp):
+One deck at the corner in force (under signoff the extracted pre-driver, the extracted array and the pad's own
+extraction from $SIGNOFF_NETLIST; by hand the schematics circuits/pod_predrv.sp, pod_legs.sp and pad_esd.sp):
 - the data input D of pod_predrv is driven by the kit cell sg13g2_buf_2 (its input an ideal 50 ps ramp);
 - every PUEN and PDEN high; the codes PUCAL, PDCAL on eight code sources;
 - the array's VDDQ and VSS on sources of their own (VQL, VSL), so that their currents are the pull-up and the
   pull-down legs' currents (the pre-driver's own VDDQ and ground are apart);
-- DQ (the strap's pad end) into RL = 25 ohm to VTT = VDDQ/2. The pad (pad_esd) is not in the bench: the row holds
-  drawn blocks only.
+- the pad pad_esd as the lane and the bench slew of signoff/ospod.toml (benches/slew_7leg.sp) hold it: the array's
+  DQ (the strap's pad end) lands on the pad's PAD, the receivers' branch RX is left open (no receiver in this
+  bench; its rppd and small diodes hang on PAD), the pad's ESD diodes on the pre-driver's VDDQ and on ground, not on
+  VQL and VSL, so that IPU and IPD stay the legs' own currents (the current that charges the pad's capacitance
+  goes through the legs and is in them);
+- PAD (node DQ) into RL = 25 ohm to VTT = VDDQ/2: the rows' "pad" is this node.
 
 The calibrated code: the logic's four-try search (MSB first, a bit kept while the resistance is above the target;
 ospod_zq_cal's order), run in the deck on the drawn array's seven legs of each side, DQ held at 0.5 VDDQ by a bench
 source through RF = 1 mohm, against 240 / 7 ohm (seven legs of 240 ohm: what the ZQ calibration aims each leg at).
 ZQ's own route (the replica's codes found by the logic on the model) is the bench slew of signoff/ospod.toml; it
-needs the replica and the pad, which this configuration, holding the pre-driver and the array alone, leaves out.
+needs the replica, which this configuration, holding the pre-driver, the array and the pad, leaves out. The pad's
+diodes sit on the bench's VDDQ and ground, so that the search's leg currents (through VQL and VSL) hold none of
+their leakage (nA, against the mA of seven legs).
 --codes gives the codes by hand instead (a design tool).
 
 Then RF is opened (1e12 ohm) and a transient runs: D low, one rising edge at 1.0 ns and one falling edge two UI
@@ -46,7 +52,7 @@ import numpy as np
 from . import measure, spice
 from .char import ports, run_deck
 
-CELLS = ["pod_predrv", "pod_legs", "pod_leg_pu", "pod_leg_pd", "sg13g2_buf_2"]
+CELLS = ["pod_predrv", "pod_legs", "pod_leg_pu", "pod_leg_pd", "pad_esd", "sg13g2_buf_2"]
 LEGS = 7
 CAL_BITS = 4
 UI_S = 1.0 / 1.2e9              # one unit interval at 1.2 Gb/s
@@ -72,12 +78,13 @@ def output_nets():
 
 
 def check_ports():
-    """The two cells' ports as this bench connects them."""
+    """The three cells' ports as this bench connects them."""
     want_pre = (["D"] + [f"PUEN{k}" for k in range(LEGS)] + [f"PDEN{k}" for k in range(LEGS)]
                 + [f"PUCAL{i}" for i in range(CAL_BITS)] + [f"PDCAL{i}" for i in range(CAL_BITS)]
                 + output_nets() + ["VDD", "VDDQ", "VSS"])
     want_legs = ["DQ"] + output_nets() + ["VDDQ", "VSS"]
-    for cell, want in (("pod_predrv", want_pre), ("pod_legs", want_legs)):
+    want_pad = ["PAD", "RX", "VDDQ", "VSS"]
+    for cell, want in (("pod_predrv", want_pre), ("pod_legs", want_legs), ("pad_esd", want_pad)):
         got = [name.upper() for name in ports(cell)]
         if got != want:
             raise PredrvError(f"{cell}'s ports are {' '.join(got[:6])} ... ({len(got)}), not the {len(want)} this bench drives")
@@ -118,6 +125,7 @@ def body(codes=None):
     cal = " ".join(f"{side}CAL{i}" for side in ("PU", "PD") for i in range(CAL_BITS))
     lines.append(f"XPRE D {enables} {cal} {gates} VDD VDDQ 0 pod_predrv")
     lines.append(f"XLEGS DQ {gates} VQL VSL pod_legs")
+    lines.append("XPAD DQ RX VDDQ 0 pad_esd")
     lines += ["RL DQ VTT 25", "VF F 0 {vddq/2}", "RF F DQ 1e-3", ".csparam vq={vddq}", ".csparam vg={vdd}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               # every control vector made before the first analysis (in the constants' plot, seen from every plot)

@@ -86,6 +86,11 @@ def test_body_searches_both_sides_and_loads_dq():
     assert text.count("foreach bit 8 4 2 1") == 2
     assert "RL DQ VTT 25" in text and "sg13g2_buf_2" in text
     assert " pod_predrv" in text and " pod_legs" in text
+    # the pad between the array's DQ and the load: PAD on DQ, RX open, its diodes off the legs' own supplies
+    pads = [line.split() for line in text.splitlines() if line.split()[-1:] == ["pad_esd"]]
+    assert pads == [["XPAD", "DQ", "RX", "VDDQ", "0", "pad_esd"]]
+    assert sum(" RX " in f" {line} " for line in text.splitlines()) == 1
+    assert "pad_esd" in predrv.CELLS
     assert "alter rf = 1e12" in text
     given = predrv.body((6, 5))
     assert "foreach" not in given and "let code_pu = 6" in given and "let code_pd = 5" in given

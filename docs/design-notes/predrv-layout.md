@@ -214,9 +214,8 @@ turn-on. The lane's write eye will see these slower edges; the lane and model be
 ## Pending
 - predrv-break-before-make: not built (above).
 - The lane and the model stage on the drawn pre-driver: not run here (the lead runs them after the join).
-- predrv-pad: the bench predrv holds no pad (pad_esd is not drawn; a row of this configuration holds drawn
-  blocks only); signoff/ospod.toml's slew rows hold the pad's schematic in front of the drawn pre-driver and
-  array.
+- predrv-pad: the bench predrv held no pad (pad_esd was not drawn; a row of this configuration holds drawn
+  blocks only). Done: the last section, "The bench predrv with the drawn pad".
 
 ## Shoot-through at fast on the repaired leg array (2026-12-21, after the join)
 
@@ -267,4 +266,39 @@ Every row met: the shoot-through by 0.2 % at fast, for 0.9 V/ns less rising slew
 and twice the duty distortion (15.6 ps at tt, 9 ps under the row). The pending row is removed. Still not built:
 break-before-make (pending, predrv-break-before-make): what overlap is left is held by timing and sizing, which a
 corner outside the locked three, or a split supply, may undo (the split-supply runs are from before this change).
+
+## The bench predrv with the drawn pad (2026-12-21, branch predrv-pad)
+
+**What changed.** signoff/pod_predrv.toml lists pad_esd as a cell with the project's own extraction
+(`extracted = "build/pex/pad_esd.spice"`, as signoff/pad_esd.toml and signoff/ospod.toml list it), and the bench
+predrv (ospod/predrv.py) puts it between the array's DQ and the 25 ohm to VDDQ/2, as the lane's write deck and
+benches/slew_7leg.sp hold it: the array's strap on the pad's PAD, the load on PAD (where the rows read the pad's
+voltage), the receivers' branch RX open. The pad's ESD diodes sit on the bench's VDDQ and ground, not on the
+array's own sources VQL and VSL, so that the two leg currents that the shoot-through row integrates stay the legs'
+own. Before, the load sat on the array's DQ alone, without the pad's 137.5 fF (tt, the row pad_capacitance).
+
+**Run.** `signoff run -j 2 signoff/pod_predrv.toml`, whole, by hand (5.7 minutes wall, 8.1 CPU-minutes, the
+machine shared with other work at a load of 13 to 19): **SIGNOFF PASS**: lock, drc, lvs and pex on the three
+drawn cells (pad_esd: 5 devices and 4 ports match, 189.2 fF of wiring), the five rows at tt, slow and fast, and the
+fault pod_predrv_outputs_sorted caught by lvs. The bench's codes are the same as without the pad (PU / PD 6 / 5,
+11 / 11, 2 / 2). As a control, the three signed-off decks with only the pad's instance line removed (a scratch run,
+not a sign-off bench) gave run CI 750fa48's figures to the last digit printed, so the differences below are the
+pad's alone. tt / slow / fast:
+
+| figure | without the pad (run CI 750fa48) | with the drawn pad | row |
+|---|---|---|---|
+| shoot-through, rising edge (the row's worst) | 1.489 / 1.247 / 1.794 % | 1.554 / 1.290 / 1.845 % | <= 2 % |
+| shoot-through, falling edge | 1.254 / 1.027 / 1.597 % | 1.309 / 1.061 / 1.652 % | <= 2 % |
+| slew rising | 5.93 / 3.41 / 11.49 V/ns | 5.87 / 3.43 / 10.98 V/ns | >= 2.5 V/ns |
+| slew falling | 6.28 / 2.95 / 10.74 V/ns | 5.93 / 2.86 / 10.04 V/ns | >= 2.5 V/ns |
+| duty distortion | 15.6 / 10.7 / 10.3 ps | 15.2 / 9.9 / 10.3 ps | <= 25 ps |
+| D to pad, rise / fall (ps) | 432 / 447, 617 / 628, 313 / 324 | 435 / 450, 622 / 631, 316 / 326 | - |
+
+Every row met. The pad costs the edges up to 6.5 % of their slew (the falling edge at fast) and 2 to 4 ps of
+delay; the slowest row, the falling slew at slow, keeps 14 % of margin (2.86 V/ns; 18 % before). The shoot-through
+rises by 0.03 to 0.07 points on both edges and keeps 0.155 points at fast (1.845 %), the least margin of any row
+(its overlap's peak current moved little: 1.94 -> 1.95 mA at tt, 3.57 -> 3.44 mA at fast); why it rises was not
+analysed by a run of its own, nor why the rising slew at slow moves the other way (+0.6 %). No design change was
+made. The bench took 120 to 156 CPU-s a corner with the pad and 111 to 114 for the control without it, at
+different loads of the shared machine, so the pad's own cost in CPU is not separated.
 
