@@ -117,7 +117,7 @@ The drawn pre-driver (one shared data and enable stack a leg, its code outputs p
 judged alone with the drawn leg array as its load by `signoff/pod_predrv.toml` in {{run}}: DRC, LVS, extraction
 (capacitance), and the bench predrv: seven legs at the code found against 240/7 ohm into 25 ohm to VDDQ/2, the data
 from a kit cell (slew, duty distortion, shoot-through). Break-before-make is not built (pending,
-predrv-break-before-make); the bench holds no pad (pending, predrv-pad).
+predrv-break-before-make); the drawn pad (pad_esd, its own extraction) sits between the array and the load, its receivers' branch open.
 
 {{pod_predrv}}
 
