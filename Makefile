@@ -86,6 +86,16 @@ wrlvl-switch: setup
 gate-retimer: setup
 	$(PY) -m ospod.gate_retimer --corner $(CORNER) --jobs $(or $(JOBS),2) --out build/gate_retimer/$(CORNER)
 
+# The lane's read deck with the strobe gate from the retimer at one corner (ospod.lane_gate; a run by hand, a longer
+# sweep, not a CI bench): the DRAM sends BL8 read bursts with their preamble and postamble and parks the strobe
+# between them; dqs_gate, div_rn and the receiver's enable from kit flops on clk300 where ospod_gate places them for
+# the corner's trained gate (ospod.rtl's twin on tests/cases/model_CORNER.json), the retimer making GATE into dqs_rx;
+# the codes the logic finds on that model. One ngspice run (about 30 CPU minutes at tt). Results:
+# build/lane-gate/CORNER/results.md; the target fails when a judged figure fails.
+.PHONY: lane-gate
+lane-gate: setup
+	mkdir -p build/lane-gate/$(CORNER); set -o pipefail; $(PY) -m ospod.lane_gate --corner $(CORNER) --out build/lane-gate/$(CORNER) | tee build/lane-gate/$(CORNER)/run.txt
+
 # The RTL through Verilator's lint with every warning on (verilator --lint-only -Wall, top ospod_byte): clean, or the
 # target fails (tests/test_lint.py runs the same; a machine without verilator fails it).
 .PHONY: lint

@@ -21,3 +21,13 @@ Cpin PIN VSS 1.4p
 Ron  SRC PIN 40
 Cpin PIN VSS 1.4p
 .ends dram_drive
+
+* dram_drive_oe PIN SRC OE VSS : read with the DRAM's output enable (the lane's burst deck, ospod.lane_gate): the
+*                          same 40 ohm from SRC while OE is at 1 V, no drive at 0 V (the DRAM's driver off: the
+*                          pin is left to the controller's ODT, as between read bursts), a conductance of
+*                          V(OE)/40 ohm between (the bench's enable ramp). A behavioural conductance of the bench
+*                          model (another chip's driver), not a block of the IP; and the pin capacitance.
+.subckt dram_drive_oe PIN SRC OE VSS
+Bon  PIN SRC I=V(OE,VSS)*V(PIN,SRC)/40
+Cpin PIN VSS 1.4p
+.ends dram_drive_oe

@@ -183,6 +183,84 @@ class Plan:
         return t0, t0 + self.energy_periods * prbs.PERIOD * UI
 
 
+def _levels(initial, changes, edge):
+    """PWL corners of a wave that starts at `initial` and changes to each (time, level) of `changes` (sorted, edges
+    centred on the times, `edge` s long); a change to the level already held adds no corner."""
+    times, levels = [0.0], [initial]
+    for t, level in changes:
+        if level != levels[-1]:
+            times += [t - edge / 2, t + edge / 2]
+            levels += [levels[-1], level]
+    return times, levels
+
+
+@dataclasses.dataclass(frozen=True)
+class Bursts:
+    """The read deck's burst variant (read_deck's bursts; ospod.lane_gate builds it). The DRAM sends read bursts as a
+    DDR4 DRAM drives them: its drivers off (the pins left to the controller's ODT, both strobe pins parked at VDDQ
+    with no differential) until each burst's preamble, which starts one tCK before the first rising strobe edge with
+    the strobe driven low (DQS_T low, DQS_C high); `length` bits (BL8) edge-aligned with the strobe (rising at the
+    even bits); the strobe's last falling edge at bit length - 1, then the postamble (the strobe low to the end of
+    that bit, 0.5 tCK); then the drivers off again. DQ is driven from the preamble to the postamble's end, at 1
+    outside the burst's bits (the level the ODT parks it at).
+
+    first_s: each burst's first rising strobe edge at the DRAM's source (s, its 50 % point), sorted; bits: {dq: one
+    sequence of `length` bits a burst}; logic: the deck lines that make the nets en_rx (dqs_rx's EN), gate_rx (its
+    GATE), rn_r (the read dividers' RN) and hold the gate-training sampler on dqsu (the read deck's own sampler and
+    RN tie are left out); probes: the waveforms the burst judge reads beyond read_probes(); leaves: the circuits the
+    logic lines use; start_bit: the DQ pins' level at the operating point (parked high: 1); oe_edge, edge: the
+    enable's ramps and the sources' edges (s)."""
+
+    first_s: tuple
+    bits: dict
+    logic: tuple = ()
+    probes: tuple = ()
+    leaves: tuple = ()
+    length: int = 8
+    start_bit: int = 1
+    oe_edge: float = 200e-12
+    edge: float = 100e-12
+
+    def __post_init__(self):
+        first = list(self.first_s)
+        if not first or first != sorted(first) or first[0] < TCK + self.oe_edge:
+            raise ValueError(f"Bursts: the first edges must be sorted and each preamble inside the run, got {first}")
+        if self.length < 2 or self.length % 2:
+            raise ValueError(f"Bursts: length must be even and at least 2, got {self.length}")
+        for a, b in zip(first, first[1:]):
+            if b - TCK - (a + self.length * UI) < 2 * self.oe_edge:
+                raise ValueError(f"Bursts: the bursts at {a * 1e9:.3f} and {b * 1e9:.3f} ns leave no gap between them")
+        if set(self.bits) != set(SEEDS) or any(len(self.bits[dq]) != len(first) for dq in SEEDS):
+            raise ValueError(f"Bursts: bits must give {', '.join(SEEDS)} one burst each of the {len(first)} bursts")
+        for dq in SEEDS:
+            for burst in self.bits[dq]:
+                if len(burst) != self.length or any(b not in (0, 1) for b in burst):
+                    raise ValueError(f"Bursts: {dq}'s burst {list(burst)} is not {self.length} bits of 0 and 1")
+
+    def windows(self):
+        """Each burst's (preamble start, first rising edge, last falling edge, postamble end) at the source (s)."""
+        return [(f - TCK, f, f + (self.length - 1) * UI, f + self.length * UI) for f in self.first_s]
+
+    def enable(self):
+        """The DRAM drivers' output enable (0 off, 1 V on): on from each preamble's start to its postamble's end."""
+        changes = [change for pre, _, _, post in self.windows() for change in ((pre, 1.0), (post, 0.0))]
+        return _levels(0.0, changes, self.oe_edge)
+
+    def source(self, pin, vddq):
+        """A pin's DRAM source (dqs_t, dqs_c or a DQ of SEEDS): the strobe high over each even bit of a burst and
+        low elsewhere (DQS_C its complement), a DQ at each burst's bits and high (1) elsewhere."""
+        changes = []
+        for n, f in enumerate(self.first_s):
+            for k in range(self.length):
+                if pin in ("dqs_t", "dqs_c"):
+                    bit = int(k % 2 == 0) if pin == "dqs_t" else int(k % 2 == 1)
+                else:
+                    bit = int(self.bits[pin][n][k])
+                changes.append((f + k * UI, vddq * bit))
+            changes.append((f + self.length * UI, vddq * (pin != "dqs_t")))
+        return _levels(vddq * (pin != "dqs_t"), changes, self.edge)
+
+
 def corner_table():
     """(corner name, VDD, VDDQ) in force: sign-off's $SIGNOFF_VDD and $SIGNOFF_VDDQ under signoff, else the
     corner's vdd and params.vddq in the locked limits file. Nothing is filled in: a corner that the limits file
@@ -441,12 +519,17 @@ def slicer_start(dq, bit, vdd):
     return entries
 
 
-def read_deck(folder, plan, codes, start_bits=None):
+def read_deck(folder, plan, codes, start_bits=None, bursts=None):
     """The read direction: returns (deck text, {dq: bits launched by the DRAM}, probes). start_bits: {dq: the bit the
     DRAM drives at the operating point}, for a bench that swaps the DRAM's sources (ospod.char.pulse); by default
-    each DQ's first PRBS bit."""
+    each DQ's first PRBS bit. bursts (a Bursts, ospod.lane_gate's deck): the DRAM sends read bursts instead of a
+    continuous stream, and the receiver's enable, the strobe gate and the read dividers' reset come from the logic
+    lines it holds instead of tie cells (Bursts); the bits returned are then {dq: [a burst's bits, ...]}. Without
+    it the deck is the one it always was."""
     corner, vdd, vddq = corner_table()
     leaves = READ_LEAVES if plan.odt == "predrv" else [leaf for leaf in READ_LEAVES if leaf != "pod_predrv"]
+    if bursts is not None:
+        leaves = leaves + [leaf for leaf in bursts.leaves if leaf not in leaves]
     lines = [f"* ospod lane, read, corner {corner}, ODT {plan.odt}", *includes(folder, leaves)]
     lines += [f"Vdd_rx vdd_rx 0 {vdd:g}", f"Vddq_rx vddq_rx 0 {vddq:g}",
               "Ibias_rx vdd_rx ibias_rx 50u", "Ibias_dly vdd_rx ibias_dly 50u"]   # the bench's bias currents
@@ -457,12 +540,21 @@ def read_deck(folder, plan, codes, start_bits=None):
     # while the strobe is low, so a strobe high at the start left the latch's state to the solver (two solutions:
     # the operating point failed at tt and fast in run CI cb38ce1, design note "dqs_rx: a strobe gate that cuts no runt pulse").
     strobe = np.concatenate([[False], np.arange(plan.bits) % 2 == 0])
+    if bursts is not None:
+        # the burst deck's DRAM: its drivers' output enable (Bursts.enable) and each pin's source (Bursts.source)
+        lines.append(pwl("Vdram_oe", "dram_oe", *bursts.enable()))
+        sent = {dq: [list(b) for b in bursts.bits[dq]] for dq in SEEDS}
     for pin, bits in (("dqs_t", strobe.astype(int)), ("dqs_c", 1 - strobe.astype(int)), *((dq, None) for dq in SEEDS)):
         first = T0 - UI if pin.startswith("dqs") else T0              # the strobe's bit 0 is the preamble's last UI
-        if bits is None:
-            bits = sent[pin] = prbs.prbs7(plan.bits, SEEDS[pin])
-        times, levels = nrz(bits, first, UI, vddq, edge=100e-12)
-        lines += [pwl(f"Vsrc_{pin}", f"src_{pin}", times, levels), f"Xdram_{pin} {pin}_dram src_{pin} 0 dram_drive",
+        if bursts is not None:
+            times, levels = bursts.source(pin, vddq)
+            dram = f"Xdram_{pin} {pin}_dram src_{pin} dram_oe 0 dram_drive_oe"
+        else:
+            if bits is None:
+                bits = sent[pin] = prbs.prbs7(plan.bits, SEEDS[pin])
+            times, levels = nrz(bits, first, UI, vddq, edge=100e-12)
+            dram = f"Xdram_{pin} {pin}_dram src_{pin} 0 dram_drive"
+        lines += [pwl(f"Vsrc_{pin}", f"src_{pin}", times, levels), dram,
                   f"Xch_{pin} {pin}_dram {pin}_pad 0 channel", f"Xpad_{pin} {pin}_pad {pin}_rx vddq_rx 0 pad_esd"]
         # the ODT legs on PAD with the channel; the receivers (dqs_rx, the slicers) on RX, behind pad_esd's
         # secondary protection
@@ -477,8 +569,11 @@ def read_deck(folder, plan, codes, start_bits=None):
         raise ValueError(f"dly = {codes.dly} does not fit dqs_dly's {width} DLY pins")
     # the receiver on (EN) and the strobe gate open (GATE) for the whole read; DQSU, the ungated output, into the
     # gate-training sampler's kit flip-flop (its clock held low: the read deck runs no gate training)
+    # (the burst deck: EN, GATE from the logic lines of Bursts, nets en_rx and gate_rx)
     rx_pins = {"DQS_T": "dqs_t_rx", "DQS_C": "dqs_c_rx", "IBIAS": "ibias_rx", "EN": "vdd_rx", "GATE": "vdd_rx",
                "DQSR": "dqsr", "DQSU": "dqsu", "VDD": "vdd_rx", "VSS": "0"}
+    if bursts is not None:
+        rx_pins |= {"EN": "en_rx", "GATE": "gate_rx"}
     dly_pins = {"IN": "dqsr", "OUT": "dqsd", "OUTB": "dqsdb", "IBIAS": "ibias_dly", "VDD": "vdd_rx", "VSS": "0"}
     dly_pins |= {f"DLY{i}": tie for i, tie in enumerate(ties(codes.dly, width, "vdd_rx"))}
     vref_pins = {"VREF": "vref", "EN": "vdd_rx", "VDDQ": "vddq_rx", "VSS": "0"}     # the DAC on (mission)
@@ -486,6 +581,9 @@ def read_deck(folder, plan, codes, start_bits=None):
     # the read dividers' reset RN (the logic's div_rn) tied high by a kit tie cell: the deck holds the strobe running
     # from its operating point with the gate open, so their phase is free as before and the bits' alignment finds it
     # (the reset's hold and release: benches/clkdiv2_rst.sp)
+    # the burst deck: the sampler (in gate_retimer) and RN (rn_r, the logic's div_rn register) are Bursts.logic's
+    own = ["Xgs gs_q 0 dqsu vdd_rx vdd_rx 0 sg13g2_dfrbpq_1", "Cw_dqsu dqsu 0 5f", "Cw_gs_q gs_q 0 5f",
+           "Xhi_rn rn_r vdd_rx 0 sg13g2_tiehi", "Cw_rn_r rn_r 0 4f"]    # estimated: the tie to the two dividers
     div = lambda name, ck, ckb, q, qb: instance(name, "clkdiv2", {"CK": ck, "CKB": ckb, "RN": "rn_r", "Q": q,  # noqa: E731
                                                                   "QB": qb, "VDD": "vdd_rx", "VSS": "0"})
     lines += [instance("dqsrx", "dqs_rx", rx_pins), instance("dqsdly", "dqs_dly", dly_pins),
@@ -498,13 +596,12 @@ def read_deck(folder, plan, codes, start_bits=None):
               # low; their D pins load DQSD as in the byte, and each Q its synchroniser's input (about 5 fF).
               *(f"Xpd{k} pd{k}_q 0 dqsd vdd_rx vdd_rx 0 sg13g2_dfrbpq_1" for k in range(4)),
               *(f"Cw_pd{k}_q pd{k}_q 0 5f" for k in range(4)),
-              "Xgs gs_q 0 dqsu vdd_rx vdd_rx 0 sg13g2_dfrbpq_1", "Cw_dqsu dqsu 0 5f", "Cw_gs_q gs_q 0 5f",
-              "Xhi_rn rn_r vdd_rx 0 sg13g2_tiehi", "Cw_rn_r rn_r 0 4f",    # estimated: the tie to the two dividers
+              *(own if bursts is None else ["Cw_dqsu dqsu 0 5f", *bursts.logic]),
               div("div_r", "dqsdb", "dqsd", "clk300r", "clk300rb"),
               div("div_f", "dqsd", "dqsdb", "clk300f", "clk300fb"),
               # estimated: each 300 MHz clock runs about 50 um past the two des2 of its phase; the complements are stubs
               "Cw_clk300r clk300r 0 10f", "Cw_clk300f clk300f 0 10f", "Cw_clk300rb clk300rb 0 2f", "Cw_clk300fb clk300fb 0 2f"]
-    probes = read_probes()
+    probes = read_probes() + ([] if bursts is None else [p for p in bursts.probes if p not in read_probes()])
     for dq in SEEDS:
         for phase, clk in (("r", "dqsd"), ("f", "dqsdb")):
             s, sb, q0, q1 = (f"{n}_{dq}_{phase}" for n in ("s", "sb", "q0", "q1"))
@@ -515,7 +612,8 @@ def read_deck(folder, plan, codes, start_bits=None):
                       # estimated: slicer Q to its des2 (about 20 um), QB a stub, the des2 outputs to the receive
                       # gearbox's flip-flops (about 25 um and the flop's input)
                       f"Cw_{s} {s} 0 4f", f"Cw_{sb} {sb} 0 1f", f"Cw_{q0} {q0} 0 8f", f"Cw_{q1} {q1} 0 8f"]
-    start_bits = {dq: int(sent[dq][0]) for dq in SEEDS} if start_bits is None else start_bits
+    if start_bits is None:
+        start_bits = {dq: int(sent[dq][0]) for dq in SEEDS} if bursts is None else {dq: bursts.start_bit for dq in SEEDS}
     if sorted(start_bits) != sorted(SEEDS):
         raise ValueError(f"read deck: start bits given for {sorted(start_bits)}, the deck's DQ are {sorted(SEEDS)}")
     lines.append(".ic " + " ".join(entry for dq in SEEDS for entry in slicer_start(dq, start_bits[dq], vdd)))

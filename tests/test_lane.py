@@ -774,3 +774,24 @@ def test_write_energy_estimates_follow_the_per_ui_energies():
     random, dbi = lane.write_energy_estimates(fit, 1e-12, stats)
     assert random == pytest.approx(2e-12 + 8e-12 * 0.5 + 1e-12 * 0.5 + 1e-12)
     assert dbi == pytest.approx(2e-12 * 9 / 8 + 8e-12 * 0.4 + 1e-12 * 0.52 + 1e-12)
+
+
+# The default read deck's text at tt with CODES (the folder and the checkout's root replaced by <FOLDER> and <ROOT>),
+# as ospod.lane built it before the burst variant (lane.Bursts) was added (main at 7401d50), ODT from tie cells and
+# from the whole pre-driver: the variant shares read_deck's code and leaves the default byte for byte.
+DEFAULT_READ_DECK_SHA256 = {"ties": "7cba024423d30a5a0e553921435c5620ae114348d1d309b1c3b988d78303e42b",
+                            "predrv": "ef0966d9b2902cfd48da58680ab7846a5672416fec2e9cb9f51ca928fe820f0e"}
+
+
+@pytest.mark.parametrize("odt", sorted(DEFAULT_READ_DECK_SHA256))
+def test_read_deck_default_unchanged_byte_for_byte(tmp_path, monkeypatch, odt):
+    import hashlib
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDDQ", raising=False)
+    deck, _, _ = lane.read_deck(tmp_path, lane.Plan(odt=odt), CODES)
+    text = deck.replace(str(tmp_path), "<FOLDER>").replace(str(lane.ROOT), "<ROOT>")
+    assert hashlib.sha256(text.encode()).hexdigest() == DEFAULT_READ_DECK_SHA256[odt]
+    assert "dram_drive_oe" not in deck and "gate_retimer" not in deck
