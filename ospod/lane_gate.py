@@ -45,7 +45,7 @@ DIV_RELEASE, DIV_RESET = 1, 4  # ospod_gate: div_rn rises a cycle after dqs_gate
 EN_CYCLE = 1                   # the deck's clk300 edge where the receiver's enable rises
 FIRST_PREAMBLE_S = 8e-9        # the first preamble at the DRAM no sooner than this (the enable and the bias settled)
 PROBES = ("v(dqs_t_rx)", "v(dqs_c_rx)", "v(dqsu)", "v(dqsr)", "v(gate_rx)", "v(gsamp)", "v(rn_r)", "v(en_rx)",
-          "v(dqs_gate)", "v(clk300)")
+          "v(dqs_gate)", "v(clk300)", *(f"v(s_{dq}_{p})" for dq in lane.SEEDS for p in ("r", "f")))
 PULSE_MIN_UI, PULSE_MAX_UI = 0.75, 1.25     # a whole DQSR pulse: its width at VDD/2 within these of a UI ...
 PULSE_PEAK = 0.9                             # ... and its peak at least this of VDD
 SAMPLE_AFTER_S = 0.5e-9        # the sampler's output read this long after GATE's rising edge
@@ -245,16 +245,31 @@ def captures(t, clk, q0, q1, level, start, end):
     return out
 
 
-def best_shift(read, sent, parked=1, span=3):
-    """The shift s (UI, -span..span) at which the bits read best match the pin's bits s UI later (the burst's bits,
-    the parked level before and after it), and its errors: s = 0 is the burst itself."""
-    bus = [parked] * span + list(sent) + [parked] * span
+def best_shift(reads, sents, parked=1, span=3):
+    """The one shift s (UI, -span..span) at which every burst's bits read (reads: a list a burst) best match the pin's
+    bits s UI later (each burst's sent bits with the parked level before and after them), and the errors there summed
+    over the bursts: s = 0 is each burst itself. A diagnosis, not a judged figure."""
     scores = []
     for s in range(-span, span + 1):
-        ref = bus[span + s:span + s + len(read)]
-        scores.append((sum(a != b for a, b in zip(read, ref)) + abs(len(ref) - len(read)), abs(s), s))
+        errors = 0
+        for read, sent in zip(reads, sents):
+            ref = ([parked] * span + list(sent) + [parked] * span)[span + s:span + s + len(read)]
+            errors += sum(a != b for a, b in zip(read, ref)) + abs(len(ref) - len(read))
+        scores.append((errors, abs(s), s))
     errors, _, s = min(scores)
     return s, errors
+
+
+def decisions(t, dqsd, dqsdb, s_r, s_f, level, start, end):
+    """The slicers' decisions in [start, end), in strobe-edge order: the rise slicer's Q (s_r) half a UI after each
+    rising crossing of DQSD, the fall slicer's (s_f) half a UI after each of DQSDB (each slicer's SR latch holds its
+    decision from its clock's rising edge to the next)."""
+    out = []
+    for clk, q in ((dqsd, s_r), (dqsdb, s_f)):
+        when = measure.crossings(t, clk, level, "rise")
+        when = when[(when >= start) & (when < end) & (when + UI / 2 <= t[-1])]
+        out += [(float(w), int(v > level)) for w, v in zip(when, measure.sample(t, q, when + UI / 2))]
+    return [b for _, b in sorted(out)]
 
 
 def judge(wave, bursts, vdd):
@@ -297,8 +312,8 @@ def judge(wave, bursts, vdd):
                "close_after_pins_fall_ps": (g_f[n] - p["falls_s"][-1]) * 1e12,
                "close_after_dqsu_fall_ps": (g_f[n] - last_u) * 1e12,
                "close_before_post_ps": (p["post_s"] - g_f[n]) * 1e12}
-        row["gate_in_preamble"] = p["pre_s"] < g_r[n] < p["rises_s"][0]
-        row["gate_in_postamble"] = p["falls_s"][-1] < g_f[n] < p["post_s"]
+        row["gate_in_preamble"] = bool(p["pre_s"] < g_r[n] < p["rises_s"][0])
+        row["gate_in_postamble"] = bool(p["falls_s"][-1] < g_f[n] < p["post_s"])
         # DQSR's pulses of this burst: rising from the pins' first rising crossing to the postamble's end
         mine = [k for k, (a, _, _) in enumerate(dqsr) if p["rises_s"][0] <= a <= p["post_s"]]
         used.update(mine)
@@ -307,7 +322,7 @@ def judge(wave, bursts, vdd):
         row["dqsr_pulses"] = len(mine)
         row["dqsr_width_ui"] = (min(widths), max(widths)) if widths else (0.0, 0.0)
         row["dqsr_peak_min"] = min(peaks) if peaks else 0.0
-        row["dqsr_whole"] = (len(mine) == BL // 2 and all(PULSE_MIN_UI <= w <= PULSE_MAX_UI for w in widths)
+        row["dqsr_whole"] = bool(len(mine) == BL // 2 and all(PULSE_MIN_UI <= w <= PULSE_MAX_UI for w in widths)
                              and all(pk >= PULSE_PEAK for pk in peaks))
         # the dividers: low (reset) before the burst's first DQSD edge and starting with a rising edge
         dqsd_r = _after(measure.crossings(t, wave["v(dqsd)"], level, "rise"), p["rises_s"][0])
@@ -328,7 +343,7 @@ def judge(wave, bursts, vdd):
         # the sampler: its output after GATE's rising edge
         row["gsamp"] = int(measure.sample(t, wave["v(gsamp)"], np.array([g_r[n] + SAMPLE_AFTER_S]))[0] > level)
         # the bits: every des2 capture of the burst (from its preamble to the next), in capture order
-        row["errors"], row["read"], row["sent"], row["shift"] = {}, {}, {}, {}
+        row["errors"], row["read"], row["sent"], row["decided"] = {}, {}, {}, {}
         for dq in lane.SEEDS:
             caps = []
             for ph in ("r", "f"):
@@ -338,14 +353,20 @@ def judge(wave, bursts, vdd):
             sent = [int(b) for b in bursts.bits[dq][n]]
             errors = sum(a != b for a, b in zip(read, sent)) + abs(len(read) - len(sent))
             row["errors"][dq], row["read"][dq], row["sent"][dq] = errors, read, sent
-            row["shift"][dq] = best_shift(read, sent)
+            row["decided"][dq] = decisions(t, wave["v(dqsd)"], wave["v(dqsdb)"], wave[f"v(s_{dq}_r)"],
+                                           wave[f"v(s_{dq}_f)"], level, starts[n], starts[n + 1])
         rows.append(row)
     outside = [dqsr[k] for k in range(len(dqsr)) if k not in used]
     inside = np.zeros_like(t, dtype=bool)
     for p in pins:
         inside |= (t >= p["rises_s"][0]) & (t <= p["post_s"])
     quiet = wave["v(dqsr)"][~inside]
+    # for the record: the ungated receiver output's pulses outside the bursts (the parked strobe, the release)
+    dqsu_out = [a for a, _, _ in pulses(t, wave["v(dqsu)"], level) if not inside[min(np.searchsorted(t, a), t.size - 1)]]
+    shift = {dq: best_shift([r["read"][dq] for r in rows], [r["sent"][dq] for r in rows]) for dq in lane.SEEDS}
+    decided = {dq: best_shift([r["decided"][dq] for r in rows], [r["sent"][dq] for r in rows]) for dq in lane.SEEDS}
     return {"bursts": rows, "dqsr_outside": len(outside), "dqsr_outside_peak_mv": float(np.max(quiet)) * 1e3,
+            "dqsu_outside": len(dqsu_out), "shift": shift, "decided_shift": decided,
             "errors": sum(sum(r["errors"].values()) for r in rows), "bits": len(rows) * BL * len(lane.SEEDS),
             "all_pass": bool(all(r["gate_in_preamble"] and r["gate_in_postamble"] and r["dqsr_whole"]
                                  and r["div_known_phase"] and r["gsamp"] == 0 and not any(r["errors"].values())
@@ -369,12 +390,12 @@ def table(r):
             f"{r['cpu_s']:.0f} s.\n\n"
             "| burst | GATE rise after preamble start (pins) ps | before first edge: pins / DQSU ps | GATE fall after last "
             "falling edge: pins / DQSU ps | before postamble end (pins) ps | DQSR pulses | width min/max UI | "
-            "dividers | sampler | DQ0 sent / read (errors, best shift) | DQ1 sent / read |\n"
+            "dividers | sampler | DQ0 sent / read (errors) | DQ1 sent / read (errors) |\n"
             "|---|---|---|---|---|---|---|---|---|---|---|\n")
     body = ""
     for b in j["bursts"]:
-        bits = {dq: f"{''.join(map(str, b['sent'][dq]))} / {''.join(map(str, b['read'][dq]))} ({b['errors'][dq]}, "
-                    f"{b['shift'][dq][0]:+d} UI: {b['shift'][dq][1]})" for dq in lane.SEEDS}
+        bits = {dq: f"{''.join(map(str, b['sent'][dq]))} / {''.join(map(str, b['read'][dq]))} ({b['errors'][dq]})"
+                for dq in lane.SEEDS}
         body += (f"| {b['burst']} | {b['open_after_pre_ps']:.1f} | {b['open_before_pins_edge_ps']:.1f} / "
                  f"{b['open_before_dqsu_edge_ps']:.1f} | {b['close_after_pins_fall_ps']:.1f} / "
                  f"{b['close_after_dqsu_fall_ps']:.1f} | {b['close_before_post_ps']:.1f} | {b['dqsr_pulses']} | "
@@ -382,17 +403,48 @@ def table(r):
                  f"{'known phase' if b['div_known_phase'] else 'WRONG'} ({b['div_toggles']['r']}/"
                  f"{b['div_toggles']['f']} edges, reset before: {b['div_reset_before']}) | {b['gsamp']} | "
                  f"{bits['dq0']} | {bits['dq1']} |\n")
-    return head + body
+    tail = ("\nThe bits read against the pins' bits shifted (a diagnosis: the one shift s that fits each DQ's bursts "
+            "best, the errors there; s > 0: the bits read are the pins' s UI later, the parked level after a burst): "
+            + "; ".join(f"{dq} {s:+d} UI, {e} errors" for dq, (s, e) in j["shift"].items())
+            + "; the slicers' decisions at the burst's strobe edges (8 a burst, in edge order) against the same: "
+            + "; ".join(f"{dq} {s:+d} UI, {e} errors" for dq, (s, e) in j["decided_shift"].items())
+            + ". Decisions a burst: " + "; ".join(f"burst {b['burst']} " + ", ".join(
+                f"{dq} {''.join(map(str, b['decided'][dq]))}" for dq in lane.SEEDS) for b in j["bursts"])
+            + f". DQSU (the receiver's ungated output) pulses outside the bursts: {j['dqsu_outside']}.\n")
+    return head + body + tail
 
 
-def run(out, codes, place, codes_from):
-    """Build, run and judge the burst deck at the corner in force; writes out/results.md and results.json."""
+def _plain(value):
+    """json's fallback for numpy's scalars."""
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"not JSON: {value!r}")
+
+
+def _usage(path):
+    """The CPU seconds and peak memory that ospod.spice recorded beside a run (DECK.usage: name = number lines)."""
+    try:
+        pairs = dict(line.split(" = ") for line in path.read_text().splitlines() if line.strip())
+        return {"cpu_s": float(pairs["cpu_s"]), "max_rss_mb": float(pairs["max_rss_mb"])}
+    except (OSError, ValueError, KeyError) as error:
+        raise LaneGateError(f"{path}: no usage record of the run ({error!r})") from None
+
+
+def run(out, codes, place, codes_from, judge_only=False):
+    """Build, run and judge the burst deck at the corner in force; writes out/results.md and results.json.
+    judge_only: judge the run already in out instead (its deck must be the one built now, byte for byte)."""
     out = pathlib.Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     corner, vdd, _ = lane.corner_table()
     plan = schedule(place)
     text, sent, probes, bursts = deck(out, codes, place, plan, burst_bits())
-    path, usage = lane.simulate(out, "read", text)
+    if judge_only:
+        old = out / "read.sp"
+        if not old.is_file() or old.read_text() != text:
+            raise LaneGateError(f"{old}: not the deck built now (or missing): nothing to judge again")
+        path, usage = out / "read.txt", _usage(out / "read.usage")
+    else:
+        path, usage = lane.simulate(out, "read", text)
     wave = measure.read_wrdata(path, probes)
     figures = judge(wave, bursts, vdd)
     cells = ("the schematics of circuits/ (run by hand)" if not os.environ.get("SIGNOFF_NETLIST")
@@ -400,7 +452,7 @@ def run(out, codes, place, codes_from):
     r = {"corner": corner, "codes": {k: getattr(codes, k) for k in ("pdcal", "pucal", "dly", "vref", "odt_legs")},
          "codes_from": codes_from, "placement": place, "schedule": plan, "judge": figures, "cpu_s": usage["cpu_s"],
          "peak_rss_mb": usage.get("max_rss_mb"), "cells": cells}
-    (out / "results.json").write_text(json.dumps(r, indent=1) + "\n")
+    (out / "results.json").write_text(json.dumps(r, indent=1, default=_plain) + "\n")
     (out / "results.md").write_text(table(r))
     return r
 
@@ -410,6 +462,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--out")
     parser.add_argument("--board-ps", type=int, default=0)
+    parser.add_argument("--judge-only", action="store_true",
+                        help="judge the run already in --out again (its deck must be the one built now)")
     for name in ("pdcal", "pucal", "dly", "vref"):
         parser.add_argument(f"--{name}", type=int)
     args = parser.parse_args(argv)
@@ -430,7 +484,7 @@ def main(argv=None):
                                 f"{found['train_fail']}): no codes")
         codes_from = f"the logic on {pathlib.Path(place['model']).name} (ospod.rtl.find_codes)"
     codes = lane.Codes(pdcal=found["pdcal"], pucal=found["pucal"], dly=found["dly"], vref=found["vref"])
-    r = run(out, codes, place, codes_from)
+    r = run(out, codes, place, codes_from, judge_only=args.judge_only)
     print(table(r))
     print(f"lane_gate_pass = {int(r['judge']['all_pass'])}")
     print(f"lane_gate_errors = {r['judge']['errors']}")

@@ -160,6 +160,17 @@ def waves(b, gate_late=0.0, extra_pulse=False, runt=False, wrong_phase=False, gs
     dqsd = [(a + dly, c + dly) for a, c in highs]
     w["v(dqsd)"] = step(t, dqsd)
     w["v(dqsdb)"] = VDD - w["v(dqsd)"]
+    # the slicers: decision k of a burst (bit k + late) from its strobe edge k, held to the same slicer's next edge
+    late = 2
+    for dq in lane.SEEDS:
+        for ph, first in (("r", 0), ("f", 1)):
+            v = np.full_like(t, VDD)
+            for n in range(len(b.first_s)):
+                bus = list(b.bits[dq][n]) + [1] * late
+                for k in range(first, 8, 2):
+                    edge = dqsd[4 * n + k // 2][k % 2] + 0.1e-9
+                    v = np.where(t >= edge, VDD * bus[k + late], v)
+            w[f"v(s_{dq}_{ph})"] = v
     # the dividers: clk300f toggles at DQSD's rising edges, clk300r at its falling ones, four a burst (low after);
     # each des2 output takes the capture's bit at its edge (capture k of a burst: sent[k])
     spans = {"f": [], "r": []}
@@ -202,7 +213,9 @@ def test_judge_passes_a_clean_run_with_its_margins():
     assert r["close_before_post_ps"] == pytest.approx(UI * 1e12 - 450, abs=5)
     assert r["dqsr_pulses"] == 4 and r["dqsr_width_ui"][0] == pytest.approx(1.0, abs=0.01)
     assert r["div_known_phase"] and r["div_reset_before"] and r["gsamp"] == 0
-    assert r["read"]["dq1"] == BITS2["dq1"][0] and r["shift"]["dq0"] == (0, 0)
+    assert r["read"]["dq1"] == BITS2["dq1"][0] and j["shift"]["dq0"] == (0, 0) and j["dqsu_outside"] == 0
+    # the slicers' decisions, made two UI late in these waveforms: the bits two UI on
+    assert r["decided"]["dq0"] == BITS2["dq0"][0][2:] + [1, 1] and j["decided_shift"] == {"dq0": (2, 0), "dq1": (2, 0)}
 
 
 @pytest.mark.parametrize("fault, broken", [
@@ -219,11 +232,13 @@ def test_judge_fails_each_broken_figure(fault, broken):
 
 
 def test_best_shift_finds_the_bits_read_later():
-    sent = [1, 0, 1, 1, 0, 0, 1, 0]
+    sent = [[1, 0, 1, 1, 0, 0, 1, 0], [0, 0, 0, 1, 1, 0, 0, 0]]
     assert lg.best_shift(sent, sent) == (0, 0)
-    assert lg.best_shift(sent[2:] + [1, 1], sent) == (2, 0)          # two UI late: the parked level at the end
-    assert lg.best_shift([1] + sent[:7], sent) == (-1, 0)
-    assert lg.best_shift([1 - b for b in sent], sent)[1] > 0
+    assert lg.best_shift([s[2:] + [1, 1] for s in sent], sent) == (2, 0)   # two UI late: the parked level at the end
+    assert lg.best_shift([[1] + s[:7] for s in sent], sent) == (-1, 0)
+    # one burst alone may fit another shift by chance (the second at -3: 111 00011); both together fit +2 only
+    assert lg.best_shift([sent[1][2:] + [1, 1]], [sent[1]])[1] == 0
+    assert lg.best_shift([[1 - b for b in s] for s in sent], sent)[1] > 0
 
 
 def test_judge_refuses_missing_or_garbled_input():
