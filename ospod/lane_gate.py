@@ -49,6 +49,9 @@ PROBES = ("v(dqs_t_rx)", "v(dqs_c_rx)", "v(dqsu)", "v(dqsr)", "v(gate_rx)", "v(g
 PULSE_MIN_UI, PULSE_MAX_UI = 0.75, 1.25     # a whole DQSR pulse: its width at VDD/2 within these of a UI ...
 PULSE_PEAK = 0.9                             # ... and its peak at least this of VDD
 SAMPLE_AFTER_S = 0.5e-9        # the sampler's output read this long after GATE's rising edge
+# a slicer's decision read this long after its clock's rising edge (its Q settles 0.4 to 0.6 ns after it at slow, on
+# the first run: half a UI read some in mid-change; the next decision changes it two UI and that delay later)
+DECIDED_AFTER_UI = 1.5
 
 
 class LaneGateError(RuntimeError):
@@ -84,11 +87,13 @@ def placement(corner, board_ps=0, model_path=None):
             "twin_close_last_ps": exp["close_last_ps"], "twin_close_post_ps": exp["close_post_ps"]}
 
 
-def schedule(place, bursts=BURSTS, gaps=GAPS_CYCLES):
+def schedule(place, bursts=BURSTS, gaps=GAPS_CYCLES, insertion_s=0.0):
     """The deck's timing (s, on the deck's clocks) from a placement: each burst's dqs_gate launching clk300 cycle
     (ospod.gate_retimer.launch_time), its rd_req edge coarse + 2 cycles before it (ospod_gate's shift register; may lie
     before the run), the DRAM's preamble start at its source rl - rx_path after rd_req (the DRAM's read latency and
     the board: the logic bench's DRAM, whose round trip rl counts to DQSU), the first rising edge one tCK later.
+    insertion_s: the bench's clk300 buffers' delay (clock_insertion), by which the logic's rd_req edge, and with it
+    the DRAM, comes after the clock's nominal instant.
     Returns {"launch": [cycles], "rd_req": [cycles], "first_s": [s], "div": [(first cycle, cycles)],
     "en": (cycle, cycles), "stop": s}."""
     if len(gaps) != bursts - 1:
@@ -103,14 +108,51 @@ def schedule(place, bursts=BURSTS, gaps=GAPS_CYCLES):
     for gap in gaps:
         launch.append(launch[-1] + OPEN_CYCLES + gap)
     rd_req = [c - back for c in launch]
-    first_s = [gate_retimer.launch_time(c) + lead_s + TCK for c in rd_req]
+    first_s = [gate_retimer.launch_time(c) + insertion_s + lead_s + TCK for c in rd_req]
     # div_rn: high from DIV_RELEASE cycles after dqs_gate's rise to DIV_RESET after its fall (ospod_gate's div_nx)
     div = [(c + DIV_RELEASE, OPEN_CYCLES - DIV_RELEASE + DIV_RESET) for c in launch]
     stop = gate_retimer.launch_time(launch[-1] + OPEN_CYCLES + DIV_RESET) + 1.5e-9
     stop = max(stop, first_s[-1] + (BL + 6) * UI)
     last = math.ceil((stop - T0) / T300) + 2
     return {"launch": launch, "rd_req": rd_req, "first_s": first_s, "div": div, "en": (EN_CYCLE, last - EN_CYCLE),
-            "stop": stop}
+            "stop": stop, "insertion_s": insertion_s}
+
+
+CLOCK_EDGES = (1, 2, 3)        # the clk300 edges whose delay after their nominal instants clock_insertion measures
+
+
+def clock_deck(folder, place):
+    """A short deck of the burst deck's clocks and logic lines alone (the same cells and loads on clk300: the three
+    registers and the retimer), to CLOCK_EDGES' last edge and a little more: clk300's delay after its nominal
+    instants (the bench's clock buffers), which the DRAM's schedule follows."""
+    corner, vdd, _ = lane.corner_table()
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plan = schedule(place)
+    stop = math.ceil((gate_retimer.launch_time(CLOCK_EDGES[-1]) + 0.6e-9) / 1e-10) * 1e-10
+    lines = [f"* ospod lane-gate, corner {corner}: the bench's clk300 after its buffers",
+             *lane.includes(folder, ["gate_retimer"]), *logic_lines(place, plan, vdd),
+             ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6", ".options klu", f".tran 5p {stop:.6e} 0 10p"]
+    lines += lane.control(folder, "clock", ["v(clk300)"])
+    return "\n".join(lines) + "\n"
+
+
+def clock_insertion(t, clk300, vdd):
+    """The mean delay of clk300's rising crossings of VDD/2 at CLOCK_EDGES after their nominal instants (s); raises
+    LaneGateError unless each edge is there, the delays agree within 1 ps and lie between 0 and a quarter period."""
+    edges = measure.crossings(t, clk300, vdd / 2, "rise")
+    delays = []
+    for k in CLOCK_EDGES:
+        nominal = gate_retimer.launch_time(k)
+        near = edges[(edges > nominal - T300 / 4) & (edges < nominal + T300 / 4)]
+        if near.size != 1:
+            raise LaneGateError(f"clk300's edge {k}: {near.size} rising crossings within a quarter period of "
+                                f"{nominal * 1e9:.3f} ns")
+        delays.append(float(near[0] - nominal))
+    if max(delays) - min(delays) > 1e-12 or not 0 < min(delays) < T300 / 4:
+        raise LaneGateError(f"clk300's delays after its nominal edges {[round(d * 1e12, 1) for d in delays]} ps: not "
+                            "one delay of 0 to a quarter period")
+    return sum(delays) / len(delays)
 
 
 def burst_bits(bursts=BURSTS):
@@ -261,14 +303,14 @@ def best_shift(reads, sents, parked=1, span=3):
 
 
 def decisions(t, dqsd, dqsdb, s_r, s_f, level, start, end):
-    """The slicers' decisions in [start, end), in strobe-edge order: the rise slicer's Q (s_r) half a UI after each
-    rising crossing of DQSD, the fall slicer's (s_f) half a UI after each of DQSDB (each slicer's SR latch holds its
-    decision from its clock's rising edge to the next)."""
+    """The slicers' decisions in [start, end), in strobe-edge order: the rise slicer's Q (s_r) DECIDED_AFTER_UI after
+    each rising crossing of DQSD, the fall slicer's (s_f) as long after each of DQSDB (each slicer's SR latch holds
+    its decision from its clock's rising edge, plus its clock-to-output, to the next, two UI later)."""
     out = []
     for clk, q in ((dqsd, s_r), (dqsdb, s_f)):
         when = measure.crossings(t, clk, level, "rise")
-        when = when[(when >= start) & (when < end) & (when + UI / 2 <= t[-1])]
-        out += [(float(w), int(v > level)) for w, v in zip(when, measure.sample(t, q, when + UI / 2))]
+        when = when[(when >= start) & (when < end) & (when + DECIDED_AFTER_UI * UI <= t[-1])]
+        out += [(float(w), int(v > level)) for w, v in zip(when, measure.sample(t, q, when + DECIDED_AFTER_UI * UI))]
     return [b for _, b in sorted(out)]
 
 
@@ -385,6 +427,10 @@ def table(r):
             f"{p['coarse']}, gate_ph {p['fine']}); the twin: opening {p['twin_pre_ps']} ps after the preamble's "
             f"start and {p['twin_edge_ps']} ps before the first edge, close {p['twin_close_last_ps']} ps after the "
             f"last rising edge and {p['twin_close_post_ps']} ps before the postamble's end.\n\n"
+            f"The bench's clk300 {r['schedule']['insertion_s'] * 1e12:.1f} ps after its nominal edges (the clock "
+            f"buffers; the DRAM follows rd_req's edge after them). This run's round trip to DQSU {j['run_rl_ps']} ps "
+            f"(the twin's {p['rl_ps']} ps): the twin of gate training on it places position {j['run_twin_pos']} "
+            f"(placed: {p['pos']}).\n\n"
             f"Result: {'PASS' if j['all_pass'] else 'FAIL'}; bit errors {j['errors']} of {j['bits']}; DQSR pulses "
             f"outside the bursts {j['dqsr_outside']} (DQSR at most {j['dqsr_outside_peak_mv']:.2f} mV there); CPU "
             f"{r['cpu_s']:.0f} s.\n\n"
@@ -436,7 +482,16 @@ def run(out, codes, place, codes_from, judge_only=False):
     out = pathlib.Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     corner, vdd, _ = lane.corner_table()
-    plan = schedule(place)
+    clock_dir = out / "clock"
+    text = clock_deck(clock_dir, place)
+    if judge_only:
+        if (clock_dir / "clock.sp").read_text() != text:
+            raise LaneGateError(f"{clock_dir / 'clock.sp'}: not the clock deck built now: nothing to judge again")
+        clock_wave = measure.read_wrdata(clock_dir / "clock.txt", ["v(clk300)"])
+    else:
+        clock_wave = measure.read_wrdata(lane.simulate(clock_dir, "clock", text)[0], ["v(clk300)"])
+    insertion = clock_insertion(clock_wave["time"], clock_wave["v(clk300)"], vdd)
+    plan = schedule(place, insertion_s=insertion)
     text, sent, probes, bursts = deck(out, codes, place, plan, burst_bits())
     if judge_only:
         old = out / "read.sp"
@@ -447,6 +502,13 @@ def run(out, codes, place, codes_from, judge_only=False):
         path, usage = lane.simulate(out, "read", text)
     wave = measure.read_wrdata(path, probes)
     figures = judge(wave, bursts, vdd)
+    # the round trip of this run's strobe, as the logic's gate training would meet it: from rd_req's clk300 edge
+    # (after the buffers) to the preamble's start at DQSU (its first rising edge less a tCK), and the twin on it
+    first = figures["bursts"][0]
+    dqsu_first = first["gate_rise_ns"] * 1e-9 + first["open_before_dqsu_edge_ps"] * 1e-12
+    rl_run = int(round((dqsu_first - TCK - gate_retimer.launch_time(plan["rd_req"][0]) - insertion) * 1e12))
+    twin = rtl.gate_expected(rl_run, rtl.gate_retimer(corner))
+    figures["run_rl_ps"], figures["run_twin_pos"] = rl_run, (twin or {}).get("pos")
     cells = ("the schematics of circuits/ (run by hand)" if not os.environ.get("SIGNOFF_NETLIST")
              else f"the netlist {os.environ['SIGNOFF_NETLIST']}")
     r = {"corner": corner, "codes": {k: getattr(codes, k) for k in ("pdcal", "pucal", "dly", "vref", "odt_legs")},

@@ -261,3 +261,22 @@ def test_judge_refuses_missing_or_garbled_input():
         lg.judge(flat, b, VDD)
     with pytest.raises(lg.LaneGateError):
         lg.judge(w, "bursts", VDD)
+
+
+def test_clock_insertion_is_the_clocks_delay_after_its_nominal_edges():
+    t = np.arange(0, 12e-9, DT)
+    late = 148.6e-12
+    clk = np.zeros_like(t)
+    for k in range(4):
+        a = lg.gate_retimer.launch_time(k) + late
+        clk = clk + step(t, [(a, a + lg.T300 / 2)])
+    assert lg.clock_insertion(t, clk, VDD) == pytest.approx(late, abs=0.5e-12)
+    with pytest.raises(lg.LaneGateError):
+        lg.clock_insertion(t, np.zeros_like(t), VDD)                  # no edge
+    bent = clk + step(t, [(lg.gate_retimer.launch_time(2) - 0.5e-9, lg.gate_retimer.launch_time(2) - 0.3e-9)])
+    with pytest.raises(lg.LaneGateError):
+        lg.clock_insertion(t, np.clip(bent, 0, VDD), VDD)             # an extra edge near one nominal instant
+    p = lg.placement("tt")
+    s0, s1 = lg.schedule(p), lg.schedule(p, insertion_s=late)
+    assert np.allclose(np.array(s1["first_s"]) - np.array(s0["first_s"]), late)   # the DRAM follows rd_req's edge
+    assert s1["launch"] == s0["launch"] and s1["div"] == s0["div"]
