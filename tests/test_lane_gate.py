@@ -280,3 +280,10 @@ def test_clock_insertion_is_the_clocks_delay_after_its_nominal_edges():
     s0, s1 = lg.schedule(p), lg.schedule(p, insertion_s=late)
     assert np.allclose(np.array(s1["first_s"]) - np.array(s0["first_s"]), late)   # the DRAM follows rd_req's edge
     assert s1["launch"] == s0["launch"] and s1["div"] == s0["div"]
+
+
+def test_the_dram_drivers_enable_keeps_the_bench_models_40_ohm():
+    from ospod import model as om
+    text = (lane.ROOT / "bench" / "dram.sp").read_text()
+    body = text.split(".subckt dram_drive_oe PIN SRC OE VSS")[1].split(".ends")[0]
+    assert f"I=V(OE,VSS)*V(PIN,SRC)/{om.DRAM_DRIVE_OHM:g}" in body and "Cpin PIN VSS 1.4p" in body

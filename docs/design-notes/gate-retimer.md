@@ -221,7 +221,8 @@ corner's whole bench below).
 ## Not run or not modelled
 
 - The lane's read deck does not hold the retimer or the sampler: it keeps dqs_rx's EN and GATE high for the whole
-  read, so no run has GATE from the retimer against the channel's strobe (signoff/pending, gate-retimer).
+  read, so no run has GATE from the retimer against the channel's strobe (signoff/pending, gate-retimer). Since: its
+  burst variant holds them, by hand (section "The lane's read deck with GATE from the retimer").
 - The logic's clock tree: the bench's clk300 reaches the logic's flop and S1 on one node, 2.7 ps from CK0; the skew
   of the logic's tree against the quadrature clocks eats S1's hold margin directly and F0's setup.
 - Mismatch, supply noise, temperature other than the corners', the extracted layout (not drawn; wire loads
@@ -246,3 +247,112 @@ circuit's header comments edited after the runs)
   inverted and a sampler that reads 1 in the preamble fail; missing edges and probes fail).
 - `make test` (the whole pytest tests): 877 passed, 387 s; `make lint`: clean (no RTL change here).
 - Not run: the logic bench (no RTL or logic-bench change here), the lane, the flow, sign-off.
+
+## The lane's read deck with GATE from the retimer (2026-12-21, branch lane-gate)
+
+**What the deck holds** (ospod/lane_gate.py, `make lane-gate CORNER=...`; a run by hand, not a CI bench). The lane's
+read deck (ospod.lane.read_deck, its option `bursts`, a lane.Bursts: the same channel, pads, ODT legs, dqs_rx,
+dqs_dly, vref_dac, slicers, des2 and read dividers; without the option the deck is the one it was, byte for byte,
+which tests/test_lane.py checks by the hash of its text at tt with both ODT forms) with:
+- the DRAM sending three BL8 read bursts as a DDR4 DRAM drives them: its drivers off and the pins left to the
+  controller's ODT (both strobe pins parked at VDDQ, no differential) until each preamble, the strobe driven low
+  (DQS_T low, DQS_C high) for one tCK before the first rising edge, eight bits edge-aligned with the strobe, the last
+  falling edge at bit 7, the 0.5-tCK postamble, then the drivers off again (bench/dram.sp's dram_drive_oe: the same
+  40 ohm, its conductance ramped by a bench enable over 200 ps, a behavioural element of the bench's DRAM model);
+  DQ driven from the preamble to the postamble's end, at 1 outside the bits; the bursts' dqs_gate openings 4 and 6
+  clk300 cycles apart (4: the least gap of rd_req, a word clock, which leaves div_rn low one cycle);
+- dqs_gate, div_rn and the receiver's enable (ospod_byte's dqs_en) as kit sg13g2_dfrbpq_1 on clk300, each D a
+  bench PWL (the logic's next state) through a kit buffer, 20 fF of estimated wire each; placed as ospod_gate does
+  for the corner's trained gate: ospod.rtl's twin (round_trip_ps at board 0 and gate_expected on
+  tests/cases/model_CORNER.json with the retimer figures the logic bench plays) gives the position, 20 at tt, slow
+  and fast (coarse 2, gate_ph 4); dqs_gate launched coarse + 2 clk300 cycles after each read's rd_req edge and open
+  two cycles (a BL8 burst: ospod_gate opens four a word of rd_req, the same rule); div_rn high from a cycle after
+  dqs_gate's rise to four after its fall; the enable from the deck's first clk300 edge (the logic raises it a clk75
+  before rd_req, longer before the preamble than the deck starts) to the end; gate_ph from kit tie cells; the
+  DRAM's preamble at its source rl less the model's strobe path to DQSU after rd_req's edge, and that edge is the
+  bench's clk300 after its buffers (148.6 / 186.8 / 115.3 ps after its nominal instant at tt / slow / fast,
+  measured by a short deck of the same clocks and logic cells, 19 to 25 CPU-s); the deck's comments give the placement and why;
+- gate_retimer (circuits/gate_retimer.sp) on the bench's quadrature clocks and clk300 making dqs_rx's GATE (20 fF of
+  estimated wire), its sampler on DQSU; the read deck's own sampler flop and RN tie cell are left out.
+
+Judged (ospod.lane_gate.judge; tests/test_lane_gate.py on synthetic waveforms with known answers, each judged figure
+broken once, missing and garbled inputs refused): each burst's eight des2 captures (the burst's clk300r / clk300f
+edges, each output read a tCK after its edge, as the read deck reads them) against the eight bits the DRAM sent;
+four DQSR pulses a burst, each 0.75 to 1.25 UI wide at VDD/2 and peaking at 0.9 VDD or more, and none outside the
+bursts; both dividers low before the burst's first DQSD edge, then four edges each starting with a rise; GATE's
+rising edge between the preamble's arrival at the pins (the differential through half its low level) and the pins'
+first rising crossing, its falling edge between the pins' last falling crossing and the postamble's end there; the
+sampler's output 0 after every opening. Printed beside them: the same margins against DQSU, the slicers' decisions
+at the strobe edges, the shift that fits the bits read, and the round trip of the run's own strobe with the
+position the twin would train on it.
+
+**What was run** (by hand on this branch, the schematics of circuits/, kit cells; codes from ospod.rtl.find_codes on
+the corner's model: tt pdcal 4, pucal 5, dly 25, vref 33; slow 10, 10, 38, 33; fast 2, 2, 49, 33):
+`make lane-gate CORNER=tt`, `CORNER=slow` side by side, then `CORNER=fast`. Results in
+build/lane-gate/CORNER/results.md. One run a corner: 309 / 407 / 362 CPU-s (the clock deck 22.5 / 18.8 / 25.0 more).
+
+| figure (three bursts, each) | tt | slow | fast |
+|---|---|---|---|
+| GATE's rise after the preamble reached the pins (ps) | 914.1-915.0 | 1120.1-1121.6 | 781.0-781.5 |
+| before the first rising edge: pins / DQSU (ps) | 758.9-760.3 / 1012.2-1013.8 | 553.0-555.5 / 877.8-880.1 | 891.5-892.4 / 1104.2-1105.5 |
+| GATE's fall after the last falling edge: pins / DQSU (ps) | 131.2-131.7 / -125.6 to -124.6 | 359.5-360.8 / 20.6-21.6 | **-23.1 to -20.4** / -226.1 to -222.9 |
+| before the postamble's end at the pins (ps) | 802.7-803.1 | 575.0-575.4 | 952.9-955.2 |
+| DQSR pulses a burst, width (UI), least peak | 4, 0.969-0.992, 1.014 VDD | 4, 0.973-0.999, 1.020 VDD | 4, 0.962-0.985, 1.013 VDD |
+| DQSR pulses outside the bursts (its largest level there) | 0 (10.7 mV) | 0 (8.0 mV) | 0 (15.5 mV) |
+| dividers in their reset phase at each opening | yes (4 and 4 edges) | yes | yes |
+| sampler at each opening | 0 | 0 | 0 |
+| bit errors (des2 captures against the bursts) | **24 of 48** | **25 of 48** | **24 of 48** |
+| slicers' decisions = the pins' bits later by | 2 UI (0 errors) | 3 UI (0 errors) | 2 UI (0 errors) |
+| the run's round trip to DQSU; the twin's position on it | 19020 ps (twin's rl 18981); 20 | 19091 (19047); 20 | 18979 (18941); 20 |
+| judged | FAIL (the bits) | FAIL (the bits) | FAIL (the bits; GATE's fall) |
+
+- GATE's latency from the buffered clk300 edge that launched dqs_gate: 6339.7-6341.1 ps rising at tt, 6543.9-6545.8
+  at slow (first runs, below), the retimer bench's 6341.2 / 6548.2 at phase 4: the retimer in the lane is the
+  retimer of its own bench.
+- **Failure against the judged window: GATE's fall at fast** comes 20 to 23 ps before the pins' last falling
+  crossing (223 to 226 ps before DQSU's): in the strobe's last high half, not in the postamble. At tt it falls 125 ps
+  before DQSU's last falling crossing and 131 ps after the pins'. ospod_gate's rule puts the close 417 + s + d to
+  833 + s + d after the last rising edge (s the sampler's setup, d the fall's latency less the rise's: 97 ps at
+  fast), which reaches back into that high half (514 ps after the last rising edge at fast), and the gate latch,
+  which takes GATE only while the strobe is low, holds the gate open to the strobe's fall: every last pulse is whole
+  (DQSR widths 0.962-0.985 UI at fast). The close would lie in the postamble at fast only if it came later (a close
+  phase a fine step after the opening's, say), which ospod_gate's header weighs against the strobe's drift of 300 ps
+  before the postamble's end at slow; not changed here (ospod_gate is the logic's).
+- The run's close against the twin's: at fast the twin on the run's round trip puts it 594 ps after the last rising
+  edge at DQSU, 239 ps before its last falling edge; measured 223-226 ps before it.
+- The strobe from the DRAM's source to DQSU's first rising edge takes 687 / 758 / 646 ps at tt / slow / fast in the
+  deck, 39 / 44 / 38 ps more than the models' strobe path (648 / 714 / 608 ps, tests/cases/model_CORNER.json, models of an earlier
+  run): the run's round trip is that much longer than the twin's, and the twin places the same position on it.
+
+**Failure: the bursts' bits** (a design failure, not fixed here). Each burst reads 2 to 7 of a DQ's 8 bits wrong (24
+/ 25 / 24 of 48 at tt / slow / fast). The slicers' decisions at a burst's eight strobe edges are the pins' bits 2 UI
+later at tt and fast and 3 UI later at slow, without an error (decision k is bit k + 2: bits 0 and 1 of each burst are never sampled,
+and the last two decisions take the parked level after it). Cause: the strobe's insertion from the pins to the
+slicers' clocks is several UI (the models' strobe_rise_s at the trained codes: 2.52 ns at tt, 3.36 ns at slow after
+the bit's launch; the data's eye centre 0.84 ns), and the data path has no matching delay: on a continuous stream
+any such lag is taken up by the alignment (the read deck's lag, the logic's framing), but a burst has no strobe edge
+before its first bit. Second, the des2 captures are the decisions one capture late: the fall slicer decides at
+DQSDB's rise (DQSD's fall) and its des2 takes that at the next DQSD rise, so a burst's first capture of the fall
+des2 is the decision left from before the burst and its last fall decision (bit 7's edge) is never captured (every
+burst: read[1:8] = decided[0:7], read[0] = the previous burst's last decision). Fix (not made or run here; for the
+read path's owner): a delay on each DQ's slicer input matched to the strobe's fixed insertion (the receiver and
+dqs_dly at code 0, 1.5 ns at tt), or a strobe path of under a UI before the trained code's delay, so that edge k
+samples bit k; and a last clock for the fall des2 (a 1.5-tCK postamble's extra toggle, which DDR4 offers, with the
+gate's close moved a tCK later), or another capture of the fall slicer's last decision. The logic bench's des2
+outputs carry the slicer decision of the strobe edge that made them (design note "Gate training", section "The
+bench"); how its DRAM's data stand around a burst was not read here.
+
+**Bench failures on the way.** (1) The first runs at tt and slow placed the DRAM on the clocks' nominal instants,
+148.6 / 186.8 ps before the logic's buffered clk300 edge: the strobe came that much early against the logic
+(GATE 1064 ps after the preamble's arrival at tt, 863 ps before DQSU's first edge; at slow 691 ps, and the twin on
+that run's round trip would have trained position 19). Fix: the clock deck above; those runs' gate, DQSR, divider,
+sampler and bit results were the same pass / fail as above. (2) The slicers' decisions were read half a UI after their
+clock at first; their Q settles 0.4 to 0.6 ns after it at slow, and some reads fell mid-change: read 1.5 UI after
+since. (3) results.json refused numpy's booleans (the first runs' judgement was rerun from their waveforms with
+`--judge-only`, which refuses a deck that is not the one built now).
+
+**Not run or not modelled.** The drawn blocks (the schematics only); the logic's clock tree (one clk300 net for the
+logic's flops and the retimer, as in the retimer's bench); the enable's rise a clk75 before rd_req and its fall
+after the last reset; gate training itself on transistors (the position is the twin's; the sampler reads only the
+trained opening, in the preamble); boards other than 0 and other phases than 4; back-to-back bursts with no gap;
+mismatch and supply noise. dqs_rx.sp is another branch's (its gate latch is being changed): this run is on main's.
