@@ -90,7 +90,8 @@ gate-retimer: setup
 # sweep, not a CI bench): the DRAM sends BL8 read bursts with their preamble and postamble and parks the strobe
 # between them; dqs_gate, div_rn and the receiver's enable from kit flops on clk300 where ospod_gate places them for
 # the corner's trained gate (ospod.rtl's twin on tests/cases/model_CORNER.json), the retimer making GATE into dqs_rx;
-# the codes the logic finds on that model. One ngspice run (about 30 CPU minutes at tt). Results:
+# the codes the logic finds on that model. A short clock deck, then one ngspice run (5 to 7 CPU minutes a corner,
+# 2026-12-21). Results:
 # build/lane-gate/CORNER/results.md; the target fails when a judged figure fails.
 .PHONY: lane-gate
 lane-gate: setup

@@ -11,7 +11,8 @@ codes that the logic found on the model. Two ngspice runs, one a direction, run 
   samples each DQ pin at every crossing of DQS_T - DQS_C against the bench VrefDQ (0.7 VDDQ).
 - read: the DRAM bench drives PRBS7 on DQ0, DQ1 and the edge-aligned strobe through 40 ohm, the channel
   and pad_esd into the controller's pull-up legs as 60 ohm ODT. DQS_T/DQS_C go through dqs_rx (EN and GATE
-  high for the whole read) and dqs_dly; two StrongARM slicers per DQ (rise and fall of the delayed strobe) against vref_dac; each
+  high for the whole read; read_deck's burst variant, Bursts, for ospod.lane_gate's run by hand: bursts, and EN,
+  GATE and the dividers' reset from the logic and the gate retimer) and dqs_dly; two StrongARM slicers per DQ (rise and fall of the delayed strobe) against vref_dac; each
   slicer into a des2 clocked by a clkdiv2 on the opposite strobe phase.
   The ODT legs are the fourteen pod_leg_pu / pod_leg_pd of each pin; their pre-driver is static in ODT
   (D held high, the enables and codes fixed), so its outputs are given by kit tie cells: each leg gate

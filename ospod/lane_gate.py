@@ -11,7 +11,9 @@ vref_dac, slicers, des2 and read dividers) with:
 - the logic's registers dqs_gate, div_rn and the receiver's enable (ospod_byte's dqs_en) as kit sg13g2_dfrbpq_1 on
   clk300, each D from a bench PWL (the logic's next state) through a kit buffer, placed where rtl/ospod_gate.sv places
   them for this corner's trained gate (placement: ospod.rtl's twin of gate training on this corner's model,
-  tests/cases/model_CORNER.json, and the retimer figures the logic bench plays, as the logic bench does);
+  tests/cases/model_CORNER.json, and the retimer figures the logic bench plays, as the logic bench does), the DRAM
+  answering each read rl less the model's strobe path after its rd_req edge, that edge being the bench's clk300
+  after its buffers (clock_insertion: a short deck of the same clocks and logic cells measures their delay first);
 - gate_ph from kit tie cells, the retimer (circuits/gate_retimer.sp) on the bench's quadrature clocks and clk300
   (ospod.lane.clock, ospod.gate_retimer.clock300) making dqs_rx's GATE, and its sampler on DQSU.
 
