@@ -309,7 +309,7 @@ The split-supply shoot-through table above is from before the pull-down branch's
 by hand on the repaired drawing: `ospod.predrv --corner C --supplies VDD,VDDQ` with $SIGNOFF_NETLIST set to the
 netlist of branch predrv-pad's `signoff run signoff/pod_predrv.toml` (fe9e9f7: the extracted pre-driver, the
 extracted array and pad_esd's own extraction; the netlist does not depend on the corner), two runs at a time on the
-shared machine (script /work/run/stsplit/run.sh, not committed: six calls of that command). The codes are the
+shared machine (six calls of that command, 2026-12-21 17:00-17:35 UTC). The codes are the
 bench's own four-try search at those supplies; the matched rows are the sign-off run's of the section above.
 
 | corner | VDD / VDDQ | codes PU / PD | slew rise / fall (V/ns) | D to DQ rise / fall (ps) | dcd (ps) | shoot-through rise / fall edge (%) |
