@@ -332,3 +332,29 @@ sooner: the same split as before the repair, 1.85 % then without the pad). The c
 / VDDQ 1.26, overlaps less than the matched supplies at every corner, as before. A break-before-make pre-driver
 would remove the overlap (pending, predrv-break-before-make). Not run: the split supplies at the locked corners'
 other temperatures, mismatch.
+
+## make driver-split-drawn on the repaired pre-driver (2026-12-21)
+
+The split-supply DC and slew table above (section "Split supplies on the drawn blocks") is from before the I4D
+repair. `make driver-split-drawn` rerun by hand on commit 7401d50's sources (the repaired pre-driver, the repaired
+array and the replica before its double rings; the pad is pad_esd's schematic, as that target has it), two jobs at
+a time, 16:37-17:50 UTC on the machine shared with five other runs (build/driver_split/drawn/results.md):
+
+| corner | VDD | VDDQ | PUCAL / PDCAL | off PU leak at DQ = 0 (nA), D 0 / 1 | first cut (nA) | off PD leak (nA) | hi-Z IDDQ (nA) | first cut hi-Z IDDQ (nA) | RON 7 legs PU / PD (ohm) | delay rise / fall (ps) | slew rise / fall (V/ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 1.2 | 6 / 5 | 11.84 / 11.85 | 11.66 | 3.31 | 16.9 | 11.4 | 34.41 / 35.01 | 406 / 434 | 5.91 / 6.13 |
+| tt | 1.14 | 1.26 | 5 / 7 | 12.58 / 12.58 | 278.52 | 3.45 | 18.5 | 278.3 | 35.05 / 34.70 | 448 / 479 | 5.66 / 4.71 |
+| tt | 1.26 | 1.14 | 7 / 4 | 11.17 / 11.17 | 0.87 | 3.18 | 15.5 | 0.6 | 34.12 / 34.26 | 375 / 398 | 5.95 / 7.44 |
+| slow | 1.14 | 1.14 | 12 / 11 | 27.42 / 27.42 | 27.35 | 6.34 | 30.9 | 27.2 | 33.46 / 34.42 | 578 / 604 | 3.24 / 2.91 |
+| slow | 1.14 | 1.26 | 10 / 12 | 30.43 / 30.44 | 415.27 | 6.82 | 34.6 | 415.2 | 33.20 / 34.34 | 569 / 599 | 3.80 / 2.79 |
+| slow | 1.26 | 1.14 | 11 / 7 | 27.42 / 27.42 | 5.61 | 6.34 | 30.9 | 5.5 | 34.49 / 35.21 | 480 / 499 | 4.81 / 4.68 |
+| fast | 1.26 | 1.26 | 2 / 2 | 35.14 / 35.14 | 34.07 | 6.27 | 50.4 | 33.2 | 36.43 / 35.69 | 300 / 316 | 11.28 / 10.45 |
+| fast | 1.14 | 1.26 | 2 / 4 | 35.14 / 35.14 | 836.45 | 6.27 | 50.4 | 835.8 | 36.43 / 35.63 | 359 / 378 | 9.22 / 7.19 |
+| fast | 1.26 | 1.14 | 4 / 2 | 31.19 / 31.19 | 2.13 | 5.73 | 42.3 | 1.3 | 33.66 / 34.73 | 304 / 319 | 8.55 / 10.11 |
+
+Against the table before the repair: leakage and RON unchanged to the digits shown (the repair is in the
+pre-driver's pull-down branch, whose output is off in hi-Z); the edges are slower on the falling side where the
+larger I4D now loads the pull-down branch's D3 (slow, VDD 1.14 / VDDQ 1.26: 2.79 V/ns falling against 2.91, rising
+3.80 against 5.10; the rising edges are slower everywhere because DU now comes later than DD), every edge above the
+slew rows' 2.5 V/ns; the slowest, 2.79 V/ns, keeps 12 %. The codes moved by one at slow, VDD 1.14 / VDDQ 1.26 (PUCAL
+10 against 9: the replica's search, run again).
