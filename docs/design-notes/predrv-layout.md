@@ -353,8 +353,9 @@ a time, 16:37-17:50 UTC on the machine shared with five other runs (build/driver
 | fast | 1.26 | 1.14 | 4 / 2 | 31.19 / 31.19 | 2.13 | 5.73 | 42.3 | 1.3 | 33.66 / 34.73 | 304 / 319 | 8.55 / 10.11 |
 
 Against the table before the repair: leakage and RON unchanged to the digits shown (the repair is in the
-pre-driver's pull-down branch, whose output is off in hi-Z); the edges are slower on the falling side where the
-larger I4D now loads the pull-down branch's D3 (slow, VDD 1.14 / VDDQ 1.26: 2.79 V/ns falling against 2.91, rising
-3.80 against 5.10; the rising edges are slower everywhere because DU now comes later than DD), every edge above the
+pre-driver's pull-down branch, whose output is off in hi-Z); the edges slower at most cases, the rising ones most
+(slow, VDD 1.14 / VDDQ 1.26: 3.80 V/ns rising against 5.10, 2.79 falling against 2.91; tt matched 5.91 / 6.13
+against 7.07 / 6.48), as the repair's own sign-off run showed on the matched supplies (the section above: rising slew
+at slow 3.41 V/ns against 4.37); no run of its own analysed why the rising edge slows; every edge above the
 slew rows' 2.5 V/ns; the slowest, 2.79 V/ns, keeps 12 %. The codes moved by one at slow, VDD 1.14 / VDDQ 1.26 (PUCAL
 10 against 9: the replica's search, run again).
