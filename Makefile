@@ -78,6 +78,18 @@ wrlvl: setup
 wrlvl-switch: setup
 	$(PY) -m ospod.wrlvl --corner $(CORNER) --switch --out build/wrlvl/$(CORNER)
 
+# The two write delay lines at one code under mismatch (ospod.wldly): the DQ clock's and the strobe's dqs_dly in one
+# deck, each behind a kit 4:1 multiplexer standing for the quarter-phase select and loaded by a clkdiv2 and a ser4 with
+# their estimated wires; the drawn line's extraction; samples 0 (no mismatch) and 1..16 (sign-off's mismatch sample
+# headers), one ngspice run each at five codes (0, write leveling's most frequent and largest codes on the corner's
+# model, 32, 63), two at a time (JOBS=1: one; about 70-80 CPU minutes a corner on a loaded machine). Each line's
+# delay on both edges and the DQ's less the strobe's: mean, sigma, worst and mean -/+ 3 sigma a code, against the write
+# eye's width. Results: build/wl-dly-mismatch/CORNER/results.md.
+.PHONY: wl-dly-mismatch
+wl-dly-mismatch: setup layout
+	signoff extract signoff/dqs_dly.toml dqs_dly
+	mkdir -p build/wl-dly-mismatch/$(CORNER); set -o pipefail; $(PY) -m ospod.wldly --corner $(CORNER) --drawn --samples 1-16 --jobs $(or $(JOBS),2) --out build/wl-dly-mismatch/$(CORNER) | tee build/wl-dly-mismatch/$(CORNER)/log.txt
+
 # The strobe gate's retimer and the gate-training sampler on transistors (circuits/gate_retimer.sp, kit cells): the
 # bench's quadrature clocks and clk300, the logic's dqs_gate register, the retimer at each of the eight phases, dqs_rx
 # on GATE and DQSU, a kit flop's setup and hold, and the sampler's turn against a DRAM-like strobe; eleven ngspice
