@@ -41,6 +41,7 @@ cells either way.
 
 --bias: one run without mismatch whose DQ line gets BIAS_STEP more bias current than the strobe's (OUT/bias.md): what a
 mismatch between the two lines' bias currents, which come from a generator that is not built, would add.
+--shared-bias: both lines' IBIAS pins on one node fed by one bench source of twice the current (deck's shared_bias).
 """
 
 import argparse
@@ -106,12 +107,15 @@ def stop_s(model, code):
     return SETTLE_S + TCK + MARGIN * delay + STOP_PAD_S
 
 
-def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None):
+def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bias=False):
     """The deck text of one sample (the module docstring); the header and cells files are written into folder.
     codes: the codes in run order; stops: each one's stop time (s). With repeat, the first code is run again last
     (its file wldly_cC_again.txt). bias_ua: {"dq": uA, "dqs": uA}, the bench's bias of each line (BIAS_UA each by
-    default)."""
+    default). shared_bias: both lines' IBIAS pins on one node, fed 2 x BIAS_UA by one bench source (their bias
+    diodes in parallel, the NMOS sources of both on one gate line: a byte-level option, not the byte's circuit)."""
     bias_ua = {line: BIAS_UA for line in LINES} | (bias_ua or {})
+    if shared_bias and bias_ua != {line: BIAS_UA for line in LINES}:
+        raise ValueError("a shared bias has one source: no bias step")
     corner, vdd, _ = lane.corner_table()
     width = char.code_width("dqs_dly", "DLY")
     if not codes or any(not 0 <= c < 2 ** width for c in codes) or len(stops) != len(codes):
@@ -135,11 +139,12 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None):
     for i in range(width):
         lines += [f".param b{i}={{floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)})}}", f"Vwl_dly{i} wl_dly{i} 0 {{{vdd:g}*b{i}}}"]
     for name, phases, pattern in (("dq", "ck0 ck90 ck180 ck270", DQ_PATTERN), ("dqs", "ck90 ck180 ck270 ck0", DQS_PATTERN)):
-        pins = {"IN": f"wck_{name}", "OUT": f"wckd_{name}", "OUTB": f"wckdb_{name}", "IBIAS": f"ibias_{name}",
+        ibias = "ibias_wl" if shared_bias else f"ibias_{name}"
+        pins = {"IN": f"wck_{name}", "OUT": f"wckd_{name}", "OUTB": f"wckdb_{name}", "IBIAS": ibias,
                 "VDD": "vdd_wl", "VSS": "0"} | {f"DLY{i}": f"wl_dly{i}" for i in range(width)}
         lines += [f"Xsel_{name} wck_{name} {phases} zero zero vdd_wl 0 sg13g2_mux4_1",
                   f"Cw_wck_{name} wck_{name} 0 5f",                       # estimated: the select to the line
-                  f"Ibias_{name} vdd_wl ibias_{name} {bias_ua[name]:g}u",   # bench: the line's bias
+                  *([] if shared_bias else [f"Ibias_{name} vdd_wl ibias_{name} {bias_ua[name]:g}u"]),   # bench: the line's bias
                   lane.instance(f"dly_{name}", "dqs_dly", pins),
                   f"Cw_wckd_{name} wckd_{name} 0 20f", f"Cw_wckdb_{name} wckdb_{name} 0 20f",   # estimated: to ser4, divider
                   lane.instance(f"div_{name}", "clkdiv2", {"CK": f"wckd_{name}", "CKB": f"wckdb_{name}", "RN": "one",
@@ -150,6 +155,8 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None):
                                                         "CKDB": f"ckdb_{name}", "Q": f"d_{name}", "QB": f"db_{name}",
                                                         "VDD": "vdd_wl", "VSS": "0"}),
                   f"Cw_d_{name} d_{name} 0 20f", f"Cw_db_{name} db_{name} 0 20f"]   # estimated: to the pre-drivers
+    if shared_bias:
+        lines.append(f"Ibias_wl vdd_wl ibias_wl {2 * BIAS_UA:g}u")             # bench: one bias for both lines
     lines += [".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 noopiter", ".options klu",
               ".save " + " ".join(PROBES), ".control", "set wr_singlescale", "set wr_vecnames"]
     runs = list(zip(codes, stops, [""] * len(codes)))
@@ -261,14 +268,14 @@ def read_code(folder, code, vdd, tag=""):
     return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES), vdd)
 
 
-def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None):
+def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False):
     """One sample's run (in out/sampleN, or out/NAME): its figures at each code, [{"sample", "code", judge's
-    figures}], and its CPU seconds. bias_ua: deck's."""
+    figures}], and its CPU seconds. bias_ua, shared_bias: deck's."""
     _, vdd, _ = lane.corner_table()
     folder = pathlib.Path(out) / (name or f"sample{sample}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header(spice.corner_name()) if sample == 0 else char.sample_header(sample))
-    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua))
+    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua, shared_bias=shared_bias))
     rows = [{"sample": sample, "code": code, **read_code(folder, code, vdd)} for code in codes]
     again = read_code(folder, codes[0], vdd, "_again")
     first = rows[0]
@@ -282,7 +289,7 @@ def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None):
     return rows, usage.get("cpu_s")
 
 
-def run(out, corner, samples, codes=None, drawn=False, jobs=2):
+def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False):
     """Sample 0 (no mismatch) and every sample of `samples`, `jobs` runs at a time (at most two); writes
     out/results.md and out/results.json. Returns (rows, summary rows, CPU seconds)."""
     if jobs not in (1, 2):
@@ -295,11 +302,12 @@ def run(out, corner, samples, codes=None, drawn=False, jobs=2):
     codes = list(codes) if codes is not None else default_codes(model, top)
     stops = [stop_s(model, c) for c in codes]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn), [0, *samples]))
+        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias),
+                               [0, *samples]))
     rows = [row for sample_rows, _ in done for row in sample_rows]
     cpu = sum(c or 0.0 for _, c in done)
     table = summary(rows, samples, codes, WRITE_EYE_UI.get(corner))
-    info = {"corner": corner, "drawn": drawn, "samples": list(samples), "codes": codes,
+    info = {"corner": corner, "drawn": drawn, "shared_bias": shared_bias, "samples": list(samples), "codes": codes,
             "trained": {str(k): v for k, v in trained_codes(model).items()}, "cpu_s": cpu}
     (out / "results.json").write_text(json.dumps({**info, "rows": rows, "summary": table}, indent=1))
     (out / "results.md").write_text(report(info, rows, table))
@@ -330,8 +338,10 @@ def report(info, rows, table):
     corner = info["corner"]
     what = "the drawn line's extraction (build/extracted/dqs_dly.spice)" if info["drawn"] else "the schematic circuits/dqs_dly.sp"
     trained = ", ".join(f"{float(k):.0f} ps: {v}" for k, v in info["trained"].items())
+    bias = ("both lines' IBIAS on one node, one bench source of 100 uA (a byte-level option)" if info.get("shared_bias")
+            else "each line's IBIAS from a 50 uA bench source of its own")
     text = (f"# The two write delay lines at one code under mismatch, corner {corner}\n\n"
-            f"ospod.wldly; dqs_dly: {what}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
+            f"ospod.wldly; dqs_dly: {what}; {bias}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
             f"sample headers, every kit mismatch section) and 0 (no mismatch); codes {', '.join(map(str, info['codes']))}; "
             f"write leveling's codes on the corner's model at the logic bench's skews (ospod.rtl.wl_reference): {trained}; "
             f"{info['cpu_s']:.0f} CPU-s in all.\n\n"
@@ -365,6 +375,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (1 or 2)")
     parser.add_argument("--bias", action="store_true",
                         help=f"only the run without mismatch with the DQ line's bias {100 * BIAS_STEP:g} %% over the strobe's")
+    parser.add_argument("--shared-bias", action="store_true",
+                        help="both lines' IBIAS on one node from one 100 uA bench source (a byte-level option)")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     if args.corner:
@@ -375,7 +387,7 @@ def main(argv=None):
     if args.bias:
         print(bias_run(out, corner, codes, args.drawn)[1])
         return 0
-    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs)
+    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs, args.shared_bias)
     print((out / "results.md").read_text())
     for r in table:
         print(f"wldly_c{r['code']}_{r['edge']}_diff_bound_ps = {r['bound_ps']:.2f}")

@@ -137,6 +137,11 @@ def test_deck_holds_both_lines_on_one_code_with_the_write_path_loads(tmp_path, m
     assert "Ibias_dq vdd_wl ibias_dq 50u" in lines and "Ibias_dqs vdd_wl ibias_dqs 50u" in lines
     stepped = wldly.deck(tmp_path, [0], [6e-9], bias_ua={"dq": 50.5}).splitlines()
     assert "Ibias_dq vdd_wl ibias_dq 50.5u" in stepped and "Ibias_dqs vdd_wl ibias_dqs 50u" in stepped
+    shared = wldly.deck(tmp_path, [0], [6e-9], shared_bias=True).splitlines()
+    assert "Ibias_wl vdd_wl ibias_wl 100u" in shared and not [line for line in shared if line.startswith("Ibias_dq")]
+    assert all(" ibias_wl " in line for line in shared if line.endswith(" dqs_dly"))
+    with pytest.raises(ValueError):
+        wldly.deck(tmp_path, [0], [6e-9], bias_ua={"dq": 50.5}, shared_bias=True)
     with pytest.raises(ValueError):
         wldly.deck(tmp_path, [64], [6e-9])
 
