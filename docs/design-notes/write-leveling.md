@@ -37,8 +37,10 @@ delay, which leveling takes out. Two instances are needed: one on the selected p
 one on the phase a quarter later for the strobe's ser4 (no logic slip can move the strobe by half a UI). Their
 delay difference at one code is the DQ-to-DQS centring error: dqs_dly's 8-seed mismatch run at tt spreads its range
 over 901-945 ps (design note "dqs_dly: mismatch of the bias mirror and the thermometer code"), about 20 ps over the
-31 codes used, against a write eye of most of a UI; the insertion delay's own mismatch between two instances was not
-simulated. Each instance drives a clock buffer for the ser4s' load (dqs_dly is sized for 60 fF), not built.
+31 codes used; the two instances at one code, simulated together under mismatch (design note "Write leveling: the two
+write delay lines under mismatch", the drawn line's extraction, 16 samples), differ by a sigma of 21-27 ps at tt and
+21-24 ps at slow at the codes leveling uses, most of it the insertion delay's (16-22 ps at code 0): a mean -/+ 3 sigma
+of 72-89 / 69-79 ps, 10-13 % of the write eye's width, which nothing in the byte trains out. Each instance drives a clock buffer for the ser4s' load (dqs_dly is sized for 60 fF), not built.
 
 **The quarter-phase select** is an analog-side 4:1 clock multiplexer, changed only with the write path quiet. The
 sweep uses CK0 and CK90 (PH 0 and 1) and takes the rest of a clock from the slip (coarse position q: slip q / 2, PH q
@@ -208,7 +210,9 @@ multiplexer is not the select the byte will have.
 - The quarter-phase select's circuit and the write delay lines' clock buffers (the transistor run stands a kit
   multiplexer in for the select and loads the delay line with 20 fF of estimated wire and one ser4 and divider);
   the DQ side of the clock path (the nine ser4s on the other dqs_dly instance) is not in the deck.
-- A select change with the DQ ser4s' dividers in the deck (the strobe's was followed across four changes, above),
-  and the two delay-line instances' delay difference in mismatch (the DQ-to-DQS centring error).
+- A select change with the DQ ser4s' dividers in the deck (the strobe's was followed across four changes, above).
+  The two delay-line instances' delay difference in mismatch (the DQ-to-DQS centring error) is measured (design
+  note "Write leveling: the two write delay lines under mismatch"), without the bias generator, the select and the
+  DQ clock buffer, none of them built.
 - Write training is built (design note "Write training"); its own gaps are listed there.
 

@@ -1,0 +1,117 @@
+# Write leveling: the two write delay lines under mismatch (the DQ-to-DQS centring error)
+
+**What is measured.** Write leveling's fine delay is two dqs_dly instances at one code (design note "Write leveling:
+the write strobe placed against the DRAM's clock"): one on the selected quarter phase clocks the write DQ ser4s, one
+on the phase a quarter later clocks the strobe's ser4. Whatever the two lines' delays differ by at that code moves the
+DQ against its strobe at the DRAM: the write eye's DQ-to-DQS centring error. Write leveling does not see it (it places
+the strobe against CK), write training finds whole clocks only, and nothing in the byte trains the DQ against its
+strobe, so the error each byte is built with stays.
+
+**The deck** (`make wl-dly-mismatch CORNER=...`, ospod.wldly): both lines in one ngspice run, each driven and loaded as
+ospod.wrlvl's strobe path has it: the bench's four 600 MHz quarter phases (sines squared by kit inverters); each line
+behind a kit sg13g2_mux4_1 standing for the quarter-phase select (not built), the DQ's on CK0 and the strobe's on CK90,
+each on its input A0 (PH 0), 5 fF of estimated wire to its line; each line's IBIAS from a 50 uA bench source of its own
+(the bias generator is not built); one set of bench static sources for the code of both (the WL register's outputs);
+on each line's OUT and OUTB 20 fF of estimated wire, a clkdiv2 (4 fF on its outputs) and a ser4 (the strobe's fed
+1010, the DQ's 1100, 20 fF on its outputs where the pre-drivers would be). dqs_dly is the drawn line's extraction
+(`make layout`, `signoff extract signoff/dqs_dly.toml dqs_dly`: 494 MOSFETs, one a finger, and 128 MIMs each); the
+select, divider and ser4 are kit cells and schematics. Samples 1 to 16 are sign-off's mismatch sample headers
+(ospod.char.sample_header: every kit mismatch section, MOS, MIM and resistors, `.option seed=N`), sample 0 the corner
+without mismatch. One run a sample steps the code (alterparam, reset, tran), and runs its first code again at the end:
+all 34 runs gave that code's four delays again to 0.00 ps, so the draw is kept across the codes. Per sample and code:
+each line's delay from its IN's 50 % crossing to its OUT's, the rising and the falling edge of IN in the period from
+2.0 ns (edge k against edge k: both start from the operating point at one level); the difference is the DQ's line less
+the strobe's (positive: the DQ later, the strobe early in the DQ's eye). Codes: 0, the middle 32, the top 63, and the
+most frequent and largest fine codes that write leveling levels to on the corner's model at the logic bench's seven
+skews of case `wrlvl` (ospod.rtl.wl_reference, the logic bench's noiseless twin: tt 21, 5, 29, 21, 22, 21, 15; slow
+14, 24, 25, 14, 14, 14, 9).
+
+Run by hand on 2026-12-21, 16:48-17:50 UTC, tt and slow side by side, one ngspice run at a time each, on the machine
+shared with about 14 other ngspice runs of other work: the circuits of commit 7401d50, ospod/wldly.py of commit f0d6881
+(the runs started from the working tree just before it; that commit's later edits only moved the file reading into
+read_code and took model_of from ospod.wrlvl); 3,486 CPU-s at tt and 3,477 at slow for the 17 runs of five codes (and
+the repeat) each. Results: build/wl-dly-mismatch/CORNER/results.md.
+
+## The figures
+
+The difference DQ less strobe over the 16 samples (ps); bound = the larger of |mean - 3 sigma| and |mean + 3 sigma|,
+set against the write eye's width at the DRAM pin, the transistor lane's 0.8399 UI (700 ps) at tt and 0.7497 UI
+(625 ps) at slow (the datasheet's section Eyes, run CI 750fa48), and against half of it (the centring error takes
+from one side). Without mismatch the difference is +0.06 to +0.38 ps at tt and -0.12 to +0.24 ps at slow (the deck is
+symmetric but for the ser4's data).
+
+| corner | code | edge | mean | sigma | worst | mean - 3 sigma / + 3 sigma | bound / eye width | bound / half the eye |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | rise | +5.2 | 16.2 | +37.1 | -43.2 / +53.7 | 7.7 % | 15.3 % |
+| tt | 0 | fall | +5.0 | 17.5 | +43.1 | -47.6 / +57.5 | 8.2 % | 16.4 % |
+| tt | 21 | rise | +8.6 | 21.3 | +43.5 | -55.2 / +72.4 | 10.4 % | 20.7 % |
+| tt | 21 | fall | +7.9 | 24.0 | +63.2 | -64.3 / +80.0 | 11.4 % | 22.9 % |
+| tt | 29 | rise | +9.6 | 23.5 | +46.5 | -60.9 / +80.2 | 11.5 % | 22.9 % |
+| tt | 29 | fall | +8.7 | 26.6 | +69.4 | -71.1 / +88.6 | 12.7 % | 25.3 % |
+| tt | 32 | rise | +9.5 | 24.5 | +47.2 | -64.0 / +82.9 | 11.8 % | 23.7 % |
+| tt | 32 | fall | +8.8 | 26.9 | +68.6 | -71.8 / +89.4 | 12.8 % | 25.5 % |
+| tt | 63 | rise | +13.3 | 33.5 | +65.2 | -87.1 / +113.7 | 16.3 % | 32.5 % |
+| tt | 63 | fall | +11.8 | 36.3 | +92.8 | -97.2 / +120.7 | 17.2 % | 34.5 % |
+| slow | 0 | rise | +4.2 | 21.9 | +49.6 | -61.4 / +69.8 | 11.2 % | 22.4 % |
+| slow | 0 | fall | +3.0 | 19.4 | +39.1 | -55.2 / +61.1 | 9.8 % | 19.6 % |
+| slow | 14 | rise | +5.9 | 22.6 | +53.3 | -61.8 / +73.6 | 11.8 % | 23.6 % |
+| slow | 14 | fall | +4.1 | 21.5 | +46.3 | -60.4 / +68.6 | 11.0 % | 21.9 % |
+| slow | 25 | rise | +7.0 | 24.1 | +58.7 | -65.2 / +79.2 | 12.7 % | 25.4 % |
+| slow | 25 | fall | +5.5 | 23.8 | +56.4 | -65.9 / +76.8 | 12.3 % | 24.6 % |
+| slow | 32 | rise | +7.2 | 25.1 | +61.1 | -68.0 / +82.3 | 13.2 % | 26.4 % |
+| slow | 32 | fall | +5.6 | 24.5 | +56.6 | -67.9 / +79.1 | 12.7 % | 25.3 % |
+| slow | 63 | rise | +7.7 | 31.6 | +67.8 | -87.1 / +102.5 | 16.4 % | 32.8 % |
+| slow | 63 | fall | +9.0 | 31.9 | +77.9 | -86.8 / +104.7 | 16.8 % | 33.5 % |
+
+Each line alone spreads 10-11 ps (sigma) at code 0 and 19-22 ps at code 63 at tt (11-17 and 18-25 ps at slow), and the
+difference's sigma is about the square root of two times that: the two lines' mismatch is not correlated. The means,
++3 to +13 ps, lie within 1.7 standard errors (sigma / 4) of zero, the difference without mismatch (all positive, but
+every code holds the same 16 draws): 16 samples show no systematic part. A sigma from 16 samples is uncertain by about 18 % (one standard error), and 16 samples bound no tail.
+
+**What it means for the write eye.** At the codes write leveling uses on the models (tt 21-29, slow 14-25) the mean
+-/+ 3 sigma of the centring error is 72-89 ps at tt and 69-79 ps at slow: 10-13 % of the write eye's width, 21-25 % of
+its half, on one side or the other in a given byte; the worst of the 16 samples reached 69 ps (tt, code 29, falling
+edge). The lane's write eye was measured with its ser4s on the bench's quadrature clocks (the lane's write deck holds
+neither the select nor the delay lines, pending wl-select), so this error is not in that figure: it comes off it. With
+the eye at 700 / 625 ps, the DRAM's sampling point can sit as little as about 260 / 235 ps from an eye edge at 3
+sigma, against 350 / 312 ps for a centred strobe. Codes past the sweep's use grow it (code 63: up to 121 ps, 17 %).
+
+**Where it comes from (the bias step run).** `python -m ospod.wldly --bias --drawn --corner CORNER` (run by hand on
+2026-12-21 at 17:50-17:54 UTC, tt and slow side by side, without mismatch, 180 / 165 CPU-s): the DQ line's bench bias
+1 % over the strobe's moves the difference by -4.1, -6.6, -7.6, -7.9 and -11.3 ps at tt (codes 0, 21, 29, 32, 63;
+-3.3, -4.1, -5.1, -5.5, -7.1 ps at slow, codes 0, 14, 25, 32, 63), both edges alike within 0.5 ps: 0.2 to 0.4 % of the
+delay a % of bias current. One line's measured sigma at tt is what 2.6 % (code 0) and 1.8 % (code 63) of bias
+would give; the circuit's header estimates its mirror's gain error (its diodes XMB0, XMB1 and XMPB) at about 1.5 % one
+sigma, which would be a third of the variance at code 0 and two thirds at code 63 (an estimate: the run did not
+split the mismatch by device). The rest is the stages' own devices (detectors, switches, edge inverters) and the
+loads' MIMs, which set the code-0 delay's spread.
+
+**One bias for both lines, tried** (`python -m ospod.wldly --corner tt --shared-bias --drawn --samples 1-16 --codes
+0,21,63`, run by hand on 2026-12-21 at 17:54-18:17 UTC, two runs at a time, 2,557 CPU-s; results in
+build/wl-dly-mismatch/tt-shared-bias/): both lines' IBIAS pins on one node from one 100 uA bench source, so that their
+bias diodes XMB0 sit in parallel and both lines' NMOS sources hang on one gate line (the PMOS bias PB stays each
+line's own). The difference's sigma at codes 0 / 21 / 63: 18.5 / 20.9 / 25.3 ps rising and 16.7 / 20.3 / 25.9 ps
+falling (each line's own bias: 16.2 / 21.3 / 33.5 and 17.5 / 24.0 / 36.3), mean -/+ 3 sigma at most 57 / 65 / 80 ps
+(8.1 / 9.3 / 11.4 % of the eye's width); without mismatch -0.4 to +0.4 ps. The same seeds gave visibly the same draws
+(sample 3: +39.9 against +37.1 ps at code 0), so the two runs compare sample by sample. Sharing takes a quarter of the
+sigma off at the top code and, within the 18 % that 16 samples allow, nothing at code 0 and at leveling's code 21:
+the NMOS bias diode is not what sets the centring error where leveling works; the stages' own devices are. It is a
+byte-level option (no circuit changed), not the byte's design, which has no bias generator yet.
+
+**What would take it out (not built).** Training the DQ against its strobe: give the two lines codes of their own
+(the strobe's from leveling, the DQ's from a write-centring sweep of written and read-back bursts, as write training
+already writes them), which turns the error into a code step (14-17 ps) at the cost of a register and a sweep; or
+larger devices in the stages (their sizes are set for the step and the settling, design notes of dqs_dly).
+
+## Not simulated
+
+- The bias generator: each line has its own ideal 50 uA; a mismatch between the byte's two bias currents adds 0.2 to
+  0.4 % of the delay a % (above).
+- The select's own mismatch: the kit multiplexers are in the deck with the kit's mismatch, but each line's delay is
+  measured from its own IN, and the kit cell is not the byte's select.
+- The DQ line's real load: one ser4 and divider here; the byte's nine DQ / DBI_n ser4s behind a clock buffer (not
+  built), and that buffer's mismatch.
+- The mismatch of the rest of the two paths (the ser4s, pre-drivers, drivers and pads of DQ against the strobe's).
+- The fast corner; the lines' settled bias after a long clock (each code's run starts from the operating point and
+  is measured on IN's edges between 2.0 and 3.7 ns; the bias drift after a static strobe is 1-2 ps in 80 ns, design
+  note "Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)"); more than 16 samples.
