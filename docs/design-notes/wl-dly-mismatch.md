@@ -28,8 +28,8 @@ skews of case `wrlvl` (ospod.rtl.wl_reference, the logic bench's noiseless twin:
 
 Run by hand on 2026-12-21, 16:48-17:50 UTC, tt and slow side by side, one ngspice run at a time each, on the machine
 shared with about 14 other ngspice runs of other work: the circuits of commit 7401d50, ospod/wldly.py of commit f0d6881
-(the runs started from the working tree just before it; that commit's later edits only moved the file reading into
-read_code and took model_of from ospod.wrlvl); 3,486 CPU-s at tt and 3,477 at slow for the 17 runs of five codes (and
+(the runs started from the working tree just before it; that commit's later edits moved the file reading into
+read_code, took model_of from ospod.wrlvl and added the --bias run, the deck's text unchanged); 3,486 CPU-s at tt and 3,477 at slow for the 17 runs of five codes (and
 the repeat) each. Results: build/wl-dly-mismatch/CORNER/results.md.
 
 ## The figures
