@@ -274,41 +274,26 @@ with no clock, untimed logic or an infinite slack (design note "Logic review: Ve
 that passed an untimed design").
 
 **Beyond the specification** (its later work):
-- Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed`, run by hand at
-  tt on 2026-12-19 on commit 808782b's sources, about 22 minutes wall and 40 CPU-minutes): retrained on the
-  model built at that rate (ZQ 5 / 6, Vref 32, delay 31: the delay-line calibration flags itself failed, half
-  a UI being about 53 codes against its largest kept distance of 32, and the window rule centres), then the
-  transistor lane: write 0 errors in 304 bits (eye 630 mV, 0.973 UI), read 0 errors in 290 bits (eye 509 mV,
-  0.971 UI); write energy 16.6 pJ/bit; the model's read eye within 1.4 % (height) and 0.7 % (width) of the
-  lane's. At slow and fast (`make half-speed CORNER=slow|fast`, run by hand on 2026-12-20 on commit d48b1f7's
-  sources, side by side on four cores, about 31 minutes wall each; the lane's write deck 1,660 / 1,685 CPU-s, its
-  read deck 813 / 816): ZQ 10 / 10 and 2 / 2, Vref 31 and 34, delay 29 and 42; the delay-line calibration flags
-  itself failed at both (half a UI past its largest kept distance, as at tt), and the delay window touches an end of
-  the line (0..59 at slow, 21..63 at fast: the line's range, about one UI at full rate, is half a UI here), so
-  training takes the clipped run's middle (CLIPPED); the lane: slow write 0 errors in 276 bits (eye 593 mV, 0.969
-  UI), read 0 in 268 (eye 579 mV, 0.966 UI), write energy 14.9 pJ/bit; fast write 0 in 280 (662 mV, 0.973 UI),
-  read 0 in 266 (467 mV, 0.985 UI, the strobe 509 ps before the eye's centre), 18.2 pJ/bit; the model's read eye
-  3.8 / 5.6 % (height) and 1.6 / 1.5 % (width) under the lane's. Those runs' logic trained on the half-rate model
-  with the bench's clocks at full rate (its waits count clock cycles). The logic bench at half rate (`make
-  logic-half CORNER=slow|fast`, run by hand on 2026-12-20 on those models: every tb_byte clock twice as slow, the
-  full case with short training points): reset to mission, ZQ 10 / 10 and 2 / 2, Vref 31 and 34, delay 29 and 42
-  (the same codes as above), every mission word PRBS7 and in its DQ's place, the checkers error-free; 21 of 25 checks
-  pass at each corner, and the 4 that fail are the half rate's limits: the calibration flags itself failed, as its
-  rule does on the model's bits (dlycal_h, dlycal_h_vs_model ask for a kept distance), and the clipped window's
-  middle is not the eye's centre (train_dly_eye_centre, train_dly_best_code: the strobe 268 ps late of the centre
-  at slow, whose eye centre is code 13, and 510 ps early at fast, beyond code 63). At tt again (`make half-speed
-  CORNER=tt` then `make logic-half CORNER=tt`, run by hand on 2026-12-21, 05:27-06:10 UTC, on commit e03f950's
-  sources, every block on its schematic as by-hand runs have it; the machine shared with other runs): ZQ 4 / 5 (the
-  schematic replica's legs carry no wiring; the sign-off runs, on its extraction, find 5 / 6 at full rate), Vref 31,
-  delay 31; the lane: write 0 errors in 280 bits (eye 618.7 mV, 0.967 UI), read 0 errors in 266 bits (543.8 mV,
-  0.968 UI), write energy 16.2 pJ/bit, the model's read eye 4.4 % (height) and 1.0 % (width) under the lane's,
-  write deck 1,430 CPU-s, read deck 780; the logic bench at half rate on that model: reset to mission on the same
-  codes, every mission word PRBS7 and in its DQ's place, 27 of 31 checks pass and the same 4 half-rate limits fail
-  (dlycal_h, dlycal_h_vs_model, train_dly_eye_centre, train_dly_best_code: the strobe 260 ps late of the centre,
-  whose nearest code is 49). Write training (below) was not in that logic. A short run proves no low error rate.
-  Not run since: the half-speed lane on the drawn blocks' extractions, and the half-rate logic bench on the logic
-  reworked for the gate retimer's measured latency (commit 5841e8b: READ_LAT 4, the read dividers' reset four
-  clk300 cycles after the gate's register falls).
+- Half-speed mode, 600 Mb/s per pin (every clock halved, no circuit changed; `make half-speed CORNER=...`):
+  retrained on the model built at that rate, then the transistor lane on the codes found. **On the drawn blocks'
+  extractions** (`make half-speed CORNER=tt|slow|fast FROM=...` with FROM the lane bench's folder of run CI
+  750fa48, whose netlist and header it takes; run by hand on 2026-12-21, 16:37-18:08 UTC, on commit 7401d50's
+  sources, the three corners side by side with other work on the machine; 91 / 93 / 95 CPU-minutes, 87 / 88 / 90
+  minutes wall), at tt / slow / fast: ZQ 5 / 6, 11 / 12, 2 / 2; Vref 31 / 34 / 32; delay 31 / 47 / 32 (the
+  delay-line calibration flags itself failed at each, half a UI being about 53 codes against its largest kept
+  distance of 32, and training centres by the window rule; the window is clipped at the line's ends, the line's
+  range being about half a UI here); write 0 errors in 280 bits at each (eye 623.5 / 592.4 / 651.1 mV, 0.929 /
+  0.892 / 0.945 UI), read 0 errors in 266 bits at each (581.4 / 383.9 / 535.8 mV, 0.963 / 0.973 / 0.972 UI; the
+  strobe +43 / -549 / -376 ps from the eye's centre: the clipped window's middle); write energy 17.0 / 15.3 /
+  18.7 pJ/bit; the model's read eye 4.0 / 7.9 / 4.8 % (height) and 1.1 / 1.5 / 0.9 % (width) under the lane's;
+  the idle exit 18 word clocks at each. The logic bench at half rate on those models (`make logic-half
+  CORNER=...`, every tb_byte clock twice as slow, on the logic reworked for the gate retimer's latency): at tt 32
+  checks, 4 failed; at slow and fast LOGIC_HALF_SLOW_FAST. The 4 that fail are the half rate's limits, as in every
+  half-rate run before: the calibration flags itself failed (dlycal_h, dlycal_h_vs_model ask for a kept distance)
+  and the clipped window's middle is not the eye's centre (train_dly_eye_centre, train_dly_best_code: at tt the
+  strobe 43.7 ps late of the centre, whose nearest code is 28); reset to mission, every mission word PRBS7 and in
+  its DQ's place, the gate found and opening in the preamble, the checkers error-free. A short run proves no low
+  error rate. The table, and the earlier runs on the schematics (2026-12-19 and -20): design note "Half-speed mode".
 - Write data-bus inversion (CTRL.WR_DBI, the logic bench's case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in any beat; on random words the low pins a data bit fall from 0.5 to 0.41 (0.509 to 0.408 on
   the bench's words) and the changes a data bit rise from 0.50 to 0.52 (the ninth pin's own). The write energy a
