@@ -334,8 +334,12 @@ that passed an untimed design").
   d4dcff4's circuits) the quarter phases move the strobe within 0.8 ps of 416.75 ps a step at tt and fast and up to
   8.2 ps short at slow (2.3 ps within one run whose select steps through the four phases, `make wrlvl-switch`, where
   the strobe's divider keeps its count at every change), the fine codes within 3.6 ps of the models' dqs_dly
-  tables. Not built: the quarter-phase select's circuit (a kit multiplexer stands in for it on those runs) and the
-  write delay lines' clock buffers.
+  tables. The two write delay lines at one code under mismatch (`make wl-dly-mismatch`, the drawn line's
+  extraction, 16 fixed-seed samples, by hand at tt and slow on 2026-12-21; design note "Write leveling: the two
+  write delay lines under mismatch"): the DQ-to-DQS centring error's mean -/+ 3 sigma is 72-89 ps at tt and 69-79
+  ps at slow at the codes leveling uses, 10-13 % of the write eye's width; nothing in the byte trains it out and the
+  lane's write eye does not hold it (pending, wl-dly-mismatch). Not built: the quarter-phase select's circuit (a
+  kit multiplexer stands in for it on those runs) and the write delay lines' clock buffers.
 - The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
   des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
   opening (READ_LAT 4), safe for a delay of 3.3 to 15.4 ns from dqs_gate's clk300 edge to a divider's first edge
