@@ -822,11 +822,13 @@ def model_retimer(model):
 
 
 def round_trip_ps(model, cfg, half_ps=HALF_PS, rt=None):
-    """tb_byte's rl for a case: RL_DRAM_PS + the case's board + the model's rx_path_ps, moved on by 10 ps where a
-    gate position's sampling instant (GATE's edge less the sampler's setup) would fall within 2 ps of the first
-    strobe edge (the bench's sampler would race). rt: the retimer (Retimer), by default model_retimer(model)."""
+    """tb_byte's rl for a case: the DRAM's read latency (CL = 11 tCK: RL_DRAM_PS on full-rate clocks, scaled with
+    half_ps on others, so that at half rate the DRAM still counts 11 of its clocks) + the case's board + the
+    model's rx_path_ps, moved on by 10 ps where a gate position's sampling instant (GATE's edge less the sampler's
+    setup) would fall within 2 ps of the first strobe edge (the bench's sampler would race). rt: the retimer
+    (Retimer), by default model_retimer(model)."""
     rt = rt or model_retimer(model)
-    rl = RL_DRAM_PS + int(cfg["board"]) + rx_path_ps(model)
+    rl = RL_DRAM_PS * half_ps // HALF_PS + int(cfg["board"]) + rx_path_ps(model)
     while any(abs(gate_time_ps(p, rt, half_ps) - rt.setup_ps - (rl + half_ps)) <= 2 for p in range(GATE_POSITIONS)):
         rl += 10
     return rl

@@ -120,6 +120,20 @@ def test_round_trip_moves_off_a_tie_with_a_position():
     assert rtl.round_trip_ps(Strobe(), {"board": board + 100}) == rtl.RL_DRAM_PS + board + 600
 
 
+def test_round_trip_counts_the_drams_clocks_at_half_rate():
+    # the DRAM's CL of 11 tCK at any rate: on clocks twice as slow its read latency doubles, the board and the strobe
+    # path (physical flights) do not
+    class Strobe:
+        corner = "tt"
+        strobe_rise_s = 2.0e-9
+        dly_rise_s = [1.5e-9]
+    full = rtl.round_trip_ps(Strobe(), {"board": 1000})
+    half = rtl.round_trip_ps(Strobe(), {"board": 1000}, 2 * rtl.HALF_PS)
+    assert full == rtl.RL_DRAM_PS + 1500 or full == rtl.RL_DRAM_PS + 1510
+    assert half - 1500 in (2 * rtl.RL_DRAM_PS + k for k in range(0, 100, 10))
+    assert rtl.RL_DRAM_PS == pytest.approx(11 * rtl.HALF_PS, abs=5)
+
+
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_boards_of_the_gate_cases(corner):
     model = Model.load(rtl.CASES_DIR / f"model_{corner}.json")

@@ -287,8 +287,9 @@ that passed an untimed design").
   strobe +43 / -549 / -376 ps from the eye's centre: the clipped window's middle); write energy 17.0 / 15.3 /
   18.7 pJ/bit; the model's read eye 4.0 / 7.9 / 4.8 % (height) and 1.1 / 1.5 / 0.9 % (width) under the lane's;
   the idle exit 18 word clocks at each. The logic bench at half rate on those models (`make logic-half
-  CORNER=...`, every tb_byte clock twice as slow, on the logic reworked for the gate retimer's latency): at tt 32
-  checks, 4 failed; at slow and fast LOGIC_HALF_SLOW_FAST. The 4 that fail are the half rate's limits, as in every
+  CORNER=...`, every tb_byte clock twice as slow, on the logic reworked for the gate retimer's latency): 32 checks at
+  each corner, 4 failed (the bench's DRAM at CL = 11 of its clocks: a repair of the half-rate bench, the design
+  note's section). The 4 that fail are the half rate's limits, as in every
   half-rate run before: the calibration flags itself failed (dlycal_h, dlycal_h_vs_model ask for a kept distance)
   and the clipped window's middle is not the eye's centre (train_dly_eye_centre, train_dly_best_code: at tt the
   strobe 43.7 ps late of the centre, whose nearest code is 28); reset to mission, every mission word PRBS7 and in
@@ -354,8 +355,9 @@ that passed an untimed design").
   placed three fine steps before the first edge) and the read dividers are reset between openings (four clk300
   cycles after the gate's register falls, past the burst's last delayed edge), so the pairing is the
   same at every read; a burst's last four line bits, which no strobe edge writes into the FIFO, are read from the
-  des2 outputs after the gate's close. Not built yet:
-  the half-rate logic bench at tt (no half-speed model of tt on this checkout).
+  des2 outputs after the gate's close. On transistors, the lane's burst deck with GATE from the retimer (`make
+  lane-gate`, by hand on the schematics) opens the gate in every preamble but reads 24-25 of a burst's 48 bits
+  wrong: the strobe's insertion has no matching delay on the data (pending, read-burst-bits).
 
 
 **The ZQ calibration cases, schematic against extracted** (`make cal-cases`, run by hand on 2026-12-20,
