@@ -83,7 +83,8 @@ high; idle (EN and GATE low); EN rising with GATE high. The final design:
 late (a shortened, full-swing pulse, not a runt below half the swing at tt). Checks of benches/dqsrx_check.py that
 fail stay failing and are listed (signoff/pending, dqs-gate-aperture). One lever tried and not taken: the SR pair made lighter (3 um stacks) with one inverter each into the transmission gate's controls, so that it resolves faster: the fine sweep about the closing at tt gave 750.9 ps at the narrowest (700.1) but an excursion of 506 mV (229), with the same 7 pulses late. Levers not tried: a faster write (the SET /
 RST NOR gates' 3 um PMOS stacks and the SR pair's 5 um stacks set about 100 ps), an earlier CH (a lower switching
-point costs the undriven state), a second latch stage. Not simulated: the channel's real edges (the lane's read
+point costs the undriven state). A second latch stage was tried and not taken (section "A second latch stage,
+transparent only while P is low"). Not simulated: the channel's real edges (the lane's read
 deck keeps GATE high), mismatch (CH's switching point, O's zero-input state), the extracted layout.
 
 ## The lane's operating point with the gate latch (2026-12-21)
@@ -102,3 +103,78 @@ the read preamble a DRAM drives before a burst (ospod/lane.py, read_deck): the l
 operating point. By hand (`python -m ospod.lane --only read`, on run CI cb38ce1's codes, 2026-12-21): tt (pdcal 5,
 pucal 6, dly 20, vref 34) 0 errors in 268 bits, eye 479.0 mV / 0.941 UI, 539 CPU-s; fast (2, 2, 46, 32) 0 errors in
 268 bits, 524.8 mV / 0.929 UI, 536 CPU-s.
+
+## A second latch stage, transparent only while P is low (2026-12-21): built, simulated, not taken
+
+**The idea.** A second latch between the gate latch and the transmission gate's controls, transparent only while the
+strobe path's output P is low: the first latch closes on CH (about 70 ps after the strobe's rising zero crossing at
+tt), the second at P's rise (about 190-205 ps), so that a late resolution of the first could change the transmission
+gate only in the next low interval. circuits/dqs_rx.sp is not changed: no form of it reached PASS, the best one was
+not better than the single latch at tt and cost more delay than the strobe path may take (below).
+
+**Why it gains little here (measured at tt by hand on a probe deck, not committed: the bench's stimulus, GATE's edges
+walking 2 ps a strobe period, the internal nodes written; and a DC run of one device).** The kit's sg13_lv NMOS gives 400 uA/um at
+Vgs 1.2 V but 24 uA/um at 0.6 V (threshold about 0.5 V), its PMOS 211 uA/um: a gate stage with these loads takes
+30-60 ps and a ratioed cut acts only near the rail. On the single latch, CH crosses 50 % 72-75 ps after the crossing,
+OB 161 ps, P 188 / 206 ps (20 / 50 %), DQSR 237 ps; GATE to GO is 204.8 ps. For GATE rising 62 to 46 ps before the
+crossing (the last 16 ps before the aperture) GO crosses 50 % 142 to 188 ps after the crossing: even a settled write
+of the latch reaches its output only 20-65 ps before P. A second stage closed by P, with a write of its own of one gate
+or more, sees its input move while it closes over a span of GATE phases of the same order as the single latch's
+aperture: the late resolution moves into the second stage and is not made exponentially rare. That needs the first
+stage settled several regeneration time constants (8-10 ps for the single latch, from its output times against GATE's
+phase; longer in the attempts) before the second closes, while the 115-130 ps from CH to P's rise also hold the 60-100
+ps the stages take. So the lever that would matter is more time
+between the first latch's closing and P's rise (an earlier strobe-high detector or a later P), not a second stage. One
+probe of an earlier CH: XMCHP 2:1 of XML1 brought CH's 50 % 10 ps earlier but O 8 ps later (D1's load), and the
+aperture moved with it (two bad pulses in the probe).
+
+**Attempts (probe at tt, GATE edges 2-4 ps apart in each direction over 90-240 ps about the closing; bad = a pulse more
+than 10 ps late or an excursion above 0.1 VDD; the single latch: 3 bad in the probe from 160 ps before the crossing to
+80 after):**
+| first latch (A) | second latch (B) | what the probe showed |
+|---|---|---|
+| the single latch made lighter (SET / RST 1.5 um stacks, SR pair 2 um) | an SR pair of NOR gates written through NOR(AC / AO, P) | GATE falling 73-43 ps before: pulses 10-36 ps late, excursions to 630 mV: B's write is three gates (100 ps and more) and closes as P already passes |
+| cross-coupled inverters written by NMOS under WA = NOR(CH, P) | cross-coupled inverters written by PMOS under a PMOS on P | neither write won its ratio: no gate function |
+| a transmission-gate latch on GATE clocked by WA / not WA | a transmission-gate latch on OB / P and three inverters, or a clocked inverter into GC | GATE to GO 206-254 ps; WA falls 106 ps after the crossing, so edges A still took reached GC / GO after P: late pulses over a 10 ps window |
+| SET / RST NOR gates (CH ratioed) into cross-coupled inverters | clocked inverters (PMOS on P, NMOS on OB) into GO / GC, weak cross-coupled keepers | CH cut SET only near 1 V, A stayed open to about 125 ps: windows 25-45 ps |
+| cross-coupled inverters written by NMOS over a tail on CHB = not CH | clocked inverters, or a pair written by NMOS over a tail on OB | CHB fell 100-114 ps after the crossing: windows 20-45 ps, pulses up to 275 ps late |
+| a transmission gate GATE -> AS on CH / CHB, a clocked feedback | clocked inverters into cross-coupled GO / GC | 3-7 bad; the falling-GATE window 10-20 ps wide (the NMOS side closes with CHB) |
+| **dual-rail PMOS passes on CH (GATE -> AS, GATEN -> ASB, 2 um), a cross-coupled pair (0.5 / 0.5 um)** | **clocked inverters GC = not AS (1.5 / 3 um stacks) and GO = not ASB (1.5 / 2 um), PMOS on P, NMOS on OB, into a cross-coupled GO / GC (0.3 / 0.6 um)** | **2 bad in the probe from 160 ps before to 80 after; at 0.5 ps steps the windows are 2.5 ps (rising GATE 20-18 ps before) and 4.5 ps (falling, 67-63 ps before): the best, run in full below** |
+| the best A with buffers before B, or B as transmission gates from driver inverters into GO / GC (dynamic, or with clocked keepers) | | 3-11 bad; a floating GC was pulled past 0.6 V by P's edge through the gate's capacitance in the middle of a pulse |
+
+**The best attempt in full against the single latch** (benches/dqsrx_tt.sp with the attempt's netlist in place of
+circuits/dqs_rx.sp, then benches/dqsrx_check.py; the single latch rerun on this branch, the same figures as in the
+sections above; fails = broken + partial + misjudged as the check counts them):
+| | single latch tt / slow / fast | second stage tt / slow / fast |
+|---|---|---|
+| check | FAIL 9 / 21 / 5 | FAIL 14 / 11 / 5 |
+| narrowest high (ps, against 833.4) | 700.1 / 597.8 / 695.9 | 801.7 / 817.6 / 770.0 |
+| narrowest low (ps) | 2498.0 / 2490.9 / 2505.2 | 759.6 / 723.4 / 787.4 |
+| low-interval excursion (mV) | 228.5 / 310.0 / 270.4 | 336.3 / 216.2 / 191.5 |
+| bad GATE phases in the fine sweep, before the crossing (ps) | rising 52-48, falling 25-19 / rising 90-82, falling 51-39 / rising 21-19, falling 2-0 | rising 20-18, falling 65-63 / rising 29-27 / rising 5, falling 36 |
+| rise / fall delay (ps) | 236.6 / 238.5, 306.2 / 315.2, 197.1 / 191.9 | 239.3 / 245.9, 311.1 / 325.5, 199.3 / 196.6 |
+| duty-cycle distortion (ps), duty (%) | 1.9, 50.12 / 9.0, 50.54 / 5.2, 49.69 | 6.6, 50.40 / 14.4, 50.87 / 2.7, 49.84 |
+| power (uW) | 467 / 371 / 555 | 425 / 335 / 500 |
+| DQSU rise / fall (ps) | 219.6 / 229.1, 281.0 / 304.3, 185.0 / 183.9 | 233.8 / 242.9, 301.0 / 323.4, 196.1 / 193.9 |
+| GATE to the transmission gate's later control (ps, rising / falling GATE, strobe low) | 204.8 / 196.4, 282.4 / 273.6, 152.6 / 145.3 | 161.5 / 207.4, 235.4 / 304.5, 119.8 / 146.8 |
+The undriven strobe, idle and EN rows held with the attempt (DQSR below 0.01 mV, 50.0 uA idle, the first edge after
+EN 256.4 / 330.0 / 215.4 ps). It narrows the aperture at slow (21 fails to 11) but not at tt (9 to 14, the excursion
+larger); it fails at every corner. It costs 7.4 / 10.3 / 4.7 ps on the falling delay and 14-20 ps on DQSU (OB carries
+the second stage's 3 um of clocked NMOS; B's pull-downs must stop while P is high, and OB is the only signal high
+while P is low), over the few ps the strobe path may take, and DQSU's delay enters the gate-training sampler's setup
+figure (tests/cases/gate_retimer.json). At slow its falling-GATE aperture (about 107 ps before the crossing, in the
+coarse sweep) lies outside the fine sweep's window, which was not moved since the design was not taken. Not run: the
+attempt in the lane's read deck, mismatch, the extracted layout.
+
+**What stays.** circuits/dqs_rx.sp as it was (the single latch); benches/dqsrx_tt.sp and dqsrx_check.py unchanged;
+the aperture stays pending (dqs-gate-aperture), with the second stage among the levers tried.
+
+**The lane's read deck at tt by hand on this branch** (the single latch, so the same circuits as main; every block a
+schematic; `python -m ospod.lane --corner tt --pdcal 5 --pucal 6 --dly 56 --vref 33 --only read`, the codes of run CI
+750fa48 at tt, found on the model built from the drawn blocks' extractions): 50 errors in 268 bits (DQ0 26, DQ1 24),
+eye 153.8 mV / 0.932 UI, the strobe 364.8 / 365.7 ps after the eye centre (DQ0 / DQ1), 23.5 ps before the late edge,
+FIFO setup / hold 1440.9 / 192.8 ps, 1565 transistors, 563 CPU-s (the machine shared). On these schematics code 56 places the strobe near
+the eye's late edge; the same command with --dly 26: 0 errors in 268 bits, eye 461.2 mV / 0.934 UI, the strobe 55.8 /
+56.0 ps before the eye centre, 581 CPU-s (14 ps a code between the two). Run CI 750fa48's figures at tt (0 errors,
+482.8 mV, 0.931 UI) hold the drawn blocks' extractions and were not rerun here. The second-stage attempt was not run
+in the lane.
