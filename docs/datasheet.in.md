@@ -221,12 +221,14 @@ The modes, each with the run that shows it (the sign-off run above unless named)
   corner, 165 to 202 mV of Vref margin left at the first error-free word (an estimate on the budgeted band; the lane
   bench's idle_exit_* figures in run CI 19d7d01).
 - **Half-speed mode** (600 Mb/s per pin: every clock halved, no circuit changed; `make half-speed`, runs by hand, not
-  sign-off benches): at tt on 2026-12-19 (commit 808782b's sources) write 0 errors in 304 bits, read 0 in 290, 16.6
-  pJ/bit; at slow and fast on 2026-12-20 (commit d48b1f7's sources) write 0 in 276 / 280, read 0 in 268 / 266,
-  14.9 / 18.2 pJ/bit; the delay-line calibration flags itself failed at half rate (half a UI is 53 codes against its
-  largest kept distance of 32) and the delay window is clipped (the line spans half a UI there). The logic bench at
-  half rate (`make logic-half`, slow and fast): reset to mission on the same codes, every word in place, 21 of 25
-  checks, the other 4 those two limits. A short run proves no low error rate.
+  sign-off benches; design note "Half-speed mode"): on the drawn blocks' extractions (the netlists of run CI
+  750fa48's lane bench, `make half-speed FROM=...`, 2026-12-21, commit 7401d50's sources) at tt / slow / fast: write
+  0 errors in 280 bits, read 0 in 266 at each corner, write eye 623.5 / 592.4 / 651.1 mV, read eye 581.4 / 383.9 /
+  535.8 mV, 17.0 / 15.3 / 18.7 pJ/bit; the delay-line calibration flags itself failed at half rate (half a UI is
+  53 codes against its largest kept distance of 32) and the delay window is clipped (the line spans half a UI
+  there). The logic bench at half rate on those models (`make logic-half`, its DRAM at CL = 11 of its own clocks):
+  reset to mission, every word in place, 32 checks at each corner, the other 4 those two limits. A short run proves
+  no low error rate.
 - **Write data-bus inversion** (CTRL.WR_DBI; the logic, its bench case `dbi`): a ninth lane DBI_n, at most four of
   nine pins low in a beat; on random words the low pins a data bit fall from 0.5 to 0.41. The write energy a data
   bit on random data, a model estimate from the lane's energy a UI (a 1, a 0 and a change fitted on its PRBS7
@@ -245,17 +247,24 @@ The modes, each with the run that shows it (the sign-off run above unless named)
   fine step of the DRAM's CK edge, a stuck or noisy feedback flagged; the strobe's path on transistors (`make wrlvl`,
   schematics, by hand at tt, slow and fast on 2026-12-21, a kit multiplexer standing in for the select): the quarter
   phases within 0.8 ps of a step at tt and fast and up to 8.2 ps short at slow, the fine codes within 3.6 ps of the
-  models' tables. Write leveling sees a skew only modulo one clock (write training, not built).
+  models' tables; the two write delay lines at one code under mismatch (`make wl-dly-mismatch`, the drawn line's
+  extraction, 16 samples, tt and slow): a DQ-to-DQS centring error of 72-89 / 69-79 ps (mean -/+ 3 sigma), not
+  trained out (signoff/pending wl-dly-mismatch). Write training then takes the whole clocks of the fly-by skew.
 - **The strobe gate found by training** (the logic, ospod_gate; every full case of the bench in the sign-off run
   above; design note "Gate training: the strobe gate placed in the preamble"): the gate opened in the read preamble's
   second half and closed in the postamble window against the DRAM's strobe at each corner's round trip, the read
   dividers reset between openings (clkdiv2 RN) so that every read has one pairing; dqs_rx's gate latch opens and
   closes only while the strobe is low (benches/dqsrx_tt.sp, schematic: no runt pulse in its GATE sweeps; a GATE edge
-  within a few ps of the latch's closing starts a pulse late, signoff/pending dqs-gate-aperture).
+  within a few ps of the latch's closing starts a pulse late, signoff/pending dqs-gate-aperture). The lane's read
+  deck with GATE from the retimer and BL8 bursts (`make lane-gate`, by hand on the schematics, 2026-12-21): the gate
+  opens in every preamble at tt, slow and fast, every strobe pulse whole, but 24-25 of a burst's 48 bits are read
+  wrong: the strobe's insertion (about 2.5 ns at the trained code) has no matching delay on the data, so a burst's
+  first bits pass the pins before its first strobe edge reaches the slicers (signoff/pending read-burst-bits).
 
 ## Not built yet
-The layout of every block but the leg array and the ZQ replica; write training (write leveling sees the fly-by
-skew only modulo one clock); the circuits of the strobe gate's retimer and sampler and of write leveling's
-quarter-phase select (the logic bench models the first two; a kit multiplexer stands in for the select on the
-by-hand transistor runs); dqs_rx's gate still starts a pulse late for a GATE edge within a few ps of its latch's
-closing (signoff/pending dqs-gate-aperture).
+The layout of dqs_rx, vref_dac, ser4, clkdiv2, des2 and the gate retimer (schematics with estimated wire loads);
+the read data path's delay matched to the strobe's insertion (a BL8 burst's first bits are lost on the burst deck,
+signoff/pending read-burst-bits); the circuit of write leveling's quarter-phase select (a kit multiplexer stands
+in for it on the by-hand transistor runs) and codes of their own for the two write delay lines; a break-before-make
+pre-driver; dqs_rx's gate still starts a pulse late for a GATE edge within a few ps of its latch's closing
+(signoff/pending dqs-gate-aperture). Every open item: signoff/pending.
