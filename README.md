@@ -9,12 +9,15 @@ with the DC current that the far-end POD termination burns on every zero. ngspic
 DQ bits as transistors through pads, channel and the DRAM bench model; the logic and the model carry eight.
 
 **State:** the whole specification is built. The lane trains itself and carries PRBS7 error-free at every
-corner on the codes that the logic found on the model. Six blocks are drawn, each signed off alone by its own
+corner on the codes that the logic found on the model, on a continuous stream; on BL8 read bursts with the strobe
+gate from the retimer (`make lane-gate`, by hand on the schematics) the gate opens in every preamble but a burst's
+first two or three bits are lost, because the strobe's insertion (about 2.5 ns) has no matching delay on the data:
+the read path's largest open design failure (pending, read-burst-bits). Six blocks are drawn, each signed off alone by its own
 configuration, and every bench of the specification that holds one simulates its extraction: the leg array
 (`signoff/pod_legs.toml`, repaired for its contacts' current, double guard rings and dummy resistors), the ZQ replica
-(`signoff/zq_replica.toml`), the pad with its ESD and the receivers' secondary protection (`signoff/pad_esd.toml`,
+(`signoff/zq_replica.toml`, double guard rings round its legs as the array's), the pad with its ESD and the receivers' secondary protection (`signoff/pad_esd.toml`,
 the project's own extraction of the kit's ESD devices), the read slicer (`signoff/slicer.toml`), the pre-driver
-(`signoff/pod_predrv.toml`) and the strobe delay line (`signoff/dqs_dly.toml`); dqs_rx, vref_dac, ser4, clkdiv2 and
+(`signoff/pod_predrv.toml`, its bench holding the drawn pad) and the strobe delay line (`signoff/dqs_dly.toml`); dqs_rx, vref_dac, ser4, clkdiv2 and
 des2 are still schematics with estimated wire loads. The ZQ loop calibrates the drawn legs from the drawn replica
 with a chopped search that cancels the comparator's own offset, and draws 4 to 9 nA outside a calibration; idle
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
@@ -30,7 +33,7 @@ training (the whole clocks of the fly-by skew, from a burst written and read bac
 training against the DRAM's preamble, with the read dividers reset between reads and a receiver gate that opens
 and closes only while the strobe is low; the gate's retimer and sampler of kit cells simulated on transistors at
 every corner, and the logic bench playing their measured latency (4.4 to 4.8 ns more than its earlier model) with
-the logic's windows reworked for it (the lane's read deck does not hold them yet: pending, gate-retimer). Everything open
+the logic's windows reworked for it, and the lane's read deck in a burst variant holding them (`make lane-gate`). Everything open
 is listed below and in `signoff/pending`.
 
 ## Block diagram
