@@ -462,7 +462,9 @@ datasheet RUN="run CI 750fa48"` on that run's `build/signoff`) carries every row
 | `make lane-all` | the main job at every corner, one after another (a longer sweep) |
 | `make flow` | the logic's layout through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`, `flow/config.mk`, `flow/ospod_byte.sdc`) into `build/flow` (never committed); `make flow-judge` runs the sign-off bench `flow` on it by hand: the routed database timed at the kit's slow and fast Liberty one at a time with the 5 % derate, and the router's violations |
 | `make datasheet RUN="run CI <hash>"` | regenerates `docs/datasheet.md` from sign-off's own output in `build/signoff` (its template `docs/datasheet.in.md`) |
-| `make half-speed` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate (about 22 minutes wall at tt; below, "Beyond the specification") |
+| `make half-speed CORNER=tt [FROM=build/signoff/ospod/spec/lane/tt]` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate; with FROM on a sign-off run's lane netlist (the drawn blocks' extractions) and header (about 90 minutes wall and 92 CPU-minutes a corner on the extractions, three side by side; design note "Half-speed mode") |
+| `make lane-gate CORNER=tt` | the lane's read deck with BL8 read bursts (preamble, postamble, the DRAM's drivers off between them) and the strobe gate from the gate retimer and the logic's flip-flops at the trained position, judged burst by burst (5 to 7 CPU minutes a corner, schematics; design note "Gate retimer and sampler on transistors") |
+| `make wl-dly-mismatch CORNER=tt` | the two write delay lines (the DQ clock's and the strobe's) at the codes write leveling uses, 16 fixed-seed mismatch samples, the drawn line's extraction: the DQ-to-DQS centring error (about an hour of CPU a corner; design note "Write leveling: the two write delay lines under mismatch") |
 | `make logic-half CORNER=slow` | the logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed` built at that corner (about 40 s); recorded under "Beyond the specification" |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
