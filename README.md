@@ -23,8 +23,8 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**Run CI 750fa48** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
-pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 81.2 minutes and 597 CPU-minutes, over
+**Run CI b806612** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 79.3 minutes and 586 CPU-minutes, over
 CI's aims (45 minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
@@ -98,13 +98,13 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-**Run CI 750fa48** (2026-12-21, 13:35-14:57 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
-empty HOME, this 8-core machine, nothing else running): 905 tests passed; `signoff run signoff/ospod.toml`: lock
+**Run CI b806612** (2026-12-21, 18:33-19:53 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
+empty HOME, this 8-core machine, nothing else running): 945 tests passed; `signoff run signoff/ospod.toml`: lock
 passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica, pad_esd,
-slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **81.2 minutes** and 597
-CPU-minutes (user and system time of .ci/run and all it started; peak 1.6 GB). It holds the read deck's slicers
-started at their pins' decisions, the logic reworked for the gate retimer's measured latency and the pre-driver's
-repair for its shoot-through (below). The drawn blocks' own rows, extracted, tt / slow / fast:
+slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **79.3 minutes** and 586
+CPU-minutes (user and system time of .ci/run and all it started; peak 1.6 GB). Against run CI 750fa48 (81.2
+minutes) it adds the drawn pad to the pre-driver's own bench and the ZQ replica's double guard rings; the lane's
+and the logic's figures are those of run CI 750fa48 to every digit shown. The drawn blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |
 |---|---|---|---|---|
@@ -112,12 +112,12 @@ repair for its shoot-through (below). The drawn blocks' own rows, extracted, tt 
 | pad_esd | pad_series_resistance | 0.0714 ohm | <= 2 ohm | met |
 | slicer | slicer_drawn_offset_mismatch | -17.89 / +18.12 mV (32 samples at tt, mean -/+ 3 sigma) | +/-30 mV | met |
 | slicer | slicer_drawn_offset_systematic | +0.32 / +0.27 / +0.32 mV | +/-3 mV | met |
-| pod_predrv | predrv_slew_rise / predrv_slew_fall | 5.93 / 3.41 / 11.49 and 6.28 / 2.95 / 10.74 V/ns | >= 2.5 V/ns | met |
-| pod_predrv | predrv_duty_distortion | 15.6 / 10.7 / 10.3 ps | <= 25 ps | met |
-| pod_predrv | predrv_shoot_through | 1.489 / 1.247 / 1.794 % (2.317 % at fast before the repair) | <= 2 % | met (the fourth recorded attempt, design note "pod_predrv: ...", last section) |
+| pod_predrv | predrv_slew_rise / predrv_slew_fall | 5.87 / 3.43 / 10.98 and 5.93 / 2.86 / 10.04 V/ns (the drawn pad in the bench) | >= 2.5 V/ns | met |
+| pod_predrv | predrv_duty_distortion | 15.2 / 9.9 / 10.3 ps | <= 25 ps | met |
+| pod_predrv | predrv_shoot_through | 1.554 / 1.290 / 1.845 % (1.794 % at fast without the pad, 2.317 % before the repair) | <= 2 % | met (the fourth recorded attempt, design note "pod_predrv: ...", last section) |
 | pod_legs | legs_ron_pd_0p5 / legs_ron_pu_0p5 | 244.2 / 248.4 / 248.9 and 254.2 / 240.4 / 254.0 ohm | 216-264 ohm | met |
-| zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.9 ohm | 216-264 ohm | met |
-| zq_replica | zqrep mismatch (16 samples at tt, mean -/+ 3 sigma) | pull-down 240.3-248.5, pull-up 227.8-255.0 ohm | 216-264 ohm | met |
+| zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.8 ohm | 216-264 ohm | met |
+| zq_replica | zqrep mismatch (16 samples at tt, mean -/+ 3 sigma) | pull-down 240.1-246.8, pull-up 238.8-241.4 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_off_current | 0.0038 / 0.0067 / 0.0090 uA | <= 5 uA | met |
 | dqs_dly | dly_step / dly_range / dly_monotonic | 17.19 / 19.48 / 16.99 ps, 937.6 / 1033.7 / 907.8 ps, 0 / 0 / 0 | <= 26 ps, >= 625 ps, 0 | met |
 | dqs_dly | dly_step_mismatch / dly_monotonic_mismatch (8 samples at slow) | 19.6-25.6 ps (worst 0.44 ps under the row), 0 in each | <= 26 ps, 0 | met |
@@ -197,8 +197,9 @@ from 26 / 38 / 49 (run CI 19d7d01, the schematic line).
 extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 544
 extracted, one a finger); two strips about the leg array whose outputs end on the array's gate pins, with a double
 guard ring toward the array. signoff/pod_predrv.toml (the extracted pre-driver driving the extracted array, seven
-legs into 25 ohm to VDDQ/2, no pad): SIGNOFF PASS in run CI 750fa48, worst slew 2.95 V/ns (falling, slow), dcd
-15.6 ps (tt), shoot-through 1.79 % (fast). The shoot-through read 2.317 % at fast on the repaired leg array (1.76 % on
+legs through the drawn pad's extraction into 25 ohm to VDDQ/2): SIGNOFF PASS in run CI b806612, worst slew 2.86
+V/ns (falling, slow), dcd 15.2 ps (tt), shoot-through 1.85 % (fast); without the pad (run CI 750fa48) 2.95 V/ns,
+15.6 ps and 1.79 %. The shoot-through read 2.317 % at fast on the repaired leg array (1.76 % on
 the array before its repairs) until the pull-down branch's last inverter was made stronger, so that the pull-down
 leaves before the pull-up arrives (I4D's PMOS 60 -> 88.2 um: the fourth recorded attempt; the ospod slew rows at slow
 fell from 4.09 / 2.95 to 3.25 / 2.86 V/ns, `signoff sim signoff/ospod.toml slew --corner slow` by hand). Break-before-make
@@ -393,7 +394,8 @@ ca5e4c1 to 19d7d01 used (ospod.reuse, about 50 CPU-minutes a run) was removed on
 sign-off at once beside the flow (on half the cores' threads), the tests and the drawn blocks' sign-offs; the bench
 `flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in up to three Icarus
 runs side by side. Run CI 19d7d01 (two blocks drawn, the cache in use): 50.6 minutes and 270 CPU-minutes on eight
-cores. Run CI 750fa48 (six blocks drawn, no cache, every run finishing): **81.2 minutes and 597 CPU-minutes**; the
+cores. Run CI b806612 (six blocks drawn, no cache, every run finishing): **79.3 minutes and 586 CPU-minutes** (run
+CI 750fa48 before it 81.2 and 597); in run CI 750fa48 the
 project's ngspice runs 475 CPU-minutes, of which the drawn delay line's 64-code deck (about 2.7 times its
 schematic's) about 230 in twenty runs (the six model stages' included), the three lane benches 202 (each with its own
 model stage), the three model benches 71; contention about doubles a run's CPU against the same deck alone on the
@@ -411,7 +413,7 @@ its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow
 750fa48; `make plots RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 750fa48"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI b806612"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)

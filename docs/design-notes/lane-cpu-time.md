@@ -318,3 +318,10 @@ CPU-minutes under contention, would be far over 120 on two. What would cut it: t
 extraction, one device a finger, 494 of them, run twenty times a CI run; the lane's write deck) and the contention
 itself (no more simulations at once than cores; not tried: sign-off starts each configuration's benches together,
 and the project's runner would have to queue its own runs across the sign-off processes).
+
+Run CI b806612 (the same work with the pre-driver's bench holding the drawn pad, the ZQ replica's double rings and
+the by-hand targets lane-gate, wl-dly-mismatch and half-speed FROM= added, none of them in CI; 18:33-19:53 UTC,
+nothing else on the machine): every configuration SIGNOFF PASS, **79.3 minutes and 586 CPU-minutes**, peak 1.6 GB,
+945 tests (28.3 minutes of wall time beside the rest); the project's ngspice runs 468 CPU-minutes in 249 decks; the
+lane benches' write decks 1,459 / 1,468 / 1,836 CPU-s and read decks 1,012 / 1,047 / 1,000 at tt / slow / fast. No
+lever was tried in this run; the aims stay missed (pending, ci-budget).
