@@ -34,7 +34,7 @@ import sys
 
 import numpy as np
 
-from . import gate_retimer, lane, measure, prbs, rtl, spice
+from . import cost, gate_retimer, lane, measure, prbs, rtl, spice
 
 ROOT = spice.ROOT
 UI, TCK, T0 = lane.UI, lane.TCK, lane.T0
@@ -339,6 +339,10 @@ def judge(wave, bursts, vdd):
     if g_r.size != len(pins) or g_f.size != len(pins):
         raise LaneGateError(f"judge: GATE rose {g_r.size} and fell {g_f.size} times for {len(pins)} bursts")
     dqsr = pulses(t, wave["v(dqsr)"], level)
+    dqsd_rises = measure.crossings(t, wave["v(dqsd)"], level, "rise")
+    div_edges = {ph: sorted([(x, "rise") for x in measure.crossings(t, wave[f"v(clk300{ph})"], level, "rise")]
+                            + [(x, "fall") for x in measure.crossings(t, wave[f"v(clk300{ph})"], level, "fall")])
+                 for ph in ("r", "f")}
     rows, used = [], set()
     starts = [p["pre_s"] for p in pins] + [float(t[-1]) + 1.0]
     for n, p in enumerate(pins):
@@ -369,13 +373,11 @@ def judge(wave, bursts, vdd):
         row["dqsr_whole"] = bool(len(mine) == BL // 2 and all(PULSE_MIN_UI <= w <= PULSE_MAX_UI for w in widths)
                              and all(pk >= PULSE_PEAK for pk in peaks))
         # the dividers: low (reset) before the burst's first DQSD edge and starting with a rising edge
-        dqsd_r = _after(measure.crossings(t, wave["v(dqsd)"], level, "rise"), p["rises_s"][0])
+        dqsd_r = _after(dqsd_rises, p["rises_s"][0])
         phase_ok, toggles = True, {}
         for ph in ("r", "f"):
             clk = wave[f"v(clk300{ph})"]
-            edges = sorted([(x, "rise") for x in measure.crossings(t, clk, level, "rise")]
-                           + [(x, "fall") for x in measure.crossings(t, clk, level, "fall")])
-            inside = [(x, e) for x, e in edges if starts[n] <= x < starts[n + 1]]
+            inside = [(x, e) for x, e in div_edges[ph] if starts[n] <= x < starts[n + 1]]
             toggles[ph] = len(inside)
             before = measure.sample(t, clk, np.array([dqsd_r - 0.1e-9])) if dqsd_r is not None else [vdd]
             phase_ok &= bool(inside) and inside[0][1] == "rise" and float(before[0]) < level and len(inside) == BL // 2
@@ -470,11 +472,10 @@ def _plain(value):
 
 
 def _usage(path):
-    """The CPU seconds and peak memory that ospod.spice recorded beside a run (DECK.usage: name = number lines)."""
+    """The CPU seconds and peak memory that ospod.spice recorded beside a run (DECK.usage, ospod.cost.read_usage)."""
     try:
-        pairs = dict(line.split(" = ") for line in path.read_text().splitlines() if line.strip())
-        return {"cpu_s": float(pairs["cpu_s"]), "max_rss_mb": float(pairs["max_rss_mb"])}
-    except (OSError, ValueError, KeyError) as error:
+        return cost.read_usage(path)
+    except (OSError, cost.CostError) as error:
         raise LaneGateError(f"{path}: no usage record of the run ({error!r})") from None
 
 

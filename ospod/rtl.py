@@ -821,14 +821,19 @@ def model_retimer(model):
     return gate_retimer(getattr(model, "corner", None))
 
 
+def dram_latency_ps(half_ps=HALF_PS):
+    """The logic bench's DRAM read latency on clocks of half period half_ps (ps): CL = 11 tCK, RL_DRAM_PS on
+    full-rate clocks, scaled with half_ps on others (at half rate the DRAM still counts 11 of its clocks)."""
+    return RL_DRAM_PS * half_ps // HALF_PS
+
+
 def round_trip_ps(model, cfg, half_ps=HALF_PS, rt=None):
-    """tb_byte's rl for a case: the DRAM's read latency (CL = 11 tCK: RL_DRAM_PS on full-rate clocks, scaled with
-    half_ps on others, so that at half rate the DRAM still counts 11 of its clocks) + the case's board + the
+    """tb_byte's rl for a case: the DRAM's read latency (dram_latency_ps) + the case's board + the
     model's rx_path_ps, moved on by 10 ps where a gate position's sampling instant (GATE's edge less the sampler's
     setup) would fall within 2 ps of the first strobe edge (the bench's sampler would race). rt: the retimer
     (Retimer), by default model_retimer(model)."""
     rt = rt or model_retimer(model)
-    rl = RL_DRAM_PS * half_ps // HALF_PS + int(cfg["board"]) + rx_path_ps(model)
+    rl = dram_latency_ps(half_ps) + int(cfg["board"]) + rx_path_ps(model)
     while any(abs(gate_time_ps(p, rt, half_ps) - rt.setup_ps - (rl + half_ps)) <= 2 for p in range(GATE_POSITIONS)):
         rl += 10
     return rl

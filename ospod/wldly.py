@@ -100,6 +100,13 @@ def default_codes(model, top):
     return sorted(picks)
 
 
+def planned(corner, codes=None):
+    """The corner's model (ospod.wrlvl.model_of) and the codes a run takes: those given, else default_codes."""
+    model = model_of(corner)
+    top = 2 ** char.code_width("dqs_dly", "DLY") - 1
+    return model, (list(codes) if codes is not None else default_codes(model, top))
+
+
 def stop_s(model, code):
     """The run of one code: IN's edges from SETTLE_S for a period, and each one's OUT edge (the model's slower edge at
     the code, times MARGIN, plus STOP_PAD_S)."""
@@ -297,9 +304,7 @@ def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False
     if not samples or min(samples) < 1 or len(set(samples)) < 2:
         raise ValueError(f"two or more mismatch samples, each 1 or more, are needed: {samples}")
     out = pathlib.Path(out).resolve()
-    model = model_of(corner)
-    top = 2 ** char.code_width("dqs_dly", "DLY") - 1
-    codes = list(codes) if codes is not None else default_codes(model, top)
+    model, codes = planned(corner, codes)
     stops = [stop_s(model, c) for c in codes]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias),
@@ -319,9 +324,7 @@ def bias_run(out, corner, codes=None, drawn=False, step=BIAS_STEP):
     difference a code is the centring error that a bias mismatch of `step` between the two lines would give (the
     byte's bias generator is not built). Writes out/bias.md; returns its rows."""
     out = pathlib.Path(out).resolve()
-    model = model_of(corner)
-    top = 2 ** char.code_width("dqs_dly", "DLY") - 1
-    codes = list(codes) if codes is not None else default_codes(model, top)
+    model, codes = planned(corner, codes)
     rows, cpu = run_sample(out, 0, codes, [stop_s(model, c) for c in codes], drawn,
                            bias_ua={"dq": BIAS_UA * (1 + step)}, name="bias")
     text = (f"# The DQ line's bias {100 * step:g} % over the strobe's, no mismatch, corner {corner}\n\n"

@@ -770,7 +770,7 @@ class Bench:
         self.check(f"{prefix}_edge_found", exp is not None and st["done"] and not st["fail"] and
                    (st["edge"] == exp["edge"] if over is None else st["edge"] == 0)
                    and pos == exp["pos"] and int(dut.gate_ph.value) == pos % 8,
-                   f"round trip {self.rl} ps (the DRAM's {ref.RL_DRAM_PS * self.half_ps // ref.HALF_PS}, board {self.cfg['board']}, strobe path to "
+                   f"round trip {self.rl} ps (the DRAM's {ref.dram_latency_ps(self.half_ps)}, board {self.cfg['board']}, strobe path to "
                    f"DQSU {rx}): GATE_STATUS edge {st['edge']} (done {st['done']}, fail {st['fail']}, "
                    f"{st['coarse_swept']} coarse steps swept), GATE position {pos} (coarse {pos >> 3}, fine {pos % 8}; "
                    f"gate_ph {int(dut.gate_ph.value)}); the twin's {exp}")
