@@ -86,7 +86,7 @@ wrlvl-switch: setup
 # delay on both edges and the DQ's less the strobe's: mean, sigma, worst and mean -/+ 3 sigma a code, against the write
 # eye's width. Results: build/wl-dly-mismatch/CORNER/results.md.
 .PHONY: wl-dly-mismatch
-wl-dly-mismatch: setup layout
+wl-dly-mismatch: setup layout extract
 	signoff extract signoff/dqs_dly.toml dqs_dly
 	mkdir -p build/wl-dly-mismatch/$(CORNER); set -o pipefail; $(PY) -m ospod.wldly --corner $(CORNER) --drawn --samples 1-16 --jobs $(or $(JOBS),2) --out build/wl-dly-mismatch/$(CORNER) | tee build/wl-dly-mismatch/$(CORNER)/log.txt
 
@@ -131,7 +131,7 @@ driver-split: setup
 # The same on the drawn pre-driver, array and replica (their extractions; table in build/driver_split/drawn/results.md,
 # the design note predrv-layout records it).
 .PHONY: driver-split-drawn
-driver-split-drawn: setup layout
+driver-split-drawn: setup layout extract
 	signoff extract signoff/pod_predrv.toml pod_predrv pod_legs
 	signoff extract signoff/zq_replica.toml zq_replica
 	$(PY) benches/driver_split.py --jobs 2 --drawn
@@ -198,6 +198,22 @@ build/gds/pod_predrv.gds: layout/pod_predrv.py layout/pod_legs.py circuits/pod_p
 	mkdir -p build/gds; $(KLAYOUT) layout/pod_predrv.py build/gds/pod_predrv.gds
 build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT) layout/dqs_dly.py build/gds/dqs_dly.gds
+# The project's own extractions of the drawn delay line and pre-driver (capacitance only): sign-off's extraction
+# (Magic; `signoff extract` with the configuration's extracted key emptied, so that it writes Magic's netlist and not
+# the project's) with each transistor's parallel fingers made into one instance with m by layout/merge_fingers.py
+# (494 MOSFETs into 237 and 587 into 312: the same circuit, about half the simulation time; design note "CI cost: one
+# instance for a transistor's parallel fingers"). signoff/dqs_dly.toml, signoff/pod_predrv.toml and signoff/ospod.toml
+# read build/pex/CELL.spice as the cell's extracted netlist. `signoff extract` matches the layout against the schematic
+# first and writes nothing when they differ, so a layout fault that LVS catches builds with `make -B layout` alone.
+.PHONY: extract
+extract: build/pex/dqs_dly.spice build/pex/pod_predrv.spice
+build/pex/dqs_dly.spice: build/gds/dqs_dly.gds circuits/dqs_dly.sp layout/merge_fingers.py
+	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/dqs_dly --to build/pex/magic signoff/dqs_dly.toml dqs_dly
+	python3 layout/merge_fingers.py build/pex/magic/dqs_dly.spice $@
+build/pex/pod_predrv.spice: build/gds/pod_predrv.gds circuits/pod_predrv.sp layout/merge_fingers.py
+	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/pod_predrv --to build/pex/magic signoff/pod_predrv.toml pod_predrv
+	python3 layout/merge_fingers.py build/pex/magic/pod_predrv.spice $@
+
 layout-plot: layout
 	$(KLAYOUT) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png
 	$(KLAYOUT) layout/plot_layout.py zq_replica build/gds/zq_replica.gds docs/plots/layout_zq_replica.png
