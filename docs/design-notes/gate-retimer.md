@@ -356,3 +356,28 @@ logic's flops and the retimer, as in the retimer's bench); the enable's rise a c
 after the last reset; gate training itself on transistors (the position is the twin's; the sampler reads only the
 trained opening, in the preamble); boards other than 0 and other phases than 4; back-to-back bursts with no gap;
 mismatch and supply noise. dqs_rx.sp is another branch's (its gate latch is being changed): this run is on main's.
+
+## A whole burst: what the read path would need (arithmetic on the extracted line's figures, 2026-12-21, no new simulation)
+
+The slicers sample the pins directly, so strobe edge k samples bit k + j, where j is the whole UIs in the strobe's
+path from the pins to the slicers' clocks at the trained code. A burst's bits 0..7 are all sampled only if the strobe
+toggles j times before bit 0 at the pins. DDR4's 1-tCK read preamble toggles no times (j must be 0); its 2-tCK read
+preamble toggles twice (a rise 2 UI and a fall 1 UI before bit 0: j = 2 would do, and the two toggles after bit 7's
+edge would also give the fall des2 its last capture). The eye centres lie 417 + j * 833 ps after the strobe's crossing
+at the pins. The strobe path at codes 0 and 63, dqs_rx's delay (schematic, design note "dqs_rx: a strobe gate that cuts
+no runt pulse") plus the drawn line's extraction (signoff run signoff/dqs_dly.toml on a clean clone of 6db8eb6: delay0
+and delay63 on the rising edge, 60 fF loads):
+
+| corner | strobe path, code 0 .. 63 (ps) | centres inside it | j = 2 (2083 ps) |
+|---|---|---|---|
+| tt | 237 + 1808 .. 237 + 2749 = 2045 .. 2986 | j = 2 (code about 3), j = 3 (about 58) | inside, at its low end |
+| slow | 306 + 2443 .. 306 + 3510 = 2749 .. 3816 | j = 3 (about 10), j = 4 (about 59) | 666 ps before code 0 |
+| fast | 197 + 1440 .. 197 + 2349 = 1637 .. 2546 | j = 2 (about 31) | inside |
+
+So no DDR4 preamble reads a whole burst at slow with this strobe path: j = 2 at every corner needs slow's path at
+code 0 under about 1.9 ns (the centre less the training window's half), 0.85 ns shorter than the drawn line and
+receiver give, while keeping a range over one UI (design note "dqs strobe path: insertion delay spreads as much as
+the range"); j = 0 (the 1-tCK preamble) needs a path under 0.4 ns, which no line of buffers with a 625 ps range has.
+The alternative is the one DDR4 PHYs with a data receiver use: each DQ delayed to match the strobe's fixed insertion
+(a continuous-time receiver and a matched delay before a capture flop), which moves the slicer and the Vref
+comparison off the pin: a change of the read path's architecture, not made (pending, read-burst-bits).
