@@ -101,7 +101,9 @@
 *     drivers 3/6 um into 60 fF.
 *   Device count: 237 MOSFETs (96 of them transmission gates with a count parameter, 48 in the decoder,
 *     2 gate-oxide capacitors), 50 cap_cmim. Drawn (layout/dqs_dly.py) and extracted by sign-off: 494 MOSFETs
-*     (one a finger: 252 transmission gates, 80 gate-oxide fingers) and 128 cap_cmim. The five-bit line had 102.
+*     (one a finger: 252 transmission gates, 80 gate-oxide fingers) and 128 cap_cmim, which the project's extraction
+*     (make extract, layout/merge_fingers.py) makes 237 instances again, the fingers of each as one with m.
+*     The five-bit line had 102.
 *
 * Wire loads: none here. The block is drawn (layout/dqs_dly.py, signoff/dqs_dly.toml) and its extraction gives
 *   them; sign-off's LVS takes no ideal element in a drawn cell. (The former estimates were 5 fF on each X and
