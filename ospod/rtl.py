@@ -756,6 +756,87 @@ def wt_reference(dly_rise_s, skew_ps, period_ps):
     return {"ok": True, "offset": e, "setting": (lev["slip"] + e, lev["ph"], lev["fine"]), "reason": ""}
 
 
+# ---------------------------------------------------------------- write centring (ospod_wrtrain's third phase)
+# The DQ's write delay line at a code of its own: the strobe line's plus an offset trained by a sweep of written and
+# read-back bursts (ospod_wrtrain's header). The logic bench's DRAM samples each DQ with its strobe: the DQ's arrival
+# less the strobe's (positive: the DQ later) is the two lines' delay difference at their codes (the model's dqs_dly
+# table, rising edge, for both) plus the case's mismatch offset of the two lines (ps, a bench parameter); a bit is
+# stored right while the strobe lies within half the write eye's width of the bit's centre, a neighbour's value in
+# the neighbour's eye, and between two eyes where the two bits differ a draw (Bench.dram_take, wc_sample).
+# WRITE_EYE_UI: the transistor lane's write eye width at the DRAM pin at each corner (the datasheet's section Eyes,
+# run CI b806612: 0.8399 / 0.7497 / 0.8826 UI at tt / slow / fast, the fast one too from the lane); a model of no
+# corner (model_synthetic) takes tt's.
+WC_LO, WC_HI = -40, 39          # the sweep's span of offsets (codes), ospod_wrtrain's WC_LO .. WC_HI
+WC_MIN = 16                     # the least window (codes)
+WRITE_EYE_UI = {"tt": 0.8399, "slow": 0.7497, "fast": 0.8826}
+WC_MISMATCH_PS = 90.0           # the mismatch cases' offset (ps), both signs: the two lines' mean -/+ 3 sigma, 72-89 ps
+# A mismatch whose window passes the span's upper end (EDGE), run after the -WC_MISMATCH_PS case: the run's
+# whole-clock passes still write at that case's offset (about +6 codes, +90 ps), so the DQ arrives about 290 ps early,
+# inside the narrowest eye's half (312 ps at slow), while the window's late edge lies 41 to 52 codes up (over 39).
+WC_BEYOND_PS = -380.0
+WC_NARROW_EYE_PS = 200.0        # an eye of 12 to 14 codes, under WC_MIN (flagged NARROW)
+
+
+def write_eye_ps(corner, ui_ps):
+    """The write eye's width (ps) at a model's corner (WRITE_EYE_UI; tt's for a model of no corner)."""
+    return WRITE_EYE_UI.get(corner, WRITE_EYE_UI["tt"]) * ui_ps
+
+
+def wc_codes(fine, offset, top=63):
+    """ospod_regs' pair of codes (DQ line, strobe line) at the strobe's fine code and the DQ line's offset: s = fine +
+    offset; the DQ line at s clipped to 0 .. top, the strobe line at fine raised by what s lies below 0 and lowered
+    by what it lies above top (clipped), so that the two differ by the offset wherever one line alone cannot."""
+    if not 0 <= fine <= top or not -64 <= offset <= 63:
+        raise ValueError(f"fine {fine} or offset {offset} outside 0..{top} / -64..63")
+    s = fine + offset
+    if s < 0:
+        return 0, min(top, fine - s)
+    if s > top:
+        return top, fine - (s - top)
+    return s, fine
+
+
+def wc_error_ps(dly_rise_s, fine, offset, mismatch_ps):
+    """The DQ's arrival at the DRAM less its strobe's (ps; positive: the DQ later) at the strobe's fine code and the
+    DQ line's offset: the two lines' delays at their codes (wc_codes) on one table, plus the lines' mismatch."""
+    dq, dqs = wc_codes(fine, offset, len(dly_rise_s) - 1)
+    return (float(dly_rise_s[dq]) - float(dly_rise_s[dqs])) * 1e12 + mismatch_ps
+
+
+def wc_sample(error_ps, ui_ps, eye_ps):
+    """Where the DRAM's strobe samples a DQ whose arrival is error_ps after its strobe's: (n, inside, side) with n
+    the bit it samples counted from the one meant (the nearest bit centre: -1 for the bit before), inside True
+    within half the eye's width of that bit's centre, side the neighbour whose transition it lies in (+1 / -1)."""
+    if ui_ps <= 0 or not 0 <= eye_ps <= ui_ps:
+        raise ValueError(f"a UI of {ui_ps} ps or an eye of {eye_ps} ps")
+    x = -error_ps                                 # the strobe against the meant bit's centre (later: positive)
+    n = int(math.floor(x / ui_ps + 0.5))
+    r = x - n * ui_ps
+    return n, abs(r) <= eye_ps / 2, (1 if r > 0 else -1)
+
+
+def wc_reference(dly_rise_s, fine, mismatch_ps, eye_ps, ui_ps):
+    """ospod_wrtrain's centring on the noiseless DRAM at the strobe's fine code: a point passes where the DRAM samples
+    every bit inside its own eye (wc_sample: n 0, inside); the window is the widest run of passing offsets over
+    WC_LO .. WC_HI (the first of equal ones), the offset its centre rounded toward zero. Returns {"ok", "offset",
+    "lo", "hi", "reason" ("none", "edge", "narrow" on a failure), "residual_ps" (the error at the offset found)}."""
+    passes = [wc_sample(wc_error_ps(dly_rise_s, fine, k, mismatch_ps), ui_ps, eye_ps)[:2] == (0, True)
+              for k in range(WC_LO, WC_HI + 1)]
+    best_lo, best_len, run = 0, 0, 0
+    for index, ok in enumerate(passes):
+        run = run + 1 if ok else 0
+        if run > best_len:
+            best_lo, best_len = index - run + 1, run
+    if best_len == 0:
+        return {"ok": False, "offset": None, "lo": None, "hi": None, "reason": "none", "residual_ps": None}
+    lo, hi = WC_LO + best_lo, WC_LO + best_lo + best_len - 1
+    total = lo + hi
+    offset = int(total / 2)                        # toward zero
+    reason = "edge" if lo == WC_LO or hi == WC_HI else "narrow" if best_len < WC_MIN else ""
+    return {"ok": not reason, "offset": offset, "lo": lo, "hi": hi, "reason": reason,
+            "residual_ps": wc_error_ps(dly_rise_s, fine, offset, mismatch_ps)}
+
+
 def rx_path_ps(model):
     """The strobe path from the DRAM's launch to the receiver's output DQSU (ps), from a model's strobe figures:
     strobe_rise_s less the delay line's own delay at code 0 (dly.rise_s[0])."""
@@ -1303,6 +1384,11 @@ def bench_cases(folder, case_dir=None, corner=None):
         # and write training at each, and a skew whose whole clocks the slip cannot hold (flagged)
         cases.append({"name": f"{stem}:wrlvl", "kind": "wrlvl", "model": str(path.resolve()),
                       "skews": wl_skews(model.dly_rise_s, HALF_PS), "beyond": WT_BEYOND_CLOCKS * HALF_PS})
+        # write centring against the two write delay lines' mismatch: 0 at power-up, then +/- WC_MISMATCH_PS by
+        # CTRL.WRLVL, a mismatch whose window passes the span's end and a narrow eye (both flagged)
+        cases.append({"name": f"{stem}:wrcentre", "kind": "wrcentre", "model": str(path.resolve()),
+                      "mismatches": [WC_MISMATCH_PS, -WC_MISMATCH_PS], "beyond": WC_BEYOND_PS,
+                      "narrow_eye": WC_NARROW_EYE_PS})
         if index == 0:
             # a DRAM that never enters write leveling (its DQ stay at the termination's high level) at power-up
             cases.append({"name": f"{stem}:wl_stuck", "kind": "wl_fail", "model": str(path.resolve()),

@@ -24,6 +24,10 @@
 //   Write training (ospod_wrtrain; design note "Write training") then finds the whole clocks: its write (wt_wr,
 //   wt_word on every DQ, through the write path with DBI off) and its read (wt_rd, ORed into the sequence's read
 //   level); the setting to ospod_regs is its own (the trial or trained one; write leveling's while that runs).
+//   Write centring (ospod_wrtrain's third phase, the same run) then gives the DQ's write delay line a code of its
+//   own (wl_dq_dly: the strobe line's plus an offset trained by a sweep of written and read-back bursts against the
+//   DRAM's write eye), so that the two lines' mismatch (design note "Write leveling: the two write delay lines under
+//   mismatch") is trained out; ospod_regs applies the offset with the setting, on the quiet write path.
 //   The driver's codes (pdcal, pucal) come from ospod_regs, which changes them only in a quiet cycle (every
 //   leg enable and the strobe driver off: bus_quiet) and raises code_hold for the cycle after, in which every
 //   enable is held off here: every leg enable is off in the cycle before and the cycle after a code change,
@@ -99,7 +103,12 @@
 //   vref_en            the Vref DAC's enable (vref_dac EN): low in idle, the ladder off
 //   wl_ph[1:0]         write leveling's quarter phase: the write ser4s on CK0 / CK90 / CK180 / CK270 (0..3), the
 //                      strobe's ser4 one quarter later (a static code, changed with the write path quiet)
-//   wl_dly[DLY_BITS-1:0]  write leveling's fine code: the write-side dqs_dly on the selected clock (static, as above)
+//   wl_dly[DLY_BITS-1:0]  the strobe's write delay line's code (a dqs_dly on the quarter phase after the selected
+//                      one, clocking the strobe's ser4): write leveling's fine code, but for the part of write
+//                      centring's offset the DQ line cannot take (ospod_regs; static, as above)
+//   wl_dq_dly[DLY_BITS-1:0]  the DQ's write delay line's code (a dqs_dly on the selected clock, clocking the nine
+//                      write ser4s through their clock buffer): wl_dly plus write centring's trained offset, clipped
+//                      to the code range (static, as above)
 //   pd[3:0]            the phase detector: the delayed strobe OUT (DQSD) sampled by four kit flip-flops
 //                      (sg13g2_dfrbpq_1) on the rising edges of ck0, ck90, ck180, ck270 (bit k on k x 90
 //                      degrees); each bit enters through a two-flop synchroniser on clk75 (it changes only
@@ -173,7 +182,8 @@ module ospod_byte #(
     output logic                 div_rn,
     input  logic                 gsamp,
     output logic [1:0]           wl_ph,
-    output logic [DLY_BITS-1:0]  wl_dly
+    output logic [DLY_BITS-1:0]  wl_dly,
+    output logic [DLY_BITS-1:0]  wl_dq_dly
 );
 
     localparam int NDQ = 8;
@@ -235,6 +245,8 @@ module ospod_byte #(
     logic [15:0] wt_word;
     logic [7:0]  wt_offset;
     logic [5:0]  wt_lat;
+    logic [6:0]  wc_off, wc_found, wc_lo, wc_hi;
+    logic        wc_busy, wc_done, wc_fail, wc_none, wc_edge, wc_narrow;
 
     // ---------------- the phase detector's bits, two-flop synchronisers on clk75
     logic [3:0] pd_m, pd_s;
@@ -269,7 +281,9 @@ module ospod_byte #(
         .wl_status({wl_points, 1'b0, wl_noisy, wl_no_turn, wl_stuck1, wl_stuck0, wl_busy, wl_fail, wl_done}),
         .wl_quiet(wl_quiet), .wl_slip(wl_slip), .wl_ph(wl_ph), .wl_dly(wl_dly),
         .wt_status({wt_offset, 2'b0, wt_range, wt_no_match, wt_no_lat, wt_busy, wt_fail, wt_done}),
-        .wt_found(wt_found), .wt_lat({7'd0, wt_lat_ok, 2'd0, wt_lat}));
+        .wt_found(wt_found), .wt_lat({7'd0, wt_lat_ok, 2'd0, wt_lat}),
+        .wc_off(wc_off), .wc_status({1'b0, wc_found, 2'b0, wc_narrow, wc_edge, wc_none, wc_busy, wc_fail, wc_done}),
+        .wc_win({1'b0, wc_hi, 1'b0, wc_lo}), .wl_dq_dly(wl_dq_dly));
 
     // ---------------- sequence
     logic sub_clr, zq_start, pzq_start, tr_start, frame_hunt, mis_clear, mission, frame_fail;
@@ -332,7 +346,9 @@ module ospod_byte #(
         .valid0(rx_valid[0]), .rx_word(rx_word), .lev(wl_found), .wl_busy(wl_busy), .setting_wl(wl_setting),
         .wr(wt_wr), .word(wt_word), .rd(wt_rd), .busy(wt_busy), .done(wt_done), .fail(wt_fail),
         .no_lat(wt_no_lat), .no_match(wt_no_match), .range_err(wt_range), .offset(wt_offset), .trained(wt_found),
-        .lat(wt_lat), .lat_ok(wt_lat_ok), .setting(wt_setting));
+        .lat(wt_lat), .lat_ok(wt_lat_ok), .setting(wt_setting),
+        .wc_off(wc_off), .wc_busy(wc_busy), .wc_done(wc_done), .wc_fail(wc_fail), .wc_none(wc_none),
+        .wc_edge(wc_edge), .wc_narrow(wc_narrow), .wc_found(wc_found), .wc_lo(wc_lo), .wc_hi(wc_hi));
 
     assign dlycal_status = {pd_changes, 1'b0, centred_fail, dlycal_fail, dlycal_done, 8'(h_codes)};
 

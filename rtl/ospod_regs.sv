@@ -54,7 +54,17 @@
 //   wt_status[15:0], wt_found, wt_lat[15:0]   the WT_STATUS, WT_FOUND and WT_LAT registers (ospod_wrtrain)
 //   wl_quiet                no write burst and no write strobe in this cycle (ospod_byte)
 //   wl_slip, wl_ph, wl_dly  the write-leveling setting in force (a register: the wanted one, ospod_wrlvl's or the
-//                           WL register's override outside a run, applied only in a wl_quiet cycle)
+//                           WL register's override outside a run, applied only in a wl_quiet cycle); wl_dly is the
+//                           strobe line's code (below)
+//   wc_off[6:0]             write centring's offset of the DQ line from the strobe line's code (ospod_wrtrain: the
+//                           trial one while the centring sweeps, else the trained one); two's complement
+//   wc_status[15:0], wc_win[15:0]   the WC_STATUS and WC_WIN registers (ospod_wrtrain)
+//   wl_dq_dly               the DQ line's code (the write DQ ser4s' dqs_dly), a register applied with the setting:
+//                           with s = fine + offset (the offset in force: WC's override outside a run, else wc_off),
+//                           wl_dq_dly = s clipped to 0 .. 2^DLY_BITS - 1 and wl_dly = fine raised by what s lies
+//                           below 0 and lowered by what it lies above the top code (clipped), so that the two
+//                           lines differ by the offset in codes wherever one line alone cannot (ospod_wrtrain's
+//                           header)
 //
 // Clock and reset: clk75; every flop has the asynchronous active-low reset; reset values are the
 //   register page's defaults.
@@ -132,7 +142,11 @@ module ospod_regs #(
     output logic [DLY_BITS-1:0]  wl_dly,
     input  logic [15:0]          wt_status,
     input  logic [5+DLY_BITS:0]  wt_found,
-    input  logic [15:0]          wt_lat
+    input  logic [15:0]          wt_lat,
+    input  logic [6:0]           wc_off,
+    input  logic [15:0]          wc_status,
+    input  logic [15:0]          wc_win,
+    output logic [DLY_BITS-1:0]  wl_dq_dly
 );
 
     localparam logic [15:0] ID = 16'h0D05;
@@ -146,7 +160,7 @@ module ospod_regs #(
         A_FRAME_LO = 6'h16, A_FRAME_HI = 6'h17, A_LOCK = 6'h18, A_DLYCAL = 6'h19, A_DLYCAL_H2 = 6'h1A,
         A_ZQ_STATUS = 6'h1B, A_ZQ_CHOP = 6'h1C, A_ERR0 = 6'h20, A_IDLE = 6'h28, A_ZQ_INTERVAL = 6'h29,
         A_WL = 6'h2E, A_WL_STATUS = 6'h2F, A_WL_FOUND = 6'h30, A_WT_STATUS = 6'h31, A_WT_FOUND = 6'h32,
-        A_WT_LAT = 6'h33;
+        A_WT_LAT = 6'h33, A_WC = 6'h34, A_WC_STATUS = 6'h35, A_WC_WIN = 6'h36, A_WC_CODES = 6'h37;
 
     // reset values: an exit waits 16 cycles (213 ns) for the Vref DAC, about twice its slowest settling to the
     // eye's margin over the corners (the vref_dac bench through the model); the periodic calibration every
@@ -160,10 +174,13 @@ module ospod_regs #(
     logic [DLY_BITS-1:0] ovr_dly_v;
     logic [5+DLY_BITS:0] ovr_wl_v;
     logic                ovr_wl_en;
+    logic [6:0]          ovr_wc_v;
+    logic                ovr_wc_en;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start <= 1'b0; zq_short <= 1'b0; wrlvl <= 1'b0; ovr_wl_v <= '0; ovr_wl_en <= 1'b0;
+            ovr_wc_v <= '0; ovr_wc_en <= 1'b0;
             auto_start <= 1'b1; tx_prbs <= 1'b0; wr_mode <= 1'b0; rd_en <= 1'b1; wr_dbi <= 1'b0; rd_dbi <= 1'b0;
             wr_legs <= 7'h3F; odt_legs <= 7'h0F;
             idle_req <= 1'b0; exit_wait <= EXIT_WAIT_RESET; zq_interval <= ZQ_INTERVAL_RESET;
@@ -200,6 +217,7 @@ module ospod_regs #(
                     A_IDLE:         begin idle_req <= wdata[0]; exit_wait <= wdata[13:8]; end
                     A_ZQ_INTERVAL:  zq_interval <= wdata;
                     A_WL:           begin ovr_wl_v <= {wdata[13:8], wdata[DLY_BITS-1:0]}; ovr_wl_en <= wdata[15]; end
+                    A_WC:           begin ovr_wc_v <= wdata[6:0]; ovr_wc_en <= wdata[15]; end
                     default: ;
                 endcase
             end
@@ -216,12 +234,26 @@ module ospod_regs #(
     // else the one found; applied only in a cycle with no write burst and no write strobe (wl_quiet), with the write
     // enables held off in the cycle after (wl_hold), so that the clock select and the write delay line move with the
     // write path quiet (a read's termination is not touched: the read path does not use the write clock)
+    // with it the DQ line's offset from the strobe line (write centring's, or WC's override outside a run) and the
+    // two lines' codes made from the pair (the header: they differ by the offset wherever one line alone cannot)
     wire  [5+DLY_BITS:0] want_wl = (ovr_wl_en && !wl_busy) ? ovr_wl_v : wl_setting;
+    wire  [6:0]          want_wc = (ovr_wc_en && !wl_busy) ? ovr_wc_v : wc_off;
+    localparam int       SW = DLY_BITS + 3;                       // fine + offset and the codes' arithmetic, signed
+    localparam logic [SW-1:0] TOP = SW'((1 << DLY_BITS) - 1);
+    wire  [SW-1:0]       fine_w = SW'(want_wl[DLY_BITS-1:0]);
+    wire  [SW-1:0]       sum_w  = fine_w + {{(SW-7){want_wc[6]}}, want_wc};
+    wire                 below  = sum_w[SW-1];                     // s < 0
+    wire                 above  = !below && (sum_w > TOP);         // s > the top code
+    wire  [DLY_BITS-1:0] dq_w   = below ? '0 : above ? TOP[DLY_BITS-1:0] : sum_w[DLY_BITS-1:0];
+    wire  [SW-1:0]       dqs_s  = below ? fine_w - sum_w : above ? fine_w - (sum_w - TOP) : fine_w;   // never negative
+    wire  [DLY_BITS-1:0] dqs_w  = (dqs_s > TOP) ? TOP[DLY_BITS-1:0] : dqs_s[DLY_BITS-1:0];
     logic [5+DLY_BITS:0] wl_out;
-    wire                 wl_apply = (want_wl != wl_out) && wl_quiet;
+    logic [6:0]          wc_out;
+    wire                 wl_apply = ((want_wl != wl_out) || (want_wc != wc_out)) && wl_quiet;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pd_out <= 4'd7; pu_out <= 4'd7; code_hold <= 1'b0; wl_out <= '0; wl_hold <= 1'b0;
+            wc_out <= '0; wl_dly <= '0; wl_dq_dly <= '0;
         end else begin
             code_hold <= code_pending && quiet;
             wl_hold <= wl_apply;
@@ -229,10 +261,15 @@ module ospod_regs #(
                 pd_out <= want_pd;
                 pu_out <= want_pu;
             end
-            if (wl_apply) wl_out <= want_wl;
+            if (wl_apply) begin
+                wl_out <= want_wl;
+                wc_out <= want_wc;
+                wl_dly <= dqs_w;
+                wl_dq_dly <= dq_w;
+            end
         end
     end
-    assign {wl_slip, wl_ph, wl_dly} = wl_out;
+    assign {wl_slip, wl_ph} = wl_out[5+DLY_BITS:DLY_BITS];
     assign vref_out = ovr_vref_en ? ovr_vref_v : vref_found;
     assign dly_out  = ovr_dly_en  ? ovr_dly_v  : dly_found;
 
@@ -279,6 +316,10 @@ module ospod_regs #(
             A_WT_STATUS:    rd_mux = wt_status;
             A_WT_FOUND:     rd_mux = {2'd0, wt_found[5+DLY_BITS:DLY_BITS], 8'(wt_found[DLY_BITS-1:0])};
             A_WT_LAT:       rd_mux = wt_lat;
+            A_WC:           rd_mux = {ovr_wc_en, 8'd0, wc_out};
+            A_WC_STATUS:    rd_mux = wc_status;
+            A_WC_WIN:       rd_mux = wc_win;
+            A_WC_CODES:     rd_mux = {8'(wl_dly), 8'(wl_dq_dly)};
             default: begin
                 if (addr[5:3] == A_ERR0[5:3]) rd_mux = errs[16*addr[2:0] +: 16];   // ERR0 .. ERR7: 0x20 .. 0x27
             end

@@ -105,7 +105,7 @@ module tb_byte #(
     logic [4*(1 << DLY_BITS)-1:0] pd_tab = '0;
     wire  [3:0]   pd = pd_tab[4 * dly_code +: 4];
     wire  [1:0]   wl_ph;
-    wire  [DLY_BITS-1:0] wl_dly;
+    wire  [DLY_BITS-1:0] wl_dly, wl_dq_dly;
 
     ospod_byte #(.DLY_BITS(DLY_BITS)) dut (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
@@ -117,7 +117,7 @@ module tb_byte #(
         .zq_phase(zq_phase), .zq_swap(zq_swap), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd),
         .rd_req(rd_req), .dqs_gate(dqs_gate), .gate_ph(gate_ph), .div_rn(div_rn), .gsamp(gsamp),
-        .wl_ph(wl_ph), .wl_dly(wl_dly));
+        .wl_ph(wl_ph), .wl_dly(wl_dly), .wl_dq_dly(wl_dq_dly));
 
     // ---------------- ZQ comparator
     logic [1023:0] cmp_table = '0;

@@ -153,7 +153,7 @@ A = {"ID": 0x00, "CTRL": 0x01, "STATUS": 0x02, "ZQ_CODES": 0x03, "TRAIN_CODES": 
      "FRAME_LO": 0x16, "FRAME_HI": 0x17, "LOCK": 0x18, "DLYCAL": 0x19, "DLYCAL_H2": 0x1A, "ZQ_STATUS": 0x1B,
      "ZQ_CHOP": 0x1C, "ERR0": 0x20, "IDLE": 0x28, "ZQ_INTERVAL": 0x29, "GATE": 0x2A, "GATE_LIMITS": 0x2B,
      "GATE_STATUS": 0x2C, "WL": 0x2E, "WL_STATUS": 0x2F, "WL_FOUND": 0x30, "WT_STATUS": 0x31, "WT_FOUND": 0x32,
-     "WT_LAT": 0x33}
+     "WT_LAT": 0x33, "WC": 0x34, "WC_STATUS": 0x35, "WC_WIN": 0x36, "WC_CODES": 0x37}
 S_FRAME, S_MISSION, S_IDLE, S_PZQ, S_FAIL = 3, 4, 5, 6, 7
 CTRL_DEFAULT = 0x22          # AUTO = 1, RD_EN = 1
 QUICK = ref.QUICK_SETTINGS     # short training points (ospod.rtl: they hold the Vref DAC's settling)
@@ -218,6 +218,18 @@ def wt_status_bits(r):
             "no_match": (r >> 4) & 1, "range": (r >> 5) & 1, "offset": off - 256 if off >= 128 else off}
 
 
+def signed7(v):
+    """A 7-bit two's complement field."""
+    v &= 0x7F
+    return v - 128 if v >= 64 else v
+
+
+def wc_status_bits(r):
+    """The WC_STATUS register's fields (docs/registers.md); found: the trained offset (codes, signed)."""
+    return {"done": r & 1, "fail": (r >> 1) & 1, "busy": (r >> 2) & 1, "none": (r >> 3) & 1, "edge": (r >> 4) & 1,
+            "narrow": (r >> 5) & 1, "found": signed7(r >> 8)}
+
+
 def dlycal_bits(r):
     """The DLYCAL register's fields (docs/registers.md)."""
     return {"h_codes": r & 0xFF, "dlycal_done": bool((r >> 8) & 1), "dlycal_fail": bool((r >> 9) & 1),
@@ -250,6 +262,9 @@ class Bench:
         self.wl_rng = random.Random(0)
         self.wt_mode = "ok"          # "ok" or "no_write" (the DRAM takes no write: Bench.dram_take)
         self.dram_log = []           # the DRAM's writes (Bench.dram_take), the last one last
+        self.wc_mismatch_ps = 0.0    # the two write delay lines' mismatch: the DQ's arrival less the strobe's (ps)
+        self.wc_eye_ps = None        # the DRAM's write eye width (ps): ospod.rtl.write_eye_ps at the model's corner
+        self.wc_rng = random.Random(0)
 
     # ------------------------------------------------ records
     def check(self, name, ok, detail, miss=False):
@@ -278,6 +293,9 @@ class Bench:
         self.wl_rng = random.Random(zlib.crc32(f"{self.case}:wl".encode()))
         self.wt_mode = self.spec.get("wt_mode", "ok")
         self.dram_log = []
+        self.wc_mismatch_ps = float(self.spec.get("wc_mismatch_ps", 0.0))
+        self.wc_eye_ps = ref.write_eye_ps(getattr(model, "corner", None), self.period_ps / 2)
+        self.wc_rng = random.Random(zlib.crc32(f"{self.case}:wc".encode()))
         code = dut.vref_code.value
         self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / self.clk75_s))
@@ -438,14 +456,19 @@ class Bench:
         while True:
             await RisingEdge(dut.dut.drive)
             if self.model is not None and hasattr(self.model, "dly_rise_s"):
-                cocotb.start_soon(self.dram_take(get_sim_time("ps"), bool(int(dut.dut.wt_busy.value))))
+                cocotb.start_soon(self.dram_take(get_sim_time("ps"), bool(int(dut.dut.wt_busy.value)),
+                                                 bool(int(dut.dut.wc_busy.value))))
 
-    async def dram_take(self, t_cmd, training):
+    async def dram_take(self, t_cmd, training, centring=False):
         """One write at the DRAM: the nibbles on tx_nib from the command on (WT_NIBBLES clk300 edges), each bit's strobe
         edge at the DRAM from the ports (the strobe's pattern, wl_ph, wl_dly: ospod.rtl.wl_phase_ps's terms, unfolded),
         the rising edge nearest the DRAM's expected one (WT_CWL_CLOCKS clocks after the command, its CK's flight and
-        the case's skew) takes the burst's first bit and WT_BL bits are stored. A write made by write training is
-        returned on the next read (tb_byte's mission data tables) until the training ends."""
+        the case's skew) takes the burst's first bit and WT_BL bits are stored, each as the DRAM's strobe samples its
+        DQ: the DQ's arrival less the strobe's is the two write delay lines' difference at wl_dq_dly and wl_dly plus
+        the case's mismatch (ospod.rtl.wc_error_ps), and the bit is the one whose eye the strobe lies in
+        (ospod.rtl.wc_sample, the eye self.wc_eye_ps wide), or between two eyes of differing bits a seeded draw. A
+        write made by write training is returned on the next read (tb_byte's mission data tables) until the training
+        ends."""
         dut = self.dut
         period, ui = self.period_ps, self.period_ps / 2
         nibs = []
@@ -453,17 +476,27 @@ class Bench:
             await RisingEdge(dut.clk300)
             t_e = get_sim_time("ps")
             await Timer(10, unit="ps")
-            nibs.append((t_e, int(dut.tx_nib.value), int(dut.dqs_nib.value), int(dut.wl_ph.value), int(dut.wl_dly.value)))
+            nibs.append((t_e, int(dut.tx_nib.value), int(dut.dqs_nib.value), int(dut.wl_ph.value), int(dut.wl_dly.value),
+                         int(dut.wl_dq_dly.value)))
         t_x = t_cmd + ref.WT_CWL_CLOCKS * period + ref.WL_CK_FLIGHT_PS + self.wl_skew
         edges = [(4 * n + b, t_e + b * ui + (ph + 1) * period / 4 + float(self.model.dly_rise_s[fine]) * 1e12
-                  + ref.WL_FIXED_PS) for n, (t_e, _, dqs, ph, fine) in enumerate(nibs) for b in range(4) if (dqs >> b) & 1]
+                  + ref.WL_FIXED_PS) for n, (t_e, _, dqs, ph, fine, _dq) in enumerate(nibs) for b in range(4) if (dqs >> b) & 1]
         p0, t0 = min(edges, key=lambda e: abs(e[1] - t_x))
         if p0 + ref.WT_BL > 4 * len(nibs):
             raise RuntimeError(f"the DRAM's burst at bit {p0} lies past the {len(nibs)} nibbles it took")
-        lanes = [[(nibs[p // 4][1] >> (4 * i + p % 4)) & 1 for p in range(p0, p0 + ref.WT_BL)] for i in range(8)]
+        # the DRAM's strobe samples each DQ: the DQ's arrival against its strobe at the codes of the burst's first bit
+        _, _, _, _, dqs_code, dq_code = nibs[p0 // 4]
+        table = self.model.dly_rise_s
+        error = (float(table[dq_code]) - float(table[dqs_code])) * 1e12 + self.wc_mismatch_ps
+        shift, inside, side = ref.wc_sample(error, ui, self.wc_eye_ps)
+        line = lambda i, p: (nibs[p // 4][1] >> (4 * i + p % 4)) & 1 if 0 <= p < 4 * len(nibs) else 1  # noqa: E731
+        lanes = [[line(i, p + shift) if inside or line(i, p + shift) == line(i, p + shift + side)
+                  else int(self.wc_rng.random() < 0.5) for p in range(p0, p0 + ref.WT_BL)] for i in range(8)]
         if self.wt_mode == "no_write":
             lanes = [[1] * ref.WT_BL for _ in range(8)]          # nothing taken: its array reads the idle level
-        self.dram_log.append({"t_ps": t_cmd, "training": training, "bit": p0, "phi_ps": t0 - t_x, "lanes": lanes})
+        self.dram_log.append({"t_ps": t_cmd, "training": training, "centring": centring, "bit": p0, "phi_ps": t0 - t_x,
+                              "lanes": lanes,
+                              "error_ps": error, "codes": (dq_code, dqs_code)})
         if training and int(dut.dut.wt_busy.value):
             self.data_lanes = lanes + [[1] * ref.WT_BL]            # DBI_n: not driven, the termination's high level
             dut.data_len.value = ref.PRE + ref.WT_BL + DATA_TAIL
@@ -710,6 +743,7 @@ class Bench:
                    f"ports vref {int(self.dut.vref_code.value)} dly {int(self.dut.dly_code.value)}")
         await self.check_wl("wl_powerup_levelled", self.wl_skew)
         await self.check_wt("wt_powerup_trained", self.wl_skew)
+        await self.check_wc("wc_powerup_centred")
         good = ref.expected_sel(self.cfg)
         self.check("alignment_select", all(sel == good for sel in codes["sel"]),
                    f"RTL {codes['sel']}, the case's order {self.cfg} is undone by {good}")
@@ -1142,7 +1176,8 @@ class Bench:
                     "TRAIN_TMO": 1024, "TRAIN_BITS": 512, "VREF_INIT": 33, "DLY_INIT": 1 << (self.dly_bits - 1),
                     "TRAIN_SETTLE": 16, "OVR_ZQ": 0x0707, "OVR_VREF": 33, "OVR_DLY": 0, "DLYCAL": 0, "DLYCAL_H2": 0,
                     "IDLE": ref.IDLE_EXIT_WAIT << 8, "ZQ_INTERVAL": ref.ZQ_INTERVAL_RESET, "ZQ_CHOP": 0x7777,
-                    "GATE": 0x0800, "GATE_LIMITS": 0xFF00, "GATE_STATUS": 0}
+                    "GATE": 0x0800, "GATE_LIMITS": 0xFF00, "GATE_STATUS": 0, "WC": 0, "WC_STATUS": 0, "WC_WIN": 0,
+                    "WC_CODES": 0}
         got = {k: await self.read(k) for k in defaults}
         self.check("reg_reset_values", got == defaults,
                    "all as the register page" if got == defaults else f"read {got}")
@@ -1162,7 +1197,8 @@ class Bench:
             await self.write(name, defaults[name])
         self.check("reg_write_read", not bad, f"{len(rw)} settings written and read back" if not bad else "; ".join(bad))
         before = {k: await self.read(k) for k in ("ID", "STATUS", "ZQ_CODES", "TRAIN_CODES", "DLYCAL", "DLYCAL_H2",
-                                                  "ZQ_STATUS", "ZQ_CHOP", "GATE_STATUS")}
+                                                  "ZQ_STATUS", "ZQ_CHOP", "GATE_STATUS", "WC_STATUS", "WC_WIN",
+                                                  "WC_CODES")}
         for k in before:
             await self.write(k, 0xFFFF ^ before[k])
         after = {k: await self.read(k) for k in before}
@@ -1728,11 +1764,12 @@ class Bench:
     async def check_wt(self, name, skew):
         """The last write-training run: ended without a failure, its offset the Python twin's at the leveling's setting
         found (ospod.rtl.wt_offset), the trained setting that plus the offset in slip and in force (WL); the DRAM's
-        last training write (the second pass, at the trained setting) taken from the pattern's first bit."""
+        last whole-clock training write (the second pass, at the trained setting; the centring's writes follow it)
+        taken from the pattern's first bit."""
         got = await self.wt_regs()
         slip, ph, fine = got["found"]
         want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, skew, self.period_ps)
-        last = next((w for w in reversed(self.dram_log) if w["training"]), None)
+        last = next((w for w in reversed(self.dram_log) if w["training"] and not w["centring"]), None)
         first = None if last is None else last["lanes"][0].index(0) if 0 in last["lanes"][0] else None
         self.check(name, got["done"] and not got["fail"] and not got["busy"] and got["offset"] == want
                    and got["trained"] == (slip + want, ph, fine) and got["in_force"] == got["trained"]
@@ -1742,6 +1779,96 @@ class Bench:
                    f"skew {skew:.1f} ps = {skew / self.period_ps:.2f} clocks); WT_FOUND {got['trained']}, in force "
                    f"{got['in_force']}; read latency {got['lat']} word clocks (measured {got['lat_ok']}); the DRAM's "
                    f"last training burst's first zero at bit {first} of DQ0's ({ref.WT_ONES}: the pattern's place)")
+        return got
+
+    async def wc_regs(self):
+        """Write centring's registers: WC_STATUS's fields, the window (WC_WIN), the offset in force and its override
+        enable (WC), the two lines' codes (WC_CODES) and on the ports, and the setting in force (WL)."""
+        st = wc_status_bits(await self.read("WC_STATUS"))
+        win = await self.read("WC_WIN")
+        force = await self.read("WC")
+        codes = await self.read("WC_CODES")
+        dut = self.dut
+        return st | {"lo": signed7(win), "hi": signed7(win >> 8), "in_force": signed7(force), "ovr": force >> 15,
+                     "codes": (codes & 0xFF, codes >> 8), "ports": (int(dut.wl_dq_dly.value), int(dut.wl_dly.value)),
+                     "setting": wl_setting(await self.read("WL"))}
+
+    def wc_twin(self, fine):
+        """The Python twin's centring at the strobe's fine code, the case's mismatch and eye (ospod.rtl.wc_reference)."""
+        return ref.wc_reference(self.model.dly_rise_s, fine, self.wc_mismatch_ps, self.wc_eye_ps, self.period_ps / 2)
+
+    async def check_wc(self, name):
+        """The last run's write centring: ended without a failure, its window and offset the Python twin's at the
+        trained setting's fine code, the offset in force, the two lines' codes ospod.rtl.wc_codes' on the ports and
+        in WC_CODES; the residual error (the DQ's arrival less the strobe's at the offset found) printed."""
+        got = await self.wc_regs()
+        fine = got["setting"][2]
+        want = self.wc_twin(fine)
+        codes = ref.wc_codes(fine, got["found"])
+        residual = ref.wc_error_ps(self.model.dly_rise_s, fine, got["found"], self.wc_mismatch_ps)
+        step = self.model.dly_step_s(fine) * 1e12
+        self.check(name, got["done"] and not got["fail"] and not got["busy"] and want["ok"]
+                   and (got["found"], got["lo"], got["hi"]) == (want["offset"], want["lo"], want["hi"])
+                   and got["in_force"] == got["found"] and not got["ovr"] and got["ports"] == codes
+                   and got["codes"] == codes and abs(residual) <= step,
+                   f"WC_STATUS done {got['done']} fail {got['fail']} (none {got['none']} edge {got['edge']} narrow "
+                   f"{got['narrow']}); window {got['lo']} .. {got['hi']}, offset {got['found']} (the twin's {want['lo']} "
+                   f".. {want['hi']}, {want['offset']}, at fine {fine}, mismatch {self.wc_mismatch_ps:+.1f} ps, eye "
+                   f"{self.wc_eye_ps:.1f} ps); in force {got['in_force']} (override {got['ovr']}); codes DQ / strobe "
+                   f"{got['ports']} on the ports, {got['codes']} in WC_CODES (wc_codes: {codes}); residual "
+                   f"{residual:+.1f} ps (within the step at the code, {step:.1f} ps)")
+        return got
+
+    async def case_wrcentre(self, spec):
+        """Write centring against the two lines' mismatch: the power-up run at 0 ps, then CTRL.WRLVL at each of the
+        case's mismatches (the run's setting and offset the twins', a user's write stored right on every DQ); a
+        mismatch whose window passes the span's end (EDGE) and an eye narrower than WC_MIN codes (NARROW), each
+        flagged with the offset and codes kept and the byte back in mission; the WC override on the ports."""
+        await self.mission(quick=True)
+        await self.check_wc("wc_powerup_centred_0ps")
+        for mismatch in spec["mismatches"]:
+            self.wc_mismatch_ps = float(mismatch)
+            tag = f"mismatch_{mismatch:+.0f}ps"
+            got, back = await self.wrlvl_run()
+            self.check(f"wc_run_back_{tag}", back and not got["fail"], f"leveling failed {got['fail']}, back in mission {back}")
+            await self.check_wt(f"wt_trained_{tag}", self.wl_skew)
+            await self.check_wc(f"wc_centred_{tag}")
+            await self.write_lands(tag)
+        kept = await self.wc_regs()
+        for flag, mismatch, eye in (("edge", spec["beyond"], self.wc_eye_ps), ("narrow", spec["mismatches"][-1],
+                                                                                 spec["narrow_eye"])):
+            self.wc_mismatch_ps, saved, self.wc_eye_ps = float(mismatch), self.wc_eye_ps, float(eye)
+            got, back = await self.wrlvl_run()
+            wt = wt_status_bits(await self.read("WT_STATUS"))
+            wc = await self.wc_regs()
+            want = self.wc_twin(wc["setting"][2])
+            self.check(f"wc_{flag}_flagged", back and not got["fail"] and wc["done"] and wc["fail"] and wc[flag]
+                       and sum(wc[f] for f in ("none", "edge", "narrow")) == 1 and want["reason"] == flag
+                       and (wc["lo"], wc["hi"]) == (want["lo"], want["hi"]) and wt["fail"] and not wt["no_match"]
+                       and not wt["range"] and wc["in_force"] == kept["in_force"] and wc["found"] == kept["found"]
+                       and wc["ports"] == kept["ports"] and wc["setting"] == kept["setting"],
+                       f"mismatch {mismatch:+.1f} ps, eye {eye:.1f} ps: WC_STATUS fail {wc['fail']} none {wc['none']} "
+                       f"edge {wc['edge']} narrow {wc['narrow']} ({flag} expected; the twin's {want['reason'] or 'ok'}), "
+                       f"window {wc['lo']} .. {wc['hi']} (the twin's {want['lo']} .. {want['hi']}); WT_STATUS fail "
+                       f"{wt['fail']}; offset in force {wc['in_force']}, found {wc['found']}, codes {wc['ports']}, "
+                       f"setting {wc['setting']} (kept: {kept['in_force']}, {kept['found']}, {kept['ports']}, "
+                       f"{kept['setting']}); back in mission {back}")
+            self.wc_eye_ps = saved
+        # the override: WC's value on the ports (the pair of codes), cleared: the trained offset back
+        fine = kept["setting"][2]
+        other = 5 if kept["found"] != 5 else -7
+        await self.write("WC", 0x8000 | (other & 0x7F))
+        await self.cycles(8)
+        held = await self.wc_regs()
+        await self.write("WC", 0)
+        await self.cycles(8)
+        back = await self.wc_regs()
+        self.check("wc_override_reaches_ports", held["in_force"] == other and held["ovr"]
+                   and held["ports"] == ref.wc_codes(fine, other) and held["found"] == kept["found"]
+                   and back["in_force"] == kept["found"] and not back["ovr"] and back["ports"] == kept["ports"],
+                   f"override {other}: in force {held['in_force']} (enable {held['ovr']}), codes DQ / strobe {held['ports']} "
+                   f"(wc_codes at fine {fine}: {ref.wc_codes(fine, other)}); cleared: {back['in_force']}, {back['ports']} "
+                   f"(trained {kept['found']}, {kept['ports']})")
         return got
 
     async def write_lands(self, tag):
@@ -1828,6 +1955,7 @@ class Bench:
         await self.mission(quick=True)
         await self.check_wl("wl_powerup_levelled", self.wl_skew)
         await self.check_wt("wt_powerup_trained", self.wl_skew)
+        await self.check_wc("wc_powerup_centred")
         for skew in spec["skews"]:
             self.wl_skew = skew
             tag = f"skew_{skew:.0f}ps"
@@ -1836,6 +1964,7 @@ class Bench:
             self.check(f"wl_levelled_{tag}", ok and back and got["done"] and not got["fail"],
                        f"{text}; fail {got['fail']}, {got['points']} points, back in mission {back}")
             wt = await self.check_wt(f"wt_trained_{tag}", skew)
+            await self.check_wc(f"wc_centred_{tag}")
             self.check(f"wl_registers_hold_{tag}", got["in_force"] == wt["trained"] and not got["ovr"]
                        and self.wl_ports_hold(got, wt["trained"]),
                        f"WL_FOUND {got['found']}, WT_FOUND {wt['trained']}, WL {got['in_force']} (override {got['ovr']}), "
@@ -1966,7 +2095,7 @@ async def logic_bench(dut):
            "train_timeout": bench.case_train_timeout, "frame_timeout": bench.case_frame_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "rd_dbi": bench.case_rd_dbi, "zq_offset": bench.case_zq_offset,
            "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail,
-           "wt_fail": bench.case_wt_fail}
+           "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]
