@@ -77,7 +77,7 @@ set out300 [get_ports {*_nib[*] dqs_gate div_rn}]
 # Everything else is clk75 domain: the register bus, the user's words, the codes and enables to the analog, and
 # ospod_gate's clk75 registers rd_req (the byte's reads, to the controller's command path) and gate_ph[2:0] (the
 # gate's fine phase, the retimer's multiplexer select: static while a read is in flight, so its clk75 budget is
-# generous) (a port added to the RTL later lands here until this file says otherwise). Write leveling's wl_ph and wl_dly are
+# generous) (a port added to the RTL later lands here until this file says otherwise). Write leveling's wl_ph and wl_dly and write centring's wl_dq_dly are
 # static codes from a clk75 register (ospod_regs), changed with the write path quiet, as dly_code and the driver's
 # codes: they take the clk75 output budget below. The write lanes' *_nib ports come from ospod_tx_slip's clk300
 # registers; the strobe's dqs_nib is the slip's parity (a clk75 register) through a 2:1 choice of constants.

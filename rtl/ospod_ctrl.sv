@@ -1,6 +1,7 @@
 // ospod_ctrl: the byte's sequence: reset -> ZQ calibration (pull-down, then pull-up) -> write leveling -> gate
-// training -> read training -> word framing -> write training -> word framing -> mission, with idle (every trained code kept), the periodic short ZQ
-// calibration and write leveling again on command.
+// training -> read training -> word framing -> write training (with write centring, its third phase) -> word framing
+// -> mission, with idle (every trained code kept), the periodic short ZQ calibration and write leveling again on
+// command.
 //
 // Function (state codes are the STATUS register's bits 15:13)
 //   0 RESET    sub-blocks cleared (clr for one cycle), eight cycles; then to ZQ if auto_start (register,
@@ -20,8 +21,9 @@
 //   3 FRAME    the gate closed for 16 cycles (the DRAM's burst ends), then open with frame_hunt: each
 //              DQ's gearbox finds the start of the new burst (and ospod_wrtrain measures the read latency on it).
 //              All DQ framed, the first time -> the gate closed, write training (wt_start to ospod_wrtrain, a
-//              sub-state: STATE reads 3, WT_STATUS.BUSY 1; it writes and reads on its own); wt_fail (no latency,
-//              a readback that matches no offset, an offset beyond the slip) -> FAIL, as a leveling failure; else
+//              sub-state: STATE reads 3, WT_STATUS.BUSY 1; it writes and reads on its own, and its third phase, write
+//              centring, sweeps the DQ line's offset: WC_STATUS.BUSY); wt_fail (no latency, a readback that matches
+//              no offset, an offset beyond the slip, a failed centring) -> FAIL, as a leveling failure; else
 //              the framing again from the gate's close (the burst that training cut is a new one). All DQ framed
 //              the second time -> MISSION. Not framed within 1024 cycles -> frame_fail, FAIL.
 //   4 MISSION  the gate open when rd_en and not wr_mode (a read); the checkers cleared once, four cycles

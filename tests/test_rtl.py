@@ -806,3 +806,88 @@ def test_bench_cases_level_at_every_corner(tmp_path):
         # write training: a skew beyond what the slip holds in every wrlvl case, and the power-up failure's case
         assert all(c["beyond"] == rtl.WT_BEYOND_CLOCKS * rtl.HALF_PS for c in wl)
         assert [c for c in cases if c["kind"] == "wt_fail" and c["wl_skew"] == rtl.WT_BEYOND_CLOCKS * rtl.HALF_PS]
+
+
+# ---------------------------------------------------------------- write centring: the pair of codes, the eye, the sweep
+
+
+def test_wc_codes_keep_the_offset_between_the_two_lines():
+    assert rtl.wc_codes(21, 0) == (21, 21)
+    assert rtl.wc_codes(21, -6) == (15, 21)
+    assert rtl.wc_codes(21, 6) == (27, 21)
+    # the DQ line cannot go below 0: the strobe line takes the rest (a swapped sign would lower it)
+    assert rtl.wc_codes(2, -5) == (0, 5)
+    assert rtl.wc_codes(2, -40) == (0, 40)
+    # nor above the top code: the strobe line comes down
+    assert rtl.wc_codes(30, 39) == (63, 24)
+    assert rtl.wc_codes(0, -64) == (0, 63)                      # clipped at the top code
+    for fine in (0, 2, 21, 63):
+        for off in range(-40, 40):
+            dq, dqs = rtl.wc_codes(fine, off)
+            assert 0 <= dq <= 63 and 0 <= dqs <= 63 and dq - dqs == off
+    with pytest.raises(ValueError):
+        rtl.wc_codes(64, 0)
+    with pytest.raises(ValueError):
+        rtl.wc_codes(10, 64)
+
+
+def test_wc_error_is_the_dq_line_less_the_strobe_line_plus_the_mismatch():
+    line = ramp_line(15.0)
+    assert rtl.wc_error_ps(line, 21, 0, 0.0) == pytest.approx(0.0)
+    assert rtl.wc_error_ps(line, 21, 4, 0.0) == pytest.approx(60.0)        # the DQ later: positive
+    assert rtl.wc_error_ps(line, 21, -4, 90.0) == pytest.approx(30.0)
+    assert rtl.wc_error_ps(line, 2, -10, 0.0) == pytest.approx(-150.0)     # through the strobe line's raise
+
+
+def test_wc_sample_finds_the_eye_and_the_neighbour():
+    ui, eye = 833.3, 700.0
+    assert rtl.wc_sample(0.0, ui, eye)[:2] == (0, True)
+    assert rtl.wc_sample(349.0, ui, eye)[:2] == (0, True)
+    # the DQ 360 ps late: the strobe 360 ps early in its bit, outside the eye, toward the bit before
+    assert rtl.wc_sample(360.0, ui, eye) == (0, False, -1)
+    assert rtl.wc_sample(-360.0, ui, eye) == (0, False, 1)
+    # the DQ a UI late: the strobe samples the bit before, inside its eye
+    assert rtl.wc_sample(833.3, ui, eye)[:2] == (-1, True)
+    assert rtl.wc_sample(-833.3, ui, eye)[:2] == (1, True)
+    assert rtl.wc_sample(100.0, ui, 0.0)[1] is False
+    with pytest.raises(ValueError):
+        rtl.wc_sample(0.0, ui, 900.0)
+
+
+def test_wc_reference_centres_the_window_and_flags_its_failures():
+    line, ui = ramp_line(15.0), 833.3
+    # no mismatch: the window -23 .. +23 codes (345 ps of 350 either way), the offset 0
+    got = rtl.wc_reference(line, 21, 0.0, 700.0, ui)
+    assert (got["ok"], got["lo"], got["hi"], got["offset"]) == (True, -23, 23, 0)
+    # the DQ 90 ps late: the window moves 6 codes down, the offset -6 and the error left within half a step
+    got = rtl.wc_reference(line, 21, 90.0, 700.0, ui)
+    assert (got["ok"], got["lo"], got["hi"], got["offset"]) == (True, -29, 17, -6)
+    assert abs(got["residual_ps"]) <= 7.5
+    got = rtl.wc_reference(line, 21, -90.0, 700.0, ui)
+    assert (got["ok"], got["offset"]) == (True, 6)
+    # a strobe code near 0: the offset still found, the strobe line raised (the same window)
+    assert rtl.wc_reference(line, 2, 90.0, 700.0, ui)["offset"] == -6
+    # the centre rounded toward zero: a window -23 .. +22 gives 0, not -1 (a floor)
+    got = rtl.wc_reference(line, 21, 7.5, 700.0, ui)
+    assert (got["lo"], got["hi"], got["offset"]) == (-23, 22, 0)
+    # beyond the span: the window holds +39 (EDGE); a narrow eye (NARROW); no eye (NONE)
+    assert rtl.wc_reference(line, 21, -380.0, 700.0, ui)["reason"] == "edge"
+    assert rtl.wc_reference(line, 21, 0.0, 200.0, ui)["reason"] == "narrow"
+    got = rtl.wc_reference(line, 21, 7.5, 0.0, ui)
+    assert (got["ok"], got["reason"], got["offset"]) == (False, "none", None)
+
+
+def test_write_eye_is_the_lanes_at_each_corner():
+    assert rtl.write_eye_ps("tt", 833.3) == pytest.approx(0.8399 * 833.3)
+    assert rtl.write_eye_ps("slow", 833.3) == pytest.approx(0.7497 * 833.3)
+    assert rtl.write_eye_ps("fast", 833.3) == pytest.approx(0.8826 * 833.3)
+    assert rtl.write_eye_ps("synthetic", 833.3) == rtl.write_eye_ps("tt", 833.3)
+
+
+def test_bench_cases_centre_at_every_corner(tmp_path):
+    for corner in ("tt", "slow", "fast"):
+        wc = [c for c in rtl.bench_cases(tmp_path / corner, corner=corner) if c["kind"] == "wrcentre"]
+        assert wc
+        for case in wc:
+            assert case["mismatches"] == [rtl.WC_MISMATCH_PS, -rtl.WC_MISMATCH_PS] and rtl.WC_MISMATCH_PS == 90.0
+            assert case["beyond"] == rtl.WC_BEYOND_PS and case["narrow_eye"] < rtl.WC_MIN * 14.0

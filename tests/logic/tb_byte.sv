@@ -40,7 +40,11 @@
 //     quarter clocks + the write delay line at wl_dly (the model's dqs_dly table) + ospod.rtl.WL_FIXED_PS, the terms of
 //     write leveling's model unfolded; the bits on the strobe's rising edges are those where dqs_nib has a 1. The
 //     rising edge nearest the expected one takes the burst's first bit, and the DRAM stores ospod.rtl.WT_BL (32) bits
-//     of every DQ from it, as driven (its receiver's decisions are Model.write_bits', checked by the write cases). A
+//     of every DQ from it, each as its strobe samples it in a write eye of the lane's width: the DQ's arrival less
+//     the strobe's is the model's delay at wl_dq_dly less that at wl_dly plus the case's mismatch of the two lines
+//     (ospod.rtl.wc_error_ps, wc_sample: the bit whose eye the strobe lies in; between two eyes of differing bits a
+//     seeded draw); with no mismatch and the lines at one code the bits as driven (its receiver's decisions are
+//     Model.write_bits', checked by the write cases). A
 //     write made while write training runs is returned on the byte's next read (rd_req, as the DRAM's other reads):
 //     the mission data tables above carry the stored bits after the preamble of ones, DBI_n high; when the training
 //     run ends the reads carry PRBS7 again. The case's wt_mode "no_write": the DRAM takes no write (its stored bits

@@ -116,6 +116,14 @@ alignment select the dividers' known one after each, each DQ's words counted aga
                  (wt_write_lands: Bench.dram_take); then write training's failures from CTRL.WRLVL, each flagged with
                  the setting in force kept and the byte back in mission: a DRAM that takes no write (NO_MATCH) and a
                  skew of ospod.rtl.WT_BEYOND_CLOCKS clocks, whose whole clocks the slip cannot hold (RANGE)
+  wrcentre       write centring (ospod_wrtrain's third phase) against the two write delay lines' mismatch: the
+                 power-up run at 0 ps, then CTRL.WRLVL at +90 and -90 ps (ospod.rtl.WC_MISMATCH_PS), each centred
+                 (check_wc: WC_STATUS without a failure, the window and offset the Python twin's, ospod.rtl.wc_reference,
+                 at the trained fine code, the pair of codes ospod.rtl.wc_codes' on the ports and in WC_CODES, the
+                 residual error within the step at the code) and a user's write stored right on every DQ; then a
+                 mismatch whose window passes the span's end (EDGE) and an eye of 200 ps (NARROW), each flagged with the
+                 offset, the codes and the setting kept and the byte back in mission; the WC override on the ports.
+                 Every full case's power-up run and each skew of wrlvl check the centring too (check_wc, no mismatch)
   wl_fail        a DRAM that never enters write leveling at power-up: write leveling fails (STUCK1), the sequence
                  stops in FAIL before read training
   wt_fail        power-up at a skew of WT_BEYOND_CLOCKS clocks: leveling succeeds, write training flags RANGE (its
@@ -125,7 +133,9 @@ alignment select the dividers' known one after each, each DQ's words counted aga
 In every case the DRAM answers write leveling (Bench.dram_wl, tb_byte's last section) at the case's fly-by skew
 (ospod.rtl.wl_case_skew unless the case sets it), and every case that reaches mission through the whole sequence
 (full) checks the power-up run's setting (wl_powerup_levelled) and write training's (wt_powerup_trained). The DRAM
-takes every write of the byte (Bench.dram_write, tb_byte's header) and returns write training's on its next read.
+takes every write of the byte (Bench.dram_write, tb_byte's header), each DQ sampled by its strobe in a write eye of
+the transistor lane's width at the model's corner (ospod.rtl.write_eye_ps) with the case's mismatch of the two write
+delay lines (0 unless the case sets it), and returns write training's on its next read.
 """
 
 import json

@@ -99,7 +99,14 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | | | | 15:8 OFFSET | 0 | the first pass's offset in UI (two's complement, even: 2 UI a clock), the DRAM's expected edge less the write's first bit; 0 before a match |
 | 0x32 | WT_FOUND | RO | 7:0 FINE, 9:8 PH, 13:10 SLIP | 0, 0, 0 | the trained setting: WL_FOUND with OFFSET added to SLIP, in force outside a run unless WL's override is on; kept by a failed run |
 | 0x33 | WT_LAT | RO | 5:0 LAT, 8 LAT_OK | 0, 0 | the read latency that write training takes its readback at: clocks from the first clock edge that sees rd_req high to the first that sees DQ0's first word of the framing hunt's burst (measured at each hunt); LAT_OK: measured |
-| 0x1D .. 0x1F, 0x2D, 0x34 .. 0x3F | | reserved | | 0 | |
+| 0x34 | WC | RW | 6:0 OFFSET | 0 | write centring's offset of the DQ's write delay line from the strobe's, in codes (two's complement): reads the offset in force (the one trained, or the override); a write sets the override's value. The two lines' codes (WC_CODES, the ports wl_dq_dly and wl_dly) are made from it and WL's FINE: s = FINE + OFFSET, the DQ line at s clipped to 0 .. 2^DLY_BITS - 1, the strobe line at FINE raised by what s lies below 0 and lowered by what it lies above the top code, so that the lines differ by OFFSET. Applied with WL's setting, only with the write path quiet |
+| | | | 15 OVR_EN | 0 | the override in force (outside a run: a run sweeps its own offsets, and the override is in force again after it) |
+| 0x35 | WC_STATUS | RO | 0 DONE, 1 FAIL, 2 BUSY | 0 | write centring (ospod_wrtrain's third phase, after write training's two passes in the same run: at power-up and after CTRL.WRLVL): it ended in this run (0 when the run failed before it); it failed (a flag below: WT_STATUS.FAIL is set too, at power-up the sequence stops in FAIL, from CTRL.WRLVL the setting and the offset in force are kept); its sweep is on |
+| | | | 3 NONE, 4 EDGE, 5 NARROW | 0 | no offset of the sweep (-40 .. +39) read its burst back right; the window (the widest run of passing offsets) holds -40 or +39 (its edge may lie beyond the span); the window is narrower than 16 codes |
+| | | | 14:8 FOUND | 0 | the offset trained: the window's centre, (LO + HI) / 2 rounded toward zero (two's complement); kept by a failed run |
+| 0x36 | WC_WIN | RO | 6:0 LO, 14:8 HI | 0, 0 | the last centring's window (offsets, two's complement) |
+| 0x37 | WC_CODES | RO | 7:0 DQ, 15:8 DQS | 0, 0 | the two write delay lines' codes on the ports: wl_dq_dly (the DQ ser4s' line) and wl_dly (the strobe's line) |
+| 0x1D .. 0x1F, 0x2D, 0x38 .. 0x3F | | reserved | | 0 | |
 
 The logic bench (`python -m ospod.rtl bench`, case `regs`) reads every RW register's reset value (and
 DLYCAL's, DLYCAL_H2's and ZQ_CHOP's before they are loaded), writes and reads back the settings, writes the
@@ -119,6 +126,11 @@ Write training (WT_STATUS, WT_FOUND, WT_LAT; rtl/ospod_wrtrain.sv; design note "
 same case at each skew (the offset the Python twin's, ospod.rtl.wt_offset, WT_FOUND in force, a user's write stored by
 the DRAM from the edge it expects on every DQ), with NO_MATCH (a DRAM that takes no write) and RANGE (7 clocks of
 skew) flagged with the setting kept, by `wt_beyond` (RANGE at power-up: FAIL) and in every full case's power-up run.
+Write centring (WC, WC_STATUS, WC_WIN, WC_CODES; rtl/ospod_wrtrain.sv; design note "Write leveling: the two write
+delay lines under mismatch", section "Repaired") is checked in every full case's power-up run and at each skew of
+`wrlvl` (no mismatch: the window and offset the Python twin's, ospod.rtl.wc_reference, and the codes on the ports),
+and by the case `wrcentre` of every model (mismatches of +90 and -90 ps between the lines: centred, the twin's window
+and offset, a user's write stored right; EDGE and NARROW flagged with the offset kept; the override on the ports).
 
 Idle and the periodic calibration are checked by the logic bench's cases `idle` (entry by the register and by
 the pin, the enables and the driver in idle: every leg off, every code and register kept over 2000 clocks, the
