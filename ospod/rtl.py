@@ -819,7 +819,8 @@ def wc_reference(dly_rise_s, fine, mismatch_ps, eye_ps, ui_ps):
     """ospod_wrtrain's centring on the noiseless DRAM at the strobe's fine code: a point passes where the DRAM samples
     every bit inside its own eye (wc_sample: n 0, inside); the window is the widest run of passing offsets over
     WC_LO .. WC_HI (the first of equal ones), the offset its centre rounded toward zero. Returns {"ok", "offset",
-    "lo", "hi", "reason" ("none", "edge", "narrow" on a failure), "residual_ps" (the error at the offset found)}."""
+    "lo", "hi", "reason" ("none", "edge" (the window holds one end of the span, not both), "narrow" on a failure),
+    "wide" (the whole span passed: no failure, offset 0), "residual_ps" (the error at the offset found)}."""
     passes = [wc_sample(wc_error_ps(dly_rise_s, fine, k, mismatch_ps), ui_ps, eye_ps)[:2] == (0, True)
               for k in range(WC_LO, WC_HI + 1)]
     best_lo, best_len, run = 0, 0, 0
@@ -828,12 +829,13 @@ def wc_reference(dly_rise_s, fine, mismatch_ps, eye_ps, ui_ps):
         if run > best_len:
             best_lo, best_len = index - run + 1, run
     if best_len == 0:
-        return {"ok": False, "offset": None, "lo": None, "hi": None, "reason": "none", "residual_ps": None}
+        return {"ok": False, "offset": None, "lo": None, "hi": None, "reason": "none", "wide": False, "residual_ps": None}
     lo, hi = WC_LO + best_lo, WC_LO + best_lo + best_len - 1
     total = lo + hi
     offset = int(total / 2)                        # toward zero
-    reason = "edge" if lo == WC_LO or hi == WC_HI else "narrow" if best_len < WC_MIN else ""
-    return {"ok": not reason, "offset": offset, "lo": lo, "hi": hi, "reason": reason,
+    wide = best_len == WC_HI - WC_LO + 1            # the whole span: no failure, the span's centre
+    reason = "" if wide else "edge" if lo == WC_LO or hi == WC_HI else "narrow" if best_len < WC_MIN else ""
+    return {"ok": not reason, "offset": offset, "lo": lo, "hi": hi, "reason": reason, "wide": wide,
             "residual_ps": wc_error_ps(dly_rise_s, fine, offset, mismatch_ps)}
 
 

@@ -246,7 +246,7 @@ module ospod_byte #(
     logic [7:0]  wt_offset;
     logic [5:0]  wt_lat;
     logic [6:0]  wc_off, wc_found, wc_lo, wc_hi;
-    logic        wc_busy, wc_done, wc_fail, wc_none, wc_edge, wc_narrow;
+    logic        wc_busy, wc_done, wc_fail, wc_none, wc_edge, wc_narrow, wc_wide;
 
     // ---------------- the phase detector's bits, two-flop synchronisers on clk75
     logic [3:0] pd_m, pd_s;
@@ -282,7 +282,7 @@ module ospod_byte #(
         .wl_quiet(wl_quiet), .wl_slip(wl_slip), .wl_ph(wl_ph), .wl_dly(wl_dly),
         .wt_status({wt_offset, 2'b0, wt_range, wt_no_match, wt_no_lat, wt_busy, wt_fail, wt_done}),
         .wt_found(wt_found), .wt_lat({7'd0, wt_lat_ok, 2'd0, wt_lat}),
-        .wc_off(wc_off), .wc_status({1'b0, wc_found, 2'b0, wc_narrow, wc_edge, wc_none, wc_busy, wc_fail, wc_done}),
+        .wc_off(wc_off), .wc_status({1'b0, wc_found, 1'b0, wc_wide, wc_narrow, wc_edge, wc_none, wc_busy, wc_fail, wc_done}),
         .wc_win({1'b0, wc_hi, 1'b0, wc_lo}), .wl_dq_dly(wl_dq_dly));
 
     // ---------------- sequence
@@ -348,7 +348,7 @@ module ospod_byte #(
         .no_lat(wt_no_lat), .no_match(wt_no_match), .range_err(wt_range), .offset(wt_offset), .trained(wt_found),
         .lat(wt_lat), .lat_ok(wt_lat_ok), .setting(wt_setting),
         .wc_off(wc_off), .wc_busy(wc_busy), .wc_done(wc_done), .wc_fail(wc_fail), .wc_none(wc_none),
-        .wc_edge(wc_edge), .wc_narrow(wc_narrow), .wc_found(wc_found), .wc_lo(wc_lo), .wc_hi(wc_hi));
+        .wc_edge(wc_edge), .wc_narrow(wc_narrow), .wc_wide(wc_wide), .wc_found(wc_found), .wc_lo(wc_lo), .wc_hi(wc_hi));
 
     assign dlycal_status = {pd_changes, 1'b0, centred_fail, dlycal_fail, dlycal_done, 8'(h_codes)};
 

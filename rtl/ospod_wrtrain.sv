@@ -47,7 +47,9 @@
 //   (the point passes when DQ0's 32 bits equal CPAT and every DQ's equal DQ0's), DRAIN. The window is the widest
 //   run of passing points (the first of equal ones): LO, HI. The offset found is its centre, (LO + HI) / 2 rounded
 //   toward zero. Failures (flags below, with the run's fail): NONE (no point passed), EDGE (the window holds WC_LO
-//   or WC_HI: its true edge may lie beyond the span), NARROW (fewer than WC_MIN points). On success the trained
+//   or WC_HI but not both: its true edge may lie beyond the span), NARROW (fewer than WC_MIN points). A window of
+//   the whole span (WIDE, no failure: an eye wider than 80 codes, as at the half-speed mode's 1.67 ns UI, where the
+//   lines' mismatch is a few % of it) gives the span's centre, offset 0. On success the trained
 //   setting and the offset found are in force together; on any failure of the run both keep their values (the pair
 //   that was trained together; reset: offset 0). The offset to ospod_regs: the trial k during the sweep, else the
 //   trained one (the passes use the trained one), and 0 while write leveling runs (its points are the strobe line's
@@ -76,6 +78,7 @@
 //   offset[7:0]           pass 1's offset e in UI (two's complement; 0 before a match)
 //   wc_off[6:0]           the DQ line's offset from the strobe line's code, to ospod_regs (two's complement)
 //   wc_busy, wc_done, wc_fail, wc_none, wc_edge, wc_narrow   the centring runs; it ended (this run); it failed; why
+//   wc_wide               the last centring's window was the whole span (no failure: offset 0)
 //   wc_found[6:0]         the offset trained (WC_STATUS), wc_lo[6:0], wc_hi[6:0] the last centring's window (WC_WIN)
 //   trained               the trained setting (WT_FOUND)
 //   lat[5:0], lat_ok      the read latency measured (WT_LAT)
@@ -135,6 +138,7 @@ module ospod_wrtrain #(
     output logic                 wc_none,
     output logic                 wc_edge,
     output logic                 wc_narrow,
+    output logic                 wc_wide,
     output logic [6:0]           wc_found,
     output logic [6:0]           wc_lo,
     output logic [6:0]           wc_hi
@@ -190,7 +194,8 @@ module ospod_wrtrain #(
     wire [7:0]  lo_hi   = {best_lo[6], best_lo} + {best_hi[6], best_hi};
     wire [6:0]  centre  = lo_hi[7:1] + {6'd0, lo_hi[7] & lo_hi[0]};      // floor of the half, +1 when negative, odd
     wire        c_none  = (best_len == 7'd0);
-    wire        c_edge  = !c_none && (best_lo == WC_LO || best_hi == WC_HI);
+    wire        c_wide  = (best_len == WC_HI - WC_LO + 7'd1);         // the whole span passed
+    wire        c_edge  = !c_none && !c_wide && (best_lo == WC_LO || best_hi == WC_HI);
     wire        c_narrow = !c_none && (best_len < WC_MIN);
     wire        c_pass  = same && (r0 == CPAT);
 
@@ -222,6 +227,7 @@ module ospod_wrtrain #(
             k <= '0; run_lo <= '0; run_len <= '0; best_lo <= '0; best_len <= '0;
             wc_val <= '0; wc_found <= '0; wc_lo <= '0; wc_hi <= '0;
             wc_busy <= 1'b0; wc_done <= 1'b0; wc_fail <= 1'b0; wc_none <= 1'b0; wc_edge <= 1'b0; wc_narrow <= 1'b0;
+            wc_wide <= 1'b0;
             wr <= 1'b0; word <= 16'hFFFF; rd <= 1'b0; busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
             no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
             rd_seen <= 1'b0; rcnt <= '0; r0 <= '1; same <= 1'b1; n_ones <= '0; seen0 <= 1'b0; bad <= 1'b0;
@@ -231,7 +237,7 @@ module ospod_wrtrain #(
             rd_left <= '0;
             no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0; offset <= '0;
             wc_val <= wc_found; wc_busy <= 1'b0; wc_done <= 1'b0; wc_fail <= 1'b0;
-            wc_none <= 1'b0; wc_edge <= 1'b0; wc_narrow <= 1'b0;
+            wc_none <= 1'b0; wc_edge <= 1'b0; wc_narrow <= 1'b0; wc_wide <= 1'b0;
         end else begin
             cnt <= cnt + 1'b1;
             // the read level: N_RD clocks from its start, whatever state the run has reached meanwhile
@@ -242,6 +248,7 @@ module ospod_wrtrain #(
                     busy <= 1'b1; done <= 1'b0; fail <= 1'b0; no_lat <= 1'b0; no_match <= 1'b0; range_err <= 1'b0;
                     offset <= '0; phase <= P_FIND; cnt <= '0;
                     wc_done <= 1'b0; wc_fail <= 1'b0; wc_none <= 1'b0; wc_edge <= 1'b0; wc_narrow <= 1'b0;
+                    wc_wide <= 1'b0;
                     if (!lat_ok) begin
                         no_lat <= 1'b1; st <= T_END;
                     end else begin
@@ -330,7 +337,7 @@ module ospod_wrtrain #(
                 default: begin                                      // T_END
                     busy <= 1'b0; done <= 1'b1; st <= T_IDLE; wc_busy <= 1'b0;
                     if (phase == P_CENTRE) begin
-                        wc_done <= 1'b1; wc_none <= c_none; wc_edge <= c_edge; wc_narrow <= c_narrow;
+                        wc_done <= 1'b1; wc_none <= c_none; wc_edge <= c_edge; wc_narrow <= c_narrow; wc_wide <= c_wide;
                         wc_lo <= best_lo; wc_hi <= c_none ? best_lo : best_hi;
                     end
                     if (no_lat || no_match || range_err || phase != P_CENTRE || c_none || c_edge || c_narrow) begin

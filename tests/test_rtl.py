@@ -875,6 +875,10 @@ def test_wc_reference_centres_the_window_and_flags_its_failures():
     assert rtl.wc_reference(line, 21, 0.0, 200.0, ui)["reason"] == "narrow"
     got = rtl.wc_reference(line, 21, 7.5, 0.0, ui)
     assert (got["ok"], got["reason"], got["offset"]) == (False, "none", None)
+    # an eye wider than the span (the half-speed mode's UI): the whole span passes, no failure, offset 0
+    got = rtl.wc_reference(line, 21, 90.0, 1400.0, 1666.7)
+    assert (got["ok"], got["wide"], got["lo"], got["hi"], got["offset"]) == (True, True, -40, 39, 0)
+    assert rtl.wc_reference(line, 21, 0.0, 700.0, ui)["wide"] is False
 
 
 def test_write_eye_is_the_lanes_at_each_corner():

@@ -237,7 +237,7 @@ def signed7(v):
 def wc_status_bits(r):
     """The WC_STATUS register's fields (docs/registers.md); found: the trained offset (codes, signed)."""
     return {"done": r & 1, "fail": (r >> 1) & 1, "busy": (r >> 2) & 1, "none": (r >> 3) & 1, "edge": (r >> 4) & 1,
-            "narrow": (r >> 5) & 1, "found": signed7(r >> 8)}
+            "narrow": (r >> 5) & 1, "wide": (r >> 6) & 1, "found": signed7(r >> 8)}
 
 
 def dlycal_bits(r):
@@ -1818,11 +1818,12 @@ class Bench:
         residual = ref.wc_error_ps(self.model.dly_rise_s, fine, got["found"], self.wc_mismatch_ps)
         step = self.model.dly_step_s(fine) * 1e12
         self.check(name, got["done"] and not got["fail"] and not got["busy"] and want["ok"]
-                   and (got["found"], got["lo"], got["hi"]) == (want["offset"], want["lo"], want["hi"])
+                   and (got["found"], got["lo"], got["hi"], got["wide"]) == (want["offset"], want["lo"], want["hi"],
+                                                                            int(want["wide"]))
                    and got["in_force"] == got["found"] and not got["ovr"] and got["ports"] == codes
                    and got["codes"] == codes and abs(residual) <= step,
                    f"WC_STATUS done {got['done']} fail {got['fail']} (none {got['none']} edge {got['edge']} narrow "
-                   f"{got['narrow']}); window {got['lo']} .. {got['hi']}, offset {got['found']} (the twin's {want['lo']} "
+                   f"{got['narrow']} wide {got['wide']}); window {got['lo']} .. {got['hi']}, offset {got['found']} (the twin's {want['lo']} "
                    f".. {want['hi']}, {want['offset']}, at fine {fine}, mismatch {self.wc_mismatch_ps:+.1f} ps, eye "
                    f"{self.wc_eye_ps:.1f} ps); in force {got['in_force']} (override {got['ovr']}); codes DQ / strobe "
                    f"{got['ports']} on the ports, {got['codes']} in WC_CODES (wc_codes: {codes}); residual "

@@ -102,7 +102,8 @@ and its bench reads from the `.subckt dqs_dly` line of the circuit at each run (
 | 0x34 | WC | RW | 6:0 OFFSET | 0 | write centring's offset of the DQ's write delay line from the strobe's, in codes (two's complement): reads the offset in force (the one trained, or the override); a write sets the override's value. The two lines' codes (WC_CODES, the ports wl_dq_dly and wl_dly) are made from it and WL's FINE: s = FINE + OFFSET, the DQ line at s clipped to 0 .. 2^DLY_BITS - 1, the strobe line at FINE raised by what s lies below 0 and lowered by what it lies above the top code, so that the lines differ by OFFSET. Applied with WL's setting, only with the write path quiet |
 | | | | 15 OVR_EN | 0 | the override in force (outside a run: a run sweeps its own offsets, and the override is in force again after it) |
 | 0x35 | WC_STATUS | RO | 0 DONE, 1 FAIL, 2 BUSY | 0 | write centring (ospod_wrtrain's third phase, after write training's two passes in the same run: at power-up and after CTRL.WRLVL): it ended in this run (0 when the run failed before it); it failed (a flag below: WT_STATUS.FAIL is set too, at power-up the sequence stops in FAIL, from CTRL.WRLVL the setting and the offset in force are kept); its sweep is on |
-| | | | 3 NONE, 4 EDGE, 5 NARROW | 0 | no offset of the sweep (-40 .. +39) read its burst back right; the window (the widest run of passing offsets) holds -40 or +39 (its edge may lie beyond the span); the window is narrower than 16 codes |
+| | | | 3 NONE, 4 EDGE, 5 NARROW | 0 | no offset of the sweep (-40 .. +39) read its burst back right; the window (the widest run of passing offsets) holds -40 or +39 but not both (its edge may lie beyond the span); the window is narrower than 16 codes |
+| | | | 6 WIDE | 0 | no failure: the window was the whole span (an eye wider than 80 codes, as in the half-speed mode), the offset its centre, 0 |
 | | | | 14:8 FOUND | 0 | the offset trained: the window's centre, (LO + HI) / 2 rounded toward zero (two's complement); kept by a failed run |
 | 0x36 | WC_WIN | RO | 6:0 LO, 14:8 HI | 0, 0 | the last centring's window (offsets, two's complement) |
 | 0x37 | WC_CODES | RO | 7:0 DQ, 15:8 DQS | 0, 0 | the two write delay lines' codes on the ports: wl_dq_dly (the DQ ser4s' line) and wl_dly (the strobe's line) |
