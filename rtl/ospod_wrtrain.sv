@@ -58,8 +58,8 @@
 //   strobe line at fine, raised by what the DQ line could not go below 0 and lowered by what it could not go above
 //   the top code, so that the two lines always differ by the offset in codes: the sweep needs the DQ to move about
 //   the eye's half width plus the mismatch either way (up to 32 codes), more than the strobe's code (leveling
-//   levels to 2 .. 30) leaves below it. The strobe then moves against CK at the sweep's far points only (at most
-//   WC_HI - fine codes: within DDR4's tDQSS of a quarter clock only as far as the window's edge, design note).
+//   levels to 2 .. 30) leaves below it. The strobe then moves against CK at the sweep's early points only (by up to
+//   -WC_LO - fine codes; up to the window's early edge within DDR4's tDQSS of a quarter clock: design note).
 //
 // Ports
 //   clk, rst_n            clk75 and the byte's synchronised reset
@@ -100,7 +100,7 @@
 //   bit 0 first) toggles at every bit but one, so that a sample outside the eye reads wrong wherever it lands, and
 //   a sample in the next bit's eye reads its complement. A linear sweep (80 points, about 60 clocks each: 64 us)
 //   rather than a search from the middle: it needs no assumption that the window holds offset 0 and sees a window
-//   of any place in the span; about 18 flip-flops of window tracking.
+//   of any place in the span; 35 flip-flops for the sweep and its window, 35 for the offsets and flags kept.
 `default_nettype none
 
 module ospod_wrtrain #(
@@ -183,7 +183,7 @@ module ospod_wrtrain #(
     end
     wire         all_eq = &eq;
 
-    // the pattern's word k (bit 0 first): FFFF, 00FF, then zeros
+    // the pattern's word n (bit 0 first): FFFF, 00FF, then zeros; the centring's CPAT's two words, then ones
     function automatic logic [15:0] pat(input logic [7:0] n, input logic centre);
         if (centre) return (n == 8'd0) ? CPAT[15:0] : (n == 8'd1) ? CPAT[31:16] : 16'hFFFF;
         return (n == 8'd0) ? 16'hFFFF : (n == 8'd1) ? 16'h00FF : 16'h0000;

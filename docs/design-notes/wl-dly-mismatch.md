@@ -115,3 +115,52 @@ larger devices in the stages (their sizes are set for the step and the settling,
 - The fast corner; the lines' settled bias after a long clock (each code's run starts from the operating point and
   is measured on IN's edges between 2.0 and 3.7 ns; the bias drift after a static strobe is 1-2 ps in 80 ns, design
   note "Strobe path: the delay drifts for about 40 ns after the strobe starts (closed in dqs_dly)"); more than 16 samples.
+
+## Repaired: a code of its own for the DQ line, trained by write centring
+
+**What was built** (rtl/ospod_wrtrain.sv, rtl/ospod_regs.sv, rtl/ospod_byte.sv; registers WC, WC_STATUS, WC_WIN and
+WC_CODES, docs/registers.md). The DQ line's code is a port of its own, wl_dq_dly, beside the strobe line's wl_dly:
+the strobe line's code plus a signed offset that a sweep trains against the DRAM's write eye. The sweep is write
+training's third phase (the same run, started by ospod_ctrl after the first framing at power-up and after a
+leveling run from CTRL.WRLVL; its failures stop the power-up sequence in FAIL and are flagged from CTRL.WRLVL, as
+the run's others). At the trained setting it writes a burst of 5555, AAAA (bit 0 first) at each offset from -40 to
++39 codes and reads it back as write training's passes do (the DRAM stores what its strobe sampled); a point passes
+when every DQ's 32 bits are the pattern. The window is the widest run of passing offsets, the offset found its
+centre rounded toward zero. Failures: NONE (no point passed), EDGE (the window holds one end of the span), NARROW
+(under 16 codes); on any failure of the run the setting and the offset keep the pair they had. ospod_regs applies
+the offset with the setting on the quiet write path (its wl_hold, as before).
+
+**The span: not -16..+15.** The first plan swept -16..+15 codes (about +/-240 ps), which covers the mismatch.
+But the window a sweep must find is the write eye itself, the transistor lane's 0.84 / 0.75 / 0.88 UI (700 / 625 /
+735 ps at tt / slow / fast; the datasheet's section Eyes, run CI b806612), shifted by the mismatch: 47 / 37 / 51
+codes of the models' 14.9 / 17.0 / 14.3 ps mean steps, so at -16..+15 every point passes at tt and fast and the
+window touches both ends (no edge is seen, every run would fail EDGE). The span is -40..+39: the fast corner's 51
+codes with 90 ps (6 codes) either way and 5 codes of margin (its -90 ps case puts the window at -19..+32, its +90
+ps case at -32..+19). Found by the Python twin (ospod.rtl.wc_reference) on the corner models before any run.
+
+**The strobe line takes what the DQ line cannot.** The DQ line cannot go below code 0, and leveling puts the
+strobe's code at 2 to 30 on the models (ospod.rtl.wl_reference at the bench's skews), so the sweep's early half
+would be clipped: the eye's early edge lies 23 codes below at tt. ospod_regs makes the pair of codes from the
+setting's fine code and the offset: s = fine + offset, the DQ line at s clipped to 0..63, the strobe line at fine
+raised by what s lies below 0 (lowered by what it lies above 63), so the lines always differ by the offset
+(ospod.rtl.wc_codes is its twin). The strobe then moves against CK, but only where the DQ line is at 0: in the
+sweep, at its early points (at most 38 codes; up to the window's edge at most 24 codes, about 360 ps at tt, within
+DDR4's tDQSS of a quarter clock, 417 ps at this CK: the points beyond the edge fail anyway), and in mission by the
+trained offset's part below 0 (at most a few codes: slow, strobe code 2, offset -5: the strobe line at 5, three
+codes, 51 ps after CK's edge). While write leveling runs the offset is held at 0 (its trial points must be the
+strobe line's own codes; found while writing the RTL: with a trained -6 the points 0..6 would all have put the
+strobe line at 6).
+
+**The bench's DRAM has a write eye** (Bench.dram_take, ospod.rtl.wc_error_ps and wc_sample): each stored bit is the
+DQ as the strobe samples it: the DQ's arrival less the strobe's is the model's dqs_dly table at wl_dq_dly less
+that at wl_dly plus the case's mismatch of the two lines (ps); within half the eye's width of a bit's centre the
+bit, in the next bit's eye that bit, between two eyes the bit where both neighbours agree and a seeded draw where
+they differ. The eye's width is the lane's at the model's corner (the fast one from the lane too; tt's for the
+synthetic model). With no mismatch and one code for both lines every bit is stored as driven, as before.
+
+**Cases** (`wrcentre`, every model): the power-up run at 0 ps, then CTRL.WRLVL at +90 and -90 ps (the measured
+mean -/+ 3 sigma's bounds, 72-89 ps), each: no failure, window and offset the twin's at the trained fine code, the
+codes on the ports and in WC_CODES, the residual error within the step at the code, a user's write stored right on
+every DQ; then -380 ps (its window passes +39: EDGE) and an eye of 200 ps (NARROW), each flagged with the offset,
+codes and setting kept and the byte back in mission; WC's override on the ports. Every full case's power-up run and
+each skew of `wrlvl` check the centring too (no mismatch: offset 0).

@@ -40,7 +40,7 @@ over 901-945 ps (design note "dqs_dly: mismatch of the bias mirror and the therm
 31 codes used; the two instances at one code, simulated together under mismatch (design note "Write leveling: the two
 write delay lines under mismatch", the drawn line's extraction, 16 samples), differ by a sigma of 21-27 ps at tt and
 21-24 ps at slow at the codes leveling uses, most of it the insertion delay's (16-22 ps at code 0): a mean -/+ 3 sigma
-of 72-89 / 69-79 ps, 10-13 % of the write eye's width, which nothing in the byte trains out. Each instance drives a clock buffer for the ser4s' load (dqs_dly is sized for 60 fF), not built.
+of 72-89 / 69-79 ps, 10-13 % of the write eye's width. Since write centring the DQ line has a code of its own (wl_dq_dly: wl_dly plus an offset trained against the DRAM's write eye, the same note's section "Repaired"), which trains that error out to under half a code step on the logic bench. Each instance drives a clock buffer for the ser4s' load (dqs_dly is sized for 60 fF), not built.
 
 **The quarter-phase select** is an analog-side 4:1 clock multiplexer, changed only with the write path quiet. The
 sweep uses CK0 and CK90 (PH 0 and 1) and takes the rest of a clock from the slip (coarse position q: slip q / 2, PH q

@@ -53,6 +53,7 @@ where a write starts to two word clocks after it ends (26.7 ns), still hold the 
   offset, DQs that disagree, or pass 2 not at offset 0), RANGE (slip + e outside 0..15; OFFSET keeps e). At power-up
   a failure stops the sequence in FAIL, as a leveling failure does; from CTRL.WRLVL it is flagged and the setting in
   force stays (WL_FOUND then shows the new leveling result, WT_FOUND and WL the old trained one).
+- **Write centring.** After a successful pass 2 the same run sweeps the DQ write delay line's offset from the strobe line's code (design note "Write leveling: the two write delay lines under mismatch", section "Repaired"); its failure fails the run (WT_STATUS.FAIL, the reason in WC_STATUS) and the setting and offset in force stay.
 - **Cost.** About 95 clocks a pass plus the second framing: under 3.5 us at power-up. Logic (counted from the RTL):
   about 135 flip-flops in ospod_wrtrain (DQ0's 32 bits, the pattern's word, the candidate and trained settings, the
   counters) and seven 16-bit comparators, all on clk75 (13.3 ns); on clk300 the slip's window grows by two nibble
