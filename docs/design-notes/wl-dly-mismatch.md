@@ -5,7 +5,7 @@ the write strobe placed against the DRAM's clock"): one on the selected quarter 
 on the phase a quarter later clocks the strobe's ser4. Whatever the two lines' delays differ by at that code moves the
 DQ against its strobe at the DRAM: the write eye's DQ-to-DQS centring error. Write leveling does not see it (it places
 the strobe against CK), write training finds whole clocks only, and nothing in the byte trains the DQ against its
-strobe, so the error each byte is built with stays.
+strobe, so the error each byte is built with stays (until write centring: section "Repaired" below).
 
 **The deck** (`make wl-dly-mismatch CORNER=...`, ospod.wldly): both lines in one ngspice run, each driven and loaded as
 ospod.wrlvl's strobe path has it: the bench's four 600 MHz quarter phases (sines squared by kit inverters); each line
@@ -98,7 +98,7 @@ sigma off at the top code and, within the 18 % that 16 samples allow, nothing at
 the NMOS bias diode is not what sets the centring error where leveling works; the stages' own devices are. It is a
 byte-level option (no circuit changed), not the byte's design, which has no bias generator yet.
 
-**What would take it out (not built).** Training the DQ against its strobe: give the two lines codes of their own
+**What would take it out** (the first of these is built since: section "Repaired" below). Training the DQ against its strobe: give the two lines codes of their own
 (the strobe's from leveling, the DQ's from a write-centring sweep of written and read-back bursts, as write training
 already writes them), which turns the error into a code step (14-17 ps) at the cost of a register and a sweep; or
 larger devices in the stages (their sizes are set for the step and the settling, design notes of dqs_dly).
@@ -134,7 +134,7 @@ the offset with the setting on the quiet write path (its wl_hold, as before).
 But the window a sweep must find is the write eye itself, the transistor lane's 0.84 / 0.75 / 0.88 UI (700 / 625 /
 735 ps at tt / slow / fast; the datasheet's section Eyes, run CI b806612), shifted by the mismatch: 47 / 37 / 51
 codes of the models' 14.9 / 17.0 / 14.3 ps mean steps, so at -16..+15 every point passes at tt and fast and the
-window touches both ends (no edge is seen, every run would fail EDGE). The span is -40..+39: the fast corner's 51
+window touches both ends (no edge is seen: nothing is centred). The span is -40..+39: the fast corner's 51
 codes with 90 ps (6 codes) either way and 5 codes of margin (its -90 ps case puts the window at -19..+32, its +90
 ps case at -32..+19). Found by the Python twin (ospod.rtl.wc_reference) on the corner models before any run.
 
@@ -164,3 +164,70 @@ codes on the ports and in WC_CODES, the residual error within the step at the co
 every DQ; then -380 ps (its window passes +39: EDGE) and an eye of 200 ps (NARROW), each flagged with the offset,
 codes and setting kept and the byte back in mission; WC's override on the ports. Every full case's power-up run and
 each skew of `wrlvl` check the centring too (no mismatch: offset 0).
+
+**A window of the whole span** (WIDE, no failure; offset 0, the span's middle rounded toward zero): an eye wider than
+80 codes, which is what the half-speed mode's 1.67 ns UI gives (its eye of about 1400 ps, the lines' 90 ps under 7 %
+of it). Without it, every half-rate power-up would stop in FAIL on EDGE; found by working out the half-speed mode's
+eye (1.67 ns UI) before its bench was run, and the half-rate bench then ran with it (below).
+
+**A failure met on the bench: write training's check read the centring's burst.** The first run of the case
+(`model_tt:wrcentre` alone) failed wt_trained_mismatch_+90ps and -90ps: check_wt takes the DRAM's last training write
+as the second pass's, and it is now the centring's last point (the first zero at bit 2 of the toggling pattern, not
+bit 24). The logic was right; the bench's log of the DRAM's writes now marks the centring's (ospod_byte's wc_busy
+at the write command) and check_wt takes the last whole-clock write. Rerun: the case's 14 checks pass at tt, slow
+and fast.
+
+## What was run (write centring)
+
+**Logic bench** (`make logic CORNER=...` under `taskset` on two cores, so one Icarus run at a time, beside the flow's
+two threads; run by hand on 2026-12-21, 21:47-22:05 UTC, on the logic of commit f21661a, the commits after it change
+comments only):
+
+| corner | cases | checks | failures | listed misses | bench time |
+|---|---|---|---|---|---|
+| tt | 69 | 756 | 0 | 2 (the ZQ offset cases, model_synthetic +/-5 sigma) | 274 s |
+| slow | 55 | 537 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 201 s |
+| fast | 58 | 660 | 0 | 0 | 263 s |
+
+Before (the README's logic_bench_checks, run CI b806612): 702 / 508 / 627 checks with the same listed misses. Every
+full case's power-up run and every wrlvl skew (no mismatch) centred at offset 0, window -23..+23 (tt), -18..+18
+(slow), -25..+25 (fast), -20..+20 (synthetic), the twin's, at strobe codes 2 to 30. Case `wrcentre`:
+
+| model | fine | mismatch | window | offset | codes DQ / strobe | residual | step at the code |
+|---|---|---|---|---|---|---|---|
+| tt | 15 | +90 ps | -29 .. +17 | -6 | 9 / 15 | -0.1 ps | 15.4 ps |
+| tt | 15 | -90 ps | -17 .. +29 | +6 | 21 / 15 | +0.3 ps | 15.4 ps |
+| slow | 2 | +90 ps | -23 .. +12 | -5 | 0 / 5 | +6.0 ps | 16.9 ps |
+| slow | 2 | -90 ps | -13 .. +23 | +5 | 7 / 2 | -4.9 ps | 16.9 ps |
+| fast | 27 | +90 ps | -32 .. +19 | -6 | 21 / 27 | +5.3 ps | 14.6 ps |
+| fast | 27 | -90 ps | -19 .. +31 | +6 | 33 / 27 | -4.6 ps | 14.6 ps |
+| synthetic (tt) | 16 | +90 ps | -25 .. +15 | -5 | 11 / 16 | +5.3 ps | 16.9 ps |
+| synthetic (tt) | 16 | -90 ps | -15 .. +25 | +5 | 21 / 16 | -5.3 ps | 16.9 ps |
+
+The residual (the DQ's arrival less the strobe's at the offset found, on the model's table) is 6.0 ps at most, 0.36
+of the step (the check allows one step: half for the centre's rounding, half for the edges' quantisation); the
+90 ps of centring error is gone to that. Slow's +90 ps case is the strobe line taking the DQ's part below 0 (the
+strobe 3 codes, 51 ps, later than leveling placed it). -380 ps: EDGE at every corner (windows 3..39, 4..39, 1..39,
+2..39), a 200 ps eye: NARROW (windows of 13, 12, 14, 12 codes), each with the offset, codes and setting kept and the
+byte back in mission; the user's writes after each centred run stored right on every DQ.
+
+**Half rate** (`python -m ospod.rtl half` on the tt half-speed model, a copy of the one another worktree built with
+`make half-speed`, /work/hs/build/half-speed/tt/model/model.json; run by hand on 2026-12-21 at 22:05 UTC): 33
+checks, 4 failed, the half rate's known four (dlycal_h, dlycal_h_vs_model, train_dly_eye_centre,
+train_dly_best_code, as in the README's half-speed runs); the new wc_powerup_centred passes: WIDE, window -40..+39,
+offset 0, eye 1400 ps. Slow and fast at half rate not run.
+
+**Flow** (`make flow FLOW_THREADS=2`, then `make flow-judge`, run by hand on 2026-12-21, 21:43-22:05 UTC, on the RTL
+of commit f21661a; the judge refuses a build of other RTL, and the next commit changed comments in ospod_wrtrain.sv
+only): setup slack +0.121 ns at slow and +0.829 ns at fast, hold +0.199 / +0.045 ns, 0 routing, max-slew and
+max-capacitance violations; 20,260 cells and 353,548.5 um^2. Before, the same flow on main (commit c2909df, run
+by hand at 21:27-21:43 UTC beside it): 19,397 cells, 340,292.5 um^2, setup +0.104 / +0.823 ns, hold +0.189 / +0.038 ns
+(the README's run CI 750fa48 figures to the digit). Centring costs 863 cells and 13,256 um^2 (3.9 %): the sweep's
+and window's registers, the 7-bit arithmetic, the 32-bit compare and ospod_regs' pair of codes.
+
+**Not run or not covered:** NONE is reached by no bench case (a DRAM that passes no centring point fails the
+whole-clock passes first, which read the same DRAM: NO_MATCH); one offset serves all nine write lanes (per-DQ deskew
+is not built, and the bench's DQ all share the mismatch); the strobe's move against CK at the sweep's early points is
+not checked against a tDQSS window (the bench's DRAM takes the nearest rising edge, however far); no transistor run
+(the lane's write deck holds neither delay line, pending wl-select); the centring's time (80 points of about 63
+clocks, 5,000 clocks, 67 us a run) is not in any figure of the sequence's time.
