@@ -217,9 +217,9 @@ checks, 4 failed, the half rate's known four (dlycal_h, dlycal_h_vs_model, train
 train_dly_best_code, as in the README's half-speed runs); the new wc_powerup_centred passes: WIDE, window -40..+39,
 offset 0, eye 1400 ps. Slow and fast at half rate not run.
 
-**Flow** (`make flow FLOW_THREADS=2`, then `make flow-judge`, run by hand on 2026-12-21, 21:43-22:05 UTC, on the RTL
-of commit f21661a; the judge refuses a build of other RTL, and the next commit changed comments in ospod_wrtrain.sv
-only): setup slack +0.121 ns at slow and +0.829 ns at fast, hold +0.199 / +0.045 ns, 0 routing, max-slew and
+**Flow** (`make flow FLOW_THREADS=2`, then `make flow-judge`, run by hand on 2026-12-21, 21:43-22:05 UTC on the RTL
+of commit f21661a, and again at 22:10-22:30 UTC on that of commit 01c29c8, whose ospod_wrtrain.sv differs in comments
+only; both gave every figure below to the digit): setup slack +0.121 ns at slow and +0.829 ns at fast, hold +0.199 / +0.045 ns, 0 routing, max-slew and
 max-capacitance violations; 20,260 cells and 353,548.5 um^2. Before, the same flow on main (commit c2909df, run
 by hand at 21:27-21:43 UTC beside it): 19,397 cells, 340,292.5 um^2, setup +0.104 / +0.823 ns, hold +0.189 / +0.038 ns
 (the README's run CI 750fa48 figures to the digit). Centring costs 863 cells and 13,256 um^2 (3.9 %): the sweep's
