@@ -1398,6 +1398,9 @@ def bench_cases(folder, case_dir=None, corner=None):
             # a skew whose whole clocks the slip cannot hold, at power-up: write training fails (RANGE), FAIL
             cases.append({"name": f"{stem}:wt_beyond", "kind": "wt_fail", "model": str(path.resolve()),
                           "wl_skew": WT_BEYOND_CLOCKS * HALF_PS, "settings": dict(QUICK_SETTINGS)})
+            # a write eye narrower than WC_MIN codes at power-up: write centring fails (NARROW), FAIL
+            cases.append({"name": f"{stem}:wc_narrow", "kind": "wc_fail", "model": str(path.resolve()),
+                          "wc_eye_ps": WC_NARROW_EYE_PS, "settings": dict(QUICK_SETTINGS)})
             cases.append({"name": f"{stem}:regs", "kind": "regs", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:idle", "kind": "idle", "model": str(path.resolve())})
             cases.append({"name": f"{stem}:pzq_drift", "kind": "pzq", "model": str(path.resolve())})

@@ -895,3 +895,5 @@ def test_bench_cases_centre_at_every_corner(tmp_path):
         for case in wc:
             assert case["mismatches"] == [rtl.WC_MISMATCH_PS, -rtl.WC_MISMATCH_PS] and rtl.WC_MISMATCH_PS == 90.0
             assert case["beyond"] == rtl.WC_BEYOND_PS and case["narrow_eye"] < rtl.WC_MIN * 14.0
+        fail = [c for c in rtl.bench_cases(tmp_path / corner, corner=corner) if c["kind"] == "wc_fail"]
+        assert fail and all(c["wc_eye_ps"] == rtl.WC_NARROW_EYE_PS for c in fail)

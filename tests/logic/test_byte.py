@@ -124,6 +124,8 @@ alignment select the dividers' known one after each, each DQ's words counted aga
                  mismatch whose window passes the span's end (EDGE) and an eye of 200 ps (NARROW), each flagged with the
                  offset, the codes and the setting kept and the byte back in mission; the WC override on the ports.
                  Every full case's power-up run and each skew of wrlvl check the centring too (check_wc, no mismatch)
+  wc_fail        power-up with a write eye of 200 ps (under WC_MIN codes): write centring flags NARROW (its window
+                 the twin's) and the sequence stops in FAIL after read training, the offset at reset (0)
   wl_fail        a DRAM that never enters write leveling at power-up: write leveling fails (STUCK1), the sequence
                  stops in FAIL before read training
   wt_fail        power-up at a skew of WT_BEYOND_CLOCKS clocks: leveling succeeds, write training flags RANGE (its
@@ -304,7 +306,8 @@ class Bench:
         self.wt_mode = self.spec.get("wt_mode", "ok")
         self.dram_log = []
         self.wc_mismatch_ps = float(self.spec.get("wc_mismatch_ps", 0.0))
-        self.wc_eye_ps = ref.write_eye_ps(getattr(model, "corner", None), self.period_ps / 2)
+        self.wc_eye_ps = float(self.spec.get("wc_eye_ps", ref.write_eye_ps(getattr(model, "corner", None),
+                                                                          self.period_ps / 2)))
         self.wc_rng = random.Random(zlib.crc32(f"{self.case}:wc".encode()))
         code = dut.vref_code.value
         self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
@@ -1850,9 +1853,9 @@ class Bench:
                                                                                  spec["narrow_eye"])):
             self.wc_mismatch_ps, saved, self.wc_eye_ps = float(mismatch), self.wc_eye_ps, float(eye)
             got, back = await self.wrlvl_run()
-            wt = wt_status_bits(await self.read("WT_STATUS"))
+            wt = await self.wt_regs()
             wc = await self.wc_regs()
-            want = self.wc_twin(wc["setting"][2])
+            want = self.wc_twin(wt["found"][2])           # the sweep ran at the leveling's fine code (WL_FOUND)
             self.check(f"wc_{flag}_flagged", back and not got["fail"] and wc["done"] and wc["fail"] and wc[flag]
                        and sum(wc[f] for f in ("none", "edge", "narrow")) == 1 and want["reason"] == flag
                        and (wc["lo"], wc["hi"]) == (want["lo"], want["hi"]) and wt["fail"] and not wt["no_match"]
@@ -2082,6 +2085,31 @@ class Bench:
                    f"twin's {want}), WT_FOUND {wt['trained']} (reset 0, 0, 0)")
         return codes
 
+    async def case_wc_fail(self, spec):
+        """Power-up with a write eye narrower than WC_MIN codes: leveling and write training's passes succeed, write
+        centring flags NARROW and the sequence stops in FAIL after read training, the offset at reset (0) and the two
+        lines at one code."""
+        for name, value in self.spec.get("settings", {}).items():
+            await self.write(name, value)
+        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
+        codes = await self.codes()
+        wt = await self.wt_regs()
+        wc = await self.wc_regs()
+        want = self.wc_twin(wt["found"][2])               # the sweep ran at the leveling's fine code (WL_FOUND)
+        self.check("wc_narrow_stops_sequence", s is not None and s["state"] == S_FAIL and not s["mission"]
+                   and codes["train_done"] and not codes["train_fail"] and wt["done"] and wt["fail"]
+                   and not (wt["no_lat"] or wt["no_match"] or wt["range"]) and wc["done"] and wc["fail"] and wc["narrow"]
+                   and want["reason"] == "narrow" and (wc["lo"], wc["hi"]) == (want["lo"], want["hi"])
+                   and wc["found"] == 0 and wc["in_force"] == 0 and wc["ports"][0] == wc["ports"][1],
+                   f"state {None if s is None else s['state']} (7 = fail), mission {None if s is None else s['mission']}; "
+                   f"read training done {codes['train_done']}; WT_STATUS fail {wt['fail']} (no_lat {wt['no_lat']} "
+                   f"no_match {wt['no_match']} range {wt['range']}); WC_STATUS fail {wc['fail']} narrow {wc['narrow']} "
+                   f"edge {wc['edge']} none {wc['none']}, window {wc['lo']} .. {wc['hi']} (the twin's {want['lo']} .. "
+                   f"{want['hi']}, {want['reason'] or 'ok'}, at fine {wt['found'][2]}, eye {self.wc_eye_ps:.0f} ps); "
+                   f"offset found {wc['found']}, in "
+                   f"force {wc['in_force']} (reset 0), codes DQ / strobe {wc['ports']}")
+        return codes
+
     async def nibbles(self, count):
         out = []
         for _ in range(count):
@@ -2106,7 +2134,7 @@ async def logic_bench(dut):
            "train_timeout": bench.case_train_timeout, "frame_timeout": bench.case_frame_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "rd_dbi": bench.case_rd_dbi, "zq_offset": bench.case_zq_offset,
            "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail,
-           "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre}
+           "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre, "wc_fail": bench.case_wc_fail}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]
