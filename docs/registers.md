@@ -131,7 +131,8 @@ Write centring (WC, WC_STATUS, WC_WIN, WC_CODES; rtl/ospod_wrtrain.sv; design no
 delay lines under mismatch", section "Repaired") is checked in every full case's power-up run and at each skew of
 `wrlvl` (no mismatch: the window and offset the Python twin's, ospod.rtl.wc_reference, and the codes on the ports),
 and by the case `wrcentre` of every model (mismatches of +90 and -90 ps between the lines: centred, the twin's window
-and offset, a user's write stored right; EDGE and NARROW flagged with the offset kept; the override on the ports).
+and offset, a user's write stored right; EDGE and NARROW flagged with the offset kept; the override on the ports),
+and by `wc_narrow` (a 200 ps write eye at power-up: NARROW, the sequence in FAIL).
 
 Idle and the periodic calibration are checked by the logic bench's cases `idle` (entry by the register and by
 the pin, the enables and the driver in idle: every leg off, every code and register kept over 2000 clocks, the

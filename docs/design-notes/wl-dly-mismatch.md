@@ -162,8 +162,9 @@ synthetic model). With no mismatch and one code for both lines every bit is stor
 mean -/+ 3 sigma's bounds, 72-89 ps), each: no failure, window and offset the twin's at the trained fine code, the
 codes on the ports and in WC_CODES, the residual error within the step at the code, a user's write stored right on
 every DQ; then -380 ps (its window passes +39: EDGE) and an eye of 200 ps (NARROW), each flagged with the offset,
-codes and setting kept and the byte back in mission; WC's override on the ports. Every full case's power-up run and
-each skew of `wrlvl` check the centring too (no mismatch: offset 0).
+codes and setting kept and the byte back in mission; WC's override on the ports. `wc_narrow` (each corner's first
+model): a 200 ps eye at power-up, NARROW and the sequence in FAIL after read training with the offset at reset.
+Every full case's power-up run and each skew of `wrlvl` check the centring too (no mismatch: offset 0).
 
 **A window of the whole span** (WIDE, no failure; offset 0, the span's middle rounded toward zero): an eye wider than
 80 codes, which is what the half-speed mode's 1.67 ns UI gives (its eye of about 1400 ps, the lines' 90 ps under 7 %
@@ -175,19 +176,22 @@ eye (1.67 ns UI) before its bench was run, and the half-rate bench then ran with
 as the second pass's, and it is now the centring's last point (the first zero at bit 2 of the toggling pattern, not
 bit 24). The logic was right; the bench's log of the DRAM's writes now marks the centring's (ospod_byte's wc_busy
 at the write command) and check_wt takes the last whole-clock write. Rerun: the case's 14 checks pass at tt, slow
-and fast.
+and fast. A second, in `wc_narrow`'s first run at fast: its check computed the twin at the fine code in force, which
+after the failure is the reset's 0, not the leveling's fine code where the sweep ran (window -7..6 against the twin's
+-6..6); the flagged checks now take WL_FOUND's code, and the case passes at every corner.
 
 ## What was run (write centring)
 
-**Logic bench** (`make logic CORNER=...` under `taskset` on two cores, so one Icarus run at a time, beside the flow's
-two threads; run by hand on 2026-12-21, 21:47-22:05 UTC, on the logic of commit f21661a, the commits after it change
-comments only):
+**Logic bench** (`python -m ospod.rtl bench --corner C`, make logic's command with a folder a corner, under `taskset`
+on two cores, so one Icarus run a corner, two corners at a time; run by hand on 2026-12-21, 22:35-22:45 UTC, on the
+sources of the commit that adds case `wc_narrow`; the runs of 21:47-22:05 UTC without that case, on commit f21661a's
+logic, gave 756 / 537 / 660 checks, 0 failures, the same misses):
 
 | corner | cases | checks | failures | listed misses | bench time |
 |---|---|---|---|---|---|
-| tt | 69 | 756 | 0 | 2 (the ZQ offset cases, model_synthetic +/-5 sigma) | 274 s |
-| slow | 55 | 537 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 201 s |
-| fast | 58 | 660 | 0 | 0 | 263 s |
+| tt | 70 | 758 | 0 | 2 (the ZQ offset cases, model_synthetic +/-5 sigma) | 297 s |
+| slow | 56 | 539 | 0 | 4 (the ZQ offset cases, +/-5 and +/-6 sigma) | 219 s |
+| fast | 59 | 662 | 0 | 0 | 196 s |
 
 Before (the README's logic_bench_checks, run CI b806612): 702 / 508 / 627 checks with the same listed misses. Every
 full case's power-up run and every wrlvl skew (no mismatch) centred at offset 0, window -23..+23 (tt), -18..+18
