@@ -2064,13 +2064,17 @@ class Bench:
                    f"{codes['train_done']}, gate {int(self.dut.dqs_en.value)}, setting {got['found']} (reset 0, 0, 0)")
         return codes
 
-    async def case_wt_fail(self, spec):
-        """Power-up with a skew whose whole clocks the slip cannot hold: write training flags RANGE and the sequence
-        stops in FAIL, as a leveling failure does."""
+    async def powerup_end(self):
+        """The case's settings written after reset, then the sequence's end (mission or FAIL): (status, codes)."""
         for name, value in self.spec.get("settings", {}).items():
             await self.write(name, value)
         s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
-        codes = await self.codes()
+        return s, await self.codes()
+
+    async def case_wt_fail(self, spec):
+        """Power-up with a skew whose whole clocks the slip cannot hold: write training flags RANGE and the sequence
+        stops in FAIL, as a leveling failure does."""
+        s, codes = await self.powerup_end()
         wl = await self.wl_regs()
         wt = await self.wt_regs()
         slip, ph, fine = wl["found"]
@@ -2089,10 +2093,7 @@ class Bench:
         """Power-up with a write eye narrower than WC_MIN codes: leveling and write training's passes succeed, write
         centring flags NARROW and the sequence stops in FAIL after read training, the offset at reset (0) and the two
         lines at one code."""
-        for name, value in self.spec.get("settings", {}).items():
-            await self.write(name, value)
-        s = await self.wait_state({S_MISSION, S_FAIL}, 1_500_000, step=256)
-        codes = await self.codes()
+        s, codes = await self.powerup_end()
         wt = await self.wt_regs()
         wc = await self.wc_regs()
         want = self.wc_twin(wt["found"][2])               # the sweep ran at the leveling's fine code (WL_FOUND)
