@@ -40,7 +40,11 @@
 //     quarter clocks + the write delay line at wl_dly (the model's dqs_dly table) + ospod.rtl.WL_FIXED_PS, the terms of
 //     write leveling's model unfolded; the bits on the strobe's rising edges are those where dqs_nib has a 1. The
 //     rising edge nearest the expected one takes the burst's first bit, and the DRAM stores ospod.rtl.WT_BL (32) bits
-//     of every DQ from it, as driven (its receiver's decisions are Model.write_bits', checked by the write cases). A
+//     of every DQ from it, each as its strobe samples it in a write eye of the lane's width: the DQ's arrival less
+//     the strobe's is the model's delay at wl_dq_dly less that at wl_dly plus the case's mismatch of the two lines
+//     (ospod.rtl.wc_error_ps, wc_sample: the bit whose eye the strobe lies in; between two eyes of differing bits a
+//     seeded draw); with no mismatch and the lines at one code the bits as driven (its receiver's decisions are
+//     Model.write_bits', checked by the write cases). A
 //     write made while write training runs is returned on the byte's next read (rd_req, as the DRAM's other reads):
 //     the mission data tables above carry the stored bits after the preamble of ones, DBI_n high; when the training
 //     run ends the reads carry PRBS7 again. The case's wt_mode "no_write": the DRAM takes no write (its stored bits
@@ -105,7 +109,7 @@ module tb_byte #(
     logic [4*(1 << DLY_BITS)-1:0] pd_tab = '0;
     wire  [3:0]   pd = pd_tab[4 * dly_code +: 4];
     wire  [1:0]   wl_ph;
-    wire  [DLY_BITS-1:0] wl_dly;
+    wire  [DLY_BITS-1:0] wl_dly, wl_dq_dly;
 
     ospod_byte #(.DLY_BITS(DLY_BITS)) dut (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
@@ -117,7 +121,7 @@ module tb_byte #(
         .zq_phase(zq_phase), .zq_swap(zq_swap), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd),
         .rd_req(rd_req), .dqs_gate(dqs_gate), .gate_ph(gate_ph), .div_rn(div_rn), .gsamp(gsamp),
-        .wl_ph(wl_ph), .wl_dly(wl_dly));
+        .wl_ph(wl_ph), .wl_dly(wl_dly), .wl_dq_dly(wl_dq_dly));
 
     // ---------------- ZQ comparator
     logic [1023:0] cmp_table = '0;
