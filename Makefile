@@ -65,8 +65,8 @@ model-cases: setup
 logic: setup
 	$(PY) -m ospod.rtl bench --folder build/rtl/bench $(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
 
-# Write leveling's strobe path on transistors at one corner (ospod.wrlvl): the quarter-phase select (a kit 4:1
-# multiplexer standing for it), the write delay line (dqs_dly), the strobe's divider, ser4 and driver pair into the
+# Write leveling's strobe path on transistors at one corner (ospod.wrlvl): the quarter-phase select (wl_sel), the
+# write delay line (dqs_dly), the strobe's divider, ser4 and driver pair into the
 # channel and the DRAM end, whose own clock is sampled at the strobe's arrival; seven settings, one ngspice run each,
 # two at a time (about 15 CPU minutes at tt). Results: build/wrlvl/CORNER/results.md.
 .PHONY: wrlvl wrlvl-switch
@@ -79,7 +79,7 @@ wrlvl-switch: setup
 	$(PY) -m ospod.wrlvl --corner $(CORNER) --switch --out build/wrlvl/$(CORNER)
 
 # The two write delay lines at one code under mismatch (ospod.wldly): the DQ clock's and the strobe's dqs_dly in one
-# deck, each behind a kit 4:1 multiplexer standing for the quarter-phase select and loaded by a clkdiv2 and a ser4 with
+# deck, each behind its quarter-phase select (wl_sel) and loaded by a clkdiv2 and a ser4 with
 # their estimated wires; the drawn line's extraction; samples 0 (no mismatch) and 1..16 (sign-off's mismatch sample
 # headers), one ngspice run each at five codes (0, write leveling's most frequent and largest codes on the corner's
 # model, 32, 63), two at a time (JOBS=1: one; about 70-80 CPU minutes a corner on a loaded machine). Each line's
@@ -89,6 +89,17 @@ wrlvl-switch: setup
 wl-dly-mismatch: setup layout extract
 	signoff extract signoff/dqs_dly.toml dqs_dly
 	mkdir -p build/wl-dly-mismatch/$(CORNER); set -o pipefail; $(PY) -m ospod.wldly --corner $(CORNER) --drawn --samples 1-16 --jobs $(or $(JOBS),2) --out build/wl-dly-mismatch/$(CORNER) | tee build/wl-dly-mismatch/$(CORNER)/log.txt
+
+# Write leveling's quarter-phase select on its own bench (ospod.wlsel): circuits/wl_sel.sp beside the kit's
+# sg13g2_mux4_1 that stood in for it, two of each on the bench's quadrature clocks (the DQ's and the strobe's), each
+# loaded by a replica of dqs_dly's input; one ngspice run a design and sample steps the select through PH 0..3:
+# each path's delay on both edges, the four paths' spread, the placement errors against quarter phases, the duty
+# distortion, the strobe's select against the DQ's; sample 0 (no mismatch) and samples 1..16 (sign-off's mismatch
+# sample headers; SAMPLES=none: sample 0 only), two runs at a time (JOBS=1: one; about 11 CPU minutes at tt with the
+# samples). Results: build/wl-sel/CORNER/results.md.
+.PHONY: wl-sel
+wl-sel: setup
+	mkdir -p build/wl-sel/$(CORNER); set -o pipefail; $(PY) -m ospod.wlsel --corner $(CORNER) --samples $(or $(SAMPLES),1-16) --jobs $(or $(JOBS),2) --out build/wl-sel/$(CORNER) | tee build/wl-sel/$(CORNER)/log.txt
 
 # The strobe gate's retimer and the gate-training sampler on transistors (circuits/gate_retimer.sp, kit cells): the
 # bench's quadrature clocks and clk300, the logic's dqs_gate register, the retimer at each of the eight phases, dqs_rx

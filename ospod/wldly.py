@@ -11,9 +11,9 @@ against its strobe: the write eye's DQ-to-DQS centring error. One ngspice run a 
 driven and loaded as ospod.wrlvl's deck has the strobe's:
 - the bench's four 600 MHz quarter phases (ospod.lane.clock: sines squared by kit inverters, the SoC's last clock
   buffers);
-- each line's select, a kit 4:1 multiplexer (sg13g2_mux4_1, standing for the quarter-phase select, which is not
-  built) at PH 0 from kit tie cells: the DQ's on CK0, the strobe's on CK90, each on its input A0; 5 fF of estimated
-  wire from the select to its line;
+- each line's select, wl_sel (circuits/wl_sel.sp, the project's quarter-phase select; the kit's sg13g2_mux4_1 stood
+  in for it until it was built, deck's select="kit") at PH 0 from kit tie cells: the DQ's on CK0, the strobe's on
+  CK90, each on its input A0; 5 fF of estimated wire from the select to its line;
 - each line's bias, 50 uA from a bench source of its own (the byte's bias generator is not built);
 - the code on both lines from one set of bench static sources (the WL register's outputs), stepped by the deck's
   control loop (alterparam, reset, tran a code);
@@ -52,7 +52,7 @@ import sys
 
 import numpy as np
 
-from . import char, lane, measure, rtl, spice
+from . import char, lane, measure, rtl, spice, wlsel
 from .wrlvl import WrlvlError, model_of
 
 ROOT = spice.ROOT
@@ -114,12 +114,13 @@ def stop_s(model, code):
     return SETTLE_S + TCK + MARGIN * delay + STOP_PAD_S
 
 
-def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bias=False):
+def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bias=False, select="wl_sel"):
     """The deck text of one sample (the module docstring); the header and cells files are written into folder.
     codes: the codes in run order; stops: each one's stop time (s). With repeat, the first code is run again last
     (its file wldly_cC_again.txt). bias_ua: {"dq": uA, "dqs": uA}, the bench's bias of each line (BIAS_UA each by
     default). shared_bias: both lines' IBIAS pins on one node, fed 2 x BIAS_UA by one bench source (their bias
-    diodes in parallel, the NMOS sources of both on one gate line: a byte-level option, not the byte's circuit)."""
+    diodes in parallel, the NMOS sources of both on one gate line: a byte-level option, not the byte's circuit).
+    select: "wl_sel" (circuits/wl_sel.sp) or "kit" (the kit's sg13g2_mux4_1, which stood in for it before)."""
     bias_ua = {line: BIAS_UA for line in LINES} | (bias_ua or {})
     if shared_bias and bias_ua != {line: BIAS_UA for line in LINES}:
         raise ValueError("a shared bias has one source: no bias step")
@@ -132,7 +133,7 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
     line = EXTRACTED if drawn else ROOT / "circuits" / "dqs_dly.sp"
     if not line.is_file():
         raise WlDlyError(f"no {line}" + (": run make layout, then signoff extract signoff/dqs_dly.toml dqs_dly" if drawn else ""))
-    cells.write_text(f".include {line}\n" + "".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in ("clkdiv2", "ser4"))
+    cells.write_text(f".include {line}\n" + "".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in ("clkdiv2", "ser4", "wl_sel"))
                      + f".include {spice.STDCELL}\n")
     lines = [f"* ospod the two write delay lines at one code, corner {corner}, dqs_dly "
              + ("extracted (the drawn line)" if drawn else "schematic"),
@@ -149,7 +150,7 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
         ibias = "ibias_wl" if shared_bias else f"ibias_{name}"
         pins = {"IN": f"wck_{name}", "OUT": f"wckd_{name}", "OUTB": f"wckdb_{name}", "IBIAS": ibias,
                 "VDD": "vdd_wl", "VSS": "0"} | {f"DLY{i}": f"wl_dly{i}" for i in range(width)}
-        lines += [f"Xsel_{name} wck_{name} {phases} zero zero vdd_wl 0 sg13g2_mux4_1",
+        lines += [wlsel.select_line(select, f"sel_{name}", phases.split(), f"wck_{name}", "zero", "zero", "vdd_wl"),
                   f"Cw_wck_{name} wck_{name} 0 5f",                       # estimated: the select to the line
                   *([] if shared_bias else [f"Ibias_{name} vdd_wl ibias_{name} {bias_ua[name]:g}u"]),   # bench: the line's bias
                   lane.instance(f"dly_{name}", "dqs_dly", pins),

@@ -8,9 +8,9 @@ as the logic's registers would hold them), two at a time. Each deck is the strob
 write-leveling clock path in front of it:
 - the bench's four 600 MHz quarter phases CK0 .. CK270 (ospod.lane.clock: sines squared by kit inverters, the SoC's
   last clock buffers);
-- the quarter-phase select, a kit 4:1 multiplexer (sg13g2_mux4_1) whose inputs are the phases a quarter after the
-  DQ's (CK90, CK180, CK270, CK0 for PH 0..3: the strobe's ser4 one quarter after the DQ's), its select from tie
-  cells. The kit cell stands for the select here; the byte's select circuit itself is not built;
+- the quarter-phase select, wl_sel (circuits/wl_sel.sp, the project's 4:1 clock select; the kit's sg13g2_mux4_1
+  stood in for it until it was built, deck's select="kit"), whose inputs are the phases a quarter after the DQ's
+  (CK90, CK180, CK270, CK0 for PH 0..3: the strobe's ser4 one quarter after the DQ's), its select from tie cells;
 - the fine delay, dqs_dly at the code FINE (a second instance of the read strobe's delay line: design note "Write
   leveling"), its bias from the bench's 50 uA, OUT and OUTB the ser4's 600 MHz clock pair;
 - clkdiv2 on OUT / OUTB for the ser4's 300 MHz stage, ser4 fed 1010 by kit tie cells, the pod_driver pair (DQS_T,
@@ -43,11 +43,11 @@ import sys
 
 import numpy as np
 
-from . import lane, measure, rtl, spice
+from . import lane, measure, rtl, spice, wlsel
 from .model import Model
 
 ROOT = spice.ROOT
-LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_dly"]
+LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_dly", "wl_sel"]
 TCK = lane.TCK
 T0 = lane.T0
 STOP_S = 40e-9                 # 24 clocks: the delay line's bias, the divider and the driver settle in the first 20 ns
@@ -62,10 +62,11 @@ class WrlvlError(RuntimeError):
     """A run that cannot be measured: a missing waveform, too few edges, a failed simulation."""
 
 
-def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S):
+def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S, select="wl_sel"):
     """The deck text of one setting (module docstring). switch: a list of (time s, PH) after the start at PH, the
     select's two lines then driven by bench PWL sources through kit buffers (the register's outputs), 50 ps edges,
-    instead of tie cells."""
+    instead of tie cells. select: "wl_sel" (circuits/wl_sel.sp) or "kit" (the kit's sg13g2_mux4_1, which stood in
+    for it before wl_sel was built)."""
     corner, vdd, vddq = lane.corner_table()
     width = spice_width()
     if not 0 <= ph <= 3 or not 0 <= fine < 2 ** width or any(not 0 <= p <= 3 for _, p in switch or []):
@@ -92,7 +93,7 @@ def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S):
                       f"Xbsel{bit} sel{bit} sel{bit}_src vdd_dqs 0 sg13g2_buf_1", f"Cw_sel{bit} sel{bit} 0 3f"]
     lines += ["Xhi_wl one vdd_dqs 0 sg13g2_tiehi", "Xlo_wl zero vdd_dqs 0 sg13g2_tielo", "Cw_one one 0 2f", "Cw_zero zero 0 2f",
               # the select: PH 0..3 takes CK90, CK180, CK270, CK0 (the strobe a quarter after the DQ's CK0 .. CK270)
-              f"Xsel wck ck90 ck180 ck270 ck0 {sel['S0']} {sel['S1']} vdd_dqs 0 sg13g2_mux4_1",
+              wlsel.select_line(select, "sel", ["ck90", "ck180", "ck270", "ck0"], "wck", sel["S0"], sel["S1"], "vdd_dqs"),
               "Cw_wck wck 0 5f"]                                  # estimated: the select to the delay line
     dly = {"IN": "wck", "OUT": "wckd", "OUTB": "wckdb", "IBIAS": "ibias_wl", "VDD": "vdd_dqs", "VSS": "0"}
     dly |= {f"DLY{i}": tie for i, tie in enumerate(lane.ties(fine, width, "vdd_dqs"))}

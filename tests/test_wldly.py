@@ -122,10 +122,13 @@ def test_deck_holds_both_lines_on_one_code_with_the_write_path_loads(tmp_path, m
     # both lines' code pins on the same sources: the same DLY nets in both instance lines
     assert [w for w in dly[0].split() if w.startswith("wl_dly")] == [w for w in dly[1].split() if w.startswith("wl_dly")]
     assert len([w for w in dly[0].split() if w.startswith("wl_dly")]) == 6
-    assert len(lines_of("xsel_")) == 2 and all("sg13g2_mux4_1" in line for line in lines_of("xsel_"))
+    assert len(lines_of("xsel_")) == 2 and all(line.endswith(" wl_sel") for line in lines_of("xsel_"))
     select = {line.split()[0]: line.split() for line in lines_of("xsel_")}
-    assert select["Xsel_dq"][2] == "ck0" and select["Xsel_dqs"][2] == "ck90"      # input A0 of each, PH 0
-    assert select["Xsel_dq"][6:8] == ["zero", "zero"] == select["Xsel_dqs"][6:8]
+    assert select["Xsel_dq"][1] == "ck0" and select["Xsel_dqs"][1] == "ck90"      # input A0 of each, PH 0
+    assert select["Xsel_dq"][5:8] == ["zero", "zero", "wck_dq"] and select["Xsel_dqs"][5:8] == ["zero", "zero", "wck_dqs"]
+    assert "circuits/wl_sel.sp" in (tmp_path / "cells.spice").read_text()
+    kit = [line for line in wldly.deck(tmp_path, [0], [6e-9], select="kit").splitlines() if line.startswith("Xsel_dq ")]
+    assert kit == ["Xsel_dq wck_dq ck0 ck90 ck180 ck270 zero zero vdd_wl 0 sg13g2_mux4_1"]
     assert len(lines_of("xdiv_")) == 2 and len(lines_of("xser_")) == 2
     assert len(lines_of("ibias_")) == 2
     for name in ("dq", "dqs"):

@@ -62,7 +62,11 @@ def test_deck_selects_the_phase_a_quarter_later_and_ties_the_code(tmp_path):
     codes = lane.Codes(pdcal=7, pucal=7, write_legs=6, odt_legs=4, dly=None, vref=None)
     text = wrlvl.deck(tmp_path, 2, 5, codes)
     sel = next(line for line in text.splitlines() if line.startswith("Xsel "))
-    assert sel.split()[2:6] == ["ck90", "ck180", "ck270", "ck0"] and sel.split()[6:8] == ["zero", "one"]   # S0 0, S1 1
+    # wl_sel's pins: A0..A3, S0, S1, Z
+    assert sel.split()[1:5] == ["ck90", "ck180", "ck270", "ck0"] and sel.split()[5:8] == ["zero", "one", "wck"]   # S0 0, S1 1
+    assert sel.split()[-1] == "wl_sel" and "circuits/wl_sel.sp" in "".join(p.read_text() for p in tmp_path.glob("cells_*"))
+    kit = next(line for line in wrlvl.deck(tmp_path, 2, 5, codes, select="kit").splitlines() if line.startswith("Xsel "))
+    assert kit.split()[1:8] == ["wck", "ck90", "ck180", "ck270", "ck0", "zero", "one"] and kit.endswith("sg13g2_mux4_1")
     dly = next(line for line in text.splitlines() if line.startswith("Xwldly ")).split()
     assert dly[2:8] == ["vdd_dqs", "0", "vdd_dqs", "0", "0", "0"]                 # code 5 = DLY0 and DLY2
     assert "PULSE(" in text and "Vck_dram" in text
@@ -125,7 +129,7 @@ def test_switch_deck_drives_the_select_from_buffers(tmp_path):
     codes = lane.Codes(pdcal=7, pucal=7, write_legs=6, odt_legs=4, dly=None, vref=None)
     text = wrlvl.deck(tmp_path, 0, 0, codes, switch=[(30e-9, 1), (40e-9, 2)], stop=50e-9)
     sel = next(line for line in text.splitlines() if line.startswith("Xsel ")).split()
-    assert sel[6:8] == ["sel0", "sel1"]
+    assert sel[5:7] == ["sel0", "sel1"]
     assert "Xbsel0 sel0 sel0_src vdd_dqs 0 sg13g2_buf_1" in text and ".tran 5p 5.000000e-08" in text
     src0 = next(line for line in text.splitlines() if line.startswith("Vsel0 "))
     src1 = next(line for line in text.splitlines() if line.startswith("Vsel1 "))
