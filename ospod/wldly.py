@@ -67,6 +67,9 @@ BIAS_STEP = 0.01           # --bias: the DQ line's bias this much more than the 
 REPEAT_TOL_PS = 0.5        # the first code run again at the end must give its delays within this (mismatch kept)
 LINES = ("dq", "dqs")
 PROBES = [f"v(wck_{line})" for line in LINES] + [f"v(wckd_{line})" for line in LINES]
+# each line's selected phase at PH 0 (the select's input): the select's delay, and the difference with it (judge)
+SELECTED = {"dq": "ck0", "dqs": "ck90"}
+SELECT_PROBES = [f"v({SELECTED[line]})" for line in LINES]
 DQ_PATTERN = (1, 1, 0, 0)
 DQS_PATTERN = (1, 0, 1, 0)
 # The write eye's width at the DRAM pin (UI), the transistor lane with the drawn blocks extracted: the datasheet's
@@ -166,13 +169,13 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
     if shared_bias:
         lines.append(f"Ibias_wl vdd_wl ibias_wl {2 * BIAS_UA:g}u")             # bench: one bias for both lines
     lines += [".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 noopiter", ".options klu",
-              ".save " + " ".join(PROBES), ".control", "set wr_singlescale", "set wr_vecnames"]
+              ".save " + " ".join(PROBES + SELECT_PROBES), ".control", "set wr_singlescale", "set wr_vecnames"]
     runs = list(zip(codes, stops, [""] * len(codes)))
     if repeat:
         runs.append((codes[0], stops[0], "_again"))
     for code, stop, tag in runs:
         lines += [f"alterparam code={code}", "reset", f"tran 5p {stop:.6e} 0 10p",
-                  f"wrdata {folder / f'wldly_c{code}{tag}.txt'} {' '.join(PROBES)}"]
+                  f"wrdata {folder / f'wldly_c{code}{tag}.txt'} {' '.join(PROBES + SELECT_PROBES)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -214,7 +217,11 @@ def line_delays(t, v_in, v_out, vdd, settle=SETTLE_S, window=TCK):
 
 def judge(wave, vdd, settle=SETTLE_S):
     """Both lines' delays and their difference (DQ less strobe) in one code's waveform, in ps:
-    {"dq_rise_ps", "dq_fall_ps", "dqs_rise_ps", "dqs_fall_ps", "diff_rise_ps", "diff_fall_ps", "spread_ps"}."""
+    {"dq_rise_ps", "dq_fall_ps", "dqs_rise_ps", "dqs_fall_ps", "diff_rise_ps", "diff_fall_ps", "spread_ps"}. With
+    SELECT_PROBES in the waveform also each select's delay from its selected phase to its line's IN
+    ("dq_sel_rise_ps", ...; select_delay) and the difference of the whole paths from the phases, the strobe's phase
+    a quarter later ("diff_rise_sel_ps", "diff_fall_sel_ps": the line's difference plus the DQ select's delay less
+    the strobe select's)."""
     missing = [name for name in ["time"] + PROBES if name not in wave]
     if missing:
         raise WlDlyError(f"the waveform lacks {', '.join(missing)}")
@@ -227,7 +234,32 @@ def judge(wave, vdd, settle=SETTLE_S):
     for edge in ("rise", "fall"):
         out[f"diff_{edge}_ps"] = out[f"dq_{edge}_ps"] - out[f"dqs_{edge}_ps"]
     out["spread_ps"] = spread
+    if all(name in wave for name in SELECT_PROBES):
+        for line in LINES:
+            for edge in ("rise", "fall"):
+                out[f"{line}_sel_{edge}_ps"] = select_delay(wave["time"], wave[f"v({SELECTED[line]})"],
+                                                            wave[f"v(wck_{line})"], vdd, edge, settle) * 1e12
+        for edge in ("rise", "fall"):
+            out[f"diff_{edge}_sel_ps"] = out[f"diff_{edge}_ps"] + out[f"dq_sel_{edge}_ps"] - out[f"dqs_sel_{edge}_ps"]
     return out
+
+
+def select_delay(t, v_phase, v_in, vdd, edge, settle=SETTLE_S, window=TCK):
+    """A select's delay (s) on one edge: the mean over the phase's edges in [settle, settle + window) of the first
+    edge of the same direction of its line's IN after it, less it (a select is faster than a clock). Raises
+    WlDlyError for no phase edge in the window or one with no IN edge within a clock."""
+    a = measure.crossings(t, v_phase, vdd / 2, edge)
+    b = measure.crossings(t, v_in, vdd / 2, edge)
+    a = a[(a >= settle) & (a < settle + window)]
+    if a.size == 0:
+        raise WlDlyError(f"no {edge} edge of the selected phase in {settle * 1e9:.2f} .. {(settle + window) * 1e9:.2f} ns")
+    lags = []
+    for x in a:
+        later = b[b > x]
+        if not later.size or later[0] - x >= window:
+            raise WlDlyError(f"the phase's {edge} edge at {x * 1e9:.3f} ns has no select output edge within a clock")
+        lags.append(later[0] - x)
+    return float(np.mean(lags))
 
 
 def stats(values):
@@ -260,7 +292,8 @@ def summary(rows, samples, codes, eye_ui, ui_ps=UI * 1e12):
         lost = [s for s in samples if (s, code) not in seen]
         if lost:
             raise WlDlyError(f"code {code}: samples {lost} not measured")
-        for edge in ("rise", "fall"):
+        measured = [e for e in ("rise_sel", "fall_sel") if all(f"diff_{e}_ps" in seen[(s, code)] for s in samples)]
+        for edge in ("rise", "fall", *measured):
             st = stats([seen[(s, code)][f"diff_{edge}_ps"] for s in samples])
             bound = max(abs(st["lo"]), abs(st["hi"]))
             eye = eye_ui * ui_ps
@@ -273,7 +306,7 @@ def summary(rows, samples, codes, eye_ui, ui_ps=UI * 1e12):
 def read_code(folder, code, vdd, tag=""):
     """judge's figures of the waveform file wldly_cCODE{tag}.txt in folder (measure.read_wrdata: a missing or garbled
     file raises MeasureError)."""
-    return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES), vdd)
+    return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES + SELECT_PROBES), vdd)
 
 
 def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False):

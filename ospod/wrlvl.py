@@ -224,7 +224,7 @@ def switch_offsets(windows, dividers, ph0, period=TCK):
     return rows
 
 
-def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S):
+def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S, select="wl_sel"):
     """One run whose select changes during it (the strobe's driver kept on: the worst case for the pins; the byte
     changes the select with its driver off, but the divider and ser4 are clocked either way): the arrival's place in
     each window against the first one's, and each change's move against a quarter phase's steps. Returns rows
@@ -236,7 +236,7 @@ def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S):
     _, vdd, _ = lane.corner_table()
     folder = out / "switch"
     folder.mkdir(parents=True, exist_ok=True)
-    path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph0, 0, codes, switch=switch, stop=stop))
+    path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph0, 0, codes, switch=switch, stop=stop, select=select))
     wave = measure.read_wrdata(path, ["time"] + PROBES)
     diff = wave["v(dqs_t_dram)"] - wave["v(dqs_c_dram)"]
     arrive = measure.crossings(wave["time"], diff, 0.0, "rise")
@@ -264,7 +264,7 @@ def model_of(corner):
     return Model.load(path)
 
 
-def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2):
+def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2, select="wl_sel"):
     """Every setting's run (`jobs` at a time, at most two) and its figures; writes out/results.md. Returns the rows."""
     if jobs not in (1, 2):
         raise ValueError(f"jobs must be 1 or 2 (two simulations at a time at most), got {jobs}")
@@ -278,7 +278,7 @@ def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2):
         ph, fine = setting
         folder = out / f"ph{ph}_fine{fine}"
         folder.mkdir(parents=True, exist_ok=True)
-        path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph, fine, codes, skew_ps))
+        path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph, fine, codes, skew_ps, select=select))
         wave = measure.read_wrdata(path, ["time"] + PROBES)
         got = judge(wave, vdd)
         # the selected input phase's edge to the select's output (the select's own delay)
@@ -321,6 +321,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--out", default=None)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (1 or 2)")
+    parser.add_argument("--select", default="wl_sel", choices=["wl_sel", "kit"],
+                        help="the quarter-phase select: wl_sel (default) or the kit sg13g2_mux4_1 that stood in for it")
     parser.add_argument("--switch", action="store_true",
                         help="only the run whose select changes during it (ospod.wrlvl.switch_run)")
     args = parser.parse_args(argv)
@@ -329,12 +331,12 @@ def main(argv=None):
     corner = spice.corner_name()
     out = pathlib.Path(args.out or ROOT / "build" / "wrlvl" / corner)
     if args.switch:
-        rows, text = switch_run(out, corner)
+        rows, text = switch_run(out, corner, select=args.select)
         print(text)
         for r in rows:
             print(f"wrlvl_switch_ph{r['ph']}_off_ps = {r['off_ps']:.1f}")
         return 0
-    rows = run(out, corner, jobs=args.jobs)
+    rows = run(out, corner, jobs=args.jobs, select=args.select)
     print(table(rows, corner, SKEW_PS))
     for r in rows:
         print(f"wrlvl_ph{r['ph']}_fine{r['fine']}_arrival_ps = {r['arrival_ps']:.1f}")

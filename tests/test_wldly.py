@@ -77,7 +77,8 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         wldly.read_code(tmp_path, 0, VDD)
     w = wave()
-    names = ["time"] + wldly.PROBES
+    w["v(ck0)"], w["v(ck90)"] = square(w["time"], 0.8e-9), square(w["time"], 0.8e-9 + T / 4)
+    names = ["time"] + wldly.PROBES + wldly.SELECT_PROBES
     rows = [" ".join(f"{w[n][i]:.6e}" for n in names) for i in range(0, w["time"].size, 10)]
     rows[100] = rows[100].replace("e", "x", 1)
     (tmp_path / "wldly_c5.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
@@ -161,3 +162,24 @@ def test_default_codes_hold_zero_the_middle_the_top_and_trained_codes():
     found = list(wldly.trained_codes(model).values())
     codes = wldly.default_codes(model, 63)
     assert {0, 32, 63, max(found)} <= set(codes) and codes == sorted(codes)
+
+
+def test_the_difference_with_the_selects_from_the_phases_in_both_orders():
+    for sel_dq, sel_dqs in ((200e-12, 180e-12), (180e-12, 200e-12)):
+        w = wave(dq=(1910e-12, 1950e-12), dqs=(1880e-12, 1975e-12))
+        t = w["time"]
+        w["v(ck0)"] = square(t, 1.0e-9 - sel_dq)                         # each line's IN its phase delayed by the select
+        w["v(ck90)"] = square(t, 1.0e-9 + T / 4 - sel_dqs)
+        got = wldly.judge(w, VDD)
+        # ideal squares on a 1 ps grid: each crossing within a ps, a sum of four within 2.5 ps
+        assert got["dq_sel_rise_ps"] == pytest.approx(sel_dq * 1e12, abs=1.2)
+        assert got["dqs_sel_fall_ps"] == pytest.approx(sel_dqs * 1e12, abs=1.2)
+        step = (sel_dq - sel_dqs) * 1e12
+        assert got["diff_rise_sel_ps"] == pytest.approx(30.0 + step, abs=2.5)
+        assert got["diff_fall_sel_ps"] == pytest.approx(-25.0 + step, abs=2.5)
+    w = wave()
+    w["v(ck0)"] = np.zeros_like(w["time"])                               # a phase with no edge
+    w["v(ck90)"] = w["v(wck_dqs)"]
+    with pytest.raises(wldly.WlDlyError):
+        wldly.judge(w, VDD)
+    assert "diff_rise_sel_ps" not in wldly.judge(wave(), VDD)             # without the phases: the lines alone
