@@ -77,6 +77,9 @@ DQS_PATTERN = (1, 0, 1, 0)
 WRITE_EYE_UI = {"tt": 0.8399, "slow": 0.7497, "fast": 0.8826}
 
 
+NAMES = {"wl_sel": "wl_sel (circuits/wl_sel.sp)", "kit": "the kit sg13g2_mux4_1"}
+
+
 class WlDlyError(RuntimeError):
     """A run that cannot be measured: a missing waveform or edge, a line that starts at the wrong level, a
     sample or code missing from the summary, a mismatch that was not kept across the codes."""
@@ -309,14 +312,15 @@ def read_code(folder, code, vdd, tag=""):
     return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES + SELECT_PROBES), vdd)
 
 
-def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False):
+def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False, select="wl_sel"):
     """One sample's run (in out/sampleN, or out/NAME): its figures at each code, [{"sample", "code", judge's
     figures}], and its CPU seconds. bias_ua, shared_bias: deck's."""
     _, vdd, _ = lane.corner_table()
     folder = pathlib.Path(out) / (name or f"sample{sample}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header(spice.corner_name()) if sample == 0 else char.sample_header(sample))
-    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua, shared_bias=shared_bias))
+    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua, shared_bias=shared_bias,
+                                                   select=select))
     rows = [{"sample": sample, "code": code, **read_code(folder, code, vdd)} for code in codes]
     again = read_code(folder, codes[0], vdd, "_again")
     first = rows[0]
@@ -330,7 +334,7 @@ def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared
     return rows, usage.get("cpu_s")
 
 
-def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False):
+def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False, select="wl_sel"):
     """Sample 0 (no mismatch) and every sample of `samples`, `jobs` runs at a time (at most two); writes
     out/results.md and out/results.json. Returns (rows, summary rows, CPU seconds)."""
     if jobs not in (1, 2):
@@ -341,12 +345,12 @@ def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False
     model, codes = planned(corner, codes)
     stops = [stop_s(model, c) for c in codes]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias),
+        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias, select=select),
                                [0, *samples]))
     rows = [row for sample_rows, _ in done for row in sample_rows]
     cpu = sum(c or 0.0 for _, c in done)
     table = summary(rows, samples, codes, WRITE_EYE_UI.get(corner))
-    info = {"corner": corner, "drawn": drawn, "shared_bias": shared_bias, "samples": list(samples), "codes": codes,
+    info = {"corner": corner, "drawn": drawn, "shared_bias": shared_bias, "select": select, "samples": list(samples), "codes": codes,
             "trained": {str(k): v for k, v in trained_codes(model).items()}, "cpu_s": cpu}
     (out / "results.json").write_text(json.dumps({**info, "rows": rows, "summary": table}, indent=1))
     (out / "results.md").write_text(report(info, rows, table))
@@ -378,12 +382,12 @@ def report(info, rows, table):
     bias = ("both lines' IBIAS on one node, one bench source of 100 uA (a byte-level option)" if info.get("shared_bias")
             else "each line's IBIAS from a 50 uA bench source of its own")
     text = (f"# The two write delay lines at one code under mismatch, corner {corner}\n\n"
-            f"ospod.wldly; dqs_dly: {what}; {bias}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
+            f"ospod.wldly; dqs_dly: {what}; the selects: {NAMES.get(info.get('select', 'wl_sel'))}; {bias}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
             f"sample headers, every kit mismatch section) and 0 (no mismatch); codes {', '.join(map(str, info['codes']))}; "
             f"write leveling's codes on the corner's model at the logic bench's skews (ospod.rtl.wl_reference): {trained}; "
             f"{info['cpu_s']:.0f} CPU-s in all.\n\n"
             "Difference = the DQ clock's line less the strobe's line (ps; positive: the DQ later, the strobe early in its "
-            "eye). Bound = the larger of |mean - 3 sigma|, |mean + 3 sigma|; the write eye is the lane's width at the "
+            "eye); edges rise_sel / fall_sel: the same with each select's delay from its phase (CK0, CK90) added. Bound = the larger of |mean - 3 sigma|, |mean + 3 sigma|; the write eye is the lane's width at the "
             f"DRAM pin, {WRITE_EYE_UI.get(corner)} UI (the datasheet's section Eyes, run CI 750fa48).\n\n"
             "| code | edge | no mismatch (ps) | mean (ps) | sigma (ps) | worst (ps) | mean - 3 sigma (ps) | mean + 3 sigma (ps) "
             "| bound / eye width | bound / half the eye |\n|---|---|---|---|---|---|---|---|---|---|\n")
@@ -414,6 +418,8 @@ def main(argv=None):
                         help=f"only the run without mismatch with the DQ line's bias {100 * BIAS_STEP:g} %% over the strobe's")
     parser.add_argument("--shared-bias", action="store_true",
                         help="both lines' IBIAS on one node from one 100 uA bench source (a byte-level option)")
+    parser.add_argument("--select", default="wl_sel", choices=["wl_sel", "kit"],
+                        help="the quarter-phase selects: wl_sel (default) or the kit sg13g2_mux4_1 that stood in for them")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     if args.corner:
@@ -424,7 +430,8 @@ def main(argv=None):
     if args.bias:
         print(bias_run(out, corner, codes, args.drawn)[1])
         return 0
-    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs, args.shared_bias)
+    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs, args.shared_bias,
+                           args.select)
     print((out / "results.md").read_text())
     for r in table:
         print(f"wldly_c{r['code']}_{r['edge']}_diff_bound_ps = {r['bound_ps']:.2f}")

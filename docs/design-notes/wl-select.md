@@ -42,17 +42,78 @@ phases' own spacing too); duty distortion is fall delay less rise delay; the str
 the strobe's output place less the DQ's less a quarter phase, and its own part is the strobe's path delay less the
 DQ's.
 
-### Without mismatch (run by hand on 2026-12-21, tt: TT_RUN; slow and fast: SF_RUN)
+### Without mismatch
 
-TABLE_NOMINAL
+These runs were made by hand on 2026-12-21 from the sources of this note's commit: `make wl-sel CORNER=slow
+SAMPLES=none JOBS=1` and the same at fast at 22:43-22:44 UTC, and `make wl-sel CORNER=tt` at the end. The tt run
+repeats the first tt run of 21:49-21:53 UTC to the digit and adds the strobe-against-DQ path figure. CPU: 11-18
+CPU-s a run for the kit mux4 and 19-24 for wl_sel, each run being six transients. The ranges are over PH 0..3 on the
+DQ's select; the strobe's select is the same within 0.01 ps. Coupling is the DQ output's peak-to-peak swing with its
+phase CK0 stopped.
+
+| corner | select | rise (ps) | fall (ps) | rise / fall path spread (ps) | placement spread (ps) | worst duty distortion (ps) | coupling (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | kit mux4 | 190.6-192.5 | 219.6-221.7 | 1.96 / 2.11 | 1.96 | +31.1 | 0.3 |
+| tt | wl_sel | 211.5-211.6 | 212.65-212.69 | 0.11 / 0.04 | 0.11 | +1.15 | 0.0 |
+| slow | kit mux4 | 268.6-271.1 | 310.1-312.8 | 2.54 / 2.76 | 2.54 | +44.2 | 0.2 |
+| slow | wl_sel | 297.92-298.06 | 297.97-298.01 | 0.14 / 0.04 | 0.14 | -0.05 | 0.0 |
+| fast | kit mux4 | 142.7-144.3 | 156.2-157.9 | 1.58 / 1.62 | 1.58 | +15.1 | 0.3 |
+| fast | wl_sel | 154.95-155.02 | 158.43-158.47 | 0.07 / 0.04 | 0.07 | +3.49 | 0.0 |
+
+The kit mux4's paths differ by design: it pairs its inputs onto two inner nodes behind two transmission gates. It
+also stretches the high time by 15-44 ps, because its output inverter's PMOS is weak. wl_sel's four paths agree to
+0.14 ps, and its duty distortion is 0.05-3.5 ps. On both, each phase's edge moves by at most 0.01 ps across the four
+PH (the load does not depend on the select), and the coupling of the deselected phases is under 0.3 mV.
 
 ### Over 16 mismatch samples at tt
 
-TABLE_MISMATCH
+`make wl-sel CORNER=tt` was run at 22:46-22:50 UTC (490 CPU-s for both designs). `python -m ospod.wlsel --corner tt
+--designs kit|wl_sel --ideal-clocks --jobs 1` was run at 22:01-22:05 UTC (146 / 292 CPU-s). Each cell gives mean /
+sigma / |mean| + 3 sigma in ps; the ideal-clock run is in brackets. The write eye at tt is 0.8399 UI, 700 ps
+(datasheet section Eyes, run CI 750fa48).
+
+| figure | kit mux4 | wl_sel |
+|---|---|---|
+| DQ select, rise path spread | 6.08 / 1.72 / 11.2 (6.28 / 2.47 / 13.7) | 3.59 / 1.87 / 9.2 (3.90 / 1.55 / 8.5) |
+| DQ select, fall path spread | 5.09 / 1.44 / 9.4 (6.12 / 2.54 / 13.7) | 3.64 / 1.40 / 7.9 (4.11 / 1.70 / 9.2) |
+| strobe select, rise path spread | 6.98 / 2.42 / 14.3 (6.10 / 2.89 / 14.8) | 4.47 / 1.85 / 10.0 (4.81 / 1.65 / 9.8) |
+| strobe select, fall path spread | 6.05 / 1.96 / 11.9 (6.25 / 2.18 / 12.8) | 3.47 / 1.36 / 7.6 (3.25 / 1.57 / 8.0) |
+| DQ placement spread against quarter phases | 9.34 / 4.21 / 22.0 (6.28 / 2.47 / 13.7) | 9.04 / 3.06 / 18.2 (3.90 / 1.55 / 8.5) |
+| DQ worst duty distortion | +32.8 / 3.96 / 44.7 (+34.7 / 4.14 / 47.1) | +1.17 / 4.60 / 15.0 (+6.08 / 4.46 / 19.5) |
+| strobe less DQ, the selects' own (worst of PH, edges) | +0.75 / 9.62 / 29.6 (+0.35 / 10.1 / 30.7) | -0.75 / 5.17 / 16.3 (-2.27 / 6.93 / 23.1) |
+| strobe less DQ less a quarter, at the outputs | -0.05 / 10.7 / 32.2 (+0.73 / 8.37 / 25.9) | -0.79 / 9.25 / 28.6 (-2.98 / 5.59 / 19.7) |
+
+With the kit's buffers on the bench, the placement spread (about 9 ps mean for either select) is mostly the phases'
+own spacing: each kit inverter that squares a phase has its own mismatch. With ideal clocks it falls to the path
+spread. In the byte those buffers are the SoC's, and no select takes out their spacing error.
 
 ## What it means
 
-MEANING
+Against the kit mux4 that stood in for it, wl_sel has these nominal figures at all three corners: its paths agree
+to 0.14 ps (the kit's 1.6-2.8 ps), its duty distortion is 3.5 ps at most (the kit's 15-44 ps), its phase load does
+not depend on the select, and it has no coupling. Under mismatch at tt, the mean path spread is 3.5-4.5 ps against
+the kit's 5-7 ps. The selects' own share of the DQ-to-DQS centring error has a sigma of 5.2 ps against the kit's 9.6
+ps.
+
+**The mismatch aim is not met.** The aim was a 3-sigma path spread of a few ps; it is 7.6-10 ps (|mean| + 3 sigma),
+1.1-1.4 % of the 700 ps write eye. In the kit's mismatch models each device's drawn length varies by 2 nm (sigma)
+and its width by 4 nm, whatever its area (cornerMOSlv.lib's mismatch section, sg13g2_moslv_mismatch.lib). Only the
+threshold and the mobility scale as 1 / sqrt(W L). At L = 0.13 um the length term is about 1.5 % of a device's
+current, whatever its width. Twice the widths in every branch device and the buffer left the spread where it was
+(4.05 against 3.90 ps mean, ideal clocks, 16 samples, by hand at 22:06-22:11 UTC; the sizes are in the circuit's
+header). Longer channels in the branches are the lever, at a slower select; they were not tried. The same holds for
+the write delay lines' stages (design note "Write leveling: the two write delay lines under mismatch": "larger
+devices" there would need to be longer ones).
+
+The placement spread and the strobe-less-DQ error that the byte sees are also set by the SoC's quarter-phase
+buffers. On this bench those buffers are kit inverters, and they bring the placement spread to 18 ps and the error
+to a sigma of 9 ps with either select.
+
+What it means for leveling: a coarse-placement error of a few ps is under half a fine step (14-17 ps), and the fine
+sweep measures it anyway. The strobe-less-DQ part does not level out: it adds to the write delay lines' centring
+error. At code 21 on the rising edge that error has a sigma of 21.2 ps from the lines alone and 22.2 ps with the
+selects' delays added, on the same 16 samples (design note "Write leveling: the two write delay lines under
+mismatch", edges rise_sel and fall_sel).
 
 ## Not built, or not run
 

@@ -47,8 +47,9 @@ sweep uses CK0 and CK90 (PH 0 and 1) and takes the rest of a clock from the slip
 mod 2): CK180 / CK270 give the placements of CK0 / CK90 with one UI more slip, but move the write ser4s' nibble
 sampling (their 300 MHz stage, on a divider of the selected clock) by up to three quarters of a clock against the
 logic's clk300, where PH 0 / 1 move it by a quarter at most. PH 2 and 3 are reached by the WL register's override.
-The select's circuit is not built (the transistor run below stands a kit multiplexer in for it). A point to carry to
-it: the write ser4s' dividers (clkdiv2, on the selected clock) must keep their phase across a select change. A divider
+The select is the project's wl_sel (circuits/wl_sel.sp, design note "Write leveling: the quarter-phase select"); the
+transistor runs below were first made with a kit multiplexer standing in for it, and are given again with wl_sel
+after them. A point it had to meet: the write ser4s' dividers (clkdiv2, on the selected clock) must keep their phase across a select change. A divider
 that skips or adds a count moves its lane's data by two UI (one clock) against the strobe, and the strobe's 1010,
 which repeats every clock, does not show it: write leveling would not see it, and a write would land a clock off. (A
 divider's phase is set at its start, by its asymmetry in simulation and by mismatch in silicon: design note "clkdiv2:
@@ -202,14 +203,51 @@ from 4 ns after its change:
 
 The strobe's divider (clkdiv2) neither skipped nor added a count at any change of the kit multiplexer (that would
 show as a clock, 1,667 ps, in the last column): after four forward quarter steps it is one clock on, as its input. The
-DQ ser4s' dividers, and a change while a write's edges are in the multiplexer's window, were not simulated; the kit
-multiplexer is not the select the byte will have.
+DQ ser4s' dividers, and a change while a write's edges are in the multiplexer's window, were not simulated.
+
+**With wl_sel** (`make wrlvl CORNER=tt` at 22:13-22:19 UTC and `make wrlvl-switch CORNER=tt` at 22:33-22:43 UTC on
+2026-12-21, from the sources of the commit that adds this paragraph (ospod/wrlvl.py then without its --select option);
+beside them the same deck with the kit mux4 on the same sources, `python -m ospod.wrlvl --corner tt --select kit
+[--switch] --jobs 1 --out build/wrlvl/tt-kit`, 22:33-22:46 UTC; schematics; 617 / 595 CPU-s for the seven runs,
+125 / 164 CPU-s for the switched run, wl_sel / kit). The circuits have changed since the kit runs above (commit
+586d76d): the delay line now reads 1,412-1,436 ps modulo a clock at code 0 in this deck, so compare the two
+columns of this table with each other and not with the table above.
+
+| PH | FINE | moved from PH 0 FINE 0, wl_sel / kit (ps) | the bench model's move (ps) | select's delay, wl_sel / kit (ps) | delay line OUT to the DRAM, modulo a clock, wl_sel / kit (ps) |
+|---|---|---|---|---|---|
+| 0 | 0 | 0.0 / 0.0 | 0.0 | 209.4 / 192.3 | 91.9 / 119.3 |
+| 1 | 0 | 417.9 / 415.4 | 416.7 | 209.8 / 192.4 | 92.5 / 116.5 |
+| 2 | 0 | 833.8 / 824.5 | 833.3 | 209.2 / 191.9 | 92.0 / 110.7 |
+| 3 | 0 | 1251.2 / 1249.0 | 1250.0 | 209.9 / 192.5 | 92.3 / 117.1 |
+| 0 | 16 | 212.0 / 209.8 | 236.0 | 209.3 / 191.6 | 91.7 / 117.4 |
+| 0 | 32 | 428.2 / 427.8 | 472.5 | 207.8 / 192.0 | 91.8 / 118.1 |
+| 1 | 28 | 791.2 / 780.5 | 829.6 | 208.7 / 191.6 | 91.1 / 108.8 |
+
+With wl_sel the quarter phases move the strobe within 1.2 ps of 416.75 ps steps (the kit mux4: 8.8 ps short at PH 2),
+and the part from the delay line's output to the DRAM stays at 91.1-92.5 ps over the seven runs (the kit: 108.8-119.3
+ps). That part is measured from OUT's rising edge, and the ser4 and its divider also use the falling edge: the kit
+mux4 stretches the clock's high time by 27-31 ps (its bench, design note "Write leveling: the quarter-phase select"),
+and that stretch comes through the line and moves the strobe by a different amount at each setting. The strobe
+arrives 34 ps earlier with wl_sel at PH 0 FINE 0 (463.0 against 497.2 ps after CK0): the select is 17 ps slower
+and the line and the rest are 24 and 27 ps faster. So the logic bench's WL_FIXED_PS (2109.4 ps, taken from the
+first table) is off by -106 ps on these sources with wl_sel (the edge after the DRAM's CK is +664.2 ps against the
+bench model's +766.6). Not changed here: it is a constant that the sweep takes out, and the logic bench's checks are
+against the model. The fine codes move the strobe by 212 / 428 ps at codes 16 / 32, with either select, where the tt
+model's dqs_dly table gives 236 / 472.5 ps: the model's table is not this deck's delay line (not looked into here).
+
+Switched run (PH 0 to 1, 2, 3 and back to 0): the strobe's move off the quarter phases' steps is +1.0 / -2.5 / -1.9
+/ -1.8 ps with wl_sel (-0.7 / -2.6 / -1.3 / -1.7 ps with the kit on the same sources). The divider's move off the
+select's is +0.1 / +0.1 / +2.6 / +0.7 ps (kit: +1.0 / -0.6 / +1.4 / -0.5): the strobe's divider neither skipped nor
+added a count at any of wl_sel's four changes. In both switched runs the first window's place is about 1,140 ps
+(modulo a clock) from the static run's at the same setting. This was not looked into; the table compares moves within
+one run.
 
 ## Not built, or not run
 
-- The quarter-phase select's circuit and the write delay lines' clock buffers (the transistor run stands a kit
-  multiplexer in for the select and loads the delay line with 20 fF of estimated wire and one ser4 and divider);
-  the DQ side of the clock path (the nine ser4s on the other dqs_dly instance) is not in the deck.
+- The quarter-phase select is built as a schematic (wl_sel, design note "Write leveling: the quarter-phase select";
+  not drawn). The write delay lines' clock buffers are not built (the transistor run loads the delay line with
+  20 fF of estimated wire and one ser4 and divider); the DQ side of the clock path (the nine ser4s on the other
+  dqs_dly instance) is not in the deck. The runs with wl_sel were made at tt only (slow and fast: the kit runs above).
 - A select change with the DQ ser4s' dividers in the deck (the strobe's was followed across four changes, above).
   The two delay-line instances' delay difference in mismatch (the DQ-to-DQS centring error) is measured (design
   note "Write leveling: the two write delay lines under mismatch"), without the bias generator, the select and the
