@@ -256,13 +256,7 @@ def select_delay(t, v_phase, v_in, vdd, edge, settle=SETTLE_S, window=TCK):
     a = a[(a >= settle) & (a < settle + window)]
     if a.size == 0:
         raise WlDlyError(f"no {edge} edge of the selected phase in {settle * 1e9:.2f} .. {(settle + window) * 1e9:.2f} ns")
-    lags = []
-    for x in a:
-        later = b[b > x]
-        if not later.size or later[0] - x >= window:
-            raise WlDlyError(f"the phase's {edge} edge at {x * 1e9:.3f} ns has no select output edge within a clock")
-        lags.append(later[0] - x)
-    return float(np.mean(lags))
+    return float(wlsel.edge_lags(a, b, window, WlDlyError).mean())
 
 
 def stats(values):

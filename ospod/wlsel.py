@@ -115,14 +115,14 @@ def deck(folder, design, quiet=True, ideal=False):
     return "\n".join(lines) + "\n"
 
 
-def edge_lags(a, b, period=TCK):
-    """For each time of a, the first time of b after it, less it (s), as an array; raises WlSelError when one has no
-    b within a period."""
+def edge_lags(a, b, period=TCK, error=None):
+    """For each time of a, the first time of b after it, less it (s), as an array; raises `error` (WlSelError by
+    default) when one has no b within a period."""
     out = []
     for x in a:
         later = b[b > x]
         if not later.size or later[0] - x >= period:
-            raise WlSelError(f"the input edge at {x * 1e9:.3f} ns has no output edge within a clock")
+            raise (error or WlSelError)(f"the input edge at {x * 1e9:.3f} ns has no output edge within a clock")
         out.append(later[0] - x)
     return np.array(out)
 
