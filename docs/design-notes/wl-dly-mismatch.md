@@ -103,12 +103,53 @@ byte-level option (no circuit changed), not the byte's design, which has no bias
 already writes them), which turns the error into a code step (14-17 ps) at the cost of a register and a sweep; or
 larger devices in the stages (their sizes are set for the step and the settling, design notes of dqs_dly).
 
+## Rerun with wl_sel, and with the selects' delays in
+
+**Runs.** `make wl-dly-mismatch CORNER=tt JOBS=2` was run at 22:21-22:33 UTC on 2026-12-21 (1,370 CPU-s), from the
+sources of the commit that adds this section: the selects are wl_sel (circuits/wl_sel.sp), and the deck saves the
+selected phases CK0 and CK90. The same deck with the kit mux4 on the same sources was run as `python -m ospod.wldly
+--corner tt --drawn --samples 1-16 --jobs 2 --select kit --out build/wl-dly-mismatch/tt-kit`, at 22:50-23:01 UTC
+(1,235 CPU-s). Both runs take the drawn line's extraction as `make layout extract` and `signoff extract` give it
+today. Its code-0 delay is about 1,800 ps in this deck, and each sample ran in 73-80 CPU-s, against about 205 in the
+first runs above. So the first table is a different extraction.
+
+**Measurements.** Each row now also has the whole paths from the phases: each select's delay from its phase to its
+line's IN is added to the line's (edges rise_sel and fall_sel). The extra devices move the mismatch draws of the
+lines: the same seed gives different draws in the two decks (sample 1 at code 0: +7.4 / -8.3 ps with wl_sel,
+-17.2 / -41.4 ps with the kit), so the two compare by their statistics only. A sigma from 16 samples is uncertain
+by about 18 %.
+
+Difference DQ less strobe at tt, sigma (ps) and bound = max |mean -/+ 3 sigma| (ps, share of the 700 ps eye):
+
+| code | edge | wl_sel: lines alone | wl_sel: with the selects | kit: lines alone | kit: with the selects |
+|---|---|---|---|---|---|
+| 0 | rise | 17.5, 59.2 (8.5 %) | 18.7, 62.1 (8.9 %) | 15.1, 48.6 (6.9 %) | 14.7, 46.4 (6.6 %) |
+| 0 | fall | 11.3, 34.9 (5.0 %) | 11.7, 35.8 (5.1 %) | 18.4, 55.7 (8.0 %) | 20.3, 65.2 (9.3 %) |
+| 21 | rise | 21.2, 71.8 (10.3 %) | 22.2, 74.1 (10.6 %) | 19.6, 63.0 (9.0 %) | 19.1, 60.5 (8.6 %) |
+| 21 | fall | 14.6, 44.7 (6.4 %) | 14.9, 45.8 (6.5 %) | 24.1, 74.0 (10.6 %) | 26.3, 82.2 (11.7 %) |
+| 29 | rise | 22.7, 77.0 (11.0 %) | 23.7, 79.2 (11.3 %) | 21.3, 68.5 (9.8 %) | 20.8, 66.2 (9.5 %) |
+| 29 | fall | 16.1, 49.1 (7.0 %) | 16.4, 50.3 (7.2 %) | 26.2, 81.3 (11.6 %) | 28.2, 86.7 (12.4 %) |
+| 32 | rise | 23.2, 78.6 (11.2 %) | 24.0, 80.6 (11.5 %) | 22.4, 72.0 (10.3 %) | 21.9, 69.7 (10.0 %) |
+| 63 | rise | 28.5, 95.8 (13.7 %) | 29.2, 97.3 (13.9 %) | 29.5, 95.0 (13.6 %) | 29.0, 92.7 (13.2 %) |
+| 63 | fall | 21.3, 65.0 (9.3 %) | 21.3, 64.6 (9.2 %) | 35.0, 110.0 (15.7 %) | 36.6, 110.3 (15.8 %) |
+
+Without mismatch the difference is -0.8 to +0.4 ps in every column.
+
+**What it shows.** With wl_sel, the selects add little to the lines' own centring error: the sigma grows by at most
+1.2 ps, in quadrature about 6 ps on the rising edge and 3 ps on the falling one. The select's own bench gives a 5.2 ps
+sigma for the same part (design note "Write leveling: the quarter-phase select"). At leveling's codes (21-29) the
+worst bound over both edges is 79 ps (11.3 % of the eye) with wl_sel and 87 ps (12.4 %) with the kit, on these
+sources. The first runs above gave 72-89 ps. The falling edge's lines-alone sigma is lower behind wl_sel than behind
+the kit (11-16 against 18-26 ps at codes 0-29): either the select's balanced edges, which reach the line's falling
+path, or the different draws. One pair of 16-sample runs does not tell these apart. The centring error stays what it
+was: 10-13 % of the write eye at leveling's codes, and nothing in the byte trains it out (pending wl-dly-mismatch).
+
 ## Not simulated
 
 - The bias generator: each line has its own ideal 50 uA; a mismatch between the byte's two bias currents adds 0.2 to
   0.4 % of the delay a % (above).
-- The select's own mismatch: the kit multiplexers are in the deck with the kit's mismatch, but each line's delay is
-  measured from its own IN, and the kit cell is not the byte's select.
+- The select's own mismatch is now in (edges rise_sel and fall_sel, with wl_sel, at tt: the section above); at slow
+  it was run with the kit multiplexers only, measured from each line's IN.
 - The DQ line's real load: one ser4 and divider here; the byte's nine DQ / DBI_n ser4s behind a clock buffer (not
   built), and that buffer's mismatch.
 - The mismatch of the rest of the two paths (the ser4s, pre-drivers, drivers and pads of DQ against the strobe's).
