@@ -95,7 +95,7 @@ wl-dly-mismatch: setup layout extract
 # loaded by a replica of dqs_dly's input; one ngspice run a design and sample steps the select through PH 0..3:
 # each path's delay on both edges, the four paths' spread, the placement errors against quarter phases, the duty
 # distortion, the strobe's select against the DQ's; sample 0 (no mismatch) and samples 1..16 (sign-off's mismatch
-# sample headers; SAMPLES=none: sample 0 only), two runs at a time (JOBS=1: one; about 11 CPU minutes at tt with the
+# sample headers; SAMPLES=none: sample 0 only), two runs at a time (JOBS=1: one; about 8 CPU minutes a corner with the
 # samples). Results: build/wl-sel/CORNER/results.md.
 .PHONY: wl-sel
 wl-sel: setup

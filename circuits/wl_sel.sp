@@ -36,9 +36,9 @@
 *     times a kit mux4 input's; it drives the tri-state's two input gates (11 um) and 0.4 fF of wire.
 *   Tri-state inverter TSk: input devices 3.0 / 8.0 um at the rails, enable devices 2.0 / 5.0 um next to Y. The
 *     enable devices are narrower than the input devices because their drains are Y's load (four pairs, three of
-*     them off, an estimated 3-4 fF a pair), the input devices' drains only their own stack node. Y's rising edge comes through
-*     two PMOS in series, its falling edge through two NMOS: PMOS 2.5-2.7 times the NMOS here (not the 2 of a
-*     lone inverter) balances them. The first cut (all PMOS twice the NMOS: IB 1/2, TS 2/4 and 2/4, XO1 1/2, XO2
+*     them off, an estimated 3-4 fF a pair), the input devices' drains only their own stack node. Y's rising edge
+*     comes through two PMOS in series, its falling edge through two NMOS: PMOS 2.5-2.7 times the NMOS here (not
+*     the 2 of a lone inverter) balances them. The first cut (all PMOS twice the NMOS: IB 1/2, TS 2/4 and 2/4, XO1 1/2, XO2
 *     2/4 um) gave 233 ps rising and 208 ps falling at tt: 25 ps of duty distortion, Y's PMOS stack the slow part
 *     (Y rose in 91 ps and fell in 77 ps after P).
 *   XO1 1.5/3.0 um on Y, XO2 2.0/5.0 um drives Z: a dqs_dly's IN (its input inverter 2/4 um, about 9 fF with its
@@ -57,9 +57,16 @@
 *   Pk 2 um -> 0.4 fF; YB 3 um -> 0.6 fF; Z in the cell 3 um -> 0.6 fF (the route to the delay line is its user's);
 *   each enable line 6 um -> 1.2 fF.
 *
-* Simulated: see the design note "Write leveling: the quarter-phase select" (make wl-sel, ospod.wlsel: the bench's
-*   quadrature clocks squared by kit inverters, two instances, each loaded by a replica of dqs_dly's input and
-*   5 fF of wire, beside the kit sg13g2_mux4_1 on the same bench). Layout: not drawn.
+* Simulated (ospod.wlsel, make wl-sel, by hand on 2026-12-21; schematic; the bench's quadrature clocks squared by
+*   kit inverters, two instances, each loaded by a replica of dqs_dly's input and 5 fF of wire; design note "Write
+*   leveling: the quarter-phase select" has the kit sg13g2_mux4_1 beside it):
+*   without mismatch, rise / fall from any input: tt 211.5 / 212.7 ps, slow 298.0 / 298.0 ps, fast 155.0 / 158.4 ps;
+*     the four paths within 0.14 ps; each phase's edge moves by under 0.01 ps with the select; the output's swing
+*     with its selected phase stopped under 0.1 mV;
+*   16 mismatch samples: the four paths' spread 3.5-4.5 / 4.8-5.7 / 2.6-3.6 ps mean at tt / slow / fast, |mean| +
+*     3 sigma 7.6-10 / 11.3-12.8 / 5.4-8.0 ps (the aim of a few ps not met: the kit's length mismatch, above).
+*   Also run in ospod.wrlvl (make wrlvl, make wrlvl-switch) and ospod.wldly (make wl-dly-mismatch) at tt.
+*   Not run: supply noise, power. Layout: not drawn.
 *
 .subckt wl_sel A0 A1 A2 A3 S0 S1 Z VDD VSS
 * ---- decode: S0B, S1B; ENBk = NAND(a, b), ENk = not ENBk ----

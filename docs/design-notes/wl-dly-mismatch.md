@@ -110,7 +110,7 @@ sources of the commit that adds this section: the selects are wl_sel (circuits/w
 selected phases CK0 and CK90. The same deck with the kit mux4 on the same sources was run as `python -m ospod.wldly
 --corner tt --drawn --samples 1-16 --jobs 2 --select kit --out build/wl-dly-mismatch/tt-kit`, at 22:50-23:01 UTC
 (1,235 CPU-s). Both runs take the drawn line's extraction as `make layout extract` and `signoff extract` give it
-today. Its code-0 delay is about 1,800 ps in this deck, and each sample ran in 73-80 CPU-s, against about 205 in the
+today. Its code-0 delay is about 1,800 ps in this deck, and each sample ran in 71-103 CPU-s, against about 205 in the
 first runs above. So the first table is a different extraction.
 
 **Measurements.** Each row now also has the whole paths from the phases: each select's delay from its phase to its

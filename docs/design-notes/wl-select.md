@@ -32,7 +32,7 @@ squared by kit inverters, ospod.lane.clock) and two selects at one setting (the 
 select's output has 5 fF of estimated wire and a replica of dqs_dly's input (its input inverter and stage 1's switch
 gates, a bench load, not IP). The select lines come from bench static sources. One ngspice run a design and sample
 steps PH through 0..3 (alterparam, reset, tran, 3 clocks measured from 2.5 ns), then runs PH 0 again: it gave every
-delay again within 0.2 ps in all 68 runs, so the mismatch draw is kept. Sample 0 adds a run with the selected phase
+delay again within 0.2 ps in every run made (the bench stops on a larger move), so the mismatch draw is kept. Sample 0 adds a run with the selected phase
 CK0 stopped: the output's swing is the coupling of the three deselected phases. Samples 1..16 are sign-off's mismatch
 sample headers (ospod.char.sample_header, `.option seed=N`). `--ideal-clocks` puts ideal bench PULSE sources
 (50 ps edges) in place of the kit buffers, so that their mismatch does not reach the phases. Figures (ps): each
@@ -45,7 +45,8 @@ DQ's.
 ### Without mismatch
 
 These runs were made by hand on 2026-12-21 from the sources of this note's commit: `make wl-sel CORNER=slow
-SAMPLES=none JOBS=1` and the same at fast at 22:43-22:44 UTC, and `make wl-sel CORNER=tt` at the end. The tt run
+SAMPLES=none JOBS=1` and the same at fast at 22:43-22:44 UTC (the runs with samples below repeat them to the
+digit), and `make wl-sel CORNER=tt` at the end. The tt run
 repeats the first tt run of 21:49-21:53 UTC to the digit and adds the strobe-against-DQ path figure. CPU: 11-18
 CPU-s a run for the kit mux4 and 19-24 for wl_sel, each run being six transients. The ranges are over PH 0..3 on the
 DQ's select; the strobe's select is the same within 0.01 ps. Coupling is the DQ output's peak-to-peak swing with its
@@ -83,6 +84,29 @@ sigma / |mean| + 3 sigma in ps; the ideal-clock run is in brackets. The write ey
 | strobe less DQ, the selects' own (worst of PH, edges) | +0.75 / 9.62 / 29.6 (+0.35 / 10.1 / 30.7) | -0.75 / 5.17 / 16.3 (-2.27 / 6.93 / 23.1) |
 | strobe less DQ less a quarter, at the outputs | -0.05 / 10.7 / 32.2 (+0.73 / 8.37 / 25.9) | -0.79 / 9.25 / 28.6 (-2.98 / 5.59 / 19.7) |
 
+At slow (`make wl-sel CORNER=slow`, 23:02-23:06 UTC, 468 CPU-s; the write eye at slow is 0.7497 UI, 625 ps),
+mean / sigma / |mean| + 3 sigma (ps):
+
+| figure | kit mux4 | wl_sel |
+|---|---|---|
+| DQ select, rise / fall path spread | 9.59 / 2.80 / 18.0 and 7.03 / 1.79 / 12.4 | 4.83 / 2.19 / 11.4 and 5.23 / 2.24 / 11.9 |
+| strobe select, rise / fall path spread | 10.9 / 3.91 / 22.6 and 7.92 / 2.67 / 15.9 | 5.66 / 2.37 / 12.8 and 4.82 / 2.16 / 11.3 |
+| DQ placement spread | 12.3 / 5.72 / 29.4 | 10.6 / 3.63 / 21.5 |
+| DQ worst duty distortion | +47.4 / 6.00 / 65.3 | -1.31 / 6.12 / 19.7 |
+| strobe less DQ, the selects' own | +1.26 / 14.1 / 43.4 | -0.81 / 6.91 / 21.5 |
+| strobe less DQ less a quarter, at the outputs | -1.74 / 14.2 / 44.3 | -1.09 / 11.1 / 34.3 |
+
+At fast (`make wl-sel CORNER=fast`, 23:06-23:10 UTC, 478 CPU-s; the write eye at fast is 0.8826 UI, 736 ps):
+
+| figure | kit mux4 | wl_sel |
+|---|---|---|
+| DQ select, rise / fall path spread | 4.01 / 1.02 / 7.1 and 3.82 / 1.33 / 7.8 | 2.82 / 1.52 / 7.4 and 2.65 / 1.00 / 5.7 |
+| strobe select, rise / fall path spread | 4.69 / 1.57 / 9.4 and 4.78 / 1.48 / 9.2 | 3.58 / 1.46 / 8.0 and 2.63 / 0.94 / 5.4 |
+| DQ placement spread | 7.22 / 3.12 / 16.6 | 7.52 / 2.59 / 15.3 |
+| DQ worst duty distortion | +16.2 / 2.69 / 24.3 | +4.76 / 2.55 / 12.4 |
+| strobe less DQ, the selects' own | +0.29 / 6.92 / 21.0 | -0.96 / 3.94 / 12.8 |
+| strobe less DQ less a quarter, at the outputs | -0.05 / 8.31 / 25.0 | -0.72 / 7.58 / 23.5 |
+
 With the kit's buffers on the bench, the placement spread (about 9 ps mean for either select) is mostly the phases'
 own spacing: each kit inverter that squares a phase has its own mismatch. With ideal clocks it falls to the path
 spread. In the byte those buffers are the SoC's, and no select takes out their spacing error.
@@ -91,12 +115,13 @@ spread. In the byte those buffers are the SoC's, and no select takes out their s
 
 Against the kit mux4 that stood in for it, wl_sel has these nominal figures at all three corners: its paths agree
 to 0.14 ps (the kit's 1.6-2.8 ps), its duty distortion is 3.5 ps at most (the kit's 15-44 ps), its phase load does
-not depend on the select, and it has no coupling. Under mismatch at tt, the mean path spread is 3.5-4.5 ps against
-the kit's 5-7 ps. The selects' own share of the DQ-to-DQS centring error has a sigma of 5.2 ps against the kit's 9.6
-ps.
+not depend on the select, and it has no coupling. Under mismatch, the mean path spread is 3.5-4.5 ps at tt, 4.8-5.7 ps at slow and 2.6-3.6 ps at
+fast, against the kit's 5-7, 7-11 and 3.8-4.8 ps. The selects' own share of the DQ-to-DQS centring error has a sigma
+of 5.2 / 6.9 / 3.9 ps (tt / slow / fast), against the kit's 9.6 / 14.1 / 6.9 ps.
 
 **The mismatch aim is not met.** The aim was a 3-sigma path spread of a few ps; it is 7.6-10 ps (|mean| + 3 sigma),
-1.1-1.4 % of the 700 ps write eye. In the kit's mismatch models each device's drawn length varies by 2 nm (sigma)
+1.1-1.4 % of the 700 ps write eye, at tt, 11.3-12.8 ps, 1.8-2.0 % of the 625 ps eye, at slow, and 5.4-8.0 ps at
+fast. At fast the kit's 7.1-9.4 ps is about the same. In the kit's mismatch models each device's drawn length varies by 2 nm (sigma)
 and its width by 4 nm, whatever its area (cornerMOSlv.lib's mismatch section, sg13g2_moslv_mismatch.lib). Only the
 threshold and the mobility scale as 1 / sqrt(W L). At L = 0.13 um the length term is about 1.5 % of a device's
 current, whatever its width. Twice the widths in every branch device and the buffer left the spread where it was
@@ -118,8 +143,8 @@ mismatch", edges rise_sel and fall_sel).
 ## Not built, or not run
 
 - Layout: not drawn (schematic, estimated wire loads); the pending row keeps that part.
-- Mismatch at slow and fast; more than 16 samples (16 bound no tail; a spread's max - min is not Gaussian, and its
-  mean + 3 sigma is a rough bound).
+- More than 16 samples (16 bound no tail; a spread's max - min is not Gaussian, and its |mean| + 3 sigma is a rough
+  bound); the ideal-clock runs at slow and fast.
 - A select change while a write's edges pass (the byte changes it with the bus quiet; the strobe divider across four
   changes is in design note "Write leveling: the write strobe placed against the DRAM's clock", run on wl_sel).
 - Supply noise, the select's power, longer channels in the branches (the lever against the kit's length mismatch).
