@@ -31,7 +31,8 @@ kept across the control loop's resets; the deck checks it by running its first c
 Measured per sample and code (line_delays): each line's delay from its IN's 50 % crossing to its OUT's, on both edges,
 IN's rising and falling edges in the period from SETTLE_S (edge k of IN against edge k of OUT: both start from the operating point
 at one level, and a line passes every edge); the difference DQ line less strobe line (positive: the DQ's clock later,
-the strobe early in the DQ's eye). Over the mismatch samples (summary): the mean, the sample sigma, the worst (largest
+the strobe early in the DQ's eye); and each select's delay from its phase (CK0, CK90) to its line's IN, added to the
+line's for the whole paths' difference (edges rise_sel and fall_sel). Over the mismatch samples (summary): the mean, the sample sigma, the worst (largest
 magnitude) and the mean -/+ 3 sigma of the difference at each code and edge, against the write eye's width at the
 DRAM pin (WRITE_EYE_UI). Results: OUT/results.md, OUT/results.json.
 
