@@ -11,9 +11,9 @@ against its strobe: the write eye's DQ-to-DQS centring error. One ngspice run a 
 driven and loaded as ospod.wrlvl's deck has the strobe's:
 - the bench's four 600 MHz quarter phases (ospod.lane.clock: sines squared by kit inverters, the SoC's last clock
   buffers);
-- each line's select, a kit 4:1 multiplexer (sg13g2_mux4_1, standing for the quarter-phase select, which is not
-  built) at PH 0 from kit tie cells: the DQ's on CK0, the strobe's on CK90, each on its input A0; 5 fF of estimated
-  wire from the select to its line;
+- each line's select, wl_sel (circuits/wl_sel.sp, the project's quarter-phase select; the kit's sg13g2_mux4_1 stood
+  in for it until it was built, deck's select="kit") at PH 0 from kit tie cells: the DQ's on CK0, the strobe's on
+  CK90, each on its input A0; 5 fF of estimated wire from the select to its line;
 - each line's bias, 50 uA from a bench source of its own (the byte's bias generator is not built);
 - the code on both lines from one set of bench static sources (the WL register's outputs), stepped by the deck's
   control loop (alterparam, reset, tran a code);
@@ -31,7 +31,8 @@ kept across the control loop's resets; the deck checks it by running its first c
 Measured per sample and code (line_delays): each line's delay from its IN's 50 % crossing to its OUT's, on both edges,
 IN's rising and falling edges in the period from SETTLE_S (edge k of IN against edge k of OUT: both start from the operating point
 at one level, and a line passes every edge); the difference DQ line less strobe line (positive: the DQ's clock later,
-the strobe early in the DQ's eye). Over the mismatch samples (summary): the mean, the sample sigma, the worst (largest
+the strobe early in the DQ's eye); and each select's delay from its phase (CK0, CK90) to its line's IN, added to the
+line's for the whole paths' difference (edges rise_sel and fall_sel). Over the mismatch samples (summary): the mean, the sample sigma, the worst (largest
 magnitude) and the mean -/+ 3 sigma of the difference at each code and edge, against the write eye's width at the
 DRAM pin (WRITE_EYE_UI). Results: OUT/results.md, OUT/results.json.
 
@@ -52,7 +53,7 @@ import sys
 
 import numpy as np
 
-from . import char, lane, measure, rtl, spice
+from . import char, lane, measure, rtl, spice, wlsel
 from .wrlvl import WrlvlError, model_of
 
 ROOT = spice.ROOT
@@ -67,11 +68,17 @@ BIAS_STEP = 0.01           # --bias: the DQ line's bias this much more than the 
 REPEAT_TOL_PS = 0.5        # the first code run again at the end must give its delays within this (mismatch kept)
 LINES = ("dq", "dqs")
 PROBES = [f"v(wck_{line})" for line in LINES] + [f"v(wckd_{line})" for line in LINES]
+# each line's selected phase at PH 0 (the select's input): the select's delay, and the difference with it (judge)
+SELECTED = {"dq": "ck0", "dqs": "ck90"}
+SELECT_PROBES = [f"v({SELECTED[line]})" for line in LINES]
 DQ_PATTERN = (1, 1, 0, 0)
 DQS_PATTERN = (1, 0, 1, 0)
 # The write eye's width at the DRAM pin (UI), the transistor lane with the drawn blocks extracted: the datasheet's
 # section "Eyes (run CI 750fa48)", figure write_eye_width_ui.
 WRITE_EYE_UI = {"tt": 0.8399, "slow": 0.7497, "fast": 0.8826}
+
+
+NAMES = {"wl_sel": "wl_sel (circuits/wl_sel.sp)", "kit": "the kit sg13g2_mux4_1"}
 
 
 class WlDlyError(RuntimeError):
@@ -114,12 +121,13 @@ def stop_s(model, code):
     return SETTLE_S + TCK + MARGIN * delay + STOP_PAD_S
 
 
-def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bias=False):
+def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bias=False, select="wl_sel"):
     """The deck text of one sample (the module docstring); the header and cells files are written into folder.
     codes: the codes in run order; stops: each one's stop time (s). With repeat, the first code is run again last
     (its file wldly_cC_again.txt). bias_ua: {"dq": uA, "dqs": uA}, the bench's bias of each line (BIAS_UA each by
     default). shared_bias: both lines' IBIAS pins on one node, fed 2 x BIAS_UA by one bench source (their bias
-    diodes in parallel, the NMOS sources of both on one gate line: a byte-level option, not the byte's circuit)."""
+    diodes in parallel, the NMOS sources of both on one gate line: a byte-level option, not the byte's circuit).
+    select: "wl_sel" (circuits/wl_sel.sp) or "kit" (the kit's sg13g2_mux4_1, which stood in for it before)."""
     bias_ua = {line: BIAS_UA for line in LINES} | (bias_ua or {})
     if shared_bias and bias_ua != {line: BIAS_UA for line in LINES}:
         raise ValueError("a shared bias has one source: no bias step")
@@ -132,7 +140,7 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
     line = EXTRACTED if drawn else ROOT / "circuits" / "dqs_dly.sp"
     if not line.is_file():
         raise WlDlyError(f"no {line}" + (": run make layout, then signoff extract signoff/dqs_dly.toml dqs_dly" if drawn else ""))
-    cells.write_text(f".include {line}\n" + "".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in ("clkdiv2", "ser4"))
+    cells.write_text(f".include {line}\n" + "".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in ("clkdiv2", "ser4", "wl_sel"))
                      + f".include {spice.STDCELL}\n")
     lines = [f"* ospod the two write delay lines at one code, corner {corner}, dqs_dly "
              + ("extracted (the drawn line)" if drawn else "schematic"),
@@ -149,7 +157,7 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
         ibias = "ibias_wl" if shared_bias else f"ibias_{name}"
         pins = {"IN": f"wck_{name}", "OUT": f"wckd_{name}", "OUTB": f"wckdb_{name}", "IBIAS": ibias,
                 "VDD": "vdd_wl", "VSS": "0"} | {f"DLY{i}": f"wl_dly{i}" for i in range(width)}
-        lines += [f"Xsel_{name} wck_{name} {phases} zero zero vdd_wl 0 sg13g2_mux4_1",
+        lines += [wlsel.select_line(select, f"sel_{name}", phases.split(), f"wck_{name}", "zero", "zero", "vdd_wl"),
                   f"Cw_wck_{name} wck_{name} 0 5f",                       # estimated: the select to the line
                   *([] if shared_bias else [f"Ibias_{name} vdd_wl ibias_{name} {bias_ua[name]:g}u"]),   # bench: the line's bias
                   lane.instance(f"dly_{name}", "dqs_dly", pins),
@@ -165,13 +173,13 @@ def deck(folder, codes, stops, drawn=False, repeat=True, bias_ua=None, shared_bi
     if shared_bias:
         lines.append(f"Ibias_wl vdd_wl ibias_wl {2 * BIAS_UA:g}u")             # bench: one bias for both lines
     lines += [".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 noopiter", ".options klu",
-              ".save " + " ".join(PROBES), ".control", "set wr_singlescale", "set wr_vecnames"]
+              ".save " + " ".join(PROBES + SELECT_PROBES), ".control", "set wr_singlescale", "set wr_vecnames"]
     runs = list(zip(codes, stops, [""] * len(codes)))
     if repeat:
         runs.append((codes[0], stops[0], "_again"))
     for code, stop, tag in runs:
         lines += [f"alterparam code={code}", "reset", f"tran 5p {stop:.6e} 0 10p",
-                  f"wrdata {folder / f'wldly_c{code}{tag}.txt'} {' '.join(PROBES)}"]
+                  f"wrdata {folder / f'wldly_c{code}{tag}.txt'} {' '.join(PROBES + SELECT_PROBES)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -213,7 +221,11 @@ def line_delays(t, v_in, v_out, vdd, settle=SETTLE_S, window=TCK):
 
 def judge(wave, vdd, settle=SETTLE_S):
     """Both lines' delays and their difference (DQ less strobe) in one code's waveform, in ps:
-    {"dq_rise_ps", "dq_fall_ps", "dqs_rise_ps", "dqs_fall_ps", "diff_rise_ps", "diff_fall_ps", "spread_ps"}."""
+    {"dq_rise_ps", "dq_fall_ps", "dqs_rise_ps", "dqs_fall_ps", "diff_rise_ps", "diff_fall_ps", "spread_ps"}. With
+    SELECT_PROBES in the waveform also each select's delay from its selected phase to its line's IN
+    ("dq_sel_rise_ps", ...; select_delay) and the difference of the whole paths from the phases, the strobe's phase
+    a quarter later ("diff_rise_sel_ps", "diff_fall_sel_ps": the line's difference plus the DQ select's delay less
+    the strobe select's)."""
     missing = [name for name in ["time"] + PROBES if name not in wave]
     if missing:
         raise WlDlyError(f"the waveform lacks {', '.join(missing)}")
@@ -226,7 +238,26 @@ def judge(wave, vdd, settle=SETTLE_S):
     for edge in ("rise", "fall"):
         out[f"diff_{edge}_ps"] = out[f"dq_{edge}_ps"] - out[f"dqs_{edge}_ps"]
     out["spread_ps"] = spread
+    if all(name in wave for name in SELECT_PROBES):
+        for line in LINES:
+            for edge in ("rise", "fall"):
+                out[f"{line}_sel_{edge}_ps"] = select_delay(wave["time"], wave[f"v({SELECTED[line]})"],
+                                                            wave[f"v(wck_{line})"], vdd, edge, settle) * 1e12
+        for edge in ("rise", "fall"):
+            out[f"diff_{edge}_sel_ps"] = out[f"diff_{edge}_ps"] + out[f"dq_sel_{edge}_ps"] - out[f"dqs_sel_{edge}_ps"]
     return out
+
+
+def select_delay(t, v_phase, v_in, vdd, edge, settle=SETTLE_S, window=TCK):
+    """A select's delay (s) on one edge: the mean over the phase's edges in [settle, settle + window) of the first
+    edge of the same direction of its line's IN after it, less it (a select is faster than a clock). Raises
+    WlDlyError for no phase edge in the window or one with no IN edge within a clock."""
+    a = measure.crossings(t, v_phase, vdd / 2, edge)
+    b = measure.crossings(t, v_in, vdd / 2, edge)
+    a = a[(a >= settle) & (a < settle + window)]
+    if a.size == 0:
+        raise WlDlyError(f"no {edge} edge of the selected phase in {settle * 1e9:.2f} .. {(settle + window) * 1e9:.2f} ns")
+    return float(wlsel.edge_lags(a, b, window, WlDlyError).mean())
 
 
 def stats(values):
@@ -259,7 +290,8 @@ def summary(rows, samples, codes, eye_ui, ui_ps=UI * 1e12):
         lost = [s for s in samples if (s, code) not in seen]
         if lost:
             raise WlDlyError(f"code {code}: samples {lost} not measured")
-        for edge in ("rise", "fall"):
+        measured = [e for e in ("rise_sel", "fall_sel") if all(f"diff_{e}_ps" in seen[(s, code)] for s in samples)]
+        for edge in ("rise", "fall", *measured):
             st = stats([seen[(s, code)][f"diff_{edge}_ps"] for s in samples])
             bound = max(abs(st["lo"]), abs(st["hi"]))
             eye = eye_ui * ui_ps
@@ -272,17 +304,18 @@ def summary(rows, samples, codes, eye_ui, ui_ps=UI * 1e12):
 def read_code(folder, code, vdd, tag=""):
     """judge's figures of the waveform file wldly_cCODE{tag}.txt in folder (measure.read_wrdata: a missing or garbled
     file raises MeasureError)."""
-    return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES), vdd)
+    return judge(measure.read_wrdata(pathlib.Path(folder) / f"wldly_c{code}{tag}.txt", ["time"] + PROBES + SELECT_PROBES), vdd)
 
 
-def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False):
+def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared_bias=False, select="wl_sel"):
     """One sample's run (in out/sampleN, or out/NAME): its figures at each code, [{"sample", "code", judge's
     figures}], and its CPU seconds. bias_ua, shared_bias: deck's."""
     _, vdd, _ = lane.corner_table()
     folder = pathlib.Path(out) / (name or f"sample{sample}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header(spice.corner_name()) if sample == 0 else char.sample_header(sample))
-    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua, shared_bias=shared_bias))
+    _, usage = lane.simulate(folder, "wldly", deck(folder, codes, stops, drawn, bias_ua=bias_ua, shared_bias=shared_bias,
+                                                   select=select))
     rows = [{"sample": sample, "code": code, **read_code(folder, code, vdd)} for code in codes]
     again = read_code(folder, codes[0], vdd, "_again")
     first = rows[0]
@@ -296,7 +329,7 @@ def run_sample(out, sample, codes, stops, drawn, bias_ua=None, name=None, shared
     return rows, usage.get("cpu_s")
 
 
-def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False):
+def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False, select="wl_sel"):
     """Sample 0 (no mismatch) and every sample of `samples`, `jobs` runs at a time (at most two); writes
     out/results.md and out/results.json. Returns (rows, summary rows, CPU seconds)."""
     if jobs not in (1, 2):
@@ -307,12 +340,12 @@ def run(out, corner, samples, codes=None, drawn=False, jobs=2, shared_bias=False
     model, codes = planned(corner, codes)
     stops = [stop_s(model, c) for c in codes]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias),
+        done = list(pool.map(lambda s: run_sample(out, s, codes, stops, drawn, shared_bias=shared_bias, select=select),
                                [0, *samples]))
     rows = [row for sample_rows, _ in done for row in sample_rows]
     cpu = sum(c or 0.0 for _, c in done)
     table = summary(rows, samples, codes, WRITE_EYE_UI.get(corner))
-    info = {"corner": corner, "drawn": drawn, "shared_bias": shared_bias, "samples": list(samples), "codes": codes,
+    info = {"corner": corner, "drawn": drawn, "shared_bias": shared_bias, "select": select, "samples": list(samples), "codes": codes,
             "trained": {str(k): v for k, v in trained_codes(model).items()}, "cpu_s": cpu}
     (out / "results.json").write_text(json.dumps({**info, "rows": rows, "summary": table}, indent=1))
     (out / "results.md").write_text(report(info, rows, table))
@@ -344,12 +377,12 @@ def report(info, rows, table):
     bias = ("both lines' IBIAS on one node, one bench source of 100 uA (a byte-level option)" if info.get("shared_bias")
             else "each line's IBIAS from a 50 uA bench source of its own")
     text = (f"# The two write delay lines at one code under mismatch, corner {corner}\n\n"
-            f"ospod.wldly; dqs_dly: {what}; {bias}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
+            f"ospod.wldly; dqs_dly: {what}; the selects: {NAMES.get(info.get('select', 'wl_sel'))}; {bias}; samples {info['samples'][0]}..{info['samples'][-1]} (sign-off's mismatch "
             f"sample headers, every kit mismatch section) and 0 (no mismatch); codes {', '.join(map(str, info['codes']))}; "
             f"write leveling's codes on the corner's model at the logic bench's skews (ospod.rtl.wl_reference): {trained}; "
             f"{info['cpu_s']:.0f} CPU-s in all.\n\n"
             "Difference = the DQ clock's line less the strobe's line (ps; positive: the DQ later, the strobe early in its "
-            "eye). Bound = the larger of |mean - 3 sigma|, |mean + 3 sigma|; the write eye is the lane's width at the "
+            "eye); edges rise_sel / fall_sel: the same with each select's delay from its phase (CK0, CK90) added. Bound = the larger of |mean - 3 sigma|, |mean + 3 sigma|; the write eye is the lane's width at the "
             f"DRAM pin, {WRITE_EYE_UI.get(corner)} UI (the datasheet's section Eyes, run CI 750fa48).\n\n"
             "| code | edge | no mismatch (ps) | mean (ps) | sigma (ps) | worst (ps) | mean - 3 sigma (ps) | mean + 3 sigma (ps) "
             "| bound / eye width | bound / half the eye |\n|---|---|---|---|---|---|---|---|---|---|\n")
@@ -380,6 +413,8 @@ def main(argv=None):
                         help=f"only the run without mismatch with the DQ line's bias {100 * BIAS_STEP:g} %% over the strobe's")
     parser.add_argument("--shared-bias", action="store_true",
                         help="both lines' IBIAS on one node from one 100 uA bench source (a byte-level option)")
+    parser.add_argument("--select", default="wl_sel", choices=["wl_sel", "kit"],
+                        help="the quarter-phase selects: wl_sel (default) or the kit sg13g2_mux4_1 that stood in for them")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     if args.corner:
@@ -390,7 +425,8 @@ def main(argv=None):
     if args.bias:
         print(bias_run(out, corner, codes, args.drawn)[1])
         return 0
-    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs, args.shared_bias)
+    rows, table, cpu = run(out, corner, samples_arg(args.samples), codes, args.drawn, args.jobs, args.shared_bias,
+                           args.select)
     print((out / "results.md").read_text())
     for r in table:
         print(f"wldly_c{r['code']}_{r['edge']}_diff_bound_ps = {r['bound_ps']:.2f}")

@@ -8,9 +8,9 @@ as the logic's registers would hold them), two at a time. Each deck is the strob
 write-leveling clock path in front of it:
 - the bench's four 600 MHz quarter phases CK0 .. CK270 (ospod.lane.clock: sines squared by kit inverters, the SoC's
   last clock buffers);
-- the quarter-phase select, a kit 4:1 multiplexer (sg13g2_mux4_1) whose inputs are the phases a quarter after the
-  DQ's (CK90, CK180, CK270, CK0 for PH 0..3: the strobe's ser4 one quarter after the DQ's), its select from tie
-  cells. The kit cell stands for the select here; the byte's select circuit itself is not built;
+- the quarter-phase select, wl_sel (circuits/wl_sel.sp, the project's 4:1 clock select; the kit's sg13g2_mux4_1
+  stood in for it until it was built, deck's select="kit"), whose inputs are the phases a quarter after the DQ's
+  (CK90, CK180, CK270, CK0 for PH 0..3: the strobe's ser4 one quarter after the DQ's), its select from tie cells;
 - the fine delay, dqs_dly at the code FINE (a second instance of the read strobe's delay line: design note "Write
   leveling"), its bias from the bench's 50 uA, OUT and OUTB the ser4's 600 MHz clock pair;
 - clkdiv2 on OUT / OUTB for the ser4's 300 MHz stage, ser4 fed 1010 by kit tie cells, the pod_driver pair (DQS_T,
@@ -43,11 +43,11 @@ import sys
 
 import numpy as np
 
-from . import lane, measure, rtl, spice
+from . import lane, measure, rtl, spice, wlsel
 from .model import Model
 
 ROOT = spice.ROOT
-LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_dly"]
+LEAVES = ["clkdiv2", "ser4", "pod_predrv", "pod_legs", "pod_leg_pd", "pod_leg_pu", "pad_esd", "dqs_dly", "wl_sel"]
 TCK = lane.TCK
 T0 = lane.T0
 STOP_S = 40e-9                 # 24 clocks: the delay line's bias, the divider and the driver settle in the first 20 ns
@@ -62,10 +62,11 @@ class WrlvlError(RuntimeError):
     """A run that cannot be measured: a missing waveform, too few edges, a failed simulation."""
 
 
-def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S):
+def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S, select="wl_sel"):
     """The deck text of one setting (module docstring). switch: a list of (time s, PH) after the start at PH, the
     select's two lines then driven by bench PWL sources through kit buffers (the register's outputs), 50 ps edges,
-    instead of tie cells."""
+    instead of tie cells. select: "wl_sel" (circuits/wl_sel.sp) or "kit" (the kit's sg13g2_mux4_1, which stood in
+    for it before wl_sel was built)."""
     corner, vdd, vddq = lane.corner_table()
     width = spice_width()
     if not 0 <= ph <= 3 or not 0 <= fine < 2 ** width or any(not 0 <= p <= 3 for _, p in switch or []):
@@ -92,7 +93,7 @@ def deck(folder, ph, fine, codes, skew_ps=SKEW_PS, switch=None, stop=STOP_S):
                       f"Xbsel{bit} sel{bit} sel{bit}_src vdd_dqs 0 sg13g2_buf_1", f"Cw_sel{bit} sel{bit} 0 3f"]
     lines += ["Xhi_wl one vdd_dqs 0 sg13g2_tiehi", "Xlo_wl zero vdd_dqs 0 sg13g2_tielo", "Cw_one one 0 2f", "Cw_zero zero 0 2f",
               # the select: PH 0..3 takes CK90, CK180, CK270, CK0 (the strobe a quarter after the DQ's CK0 .. CK270)
-              f"Xsel wck ck90 ck180 ck270 ck0 {sel['S0']} {sel['S1']} vdd_dqs 0 sg13g2_mux4_1",
+              wlsel.select_line(select, "sel", ["ck90", "ck180", "ck270", "ck0"], "wck", sel["S0"], sel["S1"], "vdd_dqs"),
               "Cw_wck wck 0 5f"]                                  # estimated: the select to the delay line
     dly = {"IN": "wck", "OUT": "wckd", "OUTB": "wckdb", "IBIAS": "ibias_wl", "VDD": "vdd_dqs", "VSS": "0"}
     dly |= {f"DLY{i}": tie for i, tie in enumerate(lane.ties(fine, width, "vdd_dqs"))}
@@ -223,7 +224,7 @@ def switch_offsets(windows, dividers, ph0, period=TCK):
     return rows
 
 
-def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S):
+def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S, select="wl_sel"):
     """One run whose select changes during it (the strobe's driver kept on: the worst case for the pins; the byte
     changes the select with its driver off, but the divider and ser4 are clocked either way): the arrival's place in
     each window against the first one's, and each change's move against a quarter phase's steps. Returns rows
@@ -235,7 +236,7 @@ def switch_run(out, corner, ph0=0, switch=SWITCH, stop=SWITCH_STOP_S):
     _, vdd, _ = lane.corner_table()
     folder = out / "switch"
     folder.mkdir(parents=True, exist_ok=True)
-    path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph0, 0, codes, switch=switch, stop=stop))
+    path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph0, 0, codes, switch=switch, stop=stop, select=select))
     wave = measure.read_wrdata(path, ["time"] + PROBES)
     diff = wave["v(dqs_t_dram)"] - wave["v(dqs_c_dram)"]
     arrive = measure.crossings(wave["time"], diff, 0.0, "rise")
@@ -263,7 +264,7 @@ def model_of(corner):
     return Model.load(path)
 
 
-def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2):
+def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2, select="wl_sel"):
     """Every setting's run (`jobs` at a time, at most two) and its figures; writes out/results.md. Returns the rows."""
     if jobs not in (1, 2):
         raise ValueError(f"jobs must be 1 or 2 (two simulations at a time at most), got {jobs}")
@@ -277,7 +278,7 @@ def run(out, corner, settings=SETTINGS, skew_ps=SKEW_PS, jobs=2):
         ph, fine = setting
         folder = out / f"ph{ph}_fine{fine}"
         folder.mkdir(parents=True, exist_ok=True)
-        path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph, fine, codes, skew_ps))
+        path, usage = lane.simulate(folder, "wrlvl", deck(folder, ph, fine, codes, skew_ps, select=select))
         wave = measure.read_wrdata(path, ["time"] + PROBES)
         got = judge(wave, vdd)
         # the selected input phase's edge to the select's output (the select's own delay)
@@ -320,6 +321,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--out", default=None)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (1 or 2)")
+    parser.add_argument("--select", default="wl_sel", choices=["wl_sel", "kit"],
+                        help="the quarter-phase select: wl_sel (default) or the kit sg13g2_mux4_1 that stood in for it")
     parser.add_argument("--switch", action="store_true",
                         help="only the run whose select changes during it (ospod.wrlvl.switch_run)")
     args = parser.parse_args(argv)
@@ -328,12 +331,12 @@ def main(argv=None):
     corner = spice.corner_name()
     out = pathlib.Path(args.out or ROOT / "build" / "wrlvl" / corner)
     if args.switch:
-        rows, text = switch_run(out, corner)
+        rows, text = switch_run(out, corner, select=args.select)
         print(text)
         for r in rows:
             print(f"wrlvl_switch_ph{r['ph']}_off_ps = {r['off_ps']:.1f}")
         return 0
-    rows = run(out, corner, jobs=args.jobs)
+    rows = run(out, corner, jobs=args.jobs, select=args.select)
     print(table(rows, corner, SKEW_PS))
     for r in rows:
         print(f"wrlvl_ph{r['ph']}_fine{r['fine']}_arrival_ps = {r['arrival_ps']:.1f}")
