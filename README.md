@@ -342,9 +342,17 @@ that passed an untimed design").
   tables. The two write delay lines at one code under mismatch (`make wl-dly-mismatch`, the drawn line's
   extraction, 16 fixed-seed samples, by hand at tt and slow on 2026-12-21; design note "Write leveling: the two
   write delay lines under mismatch"): the DQ-to-DQS centring error's mean -/+ 3 sigma is 72-89 ps at tt and 69-79
-  ps at slow at the codes leveling uses, 10-13 % of the write eye's width; nothing in the byte trains it out and the
-  lane's write eye does not hold it (pending, wl-dly-mismatch). Not built: the quarter-phase select's circuit (a
-  kit multiplexer stands in for it on those runs) and the write delay lines' clock buffers.
+  ps at slow at the codes leveling uses, 10-13 % of the write eye's width. Write centring (ospod_wrtrain's third
+  phase: the DQ line's own code `wl_dq_dly`, its offset from the strobe line's swept over -40..+39 codes against the
+  DRAM's write eye; registers WC, WC_STATUS, WC_WIN, WC_CODES; same design note, section "Repaired") trains it out on
+  the logic bench: a mismatch of +/-90 ps centred to within 6.0 ps at tt, slow and fast (cases `wrcentre`,
+  `wc_narrow`); not shown on transistors, since the lane's write deck holds neither delay line (pending,
+  wl-dly-mismatch). The quarter-phase select is the project's circuits/wl_sel.sp (four matched branches; `make
+  wl-sel`; design note "Write leveling: the quarter-phase select", schematic, not drawn): path spread 0.07-0.14 ps
+  and duty distortion -0.05 to +3.5 ps against the kit multiplexer's 1.6-2.8 and 15-44 ps that stood in before, but
+  5.4-12.8 ps of spread (|mean| + 3 sigma) under mismatch against an aim of a few ps (pending, wl-select); `make
+  wrlvl`, `wrlvl-switch` and `wl-dly-mismatch` hold it (tt: 79 ps worst centring bound before centring, 87 with the
+  kit's). Not built: the write delay lines' clock buffers.
 - The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
   des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
   opening (READ_LAT 4), safe for a delay of 3.3 to 15.4 ns from dqs_gate's clk300 edge to a divider's first edge
@@ -467,11 +475,13 @@ datasheet RUN="run CI b806612"` on that run's `build/signoff`) carries every row
 | `make half-speed CORNER=tt [FROM=build/signoff/ospod/spec/lane/tt]` | the lane at 600 Mb/s per pin, every clock halved, retrained on the model built at that rate; with FROM on a sign-off run's lane netlist (the drawn blocks' extractions) and header (about 90 minutes wall and 92 CPU-minutes a corner on the extractions, three side by side; design note "Half-speed mode") |
 | `make lane-gate CORNER=tt` | the lane's read deck with BL8 read bursts (preamble, postamble, the DRAM's drivers off between them) and the strobe gate from the gate retimer and the logic's flip-flops at the trained position, judged burst by burst (5 to 7 CPU minutes a corner, schematics; design note "Gate retimer and sampler on transistors") |
 | `make wl-dly-mismatch CORNER=tt` | the two write delay lines (the DQ clock's and the strobe's) at the codes write leveling uses, 16 fixed-seed mismatch samples, the drawn line's extraction: the DQ-to-DQS centring error (about an hour of CPU a corner; design note "Write leveling: the two write delay lines under mismatch") |
+| `make wl-sel CORNER=tt` | write leveling's quarter-phase select (circuits/wl_sel.sp) beside the kit multiplexer: each phase's delay, the four paths' spread, duty distortion, coupling, over 16 fixed-seed mismatch samples; results in build/wl-sel/CORNER/results.md |
+| `make extract` | the project's extractions of the drawn delay line and pre-driver (`build/pex/dqs_dly.spice`, `build/pex/pod_predrv.spice`): sign-off's extraction (Magic) with each transistor's parallel fingers one instance with m (layout/merge_fingers.py; design note "CI cost: one instance for a transistor's parallel fingers"), which the configurations read |
 | `make logic-half CORNER=slow` | the logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed` built at that corner (about 40 s); recorded under "Beyond the specification" |
 
-`.ci/run` installs what it uses, copies `../shared/lock` into the project, runs `make test`, builds the leg
-array's and the ZQ replica's GDS (`make layout`) and the logic's routed layout (`make flow`, a thread a core) and
-runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs what it uses, copies `../shared/lock` into the project, builds the drawn blocks' GDS (`make
+layout`) and the project's extractions (`make extract`), then runs side by side `make test`, the logic's routed
+layout (`make flow`, on half the cores' threads) and `signoff run` on each configuration in `signoff/`.
 
 ## Blocks and ports
 
