@@ -247,9 +247,14 @@ The modes, each with the run that shows it (the sign-off run above unless named)
   fine step of the DRAM's CK edge, a stuck or noisy feedback flagged; the strobe's path on transistors (`make wrlvl`,
   schematics, by hand at tt, slow and fast on 2026-12-21, a kit multiplexer standing in for the select): the quarter
   phases within 0.8 ps of a step at tt and fast and up to 8.2 ps short at slow, the fine codes within 3.6 ps of the
-  models' tables; the two write delay lines at one code under mismatch (`make wl-dly-mismatch`, the drawn line's
-  extraction, 16 samples, tt and slow): a DQ-to-DQS centring error of 72-89 / 69-79 ps (mean -/+ 3 sigma), not
-  trained out (signoff/pending wl-dly-mismatch). Write training then takes the whole clocks of the fly-by skew.
+  models' tables; rerun at tt with the project's select (circuits/wl_sel.sp, schematic, `make wl-sel`): quarter steps
+  417.9 / 833.8 / 1251.2 ps, its four paths within 0.14 ps of each other at every corner, 5.4-12.8 ps under mismatch
+  (|mean| + 3 sigma, 16 samples; signoff/pending wl-select). The two write delay lines at one code under mismatch
+  (`make wl-dly-mismatch`, the drawn line's extraction, 16 samples, tt and slow): a DQ-to-DQS centring error of
+  72-89 / 69-79 ps (mean -/+ 3 sigma); write centring (the DQ line's code the strobe line's plus a trained offset,
+  -40..+39 codes; registers WC, WC_STATUS, WC_WIN, WC_CODES) centres a mismatch of +/-90 ps to within 6.0 ps at each
+  corner on the logic bench (cases `wrcentre`, `wc_narrow`, by hand on 2026-12-21), not shown on transistors
+  (signoff/pending wl-dly-mismatch). Write training then takes the whole clocks of the fly-by skew.
 - **The strobe gate found by training** (the logic, ospod_gate; every full case of the bench in the sign-off run
   above; design note "Gate training: the strobe gate placed in the preamble"): the gate opened in the read preamble's
   second half and closed in the postamble window against the DRAM's strobe at each corner's round trip, the read
@@ -264,7 +269,7 @@ The modes, each with the run that shows it (the sign-off run above unless named)
 ## Not built yet
 The layout of dqs_rx, vref_dac, ser4, clkdiv2, des2 and the gate retimer (schematics with estimated wire loads);
 the read data path's delay matched to the strobe's insertion (a BL8 burst's first bits are lost on the burst deck,
-signoff/pending read-burst-bits); the circuit of write leveling's quarter-phase select (a kit multiplexer stands
-in for it on the by-hand transistor runs) and codes of their own for the two write delay lines; a break-before-make
+signoff/pending read-burst-bits); the layout of write leveling's quarter-phase select and the write delay lines in
+the lane's write deck; a break-before-make
 pre-driver; dqs_rx's gate still starts a pulse late for a GATE edge within a few ps of its latch's closing
 (signoff/pending dqs-gate-aperture). Every open item: signoff/pending.
