@@ -325,3 +325,32 @@ nothing else on the machine): every configuration SIGNOFF PASS, **79.3 minutes a
 945 tests (28.3 minutes of wall time beside the rest); the project's ngspice runs 468 CPU-minutes in 249 decks; the
 lane benches' write decks 1,459 / 1,468 / 1,836 CPU-s and read decks 1,012 / 1,047 / 1,000 at tt / slow / fast. No
 lever was tried in this run; the aims stay missed (pending, ci-budget).
+
+## One instance for a transistor's parallel fingers (2026-12-21/22, ninth attempt, measured)
+
+**What changed.** The drawn delay line and pre-driver are simulated from the project's own extraction: Magic's netlist
+with the fingers that share the four nets, W and L made one instance with m (design note "CI cost: one instance for a
+transistor's parallel fingers"; `make extract`): 494 MOSFETs into 237 and 587 into 312, every capacitor kept; the
+delays and the lane's waveforms the same to the printed digit (that note's table). Nothing else in the benches moved.
+
+**Measured.** Run CI 5f7250b (2026-12-21 23:55 to 2026-12-22 00:49 UTC, a clean clone, this 8-core machine, nothing
+else running; the commit also holds the write centring and the quarter-phase select, which add logic-bench cases and
+3.9 % of the logic's area): every configuration SIGNOFF PASS, 969 tests, **53.2 minutes and 302 CPU-minutes** (user
+and system time of .ci/run and all it started; 79.3 and 586 in run CI b806612), peak 1.5 GB. The project's ngspice
+runs 205 CPU-minutes in 249 decks (468): a delay-line run 2.9-3.0 CPU-minutes (10.3-11.7), a lane bench 34 / 34 / 38
+at tt / slow / fast (65 / 65 / 72), a model bench 11.3-11.9 (23). Each run's CPU fell by more than its devices: a
+lane write deck holds the merged pre-drivers (22 % less CPU by hand on a quiet machine), yet the bench fell by half;
+the same decks with fewer neighbours thrashing the cores' caches (the 64-code decks held 550-610 MB each before,
+311-348 now) run nearer their quiet figures. Now the flow is the longest job (about 47 minutes: its route 1,764 s of
+wall time for 1,630 CPU-s on four threads, a thread's worth under a load of 17), then ospod's spec stage (48 minutes)
+and its faults (4.5).
+
+Held to two cores (run CI T2 55298dd, `taskset -c 0,1`, 21:41-23:55 UTC, by the merge commit and its note, the other
+six cores busy with two helpers' work, pinned off cores 0-1): every drawn block SIGNOFF PASS; stopped after 134.5
+minutes in ospod's spec stage (the bench cpin and the logic bench still running, the faults not started), when the
+project's ngspice runs had taken 206 CPU-minutes in 246 of the 249 decks; the tests took 26.8 minutes and the flow's
+route 4,069 s of wall time on one thread. A whole two-core run would take about 150 minutes (an estimate from what
+was left), over CI's 120. The aims stay missed (pending, ci-budget); what is left by size: the lane's decks (a write
+deck 12-13 CPU-minutes a corner, a read deck about 10), the model stage simulated by both the benches model and lane
+(about 11 CPU-minutes a corner each), the flow's route (27 CPU-minutes), the delay line's own configuration (11 runs,
+33 CPU-minutes).
