@@ -23,9 +23,11 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**Run CI b806612** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
-pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 79.3 minutes and 586 CPU-minutes, over
-CI's aims (45 minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+**Run CI 5f7250b** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 53.2 minutes and 302 CPU-minutes on eight cores
+(79.3 and 586 before the delay line and pre-driver were simulated with one instance a transistor), and held to two
+cores about 150 minutes (a run stopped at 134.5 minutes, its last benches and faults left): over CI's aims (45
+minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
 the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
@@ -98,13 +100,18 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-**Run CI b806612** (2026-12-21, 18:33-19:53 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
-empty HOME, this 8-core machine, nothing else running): 945 tests passed; `signoff run signoff/ospod.toml`: lock
-passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica, pad_esd,
-slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **79.3 minutes** and 586
-CPU-minutes (user and system time of .ci/run and all it started; peak 1.6 GB). Against run CI 750fa48 (81.2
-minutes) it adds the drawn pad to the pre-driver's own bench and the ZQ replica's double guard rings; the lane's
-and the logic's figures are those of run CI 750fa48 to every digit shown. The drawn blocks' own rows, extracted, tt / slow / fast:
+**Run CI 5f7250b** (2026-12-21 23:55 to 2026-12-22 00:49 UTC, `.ci/run` on a clean clone with `../shared` beside it
+and an empty HOME, this 8-core machine, nothing else running): 969 tests passed; `signoff run signoff/ospod.toml`:
+lock passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica,
+pad_esd, slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **53.2 minutes** and 302
+CPU-minutes (user and system time of .ci/run and all it started; peak 1.5 GB). Against run CI b806612 (79.3 minutes,
+586 CPU-minutes) it simulates the drawn delay line and pre-driver from the project's extraction with each
+transistor's parallel fingers one instance (`make extract`; design note "CI cost: one instance for a transistor's
+parallel fingers"), and adds write centring and the project's quarter-phase select (the logic bench's new cases,
+3.9 % more logic area); the lane's figures are those of run CI b806612 within a unit of the last digit shown. Held to
+two cores (`taskset -c 0,1`, run CI T2 55298dd, the same extraction, the other six cores busy with other work): every
+drawn block SIGNOFF PASS, stopped after 134.5 minutes with ospod's last benches and faults left, about 150 minutes in
+all by what was left (pending, ci-budget). The drawn blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |
 |---|---|---|---|---|
@@ -120,7 +127,7 @@ and the logic's figures are those of run CI 750fa48 to every digit shown. The dr
 | zq_replica | zqrep mismatch (16 samples at tt, mean -/+ 3 sigma) | pull-down 240.1-246.8, pull-up 238.8-241.4 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_off_current | 0.0038 / 0.0067 / 0.0090 uA | <= 5 uA | met |
 | dqs_dly | dly_step / dly_range / dly_monotonic | 17.19 / 19.48 / 16.99 ps, 937.6 / 1033.7 / 907.8 ps, 0 / 0 / 0 | <= 26 ps, >= 625 ps, 0 | met |
-| dqs_dly | dly_step_mismatch / dly_monotonic_mismatch (8 samples at slow) | 19.6-25.6 ps (worst 0.44 ps under the row), 0 in each | <= 26 ps, 0 | met |
+| dqs_dly | dly_step_mismatch / dly_monotonic_mismatch (8 samples at slow) | 19.4-23.0 ps (one instance a transistor: new draws; 19.6-25.6 ps with one device a finger in run CI b806612), 0 in each | <= 26 ps, 0 | met |
 
 Runs before it, on the way: run CI 7743ff0 (the logic's rework, before the pre-driver's repair) was stopped after 23
 minutes to take the repair in. Run CI fa02c03 (the CI run on record of that commit) ended SIGNOFF FAIL on ospod with twelve rows at tt
@@ -172,9 +179,9 @@ jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .no
 | model_eye_width_agreement | <= 20 % | 3.2 / 1.2 / 3.2 % (model 0.901 / 0.884 / 0.914 UI against 0.931 / 0.895 / 0.944) | model against lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -20.05 / +20.84 mV at tt | bench `slicer`, the extracted slicer, 16 fixed-seed mismatch samples | met after extraction |
 | logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (67 / 54 / 57 cases) | met |
-| logic_bench_checks | >= 1 | 702 / 508 / 627 (listed misses 2 / 4 / 0) | logic bench | met |
-| flow_setup_slack | >= 0 ns | +0.104 ns (slow library; fast +0.823) | the routed logic with the read FIFO, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
-| flow_hold_slack | >= 0 ns | +0.038 ns (fast; slow +0.189) | bench `flow` | met |
+| logic_bench_checks | >= 1 | 758 / 539 / 662 (listed misses 2 / 4 / 0) | logic bench | met |
+| flow_setup_slack | >= 0 ns | +0.121 ns (slow library; fast +0.829) | the routed logic with the read FIFO, timed at the kit's slow and fast Liberty one at a time, 5 % derate (bench `flow`) | met |
+| flow_hold_slack | >= 0 ns | +0.045 ns (fast; slow +0.199) | bench `flow` | met |
 | flow_violations | 0 | 0 (and 0 max-slew, 0 max-capacitance violations) | bench `flow` | met |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.845 / 0.856 / 0.838 pF (driver hi-Z, pad and ESD) | bench `cpin`, the extracted pad, pre-driver and array | met after extraction |
 | timing_margin_1e12 (stretch) | >= 0.25 UI | 0.762 / 0.745 / 0.778 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
@@ -194,10 +201,10 @@ drawn delay line's code 0 is 226 to 440 ps longer than its schematic's (its wiri
 from 26 / 38 / 49 (run CI 19d7d01, the schematic line).
 
 **The pre-driver, drawn** (design note "pod_predrv: one stack a leg, no break-before-make, the drawing, and what its
-extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 544
-extracted, one a finger); two strips about the leg array whose outputs end on the array's gate pins, with a double
+extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 587
+extracted by Magic, one a finger, 312 again in the project's extraction); two strips about the leg array whose outputs end on the array's gate pins, with a double
 guard ring toward the array. signoff/pod_predrv.toml (the extracted pre-driver driving the extracted array, seven
-legs through the drawn pad's extraction into 25 ohm to VDDQ/2): SIGNOFF PASS in run CI b806612, worst slew 2.86
+legs through the drawn pad's extraction into 25 ohm to VDDQ/2): SIGNOFF PASS in run CI 5f7250b, worst slew 2.86
 V/ns (falling, slow), dcd 15.2 ps (tt), shoot-through 1.85 % (fast); without the pad (run CI 750fa48) 2.95 V/ns,
 15.6 ps and 1.79 %. The shoot-through read 2.317 % at fast on the repaired leg array (1.76 % on
 the array before its repairs) until the pull-down branch's last inverter was made stronger, so that the pull-down
@@ -264,15 +271,15 @@ runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logi
 through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
 code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI 750fa48: `make flow` in the build step on four threads, then the bench `flow`; design
-note "The logic's OpenROAD flow"): ospod_byte with the read FIFO, the gate training and write training through the
-kit's stock ORFS flow (platform ihp-sg13g2), repaired at the kit's slow (1.08 V, 125 degC) and fast (1.32 V, -40
-degC) libraries, which bound the specification's corners. Four clocks (clk75, clk300 and the read dividers' rck_r,
-rck_f); 19,397 cells and 340,293 um^2 after route; the flow took 55.7 minutes and 46 CPU-minutes beside the whole
-sign-off and the tests (synthesis 134 s, floorplan 82 s, place 510 s, clock tree 239 s, route 2,100 s, final report
-276 s); the judge, one corner at a time with the routed RC scaled by 1.11 and 0.89 and the 5 % derate: setup +0.104
-ns at slow, +0.823 ns at fast; hold +0.189 / +0.038 ns; 0 routing, 0 max-slew and 0 max-capacitance violations
-(worst slack over limit 0.401 and 0.480 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
+**The logic's layout** (run CI 5f7250b: `make flow` in the build step on four threads, then the bench `flow`; design
+note "The logic's OpenROAD flow"): ospod_byte with the read FIFO, the gate training, write training and write
+centring through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the kit's slow (1.08 V, 125 degC) and
+fast (1.32 V, -40 degC) libraries, which bound the specification's corners. Four clocks (clk75, clk300 and the read
+dividers' rck_r, rck_f); 20,260 cells and 353,549 um^2 after route (19,397 and 340,293 before write centring); the
+flow took 43.1 minutes and 32.5 CPU-minutes beside the whole sign-off and the tests (synthesis 118 s, floorplan 43 s,
+place 330 s, clock tree 157 s, route 1,764 s, final report 175 s); the judge, one corner at a time with the routed RC
+scaled by 1.11 and 0.89 and the 5 % derate: setup +0.121 ns at slow, +0.829 ns at fast; hold +0.199 / +0.045 ns; 0
+routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.331 and 0.573 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
 FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").
@@ -402,14 +409,18 @@ ca5e4c1 to 19d7d01 used (ospod.reuse, about 50 CPU-minutes a run) was removed on
 sign-off at once beside the flow (on half the cores' threads), the tests and the drawn blocks' sign-offs; the bench
 `flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in up to three Icarus
 runs side by side. Run CI 19d7d01 (two blocks drawn, the cache in use): 50.6 minutes and 270 CPU-minutes on eight
-cores. Run CI b806612 (six blocks drawn, no cache, every run finishing): **79.3 minutes and 586 CPU-minutes** (run
-CI 750fa48 before it 81.2 and 597); in run CI 750fa48 the
-project's ngspice runs 475 CPU-minutes, of which the drawn delay line's 64-code deck (about 2.7 times its
-schematic's) about 230 in twenty runs (the six model stages' included), the three lane benches 202 (each with its own
-model stage), the three model benches 71; contention about doubles a run's CPU against the same deck alone on the
-machine (354 CPU-s against 650-745 for the delay line's at tt). Held to two cores: run CI T2 2ed3236 took 140.0
-minutes (before the four blocks were drawn); none since. Both aims (45 minutes on eight cores, 110 on two, where CI
-stops at 120) are missed (pending, ci-budget; design note "Lane: CPU time a corner ...", last section).
+cores. Run CI b806612 (six blocks drawn, no cache, every run finishing): 79.3 minutes and 586 CPU-minutes; the
+project's ngspice runs 468 CPU-minutes, of which the drawn delay line's 64-code deck about 230 in twenty runs.
+Run CI 5f7250b (the delay line and the pre-driver simulated from the project's extraction, each transistor's
+parallel fingers one instance with m, `make extract`: 237 instances for 494 fingers, 312 for 587; design note "CI
+cost: one instance for a transistor's parallel fingers"): **53.2 minutes and 302 CPU-minutes** on eight cores; the
+project's ngspice runs 205 CPU-minutes (a delay-line run about 3 CPU-minutes against 11, a lane bench 34-38
+against 65-72, a model bench 11-12 against 23); the flow is then its longest job (about 47 minutes, its route a
+thread's worth of CPU under the load), beside ospod's spec stage (48 minutes) and faults (4.5). Held to two cores
+(`taskset -c 0,1`), run CI T2 55298dd (the same extraction) was stopped after 134.5 minutes with ospod's last
+benches and its faults left: about 150 minutes in all, over the 120 at which CI stops (run CI T2 2ed3236, before the
+four blocks were drawn, 140.0). Both aims (45 minutes on eight cores, 110 on two) are missed (pending, ci-budget;
+design note "Lane: CPU time a corner ...", last section).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -421,7 +432,7 @@ its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow
 750fa48; `make plots RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI b806612"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 5f7250b"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)

@@ -253,7 +253,7 @@ The modes, each with the run that shows it (the sign-off run above unless named)
   (`make wl-dly-mismatch`, the drawn line's extraction, 16 samples, tt and slow): a DQ-to-DQS centring error of
   72-89 / 69-79 ps (mean -/+ 3 sigma); write centring (the DQ line's code the strobe line's plus a trained offset,
   -40..+39 codes; registers WC, WC_STATUS, WC_WIN, WC_CODES) centres a mismatch of +/-90 ps to within 6.0 ps at each
-  corner on the logic bench (cases `wrcentre`, `wc_narrow`, by hand on 2026-12-21), not shown on transistors
+  corner on the logic bench (cases `wrcentre`, `wc_narrow`, in the sign-off run above), not shown on transistors
   (signoff/pending wl-dly-mismatch). Write training then takes the whole clocks of the fly-by skew.
 - **The strobe gate found by training** (the logic, ospod_gate; every full case of the bench in the sign-off run
   above; design note "Gate training: the strobe gate placed in the preamble"): the gate opened in the read preamble's

@@ -386,10 +386,10 @@ the project's other open items (signoff/pending); plots not made at every corner
 - read-burst-bits: a BL8 read burst's bits are not all read: on the lane's burst deck (make lane-gate, by hand on the schematics, 2026-12-21) 24 / 25 / 24 of 48 bits are wrong at tt / slow / fast; the slicers' decisions at a burst's eight strobe edges are the pins' bits 2 / 3 / 2 UI later, without an error: the strobe's insertion from the pins to the slicers' clocks (dqs_rx and dqs_dly, about 1.5 ns at code 0 at tt, 2.5 ns at the trained code) has no matching delay on the data, so a burst's first two bits pass the pins before its first strobe edge reaches the slicers (on the continuous stream of the CI's read deck the lag is taken up by the alignment); and the fall slicer's des2 takes each decision one capture late (a burst's last fall decision is never captured); not repaired: the read path needs the data delayed to match the strobe's fixed insertion (or a strobe path of under a UI before the trained code) and a last capture for the fall des2 (design note "Gate retimer and sampler on transistors", section "The lane's read deck with GATE from the retimer"); by the drawn line's extracted delays no DDR4 preamble reads a whole burst at every corner: the 2-tCK preamble's two toggles would serve tt and fast (edge k sampling bit k + 2), while slow's strobe path at code 0 is 2.75 ns against the about 1.9 ns that this needs (same note, section "A whole burst: what the read path would need")
 - wl-select: write leveling's quarter-phase select (which of CK0/CK90/CK180/CK270 clocks the write ser4s) is the project's circuits/wl_sel.sp (four matched branches of an always-on input inverter and a tri-state inverter with a matched decode, make wl-sel; design note "Write leveling: the quarter-phase select"), schematic only: not drawn, no sign-off configuration of its own; under mismatch its path spread is 5.4-12.8 ps (|mean| + 3 sigma, 16 fixed-seed samples, tt / slow / fast, by hand 2026-12-21) against an aim of a few ps (the kit's 2 nm length sigma a device sets it; longer channels not tried); make wrlvl, wrlvl-switch and wl-dly-mismatch hold it in place of the kit sg13g2_mux4_1 that stood in before; the lane's write deck holds neither the select nor the write delay lines (it clocks ser4 from the bench's quadrature clocks)
 - wl-dly-mismatch: the two write delay lines at one code, simulated together under mismatch (make wl-dly-mismatch, the drawn line's extraction, 16 fixed-seed samples, by hand at tt and slow on 2026-12-21; design note "Write leveling: the two write delay lines under mismatch"): the DQ-to-DQS centring error's mean -/+ 3 sigma is 72-89 ps at tt and 69-79 ps at slow at the codes leveling uses (10-13 % of the write eye's width); repaired in the logic by write centring (the DQ line's own code wl_dq_dly, its offset from the strobe line's swept over -40..+39 codes against the DRAM's write eye, the third phase of write training; design note "Write leveling: the two write delay lines under mismatch", section "Repaired: a code of its own for the DQ line, trained by write centring"): the logic bench centres a mismatch of +/-90 ps to within 6.0 ps at tt, slow and fast (cases wrcentre and wc_narrow); not shown on transistors (the lane's write deck holds neither delay line: pending wl-select); one offset for all nine write lanes (no per-DQ deskew); rerun at tt with wl_sel in place of the kit multiplexer and the selects' own delays counted: 79 ps worst bound at leveling's codes 21-29 (87 with the kit's); not simulated: the fast corner's mismatch, the bias generator and the DQ clock buffer's mismatch (neither built)
-- undrawn-blocks: pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly are drawn, each signed off alone by its own configuration: the rows, the lane and the model simulate their extractions (pod_legs and zq_replica with wire resistance, pad_esd the project's own extraction with its PAD net's wire resistance, layout/pad_esd_extract.py, slicer, pod_predrv and dqs_dly capacitance only), while dqs_rx, vref_dac, ser4, clkdiv2, des2 and gate_retimer are simulated from their schematics with estimated wire loads, so sign-off reports the rows of signoff/ospod.toml as met on the schematic
+- undrawn-blocks: pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly are drawn, each signed off alone by its own configuration: the rows, the lane and the model simulate their extractions (pod_legs and zq_replica with wire resistance, pad_esd the project's own extraction with its PAD net's wire resistance, layout/pad_esd_extract.py, slicer capacitance only, pod_predrv and dqs_dly capacitance only in the project's extraction, Magic's with each transistor's parallel fingers one instance, make extract), while dqs_rx, vref_dac, ser4, clkdiv2, des2 and gate_retimer are simulated from their schematics with estimated wire loads, so sign-off reports the rows of signoff/ospod.toml as met on the schematic
 - predrv-break-before-make: the pre-driver's break-before-make (each side's turn-on gated by the other side's sensed turn-off) is not built: five interlocks simulated on the schematic at tt (design note "pod_predrv: one stack a leg, no break-before-make, the drawing, and what its extraction needed") each left DQ at VDDQ/2 for two gate delays between the sides, which the slew row's 0.4-0.6 VDDQ into 25 ohm to VDDQ/2 pays in full (best 2.96 / 3.67 V/ns rising / falling at tt, where slow's delays are about 1.4 times longer and its limit is 2.5); the overlap left is held under the shoot-through row by sizing, turn-off stronger than turn-on, and the pull-down branch's rising edge ahead of the pull-up's (extracted, on the repaired leg array: 1.489 / 1.247 / 1.794 % at tt / slow / fast in run CI 750fa48, limit 2 %; with the drawn pad in the bench 1.554 / 1.290 / 1.845 %, and at the split supplies up to 1.917 % at fast with VDD 1.26 / VDDQ 1.14, by hand: design note "pod_predrv: ...", its last sections)
 - zqrep-pad: the ZQ pin's pad (pad_esd) is drawn now (signoff/pad_esd.toml), and signoff/zq_replica.toml's bench zqrep still puts the board's 240 ohm on the replica's ZQ itself (ospod.zqrep: front(pad=False)), by choice on branch pad: the drawn pad adds 0.071 ohm from the bond pad to the landing (0.03 % of the 240 ohm; extracted, signoff run signoff/pad_esd.toml on 2026-12-21), and its ESD diodes' reverse leakage would enter that configuration's row off_current_ua, which is the replica's own current when disabled, not the pin's; holding it would need pad_esd listed there (layout and extraction) and that bench's 19 runs rerun; the benches of signoff/ospod.toml hold the drawn pad's extraction in front of the replica (ospod.char.zq, its RX unconnected)
-- ci-budget: the whole .ci/run is over its aims (45 minutes on eight cores, 110 held to two): run CI b806612 (2026-12-21, a clean clone, this 8-core machine, nothing else running) ended SIGNOFF PASS on every configuration in 79.3 minutes and 586 CPU-minutes (run CI 750fa48 before it 81.2 and 597, run CI 557b52f 85.9 and 531 with other work beside it); in run CI 750fa48 the project's ngspice runs 475 CPU-minutes, of which the drawn delay line's 64-code deck about 230 in twenty runs (eleven in its own configuration, three in the bench dqsdly, one in each of the six model stages), and contention about doubles each run's CPU against the same deck alone (354 CPU-s against 650-745 at tt); no two-core run since run CI T2 2ed3236 (140.0 minutes, before the four blocks were drawn); eight recorded measurements and attempts in the design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes"; what is left: the delay line's extraction (494 devices, one a finger), the lane's write deck, and no more simulations at once than cores (not tried)
+- ci-budget: the whole .ci/run is over its aims (45 minutes on eight cores, 110 held to two): run CI 5f7250b (2026-12-22, a clean clone, this 8-core machine, nothing else running) ended SIGNOFF PASS on every configuration in 53.2 minutes and 302 CPU-minutes (run CI b806612 before it 79.3 and 586), after the ninth attempt, the project's extraction of the delay line and the pre-driver with each transistor's parallel fingers one instance (design note "CI cost: one instance for a transistor's parallel fingers"): the project's ngspice runs 205 CPU-minutes (468), a delay-line run about 3 CPU-minutes (11), a lane bench 34-38 (65-72); the logic's flow was its longest job (route 1,764 s of wall time for 1,630 CPU-s on four threads, the whole flow about 47 minutes), ospod's spec stage 48 minutes and its faults 4.5; held to two cores (taskset -c 0,1, the other six cores busy with other work), run CI T2 55298dd (the same extraction, before the write centring and the select were joined) was stopped after 134.5 minutes with every drawn block SIGNOFF PASS and ospod's spec stage not finished (the bench cpin and the logic bench running, its faults not started; the project's ngspice runs 206 CPU-minutes in 246 of 249 decks by then), so a whole two-core run would take about 150 minutes (an estimate from what was left), over the 120 at which CI stops; the records of every attempt in the design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes"; what is left: the flow's route (a thread's worth of CPU under load), the lane's decks (a write deck 12-13 CPU-minutes a corner, a read deck about 10), the model stage that the benches model and lane each simulate (about 11 CPU-minutes a corner)
 - plots/bathtub_fast.png: not made
 - plots/bathtub_slow.png: not made
 - plots/train_map_fast.png: not made
@@ -438,7 +438,7 @@ The modes, each with the run that shows it (the sign-off run above unless named)
   (`make wl-dly-mismatch`, the drawn line's extraction, 16 samples, tt and slow): a DQ-to-DQS centring error of
   72-89 / 69-79 ps (mean -/+ 3 sigma); write centring (the DQ line's code the strobe line's plus a trained offset,
   -40..+39 codes; registers WC, WC_STATUS, WC_WIN, WC_CODES) centres a mismatch of +/-90 ps to within 6.0 ps at each
-  corner on the logic bench (cases `wrcentre`, `wc_narrow`, by hand on 2026-12-21), not shown on transistors
+  corner on the logic bench (cases `wrcentre`, `wc_narrow`, in the sign-off run above), not shown on transistors
   (signoff/pending wl-dly-mismatch). Write training then takes the whole clocks of the fly-by skew.
 - **The strobe gate found by training** (the logic, ospod_gate; every full case of the bench in the sign-off run
   above; design note "Gate training: the strobe gate placed in the preamble"): the gate opened in the read preamble's
