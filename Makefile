@@ -217,13 +217,11 @@ build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
 # read build/pex/CELL.spice as the cell's extracted netlist. `signoff extract` matches the layout against the schematic
 # first and writes nothing when they differ, so a layout fault that LVS catches builds with `make -B layout` alone.
 .PHONY: extract
-extract: build/pex/dqs_dly.spice build/pex/pod_predrv.spice
-build/pex/dqs_dly.spice: build/gds/dqs_dly.gds circuits/dqs_dly.sp layout/merge_fingers.py
-	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/dqs_dly --to build/pex/magic signoff/dqs_dly.toml dqs_dly
-	python3 layout/merge_fingers.py build/pex/magic/dqs_dly.spice $@
-build/pex/pod_predrv.spice: build/gds/pod_predrv.gds circuits/pod_predrv.sp layout/merge_fingers.py
-	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/pod_predrv --to build/pex/magic signoff/pod_predrv.toml pod_predrv
-	python3 layout/merge_fingers.py build/pex/magic/pod_predrv.spice $@
+MERGED = build/pex/dqs_dly.spice build/pex/pod_predrv.spice
+extract: $(MERGED)
+$(MERGED): build/pex/%.spice: build/gds/%.gds circuits/%.sp layout/merge_fingers.py
+	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/pex/magic/$*.spice $@
 
 layout-plot: layout
 	$(KLAYOUT) layout/plot_layout.py pod_legs build/gds/pod_legs.gds docs/plots/layout_pod_legs.png

@@ -1,5 +1,5 @@
 """merge_fingers -- the project's own extraction of a drawn block with capacitance only: sign-off's extraction
-(Magic, `signoff extract CONFIG CELL`, build/extracted/CELL.spice) with the parallel fingers of each transistor made
+(Magic: `signoff extract` with the configuration's extracted key emptied, build/pex/magic/CELL.spice) with the parallel fingers of each transistor made
 into one instance with the kit's multiplier m. signoff/ospod.toml and the block's own configuration read the result
 as the cell's extracted netlist (extracted = "build/pex/CELL.spice").
 
@@ -20,8 +20,8 @@ one instance for a transistor's parallel fingers").
 Use it only on a capacitance-only extraction: with wire resistance each finger lands on nets of its own, and the
 script refuses a netlist with resistors.
 
-Run from the project's root: python3 layout/merge_fingers.py IN OUT (`make layout` runs it for dqs_dly and
-pod_predrv). Prints the device counts; exits 1 on a MOSFET line it cannot read, a resistor, a continued line or a
+Run from the project's root: python3 layout/merge_fingers.py IN OUT (`make extract` runs it for dqs_dly and
+pod_predrv on build/pex/magic/CELL.spice). Prints the device counts; exits 1 on a MOSFET line it cannot read, a resistor, a continued line or a
 netlist with no subcircuit.
 """
 
@@ -86,7 +86,7 @@ def merge(lines):
             key = (model, gate, bulk, a, b, others)
             group = groups.get(key)
             if group is None:
-                group = {"name": name, "m": 0.0, "area": Counter(), "perim": Counter(), "others": others}
+                group = {"name": name, "m": 0.0, "area": Counter(), "perim": Counter()}
                 groups[key] = group
                 out.append(key)
             group["m"] += mult
