@@ -31,6 +31,9 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * code's delay moved by -0.18 to +0.38 ps and the range by 0.0 ps, for 25 % less CPU; a 20 ps largest step moved
 * the delays by 2.1 to 4.5 ps and 30 ps by up to 11.8 ps, so the step stays at 10 ps; gear gave delays 0.8 to
 * 2.9 ps longer (design note "dqs_dly bench: tolerance and time step").
+* KLU as the linear solver: on the extraction, all 64 codes at tt, slow and fast side by side (2026-12-22, by hand),
+* every code's delays and every figure the same to the printed digit as with the default solver, for 1-8 % less
+* CPU (154-159 against 161-168 CPU-s a corner).
 * Each code's operating point goes straight to gmin stepping (noopiter): the direct Newton start never converged
 * here and cost about 10 % of the run; codes 0-7 at tt gave the same delays to the printed digit.
 * CPU a corner: see signoff/dqs_dly.toml's bench dly (the extracted drawing: 494 MOSFETs, one a finger); on that
@@ -59,6 +62,7 @@ XDUT IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS dqs_dly
 Cl_out OUT VSS 60f
 Cl_outb OUTB VSS 60f
 .options method=trap reltol=1e-3 noopiter
+.options klu
 .control
 let ncodes = 64
 let rise = vector(64)

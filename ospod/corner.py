@@ -16,13 +16,14 @@ The model stage, in order (each bench in its own run folder under DIR):
     (dly.measure);
  2. the ZQ codes that the logic's chopped search finds on those tables (Model.zq_search), at which
     the step benches run: the read path's rising and falling step responses at the slicer input, its DC
-    levels and the strobe's insertion delay (pulse.read, two runs one after the other), and (the stage `case`
+    levels and the strobe's insertion delay (pulse.read, two runs side by side), and (the stage `case`
     only) the write path's at the DRAM pin (pulse.write), each with the driver's codes and legs it ran at (the model
     scales the swing from them to the codes in force, Model.at_codes). The sign-off benches `model` and `lane` build
     the read-only model (its write section null, with the reason): no row rests on the write path's model, and its
     step bench was about 2 CPU-minutes a stage; `make model-cases` builds the whole model, which the logic bench's
-    write checks use. Steps 1 and 2 share two ngspice runs side by side: the step benches start as soon as
-    the ZQ and Vref benches are in;
+    write checks use. Steps 1 and 2 share two workers side by side (the read step bench's two runs take one
+    worker and run together, so up to three ngspice runs at once): the step benches start as soon as the ZQ and
+    Vref benches are in;
  3. the model (DIR/model.json), then the logic (ospod.rtl.find_codes) on it: the ZQ codes, Vref and DQS
     delay. If the logic's ZQ codes differ from those of step 2, the step benches run again at the logic's
     codes and the logic again on the new model; a second difference is an error;
@@ -40,7 +41,8 @@ transistor deck starts on those codes at once, beside the model stage (steps 1 t
 the replica's and the leg's tables of the first step are not measured twice; the bench `model` simulates its own
 model stage: benches share no results). The model stage's
 logic (ospod_byte's whole sequence) must find the same ZQ codes as the first step's ZQ calibration alone
-(else an error); the read direction then runs on its Vref and delay codes. The lane stage prints both directions' figures, with
+(else an error); the read direction then runs on its Vref and delay codes, the idle deck at those codes beside it
+(for the idle exit with the first burst's start). The lane stage prints both directions' figures, with
 pda_height_error_pct and pda_width_error_pct = |model - transistors| / transistors x 100 on the same eye
 definition (the model's Model.pda_eye against the lane's read_eye_height_mv and read_eye_width_ui), the
 agreement rows' figures, and beside them the signed errors pda_height_signed_error_pct and
@@ -70,7 +72,7 @@ ROOT = spice.ROOT
 # the untrimmed slicer offset: sign-off's 16 mismatch samples of the row slicer_offset (its deck, one slicer a run,
 # sample N with seed N: ospod.char.rx.slicer_offset), so the budget takes the figure that sign-off judges
 SLICER_SEEDS = tuple(range(1, 17))
-WORKERS = 2                              # ngspice runs side by side
+WORKERS = 2                              # block and step benches side by side (pulse.read runs two at once)
 
 
 class CornerError(RuntimeError):
@@ -105,7 +107,7 @@ def _checked(found):
 
 
 def characterise(folder, vddq, measured=None, with_write=True):
-    """Steps 1 and 2, two ngspice runs side by side: the block benches, and the pulse benches as soon as the
+    """Steps 1 and 2, two workers side by side: the block benches, and the pulse benches as soon as the
     ZQ replica's tables and the Vref levels are in (they set the pulse benches' codes). The longest bench
     (the delay line's) goes first. measured: {"zq", "legs"} that this bench has already simulated at this
     corner (the lane bench's first step), taken as they are instead of run again. with_write False leaves the
@@ -270,15 +272,22 @@ def model_figures(model, found):
     return figures, eye
 
 
+def idle_wake(found, folder):
+    """The idle deck at the logic's codes (ospod.char.idle.measure: the receive side's static blocks in idle and after
+    the exit, the Vref DAC's wake-up): {"t_s", "vref_v", "idle_w", "on_w"}."""
+    idle = _part("char.idle")
+    return _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY"),
+                              found["pdcal"], found["pucal"]),
+                 "char.idle.measure", ("t_s", "vref_v", "idle_w", "on_w"))
+
+
 def idle_figures(model, found, folder):
     """Idle and its exit at the logic's codes: the receive side's static blocks on transistors (ospod.char.idle:
     their power in idle and on, and the Vref DAC's wake-up) and the model's count of word clocks from the exit
     request to the first error-free word (Model.idle_exit_word_clocks, with the logic's exit timing from
     ospod.rtl). The Vref settling time to half a DAC step is printed for the record."""
-    idle, rtl = _part("char.idle"), _part("rtl")
-    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY"),
-                              found["pdcal"], found["pucal"]),
-                 "char.idle.measure", ("t_s", "vref_v", "idle_w", "on_w"))
+    rtl = _part("rtl")
+    wake = idle_wake(found, folder)
     vref_code, dly_code = _int(found["vref"]), _int(found["dly"])
     exit_ = model.idle_exit_word_clocks(wake["t_s"], wake["vref_v"], vref_code, dly_code,
                                         rtl.IDLE_READY_CLOCKS, rtl.VREF_EN_CLOCKS)
@@ -295,20 +304,17 @@ def idle_figures(model, found, folder):
 START_SETTLED_S = 60e-9     # the lane's read run: the strobe path and the Vref taken as settled from here on
 
 
-def exit_start_figures(model, found, folder, read_txt):
+def exit_start_figures(model, found, wake, read_txt):
     """The idle exit with the first burst's start counted (Model.idle_exit_start), for the lane bench: the Vref DAC's
-    wake-up from the idle deck at the trained codes (ospod.char.idle; the bench `model` simulates the same deck, so
-    one of the two takes the other's run), and from the lane's read run (read_txt), whose strobe starts from its
+    wake-up from the idle deck at the trained codes (wake: idle_wake's, which the lane bench runs beside its read
+    deck; the bench `model` simulates the same deck itself), and from the lane's read run (read_txt), whose strobe starts from its
     operating point: the strobe path's drift (ospod.measure.start_drift of dqsd's rising edges against the DRAM's
     rising DQS_T, the first at bit 2, against the model's delay at the trained code) and the Vref's slow part
     (ospod.measure.period_means over each strobe period), both against their means from START_SETTLED_S after the
     first edge on. The gate is taken to open, and the first burst to start, at the logic's mission
     (ospod.rtl.IDLE_READY_CLOCKS). Prints the count, the Vref margin left at the first error-free word with and without
     the start, and the worst drift and kick."""
-    idle, rtl, measure, lane = _part("char.idle"), _part("rtl"), _part("measure"), _part("lane")
-    wake = _dict(idle.measure(folder, found["vref"], found["dly"], _part("char").code_width("dqs_dly", "DLY"),
-                              found["pdcal"], found["pucal"]),
-                 "char.idle.measure", ("t_s", "vref_v"))
+    rtl, measure, lane = _part("rtl"), _part("measure"), _part("lane")
     wave = measure.read_wrdata(read_txt, ["v(vref)", "v(dqsd)"])
     vref_code, dly_code = _int(found["vref"]), _int(found["dly"])
     first, period = lane.T0 + 2 * lane.UI, 2 * lane.UI
@@ -370,7 +376,7 @@ def stage(which, folder):
         return 0
     lane = _part("lane")
     pdcal, pucal, measured = zq_first(folder / "zq", log)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         write = pool.submit(lane.run, folder / "lane", lane_codes(pdcal, pucal, None, None), None, ("write",))
         model, found, _ = build(folder / "model", log, measured, with_write=False)
         figures, eye = model_figures(model, found)
@@ -382,10 +388,10 @@ def stage(which, folder):
                               f"{pdcal}, {pucal} on the replica's own run: the write direction ran on other codes")
         codes = lane_codes(pdcal, pucal, found["vref"], found["dly"])
         log(f"lane with {codes}")
+        wake = pool.submit(idle_wake, found, folder / "idle")      # the idle deck beside the read deck
         result = lane.run(folder / "lane", codes, None, ("read",))
-        started = time.time()
-        result |= exit_start_figures(model, found, folder / "idle", folder / "lane" / "read.txt")
-        log(f"the idle exit with the first burst's start ({time.time() - started:.0f} s)")
+        result |= exit_start_figures(model, found, wake.result(), folder / "lane" / "read.txt")
+        log("the idle exit with the first burst's start")
         result |= write.result()
     for key in ("read_eye_height_mv", "read_eye_width_ui"):
         if key not in result:

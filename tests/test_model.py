@@ -782,13 +782,18 @@ def test_step_benches_write_the_codes_and_legs_they_ran_at(monkeypatch, tmp_path
     monkeypatch.setattr(pulse, "write_deck", lambda folder, c: ("deck", ["p"], {}))
     monkeypatch.setattr(pulse, "_run", lambda folder, name, deck: runs.append(name))
     monkeypatch.setattr(pulse.measure, "read_wrdata", lambda path, probes: {"path": str(path)})
-    monkeypatch.setattr(pulse, "read_figures", lambda rise, fall, timing: {"t0_s": 0.0})
+    given = []
+    monkeypatch.setattr(pulse, "read_figures", lambda rise, fall, timing: given.append((rise, fall)) or {"t0_s": 0.0})
     monkeypatch.setattr(pulse, "write_figures", lambda wave, timing: {"t0_s": 0.0})
     got = pulse.read(tmp_path, codes)
     assert (got["pdcal"], got["pucal"], got["legs"]) == (3, 11, 2)
+    # the two read runs go side by side, in either order; each run's waveform reaches its own argument
+    assert sorted(runs) == ["pulse_read_fall", "pulse_read_rise"]
+    (rise, fall), = given
+    assert rise["path"].endswith("read_rise/read.txt") and fall["path"].endswith("read_fall/read.txt")
     got = pulse.write(tmp_path, codes)
     assert (got["pdcal"], got["pucal"], got["legs"]) == (3, 11, 7)
-    assert runs == ["pulse_read_rise", "pulse_read_fall", "pulse_write"]
+    assert runs[2:] == ["pulse_write"]
 
 
 def test_matched_delays():

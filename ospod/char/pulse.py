@@ -66,6 +66,7 @@ simulation, a response that fails a gate, a lane deck whose source lines are not
 or a strobe whose edges cannot be matched raises spice.SimulationError or measure.MeasureError.
 """
 
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -275,13 +276,17 @@ def read_deck(folder, codes, direction):
 
 def read(folder, codes):
     """The read path's step responses at the slicer input, its DC levels and the strobe insertion at delay code 0
-    (dict): the rise run and the fall run, one after the other."""
-    waves = {}
-    for direction in ("rise", "fall"):
+    (dict): the rise run and the fall run, side by side (each its own ngspice run and folder)."""
+    def one(direction):
         where = _folder(folder, f"read_{direction}")
         deck, probes, timing = read_deck(where, codes, direction)
         _run(where, f"pulse_read_{direction}", deck)
-        waves[direction] = measure.read_wrdata(where / "read.txt", probes)
+        return measure.read_wrdata(where / "read.txt", probes), timing
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {direction: pool.submit(one, direction) for direction in ("rise", "fall")}
+        done = {direction: run.result() for direction, run in runs.items()}
+    waves = {direction: wave for direction, (wave, _) in done.items()}
+    timing = done["fall"][1]
     return read_figures(waves["rise"], waves["fall"], timing) | {"pdcal": codes.pdcal, "pucal": codes.pucal,
                                                                "legs": codes.odt_legs}
 

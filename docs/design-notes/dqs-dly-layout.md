@@ -107,20 +107,7 @@ The rise-fall difference under mismatch (up to 50.5 ps) is the delayed strobe's 
 detector's threshold splits its pair's delay differently on the two edges; it is not a row of this block, but the
 two slicers sample on opposite edges of OUT, so the lane's read margin carries it.
 
-## Each run of the bench holds the extraction: 494 MOSFETs (one a finger), 128 MIMs (each with the kit's series
-resistor, an internal node), 1,549 wiring capacitors. CPU a run (this configuration's run, two cores
-shared with other work, load 9-11 on eight cores): tt 444 s, slow 476 s, fast 515 s, the eight slow samples 484-605
-s; about 98 CPU-minutes for the configuration's 11 runs. The schematic with its former estimates (237 MOSFETs as
-instances, the same deck, by hand under a similar load) took 159-182 s a corner: the extraction costs about 2.7
-times the schematic.
-The deck (benches/dqsdly.sp) now measures each code's rising edge after one falling edge and its falling edge after
-a rise and a fall, starting high at the operating point: 1.5 ns less simulated a code (at tt on the extraction
-4.0-5.0 ns instead of 5.4-6.4 ns, 22-26 % of the transient; the operating point each code is about a fifth of a
-code's CPU and does not change). On today's schematic it gave the same figures as the former deck to 0.2 ps on the
-step and 0.6 ps on the range at tt and slow (the deck's header). On the extraction at tt, the two decks side by
-side on the same two cores (2026-12-21, by hand, the former deck from commit a70c301): step max 17.192 / 17.058 ps,
-range 937.624 / 937.612 ps, code 0 1808.00 / 1808.01 ps (new / former), and 500 / 624 CPU-seconds: 20 % less. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
-fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30), KLU.
+## CPU a run
 
 Each run of the bench holds the extraction: 494 MOSFETs (one a finger), 128 MIMs (each with the kit's series
 resistor, an internal node), 1,549 wiring capacitors. CPU a run (this configuration's run, two cores
@@ -135,7 +122,9 @@ code's CPU and does not change). On today's schematic it gave the same figures a
 step and 0.6 ps on the range at tt and slow (the deck's header). On the extraction at tt, the two decks side by
 side on the same two cores (2026-12-21, by hand, the former deck from commit a70c301): step max 17.192 / 17.058 ps,
 range 937.624 / 937.612 ps, code 0 1808.00 / 1808.01 ps (new / former), and 500 / 624 CPU-seconds: 20 % less. Other levers, not taken: a 20 ps largest time step (moved delays by 2.1-4.5 ps on the schematic),
-fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30), KLU.
+fewer gate-oxide fingers (80 devices: 25 fingers of 32 um each would need ties on both sides, saving 30). KLU,
+not taken then, was taken on 2026-12-22: on the merged extraction, all 64 codes at tt, slow and fast, every delay
+the same to the printed digit for 1-8 % less CPU (the deck's header).
 
 ## In signoff/ospod.toml
 
