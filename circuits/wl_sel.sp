@@ -49,7 +49,8 @@
 *     a 0.13 um device's current, beside the area-scaled threshold; the path-to-path spread of the select comes
 *     mostly from that: twice the widths in the branches (IB 3/6, TS 6/16 and 4/10 um, XO1 3/6, XO2 4/10) left it
 *     where it was on 16 samples (4.05 against 3.90 ps mean, ideal bench clocks), so the widths stay at the speed's
-*     need. Longer channels are the lever (not tried: each stage slower).
+*     need. Longer channels did not lower it either (L 0.26 um, widths x 2: 462 / 430 ps, the tt rise spread's
+*     |mean| + 3 sigma 11.6 ps against 9.2; design note "Write leveling: the quarter-phase select").
 *   Decode gates: minimum (NAND2 0.5/0.5 um per device, inverters 0.5/1.0 um): static.
 *   Junctions: each device's source and drain 0.34 um long (AS = AD = 0.34 um x W, PS = PD = 2 (W + 0.34 um)),
 *     also at a stack's inner node (the series pair drawn with a contacted diffusion between, conservative).

@@ -126,7 +126,8 @@ and its width by 4 nm, whatever its area (cornerMOSlv.lib's mismatch section, sg
 threshold and the mobility scale as 1 / sqrt(W L). At L = 0.13 um the length term is about 1.5 % of a device's
 current, whatever its width. Twice the widths in every branch device and the buffer left the spread where it was
 (4.05 against 3.90 ps mean, ideal clocks, 16 samples, by hand at 22:06-22:11 UTC; the sizes are in the circuit's
-header). Longer channels in the branches are the lever, at a slower select; they were not tried. The same holds for
+header). Longer channels in the branches, at a slower select, did not lower it either (section "Longer channels,
+tried and not taken"). The same holds for
 the write delay lines' stages (design note "Write leveling: the two write delay lines under mismatch": "larger
 devices" there would need to be longer ones).
 
@@ -140,6 +141,26 @@ error. At code 21 on the rising edge that error has a sigma of 21.2 ps from the 
 selects' delays added, on the same 16 samples (design note "Write leveling: the two write delay lines under
 mismatch", edges rise_sel and fall_sel).
 
+## Longer channels, tried and not taken (2026-12-22)
+
+Every branch device and both output inverters at L = 0.26 um and twice their widths (the decode as it was, the
+wire estimates as they were), on the same bench by hand (`python -m ospod.wlsel --corner tt --designs wl_sel
+--samples none`, then `--samples 1-16`, one ngspice run at a time, 2026-12-22 03:01-03:07 UTC, 19 and 284 CPU-s):
+
+| figure at tt | wl_sel as built (L 0.13 um) | L 0.26 um, widths x 2 |
+|---|---|---|
+| rise / fall delay, no mismatch | 211.5 / 212.7 ps | 462.2 / 429.7 ps |
+| worst duty distortion, no mismatch | +1.15 ps | -32.6 ps |
+| DQ rise path spread, 16 samples, mean / sigma / |mean| + 3 sigma | 3.59 / 1.87 / 9.2 ps | 5.08 / 2.17 / 11.6 ps |
+| DQ fall path spread, the same | 3.64 / 1.40 / 7.9 ps | 3.61 / 1.22 / 7.3 ps |
+| strobe less DQ, the selects' own, |mean| + 3 sigma | 16.3 ps | 18.9 ps |
+
+The spread did not fall: halving each device's relative length error and threshold sigma (four times the area)
+more than doubled every stage's delay, and the slower edges turn the same fraction of drive into as many
+picoseconds. With the duty distortion of the longer PMOS stacks (not rebalanced) the select is worse on every figure
+but the fall spread; not taken. The aim of a few ps stays missed (pending, wl-select): the three recorded attempts
+are the select as built, twice its widths (the spread where it was) and longer channels (this section).
+
 ## Not built, or not run
 
 - Layout: not drawn (schematic, estimated wire loads); the pending row keeps that part.
@@ -147,4 +168,4 @@ mismatch", edges rise_sel and fall_sel).
   bound); the ideal-clock runs at slow and fast.
 - A select change while a write's edges pass (the byte changes it with the bus quiet; the strobe divider across four
   changes is in design note "Write leveling: the write strobe placed against the DRAM's clock", run on wl_sel).
-- Supply noise, the select's power, longer channels in the branches (the lever against the kit's length mismatch).
+- Supply noise, the select's power.
