@@ -1475,10 +1475,13 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
 
 
 def byte_workers(cores=None):
-    """Icarus runs of the byte bench side by side: half the cores that this process may use, at most three (sign-off
-    runs the bench at three corners beside the lane's decks; on two cores one run, so nothing is shared)."""
+    """Icarus runs of the byte bench side by side: half the cores that this process may use, at least two and at most
+    three (sign-off runs the bench at three corners beside the lane's decks). Two at the least: two runs sharing a
+    core cost no more CPU than one run of their cases, and on two cores a corner left alone at the end of a run (the
+    last corner of the bench, the comparator-sense fault's) then keeps both cores busy (run CI T2 7cd924c, one run
+    a corner: one core idle for about 14 minutes at its end)."""
     cores = len(os.sched_getaffinity(0)) if cores is None else cores
-    return max(1, min(3, cores // 2))
+    return max(2, min(3, cores // 2))
 
 
 def split_cases(cases, parts):

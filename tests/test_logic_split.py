@@ -48,5 +48,5 @@ def test_join_refuses_a_missing_repeated_or_foreign_case():
         rtl.join_results(cases, [_run(parts[0]), stray])
 
 
-def test_workers_half_the_cores_at_most_three():
-    assert [rtl.byte_workers(n) for n in (1, 2, 3, 4, 6, 8, 64)] == [1, 1, 1, 2, 3, 3, 3]
+def test_workers_half_the_cores_at_least_two_at_most_three():
+    assert [rtl.byte_workers(n) for n in (1, 2, 3, 4, 6, 7, 8, 64)] == [2, 2, 2, 2, 3, 3, 3, 3]

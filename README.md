@@ -23,11 +23,11 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**Run CI 5f7250b** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
-pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly); 53.2 minutes and 302 CPU-minutes on eight cores
-(79.3 and 586 before the delay line and pre-driver were simulated with one instance a transistor), and held to two
-cores about 150 minutes (a run stopped at 134.5 minutes, its last benches and faults left): over CI's aims (45
-minutes on eight cores, 110 on two; pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+**Run CI 7cd924c** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly) in **40.4 minutes** and 296 CPU-minutes, within CI's
+aim of 45 on eight cores (53.2 in run CI 5f7250b, before the lane's and the flow's chains were given the cores);
+held to two cores, run CI T2 7cd924c, the same commit: SIGNOFF PASS on every configuration in **142.2 minutes**, over
+the aim of 110 and over the 120 at which CI stops on a two-core machine (pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
 the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
@@ -100,18 +100,18 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-**Run CI 5f7250b** (2026-12-21 23:55 to 2026-12-22 00:49 UTC, `.ci/run` on a clean clone with `../shared` beside it
-and an empty HOME, this 8-core machine, nothing else running): 969 tests passed; `signoff run signoff/ospod.toml`:
-lock passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica,
-pad_esd, slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **53.2 minutes** and 302
-CPU-minutes (user and system time of .ci/run and all it started; peak 1.5 GB). Against run CI b806612 (79.3 minutes,
-586 CPU-minutes) it simulates the drawn delay line and pre-driver from the project's extraction with each
-transistor's parallel fingers one instance (`make extract`; design note "CI cost: one instance for a transistor's
-parallel fingers"), and adds write centring and the project's quarter-phase select (the logic bench's new cases,
-3.9 % more logic area); the lane's figures are those of run CI b806612 within a unit of the last digit shown. Held to
-two cores (`taskset -c 0,1`, run CI T2 55298dd, the same extraction, the other six cores busy with other work): every
-drawn block SIGNOFF PASS, stopped after 134.5 minutes with ospod's last benches and faults left, about 150 minutes in
-all by what was left (pending, ci-budget). The drawn blocks' own rows, extracted, tt / slow / fast:
+**Run CI 7cd924c** (2026-12-22 02:14 to 02:55 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
+empty HOME, this 8-core machine, nothing else running): 969 tests passed; `signoff run signoff/ospod.toml`: lock
+passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica, pad_esd,
+slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **40.4 minutes** and 296 CPU-minutes (user
+and system time of .ci/run and all it started; peak 1.6 GB). Against run CI 5f7250b (53.2 minutes, 302 CPU-minutes)
+it runs ospod's benches other than the lane at nice 10, the tests at nice 5 and the drawn blocks' sign-offs on a third
+of the cores, the lane bench's idle deck beside its read deck, and the delay line's deck on KLU (design note "Lane:
+CPU time a corner ...", section "Priorities by the length of each chain"); every figure of the lane, the rows and the
+datasheet is that of run CI 5f7250b to the printed digit. Held to two cores (`taskset -c 0,1`, run CI T2 7cd924c,
+02:58 to 05:20 UTC, the same commit, the other six cores idle but for one by-hand ngspice run): SIGNOFF PASS on every
+configuration, 969 tests, **142.2 minutes** and 270 CPU-minutes, over the aim of 110 (pending, ci-budget). The drawn
+blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |
 |---|---|---|---|---|
@@ -143,7 +143,10 @@ the cores, and two layout rebuilds collided in the kit's PCell library (both rep
 pass with only two blocks drawn, run CI 19d7d01 (03:22 UTC), took 50.6 minutes and 270 CPU-minutes; run CI 75af808
 (2026-12-20) 46.7 minutes and 253; held to two cores (`taskset -c 0,1`), run CI T2 2ed3236 (2026-12-20, before any of
 the four blocks was drawn) took 140.0 minutes and 267 CPU-minutes, over the 120 at which CI stops on a two-core
-machine; none since (pending, ci-budget).
+machine; run CI T2 55298dd (2026-12-21) was stopped after 134.5 minutes. Run CI 5f7250b (2026-12-21 23:55 to
+2026-12-22 00:49 UTC, the delay line and pre-driver simulated from the project's extraction with each transistor's
+parallel fingers one instance, write centring and the quarter-phase select added): every configuration SIGNOFF
+PASS, 53.2 minutes and 302 CPU-minutes.
 
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
@@ -204,7 +207,7 @@ from 26 / 38 / 49 (run CI 19d7d01, the schematic line).
 extraction needed"). One data and one enable device a leg for its five gates (312 transistors, 424 before; 587
 extracted by Magic, one a finger, 312 again in the project's extraction); two strips about the leg array whose outputs end on the array's gate pins, with a double
 guard ring toward the array. signoff/pod_predrv.toml (the extracted pre-driver driving the extracted array, seven
-legs through the drawn pad's extraction into 25 ohm to VDDQ/2): SIGNOFF PASS in run CI 5f7250b, worst slew 2.86
+legs through the drawn pad's extraction into 25 ohm to VDDQ/2): SIGNOFF PASS in run CI 7cd924c, worst slew 2.86
 V/ns (falling, slow), dcd 15.2 ps (tt), shoot-through 1.85 % (fast); without the pad (run CI 750fa48) 2.95 V/ns,
 15.6 ps and 1.79 %. The shoot-through read 2.317 % at fast on the repaired leg array (1.76 % on
 the array before its repairs) until the pull-down branch's last inverter was made stronger, so that the pull-down
@@ -271,13 +274,14 @@ runs every ZQ_INTERVAL x 1024 word clocks of mission (3.5 ms at reset); the logi
 through 0 to 95 degC of drift at each corner while the bus carries read and write bursts, and checks that each
 code steps by at most one, is applied between bursts, and that every burst is error-free.
 
-**The logic's layout** (run CI 5f7250b: `make flow` in the build step on four threads, then the bench `flow`; design
+**The logic's layout** (run CI 7cd924c: `make flow` in the build step on four threads, then the bench `flow`; design
 note "The logic's OpenROAD flow"): ospod_byte with the read FIFO, the gate training, write training and write
 centring through the kit's stock ORFS flow (platform ihp-sg13g2), repaired at the kit's slow (1.08 V, 125 degC) and
 fast (1.32 V, -40 degC) libraries, which bound the specification's corners. Four clocks (clk75, clk300 and the read
 dividers' rck_r, rck_f); 20,260 cells and 353,549 um^2 after route (19,397 and 340,293 before write centring); the
-flow took 43.1 minutes and 32.5 CPU-minutes beside the whole sign-off and the tests (synthesis 118 s, floorplan 43 s,
-place 330 s, clock tree 157 s, route 1,764 s, final report 175 s); the judge, one corner at a time with the routed RC
+flow took 21.8 minutes and 31.4 CPU-minutes beside the whole sign-off and the tests (synthesis 47 s, floorplan 23 s,
+place 225 s, clock tree 100 s, route 823 s, final report 93 s; 43.1 minutes in run CI 5f7250b, where it shared the
+cores at equal priority with every bench); the judge, one corner at a time with the routed RC
 scaled by 1.11 and 0.89 and the 5 % derate: setup +0.121 ns at slow, +0.829 ns at fast; hold +0.199 / +0.045 ns; 0
 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.331 and 0.573 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
 FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
@@ -407,7 +411,7 @@ CPU time a corner, against an aim of about 12 CPU minutes", whose last section i
 simulates every deck it uses: sign-off's benches share no results, and the cache of simulated decks that runs CI
 ca5e4c1 to 19d7d01 used (ospod.reuse, about 50 CPU-minutes a run) was removed on 2026-12-21. .ci/run starts ospod's
 sign-off at once beside the flow (on half the cores' threads), the tests and the drawn blocks' sign-offs; the bench
-`flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in up to three Icarus
+`flow` waits on the flow job's lock for the finished build. The logic bench runs its byte cases in two or three Icarus
 runs side by side. Run CI 19d7d01 (two blocks drawn, the cache in use): 50.6 minutes and 270 CPU-minutes on eight
 cores. Run CI b806612 (six blocks drawn, no cache, every run finishing): 79.3 minutes and 586 CPU-minutes; the
 project's ngspice runs 468 CPU-minutes, of which the drawn delay line's 64-code deck about 230 in twenty runs.
@@ -416,11 +420,14 @@ parallel fingers one instance with m, `make extract`: 237 instances for 494 fing
 cost: one instance for a transistor's parallel fingers"): **53.2 minutes and 302 CPU-minutes** on eight cores; the
 project's ngspice runs 205 CPU-minutes (a delay-line run about 3 CPU-minutes against 11, a lane bench 34-38
 against 65-72, a model bench 11-12 against 23); the flow is then its longest job (about 47 minutes, its route a
-thread's worth of CPU under the load), beside ospod's spec stage (48 minutes) and faults (4.5). Held to two cores
-(`taskset -c 0,1`), run CI T2 55298dd (the same extraction) was stopped after 134.5 minutes with ospod's last
-benches and its faults left: about 150 minutes in all, over the 120 at which CI stops (run CI T2 2ed3236, before the
-four blocks were drawn, 140.0). Both aims (45 minutes on eight cores, 110 on two) are missed (pending, ci-budget;
-design note "Lane: CPU time a corner ...", last section).
+thread's worth of CPU under the load), beside ospod's spec stage (48 minutes) and faults (4.5). Run CI 7cd924c (the
+same work, its chains given the cores: ospod's benches other than the lane at nice 10, the tests at nice 5, the drawn
+blocks' sign-offs on a third of the cores, the lane's idle deck beside its read deck): **40.4 minutes and 296
+CPU-minutes** on eight cores, within the aim of 45 (the lane benches 24-26 minutes against 47, the flow 22 against
+47); held to two cores, run CI T2 7cd924c: **142.2 minutes and 270 CPU-minutes**, over the aim of 110 and over the 120
+at which CI stops, because the run's CPU alone is over 135 minutes on two cores (pending, ci-budget; design note
+"Lane: CPU time a corner ...", last section). Since that run the logic bench runs two Icarus runs a corner at the
+least, for the 14 minutes of one idle core at the end of run CI T2 7cd924c; not run whole on two cores since.
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -432,7 +439,7 @@ its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow
 750fa48; `make plots RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 5f7250b"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 7cd924c"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)

@@ -354,3 +354,57 @@ was left), over CI's 120. The aims stay missed (pending, ci-budget); what is lef
 deck 12-13 CPU-minutes a corner, a read deck about 10), the model stage simulated by both the benches model and lane
 (about 11 CPU-minutes a corner each), the flow's route (27 CPU-minutes), the delay line's own configuration (11 runs,
 33 CPU-minutes).
+
+## Priorities by the length of each chain (2026-12-22, tenth attempt, measured)
+
+**Cause.** In run CI 5f7250b the whole run's CPU (302 CPU-minutes) fits eight cores in 38 minutes, yet it took 53.2:
+the lane bench's chain (its ZQ replica run, its model stage, its read deck; about 18 CPU-minutes) took 47 minutes of
+wall time, each of its decks given a third of a core (its write deck 750 CPU-s in 2,136 s, its read deck 693 in
+1,718) by up to 30 processes of equal priority on eight cores; the flow, a thread's worth of work, took 44 minutes the
+same way. Everything else had room to wait.
+
+**What changed** (commit 7cd924c; no deck, netlist or figure of the benches):
+- signoff/ospod.toml: the benches other than the lane (model, dqsdly, ron, slew, logic) run at nice 10, their
+  time-outs 120 minutes (ron and slew 30 before, the logic bench sign-off's default of 30);
+- .ci/run: the tests at nice 5 (a few of them give a layout script or a deck of their own a time-out of 120-300 s, so
+  not lower); the drawn blocks' sign-offs each on a third of the cores (`signoff run -j 3` on eight), their time-outs
+  as before; the flow and ospod's sign-off at the normal priority;
+- the lane bench runs its idle deck beside its read deck (it ran after it, 54 s of the chain in run CI 5f7250b), and
+  the model stage runs the read step bench's rise and fall runs side by side (one after the other before, the longer
+  half of that stage's chain);
+- the delay line's deck on KLU (every code's delays the same to the printed digit at tt, slow and fast, 1-8 % less
+  CPU: the deck's header).
+
+**Measured.** Run CI 7cd924c (2026-12-22 02:14-02:55 UTC, a clean clone, this 8-core machine, nothing else running):
+every configuration SIGNOFF PASS, 969 tests, **40.4 minutes and 296 CPU-minutes**, peak 1.6 GB; the lane's figures the
+same as run CI 5f7250b's to the printed digit (errors, bits, eyes, energy, agreement, idle exit margin). The lane
+benches took 24.0 / 24.1 / 26.2 minutes at tt / slow / fast (47); the flow 21.8 minutes (its route 823 s of wall time
+for 1,551 CPU-s, 1,764 s before); the niced benches waited and then ran (ron and slew 20-25 minutes of wall time for a
+few CPU-minutes, the model benches 11 from 02:39, the logic benches 5-8 from 02:42); ospod's spec stage 35.9 minutes
+(48.1) and its faults 4.0; the tests 26.8 minutes at nice 5; every drawn block SIGNOFF PASS by 02:49. The project's
+ngspice runs took 204 CPU-minutes (205): priorities move the work, they do not cut it.
+**The eight-core aim (45 minutes) is met.** The two-core aim cannot be met by priorities: the run's CPU (296
+CPU-minutes here, 270 on two cores with fewer neighbours) is over 135 minutes on two cores however it is ordered.
+
+Held to two cores, the same commit (run CI T2 7cd924c, `taskset -c 0,1`, a clean clone, 2026-12-22 02:58-05:20 UTC,
+the other six cores idle but for one by-hand ngspice run of the quarter-phase select, one process at nice 19 on core
+7, 03:01-03:07): the whole run finished, every configuration SIGNOFF PASS, **142.2 minutes and 270 CPU-minutes**
+(fewer neighbours than on eight cores: the project's ngspice runs 186 CPU-minutes against 204), peak 1.2 GB. ospod's
+spec stage 130.8 minutes and its faults 10.8; the lane benches two at a time (sign-off's two slots on two cores: tt
+and slow 02:59-03:59, fast 03:59-04:29), the niced benches after them (ron and slew to 04:37, the delay line's to
+04:41, the model's to 04:56, the logic's to 05:09); the flow 79 minutes beside the rest (its route 3,750 s of wall
+time for 1,486 CPU-s); the drawn blocks' sign-offs done by 04:36 (the delay line's eleven runs 78 minutes on one
+slot); the tests 53.4 minutes at nice 5. One core was idle for about 14 minutes at the end: the logic bench ran one
+Icarus run a corner on two cores, so its last corner (05:04-05:09) and the comparator-sense fault's logic bench
+(05:11-05:20) each held one core alone. Repaired after the run (ospod.rtl.byte_workers): two Icarus runs a corner at
+the least (two runs sharing a core cost no more CPU); by hand on two cores (`taskset -c 0,1 signoff sim
+signoff/ospod.toml logic --corner fast`, 2026-12-22 05:27 UTC): 241 s of wall time for 455 CPU-s, the same 662
+checks and no failure (the run above: 447 s of wall time beside the model bench at slow). The whole two-core run
+was not made again. Over the aim of 110 minutes
+and over the 120 at which CI stops on a two-core machine: the aim stays missed (pending, ci-budget). What would be
+needed is about 60 CPU-minutes less (to about 210), which no setting gives: by size, the lane's decks (a write deck
+12-16 CPU-minutes a corner, a read deck 9-11 in these two runs; the leg arrays' one device a finger with wire resistance, 249 devices
+and 2,912 resistors an array, four arrays a deck, which the fingers' merge cannot take as it stands because each
+finger's terminals are separate pieces of their nets), the model stage that the benches model and lane each
+simulate (about 11 CPU-minutes a corner), the logic bench (about 9 CPU-minutes a corner alone, each case repeating
+the whole start-up sequence), the delay line's eleven runs of its own configuration (33), the flow's route (25).
