@@ -424,8 +424,8 @@ thread's worth of CPU under the load), beside ospod's spec stage (48 minutes) an
 same work, its chains given the cores: ospod's benches other than the lane at nice 10, the tests at nice 5, the drawn
 blocks' sign-offs on a third of the cores, the lane's idle deck beside its read deck): **40.4 minutes and 296
 CPU-minutes** on eight cores, within the aim of 45 (the lane benches 24-26 minutes against 47, the flow 22 against
-47); held to two cores, run CI T2 7cd924c: **142.2 minutes and 270 CPU-minutes**, over the aim of 110 and over the 120
-at which CI stops, because the run's CPU alone is over 135 minutes on two cores (pending, ci-budget; design note
+43); held to two cores, run CI T2 7cd924c: **142.2 minutes and 270 CPU-minutes**, over the aim of 110 and over the 120
+at which CI stops, because the run's CPU alone is about 135 minutes on two cores (pending, ci-budget; design note
 "Lane: CPU time a corner ...", last section). Since that run the logic bench runs two Icarus runs a corner at the
 least, for the 14 minutes of one idle core at the end of run CI T2 7cd924c; not run whole on two cores since.
 

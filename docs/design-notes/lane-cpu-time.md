@@ -384,7 +384,8 @@ few CPU-minutes, the model benches 11 from 02:39, the logic benches 5-8 from 02:
 (48.1) and its faults 4.0; the tests 26.8 minutes at nice 5; every drawn block SIGNOFF PASS by 02:49. The project's
 ngspice runs took 204 CPU-minutes (205): priorities move the work, they do not cut it.
 **The eight-core aim (45 minutes) is met.** The two-core aim cannot be met by priorities: the run's CPU (296
-CPU-minutes here, 270 on two cores with fewer neighbours) is over 135 minutes on two cores however it is ordered.
+CPU-minutes here, 270 on two cores with fewer neighbours) comes to at least 135 minutes on two cores however it is
+ordered.
 
 Held to two cores, the same commit (run CI T2 7cd924c, `taskset -c 0,1`, a clean clone, 2026-12-22 02:58-05:20 UTC,
 the other six cores idle but for one by-hand ngspice run of the quarter-phase select, one process at nice 19 on core
