@@ -110,7 +110,10 @@ of the cores, the lane bench's idle deck beside its read deck, and the delay lin
 CPU time a corner ...", section "Priorities by the length of each chain"); every figure of the lane, the rows and the
 datasheet is that of run CI 5f7250b to the printed digit. Held to two cores (`taskset -c 0,1`, run CI T2 7cd924c,
 02:58 to 05:20 UTC, the same commit, the other six cores idle but for one by-hand ngspice run): SIGNOFF PASS on every
-configuration, 969 tests, **142.2 minutes** and 270 CPU-minutes, over the aim of 110 (pending, ci-budget). The drawn
+configuration, 969 tests, **142.2 minutes** and 270 CPU-minutes, over the aim of 110 (pending, ci-budget). Run CI
+56b8ebc (2026-12-22 05:34 to 06:09 UTC, eight cores, nothing else running; the commit with the logic bench's two
+Icarus runs a corner at the least, and README, pending and note text): every configuration SIGNOFF PASS, 969 tests,
+35.5 minutes and 257 CPU-minutes, every row's figure at every corner the same as run CI 7cd924c's. The drawn
 blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |

@@ -389,7 +389,7 @@ the project's other open items (signoff/pending); plots not made at every corner
 - undrawn-blocks: pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly are drawn, each signed off alone by its own configuration: the rows, the lane and the model simulate their extractions (pod_legs and zq_replica with wire resistance, pad_esd the project's own extraction with its PAD net's wire resistance, layout/pad_esd_extract.py, slicer capacitance only, pod_predrv and dqs_dly capacitance only in the project's extraction, Magic's with each transistor's parallel fingers one instance, make extract), while dqs_rx, vref_dac, ser4, clkdiv2, des2 and gate_retimer are simulated from their schematics with estimated wire loads, so sign-off reports the rows of signoff/ospod.toml as met on the schematic
 - predrv-break-before-make: the pre-driver's break-before-make (each side's turn-on gated by the other side's sensed turn-off) is not built: five interlocks simulated on the schematic at tt (design note "pod_predrv: one stack a leg, no break-before-make, the drawing, and what its extraction needed") each left DQ at VDDQ/2 for two gate delays between the sides, which the slew row's 0.4-0.6 VDDQ into 25 ohm to VDDQ/2 pays in full (best 2.96 / 3.67 V/ns rising / falling at tt, where slow's delays are about 1.4 times longer and its limit is 2.5); the overlap left is held under the shoot-through row by sizing, turn-off stronger than turn-on, and the pull-down branch's rising edge ahead of the pull-up's (extracted, on the repaired leg array: 1.489 / 1.247 / 1.794 % at tt / slow / fast in run CI 750fa48, limit 2 %; with the drawn pad in the bench 1.554 / 1.290 / 1.845 %, and at the split supplies up to 1.917 % at fast with VDD 1.26 / VDDQ 1.14, by hand: design note "pod_predrv: ...", its last sections)
 - zqrep-pad: the ZQ pin's pad (pad_esd) is drawn now (signoff/pad_esd.toml), and signoff/zq_replica.toml's bench zqrep still puts the board's 240 ohm on the replica's ZQ itself (ospod.zqrep: front(pad=False)), by choice on branch pad: the drawn pad adds 0.071 ohm from the bond pad to the landing (0.03 % of the 240 ohm; extracted, signoff run signoff/pad_esd.toml on 2026-12-21), and its ESD diodes' reverse leakage would enter that configuration's row off_current_ua, which is the replica's own current when disabled, not the pin's; holding it would need pad_esd listed there (layout and extraction) and that bench's 19 runs rerun; the benches of signoff/ospod.toml hold the drawn pad's extraction in front of the replica (ospod.char.zq, its RX unconnected)
-- ci-budget: the whole .ci/run held to two cores is over its aim of 110 minutes (and over the 120 at which CI stops on a two-core machine): run CI T2 7cd924c (2026-12-22, a clean clone, taskset -c 0,1, the other six cores idle but for one by-hand ngspice run) ended SIGNOFF PASS on every configuration in 142.2 minutes and 270 CPU-minutes, a run whose CPU alone is about 135 minutes on two cores; on eight cores the aim of 45 minutes is met since the tenth attempt (run CI 7cd924c, nothing else running: SIGNOFF PASS on every configuration in 40.4 minutes and 296 CPU-minutes, 53.2 and 302 in run CI 5f7250b before it), whose priorities (ospod's benches other than the lane at nice 10, the tests at nice 5, the drawn blocks' sign-offs on a third of the cores) give the lane's and the flow's chains the cores but cut no CPU; after the run the logic bench runs two Icarus runs a corner at the least (about 14 minutes of one idle core at that run's end), not run whole on two cores since; the records of every attempt in the design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes"; what is left, about 60 CPU-minutes to find: the lane's decks (a write deck 12-16 CPU-minutes a corner, a read deck 9-11; the leg arrays' one device a finger with wire resistance), the model stage that the benches model and lane each simulate (about 11 CPU-minutes a corner), the logic bench (about 9 a corner), the delay line's own configuration (33), the flow's route (25)
+- ci-budget: the whole .ci/run held to two cores is over its aim of 110 minutes (and over the 120 at which CI stops on a two-core machine): run CI T2 7cd924c (2026-12-22, a clean clone, taskset -c 0,1, the other six cores idle but for one by-hand ngspice run) ended SIGNOFF PASS on every configuration in 142.2 minutes and 270 CPU-minutes, a run whose CPU alone is about 135 minutes on two cores; on eight cores the aim of 45 minutes is met since the tenth attempt (run CI 7cd924c, nothing else running: SIGNOFF PASS on every configuration in 40.4 minutes and 296 CPU-minutes, 53.2 and 302 in run CI 5f7250b before it; run CI 56b8ebc, the same work with the logic bench's change below, 35.5 minutes and 257 CPU-minutes), whose priorities (ospod's benches other than the lane at nice 10, the tests at nice 5, the drawn blocks' sign-offs on a third of the cores) give the lane's and the flow's chains the cores but cut no CPU; after the run the logic bench runs two Icarus runs a corner at the least (about 14 minutes of one idle core at that run's end), not run whole on two cores since; the records of every attempt in the design note "Lane: CPU time a corner, against an aim of about 12 CPU minutes"; what is left, about 60 CPU-minutes to find: the lane's decks (a write deck 12-16 CPU-minutes a corner, a read deck 9-11; the leg arrays' one device a finger with wire resistance), the model stage that the benches model and lane each simulate (about 11 CPU-minutes a corner), the logic bench (about 9 a corner), the delay line's own configuration (33), the flow's route (25)
 - plots/bathtub_fast.png: not made
 - plots/bathtub_slow.png: not made
 - plots/train_map_fast.png: not made
