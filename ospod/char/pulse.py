@@ -283,12 +283,8 @@ def read(folder, codes):
         _run(where, f"pulse_read_{direction}", deck)
         return measure.read_wrdata(where / "read.txt", probes), timing
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {direction: pool.submit(one, direction) for direction in ("rise", "fall")}
-        done = {direction: run.result() for direction, run in runs.items()}
-    waves = {direction: wave for direction, (wave, _) in done.items()}
-    timing = done["fall"][1]
-    return read_figures(waves["rise"], waves["fall"], timing) | {"pdcal": codes.pdcal, "pucal": codes.pucal,
-                                                               "legs": codes.odt_legs}
+        (rise, _), (fall, timing) = pool.map(one, ("rise", "fall"))
+    return read_figures(rise, fall, timing) | {"pdcal": codes.pdcal, "pucal": codes.pucal, "legs": codes.odt_legs}
 
 
 def read_figures(rise_wave, fall_wave, timing):
