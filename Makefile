@@ -209,18 +209,21 @@ build/gds/pod_predrv.gds: layout/pod_predrv.py layout/pod_legs.py circuits/pod_p
 	mkdir -p build/gds; $(KLAYOUT) layout/pod_predrv.py build/gds/pod_predrv.gds
 build/gds/dqs_dly.gds: layout/dqs_dly.py layout/pod_legs.py
 	mkdir -p build/gds; $(KLAYOUT) layout/dqs_dly.py build/gds/dqs_dly.gds
-# The project's own extractions of the drawn delay line and pre-driver (capacitance only): sign-off's extraction
-# (Magic; `signoff extract` with the configuration's extracted key emptied, so that it writes Magic's netlist and not
-# the project's) with each transistor's parallel fingers made into one instance with m by layout/merge_fingers.py
-# (494 MOSFETs into 237 and 587 into 312: the same circuit, about half the simulation time; design note "CI cost: one
-# instance for a transistor's parallel fingers"). signoff/dqs_dly.toml, signoff/pod_predrv.toml and signoff/ospod.toml
-# read build/pex/CELL.spice as the cell's extracted netlist. `signoff extract` matches the layout against the schematic
-# first and writes nothing when they differ, so a layout fault that LVS catches builds with `make -B layout` alone.
+# The project's own extractions of the drawn delay line and pre-driver (capacitance only) and of the leg array (wire
+# resistance included): sign-off's extraction (Magic; `signoff extract`, for dqs_dly and pod_predrv with the
+# configuration's extracted key emptied, so that it writes Magic's netlist and not the project's; pod_legs.toml has
+# none: the array alone is judged on Magic's own netlist) with each transistor's parallel fingers made into one
+# instance with m by layout/merge_fingers.py (494 MOSFETs into 237, 587 into 312 and the array's 231 into 70, its
+# fingers' own pieces joined; design note "CI cost: one instance for a transistor's parallel fingers").
+# signoff/dqs_dly.toml, signoff/pod_predrv.toml and signoff/ospod.toml read build/pex/CELL.spice as the cell's
+# extracted netlist. `signoff extract` matches the layout against the schematic first and writes nothing when they
+# differ, so a layout fault that LVS catches builds with `make -B layout` alone.
 .PHONY: extract
-MERGED = build/pex/dqs_dly.spice build/pex/pod_predrv.spice
+MERGED = build/pex/dqs_dly.spice build/pex/pod_predrv.spice build/pex/pod_legs.spice
 extract: $(MERGED)
+build/pex/dqs_dly.spice build/pex/pod_predrv.spice: EMPTIED = -D extracted=
 $(MERGED): build/pex/%.spice: build/gds/%.gds circuits/%.sp layout/merge_fingers.py
-	mkdir -p build/pex; signoff extract -D extracted= --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
+	mkdir -p build/pex; signoff extract $(EMPTIED) --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/pex/magic/$*.spice $@
 
 layout-plot: layout

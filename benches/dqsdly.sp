@@ -8,8 +8,10 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * in for dqs_rx's output), IBIAS = 50 uA ideal from VDD, ideal static code sources, 60 fF on OUT and on OUTB
 * (in the lane each drives two slicer clocks, 12.2 fF each, two clkdiv2 clock inputs, 4.9 fF each, and
 * 20 fF of route: 54 fF).
-* The code is a parameter: the control loop sets it, resets and reruns the transient for each of the 64
-* codes. IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns;
+* The code: six static sources, which the control loop sets to VDD or 0 (alter) and then reruns the transient,
+* for each of the 64 codes. (Until 2026-12-22 the code was a parameter that the loop set with alterparam and a
+* reset before each transient: on the extraction at tt, codes 0-7, every line the same to the digit with alter
+* and no reset, for 16 % less CPU, 16.3 against 19.5 CPU-s; the reset set the whole circuit up again each code.) IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns;
 * the deck measures that rising edge (IN's first, after one falling edge) and that second falling edge (after a
 * rise and a fall), so each edge has one opposite edge of history before it. (Until 2026-12-21 the deck started low
 * and measured IN's second rising and falling edges, at 1.97 and 2.8 ns: the same history and 1.5 ns more a code.
@@ -17,8 +19,11 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * 15.749 / 15.587 ps (new / old), step min 10.024 / 10.024, range 935.29 / 935.3 ps, code 0 1507.23 / 1507.23 ps,
 * and at slow on step max 22.786 / 22.819, range 1055.88 / 1055.3 ps; a code's first rising edge straight from
 * the operating point differs by up to 0.8 ps, so it is not used.)
-* Each run stops at 2.2 ns plus the previous code's longer delay (6.2 ns for code 0 or after a failed code),
-* so a code more than 0.4 ns later than the one before fails its measurement instead of passing.
+* Each run stops at 1.9 ns plus the previous code's longer delay (6.2 ns for code 0 or after a failed code),
+* so a code more than about 0.13 ns later than the one before (five times the step's limit) fails its measurement
+* instead of passing. (Until 2026-12-22 it stopped at 2.2 ns plus that delay: on the extraction at tt, all 64
+* codes, every line the deck printed was the same to the digit, for 8 % less CPU, 162.5 against 176.7 CPU-s; the
+* time step is held at 10 ps, so the stop time moves no time point.)
 * Prints, for each code, a line "dqsdly code C rise_ps R fall_ps F skew_ps S" (no '=', not a figure), and
 * the figures (sign-off names them dqsdly.NAME): step_max_ps (largest step of either edge), step_min_ps, range_ps (last code less
 * first, the smaller of the two edges), nonmonotonic_steps (steps <= 0 on either edge),
@@ -40,23 +45,17 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * extraction at tt this deck took 500 CPU-seconds against the former deck's 624 (side by side on two cores), with the
 * same figures to 0.13 ps (step max) and 0.01 ps (range).
 .include $ROOT/circuits/dqs_dly.sp
-.param code=0
-.param b0={floor(code/1)-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)}
-.param b5={floor(code/32)-2*floor(code/64)}
 .param tper=1.6667n trf=50p
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 Vin IN VSS pulse({vdd} 0 0.1n {trf} {trf} {tper/2-trf} {tper})
-Vd0 DLY0 VSS {vdd*b0}
-Vd1 DLY1 VSS {vdd*b1}
-Vd2 DLY2 VSS {vdd*b2}
-Vd3 DLY3 VSS {vdd*b3}
-Vd4 DLY4 VSS {vdd*b4}
-Vd5 DLY5 VSS {vdd*b5}
+* the code's bits, DLY0 least significant (set by the control loop)
+Vd0 DLY0 VSS 0
+Vd1 DLY1 VSS 0
+Vd2 DLY2 VSS 0
+Vd3 DLY3 VSS 0
+Vd4 DLY4 VSS 0
+Vd5 DLY5 VSS 0
 Ibias VDD IBIAS 50u
 XDUT IN DLY0 DLY1 DLY2 DLY3 DLY4 DLY5 OUT OUTB IBIAS VDD VSS dqs_dly
 Cl_out OUT VSS 60f
@@ -70,9 +69,20 @@ let fall = vector(64)
 let skew = vector(64)
 let code = 0
 let tstop = 6.2e-9
+let vsup = @vvdd[dc]
 while code < ncodes
-  alterparam code = $&code
-  reset
+  let lv0 = vsup*(code - 2*floor(code/2))
+  let lv1 = vsup*(floor(code/2) - 2*floor(code/4))
+  let lv2 = vsup*(floor(code/4) - 2*floor(code/8))
+  let lv3 = vsup*(floor(code/8) - 2*floor(code/16))
+  let lv4 = vsup*(floor(code/16) - 2*floor(code/32))
+  let lv5 = vsup*(floor(code/32) - 2*floor(code/64))
+  alter vd0 dc = $&lv0
+  alter vd1 dc = $&lv1
+  alter vd2 dc = $&lv2
+  alter vd3 dc = $&lv3
+  alter vd4 dc = $&lv4
+  alter vd5 dc = $&lv5
   tran 10p $&tstop
   let vh = v(vdd)[0]/2
   let tin = -1
@@ -100,7 +110,7 @@ while code < ncodes
   echo "dqsdly code $&code rise_ps $&r fall_ps $&f skew_ps $&s"
   let tstop = 6.2e-9
   if r > 0 and f > 0
-    let tstop = 1.8e-9 + max(r, f)*1e-12 + 0.4e-9
+    let tstop = 1.8e-9 + max(r, f)*1e-12 + 0.1e-9
   end
   let code = code + 1
   if code > 1

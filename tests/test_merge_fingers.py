@@ -1,5 +1,6 @@
-"""layout/merge_fingers.py: parallel fingers of a capacitance-only extraction merged into one instance with m, each
-net's junction area and perimeter kept; distinct devices kept apart; lines it cannot read refused."""
+"""layout/merge_fingers.py: parallel fingers of an extraction merged into one instance with m, each net's junction
+area and perimeter kept; with wire resistance the fingers' own pieces joined first, every other resistor and
+capacitor kept; distinct devices kept apart; lines it cannot read refused."""
 
 import pathlib
 import subprocess
@@ -76,7 +77,8 @@ def test_an_existing_multiplier_counts():
     "X1 d g s VSS sg13_lv_nmos ad=1p pd=1u as=1p w=1u l=0.13u\n",          # no ps
     "X1 d g s VSS sg13_lv_nmos ad=1p pd=1u as=oops ps=1u w=1u l=0.13u\n",  # garbled number
     "X1 d g s VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u extra\n",
-    "R1 a b 10\n",                                                          # wire resistance
+    "R1 a b oops\n",                                                        # a garbled resistor
+    "C1 a b\n",                                                             # a capacitor without a value
     "+ w=1u\n",                                                            # a continued line
 ])
 def test_unreadable_lines_fail(bad):
@@ -102,3 +104,52 @@ def test_command_writes_its_header_and_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "layout/merge_fingers.py"), str(tmp_path / "none"), str(out)],
                           capture_output=True, text=True)
     assert done.returncode == 1
+
+
+# ---- with wire resistance: a transistor's fingers on pieces of their own ----
+RC = [".subckt c DQ G VDDQ VSS\n",
+      "R1 DQ d1 1\n", "R2 DQ d2 2\n", "R3 d1 d2 0.5\n",          # the drain's pieces, R3 between the fingers
+      "R4 G g1 10\n", "R5 g1 g2 3\n",                                # the gate's pieces
+      "R6 VDDQ s2 4\n",                                               # finger 1's source is the port itself
+      "X1 d1 g1 VDDQ VDDQ sg13_lv_pmos ad=0.2p pd=1u as=0.4p ps=2u w=2u l=0.13u\n",
+      "X2 s2 g2 d2 VDDQ sg13_lv_pmos ad=0.3p pd=3u as=0.1p ps=1u w=2u l=0.13u\n",   # drain and source swapped
+      "X3 e1 g1 VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u\n",      # another transistor
+      "R7 DQ e1 5\n", "X4 e1 VSS VSS rppd w=1u l=2u b=0\n",
+      "C1 d2 VSS 1f\n", "C2 d1 d2 0.1f\n", "C3 g2 DQ 2f\n", ".ends c\n"]
+
+
+def test_fingers_on_their_own_pieces_are_joined_then_merged():
+    shorted, resistors, capacitors = mf.short_fingers(RC)
+    assert (resistors, capacitors) == (3, 1)          # R3, R5 and R6 (s2 joined to the port VDDQ); C2
+    text, fingers, count = mf.merge(shorted)
+    assert (fingers, count) == (3, 2)
+    dev = devices(text)
+    assert list(dev) == ["X1", "X3"]
+    nets, p = dev["X1"]
+    assert nets == ["VDDQ", "g1", "d1", "VDDQ", "sg13_lv_pmos"] and float(p["m"]) == 2
+    # the node d1: X1's drain 0.2p and X2's source 0.1p (on d2, now d1); VDDQ: X1's source 0.4p and X2's drain
+    # 0.3p (on s2, now VDDQ); each over m = 2
+    assert mf.number(p["as"]) == pytest.approx(0.15e-12) and mf.number(p["ad"]) == pytest.approx(0.35e-12)
+    assert dev["X3"][0][:4] == ["VSS", "g1", "e1", "VSS"]        # alone: m = 1, its drain and source sorted
+    kept = [line for line in text if line[0] in "RC"]
+    assert kept == ["R1 DQ d1 1\n", "R2 DQ d1 2\n", "R4 G g1 10\n", "R7 DQ e1 5\n", "C1 d1 VSS 1f\n", "C3 g1 DQ 2f\n"]
+    assert "X4 e1 VSS VSS rppd w=1u l=2u b=0\n" in text
+
+
+def test_the_same_netlist_twice_changes_nothing_more():
+    once, _, _ = mf.short_fingers(RC)
+    twice, resistors, capacitors = mf.short_fingers(once)
+    assert twice == once and (resistors, capacitors) == (0, 0)
+
+
+def test_without_resistors_nothing_is_joined():
+    lines = [line for line in RC if not line.startswith("R")]
+    assert mf.short_fingers(lines) == (lines, 0, 0)
+
+
+def test_fingers_whose_pieces_are_two_ports_fail():
+    lines = [".subckt c A B G VSS\n", "R1 A B 1\n",
+             "X1 A G s VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u\n",
+             "X2 B G s VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u\n", ".ends c\n"]
+    with pytest.raises(mf.MergeError, match="ports A and B"):
+        mf.short_fingers(lines)
