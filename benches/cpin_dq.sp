@@ -21,6 +21,8 @@ XDRV D OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF C7 C7 C7 OFF C7 C
 + PAD VDD VDDQ 0 pod_driver
 XPAD PAD RX VDDQ 0 pad_esd
 VP PAD 0 DC 0.6 AC 1
+* KLU as the linear solver, for the array's wire resistance: the same figures for less CPU (measured: ospod/spice.py, KLU)
+.options klu
 .control
 let fr = vector(3)
 let fr[0] = 0.2

@@ -31,6 +31,8 @@ XPAD PAD RX VDDQ 0 pad_esd
 RL PAD VTT 25
 .csparam vq=vddq
 .csparam vg=vdd
+* KLU as the linear solver, for the array's wire resistance: the same figures for less CPU (measured: ospod/spice.py, KLU)
+.options klu
 .control
 tran 2p 5n
 let v40 = 0.4*vq

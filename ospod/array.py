@@ -99,7 +99,7 @@ def body():
             lines.append(f"VD{side}{k} D{side}{k} 0 {{{VQ_FRAC}*vddq}}")
     ron = {side: f"{VQ_FRAC}*vq/({sign}i(vd{side}" for side, sign in (("pd", "-"), ("pu", ""))}
     legs = [(side, k) for side in ("pd", "pu") for k in range(LEGS)]
-    lines += [".control"] + [f"let code_{side}{k} = 0" for side, k in legs]
+    lines += [spice.KLU, ".control"] + [f"let code_{side}{k} = 0" for side, k in legs]
     lines.append("foreach bit 8 4 2 1")
     for side, k in legs:
         lines.append(f"  let trial = code_{side}{k} + $bit")

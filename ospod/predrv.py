@@ -126,7 +126,7 @@ def body(codes=None):
     lines.append(f"XPRE D {enables} {cal} {gates} VDD VDDQ 0 pod_predrv")
     lines.append(f"XLEGS DQ {gates} VQL VSL pod_legs")
     lines.append("XPAD DQ RX VDDQ 0 pad_esd")
-    lines += ["RL DQ VTT 25", "VF F 0 {vddq/2}", "RF F DQ 1e-3", ".csparam vq={vddq}", ".csparam vg={vdd}",
+    lines += ["RL DQ VTT 25", "VF F 0 {vddq/2}", "RF F DQ 1e-3", ".csparam vq={vddq}", ".csparam vg={vdd}", spice.KLU,
               ".control", "set wr_singlescale", "set wr_vecnames",
               # every control vector made before the first analysis (in the constants' plot, seen from every plot)
               "let code_pu = 0", "let code_pd = 0", "let trial = 0", "let r = 0", "let b = 0", "let v = 0", "let vin = 0",

@@ -28,6 +28,12 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# KLU as the linear solver of the decks that hold the drawn arrays' and replica's wire resistance (a few thousand
+# resistors an array): the same time points and every figure the same to 7 digits or more as with the default solver
+# (SPARSE 1.3), by hand at tt on run CI 54ef14f's decks (2026-12-22): the leg table 7.5 -> 3.6 CPU-s, the idle deck
+# 34.4 -> 19.0, the slew deck 36.2 -> 12.6, the pre-driver's bench 37.8 -> 16.6, the array's leg bench 40.5 -> 31.4,
+# the pin capacitance 3.4 -> 1.5; the slicer's offset deck and the ZQ comparator's mismatch deck gain nothing.
+KLU = ".options klu"
 
 # ngspice prints these on a run whose results are worthless.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"

@@ -95,7 +95,7 @@ def body(vref_code, dly_code, dly_width, pdcal, pucal):
              f"VZQCLK zqclk 0 PWL(0 0 {T_CLK_S:.4e} 0 {T_CLK_S + 100e-12:.4e} {{vdd}} {T_CLK_S + 3e-9:.4e} {{vdd}} "
              f"{T_CLK_S + 3.1e-9:.4e} 0)",
              f"XZQ zq zm {' '.join(unodes)} {' '.join(pnodes)} lo lo lo zqclk zqcmp vdd vddq 0 zq_replica",
-             ".control",
+             spice.KLU, ".control",
              f"tran 0.1n {T_END_S:.4e} 0 {MAX_STEP_S:.4e}",
              f"meas tran idle_vdd_a avg i(vvdd) from={T_IDLE_FROM_S:.4e} to={T_EXIT_S - 1e-9:.4e}",
              f"meas tran idle_vddq_a avg i(vvddq) from={T_IDLE_FROM_S:.4e} to={T_EXIT_S - 1e-9:.4e}",

@@ -74,7 +74,7 @@ def leg_body():
         for side, node in (("pd", "D"), ("pu", "U")):
             lines.append(f"X{node}{j} {node}{j} {' '.join(gate_nets(side, MEASURED_LEG))} VQ 0 pod_legs")
             lines.append(f"V{node}{j} {node}{j} 0 {{{frac}*vddq}}")
-    lines.append(".control")
+    lines += [spice.KLU, ".control"]
     for code in range(CODES):
         for i, bit in enumerate(_bits(code)):
             # pull-down calibration gate high (VDD) = on; pull-up low = on, off at VDDQ (the pre-driver's levels)
