@@ -23,11 +23,12 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**Run CI 7cd924c** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
-pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly) in **40.4 minutes** and 296 CPU-minutes, within CI's
-aim of 45 on eight cores (53.2 in run CI 5f7250b, before the lane's and the flow's chains were given the cores);
-held to two cores, run CI T2 7cd924c, the same commit: SIGNOFF PASS on every configuration in **142.2 minutes**, over
-the aim of 110 and over the 120 at which CI stops on a two-core machine (pending, ci-budget). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+**Run CI 45a2220** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly) in **28.9 minutes** and 205 CPU-minutes, within CI's
+aim of 45 on eight cores; held to two cores, run CI T2 45a2220, the same commit: SIGNOFF PASS on every
+configuration in **107.2 minutes** and 212 CPU-minutes, within the aim of 110 (by 2.8 minutes: a slower two-core
+machine may not be; 142.2 in run CI T2 7cd924c, before the leg array's fingers were merged, the delay line's deck
+lost its resets and the decks with wire resistance took KLU). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
 the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
@@ -100,20 +101,20 @@ must find the same ZQ codes) has trained Vref and delay. The joints are written 
 
 ## Results
 
-**Run CI 7cd924c** (2026-12-22 02:14 to 02:55 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
-empty HOME, this 8-core machine, nothing else running): 969 tests passed; `signoff run signoff/ospod.toml`: lock
+**Run CI 45a2220** (2026-12-22 10:19 to 10:48 UTC, `.ci/run` on a clean clone with `../shared` beside it and an
+empty HOME, this 8-core machine, nothing else running): 974 tests passed; `signoff run signoff/ospod.toml`: lock
 passed, spec **30 of 30 items passed**, faults **3 of 3 passed**, **SIGNOFF PASS**; pod_legs, zq_replica, pad_esd,
-slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **40.4 minutes** and 296 CPU-minutes (user
-and system time of .ci/run and all it started; peak 1.6 GB). Against run CI 5f7250b (53.2 minutes, 302 CPU-minutes)
-it runs ospod's benches other than the lane at nice 10, the tests at nice 5 and the drawn blocks' sign-offs on a third
-of the cores, the lane bench's idle deck beside its read deck, and the delay line's deck on KLU (design note "Lane:
-CPU time a corner ...", section "Priorities by the length of each chain"); every figure of the lane, the rows and the
-datasheet is that of run CI 5f7250b to the printed digit. Held to two cores (`taskset -c 0,1`, run CI T2 7cd924c,
-02:58 to 05:20 UTC, the same commit, the other six cores idle but for one by-hand ngspice run): SIGNOFF PASS on every
-configuration, 969 tests, **142.2 minutes** and 270 CPU-minutes, over the aim of 110 (pending, ci-budget). Run CI
-56b8ebc (2026-12-22 05:34 to 06:09 UTC, eight cores, nothing else running; the commit with the logic bench's two
-Icarus runs a corner at the least, and README, pending and note text): every configuration SIGNOFF PASS, 969 tests,
-35.5 minutes and 257 CPU-minutes, every row's figure at every corner the same as run CI 7cd924c's. The drawn
+slicer, pod_predrv and dqs_dly **SIGNOFF PASS**; the whole `.ci/run` took **28.9 minutes** and 205 CPU-minutes (user
+and system time of .ci/run and all it started; peak 1.6 GB). Held to two cores (`taskset -c 0,1`, run CI T2 45a2220, 2026-12-22
+08:27 to 10:14 UTC, the same commit, the other six cores idle): SIGNOFF PASS on every configuration, 974 tests,
+**107.2 minutes** and 212 CPU-minutes, peak 1.2 GB, within the aim of 110. Against run CI 56b8ebc (35.5 minutes
+and 257 CPU-minutes on eight cores) and run CI T2 7cd924c (142.2 and 270 on two) the leg array is simulated from
+the project's extraction with each transistor's fingers merged (its wire resistance kept), the delay line's deck
+sets its code without a reset, and the decks that hold wire resistance run on KLU (design note "Lane: CPU time a
+corner ...", last section); run CI 54ef14f (07:42 to 08:14 UTC, eight cores, before KLU): 32.1 minutes and 231
+CPU-minutes. The merged array moved the lane's figures a little (the table below: 280 / 282 / 280 write bits
+against 276 / 278 / 276, the read eye 0.1-0.2 mV lower, the ron rows' pull-up 0.05-0.10 % lower); every row met as
+before. The drawn
 blocks' own rows, extracted, tt / slow / fast:
 
 | configuration | row | figure | limit | verdict |
@@ -122,8 +123,8 @@ blocks' own rows, extracted, tt / slow / fast:
 | pad_esd | pad_series_resistance | 0.0714 ohm | <= 2 ohm | met |
 | slicer | slicer_drawn_offset_mismatch | -17.89 / +18.12 mV (32 samples at tt, mean -/+ 3 sigma) | +/-30 mV | met |
 | slicer | slicer_drawn_offset_systematic | +0.32 / +0.27 / +0.32 mV | +/-3 mV | met |
-| pod_predrv | predrv_slew_rise / predrv_slew_fall | 5.87 / 3.43 / 10.98 and 5.93 / 2.86 / 10.04 V/ns (the drawn pad in the bench) | >= 2.5 V/ns | met |
-| pod_predrv | predrv_duty_distortion | 15.2 / 9.9 / 10.3 ps | <= 25 ps | met |
+| pod_predrv | predrv_slew_rise / predrv_slew_fall | 5.87 / 3.43 / 10.99 and 5.93 / 2.86 / 10.04 V/ns (the drawn pad in the bench) | >= 2.5 V/ns | met |
+| pod_predrv | predrv_duty_distortion | 15.2 / 9.9 / 10.4 ps | <= 25 ps | met |
 | pod_predrv | predrv_shoot_through | 1.554 / 1.290 / 1.845 % (1.794 % at fast without the pad, 2.317 % before the repair) | <= 2 % | met (the fourth recorded attempt, design note "pod_predrv: ...", last section) |
 | pod_legs | legs_ron_pd_0p5 / legs_ron_pu_0p5 | 244.2 / 248.4 / 248.9 and 254.2 / 240.4 / 254.0 ohm | 216-264 ohm | met |
 | zq_replica | zqrep_pd_0p5 / zqrep_pu_0p5 | 244.0 / 239.9 / 248.8 and 239.7 / 233.0 / 253.8 ohm | 216-264 ohm | met |
@@ -154,35 +155,37 @@ PASS, 53.2 minutes and 302 CPU-minutes.
 Every figure is from transistors or from the model, as the source column says, simulated in ngspice at the
 locked corners: tt (tt, 1.2 V, 27 degC), slow (ss, 1.14 V, 95 degC, wcs passives), fast (ff, 1.26 V, 0 degC,
 bcs passives). **Extracted** means that a bench simulates a drawn block from its extraction: the leg array
-(pod_legs) and the ZQ replica with their wire resistance, the pad (pad_esd, the project's own extraction with its
+(pod_legs, the project's extraction: Magic's with each transistor's fingers joined into one instance) and the ZQ
+replica with their wire resistance, the pad (pad_esd, the project's own extraction with its
 PAD net's resistance), the pre-driver, the slicer and the strobe delay line with their capacitance. Every bench that
 holds a drawn block simulates it so, and every other block (dqs_rx, vref_dac, ser4, clkdiv2, des2) from its
 schematic with estimated wire loads, which is why sign-off labels those rows "met on the schematic" (pending line
 undrawn-blocks). The lane launches 156 PRBS7 bits a pin and compares the bits after 24 settling UI; a short run
 proves no low error rate. The model's figures are estimates: its bathtub assumes 30 ps peak-to-peak deterministic
-jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise). Figures from run CI 750fa48:
+jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise). Figures from run CI 45a2220
+(the same in run CI T2 45a2220 and run CI 54ef14f):
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
-| prbs_tt_write_errors | 0 | 0 errors in 276 bits (DQ0 + DQ1) at tt | lane: transistors, the drawn blocks extracted | met |
+| prbs_tt_write_errors | 0 | 0 errors in 280 bits (DQ0 + DQ1) at tt | lane: transistors, the drawn blocks extracted | met |
 | prbs_tt_read_errors | 0 | 0 errors in 268 bits at tt | lane | met |
-| prbs_write_errors | 0 | 0 / 0 / 0 (276 / 278 / 276 bits) | lane | met, on the codes the logic found |
+| prbs_write_errors | 0 | 0 / 0 / 0 (280 / 282 / 280 bits) | lane | met, on the codes the logic found |
 | prbs_read_errors | 0 | 0 / 0 / 0 (268 / 268 / 268 bits) | lane (the array's pull-up legs as ODT) | met, on the codes the logic found |
-| prbs_write_bits | >= 254 | 276 (least of 276 / 278 / 276) | lane | met |
+| prbs_write_bits | >= 254 | 280 (least of 280 / 282 / 280) | lane | met |
 | prbs_read_bits | >= 254 | 268 (least of the three) | lane | met |
 | ron_pd_0p2 / 0p5 / 0p8 | 144-264 / 216-264 / 216-336 ohm | 213.4 / 244.1 / 306.1 (tt), 213.5 / 240.0 / 298.2 (slow), 217.6 / 248.9 / 307.5 (fast) | bench `ron`: leg 6 of the extracted array at the logic's code on the extracted replica's model | met after extraction |
-| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 272.1 / 239.8 / 222.1 (tt), 258.6 / 233.1 / 219.4 (slow), 296.3 / 254.0 / 230.1 (fast) | bench `ron` | met after extraction |
-| ron_mismatch | +/-10 % | -1.81 / -2.87 / +2.11 % | bench `ron` | met after extraction |
-| slew_rise / slew_fall | >= 2.5 V/ns | 5.87 / 5.93 (tt), 3.25 / 2.86 (slow), 10.98 / 10.03 (fast) | bench `slew`: pod_driver (the extracted pre-driver and array) through the extracted pad into 25 ohm | met after extraction |
+| ron_pu_0p2 / 0p5 / 0p8 | 216-336 / 216-264 / 144-264 ohm | 271.8 / 239.6 / 222.0 (tt), 258.4 / 233.0 / 219.3 (slow), 296.0 / 253.8 / 229.9 (fast) | bench `ron` | met after extraction |
+| ron_mismatch | +/-10 % | -1.87 / -2.92 / +2.02 % | bench `ron` | met after extraction |
+| slew_rise / slew_fall | >= 2.5 V/ns | 5.87 / 5.93 (tt), 3.25 / 2.86 (slow), 10.99 / 10.04 (fast) | bench `slew`: pod_driver (the extracted pre-driver and array) through the extracted pad into 25 ohm | met after extraction |
 | dqs_delay_step | <= 26 ps | 17.19 / 19.48 / 16.99 ps | bench `dqsdly`, the extracted delay line | met after extraction |
 | dqs_delay_range | >= 625 ps | 937.6 / 1033.7 / 907.8 ps | bench `dqsdly` | met after extraction |
 | dqs_delay_monotonic | 0 | 0 / 0 / 0 | bench `dqsdly` | met after extraction |
-| read_eye_height | >= 250 mV | 482.8 / 439.4 / 520.6 mV | lane, at the trained Vref | met |
+| read_eye_height | >= 250 mV | 482.7 / 439.3 / 520.5 mV | lane, at the trained Vref | met |
 | read_eye_width | >= 0.55 UI | 0.931 / 0.895 / 0.944 UI | lane, at the trained Vref | met |
 | write_energy | <= 21 pJ/bit | 9.56 pJ/bit at tt: 7.38 the DQ slice with its far termination, 2.18 an eighth of the strobe and clock slice (8.49 slow, 10.52 fast, for the record) | lane | met |
 | idle_exit | <= 32 word clocks | 18 / 18 / 18 (the logic's exit binds; the Vref DAC alone 4 / 5 / 4) | model, the Vref DAC's wake-up from its transistor bench at the corner (ospod.char.idle) | met |
-| model_eye_height_agreement | <= 20 % | 6.8 / 7.1 / 6.9 % (model 449.8 / 408.1 / 484.7 mV against 482.8 / 439.4 / 520.6: the model's eye below the lane's, a bound that holds) | model against lane | met |
-| model_eye_width_agreement | <= 20 % | 3.2 / 1.2 / 3.2 % (model 0.901 / 0.884 / 0.914 UI against 0.931 / 0.895 / 0.944) | model against lane | met |
+| model_eye_height_agreement | <= 20 % | 6.8 / 7.1 / 6.9 % (model 449.7 / 408.0 / 484.4 mV against 482.7 / 439.3 / 520.5: the model's eye below the lane's, a bound that holds) | model against lane | met |
+| model_eye_width_agreement | <= 20 % | 3.2 / 1.2 / 3.2 % (model 0.901 / 0.884 / 0.913 UI against 0.931 / 0.895 / 0.944) | model against lane | met |
 | slicer_offset | +/-30 mV, mean -/+ 3 sigma, 16 samples | -20.05 / +20.84 mV at tt | bench `slicer`, the extracted slicer, 16 fixed-seed mismatch samples | met after extraction |
 | logic_bench_failures | 0 | 0 / 0 / 0 | logic bench on each corner's model (67 / 54 / 57 cases) | met |
 | logic_bench_checks | >= 1 | 758 / 539 / 662 (listed misses 2 / 4 / 0) | logic bench | met |
@@ -190,15 +193,15 @@ jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .no
 | flow_hold_slack | >= 0 ns | +0.045 ns (fast; slow +0.199) | bench `flow` | met |
 | flow_violations | 0 | 0 (and 0 max-slew, 0 max-capacitance violations) | bench `flow` | met |
 | dq_pin_capacitance (stretch) | <= 2.1 pF | 0.845 / 0.856 / 0.838 pF (driver hi-Z, pad and ESD) | bench `cpin`, the extracted pad, pre-driver and array | met after extraction |
-| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.762 / 0.745 / 0.778 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
+| timing_margin_1e12 (stretch) | >= 0.25 UI | 0.762 / 0.745 / 0.777 UI | model estimate: DJ 30 ps pk-pk (dual Dirac), RJ sigma 3 ps assumed | met, as an estimate |
 
-Codes the logic found on the model, per corner (run CI 750fa48; the same in `model` and `lane`):
+Codes the logic found on the model, per corner (run CI 45a2220, the codes as in run CI 750fa48; the same in `model` and `lane`):
 
 | corner | PDCAL | PUCAL | VREF | DLY | H (half a UI, codes) | how the delay was centred | strobe from the eye centre: lane DQ0 (rise, fall) / lane DQ1 |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 6 | 33 | 56 | 28 | a whole failing region's centre + or - H (the passing window reached the code range's end) | -3.9 (+6.3, -14.2) / -3.4 ps |
+| tt | 5 | 6 | 33 | 56 | 28 | a whole failing region's centre + or - H (the passing window reached the code range's end) | -3.8 (+6.5, -14.2) / -3.4 ps |
 | slow | 11 | 12 | 34 | 55 | 25 | a whole failing region's centre + or - H (the same) | -19.7 (+8.0, -46.6) / -20.4 ps |
-| fast | 2 | 2 | 33 | 29 | 29 | the clipped passing window's centre (no whole failing region in the range) | -10.8 (-3.0, -19.4) / -12.3 ps |
+| fast | 2 | 2 | 33 | 29 | 29 | the clipped passing window's centre (no whole failing region in the range) | -10.9 (-3.0, -19.4) / -12.2 ps |
 
 A delay step is 17.1 / 16.7 / 16.6 ps at the trained codes: the strobe sits 0.2 / 1.2 / 0.7 steps before the
 transistor eye's centre on DQ0. The two slicer phases' own offsets differ by 16 to 55 ps (at slow the odd-bit
@@ -243,7 +246,8 @@ each thermometer segment is now spread over the three pairs. signoff/dqs_dly.tom
 fault dqs_dly_crossed_enables caught by lvs). Extracted: step max 17.19 / 19.48 / 16.99 ps and range 937.6 /
 1033.7 / 907.8 ps at tt / slow / fast, monotonic; over the 8 mismatch samples at slow the step max 19.6-25.6 ps
 (worst 0.44 ps under the 26 ps row: a thin margin), all monotonic. The drawing's wiring lengthens code 0 by 226-440
-ps (1808 / 2443 / 1440 ps). About 98 CPU-minutes for the configuration's 11 runs.
+ps (1808 / 2443 / 1440 ps). About 23 CPU-minutes for the configuration's 11 runs (run CI T2 45a2220; 98 before the
+fingers were merged and the deck lost its resets).
 
 The fast corner's legs came back 8.2 (pull-down) and 1.9 ohm (pull-up) toward 240, and every code lies inside
 2..13 (at fast 2 / 2, where CI b42df22 ended at 1 / 1). The pull-up at fast stays 14 ohm above 240: a pull-up step
@@ -428,9 +432,13 @@ same work, its chains given the cores: ospod's benches other than the lane at ni
 blocks' sign-offs on a third of the cores, the lane's idle deck beside its read deck): **40.4 minutes and 296
 CPU-minutes** on eight cores, within the aim of 45 (the lane benches 24-26 minutes against 47, the flow 22 against
 43); held to two cores, run CI T2 7cd924c: **142.2 minutes and 270 CPU-minutes**, over the aim of 110 and over the 120
-at which CI stops, because the run's CPU alone is about 135 minutes on two cores (pending, ci-budget; design note
-"Lane: CPU time a corner ...", last section). Since that run the logic bench runs two Icarus runs a corner at the
-least, for the 14 minutes of one idle core at the end of run CI T2 7cd924c; not run whole on two cores since.
+at which CI stops, because the run's CPU alone is about 135 minutes on two cores (then pending, ci-budget; design note
+"Lane: CPU time a corner ...", section "Priorities by the length of each chain"). Since that run the logic bench runs two Icarus runs a corner at the
+least, for the 14 minutes of one idle core at the end of run CI T2 7cd924c. Run CI 45a2220 (the leg array's
+fingers merged with its wire resistance kept, the delay line's deck without resets, KLU in the decks with wire
+resistance): **28.9 minutes and 205 CPU-minutes** on eight cores; held to two cores, run CI T2 45a2220: **107.2
+minutes and 212 CPU-minutes**, within the aim of 110; the project's ngspice runs 132 CPU-minutes on two cores (186
+in run CI T2 7cd924c): a lane bench 22.7-23.8 (33.1-33.5), a model bench 6.5-6.6 (8.9-9.2), a delay-line run 1.9-2.2 (2.5-3.5).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -439,10 +447,10 @@ slicers' instants; the bathtub and training map are from `make model-cases` (the
 Plots (small PNGs, each naming its source and run): `docs/plots/channel_loss.png` (the channel model:
 its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow,fast}.png` and
 `docs/plots/eye_read_{tt,slow,fast}.png` (the transistor lane at each corner, the drawn blocks extracted, run CI
-750fa48; `make plots RUN=...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
+45a2220; `python -m ospod.plots --run FOLDER --name ...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 7cd924c"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 45a2220"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
@@ -497,7 +505,7 @@ datasheet RUN="run CI 7cd924c"` on that run's `build/signoff`) carries every row
 | `make lane-gate CORNER=tt` | the lane's read deck with BL8 read bursts (preamble, postamble, the DRAM's drivers off between them) and the strobe gate from the gate retimer and the logic's flip-flops at the trained position, judged burst by burst (5 to 7 CPU minutes a corner, schematics; design note "Gate retimer and sampler on transistors") |
 | `make wl-dly-mismatch CORNER=tt` | the two write delay lines (the DQ clock's and the strobe's) at the codes write leveling uses, 16 fixed-seed mismatch samples, the drawn line's extraction: the DQ-to-DQS centring error (about an hour of CPU a corner; design note "Write leveling: the two write delay lines under mismatch") |
 | `make wl-sel CORNER=tt` | write leveling's quarter-phase select (circuits/wl_sel.sp) beside the kit multiplexer: each phase's delay, the four paths' spread, duty distortion, coupling, over 16 fixed-seed mismatch samples; results in build/wl-sel/CORNER/results.md |
-| `make extract` | the project's extractions of the drawn delay line and pre-driver (`build/pex/dqs_dly.spice`, `build/pex/pod_predrv.spice`): sign-off's extraction (Magic) with each transistor's parallel fingers one instance with m (layout/merge_fingers.py; design note "CI cost: one instance for a transistor's parallel fingers"), which the configurations read |
+| `make extract` | the project's extractions of the drawn delay line, pre-driver and leg array (`build/pex/dqs_dly.spice`, `build/pex/pod_predrv.spice`, `build/pex/pod_legs.spice`): sign-off's extraction (Magic) with each transistor's parallel fingers one instance with m, the array's with its wire resistance and each transistor's own pieces joined first (layout/merge_fingers.py; design note "CI cost: one instance for a transistor's parallel fingers"), which the configurations read (signoff/pod_legs.toml judges the array alone on Magic's own netlist) |
 | `make logic-half CORNER=slow` | the logic bench's full case at half rate (every tb_byte clock twice as slow) on the model that `make half-speed` built at that corner (about 40 s); recorded under "Beyond the specification" |
 
 `.ci/run` installs what it uses, copies `../shared/lock` into the project, builds the drawn blocks' GDS (`make

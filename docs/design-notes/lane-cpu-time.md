@@ -409,3 +409,61 @@ and 2,912 resistors an array, four arrays a deck, which the fingers' merge canno
 finger's terminals are separate pieces of their nets), the model stage that the benches model and lane each
 simulate (about 11 CPU-minutes a corner), the logic bench (about 9 CPU-minutes a corner alone, each case repeating
 the whole start-up sequence), the delay line's eleven runs of its own configuration (33), the flow's route (25).
+
+## The array's fingers merged with its wire resistance, the delay line's deck without resets, KLU (2026-12-22, eleventh attempt, measured)
+
+**Cause.** Run CI 56b8ebc's CPU (257 CPU-minutes on eight cores; about 240 expected on two) leaves about 60
+CPU-minutes to find for the two-core aim. By hand at tt on that run's decks (one ngspice run a core): the read step
+bench took 116.2 CPU-s with the array as Magic extracts it, 70.1 with the array's schematic and 120.3 with its
+capacitance only but its fingers apart, so the array's cost is its 231 fingers, not its resistors; the lane's read
+and write decks spent 38 % and 29 % of their CPU in their four arrays (541.4 against 334.1, 670.3 against 476.9 CPU-s
+with the schematic arrays). The delay line's 64-code deck, run twenty times a CI run, set each code with alterparam
+and a reset: the reset sets the whole circuit up again (16 % of the deck), and each code ran 0.3 ns past its last
+edge. The decks that hold an rc extraction without `.options klu` (the leg table, the idle deck, the slew and
+pin-capacitance benches, the pre-driver's and the array's own benches) ran on ngspice's default solver.
+
+**What changed** (commits 54ef14f and 45a2220):
+- the leg array from the project's extraction in signoff/ospod.toml and signoff/pod_predrv.toml: Magic's
+  wire-resistance netlist with each transistor's fingers' own pieces joined and then merged (layout/merge_fingers.py,
+  `make extract`: 231 fingers into 70, 264 of 2,906 resistors dropped); signoff/pod_legs.toml judges the array alone
+  on Magic's own, as before (design note "CI cost: one instance for a transistor's parallel fingers", last section:
+  one leg's current within 0.05 %, the ron rows' pull-up 0.05-0.08 % lower, the pull-down the same);
+- benches/dqsdly.sp: the code set by `alter` on its six sources with no reset, and each code's run 0.3 ns shorter (all
+  64 codes at tt and slow on the extraction: every line the same to the digit; 123 against 177 CPU-s at tt);
+- `.options klu` (ospod.spice.KLU) in the leg table, the idle deck, benches/slew_7leg.sp, benches/cpin_dq.sp, the
+  pre-driver's bench and the array's leg bench: by hand at tt the same time points and figures to 7 digits or more
+  for 22-65 % less CPU; `signoff sim` at tt: ron, slew, cpin, predrv and legs the same to the printed digit.
+
+**Measured.**
+Run CI 54ef14f (2026-12-22 07:42 to 08:14 UTC, a clean clone, this 8-core machine, nothing else running; the
+merged array and the delay line's deck, not yet KLU): every configuration SIGNOFF PASS, 974 tests, **32.1 minutes and
+231 CPU-minutes** (35.5 and 257 in run CI 56b8ebc), peak 1.6 GB; the project's ngspice runs 147 CPU-minutes (175):
+a lane bench 24.3-26.5 (28.8-31.8), its write deck 557-696 CPU-s and read deck 407-429 (650-825 and 528-543), a
+delay-line run 2.3 CPU-minutes (2.5-2.6), a model bench 7.5-7.6 (9.4-9.7); the lane benches 18.0-19.1 minutes of wall
+time, ospod's spec stage 27.8 minutes (31.1) and its faults 3.7; the flow's route 733 s of wall time for 1,473 CPU-s. The lane's figures moved with the merged arrays: 0 errors in 280 / 282 / 280 write bits (276 / 278 /
+276: the write deck's dividers out of the operating point in the other phase, so its stream starts 2 UI later) and
+268 read bits at tt / slow / fast; read eye 482.7 / 439.3 / 520.5 mV (482.8 / 439.4 / 520.6) and 0.931 / 0.895 /
+0.944 UI; 9.56 pJ/bit at tt (9.5614 against 9.5615); the ron rows' pull-up 0.05-0.10 % lower, the pull-down the
+same to 0.001 ohm; slew within 0.15 %; every row met as before.
+
+Held to two cores, the commit with KLU (run CI T2 45a2220, `taskset -c 0,1`, a clean clone, 2026-12-22 08:27 to
+10:14 UTC, the other six cores idle): every configuration SIGNOFF PASS, 974 tests, **107.2 minutes and 212
+CPU-minutes** (142.2 and 270 in run CI T2 7cd924c), peak 1.2 GB; every row's figure at every corner the same as run
+CI 54ef14f's to the printed digit. The project's ngspice runs 132 CPU-minutes (186): the lane benches 69 (100;
+22.7-23.8 a corner against 33.1-33.5), the model benches 20 (27), the delay line's configuration 23 (32; 2.1-2.2 a
+run against 3.0-3.5), the bench dqsdly 5.8 (7.6). The lane benches ran
+two at a time (tt and slow 08:27-09:04, fast 09:02-09:30), then ron, slew, dqsdly, model and logic (09:04-10:07),
+ospod's faults to 10:14; the flow beside them to 09:38 (its route 3,341 s of wall time for 1,410 CPU-s); the drawn
+blocks' sign-offs done by 09:41; the tests 55.4 minutes at nice 5. **Within the two-core aim of 110 minutes**, by 2.8
+minutes: a slower two-core machine may not be.
+
+The same commit on eight cores (run CI 45a2220, 2026-12-22 10:19 to 10:48 UTC, a clean clone, nothing else running):
+every configuration SIGNOFF PASS, 974 tests, **28.9 minutes and 205 CPU-minutes**, peak 1.6 GB, every figure the
+same as run CI T2 45a2220's; the project's ngspice runs 126 CPU-minutes; the lane benches 16-17 minutes of wall
+time, ospod's spec stage 24.8 minutes and its faults 3.5; the flow's route 657 s of wall time for 1,353 CPU-s.
+**Both aims are met**: 28.9 minutes against 45 on eight cores and 107.2 against 110 on two (CI stops at 120). The
+two-core margin is thin (2.8 minutes); what is left by size, for a slower machine: the lane's decks (a write deck
+557-696 CPU-s a corner, a read deck 407-429), the logic bench (about 10 CPU-minutes a corner and as much again under
+the comparator-sense fault: by a profile of one case, Icarus 46 % of it, cocotb's Python and the model about 17 %,
+the simulator's VPI look-ups about 17 %), the model stage that the benches model and lane each simulate (6.5 CPU-minutes
+a corner each), the delay line's eleven runs of its own configuration (23), the flow's route (23).
