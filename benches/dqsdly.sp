@@ -11,8 +11,9 @@ dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both
 * The code: six static sources, which the control loop sets to VDD or 0 (alter) and then reruns the transient,
 * for each of the 64 codes. (Until 2026-12-22 the code was a parameter that the loop set with alterparam and a
 * reset before each transient: on the extraction at tt, codes 0-7, every line the same to the digit with alter
-* and no reset, for 16 % less CPU, 16.3 against 19.5 CPU-s; the reset set the whole circuit up again each code.) IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns;
-* the deck measures that rising edge (IN's first, after one falling edge) and that second falling edge (after a
+* and no reset, for 16 % less CPU, 16.3 against 19.5 CPU-s; the reset set the whole circuit up again each code.)
+* IN starts high (the DC operating point), falls at 0.1 ns, rises at 0.93 ns and falls again at 1.77 ns; the deck
+* measures that rising edge (IN's first, after one falling edge) and that second falling edge (after a
 * rise and a fall), so each edge has one opposite edge of history before it. (Until 2026-12-21 the deck started low
 * and measured IN's second rising and falling edges, at 1.97 and 2.8 ns: the same history and 1.5 ns more a code.
 * On the schematic with its former wire-load estimates, all 64 codes, the two decks agreed at tt on step max

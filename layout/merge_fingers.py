@@ -150,8 +150,8 @@ def short_fingers(lines):
             else:
                 joined.join(d0, source)
                 joined.join(s0, drain)
-            if net[d0] == net[s0]:        # a MOS capacitor: its drain and source pieces are one terminal pair
-                joined.join(d0, s0)
+        if len(group) > 1 and net[d0] == net[s0]:   # a MOS capacitor: its drain and source pieces are one pair
+            joined.join(d0, s0)
     out, dropped = [], Counter()
     for f, line in zip(rows, lines):
         span = node_span(f) if f else slice(0, 0)
@@ -166,16 +166,26 @@ def short_fingers(lines):
     return out, dropped["R"], dropped["C"]
 
 
-def merge(lines):
-    """The netlist's lines with parallel fingers merged (with wire resistance, after short_fingers); returns
-    (lines, fingers, devices)."""
+def check_lines(lines):
+    """Refuse a continued line and a resistor or capacitor line that cannot be read (MergeError)."""
     for line in lines:
         fields = line.split()
         if fields and fields[0].startswith("+"):
             raise MergeError(f"a continued line (not written by Magic's extraction): {line.strip()}")
         if fields and fields[0][0] in "RrCc":
-            node_span(fields)                 # a resistor or capacitor line it cannot read fails
-    lines, _, _ = short_fingers(lines)
+            node_span(fields)
+
+
+def merge(lines):
+    """The netlist's lines with parallel fingers merged (with wire resistance, after short_fingers); returns
+    (lines, fingers, devices)."""
+    check_lines(lines)
+    joined, _, _ = short_fingers(lines)
+    return merge_joined(joined)
+
+
+def merge_joined(lines):
+    """merge's second step, on a netlist whose fingers already share their nets (checked by check_lines)."""
     out = []
     groups = {}
     fingers = 0
@@ -231,8 +241,9 @@ def main(argv=None):
     try:
         with open(source) as handle:
             lines = handle.readlines()
+        check_lines(lines)
         shorted, resistors, capacitors = short_fingers(lines)
-        text, fingers, devices = merge(shorted)
+        text, fingers, devices = merge_joined(shorted)
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
