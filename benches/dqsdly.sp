@@ -1,8 +1,8 @@
 dqsdly: strobe delay line dqs_dly, every code, delay IN 50 % -> OUT 50 % on both edges
 * Sign-off bench `dqsdly`, run through ospod's runner (`python -m ospod.char.dly bench`: sign-off's header with
 * models, .temp, .param vdd and vddq, and its netlist of the cells), which prints the figures below as this deck
-* gives them; the model stage runs this same deck (ospod.char.deck_body) and reads the per-code lines, so the two are
-* simulated once a corner (ospod.reuse). By hand:
+* gives them; the model stage of the benches model and lane runs this same deck (ospod.char.deck_body) and reads the
+* per-code lines, each bench its own run (benches share no results). By hand:
 *   .venv/bin/python -m ospod.spice benches/dqsdly.sp --corner tt|slow|fast --out build/run/strobe/dqsdly-CORNER
 * Bench elements (not IP): a 600 MHz rail-to-rail square wave on IN with 50 ps edges (ideal source, standing
 * in for dqs_rx's output), IBIAS = 50 uA ideal from VDD, ideal static code sources, 60 fF on OUT and on OUTB

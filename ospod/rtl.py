@@ -1091,12 +1091,13 @@ def _simulator_check():
 
 
 def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rtl_files=RTL_FILES, dly_param=True,
-              clock_scale=1):
+              clock_scale=1, stop_after_failure=False):
     """Build an HDL top of tests/logic (tb_byte with the whole RTL, or tb_train with ospod_train) and run its
     cocotb test on a list of cases (dicts: name, kind, model, and what the kind needs). Returns the bench's
     results (dict with 'cases' and 'checks'). Raises RtlError if the bench could not run or did not finish
     every case. clock_scale (tb_byte only): every clock of the bench that many times slower (2: the half-rate
-    mode)."""
+    mode). stop_after_failure (tb_byte only): the run ends after the first case that fails a check (not a listed
+    miss); its results then name that case ("stopped") and the cases not run ("not_run")."""
     _simulator_check()
     if clock_scale not in (1, 2) or (clock_scale != 1 and top != "tb_byte"):
         raise RtlError(f"clock_scale {clock_scale!r}: 1, or 2 for tb_byte")
@@ -1126,7 +1127,8 @@ def run_cases(cases, folder, rtl_dir=None, top="tb_byte", module="test_byte", rt
     except Exception as error:                      # the runner raises on a compile error
         log = build_log.read_text()[-3000:] if build_log.exists() else ""
         raise RtlError(f"the RTL or bench did not compile: {error}\n{log}") from None
-    env = {"OSPOD_LOGIC_CASES": str(case_file), "OSPOD_LOGIC_RESULTS": str(result_file)}
+    env = {"OSPOD_LOGIC_CASES": str(case_file), "OSPOD_LOGIC_RESULTS": str(result_file),
+           "OSPOD_LOGIC_STOP": "1" if stop_after_failure else "0"}
     test_log = folder / "sim.log"
     for path in (str(ROOT), str(BENCH_DIR)):      # the runner hands sys.path to the simulator's Python
         if path not in sys.path:
@@ -1450,12 +1452,15 @@ def bench_cases(folder, case_dir=None, corner=None):
     return cases
 
 
-def bench(folder, case_dir=None, rtl_dir=None, corner=None):
+def bench(folder, case_dir=None, rtl_dir=None, corner=None, run_all=False):
     """The logic bench at `corner` (None: every model): ospod_train's unit check (tb_train, pass tables of known
     shape) and ospod_zq_cal's (tb_zq, comparator tables of known shape), then the byte with the model in the loop
     (tb_byte, every case of bench_cases at that corner), always all three: the byte's cases are what the corner
     bears on (each corner's models), so a unit that fails does not stop them (sign-off refuses a bench that prints
     the same at every corner, and a fault caught by a unit bench alone would print just that).
+    Each Icarus run of the byte ends after its first case that fails a check (results' "stopped" and "not_run"
+    name them): one failure is enough to fail the bench, and the cases after it would cost the run's CPU for
+    nothing (a planted fault of sign-off's ran every case at three corners); run_all runs every case whatever fails.
     Returns (failures, checks, results)."""
     folder = pathlib.Path(folder)
     cases = bench_cases(folder, case_dir, corner)
@@ -1463,7 +1468,7 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
                      rtl_files=["ospod_train.sv"])
     zq_unit = run_cases([], folder / "zq_unit", rtl_dir, top="tb_zq", module="test_zq", rtl_files=["ospod_zq_cal.sv"],
                         dly_param=False)
-    results = run_byte(cases, folder, rtl_dir)
+    results = run_byte(cases, folder, rtl_dir, stop_after_failure=not run_all)
     results["cases"] = unit["cases"] + zq_unit["cases"] + results["cases"]
     results["checks"] = unit["checks"] + zq_unit["checks"] + results["checks"]
     checks = results["checks"]
@@ -1471,6 +1476,8 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None):
         raise RtlError("the bench made no check")
     failures = [c for c in checks if not c["ok"] and not c.get("miss")]
     results["misses"] = [c for c in checks if not c["ok"] and c.get("miss")]
+    if results.get("stopped") and not failures:
+        raise RtlError("the bench stopped after a failing case, but no check failed")
     return len(failures), len(checks), results
 
 
@@ -1499,7 +1506,7 @@ def join_results(cases, parts):
     order = {case["name"]: index for index, case in enumerate(cases)}
     if len(order) != len(cases):
         raise RtlError("join_results: two cases share a name")
-    seen, checks = {}, []
+    seen, checks, stopped, not_run = {}, [], [], []
     for part in parts:
         names = [case["name"] for case in part["cases"]]
         for name in names:
@@ -1510,26 +1517,43 @@ def join_results(cases, parts):
             if check["case"] not in names:
                 raise RtlError(f"join_results: a check of case {check['case']!r}, which its run did not hold")
             checks.append(check)
-    if set(seen) != set(order):
-        raise RtlError(f"join_results: cases not run: {sorted(set(order) - set(seen))}")
+        if "stopped" in part:
+            # a run stopped after a failing case (run_cases' stop_after_failure): that case is its last, it failed a
+            # check, and the cases it did not run are named
+            last = part["stopped"]
+            if not names or names[-1] != last:
+                raise RtlError(f"join_results: a run stopped after {last!r}, which is not its last case")
+            if not any(c["case"] == last and not c["ok"] and not c.get("miss") for c in part["checks"]):
+                raise RtlError(f"join_results: a run stopped after {last!r}, which failed no check")
+            stopped.append(last)
+            not_run += list(part.get("not_run", []))
+    for name in not_run:
+        if name not in order or name in seen or not_run.count(name) > 1:
+            raise RtlError(f"join_results: case {name!r} given as not run is unknown, was run or is given twice")
+    if set(seen) | set(not_run) != set(order):
+        raise RtlError(f"join_results: cases not run: {sorted(set(order) - set(seen) - set(not_run))}")
     ranked = sorted(range(len(checks)), key=lambda index: (order[checks[index]["case"]], index))
     found = [case for part in parts for case in part["cases"]]
-    return {"complete": True, "cases": sorted(found, key=lambda case: order[case["name"]]),
-            "checks": [checks[index] for index in ranked]}
+    joined = {"complete": True, "cases": sorted(found, key=lambda case: order[case["name"]]),
+              "checks": [checks[index] for index in ranked]}
+    if stopped:
+        joined["stopped"] = sorted(stopped, key=order.get)
+        joined["not_run"] = sorted(not_run, key=order.get)
+    return joined
 
 
-def run_byte(cases, folder, rtl_dir=None, workers=None):
+def run_byte(cases, folder, rtl_dir=None, workers=None, stop_after_failure=False):
     """The byte's cases on tb_byte in byte_workers() Icarus runs side by side (folder/byte, folder/byte_2, ...; each
     case resets the byte and takes its own seeds, so a case's checks do not depend on the run that holds it), joined
-    in the cases' order (join_results)."""
+    in the cases' order (join_results). stop_after_failure: each run ends after its first failing case
+    (run_cases)."""
     import concurrent.futures
     folder = pathlib.Path(folder)
     parts = split_cases(cases, workers or byte_workers())
     folders = [folder / ("byte" if index == 0 else f"byte_{index + 1}") for index in range(len(parts))]
-    if len(parts) == 1:
-        return run_cases(parts[0], folders[0], rtl_dir)
     with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
-        runs = [pool.submit(run_cases, part, where, rtl_dir) for part, where in zip(parts, folders)]
+        runs = [pool.submit(run_cases, part, where, rtl_dir, stop_after_failure=stop_after_failure)
+                for part, where in zip(parts, folders)]
         return join_results(cases, [run.result() for run in runs])
 
 
@@ -1582,6 +1606,8 @@ def main(argv=None):
     b.add_argument("--folder", default=None, help="work folder (default $SIGNOFF_DIR or build/rtl/bench)")
     b.add_argument("--corner", default=None,
                    help="the corner whose models the bench takes (default $SIGNOFF_CORNER; without either, every model)")
+    b.add_argument("--all", action="store_true",
+                   help="run every case even after a failing one (by default each Icarus run stops at its first)")
     sub.add_parser("lint", help="verilator --lint-only -Wall on rtl/ (make lint): clean or exit 1")
     h = sub.add_parser("half", help="the full case at half rate on a half-speed model (make logic-half)")
     h.add_argument("model", help="a model built at 600 Mb/s (build/half-speed/CORNER/model/model.json)")
@@ -1612,7 +1638,7 @@ def main(argv=None):
     folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / "bench")
     started = time.monotonic()
     corner = args.corner or os.environ.get("SIGNOFF_CORNER") or None
-    failures, checks, results = bench(folder, corner=corner)
+    failures, checks, results = bench(folder, corner=corner, run_all=args.all)
     for check in results["checks"]:
         status = "ok  " if check["ok"] else ("MISS" if check.get("miss") else "FAIL")
         detail = str(check["detail"]).replace("=", ":")       # only the two figures below carry ' = '
@@ -1621,6 +1647,9 @@ def main(argv=None):
           f"{time.monotonic() - started:.0f} s")
     for check in results["misses"]:
         print(f"# listed miss (a design limit, not a failure of the logic): {check['case']}: {check['name']}")
+    if results.get("stopped"):
+        print(f"# stopped after a failing case ({', '.join(results['stopped'])}): {len(results['not_run'])} cases "
+              f"not run ({', '.join(results['not_run']) or 'none'}); --all runs them")
     print(f"failures = {failures}")
     print(f"checks = {checks}")
     print(f"misses = {len(results['misses'])}")

@@ -48,5 +48,47 @@ def test_join_refuses_a_missing_repeated_or_foreign_case():
         rtl.join_results(cases, [_run(parts[0]), stray])
 
 
+def _stopped(part, at):
+    """What run_cases gives with stop_after_failure for a list of cases whose case `at` fails: the cases up to it."""
+    names = [case["name"] for case in part]
+    run = _run(part[:names.index(at) + 1], fail=(at,))
+    run["stopped"], run["not_run"] = at, names[names.index(at) + 1:]
+    return run
+
+
+def test_join_of_runs_stopped_after_a_failure_names_the_cases_not_run_in_order():
+    cases = _cases(7)
+    parts = rtl.split_cases(cases, 3)                  # c0 c3 c6 / c1 c4 / c2 c5
+    joined = rtl.join_results(cases, [_stopped(parts[0], "c3"), _run(parts[1]), _stopped(parts[2], "c2")])
+    assert [case["name"] for case in joined["cases"]] == ["c0", "c1", "c2", "c3", "c4"]
+    assert joined["stopped"] == ["c2", "c3"] and joined["not_run"] == ["c5", "c6"]
+    assert [check["ok"] for check in joined["checks"]].count(False) == 4
+    # the same in the other order of the parts; and a run with no stop gives neither key
+    assert rtl.join_results(cases, [_stopped(parts[2], "c2"), _run(parts[1]), _stopped(parts[0], "c3")]) == joined
+    assert "stopped" not in rtl.join_results(cases, [_run(part) for part in parts])
+
+
+def test_join_refuses_a_stop_with_no_failure_not_at_the_end_or_with_a_case_run_elsewhere():
+    cases = _cases(4)
+    parts = rtl.split_cases(cases, 2)                  # c0 c2 / c1 c3
+    quiet = _stopped(parts[0], "c0")
+    quiet["checks"] = [dict(check, ok=True) for check in quiet["checks"]]
+    with pytest.raises(rtl.RtlError, match="failed no check"):
+        rtl.join_results(cases, [quiet, _run(parts[1])])
+    early = _stopped(parts[0], "c0")
+    early["cases"].append({"name": "c2", "kind": "full"})
+    early["not_run"] = []
+    with pytest.raises(rtl.RtlError, match="not its last case"):
+        rtl.join_results(cases, [early, _run(parts[1])])
+    twice = _stopped(parts[0], "c0")
+    twice["not_run"] = ["c2", "c1"]
+    with pytest.raises(rtl.RtlError, match="was run"):
+        rtl.join_results(cases, [twice, _run(parts[1])])
+    short = _stopped(parts[0], "c0")
+    short["not_run"] = []
+    with pytest.raises(rtl.RtlError, match="not run"):
+        rtl.join_results(cases, [short, _run(parts[1])])
+
+
 def test_workers_half_the_cores_at_least_two_at_most_three():
     assert [rtl.byte_workers(n) for n in (1, 2, 3, 4, 6, 7, 8, 64)] == [2, 2, 2, 2, 3, 3, 3, 3]

@@ -707,11 +707,26 @@ def test_bench_runs_the_byte_cases_even_when_a_unit_fails(tmp_path, monkeypatch)
     def fake_run_cases(cases, folder, rtl_dir=None, top="tb_byte", **_):
         ran.append(top)
         ok = top != "tb_zq"
-        return {"cases": [top], "checks": [{"case": top, "name": "n", "ok": ok, "detail": ""}]}
+        name = cases[0]["name"] if cases else top
+        return {"complete": True, "cases": [dict(case) for case in cases] or [top],
+                "checks": [{"case": name, "name": "n", "ok": ok, "detail": ""}]}
     monkeypatch.setattr(rtl, "run_cases", fake_run_cases)
     monkeypatch.setattr(rtl, "bench_cases", lambda folder, case_dir, corner: [{"name": "c1"}])
     failures, checks, _ = rtl.bench(tmp_path)
     assert ran == ["tb_train", "tb_zq", "tb_byte"] and failures == 1 and checks == 3
+
+
+def test_bench_refuses_a_run_stopped_with_no_failure(tmp_path, monkeypatch):
+    # a byte run that says it stopped after a failing case while no check failed is a broken run, not a pass
+    def fake_run_cases(cases, folder, rtl_dir=None, top="tb_byte", **_):
+        return {"complete": True, "cases": [top], "checks": [{"case": top, "name": "n", "ok": True, "detail": ""}]}
+    monkeypatch.setattr(rtl, "run_cases", fake_run_cases)
+    monkeypatch.setattr(rtl, "bench_cases", lambda folder, case_dir, corner: [{"name": "c1"}])
+    monkeypatch.setattr(rtl, "run_byte", lambda *a, **k: {"complete": True, "cases": [{"name": "c1"}],
+                                                           "checks": [{"case": "c1", "name": "n", "ok": True}],
+                                                           "stopped": ["c1"], "not_run": []})
+    with pytest.raises(rtl.RtlError, match="no check failed"):
+        rtl.bench(tmp_path)
 
 
 def test_the_half_rate_bench_refuses_a_full_rate_model_and_other_clock_scales(tmp_path):

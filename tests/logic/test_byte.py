@@ -2136,8 +2136,9 @@ async def logic_bench(dut):
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "rd_dbi": bench.case_rd_dbi, "zq_offset": bench.case_zq_offset,
            "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail,
            "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre, "wc_fail": bench.case_wc_fail}
+    stop = os.environ.get("OSPOD_LOGIC_STOP") == "1"      # ospod.rtl.run_cases' stop_after_failure
     try:
-        for case in spec["cases"]:
+        for index, case in enumerate(spec["cases"]):
             bench.case = case["name"]
             model = ref.ZqPart.load(case["model"]) if case["kind"] == "zq" else Model.load(case["model"])
             cfg = ref.case_config(case["name"]) | case.get("strobe", {})
@@ -2152,6 +2153,10 @@ async def logic_bench(dut):
             results["cases"].append({"name": case["name"], "kind": case["kind"], "config": cfg, "codes": codes,
                                      "points": len(set(bench.points)), "sim_time_ns": get_sim_time("ns")})
             out_path.write_text(json.dumps(results, indent=1))
+            if stop and any(c["case"] == case["name"] and not c["ok"] and not c["miss"] for c in bench.checks):
+                results["stopped"] = case["name"]
+                results["not_run"] = [later["name"] for later in spec["cases"][index + 1:]]
+                break
         results["complete"] = True
     except Exception as error:                 # a crash of the bench: the runner reports it, no figure
         results["error"] = f"{type(error).__name__}: {error}\n{traceback.format_exc()}"

@@ -81,8 +81,8 @@ start_drift, each edge matched to the launch whose delay lies within a quarter p
 trained code), k the Vref's mean over each strobe period (ospod.measure.period_means, the kickback's ripple
 averaged out), both against their means from 60 ns after the first edge on. The lane bench prints
 idle_exit_start_word_clocks, idle_exit_margin_mv (and idle_exit_plain_margin_mv without the start),
-idle_exit_strobe_drift_ps and idle_exit_kick_mv; the idle deck that it needs is the bench `model`'s (one run of the
-two, ospod.reuse). Tests: tests/test_measure.py (a drift of known size and sign, a late start, a second edge on one
+idle_exit_strobe_drift_ps and idle_exit_kick_mv; the idle deck that it needs it runs itself, beside its read deck
+(benches share no results: ospod.reuse, which once gave it the bench `model`'s run, was removed on 2026-12-21). Tests: tests/test_measure.py (a drift of known size and sign, a late start, a second edge on one
 launch, short runs; a slow dip under a ripple), tests/test_idle.py (nothing at the start gives the plain count and
 margin; a kick takes its size off the nearer edge; the shift's sign; a kick past the band moves the count; bad
 input).
