@@ -640,7 +640,10 @@ once; `make logic` runs every model, `make logic CORNER=slow` one corner's. Its 
 it was measured, and the trained delay within one code of the model's eye centre. It prints `failures`,
 `checks` and `misses`: a check marked as a design limit (so far only the offset cases' "within one code" at large
 offsets, where the pull-up inherits the pull-down's rounding: design note "zq: the chopped search") is listed and
-counted apart, not as a failure.
+counted apart, not as a failure. Each of its Icarus runs stops after the first case that fails a check (the bench
+then prints the cases not run; `python -m ospod.rtl bench --all` runs them): one failure fails the row, and under
+the planted fault zq_cmp_sense the bench no longer runs every case at three corners (21 CPU-s at tt against about
+600).
 Alignment selects: with the read FIFO each des2 pair reaches clk300 with Q0 the earlier bit (the FIFO takes it at
 its own clock's rising edge), and with the read dividers reset at every opening of the trained gate (ospod_gate's
 div_rn) the pairing is d = 1 at every read: every case's select is 8 (run CI 3782797, before the reset, found all
