@@ -64,7 +64,7 @@ import numpy as np
 from . import model as om, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_tx_slip.sv", "ospod_rx_fifo.sv", "ospod_rx_gearbox.sv",
+RTL_FILES = ["ospod_prbs7.sv", "ospod_tx_gearbox.sv", "ospod_tx_slip.sv", "ospod_tx_fifo.sv", "ospod_rx_fifo.sv", "ospod_rx_gearbox.sv",
              "ospod_zq_cal.sv", "ospod_train.sv", "ospod_wrlvl.sv", "ospod_wrtrain.sv", "ospod_regs.sv", "ospod_gate.sv", "ospod_ctrl.sv",
              "ospod_byte.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
@@ -722,9 +722,11 @@ def wl_skews(dly_rise_s, period_ps):
 # counted from the byte's write start). WT_CWL_CLOCKS is the least whole number of clocks for which the slowest
 # model's write path (dly_rise_s[0] 2002 ps, the slow corner) at zero skew, with a leveling turn up to 1.25 clocks
 # past its shortest placement, is not later than that edge (16: 26.7 ns), so that write training only adds clocks.
-# WT_LEAD_CLOCKS: from that edge to the clk300 edge where the write's first nibble is on tx_nib at slip 0 (one clk75
-# period to the gearbox's word register, one clk300 period to its nibble, one to the slip's register: 12 clocks).
-WT_CWL_CLOCKS = 16
+# WT_LEAD_CLOCKS: from that edge to the clk300 edge where the write's first nibble leaves the slip's register at slip 0
+# (one clk75 period to the gearbox's word register, one clk300 period to its nibble, one to the slip's register: 12
+# clocks); the write FIFO's part comes on top (tx_fifo_ps: 1, 2 or 3 clk300 periods, 2 to 6 clocks, by CKD's phase
+# at the FIFO's start). WT_CWL_CLOCKS is 16 (the path without the FIFO) plus the FIFO's 6 at the most.
+WT_CWL_CLOCKS = 22
 WT_LEAD_CLOCKS = 12
 WT_BL = 32                      # bits the DRAM stores from a write (a burst of 32 UI, four BL8 back to back)
 WT_ONES = 24                    # the pattern: 24 ones, then 64 zeros (ospod_wrtrain)
@@ -733,22 +735,63 @@ WT_SLIP_MAX = 15
 WT_BEYOND_CLOCKS = 7            # a skew whose whole clocks the slip cannot hold (the bench's flagged case)
 
 
-def wt_offset(dly_rise_s, slip, ph, fine, skew_ps, period_ps):
+# ---------------------------------------------------------------- the write FIFO (ospod_tx_fifo)
+# The logic bench's CKD (tb_byte: the write ser4s' clock, the FIFO's read side): its rising edges theta ps after
+# clk300's, theta = wl_ph quarter phases + the DQ's write delay line at wl_dq_dly + CKD_DIV_PS (clkdiv2's clock to
+# output, the design note's estimate of about 0.1 ns) + the case's shift. The FIFO's restart is released on clk300's
+# falling edge (half a clk300 period after a rising one); its synchroniser takes it at the first CKD edge after,
+# phi = (T/2 + theta) mod T later (in (0, T], T the clk300 period), and reads write n 1.5 T + phi after it was
+# written, one clk300 period after it left the slip. The bits leave with the DQ's clock path (theta less the case's
+# shift), so the FIFO adds to the write latency 2.5 T + phi - theta: a whole count of clk300 periods (3 T less T for
+# each T that T/2 + theta passes), fixed at the start, which a later change of theta inside the FIFO's window leaves
+# as it is (ospod_tx_fifo's header).
+CKD_DIV_PS = 100
+
+
+TXFIFO_PHASES = 8             # the logic bench's CKD shifts over a clk300 period (case txfifo)
+TXFIFO_DRIFT_BURSTS = 2       # write bursts a half period of the case's drift
+
+
+def txfifo_shifts(phases=TXFIFO_PHASES, half_ps=HALF_PS):
+    """The txfifo case's shifts of CKD (ps, whole): `phases` of them evenly over one clk300 period (2 half_ps), from
+    minus half a period up."""
+    if int(phases) != phases or phases < 1:
+        raise ValueError(f"txfifo_shifts: {phases!r} phases")
+    period = 2 * half_ps
+    return [int(round(-period / 2 + k * period / phases)) for k in range(int(phases))]
+
+
+def tx_fifo_ps(theta_start_ps, half_ps=HALF_PS):
+    """The write FIFO's part of the write latency (ps; a whole count of clk300 periods, 2 half_ps each): theta_start_ps
+    is CKD's phase (ps after clk300's rising edge, unwrapped) at the edge where the FIFO's synchroniser took its
+    restart's release (tb_byte's ckd_theta_s); half_ps is CK's period (clk300's half period)."""
+    theta, half = float(theta_start_ps), float(half_ps)
+    if not (math.isfinite(theta) and math.isfinite(half) and half > 0):
+        raise ValueError(f"tx_fifo_ps: theta {theta_start_ps!r} ps, half period {half_ps!r} ps")
+    period = 2 * half
+    phi = (half + theta) % period
+    if phi == 0:
+        phi = period                    # an edge at the release itself: taken at the next one
+    return 2.5 * period + phi - theta
+
+
+def wt_offset(dly_rise_s, slip, ph, fine, skew_ps, period_ps, fifo_ps):
     """Write training's offset at a setting (UI, even): the DRAM's expected edge for the write's first bit less that
-    bit's strobe edge at the DRAM, to the nearest whole clock (2 UI)."""
-    arrival = (WT_LEAD_CLOCKS * period_ps + slip * period_ps / 2 + (ph + 1) * period_ps / 4
+    bit's strobe edge at the DRAM, to the nearest whole clock (2 UI). fifo_ps: the write FIFO's part of the latency
+    (tx_fifo_ps at CKD's phase at the FIFO's last start)."""
+    arrival = (WT_LEAD_CLOCKS * period_ps + float(fifo_ps) + slip * period_ps / 2 + (ph + 1) * period_ps / 4
                + float(dly_rise_s[fine]) * 1e12 + WL_FIXED_PS)
     expected = WT_CWL_CLOCKS * period_ps + WL_CK_FLIGHT_PS + skew_ps
     return 2 * int(round((expected - arrival) / period_ps))
 
 
-def wt_reference(dly_rise_s, skew_ps, period_ps):
+def wt_reference(dly_rise_s, skew_ps, period_ps, fifo_ps):
     """Write leveling then write training on the noiseless DRAM: {"ok", "offset", "setting", "reason"} (reason
-    "leveling", "no_match" or "range" on a failure; setting (slip, ph, fine) the trained one)."""
+    "leveling", "no_match" or "range" on a failure; setting (slip, ph, fine) the trained one); fifo_ps as wt_offset's."""
     lev = wl_reference(dly_rise_s, skew_ps, period_ps)
     if not lev["ok"]:
         return {"ok": False, "offset": None, "setting": None, "reason": "leveling"}
-    e = wt_offset(dly_rise_s, lev["slip"], lev["ph"], lev["fine"], skew_ps, period_ps)
+    e = wt_offset(dly_rise_s, lev["slip"], lev["ph"], lev["fine"], skew_ps, period_ps, fifo_ps)
     if not WT_OFFSET_MIN <= e <= WT_OFFSET_MAX:
         return {"ok": False, "offset": None, "setting": None, "reason": "no_match"}
     if not 0 <= lev["slip"] + e <= WT_SLIP_MAX:
@@ -1378,6 +1421,12 @@ def bench_cases(folder, case_dir=None, corner=None):
             cases.append({"name": f"{stem}:gate_override", "kind": "full", "model": str(path.resolve()),
                           "strobe": {"board": 1500}, "gate_override": over,
                           "settings": dict(QUICK_SETTINGS) | {"GATE": 0x8800 | over}})
+        # the write FIFO (ospod_tx_fifo): CKD's place at its read side moved over a whole clk300 period, eight phases,
+        # each with a leveling run (the FIFO's restart) and write training; then a drift of CKD with no restart
+        # (short: two write bursts of two words a drift leg's half period, after quick points)
+        if model.corner in ("tt", "slow", "fast"):
+            cases.append({"name": f"{stem}:txfifo", "kind": "txfifo", "model": str(path.resolve()),
+                          "ckd_shifts": txfifo_shifts(), "drift_bursts": TXFIFO_DRIFT_BURSTS})
         if model.corner == "fast" and phase_model is None:
             phase_model = path
         cases.append({"name": f"{stem}:zq_timeout", "kind": "zq_timeout", "model": str(path.resolve()), "limit": 40})

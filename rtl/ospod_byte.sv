@@ -16,6 +16,9 @@
 //   Write leveling (ospod_wrlvl; design note "Write leveling"): the write clock's placement, one setting for the
 //   byte: every write lane's nibbles (eight DQ and DBI_n) slipped by wl_slip UI (ospod_tx_slip, behind the
 //   gearboxes: one clk300 period of latency at any slip) and the strobe's pattern by the same (its parity); the
+//   slipped nibbles then cross into the write ser4s' clock CKD (port ckd) through the write FIFO (ospod_tx_fifo: a
+//   latency fixed at its start whatever CKD's phase, restarted by the reset and by each write-leveling run; write
+//   training, which follows every leveling run, counts it in the whole clocks it finds); the
 //   quarter phase wl_ph (which of CK0 / CK90 / CK180 / CK270 clocks the write ser4s, the strobe's one quarter
 //   later) and the fine code wl_dly (a second dqs_dly on the selected clock) to the analog. The setting changes
 //   only with no write burst and no write strobe on the bus (ospod_regs), the write legs and the strobe's driver
@@ -66,8 +69,12 @@
 //   every code to the analog passes its override mux.
 //
 // Ports (analog side)
-//   tx_nib[4i+3:4i]    DQ i's nibble to ser4 (clk300)        dqs_nib[3:0]   strobe nibble (constant)
-//   dbi_nib[3:0]       the DBI_n pin's nibble to its ser4 (clk300): 1111 unless a write inverts a beat
+//   tx_nib[4i+3:4i]    DQ i's nibble to ser4 (ckd: the write FIFO's output register)
+//   dqs_nib[3:0]       strobe nibble: one of two constants by the slip's parity (a static code from a clk75 register)
+//   dbi_nib[3:0]       the DBI_n pin's nibble to its ser4 (ckd, as tx_nib): 1111 unless a write inverts a beat
+//   ckd                CKD, the clock of the nine write ser4s' 4:2 stage (clkdiv2 on the DQ's write clock: the
+//                      quarter phase wl_ph through the DQ's write delay line at wl_dq_dly), 300 MHz at any phase
+//                      against clk300; it clocks the write FIFO's read side and output register
 //   dqs_drive          the strobe's driver is on (a mission write; otherwise the DRAM drives the strobe)
 //   rx_bits[4i+3:4i]   DQ i's des2 bits: rise Q0, rise Q1 (rck_r domain), fall Q0, fall Q1 (rck_f domain)
 //   rx_dbi[3:0]        the DBI_n pin's des2 bits, in a DQ's layout (its receive slice a DQ slice's copy)
@@ -120,10 +127,14 @@
 //                          registered, then ORed with the IDLE register's REQ bit; idle and its exit: ospod_ctrl
 //
 // Clocks: clk75 (word clock) and clk300 (nibble clock, 4x, one source, rising edges aligned). Only the
-//   gearboxes and the read FIFO's read side use clk300; each clk75 <-> clk300 path is a single-period path at
-//   3.33 ns (see the gearboxes), timed as it stands. rck_r and rck_f (the strobe's domain) clock only the read
-//   FIFO's write side; its crossing into clk300 is ordered by the FIFO's fixed read latency (ospod_rx_fifo). zq_cmp is asynchronous and synchronised in ospod_zq_cal; pd is
-//   asynchronous (the 600 MHz flops) and synchronised here.
+//   gearboxes, the slip, the write FIFO's write side, the strobe gate's registers and the read FIFO's read side use
+//   clk300; each clk75 <-> clk300 path is a single-period path at 3.33 ns (see the gearboxes), timed as it stands.
+//   rck_r and rck_f (the strobe's domain) clock only the read FIFO's write side; its crossing into clk300 is ordered
+//   by the FIFO's fixed read latency (ospod_rx_fifo). ckd (the write ser4s' CKD, asynchronous: the same frequency,
+//   any phase) clocks only the write FIFO's read side and its output register, tx_nib and dbi_nib; the crossing
+//   from clk300 is ordered by that FIFO's latency fixed at its start (ospod_tx_fifo: its window and its restart).
+//   zq_cmp is asynchronous and synchronised in ospod_zq_cal; pd is asynchronous (the 600 MHz flops) and
+//   synchronised here.
 // Reset: rst_n is asynchronous, active low; it is released through a two-flop synchroniser on clk75
 //   (its release is then a clk75 edge, which is also a clk300 edge: recovery is timed in both domains).
 // Parameter: DLY_BITS, the strobe delay line's code width: it must equal the count of DLY pins on the
@@ -160,6 +171,7 @@ module ospod_byte #(
     input  logic [3:0]           rx_dbi,
     input  logic                 rck_r,
     input  logic                 rck_f,
+    input  logic                 ckd,
     output logic [3:0]           pdcal,
     output logic [3:0]           pucal,
     output logic [3:0]           zq_pdcal,
@@ -367,8 +379,10 @@ module ospod_byte #(
         .chk_clear(1'b1), .chk_en(1'b0), .chk_word(16'h0000), .lock(unused_lock), .err_count(unused_err));
 
     // the leg enables: a write's (LEGS.WR both sides, and the strobe's driver) from the word clock where drive
-    // rises to two word clocks after it falls, so that the last word's four nibbles (the last one on tx_nib
-    // until 3.3 ns after the next word clock) and ser4's latency leave on an enabled driver; the read
+    // rises to two word clocks after it falls, so that the last word's four nibbles (the last one out of the slip
+    // until 3.3 ns after the next word clock, on tx_nib the write FIFO's write edge and latency later, at most
+    // 3.3 + 8.9 ns: 15.5 ns after that word clock, inside the two word clocks' 26.7 ns) and ser4's latency leave on
+    // an enabled driver; the read
     // termination (LEGS.ODT on the pull-ups) only while the strobe gate is open (a training, framing or mission
     // read); else every leg off: the pins float on the DRAM's own termination and draw no current. code_hold
     // (ospod_regs) holds every enable off in the cycle after a change of the driver's codes, which ospod_regs
@@ -412,8 +426,14 @@ module ospod_byte #(
     ospod_tx_gearbox u_tx_dbi (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_s), .word(~dbi_inv), .nib(nib_g[35:32]));
 
+    logic [35:0] nib_s;
     ospod_tx_slip #(.L(NDQ + 1)) u_slip (
-        .clk300(clk300), .rst_n(rst_s), .slip(wl_slip), .nib_in(nib_g), .nib_out({dbi_nib, tx_nib}));
+        .clk300(clk300), .rst_n(rst_s), .slip(wl_slip), .nib_in(nib_g), .nib_out(nib_s));
+
+    // ---------------- the write FIFO: the nine write lanes' nibbles from clk300 into CKD (ospod_tx_fifo: its window,
+    // its start and why only the reset and a write-leveling run restart it)
+    ospod_tx_fifo #(.L(NDQ + 1)) u_tx_fifo (
+        .clk300(clk300), .rst_n(rst_s), .restart(wl_busy), .ckd(ckd), .nib_in(nib_s), .nib_out({dbi_nib, tx_nib}));
 
     // ---------------- the read FIFO: the des2 bits from the strobe's domain into clk300, DBI_n its ninth lane
     logic [4*NDQ+3:0] rx_q;

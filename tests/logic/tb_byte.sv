@@ -30,15 +30,30 @@
 //     a tail of ones, decided by the model (Model.slicer_bits, one call a lane) at the codes on the ports for
 //     exactly those bits (written by the bench, rewritten with the other tables); from data_len on the idle line
 //     (ones). No stagger: the DRAM drives a beat on all nine pins at once, and the words differ from DQ to DQ.
+//   CKD (the port ckd: the write ser4s' clock, which clocks the write FIFO's read side and its output register,
+//     tx_nib and dbi_nib): 300 MHz, its k-th rising edge theta ps after clk300's, theta = wl_ph quarter phases of
+//     CK (HALF_PS / 4 each) + the DQ's write delay line at wl_dq_dly (ckd_tab: the model's dqs_dly table, rising
+//     edge, in ps, written by the bench) + ckd_div (the divider's clock to output, ospod.rtl.CKD_DIV_PS) +
+//     ckd_shift (the case's: CKD moved at the write FIFO's read side while the bits keep the place that the DQ's
+//     clock path gives them, which the DRAM's model takes out; the write FIFO's phase and drift cases). theta is
+//     taken at each rising edge from the ports as they are then (a setting change moves the next edge: one
+//     period longer or shorter, never under 1.5 HALF_PS); a theta that would put the edge on clk300's falling
+//     edge, where the write FIFO's restart is released, is taken 1 ps later, so that no order of two events at
+//     one instant decides the FIFO's start. ckd_theta and ckd_shift_at: theta and ckd_shift at the last edge;
+//     ckd_theta_s: theta at the edge where the FIFO's synchroniser took its last release (the twin's start phase,
+//     ospod.rtl.tx_fifo_ps).
 //   The DRAM's writes (write training's model; the rules are in the Python bench, Bench.dram_write and dram_take,
 //     which reads the ports here): each rise of the byte's write enable (ospod_byte's drive, a user's write or write
 //     training's) is a write command, sent by the controller at that clk75 edge (its command path is outside this
 //     IP) and flying with CK: the DRAM's CK is WL_CK_FLIGHT_PS plus the case's fly-by skew after CK0 (as in write
 //     leveling, below), and the DRAM expects the write's first bit on its strobe's rising edge at its CK edge
 //     ospod.rtl.WT_CWL_CLOCKS clocks after the command (its write latency, counted from the byte's write start). Each
-//     bit on tx_nib (nibble bit b of the clk300 edge t) reaches the DRAM with its strobe edge at t + b UI + (wl_ph + 1)
-//     quarter clocks + the write delay line at wl_dly (the model's dqs_dly table) + ospod.rtl.WL_FIXED_PS, the terms of
-//     write leveling's model unfolded; the bits on the strobe's rising edges are those where dqs_nib has a 1. The
+//     bit on tx_nib (nibble bit b of the CKD edge t, at which the nibble leaves the write FIFO's output register)
+//     reaches the DRAM with its strobe edge at t - ckd_shift + b UI + a quarter clock + the strobe's write delay line
+//     at wl_dly less the DQ's at wl_dq_dly (the model's dqs_dly table) + ospod.rtl.WL_FIXED_PS - CKD_DIV_PS: since
+//     CKD's edge is theta after a clk300 edge t300, that is t300 + b UI + (wl_ph + 1) quarter clocks + the strobe's
+//     line at wl_dly + WL_FIXED_PS, the terms of write leveling's model unfolded; the bits on the strobe's rising
+//     edges are those where dqs_nib has a 1. The
 //     rising edge nearest the expected one takes the burst's first bit, and the DRAM stores ospod.rtl.WT_BL (32) bits
 //     of every DQ from it, each as its strobe samples it in a write eye of the lane's width: the DQ's arrival less
 //     the strobe's is the model's delay at wl_dq_dly less that at wl_dly plus the case's mismatch of the two lines
@@ -110,18 +125,42 @@ module tb_byte #(
     wire  [3:0]   pd = pd_tab[4 * dly_code +: 4];
     wire  [1:0]   wl_ph;
     wire  [DLY_BITS-1:0] wl_dly, wl_dq_dly;
+    logic         ckd = 1'b0;                     // CKD (the header and its section below)
 
     ospod_byte #(.DLY_BITS(DLY_BITS)) dut (
         .clk75(clk75), .clk300(clk300), .rst_n(rst_n),
         .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .idle_req(idle_req), .tx_nib(tx_nib), .dqs_nib(dqs_nib), .dbi_nib(dbi_nib), .dqs_drive(dqs_drive), .rx_bits(rx_bits), .rx_dbi(rx_dbi),
-        .rck_r(rck_r), .rck_f(rck_f),
+        .rck_r(rck_r), .rck_f(rck_f), .ckd(ckd),
         .pdcal(pdcal), .pucal(pucal), .zq_pdcal(zq_pdcal), .zq_pucal(zq_pucal),
         .zq_phase(zq_phase), .zq_swap(zq_swap), .zq_clk(zq_clk), .zq_en(zq_en), .zq_cmp(zq_cmp),
         .vref_code(vref_code), .dly_code(dly_code), .dqs_en(dqs_en), .vref_en(vref_en), .pu_en(pu_en), .pd_en(pd_en), .pd(pd),
         .rd_req(rd_req), .dqs_gate(dqs_gate), .gate_ph(gate_ph), .div_rn(div_rn), .gsamp(gsamp),
         .wl_ph(wl_ph), .wl_dly(wl_dly), .wl_dq_dly(wl_dq_dly));
+
+    // ---------------- CKD, the write ser4s' clock (the header)
+    logic [32*(1 << DLY_BITS)-1:0] ckd_tab = '0;
+    integer ckd_div = 100, ckd_shift = 0, ckd_theta = 0, ckd_shift_at = 0, ckd_theta_s = 0, ckd_k = 0;
+    // (the edge times in 64 bits: a case list's simulated time passes the 2.1 ms of a 32-bit count of ps)
+    always begin : ckd_gen
+        integer th;
+        longint t_next, t_now;
+        if (^{wl_ph, wl_dq_dly} === 1'bx) th = ckd_div + ckd_shift;       // before the reset's first edge
+        else th = (wl_ph * HALF_PS + 2) / 4 + ckd_tab[32 * wl_dq_dly +: 32] + ckd_div + ckd_shift;
+        if ((((th + HALF_PS) % (2 * HALF_PS)) + 2 * HALF_PS) % (2 * HALF_PS) == 0) th = th + 1;
+        t_now = $time;
+        t_next = (2 * longint'(ckd_k) + 1) * HALF_PS + th;
+        if (t_next < t_now + HALF_PS / 2) t_next = t_now + HALF_PS / 2;
+        #(t_next - t_now);
+        ckd_theta = th;
+        ckd_shift_at = ckd_shift;
+        ckd_k = ckd_k + 1;
+        ckd = 1'b1;
+        #(HALF_PS);
+        ckd = 1'b0;
+    end
+    always @(posedge ckd) if (dut.u_tx_fifo.rs_n === 1'b0 && dut.u_tx_fifo.s1 === 1'b0) ckd_theta_s = ckd_theta;
 
     // ---------------- ZQ comparator
     logic [1023:0] cmp_table = '0;

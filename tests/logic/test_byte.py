@@ -124,6 +124,14 @@ alignment select the dividers' known one after each, each DQ's words counted aga
                  mismatch whose window passes the span's end (EDGE) and an eye of 200 ps (NARROW), each flagged with the
                  offset, the codes and the setting kept and the byte back in mission; the WC override on the ports.
                  Every full case's power-up run and each skew of wrlvl check the centring too (check_wc, no mismatch)
+  txfifo         the write FIFO (ospod_tx_fifo) at each corner's model, after mission (quick points): CKD (tb_byte) shifted
+                 to eight places evenly over one clk300 period (ospod.rtl.txfifo_shifts), each followed by CTRL.WRLVL
+                 (the FIFO's restart at the new phase, then write training): the run back in mission, write training's
+                 offset the twin's with the FIFO's latency at that start (check_wt: ospod.rtl.tx_fifo_ps at tb_byte's
+                 ckd_theta_s), and a write of two distinct words a DQ stored by the DRAM in order from the edge it
+                 expects (write_words); then CKD drifted with no restart by +T/2, -T and +T/2 (T the clk300 period;
+                 drift_bursts write bursts a half period, each under the moving CKD) and one write after: every word
+                 stored in order, none lost, repeated or reordered
   wc_fail        power-up with a write eye of 200 ps (under WC_MIN codes): write centring flags NARROW (its window
                  the twin's) and the sequence stops in FAIL after read training, the offset at reset (0)
   wl_fail        a DRAM that never enters write leveling at power-up: write leveling fails (STUCK1), the sequence
@@ -176,7 +184,8 @@ CTRL_RD_DBI = 0x80
 # last read's gate closes its trained delay after rd_req falls (a clock after the read level), and the dividers'
 # reset two clk300 cycles later (ospod_gate: at most 33 clk300 cycles and the registers, 10 word clocks)
 GATE_DRAIN = 12
-WT_NIBBLES = 28                # clk300 edges the DRAM's write model takes after a write command (Bench.dram_take)
+WT_NIBBLES = 34                # CKD edges the DRAM's write model takes after a write command (Bench.dram_take): the
+                               # 28 of the write path and the write FIFO's 6 at the most (ospod.rtl.tx_fifo_ps)
 
 
 def prbs_words(count):
@@ -309,6 +318,13 @@ class Bench:
         self.wc_eye_ps = float(self.spec.get("wc_eye_ps", ref.write_eye_ps(getattr(model, "corner", None),
                                                                           self.period_ps / 2)))
         self.wc_rng = random.Random(zlib.crc32(f"{self.case}:wc".encode()))
+        # CKD (tb_byte): the DQ's write delay line's table (rising edge, ps); its shift 0 at every case's start (the
+        # txfifo case moves it)
+        table = getattr(model, "dly_rise_s", None)
+        dut.ckd_tab.value = 0 if table is None else sum(int(round(float(v) * 1e12)) << (32 * c)
+                                                      for c, v in enumerate(table[:1 << self.dly_bits]))
+        dut.ckd_div.value = ref.CKD_DIV_PS
+        dut.ckd_shift.value = 0
         code = dut.vref_code.value
         self.vref_settled = int(code) if code.is_resolvable else None    # the DAC settled at a case's start
         dut.zq_settle_cycles.value = max(1, math.ceil(model.zq_settle_s / self.clk75_s))
@@ -473,8 +489,10 @@ class Bench:
                                                  bool(int(dut.dut.wc_busy.value))))
 
     async def dram_take(self, t_cmd, training, centring=False):
-        """One write at the DRAM: the nibbles on tx_nib from the command on (WT_NIBBLES clk300 edges), each bit's strobe
-        edge at the DRAM from the ports (the strobe's pattern, wl_ph, wl_dly: ospod.rtl.wl_phase_ps's terms, unfolded),
+        """One write at the DRAM: the nibbles on tx_nib from the command on (WT_NIBBLES CKD edges: the write FIFO's
+        output register), each bit's strobe edge at the DRAM from the ports and the CKD edge (tb_byte's header: the
+        edge less the case's shift, the strobe's pattern, wl_ph, wl_dly, wl_dq_dly: ospod.rtl.wl_phase_ps's terms,
+        unfolded),
         the rising edge nearest the DRAM's expected one (WT_CWL_CLOCKS clocks after the command, its CK's flight and
         the case's skew) takes the burst's first bit and WT_BL bits are stored, each as the DRAM's strobe samples its
         DQ: the DQ's arrival less the strobe's is the two write delay lines' difference at wl_dq_dly and wl_dly plus
@@ -485,21 +503,22 @@ class Bench:
         dut = self.dut
         period, ui = self.period_ps, self.period_ps / 2
         nibs = []
+        table = self.model.dly_rise_s
         for _ in range(WT_NIBBLES):
-            await RisingEdge(dut.clk300)
-            t_e = get_sim_time("ps")
+            await RisingEdge(dut.ckd)
+            t_e = get_sim_time("ps") - int(dut.ckd_shift_at.value)
             await Timer(10, unit="ps")
             nibs.append((t_e, int(dut.tx_nib.value), int(dut.dqs_nib.value), int(dut.wl_ph.value), int(dut.wl_dly.value),
                          int(dut.wl_dq_dly.value)))
         t_x = t_cmd + ref.WT_CWL_CLOCKS * period + ref.WL_CK_FLIGHT_PS + self.wl_skew
-        edges = [(4 * n + b, t_e + b * ui + (ph + 1) * period / 4 + float(self.model.dly_rise_s[fine]) * 1e12
-                  + ref.WL_FIXED_PS) for n, (t_e, _, dqs, ph, fine, _dq) in enumerate(nibs) for b in range(4) if (dqs >> b) & 1]
+        edges = [(4 * n + b, t_e + b * ui + period / 4 + (float(table[fine]) - float(table[dq])) * 1e12
+                  + ref.WL_FIXED_PS - ref.CKD_DIV_PS)
+                 for n, (t_e, _, dqs, ph, fine, dq) in enumerate(nibs) for b in range(4) if (dqs >> b) & 1]
         p0, t0 = min(edges, key=lambda e: abs(e[1] - t_x))
         if p0 + ref.WT_BL > 4 * len(nibs):
             raise RuntimeError(f"the DRAM's burst at bit {p0} lies past the {len(nibs)} nibbles it took")
         # the DRAM's strobe samples each DQ: the DQ's arrival against its strobe at the codes of the burst's first bit
         _, _, _, _, dqs_code, dq_code = nibs[p0 // 4]
-        table = self.model.dly_rise_s
         error = (float(table[dq_code]) - float(table[dqs_code])) * 1e12 + self.wc_mismatch_ps
         shift, inside, side = ref.wc_sample(error, ui, self.wc_eye_ps)
         line = lambda i, p: (nibs[p // 4][1] >> (4 * i + p % 4)) & 1 if 0 <= p < 4 * len(nibs) else 1  # noqa: E731
@@ -515,6 +534,11 @@ class Bench:
             dut.data_len.value = ref.PRE + ref.WT_BL + DATA_TAIL
             dut.data_on.value = 1
             self.load_point()
+
+    def fifo_ps(self):
+        """The write FIFO's part of the write latency, by the twin (ospod.rtl.tx_fifo_ps) at CKD's phase where the FIFO
+        last started (tb_byte's ckd_theta_s)."""
+        return ref.tx_fifo_ps(int(self.dut.ckd_theta_s.value), self.period_ps)
 
     async def wt_watch(self):
         """At the end of each write-training run the DRAM's reads carry PRBS7 again (its mission data tables off)."""
@@ -1485,11 +1509,11 @@ class Bench:
                 if first is None or got != want[:len(got)] or len(got) < 16]
 
     async def dq_streams(self, nibbles, each=None):
-        """The eight DQ's bit streams on tx_nib over `nibbles` clk300 cycles (10 ps after each edge, nibble bit 0
+        """The eight DQ's bit streams on tx_nib over `nibbles` CKD cycles (10 ps after each edge, nibble bit 0
         first); each(), if given, is called at every nibble."""
         out = [[] for _ in range(8)]
         for _ in range(nibbles):
-            await RisingEdge(self.dut.clk300)
+            await RisingEdge(self.dut.ckd)
             await Timer(10, unit="ps")
             n = int(self.dut.tx_nib.value)
             for i in range(8):
@@ -1620,7 +1644,7 @@ class Bench:
         await self.cycles(6)
         out = [[] for _ in range(9)]
         for _ in range(32):
-            await RisingEdge(dut.clk300)
+            await RisingEdge(dut.ckd)
             await Timer(10, unit="ps")
             n, d = int(dut.tx_nib.value), int(dut.dbi_nib.value)
             for b in range(4):
@@ -1781,7 +1805,7 @@ class Bench:
         taken from the pattern's first bit."""
         got = await self.wt_regs()
         slip, ph, fine = got["found"]
-        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, skew, self.period_ps)
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, skew, self.period_ps, self.fifo_ps())
         last = next((w for w in reversed(self.dram_log) if w["training"] and not w["centring"]), None)
         first = None if last is None else last["lanes"][0].index(0) if 0 in last["lanes"][0] else None
         self.check(name, got["done"] and not got["fail"] and not got["busy"] and got["offset"] == want
@@ -1934,7 +1958,7 @@ class Bench:
 
     async def write_start(self, nibbles=24):
         """A write of zero words (CTRL.WRITE, user words, no read gate) from a register write: per DQ, the bit of its
-        stream, counted from the clk300 edge after the write took effect, where the data begin (the first 0: the
+        stream, counted from the CKD edge after the write took effect, where the data begin (the first 0: the
         line idles at ones before a write), or None."""
         self.dut.tx_word.value = 0
         await self.write("CTRL", 0x02 | 0x10)
@@ -2042,7 +2066,7 @@ class Bench:
         wt = await self.wt_regs()
         ok, text = self.wl_lands(got["found"], beyond)
         slip, ph, fine = got["found"]
-        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, beyond, self.period_ps)
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, beyond, self.period_ps, self.fifo_ps())
         self.check("wt_beyond_slip_flagged", ok and back and not got["fail"] and wt["fail"] and wt["range"]
                    and not wt["no_match"] and wt["offset"] == want and slip + want > ref.WT_SLIP_MAX
                    and got["in_force"] == kept and self.wl_ports_hold(got, kept),
@@ -2051,6 +2075,91 @@ class Bench:
                    f"{want}: slip {slip + want} beyond {ref.WT_SLIP_MAX}); in force {got['in_force']} (kept: {kept}); "
                    f"back in mission {back}")
         return got
+
+    async def write_words(self, tag, seed):
+        """A mission write of two word clocks whose words are each DQ's own and differ from clock to clock (a third
+        follows, which the DRAM's burst of WT_BL bits leaves out): the DRAM stores, from the edge it expects, every DQ's
+        two words in order, none lost, repeated or reordered, and no nibble moved (Bench.dram_take). Returns the list of
+        what differed (empty: every word stored)."""
+        dut = self.dut
+        rng = random.Random(seed)
+        words = [[rng.randrange(1 << 16) for _ in range(8)] for _ in range(3)]
+        count = len(self.dram_log)
+        dut.tx_word.value = sum(w << (16 * i) for i, w in enumerate(words[0]))
+        await self.write("CTRL", 0x02 | 0x10)                   # AUTO, WRITE (user words), no read gate
+        for k in (1, 2):                                        # the next words, one a word clock
+            await RisingEdge(dut.clk75)
+            await FallingEdge(dut.clk75)
+            dut.tx_word.value = sum(w << (16 * i) for i, w in enumerate(words[k]))
+        await self.write("CTRL", 0x02)
+        await self.cycles(WT_NIBBLES // 4 + 4)
+        dut.tx_word.value = 0
+        took = self.dram_log[count] if len(self.dram_log) > count else None
+        if took is None:
+            return [f"{tag}: no write taken"]
+        bad = []
+        for i in range(8):
+            stored = [sum(b << k for k, b in enumerate(took["lanes"][i][16 * w:16 * w + 16])) for w in range(2)]
+            if stored != [words[0][i], words[1][i]]:
+                bad.append(f"{tag} DQ{i}: stored {stored[0]:04x} {stored[1]:04x} for {words[0][i]:04x} {words[1][i]:04x}")
+        if abs(took["phi_ps"]) > self.period_ps / 4:
+            bad.append(f"{tag}: the strobe {took['phi_ps']:+.1f} ps from the edge the DRAM expects")
+        await self.write("CTRL", CTRL_DEFAULT)
+        await self.cycles(4)
+        return bad
+
+    async def ckd_ramp(self, values):
+        """CKD's shift set to each of `values` (ps) in turn, one a word clock (a drift of CKD at the write FIFO's read
+        side)."""
+        dut = self.dut
+        for value in values:
+            await RisingEdge(dut.clk75)
+            dut.ckd_shift.value = int(value)
+
+    async def case_txfifo(self, spec):
+        """The write FIFO (ospod_tx_fifo) at CKD's phases over a whole clk300 period and under a drift: after mission
+        (quick points), for each of the case's shifts of CKD (ckd_shifts, ps) a write-leveling run (CTRL.WRLVL: the
+        FIFO restarts at the new phase, write training follows): write training's offset the twin's with the FIFO's
+        latency at that start (check_wt, ospod.rtl.tx_fifo_ps) and a write of distinct words stored by the DRAM in
+        order (write_words); then, with no restart, CKD drifted by + half a clk300 period, - a whole one and + half
+        one again (drift_bursts bursts a leg, each word stored in order while CKD moves under it) and a last write
+        at the end."""
+        dut = self.dut
+        await self.mission(quick=True)
+        t300 = 2 * self.period_ps
+        for shift in spec["ckd_shifts"]:
+            tag = f"ckd_{shift:+d}ps"
+            dut.ckd_shift.value = int(shift)
+            await self.cycles(4)
+            got, back = await self.wrlvl_run()
+            self.check(f"txfifo_levelled_{tag}", back and got["done"] and not got["fail"],
+                       f"CKD shifted {shift:+d} ps: leveling done {got['done']} fail {got['fail']}, back in mission {back}; "
+                       f"CKD's phase at the FIFO's start {int(dut.ckd_theta_s.value)} ps (the FIFO's latency "
+                       f"{self.fifo_ps():.0f} ps by the twin)")
+            await self.check_wt(f"txfifo_trained_{tag}", self.wl_skew)
+            bad = await self.write_words(tag, zlib.crc32(f"{self.case}:{tag}".encode()))
+            self.check(f"txfifo_words_{tag}", not bad, "; ".join(bad[:3]) or
+                       f"every DQ's two words stored in order from the edge the DRAM expects (CKD {shift:+d} ps, "
+                       f"its phase at the start {int(dut.ckd_theta_s.value)} ps)")
+        legs = int(spec["drift_bursts"])
+        start = int(dut.ckd_shift.value)
+        ends = [start, start + round(t300 / 2), start - round(t300 / 2), start]
+        bad, burst = [], 0
+        for leg in range(3):
+            n = legs * (2 if leg == 1 else 1)          # bursts a leg: the middle leg twice as long
+            steps = 16 * n                             # one step a word clock, 16 a burst
+            values = [round(ends[leg] + (ends[leg + 1] - ends[leg]) * j / steps) for j in range(1, steps + 1)]
+            for k in range(n):
+                ramp = cocotb.start_soon(self.ckd_ramp(values[16 * k:16 * k + 16]))
+                bad += await self.write_words(f"drift_{burst}", zlib.crc32(f"{self.case}:drift_{burst}".encode()))
+                await ramp
+                burst += 1
+        end = int(dut.ckd_shift.value)
+        bad += await self.write_words("drift_end", zlib.crc32(f"{self.case}:drift_end".encode()))
+        self.check("txfifo_words_under_drift", not bad and end == start, "; ".join(bad[:3]) or
+                   f"CKD drifted from {start:+d} ps by +{t300 / 2:.0f}, -{t300:.0f} and +{t300 / 2:.0f} ps with no restart "
+                   f"(back at {end:+d} ps): every DQ's words stored in order in all {burst + 1} bursts, {burst} of them "
+                   f"while CKD moved")
 
     async def case_wl_fail(self, spec):
         s = await self.wait_state({S_MISSION, S_FAIL}, 200_000, step=64)
@@ -2078,7 +2187,7 @@ class Bench:
         wl = await self.wl_regs()
         wt = await self.wt_regs()
         slip, ph, fine = wl["found"]
-        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, self.wl_skew, self.period_ps)
+        want = ref.wt_offset(self.model.dly_rise_s, slip, ph, fine, self.wl_skew, self.period_ps, self.fifo_ps())
         ok, text = self.wl_lands(wl["found"], self.wl_skew)
         self.check("wt_beyond_slip_stops_sequence", s is not None and s["state"] == S_FAIL and ok and not wl["fail"]
                    and codes["train_done"] and not codes["train_fail"] and wt["done"] and wt["fail"] and wt["range"]
@@ -2112,9 +2221,10 @@ class Bench:
         return codes
 
     async def nibbles(self, count):
+        """tx_nib at `count` CKD edges (10 ps after each)."""
         out = []
         for _ in range(count):
-            await RisingEdge(self.dut.clk300)
+            await RisingEdge(self.dut.ckd)
             await Timer(10, unit="ps")
             out.append(int(self.dut.tx_nib.value))
         return out
@@ -2135,7 +2245,8 @@ async def logic_bench(dut):
            "train_timeout": bench.case_train_timeout, "frame_timeout": bench.case_frame_timeout, "regs": bench.case_regs, "idle": bench.case_idle,
            "pzq": bench.case_pzq, "dbi": bench.case_dbi, "rd_dbi": bench.case_rd_dbi, "zq_offset": bench.case_zq_offset,
            "gate_fail": bench.case_gate_fail, "wrlvl": bench.case_wrlvl, "wl_fail": bench.case_wl_fail,
-           "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre, "wc_fail": bench.case_wc_fail}
+           "wt_fail": bench.case_wt_fail, "wrcentre": bench.case_wrcentre, "wc_fail": bench.case_wc_fail,
+           "txfifo": bench.case_txfifo}
     try:
         for case in spec["cases"]:
             bench.case = case["name"]
