@@ -12,7 +12,7 @@ DQ bits as transistors through pads, channel and the DRAM bench model; the logic
 corner on the codes that the logic found on the model, on a continuous stream; on BL8 read bursts with the strobe
 gate from the retimer (`make lane-gate`, by hand on the schematics) the gate opens in every preamble but a burst's
 first two or three bits are lost, because the strobe's insertion (about 2.5 ns) has no matching delay on the data:
-the read path's largest open design failure (pending, read-burst-bits); on the write side the nibbles cross from clk300 into the levelled serialisers' clock with no scheme (found by a reading of the clocks, not repaired: pending, write-nibble-crossing). Six blocks are drawn, each signed off alone by its own
+the read path's largest open design failure (pending, read-burst-bits); on the write side the nibbles cross from clk300 into the levelled serialisers' clock CKD through a write FIFO (ospod_tx_fifo, a latency fixed at its start whatever CKD's phase; design note "Write path: the nibbles cross from clk300 into the levelled serialiser clock with no scheme", section "Repaired"). Six blocks are drawn, each signed off alone by its own
 configuration, and every bench of the specification that holds one simulates its extraction: the leg array
 (`signoff/pod_legs.toml`, repaired for its contacts' current, double guard rings and dummy resistors), the ZQ replica
 (`signoff/zq_replica.toml`, double guard rings round its legs as the array's), the pad with its ESD and the receivers' secondary protection (`signoff/pad_esd.toml`,
@@ -43,7 +43,8 @@ is listed below and in `signoff/pending`.
 ## Block diagram
 
 ```
- write  16-bit words (75 MHz) -> [ospod_tx_gearbox] -> nibbles (300 MHz) -> [kit flip-flops on CKD]
+ write  16-bit words (75 MHz) -> [ospod_tx_gearbox] -> nibbles (300 MHz) -> [ospod_tx_slip]
+        -> [ospod_tx_fifo: clk300 into CKD, a latency fixed at its start] -> [kit flip-flops on CKD]
         -> [ser4: 4:2 on CKD 300 MHz (clkdiv2), 2:1 on CK 600 MHz] -> [pod_driver: pod_predrv + pod_legs
         (7 pod_leg_pu + 7 pod_leg_pd, drawn), 6 legs = 40 ohm] -> [pad_esd] -> channel (40 ohm, 3 dB at 600 MHz)
         -> DRAM end (60 ohm to VDDQ, 1.4 pF; write receiver on DQS)
@@ -302,7 +303,10 @@ flow took 21.8 minutes and 31.4 CPU-minutes beside the whole sign-off and the te
 place 225 s, clock tree 100 s, route 823 s, final report 93 s; 43.1 minutes in run CI 5f7250b, where it shared the
 cores at equal priority with every bench); the judge, one corner at a time with the routed RC
 scaled by 1.11 and 0.89 and the 5 % derate: setup +0.121 ns at slow, +0.829 ns at fast; hold +0.199 / +0.045 ns; 0
-routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.331 and 0.573 at slow). The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
+routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.331 and 0.573 at slow). With the
+write FIFO (ckd the fifth clock; `make flow FLOW_THREADS=3` and the judge by hand on 2026-12-22, not a CI run):
+21,039 cells and 372,799 um^2, setup +0.130 / +0.832 ns and hold +0.186 / +0.041 ns at slow / fast, 0 routing,
+max-slew and max-capacitance violations, 15.2 minutes and 34 CPU-minutes on three threads. The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
 FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").
@@ -386,14 +390,16 @@ that passed an untimed design").
   and duty distortion -0.05 to +3.5 ps against the kit multiplexer's 1.6-2.8 and 15-44 ps that stood in before, but
   5.4-12.8 ps of spread (|mean| + 3 sigma) under mismatch against an aim of a few ps (pending, wl-select); `make
   wrlvl`, `wrlvl-switch` and `wl-dly-mismatch` hold it (tt: 79 ps worst centring bound before centring, 87 with the
-  kit's). Not built: the write delay lines' clock buffers. Found by a reading of the write path's clocks and not
-  repaired: each nibble crosses from clk300 into its ser4's 300 MHz clock, a divider of the levelled clock, with
-  no crossing scheme (the constraints time it as if ser4 took it on clk300); on transistors (`make wr-nibble`, the
-  drawn line extracted, by hand at tt, slow and fast) two of the twenty pairs of leveling setting and divider
-  phase at each corner leave the ser4's nibble register under its Liberty need, and at slow and fast one of them
-  loses the bit (the register's output never moves) (design note "Write path:
-  the nibbles cross from clk300 into the levelled serialiser clock with no scheme"; pending,
-  write-nibble-crossing: a write FIFO, as the read side has, not started).
+  kit's). Not built: the write delay lines' clock buffers. Found by a reading of the write path's clocks: each
+  nibble crossed from clk300 into its ser4's 300 MHz clock CKD, a divider of the levelled clock, with no crossing
+  scheme; on transistors (`make wr-nibble`, the drawn line extracted, by hand at tt, slow and fast) two of the
+  twenty pairs of leveling setting and divider phase at each corner left the ser4's nibble register under its
+  Liberty need, and at slow and fast one of them lost the bit. Repaired by the write FIFO (ospod_tx_fifo, CKD the
+  new clock input ckd: a latency fixed at each start, the reset or a write-leveling run, whatever CKD's phase, and a
+  drift of more than a clk300 period either way held after it; write training counts its latency; the logic bench's
+  case txfifo at each corner moves CKD over a whole clk300 period in eight phases and drifts it with no restart)
+  (design note "Write path: the nibbles cross from clk300 into the levelled serialiser clock with no scheme",
+  section "Repaired").
 - The read FIFO (ospod_rx_fifo; design note "Read FIFO: the strobe's domain into clk300 at a fixed latency"): the
   des2 bits cross from the read dividers' clocks into clk300 at a latency fixed against the strobe gate's
   opening (READ_LAT 4), safe for a delay of 3.3 to 15.4 ns from dqs_gate's clk300 edge to a divider's first edge
@@ -579,11 +585,17 @@ found while building it").
 
 The byte's logic is synthesisable SystemVerilog in `rtl/`, one module a file (`default_nettype none`,
 asynchronous active-low resets, no latches), on the blocks page's names. Clocks: clk75 (word clock) and
-clk300 (4x, one source, rising edges aligned); only the gearboxes and the read FIFO's read side use clk300, and
-every clk75 <-> clk300 path is a plain one-clk300-period path (3.33 ns). The read dividers' clocks rck_r and rck_f
-(the strobe's domain: two inputs that the blocks page does not list, added with the read FIFO) clock only the read
-FIFO's write side; the crossing is ordered by the FIFO's fixed read latency (design note "Read FIFO: the strobe's
-domain into clk300 at a fixed latency"). The register map is in `docs/registers.md`.
+clk300 (4x, one source, rising edges aligned); only the gearboxes, the slip, the write FIFO's write side, the strobe
+gate's registers and the read FIFO's read side use clk300, and every clk75 <-> clk300 path is a plain
+one-clk300-period path (3.33 ns). The read dividers' clocks rck_r and rck_f (the strobe's domain: two inputs that
+the blocks page does not list, added with the read FIFO) clock only the read FIFO's write side; the crossing is
+ordered by the FIFO's fixed read latency (design note "Read FIFO: the strobe's domain into clk300 at a fixed
+latency"). CKD (input ckd, the nine write ser4s' 300 MHz clock: clkdiv2 on the DQ's levelled write clock, any phase
+against clk300; an input that the blocks page does not list, added with the write FIFO) clocks only the write FIFO's
+read side and output register, which drive tx_nib and dbi_nib; that crossing is ordered by the write FIFO's latency,
+fixed at each start (the reset and each write-leveling run) and held against a drift of CKD of more than a clk300
+period either way (design note "Write path: the nibbles cross from clk300 into the levelled serialiser clock with no
+scheme", section "Repaired"). The register map is in `docs/registers.md`.
 
 | module | function |
 |---|---|
@@ -597,6 +609,7 @@ domain into clk300 at a fixed latency"). The register map is in `docs/registers.
 | ospod_gate | the byte's reads (rd_req), the strobe gate (dqs_gate, rd_req delayed by the trained coarse delay; gate_ph its fine phase for the analog retimer), the read dividers' reset (div_rn) and the receiver's hold; gate training at the start of TRAIN (a sweep of the gate's position, eight one-word reads a position sampled by gsamp: the first all-ones position after three all-zeros ones is the strobe's first edge, the gate placed three fine steps before it; no edge: FAIL); registers GATE, GATE_LIMITS, GATE_STATUS |
 | ospod_wrlvl | write leveling: a coarse sweep of quarter-phase positions (the slip's UIs and wl_ph) at fine code 0, then the fine code (wl_dly, the write-side dqs_dly) from the position before the first 0 -> 1 turn of the DRAM's feedback (16 samples a point, the vote of the eight DQ through the read path); the edge the first of three points reading 1; STUCK0, STUCK1, NO_TURN, NOISY flagged; registers WL, WL_STATUS, WL_FOUND |
 | ospod_tx_slip | every write lane's nibbles (eight DQ and DBI_n) delayed by 0 to 7 UI (write leveling's slip), one clk300 period of latency at any slip |
+| ospod_tx_fifo | the write FIFO: the nine write lanes' nibbles from clk300 into CKD, four entries; the read side started by a restart (the reset, a write-leveling run) released on clk300's falling edge through two flops on CKD, so that each nibble is read 1.5 to 2.5 clk300 periods after it was written whatever CKD's phase, and a drift of CKD after the start of -(3.7 ns + b) to +(4.9 ns - b) is held (b about 0.2-0.6 ns: the release's clock to output and the first flop's setup); its latency, whole clk300 periods set at the start, is counted by write training |
 | ospod_ctrl | reset -> ZQ -> training (write leveling, gate training, read training) -> framing -> mission; FAIL on any flagged failure; IDLE from mission (every code kept; every leg off, the pins on the DRAM's own termination; the strobe gate, the Vref DAC and the ZQ branch off; exit: vref_en one clock after the request, mission EXIT_WAIT + 2 = 18 clocks after it); PZQ, a short ZQ calibration every ZQ_INTERVAL x 1024 clocks of mission (3.5 ms at reset) with the data undisturbed, its new codes applied between bursts; a failed one loads nothing, and the later ones are refused until a START |
 | ospod_byte | the top: eight DQ and the strobe, analog-side and user-side ports; the idle_req pin; vref_en, zq_en and zq_swap to the analog; write DBI's ninth lane (dbi_nib); read DBI's ninth lane (rx_dbi, through the read FIFO and a ninth rx gearbox framed with DQ0; beats re-inverted in mission with CTRL.RD_DBI); the leg enables: a write's LEGS.WR to two clocks after it ends, the read termination LEGS.ODT only while the strobe gate is open (training, framing, mission reads), else every leg off (the pins float on the DRAM's own termination, no current lost) |
 
@@ -686,7 +699,11 @@ framing burst and training keep PRBS7 from the seed.
 In run CI 75af808 the bench at tt, slow and fast: 0 failures, 358 / 297 / 388 checks, 55 / 45 / 48 cases, 2 / 4 / 0
 listed misses (model_synthetic's +5 and -5 sigma at tt; model_slow's +5, -5, +6 and -6 sigma), 237 / 239 / 263 s.
 With the case `rd_dbi` added (one a corner), the bench at tt by hand on 2026-12-21: 0 failures, 366 checks, 56
-cases, the same 2 listed misses, 207 s; slow and fast not run with it.
+cases, the same 2 listed misses, 207 s; slow and fast not run with it. With the write FIFO (its case txfifo at
+each corner: CKD over a whole clk300 period in eight phases, then drifted with no restart; by hand on 2026-12-22,
+two cores a corner beside the flow): 0 failures, 785 / 566 / 689 checks, 71 / 57 / 60 cases, 2 / 4 / 0 listed
+misses, 6.5 / 5.0 / 6.1 minutes and 755 / 550 / 614 CPU-s at tt / slow / fast (design note "Write path: the
+nibbles cross from clk300 into the levelled serialiser clock with no scheme", section "Repaired").
 `ospod.rtl.find_codes(model_json, folder)` and `find_zq(model_json, folder)` give the codes the RTL finds
 on a model (used by the corner, ron and slew benches).
 

@@ -1,4 +1,4 @@
-# Write path: the nibbles cross from clk300 into the levelled serialiser clock with no scheme (found, measured, not repaired)
+# Write path: the nibbles cross from clk300 into the levelled serialiser clock with no scheme (found, measured, repaired by a write FIFO)
 
 **Seen (a reading of the write path's clocks against the flow's constraints, 2026-12-22; no simulation).** Each write
 lane's nibble leaves the logic on clk300 (ospod_tx_slip's registers, port NAME_nib) and is taken by kit flip-flops on
@@ -72,7 +72,7 @@ tt / slow / fast over the ten settings; the byte has two such paths (the DQ lane
 write deck does not hold, so the lane's write energy leaves out 0.25-0.30 / 0.22-0.26 / 0.29-0.33 pJ a DQ bit (shared
 by eight DQ; the strobe's path taken equal; an estimate, given in the datasheet's section "Energy per bit").
 
-**Fix (not built).** What DDR PHYs have there: a small write FIFO from clk300 into the levelled clock, its write
+**Fix (built since: section "Repaired" below).** What DDR PHYs have there: a small write FIFO from clk300 into the levelled clock, its write
 side on clk300, its read side and output register on CKD (the kit flip-flops that are there now become its last
 stage), the read pointer started a fixed count behind the write pointer by a reset synchronised into CKD's domain,
 so that each entry is read one to three clk300 periods after it was written whatever CKD's phase (depth four, a
@@ -93,9 +93,100 @@ least that much drift margin. But a choice that changes as the phase drifts move
 two boundaries (the two paths' latencies differ by a period there), so the choice has to be held from training to
 training, and the 0.48 ns has to cover the line's drift with temperature over that time (its insertion is 1.4 to
 2.4 ns at code 0 over the corners, so a change of a fifth over 0-95 degC would be 0.3-0.5 ns: not shown to hold). The
-FIFO holds a period of drift either way and needs no detector: it is the one to build. Neither was started: it
-touches the logic, its constraints, the logic bench and its model of the write path together, more than this session
-could build and run through CI (pending, write-nibble-crossing).
+FIFO holds a period of drift either way and needs no detector: it is the one built (below).
 
-**Not run.** The crossing in the transistor lane's write deck or in the logic bench (neither holds it, above); the
-fix.
+**Not run (before the repair).** The crossing in the transistor lane's write deck or in the logic bench (neither
+held it, above).
+
+## Repaired: a write FIFO from clk300 into CKD (ospod_tx_fifo)
+
+**What was built.** rtl/ospod_tx_fifo.sv, between ospod_tx_slip and the nibble ports: depth four, nine lanes of four
+bits; its write side on clk300 (an entry at every clk300 edge, the write pointer held at 0 while restart is high), its
+read side and output register on CKD, a new clock input of ospod_byte (port ckd: the DQ lanes' and DBI_n's
+serialiser clock, one clock for the nine lanes), which now drives tx_nib and dbi_nib. The read pointer is held at 0
+until a two-flop synchroniser on CKD takes the restart's release, which is the restart register again on clk300's
+falling edge (rs_n), so that the start's range lies in the middle of the window. restart is ospod_wrlvl's busy: the
+FIFO is held at its start through the byte's reset and each write-leveling run, and starts again at leveling's last
+point; write training (which ospod_ctrl runs after every leveling run) then measures the whole clocks with the
+FIFO's latency in them. The strobe's dqs_nib stays a constant pattern chosen by the slip's parity: a static code of a
+clk75 register that changes only with no write strobe on the bus, taken by the strobe's ser4 at whatever phase its
+clock has, and timed as one of the clk75 static codes.
+
+**The window** (T = 3.333 ns, clk300's period and CKD's; b = rs_n's clock to output, the wire and the synchroniser's
+first flop's setup, about 0.2 to 0.6 ns, an estimate). Write n goes into entry n mod 4 one clk300 period after it
+leaves the slip; the synchroniser takes the release at the first CKD edge e1 that is b or more after rs_n's fall, and
+the read of write n comes 2 + n CKD edges after e1. Its latency from write to read is L = 1.5 T + phi with phi =
+e1 - rs_n's fall in (b, T + b]: L lies in (5.0 ns + b, 8.3 ns + b] whatever CKD's phase; a CKD edge at the release
+itself may be taken one edge later (the start's cycle of uncertainty), which gives L = 2.5 T + b, inside the same
+range. The entry is read safely while 1.3 ns (the SDC's bound on the entry flop's clock to output, the read mux and
+the output register's setup) < L < 4 T - t_hold (13.2 ns). After the start a change d of CKD's phase (the delay
+line's drift with temperature, estimated above at 0.3-0.5 ns over 0-95 degC; write centring's sweep, at most 40 codes
+or 0.6-0.7 ns; a setting forced without a restart) moves L by d, and the FIFO holds d from -(3.7 ns + b) to
++(4.9 ns - b): more than a clk300 period either way (1.1 T early and 1.3 T late at b = 0.6 ns). A release on clk300's
+rising edge would have put the start's range at (T + b, 2 T + b] or (2 T + b, 3 T + b], 2.3 or 2.9 ns from one end.
+
+**Idle, reset and the restart.** Nothing but the reset and a leveling run restarts the FIFO. Idle stops neither
+clk300 nor CKD: the write clock path (wl_sel, dqs_dly, clkdiv2 with RN tied high) has no enable pin, and idle switches
+off only the legs, the strobe gate, the Vref DAC and the ZQ branch; so an idle exit keeps the FIFO's count and the
+latency that write training measured, and no start's uncertainty arises there. A system that stops the byte's 600
+MHz clocks needs a leveling run (the FIFO's restart) and write training after they run again (the write dividers
+may also start in the other phase then, which moves the DQ by a clock). A write-leveling setting forced by the WL
+register outside a run moves CKD without a restart: the FIFO follows it inside the window above, and the write
+latency needs write training as after any setting change.
+
+**The logic bench.** tb_byte drives ckd at 300 MHz, its edges theta after clk300's: theta = wl_ph quarter phases
+plus the DQ line's delay at wl_dq_dly (the corner's model, dly.rise_s) plus the divider's clock to output
+(ospod.rtl.CKD_DIV_PS, 100 ps, the estimate above) plus the case's shift; every sample of tx_nib and dbi_nib (the
+DRAM's take, the bit-stream captures, the DBI lanes, the nibble reads) is taken 10 ps after a CKD edge. The DRAM's
+model places each bit from the CKD edge that launched it, less the case's shift (the shift moves CKD at the FIFO's
+read side while the bits keep the place that the DQ's clock path gives them, so a lost, repeated or reordered
+nibble shows as wrong bits at the DRAM). Write training's twin counts the FIFO: ospod.rtl.tx_fifo_ps (2.5 T + phi -
+theta at the start, a whole count of clk300 periods: 1, 2 or 3) in wt_offset, from CKD's phase at the edge where the
+FIFO's synchroniser took its last release (tb_byte's ckd_theta_s); WT_CWL_CLOCKS rose from 16 to 22 (the FIFO's
+three clk300 periods at the most), so that training still only adds clocks. The new case txfifo at each corner's
+model: after mission, eight shifts of CKD evenly over one clk300 period (-1667 to +1250 ps), each with a leveling run
+(the FIFO's restart) and write training, checked against the twin (check_wt) and by a write of two distinct words a
+DQ, which the DRAM must store in order from the edge it expects; then, with no restart, CKD drifted by +T/2, -T and
++T/2 (16 word clocks a burst, eight write bursts under the drift and one after it), every word stored in order.
+
+
+**What was run** (by hand on 2026-12-22, branch wfifo; the figures come from these runs).
+- `make lint` (Verilator -Wall, 14 files): clean.
+- The logic bench at each corner (`make logic CORNER=tt`, then `python -m ospod.rtl bench --corner slow` and
+  `--corner fast`, each on two cores under taskset beside the flow, timed by /usr/bin/time): 0 failures at every
+  corner; 785 / 566 / 689 checks in 71 / 57 / 60 cases at tt / slow / fast; the listed misses as before (2 / 4 / 0:
+  the ZQ offset cases' zq_offset_within_one_code); 6.5 / 5.0 / 6.1 minutes of wall time, 755 / 550 / 614 CPU-s. The
+  tt run was made before a change of comments in rtl/ospod_tx_fifo.sv (its idle paragraph), the slow and fast runs
+  on the RTL as committed; the tt and slow runs' bench set CKD's shift at each case's start from a case key that no
+  case sets (0), which the bench now sets to 0 plainly (the same value). In the case txfifo the FIFO started at CKD phases (tb_byte's ckd_theta_s) of 785 to 3687
+  ps at tt, 485 to 3402 at slow and 406 to 3323 at fast, eight a corner 417 ps apart (a whole clk300 period each);
+  write training found the twin's offset at every one (the FIFO's part 3 clk300 periods below a phase of 1667 ps, 2
+  above it, as ospod.rtl.tx_fifo_ps gives), every write's two words a DQ were stored in order, and every word of the
+  nine bursts of the drift (8 while CKD moved by +1667, -3334 and +1667 ps with no restart, one after) was stored in
+  order at each corner. Every case of the bench before the FIFO (write leveling at its skews, write training and
+  centring, DBI, idle, the regs case's bit order) passes with the nibbles taken on CKD.
+- tests/test_tx_fifo.py: the txfifo case shortened (one phase, one burst a half period) on model_synthetic, clean
+  (every check passes) and on a copy of rtl/ with tests/faults/tx_fifo_bypassed.patch (the nibbles straight from
+  the slip, past the FIFO): the drift's words and write training's twin both fail there.
+- The flow (`make flow FLOW_THREADS=3`, 15.2 minutes and 34 CPU-minutes beside the logic benches) and its judge
+  (`python -m ospod.flow judge`): routed, 0 routing violations, 0 max-slew and 0 max-capacitance violations, five
+  clocks, 21,039 cells and 372,799 um^2; worst setup slack +0.130 ns at slow and +0.832 ns at fast (the read FIFO's
+  crossing, as before), worst hold slack +0.186 ns at slow and +0.041 ns at fast. A query of the same routed build on
+  the judge's parasitics (OpenSTA, by hand, not part of the judge): the write FIFO's crossing from an entry to the
+  output register takes 0.70 ns of its 1.3 ns at slow (0.380 ns of slack with the register's setup) and leaves 0.947
+  ns at fast; the nibble ports' output budget on ckd holds with +1.784 / +2.047 ns (setup) and +0.314 / +0.102 ns
+  (hold) at slow / fast; the restart's release to the synchroniser's resets is unconstrained (false), and nothing
+  else launched on clk300's falling edge reaches ckd.
+- `make test` (pytest, the worktree): 1017 passed in 8.6 minutes (533 CPU-s), beside the flow.
+
+**What stands instead of the pending row.** The crossing has a scheme, built, simulated at RTL and timed by the flow
+at both corners; the row write-nibble-crossing is removed from signoff/pending. What the figures above assume and
+no run shows: b (the release's clock to output and the synchroniser's setup) is an estimate; the ser4s' nibble
+registers are taken to be on the same balanced CKD tree as the FIFO's output register (the output budget counts
+from ckd's mean arrival, as the read side's des2s from their divider's), and the write delay lines' clock buffers
+that would make that tree are not built (README); the FIFO has not run on transistors (the lane's write deck in its
+leveling variant presents the nibbles as the FIFO's output register would, from the DQ's delayed clock); the
+logic bench's CKD is the model's line and an estimated divider delay, the shift cases a bench parameter.
+
+**Not run.** The `.ci/run` of the whole project and sign-off with the FIFO (left to CI); the half-rate logic bench
+(`make logic-half`); the wr-nibble and lane-wl transistor benches again (nothing in them changed).
