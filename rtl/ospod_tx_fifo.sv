@@ -5,8 +5,8 @@
 //   kit flip-flops on CKD: clkdiv2 (300 MHz) on the 600 MHz write clock that write leveling places (the quarter
 //   phase wl_ph, the DQ's write delay line at wl_dq_dly), one clock for the nine lanes. CKD's phase against clk300
 //   is any (0 to 3.3 ns over the settings, the corners and the divider's two start phases: design note "Write path:
-//   the nibbles cross from clk300 into the levelled serialiser clock", its arithmetic and its transistor runs, where
-//   a direct capture lost the bit at slow and fast). The FIFO takes the nibbles into CKD at a latency fixed at its
+//   the nibbles cross from clk300 into the levelled serialiser clock with no scheme", its arithmetic and its
+//   transistor runs, where a direct capture lost the bit at slow and fast). The FIFO takes the nibbles into CKD at a latency fixed at its
 //   start, whatever that phase (a DDR PHY's write FIFO):
 //   - write side, clk300: at every clk300 edge the nine lanes' nibble (nib_in) goes into entry wp, and wp steps;
 //     while restart is high (rs_p, a clk300 register of the input restart) wp is held at 0;
@@ -31,12 +31,13 @@
 //   SDC, as the read FIFO's), t_hold the output register's hold (about 0.1 ns): 1.3 ns < L < 13.2 ns. After its
 //   start, a change of CKD's phase by d (the line's drift with temperature, write centring's codes, a setting
 //   changed without a restart) changes L by d: the FIFO holds it for d from -(3.7 ns + b) to +(4.9 ns - b), more
-//   than a clk300 period either way at b up to 0.6 ns (1.1 T early, 1.3 T late at b = 0.6 ns). The line's drift over
-//   0 to 95 degC is estimated at 0.3 to 0.5 ns (the design note above) and write centring's sweep moves the DQ
-//   line by at most 40 codes (0.6 to 0.7 ns) around its start: both well inside.
+//   than a clk300 period either way for b of 0.2 to 0.6 ns (at least 3.9 ns or 1.17 T early, at b = 0.2 ns, and
+//   4.3 ns or 1.29 T late, at b = 0.6 ns). The line's drift over 0 to 95 degC is estimated at 0.3 to 0.5 ns (the
+//   design note above) and write centring's sweep moves the DQ line by at most 40 codes (0.6 to 0.7 ns) around its
+//   start: both well inside.
 //   Latency: the nibble on nib_in at clk300 edge E is written at E + T and leaves on nib_out at the CKD edge
 //   E + T + L: a whole count of CKD edges after E that is set at the start by CKD's phase there (ospod.rtl's
-//   tx_fifo_clocks, the logic bench's twin), and stays that count after it.
+//   tx_fifo_ps, the logic bench's twin), and stays that count after it.
 //   Restart and idle: restart (ospod_byte: the byte's reset and the write-leveling run, ospod_wrlvl's busy) holds the
 //   FIFO at its start; its release starts it again with a new L. While write leveling runs the DQ lanes are idle
 //   (their nibbles all ones), and the leveling sweep moves CKD by up to a quarter phase and the fine codes it walks:
@@ -67,9 +68,9 @@
 //   metastability is resolved by s2; the release reaches rp and the output register only through s2, a CKD flop).
 // Design choices: the release's half period (rs_n on clk300's falling edge) centres the start's range in the
 //   window (a release on the rising edge would give L in (T + b, 2 T + b] or (2 T + b, 3 T + b], 2.3 or 2.9 ns of
-//   margin on one side); the write pointer holds at 0 through the restart, so that the start is the same after a
-//   reset and after a leveling run; the output register has no reset, so that nothing on CKD needs a reset released
-//   in its domain but the synchroniser's own.
+//   margin on one side at b = 0.3 ns); the write pointer holds at 0 through the restart, so that the start is the
+//   same after a reset and after a leveling run; the output register has no reset, so that nothing on CKD needs a
+//   reset released in its domain but the synchroniser's own.
 `default_nettype none
 
 module ospod_tx_fifo #(

@@ -306,7 +306,7 @@ scaled by 1.11 and 0.89 and the 5 % derate: setup +0.121 ns at slow, +0.829 ns a
 routing, 0 max-slew and 0 max-capacitance violations (worst slack over limit 0.331 and 0.573 at slow). With the
 write FIFO (ckd the fifth clock; `make flow FLOW_THREADS=3` and the judge by hand on 2026-12-22, not a CI run):
 21,039 cells and 372,799 um^2, setup +0.130 / +0.832 ns and hold +0.186 / +0.041 ns at slow / fast, 0 routing,
-max-slew and max-capacitance violations, 15.2 minutes and 34 CPU-minutes on three threads. The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
+max-slew and max-capacitance violations, 14.4 minutes and 33 CPU-minutes on three threads. The worst setup path is the rx gearbox's burst search (hunt_q to word300); the read
 FIFO's crossing, its entries to the read register, had 0.185 ns left of its 1.3 ns in run CI 3782797. The judge fails a corner
 with no clock, untimed logic or an infinite slack (design note "Logic review: Verilator's warnings, and a flow judge
 that passed an untimed design").

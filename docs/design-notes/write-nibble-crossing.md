@@ -122,8 +122,9 @@ range. The entry is read safely while 1.3 ns (the SDC's bound on the entry flop'
 the output register's setup) < L < 4 T - t_hold (13.2 ns). After the start a change d of CKD's phase (the delay
 line's drift with temperature, estimated above at 0.3-0.5 ns over 0-95 degC; write centring's sweep, at most 40 codes
 or 0.6-0.7 ns; a setting forced without a restart) moves L by d, and the FIFO holds d from -(3.7 ns + b) to
-+(4.9 ns - b): more than a clk300 period either way (1.1 T early and 1.3 T late at b = 0.6 ns). A release on clk300's
-rising edge would have put the start's range at (T + b, 2 T + b] or (2 T + b, 3 T + b], 2.3 or 2.9 ns from one end.
++(4.9 ns - b): more than a clk300 period either way for b of 0.2 to 0.6 ns (at least 3.9 ns or 1.17 T early, at
+b = 0.2 ns, and 4.3 ns or 1.29 T late, at b = 0.6 ns). A release on clk300's rising edge would have put the start's
+range at (T + b, 2 T + b] or (2 T + b, 3 T + b], 2.3 or 2.9 ns from one end at b = 0.3 ns.
 
 **Idle, reset and the restart.** Nothing but the reset and a leveling run restarts the FIFO. Idle stops neither
 clk300 nor CKD: the write clock path (wl_sel, dqs_dly, clkdiv2 with RN tied high) has no enable pin, and idle switches
@@ -155,9 +156,12 @@ DQ, which the DRAM must store in order from the edge it expects; then, with no r
 - The logic bench at each corner (`make logic CORNER=tt`, then `python -m ospod.rtl bench --corner slow` and
   `--corner fast`, each on two cores under taskset beside the flow, timed by /usr/bin/time): 0 failures at every
   corner; 785 / 566 / 689 checks in 71 / 57 / 60 cases at tt / slow / fast; the listed misses as before (2 / 4 / 0:
-  the ZQ offset cases' zq_offset_within_one_code); 6.5 / 5.0 / 6.1 minutes of wall time, 755 / 550 / 614 CPU-s. The
-  tt run was made before a change of comments in rtl/ospod_tx_fifo.sv (its idle paragraph), the slow and fast runs
-  on the RTL as committed; the tt and slow runs' bench set CKD's shift at each case's start from a case key that no
+  the ZQ offset cases' zq_offset_within_one_code); 6.5 / 5.0 / 6.1 minutes of wall time, 755 / 550 / 614 CPU-s (the
+  case txfifo alone at tt, run by itself before: 79 s of wall time, 82 CPU-s; the bench's earlier figure of about 9
+  CPU-minutes at tt was taken on three cores with the machine less loaded, so the two are not compared here). The
+  three runs were made before changes of comments only in rtl/ospod_tx_fifo.sv's header (the tt run before its
+  idle paragraph's, all three before its drift margins' figures were corrected), on the same logic; the tt and slow
+  runs' bench set CKD's shift at each case's start from a case key that no
   case sets (0), which the bench now sets to 0 plainly (the same value). In the case txfifo the FIFO started at CKD phases (tb_byte's ckd_theta_s) of 785 to 3687
   ps at tt, 485 to 3402 at slow and 406 to 3323 at fast, eight a corner 417 ps apart (a whole clk300 period each);
   write training found the twin's offset at every one (the FIFO's part 3 clk300 periods below a phase of 1667 ps, 2
@@ -168,8 +172,9 @@ DQ, which the DRAM must store in order from the edge it expects; then, with no r
 - tests/test_tx_fifo.py: the txfifo case shortened (one phase, one burst a half period) on model_synthetic, clean
   (every check passes) and on a copy of rtl/ with tests/faults/tx_fifo_bypassed.patch (the nibbles straight from
   the slip, past the FIFO): the drift's words and write training's twin both fail there.
-- The flow (`make flow FLOW_THREADS=3`, 15.2 minutes and 34 CPU-minutes beside the logic benches) and its judge
-  (`python -m ospod.flow judge`): routed, 0 routing violations, 0 max-slew and 0 max-capacitance violations, five
+- The flow (`make flow FLOW_THREADS=3`, built three times as the RTL's comments changed, the last on the RTL as
+  committed: 14.4 minutes and 33 CPU-minutes, beside the logic benches) and its judge (`python -m ospod.flow judge`,
+  the same figures on each of the three builds): routed, 0 routing violations, 0 max-slew and 0 max-capacitance violations, five
   clocks, 21,039 cells and 372,799 um^2; worst setup slack +0.130 ns at slow and +0.832 ns at fast (the read FIFO's
   crossing, as before), worst hold slack +0.186 ns at slow and +0.041 ns at fast. A query of the same routed build on
   the judge's parasitics (OpenSTA, by hand, not part of the judge): the write FIFO's crossing from an entry to the
