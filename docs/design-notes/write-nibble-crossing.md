@@ -162,7 +162,9 @@ DQ, which the DRAM must store in order from the edge it expects; then, with no r
   three runs were made before changes of comments only in rtl/ospod_tx_fifo.sv's header (the tt run before its
   idle paragraph's, all three before its drift margins' figures were corrected), on the same logic; the tt and slow
   runs' bench set CKD's shift at each case's start from a case key that no
-  case sets (0), which the bench now sets to 0 plainly (the same value). In the case txfifo the FIFO started at CKD phases (tb_byte's ckd_theta_s) of 785 to 3687
+  case sets (0), which the bench now sets to 0 plainly (the same value). The tt bench again on the RTL and bench as committed
+  (after the flow's last build, alone on two cores): 0 failures, 785 checks, 71 cases, the same 2 listed misses,
+  5.8 minutes, 663 CPU-s. In the case txfifo the FIFO started at CKD phases (tb_byte's ckd_theta_s) of 785 to 3687
   ps at tt, 485 to 3402 at slow and 406 to 3323 at fast, eight a corner 417 ps apart (a whole clk300 period each);
   write training found the twin's offset at every one (the FIFO's part 3 clk300 periods below a phase of 1667 ps, 2
   above it, as ospod.rtl.tx_fifo_ps gives), every write's two words a DQ were stored in order, and every word of the
