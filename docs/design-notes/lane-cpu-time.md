@@ -486,3 +486,53 @@ margin that section gave were not enough for it.
 
 **Not repaired here** (pending, ci-budget): what is left, by size, is the list at the end of the section before; no
 cut was made in this session, since a two-core run to prove one takes two hours.
+
+## The logic bench stops at its first failing case; one OpenBLAS thread (2026-12-22, thirteenth attempt, measured)
+
+**Cause.** By run CI T2 f5c8e2d's records the logic bench is the largest user of CPU after the lane's and model's
+decks: about 10 CPU-minutes at tt (610-650 CPU-s by hand this session), less at slow and fast, and under sign-off's
+planted fault zq_cmp_sense all three corners again, every case run although the first case's ZQ checks already
+fail (419 s of wall time on two cores in that run). A profile of the bench's full case at tt (`perf record` on the
+Icarus run, 5,515 samples): Icarus's vvp 56 % (16 % of it in reduce4, the strength reduction of a vector net driven
+one bit at a time: ospod_prbs7's lookahead nets; about 20 % in dynamic_cast and strcmp under variable loads of the
+processes), libstdc++ and libc 20 %, numpy 6 %, Python 6 %, and 8 % in OpenBLAS's worker threads spinning between
+the model's small calls.
+
+**What changed** (commit 65c5e71):
+- ospod.rtl.bench: each Icarus run of the byte ends after the first case that fails a check (not a listed miss);
+  the bench prints the cases it did not run; `python -m ospod.rtl bench --all` runs every case. A run that says it
+  stopped with no failed check is refused (join_results, bench; tests/test_logic_split.py, tests/test_rtl.py). A
+  passing bench runs every case as before; the row logic_bench_failures fails on the first failure as before.
+  Under zq_cmp_sense at tt by hand: failures 53, 145 checks, 43 cases not run, 21 CPU-s against about 600.
+- ospod/__init__.py: OPENBLAS_NUM_THREADS=1 unless set outside (the simulator's embedded Python inherits it). The
+  bench's full case at tt: 24.0 against 26.9 CPU-s; the whole bench at tt 610 CPU-s, every check line the same; the
+  tests 445 against 478 CPU-s.
+
+**Measured and not taken.**
+- ospod_prbs7's lookahead written without one assign a bit (reduce4 gone from the profile): as functions called in
+  the clocked blocks, 40.8 CPU-s for the full case; as functions in continuous assigns, 25.8; as whole-vector stages
+  of six bits (wires of a generate loop), 25.8; against 24.0 as it is: Icarus's functions and its vector XOR, AND and
+  OR took what reduce4 had taken.
+- The flow at CORE_UTILIZATION 35 and PLACE_DENSITY 0.50 (against 45 and 0.60), one thread, stopped after the
+  detailed router's second iteration: its first two iterations 342 and 306 CPU-s against 391 and 340 (about 2
+  CPU-minutes of the route's 25), violations 4,213 and 600 against 4,165 and 641; not worth a larger block.
+- The undriven strobe's glitch generator of tb_byte is 7 % of the full case (22.4 against 24.0 CPU-s without it);
+  kept, since it is what shows a gate open outside the preamble.
+
+**Measured** (run CI T2 66b85ce: the commit above with the write FIFO merged, ospod_tx_fifo and its logic-bench
+case txfifo, design note "Write path: ..."; `taskset -c 0,1`, a clean clone, 2026-12-22 18:04 to 20:11 UTC, the
+other six cores idle): every configuration SIGNOFF PASS, 1020 tests, **127.2 minutes and 251.5 CPU-minutes**, peak
+1.2 GB: over the aim of 110 and over the 120 at which CI stops. The project's ngspice runs took 164 CPU-minutes
+against 149 in run CI T2 f5c8e2d on the same decks (a lane bench 28.1-30.5 against 23.2-25.9 a corner, the delay
+line's configuration 30.6 against about 25, a model bench 7.0-8.5 against 7.7-9.0), so the machine ran slower again; the
+rest of the run took 87.5 CPU-minutes against 88: the stop after a failing case (faults 112 s of wall time against
+421) and the one OpenBLAS thread took back about what the write FIFO added (the flow's route 1,739 CPU-s against
+1,515 for its 21,039 cells; the logic bench's case txfifo about 80 CPU-s a corner; the bench 647 / 511 / 420 s of
+wall time at tt / slow / fast). The tests took 74.5 minutes at nice 5.
+
+**Left** (pending, ci-budget): on this machine's speed in this session the run's CPU alone is about 125 minutes on
+two cores. What is left, by size: the lane's decks (a write deck 10.7-13.2 CPU-minutes a corner, a read deck 8.3-8.6),
+the delay line's 64-code deck (23 runs a CI run, 54 CPU-minutes together; by hand at tt, codes 0-3, its operating
+point at each code about a fifth of a code's CPU, its 10 ps step and three iterations a point the rest), the model stage that the benches model and lane each simulate (about 7 CPU-minutes a
+corner each), the logic bench (about 30 CPU-minutes over three corners, 80 % of it Icarus), the flow's route (29).
+A cut of 20 % or more is needed for a margin on a slower machine; none of those is a change of one setting.

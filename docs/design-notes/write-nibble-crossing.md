@@ -195,5 +195,10 @@ that would make that tree are not built (README); the FIFO has not run on transi
 leveling variant presents the nibbles as the FIFO's output register would, from the DQ's delayed clock); the
 logic bench's CKD is the model's line and an estimated divider delay, the shift cases a bench parameter.
 
-**Not run.** The `.ci/run` of the whole project and sign-off with the FIFO (left to CI); the half-rate logic bench
-(`make logic-half`); the wr-nibble and lane-wl transistor benches again (nothing in them changed).
+**Then run whole** (merged with the logic bench's stop at its first failing case): run CI T2 66b85ce and run CI
+66b85ce (the whole `.ci/run` on a clean clone, two and eight cores): every configuration SIGNOFF PASS; the logic
+bench 0 failures and 785 / 566 / 689 checks at tt / slow / fast, the flow routed with 0 violations, setup slack
++0.130 ns (slow) and hold slack +0.041 ns (fast), the same figures as the runs by hand above.
+
+**Not run.** The half-rate logic bench (`make logic-half`); the wr-nibble and lane-wl transistor benches again
+(nothing in them changed).
