@@ -1523,11 +1523,17 @@ def bench(folder, case_dir=None, rtl_dir=None, corner=None, run_all=False):
     checks = results["checks"]
     if not checks:
         raise RtlError("the bench made no check")
-    failures = [c for c in checks if not c["ok"] and not c.get("miss")]
+    failures = [c for c in checks if failed(c)]
     results["misses"] = [c for c in checks if not c["ok"] and c.get("miss")]
     if results.get("stopped") and not failures:
         raise RtlError("the bench stopped after a failing case, but no check failed")
     return len(failures), len(checks), results
+
+
+def failed(check):
+    """A check of the bench that failed and is not a listed miss (a design limit, counted apart): what the row
+    logic_bench_failures counts, and what stops a run of the byte (run_cases' stop_after_failure)."""
+    return not check["ok"] and not check.get("miss")
 
 
 def byte_workers(cores=None):
@@ -1572,7 +1578,7 @@ def join_results(cases, parts):
             last = part["stopped"]
             if not names or names[-1] != last:
                 raise RtlError(f"join_results: a run stopped after {last!r}, which is not its last case")
-            if not any(c["case"] == last and not c["ok"] and not c.get("miss") for c in part["checks"]):
+            if not any(c["case"] == last and failed(c) for c in part["checks"]):
                 raise RtlError(f"join_results: a run stopped after {last!r}, which failed no check")
             stopped.append(last)
             not_run += list(part.get("not_run", []))

@@ -2264,7 +2264,7 @@ async def logic_bench(dut):
             results["cases"].append({"name": case["name"], "kind": case["kind"], "config": cfg, "codes": codes,
                                      "points": len(set(bench.points)), "sim_time_ns": get_sim_time("ns")})
             out_path.write_text(json.dumps(results, indent=1))
-            if stop and any(c["case"] == case["name"] and not c["ok"] and not c["miss"] for c in bench.checks):
+            if stop and any(c["case"] == case["name"] and ref.failed(c) for c in bench.checks):
                 results["stopped"] = case["name"]
                 results["not_run"] = [later["name"] for later in spec["cases"][index + 1:]]
                 break
