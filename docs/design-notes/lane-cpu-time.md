@@ -602,11 +602,12 @@ and lane each simulate (the read step decks 20 CPU-minutes, the benches sharing 
 **Cause.** Run CI T2 98dd9ec's usage files (one a ngspice run, 249 runs, 148 CPU-minutes of the run's 225 of user
 time): the lane's write decks 31.1 CPU-minutes (three), the dqs_dly configuration's delay-line deck 25.3 (eleven),
 the lane's read decks 21.7 (three), the delay-line deck in the benches lane, dqsdly and model 7.5, 6.9 and 6.7
-(three each), the read step decks 20.0 (twelve), the ZQ decks about 14.5 (zq_threshold0 5.5, zqrep 6.2 in 22
-runs), the slicer's mismatch decks 4.7 (96); beside them the flow 26 CPU-minutes (route 1,233 CPU-s, global
-placement 80, global route 131, the final report 58), the logic bench about 23 and the tests 7.8. A profile of the
-delay-line deck (`perf record`, six codes at tt on the extraction): the PSP model's evaluation 60 % (psp103.osdi),
-the C library's pow, log and exp 15 %, ngspice itself 19 %.
+(three each), the read step decks 20.0 (twelve), the ZQ decks 16.5 (zq_threshold0 5.5, zqrep 6.2 in 22 runs,
+zq_cmp_mismatch 2.0), the slicer's mismatch decks 4.7 (96); beside them the flow 26 CPU-minutes (the route stage
+1,233 CPU-s, global routing 131 of them; global placement 80, the final report 59), the logic bench about 23 (from
+its runs' times) and the tests 7.8. A profile of the delay-line deck (`perf record`, six codes at tt on the
+extraction): the PSP model's evaluation 60 % (psp103.osdi), the C library's pow, log and exp 15 %, ngspice itself
+19 %.
 
 **Measured and not taken** (by hand, on copies of run CI 98dd9ec's decks with their headers and netlists, two to
 six runs side by side on the otherwise idle machine).
@@ -614,13 +615,13 @@ six runs side by side on the otherwise idle machine).
   (`#NOI`) of a transistor, or a piece of a leg array's net in the extraction, and goes to dynamic gmin stepping.
   The read step deck's operating point alone: 1,664 Newton iterations, 14.2 of the run's 96 CPU-s. rshunt 1e12
   leaves the noise nodes singular (1,510 iterations, the operating point different in the last digits); gshunt
-  1e-12 makes the dynamic stepping fail (34 CPU-s); pivtol 1e-25 and pivrel 1e-6 change nothing; gminfactor 3, 5,
-  30 and 100 take 1,674 to 2,258 iterations; the default sparse solver 575 iterations with a different operating
-  point in the last digits, and KLU is what the transients need.
-- The delay-line deck with gminfactor 100: its 64 operating points alone 10.5 against 19.8 CPU-s at tt, the
-  whole deck 110.9 against 120.0 CPU-s at tt (-7.6 %) and 104.9 against 113.6 at fast, but 115.6 against 114.5 at
-  slow and 115.8 against 116.6 in the slow mismatch sample 3 (the dqs_dly configuration's eight samples are at
-  slow); delays within 0.01 ps of the deck's. About 1.2 CPU-minutes a CI run: not taken.
+  1e-12 makes the dynamic stepping fail (34 CPU-s); pivtol 1e-25 changes nothing, pivrel 1e-6 the last digits;
+  gminfactor 3, 5, 30 and 100 take 1,674 to 2,258 iterations; the default sparse solver 575 iterations with a
+  different operating point in the last digits, and KLU is what the transients need.
+- The delay-line deck with gminfactor 100: its 64 operating points alone 10.5 against 19.8 CPU-s at tt, the whole
+  deck 110.9 against 120.0 CPU-s at tt (-7.6 %) and 104.9 against 113.6 at fast, but 115.6 against 114.5 at slow
+  and 115.8 against 116.6 in the slow mismatch sample 3 (the dqs_dly configuration's eight samples are at slow);
+  delays within 0.01 ps of the deck's. About 1.2 CPU-minutes a CI run: not taken.
 - The 64 codes in one transient (the run stopped after each code's edges, the code's sources and IN's PWL altered,
   the run resumed; one operating point instead of 64): code 0 within 0.5 ps of the deck's, code 1's rising delay
   1.5 ps longer and code 2's 17 ps shorter, the sweep then not monotonic. The switched loads carry the last code's
@@ -628,19 +629,18 @@ six runs side by side on the otherwise idle machine).
 - The ZQ decks with noopiter (the direct Newton start, which fails on these decks after about 77 iterations a
   trial, skipped): every printed line the same on 16 decks (zq_dc0, zq_dc1, zq_settle and zq_threshold0 of the
   bench ron at tt, slow and fast; zqrep at tt, slow, fast and the tt mismatch sample 1; zq_cmp_mismatch has no
-  options line of its own and was not run), 1-54 % less CPU a deck
-  (zq_threshold0 24.9 against 21.1 CPU-s at tt, zqrep 15.8 against 14.3): about 1.5 CPU-minutes a CI run, under a
-  minute on two cores; not taken alone.
+  options line of its own and was not run), 1-54 % less CPU a deck (zq_threshold0 24.9 against 21.1 CPU-s at tt,
+  zqrep 15.8 against 14.3): about 1.5 CPU-minutes a CI run, under a minute on two cores; not taken alone.
 - ngspice's start-up with the kit's models: 0.17 s; the lane-type decks (236,215 lines with the extractions) take
   4.4 s to expand and parse a run.
 - Verilator's order at edges that clk300 and clk75 share: tb_byte's clock process alone (both clocks toggled in one
-  process, a clk300 register through a combinational count into a clk75 flip-flop of another module) gives the
-  old value at every shared edge on Icarus 13 and on Verilator 5.046 (--timing) alike, so the one check that
-  differed on branch vl does not come from the clock process itself; not traced further. An estimate from branch
-  vl's figures, with the builds that Verilator needs (about 50 CPU-s each: the bench at three corners and
-  sign-off's fault zq_cmp_sense at three corners): about 11 CPU-minutes less a CI run, about 6 minutes on two cores.
+  process, a clk300 register through a combinational count into a clk75 flip-flop of another module) gives the old
+  value at every shared edge on Icarus 13 and on Verilator 5.046 (--timing) alike, so the one check that differed
+  on branch vl does not come from the clock process itself; not traced further. An estimate from branch vl's
+  figures, with the builds that Verilator needs (about 50 CPU-s each: the bench at three corners and sign-off's
+  fault zq_cmp_sense at three corners): about 11 CPU-minutes less a CI run, about 6 minutes on two cores.
 
-**Left** (pending, ci-budget): the settings of the simulator are at the floor found; what would cut the run's CPU is
-design (fewer transistors evaluated in the lane's decks: four 312-transistor pre-drivers to a write deck), fewer
+**Left** (pending, ci-budget): the settings of the simulator are at the floor found; what would cut the run's CPU
+is design (fewer transistors evaluated in the lane's decks: four 312-transistor pre-drivers to a write deck), fewer
 runs (the delay-line deck's 23, its rows locked in two configurations), or the logic bench on another simulator
 once its evidence is shown the same.
