@@ -286,7 +286,13 @@ module tb_byte #(
         dqs_drv = 1'b0; post_end_t = $time; bursts = bursts + 1;   // the last cycle's low half is the postamble
         burst_words = n / 8;
     end
+    // gseed and jseed (the gate sampler's, below): each case's own, written by the bench at the case's reset
+    // (Bench.set_model, from the case's name), which also toggles case_tick: the glitch process starts again, so
+    // that no draw or wait of the case before carries into this one (with one seed for a whole run, a case's
+    // glitches, and through the read FIFO's write pointers in write leveling its checks, depended on the cases run
+    // before it in its run: on how the bench split its cases, and so on the cores)
     integer gseed = 20261221;
+    logic   case_tick = 1'b0;
     always begin : undriven
         integer wait_ps;
         wait (!dqs_drv && dqs_en);
@@ -294,10 +300,21 @@ module tb_byte #(
         #(wait_ps);
         glitch = dqs_en ? ~glitch : 1'b0;
     end
+    always @(case_tick) begin
+        disable undriven;
+        glitch = 1'b0;
+    end
     // the byte's own write strobe as the receiver sees it on the shared pin while the byte drives it and the DRAM
-    // does not (write leveling, ospod_wrlvl's run: its strobe pulses at 600 MHz), with the receiver enabled
+    // does not (write leveling, ospod_wrlvl's run: its strobe pulses at 600 MHz), with the receiver enabled; it
+    // toggles at each clk300 edge and HALF_PS / 2 after it, so its phase against the clocks is the same in every case
+    // (a free-running HALF_PS / 2 timer, 833 ps against clk300's 1667, drifted 1 ps a clk300 half period and put
+    // each case's strobe at a phase set by the case's start time)
     logic own_dqs = 1'b0;
-    always #(HALF_PS / 2) own_dqs = (dut.dqs_drive && dqs_en) ? ~own_dqs : 1'b0;
+    always @(clk300) begin
+        own_dqs = (dut.dqs_drive && dqs_en) ? ~own_dqs : 1'b0;
+        #(HALF_PS / 2);
+        own_dqs = (dut.dqs_drive && dqs_en) ? ~own_dqs : 1'b0;
+    end
     wire dqsu = dqs_drv ? dqs_val : (dut.dqs_drive && dqs_en) ? own_dqs : (dqs_en && glitch);
 
     // dqs_rx's gate: the retimed GATE, its latch, DQSR; the gate-training sampler. The retimer (circuits/gate_retimer.sp,
@@ -322,7 +339,7 @@ module tb_byte #(
     always @(dqsu) dqsu_s <= #(gs_setup) dqsu;        // DQSU as the sampler sees it at its clock's edge
     // gs_spread (the case gate_mixed): the sampler takes DQSU at a random instant 0..gs_spread ps after GATE's edge
     // (its aperture and the strobe's jitter), seeded
-    integer gs_spread = 0, jseed = 7;
+    integer gs_spread = 0, jseed = 7;                // jseed: each case's own (gseed's comment above)
     always @(posedge gate_rt) begin : sampler
         integer u;
         u = (gs_spread > 0) ? (($random(jseed) & 32'h7FFFFFFF) % (gs_spread + 1)) : 0;
