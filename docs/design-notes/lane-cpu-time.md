@@ -633,14 +633,24 @@ six runs side by side on the otherwise idle machine).
   zqrep 15.8 against 14.3): about 1.5 CPU-minutes a CI run, under a minute on two cores; not taken alone.
 - ngspice's start-up with the kit's models: 0.17 s; the lane-type decks (236,215 lines with the extractions) take
   4.4 s to expand and parse a run.
-- Verilator's order at edges that clk300 and clk75 share: tb_byte's clock process alone (both clocks toggled in one
-  process, a clk300 register through a combinational count into a clk75 flip-flop of another module) gives the old
-  value at every shared edge on Icarus 13 and on Verilator 5.046 (--timing) alike, so the one check that differed
-  on branch vl does not come from the clock process itself; not traced further. An estimate from branch vl's
-  figures, with the builds that Verilator needs (about 50 CPU-s each: the bench at three corners and sign-off's
-  fault zq_cmp_sense at three corners): about 11 CPU-minutes less a CI run, about 6 minutes on two cores.
+- The logic bench on Verilator (branch vl2, a helper's, on top of branch vl): tb_byte's clock process alone (both
+  clocks toggled in one process, a clk300 register through a combinational count into a clk75 flip-flop of another
+  module) gives the old value at every shared edge on Icarus 13 and on Verilator 5.046 alike; the one check that
+  differed came instead from tb_byte's seeded draws: Verilator's $random(seed) gives another sequence than IEEE
+  1364's (the first glitch wait 291 against 352 ps), so the undriven strobe's glitches, and through the read FIFO's
+  write pointers in write leveling the feedback's latency, differed. With the draws computed by IEEE 1364's formula
+  in the bench (checked against Icarus's $random over every upper part of the seed) and the fall divider's power-up
+  state cleared on Verilator where Icarus clears it on div_rn's X -> 0, every check's text is the same on both at
+  tt (694, also split three ways), slow (475) and fast (598), and in the two unit benches. CPU, one process a
+  corner, Icarus against Verilator's build and run: tt 659 against 46 + 235 CPU-s, slow 548 against 53 + 205, fast
+  597 against 52 + 230; the tt bench split three ways 783 against 463 CPU-s with its three builds. The trace also
+  showed that a case's checks depended on the cases before it in its run (design note "Logic bench: a case's draws
+  depended on the cases before it"; repaired on main). Not taken in this session: the bench on Verilator needs a
+  build a run (about 50 CPU-s; the fault zq_cmp_sense's three corners too), the tests stay on Icarus, and a
+  clean-clone CI of it on two cores did not fit the session's time.
 
 **Left** (pending, ci-budget): the settings of the simulator are at the floor found; what would cut the run's CPU
 is design (fewer transistors evaluated in the lane's decks: four 312-transistor pre-drivers to a write deck), fewer
-runs (the delay-line deck's 23, its rows locked in two configurations), or the logic bench on another simulator
-once its evidence is shown the same.
+runs (the delay-line deck's 23, its rows locked in two configurations), or the logic bench on Verilator (branch
+vl2: the same checks at every corner, 43 % of Icarus's CPU in one run a corner and 59 % split three ways, with the
+builds).
