@@ -1601,7 +1601,7 @@ def run_byte(cases, folder, rtl_dir=None, workers=None, stop_after_failure=False
     """The byte's cases on tb_byte in byte_workers() Icarus runs side by side (folder/byte, folder/byte_2, ...; each
     case resets the byte and takes its own seeds, the bench's and tb_byte's, so that no random draw of a case depends
     on the run that holds it; design note "Logic bench: a case's draws depended on the cases before it", which
-    also gives the four printed strobe offsets that still differ by 0.1 ps between two and three runs), joined in
+    also gives the six printed strobe offsets that still differ by 0.1 ps between two and three runs), joined in
     the cases' order (join_results). stop_after_failure: each run ends after its first failing case (run_cases)."""
     import concurrent.futures
     folder = pathlib.Path(folder)

@@ -319,7 +319,7 @@ class Bench:
                                                                           self.period_ps / 2)))
         self.wc_rng = random.Random(zlib.crc32(f"{self.case}:wc".encode()))
         # tb_byte's own draws (the undriven strobe's glitches, the gate sampler's spread): the case's seeds, and the
-        # glitch process started again, so that a case's checks do not depend on the cases before it in its run
+        # glitch process started again, so that no draw of a case depends on the cases before it in its run
         dut.gseed.value = zlib.crc32(f"{self.case}:glitch".encode()) & 0x7FFFFFFF
         dut.jseed.value = zlib.crc32(f"{self.case}:sampler".encode()) & 0x7FFFFFFF
         dut.case_tick.value = 1 - int(dut.case_tick.value)
