@@ -31,3 +31,5 @@ at fast _0ps and _600ps of model_fast:wrlvl (+9.2 / +9.1, +9.7 / +9.6 ps, run CI
 every other check's text is the same. They pass in both with a quarter clock of room; the cause (a term of the
 DRAM's expected edge in Bench.dram_take that depends on the case's start) was not found. No test of its own: the
 check is the comparison of the two splits above, which costs two whole corner runs.
+**In CI.** Run CI 239816f (a clean clone, eight cores, three runs a corner): the logic bench's check text at every
+corner run CI 98dd9ec's line for line, 0 failures.
