@@ -23,12 +23,13 @@ with a chopped search that cancels the comparator's own offset, and draws 4 to 9
 keeps every trained code, and its exit is back to error-free data in 18 word clocks (limit 32); a periodic short
 ZQ calibration tracks drift, applied between bursts; the logic goes through the kit's stock OpenROAD flow, routed
 with no violation, setup and hold met; the datasheet is generated from sign-off's own output (`docs/datasheet.md`).
-**Run CI 98dd9ec** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
-pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly) in **32.1 minutes** and 238 CPU-minutes, within CI's
-aim of 45 on eight cores; held to two cores, run CI T2 98dd9ec, the same commit: SIGNOFF PASS on every
-configuration in **115.5 minutes** and 227 CPU-minutes, **over the aim of 110** and 4.5 minutes under the 120 at which
-CI stops (pending, ci-budget; 127.2 minutes in run CI T2 66b85ce): global routing now holds back more of Metal2 and
-Metal3, which took a fifth off the flow's route stage, and the same decks ran faster than in that run. Beyond the specification: write data-bus inversion (its write energy on random data estimated from
+**Run CI 239816f** (a clean clone, eight cores; section Results): SIGNOFF PASS on every configuration (ospod,
+pod_legs, zq_replica, pad_esd, slicer, pod_predrv and dqs_dly) in **32.8 minutes** and 245 CPU-minutes, within CI's
+aim of 45 on eight cores; held to two cores, run CI T2 98dd9ec (the same decks): SIGNOFF PASS on every
+configuration in **115.5 minutes** and 227 CPU-minutes, **over the aim of 110** (pending, ci-budget); run CI T2
+239816f (not finished when this session's time ran out: at 119 minutes (07:00 UTC) 1020 tests had passed and the six drawn blocks' configurations had ended SIGNOFF PASS, and ospod's sign-off was in its logic bench at fast (tt and slow passed, their check text run CI 239816f's but four 0.1 ps strobe offsets at tt), with its faults still to run: over the aim of 110 and, on this session's speed, over the 120 at which CI stops). The logic bench now gives each case its own seeds for tb_byte's
+draws: a case's checks had hung on the cases run before it, and so on the cores (design note "Logic bench: a case's
+draws depended on the cases before it"). Beyond the specification: write data-bus inversion (its write energy on random data estimated from
 the lane's energy a UI), read data-bus inversion, a half-speed mode (600 Mb/s, retrained, error-free on the
 transistor lane at tt, slow and fast; the logic bench at half rate), the read FIFO from the strobe's domain into
 the logic's clock, the idle exit's margin with the first burst's start counted, write leveling and, after it, write
@@ -101,6 +102,15 @@ the write direction on those codes at once, and runs the read direction once the
 must find the same ZQ codes) has trained Vref and delay. The joints are written down in `docs/interfaces.md`.
 
 ## Results
+
+**Run CI 239816f** (2026-12-23 04:25 to 04:58 UTC, `.ci/run` on a clean clone with `../shared` beside it and an empty
+HOME, this 8-core machine, nothing else running): 1020 tests passed; every configuration SIGNOFF PASS; every row's
+figure at every corner the same as run CI 98dd9ec's but zq_replica's off current and mismatch at the fifth digit
+(run CI T2 98dd9ec's to the digit); the logic bench's check text at every corner run CI 98dd9ec's line for line;
+**32.8 minutes** and 245 CPU-minutes, peak 1.6 GB; the project's ngspice 163 CPU-minutes against 157 on the same
+decks, the flow's route 1,349 CPU-s against 1,217 (the machine slower in this session). Held to two cores
+(`taskset -c 0,1`, run CI T2 239816f, from 05:01 UTC, the other six cores idle): not finished when this session's time ran out: at 119 minutes (07:00 UTC) 1020 tests had passed and the six drawn blocks' configurations had ended SIGNOFF PASS, and ospod's sign-off was in its logic bench at fast (tt and slow passed, their check text run CI 239816f's but four 0.1 ps strobe offsets at tt), with its faults still to run: over the aim of 110 and, on this session's speed, over the 120 at which CI stops (pending, ci-budget). The commit gives each of the logic bench's cases its own seeds for tb_byte's draws (design note
+"Logic bench: a case's draws depended on the cases before it"); no deck changed.
 
 **Run CI 98dd9ec** (2026-12-22 23:07 to 23:39 UTC, `.ci/run` on a clean clone with `../shared` beside it and an empty
 HOME, this 8-core machine, nothing else running): 1020 tests passed; every configuration SIGNOFF PASS; every row's
@@ -187,8 +197,8 @@ undrawn-blocks). The lane launches 156 PRBS7 bits a pin and compares the bits af
 proves no low error rate. The model's figures are estimates: its bathtub assumes 30 ps peak-to-peak deterministic
 jitter (dual Dirac) and a random jitter of 3 ps rms (assumed, not sized from .noise). Figures from run CI 45a2220
 (the same in run CI T2 45a2220, run CI 54ef14f, run CI f5c8e2d, run CI T2 f5c8e2d, run CI 66b85ce, run CI T2
-66b85ce, run CI 98dd9ec and run CI T2 98dd9ec, but the logic bench's, which are run CI 66b85ce's and both runs of
-98dd9ec's, and the flow's, which are run CI 98dd9ec's):
+66b85ce, run CI 98dd9ec, run CI T2 98dd9ec and run CI 239816f, but the logic bench's, which are
+run CI 66b85ce's and those of the three runs since, and the flow's, which are run CI 98dd9ec's and run CI 239816f's):
 
 | row | limit | figure (tt / slow / fast unless said) | source | status |
 |---|---|---|---|---|
@@ -490,7 +500,10 @@ eight cores, and run CI T2 66b85ce: **127.2 minutes and 251.5 CPU-minutes** on t
 CI's stop at 120 (the project's ngspice 164 CPU-minutes on the same decks as 132 earlier that day). With global
 routing holding back 80 % of Metal2 and 60 % of Metal3 (the route stage a fifth shorter), run CI 98dd9ec: **32.1
 minutes and 238 CPU-minutes** on eight cores, and run CI T2 98dd9ec: **115.5 minutes and 227 CPU-minutes** on two,
-over the aim of 110 and under CI's stop at 120 (pending, ci-budget).
+over the aim of 110 and under CI's stop at 120 (pending, ci-budget). The same decks in a slower session, with the
+logic bench's seeds a case's own, run CI 239816f: **32.8 minutes and 245 CPU-minutes** on eight cores, and run CI T2
+239816f on two: not finished when this session's time ran out: at 119 minutes (07:00 UTC) 1020 tests had passed and the six drawn blocks' configurations had ended SIGNOFF PASS, and ospod's sign-off was in its logic bench at fast (tt and slow passed, their check text run CI 239816f's but four 0.1 ps strobe offsets at tt), with its faults still to run: over the aim of 110 and, on this session's speed, over the 120 at which CI stops (pending, ci-budget; the settings measured in this session and not taken are in the CPU
+note's last section).
 
 The plots' eyes are the data's own eye at its best phase (ospod.measure.eye), not the row's eye at the
 slicers' instants; the bathtub and training map are from `make model-cases` (the model stage by hand at tt on
@@ -502,7 +515,7 @@ its equations and ngspice's .ac; `make channel`); `docs/plots/eye_write_{tt,slow
 98dd9ec; `python -m ospod.plots --run FOLDER --name ...`); `docs/plots/bathtub_tt.png` and `docs/plots/train_map_tt.png` (the model at tt and the logic's centre
 on its pass map; `make model-cases`); `docs/plots/layout_pod_legs.png` and `docs/plots/layout_zq_replica.png` (the
 drawn leg array and ZQ replica from their GDS; `make layout-plot`). The datasheet (`docs/datasheet.md`, `make
-datasheet RUN="run CI 98dd9ec"` on that run's `build/signoff`) carries every row at each corner with its source.
+datasheet RUN="run CI 239816f"` on that run's `build/signoff`) carries every row at each corner with its source.
 
 ![channel loss](docs/plots/channel_loss.png)
 ![write eye](docs/plots/eye_write_tt.png)
